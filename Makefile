@@ -13,15 +13,20 @@ all: netlists
 netlists: $(NETLISTS)
 
 # xschem needs a user folder, and undo in memory when several run at once
-build/cells/%.spice: cells/%/%.sch
+.SECONDEXPANSION:
+build/cells/%.spice: cells/$$*/$$*.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd cells/$* && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
-	  -o $(abspath $(@D)) -N $*.spice $*.sch
-	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+	  -o $(abspath $(@D)) -N $*.spice.$$$$ $*.sch; \
+	  tmp=$(abspath $(@D))/$*.spice.$$$$; \
+	  if grep -q '^\.subckt $* ' $$tmp; then mv $$tmp $(abspath $@); \
+	  else echo "no subckt $* in $$tmp"; rm -f $$tmp $(abspath $@); exit 1; fi
 
 # block benches at the typical corner: make bench-pfd
-bench-%: netlists
+# a cell that fails to netlist leaves no netlist, so only benches that include it stop
+bench-%:
+	-@$(MAKE) -k --no-print-directory netlists
 	@mkdir -p build/bench/$*
 	python3 scripts/header.py tt > build/bench/$*/header.spice
 	cp scripts/spiceinit build/bench/$*/.spiceinit

@@ -1,0 +1,1 @@
+"""wimquad bench measurements and simulation helpers."""
