@@ -7,8 +7,24 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).sch),build/cells/$(c).spice))
 
-.PHONY: all netlists clean
+.PHONY: all setup netlists test loop osc plots clean
 all: netlists
+
+# python packages the benches and tests import
+setup:
+	python3 -m pip install --quiet -r requirements.txt
+	@for tool in ngspice xschem; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+
+test: setup
+	python3 -m pytest -q tests
+
+# the typical loop with its lock, power and spacing figures, then the plots
+loop: setup netlists
+	python3 -m wimquad.loop --corner tt
+	python3 -m wimquad.plots --corner tt
+
+osc: setup netlists
+	python3 -m wimquad.osc --corner tt
 
 netlists: $(NETLISTS)
 

@@ -6,8 +6,8 @@ wimquad loop with behavioural detector, pump, oscillator and divider
 .param icp = 100u
 .param ndiv = 24
 .param fcentre = 2.4g
-.param kvco = 0.72g
-.param vlock = 0.6
+.param kvco = 0.91g
+.param vlock = 0.68
 
 * supplies and reference through 200 ohm, 50 ps edges
 vcore vcore 0 {vcore}

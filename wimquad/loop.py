@@ -15,8 +15,8 @@ REF_PERIOD = 10e-9
 SCLK_PERIOD = 1 / 97.0123e6
 PHASE_ERROR = 1e-9
 HELD = 20
-# the behavioural loop settles to 50 ps within 45 cycles at the planned gain
-SETTLE_CYCLES = 50
+# the behavioural loop settles to 50 ps in 46 cycles at the measured gain; 60 leaves margin
+SETTLE_CYCLES = 60
 TIMING_RUN = 20e-9
 STEPS_PER_CYCLE = 50
 PHASES = ("c0", "c90", "c180", "c270")
@@ -60,6 +60,7 @@ def deck(setting, band, vlock, ref_delay, stop, ndiv=24):
     lines = [
         "wimquad loop on transistors",
         f'.include "{setting.header}"',
+        f'.include "{spice.STDCELLS}"',
         f'.include "{setting.netlist}"',
         f'.include "{ROOT / "cells" / "wimquad.spice"}"',
         "",
@@ -88,8 +89,8 @@ def deck(setting, band, vlock, ref_delay, stop, ndiv=24):
     lines += [f"cload_{pin} {pin} 0 60f" for pin in PHASES]
     lines += [
         "",
-        "* preset vctrl on both filter plates",
-        f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.zero)={vlock:.5f}",
+        "* preset vctrl on both filter plates, and start the ring off its metastable point",
+        f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.zero)={vlock:.5f} v(xpll.xosc.ip)={setting.vdd - 0.35:.3f}",
         ".options method=trap",
         ".save v(ref) v(xpll.fb) v(vctrl) v(c0) v(c90) v(c180) v(c270) v(q0) v(q1) v(q2) v(q3)"
         " v(xpll.sclk_buf) i(vdd) i(vcore)",

@@ -11,7 +11,7 @@ ROOT = spice.ROOT
 BANDS = range(8)
 # usable vctrl as shares of vcore
 SHARES = (0.3, 0.5, 0.7)
-STOP = 6e-9
+STOP = 7e-9
 SETTLE = 2.5e-9
 STEP = 4e-12
 
@@ -28,6 +28,7 @@ def deck(setting, runs, title="oscillator tuning with its loads"):
     lines = [
         title,
         f'.include "{setting.header}"',
+        f'.include "{spice.STDCELLS}"',
         f'.include "{setting.netlist}"',
         f'.include "{ROOT / "cells" / "wimquad.spice"}"',
         "",
@@ -58,6 +59,8 @@ def deck(setting, runs, title="oscillator tuning with its loads"):
         lines.append(f"cload{phase} {pin} 0 60f")
     lines += [
         "",
+        "* the balanced operating point is metastable: start ip off it",
+        f".ic v(xosc.ip)={setting.vdd - 0.35:.3f}",
         ".save v(xosc.ip) v(xosc.in) v(xosc.qp) v(xosc.qn) i(vdd) i(vcore)",
         ".options method=trap",
         ".control",

@@ -1,0 +1,81 @@
+"""Tuning curves and the lock transient at the typical corner, as small PNGs in doc/plots."""
+import argparse
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from wimquad import measure, osc, spice  # noqa: E402
+from wimquad.raw import read_raw  # noqa: E402
+
+PLOTS = spice.ROOT / "doc" / "plots"
+SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
+
+
+def tuning(corner):
+    setting = spice.setting("plots", corner)
+    frequencies, _ = osc.sweep(setting, shares=SHARES)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
+    for band in osc.BANDS:
+        volts = [share * setting.vcore for share in SHARES]
+        values = [frequencies[(band, round(v, 4))] / 1e9 for v in volts]
+        axes.plot(volts, values, marker="o", markersize=3, label=f"band {band}")
+    axes.axhspan(2.4, 3.2, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title(f"Tuning curves, schematic, {corner} corner (oscillator bench)", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    path = PLOTS / f"tuning_{corner}.png"
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
+def lock_transient(corner):
+    raw = spice.ROOT / "build" / "bench" / "loop" / corner / "main" / "loop.raw"
+    if not raw.exists():
+        raise SystemExit(f"plots: {raw} is missing; run the loop bench first")
+    data = read_raw(raw)
+    time = data["time"]
+    setting = spice.setting("plots", corner)
+    ref = measure.crossings(time, data["v(ref)"], setting.vcore / 2, +1)
+    fb = measure.crossings(time, data["v(xpll.fb)"], setting.vcore / 2, +1)
+    errors, _, _ = measure.phase_errors(ref, fb)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=90, sharex=True)
+    upper.plot(time * 1e6, data["v(vctrl)"], linewidth=0.6)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(f"Lock transient, schematic, {corner} corner (loop bench)", fontsize=9)
+    upper.grid(alpha=0.3)
+    keep = np.isfinite(errors)
+    lower.plot(ref[keep] * 1e6, errors[keep] * 1e12, marker=".", linewidth=0.6)
+    lower.axhspan(-50, 50, color="0.9", zorder=0)
+    lower.set_ylabel("fb - ref (ps)")
+    lower.set_xlabel("time (us)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    path = PLOTS / f"lock_{corner}.png"
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--only", choices=("tuning", "lock"), default=None)
+    args = parser.parse_args(argv)
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    if args.only in (None, "tuning"):
+        print(tuning(args.corner))
+    if args.only in (None, "lock"):
+        print(lock_transient(args.corner))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
