@@ -223,3 +223,16 @@ def test_sampled_words_bit_order():
     bit1 = np.full_like(time, 1.2)
     words = measure.sampled_words([2e-9, 8e-9], time, [bit0, bit1], 0.6, 0.5e-9)
     assert list(words) == [0b10, 0b11]
+
+
+def test_counts_between_known_answer():
+    edges = np.arange(0.0, 100.0, 1.0) + 0.5
+    marks = [0.0, 24.0, 48.0, 73.0]
+    assert list(measure.counts_between(marks, edges)) == [24, 24, 25]
+
+
+def test_counts_between_rejects_bad_marks():
+    with pytest.raises(MeasureError):
+        measure.counts_between([1.0], [0.5])
+    with pytest.raises(MeasureError):
+        measure.counts_between([2.0, 1.0], [0.5])

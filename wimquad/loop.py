@@ -1,4 +1,10 @@
-"""Loop bench: the whole transistor PLL from a preset band, vctrl and a 1 ns phase error."""
+"""Loop bench: the transistor PLL from a preset band, vctrl and a 1 ns phase error.
+
+A 20 ns run of the whole transistor deck is timed first. Where the whole run would take
+longer than 30 CPU minutes, the specification's two-run form replaces it: the settling
+run with the oscillator and dividers behavioural, fitted to this corner's tuning curve,
+then ten reference cycles of the whole transistor deck started in lock.
+"""
 import argparse
 import math
 import sys
@@ -10,6 +16,7 @@ from wimquad.raw import read_raw
 
 ROOT = spice.ROOT
 RATE = 2.4e9
+N = 24
 NDIV = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
 REF_PERIOD = 10e-9
 SCLK_PERIOD = 1 / 97.0123e6
@@ -19,11 +26,17 @@ HELD = 20
 SETTLE_CYCLES = 60
 TIMING_RUN = 20e-9
 STEPS_PER_CYCLE = 50
+WHOLE_RUN_LIMIT_MIN = 30
+# the transistor cycles of the two-run form start 50 ps off, inside the lock window
+IN_LOCK_ERROR = 50e-12
+IN_LOCK_CYCLES = 10
 PHASES = ("c0", "c90", "c180", "c270")
+TRIMS = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
+CURVE_SHARES = (0.35, 0.45, 0.55, 0.65)
 
 
 def choose_band(setting):
-    """Band whose vmid frequency is nearest the rate, then vctrl for the rate by interpolation."""
+    """Band whose vmid frequency is nearest the rate, its tuning curve, and vctrl at the rate."""
     mid = osc.SHARES[1]
     frequencies, _ = osc.sweep(setting, shares=(mid,))
     key = round(mid * setting.vcore, 4)
@@ -32,31 +45,55 @@ def choose_band(setting):
     if not usable:
         raise measure.MeasureError("no band oscillates at vmid")
     band = min(usable, key=lambda item: abs(usable[item] - RATE))
-    shares = (0.35, 0.45, 0.55, 0.65)
-    curve, _ = osc.sweep(setting, bands=(band,), shares=shares)
-    points = [(share * setting.vcore, curve[(band, round(share * setting.vcore, 4))]) for share in shares]
-    points = [(v, f) for v, f in points if not math.isnan(f)]
-    if len(points) < 2:
+    curve, _ = osc.sweep(setting, bands=(band,), shares=CURVE_SHARES)
+    points = [(share * setting.vcore, curve[(band, round(share * setting.vcore, 4))])
+              for share in CURVE_SHARES]
+    points.append((mid * setting.vcore, usable[band]))
+    points = sorted((v, f) for v, f in points if not math.isnan(f))
+    if len(points) < 3:
         raise measure.MeasureError(f"band {band} does not tune")
     volts = np.array([v for v, _ in points])
     freqs = np.array([f for _, f in points])
     if np.any(np.diff(freqs) <= 0):
         raise measure.MeasureError(f"band {band} does not rise with vctrl")
-    vlock = float(np.interp(RATE, freqs, volts, left=math.nan, right=math.nan))
-    if math.isnan(vlock):
-        # beyond the curve: extrapolate from its nearer end
-        slope = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
-        end = 0 if RATE < freqs[0] else -1
-        vlock = float(volts[end] + (RATE - freqs[end]) / slope)
-    kvco = float((freqs[-1] - freqs[0]) / (volts[-1] - volts[0]))
-    return band, vlock, kvco
+    return band, volts, freqs
 
 
-def deck(setting, band, vlock, ref_delay, stop, ndiv=24):
-    trim_nodes = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
+def vctrl_at(rate, volts, freqs):
+    """vctrl for a frequency on a rising tuning curve, extrapolated from its nearer end."""
+    if freqs[0] <= rate <= freqs[-1]:
+        return float(np.interp(rate, freqs, volts))
+    end = 0 if rate < freqs[0] else -1
+    near = 1 if end == 0 else -2
+    slope = (freqs[end] - freqs[near]) / (volts[end] - volts[near])
+    return float(volts[end] + (rate - freqs[end]) / slope)
+
+
+def sources(setting, ref_delay, stop):
+    """Supplies, iref and the two clocks through 200 ohm with 50 ps edges."""
+    half_ref = REF_PERIOD / 2 - 50e-12
+    half_sclk = SCLK_PERIOD / 2 - 50e-12
+    return [
+        "vdd vdd 0 {vdd}",
+        "vcore vcore 0 {vcore}",
+        "iiref 0 iref dc 50u",
+        "riref iref 0 1meg",
+        "",
+        "* reference and sampling clock through 200 ohm, 50 ps edges",
+        f"vrefsrc refsrc 0 pulse(0 {{vcore}} {ref_delay:.6g} 50p 50p {half_ref:.6g} {REF_PERIOD:.6g})",
+        "rref refsrc ref 200",
+        f"vsclksrc sclksrc 0 pulse(0 {{vcore}} 3n 50p 50p {half_sclk:.6g} {SCLK_PERIOD:.6g})",
+        "rsclk sclksrc sclk 200",
+    ]
+
+
+def deck(setting, band, vlock, ref_delay, stop, ndiv=N):
+    """The whole transistor deck, preset at vlock, reference first rising at ref_delay."""
     low, high = NDIV[ndiv]
     band_bits = [(band >> bit) & 1 for bit in range(3)]
     tmax = 1 / (STEPS_PER_CYCLE * RATE)
+    vectors = ("v(ref) v(xpll.fb) v(vctrl) v(xpll.xfilter.zero) v(c0) v(c90) v(c180) v(c270)"
+               " v(q0) v(q1) v(q2) v(q3) v(xpll.sclk_buf) i(vdd) i(vcore)")
     lines = [
         "wimquad loop on transistors",
         f'.include "{setting.header}"',
@@ -64,41 +101,29 @@ def deck(setting, band, vlock, ref_delay, stop, ndiv=24):
         f'.include "{setting.netlist}"',
         f'.include "{ROOT / "cells" / "wimquad.spice"}"',
         "",
-        "vdd vdd 0 {vdd}",
-        "vcore vcore 0 {vcore}",
-        "iiref 0 iref dc 50u",
-        "riref iref 0 1meg",
-        "",
-        "* reference and sampling clock through 200 ohm, 50 ps edges",
-        f"vrefsrc refsrc 0 pulse(0 {{vcore}} {ref_delay:.6g} 50p 50p {REF_PERIOD / 2 - 50e-12:.6g} {REF_PERIOD:.6g})",
-        "rref refsrc ref 200",
-        f"vsclksrc sclksrc 0 pulse(0 {{vcore}} 3n 50p 50p {SCLK_PERIOD / 2 - 50e-12:.6g} {SCLK_PERIOD:.6g})",
-        "rsclk sclksrc sclk 200",
-        "",
-        "* preset codes",
-        "vhold hold 0 dc 0",
     ]
+    lines += sources(setting, ref_delay, stop)
+    lines += ["", "* preset codes", "vhold hold 0 dc 0"]
     lines += [f"vband{bit} band{bit} 0 dc {level * setting.vcore:.4f}" for bit, level in enumerate(band_bits)]
     lines += [f"vndiv0 ndiv0 0 dc {low * setting.vcore:.4f}", f"vndiv1 ndiv1 0 dc {high * setting.vcore:.4f}"]
     lines += [f"vtrim{phase}_{bit} trim{phase}_{bit} 0 dc 0" for phase in range(4) for bit in range(6)]
     lines += [
         "",
-        f"xpll ref sclk iref hold band0 band1 band2 ndiv0 ndiv1 {trim_nodes}",
+        f"xpll ref sclk iref hold band0 band1 band2 ndiv0 ndiv1 {TRIMS}",
         "+ c0 c90 c180 c270 q0 q1 q2 q3 vctrl vdd vcore 0 wimquad",
     ]
     lines += [f"cload_{pin} {pin} 0 60f" for pin in PHASES]
     lines += [
         "",
-        "* preset vctrl on both filter plates, and start the ring off its metastable point",
-        f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.zero)={vlock:.5f} v(xpll.xosc.ip)={setting.vdd - 0.35:.3f}",
+        "* preset vctrl on both filter plates, and the detector with up and dn low",
+        f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.zero)={vlock:.5f}",
+        f".ic v(xpll.xpfd.state_up)={setting.vcore:.3f} v(xpll.xpfd.state_dn)={setting.vcore:.3f}",
         ".options method=trap",
-        ".save v(ref) v(xpll.fb) v(vctrl) v(c0) v(c90) v(c180) v(c270) v(q0) v(q1) v(q2) v(q3)"
-        " v(xpll.sclk_buf) i(vdd) i(vcore)",
+        f".save {vectors}",
         ".control",
         "set filetype=binary",
         f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}",
-        "write loop.raw v(ref) v(xpll.fb) v(vctrl) v(c0) v(c90) v(c180) v(c270) v(q0) v(q1)"
-        " v(q2) v(q3) v(xpll.sclk_buf) i(vdd) i(vcore)",
+        f"write loop.raw {vectors}",
         "rusage all",
         ".endc",
         ".end",
@@ -107,24 +132,83 @@ def deck(setting, band, vlock, ref_delay, stop, ndiv=24):
     return "\n".join(lines)
 
 
-def figures(data, setting, ref_start):
-    """Lock, power, spacing, duty and sampler figures of one run."""
+def settling_deck(setting, volts, freqs, vlock, ref_delay, stop, ndiv=N):
+    """Transistor detector, pump, filter and V-to-I; ring and dividers as one phase integrator.
+
+    The integrator counts fb cycles at the corner's tuning curve divided by N, so fb rises
+    when its voltage passes a whole number. It starts 1 ns of fb phase before that.
+    """
+    table = ", ".join(f"{v:.5f}, {f / ndiv:.6g}" for v, f in zip(volts, freqs))
+    start_phase = 1.0 - (ref_delay + PHASE_ERROR) / REF_PERIOD
+    start_phase -= math.floor(start_phase)
+    lines = [
+        "wimquad settling run, oscillator and dividers behavioural",
+        f'.include "{setting.header}"',
+        f'.include "{setting.netlist}"',
+        "",
+    ]
+    lines += sources(setting, ref_delay, stop)[:-2]
+    lines += [
+        "",
+        "xpfd ref fb up upb dn dnb vcore 0 pfd",
+        "xpump up upb dn dnb 0 ipump vctrl vcore 0 pump",
+        "xfilter vctrl 0 filter",
+        "xv2i vctrl iref ipump itune ilatch vcore 0 v2i",
+        "",
+        "* the top's routes on these nets",
+        "cw_ref ref 0 10f",
+        "cw_fb fb 0 20f",
+        "cw_up up 0 6f",
+        "cw_upb upb 0 6f",
+        "cw_dn dn 0 6f",
+        "cw_dnb dnb 0 6f",
+        "cw_ipump ipump 0 10f",
+        "cw_vctrl vctrl 0 30f",
+        "",
+        "* oscillator and dividers: fb cycles from the tuning curve of the chosen band",
+        f"bphase 0 phase i = pwl(v(vctrl), {table})",
+        "cphase phase 0 1",
+        "bfb fb 0 v = {vcore} * (0.5 + 0.5 * tanh(40 * sin(2 * pi * v(phase))))",
+        "",
+        f".ic v(vctrl)={vlock:.5f} v(xfilter.zero)={vlock:.5f} v(phase)={start_phase:.6f}",
+        f".ic v(xpfd.state_up)={setting.vcore:.3f} v(xpfd.state_dn)={setting.vcore:.3f}",
+        ".options method=trap",
+        ".save v(ref) v(fb) v(vctrl) v(xfilter.zero)",
+        ".control",
+        "set filetype=binary",
+        f"tran 10p {stop:.6g} 0 20p",
+        "write settling.raw v(ref) v(fb) v(vctrl) v(xfilter.zero)",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def lock_figures(data, setting, ref_start, fb_name, held=HELD):
     time = data["time"]
     half_core = setting.vcore / 2
-    half_vdd = setting.vdd / 2
     ref_edges = measure.crossings(time, data["v(ref)"], half_core, +1)
     ref_edges = ref_edges[ref_edges >= ref_start - 1e-12]
-    fb_edges = measure.crossings(time, data["v(xpll.fb)"], half_core, +1)
-    decision = measure.lock_decision(ref_edges, fb_edges, held_cycles=HELD)
-    result = {
+    fb_edges = measure.crossings(time, data[fb_name], half_core, +1)
+    decision = measure.lock_decision(ref_edges, fb_edges, held_cycles=held)
+    figures = {
         "locked": decision["locked"],
         "slips": decision["slips"],
         "settle_ns": decision["settle"] * 1e9 if decision["locked"] else math.nan,
         "held_error_max_ps": decision["held_error_max"] * 1e12,
         "held_error_mean_ps": decision["held_error_mean"] * 1e12,
     }
-    start, stop = ref_edges[-HELD - 1], ref_edges[-1]
-    result["held_cycles"] = HELD
+    return figures, ref_edges, fb_edges, decision["errors"]
+
+
+def phase_figures(data, setting, start, stop):
+    """Power, spacings, duty cycles and sampler words between two times."""
+    time = data["time"]
+    half_core = setting.vcore / 2
+    half_vdd = setting.vdd / 2
+    result = {}
     rails = [(setting.vdd, data["i(vdd)"]), (setting.vcore, data["i(vcore)"])]
     result["power_mw"] = measure.supply_power(time, rails, start, stop) * 1e3
     result["power_vdd_mw"] = measure.supply_power(time, rails[:1], start, stop) * 1e3
@@ -132,7 +216,6 @@ def figures(data, setting, ref_start):
     inside = (time >= start) & (time <= stop)
     result["vctrl_v"] = float(np.mean(data["v(vctrl)"][inside]))
 
-    # phases over the held cycles
     rising, falling = [], []
     for pin in PHASES:
         edges_up = measure.crossings(time, data[f"v({pin})"], half_vdd, +1)
@@ -151,7 +234,7 @@ def figures(data, setting, ref_start):
     result["duty_low_pct"] = min(duties)
     result["duty_high_pct"] = max(duties)
 
-    # sampler words, read just before each sampling edge, after the retiming edge
+    # words read just before each sampling edge, after the retiming edge
     sclk_edges = measure.crossings(time, data["v(xpll.sclk_buf)"], half_core, +1)
     sclk_edges = sclk_edges[(sclk_edges > start) & (sclk_edges <= stop)]
     bits = [data[f"v(q{index})"] for index in range(4)]
@@ -162,43 +245,137 @@ def figures(data, setting, ref_start):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, help="corner when run by hand")
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES + HELD,
-                        help="reference cycles after the first reference edge")
-    args = parser.parse_args(argv)
-    setting = spice.setting("loop", args.corner)
+def in_lock_check(errors, counts, ndiv, c1_start, c1_end, window=50e-12, tail=5):
+    """Decision on the transistor cycles of the two-run form.
 
-    band, vlock, kvco = choose_band(setting)
-    spice.printed("band", band)
-    spice.printed("vctrl_preset_v", vlock)
-    spice.printed("kvco_ghz_per_v", kvco / 1e9)
+    They start with fb lagging ref inside the lock window. They pass when every fb period
+    holds exactly ndiv oscillator cycles, the filter's integrating plate rises (a lagging
+    fb must speed the oscillator up), the error shrinks, and the last `tail` errors lie
+    within the window.
+    """
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    if errors.size < tail + 1 or counts.size == 0:
+        raise measure.MeasureError("too few cycles for the in-lock check")
+    count_ok = bool(np.all(counts == ndiv))
+    sign_ok = bool(errors[0] > 0 and c1_end > c1_start and abs(errors[-1]) < abs(errors[0]))
+    tail_errors = errors[-tail:]
+    held_ok = bool(np.all(np.isfinite(tail_errors)) and np.all(np.abs(tail_errors) <= window))
+    return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "held_ok": int(held_ok),
+            "passed": int(count_ok and sign_ok and held_ok)}
 
-    # timing run: reference held low, so the first fb edge marks where the phase error starts
-    timing = spice.run(deck(setting, band, vlock, ref_delay=1.0, stop=TIMING_RUN),
-                       setting.folder / "timing", "loop")
-    first = read_raw(setting.folder / "timing" / "loop.raw")
-    fb_edges = measure.crossings(first["time"], first["v(xpll.fb)"], setting.vcore / 2, +1)
+
+def timing_run(setting, band, vlock, folder):
+    run = spice.run(deck(setting, band, vlock, ref_delay=1.0, stop=TIMING_RUN), folder, "loop")
+    data = read_raw(folder / "loop.raw")
+    fb_edges = measure.crossings(data["time"], data["v(xpll.fb)"], setting.vcore / 2, +1)
     fb_edges = fb_edges[fb_edges > 2e-9]
     if fb_edges.size == 0:
-        raise measure.MeasureError("no feedback edge in the timing run")
-    spice.printed("timing_run_cpu_s", timing.cpu_seconds)
-    spice.printed("timing_run_steps", timing.timepoints)
-    ref_start = float(fb_edges[0] - PHASE_ERROR)
-    stop = ref_start + args.cycles * REF_PERIOD + REF_PERIOD / 4
-    spice.printed("estimated_cpu_min", timing.cpu_seconds * stop / TIMING_RUN / 60)
+        raise measure.MeasureError(f"no feedback edge in the timing run in {folder}")
+    return run, float(fb_edges[0])
 
+
+def report(figures, prefix=""):
+    for name, value in figures.items():
+        if not (isinstance(value, float) and math.isnan(value)):
+            spice.printed(prefix + name, value)
+
+
+def whole_run(setting, band, vlock, ref_start, cycles):
+    stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
     run = spice.run(deck(setting, band, vlock, ref_delay=ref_start, stop=stop),
                     setting.folder / "main", "loop")
     data = read_raw(setting.folder / "main" / "loop.raw")
-    result = figures(data, setting, ref_start)
-    for name, value in result.items():
-        if not (isinstance(value, float) and math.isnan(value)):
-            spice.printed(name, value)
-    spice.printed("run_us", stop * 1e6)
-    spice.printed("cpu_min", run.cpu_seconds / 60)
-    spice.printed("time_steps", run.timepoints)
+    figures, ref_edges, _, _ = lock_figures(data, setting, ref_start, "v(xpll.fb)")
+    figures.update(phase_figures(data, setting, ref_edges[-HELD - 1], ref_edges[-1]))
+    figures["run_us"] = stop * 1e6
+    figures["cpu_min"] = run.cpu_seconds / 60
+    figures["time_steps"] = run.timepoints
+    return figures
+
+
+def two_runs(setting, band, volts, freqs, vlock, cycles):
+    """The settling run, then ten transistor cycles started in lock; figures name their run."""
+    ref_start = 5e-9
+    stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
+    settling = spice.run(settling_deck(setting, volts, freqs, vlock, ref_start, stop),
+                         setting.folder / "settling", "settling")
+    data = read_raw(setting.folder / "settling" / "settling.raw")
+    figures, ref_edges, _, _ = lock_figures(data, setting, ref_start, "v(fb)")
+    held = (data["time"] >= ref_edges[-HELD - 1]) & (data["time"] <= ref_edges[-1])
+    vlock_settled = float(np.mean(data["v(xfilter.zero)"][held]))
+    result = {f"settling_{name}": value for name, value in figures.items()}
+    result["settling_vctrl_v"] = vlock_settled
+    result["settling_cpu_min"] = settling.cpu_seconds / 60
+
+    # transistor cycles, preset at the settled vctrl, fb 50 ps behind ref
+    timing, first_fb = timing_run(setting, band, vlock_settled, setting.folder / "timing_in_lock")
+    result["in_lock_timing_cpu_min"] = timing.cpu_seconds / 60
+    ref_start = first_fb - IN_LOCK_ERROR
+    stop = ref_start + IN_LOCK_CYCLES * REF_PERIOD + REF_PERIOD / 4
+    run = spice.run(deck(setting, band, vlock_settled, ref_delay=ref_start, stop=stop),
+                    setting.folder / "in_lock", "loop")
+    data = read_raw(setting.folder / "in_lock" / "loop.raw")
+    time = data["time"]
+    half_core = setting.vcore / 2
+    ref_edges = measure.crossings(time, data["v(ref)"], half_core, +1)
+    ref_edges = ref_edges[ref_edges >= ref_start - 1e-12]
+    fb_edges = measure.crossings(time, data["v(xpll.fb)"], half_core, +1)
+    fb_edges = fb_edges[fb_edges >= ref_edges[0] - REF_PERIOD / 2]
+    errors, slips, _ = measure.phase_errors(ref_edges, fb_edges)
+    c0_edges = measure.crossings(time, data["v(c0)"], setting.vdd / 2, +1)
+    counts = measure.counts_between(fb_edges, c0_edges)
+    plate = data["v(xpll.xfilter.zero)"]
+    check = in_lock_check(errors, counts, N, float(plate[0]), float(plate[-1]))
+    result.update({f"in_lock_{name}": value for name, value in check.items()})
+    result["in_lock_slips"] = slips
+    result["in_lock_first_error_ps"] = float(errors[0]) * 1e12
+    result["in_lock_last_error_ps"] = float(errors[-1]) * 1e12
+    result["in_lock_counts_min"] = int(np.min(counts))
+    result["in_lock_counts_max"] = int(np.max(counts))
+    result.update({f"in_lock_{name}": value for name, value in
+                   phase_figures(data, setting, ref_edges[0], ref_edges[-1]).items()})
+    result["in_lock_cpu_min"] = run.cpu_seconds / 60
+    result["in_lock_time_steps"] = run.timepoints
+
+    # the rows read these names
+    result["locked"] = int(figures["locked"] == 1 and check["passed"] == 1)
+    result["power_mw"] = result["in_lock_power_mw"]
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=None, help="corner when run by hand")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES + HELD,
+                        help="reference cycles after the first reference edge")
+    parser.add_argument("--form", choices=("auto", "whole", "two"), default="auto",
+                        help="whole transistor run, two-run form, or chosen by the timing run")
+    args = parser.parse_args(argv)
+    setting = spice.setting("loop", args.corner)
+
+    band, volts, freqs = choose_band(setting)
+    vlock = vctrl_at(RATE, volts, freqs)
+    spice.printed("band", band)
+    spice.printed("vctrl_preset_v", vlock)
+    spice.printed("kvco_ghz_per_v", (freqs[-1] - freqs[0]) / (volts[-1] - volts[0]) / 1e9)
+
+    # timing run: reference held low, so the first fb edge marks where the phase error starts
+    timing, first_fb = timing_run(setting, band, vlock, setting.folder / "timing")
+    ref_start = first_fb - PHASE_ERROR
+    stop = ref_start + args.cycles * REF_PERIOD + REF_PERIOD / 4
+    estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
+    spice.printed("timing_run_cpu_min", timing.cpu_seconds / 60)
+    spice.printed("timing_run_steps", timing.timepoints)
+    spice.printed("whole_run_estimate_cpu_min", estimate)
+
+    whole = args.form == "whole" or (args.form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
+    if whole:
+        spice.printed("form", 1)
+        report(whole_run(setting, band, vlock, ref_start, args.cycles))
+    else:
+        spice.printed("form", 2)
+        report(two_runs(setting, band, volts, freqs, vlock, args.cycles))
     return 0
 
 

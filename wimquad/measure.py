@@ -213,6 +213,17 @@ def duty_cycle(rising, falling):
     return float(np.sum(highs) / np.sum(periods))
 
 
+def counts_between(marks, edges):
+    """Number of edges in each interval from one mark to the next."""
+    marks = np.asarray(marks, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if marks.size < 2:
+        raise MeasureError("fewer than two marks")
+    if np.any(np.diff(marks) <= 0):
+        raise MeasureError("marks do not advance")
+    return np.diff(np.searchsorted(edges, marks, side="left"))
+
+
 def sampled_words(sclk_time, bits_time, bits, level, delay):
     """Words read from the sampler outputs at each sclk edge time plus a delay.
 

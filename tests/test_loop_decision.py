@@ -1,0 +1,47 @@
+import numpy as np
+import pytest
+
+from wimquad.loop import in_lock_check, vctrl_at
+from wimquad.measure import MeasureError
+
+
+def test_in_lock_check_passes_a_correcting_loop():
+    errors = np.array([50, 35, 22, 14, 9, 6, 4, 3, 2, 1]) * 1e-12
+    result = in_lock_check(errors, [24] * 9, 24, 0.680, 0.681)
+    assert result == {"count_ok": 1, "sign_ok": 1, "held_ok": 1, "passed": 1}
+
+
+def test_in_lock_check_catches_a_wrong_count():
+    errors = np.linspace(50e-12, 1e-12, 10)
+    result = in_lock_check(errors, [24, 24, 23, 24], 24, 0.680, 0.681)
+    assert result["count_ok"] == 0
+    assert result["passed"] == 0
+
+
+def test_in_lock_check_catches_the_wrong_sign():
+    errors = np.linspace(50e-12, 1e-12, 10)
+    # a lagging fb that pulls the integrating plate down is a swapped pump
+    assert in_lock_check(errors, [24] * 9, 24, 0.681, 0.680)["sign_ok"] == 0
+    # an error that grows is no correction either
+    growing = np.linspace(20e-12, 45e-12, 10)
+    assert in_lock_check(growing, [24] * 9, 24, 0.680, 0.681)["sign_ok"] == 0
+
+
+def test_in_lock_check_catches_a_late_error_of_either_sign():
+    for sign in (+1, -1):
+        errors = np.linspace(50e-12, 1e-12, 10)
+        errors[-2] = sign * 60e-12
+        assert in_lock_check(errors, [24] * 9, 24, 0.680, 0.681)["held_ok"] == 0
+
+
+def test_in_lock_check_needs_cycles():
+    with pytest.raises(MeasureError):
+        in_lock_check([50e-12, 10e-12], [24], 24, 0.68, 0.69)
+
+
+def test_vctrl_at_interpolates_and_extrapolates():
+    volts = np.array([0.4, 0.5, 0.6])
+    freqs = np.array([2.0e9, 2.2e9, 2.4e9])
+    assert vctrl_at(2.1e9, volts, freqs) == pytest.approx(0.45)
+    assert vctrl_at(2.5e9, volts, freqs) == pytest.approx(0.65)
+    assert vctrl_at(1.9e9, volts, freqs) == pytest.approx(0.35)
