@@ -81,3 +81,56 @@ Findings on the plan
        Q dummy.
      - Divider block bench with its real loads, division up to 10% above the
        ring's highest frequency, clock-pair Vds.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan raised four more cases. Each was checked with the
+shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - R1
+     - A band chosen at one temperature end runs out of tuning range at the
+       other, because the V-to-I threshold moves about 0.1 V over temperature.
+     - high
+     - Did not hold for this design: the ring's delay follows the ratio of
+       itune to ilatch, which come from the same V-to-I converter, so the
+       threshold shift cancels to first order. DRIFT_RESULT
+     - Oscillator bench at every corner: band 4 is kept, the die is taken to
+       the other temperature end, and the vctrl needed for the same frequency
+       is printed (``drift_vctrl_abs_mv``), held by a goal of at most 60 mV.
+   * - R2
+     - With vctrl collapsed to 0 V the ring stops, and the self-oscillating
+       first divider (3.15 GHz equivalent at tt, 5.64 GHz at slow) holds the
+       loop down.
+     - high
+     - Fixed: a fixed part of itune keeps the ring running at vctrl = 0 V,
+       below the band's lowest frequency, so fb falls below the reference and
+       the pump drives vctrl back up.
+     - Oscillator bench at every corner: bands 0 and 7 at vctrl = 0 V
+       (``stopped_at_vctrl0``), held by a goal of 0. Releasing hold once with
+       dn saturated is later work with the logic.
+   * - R3
+     - A trim step learnt from one or two moves is no larger than the counting
+       noise, so the dead band can be wrong by 100%.
+     - medium
+     - Not built yet: the rule (measure the step from a 16-code move of one
+       phase, averaged, and bound it by the phase buffer's simulated step)
+       is part of the logic's description on the pending list.
+     - Later work: logic bench and model.
+   * - R4
+     - The free-running sclk drifts into a forbidden ratio zone during a trim
+       that takes 10 to 20 ms.
+     - medium
+     - Not built yet: the rule (count reference cycles in every decision and
+       discard any decision whose sclk ratio lies in or next to a forbidden
+       zone) is part of the logic's description on the pending list.
+     - Later work: logic bench and model with a drifting sclk.

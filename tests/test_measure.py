@@ -236,3 +236,14 @@ def test_counts_between_rejects_bad_marks():
         measure.counts_between([1.0], [0.5])
     with pytest.raises(MeasureError):
         measure.counts_between([2.0, 1.0], [0.5])
+
+
+def test_drift_known_answer_and_sign():
+    from wimquad.osc import drift
+    # hotter ring runs slow: the same frequency needs a higher vctrl
+    assert drift((0.52, 0.68), (2.0e9, 2.2e9), 2.15e9) == pytest.approx(0.64)
+    assert drift((0.52, 0.68), (2.0e9, 2.2e9), 2.05e9) == pytest.approx(0.56)
+    with pytest.raises(MeasureError):
+        drift((0.52, 0.68), (2.2e9, 2.0e9), 2.1e9)
+    with pytest.raises(MeasureError):
+        drift((0.52, 0.68), (math.nan, 2.0e9), 2.1e9)

@@ -14,6 +14,8 @@ SHARES = (0.3, 0.5, 0.7)
 STOP = 7e-9
 SETTLE = 2.5e-9
 STEP = 4e-12
+# band held while the temperature moves
+DRIFT_BAND = 4
 
 
 def trims(code=0):
@@ -23,7 +25,10 @@ def trims(code=0):
 
 
 def deck(setting, runs, title="oscillator tuning with its loads"):
-    """One deck of transient runs, each a (name, band, vctrl) that writes name.raw."""
+    """One deck of transient runs, each a (name, band, vctrl[, temperature]) that writes name.raw.
+
+    Runs at another temperature must come last.
+    """
     trim_nodes = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
     lines = [
         title,
@@ -66,7 +71,11 @@ def deck(setting, runs, title="oscillator tuning with its loads"):
         ".control",
         "set filetype=binary",
     ]
-    for name, band, vctrl in runs:
+    temperature = setting.temp
+    for name, band, vctrl, *other in runs:
+        if other and other[0] != temperature:
+            temperature = other[0]
+            lines.append(f"option temp={temperature:g}")
         bits = [(band >> bit) & 1 for bit in range(3)]
         for bit, level in enumerate(bits):
             lines.append(f"alter vband{bit} dc={level * setting.vcore:.4f}")
@@ -85,22 +94,37 @@ def ring_frequency(path, settle=SETTLE):
     )
 
 
-def sweep(setting, bands=BANDS, shares=SHARES, extra=()):
-    """Frequency of every band at each vctrl; extra adds (band, vctrl) points."""
+def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=()):
+    """Frequency of every band at each vctrl.
+
+    extra adds (band, vctrl) points and heated adds (band, vctrl, temperature) points,
+    keyed (band, vctrl) and (band, vctrl, temperature).
+    """
     runs = []
     for band in bands:
         for index, share in enumerate(shares):
             runs.append((f"osc_b{band}_v{index}", band, share * setting.vcore))
     for band, vctrl in extra:
         runs.append((f"osc_b{band}_x{vctrl:.3f}".replace(".", "p"), band, vctrl))
+    for band, vctrl, temperature in heated:
+        runs.append((f"osc_b{band}_x{vctrl:.3f}_t{temperature:g}".replace(".", "p"), band, vctrl, temperature))
     result = spice.run(deck(setting, runs), setting.folder, "osc")
     frequencies = {}
-    for name, band, vctrl in runs:
+    for name, band, vctrl, *other in runs:
+        key = (band, round(vctrl, 4), *other)
         try:
-            frequencies[(band, round(vctrl, 4))] = ring_frequency(setting.folder / f"{name}.raw")
+            frequencies[key] = ring_frequency(setting.folder / f"{name}.raw")
         except measure.MeasureError:
-            frequencies[(band, round(vctrl, 4))] = math.nan
+            frequencies[key] = math.nan
     return frequencies, result
+
+
+def drift(volts, freqs, target):
+    """vctrl at which a two-point tuning line reaches the target frequency."""
+    (v0, v1), (f0, f1) = volts, freqs
+    if not all(map(math.isfinite, (f0, f1))) or f1 <= f0:
+        raise measure.MeasureError("the tuning line at the other temperature does not rise")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
 def main(argv=None):
@@ -112,7 +136,11 @@ def main(argv=None):
     high_v = SHARES[-1] * setting.vcore
     mid_v = SHARES[1] * setting.vcore
     extra = [(0, 0.0), (7, 0.0)]
-    frequencies, result = sweep(setting, extra=extra)
+    # band chosen at this corner's temperature, then the die heated or cooled to the other end
+    other_temp = -40.0 if setting.temp > 60 else 105.0
+    span = 0.08
+    heated = [(DRIFT_BAND, mid_v - span, other_temp), (DRIFT_BAND, mid_v + span, other_temp)]
+    frequencies, result = sweep(setting, extra=extra, heated=heated)
 
     failed = False
     bands = []
@@ -136,6 +164,12 @@ def main(argv=None):
         spice.printed(f"f_b{band}_vctrl0_ghz", 0.0 if math.isnan(value) else value / 1e9)
     stopped = sum(math.isnan(frequencies[(band, round(v, 4))]) for band, v in extra)
     spice.printed("stopped_at_vctrl0", stopped)
+    target = frequencies[(DRIFT_BAND, round(mid_v, 4))]
+    line = [frequencies[(band, round(v, 4), t)] for band, v, t in heated]
+    moved = drift((mid_v - span, mid_v + span), line, target) - mid_v
+    spice.printed("drift_temp_c", other_temp)
+    spice.printed("drift_vctrl_mv", moved * 1e3)
+    spice.printed("drift_vctrl_abs_mv", abs(moved) * 1e3)
     if failed:
         return 1
     chain = measure.band_chain(bands)

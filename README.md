@@ -1,0 +1,48 @@
+# wimquad
+
+wimquad is a quadrature clock PLL IP on IHP SG13G2. It multiplies a 100 MHz reference by 24, 28 or 32 and hands four phases, c0, c90, c180 and c270, at 2.4, 2.8 or 3.2 GHz to the strobe and data samplers of a stacked-memory base die. Each phase drives its own sense-amplifier sampler, clocked by a free-running sampling clock of about 97 MHz, so that the code-density histogram of the four sampled bits measures every phase spacing on its own. A six-bit signed delay trim in each phase buffer then corrects it.
+
+```
+          +-----+ up/dn +------+  vctrl  +-----+ itune  +------+ ip,in  +-----------+
+ ref ---->| pfd |------>| pump |----+--->| v2i |------->| ring |-qp,qn->| phbuf x4  |--> c0 c90 c180 c270
+          +-----+       +------+    |    +-----+ ilatch +------+        +-----------+         |
+             ^                  [filter]                band[2:0] |         trim[5:0] x4       v
+             | fb  +------+  +------+  +------+                   |                     +-----------+
+             +-----| divn |<-| div2 |<-| div2 |<------------------+ (dummy div2 on Q)   | sampler x4|<-- sclk
+                   +------+  +------+  +------+                                         +-----------+
+                   ndiv[1:0]                                                                  | q[3:0]
+```
+
+The loop is an integer-N charge-pump PLL. A tri-state detector drives a current-steering pump of 100 uA with a replica-held dump node. The second-order filter of rppd and cap_cmim feeds a degenerated NMOS V-to-I converter, whose current tunes a two-stage latched-CML npn13G2 ring with eight switched-capacitor bands. Two CML divide-by-2 stages with AC-coupled NMOS clock pairs and a static CMOS divide-by-6, 7 or 8 close the loop. The ring, the CML dividers and the phase buffers run from vdd (1.5 V), the rest from vcore (1.2 V).
+
+## Results
+
+Every figure below comes from the schematic netlists (no layout is drawn yet). Each names the run that made it.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with numpy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run signoff/wimquad.toml` counts as signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+## Use
+
+On a fresh machine these two commands do all set-up and run:
+
+| Command | What it does |
+|---|---|
+| `make loop` | Installs the Python packages, netlists every cell from xschem, runs the transistor loop at the typical corner (band choice, timing run, then the whole run or the two-run form) and prints lock, power and phase spacings, then writes the tuning and lock plots to `doc/plots/`. |
+| `make test` | Installs the Python packages and runs the unit tests of the measurement code. |
+
+`bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. `make bench-NAME` runs the block bench `benches/NAME_tb.sp` at the typical corner.
+
+| Folder | Contents |
+|---|---|
+| `cells/NAME/` | xschem schematic and symbol of each leaf block |
+| `cells/wimquad.spice` | hand-written top level with the estimated route loads |
+| `benches/` | block testbenches and the behavioural development loop |
+| `wimquad/` | bench scripts (oscillator, loop, plots) and the waveform measurements |
+| `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
+| `doc/` | design review, design notes and plots |
