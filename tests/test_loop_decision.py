@@ -45,3 +45,31 @@ def test_vctrl_at_interpolates_and_extrapolates():
     assert vctrl_at(2.1e9, volts, freqs) == pytest.approx(0.45)
     assert vctrl_at(2.5e9, volts, freqs) == pytest.approx(0.65)
     assert vctrl_at(1.9e9, volts, freqs) == pytest.approx(0.35)
+
+
+def test_reference_source_edges_and_levels():
+    from wimquad.loop import reference_source
+    text = reference_source([5e-9, 8e-9, 18e-9], 1.2)
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    # each rising edge starts low at its time and is high 50 ps later
+    for rise in (5e-9, 8e-9, 18e-9):
+        index = times.index(pytest.approx(rise))
+        assert levels[index] == 0.0 and levels[index + 1] == 1.2
+        assert times[index + 1] - rise == pytest.approx(50e-12)
+    # the short first period keeps half of it high
+    assert times[times.index(pytest.approx(5e-9)) + 2] == pytest.approx(6.5e-9)
+
+
+def test_reference_source_without_edges_is_low():
+    from wimquad.loop import reference_source
+    assert reference_source([], 1.2).endswith("dc 0")
+
+
+def test_reference_source_rejects_edges_out_of_order():
+    from wimquad.loop import reference_source
+    with pytest.raises(MeasureError):
+        reference_source([8e-9, 5e-9], 1.2)
+    with pytest.raises(MeasureError):
+        reference_source([5e-9, 5.05e-9], 1.2)

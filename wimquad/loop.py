@@ -27,8 +27,9 @@ SETTLE_CYCLES = 60
 TIMING_RUN = 20e-9
 STEPS_PER_CYCLE = 50
 WHOLE_RUN_LIMIT_MIN = 30
-# the transistor cycles of the two-run form start 50 ps off, inside the lock window
-IN_LOCK_ERROR = 50e-12
+# the transistor cycles of the two-run form start about 50 ps off at the pin, inside the
+# lock window; the pin crosses vcore/2 some 28 ps after the source's edge starts
+IN_LOCK_ERROR = 80e-12
 IN_LOCK_CYCLES = 10
 PHASES = ("c0", "c90", "c180", "c270")
 TRIMS = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
@@ -69,9 +70,28 @@ def vctrl_at(rate, volts, freqs):
     return float(volts[end] + (rate - freqs[end]) / slope)
 
 
-def sources(setting, ref_delay, stop):
+def reference_source(edges, vcore, edge=50e-12):
+    """Reference source with rising edges at the given times, 50 ps edges, high half a period."""
+    if len(edges) == 0:
+        return "vrefsrc refsrc 0 dc 0"
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else rise + REF_PERIOD
+        high = min(REF_PERIOD / 2, (following - rise) / 2)
+        if high <= 2 * edge or rise <= points[-1][0]:
+            raise measure.MeasureError("reference edges are too close together")
+        points += [(rise, 0.0), (rise + edge, vcore), (rise + high, vcore), (rise + high + edge, 0.0)]
+    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"vrefsrc refsrc 0 pwl({text})"
+
+
+def periodic(first, stop):
+    """Reference edges every period from first to stop."""
+    return list(np.arange(first, stop, REF_PERIOD))
+
+
+def sources(setting, ref_edges):
     """Supplies, iref and the two clocks through 200 ohm with 50 ps edges."""
-    half_ref = REF_PERIOD / 2 - 50e-12
     half_sclk = SCLK_PERIOD / 2 - 50e-12
     return [
         "vdd vdd 0 {vdd}",
@@ -80,15 +100,15 @@ def sources(setting, ref_delay, stop):
         "riref iref 0 1meg",
         "",
         "* reference and sampling clock through 200 ohm, 50 ps edges",
-        f"vrefsrc refsrc 0 pulse(0 {{vcore}} {ref_delay:.6g} 50p 50p {half_ref:.6g} {REF_PERIOD:.6g})",
+        reference_source(ref_edges, setting.vcore),
         "rref refsrc ref 200",
         f"vsclksrc sclksrc 0 pulse(0 {{vcore}} 3n 50p 50p {half_sclk:.6g} {SCLK_PERIOD:.6g})",
         "rsclk sclksrc sclk 200",
     ]
 
 
-def deck(setting, band, vlock, ref_delay, stop, ndiv=N):
-    """The whole transistor deck, preset at vlock, reference first rising at ref_delay."""
+def deck(setting, band, vlock, ref_edges, stop, ndiv=N):
+    """The whole transistor deck, preset at vlock, with reference rising edges at ref_edges."""
     low, high = NDIV[ndiv]
     band_bits = [(band >> bit) & 1 for bit in range(3)]
     tmax = 1 / (STEPS_PER_CYCLE * RATE)
@@ -102,7 +122,7 @@ def deck(setting, band, vlock, ref_delay, stop, ndiv=N):
         f'.include "{ROOT / "cells" / "wimquad.spice"}"',
         "",
     ]
-    lines += sources(setting, ref_delay, stop)
+    lines += sources(setting, ref_edges)
     lines += ["", "* preset codes", "vhold hold 0 dc 0"]
     lines += [f"vband{bit} band{bit} 0 dc {level * setting.vcore:.4f}" for bit, level in enumerate(band_bits)]
     lines += [f"vndiv0 ndiv0 0 dc {low * setting.vcore:.4f}", f"vndiv1 ndiv1 0 dc {high * setting.vcore:.4f}"]
@@ -147,7 +167,7 @@ def settling_deck(setting, volts, freqs, vlock, ref_delay, stop, ndiv=N):
         f'.include "{setting.netlist}"',
         "",
     ]
-    lines += sources(setting, ref_delay, stop)[:-2]
+    lines += sources(setting, periodic(ref_delay, stop))[:-2]
     lines += [
         "",
         "xpfd ref fb up upb dn dnb vcore 0 pfd",
@@ -265,14 +285,30 @@ def in_lock_check(errors, counts, ndiv, c1_start, c1_end, window=50e-12, tail=5)
             "passed": int(count_ok and sign_ok and held_ok)}
 
 
-def timing_run(setting, band, vlock, folder):
-    run = spice.run(deck(setting, band, vlock, ref_delay=1.0, stop=TIMING_RUN), folder, "loop")
+def first_fb_edge(folder, setting, after):
     data = read_raw(folder / "loop.raw")
     fb_edges = measure.crossings(data["time"], data["v(xpll.fb)"], setting.vcore / 2, +1)
-    fb_edges = fb_edges[fb_edges > 2e-9]
+    fb_edges = fb_edges[fb_edges > after]
     if fb_edges.size == 0:
-        raise measure.MeasureError(f"no feedback edge in the timing run in {folder}")
-    return run, float(fb_edges[0])
+        raise measure.MeasureError(f"no feedback edge after {after:g} s in {folder}")
+    return float(fb_edges[0])
+
+
+def timing_run(setting, band, vlock, folder):
+    """Time 20 ns of the whole deck, and find the divider's first two fb edges.
+
+    The dividers start from an arbitrary count, so the second fb edge can follow the first
+    by a few nanoseconds. A detector left waiting between them would pump for that long, so
+    the reference gets one edge just before the first fb edge, and the preset phase error
+    starts at the second. The first run, with no reference, gives the first edge; a second
+    run, with that reference edge alone, gives the second.
+    """
+    run = spice.run(deck(setting, band, vlock, [], TIMING_RUN), folder / "first", "loop")
+    first = first_fb_edge(folder / "first", setting, 1e-9)
+    start = first - IN_LOCK_ERROR
+    spice.run(deck(setting, band, vlock, [start], first + 1.5 * REF_PERIOD), folder / "second", "loop")
+    second = first_fb_edge(folder / "second", setting, first + 0.5e-9)
+    return run, start, second
 
 
 def report(figures, prefix=""):
@@ -281,10 +317,10 @@ def report(figures, prefix=""):
             spice.printed(prefix + name, value)
 
 
-def whole_run(setting, band, vlock, ref_start, cycles):
+def whole_run(setting, band, vlock, start, ref_start, cycles):
     stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
-    run = spice.run(deck(setting, band, vlock, ref_delay=ref_start, stop=stop),
-                    setting.folder / "main", "loop")
+    edges = [start] + periodic(ref_start, stop)
+    run = spice.run(deck(setting, band, vlock, edges, stop), setting.folder / "main", "loop")
     data = read_raw(setting.folder / "main" / "loop.raw")
     figures, ref_edges, _, _ = lock_figures(data, setting, ref_start, "v(xpll.fb)")
     figures.update(phase_figures(data, setting, ref_edges[-HELD - 1], ref_edges[-1]))
@@ -309,12 +345,12 @@ def two_runs(setting, band, volts, freqs, vlock, cycles):
     result["settling_cpu_min"] = settling.cpu_seconds / 60
 
     # transistor cycles, preset at the settled vctrl, fb 50 ps behind ref
-    timing, first_fb = timing_run(setting, band, vlock_settled, setting.folder / "timing_in_lock")
+    timing, start, second_fb = timing_run(setting, band, vlock_settled, setting.folder / "timing_in_lock")
     result["in_lock_timing_cpu_min"] = timing.cpu_seconds / 60
-    ref_start = first_fb - IN_LOCK_ERROR
+    ref_start = second_fb - IN_LOCK_ERROR
     stop = ref_start + IN_LOCK_CYCLES * REF_PERIOD + REF_PERIOD / 4
-    run = spice.run(deck(setting, band, vlock_settled, ref_delay=ref_start, stop=stop),
-                    setting.folder / "in_lock", "loop")
+    edges = [start] + periodic(ref_start, stop)
+    run = spice.run(deck(setting, band, vlock_settled, edges, stop), setting.folder / "in_lock", "loop")
     data = read_raw(setting.folder / "in_lock" / "loop.raw")
     time = data["time"]
     half_core = setting.vcore / 2
@@ -361,8 +397,8 @@ def main(argv=None):
     spice.printed("kvco_ghz_per_v", (freqs[-1] - freqs[0]) / (volts[-1] - volts[0]) / 1e9)
 
     # timing run: reference held low, so the first fb edge marks where the phase error starts
-    timing, first_fb = timing_run(setting, band, vlock, setting.folder / "timing")
-    ref_start = first_fb - PHASE_ERROR
+    timing, start, second_fb = timing_run(setting, band, vlock, setting.folder / "timing")
+    ref_start = second_fb - PHASE_ERROR
     stop = ref_start + args.cycles * REF_PERIOD + REF_PERIOD / 4
     estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
     spice.printed("timing_run_cpu_min", timing.cpu_seconds / 60)
@@ -372,7 +408,7 @@ def main(argv=None):
     whole = args.form == "whole" or (args.form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
     if whole:
         spice.printed("form", 1)
-        report(whole_run(setting, band, vlock, ref_start, args.cycles))
+        report(whole_run(setting, band, vlock, start, ref_start, args.cycles))
     else:
         spice.printed("form", 2)
         report(two_runs(setting, band, volts, freqs, vlock, args.cycles))
