@@ -107,7 +107,7 @@ def sources(setting, ref_edges):
     ]
 
 
-def deck(setting, band, vlock, ref_edges, stop, ndiv=N):
+def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=False):
     """The whole transistor deck, preset at vlock, with reference rising edges at ref_edges."""
     low, high = NDIV[ndiv]
     band_bits = [(band >> bit) & 1 for bit in range(3)]
@@ -138,12 +138,13 @@ def deck(setting, band, vlock, ref_edges, stop, ndiv=N):
         "* preset vctrl on both filter plates, and the detector with up and dn low",
         f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.zero)={vlock:.5f}",
         f".ic v(xpll.xpfd.state_up)={setting.vcore:.3f} v(xpll.xpfd.state_dn)={setting.vcore:.3f}",
+        *nodeset,
         ".options method=trap",
-        f".save {vectors}",
+        ".save all" if save_all else f".save {vectors}",
         ".control",
         "set filetype=binary",
         f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}",
-        f"write loop.raw {vectors}",
+        "write loop.raw all" if save_all else f"write loop.raw {vectors}",
         "rusage all",
         ".endc",
         ".end",
@@ -285,6 +286,29 @@ def in_lock_check(errors, counts, ndiv, c1_start, c1_end, window=50e-12, tail=5)
             "passed": int(count_ok and sign_ok and held_ok)}
 
 
+def whole_deck_run(setting, band, vlock, ref_edges, stop, folder, nodeset=(), save_all=False):
+    """Run the whole deck; an operating point that fell back to a transient start fails,
+    because that start drops the preset."""
+    run = spice.run(deck(setting, band, vlock, ref_edges, stop, nodeset=nodeset, save_all=save_all),
+                    folder, "loop")
+    if "Transient op started" in run.log:
+        raise spice.SimulationError(f"{folder}: the operating point did not converge with the preset")
+    return run
+
+
+def operating_point(setting, band, vlock, folder):
+    """.nodeset lines from the preset operating point of the whole deck.
+
+    The dividers, latches and the dynamic detector make the operating point hard to find
+    from scratch, and whether gmin or source stepping succeeds changes from deck to deck.
+    Solved once and handed to every later run as its starting guess, it converges at once.
+    """
+    whole_deck_run(setting, band, vlock, [], 1e-13, folder, save_all=True)
+    data = read_raw(folder / "loop.raw")
+    return [f".nodeset {name}={values[0]:.6g}" for name, values in data.items()
+            if name.startswith("v(") and "#" not in name]
+
+
 def first_fb_edge(folder, setting, after):
     data = read_raw(folder / "loop.raw")
     fb_edges = measure.crossings(data["time"], data["v(xpll.fb)"], setting.vcore / 2, +1)
@@ -294,7 +318,7 @@ def first_fb_edge(folder, setting, after):
     return float(fb_edges[0])
 
 
-def timing_run(setting, band, vlock, folder):
+def timing_run(setting, band, vlock, folder, nodeset):
     """Time 20 ns of the whole deck, and find the divider's first two fb edges.
 
     The dividers start from an arbitrary count, so the second fb edge can follow the first
@@ -303,10 +327,10 @@ def timing_run(setting, band, vlock, folder):
     starts at the second. The first run, with no reference, gives the first edge; a second
     run, with that reference edge alone, gives the second.
     """
-    run = spice.run(deck(setting, band, vlock, [], TIMING_RUN), folder / "first", "loop")
+    run = whole_deck_run(setting, band, vlock, [], TIMING_RUN, folder / "first", nodeset)
     first = first_fb_edge(folder / "first", setting, 1e-9)
     start = first - IN_LOCK_ERROR
-    spice.run(deck(setting, band, vlock, [start], first + 1.5 * REF_PERIOD), folder / "second", "loop")
+    whole_deck_run(setting, band, vlock, [start], first + 1.5 * REF_PERIOD, folder / "second", nodeset)
     second = first_fb_edge(folder / "second", setting, first + 0.5e-9)
     return run, start, second
 
@@ -317,10 +341,10 @@ def report(figures, prefix=""):
             spice.printed(prefix + name, value)
 
 
-def whole_run(setting, band, vlock, start, ref_start, cycles):
+def whole_run(setting, band, vlock, start, ref_start, cycles, nodeset):
     stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
     edges = [start] + periodic(ref_start, stop)
-    run = spice.run(deck(setting, band, vlock, edges, stop), setting.folder / "main", "loop")
+    run = whole_deck_run(setting, band, vlock, edges, stop, setting.folder / "main", nodeset)
     data = read_raw(setting.folder / "main" / "loop.raw")
     figures, ref_edges, _, _ = lock_figures(data, setting, ref_start, "v(xpll.fb)")
     figures.update(phase_figures(data, setting, ref_edges[-HELD - 1], ref_edges[-1]))
@@ -330,7 +354,7 @@ def whole_run(setting, band, vlock, start, ref_start, cycles):
     return figures
 
 
-def two_runs(setting, band, volts, freqs, vlock, cycles):
+def two_runs(setting, band, volts, freqs, vlock, cycles, nodeset):
     """The settling run, then ten transistor cycles started in lock; figures name their run."""
     ref_start = 5e-9
     stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
@@ -345,12 +369,13 @@ def two_runs(setting, band, volts, freqs, vlock, cycles):
     result["settling_cpu_min"] = settling.cpu_seconds / 60
 
     # transistor cycles, preset at the settled vctrl, fb 50 ps behind ref
-    timing, start, second_fb = timing_run(setting, band, vlock_settled, setting.folder / "timing_in_lock")
+    timing, start, second_fb = timing_run(setting, band, vlock_settled, setting.folder / "timing_in_lock",
+                                          nodeset)
     result["in_lock_timing_cpu_min"] = timing.cpu_seconds / 60
     ref_start = second_fb - IN_LOCK_ERROR
     stop = ref_start + IN_LOCK_CYCLES * REF_PERIOD + REF_PERIOD / 4
     edges = [start] + periodic(ref_start, stop)
-    run = spice.run(deck(setting, band, vlock_settled, edges, stop), setting.folder / "in_lock", "loop")
+    run = whole_deck_run(setting, band, vlock_settled, edges, stop, setting.folder / "in_lock", nodeset)
     data = read_raw(setting.folder / "in_lock" / "loop.raw")
     time = data["time"]
     half_core = setting.vcore / 2
@@ -397,7 +422,8 @@ def main(argv=None):
     spice.printed("kvco_ghz_per_v", (freqs[-1] - freqs[0]) / (volts[-1] - volts[0]) / 1e9)
 
     # timing run: reference held low, so the first fb edge marks where the phase error starts
-    timing, start, second_fb = timing_run(setting, band, vlock, setting.folder / "timing")
+    nodeset = operating_point(setting, band, vlock, setting.folder / "operating_point")
+    timing, start, second_fb = timing_run(setting, band, vlock, setting.folder / "timing", nodeset)
     ref_start = second_fb - PHASE_ERROR
     stop = ref_start + args.cycles * REF_PERIOD + REF_PERIOD / 4
     estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
@@ -408,10 +434,10 @@ def main(argv=None):
     whole = args.form == "whole" or (args.form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
     if whole:
         spice.printed("form", 1)
-        report(whole_run(setting, band, vlock, start, ref_start, args.cycles))
+        report(whole_run(setting, band, vlock, start, ref_start, args.cycles, nodeset))
     else:
         spice.printed("form", 2)
-        report(two_runs(setting, band, volts, freqs, vlock, args.cycles))
+        report(two_runs(setting, band, volts, freqs, vlock, args.cycles, nodeset))
     return 0
 
 

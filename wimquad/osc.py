@@ -64,8 +64,6 @@ def deck(setting, runs, title="oscillator tuning with its loads"):
         lines.append(f"cload{phase} {pin} 0 60f")
     lines += [
         "",
-        "* the balanced operating point is metastable: start ip off it",
-        f".ic v(xosc.ip)={setting.vdd - 0.35:.3f}",
         ".save v(xosc.ip) v(xosc.in) v(xosc.qp) v(xosc.qn) i(vdd) i(vcore)",
         ".options method=trap",
         ".control",

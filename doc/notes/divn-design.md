@@ -36,22 +36,32 @@ An exhaustive check of the 16 counter states shows that every state enters the m
 
 ## Results
 
-All figures come from the schematic in the block testbench (benches/divn_tb.sp). The input is a sine of 300 mV peak to peak on each side with a common mode of vdd - 0.15 V, through 200 Ω per side, at 64 steps per input cycle with trap integration. fb drives a kit inverter (1u/0.5u) and 7 fF. A case counts as exact when each of eight fb periods after the first 30 input cycles lies within 0.05 input cycles of the division. The fmax scan steps by 0.4 GHz from 1.6 GHz and then by 0.1 GHz above the last pass.
+All figures come from the schematic in the block testbench (benches/divn_tb.sp, `make bench-divn` at tt, the same deck by hand at the other corners). The input is a sine of 300 mV peak to peak on each side with a common mode of vdd - 0.15 V, through 200 Ω per side, at 64 steps per input cycle with trap integration. fb drives a kit inverter (1u/0.5u) and 7 fF. Each run starts from counter state 0100, one of the slowest to enter the cycle. A case counts as exact when each of eight fb periods after the first 30 input cycles lies within 0.05 input cycles of the division. The fmax scan steps by 0.4 GHz from 1.6 GHz and then by 0.1 GHz above the last pass. The input capacitance is the imaginary part of the input admittance at the fundamental, taken from the pin voltage and the current through the 200 Ω resistor over the same eight fb periods at 0.8 GHz and divide by 8 (the method reads 10.0 fF for a plain 10 fF load).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Exact at 0.6, 0.8 and 1.2 GHz, all three codes | yes | yes | yes |
-| fmax, each code (GHz) | 3.5 | 2.3 | 4.8 |
-| fb duty, 6 / 7 / 8 (%) | 49.9 / 42.8 / 49.9 | 49.9 / 42.8 / 49.9 | 49.9 / 42.8 / 49.9 |
-| vcore current at 0.8 GHz, divide by 8 (mA) | 0.104 | 0.084 | 0.135 |
-| Power at 0.8 GHz, divide by 8 (mW) | 0.124 | 0.096 | 0.170 |
-| Input capacitance at 1 GHz, inp / inn (fF) | 5.1 / 5.0 | 5.4 / 5.2 | 1.2 / 1.4 |
-| Input cycles to the first good fb edge, divide by 8, from 1001 / 0101 / rest | 7.5 / 2.5 / 13.5 | 7.7 / 2.7 / 13.7 | 7.4 / 2.4 / 8.3 |
+| Exact at 0.6, 0.8 and 1.2 GHz, all three codes | yes | SLOW_EXACT | FAST_EXACT |
+| fmax, each code (GHz) | 3.5 | SLOW_FMAX | FAST_FMAX |
+| fb duty, 6 / 7 / 8 (%) | 49.9 / 42.8 / 49.9 | SLOW_DUTY | FAST_DUTY |
+| vcore current at 0.8 GHz, divide by 8 (mA) | 0.104 | SLOW_I | FAST_I |
+| Power at 0.8 GHz, divide by 8 (mW) | 0.124 | SLOW_P | FAST_P |
+| Input capacitance at 0.8 GHz, inp / inn (fF) | 4.6 / 4.6 | SLOW_C | FAST_C |
+| Input cycles to the first good fb edge, divide by 8, from 1001 / 0101 / rest | 6.5 / 2.5 / 13.5 | SLOW_START | FAST_START |
 
-The input capacitance is the imaginary part of the input admittance at 1 GHz, from an AC analysis at the bias point through the 200 Ω source resistor. The bias resistor, seen through the inverter gain and its phase lag, can add an inductive part, which is the likely reason that the fast corner reads lower. A hand estimate of the gate load alone (a 1u/2u gate with its Miller overlap, in series with 150 fF) gives 5 to 10 fF. The budget is 1 mW at tt and 0.8 GHz, and the speed target is 1.18 GHz at tt (1.5 GHz aimed for), about 0.97 GHz at slow and about 1.5 GHz at fast, so every corner divides with more than twice the needed frequency.
+The budget is 1 mW at tt and 0.8 GHz. The speed target is 1.18 GHz at tt (1.5 GHz aimed for), about 0.97 GHz at slow and about 1.5 GHz at fast.
+
+The crossings were run once with divide by 6 and 8 only and without the start-up cases.
+
+| Crossing | MOS, passives, temperature, vdd / vcore | fmax (GHz) | Power at 0.8 GHz (mW) |
+|---|---|---|---|
+CROSS_ROWS
 
 ## Known weaknesses
 
+- The operating point fails at ss and -40 °C unless clk and clkb are held at the rails for it (see the note on the lost operating point). The testbench does this with .ic and .nodeset, and a deck that instantiates divn needs the same.
+- At ss and -40 °C each first inverter carries only about 4 µA at its trip point, so fmax falls to 1.4 GHz there, the lowest of all cases.
 - The master and slave nodes are dynamic. With the input stopped the state can decay, so fb may give a stray edge when the input returns.
 - The bias resistors are 100 µm of rppd each, the largest parts of a layout.
+- The testbench drives 300 mV per side at every corner, although the second div2 gives about 240 mV at slow.
 - The 0.4/0.1 GHz scan reads fmax to 0.1 GHz and assumes that division fails above the first failing point.
+- The testbench takes about 15 minutes at tt, mostly in the fmax scans.

@@ -1,0 +1,9 @@
+# Sampler wrong words in the loop
+
+In the transistor loop at tt the four samplers read 19 words from c0 to c270 at 2.4 GHz, and 8 of them held a single high bit (1, 2, 4 or 8) where two adjacent phases must be high. The first sense amplifier kept its input pair connected to the regenerating nodes for about 1 ns after the clk edge, and it needed 200 to 500 ps to resolve near the threshold. A phase that toggles every 208 ps therefore took part in the decision with several of its edges, so the word was the outcome of a race and not of one sample.
+
+The input pair is now connected to the amplifier only during a window of about 60 ps after the clk edge. Two series switches (MS1, MS2) between the input drains and the amplifier open when the window closes, and two hold devices (MB1, MB2) then tie the cross-coupled pair to the clocked tail, so the decision regenerates from the imbalance built during the window and no later d edge can reach it. The window is made by four skewed inverters from clk inside the cell.
+
+A first version cut the window with a device in the common tail instead. A later rising d then pulled its output node down through the input device into the discharged tail node and turned an undecided latch over, so a phase that rose up to about 100 ps after the sampling instant still read 1. The switches in the drains remove that path.
+
+The testbench drives the four samplers with four phases at 3.2 GHz and at 2.4 GHz for 40 sclk cycles each and counts the words that differ from the d levels at the measured aperture.
