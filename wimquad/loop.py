@@ -30,6 +30,7 @@ WHOLE_RUN_LIMIT_MIN = 30
 # the transistor cycles of the two-run form start about 50 ps off at the pin, inside the
 # lock window; the pin crosses vcore/2 some 28 ps after the source's edge starts
 IN_LOCK_ERROR = 80e-12
+IN_LOCK_WINDOW = 1e-9
 IN_LOCK_CYCLES = 10
 PHASES = ("c0", "c90", "c180", "c270")
 TRIMS = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
@@ -382,12 +383,13 @@ def two_runs(setting, band, volts, freqs, vlock, cycles, nodeset):
     ref_edges = measure.crossings(time, data["v(ref)"], half_core, +1)
     ref_edges = ref_edges[ref_edges >= ref_start - 1e-12]
     fb_edges = measure.crossings(time, data["v(xpll.fb)"], half_core, +1)
-    fb_edges = fb_edges[fb_edges >= ref_edges[0] - REF_PERIOD / 2]
+    # the divider's start-up edge lies before the first periodic reference edge; leave it out
+    fb_edges = fb_edges[fb_edges >= ref_edges[0] - IN_LOCK_WINDOW]
     errors, slips, _ = measure.phase_errors(ref_edges, fb_edges)
     c0_edges = measure.crossings(time, data["v(c0)"], setting.vdd / 2, +1)
     counts = measure.counts_between(fb_edges, c0_edges)
-    plate = data["v(xpll.xfilter.zero)"]
-    check = in_lock_check(errors, counts, N, float(plate[0]), float(plate[-1]))
+    plate = np.interp([ref_edges[0], ref_edges[-1]], time, data["v(xpll.xfilter.zero)"])
+    check = in_lock_check(errors, counts, N, float(plate[0]), float(plate[1]))
     result.update({f"in_lock_{name}": value for name, value in check.items()})
     result["in_lock_slips"] = slips
     result["in_lock_first_error_ps"] = float(errors[0]) * 1e12
