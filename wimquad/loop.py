@@ -108,8 +108,11 @@ def sources(setting, ref_edges):
     ]
 
 
-def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=False):
-    """The whole transistor deck, preset at vlock, with reference rising edges at ref_edges."""
+def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=False, forced=False):
+    """The whole transistor deck, preset at vlock, with reference rising edges at ref_edges.
+
+    forced holds vctrl at vlock with a source in place of the preset, for an operating point.
+    """
     low, high = NDIV[ndiv]
     band_bits = [(band >> bit) & 1 for bit in range(3)]
     tmax = 1 / (STEPS_PER_CYCLE * RATE)
@@ -134,11 +137,26 @@ def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=Fal
         "+ c0 c90 c180 c270 q0 q1 q2 q3 vctrl vdd vcore 0 wimquad",
     ]
     lines += [f"cload_{pin} {pin} 0 60f" for pin in PHASES]
+    # the static divider's clocked stages sit half on at their trip points, where the solver
+    # fails; start it at count 0000 with its input stage resolved, just after an fb edge
+    high = f"{setting.vcore:.3f}"
     lines += [
         "",
-        "* preset vctrl on both filter plates, and the detector with up and dn low",
-        f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.zero)={vlock:.5f}",
-        f".ic v(xpll.xpfd.state_up)={setting.vcore:.3f} v(xpll.xpfd.state_dn)={setting.vcore:.3f}",
+        "* preset divider state",
+        f".ic v(xpll.xdivn.clk)=0 v(xpll.xdivn.clkb)={high} v(xpll.xdivn.square_p)={high}"
+        " v(xpll.xdivn.square_n)=0",
+        f".ic v(xpll.xdivn.q1n)={high} v(xpll.xdivn.q2)=0 v(xpll.xdivn.q3n)={high} v(xpll.xdivn.q4)=0",
+    ]
+    if forced:
+        lines += ["", f"vforce vctrl 0 dc {vlock:.5f}"]
+    else:
+        lines += [
+            "",
+            "* preset vctrl on both filter plates, and the detector with up and dn low",
+            f".ic v(vctrl)={vlock:.5f} v(xpll.xfilter.zero)={vlock:.5f}",
+            f".ic v(xpll.xpfd.state_up)={setting.vcore:.3f} v(xpll.xpfd.state_dn)={setting.vcore:.3f}",
+        ]
+    lines += [
         *nodeset,
         ".options method=trap",
         ".save all" if save_all else f".save {vectors}",
@@ -287,11 +305,12 @@ def in_lock_check(errors, counts, ndiv, c1_start, c1_end, window=50e-12, tail=5)
             "passed": int(count_ok and sign_ok and held_ok)}
 
 
-def whole_deck_run(setting, band, vlock, ref_edges, stop, folder, nodeset=(), save_all=False):
+def whole_deck_run(setting, band, vlock, ref_edges, stop, folder, nodeset=(), save_all=False,
+                   forced=False):
     """Run the whole deck; an operating point that fell back to a transient start fails,
     because that start drops the preset."""
-    run = spice.run(deck(setting, band, vlock, ref_edges, stop, nodeset=nodeset, save_all=save_all),
-                    folder, "loop")
+    text = deck(setting, band, vlock, ref_edges, stop, nodeset=nodeset, save_all=save_all, forced=forced)
+    run = spice.run(text, folder, "loop")
     if "Transient op started" in run.log:
         raise spice.SimulationError(f"{folder}: the operating point did not converge with the preset")
     return run
@@ -300,11 +319,12 @@ def whole_deck_run(setting, band, vlock, ref_edges, stop, folder, nodeset=(), sa
 def operating_point(setting, band, vlock, folder):
     """.nodeset lines from the preset operating point of the whole deck.
 
-    The dividers, latches and the dynamic detector make the operating point hard to find
-    from scratch, and whether gmin or source stepping succeeds changes from deck to deck.
-    Solved once and handed to every later run as its starting guess, it converges at once.
+    The ring's only operating point is its metastable balance, and the solver found it
+    only by chance with vctrl free behind its preset. With vctrl held by a source and the
+    divider preset it converges; handed to every later run as its starting guess, the
+    preset operating point then converges at once.
     """
-    whole_deck_run(setting, band, vlock, [], 1e-13, folder, save_all=True)
+    whole_deck_run(setting, band, vlock, [], 1e-13, folder, save_all=True, forced=True)
     data = read_raw(folder / "loop.raw")
     return [f".nodeset {name}={values[0]:.6g}" for name, values in data.items()
             if name.startswith("v(") and "#" not in name]
