@@ -40,13 +40,13 @@ All figures come from the schematic in the block testbench (benches/divn_tb.sp, 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Exact at 0.6, 0.8 and 1.2 GHz, all three codes | yes | SLOW_EXACT | FAST_EXACT |
-| fmax, each code (GHz) | 3.5 | SLOW_FMAX | FAST_FMAX |
-| fb duty, 6 / 7 / 8 (%) | 49.9 / 42.8 / 49.9 | SLOW_DUTY | FAST_DUTY |
-| vcore current at 0.8 GHz, divide by 8 (mA) | 0.104 | SLOW_I | FAST_I |
-| Power at 0.8 GHz, divide by 8 (mW) | 0.124 | SLOW_P | FAST_P |
-| Input capacitance at 0.8 GHz, inp / inn (fF) | 4.6 / 4.6 | SLOW_C | FAST_C |
-| Input cycles to the first good fb edge, divide by 8, from 1001 / 0101 / rest | 6.5 / 2.5 / 13.5 | SLOW_START | FAST_START |
+| Exact at 0.6, 0.8 and 1.2 GHz, all three codes | yes | yes | yes |
+| fmax, each code (GHz) | 3.5 | 2.3 | 4.8 |
+| fb duty, 6 / 7 / 8 (%) | 49.9 / 42.8 / 49.9 | 49.9 / 42.8 / 49.9 | 49.9 / 42.8 / 49.9 |
+| vcore current at 0.8 GHz, divide by 8 (mA) | 0.104 | 0.084 | 0.135 |
+| Power at 0.8 GHz, divide by 8 (mW) | 0.124 | 0.096 | 0.170 |
+| Input capacitance at 0.8 GHz, inp / inn (fF) | 4.6 / 4.6 | 3.2 / 3.2 | 8.1 / 8.1 |
+| Input cycles to the first good fb edge, divide by 8, from 1001 / 0101 / rest | 6.5 / 2.5 / 13.5 | 6.7 / 2.7 / 13.7 | 6.4 / 2.4 / 8.3 |
 
 The budget is 1 mW at tt and 0.8 GHz. The speed target is 1.18 GHz at tt (1.5 GHz aimed for), about 0.97 GHz at slow and about 1.5 GHz at fast.
 

@@ -7,3 +7,4 @@ The input pair is now connected to the amplifier only during a window of about 6
 A first version cut the window with a device in the common tail instead. A later rising d then pulled its output node down through the input device into the discharged tail node and turned an undecided latch over, so a phase that rose up to about 100 ps after the sampling instant still read 1. The switches in the drains remove that path.
 
 The testbench drives the four samplers with four phases at 3.2 GHz and at 2.4 GHz for 40 sclk cycles each and counts the words that differ from the d levels at the measured aperture.
+In the first run of that check at tt on the schematic, no word of 37 at 2.4 GHz and 1 of 36 at 3.2 GHz was wrong, the latter from a d crossing 3.5 ps after the falling aperture, so the aim of no wrong words is not yet shown met. The rising and falling apertures (46.3 ps and 21.2 ps) differ by 25 ps, so with a 50 % phase duty the loop will now read three adjacent phases high near each word boundary instead of single phases at random.
