@@ -1,4 +1,4 @@
-sampler and sclkdrv bench: aperture, decision time, clk to q, d input capacitance, power, clk skew
+sampler and sclkdrv bench: aperture, decision time, wrong words, clk to q, d input capacitance, power, clk skew
 
 .include header.spice
 .include ../../cells/sampler.spice
@@ -8,15 +8,17 @@ sampler and sclkdrv bench: aperture, decision time, clk to q, d input capacitanc
 
 .param tsclk = {1/97.0123e6}
 .param tfirst = 1n
-.param tphase = {1/3.2e9}
+.param fd = 3.2e9
+.param tphase = {1/fd}
 .param tedge = 25p
 
 * mode 0: d0 is a 3.2 GHz clock whose edge at doff is swept (dpol 0 rising, 1 falling)
 * mode 1 with dpol 1: d0 alternates every sclk cycle (1 0 1 0) for clk to q and function
+* mode 2: d0 to d3 are four phases of one clock at fd, as c0 to c270
 .param mode = 0
 .param doff = 100p
 .param dpol = 0
-.param d0delay = {mode == 1 ? tfirst + tsclk/2 : tfirst + doff - 2*tphase}
+.param d0delay = {mode == 1 ? tfirst + tsclk/2 : (mode == 2 ? tfirst - 2*tphase : tfirst + doff - 2*tphase)}
 .param d0width = {mode == 1 ? tsclk - tedge : tphase/2 - tedge}
 .param d0period = {mode == 1 ? 2*tsclk : tphase}
 
@@ -96,10 +98,6 @@ let hi = tclk - tfirst + 110e-12
 set lo0 = "$&lo"
 set hi0 = "$&hi"
 
-* a falling edge needs a later bracket: d that was high during precharge still wins
-* if it falls shortly after the clk edge
-let lo = tclk - tfirst + 20e-12
-let hi = tclk - tfirst + 150e-12
 set lo1 = "$&lo"
 set hi1 = "$&hi"
 destroy all
@@ -261,6 +259,140 @@ foreach pol 0 1
     destroy all
   end
 end
+
+* wrong words: four phases at 3.2 and 2.4 GHz against 40 sclk cycles, whose edges walk
+* over the phase period. The expected bit is the d level at the clk pin edge plus the
+* aperture of the nearer d edge's polarity, and samples within 3 ps of that instant are left out.
+set apr = 40
+set apf = 30
+if $?ap_rise
+  set apr = $ap_rise
+end
+if $?ap_fall
+  set apf = $ap_fall
+end
+let ncyc = 40
+set failedw = 0
+set cinwin = -1
+foreach freq 3.2e9 2.4e9
+  alterparam mode = 2
+  alterparam dpol = 0
+  alterparam fd = $freq
+  reset
+  let tlong = tfirst + ncyc*tsclk + 1.5e-9
+  set tlong = "$&tlong"
+  option reltol=1e-3
+  tran 1p $tlong 0 5p
+  option reltol=1e-4
+  let vh = v(vcore0)[0]/2
+  let dh = v(vdd_ref)[0]/2
+  let tph = 1/$freq
+  let td0 = tfirst - 2*tph
+  let wrong = 0
+  let total = 0
+  let skipped = 0
+  let k = 1
+  while k le ncyc
+    let tr = -1
+    let tf = -1
+    meas tran tr when v(clk0)=$&vh rise=$&k
+    meas tran tf when v(clk0)=$&vh fall=$&k
+    if tr lt 0 or tf lt tr
+      echo "error: clk edge $&k not found ($freq)"
+      set failedw = 1
+      break
+    end
+    let tq = tf + 1e-9
+    let skip = 0
+    let bad = 0
+    let word = 0
+    let expected = 0
+    let weight = 1
+    foreach i 0 1 2 3
+      let ta = tr + $apr*1e-12
+      let tb = tr + $apf*1e-12
+      let a = -1
+      let b = -1
+      let r1 = -1
+      let r2 = -1
+      let f1 = -1
+      let f2 = -1
+      let qv = -1
+      meas tran a find v(d$i) at=$&ta
+      meas tran b find v(d$i) at=$&tb
+      let tt = ta - 3e-12
+      meas tran r1 find v(d$i) at=$&tt
+      let tt = ta + 3e-12
+      meas tran r2 find v(d$i) at=$&tt
+      let tt = tb - 3e-12
+      meas tran f1 find v(d$i) at=$&tt
+      let tt = tb + 3e-12
+      meas tran f2 find v(d$i) at=$&tt
+      meas tran qv find v(q$i) at=$&tq
+      if a lt -0.1 or b lt -0.1 or r1 lt -0.1 or r2 lt -0.1 or f1 lt -0.1 or f2 lt -0.1 or qv lt -0.1
+        echo "error: d or q level not found at sample $&k ($freq)"
+        set failedw = 1
+      end
+      let a = a gt dh
+      let b = b gt dh
+      if $apr gt $apf
+        let e = (a + b) gt 0
+      else
+        let e = (a + b) gt 1
+      end
+      let near = (r1 lt dh)*(r2 gt dh) + (f1 gt dh)*(f2 lt dh)
+      if near gt 0
+        let skip = 1
+      end
+      let bit = qv gt vh
+      if bit ne e
+        let bad = 1
+      end
+      let word = word + bit*weight
+      let expected = expected + e*weight
+      let weight = 2*weight
+    end
+
+    * d0 charge on a rising edge that starts inside the input window
+    if $cinwin = -1
+      let n = ceil((tr - td0)/tph)
+      let te = td0 + n*tph
+      if te lt tr + 30e-12
+        let ts = te - 5e-12
+        let tz = te + 100e-12
+        let qin = 0
+        meas tran qin integ i(vd0) from=$&ts to=$&tz
+        let cw = abs(qin)/v(vdd_ref)[0]*1e15
+        let tw = (te - tr)*1e12
+        set cinwin = "$&cw"
+        set cinwin_at = "$&tw"
+      end
+    end
+
+    if skip eq 1
+      let skipped = skipped + 1
+    else
+      let total = total + 1
+      if bad eq 1
+        let wrong = wrong + 1
+        echo "wrong word at sample $&k ($freq): read $&word expected $&expected"
+      end
+    end
+    let k = k + 1
+  end
+  echo "progress: $freq wrong $&wrong of $&total, $&skipped left out"
+  if $freq = 2.4e9
+    set wrong24 = "$&wrong"
+    set total24 = "$&total"
+    set skip24 = "$&skipped"
+  else
+    set wrong32 = "$&wrong"
+    set total32 = "$&total"
+    set skip32 = "$&skipped"
+  end
+  destroy all
+end
+alterparam fd = 3.2e9
 
 * four sclk cycles: clk to q, function, power, skew, d input charge
 alterparam mode = 1
@@ -480,8 +612,25 @@ if $?ap_rise
   echo "evaluation_end_ps = $cut"
   let tau = ($dec001 - $dec01)/ln(10)
   echo "tau_ps = $&tau"
-  let window = 2*0.01*exp(-($cut - $dec001)/tau)
+  let thold = (tsclk/2)*1e12
+  let window = 2*0.01*exp(-(thold - $dec001)/tau)
   echo "window_ps = $&window"
+end
+if $?wrong24 and $?wrong32
+  echo "wrong_words_2g4 = $wrong24"
+  echo "words_total_2g4 = $total24"
+  echo "words_left_out_2g4 = $skip24"
+  echo "wrong_words_3g2 = $wrong32"
+  echo "words_total_3g2 = $total32"
+  echo "words_left_out_3g2 = $skip32"
+  let wsum = $wrong24 + $wrong32
+  let tsum = $total24 + $total32
+  echo "wrong_words = $&wsum"
+  echo "words_total = $&tsum"
+end
+if $cinwin ne -1
+  echo "cin_d_window_ff = $cinwin"
+  echo "cin_d_window_edge_ps = $cinwin_at"
 end
 if $?ap_fall
   echo "aperture_fall_ps = $ap_fall"
@@ -504,7 +653,14 @@ if $failed4 = 0
   echo "clk_rise_ps = $&clkrise"
   echo "clk_fall_ps = $&clkfall"
 end
-if $failed = 1 or $failed4 = 1
+if $?wrong24 and $?wrong32
+  if $wrong24 ne 0 or $wrong32 ne 0
+    set failedw = 1
+  end
+else
+  set failedw = 1
+end
+if $failed = 1 or $failed4 = 1 or $failedw = 1
   echo "sampler bench failed"
   quit 1
 end

@@ -88,7 +88,9 @@ def symbol(path, name, pins):
 
 
 P = dict(
-    wtail="6u", wtail2="8u", wdlp="0.3u", wdln="0.15u", ldl="1u", win="2u", lin="0.25u", ngin=2, wxn="2u", wxp="1.5u", wrst="0.4u",
+    wtail="6u", wsw="3u", wby="1u",
+    wk1p="0.5u", wk1n="1u", wk2p="2u", wk2n="0.3u", wk3p="1u", wk3n="3u", wk4p="1.5u", wk4n="0.3u",
+    win="2u", lin="0.13u", ngin=2, wxn="1u", wxp="0.6u", wrst="0.4u",
     wsrn="0.6u", wsrp="0.5u", wlgn="0.3u", wlgp="0.5u", woutn="0.6u", woutp="1.2u",
     rtop="57.7e-6", rbot="96.2e-6", cref="10e-6",
     d1n="1u", d1p="2.5u", d2n="2.5u", d2p="6u", d3n="6u", d3p="14u", d4n="12u", d4p="28u",
@@ -102,16 +104,20 @@ def sampler(p):
         s.port(kind, -400, 60 * n, net, n)
     L = "0.13u"
     # strongarm
-    s.text(0, -120, "sense amplifier, evaluates while clk is high")
+    s.text(0, -120, "sense amplifier, takes d only during a short window after the clk edge")
     s.mos("nmos", "MT", 300, 900, "foot", "clk", "vss", "vss", p["wtail"], L, 4,
           "clocked tail: wide for a fast start, its Vth mismatch over the clk slew adds to the aperture")
-    s.mos("nmos", "MT2", 300, 700, "tail", "ckdb", "foot", "vss", p["wtail2"], L, 4,
-          "end of evaluation: fully on at the clk edge, cuts the tail once the latch has decided")
-    s.mos("nmos", "MN1", 200, 500, "xd", "d", "tail", "vss", p["win"], p["lin"], p["ngin"],
-          "input pair: W L of 0.5 um2 for matching, about 2 to 4 fF on d outside the evaluation")
-    s.mos("nmos", "MN2", 500, 500, "xr", "ref", "tail", "vss", p["win"], p["lin"], p["ngin"])
+    s.mos("nmos", "MN1", 200, 700, "yd", "d", "foot", "vss", p["win"], p["lin"], p["ngin"],
+          "input pair: minimum length for speed, 2 um for current into the small output nodes")
+    s.mos("nmos", "MN2", 500, 700, "yr", "ref", "foot", "vss", p["win"], p["lin"], p["ngin"])
+    s.mos("nmos", "MS1", 200, 500, "xd", "ckdb", "yd", "vss", p["wsw"], L, 2,
+          "input window: on at the clk edge, off about 60 ps later, so that no later d edge reaches the amplifier")
+    s.mos("nmos", "MS2", 500, 500, "xr", "ckdb", "yr", "vss", p["wsw"], L, 2)
+    s.mos("nmos", "MB1", 0, 500, "xd", "cke", "foot", "vss", p["wby"], L, 1,
+          "hold path: after the window the cross-coupled pair regenerates from the tail without the input pair")
+    s.mos("nmos", "MB2", 700, 500, "xr", "cke", "foot", "vss", p["wby"], L)
     s.mos("nmos", "MN3", 200, 300, "setb", "rstb", "xd", "vss", p["wxn"], L, 1,
-          "cross-coupled pairs: regeneration time constant")
+          "cross-coupled pairs: small, for a short regeneration time constant")
     s.mos("nmos", "MN4", 500, 300, "rstb", "setb", "xr", "vss", p["wxn"], L)
     s.mos("pmos", "MP1", 200, 100, "setb", "rstb", "vcore", "vcore", p["wxp"], L)
     s.mos("pmos", "MP2", 500, 100, "rstb", "setb", "vcore", "vcore", p["wxp"], L)
@@ -120,11 +126,6 @@ def sampler(p):
     s.mos("pmos", "MP4", 700, 100, "rstb", "clk", "vcore", "vcore", p["wrst"], L)
     s.mos("pmos", "MP5", 0, 300, "xd", "clk", "vcore", "vcore", p["wrst"], L)
     s.mos("pmos", "MP6", 700, 300, "xr", "clk", "vcore", "vcore", p["wrst"], L)
-    s.mos("pmos", "MP22", -200, 100, "setb", "ckdb", "vcore", "vcore", p["wrst"], L, 1,
-          "second precharge after the decision, so that the input pair is off for most of the clk high time and d sees a small load")
-    s.mos("pmos", "MP23", 900, 100, "rstb", "ckdb", "vcore", "vcore", p["wrst"], L)
-    s.mos("pmos", "MP24", -200, 300, "xd", "ckdb", "vcore", "vcore", p["wrst"], L)
-    s.mos("pmos", "MP25", 900, 300, "xr", "ckdb", "vcore", "vcore", p["wrst"], L)
 
     # threshold
     s.text(900, -120, "threshold at 0.625 vcore, near vdd/2 of the phase swing")
@@ -152,11 +153,16 @@ def sampler(p):
     s.mos("nmos", "MN9", 2400, 300, "ckb", "clk", "vss", "vss", p["wlgn"], L)
     s.mos("pmos", "MP12", 2600, 100, "ck", "ckb", "vcore", "vcore", p["wlgp"], L)
     s.mos("nmos", "MN10", 2600, 300, "ck", "ckb", "vss", "vss", p["wlgn"], L)
-    s.mos("pmos", "MP26", 2400, 600, "ckd1", "ckb", "vcore", "vcore", p["wdlp"], p["ldl"], 1,
-          "long channels end the evaluation about 1 ns after the clk edge, well after the slowest decision")
-    s.mos("nmos", "MN20", 2400, 800, "ckd1", "ckb", "vss", "vss", p["wdln"], p["ldl"])
-    s.mos("pmos", "MP27", 2600, 600, "ckdb", "ckd1", "vcore", "vcore", p["wdlp"], p["ldl"])
-    s.mos("nmos", "MN21", 2600, 800, "ckdb", "ckd1", "vss", "vss", p["wdln"], p["ldl"])
+    s.mos("pmos", "MP26", 2400, 600, "ckw1", "clk", "vcore", "vcore", p["wk1p"], L, 1,
+          "window delay: four inverters from clk, each skewed toward the edge that closes the window")
+    s.mos("nmos", "MN20", 2400, 800, "ckw1", "clk", "vss", "vss", p["wk1n"], L)
+    s.mos("pmos", "MP27", 2600, 600, "ckw2", "ckw1", "vcore", "vcore", p["wk2p"], L)
+    s.mos("nmos", "MN21", 2600, 800, "ckw2", "ckw1", "vss", "vss", p["wk2n"], L)
+    s.mos("pmos", "MP23", 2800, 600, "ckdb", "ckw2", "vcore", "vcore", p["wk3p"], L, 1,
+          "drives the gates of MS1 and MS2")
+    s.mos("nmos", "MN23", 2800, 800, "ckdb", "ckw2", "vss", "vss", p["wk3n"], L)
+    s.mos("pmos", "MP22", 3000, 600, "cke", "ckdb", "vcore", "vcore", p["wk4p"], L)
+    s.mos("nmos", "MN22", 3000, 800, "cke", "ckdb", "vss", "vss", p["wk4n"], L)
 
     # master, open while clk is high
     s.mos("nmos", "MN11", 2800, 300, "m1", "ck", "qm", "vss", p["wlgn"], L, 1,

@@ -43,12 +43,21 @@ All figures come from one run of benches/sampler_tb.sp at tt on the schematic.
 | aperture, rising d | 46.3 ps |
 | aperture, falling d | 21.2 ps |
 | d slew at the pin, 20 to 80 % | 58 mV/ps rising, 58 mV/ps falling |
-| end of the input window after the clk edge (ckdb at vcore/2) | 64 ps |
+| end of the input window after the clk edge (ckdb at vcore/2) | 63 ps |
 | decision time at 10, 1, 0.1 and 0.01 ps from the aperture | 127, 219, 319 and 407 ps |
 | regeneration time constant from the last two | 38 ps |
 | wrong words at 3.2 GHz | 1 of 36, 4 left out |
 | wrong words at 2.4 GHz | 0 of 37, 3 left out |
-POWER_ROWS
+| clk to q from the falling clk edge | 178 ps rising q, 215 ps falling q |
+| d input capacitance, d1 edge 0.53 ns after the clk edge and later while clk is high | 2.9 fF |
+| d input capacitance while clk is low | 1.8 fF |
+| d input capacitance, time-weighted over one sclk period | 2.4 fF |
+| sampler power at 97 MHz, worst of four | 0.030 mW, budget 0.1 mW |
+| sclkdrv power at 97 MHz | 0.040 mW |
+| skew of the four clk pins | 0.02 ps |
+| clk 20 to 80 % at the pin | 28.1 ps rising, 24.3 ps falling |
+
+The divider takes 15 µA of the sampler's supply current. The charge on a d edge inside the input window was taken on d0, which carried a falling edge in that run, and is not quoted.
 
 In the run that gave these figures, d0 still carried the inverted clock of the falling-edge aperture runs during the word check, so d0 equalled d2. Every word was compared with the actual d levels, so the check holds, but the pattern was not the four phases. The deck now resets the polarity before the word check, and that version has not been run.
 
