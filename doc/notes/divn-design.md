@@ -36,7 +36,7 @@ An exhaustive check of the 16 counter states shows that every state enters the m
 
 ## Results
 
-All figures come from the schematic in the block testbench (benches/divn_tb.sp, `make bench-divn` at tt, the same deck by hand at the other corners). The input is a sine of 300 mV peak to peak on each side with a common mode of vdd - 0.15 V, through 200 Ω per side, at 64 steps per input cycle with trap integration. fb drives a kit inverter (1u/0.5u) and 7 fF. Each run starts from counter state 0100, one of the slowest to enter the cycle. A case counts as exact when each of eight fb periods after the first 30 input cycles lies within 0.05 input cycles of the division. The fmax scan steps by 0.4 GHz from 1.6 GHz and then by 0.1 GHz above the last pass. The input capacitance is the imaginary part of the input admittance at the fundamental, taken from the pin voltage and the current through the 200 Ω resistor over the same eight fb periods at 0.8 GHz and divide by 8 (the method reads 10.0 fF for a plain 10 fF load).
+All figures come from the schematic in the block testbench (`make bench-divn` at tt, the same deck run by hand at the other corners). The input is a sine of 300 mV peak to peak on each side with a common mode of vdd - 0.15 V, through 200 Ω per side, at 64 steps per input cycle with trap integration. fb drives a kit inverter (1u/0.5u) and 7 fF. Each run starts from counter state 0100, one of the slowest to enter the cycle. A case counts as exact when each of eight fb periods after the first 30 input cycles lies within 0.05 input cycles of the division. The fmax scan steps by 0.4 GHz from 1.6 GHz and then by 0.1 GHz above the last pass. The input capacitance is the imaginary part of the input admittance at the fundamental, taken from the pin voltage and the current through the 200 Ω resistor over the same eight fb periods at 0.8 GHz and divide by 8 (the method reads 10.0 fF for a plain 10 fF load).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -50,11 +50,16 @@ All figures come from the schematic in the block testbench (benches/divn_tb.sp, 
 
 The budget is 1 mW at tt and 0.8 GHz. The speed target is 1.18 GHz at tt (1.5 GHz aimed for), about 0.97 GHz at slow and about 1.5 GHz at fast.
 
-The crossings were run once with divide by 6 and 8 only and without the start-up cases.
+The crossings were run once by hand with divide by 6 and 8 only and without the start-up cases. Both codes divided exactly at 0.6, 0.8 and 1.2 GHz in every crossing.
 
-| Crossing | MOS, passives, temperature, vdd / vcore | fmax (GHz) | Power at 0.8 GHz (mW) |
+| Crossing | MOS, passives, temperature, vdd / vcore | fmax, 6 / 8 (GHz) | Power at 0.8 GHz, divide by 8 (mW) |
 |---|---|---|---|
-CROSS_ROWS
+| slow and cold | ss, wcs, -40 °C, 1.425 / 1.14 V | 1.4 / 1.4 | 0.079 |
+| fast and hot at low supply | ff, bcs, 105 °C, 1.425 / 1.14 V | 4.2 / 4.4 | 0.153 |
+| slow MOS, fast passives | ss, bcs, 105 °C, 1.425 / 1.14 V | 2.2 / 2.2 | 0.097 |
+| fast MOS, slow passives | ff, wcs, -40 °C, 1.575 / 1.26 V | 4.8 / 4.8 | 0.168 |
+
+Because the second div2 gives only about 240 mV per side at slow, the slow corner was also run by hand with 230 mV peak to peak per side and divide by 8. It divided exactly at 0.6, 0.8 and 1.2 GHz, with an fmax of 1.9 GHz.
 
 ## Known weaknesses
 
@@ -62,6 +67,6 @@ CROSS_ROWS
 - At ss and -40 °C each first inverter carries only about 4 µA at its trip point, so fmax falls to 1.4 GHz there, the lowest of all cases.
 - The master and slave nodes are dynamic. With the input stopped the state can decay, so fb may give a stray edge when the input returns.
 - The bias resistors are 100 µm of rppd each, the largest parts of a layout.
-- The testbench drives 300 mV per side at every corner, although the second div2 gives about 240 mV at slow.
+- The testbench drives 300 mV per side at every corner. The reduced swing of the second div2 at slow was checked by hand only.
 - The 0.4/0.1 GHz scan reads fmax to 0.1 GHz and assumes that division fails above the first failing point.
 - The testbench takes about 15 minutes at tt, mostly in the fmax scans.
