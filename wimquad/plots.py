@@ -16,11 +16,19 @@ SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
 
 
 def tuning(corner):
+    """From the oscillator bench's own runs where they exist, else from a new sweep."""
     setting = spice.setting("plots", corner)
-    frequencies, _ = osc.sweep(setting, shares=SHARES)
+    runs = spice.ROOT / "build" / "bench" / "osc" / corner
+    shares = osc.SHARES
+    if all((runs / f"osc_b{band}_v{index}.raw").exists() for band in osc.BANDS for index in range(len(shares))):
+        frequencies = {(band, round(share * setting.vcore, 4)): osc.ring_frequency(runs / f"osc_b{band}_v{index}.raw")
+                       for band in osc.BANDS for index, share in enumerate(shares)}
+    else:
+        shares = SHARES
+        frequencies, _ = osc.sweep(setting, shares=shares)
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     for band in osc.BANDS:
-        volts = [share * setting.vcore for share in SHARES]
+        volts = [share * setting.vcore for share in shares]
         values = [frequencies[(band, round(v, 4))] / 1e9 for v in volts]
         axes.plot(volts, values, marker="o", markersize=3, label=f"band {band}")
     axes.axhspan(2.4, 3.2, color="0.9", zorder=0)
@@ -49,7 +57,7 @@ def lock_transient(corner):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=90, sharex=True)
     upper.plot(time * 1e6, data["v(vctrl)"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Lock transient, schematic, {corner} corner (loop bench)", fontsize=9)
+    upper.set_title(f"Lock from a 1 ns phase error, whole transistor loop, schematic, {corner}", fontsize=9)
     upper.grid(alpha=0.3)
     keep = np.isfinite(errors)
     lower.plot(ref[keep] * 1e6, errors[keep] * 1e12, marker=".", linewidth=0.6)

@@ -27,7 +27,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet). E
 | Least overlap of adjacent bands | 5.4% (tt), 3.4% (slow), OSC_FAST_OVERLAP (fast) | at least 3% | `osc`, schematic |
 | Kvco per band, tt | 0.75 to 1.38 GHz/V (0.36 to 0.40 of f per volt) | about 0.3 of f per volt planned | `osc`, tt, schematic |
 | Ring running at vctrl = 0 V, bands 0 and 7 | yes at tt and slow | must run | `osc`, schematic |
-| vctrl shift for a band held from 105 to -40 °C | 17.8 mV (slow) | 60 mV goal | `osc`, slow, schematic |
+| vctrl shift for a band held from 105 to -40 °C | 17.8 mV (slow) | at most 60 mV (own row) | `osc`, slow, schematic |
 | Lock at tt from a 1 ns phase error | locked, settled to 50 ps in 430 ns | locked | `loop`, tt, two-run form: settling run with behavioural ring and dividers fitted to the tt tuning curve, then 10 reference cycles of the whole transistor deck |
 | Transistor cycles started in lock, tt | 24 ring cycles in every fb period, error 52 ps falling to 21 ps | right count and sign | `loop`, tt, whole transistor deck, schematic |
 | Power at tt, both rails | 24.4 mW (23.6 mW vdd, 0.8 mW vcore) | at most 35 mW | `loop`, tt, whole transistor deck in lock, schematic |
@@ -39,7 +39,9 @@ The transistor loop takes about 56 CPU minutes at tt for the settling time plus 
 
 ### Whole transistor loop at tt
 
-WHOLE_RUN
+The whole transistor deck at tt (every block on transistors, the phases loaded by their samplers and 60 fF) was run once by hand from band 3, vctrl preset at 0.525 V and a 1 ns phase error, with `python3 -m wimquad.loop --corner tt --form whole` on the cells of commit 604f833. It locked: the error stayed within 50 ps from 480 ns on, with no slipped cycle, and over the last 20 held cycles it was -20.9 ps on average and 25.5 ps at worst. The rate was 2.3999 GHz, power 24.4 mW, every spacing 104.1 ps within 0.016 ps, and duty 50.18%. The run took 111,184 time steps and 57.5 CPU minutes. Its lock transient is `doc/plots/lock_tt.png`, and the tuning curves at tt are `doc/plots/tuning_tt.png` (oscillator bench, schematic).
+
+The samplers of that run, a first cut since replaced, read three adjacent phases high in 4 of 20 words, which 50% duty cannot give. The present sampler closes its input window about 63 ps after the clock edge; its block bench reads 1 wrong word in 36 at 3.2 GHz and none in 37 at 2.4 GHz, and its rising and falling apertures differ by 25 ps. The phases bench must settle this before any spacing is trimmed.
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
