@@ -138,14 +138,15 @@ def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=Fal
     ]
     lines += [f"cload_{pin} {pin} 0 60f" for pin in PHASES]
     # the static divider's clocked stages sit half on at their trip points, where the solver
-    # fails; start it at count 0000 with its input stage resolved, just after an fb edge
+    # fails; start it at count 0001 with its input stage resolved, so that fb starts low
+    # and its first edge is a rising one, as the detector's preset expects
     high = f"{setting.vcore:.3f}"
     lines += [
         "",
         "* preset divider state",
         f".ic v(xpll.xdivn.clk)=0 v(xpll.xdivn.clkb)={high} v(xpll.xdivn.square_p)={high}"
         " v(xpll.xdivn.square_n)=0",
-        f".ic v(xpll.xdivn.q1n)={high} v(xpll.xdivn.q2)=0 v(xpll.xdivn.q3n)={high} v(xpll.xdivn.q4)=0",
+        f".ic v(xpll.xdivn.q1n)={high} v(xpll.xdivn.q2)=0 v(xpll.xdivn.q3n)={high} v(xpll.xdivn.q4)={high}",
     ]
     if forced:
         lines += ["", f"vforce vctrl 0 dc {vlock:.5f}"]
@@ -377,7 +378,8 @@ def whole_run(setting, band, vlock, start, ref_start, cycles, nodeset):
 
 def two_runs(setting, band, volts, freqs, vlock, cycles, nodeset):
     """The settling run, then ten transistor cycles started in lock; figures name their run."""
-    ref_start = 5e-9
+    # fb must start low: a falling fb before the first reference edge can set the detector's dn
+    ref_start = 1e-9
     stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
     settling = spice.run(settling_deck(setting, volts, freqs, vlock, ref_start, stop),
                          setting.folder / "settling", "settling")
