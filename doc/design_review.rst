@@ -103,10 +103,12 @@ shortest run that shows it, where the part exists.
      - high
      - Did not hold for this design: the ring's delay follows the ratio of
        itune to ilatch, which come from the same V-to-I converter, so the
-       threshold shift cancels to first order. DRIFT_RESULT
+       threshold shift cancels to first order. At the slow corner the band held
+       from 105 to -40 °C needs 17.8 mV more vctrl (oscillator bench, schematic).
      - Oscillator bench at every corner: band 4 is kept, the die is taken to
        the other temperature end, and the vctrl needed for the same frequency
-       is printed (``drift_vctrl_abs_mv``), held by a goal of at most 60 mV.
+       is printed (``drift_vctrl_abs_mv``), held by the row ``band_temperature_drift`` of at
+       most 60 mV.
    * - R2
      - With vctrl collapsed to 0 V the ring stops, and the self-oscillating
        first divider (3.15 GHz equivalent at tt, 5.64 GHz at slow) holds the
@@ -116,7 +118,7 @@ shortest run that shows it, where the part exists.
        below the band's lowest frequency, so fb falls below the reference and
        the pump drives vctrl back up.
      - Oscillator bench at every corner: bands 0 and 7 at vctrl = 0 V
-       (``stopped_at_vctrl0``), held by a goal of 0. Releasing hold once with
+       (``stopped_at_vctrl0``), held by the row ``ring_stopped_at_vctrl0``. Releasing hold once with
        dn saturated is later work with the logic.
    * - R3
      - A trim step learnt from one or two moves is no larger than the counting

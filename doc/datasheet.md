@@ -36,9 +36,9 @@ Each figure names its source. No block is drawn yet, so every transistor figure 
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Frequency range, low end of the band chain | at most 2.4 GHz | 1.73 (tt), 1.45 (slow), OSC_FAST_LOW (fast) GHz | oscillator bench, schematic | met |
-| Frequency range, high end of the band chain | at least 3.2 GHz | 4.21 (tt), 3.28 (slow), OSC_FAST_HIGH (fast) GHz | oscillator bench, schematic | met |
-| Overlap of adjacent bands | at least 3% | 5.4 (tt), 3.4 (slow), OSC_FAST_OVERLAP (fast) % | oscillator bench, schematic | met |
+| Frequency range, low end of the band chain | at most 2.4 GHz | 1.73 (tt), 1.45 (slow), 2.17 (fast) GHz | oscillator bench, schematic | met |
+| Frequency range, high end of the band chain | at least 3.2 GHz | 4.22 (tt), 3.28 (slow), 5.66 (fast) GHz | oscillator bench, schematic | met |
+| Overlap of adjacent bands | at least 3% | 5.4 (tt), 3.4 (slow), 8.2 (fast) % | oscillator bench, schematic | met |
 | Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | not measured | phases bench, not built | open |
 | Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | 50.18% at tt without mismatch | loop bench, schematic | open (phases bench not built) |
 | Phase margin | at least 55° | not measured | model, not built | open |
