@@ -18,8 +18,9 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-# the typical loop with its lock, power and spacing figures, then the plots
+# the typical oscillator and loop with their figures, then the plots
 loop: setup netlists
+	python3 -m wimquad.osc --corner tt
 	python3 -m wimquad.loop --corner tt
 	python3 -m wimquad.plots --corner tt
 

@@ -45,19 +45,27 @@ def tuning(corner):
 
 
 def lock_transient(corner):
-    raw = spice.ROOT / "build" / "bench" / "loop" / corner / "main" / "loop.raw"
-    if not raw.exists():
-        raise SystemExit(f"plots: {raw} is missing; run the loop bench first")
-    data = read_raw(raw)
+    """The whole transistor run where it exists, else the settling run of the two-run form."""
+    folder = spice.ROOT / "build" / "bench" / "loop" / corner
+    whole = folder / "main" / "loop.raw"
+    settling = folder / "settling" / "settling.raw"
+    if whole.exists():
+        data, fb_name = read_raw(whole), "v(xpll.fb)"
+        title = f"Lock from a 1 ns phase error, whole transistor loop, schematic, {corner}"
+    elif settling.exists():
+        data, fb_name = read_raw(settling), "v(fb)"
+        title = f"Lock from a 1 ns phase error, settling run (ring and dividers behavioural), {corner}"
+    else:
+        raise SystemExit(f"plots: neither {whole} nor {settling} exists; run the loop bench first")
     time = data["time"]
     setting = spice.setting("plots", corner)
     ref = measure.crossings(time, data["v(ref)"], setting.vcore / 2, +1)
-    fb = measure.crossings(time, data["v(xpll.fb)"], setting.vcore / 2, +1)
+    fb = measure.crossings(time, data[fb_name], setting.vcore / 2, +1)
     errors, _, _ = measure.phase_errors(ref, fb)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=90, sharex=True)
     upper.plot(time * 1e6, data["v(vctrl)"], linewidth=0.6)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Lock from a 1 ns phase error, whole transistor loop, schematic, {corner}", fontsize=9)
+    upper.set_title(title, fontsize=9)
     upper.grid(alpha=0.3)
     keep = np.isfinite(errors)
     lower.plot(ref[keep] * 1e6, errors[keep] * 1e12, marker=".", linewidth=0.6)
