@@ -55,7 +55,7 @@ On a fresh machine these two commands do all set-up and run:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages, netlists every cell from xschem, runs the transistor loop at the typical corner (band choice, timing run, then the whole run or the two-run form) and prints lock, power and phase spacings, then writes the tuning and lock plots to `doc/plots/`. |
+| `make loop` | Installs the Python packages, netlists every cell from xschem, runs the oscillator bench and then the transistor loop at the typical corner (band choice, timing run, then the whole run or the two-run form), prints the tuning, lock, power and phase-spacing figures, and writes the tuning and lock plots to `doc/plots/`. It takes about 45 CPU minutes. |
 | `make test` | Installs the Python packages and runs the unit tests of the measurement code. |
 
 `bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. `make bench-NAME` runs the block bench `benches/NAME_tb.sp` at the typical corner.
