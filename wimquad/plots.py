@@ -15,6 +15,14 @@ PLOTS = spice.ROOT / "doc" / "plots"
 SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
 
 
+def save(figure, name):
+    figure.tight_layout()
+    path = PLOTS / name
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
 def tuning(corner):
     """From the oscillator bench's own runs where they exist, else from a new sweep."""
     setting = spice.setting("plots", corner)
@@ -37,11 +45,7 @@ def tuning(corner):
     axes.set_title(f"Tuning curves, schematic, {corner} corner (oscillator bench)", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    path = PLOTS / f"tuning_{corner}.png"
-    figure.savefig(path)
-    plt.close(figure)
-    return path
+    return save(figure, f"tuning_{corner}.png")
 
 
 def lock_transient(corner):
@@ -73,11 +77,7 @@ def lock_transient(corner):
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    figure.tight_layout()
-    path = PLOTS / f"lock_{corner}.png"
-    figure.savefig(path)
-    plt.close(figure)
-    return path
+    return save(figure, f"lock_{corner}.png")
 
 
 def main(argv=None):
