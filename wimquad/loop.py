@@ -138,15 +138,15 @@ def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=Fal
     ]
     lines += [f"cload_{pin} {pin} 0 60f" for pin in PHASES]
     # the static divider's clocked stages sit half on at their trip points, where the solver
-    # fails; start it at count 0001 with its input stage resolved, so that fb starts low
-    # and its first edge is a rising one, as the detector's preset expects
+    # fails; start it at count 1111 with its input stage resolved, so that fb starts low
+    # and rises first after four input cycles, once the ring runs
     high = f"{setting.vcore:.3f}"
     lines += [
         "",
         "* preset divider state",
         f".ic v(xpll.xdivn.clk)=0 v(xpll.xdivn.clkb)={high} v(xpll.xdivn.square_p)={high}"
         " v(xpll.xdivn.square_n)=0",
-        f".ic v(xpll.xdivn.q1n)={high} v(xpll.xdivn.q2)=0 v(xpll.xdivn.q3n)={high} v(xpll.xdivn.q4)={high}",
+        f".ic v(xpll.xdivn.q1n)=0 v(xpll.xdivn.q2)={high} v(xpll.xdivn.q3n)=0 v(xpll.xdivn.q4)={high}",
     ]
     if forced:
         lines += ["", f"vforce vctrl 0 dc {vlock:.5f}"]
