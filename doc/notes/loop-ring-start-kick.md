@@ -6,4 +6,4 @@ With its real loads the ring is not balanced: the first divider on I holds a lat
 
 ## Operating point of the whole loop
 
-Even without the kick, the operating point of the whole transistor loop failed at the slow corner, and at the typical corner it converged in some decks and not in others. Removing blocks one at a time showed the static divider as the cause: with its AC-coupled input stage at the trip point, every clocked stage of the Johnson counter is half on, and the counter's loop has no operating point that Newton finds reliably. The loop decks now preset the divider at count 0000 with its input stage resolved (`.ic` on clk, clkb, the squared input and the four stage outputs), which is also the state just after an fb edge, so the first fb edge comes a whole count after the ring starts. The operating point is solved once with vctrl held by a source and passed to every later run as `.nodeset`; it then converges directly at tt, slow and fast.
+Even without the kick, the operating point of the whole transistor loop failed at the slow corner, and at the typical corner it converged in some decks and not in others. Removing blocks one at a time showed the static divider as the cause: with its AC-coupled input stage at the trip point, every clocked stage of the Johnson counter is half on, and the counter's loop has no operating point that Newton finds reliably. The loop decks now preset the divider's count with its input stage resolved (`.ic` on clk, clkb, the squared input and the four stage outputs); the count chosen is in the note on the settling run's start. The operating point is solved once with vctrl held by a source and passed to every later run as `.nodeset`; it then converges directly at tt, slow and fast.
