@@ -103,8 +103,9 @@ shortest run that shows it, where the part exists.
      - high
      - Did not hold for this design: the ring's delay follows the ratio of
        itune to ilatch, which come from the same V-to-I converter, so the
-       threshold shift cancels to first order. At the slow corner the band held
-       from 105 to -40 °C needs 17.8 mV more vctrl (oscillator bench, schematic).
+       threshold shift cancels to first order. Band 4 taken to the other temperature
+       end needs 1.6 mV (tt), 21.6 mV (slow) and 25.1 mV (fast) of vctrl
+       (oscillator bench, schematic).
      - Oscillator bench at every corner: band 4 is kept, the die is taken to
        the other temperature end, and the vctrl needed for the same frequency
        is printed (``drift_vctrl_abs_mv``), held by the row ``band_temperature_drift`` of at

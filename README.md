@@ -22,17 +22,17 @@ Every figure below comes from the schematic netlists (no layout is drawn yet). E
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | Ring span, continuous band chain, tt | 1.73 to 4.22 GHz | 2.4 to 3.2 GHz covered | oscillator bench `osc`, tt, schematic |
-| Ring span, slow | 1.45 to 3.28 GHz | 2.4 to 3.2 GHz covered | `osc`, slow, schematic |
+| Ring span, slow | 1.45 to 3.30 GHz | 2.4 to 3.2 GHz covered | `osc`, slow, schematic |
 | Ring span, fast | 2.17 to 5.66 GHz | 2.4 to 3.2 GHz covered | `osc`, fast, schematic |
-| Least overlap of adjacent bands | 5.4% (tt), 3.4% (slow), 8.2% (fast) | at least 3% | `osc`, schematic |
+| Least overlap of adjacent bands | 5.4% (tt), 3.5% (slow), 8.2% (fast) | at least 3% | `osc`, schematic |
 | Kvco per band, tt | 0.75 to 1.38 GHz/V (0.36 to 0.40 of f per volt) | about 0.3 of f per volt planned | `osc`, tt, schematic |
 | Ring running at vctrl = 0 V, bands 0 and 7 | yes at tt, slow and fast | must run (own row) | `osc`, schematic |
-| vctrl shift for band 4 taken to the other temperature end | 1.6 mV (tt to 105 °C), 17.8 mV (slow, 105 to -40 °C), 25.1 mV (fast, -40 to 105 °C) | at most 60 mV (own row) | `osc`, schematic |
+| vctrl shift for band 4 taken to the other temperature end | 1.6 mV (tt to 105 °C), 21.6 mV (slow, 105 to -40 °C), 25.1 mV (fast, -40 to 105 °C) | at most 60 mV (own row) | `osc`, schematic |
 | Lock at tt from a 1 ns phase error | locked, settled to 50 ps in 430 ns | locked | `loop`, tt, two-run form: settling run with behavioural ring and dividers fitted to the tt tuning curve, then 10 reference cycles of the whole transistor deck |
 | Transistor cycles started in lock, tt | 24 ring cycles in every fb period, error 52 ps falling to 21 ps | right count and sign | `loop`, tt, whole transistor deck, schematic |
 | Power at tt, both rails | 24.4 mW (23.6 mW vdd, 0.8 mW vcore) | at most 35 mW | `loop`, tt, whole transistor deck in lock, schematic |
 | Phase spacing and duty without mismatch, tt | 104.13 ps each (error 0.014 ps), duty 50.18% | 2 ps and 50 ± 3% apply with mismatch at slow | `loop`, tt, schematic, no mismatch |
-| Lock at slow and fast | LOOP_CORNERS | locked | `loop`, slow and fast, two-run form |
+| Lock at slow and fast | fast: locked (settling 380 ns, transistor cycles 52 to 31 ps); slow: not locked (settling run locked in 480 ns, but the transistor cycles drift from 52 to 136 ps) | locked | `loop`, slow and fast, two-run form, schematic; on the pending list |
 | Phase margin, lock time, jitter, spur, spacing after trim | not measured yet | see the specification | the model and the phases bench are later work |
 
 The transistor loop takes about 56 CPU minutes at tt for the settling time plus 20 held cycles (estimated from its timed 20 ns run), over the 30 minutes a corner that the specification allows, so the loop bench uses the two-run form. The whole transistor run at tt is kept as `python3 -m wimquad.loop --corner tt --form whole`; its result is in the section below.

@@ -37,8 +37,8 @@ Each figure names its source. No block is drawn yet, so every transistor figure 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | Frequency range, low end of the band chain | at most 2.4 GHz | 1.73 (tt), 1.45 (slow), 2.17 (fast) GHz | oscillator bench, schematic | met |
-| Frequency range, high end of the band chain | at least 3.2 GHz | 4.22 (tt), 3.28 (slow), 5.66 (fast) GHz | oscillator bench, schematic | met |
-| Overlap of adjacent bands | at least 3% | 5.4 (tt), 3.4 (slow), 8.2 (fast) % | oscillator bench, schematic | met |
+| Frequency range, high end of the band chain | at least 3.2 GHz | 4.22 (tt), 3.30 (slow), 5.66 (fast) GHz | oscillator bench, schematic | met |
+| Overlap of adjacent bands | at least 3% | 5.4 (tt), 3.5 (slow), 8.2 (fast) % | oscillator bench, schematic | met |
 | Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | not measured | phases bench, not built | open |
 | Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | 50.18% at tt without mismatch | loop bench, schematic | open (phases bench not built) |
 | Phase margin | at least 55° | not measured | model, not built | open |
@@ -47,7 +47,7 @@ Each figure names its source. No block is drawn yet, so every transistor figure 
 | Reference spur | at most -35 dBc | not estimated | model, not built | open |
 | Power at typical | at most 35 mW | 24.4 mW | loop bench, tt, whole transistor deck in lock, schematic | met |
 | Lock on transistors, typical | locked | locked | loop bench, tt, two-run form | met |
-| Lock on transistors, every corner | locked | LOOP_CORNERS | loop bench, two-run form | LOOP_CORNERS_STATUS |
+| Lock on transistors, every corner | locked | tt and fast locked, slow not | loop bench, two-run form, schematic | open (slow) |
 | Model against transistors | within 20% | not measured | model, not built | open |
 | Logic bench, reset test, bring-up, flow | no failure, no negative slack | not measured | logic and C bring-up, not built | open |
 
