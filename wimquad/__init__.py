@@ -1,1 +1,1 @@
-"""wimquad bench measurements and simulation helpers."""
+"""wimquad bench scripts, waveform measurements and simulation runs."""
