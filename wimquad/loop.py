@@ -14,7 +14,6 @@ import numpy as np
 from wimquad import measure, osc, spice
 from wimquad.raw import read_raw
 
-ROOT = spice.ROOT
 RATE = 2.4e9
 N = 24
 NDIV = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
@@ -91,10 +90,10 @@ def periodic(first, stop):
     return list(np.arange(first, stop, REF_PERIOD))
 
 
-def sources(setting, ref_edges):
-    """Supplies, iref and the two clocks through 200 ohm with 50 ps edges."""
+def sources(setting, ref_edges, sclk=True):
+    """Supplies, iref, the reference and, with sclk, the sampling clock, through 200 ohm with 50 ps edges."""
     half_sclk = SCLK_PERIOD / 2 - 50e-12
-    return [
+    lines = [
         "vdd vdd 0 {vdd}",
         "vcore vcore 0 {vcore}",
         "iiref 0 iref dc 50u",
@@ -103,9 +102,13 @@ def sources(setting, ref_edges):
         "* reference and sampling clock through 200 ohm, 50 ps edges",
         reference_source(ref_edges, setting.vcore),
         "rref refsrc ref 200",
-        f"vsclksrc sclksrc 0 pulse(0 {{vcore}} 3n 50p 50p {half_sclk:.6g} {SCLK_PERIOD:.6g})",
-        "rsclk sclksrc sclk 200",
     ]
+    if sclk:
+        lines += [
+            f"vsclksrc sclksrc 0 pulse(0 {{vcore}} 3n 50p 50p {half_sclk:.6g} {SCLK_PERIOD:.6g})",
+            "rsclk sclksrc sclk 200",
+        ]
+    return lines
 
 
 def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=False, forced=False):
@@ -120,10 +123,7 @@ def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=Fal
                " v(q0) v(q1) v(q2) v(q3) v(xpll.sclk_buf) i(vdd) i(vcore)")
     lines = [
         "wimquad loop on transistors",
-        f'.include "{setting.header}"',
-        f'.include "{spice.STDCELLS}"',
-        f'.include "{setting.netlist}"',
-        f'.include "{ROOT / "cells" / "wimquad.spice"}"',
+        *spice.includes(setting),
         "",
     ]
     lines += sources(setting, ref_edges)
@@ -184,11 +184,10 @@ def settling_deck(setting, volts, freqs, vlock, ref_delay, stop, ndiv=N):
     start_phase -= math.floor(start_phase)
     lines = [
         "wimquad settling run, oscillator and dividers behavioural",
-        f'.include "{setting.header}"',
-        f'.include "{setting.netlist}"',
+        *spice.includes(setting, top=False),
         "",
     ]
-    lines += sources(setting, periodic(ref_delay, stop))[:-2]
+    lines += sources(setting, periodic(ref_delay, stop), sclk=False)
     lines += [
         "",
         "xpfd ref fb up upb dn dnb vcore 0 pfd",

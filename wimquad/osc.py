@@ -7,7 +7,6 @@ from pathlib import Path
 from wimquad import measure, spice
 from wimquad.raw import read_raw
 
-ROOT = spice.ROOT
 BANDS = range(8)
 # usable vctrl as shares of vcore
 SHARES = (0.3, 0.5, 0.7)
@@ -32,10 +31,7 @@ def deck(setting, runs, title="oscillator tuning with its loads"):
     trim_nodes = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
     lines = [
         title,
-        f'.include "{setting.header}"',
-        f'.include "{spice.STDCELLS}"',
-        f'.include "{setting.netlist}"',
-        f'.include "{ROOT / "cells" / "wimquad.spice"}"',
+        *spice.includes(setting),
         "",
         "vdd vdd 0 {vdd}",
         "vcore vcore 0 {vcore}",

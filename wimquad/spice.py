@@ -130,6 +130,17 @@ def run(deck, folder, name):
     )
 
 
+def includes(setting, top=True):
+    """Model header, kit standard cells, the cell netlists and, with top, the hand-written top."""
+    lines = [f'.include "{setting.header}"']
+    if top:
+        lines.append(f'.include "{STDCELLS}"')
+    lines.append(f'.include "{setting.netlist}"')
+    if top:
+        lines.append(f'.include "{ROOT / "cells" / "wimquad.spice"}"')
+    return lines
+
+
 def printed(name, value, unit=""):
     """Print a figure in the form that sign-off reads."""
     text = f"{name} = {value:.6g}"
