@@ -40,14 +40,16 @@ build/cells/%.spice: cells/$$*/$$*.sch
 	  if grep -q '^\.subckt $* ' $$tmp; then mv $$tmp $(abspath $@); \
 	  else echo "no subckt $* in $$tmp"; rm -f $$tmp $(abspath $@); exit 1; fi
 
-# block benches at the typical corner: make bench-pfd
+# block benches: make bench-pfd, or make bench-pfd CORNER=slow TEMP=-40 for a crossing
 # a cell that fails to netlist leaves no netlist, so only benches that include it stop
+CORNER ?= tt
+TEMP ?=
 bench-%:
 	-@$(MAKE) -k --no-print-directory netlists
-	@mkdir -p build/bench/$*
-	python3 scripts/header.py tt > build/bench/$*/header.spice
-	cp scripts/spiceinit build/bench/$*/.spiceinit
-	cd build/bench/$* && ngspice -b $(abspath benches/$*_tb.sp) > $*.log 2>&1; \
+	@mkdir -p build/bench/$*/$(CORNER)$(TEMP)
+	python3 scripts/header.py $(CORNER) $(TEMP) > build/bench/$*/$(CORNER)$(TEMP)/header.spice
+	cp scripts/spiceinit build/bench/$*/$(CORNER)$(TEMP)/.spiceinit
+	cd build/bench/$*/$(CORNER)$(TEMP) && ngspice -b $(abspath benches/$*_tb.sp) > $*.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ += ' $*.log; exit $$status
 
 clean:

@@ -1,7 +1,7 @@
 div2 testbench: two div2 in series from the ring's I outputs, div2dummy on Q
 .include header.spice
-.include ../../cells/div2.spice
-.include ../../cells/div2dummy.spice
+.include ../../../cells/div2.spice
+.include ../../../cells/div2dummy.spice
 
 .param fin=3.2g amp=0.15 kick=0
 .param vcm={vdd-0.15}

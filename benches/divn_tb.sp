@@ -1,7 +1,7 @@
 divn testbench: CML input through 200 ohm, fb into a detector input stand-in
 .include header.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../cells/divn.spice
+.include ../../../cells/divn.spice
 
 * starting state of the counter, q1 q2 q3 q4 (0100 is among the slowest to enter every cycle)
 .param s1=0 s2=1 s3=0 s4=0

@@ -1,6 +1,6 @@
 loop filter impedance at the corner
 .include header.spice
-.include ../../cells/filter.spice
+.include ../../../cells/filter.spice
 
 xdut vctrl 0 filter
 vtest vctrl 0 dc 0.6 ac 1

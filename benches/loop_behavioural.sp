@@ -1,7 +1,7 @@
 wimquad loop with behavioural detector, pump, oscillator and divider
 * the development stand-in for the transistor loop: kit filter, everything else ideal
 .include header.spice
-.include ../../cells/filter.spice
+.include ../../../cells/filter.spice
 
 .param icp = 100u
 .param ndiv = 24

@@ -1,6 +1,6 @@
 pfd testbench: phase error sweep, reset overlap, output pair skew and power
 .include header.spice
-.include ../../cells/pfd.spice
+.include ../../../cells/pfd.spice
 
 .param tr=50p period=10n t0=2n rs=200 cl=10f
 .param width={period/2-tr}

@@ -1,6 +1,6 @@
 phbuf testbench: trim sweep, duty cycle, slew, power and input capacitance
 .include header.spice
-.include ../../cells/phbuf.spice
+.include ../../../cells/phbuf.spice
 
 .param freq=2.4e9
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0

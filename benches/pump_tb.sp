@@ -1,6 +1,6 @@
 pump testbench: matching, leakage, input capacitance, charge per cycle, hold and power
 .include header.spice
-.include ../../cells/pump.spice
+.include ../../../cells/pump.spice
 .options method=trap
 
 * dc fixture: static inputs, vctrl forced by vdc_vctrl

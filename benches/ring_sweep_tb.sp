@@ -1,7 +1,7 @@
 wimquad ring and v2i, band and vctrl sweep
 .include header.spice
-.include ../../cells/v2i.spice
-.include ../../cells/ring.spice
+.include ../../../cells/v2i.spice
+.include ../../../cells/ring.spice
 .param band=0 vtune=0.6
 
 * supplies and reference

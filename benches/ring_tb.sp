@@ -1,7 +1,7 @@
 wimquad ring and v2i, one band and vctrl
 .include header.spice
-.include ../../cells/v2i.spice
-.include ../../cells/ring.spice
+.include ../../../cells/v2i.spice
+.include ../../../cells/ring.spice
 .param band=4 vtune=0.6
 
 * supplies and reference

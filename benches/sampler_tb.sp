@@ -1,8 +1,8 @@
 sampler and sclkdrv bench: aperture, decision time, wrong words, clk to q, d input capacitance, power, clk skew
 
 .include header.spice
-.include ../../cells/sampler.spice
-.include ../../cells/sclkdrv.spice
+.include ../../../cells/sampler.spice
+.include ../../../cells/sclkdrv.spice
 
 .options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7
 

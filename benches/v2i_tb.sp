@@ -1,6 +1,6 @@
 wimquad v2i with the ring tails as load
 .include header.spice
-.include ../../cells/v2i.spice
+.include ../../../cells/v2i.spice
 .param vtune=0.6
 
 * supplies and reference

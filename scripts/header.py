@@ -19,8 +19,11 @@ def corner(name, limits=LIMITS):
     raise SystemExit(f"header: no corner {name} in {limits}")
 
 
-def header(name, limits=LIMITS):
-    entry = corner(name, limits)
+def header(name, temp=None, limits=LIMITS):
+    """Model lines of a corner; temp moves it to a crossing's temperature."""
+    entry = dict(corner(name, limits))
+    if temp is not None:
+        entry["temp"] = float(temp)
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     process = entry["process"]
     lines = [
@@ -39,6 +42,6 @@ def header(name, limits=LIMITS):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: header.py CORNER")
-    sys.stdout.write(header(sys.argv[1]))
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: header.py CORNER [TEMPERATURE]")
+    sys.stdout.write(header(*sys.argv[1:]))
