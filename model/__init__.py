@@ -1,0 +1,1 @@
+"""Sampled loop model of wimquad, one update a reference cycle."""

@@ -1,0 +1,165 @@
+"""Phase sampling, code-density counting and the trim decisions on the model."""
+import numpy as np
+
+UPDATE = 16384
+DECISION_UPDATES = 4
+CHECK_UPDATES = 16
+END = 31
+
+
+def _codes(codes):
+    codes = np.asarray(codes, dtype=int)
+    if codes.shape != (4,) or np.any(np.abs(codes) > END):
+        raise ValueError("four codes from -31 to +31 are needed")
+    return codes
+
+
+class PhaseSampler:
+    """Four samplers on c0, c90, c180 and c270, clocked together by sclk.
+
+    Sample k is taken at k / sclk_hz plus the sclk jitter (rms, Gaussian, one
+    draw a sample shared by all four), and sampler i adds its own aperture
+    offset. Phase i rises at i T/4 plus its untrimmed offset plus the delay
+    of its code, and stays high for its duty share of T."""
+
+    def __init__(self, p, rate_hz, sclk_hz, seed=1):
+        if not rate_hz > 0 or not sclk_hz > 0:
+            raise ValueError("rate and sclk must be positive")
+        self.p = p
+        self.period = 1.0 / rate_hz
+        self.ratio = rate_hz / sclk_hz
+        self.random = np.random.default_rng(seed)
+        self._phase = self.random.uniform()
+        self._last = None
+
+    def edges_s(self, codes):
+        codes = _codes(codes)
+        return np.array([k * self.period / 4 + self.p.phase_offset_s[k] + self.p.code_delay(k, codes[k])
+                         for k in range(4)])
+
+    def words(self, codes, count, mixed=0.0):
+        """count 4-bit words, bit i being phase i high at its sampler's instant.
+        A share mixed of the words take a random part of their bits from the
+        sample before, as a late synchroniser would give."""
+        count = int(count)
+        if count < 1:
+            raise ValueError("count must be positive")
+        if not 0.0 <= mixed <= 1.0:
+            raise ValueError("mixed must be a share from 0 to 1")
+        edges = self.edges_s(codes)
+
+        # the ring phase of each instant kept in cycles, so long runs keep their resolution
+        cycles = np.mod(self._phase + np.arange(count) * self.ratio, 1.0)
+        self._phase = float(np.mod(self._phase + count * self.ratio, 1.0))
+        instants = cycles * self.period + self.random.normal(0.0, 1.0, count) * self.p.sclk_jitter_s
+
+        word = np.zeros(count, dtype=np.uint8)
+        for k in range(4):
+            position = np.mod(instants + self.p.aperture_s[k] - edges[k], self.period) / self.period
+            word |= (position < self.p.duty[k]).astype(np.uint8) << k
+
+        if mixed > 0:
+            previous = np.concatenate(([word[0] if self._last is None else self._last], word[:-1]))
+            late = self.random.random(count) < mixed
+            bits = self.random.integers(1, 15, count).astype(np.uint8)
+            word = np.where(late, (word & ~bits) | (previous & bits), word).astype(np.uint8)
+        self._last = word[-1]
+        return word
+
+
+def pair_counts(words):
+    """Words with phase i high and phase i+1 low, for i = 0..3 around the ring."""
+    words = np.asarray(words)
+    if words.ndim != 1 or words.size == 0:
+        raise ValueError("no words to count")
+    high = [(words >> k) & 1 for k in range(4)]
+    return np.array([int(np.count_nonzero(high[k] & (1 - high[(k + 1) % 4]))) for k in range(4)])
+
+
+def spacings_from_counts(counts, total, period_s):
+    """Spacing from phase i to phase i+1: its pair count over the total, times the period."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.shape != (4,) or not np.all(np.isfinite(counts)) or np.any(counts < 0):
+        raise ValueError("four counts are needed")
+    if not total > 0 or not period_s > 0 or counts.max() > total:
+        raise ValueError("total and period must be positive and hold the counts")
+    return counts / total * period_s
+
+
+def edge_errors(counts, total):
+    """Each edge's distance from its quarter of the period, in counts, with the
+    mean of the four removed."""
+    position = np.concatenate(([0.0], np.cumsum(np.asarray(counts, dtype=float))[:3]))
+    error = position - np.arange(4) * total / 4
+    return error - error.mean()
+
+
+def remove_common(codes):
+    """Takes out the code shared by all four, so that no phase runs out of range alone."""
+    if np.all(codes > 0):
+        return codes - codes.min()
+    if np.all(codes < 0):
+        return codes - codes.max()
+    return codes
+
+
+def decide(error, codes, step):
+    """One decision: every phase outside half a step moves one code toward its
+    quarter. Returns the moves and whether a phase at an end points outward."""
+    move = np.where(np.abs(error) > step / 2, -np.sign(error), 0).astype(int)
+    outward = np.abs(codes + move) > END
+    move[outward] = 0
+    return move, bool(outward.any())
+
+
+def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), decisions=80):
+    """Trims the four phases on the model with the decisions of the logic.
+    Returns the codes, done or fail with its cause, the number of decisions,
+    and the spacings at the pins against a quarter period."""
+    sampler = PhaseSampler(p, rate_hz, sclk_hz, seed)
+    period = 1.0 / rate_hz
+    codes = _codes(codes).copy()
+    start_step = DECISION_UPDATES * UPDATE * 1e-12 / period
+    numerator = denominator = 0.0
+    last_error = last_move = None
+    outward_in_row = 0
+    result = {"done": False, "fail": False, "cause": ""}
+
+    for count in range(1, decisions + 1):
+        total = DECISION_UPDATES * UPDATE
+        error = edge_errors(pair_counts(sampler.words(codes, total, mixed)), total)
+        step = start_step
+
+        # learn the step from the last moves, against their own mean
+        if last_move is not None and np.any(last_move):
+            relative = last_move - last_move.mean()
+            numerator += float(np.dot(error - last_error, relative))
+            denominator += float(np.dot(relative, relative))
+        if denominator > 0:
+            step = float(np.clip(numerator / denominator, 0.25 * start_step, 4 * start_step))
+
+        move, outward = decide(error, codes, step)
+        if not np.any(move) and not outward:
+            total = CHECK_UPDATES * UPDATE
+            check = edge_errors(pair_counts(sampler.words(codes, total, mixed)), total) \
+                * DECISION_UPDATES / CHECK_UPDATES
+            move, outward = decide(check, codes, step)
+            if not np.any(move) and not outward:
+                result["done"] = True
+                break
+            error = check
+
+        outward_in_row = outward_in_row + 1 if outward else 0
+        if outward_in_row >= 2:
+            result.update(fail=True, cause="range")
+            break
+        codes = remove_common(codes + move)
+        last_error, last_move = error, move
+    else:
+        result.update(fail=True, cause="decisions")
+
+    edges = sampler.edges_s(codes)
+    spacing = np.diff(np.concatenate((edges, [edges[0] + period])))
+    result.update(codes=codes, decisions=count, step_counts=step,
+                  spacing_s=spacing, spacing_error_s=spacing - period / 4)
+    return result
