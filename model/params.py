@@ -195,6 +195,8 @@ def load(path):
             d = json.load(stream)
     except json.JSONDecodeError as error:
         raise ValueError(f"{path} is not JSON: {error}") from error
+    except OSError as error:
+        raise ValueError(f"{path} cannot be read: {error}") from error
     return from_dict(d)
 
 
@@ -239,5 +241,4 @@ def nominal_dict():
 
 
 def nominal():
-    p = from_dict(nominal_dict())
-    return p
+    return from_dict(nominal_dict())

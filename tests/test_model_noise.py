@@ -1,0 +1,111 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import loop, noise, params, spur
+
+
+# integration
+
+def test_flat_phase_noise_known_answer():
+    f = np.logspace(3, 8, 11)
+    sigma = noise.jitter_from_dbc(f, np.full(f.size, -110.0), 2.4e9, 1e4, 50e6)
+    expected = math.sqrt(2 * 10 ** (-110 / 10) * (50e6 - 1e4)) / (2 * math.pi * 2.4e9)
+    assert sigma == pytest.approx(expected, rel=1e-9)
+
+
+def test_twenty_decibel_slope_known_answer():
+    f = np.logspace(3, 8, 6)
+    level = -90 - 20 * np.log10(f / 1e6)
+    sigma = noise.jitter_from_dbc(f, level, 3.2e9, 1e4, 50e6)
+    power = 2 * 10 ** (-9.0) * 1e12 * (1 / 1e4 - 1 / 50e6)
+    assert sigma == pytest.approx(math.sqrt(power) / (2 * math.pi * 3.2e9), rel=1e-9)
+
+
+def test_integration_rejects_a_short_or_garbled_table():
+    f = np.logspace(3, 8, 6)
+    with pytest.raises(ValueError):
+        noise.integrate(f, np.ones(6), 1e2, 1e7)
+    with pytest.raises(ValueError):
+        noise.integrate(f, np.array([1, 1, np.nan, 1, 1, 1.0]), 1e4, 1e7)
+    with pytest.raises(ValueError):
+        noise.integrate(f, np.array([1, 1, 0, 1, 1, 1.0]), 1e4, 1e7)
+    with pytest.raises(ValueError):
+        noise.integrate(f[::-1], np.ones(6), 1e4, 1e7)
+
+
+# shaping
+
+def test_ring_noise_is_high_passed_and_reference_low_passed():
+    p = params.nominal()
+    band, vctrl = loop.lock_point(p, 24)
+    f = np.array([1e4, 50e6])
+    parts = noise.sources(p, 24, band, vctrl, f)
+    free = 2 * 10 ** (np.interp(np.log(f), np.log(p.noise_f_hz), p.ring_dbc_per_hz[24]) / 10)
+    assert parts["ring"][0] < 1e-3 * free[0]
+    assert parts["ring"][1] == pytest.approx(free[1], rel=0.05)
+    assert parts["reference"][0] == pytest.approx(24 ** 2 * 2e-15, rel=0.01)
+    assert parts["reference"][1] < 1e-2 * parts["reference"][0]
+
+
+def test_resistor_noise_follows_temperature():
+    hot = params.nominal_dict()
+    hot["temp_c"] = 105.0
+    cold = params.nominal_dict()
+    cold["temp_c"] = -40.0
+    f = np.array([1e6])
+    ratio = noise.sources(params.from_dict(hot), 24, 2, 0.55, f)["resistor"] \
+        / noise.sources(params.from_dict(cold), 24, 2, 0.55, f)["resistor"]
+    assert ratio[0] == pytest.approx(378.15 / 233.15, rel=1e-9)
+
+
+def test_nominal_jitter_estimate():
+    p = params.nominal()
+    band, vctrl = loop.lock_point(p, 24)
+    parts = noise.contributions_ps(p, 24, band, vctrl)
+    assert noise.jitter_ps(p, 24, band, vctrl) == pytest.approx(math.sqrt(sum(v * v for v in parts.values())))
+    assert 1.0 < noise.jitter_ps(p, 24, band, vctrl) < 3.0
+
+
+# spur
+
+def test_static_error_signs():
+    source = params.nominal_dict()
+    source["pump"]["leak_a"] = [100e-9] * 5
+    assert spur.static_error_s(params.from_dict(source), 0.6) == pytest.approx(-10e-12)
+    source["pump"]["leak_a"] = [-100e-9] * 5
+    assert spur.static_error_s(params.from_dict(source), 0.6) == pytest.approx(10e-12)
+
+
+def test_first_harmonic_of_a_short_pulse():
+    assert spur.first_harmonic_a([(1e-4, 0.0, 10e-12)], 10e-9) == pytest.approx(2e-7, rel=1e-4)
+    assert spur.first_harmonic_a([(1e-4, 0.0, 5e-9)], 10e-9) == pytest.approx(2 * 1e-4 / math.pi, rel=1e-9)
+
+
+def test_spur_hand_case():
+    # 100 nA of leakage is balanced by 10 ps of extra dn: I1 = 2 x 100 nA
+    source = params.nominal_dict()
+    source["pump"]["leak_a"] = [100e-9] * 5
+    p = params.from_dict(source)
+    band, vctrl = 2, 0.55
+    s = 2j * math.pi * 1e8
+    r, c1, c2 = 4.69e3, 47e-12, 1.56e-12
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    beta = p.kvco_hz_per_v(band, vctrl) * abs(z) * 2e-7 / 1e8
+    assert spur.spur_dbc(p, 24, band, vctrl) == pytest.approx(20 * math.log10(beta / 2), abs=0.01)
+    assert -66 < spur.spur_dbc(p, 24, band, vctrl) < -60
+
+
+def test_spur_grows_with_mismatch():
+    source = params.nominal_dict()
+    source["pump"]["up_a"] = [102e-6] * 5
+    small = spur.spur_dbc(params.from_dict(source), 24, 2, 0.55)
+    source["pump"]["up_a"] = [104e-6] * 5
+    large = spur.spur_dbc(params.from_dict(source), 24, 2, 0.55)
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.3)
+
+
+def test_spur_refuses_a_perfect_pump():
+    with pytest.raises(ValueError):
+        spur.spur_dbc(params.nominal(), 24, 2, 0.55)
