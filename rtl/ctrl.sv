@@ -1,0 +1,756 @@
+module ctrl (
+    input  logic        ref_clk,
+    input  logic        fb,
+    input  logic        sclk,
+    input  logic        rst_n,
+    input  logic [3:0]  q,
+
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    output logic        hold,
+    output logic [2:0]  band,
+    output logic [1:0]  ndiv,
+    output logic [5:0]  trim0,
+    output logic [5:0]  trim1,
+    output logic [5:0]  trim2,
+    output logic [5:0]  trim3
+);
+
+    `include "ctrl_zones.svh"
+
+    // register addresses
+    localparam logic [7:0] ADDR_CTRL     = 8'h00;
+    localparam logic [7:0] ADDR_STATUS   = 8'h04;
+    localparam logic [7:0] ADDR_BAND     = 8'h08;
+    localparam logic [7:0] ADDR_TRIM0    = 8'h0C;
+    localparam logic [7:0] ADDR_TRIM1    = 8'h10;
+    localparam logic [7:0] ADDR_TRIM2    = 8'h14;
+    localparam logic [7:0] ADDR_TRIM3    = 8'h18;
+    localparam logic [7:0] ADDR_HIST0    = 8'h1C;
+    localparam logic [7:0] ADDR_HIST1    = 8'h20;
+    localparam logic [7:0] ADDR_HIST2    = 8'h24;
+    localparam logic [7:0] ADDR_HIST3    = 8'h28;
+    localparam logic [7:0] ADDR_SCLK     = 8'h2C;
+    localparam logic [7:0] ADDR_LOCKCFG  = 8'h30;
+    localparam logic [7:0] ADDR_HOLDWAIT = 8'h34;
+    localparam logic [7:0] ADDR_STEP     = 8'h38;
+
+    // sequencer states, as read in STATUS
+    localparam logic [3:0] ST_IDLE    = 4'd0;
+    localparam logic [3:0] ST_HOLD    = 4'd1;
+    localparam logic [3:0] ST_SEARCH  = 4'd2;
+    localparam logic [3:0] ST_ACQUIRE = 4'd3;
+    localparam logic [3:0] ST_LOCKED  = 4'd4;
+    localparam logic [3:0] ST_SCLK    = 4'd5;
+    localparam logic [3:0] ST_STEP    = 4'd6;
+    localparam logic [3:0] ST_TRIM    = 4'd7;
+    localparam logic [3:0] ST_CHECK   = 4'd8;
+    localparam logic [3:0] ST_DONE    = 4'd9;
+    localparam logic [3:0] ST_FAIL    = 4'd10;
+
+    // failure causes
+    localparam logic [2:0] CAUSE_NONE       = 3'd0;
+    localparam logic [2:0] CAUSE_NO_FB      = 3'd1;
+    localparam logic [2:0] CAUSE_SCLK_RATIO = 3'd2;
+    localparam logic [2:0] CAUSE_RANGE      = 3'd3;
+    localparam logic [2:0] CAUSE_STEP       = 3'd4;
+    localparam logic [2:0] CAUSE_TIMEOUT    = 3'd5;
+    localparam logic [2:0] CAUSE_NO_SCLK    = 3'd6;
+
+    // band search
+    localparam logic [17:0] SETTLE_CYCLES = 18'd20;
+    localparam logic [17:0] TRIAL_CYCLES  = 18'd128;
+    localparam logic [11:0] TRIAL_TARGET  = 12'd128;
+    localparam logic [11:0] COUNT_FLOOR   = 12'd16;
+
+    // trim
+    localparam logic [17:0] SCLK_WINDOW    = 18'h20000;
+    localparam logic [17:0] SCLK_FLOOR     = 18'h10000;
+    localparam logic [19:0] DECISION_LIMIT = 20'hFFFFF;
+    localparam logic [6:0]  TRIM_LIMIT     = 7'd64;
+    localparam logic [1:0]  DISCARD_LIMIT  = 2'd3;
+    localparam logic signed [5:0] CODE_MAX = 6'sd31;
+    localparam logic signed [5:0] CODE_MIN = -6'sd31;
+    localparam logic signed [5:0] STEP_MOVE_CODE = 6'sd16;
+
+    logic ref_rst_n;
+    logic fb_rst_n;
+    logic sclk_rst_n;
+
+    ctrl_reset_sync reset_ref (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+    ctrl_reset_sync reset_fb (.clk(fb), .rst_n(rst_n), .rst_n_sync(fb_rst_n));
+    ctrl_reset_sync reset_sclk (.clk(sclk), .rst_n(rst_n), .rst_n_sync(sclk_rst_n));
+
+    // fb count in ref
+    logic [11:0] fb_count;
+
+    ctrl_fbcount #(.WIDTH(12)) fbcount (
+        .fb(fb), .fb_rst_n(fb_rst_n),
+        .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
+        .count(fb_count)
+    );
+
+    // histogram and sclk count in sclk
+    logic        request;
+    logic        long_decision;
+    logic        gate;
+    logic        hist_done;
+    logic        hist_running;
+    logic [18:0] hist_pair0;
+    logic [18:0] hist_pair1;
+    logic [18:0] hist_pair2;
+    logic [18:0] hist_pair3;
+    logic [17:0] hist_sclk_count;
+    logic        done_ref;
+    logic        running_ref;
+
+    ctrl_hist hist (
+        .sclk(sclk), .rst_n(sclk_rst_n), .q(q),
+        .request(request), .long_decision(long_decision), .gate(gate),
+        .done(hist_done), .running(hist_running),
+        .pair0(hist_pair0), .pair1(hist_pair1), .pair2(hist_pair2), .pair3(hist_pair3),
+        .sclk_count(hist_sclk_count)
+    );
+
+    ctrl_sync #(.WIDTH(2)) sync_hist (
+        .clk(ref_clk), .rst_n(ref_rst_n),
+        .d({hist_done, hist_running}), .q({done_ref, running_ref})
+    );
+
+    // registers
+    logic [5:0]  rate;
+    logic        trim_en;
+    logic        band_force;
+    logic [2:0]  band_forced;
+    logic [9:0]  lock_window;
+    logic [3:0]  lock_tolerance;
+    logic [15:0] hold_wait;
+    logic [17:0] sclk_measured;
+    logic [18:0] hist0;
+    logic [18:0] hist1;
+    logic [18:0] hist2;
+    logic [18:0] hist3;
+    logic [9:0]  step;
+    logic        write_error;
+
+    // status
+    logic [3:0]  state;
+    logic        band_done;
+    logic        locked;
+    logic        lol;
+    logic        trim_done;
+    logic        trim_fail;
+    logic [2:0]  fail_cause;
+
+    // sequencer
+    logic [17:0] timer;
+    logic [1:0]  trial;
+    logic [11:0] trial_start;
+    logic [11:0] bracket_count;
+    logic [2:0]  bracket_band;
+    logic [1:0]  purpose;
+    logic        pending;
+    logic [19:0] ref_cycles;
+    logic [19:0] wait_cycles;
+    logic [1:0]  discards;
+    logic [6:0]  trim_decisions;
+    logic        outward_last;
+    logic signed [21:0] step_base;
+
+    localparam logic [1:0] FOR_BASE  = 2'd0;
+    localparam logic [1:0] FOR_MOVE  = 2'd1;
+    localparam logic [1:0] FOR_TRIM  = 2'd2;
+    localparam logic [1:0] FOR_CHECK = 2'd3;
+
+    // lock detector
+    logic [9:0]  window_timer;
+    logic [11:0] window_start;
+    logic        good_last;
+    logic        lock_enable;
+
+    always_comb begin
+        case (rate)
+            6'd28:   ndiv = 2'b01;
+            6'd32:   ndiv = 2'b10;
+            default: ndiv = 2'b00;
+        endcase
+    end
+
+    // step bounds in counts a decision (65,536 samples) at the rate:
+    // 1 ps at most, and at least 15 ps over 31 codes (0.484 ps)
+    logic [9:0] step_low;
+    logic [9:0] step_high;
+
+    always_comb begin
+        case (rate)
+            6'd28:   begin step_low = 10'd89;  step_high = 10'd183; end
+            6'd32:   begin step_low = 10'd102; step_high = 10'd210; end
+            default: begin step_low = 10'd76;  step_high = 10'd157; end
+        endcase
+    end
+
+    // trial count
+    logic [11:0] trial_count;
+    logic        trial_slow;
+    logic [11:0] trial_distance;
+    logic [11:0] bracket_distance;
+
+    assign trial_count = fb_count - trial_start;
+    assign trial_slow = trial_count < TRIAL_TARGET;
+    assign trial_distance = trial_slow ? TRIAL_TARGET - trial_count : trial_count - TRIAL_TARGET;
+    assign bracket_distance = (bracket_count < TRIAL_TARGET) ? TRIAL_TARGET - bracket_count
+                                                              : bracket_count - TRIAL_TARGET;
+
+    // spacing errors of the finished decision, in counts
+    logic signed [21:0] quarter;
+    logic signed [21:0] error0;
+    logic signed [21:0] error1;
+    logic signed [21:0] error2;
+    logic signed [21:0] error3;
+    logic signed [23:0] edge1;
+    logic signed [23:0] edge2;
+    logic signed [23:0] edge3;
+    logic signed [23:0] edge_sum;
+    logic signed [23:0] late0;
+    logic signed [23:0] late1;
+    logic signed [23:0] late2;
+    logic signed [23:0] late3;
+    logic signed [23:0] dead_band;
+    logic signed [1:0]  move0;
+    logic signed [1:0]  move1;
+    logic signed [1:0]  move2;
+    logic signed [1:0]  move3;
+    logic        any_move;
+    logic        outward;
+    logic signed [7:0]  next0;
+    logic signed [7:0]  next1;
+    logic signed [7:0]  next2;
+    logic signed [7:0]  next3;
+    logic signed [7:0]  code_high;
+    logic signed [7:0]  code_low;
+    logic signed [9:0]  code_sum;
+    logic signed [7:0]  common;
+    logic [18:0] ratio_cycles;
+    logic        ratio_bad;
+
+    function automatic logic signed [1:0] direction(
+        input logic signed [23:0] late,
+        input logic signed [23:0] limit
+    );
+        if (late > limit)
+            direction = -2'sd1;
+        else if (late < -limit)
+            direction = 2'sd1;
+        else
+            direction = 2'sd0;
+    endfunction
+
+    function automatic logic signed [1:0] clip(
+        input logic signed [1:0] move,
+        input logic signed [5:0] code
+    );
+        if ((move > 0 && code >= CODE_MAX) || (move < 0 && code <= CODE_MIN))
+            clip = 2'sd0;
+        else
+            clip = move;
+    endfunction
+
+    function automatic logic blocked(
+        input logic signed [1:0] move,
+        input logic signed [5:0] code
+    );
+        blocked = (move > 0 && code >= CODE_MAX) || (move < 0 && code <= CODE_MIN);
+    endfunction
+
+    always_comb begin
+        quarter = long_decision ? 22'sd65536 : 22'sd16384;
+        error0 = $signed({3'b000, hist_pair0}) - quarter;
+        error1 = $signed({3'b000, hist_pair1}) - quarter;
+        error2 = $signed({3'b000, hist_pair2}) - quarter;
+        error3 = $signed({3'b000, hist_pair3}) - quarter;
+
+        // edge times against c0; a positive late means the phase comes late
+        edge1 = 24'(error0);
+        edge2 = edge1 + 24'(error1);
+        edge3 = edge2 + 24'(error2);
+        edge_sum = edge1 + edge2 + edge3;
+        late0 = -edge_sum;
+        late1 = (edge1 <<< 2) - edge_sum;
+        late2 = (edge2 <<< 2) - edge_sum;
+        late3 = (edge3 <<< 2) - edge_sum;
+
+        // late is four times the offset from the mean edge, and the dead band is half a step
+        dead_band = long_decision ? $signed({12'd0, step, 2'b00}) <<< 1
+                                  : $signed({14'd0, step}) <<< 1;
+
+        move0 = direction(late0, dead_band);
+        move1 = direction(late1, dead_band);
+        move2 = direction(late2, dead_band);
+        move3 = direction(late3, dead_band);
+        any_move = (move0 != 0) || (move1 != 0) || (move2 != 0) || (move3 != 0);
+        outward = blocked(move0, $signed(trim0)) || blocked(move1, $signed(trim1))
+               || blocked(move2, $signed(trim2)) || blocked(move3, $signed(trim3));
+
+        next0 = 8'($signed(trim0)) + 8'(clip(move0, $signed(trim0)));
+        next1 = 8'($signed(trim1)) + 8'(clip(move1, $signed(trim1)));
+        next2 = 8'($signed(trim2)) + 8'(clip(move2, $signed(trim2)));
+        next3 = 8'($signed(trim3)) + 8'(clip(move3, $signed(trim3)));
+
+        // common code, limited so that no code leaves the range
+        code_high = next0;
+        if (next1 > code_high) code_high = next1;
+        if (next2 > code_high) code_high = next2;
+        if (next3 > code_high) code_high = next3;
+        code_low = next0;
+        if (next1 < code_low) code_low = next1;
+        if (next2 < code_low) code_low = next2;
+        if (next3 < code_low) code_low = next3;
+        code_sum = 10'(next0) + 10'(next1) + 10'(next2) + 10'(next3);
+        if (code_sum < 0)
+            common = -8'((-code_sum) >>> 2);
+        else
+            common = 8'(code_sum >>> 2);
+        if (common < code_high - 8'sd31)
+            common = code_high - 8'sd31;
+        if (common > code_low + 8'sd31)
+            common = code_low + 8'sd31;
+
+        // reference cycles a 65,536-sample decision
+        ratio_cycles = long_decision ? 19'(ref_cycles >> 2) : ref_cycles[18:0];
+        ratio_bad = ratio_in_zone(rate, ratio_cycles);
+    end
+
+    // step from the 16-code move of c0, which moves spacing 3 up and spacing 0 down
+    logic signed [21:0] step_now;
+    logic signed [21:0] step_raw;
+
+    assign step_now = error3 - error0;
+    assign step_raw = (step_now - step_base) >>> 5;
+
+    // bus
+    logic        write;
+    logic [5:0]  write_rate;
+    logic signed [5:0] write_code;
+    logic        trimming;
+    logic        running;
+    logic        refuse;
+
+    assign write = psel && penable && pwrite;
+    assign write_rate = pwdata[9:4];
+    assign write_code = pwdata[5:0];
+    assign trimming = (state == ST_SCLK) || (state == ST_STEP) || (state == ST_TRIM) || (state == ST_CHECK);
+    assign running = (state != ST_IDLE) && (state != ST_FAIL);
+    assign pready = 1'b1;
+
+    always_comb begin
+        refuse = 1'b0;
+        case (paddr)
+            ADDR_CTRL:
+                if (!pwdata[2]) begin
+                    if (write_rate != 6'd24 && write_rate != 6'd28 && write_rate != 6'd32)
+                        refuse = 1'b1;
+                    else if (write_rate != rate && running && !pwdata[0])
+                        refuse = 1'b1;
+                end
+            ADDR_STATUS:
+                refuse = 1'b0;
+            ADDR_BAND:
+                refuse = (state == ST_SEARCH);
+            ADDR_TRIM0, ADDR_TRIM1, ADDR_TRIM2, ADDR_TRIM3:
+                refuse = trimming || (write_code < CODE_MIN) || (pwdata[31:6] != '0);
+            ADDR_LOCKCFG:
+                refuse = (pwdata[9:0] < 10'd16);
+            ADDR_HOLDWAIT:
+                refuse = 1'b0;
+            default:
+                refuse = 1'b1;
+        endcase
+    end
+
+    assign pslverr = psel && penable && pwrite && refuse;
+
+    always_comb begin
+        prdata = '0;
+        case (paddr)
+            ADDR_CTRL:     prdata = {22'd0, rate, 2'b00, trim_en, 1'b0};
+            ADDR_STATUS:   prdata = {19'd0, write_error, fail_cause, trim_fail, trim_done, lol, locked, band_done, state};
+            ADDR_BAND:     prdata = {28'd0, band_force, band};
+            ADDR_TRIM0:    prdata = {26'd0, trim0};
+            ADDR_TRIM1:    prdata = {26'd0, trim1};
+            ADDR_TRIM2:    prdata = {26'd0, trim2};
+            ADDR_TRIM3:    prdata = {26'd0, trim3};
+            ADDR_HIST0:    prdata = {13'd0, hist0};
+            ADDR_HIST1:    prdata = {13'd0, hist1};
+            ADDR_HIST2:    prdata = {13'd0, hist2};
+            ADDR_HIST3:    prdata = {13'd0, hist3};
+            ADDR_SCLK:     prdata = {14'd0, sclk_measured};
+            ADDR_LOCKCFG:  prdata = {12'd0, lock_tolerance, 6'd0, lock_window};
+            ADDR_HOLDWAIT: prdata = {16'd0, hold_wait};
+            ADDR_STEP:     prdata = {22'd0, step};
+            default:       prdata = '0;
+        endcase
+    end
+
+    logic start;
+    logic soft_reset;
+
+    assign start = write && !refuse && (paddr == ADDR_CTRL) && pwdata[0] && !pwdata[2];
+    assign soft_reset = write && (paddr == ADDR_CTRL) && pwdata[2];
+
+    // configuration
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            rate <= 6'd24;
+            trim_en <= 1'b0;
+            band_force <= 1'b0;
+            band_forced <= 3'd4;
+            lock_window <= 10'd128;
+            lock_tolerance <= 4'd1;
+            hold_wait <= 16'd100;
+            write_error <= 1'b0;
+        end else if (write) begin
+            if (refuse)
+                write_error <= 1'b1;
+            else
+                case (paddr)
+                    ADDR_CTRL:
+                        if (!pwdata[2]) begin
+                            rate <= write_rate;
+                            trim_en <= pwdata[1];
+                        end
+                    ADDR_STATUS:
+                        if (pwdata[12])
+                            write_error <= 1'b0;
+                    ADDR_BAND: begin
+                        band_forced <= pwdata[2:0];
+                        band_force <= pwdata[3];
+                    end
+                    ADDR_LOCKCFG: begin
+                        lock_window <= pwdata[9:0];
+                        lock_tolerance <= pwdata[19:16];
+                    end
+                    ADDR_HOLDWAIT:
+                        hold_wait <= pwdata[15:0];
+                    default: ;
+                endcase
+        end
+    end
+
+    // lock detector, running whenever hold is released
+    assign lock_enable = !hold;
+
+    logic [11:0] window_count;
+    logic [11:0] window_distance;
+    logic        window_good;
+
+    assign window_count = fb_count - window_start;
+    assign window_distance = (window_count > {2'b00, lock_window}) ? window_count - {2'b00, lock_window}
+                                                                    : {2'b00, lock_window} - window_count;
+    assign window_good = window_distance <= {8'd0, lock_tolerance};
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            window_timer <= '0;
+            window_start <= '0;
+            good_last <= 1'b0;
+            locked <= 1'b0;
+            lol <= 1'b0;
+        end else begin
+            if (start || soft_reset || (write && !refuse && paddr == ADDR_STATUS && pwdata[6]))
+                lol <= 1'b0;
+
+            if (!lock_enable || start || soft_reset) begin
+                window_timer <= '0;
+                window_start <= fb_count;
+                good_last <= 1'b0;
+                locked <= 1'b0;
+            end else if (window_timer == lock_window - 1'b1) begin
+                window_timer <= '0;
+                window_start <= fb_count;
+                good_last <= window_good;
+                if (window_good && good_last)
+                    locked <= 1'b1;
+                else if (!window_good) begin
+                    if (locked)
+                        lol <= 1'b1;
+                    locked <= 1'b0;
+                end
+            end else begin
+                window_timer <= window_timer + 1'b1;
+            end
+        end
+    end
+
+    // sequencer
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            state <= ST_IDLE;
+            hold <= 1'b1;
+            band <= 3'd4;
+            trim0 <= '0;
+            trim1 <= '0;
+            trim2 <= '0;
+            trim3 <= '0;
+            band_done <= 1'b0;
+            trim_done <= 1'b0;
+            trim_fail <= 1'b0;
+            fail_cause <= CAUSE_NONE;
+            timer <= '0;
+            trial <= '0;
+            trial_start <= '0;
+            bracket_count <= '0;
+            bracket_band <= '0;
+            purpose <= FOR_BASE;
+            pending <= 1'b0;
+            request <= 1'b0;
+            long_decision <= 1'b0;
+            gate <= 1'b0;
+            ref_cycles <= '0;
+            wait_cycles <= '0;
+            discards <= '0;
+            trim_decisions <= '0;
+            outward_last <= 1'b0;
+            step_base <= '0;
+            step <= '0;
+            sclk_measured <= '0;
+            hist0 <= '0;
+            hist1 <= '0;
+            hist2 <= '0;
+            hist3 <= '0;
+        end else if (soft_reset) begin
+            state <= ST_IDLE;
+            hold <= 1'b1;
+            band <= 3'd4;
+            trim0 <= '0;
+            trim1 <= '0;
+            trim2 <= '0;
+            trim3 <= '0;
+            band_done <= 1'b0;
+            trim_done <= 1'b0;
+            trim_fail <= 1'b0;
+            fail_cause <= CAUSE_NONE;
+            pending <= 1'b0;
+            gate <= 1'b0;
+        end else if (start) begin
+            state <= ST_HOLD;
+            hold <= 1'b1;
+            band <= band_force ? band_forced : 3'd4;
+            if (pwdata[1]) begin
+                trim0 <= '0;
+                trim1 <= '0;
+                trim2 <= '0;
+                trim3 <= '0;
+            end
+            band_done <= 1'b0;
+            trim_done <= 1'b0;
+            trim_fail <= 1'b0;
+            fail_cause <= CAUSE_NONE;
+            timer <= '0;
+            pending <= 1'b0;
+            gate <= 1'b0;
+        end else begin
+            if (write && !refuse)
+                case (paddr)
+                    ADDR_TRIM0: trim0 <= pwdata[5:0];
+                    ADDR_TRIM1: trim1 <= pwdata[5:0];
+                    ADDR_TRIM2: trim2 <= pwdata[5:0];
+                    ADDR_TRIM3: trim3 <= pwdata[5:0];
+                    default: ;
+                endcase
+
+            case (state)
+                ST_HOLD: begin
+                    timer <= timer + 1'b1;
+                    if (timer >= {2'b00, hold_wait}) begin
+                        timer <= '0;
+                        trial <= '0;
+                        if (band_force) begin
+                            band_done <= 1'b1;
+                            hold <= 1'b0;
+                            state <= ST_ACQUIRE;
+                        end else begin
+                            state <= ST_SEARCH;
+                        end
+                    end
+                end
+
+                // each trial settles for 200 ns, then counts fb over 128 ref cycles
+                ST_SEARCH: begin
+                    timer <= timer + 1'b1;
+                    if (timer == SETTLE_CYCLES - 1'b1)
+                        trial_start <= fb_count;
+                    if (timer == SETTLE_CYCLES + TRIAL_CYCLES - 1'b1) begin
+                        timer <= '0;
+                        trial <= trial + 1'b1;
+                        if (trial_count < COUNT_FLOOR) begin
+                            fail_cause <= CAUSE_NO_FB;
+                            state <= ST_FAIL;
+                        end else if (trial == 2'd3) begin
+                            if (trial_distance >= bracket_distance)
+                                band <= bracket_band;
+                            band_done <= 1'b1;
+                            hold <= 1'b0;
+                            state <= ST_ACQUIRE;
+                        end else if (trial == 2'd2) begin
+                            bracket_count <= trial_count;
+                            bracket_band <= band;
+                            if (!trial_slow)
+                                band <= band - 1'b1;
+                            else if (band != 3'd7)
+                                band <= band + 1'b1;
+                            else begin
+                                band_done <= 1'b1;
+                                hold <= 1'b0;
+                                state <= ST_ACQUIRE;
+                            end
+                        end else if (trial == 2'd0) begin
+                            band <= {trial_slow, 2'b10};
+                        end else begin
+                            band <= {band[2], trial_slow, 1'b1};
+                        end
+                    end
+                end
+
+                ST_ACQUIRE:
+                    if (locked) begin
+                        if (trim_en) begin
+                            timer <= '0;
+                            state <= ST_SCLK;
+                        end else
+                            state <= ST_LOCKED;
+                    end
+
+                ST_LOCKED:
+                    if (trim_en) begin
+                        timer <= '0;
+                        state <= ST_SCLK;
+                    end
+
+                // sclk against ref over 2^17 ref cycles; the count has stopped
+                // moving eight cycles after the gate closes
+                ST_SCLK: begin
+                    timer <= timer + 1'b1;
+                    gate <= (timer < SCLK_WINDOW);
+                    if (timer == SCLK_WINDOW + 18'd8) begin
+                        timer <= '0;
+                        sclk_measured <= hist_sclk_count;
+                        if (hist_sclk_count < SCLK_FLOOR) begin
+                            trim_fail <= 1'b1;
+                            fail_cause <= CAUSE_NO_SCLK;
+                            state <= ST_FAIL;
+                        end else if (sclk_in_zone(rate, hist_sclk_count)) begin
+                            trim_fail <= 1'b1;
+                            fail_cause <= CAUSE_SCLK_RATIO;
+                            state <= ST_FAIL;
+                        end else begin
+                            discards <= '0;
+                            trim_decisions <= '0;
+                            outward_last <= 1'b0;
+                            purpose <= FOR_BASE;
+                            long_decision <= 1'b0;
+                            pending <= 1'b0;
+                            state <= ST_STEP;
+                        end
+                    end
+                end
+
+                ST_STEP, ST_TRIM, ST_CHECK:
+                    if (!pending) begin
+                        request <= !request;
+                        pending <= 1'b1;
+                        ref_cycles <= '0;
+                        wait_cycles <= '0;
+                    end else if (done_ref == request && !running_ref) begin
+                        pending <= 1'b0;
+                        if (ratio_bad) begin
+                            discards <= discards + 1'b1;
+                            if (discards + 1'b1 == DISCARD_LIMIT) begin
+                                trim_fail <= 1'b1;
+                                fail_cause <= CAUSE_SCLK_RATIO;
+                                state <= ST_FAIL;
+                            end
+                        end else begin
+                            discards <= '0;
+                            hist0 <= long_decision ? hist_pair0 >> 2 : hist_pair0;
+                            hist1 <= long_decision ? hist_pair1 >> 2 : hist_pair1;
+                            hist2 <= long_decision ? hist_pair2 >> 2 : hist_pair2;
+                            hist3 <= long_decision ? hist_pair3 >> 2 : hist_pair3;
+                            case (purpose)
+                                FOR_BASE: begin
+                                    step_base <= step_now;
+                                    trim0 <= STEP_MOVE_CODE;
+                                    purpose <= FOR_MOVE;
+                                end
+                                FOR_MOVE: begin
+                                    trim0 <= '0;
+                                    if (step_raw < $signed({12'd0, step_low >> 1})) begin
+                                        step <= 10'(step_raw[9:0]);
+                                        trim_fail <= 1'b1;
+                                        fail_cause <= CAUSE_STEP;
+                                        state <= ST_FAIL;
+                                    end else begin
+                                        if (step_raw < $signed({12'd0, step_low}))
+                                            step <= step_low;
+                                        else if (step_raw > $signed({12'd0, step_high}))
+                                            step <= step_high;
+                                        else
+                                            step <= 10'(step_raw[9:0]);
+                                        purpose <= FOR_TRIM;
+                                        state <= ST_TRIM;
+                                    end
+                                end
+                                default: begin
+                                    trim_decisions <= trim_decisions + 1'b1;
+                                    outward_last <= outward;
+                                    if (outward && outward_last) begin
+                                        trim_fail <= 1'b1;
+                                        fail_cause <= CAUSE_RANGE;
+                                        state <= ST_FAIL;
+                                    end else if (trim_decisions == TRIM_LIMIT) begin
+                                        trim_fail <= 1'b1;
+                                        fail_cause <= CAUSE_TIMEOUT;
+                                        state <= ST_FAIL;
+                                    end else if (any_move) begin
+                                        trim0 <= 6'(next0 - common);
+                                        trim1 <= 6'(next1 - common);
+                                        trim2 <= 6'(next2 - common);
+                                        trim3 <= 6'(next3 - common);
+                                        long_decision <= 1'b0;
+                                        purpose <= FOR_TRIM;
+                                        state <= ST_TRIM;
+                                    end else if (purpose == FOR_TRIM) begin
+                                        long_decision <= 1'b1;
+                                        purpose <= FOR_CHECK;
+                                        state <= ST_CHECK;
+                                    end else begin
+                                        trim_done <= 1'b1;
+                                        state <= ST_DONE;
+                                    end
+                                end
+                            endcase
+                        end
+                    end else begin
+                        wait_cycles <= wait_cycles + 1'b1;
+                        if (running_ref)
+                            ref_cycles <= ref_cycles + 1'b1;
+                        if (wait_cycles == DECISION_LIMIT) begin
+                            trim_fail <= 1'b1;
+                            fail_cause <= CAUSE_TIMEOUT;
+                            pending <= 1'b0;
+                            state <= ST_FAIL;
+                        end
+                    end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
