@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wimquad.loop import in_lock_check, vctrl_at
+from wimquad.loop import in_lock_check, rate_ratio, ripple_at_reference, slope_at
 from wimquad.measure import MeasureError
 
 
@@ -39,12 +39,33 @@ def test_in_lock_check_needs_cycles():
         in_lock_check([50e-12, 10e-12], [24], 24, 0.68, 0.69)
 
 
-def test_vctrl_at_interpolates_and_extrapolates():
+def test_slope_at_takes_the_nearest_pair():
     volts = np.array([0.4, 0.5, 0.6])
-    freqs = np.array([2.0e9, 2.2e9, 2.4e9])
-    assert vctrl_at(2.1e9, volts, freqs) == pytest.approx(0.45)
-    assert vctrl_at(2.5e9, volts, freqs) == pytest.approx(0.65)
-    assert vctrl_at(1.9e9, volts, freqs) == pytest.approx(0.35)
+    freqs = np.array([2.0e9, 2.2e9, 2.5e9])
+    assert slope_at(volts, freqs, 0.45) == pytest.approx(2e9)
+    assert slope_at(volts, freqs, 0.58) == pytest.approx(3e9)
+    # outside the curve the end pair serves
+    assert slope_at(volts, freqs, 0.7) == pytest.approx(3e9)
+
+
+def test_rate_ratio_reads_the_row_and_refuses_other_rates():
+    assert rate_ratio("3.2") == 32
+    assert rate_ratio("2.8") == 28
+    assert rate_ratio("2.4") == 24
+    for text in ("3.0", "2.45", "fast", ""):
+        with pytest.raises(MeasureError):
+            rate_ratio(text)
+
+
+def test_ripple_at_reference_reads_the_amplitude_not_the_drift():
+    time = np.arange(0.0, 100e-9, 5e-12)
+    ripple = 0.6 + 2e-3 * np.cos(2 * np.pi * 100e6 * time + 0.3) + 1e4 * time
+    assert ripple_at_reference(time, ripple, 10e-9, 90e-9) == pytest.approx(2e-3, rel=0.01)
+    # a component at twice the reference frequency is not read as ripple
+    double = 0.6 + 2e-3 * np.cos(2 * np.pi * 200e6 * time)
+    assert ripple_at_reference(time, double, 10e-9, 90e-9) < 2e-5
+    with pytest.raises(MeasureError):
+        ripple_at_reference(time, ripple, 10e-9, 15e-9)
 
 
 def test_reference_source_edges_and_levels():

@@ -1,4 +1,5 @@
-"""Loop bench: the transistor PLL from a preset band, vctrl and a 1 ns phase error.
+"""Model and loop benches: this corner's block fits and the loop model, then the
+transistor loop from a preset band, vctrl and a 1 ns phase error, against the model.
 
 A 20 ns run of the whole transistor deck is timed first. Where the whole run would take
 longer than 30 CPU minutes, the specification's two-run form replaces it: the settling
@@ -6,16 +7,23 @@ run with the oscillator and dividers behavioural, fitted to this corner's tuning
 then ten reference cycles of the whole transistor deck started in lock.
 """
 import argparse
+import json
 import math
+import os
+import subprocess
 import sys
 
 import numpy as np
 
-from wimquad import measure, osc, spice
+from model import compare
+from model import loop as model_loop
+from model import noise as model_noise
+from model import params as model_params
+from model import spur as model_spur
+from wimquad import fit, measure, noise, spice
 from wimquad.raw import read_raw
 
-RATE = 2.4e9
-N = 24
+RATES = (24, 28, 32)
 NDIV = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
 REF_PERIOD = 10e-9
 SCLK_PERIOD = 1 / 97.0123e6
@@ -33,41 +41,34 @@ IN_LOCK_WINDOW = 1e-9
 IN_LOCK_CYCLES = 10
 PHASES = ("c0", "c90", "c180", "c270")
 TRIMS = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
-CURVE_SHARES = (0.35, 0.45, 0.55, 0.65)
+# the forced-vctrl run measures the ring over its last half, after the start-up
+FORCED_RUN = 8e-9
+# lock time limit of the logic's cold start, simulated time
+LOCK_LIMIT_US = 40.0
 
 
-def choose_band(setting):
-    """Band whose vmid frequency is nearest the rate, its tuning curve, and vctrl at the rate."""
-    mid = osc.SHARES[1]
-    frequencies, _ = osc.sweep(setting, shares=(mid,))
-    key = round(mid * setting.vcore, 4)
-    usable = {band: frequencies[(band, key)] for band in osc.BANDS
-              if not math.isnan(frequencies[(band, key)])}
-    if not usable:
-        raise measure.MeasureError("no band oscillates at vmid")
-    band = min(usable, key=lambda item: abs(usable[item] - RATE))
-    curve, _ = osc.sweep(setting, bands=(band,), shares=CURVE_SHARES)
-    points = [(share * setting.vcore, curve[(band, round(share * setting.vcore, 4))])
-              for share in CURVE_SHARES]
-    points.append((mid * setting.vcore, usable[band]))
-    points = sorted((v, f) for v, f in points if not math.isnan(f))
-    if len(points) < 3:
-        raise measure.MeasureError(f"band {band} does not tune")
-    volts = np.array([v for v, _ in points])
-    freqs = np.array([f for _, f in points])
-    if np.any(np.diff(freqs) <= 0):
-        raise measure.MeasureError(f"band {band} does not rise with vctrl")
-    return band, volts, freqs
+def rate_ratio(text=None):
+    """Division ratio of the rate a row asks for (SIGNOFF_RATE_GHZ), 2.4 GHz when unset."""
+    text = os.environ.get("SIGNOFF_RATE_GHZ", "2.4") if text is None else text
+    try:
+        rate = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"rate {text!r} is not a number") from None
+    n = round(rate * 10)
+    if n not in NDIV or abs(rate * 10 - n) > 1e-6:
+        raise measure.MeasureError(f"rate {text} GHz is not 2.4, 2.8 or 3.2")
+    return n
 
 
-def vctrl_at(rate, volts, freqs):
-    """vctrl for a frequency on a rising tuning curve, extrapolated from its nearer end."""
-    if freqs[0] <= rate <= freqs[-1]:
-        return float(np.interp(rate, freqs, volts))
-    end = 0 if rate < freqs[0] else -1
-    near = 1 if end == 0 else -2
-    slope = (freqs[end] - freqs[near]) / (volts[end] - volts[near])
-    return float(volts[end] + (rate - freqs[end]) / slope)
+def band_curve(fitted, band):
+    curve = fitted["bands"][str(band)]
+    return np.array(curve["vctrl_v"]), np.array(curve["f_hz"])
+
+
+def slope_at(volts, freqs, vctrl):
+    """Local slope of a tuning curve from its two nearest points."""
+    index = int(np.clip(np.searchsorted(volts, vctrl), 1, volts.size - 1))
+    return float((freqs[index] - freqs[index - 1]) / (volts[index] - volts[index - 1]))
 
 
 def reference_source(edges, vcore, edge=50e-12):
@@ -111,14 +112,14 @@ def sources(setting, ref_edges, sclk=True):
     return lines
 
 
-def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=False, forced=False):
+def deck(setting, n, band, vlock, ref_edges, stop, nodeset=(), save_all=False, forced=False):
     """The whole transistor deck, preset at vlock, with reference rising edges at ref_edges.
 
     forced holds vctrl at vlock with a source in place of the preset, for an operating point.
     """
-    low, high = NDIV[ndiv]
+    low, high = NDIV[n]
     band_bits = [(band >> bit) & 1 for bit in range(3)]
-    tmax = 1 / (STEPS_PER_CYCLE * RATE)
+    tmax = 1 / (STEPS_PER_CYCLE * n / REF_PERIOD)
     vectors = ("v(ref) v(xpll.fb) v(vctrl) v(xpll.xfilter.zero) v(c0) v(c90) v(c180) v(c270)"
                " v(q0) v(q1) v(q2) v(q3) v(xpll.sclk_buf) i(vdd) i(vcore)")
     lines = [
@@ -173,13 +174,13 @@ def deck(setting, band, vlock, ref_edges, stop, ndiv=N, nodeset=(), save_all=Fal
     return "\n".join(lines)
 
 
-def settling_deck(setting, volts, freqs, vlock, ref_delay, stop, ndiv=N):
+def settling_deck(setting, n, volts, freqs, vlock, ref_delay, stop):
     """Transistor detector, pump, filter and V-to-I; ring and dividers as one phase integrator.
 
     The integrator counts fb cycles at the corner's tuning curve divided by N, so fb rises
     when its voltage passes a whole number. It starts 1 ns of fb phase before that.
     """
-    table = ", ".join(f"{v:.5f}, {f / ndiv:.6g}" for v, f in zip(volts, freqs))
+    table = ", ".join(f"{v:.5f}, {f / n:.6g}" for v, f in zip(volts, freqs))
     start_phase = 1.0 - (ref_delay + PHASE_ERROR) / REF_PERIOD
     start_phase -= math.floor(start_phase)
     lines = [
@@ -305,18 +306,18 @@ def in_lock_check(errors, counts, ndiv, c1_start, c1_end, window=50e-12, tail=5)
             "passed": int(count_ok and sign_ok and held_ok)}
 
 
-def whole_deck_run(setting, band, vlock, ref_edges, stop, folder, nodeset=(), save_all=False,
+def whole_deck_run(setting, n, band, vlock, ref_edges, stop, folder, nodeset=(), save_all=False,
                    forced=False):
     """Run the whole deck; an operating point that fell back to a transient start fails,
     because that start drops the preset."""
-    text = deck(setting, band, vlock, ref_edges, stop, nodeset=nodeset, save_all=save_all, forced=forced)
+    text = deck(setting, n, band, vlock, ref_edges, stop, nodeset=nodeset, save_all=save_all, forced=forced)
     run = spice.run(text, folder, "loop")
     if "Transient op started" in run.log:
         raise spice.SimulationError(f"{folder}: the operating point did not converge with the preset")
     return run
 
 
-def operating_point(setting, band, vlock, folder):
+def operating_point(setting, n, band, vlock, folder):
     """.nodeset lines from the preset operating point of the whole deck.
 
     The ring's only operating point is its metastable balance, and the solver found it
@@ -324,10 +325,21 @@ def operating_point(setting, band, vlock, folder):
     divider preset it converges; handed to every later run as its starting guess, the
     preset operating point then converges at once.
     """
-    whole_deck_run(setting, band, vlock, [], 1e-13, folder, save_all=True, forced=True)
+    whole_deck_run(setting, n, band, vlock, [], 1e-13, folder, save_all=True, forced=True)
     data = read_raw(folder / "loop.raw")
     return [f".nodeset {name}={values[0]:.6g}" for name, values in data.items()
             if name.startswith("v(") and "#" not in name]
+
+
+def forced_frequency(setting, n, band, vctrl, folder, nodeset):
+    """Ring frequency of the whole deck with vctrl held by a source, at the loop's own step."""
+    run = whole_deck_run(setting, n, band, vctrl, [], FORCED_RUN, folder, nodeset, forced=True)
+    data = read_raw(folder / "loop.raw")
+    edges = measure.crossings(data["time"], data["v(c0)"], setting.vdd / 2, +1)
+    edges = edges[edges >= FORCED_RUN / 2]
+    if edges.size < 4:
+        raise measure.MeasureError(f"{folder}: the ring gives {edges.size} edges in the forced run")
+    return float((edges.size - 1) / (edges[-1] - edges[0])), run
 
 
 def first_fb_edge(folder, setting, after):
@@ -339,7 +351,7 @@ def first_fb_edge(folder, setting, after):
     return float(fb_edges[0])
 
 
-def timing_run(setting, band, vlock, folder, nodeset):
+def timing_run(setting, n, band, vlock, folder, nodeset):
     """Time 20 ns of the whole deck, and find the divider's first two fb edges.
 
     The dividers start from an arbitrary count, so the second fb edge can follow the first
@@ -348,56 +360,108 @@ def timing_run(setting, band, vlock, folder, nodeset):
     starts at the second. The first run, with no reference, gives the first edge; a second
     run, with that reference edge alone, gives the second.
     """
-    run = whole_deck_run(setting, band, vlock, [], TIMING_RUN, folder / "first", nodeset)
+    run = whole_deck_run(setting, n, band, vlock, [], TIMING_RUN, folder / "first", nodeset)
     first = first_fb_edge(folder / "first", setting, 1e-9)
     start = first - IN_LOCK_ERROR
-    whole_deck_run(setting, band, vlock, [start], first + 1.5 * REF_PERIOD, folder / "second", nodeset)
-    second = first_fb_edge(folder / "second", setting, first + 0.5e-9)
-    return run, start, second
+    second = whole_deck_run(setting, n, band, vlock, [start], first + 1.5 * REF_PERIOD, folder / "second", nodeset)
+    second_fb = first_fb_edge(folder / "second", setting, first + 0.5e-9)
+    return run, second, start, second_fb
 
 
 def report(figures, prefix=""):
     for name, value in figures.items():
-        if not (isinstance(value, float) and math.isnan(value)):
+        if isinstance(value, (int, float)) and not (isinstance(value, float) and math.isnan(value)):
             spice.printed(prefix + name, value)
 
 
-def whole_run(setting, band, vlock, start, ref_start, cycles, nodeset):
+def sampled_before(time, value, edges, before=0.1e-9):
+    """A node's value just before each edge, where the detector is idle."""
+    return np.interp(np.asarray(edges) - before, time, value)
+
+
+def ripple_at_reference(time, value, start, stop, frequency=1 / REF_PERIOD):
+    """Amplitude of a node's component at the reference frequency between two times,
+    its straight-line trend removed first."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if t.size < 10 or stop - start < 0.99 / frequency:
+        raise measure.MeasureError("too short a span for the ripple at the reference frequency")
+    v = v - np.polyval(np.polyfit(t, v, 1), t)
+    phasor = np.trapezoid(v * np.exp(-2j * np.pi * frequency * t), t)
+    return float(2 * abs(phasor) / (t[-1] - t[0]))
+
+
+def model_prediction(p, n, band, vctrl, first_error, cycles):
+    """The model from the run's own start, read at each reference edge."""
+    time, model_vctrl, _, _ = model_loop.response(p, n, band, vctrl, vctrl, first_error, cycles)
+    return np.concatenate(([0.0], time)), np.concatenate(([vctrl], model_vctrl))
+
+
+def agreement(p, n, band, vctrl, data, ref_edges, errors, vctrl_name="v(vctrl)"):
+    """model_error_pct of one run: its vctrl just before each reference edge against the model
+    started from the same vctrl, the same plate and the run's first phase error."""
+    edges = np.asarray(ref_edges)
+    measured = sampled_before(data["time"], data[vctrl_name], edges)
+    model_time, model_vctrl = model_prediction(p, n, band, vctrl, float(errors[0]), edges.size)
+    return compare.response_error_pct(model_time, model_vctrl, edges - edges[0], measured)
+
+
+def scaled_band(p, band, factor):
+    """The model with one band's tuning curve scaled, so that it runs at the whole deck's
+    measured frequency."""
+    source = json.loads(json.dumps(p.source))
+    curve = source["bands"][str(band)]
+    curve["f_hz"] = [value * factor for value in curve["f_hz"]]
+    return model_params.from_dict(source)
+
+
+def whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck):
     stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
     edges = [start] + periodic(ref_start, stop)
-    run = whole_deck_run(setting, band, vlock, edges, stop, setting.folder / "main", nodeset)
+    run = whole_deck_run(setting, n, band, vlock, edges, stop, setting.folder / "main", nodeset)
     data = read_raw(setting.folder / "main" / "loop.raw")
-    figures, ref_edges, _, _ = lock_figures(data, setting, ref_start, "v(xpll.fb)")
+    figures, ref_edges, _, errors = lock_figures(data, setting, ref_start, "v(xpll.fb)")
     figures.update(phase_figures(data, setting, ref_edges[-HELD - 1], ref_edges[-1]))
+    figures["model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors)
+    ripple = ripple_at_reference(data["time"], data["v(vctrl)"], ref_edges[-HELD - 1], ref_edges[-1])
+    figures.update(ripple_figures(p_deck, band, vlock, ripple))
     figures["run_us"] = stop * 1e6
-    figures["cpu_min"] = run.cpu_seconds / 60
-    figures["time_steps"] = run.timepoints
+    figures["main_cpu_min"] = run.cpu_seconds / 60
+    figures["main_time_steps"] = run.timepoints
     return figures
 
 
-def two_runs(setting, band, volts, freqs, vlock, cycles, nodeset):
+def ripple_figures(p, band, vctrl, ripple):
+    """The vctrl ripple at the reference frequency and the spur that it gives, beside the model's."""
+    kvco = p.kvco_hz_per_v(band, vctrl)
+    beta = kvco * ripple * REF_PERIOD
+    return {
+        "vctrl_ripple_mv": ripple * 1e3,
+        "ripple_spur_dbc": 20 * math.log10(beta / 2) if beta > 0 else -math.inf,
+    }
+
+
+def two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_fit, p_deck):
     """The settling run, then ten transistor cycles started in lock; figures name their run."""
     # fb must start low: a falling fb before the first reference edge can set the detector's dn
     ref_start = 1e-9
     stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
-    settling = spice.run(settling_deck(setting, volts, freqs, vlock, ref_start, stop),
+    settling = spice.run(settling_deck(setting, n, volts, freqs, vpreset, ref_start, stop),
                          setting.folder / "settling", "settling")
     data = read_raw(setting.folder / "settling" / "settling.raw")
-    figures, ref_edges, _, _ = lock_figures(data, setting, ref_start, "v(fb)")
-    held = (data["time"] >= ref_edges[-HELD - 1]) & (data["time"] <= ref_edges[-1])
-    vlock_settled = float(np.mean(data["v(xfilter.zero)"][held]))
+    figures, ref_edges, _, errors = lock_figures(data, setting, ref_start, "v(fb)")
     result = {f"settling_{name}": value for name, value in figures.items()}
-    result["settling_vctrl_v"] = vlock_settled
+    result["settling_model_error_pct"] = agreement(p_fit, n, band, vpreset, data, ref_edges, errors)
     result["settling_cpu_min"] = settling.cpu_seconds / 60
 
-    # transistor cycles, preset at the settled vctrl, fb 50 ps behind ref
-    timing, start, second_fb = timing_run(setting, band, vlock_settled, setting.folder / "timing_in_lock",
-                                          nodeset)
-    result["in_lock_timing_cpu_min"] = timing.cpu_seconds / 60
+    # transistor cycles, preset at the whole deck's own vctrl for the rate, fb 50 ps behind ref
+    timing, second, start, second_fb = timing_run(setting, n, band, vlock, setting.folder / "timing_in_lock",
+                                                  nodeset)
+    result["in_lock_timing_cpu_min"] = (timing.cpu_seconds + second.cpu_seconds) / 60
     ref_start = second_fb - IN_LOCK_ERROR
     stop = ref_start + IN_LOCK_CYCLES * REF_PERIOD + REF_PERIOD / 4
     edges = [start] + periodic(ref_start, stop)
-    run = whole_deck_run(setting, band, vlock_settled, edges, stop, setting.folder / "in_lock", nodeset)
+    run = whole_deck_run(setting, n, band, vlock, edges, stop, setting.folder / "in_lock", nodeset)
     data = read_raw(setting.folder / "in_lock" / "loop.raw")
     time = data["time"]
     half_core = setting.vcore / 2
@@ -410,58 +474,140 @@ def two_runs(setting, band, volts, freqs, vlock, cycles, nodeset):
     c0_edges = measure.crossings(time, data["v(c0)"], setting.vdd / 2, +1)
     counts = measure.counts_between(fb_edges, c0_edges)
     plate = np.interp([ref_edges[0], ref_edges[-1]], time, data["v(xpll.xfilter.zero)"])
-    check = in_lock_check(errors, counts, N, float(plate[0]), float(plate[1]))
+    check = in_lock_check(errors, counts, n, float(plate[0]), float(plate[1]))
     result.update({f"in_lock_{name}": value for name, value in check.items()})
     result["in_lock_slips"] = slips
     result["in_lock_first_error_ps"] = float(errors[0]) * 1e12
     result["in_lock_last_error_ps"] = float(errors[-1]) * 1e12
     result["in_lock_counts_min"] = int(np.min(counts))
     result["in_lock_counts_max"] = int(np.max(counts))
+    result["in_lock_model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors)
     result.update({f"in_lock_{name}": value for name, value in
                    phase_figures(data, setting, ref_edges[0], ref_edges[-1]).items()})
+    ripple = ripple_at_reference(time, data["v(vctrl)"], ref_edges[1], ref_edges[-1])
+    result.update({f"in_lock_{name}": value for name, value in ripple_figures(p_deck, band, vlock, ripple).items()})
     result["in_lock_cpu_min"] = run.cpu_seconds / 60
     result["in_lock_time_steps"] = run.timepoints
 
     # the rows read these names
     result["locked"] = int(figures["locked"] == 1 and check["passed"] == 1)
     result["power_mw"] = result["in_lock_power_mw"]
+    result["model_error_pct"] = max(result["settling_model_error_pct"], result["in_lock_model_error_pct"])
     return result
+
+
+def lock_points(fitted, vcore, rates=RATES):
+    """Band and vctrl of each rate's lock point, as the band search leaves them."""
+    return {n: fit.rate_band(fitted["bands"], n / REF_PERIOD, vcore=vcore) for n in rates}
+
+
+def without_noise(fitted):
+    """Parameters for the noiseless step response, where no noise run was made."""
+    return model_params.from_dict(dict(fitted, noise=model_params.silent_noise()))
+
+
+def logic_lock_us(path, n):
+    """Cold start of the logic in Icarus against the model with these parameters."""
+    command = [sys.executable, "-m", "logic.run", "--lock", str(path), "--rate", str(n)]
+    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, check=False)
+    found = [line.split("=", 1)[1] for line in done.stdout.splitlines() if line.startswith("lock_us =")]
+    if len(found) != 1:
+        raise measure.MeasureError(f"logic cold start at N = {n} printed no lock time "
+                                   f"(exit {done.returncode}): {done.stderr.strip()[-400:]}")
+    return float(found[0]), done.returncode
+
+
+def model_bench(setting):
+    """Every block fit at this corner, then phase margin, lock time, jitter and spur."""
+    figures = {}
+    fitted = fit.parameters(setting, figures=figures)
+    operating = lock_points(fitted, setting.vcore)
+    fitted["noise"] = noise.sources(setting, operating)
+    path = setting.folder / "parameters.json"
+    path.write_text(json.dumps(fitted, indent=1))
+    p = model_params.from_dict(fitted)
+    report(figures)
+
+    worst = model_loop.worst_phase_margin(p)
+    jitters, spurs, locks = [], [], []
+    for n in RATES:
+        band, vctrl = model_loop.lock_point(p, n)
+        case = worst["per_rate"][n]
+        jitters.append(model_noise.jitter_ps(p, n, band, vctrl))
+        spurs.append(model_spur.spur_dbc(p, n, band, vctrl))
+        lock_us, status = logic_lock_us(path, n)
+        locks.append(lock_us if status == 0 else max(lock_us, LOCK_LIMIT_US))
+        spice.printed(f"band_{n}", band)
+        spice.printed(f"vctrl_{n}_v", vctrl)
+        spice.printed(f"pm_deg_{n}", case["pm_deg"])
+        spice.printed(f"crossover_mhz_{n}", case["crossover_hz"] / 1e6)
+        spice.printed(f"jitter_ps_{n}", jitters[-1])
+        spice.printed(f"spur_dbc_{n}", spurs[-1])
+        spice.printed(f"lock_us_{n}", locks[-1])
+    spice.printed("pm_deg", worst["pm_deg"])
+    spice.printed("lock_us", max(locks))
+    spice.printed("jitter_ps", max(jitters))
+    spice.printed("spur_dbc", max(spurs))
+    return 0
+
+
+def loop_bench(setting, n, form, cycles):
+    """The transistor loop at one rate, with the model fitted to the blocks it uses."""
+    figures = {}
+    fitted = fit.parameters(setting, rates=(n,), figures=figures)
+    report(figures)
+    band, vpreset = lock_points(fitted, setting.vcore, rates=(n,))[n]
+    volts, freqs = band_curve(fitted, band)
+    p_fit = without_noise(fitted)
+    spice.printed("rate_ghz", n / REF_PERIOD / 1e9)
+    spice.printed("band", band)
+    spice.printed("vctrl_preset_v", vpreset)
+    spice.printed("kvco_ghz_per_v", p_fit.kvco_hz_per_v(band, vpreset) / 1e9)
+
+    # the whole deck's own ring at the preset, and one correction step to the rate (FL4)
+    nodeset = operating_point(setting, n, band, vpreset, setting.folder / "operating_point")
+    ring_hz, forced = forced_frequency(setting, n, band, vpreset, setting.folder / "forced", nodeset)
+    target = n / REF_PERIOD
+    vlock = vpreset + (target - ring_hz) / slope_at(volts, freqs, vpreset)
+    p_deck = scaled_band(p_fit, band, ring_hz / float(p_fit.ring_hz(band, vpreset)))
+    spice.printed("forced_ring_ghz", ring_hz / 1e9)
+    spice.printed("forced_cpu_min", forced.cpu_seconds / 60)
+    spice.printed("vctrl_lock_v", vlock)
+    spice.printed("preset_step_mv", (vlock - vpreset) * 1e3)
+
+    # timing run: reference held low, so the first fb edge marks where the phase error starts
+    timing, second, start, second_fb = timing_run(setting, n, band, vlock, setting.folder / "timing", nodeset)
+    ref_start = second_fb - PHASE_ERROR
+    stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
+    estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
+    spice.printed("timing_run_cpu_min", (timing.cpu_seconds + second.cpu_seconds) / 60)
+    spice.printed("timing_run_steps", timing.timepoints)
+    spice.printed("whole_run_estimate_cpu_min", estimate)
+
+    whole = form == "whole" or (form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
+    if whole:
+        spice.printed("form", 1)
+        report(whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck))
+    else:
+        spice.printed("form", 2)
+        report(two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_fit, p_deck))
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=("model", "loop"), help="the model alone, or the model and the transistor loop")
     parser.add_argument("--corner", default=None, help="corner when run by hand")
+    parser.add_argument("--rate", default=None, help="rate in GHz when run by hand (SIGNOFF_RATE_GHZ in a row)")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES + HELD,
                         help="reference cycles after the first reference edge")
     parser.add_argument("--form", choices=("auto", "whole", "two"), default="auto",
                         help="whole transistor run, two-run form, or chosen by the timing run")
     args = parser.parse_args(argv)
-    setting = spice.setting("loop", args.corner)
-
-    band, volts, freqs = choose_band(setting)
-    vlock = vctrl_at(RATE, volts, freqs)
-    spice.printed("band", band)
-    spice.printed("vctrl_preset_v", vlock)
-    spice.printed("kvco_ghz_per_v", (freqs[-1] - freqs[0]) / (volts[-1] - volts[0]) / 1e9)
-
-    # timing run: reference held low, so the first fb edge marks where the phase error starts
-    nodeset = operating_point(setting, band, vlock, setting.folder / "operating_point")
-    timing, start, second_fb = timing_run(setting, band, vlock, setting.folder / "timing", nodeset)
-    ref_start = second_fb - PHASE_ERROR
-    stop = ref_start + args.cycles * REF_PERIOD + REF_PERIOD / 4
-    estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
-    spice.printed("timing_run_cpu_min", timing.cpu_seconds / 60)
-    spice.printed("timing_run_steps", timing.timepoints)
-    spice.printed("whole_run_estimate_cpu_min", estimate)
-
-    whole = args.form == "whole" or (args.form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
-    if whole:
-        spice.printed("form", 1)
-        report(whole_run(setting, band, vlock, start, ref_start, args.cycles, nodeset))
-    else:
-        spice.printed("form", 2)
-        report(two_runs(setting, band, volts, freqs, vlock, args.cycles, nodeset))
-    return 0
+    setting = spice.setting(args.bench, args.corner)
+    if args.bench == "model":
+        return model_bench(setting)
+    return loop_bench(setting, rate_ratio(args.rate), args.form, args.cycles)
 
 
 if __name__ == "__main__":
