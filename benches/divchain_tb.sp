@@ -133,8 +133,6 @@ let stage = 0
 let index = 0
 let upper = 0
 let lower = 0
-let fail_up = 0
-let fail_down = 0
 while stage < 3
   let code = 8
   let scale = 1
@@ -147,7 +145,7 @@ while stage < 3
     let f = upper * 1.15
   end
   if stage = 2
-    let f = lower / 1.25
+    let f = lower / 1.5
   end
 
   let n1 = vc * (code = 8)
@@ -193,6 +191,7 @@ while stage < 3
   let t0 = time[0,$&before]
   let t1 = time[1,$&last]
   let counts = vector(3 * periods) * 0
+  let window_counts = vector(3) * 0
   let j = 0
   while j < 3
     let jj = j + 1
@@ -206,6 +205,9 @@ while stage < 3
     let d1 = d[1,$&last]
     let rise = (d0 le 0) * (d1 gt 0)
     let cross = t0 + (t1 - t0) * (0 - d0) / (d1 - d0 + 1 - rise)
+    let hits = rise * (cross gt tskip) * (cross le tstop)
+    set slot = "$&j"
+    let window_counts[$slot] = floor(mean(hits) * length(hits) + 0.5)
     let k = 0
     while k < periods
       let hits = rise * (cross gt edges[k]) * (cross le edges[k + 1])
@@ -231,6 +233,10 @@ while stage < 3
   let divn_ok = found * (vecmax(abs(quarter_counts - code)) = 0)
   let ok = first_ok * second_ok * divn_ok * (vecmax(abs(ring_counts - 4 * code)) = 0)
 
+  * the window is a whole, even number of input cycles, so a correct stage is off by one at most
+  let first_window_ok = complete * (abs(2 * window_counts[1] - window_counts[0]) le 1)
+  let second_window_ok = complete * (abs(2 * window_counts[2] - window_counts[1]) le 1)
+
   * swing of the second stage, which drives divn
   let x = v(quarter_p) - v(quarter_n)
   let x0 = x[0,$&before]
@@ -245,6 +251,7 @@ while stage < 3
     echo "f_ghz_{$&code}$tag = $&fg"
     echo "chain_ok_{$&code}$tag = $&ok"
     echo "stage_ok_{$&code}$tag = $&first_ok $&second_ok $&divn_ok"
+    echo "cml_window_ok_{$&code}$tag = $&first_window_ok $&second_window_ok"
     echo "divn_input_mv_{$&code}$tag = $&quarter_mv"
     let chain_ok = chain_ok * ok
 
@@ -299,12 +306,16 @@ while stage < 3
     continue
   end
 
-  * each scan stops at its first failure, or at 12 and 0.6 GHz
+  * the scan up stops at its first failure or at 12 GHz, and the scan down takes one step
+  let fg = f / 1e9
   if stage = 1
     if ok = 1
       let upper = f
     else
-      let fail_up = first_ok + 2 * second_ok + 4 * divn_ok
+      echo "fail_up_ghz = $&fg"
+      echo "fail_up_stage_ok = $&first_ok $&second_ok $&divn_ok"
+      echo "fail_up_cml_window_ok = $&first_window_ok $&second_window_ok"
+      echo "fail_up_divn_input_mv = $&quarter_mv"
     end
     if ok = 0 | f > 12e9
       let stage = 2
@@ -315,11 +326,10 @@ while stage < 3
   if ok = 1
     let lower = f
   else
-    let fail_down = first_ok + 2 * second_ok + 4 * divn_ok
+    echo "fail_down_ghz = $&fg"
+    echo "fail_down_stage_ok = $&first_ok $&second_ok $&divn_ok"
   end
-  if ok = 0 | f < 0.75e9
-    let stage = 3
-  end
+  let stage = 3
   destroy all
 end
 
@@ -334,8 +344,6 @@ if chain_ok = 1
   let fmin_ghz = lower / 1e9
   echo "chain_fmax_ghz = $&fmax_ghz"
   echo "chain_fmin_ghz = $&fmin_ghz"
-  echo "stages_ok_above_fmax = $&fail_up"
-  echo "stages_ok_below_fmin = $&fail_down"
 end
 .endc
 .end

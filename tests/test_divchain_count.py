@@ -22,7 +22,7 @@ def square(name, node, period, delay, level=1.0):
 
 
 def run(tmp_path, half=2, quarter=2, divn=8, code=8, fb=True, quarter_node="quarter_p", complete=True,
-        block=None):
+        block=None, with_window=False):
     """Counts of a synthetic chain whose stages divide by half, quarter and divn."""
     half_period = RING_PERIOD * half
     quarter_period = half_period * quarter
@@ -44,14 +44,18 @@ def run(tmp_path, half=2, quarter=2, divn=8, code=8, fb=True, quarter_node="quar
     deck += "set pairs = ( ip half_p quarter_p )\nset partners = ( in half_n quarter_n )\n"
     deck += f"tran 2p {tstop}\n"
     deck += counting_block() if block is None else block
-    deck += 'echo "verdict = $&first_ok $&second_ok $&divn_ok $&ok"\n.endc\n.end\n'
+    deck += 'echo "verdict = $&first_ok $&second_ok $&divn_ok $&ok"\n'
+    deck += 'echo "window = $&first_window_ok $&second_window_ok"\n.endc\n.end\n'
     path = tmp_path / "count.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120)
     found = re.findall(r"^verdict = (\S+) (\S+) (\S+) (\S+)$", result.stdout, re.MULTILINE)
-    if not found:
+    window = re.findall(r"^window = (\S+) (\S+)$", result.stdout, re.MULTILINE)
+    if not found or not window:
         raise RuntimeError("no verdict from the counting block:\n" + result.stdout[-2000:])
+    if with_window:
+        return tuple(round(float(value)) for value in window[-1])
     return tuple(round(float(value)) for value in found[-1])
 
 
@@ -90,3 +94,12 @@ def test_missing_stage_output_fails(tmp_path):
 def test_garbled_block_gives_no_verdict(tmp_path):
     with pytest.raises(RuntimeError):
         run(tmp_path, block="  let n = length(\n")
+
+
+def test_window_verdict_without_fb(tmp_path):
+    assert run(tmp_path, fb=False, with_window=True) == (1, 1)
+
+
+def test_window_verdict_names_the_failing_stage(tmp_path):
+    assert run(tmp_path, fb=False, half=2.5, with_window=True) == (0, 1)
+    assert run(tmp_path, fb=False, quarter=2.5, with_window=True) == (1, 0)
