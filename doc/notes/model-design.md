@@ -1,0 +1,113 @@
+# Loop model
+
+The loop model in `model/` is a sampled loop in Python (numpy only) that advances one reference period at a time. Between detector events the pump current is constant, so the filter is solved exactly over each interval, and the ring phase is the integral of its tuning curve along the resulting vctrl. The logic bench drives the RTL against it, and the model bench takes its figures from it at each corner with parameters fitted to the block benches of that corner.
+
+## Blocks
+
+Each block is one short function or class in `model/blocks.py`.
+
+| Block | Model | Parameters |
+|---|---|---|
+| pfd | Tri-state on rising edges. When both outputs are high they stay high for reset_s, and an edge that arrives during the reset is lost. | `pfd.reset_s` |
+| pump | Current into vctrl is up_a(vctrl) while up, minus dn_a(vctrl) while dn, plus the signed leakage. The currents are read once a period at the starting vctrl. With hold asserted no current flows. | `pump` |
+| filter | Series R and C1 with C2 shunt. The charge C1 v1 + C2 v2 grows as i t, and v2 - v1 relaxes with tau = R C1 C2 / (C1 + C2) toward i R C1 / (C1 + C2). | `filter` |
+| hold | vctrl and the C1 plate each follow the measured settling from 0 V, entered where its distance from the final value equals the present one. Release leaves both where they are. | `hold` |
+| v2i and ring | Ring frequency is the band's tuning curve at vctrl, interpolated by a monotone cubic (Fritsch and Carlson) so that curvature is kept. Within a segment f follows vctrl through the local slope. The mean control is held between the rails. | `bands` |
+| dividers | fb rises a fixed delay after every N ring cycles. | `divider.delay_s` |
+
+The ring also receives a random phase step each period from the 1/f² part of its L(f), read at the table point nearest 1 MHz: the variance of the step is 10^(L/10) f_offset² T / f0². `Plant(..., ring_noise=False)` turns it off, which the step response and the bulk stepping need.
+
+## Plant
+
+`Plant(p, seed, vctrl, c1, phase_s)` starts from the given vctrl, C1 plate and phase of fb against ref (positive when fb lags). A leading start sets dn before the first ref edge. `ref_cycle(hold, band, n)` returns the fb rising edges of that period, measured from its ref edge. The properties `vctrl`, `c1`, `ring_hz`, `phase_error_s` (last fb edge against its nearest ref edge) and `time_s` give the state after the call.
+
+`run_locked(cycles)` steps a locked loop and returns whether it held, which means as many fb edges as periods within one, each within 1 ns of ref. Without ring noise, once three periods in a row leave the state unchanged the remaining periods are skipped, so 1.6 million periods of trimming take well under a second. With ring noise on, every period is stepped.
+
+The plant runs at about 11,000 periods a second of process time for a cold start (200 periods of hold from 0 V, then 1,500 of acquisition) and about 12,000 in lock with ring noise, at nominal parameters.
+
+## Phase margin
+
+`model.loop.phase_margin` uses the continuous-time open loop L(s) = Icp Z(s) Kvco / (N s) exp(-s T/2), where Icp is the mean of up_a and dn_a, Kvco is the slope of the tuning curve in Hz/V at the ring and exp(-s T/2) stands for the sampling of the detector. The crossover is found by bisection of |L| = 1 and the margin is read there.
+
+`worst_phase_margin` takes the least margin over N of 24, 28 and 32, each band whose curve reaches N times ref inside the usable vctrl (0.3 to 0.7 vcore), and three vctrl points for each such band: its lock point and both ends of the usable range.
+
+The routine is checked against finding DR6 of the design review. With the loop gain set for each crossover from 2 to 4.5 MHz and the zero placed for the best least margin, C1/C2 = 16 gives 54.3° and C1/C2 = 30 gives 61.4°, and the unit test holds both to 0.3°.
+
+## Noise and jitter
+
+`model.noise.jitter_ps` integrates the output phase noise of the closed loop from 10 kHz to 50 MHz at the ring. The figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The sources and their shaping are listed below, with G the forward gain, L = G / N and V = 2π Kvco / s.
+
+| Source | Input | Shaping to the output phase |
+|---|---|---|
+| Reference | -150 dBc/Hz flat (the datasheet's condition) | N L / (1 + L) |
+| Pump | `noise.pump_a2_per_hz`, scaled by (reset_s + static error) / T | Z V / (1 + L) |
+| Filter resistor | 4kTR at the corner's temperature, reaching vctrl through C1 / (C1 + C2) / (1 + s tau) | V / (1 + L) |
+| V-to-I converter | `noise.vctrl_v2_per_hz`, referred to vctrl | V / (1 + L) |
+| Ring | `noise.ring_dbc_per_hz` of the rate | 1 / (1 + L) |
+
+The integration is exact for a power law between table points, and the unit tests check it against a flat L(f) and a 1/f² slope.
+
+## Reference spur
+
+`model.spur.spur_dbc` finds the static phase error at which the charge of a period balances, builds the up and dn pulses of a locked period from it, and takes their component at f_ref. The ripple is V1 = |Z(j 2π f_ref)| I1, the modulation index is beta = Kvco V1 / f_ref and the spur is 20 log10(beta / 2). A perfectly matched pump without leakage leaves no ripple, and the routine then raises rather than print a level it cannot give.
+
+## Trim path
+
+`model.trim.PhaseSampler` gives 4-bit words. Sample k is taken at k / sclk_hz plus the sclk jitter, which is Gaussian and common to the four samplers, and sampler i adds its own aperture offset. Phase i rises at i T/4 plus its untrimmed offset plus the delay of its code, and is high for its duty share of T. A share of the words can take part of their bits from the sample before, to represent synchronisers that capture a bit late. The instants are never randomised beyond the jitter, so a commensurate sclk gives the biased histogram of finding DR3.
+
+A spacing is the share of words with phase i high and phase i+1 low, times the period. Both ends of that window are rising edges, so only the rising aperture of each sampler enters. The sampler bench shows rising and falling apertures about 25 ps apart, which this measurement does not see.
+
+`model.trim.run_trim` makes the decisions listed below.
+
+| Rule | Value |
+|---|---|
+| Samples a decision | 4 updates of 16,384 |
+| Edge error | edge position in counts (cumulative pair counts from c0) less i total / 4, with the mean of the four removed |
+| Move | one code toward the quarter for every phase whose error exceeds half the step, c0 included |
+| Common code | when all four codes share a sign, the smallest magnitude is subtracted from all four |
+| Step | starts at 1 ps in counts, then the least-squares fit of the error changes to the moves, limited to 0.25 to 4 times the start |
+| Check decision | when no phase moves, 16 updates; trim_done when it moves nothing either |
+| trim_fail (range) | a phase at ±31 points outward in two decisions in a row |
+| trim_fail (decisions) | 80 decisions without trim_done |
+
+The RTL is meant to make the same decisions. The sclk ratio gate of the RTL is not modelled here.
+
+## Comparison with transistors
+
+`model.compare.response_error_pct` reads both vctrl traces at the transistor time points, takes each as its deviation from its own final value (the mean of the last tenth), and divides the RMS difference by the RMS of the transistor deviation. For a 1 ns phase step at nominal parameters, a halved Icp reads 75% and a doubled Kvco 70%, while a 5% change of Kvco stays below 10%. `model.loop.response` gives the model side from a preset vctrl, C1 plate and phase.
+
+## Nominal parameters
+
+`model.params.nominal()` holds the design values: eight bands 10.5% apart from 1.85 GHz, each tuning 15% over 0.36 to 0.84 V (0.29 f per volt at mid-range), Icp of 100 µA matched and without leakage, R of 4.69 kΩ, C1 of 47.0 pF, C2 of 1.56 pF, a reset of 200 ps and vcore of 1.2 V. The hold settling is an exponential of 260 ns for vctrl and 340 ns for C1, fitted by hand to the pump bench at tt. The divider delay of 400 ps is an estimate for two CML stages and the CMOS counter and comes from no bench. The noise tables are design assumptions (pump 2.2e-23 A²/Hz, V-to-I 2.5e-17 V²/Hz, ring -95 dBc/Hz at 1 MHz for 2.4 GHz with a 100 kHz flicker corner). The trim section is the nominal one (1 ps a code, linear, no offsets, 50% duty, 2 ps of sclk jitter), and `trim_source` then reads `nominal`.
+
+## Results at nominal parameters
+
+These figures come from the model with its nominal parameters, not from a bench. They show that the model runs and what it gives for the design values.
+
+| Figure | 2.4 GHz | 2.8 GHz | 3.2 GHz |
+|---|---|---|---|
+| Band at lock, vctrl | 2, 0.551 V | 3, 0.743 V | 5, 0.512 V |
+| Least phase margin over the bands and usable vctrl | 61.8° | 61.3° | 61.9° |
+| Crossover at that point | 2.07 MHz | 1.97 MHz | 2.09 MHz |
+| Jitter estimate, 10 kHz to 50 MHz | 1.67 ps | 1.75 ps | 1.66 ps |
+
+A 1 ns phase step settles to within 10 ps in 70 periods at 2.4 GHz, with 22 mV of vctrl overshoot.
+
+The trim sweep over 200 seeds (`python3 -m model.sweep seeds`) draws untrimmed phase offsets of 3 ps rms and sampler apertures of 0.2 ps rms, at sclk 97.3 MHz, on the nominal linear code table. The worst spacing error at the pins over four spacings and three rates is given below.
+
+| Code step | Median | 90% | Worst of 200 | Seeds over 2 ps | trim_fail |
+|---|---|---|---|---|---|
+| 1 ps | 0.73 ps | 1.09 ps | 1.42 ps | 0 | 0 |
+| 1.44 ps | 0.88 ps | 1.34 ps | 1.78 ps | 0 | 0 |
+
+The 1.44 ps step stands for the slow corner's step, and a linear table is assumed because the phases bench has not given its measured code table yet. Each sweep took about 50 s of process time.
+
+The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at every rate. It covers 97 MHz ±1.5% in 0.1% steps and 50 ppm steps within ±1000 ppm of the three commensurate points 100 MHz × 24/25, × 28/29 and × 32/33, 154 frequencies and 462 trims in all, on the nominal parameters with 2 ps of sclk jitter. It took 54 s of process time.
+
+| Outcome | Trims |
+|---|---|
+| Done within 2 ps | 453 |
+| trim_fail | 7 |
+| Done with a wrong trim | 2 |
+
+Every failure and wrong trim lies exactly on a commensurate point. At 96.0000 MHz and 2.8 GHz (175/6 sclk periods a ring period, six points) the trim ends done with a 8 ps error. At 97.0667 MHz and 2.8 GHz, which is both 1.001 × 100 MHz × 32/33 and 100 MHz × 364/375 (13 points), it ends done with a 15 ps error. That second zone is narrower than 1 ppm, because a trim at ±1 ppm from it passes, so the sclk count of the logic over 2^17 reference cycles cannot resolve it. The sclk ratio gate must therefore refuse the small-denominator points, and the datasheet must keep sclk free-running and never derived from ref. The model does not apply the gate itself.
