@@ -77,6 +77,14 @@ def least(cases, key="pm_deg"):
     return min(cases, key=lambda case: case[key])
 
 
+def largest(cases, key):
+    """The case with the largest value of key."""
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no case to compare")
+    return max(cases, key=lambda case: case[key])
+
+
 def rate_cases(p, n):
     low, high = p.usable_vctrl
     found = reachable(p, n)

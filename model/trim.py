@@ -112,11 +112,27 @@ def decide(error, codes, step):
     return move, bool(outward.any())
 
 
-def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), decisions=80):
+def update_counts(sampler, codes, updates, mixed=0.0, draw=None):
+    """Pair counts summed over a number of 16K updates. With a generator in
+    draw, each update's count is a binomial draw at the share its words show.
+    The words alone carry far less counting noise than a binomial, because
+    instants k / sclk_hz fall almost evenly over the period, so the draw stands
+    for the wander of a free-running sclk that the instants leave out."""
+    total = np.zeros(4, dtype=np.int64)
+    for _ in range(updates):
+        counts = pair_counts(sampler.words(codes, UPDATE, mixed))
+        if draw is not None:
+            counts = draw.binomial(UPDATE, counts / UPDATE)
+        total += counts
+    return total
+
+
+def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), decisions=80, binomial=True):
     """Trims the four phases on the model with the decisions of the logic.
     Returns the codes, done or fail with its cause, the number of decisions,
     and the spacings at the pins against a quarter period."""
     sampler = PhaseSampler(p, rate_hz, sclk_hz, seed)
+    draw = np.random.default_rng((seed, 1)) if binomial else None
     period = 1.0 / rate_hz
     codes = _codes(codes).copy()
     start_step = DECISION_UPDATES * UPDATE * 1e-12 / period
@@ -127,7 +143,7 @@ def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), decisio
 
     for count in range(1, decisions + 1):
         total = DECISION_UPDATES * UPDATE
-        error = edge_errors(pair_counts(sampler.words(codes, total, mixed)), total)
+        error = edge_errors(update_counts(sampler, codes, DECISION_UPDATES, mixed, draw), total)
         step = start_step
 
         # learn the step from the last moves, against their own mean
@@ -141,7 +157,7 @@ def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), decisio
         move, outward = decide(error, codes, step)
         if not np.any(move) and not outward:
             total = CHECK_UPDATES * UPDATE
-            check = edge_errors(pair_counts(sampler.words(codes, total, mixed)), total) \
+            check = edge_errors(update_counts(sampler, codes, CHECK_UPDATES, mixed, draw), total) \
                 * DECISION_UPDATES / CHECK_UPDATES
             move, outward = decide(check, codes, step)
             if not np.any(move) and not outward:

@@ -126,3 +126,16 @@ def test_trim_fails_beyond_range():
     result = trim.run_trim(with_offsets([0, 45, 0, -45]), RATE, SCLK)
     assert result["fail"] and result["cause"] == "range"
     assert not result["done"]
+
+
+def test_binomial_counting_noise_matches_the_budget():
+    # 65,536 samples at 2.4 GHz: sqrt(0.25 x 0.75 / 65536) x 416.7 ps = 0.70 ps rms
+    p = params.nominal()
+    sampler = PhaseSampler(p, RATE, SCLK, seed=5)
+    draw = np.random.default_rng(5)
+    spread = [trim.spacings_from_counts(trim.update_counts(sampler, (0, 0, 0, 0), 4, draw=draw),
+                                        65536, PERIOD)[0] for _ in range(100)]
+    assert np.std(spread) * 1e12 == pytest.approx(0.70, rel=0.2)
+    plain = [trim.spacings_from_counts(trim.update_counts(sampler, (0, 0, 0, 0), 4), 65536, PERIOD)[0]
+             for _ in range(20)]
+    assert np.std(plain) * 1e12 < 0.2
