@@ -163,6 +163,12 @@ module ctrl (
     logic [6:0]  trim_decisions;
     logic        outward_last;
     logic signed [21:0] step_base;
+    logic        evaluate;
+    logic [18:0] pair0;
+    logic [18:0] pair1;
+    logic [18:0] pair2;
+    logic [18:0] pair3;
+    logic [19:0] decision_cycles;
 
     localparam logic [1:0] FOR_BASE  = 2'd0;
     localparam logic [1:0] FOR_MOVE  = 2'd1;
@@ -271,10 +277,10 @@ module ctrl (
 
     always_comb begin
         quarter = long_decision ? 22'sd65536 : 22'sd16384;
-        error0 = $signed({3'b000, hist_pair0}) - quarter;
-        error1 = $signed({3'b000, hist_pair1}) - quarter;
-        error2 = $signed({3'b000, hist_pair2}) - quarter;
-        error3 = $signed({3'b000, hist_pair3}) - quarter;
+        error0 = $signed({3'b000, pair0}) - quarter;
+        error1 = $signed({3'b000, pair1}) - quarter;
+        error2 = $signed({3'b000, pair2}) - quarter;
+        error3 = $signed({3'b000, pair3}) - quarter;
 
         // edge times against c0; a positive late means the phase comes late
         edge1 = 24'(error0);
@@ -323,16 +329,19 @@ module ctrl (
             common = code_low + 8'sd31;
 
         // reference cycles a 65,536-sample decision
-        ratio_cycles = long_decision ? 19'(ref_cycles >> 2) : ref_cycles[18:0];
+        ratio_cycles = long_decision ? 19'(decision_cycles >> 2) : decision_cycles[18:0];
         ratio_bad = ratio_in_zone(rate, ratio_cycles);
     end
 
-    // step from the 16-code move of c0, which moves spacing 3 up and spacing 0 down
+    // step from a 16-code move of c0 toward zero, which moves spacings 3 and 0
+    // by opposite amounts
     logic signed [21:0] step_now;
     logic signed [21:0] step_raw;
 
+    logic               step_down;
+
     assign step_now = error3 - error0;
-    assign step_raw = (step_now - step_base) >>> 5;
+    assign step_raw = step_down ? (step_base - step_now) >>> 5 : (step_now - step_base) >>> 5;
 
     // bus
     logic        write;
@@ -514,10 +523,17 @@ module ctrl (
             gate <= 1'b0;
             ref_cycles <= '0;
             wait_cycles <= '0;
+            evaluate <= 1'b0;
+            pair0 <= '0;
+            pair1 <= '0;
+            pair2 <= '0;
+            pair3 <= '0;
+            decision_cycles <= '0;
             discards <= '0;
             trim_decisions <= '0;
             outward_last <= 1'b0;
             step_base <= '0;
+            step_down <= 1'b0;
             step <= '0;
             sclk_measured <= '0;
             hist0 <= '0;
@@ -537,6 +553,7 @@ module ctrl (
             trim_fail <= 1'b0;
             fail_cause <= CAUSE_NONE;
             pending <= 1'b0;
+            evaluate <= 1'b0;
             gate <= 1'b0;
         end else if (start) begin
             state <= ST_HOLD;
@@ -554,6 +571,7 @@ module ctrl (
             fail_cause <= CAUSE_NONE;
             timer <= '0;
             pending <= 1'b0;
+            evaluate <= 1'b0;
             gate <= 1'b0;
         end else begin
             if (write && !refuse)
@@ -661,14 +679,24 @@ module ctrl (
                     end
                 end
 
+                // the histogram is held until the next request, so it is copied
+                // once and evaluated from the copy on the following cycle
                 ST_STEP, ST_TRIM, ST_CHECK:
-                    if (!pending) begin
+                    if (!pending && !evaluate) begin
                         request <= !request;
                         pending <= 1'b1;
                         ref_cycles <= '0;
                         wait_cycles <= '0;
-                    end else if (done_ref == request && !running_ref) begin
+                    end else if (pending && done_ref == request && !running_ref) begin
                         pending <= 1'b0;
+                        evaluate <= 1'b1;
+                        pair0 <= hist_pair0;
+                        pair1 <= hist_pair1;
+                        pair2 <= hist_pair2;
+                        pair3 <= hist_pair3;
+                        decision_cycles <= ref_cycles;
+                    end else if (evaluate) begin
+                        evaluate <= 1'b0;
                         if (ratio_bad) begin
                             discards <= discards + 1'b1;
                             if (discards + 1'b1 == DISCARD_LIMIT) begin
@@ -678,18 +706,25 @@ module ctrl (
                             end
                         end else begin
                             discards <= '0;
-                            hist0 <= long_decision ? hist_pair0 >> 2 : hist_pair0;
-                            hist1 <= long_decision ? hist_pair1 >> 2 : hist_pair1;
-                            hist2 <= long_decision ? hist_pair2 >> 2 : hist_pair2;
-                            hist3 <= long_decision ? hist_pair3 >> 2 : hist_pair3;
+                            hist0 <= long_decision ? pair0 >> 2 : pair0;
+                            hist1 <= long_decision ? pair1 >> 2 : pair1;
+                            hist2 <= long_decision ? pair2 >> 2 : pair2;
+                            hist3 <= long_decision ? pair3 >> 2 : pair3;
                             case (purpose)
                                 FOR_BASE: begin
                                     step_base <= step_now;
-                                    trim0 <= STEP_MOVE_CODE;
+                                    step_down <= $signed(trim0) > 6'sd0;
+                                    if ($signed(trim0) > 6'sd0)
+                                        trim0 <= trim0 - STEP_MOVE_CODE;
+                                    else
+                                        trim0 <= trim0 + STEP_MOVE_CODE;
                                     purpose <= FOR_MOVE;
                                 end
                                 FOR_MOVE: begin
-                                    trim0 <= '0;
+                                    if (step_down)
+                                        trim0 <= trim0 + STEP_MOVE_CODE;
+                                    else
+                                        trim0 <= trim0 - STEP_MOVE_CODE;
                                     if (step_raw < $signed({12'd0, step_low >> 1})) begin
                                         step <= 10'(step_raw[9:0]);
                                         trim_fail <= 1'b1;
