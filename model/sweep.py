@@ -23,15 +23,17 @@ def with_mismatch(p, seed, offset_rms_s, aperture_rms_s):
 
 def seeds(p, count=200, sclk_hz=97.3e6, offset_rms_s=3e-12, aperture_rms_s=0.2e-12):
     """Worst spacing error at the pins after trim, over four spacings and the
-    three rates, for each seed; a seed whose trim failed is counted apart."""
-    worst, failed = [], 0
+    three rates, for each seed whose trims all ended done, and the failed
+    trims by cause."""
+    worst, failed = [], {}
     for seed in range(1, count + 1):
         q = with_mismatch(p, seed, offset_rms_s, aperture_rms_s)
         results = [trim.run_trim(q, n * p.ref_hz, sclk_hz, seed=seed) for n in RATES]
-        if any(result["fail"] for result in results):
-            failed += 1
-            continue
-        worst.append(max(np.max(np.abs(result["spacing_error_s"])) for result in results))
+        causes = [result["cause"] for result in results if result["fail"]]
+        for cause in causes:
+            failed[cause] = failed.get(cause, 0) + 1
+        if not causes:
+            worst.append(max(np.max(np.abs(result["spacing_error_s"])) for result in results))
     return np.array(worst), failed
 
 
@@ -84,7 +86,9 @@ def main(argv=None):
             print("worst_spacing_ps = none, every seed failed")
             return 1
         print(f"seeds = {args.count}")
-        print(f"trim_fail_seeds = {failed}")
+        print(f"seeds_done = {worst.size}")
+        for cause, number in sorted(failed.items()):
+            print(f"trim_fail_{cause} = {number}")
         for share in (50, 90, 99, 100):
             print(f"worst_spacing_ps_p{share} = {np.percentile(worst, share) * 1e12:.3f}")
         print(f"seeds_over_2ps = {int(np.sum(worst > LIMIT_S))}")

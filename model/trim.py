@@ -5,6 +5,11 @@ UPDATE = 16384
 DECISION_UPDATES = 4
 CHECK_UPDATES = 16
 END = 31
+STEP_MOVE = 16
+DECISION_LIMIT = 64
+
+# least and largest step in counts of one decision: 15 ps over 31 codes, and 1 ps
+STEP_BOUNDS = {24: (76, 157), 28: (89, 183), 32: (102, 210)}
 
 
 def _codes(codes):
@@ -95,12 +100,12 @@ def edge_errors(counts, total):
 
 
 def remove_common(codes):
-    """Takes out the code shared by all four, so that no phase runs out of range alone."""
-    if np.all(codes > 0):
-        return codes - codes.min()
-    if np.all(codes < 0):
-        return codes - codes.max()
-    return codes
+    """Takes out the mean code, rounded toward zero, limited so that no code
+    leaves the range."""
+    total = int(codes.sum())
+    common = total // 4 if total >= 0 else -((-total) // 4)
+    common = min(max(common, int(codes.max()) - END), int(codes.min()) + END)
+    return codes - common
 
 
 def decide(error, codes, step):
@@ -127,55 +132,59 @@ def update_counts(sampler, codes, updates, mixed=0.0, draw=None):
     return total
 
 
-def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), decisions=80, binomial=True):
+def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), binomial=True):
     """Trims the four phases on the model with the decisions of the logic.
     Returns the codes, done or fail with its cause, the number of decisions,
     and the spacings at the pins against a quarter period."""
+    rate = round(rate_hz / 1e8)
+    if rate not in STEP_BOUNDS or abs(rate_hz - rate * 1e8) > 1e3:
+        raise ValueError(f"no step bounds for {rate_hz:g} Hz")
     sampler = PhaseSampler(p, rate_hz, sclk_hz, seed)
     draw = np.random.default_rng((seed, 1)) if binomial else None
     period = 1.0 / rate_hz
     codes = _codes(codes).copy()
-    start_step = DECISION_UPDATES * UPDATE * 1e-12 / period
-    numerator = denominator = 0.0
-    last_error = last_move = None
-    outward_in_row = 0
-    result = {"done": False, "fail": False, "cause": ""}
+    result = {"done": False, "fail": False, "cause": "", "decisions": 0}
 
-    for count in range(1, decisions + 1):
-        total = DECISION_UPDATES * UPDATE
-        error = edge_errors(update_counts(sampler, codes, DECISION_UPDATES, mixed, draw), total)
-        step = start_step
+    def errors(updates):
+        counts = update_counts(sampler, codes, updates, mixed, draw)
+        return counts * DECISION_UPDATES / updates - DECISION_UPDATES * UPDATE / 4
 
-        # learn the step from the last moves, against their own mean
-        if last_move is not None and np.any(last_move):
-            relative = last_move - last_move.mean()
-            numerator += float(np.dot(error - last_error, relative))
-            denominator += float(np.dot(relative, relative))
-        if denominator > 0:
-            step = float(np.clip(numerator / denominator, 0.25 * start_step, 4 * start_step))
+    # step from a 16-code move of c0, which moves spacings 3 and 0 apart
+    low, high = STEP_BOUNDS[rate]
+    base = errors(DECISION_UPDATES)
+    sign = -1 if codes[0] > 0 else 1
+    codes[0] += sign * STEP_MOVE
+    moved = errors(DECISION_UPDATES)
+    codes[0] -= sign * STEP_MOVE
+    step = sign * ((moved[3] - moved[0]) - (base[3] - base[0])) / (2 * STEP_MOVE)
+    result["step_measured"] = step
+    if step < low / 2:
+        result.update(fail=True, cause="step")
+    step = min(max(step, low), high)
 
-        move, outward = decide(error, codes, step)
-        if not np.any(move) and not outward:
-            total = CHECK_UPDATES * UPDATE
-            check = edge_errors(update_counts(sampler, codes, CHECK_UPDATES, mixed, draw), total) \
-                * DECISION_UPDATES / CHECK_UPDATES
-            move, outward = decide(check, codes, step)
-            if not np.any(move) and not outward:
-                result["done"] = True
-                break
-            error = check
-
-        outward_in_row = outward_in_row + 1 if outward else 0
-        if outward_in_row >= 2:
-            result.update(fail=True, cause="range")
+    outward_last = False
+    check = False
+    while not result["fail"]:
+        if result["decisions"] == DECISION_LIMIT:
+            result.update(fail=True, cause="timeout")
             break
-        codes = remove_common(codes + move)
-        last_error, last_move = error, move
-    else:
-        result.update(fail=True, cause="decisions")
+        result["decisions"] += 1
+        total = DECISION_UPDATES * UPDATE
+        error = errors(CHECK_UPDATES if check else DECISION_UPDATES)
+        move, outward = decide(edge_errors(error + total / 4, total), codes, step)
+        if outward and outward_last:
+            result.update(fail=True, cause="range")
+        elif np.any(move):
+            codes = remove_common(codes + move)
+            check = False
+        elif not check:
+            check = True
+        else:
+            result["done"] = True
+            break
+        outward_last = outward
 
     edges = sampler.edges_s(codes)
     spacing = np.diff(np.concatenate((edges, [edges[0] + period])))
-    result.update(codes=codes, decisions=count, step_counts=step,
-                  spacing_s=spacing, spacing_error_s=spacing - period / 4)
+    result.update(codes=codes, step_counts=step, spacing_s=spacing, spacing_error_s=spacing - period / 4)
     return result

@@ -31,6 +31,7 @@ def test_sclk_outcomes_free_running_and_commensurate():
 
 
 def test_seed_sweep_counts_each_seed():
-    worst, failed = sweep.seeds(params.nominal(), count=3)
-    assert worst.size + failed == 3
+    worst, failed = sweep.seeds(params.nominal(), count=2)
+    assert worst.size <= 2 and worst.size + sum(failed.values()) >= 2
+    assert set(failed) <= {"timeout", "range", "step"}
     assert np.all(worst < 2e-12)

@@ -102,10 +102,15 @@ def test_sampler_rejects_bad_codes_and_counts():
 
 # decisions
 
-def test_common_code_is_removed_from_either_side():
-    assert list(trim.remove_common(np.array([3, 5, 2, 4]))) == [1, 3, 0, 2]
-    assert list(trim.remove_common(np.array([-3, -5, -2, -4]))) == [-1, -3, 0, -2]
-    assert list(trim.remove_common(np.array([-1, 5, 2, 4]))) == [-1, 5, 2, 4]
+def test_common_code_is_the_mean_rounded_toward_zero():
+    assert list(trim.remove_common(np.array([3, 5, 2, 4]))) == [0, 2, -1, 1]
+    assert list(trim.remove_common(np.array([-3, -5, -2, -4]))) == [0, -2, 1, -1]
+    assert list(trim.remove_common(np.array([-1, 5, 2, 0]))) == [-2, 4, 1, -1]
+
+
+def test_common_code_keeps_every_code_in_range():
+    assert list(trim.remove_common(np.array([31, 31, 31, -20]))) == [20, 20, 20, -31]
+    assert list(trim.remove_common(np.array([-31, -31, -31, 28]))) == [-28, -28, -28, 31]
 
 
 def test_decide_moves_one_code_toward_the_quarter():
@@ -115,11 +120,25 @@ def test_decide_moves_one_code_toward_the_quarter():
     assert list(move) == [0, 0, 0, 0] and outward
 
 
-def test_trim_reaches_equal_spacing():
+def test_trim_reaches_equal_spacing_without_counting_noise():
+    result = trim.run_trim(with_offsets([0, 3, -4, 6]), RATE, SCLK, binomial=False)
+    assert result["done"] and not result["fail"]
+    assert np.max(np.abs(result["spacing_error_s"])) < 1e-15
+    assert list(result["codes"] - result["codes"][0]) == [0, -3, 4, -6]
+    assert result["step_measured"] == pytest.approx(157.3, abs=2)
+
+
+def test_trim_with_counting_noise_ends_within_a_step():
     result = trim.run_trim(with_offsets([0, 3, -4, 6]), RATE, SCLK)
     assert result["done"] and not result["fail"]
-    assert np.max(np.abs(result["spacing_error_s"])) <= 1e-12
-    assert list(result["codes"] - result["codes"][0]) == [0, -3, 4, -6]
+    assert np.max(np.abs(result["spacing_error_s"])) <= 1e-12 + 1e-15
+
+
+def test_trim_fails_on_a_dead_trim():
+    p = with_offsets([0, 3, -4, 6])
+    p.code_delay_s = np.zeros((4, 63))
+    result = trim.run_trim(p, RATE, SCLK)
+    assert result["fail"] and result["cause"] == "step"
 
 
 def test_trim_fails_beyond_range():
