@@ -57,20 +57,21 @@ The integration is exact for a power law between table points, and the unit test
 
 A spacing is the share of words with phase i high and phase i+1 low, times the period. Both ends of that window are rising edges, so only the rising aperture of each sampler enters. The sampler bench shows rising and falling apertures about 25 ps apart, which this measurement does not see.
 
-`model.trim.run_trim` makes the decisions listed below.
+`model.trim.run_trim` makes the decisions of the control logic, listed below. Each 16K update is counted as a binomial draw at the share that its words show. The words alone carry far less counting noise than that, because the instants k / sclk_hz fall almost evenly over the period, and the draw stands for the wander of a free-running sclk. `binomial=False` turns the draw off.
 
 | Rule | Value |
 |---|---|
 | Samples a decision | 4 updates of 16,384 |
+| Step | measured first by moving c0 by 16 codes, from the change of spacing 3 less spacing 0 over 32 codes, then held between 15/31 ps and 1 ps of counts at the rate (76 to 157, 89 to 183 and 102 to 210 counts) |
 | Edge error | edge position in counts (cumulative pair counts from c0) less i total / 4, with the mean of the four removed |
 | Move | one code toward the quarter for every phase whose error exceeds half the step, c0 included |
-| Common code | when all four codes share a sign, the smallest magnitude is subtracted from all four |
-| Step | starts at 1 ps in counts, then the least-squares fit of the error changes to the moves, limited to 0.25 to 4 times the start |
-| Check decision | when no phase moves, 16 updates; trim_done when it moves nothing either |
+| Common code | the mean of the four new codes, rounded toward zero and limited so that no code leaves ±31, is subtracted from all four |
+| Check decision | after a decision that moves nothing, 16 updates; trim_done when it moves nothing either |
+| trim_fail (step) | measured step below half the least step |
 | trim_fail (range) | a phase at ±31 points outward in two decisions in a row |
-| trim_fail (decisions) | 80 decisions without trim_done |
+| trim_fail (timeout) | 64 decisions without trim_done |
 
-The RTL is meant to make the same decisions. The sclk ratio gate of the RTL is not modelled here.
+The sclk ratio gate of the logic is not modelled here.
 
 ## Comparison with transistors
 
