@@ -64,3 +64,13 @@ def test_garbled_traces_raise():
         compare.response_error_pct(time, vctrl, time, np.full(time.size, 0.6))
     with pytest.raises(ValueError):
         compare.response_error_pct(time[:20], vctrl[:20], time, vctrl)
+
+
+def test_sample_at_reads_the_trace_and_refuses_outside():
+    time = np.linspace(0.0, 1e-6, 101)
+    value = 2.0 * time / 1e-6
+    assert compare.sample_at(time, value, [0.25e-6, 0.5e-6]) == pytest.approx([0.5, 1.0])
+    with pytest.raises(ValueError):
+        compare.sample_at(time, value, [2e-6])
+    with pytest.raises(ValueError):
+        compare.sample_at(time, value, [])
