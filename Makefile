@@ -54,3 +54,16 @@ bench-%:
 
 clean:
 	rm -rf build
+
+# ctrl: lint in verilator, yosys and icarus, then its cocotb bench around the model
+CTRL_RTL := rtl/ctrl_sync.sv rtl/ctrl_reset_sync.sv rtl/ctrl_fbcount.sv rtl/ctrl_hist.sv rtl/ctrl.sv
+.PHONY: lint logic
+lint:
+	verilator --lint-only -Wall -Irtl --top-module ctrl $(CTRL_RTL)
+	yosys -q -p "read_slang -Irtl $(CTRL_RTL); synth -top ctrl"
+	@mkdir -p build/logic
+	iverilog -g2012 -Irtl -o build/logic/lint.vvp $(CTRL_RTL)
+
+logic: setup lint
+	python3 -m pytest -q logic
+	python3 -m logic.run

@@ -1,0 +1,387 @@
+"""Cases of the logic bench: ctrl in Icarus around the model."""
+import os
+import traceback
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, STATUS, STEP, TRIM,
+                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, recorder, scaled_bands, signed6,
+                         spacing_error_s, status_fields, with_step, with_trim)
+from model import params
+
+LOCK_LIMIT_US = 15.0
+SPACING_LIMIT_S = 2e-12
+TRIM_LIMIT_US = 40000.0
+PS = 1e-12
+
+CASES = []
+
+
+def case(function):
+    """Registers a case; its record is written even when it raises."""
+    name = function.__name__
+
+    async def run(dut):
+        record = {"case": name, "pass": False}
+        try:
+            record.update(await function(dut))
+        except Exception as error:
+            record["error"] = f"{type(error).__name__}: {error}"
+            traceback.print_exc()
+        recorder().write(record)
+        assert record["pass"], record
+
+    run.__name__ = name
+    run.__qualname__ = name
+    CASES.append(name)
+    return cocotb.test()(run)
+
+
+def usable(p, vctrl):
+    low, high = p.usable_vctrl
+    return low <= vctrl <= high
+
+
+async def cold_start(bench, trim_en=False, vctrl=0.0, c1=0.0, limit_us=LOCK_LIMIT_US):
+    """Start from reset with vctrl and C1 at the given voltages; returns the lock time in us or None."""
+    await bench.reset()
+    bench.start_plant(vctrl=vctrl, c1=c1)
+    await bench.start(trim_en)
+    waited = await bench.wait_for(lambda b: b.locked() or b.state() == FAIL, limit_us)
+    if waited is None or not bench.locked():
+        return None
+    return waited
+
+
+async def finish_trim(bench, limit_us=TRIM_LIMIT_US):
+    bench.fixed = True
+    bench.start_feed()
+    await bench.wait_for(lambda b: b.state() in (DONE, FAIL), limit_us, poll_ns=20000)
+    bench.feeding = False
+    status = await bench.status()
+    codes = await bench.trims()
+    return status, codes
+
+
+def trim_figures(bench, status, codes):
+    return {"trim_done": status["trim_done"], "trim_fail": status["trim_fail"],
+            "fail_cause": status["fail_cause"], "codes": codes,
+            "spacing_error_ps": round(spacing_error_s(bench.p, bench.rate, codes) / PS, 3),
+            "lol": status["lol"]}
+
+
+def trimmed_within(figures):
+    return figures["trim_done"] == 1 and figures["spacing_error_ps"] <= SPACING_LIMIT_S / PS
+
+
+# reset
+
+@case
+async def reset_unknown(dut):
+    """Outputs during and after reset, with every clock running."""
+    outputs = ["hold", "band", "ndiv", "trim0", "trim1", "trim2", "trim3", "prdata", "pready", "pslverr"]
+    dut.fb_fixed.value = 1
+    await RisingEdge(dut.ref_clk)
+    dut.rst_n.value = 0
+    for _ in range(3):
+        await RisingEdge(dut.ref_clk)
+    during = sum(str(getattr(dut, name).value).lower().count(c) for name in outputs for c in "xz")
+    dut.rst_n.value = 1
+    for _ in range(10):
+        await RisingEdge(dut.ref_clk)
+    after = sum(str(getattr(dut, name).value).lower().count(c) for name in outputs for c in "xz")
+    dut.fb_fixed.value = 0
+    return {"pass": during == 0 and after == 0, "unknown": during + after,
+            "hold": str(dut.hold.value), "band": str(dut.band.value)}
+
+
+# cold start at the three rates, trimmed with full 16K-sample updates
+
+async def cold_start_trim(dut, rate):
+    p = params.nominal()
+    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate)
+    lock_us = await cold_start(bench, trim_en=True)
+    figures = {"lock_us": lock_us, "band": int(dut.band.value)}
+    if lock_us is None:
+        return figures
+    figures["vctrl_v"] = round(bench.plant.vctrl, 4)
+    status, codes = await finish_trim(bench)
+    figures.update(trim_figures(bench, status, codes))
+    figures["pass"] = (lock_us <= LOCK_LIMIT_US and usable(p, bench.plant.vctrl)
+                       and trimmed_within(figures) and figures["lol"] == 0)
+    return figures
+
+
+@case
+async def cold_start_24(dut):
+    return await cold_start_trim(dut, 24)
+
+
+@case
+async def cold_start_28(dut):
+    return await cold_start_trim(dut, 28)
+
+
+@case
+async def cold_start_32(dut):
+    return await cold_start_trim(dut, 32)
+
+
+# target just below a band's vmid frequency
+
+def below_vmid(rate):
+    nominal = params.nominal()
+    vmid = nominal.vcore / 2
+    target = rate * REF_HZ
+    band = min(b for b in range(8) if nominal.ring_hz(b, vmid) > target)
+    scale = 1.002 * target / nominal.ring_hz(band, vmid)
+    return scaled_bands(scale), band
+
+
+async def below_vmid_case(dut, rate):
+    p, band = below_vmid(rate)
+    bench = Bench(dut, p, rate=rate, seed=rate + 1)
+    lock_us = await cold_start(bench)
+    figures = {"lock_us": lock_us, "band": int(dut.band.value), "expected_band": band}
+    if lock_us is None:
+        return figures
+    figures["vctrl_v"] = round(bench.plant.vctrl, 4)
+    figures["pass"] = lock_us <= LOCK_LIMIT_US and usable(p, bench.plant.vctrl) and figures["band"] == band
+    bench.fixed = True
+    return figures
+
+
+@case
+async def below_vmid_24(dut):
+    return await below_vmid_case(dut, 24)
+
+
+@case
+async def below_vmid_28(dut):
+    return await below_vmid_case(dut, 28)
+
+
+@case
+async def below_vmid_32(dut):
+    return await below_vmid_case(dut, 32)
+
+
+# hold released into a saturated dn pulse
+
+@case
+async def hold_release_collapsed(dut):
+    p = params.nominal()
+    bench = Bench(dut, p, rate=28, seed=5)
+    await bench.reset()
+    bench.start_plant()
+    await bench.start()
+    await FallingEdge(dut.hold)
+    # vctrl pulled to ground with fb leading, as a saturated dn pulse leaves it
+    from model import plant
+    bench.plant = plant.Plant(p, seed=5, vctrl=0.0, c1=bench.plant.c1, phase_s=-4e-9)
+    waited = await bench.wait_for(lambda b: b.locked() or b.state() == FAIL, LOCK_LIMIT_US)
+    figures = {"lock_after_release_us": waited, "state": bench.state()}
+    if waited is not None and bench.locked():
+        figures["vctrl_v"] = round(bench.plant.vctrl, 4)
+        figures["pass"] = True
+    bench.fixed = True
+    return figures
+
+
+# sclk across the biased zones
+
+async def sclk_point(dut, rate, sclk_hz, seed):
+    p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
+    bench = Bench(dut, p, rate=rate, sclk_hz=sclk_hz, seed=seed)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        bench.fixed = True
+        return {"locked": False}
+    status, codes = await finish_trim(bench)
+    figures = trim_figures(bench, status, codes)
+    figures["sclk_count"] = await bench.read(SCLK)
+    figures["ok"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
+                     or trimmed_within(figures))
+    return figures
+
+
+SWEEP = [(24, 96.0e6), (28, 100e6 * 28 / 29), (32, 100e6 * 32 / 33)]
+SWEEP_PPM = (0.0, 40.0)
+
+
+@case
+async def sclk_sweep(dut):
+    points = {}
+    seed = 40
+    for rate, centre in SWEEP:
+        for ppm in SWEEP_PPM:
+            sclk_hz = centre * (1 + ppm * 1e-6)
+            figures = await sclk_point(dut, rate, sclk_hz, seed)
+            seed += 1
+            points[f"{rate}@{sclk_hz / 1e6:.4f}"] = figures
+    return {"points": points, "pass": all(f.get("ok", False) for f in points.values())}
+
+
+@case
+async def sclk_drift(dut):
+    """sclk starts clear of the 96.97 MHz zone and drifts into it during the trim."""
+    rate = 32
+    centre = 100e6 * 32 / 33
+    p = with_trim(params.nominal(), phase_offset_s=[0.0, 5 * PS, 0.0, 0.0])
+    bench = Bench(dut, p, rate=rate, sclk_hz=centre * (1 + 400e-6), seed=60)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        return {"locked": False}
+    bench.fixed = True
+    bench.start_feed()
+    await bench.wait_for(lambda b: b.state() not in (SCLK_MEASURE,), 2000.0, poll_ns=10000)
+    for step in range(8, -1, -1):
+        bench.set_sclk(centre * (1 + step * 50e-6))
+        await Timer(100, unit="us")
+        if bench.state() in (DONE, FAIL):
+            break
+    status, codes = await finish_trim(bench)
+    figures = trim_figures(bench, status, codes)
+    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
+                       or trimmed_within(figures))
+    return figures
+
+
+# trim range
+
+async def offset_trim(dut, offsets_ps, rate=24, mixed=0.0, duty=None, seed=70):
+    changes = {"phase_offset_s": np.asarray(offsets_ps) * PS}
+    if duty is not None:
+        changes["duty"] = duty
+    p = with_trim(params.nominal(), **changes)
+    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=seed, mixed=mixed)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        return bench, {"locked": False}
+    status, codes = await finish_trim(bench)
+    return bench, trim_figures(bench, status, codes)
+
+
+@case
+async def trim_14ps(dut):
+    _, figures = await offset_trim(dut, [14.0, 0.0, -14.0, 0.0], seed=71)
+    figures["pass"] = trimmed_within(figures) and max(abs(c) for c in figures["codes"]) >= 12
+    return figures
+
+
+@case
+async def trim_beyond_range(dut):
+    """Spacing errors no code can reach; the codes are preset near the ends to save time."""
+    p = with_trim(params.nominal(), phase_offset_s=np.array([40.0, -40.0, 40.0, -40.0]) * PS)
+    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=72)
+    lock_us = await cold_start(bench)
+    if lock_us is None:
+        return {"locked": False}
+    preset = [-28, 28, -28, 28]
+    for address, code in zip(TRIM, preset):
+        await bench.write(address, code & 0x3F)
+    await bench.write(CTRL, (24 << 4) | 2)
+    status, codes = await finish_trim(bench)
+    figures = trim_figures(bench, status, codes)
+    figures["pass"] = figures["trim_fail"] == 1 and figures["fail_cause"] == "range"
+    return figures
+
+
+@case
+async def c0_outlier(dut):
+    _, figures = await offset_trim(dut, [6.0, 0.0, 0.0, 0.0], seed=73)
+    figures["pass"] = trimmed_within(figures)
+    return figures
+
+
+@case
+async def mixed_duty(dut):
+    _, figures = await offset_trim(dut, [0.0, 3.0, 0.0, -3.0], mixed=0.03, duty=[0.53, 0.47, 0.53, 0.47],
+                                   seed=74)
+    figures["pass"] = trimmed_within(figures)
+    return figures
+
+
+@case
+async def step_learning(dut):
+    """A 0.8 ps step under counting noise with 4 ps of sclk jitter, read back from STEP."""
+    rate = 24
+    step_s = 0.8 * PS
+    p = with_trim(with_step(params.nominal(), step_s), sclk_jitter_s=4 * PS)
+    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=75)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        return {"locked": False}
+    bench.fixed = True
+    bench.start_feed()
+    await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), 5000.0, poll_ns=10000)
+    bench.feeding = False
+    learnt = await bench.read(STEP)
+    expected = step_s * rate * REF_HZ * 65536
+    await bench.write(CTRL, 4)
+    return {"step_counts": learnt, "expected": round(expected, 1),
+            "pass": abs(learnt - expected) <= 0.1 * expected}
+
+
+# registers
+
+@case
+async def bad_writes(dut):
+    p = params.nominal()
+    bench = Bench(dut, p, rate=24, seed=80)
+    await bench.reset()
+    checks = {}
+
+    async def refused(name, address, data, register=None):
+        before = await bench.read(register if register is not None else address)
+        error = await bench.write(address, data)
+        after = await bench.read(register if register is not None else address)
+        flagged = status_fields(await bench.read(STATUS))["write_error"]
+        await bench.write(STATUS, 1 << 12)
+        checks[name] = bool(error == 1 and flagged == 1 and before == after)
+
+    await refused("rate_30", CTRL, (30 << 4))
+    await refused("trim_minus_32", TRIM[0], 0x20)
+    await refused("window_8", LOCKCFG, (1 << 16) | 8)
+    await refused("sclk_read_only", SCLK, 5)
+    await refused("step_read_only", STEP, 5)
+    await refused("unmapped", 0x80, 1, register=CTRL)
+
+    error = await bench.write(HOLDWAIT, 120)
+    checks["holdwait_taken"] = error == 0 and await bench.read(HOLDWAIT) == 120
+    checks["write_error_cleared"] = status_fields(await bench.read(STATUS))["write_error"] == 0
+
+    # rate and band during the band search, trim codes during the trim
+    bench.start_plant(vctrl=0.6, c1=0.6)
+    await bench.start(trim_en=True)
+    await bench.wait_for(lambda b: b.state() == SEARCH, 5.0)
+    await refused("rate_while_running", CTRL, (28 << 4) | 2, register=CTRL)
+    await refused("band_while_searching", BAND, 0x8 | 2)
+    await bench.wait_for(lambda b: b.state() == SCLK_MEASURE or b.state() == FAIL, LOCK_LIMIT_US)
+    await refused("trim_while_trimming", TRIM[1], 5)
+    bench.fixed = True
+    await bench.write(CTRL, 4)
+    checks["soft_reset_idle"] = status_fields(await bench.read(STATUS))["state"] == 0
+    return {"checks": checks, "pass": all(checks.values())}
+
+
+# lock time for the model bench (python3 -m logic.run --lock)
+
+@cocotb.test()
+async def lock_time(dut):
+    record = {"case": "lock_time", "pass": False}
+    try:
+        p = params.load(os.environ["LOGIC_LOCK_PARAMS"])
+        rate = int(os.environ["LOGIC_LOCK_RATE"])
+        bench = Bench(dut, p, rate=rate, seed=1)
+        lock_us = await cold_start(bench, limit_us=40.0)
+        record.update({"lock_us": lock_us, "band": int(dut.band.value), "pass": lock_us is not None})
+        if lock_us is not None:
+            record["vctrl_v"] = round(bench.plant.vctrl, 4)
+        bench.fixed = True
+    except Exception as error:
+        record["error"] = f"{type(error).__name__}: {error}"
+    recorder().write(record)
+    assert record["pass"], record
