@@ -46,22 +46,19 @@ def test_window_frequency_raises_without_oscillation():
 
 
 def test_schedule_holds_each_point_after_the_start():
-    windows = fit.kvco_schedule([(0, 0.4), (0, 0.5), (1, 0.4)], start=2e-9, settle=0.5e-9, window=1e-9)
+    windows = fit.kvco_schedule(3, start=2e-9, settle=0.5e-9, window=1e-9)
     assert np.ravel(windows) == pytest.approx([2e-9, 3e-9, 3.5e-9, 4.5e-9, 5e-9, 6e-9])
     with pytest.raises(FitError):
-        fit.kvco_schedule([])
+        fit.kvco_schedule(0)
 
 
-def test_tuning_points_split_into_runs_of_neighbouring_bands():
-    runs = fit.tuning_points(range(8), 1.2, shares=(0.3, 0.7))
-    assert len(runs) == fit.PARALLEL
-    assert sorted(band for run in runs for band, _ in run[::2]) == list(range(8))
-    assert runs[0][:2] == [(0, 0.36), (0, 0.84)]
-    assert fit.tuning_points([5], 1.2, shares=(0.5,)) == [[(5, 0.6)]]
+def test_tuning_runs_hold_vctrl_and_step_bands_down():
+    runs = fit.tuning_runs([0, 3, 7, 3], 1.2, shares=(0.3, 0.7))
+    assert runs == [(0.36, [7, 3, 0]), (0.84, [7, 3, 0])]
     with pytest.raises(FitError):
-        fit.tuning_points([8], 1.2)
+        fit.tuning_runs([8], 1.2)
     with pytest.raises(FitError):
-        fit.tuning_points([], 1.2)
+        fit.tuning_runs([], 1.2)
 
 
 def tuning(band, hz_by_share, vcore=1.0):
@@ -212,17 +209,27 @@ def test_stage_delays_known_chain():
     half = np.sin(2 * np.pi * ring / 2 * (time - 40e-12))
     quarter = np.sin(2 * np.pi * ring / 4 * (time - 90e-12))
     output = divided(time, ring / 4, 6, 90e-12 + 300e-12)
-    delays, parts = fit.stage_delays(time, [(positive, -positive), (half, -half), (quarter, -quarter)],
-                                     output, 0.6)
+    stages = [(2 * positive, 0.0, True), (2 * half, 0.0, True), (2 * quarter, 0.0, True)]
+    delays, parts = fit.stage_delays(time, stages, output, 0.6)
     assert delays == pytest.approx(np.full(delays.size, 390e-12), abs=2e-12)
     assert parts[-1] == pytest.approx([40e-12, 50e-12, 300e-12], abs=2e-12)
+
+
+def test_stage_delays_rising_only_stage_beyond_half_a_period():
+    time = np.arange(0.0, 30e-9, 1e-12)
+    clock = divided(time, 800e6, 1, 0.0)
+    output = divided(time, 800e6, 8, 700e-12)
+    delays, _ = fit.stage_delays(time, [(clock, 0.6, False)], output, 0.6)
+    assert delays == pytest.approx(np.full(delays.size, 700e-12), abs=2e-12)
+    either, _ = fit.stage_delays(time, [(clock, 0.6, True)], output, 0.6)
+    assert either == pytest.approx(np.full(either.size, 75e-12), abs=2e-12)
 
 
 def test_stage_delays_raise_without_output_edges():
     time = np.arange(0.0, 5e-9, 1e-12)
     positive = np.sin(2 * np.pi * 2.4e9 * time)
     with pytest.raises(MeasureError):
-        fit.stage_delays(time, [(positive, -positive)], np.zeros_like(time), 0.6)
+        fit.stage_delays(time, [(positive, 0.0, True)], np.zeros_like(time), 0.6)
     with pytest.raises(MeasureError):
         fit.stage_delays(time, [], positive, 0.0)
 

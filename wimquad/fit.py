@@ -23,16 +23,20 @@ TRIM_PORTS = " ".join(["0"] * 24)
 
 # usable vctrl as shares of vcore, and the points swept around it
 USABLE = (0.3, 0.7)
-KVCO_SHARES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
-KVCO_STEP = 4e-12
-KVCO_START = 2.5e-9
-KVCO_SETTLE = 0.6e-9
-KVCO_WINDOW = 1.5e-9
+KVCO_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
+KVCO_STEP = 6e-12
+KVCO_START = 6e-9
+KVCO_SETTLE = 1e-9
+KVCO_WINDOW = 1.2e-9
 PUMP_SHARES = tuple(np.round(np.linspace(0.2, 0.8, 13), 3))
 HOLD_STOP = 3e-6
 HOLD_POINTS = 301
-PFD_CYCLES = 4
-DIVIDER_STEP = 4e-12
+PFD_CYCLES = 3
+PFD_FIRST = 2e-9
+DIVIDER_STEP = 6e-12
+# the preset count gives the first fb edge some 4 ns into the run at every rate
+DIVIDER_STOP = 9e-9
+DIVIDER_VECTORS = "v(xosc.ip) v(xosc.in) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(xdivn.clk) v(fb)"
 # top-level route loads on the nets these decks cut out of the top
 ROUTES = {
     "ref": 10e-15, "fb": 20e-15, "up": 6e-15, "upb": 6e-15, "dn": 6e-15, "dnb": 6e-15,
@@ -87,26 +91,25 @@ def level_source(name, levels, windows, edge=100e-12):
 
 # tuning curves
 
-def kvco_schedule(points, start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDOW):
-    """Measurement window (begin, end) of each point held in turn in one transient."""
-    if not points:
+def kvco_schedule(count, start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDOW):
+    """Measurement window (begin, end) of each of count points held in turn in one transient."""
+    if count < 1:
         raise FitError("a tuning run needs at least one point")
     windows = []
     end = 0.0
-    for index in range(len(points)):
+    for index in range(count):
         begin = end + (start if index == 0 else settle)
         end = begin + window
         windows.append((begin, end))
     return windows
 
 
-def kvco_deck(setting, points, step=KVCO_STEP, samplers=False, second_divider=True,
+def kvco_deck(setting, vctrl, bands, step=KVCO_STEP, samplers=False, second_divider=True,
               start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDOW):
-    """One transient stepping (band, vctrl) points through the oscillator with its loads."""
-    windows = kvco_schedule(points, start, settle, window)
-    bands = [band for band, _ in points]
+    """One transient at a fixed vctrl stepping the band code through bands."""
+    windows = kvco_schedule(len(bands), start, settle, window)
     lines = ["ring tuning with its loads", *spice.includes(setting), "", *supplies()]
-    lines.append(level_source("vctrl vctrl 0", [volts for _, volts in points], windows))
+    lines.append(f"vctrl vctrl 0 dc {vctrl:.5f}")
     for bit in range(3):
         levels = [((band >> bit) & 1) * setting.vcore for band in bands]
         lines.append(level_source(f"vband{bit} bandsrc{bit} 0", levels, windows))
@@ -126,14 +129,15 @@ def kvco_deck(setting, points, step=KVCO_STEP, samplers=False, second_divider=Tr
         if samplers:
             lines.append(f"xsample{phase} {pin} sclk_buf q{phase} vcore 0 sampler")
         lines.append(f"cload{phase} {pin} 0 60f")
-    stop = windows[-1][1] + 10e-12
+    # a stop on the step grid, because a last step far shorter than the rest stalled a run
+    stop = math.ceil((windows[-1][1] + step) / step) * step
     lines += [
         "",
         ".options method=trap",
         ".save v(xosc.ip) v(xosc.in)",
         ".control",
         "set filetype=binary",
-        f"tran {step:.3g} {stop:.5g} 0 {step:.3g}",
+        f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
         "write kvco.raw v(xosc.ip) v(xosc.in)",
         "rusage all",
         ".endc",
@@ -154,18 +158,20 @@ def window_frequency(time, positive, negative, begin, end, least_periods=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def tuning_points(bands, vcore, shares=KVCO_SHARES):
-    """(band, vctrl) points split into at most PARALLEL runs of neighbouring bands, each rising."""
-    bands = sorted(set(bands))
+def tuning_runs(bands, vcore, shares=KVCO_SHARES):
+    """(vctrl, bands) of each tuning run, one run for each vctrl.
+
+    vctrl stays fixed in a run, because the V-to-I converter's output node takes several
+    ns to follow a step, while a band step settles in a few ring cycles. Bands go from the
+    top down, so the ring starts in its fastest band.
+    """
+    bands = sorted(set(bands), reverse=True)
     if not bands or any(band not in range(8) for band in bands):
         raise FitError(f"bands must be codes 0 to 7, not {bands}")
-    count = min(PARALLEL, len(bands))
-    size = math.ceil(len(bands) / count)
-    runs = [bands[index:index + size] for index in range(0, len(bands), size)]
-    return [[(band, round(share * vcore, 4)) for band in run for share in shares] for run in runs]
+    return [(round(share * vcore, 4), bands) for share in shares]
 
 
-def curves(frequencies, vcore, usable=USABLE):
+def curves(frequencies, vcore, usable=USABLE, least_points=5):
     """Tuning curves keyed by band from {(band, vctrl): Hz or nan}.
 
     A point without oscillation is dropped outside the usable vctrl and raises inside it;
@@ -182,7 +188,7 @@ def curves(frequencies, vcore, usable=USABLE):
                     raise FitError(f"band {band}: no oscillation at vctrl = {volts:.3f} V")
                 continue
             kept.append((volts, hz))
-        if len(kept) < 5:
+        if len(kept) < least_points:
             raise FitError(f"band {band}: only {len(kept)} points oscillate")
         hz = np.array([value for _, value in kept])
         if np.any(np.diff(hz) <= 0):
@@ -191,24 +197,23 @@ def curves(frequencies, vcore, usable=USABLE):
     return result
 
 
-def kvco(setting, bands, pool=None, **options):
-    runs = tuning_points(bands, setting.vcore)
+def kvco(setting, bands, pool=None, shares=KVCO_SHARES, least_periods=1, least_points=5, **options):
     jobs, schedules = [], []
-    for index, points in enumerate(runs):
-        text, windows = kvco_deck(setting, points, **options)
+    for index, (vctrl, order) in enumerate(tuning_runs(bands, setting.vcore, shares)):
+        text, windows = kvco_deck(setting, vctrl, order, **options)
         jobs.append((text, setting.folder / f"kvco{index}", "kvco"))
-        schedules.append((points, windows))
+        schedules.append((vctrl, order, windows))
     cpu = run_decks(jobs, pool)
     frequencies = {}
-    for (_, folder, _), (points, windows) in zip(jobs, schedules):
+    for (_, folder, _), (vctrl, order, windows) in zip(jobs, schedules):
         data = read_raw(folder / "kvco.raw")
-        for point, (begin, end) in zip(points, windows):
+        for band, (begin, end) in zip(order, windows):
             try:
-                frequencies[point] = window_frequency(
-                    data["time"], data["v(xosc.ip)"], data["v(xosc.in)"], begin, end)
+                frequencies[(band, vctrl)] = window_frequency(
+                    data["time"], data["v(xosc.ip)"], data["v(xosc.in)"], begin, end, least_periods)
             except measure.MeasureError:
-                frequencies[point] = math.nan
-    return curves(frequencies, setting.vcore), sum(cpu)
+                frequencies[(band, vctrl)] = math.nan
+    return curves(frequencies, setting.vcore, least_points=least_points), sum(cpu)
 
 
 # detector reset
@@ -216,12 +221,12 @@ def kvco(setting, bands, pool=None, **options):
 def pfd_deck(setting, cycles=PFD_CYCLES):
     """ref and fb with edges together through 200 ohm, the detector loaded by pump and filter."""
     high = REF_PERIOD / 2 - EDGE
-    stop = (cycles + 1.5) * REF_PERIOD
+    stop = PFD_FIRST + (cycles - 0.5) * REF_PERIOD
     vmid = setting.vcore / 2
     lines = ["detector reset with its pump", *spice.includes(setting, top=False), "", *supplies()]
     for net in ("ref", "fb"):
         lines += [
-            f"v{net}src {net}src 0 pulse(0 {{vcore}} {REF_PERIOD:.4g} {EDGE:.3g} {EDGE:.3g} {high:.4g} {REF_PERIOD:.4g})",
+            f"v{net}src {net}src 0 pulse(0 {{vcore}} {PFD_FIRST:.4g} {EDGE:.3g} {EDGE:.3g} {high:.4g} {REF_PERIOD:.4g})",
             f"r{net} {net}src {net} {SOURCE_OHM}",
             route(net),
         ]
@@ -238,7 +243,7 @@ def pfd_deck(setting, cycles=PFD_CYCLES):
         ".save v(ref) v(up) v(upb) v(dn) v(dnb)",
         ".control",
         "set filetype=binary",
-        f"tran 1p {stop:.4g} 0 2p",
+        f"tran 1p {stop:.4g} 0 5p",
         "write pfd.raw v(ref) v(up) v(upb) v(dn) v(dnb)",
         "rusage all",
         ".endc",
@@ -535,11 +540,11 @@ def divider_deck(setting, band, vctrl, ndiv, stop):
         f".ic v(xdivn.q1n)=0 v(xdivn.q2)={core} v(xdivn.q3n)=0 v(xdivn.q4)={core}",
         "",
         ".options method=trap",
-        ".save v(xosc.ip) v(xosc.in) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(fb)",
+        f".save {DIVIDER_VECTORS}",
         ".control",
         "set filetype=binary",
         f"tran {DIVIDER_STEP:.3g} {stop:.5g} 0 {DIVIDER_STEP:.3g}",
-        "write divider.raw v(xosc.ip) v(xosc.in) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(fb)",
+        f"write divider.raw {DIVIDER_VECTORS}",
         "rusage all",
         ".endc",
         ".end",
@@ -551,18 +556,19 @@ def divider_deck(setting, band, vctrl, ndiv, stop):
 def stage_delays(time, stages, output, level):
     """Delay from the driving crossing of the first stage to each rising edge of output.
 
-    stages lists differential (positive, negative) pairs from the ring onward. Each stage
-    is taken to answer the last crossing of its input, in either direction, before its own
-    edge, which holds while every stage is faster than half of its input period.
+    stages lists (wave, level, both) from the ring onward. A stage with both set is taken
+    to answer the last crossing of its input in either direction, which holds while it is
+    faster than half of its input period; without both, only rising crossings of its
+    input count, which holds while it is faster than a whole input period.
     """
     if not stages:
         raise measure.MeasureError("no driving stage")
     crossings = []
-    for positive, negative in stages:
-        difference = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
-        both = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, +1),
-                                       measure.crossings(time, difference, 0.0, -1)]))
-        crossings.append(both)
+    for wave, threshold, both in stages:
+        rising = measure.crossings(time, wave, threshold, +1)
+        if both:
+            rising = np.sort(np.concatenate([rising, measure.crossings(time, wave, threshold, -1)]))
+        crossings.append(rising)
     edges = measure.crossings(time, output, level, +1)
     if edges.size == 0:
         raise measure.MeasureError("the output never rises")
@@ -570,8 +576,8 @@ def stage_delays(time, stages, output, level):
     for edge in edges:
         instant = edge
         steps = []
-        for both in reversed(crossings):
-            earlier = both[both < instant]
+        for driving in reversed(crossings):
+            earlier = driving[driving < instant]
             if earlier.size == 0:
                 break
             steps.append(instant - earlier[-1])
@@ -609,20 +615,19 @@ def divider(setting, curves_by_band, rates, pool=None):
         if ndiv not in NDIV:
             raise FitError(f"no divider setting for N = {ndiv}")
         band, vctrl = rate_band(curves_by_band, ndiv * REF_HZ, vcore=setting.vcore)
-        # ring start, then the preset count gives the first fb edge after 16 ring cycles;
-        # two more fb periods give a second edge to check the first
-        stop = KVCO_START + 16 / (ndiv * REF_HZ) + 1.2 * REF_PERIOD
-        jobs.append((divider_deck(setting, band, vctrl, ndiv, stop), setting.folder / f"divider{ndiv}", "divider"))
+        jobs.append((divider_deck(setting, band, vctrl, ndiv, DIVIDER_STOP), setting.folder / f"divider{ndiv}", "divider"))
         plans.append((ndiv, band, vctrl))
     cpu = run_decks(jobs, pool)
     result = {}
     for (_, folder, _), (ndiv, band, vctrl) in zip(jobs, plans):
         data = read_raw(folder / "divider.raw")
         time = data["time"]
-        stages = [(data["v(xosc.ip)"], data["v(xosc.in)"]), (data["v(half_p)"], data["v(half_n)"]),
-                  (data["v(quarter_p)"], data["v(quarter_n)"])]
+        stages = [(data[f"v({positive})"] - data[f"v({negative})"], 0.0, True)
+                  for positive, negative in (("xosc.ip", "xosc.in"), ("half_p", "half_n"),
+                                             ("quarter_p", "quarter_n"))]
+        # the counter's stages change state on the rising edge of its own clock
+        stages.append((data["v(xdivn.clk)"], setting.vcore / 2, False))
         delays, parts = stage_delays(time, stages, data["v(fb)"], setting.vcore / 2)
-        # the first fb edge can follow a divider still leaving its preset
         delay = float(delays[-1])
         result[str(ndiv)] = {"band": band, "vctrl_v": vctrl, "delay_s": delay,
                              "stage_s": parts[-1].tolist(), "edges": int(delays.size)}
@@ -661,3 +666,79 @@ def parameters(setting, bands=range(8), rates=(24, 28, 32), figures=None):
         "filter": {key: filter_fit[key] for key in ("r_ohm", "c1_f", "c2_f")},
         "hold": settling,
     }
+
+
+def summary(parameters):
+    """Figures of a parameter file for the log, in sign-off's name = value form."""
+    vcore = parameters["vcore"]
+    figures = {}
+    for band, curve in parameters["bands"].items():
+        volts = np.asarray(curve["vctrl_v"])
+        hz = np.asarray(curve["f_hz"])
+        inside = (volts >= USABLE[0] * vcore - 1e-6) & (volts <= USABLE[1] * vcore + 1e-6)
+        low, high = hz[inside][0], hz[inside][-1]
+        middle = float(np.interp(0.5 * vcore, volts, hz))
+        figures[f"fit_f_b{band}_low_ghz"] = low / 1e9
+        figures[f"fit_f_b{band}_high_ghz"] = high / 1e9
+        figures[f"fit_kvco_b{band}_per_v"] = (high - low) / (volts[inside][-1] - volts[inside][0]) / middle
+    pump_fit = parameters["pump"]
+    volts = np.asarray(pump_fit["vctrl_v"])
+    up = np.asarray(pump_fit["up_a"])
+    dn = np.asarray(pump_fit["dn_a"])
+    inside = (volts >= USABLE[0] * vcore - 1e-6) & (volts <= USABLE[1] * vcore + 1e-6)
+    figures["fit_up_ua"] = float(np.interp(0.5 * vcore, volts, up)) * 1e6
+    figures["fit_dn_ua"] = float(np.interp(0.5 * vcore, volts, dn)) * 1e6
+    figures["fit_mismatch_pct"] = float(np.max(np.abs(up - dn)[inside] / ((up + dn)[inside] / 2))) * 100
+    figures["fit_leak_na"] = float(np.max(np.abs(pump_fit["leak_a"])[inside])) * 1e9
+    figures["fit_reset_ps"] = parameters["pfd"]["reset_s"] * 1e12
+    for rate, entry in parameters["divider"]["by_rate"].items():
+        figures[f"fit_divider_n{rate}_ps"] = entry["delay_s"] * 1e12
+        figures[f"fit_divider_n{rate}_band"] = entry["band"]
+    filter_fit = parameters["filter"]
+    figures["fit_r_kohm"] = filter_fit["r_ohm"] / 1e3
+    figures["fit_c1_pf"] = filter_fit["c1_f"] * 1e12
+    figures["fit_c2_pf"] = filter_fit["c2_f"] * 1e12
+    settling = parameters["hold"]
+    vmid = vcore / 2
+    for name, key in (("vctrl", "vctrl_v"), ("c1", "c1_v")):
+        wave = np.abs(np.asarray(settling[key]) - vmid)
+        outside = np.nonzero(wave > 0.01 * vmid)[0]
+        if outside.size and outside[-1] + 1 >= wave.size:
+            figures[f"fit_hold_{name}_1pct_ns"] = math.nan
+        else:
+            last = outside[-1] + 1 if outside.size else 0
+            figures[f"fit_hold_{name}_1pct_ns"] = settling["t_s"][last] * 1e9
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block fits of the loop model at one corner")
+    parser.add_argument("--corner", default=None, help="corner when run by hand")
+    parser.add_argument("--out", required=True, type=Path, help="parameter file to write")
+    parser.add_argument("--bands", default="0,1,2,3,4,5,6,7")
+    parser.add_argument("--rates", default="24,28,32")
+    parser.add_argument("--folder", type=Path, help="run folder in place of the bench's own")
+    parser.add_argument("--cells", type=Path, help="folder of cell netlists in place of build/cells")
+    args = parser.parse_args(argv)
+    setting = spice.setting("fit", args.corner)
+    if args.cells is not None:
+        cells = sorted(args.cells.resolve().glob("*.spice"))
+        if not cells:
+            raise FitError(f"no cell netlists in {args.cells}")
+        setting.netlist.write_text("".join(f'.include "{path}"\n' for path in cells))
+    if args.folder is not None:
+        setting.folder = args.folder.resolve()
+        setting.folder.mkdir(parents=True, exist_ok=True)
+    bands = [int(band) for band in args.bands.split(",")]
+    rates = [int(rate) for rate in args.rates.split(",")]
+    figures = {}
+    result = parameters(setting, bands, rates, figures)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(json.dumps(result, indent=1) + "\n")
+    for name, value in {**summary(result), **figures}.items():
+        spice.printed(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
