@@ -54,14 +54,15 @@ class PhaseSampler:
         edges = self.edges_s(codes)
 
         # the ring phase of each instant kept in cycles, so long runs keep their resolution
-        cycles = np.mod(self._phase + np.arange(count) * self.ratio, 1.0)
+        cycles = self._phase + np.arange(count) * self.ratio
         self._phase = float(np.mod(self._phase + count * self.ratio, 1.0))
-        instants = cycles * self.period + self.random.normal(0.0, 1.0, count) * self.p.sclk_jitter_s
+        cycles += self.random.normal(0.0, self.p.sclk_jitter_s / self.period, count)
 
         word = np.zeros(count, dtype=np.uint8)
         for k in range(4):
-            position = np.mod(instants + self.p.aperture_s[k] - edges[k], self.period) / self.period
-            word |= (position < self.p.duty[k]).astype(np.uint8) << k
+            position = cycles + (self.p.aperture_s[k] - edges[k]) / self.period
+            position -= np.floor(position)
+            word |= (position < self.p.duty[k]).view(np.uint8) << k
 
         if mixed > 0:
             previous = np.concatenate(([word[0] if self._last is None else self._last], word[:-1]))
