@@ -1,0 +1,225 @@
+import math
+
+import numpy as np
+import pytest
+
+from wimquad import noise
+from wimquad.noise import NoiseError
+
+
+def stepped_ring(frequency, kicks, steps, stop, drift=0.0, settle=60e-12, sample=1e-12):
+    """Differential sine whose phase jumps by steps[k] at kicks[k] with a short settling tail."""
+    time = np.arange(0.0, stop, sample)
+    phase = 2 * math.pi * frequency * time * (1 + drift * time / stop)
+    for kick, step in zip(kicks, steps):
+        after = time >= kick
+        phase[after] += step * (1 - 0.3 * np.exp(-(time[after] - kick) / settle))
+    positive = 1.2 + 0.15 * np.sin(phase)
+    negative = 1.2 - 0.15 * np.sin(phase)
+    return time, positive, negative
+
+
+# phase read-out
+
+def test_kick_shift_known_steps_and_signs():
+    frequency = 2.8e9
+    period = 1 / frequency
+    kicks = np.array([3.3, 10.6, 17.9, 25.2]) * period
+    steps = np.array([0.02, -0.035, 0.01, -0.005])
+    time, positive, negative = stepped_ring(frequency, kicks, steps, 34 * period)
+    found = noise.kick_shifts(time, positive, negative, kicks, np.full(4, 2e-15), cycles_skipped=2)
+    assert found.shift == pytest.approx(steps, abs=2e-4)
+    assert found.period == pytest.approx(period, rel=1e-4)
+
+
+def test_kick_phase_is_measured_from_the_rising_crossing():
+    frequency = 2.4e9
+    period = 1 / frequency
+    kicks = np.array([3.25, 10.5, 17.75]) * period
+    time, positive, negative = stepped_ring(frequency, kicks, [0.01, 0.01, 0.01], 26 * period)
+    found = noise.kick_shifts(time, positive, negative, kicks, np.full(3, 1e-15), cycles_skipped=2)
+    expected = 2 * math.pi * np.array([0.25, 0.5, 0.75]) + np.array([0.0, 0.01, 0.02])
+    assert found.phase == pytest.approx(expected, abs=2e-3)
+    swapped = noise.kick_shifts(time, negative, positive, kicks, np.full(3, 1e-15), cycles_skipped=2)
+    assert (swapped.phase - found.phase) % (2 * math.pi) == pytest.approx(np.full(3, math.pi), abs=2e-3)
+
+
+def test_kick_shift_ignores_a_slow_frequency_drift():
+    frequency = 3.2e9
+    period = 1 / frequency
+    kicks = np.array([4.1, 11.4, 18.7]) * period
+    steps = np.array([0.015, -0.02, 0.03])
+    time, positive, negative = stepped_ring(frequency, kicks, steps, 27 * period, drift=2e-3)
+    found = noise.kick_shifts(time, positive, negative, kicks, np.full(3, 1e-15), cycles_skipped=2)
+    assert found.shift == pytest.approx(steps, abs=3e-4)
+
+
+def test_kick_shift_rejects_garbled_input():
+    frequency = 2.8e9
+    period = 1 / frequency
+    kicks = np.array([3.3, 10.6]) * period
+    time, positive, negative = stepped_ring(frequency, kicks, [0.01, 0.01], 20 * period)
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(time, positive, negative, [], [])
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(time, positive, negative, kicks, [1e-15, math.nan])
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(time, positive, negative, kicks[::-1], [1e-15, 1e-15])
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(time, np.full(time.size, 1.2), np.full(time.size, 1.2), kicks, [1e-15, 1e-15])
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(time, positive, negative, [0.5 * period, 1.0 * period], [1e-15, 1e-15])
+
+
+def test_double_kick_departure_from_the_isf():
+    phases = 2 * math.pi * np.arange(16) / 16 + 0.1
+    at = math.pi / 2 + 0.05
+
+    def kicks(gain):
+        shifts = np.append(1e13 * np.sin(phases) * 1e-15, gain * 2e-15 * 1e13 * math.sin(at))
+        return noise.Kicks(np.append(phases, at), shifts, np.append(np.full(16, 1e-15), 2e-15), 1 / 2.8e9)
+
+    assert noise.linearity(kicks(1.0), ["ip"] * 17) == pytest.approx(0.0, abs=1e-6)
+    # a step 1.5 times the linear one departs by half the ISF there, over an rms of 1 / sqrt 2
+    expected = 0.5 * math.sin(at) * math.sqrt(2)
+    assert noise.linearity(kicks(1.5), ["ip"] * 17) == pytest.approx(expected, rel=1e-3)
+    assert noise.linearity(kicks(0.5), ["ip"] * 17) == pytest.approx(-expected, rel=1e-3)
+
+
+def test_isf_fit_recovers_a_sampled_curve():
+    phases = np.sort(np.random.default_rng(1).uniform(0, 2 * math.pi, 20))
+    values = 3.0 + 2.0 * np.sin(phases - 0.4) - 0.5 * np.cos(3 * phases)
+    curve = noise.fourier(phases, values)
+    grid = np.linspace(0, 2 * math.pi, 50)
+    assert curve(grid) == pytest.approx(3.0 + 2.0 * np.sin(grid - 0.4) - 0.5 * np.cos(3 * grid), abs=1e-9)
+    with pytest.raises(NoiseError):
+        noise.fourier(phases[:5], values[:5])
+    with pytest.raises(NoiseError):
+        noise.fourier(np.full(20, 1.0), values)
+
+
+# ISF to L(f)
+
+def sinusoidal_weights(amplitude, dc=0.0, samples=48):
+    phase = 2 * math.pi * np.arange(samples) / samples
+    frozen = 2 * math.pi * np.arange(noise.FROZEN) / noise.FROZEN
+    return noise.node_weights(phase, dc + amplitude * np.sin(phase), frozen)
+
+
+def test_white_noise_of_a_sinusoidal_isf_has_its_closed_form():
+    amplitude = 2e13
+    white = 4e-24
+    weights = sinusoidal_weights(amplitude)
+    offsets = np.array([1e5, 1e6, 1e7])
+    psd = np.full((*weights.shape, offsets.size), white)
+    found = noise.phase_noise(offsets, weights, psd, np.full(weights.shape, white))
+    # four nodes, each with an rms ISF of amplitude / sqrt 2
+    expected = 10 * np.log10(4 * (amplitude ** 2 / 2) * white / (2 * (2 * math.pi * offsets) ** 2))
+    assert found == pytest.approx(expected, abs=0.05)
+    assert found[1] - found[0] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_flicker_reaches_phase_only_through_the_isf_dc():
+    white = 1e-24
+    corner = 1e6
+    offsets = np.array([1e4, 1e5])
+    frozen = noise.FROZEN
+    flicker = white * (1 + corner / offsets)
+    psd = np.broadcast_to(flicker, (frozen, 4, offsets.size)).copy()
+    white_psd = np.full((frozen, 4), white)
+
+    odd = sinusoidal_weights(3e13)
+    only_white = noise.phase_noise(offsets, odd, np.broadcast_to(white, psd.shape).copy(), white_psd)
+    assert noise.phase_noise(offsets, odd, psd, white_psd) == pytest.approx(only_white, abs=1e-9)
+
+    dc = 1e13
+    level = sinusoidal_weights(0.0, dc=dc)
+    expected = 10 * np.log10(4 * dc ** 2 * flicker / (2 * (2 * math.pi * offsets) ** 2))
+    assert noise.phase_noise(offsets, level, psd, white_psd) == pytest.approx(expected, abs=0.05)
+
+
+def test_noise_that_flows_only_while_the_isf_is_small_costs_little():
+    weights = sinusoidal_weights(2e13)
+    offsets = np.array([1e6])
+    frozen = 2 * math.pi * np.arange(noise.FROZEN) / noise.FROZEN
+    quiet = np.abs(np.sin(frozen)) < 0.6
+    on_ip = np.zeros(weights.shape)
+    on_ip[:, 0] = np.where(quiet, 1e-23, 0.0)
+    found = noise.phase_noise(offsets, weights, on_ip[..., None], on_ip)
+    expected = np.mean((weights[:, 0] ** 2) * on_ip[:, 0]) / (2 * (2 * math.pi * 1e6) ** 2)
+    assert found[0] == pytest.approx(10 * np.log10(expected), abs=0.05)
+
+
+def test_symmetric_lag_between_nodes():
+    weights = sinusoidal_weights(1.0)
+    frozen = 2 * math.pi * np.arange(noise.FROZEN) / noise.FROZEN
+    assert weights[:, 1] == pytest.approx(np.sin(frozen - math.pi / 2), abs=0.01)
+    assert weights[:, 2] == pytest.approx(-weights[:, 0], abs=0.01)
+
+
+def test_phase_noise_rejects_garbled_input():
+    weights = sinusoidal_weights(1e13)
+    offsets = np.array([1e6])
+    psd = np.full((*weights.shape, 1), 1e-24)
+    white = np.full(weights.shape, 1e-24)
+    with pytest.raises(NoiseError):
+        noise.phase_noise(offsets, weights, psd[:, :3], white)
+    with pytest.raises(NoiseError):
+        noise.phase_noise(offsets, weights, -psd, white)
+    bad = psd.copy()
+    bad[0, 0, 0] = math.nan
+    with pytest.raises(NoiseError):
+        noise.phase_noise(offsets, weights, bad, white)
+    with pytest.raises(NoiseError):
+        noise.phase_noise(np.array([0.0]), weights, psd, white)
+    with pytest.raises(NoiseError):
+        noise.node_weights([0.0, 1.0], [1.0, 2.0], [0.5])
+
+
+# inputs
+
+def test_operating_points_must_cover_every_rate():
+    good = {24: (3, 0.6), 28: (4, 0.6), 32: (5, 0.6)}
+    assert noise.checked_operating(good, 1.2) == good
+    with pytest.raises(NoiseError):
+        noise.checked_operating({24: (3, 0.6), 28: (4, 0.6)}, 1.2)
+    with pytest.raises(NoiseError):
+        noise.checked_operating({**good, 32: (9, 0.6)}, 1.2)
+    with pytest.raises(NoiseError):
+        noise.checked_operating({**good, 32: (5, math.nan)}, 1.2)
+    with pytest.raises(NoiseError):
+        noise.checked_operating({**good, 32: (5.5, 0.6)}, 1.2)
+    with pytest.raises(NoiseError):
+        noise.checked_operating({**good, 32: "band 5"}, 1.2)
+    with pytest.raises(NoiseError):
+        noise.parse_operating(["24:3"])
+
+
+def test_spectrum_reader_fails_on_missing_or_wrong_files(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.spectrum(tmp_path / "absent.raw")
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    with pytest.raises(NoiseError):
+        noise.spectrum(empty)
+
+
+def test_spectrum_reader_picks_the_swept_offsets():
+    frequency = np.logspace(3, 9, 61)
+    psd = 1e-20 / frequency + 1e-24
+    values, white = noise.on_offsets(frequency, psd)
+    assert values.size == noise.OFFSETS.size
+    assert values[10] == pytest.approx(1e-24 + 1e-24, rel=1e-6)
+    assert white == pytest.approx(1e-24 + 1e-29, rel=1e-6)
+    with pytest.raises(NoiseError):
+        noise.on_offsets(frequency[:40], psd[:40])
+
+
+def test_osc_body_needs_the_subcircuit(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(NoiseError):
+        noise.osc_body(top)
+    ports, body = noise.osc_body()
+    assert ports[:3] == ["vctrl", "iref", "ipump"]
+    assert any(line.startswith("xring") for line in body)
