@@ -489,11 +489,11 @@ class RingResult:
     cpu_seconds: float
 
 
-def ring(setting, rate, band, vctrl, folder):
+def ring(setting, rate, band, vctrl, folder, step=STEP):
     """Free-running L(f) of the ring at one band and vctrl, from its ISF and frozen noise."""
     folder = Path(folder)
     times, nodes, charges, stop = kick_plan(1.0 / (rate * REF_HZ))
-    kick_run = spice.run(kick_deck(setting, band, vctrl, times, nodes, charges, stop), folder, "kick")
+    kick_run = spice.run(kick_deck(setting, band, vctrl, times, nodes, charges, stop, step), folder, "kick")
     data = read_raw(folder / "kick.raw")
     voltages = {name: data[f"v({name})"] for name in (*NODES, "itune", "ilatch")}
     kicks = kick_shifts(data["time"], voltages["ip"], voltages["in"], times, charges)
@@ -711,9 +711,19 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="JSON file for the noise section")
     parser.add_argument("--operating", action="append", default=[], metavar="N:BAND:VCTRL",
                         help="lock point of a rate; without it a frequency run chooses them")
+    parser.add_argument("--netlists", type=Path, help="folder of cell netlists in place of build/cells")
+    parser.add_argument("--check-loads", action="store_true",
+                        help="compare the stand-in loads with the real ones at the n = 28 point")
     args = parser.parse_args(argv)
     setting = spice.setting("noise", args.corner)
     folder = spice.ROOT / "build" / "work" / "noise" / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.netlists:
+        cells = sorted(args.netlists.glob("*.spice"))
+        if not cells:
+            raise NoiseError(f"no cell netlists in {args.netlists}")
+        setting.netlist = folder / "cells.spice"
+        setting.netlist.write_text("".join(f'.include "{path.resolve()}"\n' for path in cells))
     start = time.process_time()
 
     if args.operating:
@@ -721,6 +731,16 @@ def main(argv=None):
     else:
         operating, cpu = lock_points(setting, folder / "lock")
         spice.printed("lock_point_cpu_s", cpu)
+    for rate, (band, vctrl) in sorted(operating.items()):
+        print(f"operating n{rate} = band {band} vctrl {vctrl:.5f}", flush=True)
+    if args.check_loads:
+        band, vctrl = operating[28]
+        real, cpu = real_load_frequency(setting, band, vctrl, folder / "loads")
+        lean, more = frequencies(setting, [("standin", band, vctrl)], folder / "loads")
+        spice.printed("real_load_ghz", real / 1e9)
+        spice.printed("standin_load_ghz", lean[(band, round(vctrl, 5))] / 1e9)
+        spice.printed("standin_error_pct", 100 * (lean[(band, round(vctrl, 5))] / real - 1))
+        spice.printed("load_check_cpu_s", cpu + more)
     found = measure_sources(setting, operating, folder)
 
     section = found.section
