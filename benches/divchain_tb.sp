@@ -281,7 +281,7 @@ while stage < 3
       set window = "from=$&first_edge to=$&last_edge"
       set sources = ( vfirst vsecond vdummy vnvdd vncore )
       set labels = ( div2_first div2_second dummy divn_vdd divn_vcore )
-      let rails = vector(5) + supply
+      let rails = vector(5) * 0 + supply
       let rails[4] = vc
       let j = 0
       while j < 5
@@ -306,7 +306,7 @@ while stage < 3
     continue
   end
 
-  * the scan up stops at its first failure or at 12 GHz, and the scan down takes one step
+  * the scan up stops at its first failure or above 1.5 times the top, and the scan down takes one step
   let fg = f / 1e9
   if stage = 1
     if ok = 1
@@ -317,7 +317,7 @@ while stage < 3
       echo "fail_up_cml_window_ok = $&first_window_ok $&second_window_ok"
       echo "fail_up_divn_input_mv = $&quarter_mv"
     end
-    if ok = 0 | f > 12e9
+    if ok = 0 | f > 1.5 * high
       let stage = 2
     end
     destroy all
@@ -342,7 +342,9 @@ echo "chain_ok = $&chain_ok"
 if chain_ok = 1
   let fmax_ghz = upper / 1e9
   let fmin_ghz = lower / 1e9
+  let fmax_at_scan_end = upper gt 1.5 * high
   echo "chain_fmax_ghz = $&fmax_ghz"
+  echo "chain_fmax_at_scan_end = $&fmax_at_scan_end"
   echo "chain_fmin_ghz = $&fmin_ghz"
 end
 .endc

@@ -12,7 +12,8 @@ C {opin.sym} -400 -40 0 0 {name=p5 lab=fb}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=vcore}
 C {iopin.sym} -400 80 0 0 {name=p8 lab=vss}
-T {vdd is not connected inside because the input is AC-coupled into vcore inverters} -420 140 0 0 0.25 0.25 {}
+T {input inverters on vdd: at ss and -40 C a vcore inverter at its trip point carries about 4 uA, on vdd about 29 uA} -420 140 0 0 0.25 0.25 {}
+T {clock drivers and counter stay on vcore, their gates take the vdd swing} -420 165 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=gate_p}
@@ -20,30 +21,30 @@ C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rppd body=vss 
 C {lab_pin.sym} 140 -30 0 1 {name=l3 lab=amp_p}
 C {lab_pin.sym} 140 30 0 1 {name=l4 lab=gate_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -90 0 1 {name=l5 lab=vcore}
+C {lab_pin.sym} 320 -90 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=amp_p}
 C {lab_pin.sym} 280 -60 0 0 {name=l7 lab=gate_p}
-C {lab_pin.sym} 320 -60 0 1 {name=l8 lab=vcore}
+C {lab_pin.sym} 320 -60 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l9 lab=amp_p}
 C {lab_pin.sym} 320 90 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 280 60 0 0 {name=l11 lab=gate_p}
 C {lab_pin.sym} 320 60 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -90 0 1 {name=l13 lab=vcore}
+C {lab_pin.sym} 520 -90 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 520 -30 0 1 {name=l14 lab=square_p}
 C {lab_pin.sym} 480 -60 0 0 {name=l15 lab=amp_p}
-C {lab_pin.sym} 520 -60 0 1 {name=l16 lab=vcore}
+C {lab_pin.sym} 520 -60 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l17 lab=square_p}
 C {lab_pin.sym} 520 90 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 480 60 0 0 {name=l19 lab=amp_p}
 C {lab_pin.sym} 520 60 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -90 0 1 {name=l21 lab=vcore}
+C {lab_pin.sym} 720 -90 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 720 -30 0 1 {name=l22 lab=square_n}
 C {lab_pin.sym} 680 -60 0 0 {name=l23 lab=square_p}
-C {lab_pin.sym} 720 -60 0 1 {name=l24 lab=vcore}
+C {lab_pin.sym} 720 -60 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=M6 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l25 lab=square_n}
 C {lab_pin.sym} 720 90 0 1 {name=l26 lab=vss}
@@ -66,30 +67,30 @@ C {sg13g2_pr/rppd.sym} 140 420 0 0 {name=R2 w=0.5e-6 l=100e-6 model=rppd body=vs
 C {lab_pin.sym} 140 390 0 1 {name=l39 lab=amp_n}
 C {lab_pin.sym} 140 450 0 1 {name=l40 lab=gate_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 360 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 330 0 1 {name=l41 lab=vcore}
+C {lab_pin.sym} 320 330 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 320 390 0 1 {name=l42 lab=amp_n}
 C {lab_pin.sym} 280 360 0 0 {name=l43 lab=gate_n}
-C {lab_pin.sym} 320 360 0 1 {name=l44 lab=vcore}
+C {lab_pin.sym} 320 360 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 450 0 1 {name=l45 lab=amp_n}
 C {lab_pin.sym} 320 510 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 280 480 0 0 {name=l47 lab=gate_n}
 C {lab_pin.sym} 320 480 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 360 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 330 0 1 {name=l49 lab=vcore}
+C {lab_pin.sym} 520 330 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 520 390 0 1 {name=l50 lab=square_n}
 C {lab_pin.sym} 480 360 0 0 {name=l51 lab=amp_n}
-C {lab_pin.sym} 520 360 0 1 {name=l52 lab=vcore}
+C {lab_pin.sym} 520 360 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 480 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 450 0 1 {name=l53 lab=square_n}
 C {lab_pin.sym} 520 510 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 480 480 0 0 {name=l55 lab=amp_n}
 C {lab_pin.sym} 520 480 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 360 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 330 0 1 {name=l57 lab=vcore}
+C {lab_pin.sym} 720 330 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 720 390 0 1 {name=l58 lab=square_p}
 C {lab_pin.sym} 680 360 0 0 {name=l59 lab=square_n}
-C {lab_pin.sym} 720 360 0 1 {name=l60 lab=vcore}
+C {lab_pin.sym} 720 360 0 1 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=M14 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 450 0 1 {name=l61 lab=square_p}
 C {lab_pin.sym} 720 510 0 1 {name=l62 lab=vss}
