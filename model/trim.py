@@ -120,7 +120,9 @@ def decide(error, codes, step):
 
 def update_counts(sampler, codes, updates, mixed=0.0, draw=None):
     """Pair counts summed over a number of 16K updates. With a generator in
-    draw, each update's count is a binomial draw at the share its words show.
+    draw, each update's counts are a multinomial draw at the shares its words
+    show, since a sample lies in one pair window at most (binomial draws per
+    pair where mixed words break that).
     The words alone carry far less counting noise than a binomial, because
     instants k / sclk_hz fall almost evenly over the period, so the draw stands
     for the wander of a free-running sclk that the instants leave out."""
@@ -128,7 +130,11 @@ def update_counts(sampler, codes, updates, mixed=0.0, draw=None):
     for _ in range(updates):
         counts = pair_counts(sampler.words(codes, UPDATE, mixed))
         if draw is not None:
-            counts = draw.binomial(UPDATE, counts / UPDATE)
+            shares = counts / UPDATE
+            if shares.sum() <= 1:
+                counts = draw.multinomial(UPDATE, np.append(shares, max(0.0, 1 - shares.sum())))[:4]
+            else:
+                counts = draw.binomial(UPDATE, shares)
         total += counts
     return total
 
