@@ -45,7 +45,7 @@ START_UP = 3e-9
 STEP = 3e-12
 FROZEN = 12
 # stand-ins for the two phase-buffer inputs on each ring output and for the second divider
-STANDIN = "20f"
+STANDIN = "21f"
 HALF_LOAD = "20f"
 FREQUENCY_STEP = 4e-12
 FREQUENCY_STOP = 5e-9
