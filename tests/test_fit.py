@@ -46,10 +46,11 @@ def test_window_frequency_raises_without_oscillation():
 
 
 def test_schedule_holds_each_point_after_the_start():
-    windows = fit.kvco_schedule(3, start=2e-9, settle=0.5e-9, window=1e-9)
-    assert np.ravel(windows) == pytest.approx([2e-9, 3e-9, 3.5e-9, 4.5e-9, 5e-9, 6e-9])
+    windows = fit.kvco_schedule([5, 4, 3], start=2e-9, settle=0.5e-9, window=1e-9)
+    # 5 to 4 flips one bit, 4 to 3 flips all three
+    assert np.ravel(windows) == pytest.approx([2e-9, 3e-9, 3.5e-9, 4.5e-9, 5.5e-9, 6.5e-9])
     with pytest.raises(FitError):
-        fit.kvco_schedule(0)
+        fit.kvco_schedule([])
 
 
 def test_tuning_runs_hold_vctrl_and_step_bands_down():
@@ -246,3 +247,26 @@ def test_rate_band_prefers_the_band_nearest_vmid():
     assert fit.rate_band(swapped, 2.4e9, vcore=1.2)[0] == 3
     with pytest.raises(FitError):
         fit.rate_band(curves, 3.2e9, vcore=1.2)
+
+
+# parameter file
+
+def test_divider_section_takes_the_longest_delay_in_either_order():
+    first = {"24": {"delay_s": 500e-12}, "32": {"delay_s": 530e-12}}
+    second = {"32": {"delay_s": 530e-12}, "24": {"delay_s": 500e-12}}
+    assert fit.divider_section(first)["delay_s"] == pytest.approx(530e-12)
+    assert fit.divider_section(second)["delay_s"] == pytest.approx(530e-12)
+    with pytest.raises(FitError):
+        fit.divider_section({})
+    with pytest.raises(FitError):
+        fit.divider_section({"24": {"delay_s": math.nan}})
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0.0, 3e-6, 301)
+    wave = 0.6 * (1 - np.exp(-time / 400e-9))
+    # within 1% of 0.6 V once exp(-t / tau) < 0.01, at 1.842 us
+    assert fit.settle_time(time, wave, 0.6, 0.006) == pytest.approx(1.85e-6, abs=10e-9)
+    assert math.isnan(fit.settle_time(time, wave, 0.7, 0.006))
+    with pytest.raises(FitError):
+        fit.settle_time(time, wave[:-1], 0.6, 0.006)

@@ -27,7 +27,7 @@ KVCO_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
 KVCO_STEP = 6e-12
 KVCO_START = 6e-9
 KVCO_SETTLE = 1e-9
-KVCO_WINDOW = 1.2e-9
+KVCO_WINDOW = 1.4e-9
 PUMP_SHARES = tuple(np.round(np.linspace(0.2, 0.8, 13), 3))
 HOLD_STOP = 3e-6
 HOLD_POINTS = 301
@@ -91,14 +91,23 @@ def level_source(name, levels, windows, edge=100e-12):
 
 # tuning curves
 
-def kvco_schedule(count, start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDOW):
-    """Measurement window (begin, end) of each of count points held in turn in one transient."""
-    if count < 1:
-        raise FitError("a tuning run needs at least one point")
+def kvco_schedule(bands, start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDOW):
+    """Measurement window (begin, end) of each band held in turn in one transient.
+
+    A step that flips several band bits passes through other codes on the way, so its
+    settling time grows by half for every further bit.
+    """
+    if not bands:
+        raise FitError("a tuning run needs at least one band")
     windows = []
     end = 0.0
-    for index in range(count):
-        begin = end + (start if index == 0 else settle)
+    for index, band in enumerate(bands):
+        if index == 0:
+            wait = start
+        else:
+            flipped = bin(band ^ bands[index - 1]).count("1")
+            wait = settle * (1 + 0.5 * (flipped - 1))
+        begin = end + wait
         end = begin + window
         windows.append((begin, end))
     return windows
@@ -107,7 +116,7 @@ def kvco_schedule(count, start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDO
 def kvco_deck(setting, vctrl, bands, step=KVCO_STEP, samplers=False, second_divider=True,
               start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDOW):
     """One transient at a fixed vctrl stepping the band code through bands."""
-    windows = kvco_schedule(len(bands), start, settle, window)
+    windows = kvco_schedule(bands, start, settle, window)
     lines = ["ring tuning with its loads", *spice.includes(setting), "", *supplies()]
     lines.append(f"vctrl vctrl 0 dc {vctrl:.5f}")
     for bit in range(3):
@@ -636,6 +645,30 @@ def divider(setting, curves_by_band, rates, pool=None):
 
 # parameter file
 
+def divider_section(by_rate):
+    """Divider section: the longest delay over the rates run, and each rate's own figures."""
+    if not by_rate:
+        raise FitError("no divider delay was measured")
+    delays = [entry["delay_s"] for entry in by_rate.values()]
+    if not all(math.isfinite(delay) and delay > 0 for delay in delays):
+        raise FitError(f"divider delays {delays} are not all positive")
+    return {"delay_s": max(delays), "by_rate": by_rate}
+
+
+def settle_time(time, wave, target, tolerance):
+    """First time after which wave stays within tolerance of target; nan if it never does."""
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(wave, dtype=float) - target)
+    if time.shape != error.shape or time.size == 0 or not np.all(np.isfinite(error)):
+        raise FitError("settling needs equal, finite time and value arrays")
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] + 1 == time.size:
+        return math.nan
+    return float(time[outside[-1] + 1])
+
+
 def parameters(setting, bands=range(8), rates=(24, 28, 32), figures=None):
     """Parameter file of the loop model at this corner, without its noise and trim sections."""
     figures = {} if figures is None else figures
@@ -661,8 +694,7 @@ def parameters(setting, bands=range(8), rates=(24, 28, 32), figures=None):
         "bands": curves_by_band,
         "pump": currents,
         "pfd": {"reset_s": detector["reset_s"]},
-        "divider": {"delay_s": max(entry["delay_s"] for entry in delays.values()),
-                    "by_rate": delays},
+        "divider": divider_section(delays),
         "filter": {key: filter_fit[key] for key in ("r_ohm", "c1_f", "c2_f")},
         "hold": settling,
     }
@@ -701,13 +733,8 @@ def summary(parameters):
     settling = parameters["hold"]
     vmid = vcore / 2
     for name, key in (("vctrl", "vctrl_v"), ("c1", "c1_v")):
-        wave = np.abs(np.asarray(settling[key]) - vmid)
-        outside = np.nonzero(wave > 0.01 * vmid)[0]
-        if outside.size and outside[-1] + 1 >= wave.size:
-            figures[f"fit_hold_{name}_1pct_ns"] = math.nan
-        else:
-            last = outside[-1] + 1 if outside.size else 0
-            figures[f"fit_hold_{name}_1pct_ns"] = settling["t_s"][last] * 1e9
+        figures[f"fit_hold_{name}_1pct_ns"] = settle_time(settling["t_s"], settling[key], vmid, 0.01 * vmid) * 1e9
+        figures[f"fit_hold_{name}_end_v"] = settling[key][-1]
     return figures
 
 
