@@ -49,6 +49,8 @@ def test_schedule_holds_each_point_after_the_start():
     windows = fit.kvco_schedule([5, 4, 3], start=2e-9, settle=0.5e-9, window=1e-9)
     # 5 to 4 flips one bit, 4 to 3 flips all three
     assert np.ravel(windows) == pytest.approx([2e-9, 3e-9, 3.5e-9, 4.5e-9, 5.5e-9, 6.5e-9])
+    windows = fit.kvco_schedule([1, 0], start=2e-9, settle=0.5e-9, window=1e-9)
+    assert np.ravel(windows) == pytest.approx([2e-9, 3e-9, 3.5e-9, 5.5e-9])
     with pytest.raises(FitError):
         fit.kvco_schedule([])
 

@@ -108,7 +108,8 @@ def kvco_schedule(bands, start=KVCO_START, settle=KVCO_SETTLE, window=KVCO_WINDO
             flipped = bin(band ^ bands[index - 1]).count("1")
             wait = settle * (1 + 0.5 * (flipped - 1))
         begin = end + wait
-        end = begin + window
+        # band 0 runs near 1.4 GHz at the slow corner, so its window is doubled to hold two edges
+        end = begin + (2 * window if band == 0 else window)
         windows.append((begin, end))
     return windows
 

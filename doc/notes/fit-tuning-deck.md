@@ -10,7 +10,7 @@ A step of vctrl inside a run settles more slowly still, because the same itune n
 
 ## Deck of the fit
 
-Each tuning run of the fit therefore holds vctrl from a DC source and steps the band code one code at a time from band 7 down to band 0, through 200 ohm with 100 ps edges. The ring gets 6 ns to start and settle in band 7. A step that flips one band bit then gets 1 ns to settle, and every further bit flipped adds 0.5 ns, because the ring passes through other codes while the bits switch. The step from band 4 to band 3 flips all three bits and briefly ran the ring near band 7. With 1 ns after every step, band 3 read up to 0.7% high. Each band is then measured in a 1.4 ns window, which holds two rising edges down to about 1.4 GHz. The time step is 6 ps.
+Each tuning run of the fit therefore holds vctrl from a DC source and steps the band code one code at a time from band 7 down to band 0, through 200 ohm with 100 ps edges. The ring gets 6 ns to start and settle in band 7. A step that flips one band bit then gets 1 ns to settle, and every further bit flipped adds 0.5 ns, because the ring passes through other codes while the bits switch. The step from band 4 to band 3 flips all three bits and briefly ran the ring near band 7. With 1 ns after every step, band 3 read up to 0.7% high. Each band is then measured in a 1.4 ns window, which holds two rising edges down to about 1.4 GHz. Band 0 comes near 1.4 GHz at the slow corner, so its window is 2.8 ns. The time step is 6 ps.
 
 The loads are those of the bench without the samplers and their clock driver, so the phase pins keep their 60 fF, the first divider keeps the second divider (without divn), and the V-to-I converter's pump bias output keeps the pump. Five runs at 0.3, 0.4, 0.5, 0.6 and 0.7 vcore cover the eight bands.
 
