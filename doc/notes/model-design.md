@@ -94,21 +94,22 @@ These figures come from the model with its nominal parameters, not from a bench.
 
 A 1 ns phase step settles to within 10 ps in 70 periods at 2.4 GHz, with 22 mV of vctrl overshoot.
 
-The trim sweep over 200 seeds (`python3 -m model.sweep seeds`) draws untrimmed phase offsets of 3 ps rms and sampler apertures of 0.2 ps rms, at sclk 97.3 MHz, on the nominal linear code table. The worst spacing error at the pins over four spacings and three rates is given below.
+The trim sweep over 200 seeds (`python3 -m model.sweep seeds`) draws untrimmed phase offsets of 3 ps rms and sampler apertures of 0.2 ps rms, at sclk 97.3 MHz, on a linear code table, and trims each seed at the three rates. The worst spacing error at the pins over four spacings and three rates is taken over the seeds whose three trims all ended done.
 
-| Code step | Median | 90% | Worst of 200 | Seeds over 2 ps | trim_fail |
+| Code step | Seeds done | Trims failed (timeout) | Median | 90% | Worst |
 |---|---|---|---|---|---|
-| 1 ps | 0.73 ps | 1.09 ps | 1.42 ps | 0 | 0 |
-| 1.44 ps | 0.88 ps | 1.34 ps | 1.78 ps | 0 | 0 |
+| 1 ps | 178 of 200 | 23 of 600 | 0.84 ps | 1.18 ps | 1.47 ps |
+| 1.44 ps | 89 of 200 | 150 of 600 | 0.92 ps | 1.32 ps | 1.75 ps |
 
-The 1.44 ps step stands for the slow corner's step, and a linear table is assumed because the phases bench has not given its measured code table yet. Each sweep took about 50 s of process time.
+No trim that ended done was over 2 ps. The 1.44 ps step stands for the slow corner's step, and a linear table is assumed because the phases bench has not given its measured code table yet. The sweeps took 60 s and 97 s of process time. The timeouts are described in the note on trim timeouts.
 
-The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at every rate. It covers 97 MHz ±1.5% in 0.1% steps and 50 ppm steps within ±1000 ppm of the three commensurate points 100 MHz × 24/25, × 28/29 and × 32/33, 154 frequencies and 462 trims in all, on the nominal parameters with 2 ps of sclk jitter. It took 54 s of process time.
+The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at every rate. It covers 97 MHz ±1.5% in 0.1% steps and 50 ppm steps within ±1000 ppm of the three commensurate points 100 MHz × 24/25, × 28/29 and × 32/33, which makes 154 frequencies and 462 trims, on the nominal parameters with 2 ps of sclk jitter. It took 143 s of process time.
 
 | Outcome | Trims |
 |---|---|
-| Done within 2 ps | 453 |
-| trim_fail | 7 |
-| Done with a wrong trim | 2 |
+| Done within 2 ps | 444 |
+| trim_fail (step) | 7 |
+| trim_fail (timeout) | 11 |
+| Done with a wrong trim | 0 |
 
-Every failure and wrong trim lies exactly on a commensurate point. At 96.0000 MHz and 2.8 GHz (175/6 sclk periods a ring period, six points) the trim ends done with a 8 ps error. At 97.0667 MHz and 2.8 GHz, which is both 1.001 × 100 MHz × 32/33 and 100 MHz × 364/375 (13 points), it ends done with a 15 ps error. That second zone is narrower than 1 ppm, because a trim at ±1 ppm from it passes, so the sclk count of the logic over 2^17 reference cycles cannot resolve it. The sclk ratio gate must therefore refuse the small-denominator points, and the datasheet must keep sclk free-running and never derived from ref. The model does not apply the gate itself.
+Every step failure lies exactly on a commensurate point, where the samples fall on one or a few points of the period and the 16-code move of c0 reads no change. The timeouts lie both on such points and away from them, like the timeouts of the seed sweep. One point needs care: 97.0667 MHz is both 1.001 × 100 MHz × 32/33 and 100 MHz × 364/375, which gives 13 sampling points at 2.8 GHz. Without the counting draw, that trim ended done with a 15 ps error, while ±1 ppm away it passed. The zone is far narrower than the sclk count of the logic can resolve (about 8 ppm over 2^17 reference cycles), so only a free-running sclk, never one derived from ref, keeps the trim away from it. The model does not apply the sclk ratio gate of the logic.
