@@ -112,4 +112,4 @@ The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at eve
 | trim_fail (timeout) | 11 |
 | Done with a wrong trim | 0 |
 
-Every step failure lies exactly on a commensurate point, where the samples fall on one or a few points of the period and the 16-code move of c0 reads no change. The timeouts lie both on such points and away from them, like the timeouts of the seed sweep. One point needs care: 97.0667 MHz is both 1.001 × 100 MHz × 32/33 and 100 MHz × 364/375, which gives 13 sampling points at 2.8 GHz. Without the counting draw, that trim ended done with a 15 ps error, while ±1 ppm away it passed. The zone is far narrower than the sclk count of the logic can resolve (about 8 ppm over 2^17 reference cycles), so only a free-running sclk, never one derived from ref, keeps the trim away from it. The model does not apply the sclk ratio gate of the logic.
+Every step failure lies exactly on a commensurate point, where the samples fall on one or a few points of the period and the 16-code move of c0 reads no change. The timeouts lie both on such points and away from them, like the timeouts of the seed sweep. One point needs care: 97.0667 MHz is both 1.001 × 100 MHz × 32/33 and 100 MHz × 364/375, which gives 13 sampling points at 2.8 GHz. There the trim times out with a 15 ps error still in place, with or without the counting draw, while ±1 ppm away it passes. The zone is far narrower than the sclk count of the logic can resolve (about 8 ppm over 2^17 reference cycles), so only a free-running sclk, never one derived from ref, keeps the trim away from it. The model does not apply the sclk ratio gate of the logic.
