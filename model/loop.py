@@ -115,3 +115,15 @@ def response(p, n, band, vctrl, c1, phase_s, cycles):
         plant.ref_cycle(False, band, n)
         rows[k] = plant.time_s, plant.vctrl, plant.c1, plant.phase_error_s
     return rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+
+
+def settling_time_s(p, n, band, vctrl, c1, phase_s, tolerance_s=10e-12, cycles=3000):
+    """Time from the start until the phase error stays within tolerance_s to
+    the end of the run; raises if it never does."""
+    time, _, _, error = response(p, n, band, vctrl, c1, phase_s, cycles)
+    outside = np.nonzero(np.abs(error) > tolerance_s)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= len(error) - 20:
+        raise ValueError(f"not settled within {tolerance_s:g} s after {cycles} cycles")
+    return float(time[outside[-1] + 1])

@@ -107,3 +107,16 @@ def test_response_settles_a_phase_step():
     assert error[0] > 0.5e-9 and abs(error[-1]) < 1e-12
     assert v.max() > vctrl + 0.01
     assert v[-1] == pytest.approx(vctrl, abs=1e-4)
+
+
+def test_settling_time_grows_when_the_gain_drops():
+    p = params.nominal()
+    band, vctrl = loop.lock_point(p, 24)
+    nominal = loop.settling_time_s(p, 24, band, vctrl, vctrl, 1e-9)
+    assert 0.4e-6 < nominal < 1.2e-6
+    source = params.nominal_dict()
+    source["pump"]["up_a"] = [25e-6] * 5
+    source["pump"]["dn_a"] = [25e-6] * 5
+    assert loop.settling_time_s(params.from_dict(source), 24, band, vctrl, vctrl, 1e-9) > 1.5 * nominal
+    with pytest.raises(ValueError):
+        loop.settling_time_s(p, 24, band, vctrl, vctrl, 1e-9, cycles=40)
