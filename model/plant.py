@@ -23,8 +23,9 @@ class Plant:
     phase of fb against ref (s, positive when fb lags).
 
     Each ref_cycle call starts at a ref rising edge and covers one reference
-    period. A locked plant can be stepped in bulk with run_locked, which keeps
-    fb a fixed clock during trimming at a fraction of the cost."""
+    period. With ring_noise the ring takes a random phase step each period
+    from its L(f). A locked plant can be stepped in bulk with run_locked,
+    which keeps fb a fixed clock during trimming at a fraction of the cost."""
 
     def __init__(self, p, seed=1, vctrl=0.0, c1=0.0, phase_s=0.0, ring_noise=True):
         self.p = p
@@ -41,7 +42,6 @@ class Plant:
         self._pfd = [False, False, None]
         self._pending = []
         self._error = float(phase_s)
-
         self._start_phase = float(phase_s)
         self._theta = None
 
