@@ -15,7 +15,7 @@ Each block is one short function or class in `model/blocks.py`.
 | v2i and ring | Ring frequency is the band's tuning curve at vctrl, interpolated by a monotone cubic (Fritsch and Carlson) so that curvature is kept. Within a segment f follows vctrl through the local slope. The mean control is held between the rails. | `bands` |
 | dividers | fb rises a fixed delay after every N ring cycles. | `divider.delay_s` |
 
-The ring also receives a random phase step each period from the 1/f² part of its L(f), read at the table point nearest 1 MHz: the variance of the step is 10^(L/10) f_offset² T / f0². `Plant(..., ring_noise=False)` turns it off, which the step response and the bulk stepping need.
+The ring also receives a random phase step each period from the 1/f² part of its L(f), read at the table point nearest 1 MHz. The variance of the step is 10^(L/10) f_offset² T / f0². `Plant(..., ring_noise=False)` turns it off, which the step response and the bulk stepping need.
 
 ## Plant
 
@@ -57,7 +57,7 @@ The integration is exact for a power law between table points, and the unit test
 
 A spacing is the share of words with phase i high and phase i+1 low, times the period. Both ends of that window are rising edges, so only the rising aperture of each sampler enters. The sampler bench shows rising and falling apertures about 25 ps apart, which this measurement does not see.
 
-`model.trim.run_trim` makes the decisions of the control logic, listed below. Each 16K update is counted as a binomial draw at the share that its words show. The words alone carry far less counting noise than that, because the instants k / sclk_hz fall almost evenly over the period, and the draw stands for the wander of a free-running sclk. `binomial=False` turns the draw off.
+`model.trim.run_trim` makes the decisions of the control logic, listed below. Each 16K update is counted as a multinomial draw over the four pair windows, at the shares that its words show. The words alone carry far less counting noise than that, because the instants k / sclk_hz fall almost evenly over the period, and the draw stands for the wander of a free-running sclk. `binomial=False` turns the draw off.
 
 | Rule | Value |
 |---|---|
@@ -75,7 +75,7 @@ The sclk ratio gate of the logic is not modelled here.
 
 ## Comparison with transistors
 
-`model.compare.response_error_pct` reads both vctrl traces at the transistor time points, takes each as its deviation from its own final value (the mean of the last tenth), and divides the RMS difference by the RMS of the transistor deviation. For a 1 ns phase step at nominal parameters, a halved Icp reads 75% and a doubled Kvco 70%, while a 5% change of Kvco stays below 10%. `model.loop.response` gives the model side from a preset vctrl, C1 plate and phase.
+`model.compare.response_error_pct` reads both vctrl traces at the transistor time points, takes each as its deviation from its own final value (the mean of the last tenth), and divides the RMS difference by the RMS of the transistor deviation. For a 1 ns phase step at nominal parameters, a halved Icp reads 75% and a doubled Kvco 70%, while a 5% change of Kvco stays below 10%. `model.loop.response` gives the model side from a preset vctrl, C1 plate and phase, sampled at the ref edges, so the transistor trace must be sampled at its own ref edges too (`model.compare.sample_at`). `model.loop.settling_time_s` gives the time until the phase error stays within 10 ps, from which the length of the transistor run is set.
 
 ## Nominal parameters
 
@@ -108,8 +108,8 @@ The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at eve
 | Outcome | Trims |
 |---|---|
 | Done within 2 ps | 444 |
-| trim_fail (step) | 7 |
-| trim_fail (timeout) | 11 |
+| trim_fail (step) | 6 |
+| trim_fail (timeout) | 12 |
 | Done with a wrong trim | 0 |
 
 Every step failure lies exactly on a commensurate point, where the samples fall on one or a few points of the period and the 16-code move of c0 reads no change. The timeouts lie both on such points and away from them, like the timeouts of the seed sweep. One point needs care: 97.0667 MHz is both 1.001 × 100 MHz × 32/33 and 100 MHz × 364/375, which gives 13 sampling points at 2.8 GHz. There the trim times out with a 15 ps error still in place, with or without the counting draw, while ±1 ppm away it passes. The zone is far narrower than the sclk count of the logic can resolve (about 8 ppm over 2^17 reference cycles), so only a free-running sclk, never one derived from ref, keeps the trim away from it. The model does not apply the sclk ratio gate of the logic.
