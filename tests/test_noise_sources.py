@@ -71,19 +71,38 @@ def test_kick_shift_rejects_garbled_input():
         noise.kick_shifts(time, positive, negative, [0.5 * period, 1.0 * period], [1e-15, 1e-15])
 
 
-def test_double_kick_departure_from_the_isf():
+def test_double_kick_departure_from_the_single_kick_before_it():
     phases = 2 * math.pi * np.arange(16) / 16 + 0.1
-    at = math.pi / 2 + 0.05
+    before = math.pi / 2 + 0.02
+    at = before + 0.05
 
     def kicks(gain):
-        shifts = np.append(1e13 * np.sin(phases) * 1e-15, gain * 2e-15 * 1e13 * math.sin(at))
-        return noise.Kicks(np.append(phases, at), shifts, np.append(np.full(16, 1e-15), 2e-15), 1 / 2.8e9)
+        shifts = np.concatenate((1e13 * np.sin(phases) * 1e-15, [1e13 * math.sin(before) * 1e-15,
+                                 gain * 2e-15 * 1e13 * math.sin(at)]))
+        charges = np.concatenate((np.full(17, 1e-15), [2e-15]))
+        return noise.Kicks(np.concatenate((phases, [before, at])), shifts, charges, 1 / 2.8e9)
 
-    assert noise.linearity(kicks(1.0), ["ip"] * 17) == pytest.approx(0.0, abs=1e-6)
+    assert noise.linearity(kicks(1.0), ["ip"] * 18) == pytest.approx(0.0, abs=1e-6)
     # a step 1.5 times the linear one departs by half the ISF there, over an rms of 1 / sqrt 2
     expected = 0.5 * math.sin(at) * math.sqrt(2)
-    assert noise.linearity(kicks(1.5), ["ip"] * 17) == pytest.approx(expected, rel=1e-3)
-    assert noise.linearity(kicks(0.5), ["ip"] * 17) == pytest.approx(-expected, rel=1e-3)
+    assert noise.linearity(kicks(1.5), ["ip"] * 18) == pytest.approx(expected, rel=1e-3)
+    assert noise.linearity(kicks(0.5), ["ip"] * 18) == pytest.approx(-expected, rel=1e-3)
+    wrong = kicks(1.0)
+    wrong.charge[3] = 2e-15
+    with pytest.raises(NoiseError):
+        noise.linearity(wrong, ["ip"] * 18)
+
+
+def test_kick_plan_repeats_the_last_single_kick_at_double_charge():
+    period = 1 / 2.8e9
+    times, nodes, charges, stop = noise.kick_plan(period)
+    assert charges[-1] == 2 * charges[0] and np.all(charges[:-1] == charges[0])
+    assert nodes[-1] == nodes[-2]
+    assert (times[-1] - times[-2]) / period == pytest.approx(noise.CYCLES_BETWEEN)
+    mapped = np.sort([((t - noise.START_UP) / period * 2 * math.pi - noise.LAG[node]) % (2 * math.pi)
+                      for t, node in zip(times[:-1], nodes[:-1])])
+    assert np.max(np.diff(np.append(mapped, mapped[0] + 2 * math.pi))) < 0.6
+    assert stop > times[-1] + noise.CYCLES_BETWEEN * period
 
 
 def test_isf_fit_recovers_a_sampled_curve():
@@ -223,3 +242,17 @@ def test_osc_body_needs_the_subcircuit(tmp_path):
     ports, body = noise.osc_body()
     assert ports[:3] == ["vctrl", "iref", "ipump"]
     assert any(line.startswith("xring") for line in body)
+
+
+def test_standin_fit_on_a_known_line():
+    def hz(farads):
+        return 1 / (1e-9 * (300e-15 + farads) / 300e-15)
+
+    farads = noise.fit_standin(hz(21e-15), [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])
+    assert farads == pytest.approx(21e-15, rel=1e-9)
+    with pytest.raises(NoiseError):
+        noise.fit_standin(hz(21e-15), [(15e-15, hz(27e-15)), (27e-15, hz(15e-15))])
+    with pytest.raises(NoiseError):
+        noise.fit_standin(math.nan, [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])
+    with pytest.raises(NoiseError):
+        noise.fit_standin(hz(500e-15), [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])

@@ -1,10 +1,10 @@
 """Noise sources of the loop model: ring phase noise, pump current noise and V-to-I noise.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
-ring's phase noise is an estimate. Its impulse sensitivity function comes from small
-charge kicks in one transient, its device noise from .noise at frozen points of the
-cycle, and the two are combined after Hajimiri and Lee (A General Theory of Phase Noise
-in Electrical Oscillators, IEEE JSSC 33(2), 1998, section IV).
+ring's phase noise is an estimate: its impulse sensitivity function from charge kicks and
+its device noise from .noise at frozen points of the cycle, combined after Hajimiri and
+Lee (A General Theory of Phase Noise in Electrical Oscillators, IEEE Journal of
+Solid-State Circuits, 1998).
 """
 import argparse
 import json
@@ -12,13 +12,12 @@ import math
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from wimquad import measure, osc, spice
+from wimquad import measure, spice
 from wimquad.raw import RawError, read_raw
 
 RATES = (24, 28, 32)
@@ -44,8 +43,10 @@ FINAL_CYCLES = 3
 START_UP = 3e-9
 STEP = 3e-12
 FROZEN = 12
-# stand-ins for the two phase-buffer inputs on each ring output and for the second divider
-STANDIN = "21f"
+# stand-in for the two phase-buffer inputs on each ring output, fitted at every corner
+# between these two values, and the second divider's input
+STANDIN_TRIAL = (15e-15, 27e-15)
+STANDIN_ERROR = 0.005
 HALF_LOAD = "20f"
 FREQUENCY_STEP = 4e-12
 FREQUENCY_STOP = 5e-9
@@ -98,18 +99,18 @@ def bench_sources(setting, band, vctrl):
     return lines
 
 
-def ring_deck_body(setting, band, vctrl):
+def ring_deck_body(setting, band, vctrl, standin):
     """wimquad_osc placed flat with the oscillator bench's loads, phase buffers replaced.
 
     The four phase buffers and everything behind them cost three times the ring's own
-    simulation time, so each output carries STANDIN in their place. The first divider, its
-    dummy, the route loads and the v2i stay as transistors.
+    simulation time, so each output carries a stand-in capacitance in their place. The
+    first divider, its dummy, the route loads and the V-to-I converter stay as transistors.
     """
     _, body = osc_body()
     kept = [line for line in body if not line.lower().startswith("xbuf")]
     lines = bench_sources(setting, band, vctrl)
     lines += ["", *kept, ""]
-    lines += [f"cstandin_{node} {node} 0 {STANDIN}" for node in NODES]
+    lines += [f"cstandin_{node} {node} 0 {standin:.4g}" for node in NODES]
     lines += [
         "* the pump's reference diode, the second divider's input",
         "xmref ipump ipump 0 0 sg13_lv_nmos w=20u l=2u ng=4 m=1",
@@ -124,13 +125,13 @@ def kick_plan(period, kicks=KICKS, between=CYCLES_BETWEEN):
 
     Single kicks turn through the four outputs, and their phases, referred to ip through
     the ring's symmetry, step through the cycle by the golden ratio so that any number of
-    them covers it evenly. The last kick, into ip, carries twice the charge.
+    them covers it evenly. The last kick repeats the one before it with twice the charge.
     """
     golden = (math.sqrt(5) - 1) / 2
     times, nodes, charges = [], [], []
     for index in range(kicks + 1):
-        node = NODES[index % 4] if index < kicks else "ip"
-        offset = (index * golden + LAG[node] / (2 * math.pi)) % 1.0
+        node = NODES[min(index, kicks - 1) % 4]
+        offset = (min(index, kicks - 1) * golden + LAG[node] / (2 * math.pi)) % 1.0
         times.append(START_UP + (index * between + offset) * period)
         nodes.append(node)
         charges.append(KICK_CHARGE if index < kicks else 2 * KICK_CHARGE)
@@ -160,12 +161,12 @@ def kick_sources(times, nodes, charges):
     return lines
 
 
-def kick_deck(setting, band, vctrl, times, nodes, charges, stop, step=STEP):
+def kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step=STEP):
     lines = [
         "ring impulse sensitivity by charge kicks",
         *spice.includes(setting, top=False),
         "",
-        *ring_deck_body(setting, band, vctrl),
+        *ring_deck_body(setting, band, vctrl, standin),
         "",
         "* start-up push, then the kicks",
         "istart 0 in pwl(0 0 50p 0 60p 2m 100p 2m 110p 0)",
@@ -325,12 +326,15 @@ def phase_noise(offsets, weights, node_psd, white_psd):
 
 
 def linearity(kicks, nodes):
-    """Departure of the double kick's step per charge from the single-kick ISF at its phase,
-    as a share of the ISF's rms."""
+    """Departure of the double kick's step per charge from that of the single kick just
+    before it, as a share of the ISF's rms.
+
+    The two land a little apart in phase when the period differs from the planned one, and
+    the fitted ISF corrects for that gap.
+    """
     single = kicks.charge == kicks.charge.min()
-    double = np.nonzero(~single)[0]
-    if double.size != 1:
-        raise NoiseError("exactly one kick of double charge is needed")
+    if single.size < 2 or single[-1] or not single[-2] or np.sum(~single) != 1:
+        raise NoiseError("the last kick, and only it, must carry double charge")
     kept = Kicks(kicks.phase[single], kicks.shift[single], kicks.charge[single], kicks.period)
     phase, value = isf(kept, [node for node, flag in zip(nodes, single) if flag])
     curve = fourier(phase, value)
@@ -338,9 +342,10 @@ def linearity(kicks, nodes):
     rms = float(np.sqrt(np.mean(curve(grid) ** 2)))
     if rms == 0:
         raise NoiseError("the single kicks leave no phase step")
-    number = double[0]
-    at = (kicks.phase[number] - LAG[nodes[number]]) % (2 * math.pi)
-    return float((kicks.shift[number] / kicks.charge[number] - curve(at)) / rms)
+    steps = kicks.shift[-2:] / kicks.charge[-2:]
+    at = [(kicks.phase[index] - LAG[nodes[index]]) % (2 * math.pi) for index in (-2, -1)]
+    expected = steps[0] + curve(at[1]) - curve(at[0])
+    return float((steps[1] - expected) / rms)
 
 
 def frozen_points(time, voltages, period, phases, after):
@@ -489,11 +494,12 @@ class RingResult:
     cpu_seconds: float
 
 
-def ring(setting, rate, band, vctrl, folder, step=STEP):
+def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
     """Free-running L(f) of the ring at one band and vctrl, from its ISF and frozen noise."""
     folder = Path(folder)
     times, nodes, charges, stop = kick_plan(1.0 / (rate * REF_HZ))
-    kick_run = spice.run(kick_deck(setting, band, vctrl, times, nodes, charges, stop, step), folder, "kick")
+    deck = kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step)
+    kick_run = spice.run(deck, folder, "kick")
     data = read_raw(folder / "kick.raw")
     voltages = {name: data[f"v({name})"] for name in (*NODES, "itune", "ilatch")}
     kicks = kick_shifts(data["time"], voltages["ip"], voltages["in"], times, charges)
@@ -568,21 +574,20 @@ def checked_operating(operating, vcore):
 class Sources:
     section: dict
     rings: dict
+    standin: "Standin"
     cpu_seconds: float
 
 
 def measure_sources(setting, operating, folder=None):
     chosen = checked_operating(operating, setting.vcore)
     folder = Path(folder) if folder else Path(setting.folder) / "noise"
-    # two simulations at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {rate: pool.submit(ring, setting, rate, *chosen[rate], folder / f"n{rate}")
-                for rate in RATES}
-        pump_job = pool.submit(pump_noise, setting, folder / "pump")
-        v2i_job = pool.submit(v2i_noise, setting, folder / "v2i")
-        rings = {rate: job.result() for rate, job in jobs.items()}
-        pump_psd, pump_cpu = pump_job.result()
-        v2i_psd, v2i_cpu = v2i_job.result()
+    # one simulation at a time, because two at once on a shared machine cost half as much
+    # CPU time again
+    loads = standin(setting, *chosen[28], folder / "loads")
+    rings = {rate: ring(setting, rate, *chosen[rate], loads.farads, folder / f"n{rate}")
+             for rate in RATES}
+    pump_psd, pump_cpu = pump_noise(setting, folder / "pump")
+    v2i_psd, v2i_cpu = v2i_noise(setting, folder / "v2i")
     section = {
         "f_hz": [float(value) for value in OFFSETS],
         "pump_a2_per_hz": [float(value) for value in pump_psd],
@@ -591,8 +596,8 @@ def measure_sources(setting, operating, folder=None):
                             for rate in RATES},
         "ref_dbc_per_hz": REF_DBC_PER_HZ,
     }
-    cpu = pump_cpu + v2i_cpu + sum(result.cpu_seconds for result in rings.values())
-    return Sources(section, rings, cpu)
+    cpu = loads.cpu_seconds + pump_cpu + v2i_cpu + sum(result.cpu_seconds for result in rings.values())
+    return Sources(section, rings, loads, cpu)
 
 
 def sources(setting, operating):
@@ -600,13 +605,13 @@ def sources(setting, operating):
     return measure_sources(setting, operating).section
 
 
-def frequency_deck(setting, runs, stop=FREQUENCY_STOP):
+def frequency_deck(setting, runs, standin, stop=FREQUENCY_STOP):
     """Transients of the kick bench without kicks, one for each (name, band, vctrl)."""
     lines = [
         "ring frequency for the lock points",
         *spice.includes(setting, top=False),
         "",
-        *ring_deck_body(setting, 0, setting.vcore / 2),
+        *ring_deck_body(setting, 0, setting.vcore / 2, standin),
         "istart 0 in pwl(0 0 50p 0 60p 2m 100p 2m 110p 0)",
         ".options method=trap",
         ".control",
@@ -623,8 +628,8 @@ def frequency_deck(setting, runs, stop=FREQUENCY_STOP):
     return "\n".join(lines)
 
 
-def frequencies(setting, runs, folder):
-    result = spice.run(frequency_deck(setting, runs), folder, "frequency")
+def frequencies(setting, runs, folder, standin, name="frequency"):
+    result = spice.run(frequency_deck(setting, runs, standin), folder, name)
     found = {}
     for name, band, vctrl in runs:
         data = read_raw(Path(folder) / f"{name}.raw")
@@ -633,16 +638,16 @@ def frequencies(setting, runs, folder):
     return found, result.cpu_seconds
 
 
-def lock_points(setting, folder):
+def lock_points(setting, folder, standin=sum(STANDIN_TRIAL) / 2):
     """Band whose vmid frequency is nearest each rate, and vctrl at the rate on its curve."""
     vmid = round(setting.vcore / 2, 5)
-    middle, cpu = frequencies(setting, [(f"b{band}", band, vmid) for band in range(8)], folder)
+    middle, cpu = frequencies(setting, [(f"b{band}", band, vmid) for band in range(8)], folder, standin)
     bands = {rate: min(range(8), key=lambda band: abs(middle[(band, vmid)] - rate * REF_HZ))
              for rate in RATES}
     shares = (0.35, 0.65)
     runs = [(f"b{band}_{index}", band, round(share * setting.vcore, 5))
             for band in sorted(set(bands.values())) for index, share in enumerate(shares)]
-    curve, more = frequencies(setting, runs, folder)
+    curve, more = frequencies(setting, runs, folder, standin, "curve")
     curve.update(middle)
     chosen = {}
     for rate, band in bands.items():
@@ -693,6 +698,47 @@ def real_load_frequency(setting, band, vctrl, folder, stop=FREQUENCY_STOP):
     return found, result.cpu_seconds
 
 
+@dataclass
+class Standin:
+    farads: float
+    real_hz: float
+    error: float
+    cpu_seconds: float
+
+
+def fit_standin(real_hz, trials):
+    """Stand-in capacitance at which the frequency matches real_hz, from (farads, hz) trials
+    on a line of period against capacitance."""
+    (low, low_hz), (high, high_hz) = trials
+    values = (real_hz, low_hz, high_hz, low, high)
+    if not all(math.isfinite(value) and value > 0 for value in values) or high <= low:
+        raise NoiseError("stand-in trials must be positive, finite and in order")
+    if not low_hz > high_hz:
+        raise NoiseError("the ring does not slow down with its load")
+    slope = (1 / high_hz - 1 / low_hz) / (high - low)
+    farads = low + (1 / real_hz - 1 / low_hz) / slope
+    if not 0 < farads < 4 * high:
+        raise NoiseError(f"stand-in of {farads * 1e15:.1f} fF is out of range")
+    return farads
+
+
+def standin(setting, band, vctrl, folder):
+    """Stand-in for the phase buffers, fitted to the real loads at one point and checked."""
+    real, cpu = real_load_frequency(setting, band, vctrl, folder)
+    key = (band, round(vctrl, 5))
+    trials = []
+    for index, farads in enumerate(STANDIN_TRIAL):
+        found, more = frequencies(setting, [(f"trial{index}", band, vctrl)], folder, farads, f"trial{index}")
+        trials.append((farads, found[key]))
+        cpu += more
+    farads = fit_standin(real, trials)
+    found, more = frequencies(setting, [("fitted", band, vctrl)], folder, farads, "fitted")
+    error = found[key] / real - 1
+    if abs(error) > STANDIN_ERROR:
+        raise NoiseError(f"stand-in of {farads * 1e15:.1f} fF leaves the ring {100 * error:+.2f}% off")
+    return Standin(farads, real, error, cpu + more)
+
+
 def parse_operating(texts):
     """Operating points given as N:BAND:VCTRL."""
     operating = {}
@@ -712,8 +758,6 @@ def main(argv=None):
     parser.add_argument("--operating", action="append", default=[], metavar="N:BAND:VCTRL",
                         help="lock point of a rate; without it a frequency run chooses them")
     parser.add_argument("--netlists", type=Path, help="folder of cell netlists in place of build/cells")
-    parser.add_argument("--check-loads", action="store_true",
-                        help="compare the stand-in loads with the real ones at the n = 28 point")
     args = parser.parse_args(argv)
     setting = spice.setting("noise", args.corner)
     folder = spice.ROOT / "build" / "work" / "noise" / args.corner
@@ -733,15 +777,11 @@ def main(argv=None):
         spice.printed("lock_point_cpu_s", cpu)
     for rate, (band, vctrl) in sorted(operating.items()):
         print(f"operating n{rate} = band {band} vctrl {vctrl:.5f}", flush=True)
-    if args.check_loads:
-        band, vctrl = operating[28]
-        real, cpu = real_load_frequency(setting, band, vctrl, folder / "loads")
-        lean, more = frequencies(setting, [("standin", band, vctrl)], folder / "loads")
-        spice.printed("real_load_ghz", real / 1e9)
-        spice.printed("standin_load_ghz", lean[(band, round(vctrl, 5))] / 1e9)
-        spice.printed("standin_error_pct", 100 * (lean[(band, round(vctrl, 5))] / real - 1))
-        spice.printed("load_check_cpu_s", cpu + more)
     found = measure_sources(setting, operating, folder)
+    spice.printed("standin_ff", found.standin.farads * 1e15)
+    spice.printed("real_load_ghz", found.standin.real_hz / 1e9)
+    spice.printed("standin_error_pct", 100 * found.standin.error)
+    spice.printed("standin_cpu_s", found.standin.cpu_seconds)
 
     section = found.section
     at = {offset: int(np.argmin(np.abs(OFFSETS - offset))) for offset in (1e6, 1e7)}
