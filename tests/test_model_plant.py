@@ -137,3 +137,52 @@ def test_plant_rejects_unknown_band_and_ratio(nominal):
         plant.ref_cycle(False, 5, N)
     with pytest.raises(ValueError):
         plant.ref_cycle(False, BAND, 25)
+
+
+def brute_force(p, band, n, vctrl, phase_s, cycles, dt=1e-12):
+    """Fixed-step reference: Euler filter, ring frequency read at every step."""
+    curve = p.bands[band]
+    period = p.period_s
+    v2 = v1 = vctrl
+    theta = (-curve(vctrl) * (phase_s - p.divider_delay_s)) % n
+    up = dn = False
+    reset_end = None
+    pending = [phase_s] if phase_s - p.divider_delay_s < 0 else []
+    samples = []
+    steps = int(round(period / dt))
+    for cycle in range(cycles):
+        for k in range(steps):
+            t = cycle * period + k * dt
+            if reset_end is not None and t >= reset_end - dt / 2:
+                up = dn = False
+                reset_end = None
+            if k == 0 and reset_end is None:
+                up = True
+            while pending and pending[0] <= t + dt / 2:
+                pending.pop(0)
+                if reset_end is None:
+                    dn = True
+            if up and dn and reset_end is None:
+                reset_end = t + p.reset_s
+            current = (p.up(v2) if up else 0.0) - (p.dn(v2) if dn else 0.0)
+            branch = (v2 - v1) / p.r_ohm
+            theta += curve(v2) * dt
+            v2 += (current - branch) / p.c2_f * dt
+            v1 += branch / p.c1_f * dt
+            if theta >= n:
+                theta -= n
+                pending.append(t + dt + p.divider_delay_s)
+        samples.append(v2)
+    return np.array(samples)
+
+
+def test_plant_matches_a_fixed_step_reference(nominal):
+    vctrl = lock_point(nominal)
+    plant = Plant(nominal, vctrl=vctrl, c1=vctrl, phase_s=1e-9, ring_noise=False)
+    model = []
+    for _ in range(40):
+        plant.ref_cycle(False, BAND, N)
+        model.append(plant.vctrl)
+    reference = brute_force(nominal, BAND, N, vctrl, 1e-9, 40)
+    deviation = reference - vctrl
+    assert np.max(np.abs(np.array(model) - reference)) < 0.01 * np.max(np.abs(deviation))
