@@ -23,6 +23,8 @@ The ring also receives a random phase step each period from the 1/f² part of it
 
 `run_locked(cycles)` steps a locked loop and returns whether it held, which means as many fb edges as periods within one, each within 1 ns of ref. Without ring noise, once three periods in a row leave the state unchanged the remaining periods are skipped, so 1.6 million periods of trimming take well under a second. With ring noise on, every period is stepped.
 
+Over the first 40 periods after a 1 ns phase step at nominal parameters, vctrl at the ref edges agrees within 0.05 mV (0.25% of the 22 mV peak deviation) with a fixed-step reference of the same loop at 1 ps steps, which reads the tuning curve at every step. The unit test holds this to 1%.
+
 The plant runs at about 11,000 periods a second of process time for a cold start (200 periods of hold from 0 V, then 1,500 of acquisition) and about 12,000 in lock with ring noise, at nominal parameters.
 
 ## Phase margin
