@@ -75,6 +75,8 @@ A spacing is the share of words with phase i high and phase i+1 low, times the p
 
 The sclk ratio gate of the logic is not modelled here.
 
+With duties of 53% and 47% and 5% of the words mixed, a trim of offsets 0, +3, -4 and +6 ps without the counting draw ends done with spacing errors of ±1 ps at 2.4 GHz and none at 2.8 and 3.2 GHz. Without mixed words the same trim ends with no error at all three rates, so duty alone does not move the spacings.
+
 ## Comparison with transistors
 
 `model.compare.response_error_pct` reads both vctrl traces at the transistor time points, takes each as its deviation from its own final value (the mean of the last tenth), and divides the RMS difference by the RMS of the transistor deviation. For a 1 ns phase step at nominal parameters, a halved Icp reads 75% and a doubled Kvco 70%, while a 5% change of Kvco stays below 10%. `model.loop.response` gives the model side from a preset vctrl, C1 plate and phase, sampled at the ref edges, so the transistor trace must be sampled at its own ref edges too (`model.compare.sample_at`). `model.loop.settling_time_s` gives the time until the phase error stays within 10 ps, from which the length of the transistor run is set.
