@@ -1,6 +1,5 @@
 """Monotone piecewise-cubic curves (Fritsch and Carlson) for tuning and current tables."""
 import bisect
-import math
 
 import numpy as np
 
@@ -99,6 +98,3 @@ def loglog(x, table_x, table_y):
     out[high] = ly[-1] + (q[high] - lx[-1]) * (ly[-1] - ly[-2]) / (lx[-1] - lx[-2])
     return np.exp(out)
 
-
-def is_rising(values):
-    return all(b > a for a, b in zip(values, values[1:])) and all(map(math.isfinite, values))

@@ -1,7 +1,7 @@
 """Loop parameters from the block benches at one corner, or the design's nominal values."""
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -42,7 +42,6 @@ class Parameters:
     code_delay_s: np.ndarray     # 4 x 63, codes -31..+31
     sclk_jitter_s: float
     trim_source: str = "measured"
-    source: dict = field(default=None, repr=False)
 
     @property
     def period_s(self):
@@ -186,7 +185,7 @@ def from_dict(d):
         pump_a2_per_hz=_array(noise, "pump_a2_per_hz", len(noise_f), positive=True),
         vctrl_v2_per_hz=_array(noise, "vctrl_v2_per_hz", len(noise_f), positive=True),
         ring_dbc_per_hz=ring, ref_dbc_per_hz=reference,
-        trim_source=trim_source, source=d, **trim)
+        trim_source=trim_source, **trim)
 
 
 def load(path):
