@@ -163,7 +163,7 @@ def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), binomia
     codes[0] += sign * STEP_MOVE
     moved = errors(DECISION_UPDATES)
     codes[0] -= sign * STEP_MOVE
-    step = sign * ((moved[3] - moved[0]) - (base[3] - base[0])) / (2 * STEP_MOVE)
+    step = float(np.floor(sign * ((moved[3] - moved[0]) - (base[3] - base[0])) / (2 * STEP_MOVE)))
     result["step_measured"] = step
     if step < low / 2:
         result.update(fail=True, cause="step")
