@@ -1,36 +1,41 @@
-pfd testbench: phase error sweep, reset overlap, output pair skew and power
+pfd testbench: phase error sweep, reset overlap, output pair skew and power, loaded by the real pump
 .include header.spice
 .include ../../../cells/pfd.spice
+.include ../../../cells/pump.spice
+.include ../../../cells/filter.spice
 
-.param tr=50p period=10n t0=2n rs=200 cl=10f
+.param tr=50p period=10n t0=2n rs=200
 .param width={period/2-tr}
 
 vsupply vdd 0 {vcore}
+vpump vp 0 {vcore}
 
-* one detector with its own sources, loads and supply meter
-.subckt lane vdd tdelay=0 fbperiod=10n
+* one detector with its own sources, supply meter and the real pump as load; the pump
+* has its own supply, hold low, and its filter starts at vcore/2
+.subckt lane vdd vp tdelay=0 fbperiod=10n
 vref sref 0 pulse(0 {vcore} {t0} {tr} {tr} {width} {period})
 vfb sfb 0 pulse(0 {vcore} {t0+tdelay} {tr} {tr} {fbperiod/2-tr} {fbperiod})
 rref sref ref {rs}
 rfb sfb fb {rs}
 vmeter vdd vc 0
 xpfd ref fb up upb dn dnb vc 0 pfd
-cup up 0 {cl}
-cupb upb 0 {cl}
-cdn dn 0 {cl}
-cdnb dnb 0 {cl}
+ipump vp iref 50u
+rpump vp iref 1meg
+xpump up upb dn dnb 0 iref vctrl vp 0 pump
+xfilter vctrl 0 filter
+.ic v(vctrl)={vcore/2} v(xfilter.zero)={vcore/2}
 .ends
 
 * fb lagging ref by tdelay
-x0 vdd lane tdelay=0
-xp20 vdd lane tdelay=20p
-xm20 vdd lane tdelay=-20p
-xp100 vdd lane tdelay=100p
-xp1000 vdd lane tdelay=1n
-xm1000 vdd lane tdelay=-1n
+x0 vdd vp lane tdelay=0
+xp20 vdd vp lane tdelay=20p
+xm20 vdd vp lane tdelay=-20p
+xp100 vdd vp lane tdelay=100p
+xp1000 vdd vp lane tdelay=1n
+xm1000 vdd vp lane tdelay=-1n
 
 * fb at 90 MHz, ref ahead
-xslow vdd lane tdelay=0 fbperiod=11.111n
+xslow vdd vp lane tdelay=0 fbperiod=11.111n
 
 .options method=trap
 .control
