@@ -105,9 +105,9 @@ The trim sweep over 200 seeds (`python3 -m model.sweep seeds`) draws untrimmed p
 | 1 ps | 178 of 200 | 23 of 600 | 0.84 ps | 1.18 ps | 1.47 ps |
 | 1.44 ps | 89 of 200 | 150 of 600 | 0.92 ps | 1.32 ps | 1.75 ps |
 
-No trim that ended done was over 2 ps. The 1.44 ps step stands for the slow corner's step, and a linear table is assumed because the phases bench has not given its measured code table yet. The sweeps took 60 s and 97 s of process time. The timeouts are described in the note on trim timeouts.
+No trim that ended done was over 2 ps. The 1.44 ps step stands for the slow corner's step, and a linear table is assumed because the phases bench has not given its measured code table yet. The sweeps took 56 s and 84 s of process time. The timeouts are described in the note on trim timeouts.
 
-The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at every rate. It covers 97 MHz ±1.5% in 0.1% steps and 50 ppm steps within ±1000 ppm of the three commensurate points 100 MHz × 24/25, × 28/29 and × 32/33, which makes 154 frequencies and 462 trims, on the nominal parameters with 2 ps of sclk jitter. It took 143 s of process time.
+The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at every rate. It covers 97 MHz ±1.5% in 0.1% steps and 50 ppm steps within ±1000 ppm of the three commensurate points 100 MHz × 24/25, × 28/29 and × 32/33, which makes 154 frequencies and 462 trims, on the nominal parameters with 2 ps of sclk jitter. It took 127 s of process time.
 
 | Outcome | Trims |
 |---|---|
