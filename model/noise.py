@@ -43,6 +43,8 @@ def sources(p, n, band, vctrl, f_hz):
     the reference is shaped by N L/(1+L), the pump current by Z V/(1+L),
     the resistor (4kTR reaching vctrl through C1/(C1+C2)/(1+s tau)) and the
     V-to-I noise by V/(1+L), and the free-running ring by 1/(1+L)."""
+    if not p.has_noise:
+        raise ValueError("the parameters hold no noise section")
     f_hz = np.asarray(f_hz, dtype=float)
     s = 2j * np.pi * f_hz
     icp = p.icp_a(vctrl)

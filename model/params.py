@@ -9,7 +9,7 @@ from model.curve import Curve
 
 RATES = (24, 28, 32)
 CODES = 63
-REQUIRED = ("bands", "pump", "pfd", "divider", "filter", "hold", "noise")
+REQUIRED = ("bands", "pump", "pfd", "divider", "filter", "hold")
 
 
 @dataclass
@@ -42,6 +42,10 @@ class Parameters:
     code_delay_s: np.ndarray     # 4 x 63, codes -31..+31
     sclk_jitter_s: float
     trim_source: str = "measured"
+
+    @property
+    def has_noise(self):
+        return self.noise_f_hz is not None
 
     @property
     def period_s(self):
@@ -153,13 +157,22 @@ def from_dict(d):
     hold = d["hold"]
     hold_t = _rising(_array(hold, "t_s", nonnegative=True), "hold t_s")
 
-    noise = d["noise"]
-    noise_f = _rising(_array(noise, "f_hz", positive=True), "noise f_hz")
-    ring_noise = noise.get("ring_dbc_per_hz")
-    if not isinstance(ring_noise, dict):
-        raise ValueError("ring_dbc_per_hz is missing")
-    ring = {n: _array(ring_noise, str(n), len(noise_f)) for n in RATES}
-    reference = _number(noise, "ref_dbc_per_hz", signed=True)
+    # the loop bench's step response needs no noise run, so its file has no noise section
+    if "noise" in d:
+        noise = _section(d, "noise")
+        noise_f = _rising(_array(noise, "f_hz", positive=True), "noise f_hz")
+        ring_noise = noise.get("ring_dbc_per_hz")
+        if not isinstance(ring_noise, dict):
+            raise ValueError("ring_dbc_per_hz is missing")
+        sources = dict(
+            noise_f_hz=noise_f,
+            pump_a2_per_hz=_array(noise, "pump_a2_per_hz", len(noise_f), positive=True),
+            vctrl_v2_per_hz=_array(noise, "vctrl_v2_per_hz", len(noise_f), positive=True),
+            ring_dbc_per_hz={n: _array(ring_noise, str(n), len(noise_f)) for n in RATES},
+            ref_dbc_per_hz=_number(noise, "ref_dbc_per_hz", signed=True))
+    else:
+        sources = dict(noise_f_hz=None, pump_a2_per_hz=None, vctrl_v2_per_hz=None,
+                       ring_dbc_per_hz={}, ref_dbc_per_hz=None)
 
     if "trim" in d:
         trim, trim_source = _trim(_section(d, "trim")), "measured"
@@ -181,10 +194,7 @@ def from_dict(d):
         c2_f=_number(filt, "c2_f", positive=True),
         hold_t_s=hold_t, hold_vctrl_v=_array(hold, "vctrl_v", len(hold_t)),
         hold_c1_v=_array(hold, "c1_v", len(hold_t)),
-        noise_f_hz=noise_f,
-        pump_a2_per_hz=_array(noise, "pump_a2_per_hz", len(noise_f), positive=True),
-        vctrl_v2_per_hz=_array(noise, "vctrl_v2_per_hz", len(noise_f), positive=True),
-        ring_dbc_per_hz=ring, ref_dbc_per_hz=reference,
+        **sources,
         trim_source=trim_source, **trim)
 
 

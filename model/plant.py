@@ -34,6 +34,8 @@ class Plant:
         self.hold_vctrl = Hold(p.hold_t_s, p.hold_vctrl_v)
         self.hold_c1 = Hold(p.hold_t_s, p.hold_c1_v)
         self.random = random.Random(seed)
+        if ring_noise and not p.has_noise:
+            raise ValueError("ring noise asked for, but the parameters hold no noise section")
         self.ring_noise = ring_noise
         self._diffusion = {n: _diffusion(p, n) for n in p.ring_dbc_per_hz}
         self._v2, self._v1 = float(vctrl), float(c1)

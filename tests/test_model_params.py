@@ -44,10 +44,26 @@ def test_tuning_curve_keeps_its_points_and_curvature():
     assert np.all(np.diff(values) > 0)
 
 
-@pytest.mark.parametrize("section", ["bands", "pump", "pfd", "divider", "filter", "hold", "noise"])
+@pytest.mark.parametrize("section", ["bands", "pump", "pfd", "divider", "filter", "hold"])
 def test_missing_section_raises(tmp_path, section):
     source = params.nominal_dict()
     del source[section]
+    with pytest.raises(ValueError):
+        params.load(write(tmp_path, source))
+
+
+def test_file_without_noise_serves_the_step_response_but_no_jitter(tmp_path):
+    from model import loop, noise
+    source = params.nominal_dict()
+    del source["noise"]
+    p = params.load(write(tmp_path, source))
+    assert not p.has_noise
+    time, vctrl, _, _ = loop.response(p, 24, 4, 0.6, 0.6, 1e-9, 20)
+    assert vctrl.size == 20
+    with pytest.raises(ValueError):
+        noise.jitter_ps(p, 24, 4, 0.6)
+    # an empty noise section is garbled, not absent
+    source["noise"] = {}
     with pytest.raises(ValueError):
         params.load(write(tmp_path, source))
 

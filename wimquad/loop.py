@@ -501,11 +501,6 @@ def lock_points(fitted, vcore, rates=RATES):
     return {n: fit.rate_band(fitted["bands"], n / REF_PERIOD, vcore=vcore) for n in rates}
 
 
-def without_noise(fitted):
-    """Parameters for the noiseless step response, where no noise run was made."""
-    return model_params.from_dict(dict(fitted, noise=model_params.silent_noise()))
-
-
 def logic_lock_us(path, n):
     """Cold start of the logic in Icarus against the model with these parameters."""
     command = [sys.executable, "-m", "logic.run", "--lock", str(path), "--rate", str(n)]
@@ -558,7 +553,7 @@ def loop_bench(setting, n, form, cycles):
     report(figures)
     band, vpreset = lock_points(fitted, setting.vcore, rates=(n,))[n]
     volts, freqs = band_curve(fitted, band)
-    p_fit = without_noise(fitted)
+    p_fit = model_params.from_dict(fitted)
     spice.printed("rate_ghz", n / REF_PERIOD / 1e9)
     spice.printed("band", band)
     spice.printed("vctrl_preset_v", vpreset)
