@@ -164,30 +164,37 @@ class Bench:
         cocotb.start_soon(self._drive_plant())
 
     async def _drive_plant(self):
+        """Steps the plant once a reference period on a time base of its own,
+        so that an fb pulse ending next to a ref edge cannot make it skip a period."""
         dut = self.dut
-        period = 1.0 / REF_HZ
+        period_fs = int(round(1e15 / REF_HZ))
+        await RisingEdge(dut.ref_clk)
+        switch_fs = 6000000
         while True:
-            await RisingEdge(dut.ref_clk)
-            if self.fixed:
-                # switch while both fb sources are low, so that no edge is added or lost
-                await Timer(6, unit="ns")
-                dut.fb_fixed.value = 1
-                return
             hold = bool(int(dut.hold.value))
             band = int(dut.band.value)
             n = NDIV.get(int(dut.ndiv.value), 24)
-            edges = self.plant.ref_cycle(hold, band, n)
-            now = 0.0
+            edges = [min(int(round(edge * 1e15)), period_fs - 2) for edge in self.plant.ref_cycle(hold, band, n)]
+            last = self.fixed
+            if last:
+                # the plant's edges of the first half are kept, and the fixed clock takes over
+                # at 6 ns, while both sources are low, so that no edge is added or lost
+                edges = [edge for edge in edges if edge < switch_fs // 2]
+            now = 0
             for index, edge in enumerate(edges):
-                following = edges[index + 1] if index + 1 < len(edges) else period
-                width = min(2e-9, 0.5 * (following - edge))
-                delay = int(round((edge - now) * 1e15))
-                if delay > 0:
-                    await Timer(delay, unit="fs")
+                following = edges[index + 1] if index + 1 < len(edges) else period_fs
+                width = max(1, min(2000000, (following - edge) // 2))
+                if edge > now:
+                    await Timer(edge - now, unit="fs")
                 dut.fb_drive.value = 1
-                await Timer(max(int(round(width * 1e15)), 1), unit="fs")
+                await Timer(width, unit="fs")
                 dut.fb_drive.value = 0
                 now = edge + width
+            if last:
+                await Timer(switch_fs - now, unit="fs")
+                dut.fb_fixed.value = 1
+                return
+            await Timer(period_fs - now, unit="fs")
 
     # sampler words on q, refilled on every code change and every pass through the memory
     def start_feed(self):

@@ -15,6 +15,7 @@ LOCK_LIMIT_US = 15.0
 SPACING_LIMIT_S = 2e-12
 TRIM_LIMIT_US = 40000.0
 PS = 1e-12
+SETTLED_S = 50 * PS
 
 CASES = []
 
@@ -55,8 +56,15 @@ async def cold_start(bench, trim_en=False, vctrl=0.0, c1=0.0, limit_us=LOCK_LIMI
     return waited
 
 
-async def finish_trim(bench, limit_us=TRIM_LIMIT_US):
+async def fix_fb(bench):
+    """fb becomes a fixed clock once the plant's phase error has settled, so
+    that the change of source adds or loses no edge in a lock window."""
+    await bench.wait_for(lambda b: abs(b.plant.phase_error_s) < SETTLED_S, 20.0)
     bench.fixed = True
+
+
+async def finish_trim(bench, limit_us=TRIM_LIMIT_US):
+    await fix_fb(bench)
     bench.start_feed()
     await bench.wait_for(lambda b: b.state() in (DONE, FAIL), limit_us, poll_ns=20000)
     bench.feeding = False
@@ -207,20 +215,21 @@ async def sclk_point(dut, rate, sclk_hz, seed):
     return figures
 
 
-SWEEP = [(24, 96.0e6), (28, 100e6 * 28 / 29), (32, 100e6 * 32 / 33)]
-SWEEP_PPM = (0.0, 40.0)
+# the three commensurate points at the rate where each is worst, one point
+# inside the 96.00 MHz zone and one clear of the 96.97 MHz zone
+SWEEP = [(24, 96.0e6, 0.0), (24, 96.0e6, 40.0), (28, 100e6 * 28 / 29, 0.0),
+         (32, 100e6 * 32 / 33, 0.0), (32, 100e6 * 32 / 33, 100.0)]
 
 
 @case
 async def sclk_sweep(dut):
     points = {}
     seed = 40
-    for rate, centre in SWEEP:
-        for ppm in SWEEP_PPM:
-            sclk_hz = centre * (1 + ppm * 1e-6)
-            figures = await sclk_point(dut, rate, sclk_hz, seed)
-            seed += 1
-            points[f"{rate}@{sclk_hz / 1e6:.4f}"] = figures
+    for rate, centre, ppm in SWEEP:
+        sclk_hz = centre * (1 + ppm * 1e-6)
+        figures = await sclk_point(dut, rate, sclk_hz, seed)
+        seed += 1
+        points[f"{rate}@{sclk_hz / 1e6:.4f}"] = figures
     return {"points": points, "pass": all(f.get("ok", False) for f in points.values())}
 
 
@@ -234,7 +243,7 @@ async def sclk_drift(dut):
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return {"locked": False}
-    bench.fixed = True
+    await fix_fb(bench)
     bench.start_feed()
     await bench.wait_for(lambda b: b.state() not in (SCLK_MEASURE,), 2000.0, poll_ns=10000)
     for step in range(8, -1, -1):
@@ -314,7 +323,7 @@ async def step_learning(dut):
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return {"locked": False}
-    bench.fixed = True
+    await fix_fb(bench)
     bench.start_feed()
     await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), 5000.0, poll_ns=10000)
     bench.feeding = False
@@ -345,6 +354,7 @@ async def bad_writes(dut):
     await refused("rate_30", CTRL, (30 << 4))
     await refused("trim_minus_32", TRIM[0], 0x20)
     await refused("window_8", LOCKCFG, (1 << 16) | 8)
+    await refused("tolerance_0", LOCKCFG, 128)
     await refused("sclk_read_only", SCLK, 5)
     await refused("step_read_only", STEP, 5)
     await refused("unmapped", 0x80, 1, register=CTRL)

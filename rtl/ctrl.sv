@@ -374,8 +374,10 @@ module ctrl (
                 refuse = (state == ST_SEARCH);
             ADDR_TRIM0, ADDR_TRIM1, ADDR_TRIM2, ADDR_TRIM3:
                 refuse = trimming || (write_code < CODE_MIN) || (pwdata[31:6] != '0);
+            // fb rises close to ref in lock, so a window can read one count off
+            // at each end, and a tolerance of zero would raise lol in lock
             ADDR_LOCKCFG:
-                refuse = (pwdata[9:0] < 10'd16);
+                refuse = (pwdata[9:0] < 10'd16) || (pwdata[19:16] == 4'd0);
             ADDR_HOLDWAIT:
                 refuse = 1'b0;
             default:
