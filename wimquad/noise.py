@@ -41,15 +41,15 @@ CYCLES_BETWEEN = 6
 CYCLES_SKIPPED = 3
 FINAL_CYCLES = 3
 START_UP = 3e-9
-STEP = 3e-12
+STEP = 3.5e-12
 FROZEN = 12
 # stand-in for the two phase-buffer inputs on each ring output, fitted at every corner
 # between these two values, and the second divider's input
 STANDIN_TRIAL = (15e-15, 27e-15)
 STANDIN_ERROR = 0.005
 HALF_LOAD = "20f"
-FREQUENCY_STEP = 4e-12
-FREQUENCY_STOP = 5e-9
+FREQUENCY_STEP = 5e-12
+FREQUENCY_STOP = 4.5e-9
 FREQUENCY_SETTLE = 2.5e-9
 # largest departure of the double kick's step per charge from the single-kick ISF, as a
 # share of the ISF's rms
@@ -525,8 +525,7 @@ def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
     weights = node_weights(isf_phase, isf_value, frozen_phase)
     dbc = phase_noise(OFFSETS, weights, node_psd, white_psd)
 
-    # rms and dc of the ISF normalised to the charge swing of one node's capacitance are
-    # not needed by the model; the raw figures in rad/C are kept for the record
+    # isf figures for the record
     grid = np.linspace(0, 2 * math.pi, 512, endpoint=False)
     sampled = fourier(isf_phase, isf_value)(grid)
     return RingResult(
