@@ -50,7 +50,7 @@ STANDIN_ERROR = 0.005
 HALF_LOAD = "20f"
 FREQUENCY_STEP = 5e-12
 FREQUENCY_STOP = 4.5e-9
-FREQUENCY_SETTLE = 2.5e-9
+FREQUENCY_SETTLE = 2e-9
 # largest departure of the double kick's step per charge from the single-kick ISF, as a
 # share of the ISF's rms
 LINEARITY = 0.1
