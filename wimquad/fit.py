@@ -34,8 +34,8 @@ HOLD_POINTS = 301
 PFD_CYCLES = 3
 PFD_FIRST = 2e-9
 DIVIDER_STEP = 6e-12
-# the preset count gives the first fb edge some 4 ns into the run at every rate
-DIVIDER_STOP = 9e-9
+# the preset count gave the first fb edge 3.2 to 4.6 ns into the run at every corner and rate
+DIVIDER_STOP = 6.5e-9
 DIVIDER_VECTORS = "v(xosc.ip) v(xosc.in) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(xdivn.clk) v(fb)"
 # top-level route loads on the nets these decks cut out of the top
 ROUTES = {
