@@ -256,3 +256,11 @@ def test_standin_fit_on_a_known_line():
         noise.fit_standin(math.nan, [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])
     with pytest.raises(NoiseError):
         noise.fit_standin(hz(500e-15), [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])
+
+
+def test_nearest_band_in_both_orders():
+    assert noise.nearest_band({3: 2.35e9, 4: 2.6e9}, 2.4e9) == 3
+    assert noise.nearest_band({3: 2.6e9, 4: 2.35e9}, 2.4e9) == 4
+    assert noise.nearest_band({3: math.nan, 4: 2.6e9}, 2.4e9) == 4
+    with pytest.raises(NoiseError):
+        noise.nearest_band({3: math.nan}, 2.4e9)

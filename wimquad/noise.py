@@ -632,16 +632,27 @@ def frequencies(setting, runs, folder, standin, name="frequency"):
     found = {}
     for name, band, vctrl in runs:
         data = read_raw(Path(folder) / f"{name}.raw")
-        found[(band, round(vctrl, 5))] = measure.differential_frequency(
-            data["time"], data["v(ip)"], data["v(in)"], after=FREQUENCY_SETTLE)
+        try:
+            found[(band, round(vctrl, 5))] = measure.differential_frequency(
+                data["time"], data["v(ip)"], data["v(in)"], after=FREQUENCY_SETTLE)
+        except measure.MeasureError:
+            found[(band, round(vctrl, 5))] = math.nan
     return found, result.cpu_seconds
+
+
+def nearest_band(frequencies_at_vmid, target):
+    """Band whose vmid frequency is nearest the target; a band that did not run is skipped."""
+    usable = {band: hz for band, hz in frequencies_at_vmid.items() if math.isfinite(hz) and hz > 0}
+    if not usable:
+        raise NoiseError("no band oscillates at vmid")
+    return min(usable, key=lambda band: abs(usable[band] - target))
 
 
 def lock_points(setting, folder, standin=sum(STANDIN_TRIAL) / 2):
     """Band whose vmid frequency is nearest each rate, and vctrl at the rate on its curve."""
     vmid = round(setting.vcore / 2, 5)
     middle, cpu = frequencies(setting, [(f"b{band}", band, vmid) for band in range(8)], folder, standin)
-    bands = {rate: min(range(8), key=lambda band: abs(middle[(band, vmid)] - rate * REF_HZ))
+    bands = {rate: nearest_band({band: middle[(band, vmid)] for band in range(8)}, rate * REF_HZ)
              for rate in RATES}
     shares = (0.35, 0.65)
     runs = [(f"b{band}_{index}", band, round(share * setting.vcore, 5))
@@ -652,7 +663,7 @@ def lock_points(setting, folder, standin=sum(STANDIN_TRIAL) / 2):
     for rate, band in bands.items():
         volts = sorted([vmid] + [round(share * setting.vcore, 5) for share in shares])
         freqs = [curve[(band, volts_at)] for volts_at in volts]
-        if np.any(np.diff(freqs) <= 0):
+        if not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
             raise NoiseError(f"band {band} does not rise with vctrl")
         usable = (0.3 * setting.vcore, 0.7 * setting.vcore)
         vctrl = float(np.clip(np.interp(rate * REF_HZ, freqs, volts), *usable))
