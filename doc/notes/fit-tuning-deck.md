@@ -18,8 +18,8 @@ The table compares the fit's deck with the bench's deck at tt on the schematic n
 
 | Band | vctrl | Bench deck, 7 ns (GHz) | Bench deck, 14 ns, last 5 ns (GHz) | Fit deck (GHz) | Against 7 ns | Against 14 ns |
 |---|---|---|---|---|---|---|
-| 0 | 0.36 V | 1.73369 | 1.73050 | 1.73214 | -0.089% | +0.095% |
-| 0 | 0.84 V | 2.09379 | 2.09117 | 2.09234 | -0.069% | +0.056% |
+| 0 | 0.36 V | 1.73369 | 1.73050 | 1.73149 | -0.126% | +0.058% |
+| 0 | 0.84 V | 2.09379 | 2.09117 | 2.09190 | -0.090% | +0.035% |
 | 1 | 0.36 V | 1.88005 | 1.87626 | 1.87675 | -0.176% | +0.026% |
 | 3 | 0.36 V | 2.25385 | 2.24904 | 2.25024 | -0.160% | +0.053% |
 | 3 | 0.84 V | 2.73135 | 2.72737 | 2.72864 | -0.099% | +0.047% |
@@ -29,6 +29,6 @@ The table compares the fit's deck with the bench's deck at tt on the schematic n
 | 7 | 0.36 V | 3.55921 | 3.55180 | 3.55573 | -0.098% | +0.111% |
 | 7 | 0.84 V | 4.22339 | 4.21695 | 4.21989 | -0.083% | +0.070% |
 
-Every point lies within 0.18% of the bench's deck and within 0.12% of the longer run. The bench's deck took 37 to 43 CPU seconds a point and the 14 ns run 72 to 86 seconds. The fit's deck took 118 CPU seconds for two runs of eight bands, about 3.7 seconds a point. These CPU times were measured while other jobs shared the machine.
+Every point lies within 0.18% of the bench's deck and within 0.12% of the longer run. The bench's deck took 37 to 43 CPU seconds a point and the 14 ns run 72 to 86 seconds. The fit's deck took 102 CPU seconds for two runs of eight bands, about 3.2 seconds a point. These CPU times were measured while other jobs shared the machine.
 
 The same deck at an 8 ps step (with 1 ns after every band step and a 1.2 ns window) read 0.35% high in band 7 at 0.36 V against the 14 ns run and 0.24% low in band 7 at 0.84 V against the 7 ns run, so the step stays at 6 ps.
