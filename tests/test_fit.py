@@ -117,6 +117,16 @@ def test_overlaps_raise_without_overlap_or_edges():
         fit.overlaps(time, ref, up, np.zeros_like(time), 0.6)
 
 
+def test_rest_levels_are_read_before_each_reference_edge():
+    time = np.arange(0.0, 30e-9, 1e-12)
+    ref_edges = np.array([5e-9, 15e-9, 25e-9])
+    low = np.full(time.size, 0.01)
+    high = np.full(time.size, 1.19)
+    assert fit.rest_levels(time, (low, low), (high, high), ref_edges) == pytest.approx((0.01, 1.19))
+    with pytest.raises(MeasureError):
+        fit.rest_levels(time, (low,), (high,), ref_edges[:1])
+
+
 # pump
 
 def test_pump_currents_signs():
