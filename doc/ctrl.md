@@ -1,0 +1,152 @@
+# ctrl
+
+ctrl is the synthesised control block of wimquad. It holds the start-up sequencer, the band search, the lock detector, the code-density trim of the four phase spacings and the register block. The source is SystemVerilog in `rtl/` (top module `ctrl`), written in the subset that Verilator, Yosys (read_slang) and Icarus all accept.
+
+## Clocks and ports
+
+Three clocks meet in ctrl. The registers, the sequencer and the lock detector run on ref. A Gray-coded counter runs on fb, and the histogram and the sclk count run on sclk. Each domain has its own reset synchroniser, so rst_n may be asserted at any time and is released synchronously in each domain. A domain whose clock is stopped stays in reset.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 100 MHz reference, also the APB clock |
+| fb | in | 1 | divided ring clock from divn |
+| sclk | in | 1 | free-running sampling clock, about 97 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| q | in | 4 | sampler word (bit i is phase i), retimed on the falling edge of sclk |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | APB requester signals |
+| prdata[31:0], pready, pslverr | out | | APB completer signals, pready is always high |
+| hold | out | 1 | pump off and vctrl tied to vmid |
+| band | out | 3 | ring band, 0 is the slowest |
+| ndiv | out | 2 | 00, 01, 10 for N = 24, 28, 32 |
+| trim0 to trim3 | out | 6 each | signed trim codes of c0, c90, c180 and c270, a higher code gives a later edge |
+
+The fb count crosses into ref as a Gray code through a two-flop synchroniser. The histogram crosses by a toggle handshake: the pair counts are held in the sclk domain from the done toggle until the next request, and ref copies them once the toggle has passed its synchroniser. The sclk count is read eight ref cycles after its gate has closed, when it no longer moves. q is registered once on the rising edge of sclk and every count is taken from that one word.
+
+## Start-up and band search
+
+After reset, hold is asserted, band is 4 and the trim codes are 0. A write of CTRL with start set begins the sequence. If trim_en is set in the same write, the trim codes are cleared, otherwise codes written earlier are kept.
+
+The sequencer first waits HOLDWAIT reference cycles with hold asserted, so that vctrl and the C1 plate have reached vmid before the first trial. The reset value of 100 cycles (1.0 µs) comes from the hold curves of the model at nominal parameters: from a cold 0 V, vctrl is at 0.594 V and C1 at 0.582 V when the first trial starts counting 1.2 µs after start, against vmid of 0.600 V. That is under 2% of the vctrl change between adjacent bands. A corner whose hold is slower needs a larger HOLDWAIT, which bring-up code can write before start.
+
+Each trial settles for 20 reference cycles (200 ns) and then counts fb over 128 reference cycles. The first three trials are a binary search from band 4, keeping a band bit when its count is below 128. The fourth trial counts the other band of the bracket found by the third, and the band whose count is nearer 128 is kept (ties go to the band of the third trial). vctrl then needs at most about half a band step from vmid. A count below 16 in any trial means that the ring or the divider is not running. The sequence then stops with hold asserted and STATUS shows the cause no_fb. With band_force set in BAND, the search is skipped and the written band is used.
+
+## Lock detection
+
+Hold is released after the band is chosen. While hold is low, the lock detector counts fb over windows of LOCKCFG.window reference cycles (128 after reset). A window is good when its count is within LOCKCFG.tolerance (1 after reset) of the window length. locked is set after two good windows in a row and cleared by a bad one. A bad window while locked also sets lol, which stays set until start, soft_reset or a write of 1 to its STATUS bit. In lock, fb rises within a few picoseconds of ref, so each end of a window can fall either side of an fb edge and a good window reads 127, 128 or 129. A tolerance of 0 would therefore raise lol in lock, and LOCKCFG refuses it.
+
+## Trim
+
+The trim starts once the loop is locked and trim_en is set. Its steps are listed below.
+
+1. sclk is counted over 2^17 reference cycles and the count is kept in SCLK. A count below 2^16 ends the trim with no_sclk, and a count in or next to a biased zone of the present rate ends it with sclk_ratio.
+2. The step is learnt. One decision is taken at the present codes, c0 is moved by 16 codes toward zero, a second decision is taken and c0 is moved back. The change of spacing 3 less spacing 0, divided by 32, is the step in counts. The step is held between the bounds of the table below. A step under half the lower bound ends the trim with cause step.
+3. Trim decisions follow. Each decision moves every phase whose edge is more than half a step from the mean edge by one code toward it, and then takes the common code out of all four, limited so that no code leaves -31 to +31.
+4. When a decision moves nothing, a check decision of 16 updates is taken. If it moves nothing either, trim_done is set. Otherwise its moves are applied and decisions go on.
+
+A decision is four updates of 16,384 samples (65,536 samples), and the check decision is 16 updates. The spacing from phase i to phase i+1 is read from the count of words with phase i high and phase i+1 low. The reference cycles are counted during every decision. A decision whose count lies in or next to a biased zone is discarded and taken again, and three discarded decisions in a row end the trim with sclk_ratio. The trim fails with cause range when a code at -31 or +31 points outward in two decisions in a row, and with cause timeout after 64 trim decisions or a decision that does not finish within 2^20 reference cycles.
+
+| Rate | Lower step bound (counts) | Upper step bound (counts) |
+|---|---|---|
+| 24 | 76 | 157 |
+| 28 | 89 | 183 |
+| 32 | 102 | 210 |
+
+The bounds are the phase buffer limits in counts of one decision at the rate: the upper bound is a step of 1 ps (the most allowed at slow), and the lower bound is 15 ps over 31 codes, 0.484 ps (the least that gives the range at fast).
+
+## Biased sclk zones
+
+The histogram is biased when the sampling instants fall on a few points of the ring period, which happens when the ring frequency is near a ratio of small integers to sclk. The zones are derived from the model by `python3 -m logic.zones`, which reads one decision at zero codes at each rational sclk/ref ratio with a denominator up to 7 between 95.5 and 98.5 MHz, and widens each zone until the spacing error falls below 0.5 ps. It writes `rtl/ctrl_zones.svh`, in which every zone is widened by one count of SCLK and two reference cycles of a decision to cover the count error of the gate edges. The widest zones at model nominal parameters are listed below, and the include file has all of them.
+
+| Rate | Centre (MHz) | Zone (ppm) |
+|---|---|---|
+| 24 | 96.0000 | -80 to +80 |
+| 24 | 97.2973 | -30 to +12 |
+| 24 | 97.9592 | -50 to +60 |
+| 28 | 96.5517 | -30 to +30 |
+| 28 | 98.2456 | -30 to +12 |
+| 32 | 95.5224 | -15 to +15 |
+| 32 | 96.9697 | -80 to +50 |
+| 32 | 98.4615 | -12 to +50 |
+
+The other zones, at denominators of 5 to 7, are a few ppm wide, which is below one count of SCLK, so they are refused by their margin.
+
+## Registers
+
+Registers are 32 bits wide at word addresses on the APB bus. A write that is refused changes nothing, returns pslverr and sets write_error in STATUS. Writes to read-only registers and to unmapped addresses are refused.
+
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | start | write, reads 0 | 0 |
+| | | 1 | trim_en | read, write | 0 |
+| | | 2 | soft_reset | write, reads 0 | 0 |
+| | | 9:4 | rate (24, 28 or 32) | read, write | 24 |
+| 0x04 | STATUS | 3:0 | state | read | 0 |
+| | | 4 | band_done | read | 0 |
+| | | 5 | locked | read | 0 |
+| | | 6 | lol (sticky) | read, write 1 to clear | 0 |
+| | | 7 | trim_done | read | 0 |
+| | | 8 | trim_fail | read | 0 |
+| | | 11:9 | fail_cause | read | 0 |
+| | | 12 | write_error (sticky) | read, write 1 to clear | 0 |
+| 0x08 | BAND | 2:0 | band (reads the present band, writes the forced band) | read, write | 4 |
+| | | 3 | band_force | read, write | 0 |
+| 0x0C to 0x18 | TRIM0 to TRIM3 | 5:0 | signed trim code | read, write | 0 |
+| 0x1C to 0x28 | HIST0 to HIST3 | 18:0 | pair count of the last decision, per 65,536 samples | read | 0 |
+| 0x2C | SCLK | 17:0 | sclk count over 2^17 reference cycles | read | 0 |
+| 0x30 | LOCKCFG | 9:0 | window (reference cycles) | read, write | 128 |
+| | | 19:16 | tolerance (counts) | read, write | 1 |
+| 0x34 | HOLDWAIT | 15:0 | hold wait before the first trial (reference cycles) | read, write | 100 |
+| 0x38 | STEP | 9:0 | learnt trim step (counts a decision) | read | 0 |
+
+The following writes are refused:
+
+- CTRL with a rate other than 24, 28 or 32;
+- CTRL with a new rate while the sequence runs, unless start is set in the same write;
+- BAND during the band search;
+- TRIM0 to TRIM3 during the trim (states 5 to 8), with -32, or with bits above 5 set;
+- LOCKCFG with a window below 16 or a tolerance of 0.
+
+A write of CTRL with soft_reset set ignores its other fields. It returns the sequencer to idle with hold asserted, band 4 and codes 0, and clears the status bits, but keeps rate, trim_en and the other configuration.
+
+| state | Name | | fail_cause | Name |
+|---|---|---|---|---|
+| 0 | idle | | 0 | none |
+| 1 | hold | | 1 | no_fb |
+| 2 | band search | | 2 | sclk_ratio |
+| 3 | acquire | | 3 | range |
+| 4 | locked | | 4 | step |
+| 5 | sclk count | | 5 | timeout |
+| 6 | step learning | | 6 | no_sclk |
+| 7 | trim | | | |
+| 8 | check | | | |
+| 9 | trimmed | | | |
+| 10 | failed | | | |
+
+## Verification
+
+`make lint` runs Verilator with -Wall, Yosys synthesis and an Icarus compile. `make logic` runs the cocotb bench (`python3 -m logic.run`) in Icarus, which closes the loops of ctrl around the model at its nominal parameters (`model.params.nominal()`). While the loop settles, fb comes from the model's plant one reference period at a time. Once ctrl declares lock, fb becomes a fixed clock and the plant is no longer stepped. The sampler words come from the model's phase sampler at the trim codes of the moment, 65,536 words at a time, and are clocked out of a memory in the testbench. The bench prints `failures` and `reset_unknown`, one line for each case, and its CPU time.
+
+`python3 -m logic.run --lock PARAMS_JSON --rate N` runs the cold start from vctrl and C1 at 0 V against a parameter file and prints `lock_us`. It exits with status 1 if lock is not declared within 40 µs.
+
+## Results
+
+The figures below come from one run of `python3 -m logic.run` on this RTL in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. The phase offsets of the trim cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual. The spacing row of the specification is judged on transistors in the phases bench.
+
+| Case | Condition | Pass rule | Result |
+|---|---|---|---|
+| reset_unknown | reset asserted and released with all clocks running | no x or z output bit | 0 unknown bits |
+| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim with full 16K-sample updates, sclk 97.0 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done at codes 0 |
+| below_vmid_24, 28, 32 | bands scaled so that the rate is 0.2% below one band's frequency at vmid | that band kept, vctrl in range, lock within 15 µs | bands 2, 4, 5 kept at 0.593 V, lock in 9.5 µs |
+| hold_release_collapsed | vctrl at 0 V and fb 4 ns early when hold is released, rate 28 | lock | locked 2.6 µs after the release |
+| sclk_sweep | c90 3 ps late; sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio, or trim_done within 2 ps | sclk_ratio at the four points in zones, trim_done with 0 ps at +100 ppm |
+| sclk_drift | rate 32, sclk 400 ppm above 96.97 MHz at the count, then 50 ppm closer every 100 µs | trim_fail with sclk_ratio, or trim_done within 2 ps | trim_fail with sclk_ratio |
+| trim_14ps | c0 14 ps late, c180 14 ps early | trim_done within 2 ps | codes -14, 0, 14, 0, 0 ps |
+| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 |
+| c0_outlier | c0 6 ps late | trim_done within 2 ps | codes -4, 2, 2, 2, 0 ps |
+| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places | trim_done within 2 ps | codes 0, -3, 0, 3, 0 ps |
+| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 124 counts |
+| bad_writes | the refused writes listed above, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 13 checks met |
+
+The run took 493 CPU seconds. The three cold starts with trim take about 37 CPU seconds each, and trim_14ps, the longest case, about 90. With the pair bits of the histogram rotated by one phase (the planted fault in `tests/faults/ctrl_pair_rotation.patch`), the same bench reports 9 failures, because the learnt step comes out negative and every trim ends with cause step.
+
+The cases use the nominal parameters only. Lock times at the corners come from `--lock` with the parameter files that the model bench writes at each corner, and are reported by that bench.
