@@ -1,4 +1,3 @@
-"""Drivers around ctrl_tb: the APB bus, the plant on fb and the sampler words on q."""
 import json
 import os
 from dataclasses import replace

@@ -1,4 +1,3 @@
-"""Cases of the logic bench: ctrl in Icarus around the model."""
 import os
 import traceback
 
@@ -7,9 +6,9 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, STATUS, STEP, TRIM,
-                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, recorder, scaled_bands, signed6,
-                         spacing_error_s, status_fields, with_step, with_trim)
-from model import params
+                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, recorder, scaled_bands, spacing_error_s,
+                         status_fields, with_step, with_trim)
+from model import params, plant
 
 LOCK_LIMIT_US = 15.0
 SPACING_LIMIT_S = 2e-12
@@ -187,7 +186,6 @@ async def hold_release_collapsed(dut):
     await bench.start()
     await FallingEdge(dut.hold)
     # vctrl pulled to ground with fb leading, as a saturated dn pulse leaves it
-    from model import plant
     bench.plant = plant.Plant(p, seed=5, vctrl=0.0, c1=bench.plant.c1, phase_s=-4e-9)
     waited = await bench.wait_for(lambda b: b.locked() or b.state() == FAIL, LOCK_LIMIT_US)
     figures = {"lock_after_release_us": waited, "state": bench.state()}

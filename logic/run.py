@@ -1,4 +1,3 @@
-"""python3 -m logic.run [--lock PARAMS_JSON --rate 24|28|32] [--case NAME ...]"""
 import argparse
 import json
 import os

@@ -1,7 +1,3 @@
-"""Biased sclk zones of the code-density histogram, from the model.
-
-python3 -m logic.zones [--write rtl/ctrl_zones.svh]
-"""
 import argparse
 import math
 import sys

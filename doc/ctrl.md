@@ -130,7 +130,7 @@ A write of CTRL with soft_reset set ignores its other fields. It returns the seq
 
 ## Results
 
-The figures below come from one run of `python3 -m logic.run` on this RTL in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. The phase offsets of the trim cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual. The spacing row of the specification is judged on transistors in the phases bench.
+The figures below come from one run of `python3 -m logic.run` on this RTL in Icarus 13.0, against the model at nominal parameters. Lock times run from the start write to locked, read every 100 ns. They come from the model and measure no circuit. The phase offsets of the trim cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual. The spacing row of the specification is judged on transistors in the phases bench.
 
 | Case | Condition | Pass rule | Result |
 |---|---|---|---|
