@@ -1,29 +1,40 @@
-phbuf testbench: trim sweep, duty cycle, slew, power and input capacitance
+phbuf testbench: trim sweep, duty cycle, slew, power and input capacitance at the ring's levels
 .include header.spice
 .include ../../../cells/phbuf.spice
+.include ../../../cells/sampler.spice
+.include ../../../cells/sclkdrv.spice
 
-.param freq=2.4e9
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
-.param vcm={vdd-0.15}
+.param freq=3.2e9
+.param window={5/freq}
+.param start=3n
+.param slots=63
+.param stride=1
+.param vcm={vdd-0.44}
+.param swing=0.146
 
-* supplies
+* supplies, ideal at the pins of the block
 vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 vss vss 0 0
 
-* ring output stand-in: 300 mV single-ended sine pair behind 200 ohm
-vip sp 0 dc {vcm} ac 1 sin({vcm} 0.15 {freq} 0 0 0)
-vin sn 0 dc {vcm} ac 1 180 sin({vcm} -0.15 {freq} 0 0 0)
-rip sp inp 200
-rin sn inn 200
+* ring outputs at the ring's common mode and swing, each behind a copy of the ring's rppd load
+vip sp 0 dc {vcm} ac 1 sin({vcm} {swing} {freq} 0 0 0)
+vin sn 0 dc {vcm} ac 1 180 sin({vcm} {-swing} {freq} 0 0 0)
+xrip sp pa vss rppd w=4e-6 l=6e-6 m=1 b=0
+xrin sn na vss rppd w=4e-6 l=6e-6 m=1 b=0
+vap pa inp 0
+van na inn 0
 
-* static trim code from the logic
-vt0 u0 0 {vcore*b0}
-vt1 u1 0 {vcore*b1}
-vt2 u2 0 {vcore*b2}
-vt3 u3 0 {vcore*b3}
-vt4 u4 0 {vcore*b4}
-vt5 u5 0 {vcore*b5}
+* trim code from the logic: slot k holds code -31 + round(k*stride), 50 ps edges behind 200 ohm
+.func slot(t) {min(max(floor((t-start)/window), 0), slots-1)}
+.func bit(k, b) {floor((floor(max(k, 0)*stride+0.5)+33)/pow(2, b)) - 2*floor((floor(max(k, 0)*stride+0.5)+33)/pow(2, b+1))}
+.func level(t, b) {bit(slot(t)-1, b) + (bit(slot(t), b) - bit(slot(t)-1, b))*min(max((t-start-slot(t)*window)/50p, 0), 1)}
+bt0 u0 0 v={vcore*level(time, 0)}
+bt1 u1 0 v={vcore*level(time, 1)}
+bt2 u2 0 v={vcore*level(time, 2)}
+bt3 u3 0 v={vcore*level(time, 3)}
+bt4 u4 0 v={vcore*level(time, 4)}
+bt5 u5 0 v={vcore*level(time, 5)}
 rt0 u0 trim0 200
 rt1 u1 trim1 200
 rt2 u2 trim2 200
@@ -33,211 +44,181 @@ rt5 u5 trim5 200
 
 x1 inp inn trim0 trim1 trim2 trim3 trim4 trim5 out vdd vcore vss phbuf
 
-* sampler gate stand-in and repeater route
-xsampler 0 out 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-cload out 0 60f
+* sampler with its clock driver held, and the repeater route
+xsclk vss sclk_buf vcore vss sclkdrv
+xsampler out sclk_buf q vcore vss sampler
+cload out vss 60f
 
 .options method=trap
-.tran 1p 5.5n 0 1p
+.save v(inp) v(inn) v(out) v(vdd) v(vcore) i(vdd) i(vcore) i(vap) i(van)
 
 .control
+let fails = 0
 
-* input capacitance at the operating point, differential drive as from the ring
+* input capacitance at the operating point, driven in antiphase as from the ring
 op
-ac lin 1 2.4e9 2.4e9
-let yin = (v(sp) - v(inp)) / 200 / v(inp)
-let cin = imag(yin) / (2*pi*2.4e9) * 1e15
-set cin_inp_ff = "$&cin"
-let yinn = (v(sn) - v(inn)) / 200 / v(inn)
-let cinn = imag(yinn) / (2*pi*2.4e9) * 1e15
+ac lin 1 3.2e9 3.2e9
+let cinp = imag(i(vap)/v(inp))/(2*pi*3.2e9)*1e15
+let cinn = imag(i(van)/v(inn))/(2*pi*3.2e9)*1e15
+set cin_inp_ff = "$&cinp"
 set cin_inn_ff = "$&cinn"
 destroy all
 
-* every code at 2.4 GHz, then eleven codes at 3.2 GHz for range and monotonicity
-let codes = vector(63) - 31
-let delay24 = vector(63) * 0
-let duty24 = vector(63) * 0
-* compose reads a leading minus as subtraction, so the list is offset by 64
-compose codes32 values 33 40 48 56 63 64 65 72 80 88 95
-let codes32 = codes32 - 64
-let delay32 = vector(11) * 0
-let duty32 = vector(11) * 0
-let power24_mw = 0
-let power32_mw = 0
-let slew24 = 0
-let skew24_pct = 0
-let skew32_pct = 0
-let vdd_ma = 0
-let fails = 0
-
-let pass = 0
-while pass < 2
-  if pass eq 0
-    alterparam freq = 2.4e9
-    let ncode = 63
+* every code at 3.2 GHz, then codes -31, -15, 0, 16 and 31 at 2.8 and 2.4 GHz
+compose rates values 3.2e9 2.8e9 2.4e9
+let dutymin = vector(3)*0 + 100
+let duty_pct = 0
+let rise_fall_pct = 0
+let slew_mv_per_ps = 0
+let power_mw = 0
+let dutymax = vector(3)*0
+let delay = vector(63)*0
+let duty32 = vector(63)*0
+let run = 0
+while run < 3
+  let f = rates[run]
+  let period = 1/f
+  alterparam freq = $&f
+  if run eq 0
+    let nslot = 63
+    alterparam slots = 63
+    alterparam stride = 1
   else
-    alterparam freq = 3.2e9
-    let ncode = 11
+    let nslot = 5
+    alterparam slots = 5
+    alterparam stride = 15.5
   end
-  let k = 0
-  while k < ncode
-    if pass eq 0
-      let code = codes[k]
-    else
-      let code = codes32[k]
-    end
-    let c = code + 64
-    let bits = vector(6)
-    let bit = 0
-    while bit < 6
-      let bits[bit] = c - 2*floor(c/2)
-      let c = floor(c/2)
-      let bit = bit + 1
-    end
-    let x = bits[0]
-    alterparam b0 = $&x
-    let x = bits[1]
-    alterparam b1 = $&x
-    let x = bits[2]
-    alterparam b2 = $&x
-    let x = bits[3]
-    alterparam b3 = $&x
-    let x = bits[4]
-    alterparam b4 = $&x
-    let x = bits[5]
-    alterparam b5 = $&x
-    reset
-    run
+  reset
+  let tstop = 3e-9 + 5*period*nslot
+  tran 1p $&tstop 0 2p
+  let supply = v(vdd)[0]
+  let vmid = supply/2
+  let dif = v(inp) - v(inn)
 
-*   six cycles after 2.5 ns of settling
-    let supply = v(vdd)[0]
-    let vmid = supply/2
-    let v20 = 0.2*supply
-    let v80 = 0.8*supply
-    let dif = v(inp) - v(inn)
-    let sumr = 0
-    let sumf = 0
-    let sumh = 0
-    let sumtr = 0
-    let sumtf = 0
-    let n = 1
-    while n <= 6
-      let tir = -1
-      let tor = -1
-      let tif = -1
-      let tof = -1
-      let r20 = -1
-      let r80 = -1
-      let f20 = -1
-      let f80 = -1
-      meas tran tir when dif=0 rise=$&n td=2.5n > /dev/null
-      if n eq 1
-        let tir1 = tir
-      end
-      meas tran tor when v(out)=$&vmid rise=1 td=$&tir > /dev/null
-      meas tran tif when dif=0 fall=1 td=$&tir > /dev/null
-      meas tran tof when v(out)=$&vmid fall=1 td=$&tif > /dev/null
-      meas tran r20 when v(out)=$&v20 rise=1 td=$&tir > /dev/null
-      meas tran r80 when v(out)=$&v80 rise=1 td=$&tir > /dev/null
-      meas tran f80 when v(out)=$&v80 fall=1 td=$&tif > /dev/null
-      meas tran f20 when v(out)=$&v20 fall=1 td=$&tif > /dev/null
-      if tir < 0 | tor < 0 | tif < 0 | tof < 0 | r20 < 0 | r80 < 0 | f20 < 0 | f80 < 0
-        let fails = fails + 1
-      end
-      let sumr = sumr + tor - tir
-      let sumf = sumf + tof - tif
-      let sumh = sumh + tof - tor
-      let sumtr = sumtr + r80 - r20
-      let sumtf = sumtf + f20 - f80
-      let n = n + 1
+  let k = 0
+  while k < nslot
+*   the output edges measured here come from input crossings after the code change
+    let ts = 3e-9 + 5*period*k + 1.5*period
+    let tir = -1
+    let tif = -1
+    let tor = -1
+    let tof = -1
+    let tor2 = -1
+    let tof2 = -1
+    meas tran tir when dif=0 rise=1 td=$&ts > /dev/null
+    meas tran tif when dif=0 fall=1 td=$&tir > /dev/null
+    meas tran tor when v(out)=$&vmid rise=1 td=$&tir > /dev/null
+    meas tran tof when v(out)=$&vmid fall=1 td=$&tor > /dev/null
+    meas tran tor2 when v(out)=$&vmid rise=1 td=$&tof > /dev/null
+    meas tran tof2 when v(out)=$&vmid fall=1 td=$&tor2 > /dev/null
+    let duty = ((tof - tor) + (tof2 - tor2))/2/period*100
+    if tir < 0 | tif < 0 | tor < 0 | tof < 0 | tor2 < 0 | tof2 < 0
+      let fails = fails + 1
+      let duty = 0
     end
-    let rate = 5/(tir - tir1)
-    let tstart = tir1
-    let tend = tir
-    meas tran ivdd avg i(vdd) from=$&tstart to=$&tend > /dev/null
-    meas tran ivcore avg i(vcore) from=$&tstart to=$&tend > /dev/null
-    let delay = (sumr + sumf)/12*1e12
-    let duty = sumh/6*rate*100
-    if pass eq 0
-      let delay24[k] = delay
-      let duty24[k] = duty
-    else
-      let delay32[k] = delay
+    if duty < dutymin[run]
+      let dutymin[run] = duty
+    end
+    if duty > dutymax[run]
+      let dutymax[run] = duty
+    end
+    if run eq 0
       let duty32[k] = duty
-    end
-    if code eq 0
-      let power = -(ivdd*supply + ivcore*v(vcore)[0])*1e3
-      let skew = (sumr - sumf)/6*rate*100
-      if pass eq 0
-        let power24_mw = power
-        let skew24_pct = skew
-        let rise_slew = 0.6*supply/(sumtr/6)*1e-9
-        let fall_slew = 0.6*supply/(sumtf/6)*1e-9
-        let slew24 = rise_slew
-        if fall_slew < rise_slew
-          let slew24 = fall_slew
+      let rise = tor - tir
+      let fall = tof - tif
+      if fall < 0
+        let fall = fall + period
+      end
+      let skew = rise - fall
+      if skew > period/2
+        let skew = skew - period
+      end
+      if skew < -period/2
+        let skew = skew + period
+      end
+*     the delay can pass a whole period at the top codes, so unwrap it along the sweep
+      let d = (rise + fall)/2
+      if k > 0
+        if d < delay[k-1]*1e-12 - period/2
+          let d = d + period
         end
-        let vdd_ma = -ivdd*1e3
-      else
-        let power32_mw = power
-        let skew32_pct = skew
+      end
+      let delay[k] = d*1e12
+      if k eq 31
+        let rise_fall_pct = skew/period*100
+        let duty_pct = duty
+        let r20 = -1
+        let r80 = -1
+        let f80 = -1
+        let f20 = -1
+        meas tran r20 when v(out)=$&supply*0.2 rise=1 td=$&tir > /dev/null
+        meas tran r80 when v(out)=$&supply*0.8 rise=1 td=$&r20 > /dev/null
+        meas tran f80 when v(out)=$&supply*0.8 fall=1 td=$&r80 > /dev/null
+        meas tran f20 when v(out)=$&supply*0.2 fall=1 td=$&f80 > /dev/null
+        if r20 < 0 | r80 < 0 | f20 < 0 | f80 < 0
+          let fails = fails + 1
+        end
+        let slew_mv_per_ps = 0.6*supply/max(r80 - r20, f20 - f80)*1e-9
+        let t0 = tir
+        let t1 = tir + 2*period
+        meas tran ivdd avg i(vdd) from=$&t0 to=$&t1 > /dev/null
+        meas tran ivcore avg i(vcore) from=$&t0 to=$&t1 > /dev/null
+        let power_mw = -(ivdd*supply + ivcore*v(vcore)[0])*1e3
       end
     end
-    echo code $&code delay $&delay duty $&duty
-    destroy $curplot
     let k = k + 1
   end
-  let pass = pass + 1
+  destroy $curplot
+  let run = run + 1
 end
 
 * figures
-let delay_ps = delay24[31]
-let step24 = delay24[1,62] - delay24[0,61]
-let step_max_ps = vecmax(step24)
-let step_min_ps = vecmin(step24)
-let range_neg_ps = delay24[31] - delay24[0]
-let range_pos_ps = delay24[62] - delay24[31]
-let duty_pct = duty24[31]
-let duty_min_pct = vecmin(duty24)
-let duty_max_pct = vecmax(duty24)
-let step32 = delay32[1,10] - delay32[0,9]
-let monotonic_min_3g2_ps = vecmin(step32)
-let delay_3g2_ps = delay32[5]
-let range_neg_3g2_ps = delay32[5] - delay32[0]
-let range_pos_3g2_ps = delay32[10] - delay32[5]
-let duty_3g2_pct = duty32[5]
-let duty_min_3g2_pct = vecmin(duty32)
-let duty_max_3g2_pct = vecmax(duty32)
-let slew_mv_per_ps = slew24
-let power_mw = power24_mw
-let power_3g2_mw = power32_mw
-let rise_fall_pct = skew24_pct
-let rise_fall_3g2_pct = skew32_pct
+let step = delay[1,62] - delay[0,61]
+let step_max_ps = vecmax(step)
+let step_min_ps = vecmin(step)
+let delay_ps = delay[31]
+let range_neg_ps = delay[31] - delay[0]
+let range_pos_ps = delay[62] - delay[31]
+let trim_range_ps = min(range_neg_ps, range_pos_ps)
+let duty_min_pct = vecmin(dutymin)
+let duty_max_pct = vecmax(dutymax)
+let duty_min_3g2_pct = dutymin[0]
+let duty_max_3g2_pct = dutymax[0]
+let duty_min_2g8_pct = dutymin[1]
+let duty_max_2g8_pct = dutymax[1]
+let duty_min_2g4_pct = dutymin[2]
+let duty_max_2g4_pct = dutymax[2]
 let meas_fails = fails
 
+let code = 0
+while code < 63
+  let c = code - 31
+  let dl = delay[code]
+  let dt = duty32[code]
+  echo code $&c delay $&dl duty $&dt
+  let code = code + 1
+end
 echo delay_ps = $&delay_ps
 echo step_max_ps = $&step_max_ps
 echo step_min_ps = $&step_min_ps
 echo range_neg_ps = $&range_neg_ps
 echo range_pos_ps = $&range_pos_ps
+echo trim_range_ps = $&trim_range_ps
 echo duty_pct = $&duty_pct
-echo duty_min_pct = $&duty_min_pct
-echo duty_max_pct = $&duty_max_pct
 echo rise_fall_pct = $&rise_fall_pct
-echo slew_mv_per_ps = $&slew_mv_per_ps
-echo power_mw = $&power_mw
-echo vdd_ma = $&vdd_ma
-echo delay_3g2_ps = $&delay_3g2_ps
-echo monotonic_min_3g2_ps = $&monotonic_min_3g2_ps
-echo range_neg_3g2_ps = $&range_neg_3g2_ps
-echo range_pos_3g2_ps = $&range_pos_3g2_ps
-echo duty_3g2_pct = $&duty_3g2_pct
 echo duty_min_3g2_pct = $&duty_min_3g2_pct
 echo duty_max_3g2_pct = $&duty_max_3g2_pct
-echo rise_fall_3g2_pct = $&rise_fall_3g2_pct
-echo power_3g2_mw = $&power_3g2_mw
+echo duty_min_2g8_pct = $&duty_min_2g8_pct
+echo duty_max_2g8_pct = $&duty_max_2g8_pct
+echo duty_min_2g4_pct = $&duty_min_2g4_pct
+echo duty_max_2g4_pct = $&duty_max_2g4_pct
+echo duty_min_pct = $&duty_min_pct
+echo duty_max_pct = $&duty_max_pct
+echo slew_mv_per_ps = $&slew_mv_per_ps
+echo power_mw = $&power_mw
 echo cin_inp_ff = $cin_inp_ff
 echo cin_inn_ff = $cin_inn_ff
 echo meas_fails = $&meas_fails
+rusage totcputime
 .endc
 .end
