@@ -23,11 +23,12 @@ xv2i vctrl iref ipump itune ilatch vcore 0 v2i
 xpump ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xring itune ilatch band0 band1 band2 ip in qp qn vdd vcore 0 ring
 
-* divider inputs, their dummy and phase buffers stand in as 45 fF each
-cip ip 0 45f
-cin in 0 45f
-cqp qp 0 45f
-cqn qn 0 45f
+* the divider input, its dummy and two phase buffers stand in as 55 fF, which matches
+* band 7 with the real loads at tt
+cip ip 0 55f
+cin in 0 55f
+cqp qp 0 55f
+cqn qn 0 55f
 
 * the balanced operating point is metastable, so ip starts 50 mV off it
 .ic v(ip)=1.15
@@ -42,7 +43,7 @@ let vlist[3] = 0
 let freq = vector(32)*0
 let failed = 0
 
-* 5 cycles after 1.5 ns of start-up, down to 0.9 GHz, 4 ps steps (55 a cycle at 4.5 GHz)
+* 5 cycles after 1.5 ns of start-up, down to 0.9 GHz, 3 ps steps (50 a cycle at 6.7 GHz)
 foreach code 0 1 2 3 4 5 6 7
   foreach point 0 1 2 3
     let skip = ($point eq 3) and ($code gt 0) and ($code lt 7)
@@ -51,7 +52,7 @@ foreach code 0 1 2 3 4 5 6 7
       alterparam band = $code
       alterparam vtune = $&vnow
       reset
-      tran 4p 7n
+      tran 3p 7n
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(ip)=v(in) rise=1 td=1.5n > /dev/null

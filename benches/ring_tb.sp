@@ -23,11 +23,12 @@ xv2i vctrl iref ipump itune ilatch vcore 0 v2i
 xpump ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xring itune ilatch band0 band1 band2 ip in qp qn vdd vcore 0 ring
 
-* divider inputs, their dummy and phase buffers stand in as 45 fF each
-cip ip 0 45f
-cin in 0 45f
-cqp qp 0 45f
-cqn qn 0 45f
+* the divider input, its dummy and two phase buffers stand in as 55 fF, which matches
+* band 7 with the real loads at tt
+cip ip 0 55f
+cin in 0 55f
+cqp qp 0 55f
+cqn qn 0 55f
 
 * the balanced operating point is metastable, so ip starts 50 mV off it
 .ic v(ip)=1.15

@@ -84,8 +84,9 @@ def test_schedule_starts_a_high_band_sooner_and_scales():
 def test_schedule_start_settle_and_holds():
     holds = (2e-9,) * 4 + (1e-9,) * 4
     windows = osc.schedule([(0, 0.36), (5, 0.36)], settle=0.5e-9, holds=holds)
-    assert windows[0] == pytest.approx((0, 0.36, 2.5e-9, 4e-9))
-    assert windows[1] == pytest.approx((5, 0.36, 4.5e-9, 5e-9))
+    first_end = osc.START + 1.5e-9
+    assert windows[0] == pytest.approx((0, 0.36, osc.START, first_end))
+    assert windows[1] == pytest.approx((5, 0.36, first_end + 0.5e-9, first_end + 1e-9))
 
 
 def test_schedule_rejects_bad_points():
@@ -120,17 +121,18 @@ def test_groups_hold_one_vctrl_and_split_the_bands():
 
 
 def test_timing_scales_a_fast_corner_and_keeps_the_slow_one():
-    scale, (lower, upper) = osc.timing(osc.SLOW_TOP, 7)
+    scale, steps = osc.timing(osc.SLOW_TOP, 7)
     assert scale == 1.0
-    assert upper == pytest.approx(1 / (osc.STEPS_PER_CYCLE * osc.SLOW_TOP))
-    assert lower == osc.LONGEST_STEP
-    scale, (lower, upper) = osc.timing(2 * osc.SLOW_TOP, 7)
+    assert steps[7] == pytest.approx(1 / (osc.STEPS_PER_CYCLE * osc.SLOW_TOP))
+    assert steps[0] == osc.LONGEST_STEP
+    scale, steps = osc.timing(2 * osc.SLOW_TOP, 7)
     assert scale == pytest.approx(osc.MARGIN / 2)
-    assert upper == pytest.approx(1 / (osc.STEPS_PER_CYCLE * 2 * osc.SLOW_TOP))
-    assert lower > upper
+    assert steps[7] == pytest.approx(1 / (osc.STEPS_PER_CYCLE * 2 * osc.SLOW_TOP))
+    assert steps[3] == pytest.approx(steps[7] * osc.BAND_RATIO ** 4)
+    assert list(steps) == sorted(steps, reverse=True)
     # the same speed seen in a lower band gives the same timing
     lower_band = osc.timing(2 * osc.SLOW_TOP / osc.BAND_RATIO ** 3, 4)
     assert lower_band[0] == pytest.approx(scale)
-    assert lower_band[1] == pytest.approx((lower, upper))
+    assert lower_band[1] == pytest.approx(steps)
     with pytest.raises(MeasureError):
         osc.timing(math.nan, 7)

@@ -21,15 +21,16 @@ FIRST_STEP = 3.5e-12
 SLOW_TOP = 3.9e9
 BAND_RATIO = 1.115
 MARGIN = 1.15
+SLOWER = 1.2
 # the ring starts from rest at the first band of a run, and a high band starts sooner
-START = 2.5e-9
-START_PER_BAND = 0.15e-9
+START = 3.0e-9
+START_PER_BAND = 0.1e-9
 SETTLE = 0.4e-9
-# four and a half periods of the slowest case a band can reach, because a band step takes
-# about three periods to settle within 0.05%
-HOLDS = (3.1e-9, 2.6e-9, 2.3e-9, 2.1e-9, 1.86e-9, 1.67e-9, 1.5e-9, 1.35e-9)
+# five periods of the slowest case a band can reach: a band step takes effect about 0.15 ns
+# after its edge and then moves the period by about 2%, 0.3% and 0.06% in the next three
+HOLDS = (3.45e-9, 2.87e-9, 2.58e-9, 2.31e-9, 2.07e-9, 1.86e-9, 1.67e-9, 1.5e-9)
 # the last two periods of a hold must agree this well
-SETTLED = 0.002
+SETTLED = 0.003
 # differential swing below which a ring counts as stopped
 LEAST_SWING = 0.1
 EDGE = 100e-12
@@ -202,17 +203,17 @@ def groups(bands, shares, vcore, extra=(), heated=()):
 
 
 def timing(top, band):
-    """Time scale and the longest step of the later runs, from the highest frequency of the first.
-
-    top is that frequency and band the band it was measured in.
+    """Time scale of the later runs and their longest step for each highest band, from the
+    highest frequency of the first run, top, measured in band.
     """
     if not (math.isfinite(top) and top > 0):
         raise measure.MeasureError("the first run gave no frequency to scale the others by")
     expected = SLOW_TOP * BAND_RATIO ** (band - 7)
     scale = min(1.0, MARGIN * expected / top)
-    upper = min(LONGEST_STEP, 1.0 / (STEPS_PER_CYCLE * top * BAND_RATIO ** (7 - band)))
-    lower = min(LONGEST_STEP, upper * BAND_RATIO ** 4)
-    return scale, (lower, upper)
+    highest = top * BAND_RATIO ** (7 - band)
+    steps = tuple(min(LONGEST_STEP, 1.0 / (STEPS_PER_CYCLE * highest * BAND_RATIO ** (high - 7)))
+                  for high in BANDS)
+    return scale, steps
 
 
 def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1.0):
@@ -229,12 +230,9 @@ def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1
     total = spice.Run(log="", cpu_seconds=0.0, timepoints=0, wall_seconds=0.0)
     scale, steps = 1.0, None
     for name, temperature, points in runs:
-        # vctrl = 0 and the other temperature run slower than the band sweep, so they keep the slow timing
-        windows = schedule(points, scale if name.endswith(("_upper", "_lower")) else 1.0)
-        if steps is None:
-            step = FIRST_STEP
-        else:
-            step = steps[1] if max(band for band, _ in points) >= 4 else steps[0]
+        # vctrl = 0 and the other temperature run slower than the band sweep
+        windows = schedule(points, scale if name.endswith(("_upper", "_lower")) else min(1.0, SLOWER * scale))
+        step = FIRST_STEP if steps is None else steps[max(band for band, _ in points)]
         folder = Path(setting.folder) / name
         result = spice.run(deck(setting, windows, temperature, step * step_scale), folder, "osc")
         total.cpu_seconds += result.cpu_seconds
