@@ -282,7 +282,7 @@ module ctrl (
         error2 = $signed({3'b000, pair2}) - quarter;
         error3 = $signed({3'b000, pair3}) - quarter;
 
-        // edge times against c0; a positive late means the phase comes late
+        // edge times against c0, and a positive late for a phase that comes late
         edge1 = 24'(error0);
         edge2 = edge1 + 24'(error1);
         edge3 = edge2 + 24'(error2);
@@ -653,8 +653,8 @@ module ctrl (
                         state <= ST_SCLK;
                     end
 
-                // sclk against ref over 2^17 ref cycles; the count has stopped
-                // moving eight cycles after the gate closes
+                // sclk against ref over 2^17 ref cycles, read eight cycles after
+                // the gate closes, when the count has stopped moving
                 ST_SCLK: begin
                     timer <= timer + 1'b1;
                     gate <= (timer < SCLK_WINDOW);
