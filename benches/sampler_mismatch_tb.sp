@@ -78,119 +78,128 @@ tran 0.5p 1.6n 0 1p
 let vh = v(vcore_s)[0]/2
 let tclk = -1
 meas tran tclk when v(clk0)=$&vh rise=1
-if tclk lt 0
+set run = $curplot
+setplot const
+let base = {$run}.tclk - tfirst
+destroy all
+if base lt 0
   echo "error: no clk edge"
   quit 1
 end
-let base = tclk - tfirst
-destroy all
 
-let aprise = vector(4)
-let apfall = vector(4)
+* the four samplers are bisected at once, each on its own d edge; results are kept
+* in the constants plot, because every run's plot is destroyed
 foreach pol 0 1
   alterparam dpol = $pol
-  let lo = vector(4)
-  let hi = vector(4)
-  let blo = vector(4)
-  let lo = lo*0 + base - 80e-12
-  let hi = hi*0 + base + 60e-12
-
-  * all four samplers are bisected at once, each on its own d edge
+  foreach i 0 1 2 3
+    let lo{$i} = base - 30e-12
+    let hi{$i} = base + 110e-12
+  end
   let step = 0
+  let broken = 0
   while step lt 14
-    let off = (lo + hi)/2
-    if step = 0
-      let off = lo
+    foreach i 0 1 2 3
+      let off{$i} = (lo{$i} + hi{$i})/2
+      if step eq 0
+        let off{$i} = lo{$i}
+      end
+      if step eq 1
+        let off{$i} = hi{$i}
+      end
+      let o = off{$i}
+      alterparam off{$i} = $&o
     end
-    if step = 1
-      let off = hi
-    end
-    let o0 = off[0]
-    let o1 = off[1]
-    let o2 = off[2]
-    let o3 = off[3]
-    alterparam off0 = $&o0
-    alterparam off1 = $&o1
-    alterparam off2 = $&o2
-    alterparam off3 = $&o3
     reset
     tran 0.5p $tstop 0 1p
     let vh = v(vcore_s)[0]/2
-    let bits = vector(4)
     foreach i 0 1 2 3
-      let qval = -1
-      meas tran qval find v(x$i.qm) at=$tread
-      if qval lt -0.1
+      let q{$i} = -1
+      meas tran q{$i} find v(x{$i}.qm) at=$tread
+    end
+    set run = $curplot
+    setplot const
+    let vhalf = {$run}.vh
+    foreach i 0 1 2 3
+      let qv = {$run}.q{$i}
+      if qv lt -0.1
         echo "error: latch of sampler $i not read"
         set failed = 1
       end
-      let bits[$i] = qval gt vh
-    end
-    destroy all
-    if step = 0
-      let blo = bits
-    end
-    if step = 1
-      if vecmin(abs(bits - blo)) lt 1
-        echo "error: a sampler does not change over the bracket (polarity $pol)"
-        set failed = 1
-        break
+      let bit = qv gt vhalf
+      if step eq 0
+        let first{$i} = bit
+      end
+      if step eq 1
+        if bit eq first{$i}
+          echo "error: sampler $i does not change over the bracket (polarity $pol)"
+          set failed = 1
+          let broken = 1
+        end
+      end
+      if step gt 1
+        if bit eq first{$i}
+          let lo{$i} = off{$i}
+        else
+          let hi{$i} = off{$i}
+        end
       end
     end
-    if step gt 1
-      let same = bits eq blo
-      let lo = same*off + (1 - same)*lo
-      let hi = same*hi + (1 - same)*off
+    destroy all
+    if broken gt 0
+      break
     end
     let step = step + 1
   end
 
   * final run at the midpoints: edge times at the pins
-  let off = (lo + hi)/2
-  let o0 = off[0]
-  let o1 = off[1]
-  let o2 = off[2]
-  let o3 = off[3]
-  alterparam off0 = $&o0
-  alterparam off1 = $&o1
-  alterparam off2 = $&o2
-  alterparam off3 = $&o3
+  foreach i 0 1 2 3
+    let o = (lo{$i} + hi{$i})/2
+    alterparam off{$i} = $&o
+  end
   reset
   tran 0.5p $tstop 0 1p
   let vh = v(vcore_s)[0]/2
   let dh = v(vdd_ref)[0]/2
   foreach i 0 1 2 3
-    let tclk = -1
-    let tdata = -1
-    meas tran tclk when v(clk$i)=$&vh rise=1
+    let tc{$i} = -1
+    let td{$i} = -1
+    meas tran tc{$i} when v(clk{$i})=$&vh rise=1
     if $pol = 0
-      meas tran tdata when v(d$i)=$&dh rise=3
+      meas tran td{$i} when v(d{$i})=$&dh rise=3
     else
-      meas tran tdata when v(d$i)=$&dh fall=3
+      meas tran td{$i} when v(d{$i})=$&dh fall=3
     end
+  end
+  set run = $curplot
+  setplot const
+  foreach i 0 1 2 3
+    let tclk = {$run}.tc{$i}
+    let tdata = {$run}.td{$i}
     if tclk lt 0 or tdata lt 0
       echo "error: edges of sampler $i not found (polarity $pol)"
       set failed = 1
     end
-    if $pol = 0
-      let aprise[$i] = (tdata - tclk)*1e12
-    else
-      let apfall[$i] = (tdata - tclk)*1e12
-    end
+    let ap{$pol}{$i} = (tdata - tclk)*1e12
   end
   destroy all
 end
 
+let aprise = vector(4)*0
+let apfall = vector(4)*0
 foreach i 0 1 2 3
-  let r = aprise[$i]
-  let f = apfall[$i]
+  let r = ap0{$i}
+  let f = ap1{$i}
+  let aprise[$i] = r
+  let apfall[$i] = f
   echo "aperture_rise_ps_$i = $&r"
   echo "aperture_fall_ps_$i = $&f"
 end
 
 * spread among the four: sample standard deviation and largest difference
-let rise_rms = sqrt(sum((aprise - mean(aprise))^2)/3)
-let fall_rms = sqrt(sum((apfall - mean(apfall))^2)/3)
+let drise = aprise - mean(aprise)
+let dfall = apfall - mean(apfall)
+let rise_rms = sqrt(mean(drise*drise)*4/3)
+let fall_rms = sqrt(mean(dfall*dfall)*4/3)
 let rise_spread = vecmax(aprise) - vecmin(aprise)
 let fall_spread = vecmax(apfall) - vecmin(apfall)
 let rise_fall = mean(aprise) - mean(apfall)

@@ -93,8 +93,8 @@ if tclk lt 0
   echo "error: no clk edge"
   quit 1
 end
-let lo = tclk - tfirst - 80e-12
-let hi = tclk - tfirst + 60e-12
+let lo = tclk - tfirst - 30e-12
+let hi = tclk - tfirst + 110e-12
 set lo0 = "$&lo"
 set hi0 = "$&hi"
 
@@ -230,13 +230,17 @@ foreach pol 0 1
     let sad = abs(v(x0.setb) - v(x0.rstb))
     let tclk = -1
     let tdec = -1
+    let tcut = -1
     meas tran tclk when v(clk0)=$&vh rise=1
     meas tran tdec when sad=$&vh rise=1
-    if tclk lt 0 or tdec lt 0
+    meas tran tcut when v(x0.ckdb)=$&vh fall=1
+    if tclk lt 0 or tdec lt 0 or tcut lt 0
       echo "error: no decision at delta $delta (polarity $pol)"
       set failed = 1
     end
     let dec = (tdec - tclk)*1e12
+    let cut = (tcut - tclk)*1e12
+    set cut = "$&cut"
     echo "decision $pol $delta $&dec"
     if $pol = 0
       if $delta = 0.01e-12
@@ -589,8 +593,12 @@ let cineval = cin[0]
 let cinhigh = cin[1]
 let cinlow = cin[2]
 
-* time-weighted load over one sclk period: hold while clk is high, track while it is low
-let cinmean = (cinhigh*tsclk/2 + cinlow*tsclk/2)/tsclk
+* time-weighted load over one sclk period, with the evaluation window from the aperture runs
+let teval = 1e-9
+if $?cut
+  let teval = $cut*1e-12
+end
+let cinmean = (cineval*teval + cinhigh*(tsclk/2 - teval) + cinlow*tsclk/2)/tsclk
 
 * figures that were found are printed even when another part failed; the exit status tells
 if $?ap_rise
@@ -601,6 +609,7 @@ if $?ap_rise
   echo "decision_ps_at_0p1ps = $dec01"
   echo "decision_ps_at_1ps = $dec1"
   echo "decision_ps_at_10ps = $dec10"
+  echo "evaluation_end_ps = $cut"
   let tau = ($dec001 - $dec01)/ln(10)
   echo "tau_ps = $&tau"
   let thold = (tsclk/2)*1e12
