@@ -29,17 +29,17 @@ L(f)     = S_phi(f) / 2
 
 The white part uses the rms of the effective ISF and the flicker part its DC value. For a sinusoidal ISF of amplitude H and a constant white noise S on every node this gives L(f) = H² S / (2 pi f)², which the tests check.
 
-The nodes are taken as independent sources. The tail current of a stage leaves one output and the other in turn, so its flicker reaches the frequency through the pair's switching, which the node-by-node DC value averages out. The tail devices are copies of the V-to-I converter's itune and ilatch diodes at 16 and 14 times their area, so their own flicker referred to the bias lines is at least 9 dB below that of the converter, which the model adds through Kvco. The DC value of the ISF is a small difference of large steps and is the least certain figure. On the ring before its band redesign (tt, n = 28) it moved from -0.0002 to -0.0013 rad/fC between 3 ps and 4 ps steps, while L(1 MHz) moved by 0.15 dB. Between 3 ps and 3.5 ps steps on the present ring (tt, all three rates) L(1 MHz) moved by less than 0.03 dB.
+The nodes are taken as independent sources, and the currents of different devices into one node are summed before the square root. The flicker of the tail devices reaches the frequency through the pairs' switching, with the input-pair and latch tails on windows a quarter cycle apart, and this form of the DC value largely cancels it, so it is under-counted. The input-pair tails are copies of the V-to-I converter's itune diode at 16 times its area, so their own flicker referred to the itune line is a sixteenth of the diode's alone, and the model already adds the whole line's noise through Kvco. The DC value of the ISF is a small difference of large steps and is the least certain figure. On the ring before its band redesign (tt, n = 28) it moved from -0.0002 to -0.0013 rad/fC between 3 ps and 4 ps steps, while L(1 MHz) moved by 0.15 dB. Between 3 ps and 3.5 ps steps on the present ring (tt, all three rates) L(1 MHz) moved by less than 0.03 dB.
 
 ## Pump and V-to-I converter
 
 The pump is simulated with up and dn at vcore and upb and dnb at 0 V, as the detector holds them during its reset, hold low, and vctrl held at vmid by a source. Its iref comes from the V-to-I converter, fed with 50 uA through 1 MOhm. pump_a2_per_hz is the noise of the current in the vctrl source with both sources on. Both sources are on only for the detector's reset time in every reference period, so the model must weight this figure by that share.
 
-The V-to-I converter is simulated at vmid with the ring's tails as its load. vctrl_v2_per_hz is the noise of the itune line divided by the squared gain from vctrl to itune at each frequency, which is the input-referred output of .noise. The noise of the ilatch line is not included.
+The V-to-I converter is simulated at vmid with the ring's tails as its load. vctrl_v2_per_hz is the noise of the itune line divided by the squared gain from vctrl to itune at each frequency, which is the input-referred output of .noise. The noise of the ilatch line is not included. It moves the frequency against itune, and part of it (the reference mirror that feeds both lines) is common to the two.
 
 ## Results
 
-Runs of `python3 -m wimquad.noise --corner CORNER --netlists DIR`, with DIR holding the netlists of the cells as committed at 50b8aeb, so schematic and no layout. At tt and slow the lock points were given with `--operating` from an earlier frequency run of the same module on the same netlists; at fast the module chose them. The frequency run picks the band whose vmid frequency is nearest the rate and interpolates vctrl on three points of its curve, so the ring runs up to 0.7% off the rate.
+Runs of `python3 -m wimquad.noise --corner CORNER --netlists DIR`, with DIR holding the netlists of the cells as committed at 50b8aeb, so schematic and no layout. At tt and slow the lock points were given with `--operating` from an earlier frequency run of the same module on the same netlists; at fast the module chose them. The frequency run picks the band whose vmid frequency is nearest the rate and interpolates vctrl on three points of its curve. It uses a stand-in of 21 fF, so at fast, where the fitted stand-in is 24 fF, the kick runs went 1.2 to 1.4% below the rate, and elsewhere within 0.7% of it. L(1 MHz) moves by about 0.1 dB for 1% of frequency.
 
 | Corner | n | Band | vctrl (V) | Ring (GHz) | L(1 MHz) (dBc/Hz) | L(10 MHz) (dBc/Hz) | Double-kick departure |
 |---|---|---|---|---|---|---|---|
@@ -49,18 +49,20 @@ Runs of `python3 -m wimquad.noise --corner CORNER --netlists DIR`, with DIR hold
 | slow | 24 | 3 | 0.568 | 2.401 | -83.5 | -103.5 | 0.014 |
 | slow | 28 | 4 | 0.687 | 2.802 | -82.6 | -102.6 | 0.010 |
 | slow | 32 | 6 | 0.481 | 3.202 | -82.5 | -102.5 | 0.013 |
-FAST_ROWS
+| fast | 24 | 0 | 0.441 | 2.410 | -84.9 | -104.9 | 0.052 |
+| fast | 28 | 0 | 0.748 | 2.765 | -83.0 | -103.0 | -0.011 |
+| fast | 32 | 1 | 0.769 | 3.156 | -81.9 | -101.9 | 0.014 |
 
-L(f) falls at 20 dB a decade over the whole range from 1 kHz to 100 MHz in every case, because the DC value of the ISF is below 3% of its rms.
+L(f) falls at 20 dB a decade from 100 MHz down to the low kHz in every case, because the DC value of the ISF is below 3% of its rms. The flicker part lifts L(1 kHz) by at most 4.3 dB above that line (slow, n = 32).
 
 | Corner | Pump at 1 MHz (pA/sqrt(Hz)) | V-to-I at 1 MHz (uV/sqrt(Hz) on vctrl) | Stand-in (fF) | Stand-in error (%) | CPU (s) |
 |---|---|---|---|---|---|
 | tt | 15.8 | 0.487 | 22.0 | -0.01 | 186 |
 | slow | 16.0 | 0.559 | 20.1 | -0.01 | 225 |
-FAST_SUMMARY
+| fast | 15.5 | 0.420 | 24.0 | -0.00 | 246 |
 
-The CPU column is the sum of the ngspice analysis times of one corner's runs: the stand-in fit, three kick transients, three frozen-point decks, pump and V-to-I. The runs went one at a time on a machine shared with other simulations (load average 11 to 13 on 8 cores), where a kick transient step costs about 4 ms against about 3 ms on a quiet machine. The frequency run for the lock points is not included and took 60 to 80 s a corner.
+The CPU column is the sum of the ngspice analysis times of one corner's runs: the stand-in fit, three kick transients, three frozen-point decks, pump and V-to-I. The runs went one at a time on a machine shared with other simulations (load average 11 to 13 on 8 cores), where a kick transient step cost 3.6 to 5.6 ms against about 3 ms on a quieter machine. The budget of 4 CPU minutes a corner was met at tt and slow and missed by 6 s at fast. The frequency run for the lock points is not included and took 60 to 80 s a corner.
 
 ## V-to-I noise against the ring
 
-Referred through Kvco, the V-to-I converter's noise is about 14 dB above the ring's own L(f) at every corner, so it sets the oscillator's noise. The note "V-to-I converter noise above the ring's own" gives the figures and the cause. It is open.
+Referred through Kvco, the V-to-I converter's noise is 14 to 16 dB above the ring's own L(f) at every corner and rate, so it sets the oscillator's noise. The note "V-to-I converter noise above the ring's own" gives the figures and the cause. It is open.

@@ -1,8 +1,20 @@
 # V-to-I converter noise above the ring's own
 
-The noise of the V-to-I converter, referred to vctrl, sets the oscillator's phase noise, and the ring's own devices come second. At tt the converter gives 0.49 uV/sqrt(Hz) on vctrl at 1 MHz, with flicker rising to 11.5 uV/sqrt(Hz) at 1 kHz. Through the Kvco of the bands in use this is the L(f) below, against the ring's own L(1 MHz) of -84 to -82 dBc/Hz. All figures come from the runs of `python3 -m wimquad.noise` listed in the note on the noise sources (schematic), and L here is Kvco² S_v / (2 f²), with Kvco from the same module's frequency run between 0.35 and 0.65 vcore.
+The noise of the V-to-I converter, referred to vctrl, sets the oscillator's phase noise, and the ring's own devices come second. At tt the converter gives 0.49 uV/sqrt(Hz) on vctrl at 1 MHz, with flicker rising to 11.5 uV/sqrt(Hz) at 1 kHz. Through the Kvco of the bands in use this is 14 to 16 dB above the ring's own L(f) at every corner and rate. All figures come from the runs of `python3 -m wimquad.noise` listed in the note on the noise sources (schematic), and L here is Kvco² S_v / (2 f²), with Kvco from the same module's frequency run between 0.35 and 0.65 vcore.
 
-V_TABLE
+| Corner | n | Band | Kvco (GHz/V) | V-to-I L(1 MHz) (dBc/Hz) | Ring L(1 MHz) (dBc/Hz) | Difference (dB) |
+|---|---|---|---|---|---|---|
+| tt | 24 | 1 | 0.94 | -69.8 | -83.9 | 14.1 |
+| tt | 28 | 3 | 1.19 | -67.7 | -82.9 | 15.1 |
+| tt | 32 | 4 | 1.32 | -66.9 | -82.0 | 15.1 |
+| slow | 24 | 3 | 0.87 | -69.3 | -83.5 | 14.2 |
+| slow | 28 | 4 | 0.95 | -68.5 | -82.6 | 14.1 |
+| slow | 32 | 6 | 1.06 | -67.6 | -82.5 | 15.0 |
+| fast | 24 | 0 | 1.19 | -69.1 | -84.9 | 15.8 |
+| fast | 28 | 0 | 1.19 | -69.1 | -83.0 | 14.0 |
+| fast | 32 | 1 | 1.36 | -67.9 | -81.9 | 14.0 |
+
+The converter's noise on vctrl at 1 MHz is 0.49 uV/sqrt(Hz) at tt, 0.56 at slow and 0.42 at fast.
 
 ## Cause
 
@@ -10,7 +22,7 @@ The gain from vctrl to the itune line is only 0.031 V/V. The tuning current is 0
 
 ## Effect on jitter
 
-With a loop bandwidth of 3 MHz taken as a brick wall, the VCO-side noise above it integrates to about 0.3 rad rms from 3 to 50 MHz, which is roughly 20 ps rms at 2.4 GHz, against the specification's 8 ps. This is a hand estimate. The model's jitter figure, which takes these sources with the loop's real response, is the one to judge by.
+With a loop bandwidth of 3 MHz taken as a brick wall, the converter's term alone gives 16 to 19 ps rms from 3 to 50 MHz over the nine cases above, against the specification's 8 ps. This is a hand estimate. The model's jitter figure, which takes these sources with the loop's real response, is the one to judge by.
 
 ## Status
 
