@@ -147,6 +147,6 @@ The figures below come from one run of `python3 -m logic.run` on this RTL in Ica
 | step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 124 counts |
 | bad_writes | the refused writes listed above, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 13 checks met |
 
-The run took 493 CPU seconds. The three cold starts with trim take about 37 CPU seconds each, and trim_14ps, the longest case, about 90. With the pair bits of the histogram rotated by one phase (the planted fault in `tests/faults/ctrl_pair_rotation.patch`), the same bench reports 9 failures, because the learnt step comes out negative and every trim ends with cause step.
+The run took 511 CPU seconds, and an earlier run of the same cases 493. The three cold starts with trim take about 37 CPU seconds each, and trim_14ps, the longest case, about 90. With the pair bits of the histogram rotated by one phase (the planted fault in `tests/faults/ctrl_pair_rotation.patch`), the same bench reports 9 failures, because the learnt step comes out negative and every trim ends with cause step.
 
 The cases use the nominal parameters only. Lock times at the corners come from `--lock` with the parameter files that the model bench writes at each corner, and are reported by that bench.
