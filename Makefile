@@ -16,7 +16,7 @@ setup:
 	@for tool in ngspice xschem; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 
 test: setup
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests logic
 
 # the typical oscillator and loop with their figures, then the plots
 loop: setup netlists
