@@ -17,12 +17,50 @@ Every deck uses the kit's models at the corner and the project's cells. Clocks a
 
 The tuning deck and its settling times are explained in the note on the lean tuning deck. Every point inside the usable vctrl must oscillate and every curve must rise with vctrl, or the fit raises.
 
-The switch inputs of the pump runs sit at the levels where the detector's outputs rest in the pfd run (both rails within a few µV at every corner). up_a and dn_a are the whole current with the switch on, so they include the leakage, which is four orders of magnitude smaller.
+The switch inputs of the pump runs sit at the levels where the detector's outputs rest in the pfd run (within 10 µV of the rails at every corner). up_a and dn_a are the whole current with the switch on, so they include the leakage, which is five orders of magnitude smaller.
 
-For the divider, each stage is taken to answer the last crossing of its input before its own edge. The CML stages and the counter's input stage answer crossings in either direction, which holds while each is faster than half of its input period. The counter's flip-flops change state on the rising edge of their clock (`xdivn.clk`), so that stage answers rising edges only and may take up to a whole input period. The fit reads that internal node and presets the counter's input stage and count with `.ic`, as the loop decks do. The first fb edge comes about 4 ns into the run, while the ring is still settling. At tt and N = 24 on the cells of commit 73e86e3, the second edge (10 ns later) was 3.4 ps shorter than the first, which the run accepts for its cost. delay_s is the longest delay over the rates run, and `by_rate` holds each rate's band, vctrl, delay and stage delays.
+For the divider, each stage is taken to answer the last crossing of its input before its own edge. The CML stages and the counter's input stage answer crossings in either direction, which holds while each is faster than half of its input period. The counter's flip-flops change state on the rising edge of their clock (`xdivn.clk`), so that stage answers rising edges only and may take up to a whole input period. The fit reads that internal node and presets the counter's input stage and count with `.ic`, as the loop decks do. The first fb edge comes 3.2 to 4.6 ns into the run, while the ring is still settling, and the run stops at 6.5 ns. At tt and N = 24 on the cells of commit 73e86e3, the second edge (10 ns later) was 3.4 ps shorter than the first, which the run accepts for its cost. delay_s is the longest delay over the rates run, and `by_rate` holds each rate's band, vctrl, delay and stage delays.
 
 CPU seconds are the user and system time of each ngspice process, taken in the worker process that waited for it. The budget is 8 CPU minutes for all eight bands and three rates, and 3 CPU minutes for one band and one rate.
 
 ## Results
 
-RESULTS
+The table gives the figures of `python3 -m wimquad.fit` run by hand at each corner on netlists made from the schematics of commit aeafc67 (`--cells`). Every figure comes from the schematic, since no layout is drawn yet. The tuning figures are read at 0.3 and 0.7 vcore, and Kvco over f is the slope between those points divided by the frequency at vmid.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band 0 at 0.3 and 0.7 vcore (GHz) | 1.731 to 2.092 | 1.446 to 1.700 | 2.166 to 2.710 |
+| Band 1 at 0.3 and 0.7 vcore (GHz) | 1.877 to 2.272 | 1.565 to 1.842 | 2.354 to 2.959 |
+| Band 2 at 0.3 and 0.7 vcore (GHz) | 2.048 to 2.482 | 1.704 to 2.007 | 2.575 to 3.245 |
+| Band 3 at 0.3 and 0.7 vcore (GHz) | 2.250 to 2.728 | 1.866 to 2.197 | 2.842 to 3.583 |
+| Band 4 at 0.3 and 0.7 vcore (GHz) | 2.491 to 3.018 | 2.055 to 2.413 | 3.165 to 3.980 |
+| Band 5 at 0.3 and 0.7 vcore (GHz) | 2.782 to 3.359 | 2.279 to 2.667 | 3.553 to 4.473 |
+| Band 6 at 0.3 and 0.7 vcore (GHz) | 3.132 to 3.759 | 2.545 to 2.959 | 4.023 to 5.029 |
+| Band 7 at 0.3 and 0.7 vcore (GHz) | 3.556 to 4.220 | 2.860 to 3.293 | 4.617 to 5.651 |
+| Kvco over f, least to most (1/V) | 0.357 to 0.403 | 0.310 to 0.360 | 0.400 to 0.460 |
+| up_a and dn_a at vmid (uA) | 106.3, 106.4 | 98.8, 98.9 | 116.4, 116.5 |
+| up_a and dn_a over 0.2 to 0.8 vcore (uA) | 97.2 to 107.6 | 89.7 to 99.8 | 104.6 to 118.2 |
+| Worst up and dn mismatch, usable vctrl (%) | 0.35 | 0.54 | 0.37 |
+| Largest leak_a, usable vctrl (nA) | 0.012 | 0.522 | 0.025 |
+| Reset overlap (ps) | 214.7 | 300.8 | 154.8 |
+| Divider delay, N = 24 (ps, band) | 500.9 (3) | 753.4 (5) | 348.6 (0) |
+| Divider delay, N = 28 (ps, band) | 510.7 (4) | 768.4 (6) | 355.4 (2) |
+| Divider delay, N = 32 (ps, band) | 526.0 (5) | 774.8 (7) | 364.8 (3) |
+| R (kohm) | 4.694 | 5.232 | 4.197 |
+| C1 (pF) | 47.05 | 51.77 | 42.34 |
+| C2 (pF) | 1.562 | 1.718 | 1.406 |
+| vctrl within 1% of vmid under hold (ns) | 50 | 30 | 50 |
+| C1 plate within 1% of vmid under hold (ns) | 1160 | 1490 | 860 |
+| vctrl at 3 us under hold, against vmid (mV) | -3.1 | -3.7 | -1.7 |
+| CPU, kvco (s) | 258.2 | 262.9 | 399.5 |
+| CPU, pfd (s) | 15.1 | 9.3 | 10.9 |
+| CPU, pump (s) | 0.7 | 0.9 | 1.5 |
+| CPU, filter (s) | 0.4 | 0.4 | 0.2 |
+| CPU, hold (s) | 2.9 | 3.0 | 3.3 |
+| CPU, divider (s) | 52.0 | 53.0 | 104.1 |
+| CPU, all runs (s) | 329 | 329 | 520 |
+| Wall time (s) | 206 | 181 | 417 |
+
+CPU seconds vary with the load of the shared machine. Runs of the same decks took 258 to 309 CPU seconds for the tuning runs at tt and 325 to 400 at fast, and the fast corner needs about 40% more Newton iterations than tt at the same time step (24,595 against 17,534 in one tuning run). The whole fit therefore stays within 8 CPU minutes at tt and slow (329 seconds each), but the fast run above took 520 seconds while the machine carried a load of about 12 on 8 cores. FASTTWO The fit of band 3 and N = 24 alone at tt took 134 CPU seconds (88 for the tuning runs and 25 for the divider), against the 3 minutes allowed for one band.
+
+The detector's reset overlap is 300.8 ps at the slow corner, above the 150 to 250 ps that the detector is designed for. The fit passes it to the model as measured.
