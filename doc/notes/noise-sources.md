@@ -61,7 +61,7 @@ L(f) falls at 20 dB a decade from 100 MHz down to the low kHz in every case, bec
 | slow | 16.0 | 0.559 | 20.1 | -0.01 | 225 |
 | fast | 15.5 | 0.420 | 24.0 | -0.00 | 246 |
 
-The CPU column is the sum of the ngspice analysis times of one corner's runs: the stand-in fit, three kick transients, three frozen-point decks, pump and V-to-I. The runs went one at a time on a machine shared with other simulations (load average 11 to 13 on 8 cores), where a kick transient step cost 3.6 to 5.6 ms against about 3 ms on a quieter machine. The budget of 4 CPU minutes a corner was met at tt and slow and missed by 6 s at fast. The frequency run for the lock points is not included and took 60 to 80 s a corner.
+The CPU column is the sum of the ngspice analysis times of one corner's runs: the stand-in fit, three kick transients, three frozen-point decks, pump and V-to-I. The runs went one at a time on a machine shared with other simulations (load average 11 to 13 on 8 cores), where a kick transient step cost 3.6 to 5.6 ms against about 3 ms on a quieter machine. The budget of 4 CPU minutes a corner was met at tt and slow and missed by 6 s at fast. A repeat at tt, with the module choosing its own lock points on the same netlists, gave L(1 MHz) within 0.05 dB of the table and took 269 s, while other simulations loaded the machine more, so the budget holds only on a machine that is not oversubscribed. The frequency run for the lock points is not included and took 59 to 112 s a corner.
 
 ## V-to-I noise against the ring
 
