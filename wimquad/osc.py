@@ -20,7 +20,9 @@ FIRST_STEP = 3.5e-12
 # slow-corner top of each band; a faster corner scales every time below by its own speed
 SLOW_TOP = 3.9e9
 BAND_RATIO = 1.115
+# times kept 15% longer than the measured speed asks for
 MARGIN = 1.15
+# vctrl = 0 and the other temperature run up to 20% slower than the band sweep
 SLOWER = 1.2
 # the ring starts from rest at the first band of a run, and a high band starts sooner
 START = 3.0e-9
@@ -230,7 +232,6 @@ def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1
     total = spice.Run(log="", cpu_seconds=0.0, timepoints=0, wall_seconds=0.0)
     scale, steps = 1.0, None
     for name, temperature, points in runs:
-        # vctrl = 0 and the other temperature run slower than the band sweep
         windows = schedule(points, scale if name.endswith(("_upper", "_lower")) else min(1.0, SLOWER * scale))
         step = FIRST_STEP if steps is None else steps[max(band for band, _ in points)]
         folder = Path(setting.folder) / name

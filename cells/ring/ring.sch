@@ -507,7 +507,7 @@ C {lab_pin.sym} 1430 1050 0 0 {name=lb309 lab=u7qn}
 C {lab_pin.sym} 1390 1080 0 0 {name=lb310 lab=en7}
 C {lab_pin.sym} 1430 1110 0 0 {name=lb311 lab=vss}
 C {lab_pin.sym} 1430 1080 0 0 {name=lb312 lab=vss}
-T {fixed 9.45u x 9.45u with the real loads sets the top of band 7, 3.9 GHz at slow} 0 1260 0 0 0.2 0.2 {}
+T {fixed 9.45u x 9.45u with the real loads sets the top of band 7, 3.8 GHz at slow} 0 1260 0 0 0.2 0.2 {}
 T {unit k is switched in below band k, and each unit is about 8.5 percent smaller than the one below it,} 0 1275 0 0 0.2 0.2 {}
 T {so the band steps are equal in ratio and adjacent bands overlap equally} 0 1290 0 0 0.2 0.2 {}
 T {switch w in proportion to its unit, 150 ohm for 37 fF: about 5 ps, and 0.75 fF off per um} 0 1305 0 0 0.2 0.2 {}
