@@ -9,4 +9,6 @@ The attempts so far are these:
 1. The oscillator bench's own deck (a 7 ns run a point with the samplers) would have taken about 27 CPU minutes at tt. The fit's deck drops the samplers and holds vctrl in each run while it steps the bands, which brought tt to 429 s (fast 447 s) with a 9 ns divider run.
 2. The divider runs were shortened from 9 ns to 6.5 ns, because the first fb edge comes 3.2 to 4.6 ns into the run at every corner and rate. This brought the divider from 101 s to 52 s at tt, but under a heavier load the fast corner still took 520 s.
 
-Not yet tried are a 7 ps step in the tuning runs (an 8 ps step put band 7 outside the 0.2% agreement with the bench's deck), a shorter start in band 7, and a divider run that stops at 5.5 ns. The best figure at fast is 447 CPU seconds, from the first form with the lighter load.
+3. A 7 ps step in the tuning runs was tried at tt on the cells of commit 73e86e3. It read band 7 at 0.36 V 0.198% high against the 14 ns run of the bench's deck, at the edge of the 0.2% agreement, and the two runs took 107 CPU seconds against 102 s at 6 ps, so no saving showed through the load. The step stays at 6 ps.
+
+Not yet tried are a shorter start in band 7, tuning runs without the second divider, and a divider run that stops at 5.5 ns. The best figure at fast is 447 CPU seconds, from the first form under the lighter load.
