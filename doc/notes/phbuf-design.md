@@ -1,79 +1,71 @@
 # Phase buffer
 
-phbuf turns one CML pair from the ring into a CMOS clock at vdd and carries the delay trim of its phase. Four identical instances drive c0, c90, c180 and c270. The c180 and c270 instances take their pair swapped, so the circuit is symmetric between the two inputs and between rising and falling edges.
+phbuf turns one CML pair from the ring into a CMOS clock at vdd and carries the delay trim of its phase. Four identical instances drive c0, c90, c180 and c270. The c180 and c270 instances take their pair swapped. Both sides of the pair take part in the conversion, and the trim loads only nodes that swing rail to rail.
 
 ## Circuit
 
-An NMOS pair (M3, M4, 8 µm each) on a mirrored tail of about 0.8 mA (R1 and M1 set 50 µA, M2 mirrors it 16 times) drives two rppd loads of about 430 Ω (R2, R3). These two drains, xn and xp, are the trim nodes. Their delay is set by the rppd load and the switched cap_cmim, so the step follows the resistor and MIM corners (±10% each) more than the MOS corner.
+An NMOS pair (M3, M4, 8 µm each) on a mirrored tail of about 0.5 mA (R1 and M1 set 50 µA, M2 mirrors it ten times) drives two rppd loads of about 900 Ω (R2, R3). The drains xn and xp swing about 450 mV and carry no trim load.
 
-Each trim node carries a binary bank of minimum cap_cmim units (1.14 µm square, about 2.1 fF) in m = 1, 2, 4, 8, 16 and 32. Every unit goes to vss through its own NMOS switch of w 0.3 µm. The small switch keeps the off-state load low. Bits 0 to 4 drive their banks directly. Bit 5 drives the 32-unit bank through an inverter on vcore (M5, M6), so the switched load is code + 32 units, from 1 unit at code -31 to 63 units at code +31. Both trim nodes always carry the same load, so the rising and falling edges at the pin move together.
+Each drain is AC-coupled through about 34 fF (C1, C2) into its own self-biased inverter (M7 and M8 from xn, M9 and M10 from xp), held at its trip point by a 20 kΩ rppd (R4, R5). The second stages (M11 to M14) drive n3 and p3, which are tied by a weak cross-coupled pair (M21 to M24, about a seventh of the second stage). Every edge after the pair is made by a rising transition on one side and a falling transition on the other, so differences between pull-up and pull-down strength cancel, and no single side's threshold sets the duty cycle.
 
-The trim nodes are AC-coupled through 51 fF (C1, C2) into two self-biased inverters (M7 and M8 on the a side, M9 and M10 on the b side). Each is biased at its own trip point by a 20 kΩ rppd from output to input (R4, R5). The a side continues through four inverters with a taper of about 2 (M11 to M20) to the pin. The b side ends in one inverter (M13, M14) that loads b2 like a2, so the two trim nodes see equal loads.
+n3 drives the buffer M25, M26 and p3 drives an equal dummy (M38, M39). The P/N ratio of this buffer is the design's duty-cycle trim at the slow corner, because the slopes around the pair are slowest there.
+
+Four equal inverters (M30 to M37, 16/7 µm) drive the trim nodes t1 to t4, three through a series rppd of about 190 Ω (R10 to R12) and the last through a shorter one (R13). The series resistors make the step follow the passive corners more than the MOS corner, and the shorter R13 makes a unit on t4 weigh about the same as one on t1 to t3. A predriver (M19, M20) and the driver (M27, M28, 44/17 µm) take t4 to the pin.
 
 The pin is high while inp is above inn. A higher code gives a later edge.
 
-The block has 51 devices: 32 MOS, 5 rppd and 14 cap_cmim.
+The block has 83 devices: 34 MOS in the signal path and sign inverter, 19 trim switches, 19 trim capacitors, 2 coupling capacitors and 9 rppd. The schematic cells/phbuf/phbuf.sch is the source.
+
+## Trim
+
+Each trim unit is a minimum cap_cmim (1.14 µm square, about 2.1 fF) to vss through its own NMOS switch of w 0.3 µm. Bits 0 to 4 drive their switches directly, and bit 5 drives its switches through an inverter on vcore (M5, M6), so the switched load is code + 32 units, from 1 unit at code -31 to 63 units at code +31.
+
+| Bit | Units on t1 | t2 | t3 | t4 |
+|---|---|---|---|---|
+| trim0 | | 1 | | |
+| trim1 | 1 | | 1 | |
+| trim2 | 1 | 1 | 1 | 1 |
+| trim3 | 2 | 2 | 2 | 2 |
+| trim4 | 4 | 4 | 4 | 4 |
+| trim5 (inverted) | 8 | 8 | 8 | 8 |
+
+Spreading the units over four nodes keeps each node's time constant short enough that it settles within a half period at slow and code +31, so the swing does not collapse as the code rises. t1 and t3 switch one way while t2 and t4 switch the other, and the loads on the two sets differ by at most one unit, so a code moves the rising and falling edges of the pin together.
+
+A unit that has just been switched off leaves its bottom plate floating, and the plate takes a few cycles to settle to its new level. Until then the node is loaded slightly more than in steady state.
 
 ## Ports
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| inp, inn | in | CML, 300 mV single-ended swing | works from a common mode of 1.0 V to vdd - 0.15 V at tt |
+| inp, inn | in | CML, about 300 mV peak to peak per side at vdd - 0.44 V | about 18 fF each at tt |
 | trim0 to trim5 | in | vcore CMOS, static | signed code, trim5 is the sign bit |
 | out | out | CMOS at vdd | sampler input plus 60 fF |
 | vdd | supply | 1.5 V | everything except the sign inverter |
 | vcore | supply | 1.2 V | sign inverter only, no static current |
 | vss | ground | | |
 
-## Results at typical
+## Testbench
 
-All figures are from the schematic, from `make bench-phbuf` (benches/phbuf_tb.sp). The inputs are sine waves of 150 mV amplitude about vdd - 0.15 V, each behind 200 Ω. The pin carries 60 fF and an NMOS gate of w 2 µm, l 0.13 µm in place of the sampler. Delays are from the input differential crossing to the pin at vdd/2, averaged over six rising and six falling edges after 2.5 ns. All 63 codes are swept at 2.4 GHz and eleven codes (-31, -24, -16, -8, -1, 0, 1, 8, 16, 24, 31) at 3.2 GHz.
+`make bench-phbuf CORNER=...` runs benches/phbuf_tb.sp on the schematic netlist.
 
-| Figure | 2.4 GHz | 3.2 GHz |
-|---|---|---|
-| Delay at code 0 (ps) | 213.6 | 206.8 |
-| Largest step (ps) | 0.765 | |
-| Smallest step (ps) | 0.590 | |
-| Range, code 0 to -31 (ps) | 23.0 | 22.0 |
-| Range, code 0 to +31 (ps) | 20.1 | 16.7 |
-| Duty cycle at code 0 (%) | 50.11 | 50.20 |
-| Duty cycle over all codes swept (%) | 50.05 to 50.17 | 49.74 to 50.24 |
-| Rise minus fall delay at code 0 (% of period) | -0.11 | -0.20 |
-| Slew at the pin, 20 to 80% of vdd, slower edge (mV/ps) | 59.6 | |
-| vdd current (mA) | 2.18 | |
-| Power, both supplies (mW) | 3.27 | 3.80 |
+The inputs are sine waves at the ring's common mode and swing, each behind an rppd of the ring's load geometry (w 4 µm, l 6 µm), so the source impedance follows the corner. The levels were measured from the ring in the oscillator deck (wimquad_osc with the pump, second divider, samplers and 60 fF loads, schematic, 3 to 6 ns after start):
 
-The smallest step is positive, so the sweep is monotonic. The step is largest at the bottom of the code range and smallest at the top, because the loaded time constant grows toward a quarter of the period.
+| Corner | Band, vctrl | Mean of ip | Peak to peak of ip |
+|---|---|---|---|
+| tt | 5, 0.6 V | 1.063 V | 292 mV |
+| slow | 7, 0.57 V | 0.984 V | 299 mV |
+| fast | 3, 0.63 V | 1.146 V | 293 mV |
 
-The input capacitance is 15.6 fF at inp and 15.7 fF at inn. It is the small-signal value at the balanced operating point, from an AC analysis at 2.4 GHz with both inputs driven in antiphase. Each ring output drives one inp and one inn, so it sees about 31 fF from the two buffers.
+The common mode sits 0.43 to 0.44 V below vdd at all three corners, so the bench drives vdd - 0.44 V with a 146 mV amplitude at every corner and crossing. The supplies are ideal sources at the block's pins, with no package or grid resistance. The pin drives the sampler cell, whose clock driver is held, and 60 fF.
 
-The power is 3.27 mW at 2.4 GHz and 3.80 mW at 3.2 GHz, above the 3 mW budget of the block. The tail takes about 0.8 mA and the inverter chain the rest. With four buffers this adds 1.1 to 3.2 mW to the loop's total.
+The trim code steps through all 63 codes at 3.2 GHz, and through -31, -15, 0, 16 and 31 at 2.8 and 2.4 GHz, each code for six input periods behind 200 Ω with 50 ps edges. Each code is measured from the third period on, which lets the bottom plates of units just switched off settle. The delay is the mean of the rising and falling delays from the input differential crossing to the pin at vdd/2, unwrapped along the sweep where it passes a whole period. The duty cycle is the mean of two cycles at vdd/2. Slew (20 to 80% of vdd, slower edge), power of both supplies and the rise-fall asymmetry are taken at code 0 and 3.2 GHz. The input capacitance is the small-signal value at the operating point from an AC analysis at 3.2 GHz with both inputs driven in antiphase.
 
-## Other corners
+The measurements in the deck are checked by tests/test_phbuf_bench.py, which runs the same deck on a stand-in buffer of known delay, step and duty cycle.
 
-The same deck was run by hand with the slow and fast headers in the same run folder (schematic, same loads).
+## Results
 
-| Figure | slow | fast |
-|---|---|---|
-| Delay at code 0, 2.4 GHz (ps) | 283.8 | 156.4 |
-| Largest step, 2.4 GHz (ps) | 0.925 | 0.600 |
-| Smallest step, 2.4 GHz (ps) | 0.608 | 0.503 |
-| Range to -31 / to +31, 2.4 GHz (ps) | 26.7 / 21.4 | 18.2 / 16.6 |
-| Range to -31 / to +31, 3.2 GHz (ps) | 25.3 / 17.9 | 18.4 / 15.5 |
-| Duty cycle over all codes, 2.4 GHz (%) | 49.13 to 49.99 | 50.17 to 50.24 |
-| Duty cycle over eleven codes, 3.2 GHz (%) | 40.85 to 48.06 | 50.11 to 50.13 |
-| Rise minus fall delay at code 0, 3.2 GHz (% of period) | 3.98 | -0.12 |
-| Slew at the pin, 2.4 GHz (mV/ps) | 41.7 | 83.2 |
-| Power, 2.4 GHz / 3.2 GHz (mW) | 2.60 / 2.98 | 4.13 / 4.74 |
-| Input capacitance, inp / inn (fF) | 14.0 / 14.1 | 17.2 / 17.4 |
-
-The largest step at slow is 0.925 ps against at most 1 ps, and the smaller range at fast is 15.5 ps (3.2 GHz, positive side) against at least 15 ps. The largest step at slow is 1.84 times the smallest step at fast. The mean step is 0.78 ps at slow, 0.70 ps at tt and 0.56 ps at fast.
-
-At the slow corner and 3.2 GHz the duty cycle misses the ±1.5% limit. It is 46.0% at code 0 and falls to 40.9% at code +31. The loaded trim nodes swing less there and the inverter chain no longer restores full edges before the pin. At 2.4 GHz the slow corner stays within 49.1 to 50.0%.
+RESULTS
 
 ## Limits of these results
 
-- The crossings (slow and cold, fast and hot at low supply, passives against the opposite MOS corner) were not run, and no mismatch run was made.
-- The ring's outputs sit near 1.1 V rather than vdd - 0.15 V. A single run at tt and code 0 with the input common mode at 1.35, 1.2, 1.1 and 1.0 V moved the delay by less than 3 ps, but the code sweep was run only at vdd - 0.15 V.
-- The sampler is a stand-in gate until that cell exists.
-- The delay is close to half a period at 2.4 GHz, so supply noise on vdd turns into edge jitter through a long chain. This has not been estimated.
+LIMITS

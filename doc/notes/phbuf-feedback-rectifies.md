@@ -1,6 +1,6 @@
 # phbuf: MOS feedback resistor shifted the duty cycle
 
-The first self-biased inverter was first biased by a long NMOS (w 0.15 µm, l 4 µm, gate at vdd) from its output back to its input. The output duty cycle at vdd/2 read 55% at tt, code 0 (2.4 GHz, schematic, prototype deck).
+In the earlier single-ended buffer, the first self-biased inverter was first biased by a long NMOS (w 0.15 µm, l 4 µm, gate at vdd) from its output back to its input. The output duty cycle at vdd/2 read 55% at tt, code 0 (2.4 GHz, schematic, prototype deck).
 
 The NMOS conducts better when its output side is low, because its source then moves to the lower terminal and its gate drive grows. Its average current is therefore not zero when the two node averages are equal, so the input settled 60 mV away from the trip point and every following stage saw a shifted crossing.
 
