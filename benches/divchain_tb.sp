@@ -10,8 +10,12 @@ divider chain testbench: ring-level source, div2, div2 and divn with their real 
 * because rppd and MIM set most of the ring's frequency
 .param ring_low={cap_cpara < 0.95 ? 1.9e9 : (cap_cpara > 1.05 ? 1.4e9 : 1.6e9)}
 .param ring_high={cap_cpara < 0.95 ? 7.0e9 : (cap_cpara > 1.05 ? 4.3e9 : 5.4e9)}
-vlow ring_low 0 {ring_low}
-vhigh ring_high 0 {ring_high}
+
+* levels for the control section
+.csparam supply_value={vdd}
+.csparam vc_value={vcore}
+.csparam low_value={ring_low}
+.csparam high_value={ring_high}
 .param fin=3.2e9 amp=0.15
 .param vcm={vdd-0.4}
 
@@ -64,13 +68,17 @@ cw_quarter_p quarter_p 0 10f
 cw_quarter_n quarter_n 0 10f
 cw_fb fb 0 20f
 
-* divn needs its clocks at the rails for the operating point at ss and -40 C
+* divn needs its clocks at the rails and a counter state (0100) for the operating point at ss
 .ic v(xdivn.clk)=0 v(xdivn.clkb)={vcore}
+.ic v(xdivn.slave1)=0 v(xdivn.master1)={vcore}
+.ic v(xdivn.slave2)=0 v(xdivn.master2)={vcore}
+.ic v(xdivn.slave3)=0 v(xdivn.master3)={vcore}
+.ic v(xdivn.slave4)={vcore} v(xdivn.master4)=0
 .nodeset v(xdivn.square_p)=0 v(xdivn.square_n)={vcore}
 
 .options method=trap
 .control
-save v(vdd_first) v(vcore) v(ring_low) v(ring_high) v(ip) v(in) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(fb)
+save v(ip) v(in) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(fb)
 save i(vfirst) i(vsecond) i(vdummy) i(vnvdd) i(vncore)
 save v(xfirst.etm) v(xfirst.elm) v(xfirst.ets) v(xfirst.els)
 save v(xsecond.etm) v(xsecond.elm) v(xsecond.ets) v(xsecond.els)
@@ -90,27 +98,12 @@ let aborted = 0
 let chain_ok = 1
 let vds_min = 10
 let margin_min = 10
-let supply = 0
-let vc = 0
-let low = 0
-let high = 0
-let vcm = 0
 
-* levels and ring range from the operating point
-op
-let x = v(vdd_first)
-set supply_value = "$&x"
-let x = v(vcore)
-set vc_value = "$&x"
-let x = v(ring_low)
-set low_value = "$&x"
-let x = v(ring_high)
-set high_value = "$&x"
-destroy all
-let supply = $supply_value
-let vc = $vc_value
-let low = $low_value
-let high = $high_value
+* levels and ring range
+let supply = supply_value
+let vc = vc_value
+let low = low_value
+let high = high_value
 let vcm = supply - 0.4
 let vh = vc / 2
 set vh = "$&vh"
@@ -128,7 +121,7 @@ compose scales values 1 0.5 1 1 1
 set tags = ( _low90 _low90_half _high110 _high110 _high110 )
 let npoints = length(points)
 
-* stage 0 runs the named points, 1 scans up in 8% steps, 2 scans down in 12% steps
+* stage 0 runs the named points, 1 scans up in 15% steps, 2 scans down by a factor of 1.5
 let stage = 0
 let index = 0
 let upper = 0
