@@ -109,10 +109,11 @@ def run(deck, folder, name):
     log_path = folder / f"{name}.log"
     start = time.monotonic()
     with open(log_path, "w") as log_file:
-        status = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
-            stderr=subprocess.STDOUT, check=False,
-        ).returncode
+        # CPU seconds from the child's own usage, because ngspice's analysis time is wall time
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = status = os.waitstatus_to_exitcode(wait_status)
     wall = time.monotonic() - start
     log = log_path.read_text(errors="replace")
     bad = [line for line in log.splitlines() if FATAL.search(line)]
@@ -120,11 +121,10 @@ def run(deck, folder, name):
         raise SimulationError(
             f"{deck_path}: ngspice exit {status}; " + "; ".join(bad[:5])
         )
-    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
     points = re.findall(r"Transient timepoints\s*=\s*([0-9]+)", log)
     return Run(
         log=log,
-        cpu_seconds=float(cpu[-1]) if cpu else float("nan"),
+        cpu_seconds=usage.ru_utime + usage.ru_stime,
         timepoints=int(points[-1]) if points else -1,
         wall_seconds=wall,
     )
