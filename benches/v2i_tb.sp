@@ -22,7 +22,7 @@ xlatchb tail ilatch 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=14
 .control
 * tail currents against vctrl
 save all @n.xtune.nsg13_lv_nmos[ids] @n.xlatch.nsg13_lv_nmos[ids] @n.xpump.nsg13_lv_nmos[ids]
-dc vctrl 0 1.2 0.02
+dc vctrl 0 1.3 0.02
 let itune_stage = @n.xtune.nsg13_lv_nmos[ids]
 let ilatch_stage = @n.xlatch.nsg13_lv_nmos[ids]
 let vc = v(vcore)[0]
@@ -53,8 +53,12 @@ echo "ilatch_change_pct = $&ilatch_change_pct"
 echo "gm_low_ma_per_v = $&gm_low_ma_per_v"
 echo "gm_high_ma_per_v = $&gm_high_ma_per_v"
 
-* itune must rise over the usable range
-if gm_low_ma_per_v le 0 or gm_high_ma_per_v le 0
+* itune must rise at every step from 0 to vcore
+let slope = deriv(itune_stage)
+let beyond = itune_stage*0 + (vctrl gt vc)
+let rise_ua_per_v = 1e6*vecmin(slope + beyond)
+echo "itune_least_slope_ua_per_v = $&rise_ua_per_v"
+if gm_low_ma_per_v le 0 or gm_high_ma_per_v le 0 or rise_ua_per_v le 0
   echo "error: itune does not rise with vctrl"
   quit 1
 end
