@@ -42,16 +42,16 @@ All figures come from the schematic. The block testbench (benches/divn_tb.sp) dr
 
 | Figure | tt | slow and cold |
 |---|---|---|
-| Exact at 0.8 GHz and at the top point, all three codes | yes (top 1.485 GHz) | DIVN_SC_EXACT |
-| fmax, divide by 8 (GHz, last pass of the scan) | 3.95 | DIVN_SC_FMAX |
-| fb duty, 6 / 7 / 8 (%) | 50.6 / 43.3 / 50.4 | DIVN_SC_DUTY |
-| vdd / vcore current at 0.8 GHz, divide by 8 (mA) | 0.168 / 0.033 | DIVN_SC_CURRENT |
-| Power at 0.8 GHz, divide by 8 (mW) | 0.29 | DIVN_SC_POWER |
-| Input capacitance at 0.8 GHz, inp / inn (fF) | 12.1 / 12.1 | DIVN_SC_CIN |
-| Input cycles to the first good fb edge, divide by 8, from 1001 / 0101 | 6.7 / 2.2 | DIVN_SC_START |
-| CPU time of the testbench (s) | 511 | DIVN_SC_CPU |
+| Exact at 0.8 GHz and at the top point, all three codes | yes (top 1.485 GHz) | yes (top 1.18 GHz) |
+| fmax, divide by 8 (GHz, last pass of the scan) | 3.95 | 2.74 |
+| fb duty, 6 / 7 / 8 (%) | 50.6 / 43.3 / 50.4 | 51.1 / 43.8 / 50.8 |
+| vdd / vcore current at 0.8 GHz, divide by 8 (mA) | 0.168 / 0.033 | 0.096 / 0.031 |
+| Power at 0.8 GHz, divide by 8 (mW) | 0.29 | 0.17 |
+| Input capacitance at 0.8 GHz, inp / inn (fF) | 12.1 / 12.1 | 5.7 / 5.7 |
+| Input cycles to the first good fb edge, divide by 8, from 1001 / 0101 | 6.7 / 2.2 | 6.9 / 2.9 |
+| CPU time of the testbench (s) | 511 | 579 |
 
-The budget is 1 mW at tt. From rest with uic, fb did not reach four exact periods within ten fb periods at 1.2 GHz, In that case the div2 driver and both 52 kΩ bias networks also start from 0 V. The cause was not examined further.
+The budget is 1 mW at tt. From rest with uic, where the div2 driver and both 52 kΩ bias networks also start from 0 V, fb was exact from 12.4 input cycles on at slow and cold. At tt it did not reach four exact periods within ten fb periods at 1.2 GHz, and the cause was not examined further.
 
 Every other corner and crossing was run in the chain testbench, where divn divided exactly at 1.1 times the ring's top in all three codes (see the note on the divider chain).
 
