@@ -100,7 +100,13 @@ The slow top is the tight end. Layout capacitance is mostly fixed per node and t
 
 ### Highest frequency
 
-TOPS
+The dividers must count up to 10% above the ring's highest frequency, band 7 with vctrl at 0.8 vcore. It was measured with the oscillator bench's deck and loads, band 7 alone from rest.
+
+| Corner | vctrl (V) | Band 7 (GHz) | Plus 10% (GHz) |
+|---|---|---|---|
+| tt | 0.96 | 5.048 | 5.55 |
+| slow | 0.912 | 3.904 | 4.29 |
+| fast | 1.008 | 6.777 | 7.45 |
 
 ### Quadrature and power
 
@@ -121,14 +127,25 @@ The ring takes 6.40 mW from vdd against its 7.5 mW budget. The band decoder is s
 
 ### Crossings
 
-CROSSINGS
+The oscillator bench was run once at each crossing with its own model header (`python3 -m wimquad.osc --corner slow --crossing slow_cold -40 1.425 1.14 -`, and likewise), schematic and real loads. The band-4 drift is taken to the other temperature end, as at the corners.
+
+| Crossing | MOS, passives and HBT, temperature, vdd / vcore | Chain (GHz) | Least overlap (%) | Kvco / f (1/V) | Bands 0 and 7 at vctrl = 0 (GHz) | Band-4 drift (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| slow and cold | ss, wcs, -40 °C, 1.425 / 1.14 V | 1.457 to 4.099 | 7.3 | 0.41 to 0.46 | 1.423, 3.287 | -28.3 | 814 |
+| fast and hot at low supply | ff, bcs, 105 °C, 1.425 / 1.14 V | 2.431 to 5.832 | 7.9 | 0.34 to 0.44 | 2.205, 4.575 | -65.1 | 648 |
+| slow MOS, fast passives | ss, bcs, 105 °C, 1.425 / 1.14 V | 2.338 to 5.473 | 7.7 | 0.33 to 0.43 | 2.183, 4.414 | -67.3 | 595 |
+| fast MOS, slow passives | ff, wcs, -40 °C, 1.575 / 1.26 V | 1.452 to 4.261 | 6.7 | 0.37 to 0.45 | 1.407, 3.307 | +59.4 | 655 |
+
+The ring ran in every band at every crossing, also at vctrl = 0. Every crossing covers 2.4 to 3.2 GHz except fast and hot, whose chain starts at 2.431 GHz. The band-4 drift exceeds 60 mV at both hot crossings with fast passives. Both misses are open (see the note on the fast and hot crossing). Times 0.85, every crossing still covers 2.4 to 3.2 GHz, with the lowest top at slow and cold (3.48 GHz).
+
+At fast MOS with slow passives, Kvco over f steps from 0.45 in band 3 to 0.39 in band 4, where the bench changes from the lower to the upper run, while the frequencies join without a step. The other corners and crossings show no such step. It was not investigated.
 
 Mismatch and phase noise were not run.
 
 ## Known weaknesses
 
 - The least overlap at slow is about 5% and is set by the tuning of each band (15 to 18% at slow), not by the band plan. More overlap needs a larger Kvco, and Kvco is already near 0.4 of f per volt at fast.
-- The equal-ratio plan spans more than twice in frequency, so the ring reaches FASTTOP GHz at fast (band 7, vctrl at 0.8 vcore). The first divider must divide up to 10% above that.
+- The equal-ratio plan spans more than twice in frequency, so the ring reaches 6.78 GHz at fast (band 7, vctrl at 0.8 vcore). The first divider must divide up to 10% above that.
 - The emitter node of the input pair sits at about 0.29 V on average at typical and lower at -40 °C. The tail NMOS has a Vdsat of about 0.1 V, so the slow-and-cold crossing is the case most likely to push the tails out of saturation.
 - Collector-base junctions of the on devices see up to 0.3 V forward bias at the swing peaks.
 - The rppd loads raise OSDI warnings that a terminal voltage exceeds the r3_cmc vmax parameter. The runs complete and the warnings were not investigated further.
