@@ -1,13 +1,9 @@
 sampler aperture of each of four samplers at the slow corner with the kit's mismatch models
 
-* The slow corner is written out here, because the mismatch sections of the model
-* libraries replace the plain ones and header.spice carries the plain ones.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs_mismatch
-.temp 105
-.param vdd=1.425 vcore=1.14
-.options seed=20261220
+* header.spice must carry the mismatch sections of the kit's libraries (mos_ss_mismatch and
+* the like) and a fixed seed, as a mismatch sample of sign-off does; with the plain sections
+* the four apertures come out equal and the bench fails
+.include header.spice
 .include ../../../cells/sampler.spice
 .include ../../../cells/sclkdrv.spice
 
@@ -113,14 +109,14 @@ foreach pol 0 1
     tran 0.5p $tstop 0 1p
     let vh = v(vcore_s)[0]/2
     foreach i 0 1 2 3
-      let q{$i} = -1
-      meas tran q{$i} find v(x{$i}.qm) at=$tread
+      let latch{$i} = -1
+      meas tran latch{$i} find v(x{$i}.qm) at=$tread
     end
     set run = $curplot
     setplot const
     let vhalf = {$run}.vh
     foreach i 0 1 2 3
-      let qv = {$run}.q{$i}
+      let qv = {$run}.latch{$i}
       if qv lt -0.1
         echo "error: latch of sampler $i not read"
         set failed = 1
@@ -208,6 +204,11 @@ echo "aperture_fall_rms_ps = $&fall_rms"
 echo "aperture_rise_spread_ps = $&rise_spread"
 echo "aperture_fall_spread_ps = $&fall_spread"
 echo "aperture_rise_minus_fall_ps = $&rise_fall"
+echo "aperture_spread_ps = $&rise_spread"
+if rise_spread lt 1e-3 and fall_spread lt 1e-3
+  echo "error: the four apertures are equal, so the models carry no mismatch"
+  set failed = 1
+end
 if $failed = 1
   echo "sampler mismatch bench failed"
   quit 1
