@@ -37,6 +37,8 @@ The tail current of one stage is 16 times the v2i itune diode current and 14 tim
 
 All figures in this section are from the schematic, with the ring's real loads: the first div2 on I, its dummy on Q, and the four phase buffers, each with its sampler and 60 fF, plus the estimated wire loads of the top level. They come from the oscillator bench `osc` (`python3 -m wimquad.osc --corner X`), which holds vctrl at 0.3, 0.5 and 0.7 vcore and measures every band. The chain is the longest run of bands joined without a gap, and the overlap of two adjacent bands is the high end of the lower band minus the low end of the upper one, over the high end of the lower band.
 
+The loads changed while these runs were made. The tt, slow and fast runs below used the phase buffer and V-to-I converter of commit e5df517 and the sampler of commit 5106422. The crossings ran while the phase buffer (6f3f13c), the sampler (bebfa03) and the V-to-I converter (4a938d2) were replaced, so each of them mixes old and new cells between its runs. None of them was repeated with the new cells.
+
 | Corner | Chain (GHz) | Least overlap (%) | Kvco / f (1/V) | Bands 0 and 7 at vctrl = 0 (GHz) | vctrl shift of band 4 to the other temperature end (mV) |
 |---|---|---|---|---|---|
 | tt | 1.837 to 4.856 | 7.0 | 0.35 to 0.41 | 1.724, 3.837 | -2.1 (to 105 °C) |

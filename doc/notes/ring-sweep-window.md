@@ -24,4 +24,8 @@ The first run holds the highest band at the highest vctrl and uses a step of 3.5
 
 The fast run used the bench one revision earlier (holds of four and a half periods, settled to 0.2%, and the vctrl = 0 and temperature points at the slow-corner times). The old bench took about 49,000 timepoints a corner (28 runs of 7 ns at steps of up to 4 ps). These CPU figures were taken on a shared machine with about twice as many runs as cores, where one timepoint cost 35 to 65 ms against about 20 ms on an idle machine.
 
-STEPCHECK
+## Time step
+
+Band 7 at the fast corner and 0.7 vcore, the highest frequency of any run, was run alone with the bench's schedule at its own step (3.5 ps, 44 steps a cycle) and at a quarter of it. It gave 6.4493 and 6.4459 GHz, 0.05% apart (985 and 3,917 timepoints, 32.7 and 78.3 CPU seconds, schematic, with the V-to-I converter of commit 4a938d2). The lower bands run at least 42 steps a cycle of their own highest frequency, so the same error applies to them.
+
+In that run the frequency still rose by 0.04% a period at the end of the hold, 3.3 ns after the start, and had risen by 3% from 0.8 ns on. The same point with the earlier V-to-I converter (commit e5df517) was flat within 0.02% from 0.8 ns on. The settling check passes on such a slow rise, so the bench reads the frequency at the end of the hold and not the final one.
