@@ -22,7 +22,7 @@ All figures come from the schematics, each from one run of the chain testbench a
 
 | Case | MOS, passives, temperature, vdd / vcore | Needed (GHz) | Chain divides (GHz) | First failure above (GHz) | divn input at 1.1 times the top (mV) | Least clock Vds / Vds - Vdsat (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, typ, 27 °C, 1.5 / 1.2 V | 1.44 to 5.94 | 0.96 to at least 13.74 | none | 251 | 0.587 / 0.340 | 734 |
+| tt | tt, typ, 27 °C, 1.5 / 1.2 V | 1.44 to 5.94 | 0.96 to at least 9.03 | none | 249 | 0.587 / 0.340 | 425 |
 | slow | ss, wcs, 105 °C, 1.425 / 1.14 V | 1.26 to 4.73 | 0.84 to at least 7.19 | none | 206 | 0.583 / 0.342 | 588 |
 | fast | ff, bcs, -40 °C, 1.575 / 1.26 V | 1.71 to 7.70 | 1.71 to at least 11.71 | none | 289 | 0.597 / 0.345 | 415 |
 | slow and cold | ss, wcs, -40 °C, 1.425 / 1.14 V | 1.26 to 4.73 | 0.84 to 10.94 | 12.58 (divn) | 209 | 0.472 / 0.256 | 769 |
@@ -30,9 +30,9 @@ All figures come from the schematics, each from one run of the chain testbench a
 | slow MOS, fast passives | ss, bcs, 105 °C, 1.425 / 1.14 V | 1.71 to 7.70 | 1.14 to 10.18 | 11.71 (divn) | 184 | 0.605 / 0.359 | 555 |
 | fast MOS, slow passives | ff, wcs, -40 °C, 1.575 / 1.26 V | 1.26 to 4.73 | 0.84 to at least 7.19 | none | 335 | 0.581 / 0.328 | 672 |
 
-The upper end reads "at least" where the scan stopped above 1.5 times the top (above 12 GHz for the tt and slow-and-cold runs, which used that earlier limit) without a failure. The lower end is the one step below 0.9 times the bottom, and at fast that step (1.14 GHz) stopped short in the simulator, so only the named bottom is claimed there. In both cases with a failure above the window, the two CML stages still divided over the whole window and divn miscounted, so divn sets the upper end of the chain. Each CML stage therefore divides over at least the window of the chain, the second div2 at half and divn at a quarter of those frequencies. The first div2 alone reaches 17.8 GHz at fast in its own testbench, and divn alone 3.95 GHz at tt (see the note on divn).
+The upper end reads "at least" where the scan stopped above 1.5 times the top without a failure. The slow-and-cold run and an earlier tt run scanned on to 12 GHz, and the earlier tt run divided up to 13.74 GHz. The lower end is the one step below 0.9 times the bottom, and at fast that step (1.14 GHz) stopped short in the simulator, so only the named bottom is claimed there. In both cases with a failure above the window, the two CML stages still divided over the whole window and divn miscounted, so divn sets the upper end of the chain. Each CML stage therefore divides over at least the window of the chain, the second div2 at half and divn at a quarter of those frequencies. The first div2 alone reaches 17.8 GHz at fast in its own testbench, and divn alone 3.95 GHz at tt (see the note on divn).
 
-The tt and slow-and-cold runs printed the power of the second div2, the dummy and divn with a wrong supply voltage in the product. The table below gives their current times the right rail, and every later run printed it directly.
+The slow-and-cold run printed the power of the second div2, the dummy and divn with a wrong supply voltage in the product. The table below gives its current times the right rail, and every other run printed it directly.
 
 The clock devices' Vds is the lowest drain voltage of the four clock devices of both div2 over the counted windows of the named points. Their Vds - Vdsat stays above 0.25 V in every case, so the clock devices remain saturated under the npn13G2 emitters. The CPU time is that of the whole testbench at one corner, about twice the 5 minutes aimed for.
 
@@ -40,7 +40,7 @@ Power comes from the same runs at 1.1 times the top in divide by 8, averaged ove
 
 | Case | First div2 (mW) | Second div2 (mW) | div2dummy (mW) | divn, vdd + vcore (mW) |
 |---|---|---|---|---|
-| tt | 1.45 | 1.44 | 1.49 | 0.34 + 0.07 |
+| tt | 1.44 | 1.44 | 1.49 | 0.34 + 0.07 |
 | slow | 1.13 | 1.10 | 1.16 | 0.22 + 0.05 |
 | fast | 1.81 | 1.86 | 1.89 | 0.54 + 0.11 |
 | slow and cold | 1.05 | 1.00 | 1.09 | 0.17 + 0.05 |
