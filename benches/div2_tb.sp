@@ -1,10 +1,18 @@
 div2 testbench: two div2 in series from the ring's I outputs, div2dummy on Q
 .include header.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../../cells/div2.spice
 .include ../../../cells/div2dummy.spice
+.include ../../../cells/divn.spice
 
 .param fin=3.2g amp=0.15 kick=0
-.param vcm={vdd-0.15}
+.param vcm={vdd-0.4}
+
+* ring range, band 0 to the top band with vctrl at the pump's rail, chosen by the passive corner
+.param ring_low={cap_cpara < 0.95 ? 1.9e9 : (cap_cpara > 1.05 ? 1.4e9 : 1.6e9)}
+.param ring_high={cap_cpara < 0.95 ? 7.0e9 : (cap_cpara > 1.05 ? 4.3e9 : 5.4e9)}
+.csparam low_value={ring_low}
+.csparam high_value={ring_high}
 
 * one supply per cell for its current
 vfirst vdd_first 0 {vdd}
@@ -13,7 +21,7 @@ vdummy vdd_dummy 0 {vdd}
 vcore vcore 0 {vcore}
 vss vss 0 0
 
-* ring outputs as sines, 300 mV peak to peak each side, through the ring's load
+* ring outputs as sines at the ring's level, 300 mV peak to peak each side about 1.1 V at tt
 vip ip_src 0 dc {vcm} sin({vcm} {amp} {fin} 0 0 0)
 vin in_src 0 dc {vcm} sin({vcm} {amp} {fin} 0 0 180)
 rip ip_src clkp 200
@@ -27,13 +35,20 @@ xfirst clkp clkn mid_p mid_n vdd_first vss div2
 xsecond mid_p mid_n out_p out_n vdd_second vss div2
 xdummy dclkp dclkn vdd_dummy vss div2dummy
 
-* divn input pair stand-in
-xmload1 load_n out_p load_tail vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xmload2 load_p out_n load_tail vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xrload1 vcore load_n vss rppd w=1e-6 l=5e-6 b=0 m=1
-xrload2 vcore load_p vss rppd w=1e-6 l=5e-6 b=0 m=1
-xmtail load_tail tail_bias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1
-vtail tail_bias 0 0.6
+* divn at divide by 8 with its routes, clocks at the rails and a counter state for the operating point
+vdivn vdd_divn 0 {vdd}
+xdivn out_p out_n vss vcore fb vdd_divn vcore vss divn
+cw_out_p out_p vss 10f
+cw_out_n out_n vss 10f
+cw_mid_p mid_p vss 6f
+cw_mid_n mid_n vss 6f
+cw_fb fb vss 20f
+.ic v(xdivn.clk)=0 v(xdivn.clkb)={vcore}
+.ic v(xdivn.slave1)=0 v(xdivn.master1)={vcore}
+.ic v(xdivn.slave2)=0 v(xdivn.master2)={vcore}
+.ic v(xdivn.slave3)=0 v(xdivn.master3)={vcore}
+.ic v(xdivn.slave4)={vcore} v(xdivn.master4)=0
+.nodeset v(xdivn.square_p)=0 v(xdivn.square_n)={vcore}
 
 * start-up kick for the free-running case only
 ikick 0 mid_p pulse(0 {kick} 0.1n 20p 20p 100p 1)
@@ -49,8 +64,15 @@ save @n.xfirst.xm3.nsg13_lv_nmos[vdss] @n.xfirst.xm4.nsg13_lv_nmos[vdss]
 save @n.xsecond.xm1.nsg13_lv_nmos[vdss] @n.xsecond.xm2.nsg13_lv_nmos[vdss]
 save @n.xsecond.xm3.nsg13_lv_nmos[vdss] @n.xsecond.xm4.nsg13_lv_nmos[vdss]
 
-compose named values 1.85e9 3.2e9 4.3e9 4.73e9
-set tags = ( _1p85 _3p2 _4p3 _4p73 )
+* named points at 0.9 and 1 times the bottom and 1 and 1.1 times the top of the ring
+let low = low_value
+let high = high_value
+let named = vector(4)
+let named[0] = 0.9 * low
+let named[1] = low
+let named[2] = high
+let named[3] = 1.1 * high
+set tags = ( _low90 _low _high _high110 )
 set drains = ( xfirst.etm xfirst.elm xfirst.ets xfirst.els xsecond.etm xsecond.elm xsecond.ets xsecond.els )
 set saturation = ( @n.xfirst.xm1.nsg13_lv_nmos[vdss] @n.xfirst.xm2.nsg13_lv_nmos[vdss] @n.xfirst.xm3.nsg13_lv_nmos[vdss] @n.xfirst.xm4.nsg13_lv_nmos[vdss] @n.xsecond.xm1.nsg13_lv_nmos[vdss] @n.xsecond.xm2.nsg13_lv_nmos[vdss] @n.xsecond.xm3.nsg13_lv_nmos[vdss] @n.xsecond.xm4.nsg13_lv_nmos[vdss] )
 set pins = ( clkp clkn dclkp dclkn )
@@ -64,16 +86,16 @@ let named_ok = 1
 let aborted = 0
 let points = length(named)
 
-* stage 0 runs the named points, 1 sweeps up from 4.73 GHz in 5% steps, 2 sweeps down from 1.85 GHz in 15% steps
+* stage 0 runs the named points, 1 sweeps up from the last in 15% steps, 2 sweeps down from the first in steps of 1.5
 while stage < 3
   if stage = 0
     let f = named[k]
   end
   if stage = 1
-    let f = upper * 1.05
+    let f = upper * 1.15
   end
   if stage = 2
-    let f = lower * 0.85
+    let f = lower / 1.5
   end
 
   alterparam fin = $&f
@@ -233,13 +255,13 @@ while stage < 3
     let k = k + 1
     if k = points
       let stage = 1
-      let upper = 4.73e9
-      let lower = 1.85e9
+      let upper = named[3]
+      let lower = named[0]
     end
     continue
   end
 
-  * each sweep stops at its first failure or at the end of its range, 0.25 to 30 GHz
+  * each sweep stops at its first failure or at the end of its range, 0.6 to 30 GHz
   if stage = 1
     if ok = 1
       let upper = f
@@ -252,19 +274,19 @@ while stage < 3
   if ok = 1
     let lower = f
   end
-  if ok = 0 | f < 0.3e9
+  if ok = 0 | f < 0.6e9
     let stage = 3
   end
 end
 
 echo "aborted_runs = $&aborted"
 
-* the sweeps start from 4.73 and 1.85 GHz, so they only count when those divide
+* the sweeps start from the named ends, so they only count when those divide
 if named_ok = 1
   let fmax_ghz = upper / 1e9
   let fmin_ghz = lower / 1e9
   let fmax_at_sweep_end = upper gt 28.6e9
-  let fmin_at_sweep_end = lower lt 0.3e9
+  let fmin_at_sweep_end = lower lt 0.6e9
   echo "fmax_ghz = $&fmax_ghz"
   echo "fmax_at_sweep_end = $&fmax_at_sweep_end"
   echo "fmin_ghz = $&fmin_ghz"
