@@ -86,7 +86,7 @@ Band table at fast (vctrl at 0.378, 0.63 and 0.882 V):
 | 6 | 4.730 | 5.291 | 5.896 | 2.31 | 0.437 | 10.4 |
 | 7 | 5.301 | 5.889 | 6.518 | 2.41 | 0.410 | 10.1 |
 
-The fast figures come from the oscillator bench one revision earlier, which held each band for four and a half periods, required 0.2% between the last two periods, and ran the vctrl = 0 and temperature points at the slow-corner times. The final bench was run at tt and slow and at the crossings, not at fast.
+The fast figures come from the oscillator bench one revision earlier, which held each band for four and a half periods, required 0.2% between the last two periods, and ran the vctrl = 0 and temperature points at the slow-corner times. The final bench was then run at fast with the new cells (V-to-I converter 4a938d2, phase buffer 6f3f13c, sampler bebfa03). It gave a chain of 2.273 to 6.449 GHz, a least overlap of 10.4% (10.4 to 11.3%), Kvco over f of 0.43 to 0.47, 2.102 and 4.875 GHz at vctrl = 0 in bands 0 and 7, and a band-4 drift of +31.0 mV to 105 °C, in 14,706 timepoints and 481 CPU seconds. The new cells moved the fast chain down by about 1%. The tt and slow corners were not repeated with them.
 
 ### Margin for the extracted ring
 

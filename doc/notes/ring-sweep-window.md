@@ -19,6 +19,7 @@ The first run holds the highest band at the highest vctrl and uses a step of 3.5
 | tt | 9 | 14,360 | 563 |
 | slow | 9 | 13,094 | 551 |
 | fast | 9 | 13,319 | 694 |
+| fast, final bench and new cells | 9 | 14,706 | 481 |
 | slow and cold (crossing) | 9 | 13,708 | 814 |
 | fast and hot (crossing) | 9 | 14,336 | 648 |
 
