@@ -54,6 +54,20 @@ def test_kick_shift_ignores_a_slow_frequency_drift():
     assert found.shift == pytest.approx(steps, abs=3e-4)
 
 
+def test_first_kick_clears_the_start_up_drift():
+    # the period settles from 12% long with a 1 ns time constant, as the ring does behind its bias
+    frequency = 3.2e9
+    times, nodes, charges, stop = noise.kick_plan(1 / frequency)
+    steps = 0.05 * np.sin(np.arange(times.size))
+    time = np.arange(0.0, stop, 1e-12)
+    phase = 2 * math.pi * frequency * (time - 0.12e-9 * (1 - np.exp(-time / 1e-9)))
+    for kick, step in zip(times, steps):
+        after = time >= kick
+        phase[after] += step * (1 - 0.3 * np.exp(-(time[after] - kick) / 60e-12))
+    found = noise.kick_shifts(time, 1.2 + 0.15 * np.sin(phase), 1.2 - 0.15 * np.sin(phase), times, charges)
+    assert found.shift == pytest.approx(steps, abs=5e-3)
+
+
 def test_kick_shift_rejects_garbled_input():
     frequency = 2.8e9
     period = 1 / frequency
@@ -115,6 +129,21 @@ def test_isf_fit_recovers_a_sampled_curve():
         noise.fourier(phases[:5], values[:5])
     with pytest.raises(NoiseError):
         noise.fourier(np.full(20, 1.0), values)
+
+
+def test_fit_residual_measures_what_the_series_cannot_follow():
+    phases = 2 * math.pi * np.arange(22) / 22
+    # the 8th harmonic is orthogonal to orders 0 to 5 on 22 even samples
+    for ripple in (0.3, 0.1):
+        values = 2.0 * np.sin(phases) + ripple * np.cos(8 * phases)
+        assert noise.fit_residual(phases, values) == pytest.approx(ripple / 2.0, rel=1e-6)
+    assert noise.fit_residual(phases, 2.0 * np.sin(phases - 0.3)) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(NoiseError):
+        noise.fit_residual(phases, np.zeros(22))
+    with pytest.raises(NoiseError):
+        noise.fit_residual(phases, np.where(phases > 3, math.nan, 1.0))
+    with pytest.raises(NoiseError):
+        noise.fit_residual(phases[:8], np.sin(phases[:8]))
 
 
 # ISF to L(f)

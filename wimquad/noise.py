@@ -40,12 +40,14 @@ CYCLES_BETWEEN = 6
 # a kick's amplitude error has decayed to about 2% of its phase step after three cycles
 CYCLES_SKIPPED = 3
 FINAL_CYCLES = 3
-START_UP = 3e-9
+# the ring's period and ilatch still drift at 3 ns (about 0.1% a nanosecond), and a first
+# kick fitted across that drift came out 40% of the ISF's rms off
+START_UP = 6e-9
 STEP = 3.5e-12
 FROZEN = 12
 # stand-in for the two phase-buffer inputs on each ring output, fitted at every corner
 # between these two values, and the second divider's input
-STANDIN_TRIAL = (15e-15, 27e-15)
+STANDIN_TRIAL = (20e-15, 35e-15)
 STANDIN_ERROR = 0.005
 HALF_LOAD = "20f"
 FREQUENCY_STEP = 5e-12
@@ -55,6 +57,8 @@ FREQUENCY_SETTLE = 2e-9
 # share of the ISF's rms
 LINEARITY = 0.1
 ISF_ORDER = 5
+# largest rms departure of the single kicks from their fitted ISF, as a share of its rms
+FIT_RESIDUAL = 0.1
 
 
 class NoiseError(ValueError):
@@ -289,6 +293,16 @@ def fourier(phase, value, order=ISF_ORDER):
     return lambda at: basis(at) @ coefficients
 
 
+def fit_residual(phase, value):
+    """Rms departure of the samples from their fitted ISF, as a share of the ISF's rms."""
+    curve = fourier(phase, value)
+    grid = np.linspace(0, 2 * math.pi, 256, endpoint=False)
+    rms = float(np.sqrt(np.mean(curve(grid) ** 2)))
+    if rms == 0:
+        raise NoiseError("the kicks leave no phase step")
+    return float(np.sqrt(np.mean((np.asarray(value) - curve(phase)) ** 2)) / rms)
+
+
 def node_weights(isf_phase, isf_value, frozen_phase):
     """ISF of each output node at the frozen phases, shape (points, nodes) in NODES order."""
     curve = fourier(isf_phase, isf_value)
@@ -489,6 +503,7 @@ class RingResult:
     ring_hz: float
     dbc_per_hz: np.ndarray
     linearity: float
+    residual: float
     isf_rms: float
     isf_dc: float
     cpu_seconds: float
@@ -511,6 +526,9 @@ def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
         Kicks(kicks.phase[single], kicks.shift[single], kicks.charge[single], kicks.period),
         [node for node, flag in zip(nodes, single) if flag],
     )
+    residual = fit_residual(isf_phase, isf_value)
+    if residual > FIT_RESIDUAL:
+        raise NoiseError(f"n = {rate}: the single kicks depart from their ISF by {residual:.3f} of its rms")
 
     frozen_phase = 2 * math.pi * np.arange(FROZEN) / FROZEN
     points = frozen_points(data["time"], voltages, kicks.period, frozen_phase,
@@ -530,6 +548,7 @@ def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
     sampled = fourier(isf_phase, isf_value)(grid)
     return RingResult(
         band=band, vctrl=vctrl, ring_hz=1.0 / kicks.period, dbc_per_hz=dbc, linearity=ratio,
+        residual=residual,
         isf_rms=float(np.sqrt(np.mean(sampled ** 2))), isf_dc=float(np.mean(sampled)),
         cpu_seconds=kick_run.cpu_seconds + noise_run.cpu_seconds,
     )
@@ -768,10 +787,14 @@ def main(argv=None):
     parser.add_argument("--operating", action="append", default=[], metavar="N:BAND:VCTRL",
                         help="lock point of a rate; without it a frequency run chooses them")
     parser.add_argument("--netlists", type=Path, help="folder of cell netlists in place of build/cells")
+    parser.add_argument("--folder", type=Path, help="run folder in place of build/work/noise/CORNER")
     args = parser.parse_args(argv)
     setting = spice.setting("noise", args.corner)
-    folder = spice.ROOT / "build" / "work" / "noise" / args.corner
+    folder = (args.folder or spice.ROOT / "build" / "work" / "noise" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(setting.header.read_text())
+    setting.header = header
     if args.netlists:
         cells = sorted(args.netlists.glob("*.spice"))
         if not cells:
@@ -802,6 +825,7 @@ def main(argv=None):
         spice.printed(f"ring_n{rate}_l1m_dbc", result.dbc_per_hz[at[1e6]])
         spice.printed(f"ring_n{rate}_l10m_dbc", result.dbc_per_hz[at[1e7]])
         spice.printed(f"ring_n{rate}_kick_linearity", result.linearity)
+        spice.printed(f"ring_n{rate}_isf_fit_residual", result.residual)
         spice.printed(f"ring_n{rate}_isf_rms_rad_per_fc", result.isf_rms * 1e-15)
         spice.printed(f"ring_n{rate}_isf_dc_rad_per_fc", result.isf_dc * 1e-15)
     spice.printed("pump_1m_a_per_rthz", math.sqrt(section["pump_a2_per_hz"][at[1e6]]))
