@@ -146,7 +146,7 @@ Mismatch and phase noise were not run.
 
 ## Known weaknesses
 
-- The least overlap at slow is about 5% and is set by the tuning of each band (15 to 18% at slow), not by the band plan. More overlap needs a larger Kvco, and Kvco is already near 0.4 of f per volt at fast.
+- The least overlap at slow is about 5% and is set by the tuning of each band (15 to 18% at slow), not by the band plan. More overlap needs a larger Kvco, and Kvco is already 0.41 to 0.47 of f per volt at fast, above the planned 0.3 to 0.4.
 - The equal-ratio plan spans more than twice in frequency, so the ring reaches 6.78 GHz at fast (band 7, vctrl at 0.8 vcore). The first divider must divide up to 10% above that.
 - The emitter node of the input pair sits at about 0.29 V on average at typical and lower at -40 °C. The tail NMOS has a Vdsat of about 0.1 V, so the slow-and-cold crossing is the case most likely to push the tails out of saturation.
 - Collector-base junctions of the on devices see up to 0.3 V forward bias at the swing peaks.
