@@ -102,7 +102,7 @@ The slow top is the tight end. Layout capacitance is mostly fixed per node and t
 
 ### Highest frequency
 
-The dividers must count up to 10% above the ring's highest frequency, band 7 with vctrl at 0.8 vcore. It was measured with the oscillator bench's deck and loads, band 7 alone from rest.
+The dividers must count up to 10% above the ring's highest frequency, band 7 with vctrl at 0.8 vcore. It was measured with the oscillator bench's deck and loads, band 7 alone from rest, with the new V-to-I converter, phase buffer and sampler (commits 4a938d2, 6f3f13c and bebfa03).
 
 | Corner | vctrl (V) | Band 7 (GHz) | Plus 10% (GHz) |
 |---|---|---|---|
