@@ -22,56 +22,43 @@ div2 contains 22 devices (8 npn13G2, 5 sg13_lv_nmos, 7 rppd, 2 cap_cmim). div2du
 
 ## Testbench
 
-benches/div2_tb.sp drives the first div2 from two sine sources through 200 Ω each, at common mode vdd − 0.15 V with 0.15 V amplitude (300 mV peak to peak on each side). Its outputs clock a second div2, which drives a stand-in for the divn input stage (an NMOS pair of w = 4 µm with a tail and rppd loads on vcore). A div2dummy sits on a second, equal source pair in quadrature. Every cell has its own vdd source.
+benches/div2_tb.sp drives the first div2 from two sine sources through 200 Ω each, at the ring's output level (common mode vdd - 0.4 V, 1.1 V at tt, with 0.15 V amplitude, 300 mV peak to peak on each side). Its outputs clock a second div2, which drives divn at divide by 8 with the route estimates of the top level. A div2dummy sits on a second, equal source pair in quadrature. Every cell has its own ideal vdd source.
 
-Each run settles for at least 3 ns and four input cycles, then counts interpolated rising zero crossings of the differential input and of both stages' outputs over the next 32 input cycles. Division is correct when the counts are exactly 32, 16 and 8, each stage swings more than 100 mV, and the run reached its stop time. The maximum step is period/50, capped at 5 ps (see the note on the transient step limit). The sweep up starts at 4.73 GHz in 5% steps and the sweep down starts at 1.85 GHz in 15% steps, and each stops at its first failure. The input admittance of every clock port is taken from the fundamental of the pin voltage and of the current through its 200 Ω resistor over the same window.
+The named points are 0.9 and 1 times the bottom of the ring's range and 1 and 1.1 times its top, taken for the passive corner of the run (1.4 to 4.3 GHz for wcs, 1.6 to 5.4 GHz for typ, 1.9 to 7.0 GHz for bcs). Each run settles for at least 3 ns and four input cycles, then counts interpolated rising zero crossings of the differential input and of both stages' outputs over the next 32 input cycles. Division is correct when the counts are exactly 32, 16 and 8, each stage swings more than 100 mV, and the run reached its stop time. The maximum step is period/50, capped at 5 ps (see the note on the transient step limit). The sweep up starts at the top point in 15% steps and the sweep down starts at the bottom point in steps of 1.5 and ends below 0.6 GHz. Each stops at its first failure. The input admittance of every clock port is taken from the fundamental of the pin voltage and of the current through its 200 Ω resistor over the same window.
 
-The free-running case holds both clock sources at vdd − 0.15 V, injects a 100 µA, 100 ps kick into the first stage's output, and measures the first stage's output frequency from 20 to 40 ns.
+The free-running case holds both clock sources at their DC level, injects a 100 µA, 100 ps kick into the first stage's output, and measures the first stage's output frequency from 20 to 40 ns.
 
-## Results at tt
+The whole chain with its real loads is covered by its own testbench, described in the note on the divider chain.
 
-All figures come from the schematics, from one run of `make bench-div2` (benches/div2_tb.sp at tt, 1.5 V, 27 °C). Currents and powers are averaged over the counting window and are equal within 2% at all four frequencies. The figures at 3.2 GHz are given where one value stands for all.
+## Results
 
-| Figure | Value |
-|---|---|
-| Division at 1.85, 3.2, 4.3, 4.73 GHz | correct at all four (div_ok = 1) |
-| Highest input frequency that divides | 22.5 GHz (23.7 GHz fails) |
-| Lowest input frequency that divides | 0.26 GHz or less (end of the sweep) |
-| Output swing, first stage | 323 to 348 mV single-ended peak to peak (4.73 to 1.85 GHz) |
-| Output swing, second stage | 286 to 311 mV |
-| Supply current, first div2 | 1.00 mA (1.50 mW) |
-| Supply current, second div2 | 1.00 to 1.01 mA (1.49 to 1.52 mW) |
-| Supply current, div2dummy | 1.01 mA (1.51 mW) |
-| Minimum Vds of the clock devices, both stages | 0.589 V |
-| Minimum Vds − Vdsat of the clock devices | 0.343 V |
-| Input capacitance, div2 clkp / clkn | 19.1 to 20.1 fF / 19.5 to 20.3 fF |
-| Input capacitance, div2dummy clkp / clkn | 19.5 to 19.9 fF / 19.6 to 19.9 fF |
-| Input parallel conductance, div2 / div2dummy | 82 to 85 µS / 65 to 70 µS |
-| Free-running output, clock held | 1.58 GHz (3.15 GHz as an input frequency), 174 mV swing |
+All figures come from the schematics, each from one run of benches/div2_tb.sp at the corner named (tt at 1.5 V and 27 °C, slow at 1.425 V and 105 °C, fast at 1.575 V and -40 °C). Ranges span the four named points. Powers are averaged over the counting window.
 
-The plan gave 2.3 mW for the first div2, 1.5 mW for the second and 1.1 mW for the dummy. The cell draws about 1.0 mA wherever it is placed, so the first stage is under its figure, the second meets it and the dummy is 0.4 mW over. The three together take 4.5 mW against 4.9 mW planned. The dummy carries the full current because the gate capacitance of the clock devices depends on their bias, and a dummy at lower current would no longer present the same load to the ring.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Named points divide (0.9 and 1 times the bottom, 1 and 1.1 times the top) | yes | yes | yes |
+| Highest input frequency that divides (GHz) | 15.8 | 14.5 | 17.8 |
+| Lowest input frequency that divides (GHz) | 0.43 or less (end of the sweep) | 0.56 or less (end of the sweep) | 0.51 or less (end of the sweep) |
+| Output swing, first / second stage (mV) | 305 to 349 / 263 to 304 | 271 to 307 / 214 to 238 | 327 to 383 / 310 to 367 |
+| Power, first / second div2 / dummy (mW) | 1.49 to 1.50 / 1.46 to 1.52 / 1.51 | 1.16 / 1.10 to 1.14 / 1.17 | 1.90 / 1.91 to 2.00 / 1.91 to 1.92 |
+| Least Vds of the clock devices, both stages (V) | 0.588 | 0.583 | 0.597 |
+| Least Vds - Vdsat of the clock devices (V) | 0.346 | 0.334 | 0.357 |
+| Input capacitance, div2 clkp / div2dummy clkp (fF) | 18.9 to 20.4 / 19.5 to 20.1 | 18.9 to 20.2 / 19.2 to 19.8 | 18.8 to 20.6 / 19.8 to 20.3 |
+| Input capacitance, div2 clkn / div2dummy clkn (fF) | 19.3 to 20.5 / 19.5 to 20.1 | 19.1 to 20.3 / 19.3 to 19.8 | 19.4 to 20.8 / 19.8 to 20.3 |
+| Input conductance, div2 / div2dummy (µS) | 67 to 80 / 62 to 75 | 61 to 72 / 59 to 70 | 72 to 87 / 65 to 81 |
+| Free-running output, clock held | 2.71 GHz as an input frequency, 171 mV | 5.13 GHz as an input frequency, 123 mV | none, the kick decays |
+| CPU time of the testbench (s) | 332 | 308 | 371 |
 
-The input capacitance above is the large-signal value at the clock frequency and includes the Miller part of the clock devices. The substrate capacitance of the MIM bottom plate is not part of the kit model and must be added from layout. The second div2 presents the same load to the first.
+The input capacitance is the large-signal value at the clock frequency and includes the Miller part of the clock devices. The substrate capacitance of the MIM bottom plate is not part of the kit model and must be added from layout. The second div2 presents the same load to the first.
 
-## Other corners
+The cell draws about 1.0 mA at tt wherever it is placed, so the first stage is under its 2.3 mW, the second is at its 1.5 mW and the dummy is about 0.4 mW over its 1.1 mW. The dummy carries the full current to keep its load equal to that of div2 (see the note on the dummy's power).
 
-The same testbench was run once by hand at the fast and slow corners (header from scripts/header.py, ngspice in build/bench/div2). All four named points divided at both, and no run stopped short.
-
-| Figure | slow (ss, wcs, 1.425 V, 105 °C) | fast (ff, bcs, 1.575 V, −40 °C) |
-|---|---|---|
-| Highest input frequency that divides | 16.0 GHz | 23.7 GHz |
-| Lowest input frequency that divides | 0.36 GHz | 0.26 GHz or less (end of the sweep) |
-| Output swing, first / second stage | 277 to 304 / 232 to 242 mV | 363 to 384 / 345 to 385 mV |
-| Supply current, first / second div2 / dummy | 0.82 / 0.78 to 0.80 / 0.82 mA | 1.21 / 1.26 to 1.28 / 1.22 mA |
-| Minimum Vds, and Vds − Vdsat, of the clock devices | 0.587 V, 0.333 V | 0.598 V, 0.359 V |
-| Input capacitance, div2 / div2dummy | 18.9 to 19.8 / 19.2 to 19.5 fF | 19.5 / 19.8 fF at 4.73 GHz |
-| Free-running output, clock held | 5.64 GHz as an input frequency, 126 mV | none, the kick decays |
-
-The fast-corner target of 5.9 GHz and the slow-corner low end of 1.5 GHz are both inside the range that divides. The crossings of the corners, mismatch, other clock amplitudes and the ring itself as the driver were not run.
+The crossings were run in the chain testbench, which gives the clock devices' Vds and the division window of each stage at every corner and crossing (see the note on the divider chain). Mismatch was not run.
 
 ## Known weaknesses
 
-- Without a tail, the current follows the clock amplitude and the rppd reference against vdd. It rises by about 20% at the fast corner.
-- With the clock stopped, the first div2 runs freely at an equivalent input frequency of 3.15 GHz, inside the ring's range, with about half the normal swing. divn may count these cycles while the ring is stopped.
-- The hold-to-track width ratio raises the swing at low clock frequencies, up to about 475 mV single-ended on the second stage at 0.3 GHz input. In operation the second stage is clocked at 0.93 to 2.4 GHz at tt, where its swing stays near 300 mV.
-- The testbench clock is a sine from an ideal source behind 200 Ω, not the ring itself. The estimated wire loads of the top level are not included.
+- Without a tail, the current follows the clock amplitude and the rppd reference against vdd. It rises by about 25% from tt to the fast corner.
+- With the clock held, the first div2 can run freely inside the ring's range with about half the normal swing (see the free-running row). divn may count these cycles while the ring is stopped. The ring keeps running at vctrl = 0 V, and the chain divides exactly at 0.9 times the ring's bottom with half the ring's swing at every corner and crossing, so this free-running mode does not hold the loop at the bottom of its range.
+- The hold-to-track width ratio raises the swing at low clock frequencies. In operation the second stage is clocked at 0.63 to 3.85 GHz over the corners.
+- The testbench clock is a sine from an ideal source behind 200 Ω at the ring's level, not the ring itself.
+- div2dummy takes 1.49 mW at tt against 1.1 mW in the plan (see the note on the dummy's power).
