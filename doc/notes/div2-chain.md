@@ -18,7 +18,7 @@ A run skips 24 input cycles and then finds three rising fb edges. Between each p
 
 ## Results
 
-All figures come from the schematics, each from one run of the chain testbench at the corner or crossing named. The supplies are those of the corner table, and the fast-and-hot crossing runs at 1.425 V and 1.14 V. Every named point divided exactly in every case, including the bottom at half swing, so a first div2 that runs freely when its clock is weak does not take over at the ring's lowest frequency.
+All figures come from the schematics, each from one run of the chain testbench at the corner or crossing named. The corners ran with headers from scripts/header.py. The crossings ran by hand with the same headers edited for temperature, supplies and passive corner, because the script moves only the temperature. The fast-and-hot crossing runs at 1.425 V and 1.14 V. Every named point divided exactly in every case, including the bottom at half swing, so a first div2 that runs freely when its clock is weak does not take over at the ring's lowest frequency.
 
 | Case | MOS, passives, temperature, vdd / vcore | Needed (GHz) | Chain divides (GHz) | First failure above (GHz) | divn input at 1.1 times the top (mV) | Least clock Vds / Vds - Vdsat (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|
