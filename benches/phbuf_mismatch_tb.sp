@@ -165,6 +165,6 @@ echo duty_min_pct = $&duty_min_pct
 echo duty_max_pct = $&duty_max_pct
 echo rise_fall_max_pct = $&rise_fall_max_pct
 echo meas_fails = $&meas_fails
-rusage totcputime
+rusage all
 .endc
 .end

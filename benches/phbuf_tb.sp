@@ -5,7 +5,7 @@ phbuf testbench: trim sweep, duty cycle, slew, power and input capacitance at th
 .include ../../../cells/sclkdrv.spice
 
 .param freq=3.2e9
-.param window={5/freq}
+.param window={6/freq}
 .param start=3n
 .param slots=63
 .param stride=1
@@ -89,16 +89,18 @@ while run < 3
     alterparam stride = 15.5
   end
   reset
-  let tstop = 3e-9 + 5*period*nslot
+  let tstop = 3e-9 + 6*period*nslot + 2*period
   tran 1p $&tstop 0 2p
   let supply = v(vdd)[0]
   let vmid = supply/2
+  let v20 = 0.2*supply
+  let v80 = 0.8*supply
   let dif = v(inp) - v(inn)
 
   let k = 0
   while k < nslot
-*   the output edges measured here come from input crossings after the code change
-    let ts = 3e-9 + 5*period*k + 1.5*period
+*   three cycles for the bottom plates of units just switched off to settle
+    let ts = 3e-9 + 6*period*k + 3*period
     let tir = -1
     let tif = -1
     let tor = -1
@@ -151,10 +153,10 @@ while run < 3
         let r80 = -1
         let f80 = -1
         let f20 = -1
-        meas tran r20 when v(out)=$&supply*0.2 rise=1 td=$&tir > /dev/null
-        meas tran r80 when v(out)=$&supply*0.8 rise=1 td=$&r20 > /dev/null
-        meas tran f80 when v(out)=$&supply*0.8 fall=1 td=$&r80 > /dev/null
-        meas tran f20 when v(out)=$&supply*0.2 fall=1 td=$&f80 > /dev/null
+        meas tran r20 when v(out)=$&v20 rise=1 td=$&tir > /dev/null
+        meas tran r80 when v(out)=$&v80 rise=1 td=$&r20 > /dev/null
+        meas tran f80 when v(out)=$&v80 fall=1 td=$&r80 > /dev/null
+        meas tran f20 when v(out)=$&v20 fall=1 td=$&f80 > /dev/null
         if r20 < 0 | r80 < 0 | f20 < 0 | f80 < 0
           let fails = fails + 1
         end
@@ -219,6 +221,6 @@ echo power_mw = $&power_mw
 echo cin_inp_ff = $cin_inp_ff
 echo cin_inn_ff = $cin_inn_ff
 echo meas_fails = $&meas_fails
-rusage totcputime
+rusage all
 .endc
 .end

@@ -169,7 +169,7 @@ C {lab_pin.sym} 1420 770 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1380 800 0 0 {name=l96 lab=b1}
 C {lab_pin.sym} 1420 830 0 0 {name=l97 lab=d1}
 C {lab_pin.sym} 1420 800 0 0 {name=l98 lab=vdd}
-T {with R10 sets a step under 1 ps for one unit at slow} 1360 850 0 0 0.15 0.15 {}
+T {with R10 sets the step of one unit} 1360 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M31 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l99 lab=d1}
 C {lab_pin.sym} 1580 800 0 0 {name=l100 lab=b1}

@@ -1,0 +1,123 @@
+"""The phase buffer bench's own measurements, run on a stand-in buffer with known delay and duty."""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "phbuf_tb.sp"
+
+HEADER = """* stand-in header
+.temp 27
+.param vdd=1.5
+.param vcore=1.2
+.subckt rppd 1 2 bn w=1e-6 l=1e-6 m=1 b=0
+r1 1 2 400
+.ends
+"""
+
+SAMPLER = """.subckt sampler d clk q vcore vss
+c1 d vss 5f
+r1 q vss 1meg
+.ends
+.subckt sclkdrv in out vcore vss
+r1 out vss 1k
+.ends
+"""
+
+
+def stand_in(delay="150p", step="0.6p", upper_step=None, duty=45.0, duty_slope=0.0, toggles=True):
+    """A buffer whose pin follows the input sine with a code-set delay and a set duty cycle.
+
+    upper_step gives codes above 0 their own step, and duty_slope moves the duty cycle
+    by that many percent per code.
+    """
+    upper = upper_step or step
+    level = "0.75*(1+tanh((sin(2*pi*freq*(time-v(lag)))-sin(pi*(0.5-v(share)/100)))/0.3))"
+    out = level if toggles else "0"
+    return f""".subckt phbuf inp inn trim0 trim1 trim2 trim3 trim4 trim5 out vdd vcore vss
+bcode code vss v=(v(trim0)>0.6?1:0)+2*(v(trim1)>0.6?1:0)+4*(v(trim2)>0.6?1:0)+8*(v(trim3)>0.6?1:0)+16*(v(trim4)>0.6?1:0)-32*(v(trim5)>0.6?1:0)
+blag lag vss v={delay}+(v(code)<0?{step}:{upper})*v(code)
+bshare share vss v={duty}+{duty_slope}*v(code)
+bout out vss v={out}
+rload code vss 1meg
+rlag lag vss 1meg
+rshare share vss 1meg
+.ends
+"""
+
+
+def run_bench(tmp_path, buffer):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "phbuf.spice").write_text(buffer)
+    (cells / "sampler.spice").write_text(SAMPLER)
+    (cells / "sclkdrv.spice").write_text("* in sampler.spice\n")
+    folder = tmp_path / "a" / "b" / "c"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(HEADER)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    log = subprocess.run(
+        ["ngspice", "-b", str(BENCH)], cwd=folder, capture_output=True, text=True, timeout=900
+    ).stdout
+    figures = {}
+    for name, value in re.findall(r"^([a-z_0-9]+) = (\S+)$", log, re.MULTILINE):
+        figures[name] = float(value)
+    if "meas_fails" not in figures:
+        raise RuntimeError("the bench printed no figures:\n" + log[-2000:])
+    return figures
+
+
+def test_known_delay_step_range_and_duty(tmp_path):
+    figures = run_bench(tmp_path, stand_in())
+    assert figures["meas_fails"] == 0
+    assert figures["delay_ps"] == pytest.approx(150.0, abs=0.3)
+    assert figures["step_max_ps"] == pytest.approx(0.6, abs=0.12)
+    assert figures["step_min_ps"] == pytest.approx(0.6, abs=0.12)
+    assert figures["range_neg_ps"] == pytest.approx(18.6, abs=0.3)
+    assert figures["range_pos_ps"] == pytest.approx(18.6, abs=0.3)
+    for rate in ("3g2", "2g8", "2g4"):
+        assert figures[f"duty_min_{rate}_pct"] == pytest.approx(45.0, abs=0.2)
+        assert figures[f"duty_max_{rate}_pct"] == pytest.approx(45.0, abs=0.2)
+    # a short high phase comes from a late rise and an early fall
+    assert figures["rise_fall_pct"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_delay_past_one_period_is_unwrapped(tmp_path):
+    figures = run_bench(tmp_path, stand_in(delay="300p", step="1p", duty=50.0))
+    assert figures["meas_fails"] == 0
+    assert figures["range_pos_ps"] == pytest.approx(31.0, abs=0.3)
+    assert figures["step_min_ps"] > 0.9
+    assert figures["step_max_ps"] < 1.1
+
+
+@pytest.mark.parametrize("lower, upper, smaller", [("0.6p", "0.4p", 12.4), ("0.4p", "0.6p", 12.4)])
+def test_trim_range_is_the_smaller_side(tmp_path, lower, upper, smaller):
+    figures = run_bench(tmp_path, stand_in(step=lower, upper_step=upper, duty=50.0))
+    assert figures["trim_range_ps"] == pytest.approx(smaller, abs=0.3)
+    assert figures["step_max_ps"] == pytest.approx(0.6, abs=0.12)
+    assert figures["step_min_ps"] == pytest.approx(0.4, abs=0.12)
+
+
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_duty_extremes_in_both_orders(tmp_path, slope):
+    figures = run_bench(tmp_path, stand_in(duty=50.0, duty_slope=slope))
+    assert figures["duty_min_3g2_pct"] == pytest.approx(50.0 - 3.1, abs=0.2)
+    assert figures["duty_max_3g2_pct"] == pytest.approx(50.0 + 3.1, abs=0.2)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
+
+
+def test_pin_that_never_toggles_is_counted_as_failed(tmp_path):
+    figures = run_bench(tmp_path, stand_in(toggles=False))
+    assert figures["meas_fails"] > 0
+    assert figures["duty_min_pct"] == 0
+
+
+def test_missing_buffer_netlist_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_bench(tmp_path, "* no subcircuit here\n")

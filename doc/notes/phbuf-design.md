@@ -60,12 +60,54 @@ The common mode sits 0.43 to 0.44 V below vdd at all three corners, so the bench
 
 The trim code steps through all 63 codes at 3.2 GHz, and through -31, -15, 0, 16 and 31 at 2.8 and 2.4 GHz, each code for six input periods behind 200 Ω with 50 ps edges. Each code is measured from the third period on, which lets the bottom plates of units just switched off settle. The delay is the mean of the rising and falling delays from the input differential crossing to the pin at vdd/2, unwrapped along the sweep where it passes a whole period. The duty cycle is the mean of two cycles at vdd/2. Slew (20 to 80% of vdd, slower edge), power of both supplies and the rise-fall asymmetry are taken at code 0 and 3.2 GHz. The input capacitance is the small-signal value at the operating point from an AC analysis at 3.2 GHz with both inputs driven in antiphase.
 
-The measurements in the deck are checked by tests/test_phbuf_bench.py, which runs the same deck on a stand-in buffer of known delay, step and duty cycle.
+The measurements in the deck are checked by tests/test_phbuf_bench.py, which runs the same deck on a stand-in buffer of known delay, step and duty cycle. With the deck's largest time step of 2 ps a single step reads within about 0.1 ps of its true value, and a range within 0.3 ps.
 
 ## Results
 
-RESULTS
+All figures are from the schematic at 3.2 GHz unless a rate is named, from `make bench-phbuf CORNER=...` on the cells of this design.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Largest step (ps) | 0.79 | 1.19 | 0.58 |
+| Smallest step (ps) | 0.60 | 0.75 | 0.45 |
+| Range, code 0 to -31 (ps) | 21.5 | 28.4 | 15.8 |
+| Range, code 0 to +31 (ps) | 20.8 | 26.1 | 15.4 |
+| Duty cycle over all 63 codes (%) | 50.14 to 50.34 | 49.38 to 49.82 | 50.24 to 50.35 |
+| Duty cycle over five codes, 2.8 GHz (%) | TT28 | 49.81 to 50.06 | 50.22 to 50.29 |
+| Duty cycle over five codes, 2.4 GHz (%) | TT24 | 49.56 to 50.14 | 50.16 to 50.22 |
+| Rise minus fall delay at code 0 (% of period) | -0.21 | 0.47 | -0.29 |
+| Slew at the pin, slower edge (mV/ps) | 58.1 | 41.2 | 79.5 |
+| Power, both supplies, code 0 (mW) | 6.49 | 5.46 | 7.79 |
+| Input capacitance, inp / inn (fF) | 17.7 / 17.5 | 15.8 / 15.8 | 19.6 / 19.4 |
+
+Every step is positive, so the trim is monotonic at every corner. At slow every step is 0.75 to 0.98 ps except the major carry from code -1 to 0, which reads 1.19 ps (see the note on the largest trim step at slow). The step is largest at the bottom of the code range and smallest at the top.
+
+The earlier single-ended buffer read 15.6 / 15.7 fF at tt, 14.0 / 14.1 fF at slow and 17.2 / 17.4 fF at fast, from the same AC analysis at 2.4 GHz. The new buffer is 13% higher at every corner. Each ring output drives one inp and one inn, so it sees about 35 fF from the two buffers at tt.
+
+A run at one corner takes 3.4 CPU minutes on an idle core (fast and hot at low supply, 205 s) and up to 6.2 minutes of wall time on a loaded machine (fast, 373 s).
+
+## Crossings
+
+The crossings were run once with the same deck. Slow and cold is `make bench-phbuf CORNER=slow TEMP=-40`. The other three used headers written by hand in a run folder of their own: ff MOS with bcs passives at 105 °C and the slow supplies (1.425 V, 1.14 V), ss MOS with bcs passives at 105 °C and the slow supplies, and ff MOS with wcs passives at -40 °C and the fast supplies.
+
+| Figure | slow, -40 °C | ff, bcs, 105 °C, low supplies | ss, bcs, 105 °C, low supplies | ff, wcs, -40 °C |
+|---|---|---|---|---|
+| Largest step (ps) | 1.06 | 0.67 | 0.95 | 0.72 |
+| Range, to -31 / to +31 (ps) | 28.2 / 26.5 | 17.9 / 17.4 | 22.8 / 21.6 | 20.5 / 19.8 |
+| Duty cycle, all rates and codes (%) | 50.02 to 50.53 | 49.98 to 50.15 | 49.18 to 49.95 | 50.27 to 50.49 |
+| Slew (mV/ps) | 50.0 | 54.3 | 41.7 | 78.4 |
+| Power (mW) | 5.38 | 6.40 | 5.49 | 7.72 |
+
+## Mismatch
+
+`make bench-phbuf_mismatch CORNER=slow` runs six buffers, each drawing its own MOS mismatch from the kit's mismatch sections, on seeds 11, 23 and 37 (benches/phbuf_mismatch_tb.sp). The duty cycle spans 44.7 to 54.0% and the rise-fall asymmetry reaches 5.3% of the period. This misses the specification's 50 ± 3%, see the note on the duty cycle under mismatch.
 
 ## Limits of these results
 
-LIMITS
+- The mismatch run misses 50 ± 3% (44.7 to 54.0%). It covers MOS mismatch only, with no rppd or cap_cmim mismatch.
+- The largest step at slow is 1.19 ps at the major carry in the sweep and 1.06 ps in static runs, against at most 1 ps. Every other step at slow is below 1 ps.
+- The power at tt is 6.49 mW against the block's 3 mW, so the four buffers take about 26 mW of the loop's 35 mW (see the note on power).
+- The smaller range at fast is 15.4 ps, little above 15 ps. Layout adds wiring capacitance to t1 to t4, which lengthens the step.
+- The bench's delay is the delay modulo one period at code -31, unwrapped from there along the sweep.
+- The supplies are ideal at the block's pins. Supply noise on vdd turns into edge jitter through the pair and nine inverters, and this has not been estimated.
+- Nothing here is extracted. The drawn buffer is later work.
