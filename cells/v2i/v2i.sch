@@ -56,15 +56,15 @@ C {lab_pin.sym} 220 -610 0 0 {name=l27 lab=sfixd}
 C {lab_pin.sym} 180 -580 0 0 {name=l28 lab=pfixd}
 C {lab_pin.sym} 220 -550 0 0 {name=l29 lab=pfixd}
 C {lab_pin.sym} 220 -580 0 0 {name=l30 lab=vcore}
-T {degenerated diode, 3 units of M6 and R6} 160 -520 0 0 0.2 0.2 {}
+T {degenerated diode, 3 units against 42 in M6 and R6} 160 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RF w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -630 0 0 {name=l31 lab=pfixd}
 C {lab_pin.sym} 400 -570 0 0 {name=l32 lab=pfix}
 C {sg13g2_pr/cap_cmim.sym} 550 -600 0 0 {name=CF model=cap_cmim w=50u l=50u m=6 spiceprefix=X}
 C {lab_pin.sym} 550 -630 0 0 {name=l33 lab=pfix}
 C {lab_pin.sym} 550 -570 0 0 {name=l34 lab=vcore}
-T {520 kohm and 22 pF, corner about 14 kHz, filters the reference chain off the fixed part} 380 -520 0 0 0.2 0.2 {}
-T {settles in about 12 us after vcore and iref come up} 380 -505 0 0 0.2 0.2 {}
+T {510 kohm and 22.5 pF, corner 14 kHz, filters the reference chain off the fixed part} 380 -520 0 0 0.2 0.2 {}
+T {slow start: itune settles to 1% within 85 us of vcore and iref} 380 -505 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -660 0 0 {name=R6 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=42}
 C {lab_pin.sym} 800 -690 0 0 {name=l35 lab=vcore}
 C {lab_pin.sym} 800 -630 0 0 {name=l36 lab=sfix}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 780 -580 0 0 {name=l38 lab=pfix}
 C {lab_pin.sym} 820 -550 0 0 {name=l39 lab=itune}
 C {lab_pin.sym} 820 -580 0 0 {name=l40 lab=vcore}
 T {14 x 75 uA, about 1.06 mA, keeps the ring running at vctrl = 0} 760 -520 0 0 0.2 0.2 {}
-T {0.22 V across R6 cuts the gain from pfix to itune to about 2.5 mS} 760 -505 0 0 0.2 0.2 {}
+T {0.2 V across R6 cuts the gain from pfix to itune from 7 mS to 3 mS} 760 -505 0 0 0.2 0.2 {}
 T {transconductor} 0 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M7 l=1u w=10u ng=2 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l41 lab=pgm}
