@@ -125,15 +125,16 @@ foreach pol 0 1
       if step eq 0
         let first{$i} = bit
       end
+      let earlier = first{$i}
       if step eq 1
-        if bit eq first{$i}
+        if bit eq earlier
           echo "error: sampler $i does not change over the bracket (polarity $pol)"
           set failed = 1
           let broken = 1
         end
       end
       if step gt 1
-        if bit eq first{$i}
+        if bit eq earlier
           let lo{$i} = off{$i}
         else
           let hi{$i} = off{$i}
