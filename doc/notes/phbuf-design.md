@@ -29,9 +29,9 @@ Each trim unit is a minimum cap_cmim (1.14 µm square, about 2.1 fF) to vss thro
 | trim4 | 4 | 4 | 4 | 4 |
 | trim5 (inverted) | 8 | 8 | 8 | 8 |
 
-Spreading the units over four nodes keeps each node's time constant short enough that it settles within a half period at slow and code +31, so the swing does not collapse as the code rises. t1 and t3 switch one way while t2 and t4 switch the other, and the loads on the two sets differ by at most one unit, so a code moves the rising and falling edges of the pin together.
+Spreading the units over four nodes keeps each node's time constant short enough that it settles within a half period at slow and code +31, so the swing does not collapse as the code rises. t1 and t3 rise while t2 and t4 fall, and the loads on the two sets differ by at most one unit, so a code moves the rising and falling edges of the pin together.
 
-A unit that has just been switched off leaves its bottom plate floating, and the plate takes a few cycles to settle to its new level. Until then the node is loaded slightly more than in steady state.
+A unit that has just been switched off leaves its bottom plate floating, and the plate takes several cycles to settle to its new level. Until then its load on the node differs from the steady state, which shows at the major carry (see the note on the largest trim step at slow).
 
 ## Ports
 
@@ -48,7 +48,7 @@ A unit that has just been switched off leaves its bottom plate floating, and the
 
 `make bench-phbuf CORNER=...` runs benches/phbuf_tb.sp on the schematic netlist.
 
-The inputs are sine waves at the ring's common mode and swing, each behind an rppd of the ring's load geometry (w 4 µm, l 6 µm), so the source impedance follows the corner. The levels were measured from the ring in the oscillator deck (wimquad_osc with the pump, second divider, samplers and 60 fF loads, schematic, 3 to 6 ns after start):
+The inputs are sine waves at the ring's common mode and swing, each behind an rppd of the ring's load geometry (w 4 µm, l 6 µm), so the source impedance follows the corner. The levels were measured on the ring with the loads of the oscillator deck (wimquad_osc with the pump, second divider, samplers and 60 fF, and the earlier buffers as the ring's load), schematic, 3 to 6 ns after start:
 
 | Corner | Band, vctrl | Mean of ip | Peak to peak of ip |
 |---|---|---|---|
@@ -56,9 +56,9 @@ The inputs are sine waves at the ring's common mode and swing, each behind an rp
 | slow | 7, 0.57 V | 0.984 V | 299 mV |
 | fast | 3, 0.63 V | 1.146 V | 293 mV |
 
-The common mode sits 0.43 to 0.44 V below vdd at all three corners, so the bench drives vdd - 0.44 V with a 146 mV amplitude at every corner and crossing. The supplies are ideal sources at the block's pins, with no package or grid resistance. The pin drives the sampler cell, whose clock driver is held, and 60 fF.
+The frequency of those runs was not read. The common mode sits 0.43 to 0.44 V below vdd at all three corners, so the bench drives vdd - 0.44 V with a 146 mV amplitude at every corner and crossing. The supplies are ideal sources at the block's pins, with no package or grid resistance. The pin drives the sampler cell, whose clock driver is held, and 60 fF.
 
-The trim code steps through all 63 codes at 3.2 GHz, and through -31, -15, 0, 16 and 31 at 2.8 and 2.4 GHz, each code for six input periods behind 200 Ω with 50 ps edges. Each code is measured from the third period on, which lets the bottom plates of units just switched off settle. The delay is the mean of the rising and falling delays from the input differential crossing to the pin at vdd/2, unwrapped along the sweep where it passes a whole period. The duty cycle is the mean of two cycles at vdd/2. Slew (20 to 80% of vdd, slower edge), power of both supplies and the rise-fall asymmetry are taken at code 0 and 3.2 GHz. The input capacitance is the small-signal value at the operating point from an AC analysis at 3.2 GHz with both inputs driven in antiphase.
+The trim code steps through all 63 codes at 3.2 GHz, and through -31, -15, 0, 16 and 31 at 2.8 and 2.4 GHz, each code for six input periods behind 200 Ω with 50 ps edges. Each code is measured from its fourth period on, about a nanosecond after the change. The delay is the mean of the rising and falling delays from the input differential crossing to the pin at vdd/2, unwrapped along the sweep where it passes a whole period. The duty cycle is the mean of two cycles at vdd/2. Slew (20 to 80% of vdd, slower edge), power of both supplies and the rise-fall asymmetry are taken at code 0 and 3.2 GHz. The input capacitance is the small-signal value at the operating point from an AC analysis at 3.2 GHz with both inputs driven in antiphase.
 
 The measurements in the deck are checked by tests/test_phbuf_bench.py, which runs the same deck on a stand-in buffer of known delay, step and duty cycle. With the deck's largest time step of 2 ps a single step reads within about 0.1 ps of its true value, and a range within 0.3 ps.
 
@@ -73,8 +73,8 @@ All figures are from the schematic at 3.2 GHz unless a rate is named, from `make
 | Range, code 0 to -31 (ps) | 21.5 | 28.4 | 15.8 |
 | Range, code 0 to +31 (ps) | 20.8 | 26.1 | 15.4 |
 | Duty cycle over all 63 codes (%) | 50.14 to 50.34 | 49.38 to 49.82 | 50.24 to 50.35 |
-| Duty cycle over five codes, 2.8 GHz (%) | TT28 | 49.81 to 50.06 | 50.22 to 50.29 |
-| Duty cycle over five codes, 2.4 GHz (%) | TT24 | 49.56 to 50.14 | 50.16 to 50.22 |
+| Duty cycle over five codes, 2.8 GHz (%) | 50.10 to 50.26 | 49.81 to 50.06 | 50.22 to 50.29 |
+| Duty cycle over five codes, 2.4 GHz (%) | 50.05 to 50.18 | 49.56 to 50.14 | 50.16 to 50.22 |
 | Rise minus fall delay at code 0 (% of period) | -0.21 | 0.47 | -0.29 |
 | Slew at the pin, slower edge (mV/ps) | 58.1 | 41.2 | 79.5 |
 | Power, both supplies, code 0 (mW) | 6.49 | 5.46 | 7.79 |
@@ -84,7 +84,7 @@ Every step is positive, so the trim is monotonic at every corner. At slow every 
 
 The earlier single-ended buffer read 15.6 / 15.7 fF at tt, 14.0 / 14.1 fF at slow and 17.2 / 17.4 fF at fast, from the same AC analysis at 2.4 GHz. The new buffer is 13% higher at every corner. Each ring output drives one inp and one inn, so it sees about 35 fF from the two buffers at tt.
 
-A run at one corner takes 3.4 CPU minutes on an idle core (fast and hot at low supply, 205 s) and up to 6.2 minutes of wall time on a loaded machine (fast, 373 s).
+A run at one corner takes 3.4 to 3.8 CPU minutes (tt 226 s, fast and hot at low supply 205 s), and up to 6.2 minutes of wall time on a loaded machine.
 
 ## Crossings
 

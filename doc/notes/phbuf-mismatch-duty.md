@@ -10,7 +10,7 @@ The mismatch run is `make bench-phbuf_mismatch CORNER=slow` (benches/phbuf_misma
 | 23 | 48.16% | 46.19% | 50.68% | 49.47% | 48.74% | 49.29% |
 | 37 | 54.00% | 46.09% | 48.11% | 49.44% | 49.10% | 50.05% |
 
-The duty cycle spans 44.7 to 54.0%, and the rise-fall asymmetry reaches 5.3% of the period (seed 11, 3.2 GHz, code -31). Ten of the 18 buffers stay within 50 ± 1.5% and 14 within 50 ± 3%. Each column is a different buffer, so the spread across a row is mismatch and not the code. The run took one ngspice process with six buffers on 6 ns per seed.
+The duty cycle spans 44.7 to 54.0%, and the rise-fall asymmetry reaches 5.3% of the period (seed 11, 3.2 GHz, code -31). Ten of the 18 buffers stay within 50 ± 1.5% and 14 within 50 ± 3%. Each column is a different buffer, so the spread across a row is mismatch and not the code. The run took one ngspice process with six buffers on 6 ns per seed. A second run of seed 11 alone gave the same six figures.
 
 ## Cause
 

@@ -8,6 +8,6 @@ Most of it is switched capacitance on vdd. The four trim stages each drive a tri
 |---|---|---|
 | Earlier single-ended buffer, trim on the CML nodes | 3.80 mW | duty cycle 40.9% at slow, code +31 |
 | Two trim nodes after the pair, 6/3 µm drivers, no series rppd (first cut) | 4.07 mW (vdd only) | duty cycle 38% at slow, code 0, and a step of about 1 ps at tt |
-| Four trim nodes, 16/7 µm drivers (this design) | 6.49 mW | duty cycle 49.4 to 50.4% at every corner without mismatch |
+| Four trim nodes, 16/7 µm drivers (this design) | 6.49 mW | duty cycle 49.2 to 50.5% at every corner and crossing without mismatch |
 
 The step limit at slow and the range limit at fast leave about 450 Ω of drive per unit of 2.1 fF, and the minimum cap_cmim sets the unit, so the trim stages cannot be made weaker without a smaller unit. The power row stays open at 6.49 mW.

@@ -7,7 +7,7 @@ At the slow corner and 3.2 GHz the pin's duty cycle was 46.0% at code 0 and 40.9
 The buffer was redrawn:
 
 - Both drains are AC-coupled into equal self-biased inverters (M7 to M10), and the two second stages (M11 to M14) are tied by a weak cross-coupled pair (M21 to M24), so every edge after the pair is set by one rising and one falling transition together.
-- The trim moved off the CML nodes onto four full-swing CMOS nodes (t1 to t4) after a buffer (M25, M26), each driven by an equal inverter, three of them through a short series rppd.
+- The trim moved off the CML nodes onto four full-swing CMOS nodes (t1 to t4) after a buffer (M25, M26), each driven by an equal inverter through a short series rppd.
 - The CML drains carry no trim load. Their swing is about 450 mV on about 900 ohm.
 
-The redrawn buffer's duty cycle at slow and 3.2 GHz is 49.7 to 50.3% over all 63 codes (schematic, `make bench-phbuf CORNER=slow`). The figures at every corner are in the design note.
+The redrawn buffer's duty cycle at slow and 3.2 GHz is 49.4 to 49.8% over all 63 codes, and 49.2 to 50.5% over every corner, crossing, rate and code that was run (schematic, `make bench-phbuf`). It still misses 50 ± 3% under mismatch at slow, which has a note of its own.
