@@ -546,7 +546,7 @@ def divider_deck(setting, band, vctrl, ndiv, stop):
     # the counter has no operating point that Newton finds with its input stage at the trip
     # point, so its input stage and count are preset
     lines += [
-        f".ic v(xdivn.clk)=0 v(xdivn.clkb)={core} v(xdivn.square_p)={core} v(xdivn.square_n)=0",
+        f".ic v(xdivn.clk)=0 v(xdivn.clkb)={core} v(xdivn.square_p)={setting.vdd:.4f} v(xdivn.square_n)=0",
         f".ic v(xdivn.q1n)=0 v(xdivn.q2)={core} v(xdivn.q3n)=0 v(xdivn.q4)={core}",
         "",
         ".options method=trap",

@@ -7,6 +7,7 @@ run with the oscillator and dividers behavioural, fitted to this corner's tuning
 then ten reference cycles of the whole transistor deck started in lock.
 """
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -144,8 +145,8 @@ def deck(setting, n, band, vlock, ref_edges, stop, nodeset=(), save_all=False, f
     high = f"{setting.vcore:.3f}"
     lines += [
         "",
-        "* preset divider state",
-        f".ic v(xpll.xdivn.clk)=0 v(xpll.xdivn.clkb)={high} v(xpll.xdivn.square_p)={high}"
+        "* preset divider state, its input stage on vdd",
+        f".ic v(xpll.xdivn.clk)=0 v(xpll.xdivn.clkb)={high} v(xpll.xdivn.square_p)={setting.vdd:.3f}"
         " v(xpll.xdivn.square_n)=0",
         f".ic v(xpll.xdivn.q1n)=0 v(xpll.xdivn.q2)={high} v(xpll.xdivn.q3n)=0 v(xpll.xdivn.q4)={high}",
     ]
@@ -406,13 +407,23 @@ def agreement(p, n, band, vctrl, data, ref_edges, errors, vctrl_name="v(vctrl)")
     return compare.response_error_pct(model_time, model_vctrl, edges - edges[0], measured)
 
 
-def scaled_band(p, band, factor):
+def scaled_band(fitted, band, factor):
     """The model with one band's tuning curve scaled, so that it runs at the whole deck's
     measured frequency."""
-    source = json.loads(json.dumps(p.source))
+    source = json.loads(json.dumps(fitted))
     curve = source["bands"][str(band)]
     curve["f_hz"] = [value * factor for value in curve["f_hz"]]
     return model_params.from_dict(source)
+
+
+def search_band(setting, n):
+    """The band the search keeps: its vmid frequency nearest the rate, from one tuning run of
+    every band at vmid."""
+    bands, cpu = fit.kvco(dataclasses.replace(setting, folder=setting.folder / "bands"), range(8),
+                          shares=(0.5,), least_points=1)
+    target = n / REF_PERIOD
+    mids = {int(band): curve["f_hz"][0] for band, curve in bands.items()}
+    return min(mids, key=lambda band: abs(mids[band] - target)), cpu
 
 
 def whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck):
@@ -548,10 +559,11 @@ def model_bench(setting):
 
 def loop_bench(setting, n, form, cycles):
     """The transistor loop at one rate, with the model fitted to the blocks it uses."""
-    figures = {}
-    fitted = fit.parameters(setting, rates=(n,), figures=figures)
+    band, search_cpu = search_band(setting, n)
+    figures = {"search_cpu_s": search_cpu}
+    fitted = fit.parameters(setting, bands=(band,), rates=(n,), figures=figures)
     report(figures)
-    band, vpreset = lock_points(fitted, setting.vcore, rates=(n,))[n]
+    _, vpreset = lock_points(fitted, setting.vcore, rates=(n,))[n]
     volts, freqs = band_curve(fitted, band)
     p_fit = model_params.from_dict(fitted)
     spice.printed("rate_ghz", n / REF_PERIOD / 1e9)
@@ -564,7 +576,7 @@ def loop_bench(setting, n, form, cycles):
     ring_hz, forced = forced_frequency(setting, n, band, vpreset, setting.folder / "forced", nodeset)
     target = n / REF_PERIOD
     vlock = vpreset + (target - ring_hz) / slope_at(volts, freqs, vpreset)
-    p_deck = scaled_band(p_fit, band, ring_hz / float(p_fit.ring_hz(band, vpreset)))
+    p_deck = scaled_band(fitted, band, ring_hz / float(p_fit.ring_hz(band, vpreset)))
     spice.printed("forced_ring_ghz", ring_hz / 1e9)
     spice.printed("forced_cpu_min", forced.cpu_seconds / 60)
     spice.printed("vctrl_lock_v", vlock)
