@@ -40,7 +40,8 @@ build/cells/%.spice: cells/$$*/$$*.sch
 	  if grep -q '^\.subckt $* ' $$tmp; then mv $$tmp $(abspath $@); \
 	  else echo "no subckt $* in $$tmp"; rm -f $$tmp $(abspath $@); exit 1; fi
 
-# block benches: make bench-pfd, or make bench-pfd CORNER=slow TEMP=-40 for a crossing
+# block benches: make bench-pfd, or make bench-pfd CORNER=fast_hot for a crossing
+# (slow_cold, fast_hot at the low supplies, ss_bcs, ff_wcs), TEMP=T for another temperature
 # a cell that fails to netlist leaves no netlist, so only benches that include it stop
 CORNER ?= tt
 TEMP ?=

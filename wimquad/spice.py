@@ -70,7 +70,7 @@ def setting(bench, corner=None):
     import header as corners
 
     corner = corner or "tt"
-    entry = corners.corner(corner)
+    entry = corners.entry(corner)
     folder = ROOT / "build" / "bench" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
