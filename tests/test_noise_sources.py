@@ -85,7 +85,7 @@ def test_kick_shift_rejects_garbled_input():
         noise.kick_shifts(time, positive, negative, [0.5 * period, 1.0 * period], [1e-15, 1e-15])
 
 
-def test_double_kick_departure_from_the_single_kick_before_it():
+def test_double_kick_departure_from_the_single_kicks():
     phases = 2 * math.pi * np.arange(16) / 16 + 0.1
     before = math.pi / 2 + 0.02
     at = before + 0.05
@@ -105,6 +105,26 @@ def test_double_kick_departure_from_the_single_kick_before_it():
     wrong.charge[3] = 2e-15
     with pytest.raises(NoiseError):
         noise.linearity(wrong, ["ip"] * 18)
+
+
+def test_double_kick_is_compared_with_the_single_kick_nearest_in_phase():
+    phases = 2 * math.pi * np.arange(16) / 16
+    steps = 1e13 * np.sin(phases) * 1e-15
+    # the single kick 0.4 rad away sits off the curve, the one 0.02 rad away on it
+    far, near, double = 1.2, 1.58, 1.6
+    extra = {far: 1e13 * (math.sin(far) + 0.2) * 1e-15, near: 1e13 * math.sin(near) * 1e-15}
+    for order in ((far, near), (near, far)):
+        kicks = noise.Kicks(
+            np.concatenate((phases, order, [double])),
+            np.concatenate((steps, [extra[order[0]], extra[order[1]], 2e-15 * 1e13 * math.sin(double)])),
+            np.concatenate((np.full(18, 1e-15), [2e-15])), 1 / 2.8e9)
+        assert noise.linearity(kicks, ["ip"] * 19) == pytest.approx(0.0, abs=0.02)
+    # the double kick is mapped through its own node's lag
+    kicks = noise.Kicks(
+        np.concatenate((phases, [near + math.pi])),
+        np.concatenate((steps, [1.2 * 2e-15 * 1e13 * math.sin(near)])),
+        np.concatenate((np.full(16, 1e-15), [2e-15])), 1 / 2.8e9)
+    assert noise.linearity(kicks, ["ip"] * 16 + ["in"]) == pytest.approx(0.2 * math.sin(near) * math.sqrt(2), abs=0.02)
 
 
 def test_kick_plan_repeats_the_last_single_kick_at_double_charge():

@@ -340,11 +340,10 @@ def phase_noise(offsets, weights, node_psd, white_psd):
 
 
 def linearity(kicks, nodes):
-    """Departure of the double kick's step per charge from that of the single kick just
-    before it, as a share of the ISF's rms.
+    """Departure of the double kick's step per charge from that of the single kick nearest
+    to it in phase, as a share of the ISF's rms.
 
-    The two land a little apart in phase when the period differs from the planned one, and
-    the fitted ISF corrects for that gap.
+    The fitted ISF corrects for the small gap in phase between the two.
     """
     single = kicks.charge == kicks.charge.min()
     if single.size < 2 or single[-1] or not single[-2] or np.sum(~single) != 1:
@@ -356,10 +355,16 @@ def linearity(kicks, nodes):
     rms = float(np.sqrt(np.mean(curve(grid) ** 2)))
     if rms == 0:
         raise NoiseError("the single kicks leave no phase step")
-    steps = kicks.shift[-2:] / kicks.charge[-2:]
-    at = [(kicks.phase[index] - LAG[nodes[index]]) % (2 * math.pi) for index in (-2, -1)]
-    expected = steps[0] + curve(at[1]) - curve(at[0])
-    return float((steps[1] - expected) / rms)
+
+    # the ring's period differs from the rate's by about 1%, so the kick planned six
+    # cycles before the double one lands up to half a radian away from it and the series,
+    # which cannot follow the steep edge of the ISF, would bridge that gap
+    double = (kicks.phase[-1] - LAG[nodes[-1]]) % (2 * math.pi)
+    gap = np.angle(np.exp(1j * (phase - double)))
+    nearest = int(np.argmin(np.abs(gap)))
+    step = kicks.shift[-1] / kicks.charge[-1]
+    expected = value[nearest] + curve(double) - curve(phase[nearest])
+    return float((step - expected) / rms)
 
 
 def frozen_points(time, voltages, period, phases, after):
