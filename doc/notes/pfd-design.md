@@ -21,48 +21,29 @@ Reset is the NAND of the outputs up and dn (M31 to M36) followed by a skewed inv
 
 The input capacitance is the charge drawn from the 200 Ω source during the rising edge divided by vcore, so it includes the Miller charge of the state node.
 
-## Results at typical
+## Testbench
 
-Figures from `make bench-pfd` (schematic). The testbench drives ref and fb at 100 MHz through 200 Ω with 50 ps edges, loads each output with 10 fF, and reads the fourth reference cycle. Each phase error is a separate copy of the detector with its own sources and supply meter. Positive errors mean that fb lags ref.
+benches/pfd_tb.sp drives ref and fb at 100 MHz through 200 Ω with 50 ps edges, and each phase error is a separate copy of the detector with its own sources and supply meter. Every copy is loaded by a real pump with hold low, its own iref of 50 µA through 1 MΩ, and the real filter starting at vcore/2. The pump has its own supply, so the power is that of the detector alone. The testbench reads the fourth reference cycle. Positive errors mean that fb lags ref.
 
-| Phase error | up (ps) | dn (ps) | up - dn (ps) | both high (ps) |
-|---|---|---|---|---|
-| 0 | 208.5 | 208.5 | 0.00 | 208.5 |
-| +20 ps | 222.3 | 202.2 | 20.06 | 202.2 |
-| -20 ps | 202.2 | 222.3 | -20.09 | 202.2 |
-| +100 ps | 301.1 | 200.7 | 100.37 | 200.7 |
-| +1 ns | 1202.7 | 201.8 | 1000.90 | 201.8 |
-| -1 ns | 201.8 | 1202.8 | -1000.98 | 201.8 |
+## Results
 
-| Figure | Value |
-|---|---|
-| Reset overlap, 0 error / range over all errors | 208.5 / 200.7 to 208.5 ps |
-| Gain error from ±20 ps | +0.38% |
-| Gain error from ±1 ns | +0.09% |
-| Skew, complement minus true, rising / falling up | +1.2 / -5.2 ps (the same on dn) |
-| Crossing of up and upb, rising / falling up | 50.9 / 54.2% of vcore |
-| Output edge, 20 to 80% | 51 ps rising, 46 ps falling |
-| vcore current in lock | 19.9 µA |
-| Power in lock / at 1 ns error | 0.0238 / 0.0240 mW, against 0.2 mW |
-| Frequency lane (fb at 90 MHz), mean up / dn | 24.0 / 1.9% of vcore |
+Figures from benches/pfd_tb.sp on the schematic at the three corners.
 
-The output edge times come from a hand-run copy of the testbench, not from the testbench itself.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Reset overlap over all phase errors (ps) | 192 to 199 | 267 to 278 | 139 to 145 |
+| up - dn at +20 / -20 ps of error (ps) | 20.02 / -20.19 | 19.89 / -20.10 | 20.12 / -20.26 |
+| Gain error from ±20 ps / ±1 ns (%) | +0.53 / +0.12 | -0.03 / +0.13 | +0.95 / +0.11 |
+| Worst skew, complement minus true (ps) | 3.1 | 4.2 | 1.6 |
+| Power in lock (mW) | 0.023 | 0.020 | 0.026 |
+| Input capacitance of ref (fF) | 4.2 | 3.9 | 3.4 |
+| Frequency lane (fb at 90 MHz), mean up / dn (% of vcore) | 23.9 / 1.8 | 24.6 / 2.5 | 23.5 / 1.3 |
+| CPU time of the run (s) | 151 | 187 | 160 |
 
-## Other corners
-
-The same testbench was run by hand at the slow and fast corners and at two crossings (slow process at -40 °C, fast process at 105 °C with vcore 1.14 V).
-
-| Corner | Reset overlap (ps) | up - dn at ±20 ps (ps) | Gain error (%) | Worst skew (ps) | Power (mW) |
-|---|---|---|---|---|---|
-| slow | 281 to 292 | 19.98 / -20.03 | +0.03 | 6.8 | 0.0211 |
-| fast | 145 to 150 | 20.07 / -20.13 | +0.50 | 3.8 | 0.0269 |
-| slow, -40 °C | 274 to 282 | 19.37 / -19.42 | -3.0 | 7.3 | 0.0211 |
-| fast, 105 °C, 1.14 V | 181 to 190 | 20.65 / -20.68 | +3.3 | 4.4 | 0.0222 |
-
-The 150 to 250 ps window for the overlap applies at typical only. At the slow corner the overlap reaches 292 ps, and at fast it falls to 145 ps.
+The overlap of 150 to 250 ps is met at typical only. It is 267 to 278 ps at slow and 139 to 145 ps at fast, with the real pump as load. Three attempts to narrow its spread over the corners are recorded in pfd: reset overlap too long. The crossings were not run with this testbench.
 
 ## Known weaknesses
 
-- An input edge that arrives while reset is still high is lost. Reset is high for about 280 ps at typical (from 209 to 490 ps after a common input edge), because its falling edge is deliberately slow. During frequency acquisition this blinds the detector for about 3% of the period.
-- The two sides are identical in the schematic, so the zero-error offset reads exactly 0. Device mismatch was not simulated, and it will give a small static offset between up and dn.
+- An input edge that arrives while reset is still high is lost. During frequency acquisition this blinds the detector for a few percent of the period.
+- The two sides are identical in the schematic, so the zero-error offset reads close to 0. Device mismatch was not simulated, and it will give a small static offset between up and dn.
 - Arm and state are dynamic for up to half an input period when the keeper is off. A stopped input clock would leave them to leakage.

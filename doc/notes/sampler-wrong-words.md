@@ -8,3 +8,16 @@ A first version cut the window with a device in the common tail instead. A later
 
 The testbench drives the four samplers with four phases at 3.2 GHz and at 2.4 GHz for 40 sclk cycles each and counts the words that differ from the d levels at the measured aperture.
 In the first run of that check at tt on the schematic, no word of 37 at 2.4 GHz and 1 of 36 at 3.2 GHz was wrong, the latter from a d crossing 3.5 ps after the falling aperture, so the aim of no wrong words is not yet shown met. The rising and falling apertures (46.3 ps and 21.2 ps) differ by 25 ps, so with a 50 % phase duty the loop will now read three adjacent phases high near each word boundary instead of single phases at random.
+
+## Status
+
+The aim of no wrong words is still missed after three recorded designs. The best figure is that of the windowed amplifier with switches in the drains: 1 wrong word of 36 at 3.2 GHz and none of 37 at 2.4 GHz at tt, and 1 of 33 at 3.2 GHz at slow (benches/sampler_tb.sp, schematic). In both corners the wrong bit is a phase whose falling edge crossed 3.5 to 4 ps after the measured falling aperture.
+
+| Design | Wrong words, tt | Where recorded |
+|---|---|---|
+| input pair on the regenerating nodes for about 1 ns | 8 of 19 in the transistor loop at 2.4 GHz | this note, first section |
+| window cut by a device in the common tail | phases rising up to 100 ps after the instant still read 1 | this note, third paragraph |
+| window by switches in the input drains (present cell) | 1 of 36 at 3.2 GHz, 0 of 37 at 2.4 GHz | Phase sampler and sampling-clock driver |
+| PMOS track switch opened by clk | 5 of 35 at 3.2 GHz, 4 of 34 at 2.4 GHz | Sampler with a track switch on the clk edge |
+
+The remaining misses lie just outside the 3 ps that the word check leaves out, which suggests that the falling aperture moves by a few picoseconds with the activity of the other phases or with the history of the cycle, as the track switch showed more strongly. A single fixed aperture per polarity is therefore not a complete description of the cell.

@@ -58,6 +58,22 @@ The itune port of the ring loads the itune diode with about 1.48 pF, and the ila
 
 CF charges through RF, so the fixed part comes up slowly. In a transient from 0 V (uic) with vcore and iref ramped in 1 us, itune reaches 1% of its final value after 75 us at tt, 84 us at slow and 64 us at fast. The loop must not be started before then. Loop decks that start from an operating point do not see this.
 
+## Corners and crossings
+
+The same testbench now reads itune at 0.3, 0.5 and 0.7 of the corner's vcore and checks that itune rises over that range. It was run at the three corners and once at the crossings: slow process at -40 °C, fast process at 105 °C with vdd 1.425 V and vcore 1.14 V, and each passive corner against the opposite MOS corner at that MOS corner's supply and temperature. ilatch does not move with vctrl in any of them.
+
+| Case | itune at 0.3 / 0.5 / 0.7 vcore (mA) | slope, lower / upper half (mA/V) | ilatch (mA) | ipump (uA) | vcore current (uA) |
+|---|---|---|---|---|---|
+| tt | 1.404 / 1.503 / 1.607 | 0.41 / 0.44 | 0.687 | 51.4 | 265 |
+| slow | 1.318 / 1.395 / 1.478 | 0.34 / 0.36 | 0.650 | 48.7 | 251 |
+| fast | 1.529 / 1.653 / 1.784 | 0.49 / 0.52 | 0.737 | 54.8 | 284 |
+| slow, -40 °C | 1.235 / 1.315 / 1.406 | 0.35 / 0.40 | 0.626 | 48.3 | 244 |
+| fast, 105 °C, low supplies | 1.520 / 1.620 / 1.725 | 0.44 / 0.46 | 0.721 | 52.3 | 277 |
+| slow MOS, bcs passives | 1.327 / 1.418 / 1.518 | 0.40 / 0.44 | 0.650 | 48.7 | 255 |
+| fast MOS, wcs passives | 1.517 / 1.621 / 1.729 | 0.41 / 0.43 | 0.737 | 54.8 | 280 |
+
+Each run takes under 0.4 CPU seconds.
+
 ## Known weaknesses
 
 - M7 works in weak inversion, so its threshold and temperature set the vctrl at which a given itune is reached. The frequency drift with temperature in band 4 stayed below 15 mV of vctrl at typical process.
