@@ -63,9 +63,32 @@ In the run that gave these figures, d0 still carried the inverted clock of the f
 
 The wrong word at 3.2 GHz came from d3 falling 3.5 ps after the falling aperture, just outside the 3 ps that are left out. The word runs use a coarser time step and tolerance than the aperture runs, and it was not resolved whether the miss is numerical or a real spread of the aperture with the activity on the other phases and the clk route.
 
+## Slow corner
+
+The testbench was started once at the slow corner on the schematic and stopped after the 3.2 GHz word run to free the machine for the mismatch run. The aperture bisection placed the rising aperture about 66 ps and the falling aperture about 28 ps after the clk pin edge (from the bisection's final d offsets against the clk pin delay of 236 ps, so about 1 ps coarse). Decision times at 10, 1, 0.1 and 0.01 ps from the rising aperture were 194, 343, 493 and 604 ps. At 3.2 GHz 1 word of 33 was wrong, with 7 left out, again a single phase read on the wrong side of a falling edge that crossed about 4 ps after the falling aperture (sample 40, d3), as at tt. The 2.4 GHz run, the four-cycle run and the fast corner were not run.
+
+## Aperture mismatch
+
+benches/sampler_mismatch_tb.sp clocks four samplers from one sclkdrv over the same star route and gives every sampler its own 3.2 GHz d through 200 Ω. The d edge of each sampler is bisected at once with the others to within about 0.01 ps, first for rising and then for falling edges, and the aperture is read as in the main testbench. The kit's ngspice models take mismatch through their own library sections (mos_ss_mismatch, res_wcs_mismatch and cap_wcs_mismatch at slow), in which every device instance draws its threshold, mobility, width and length offsets with agauss when the netlist is parsed. A fixed seed (`.options seed=20261220`) makes the draw repeatable, and `reset` between bisection steps keeps it. The testbench takes these sections from header.spice and fails if the four apertures come out equal.
+
+One run at slow with seed 20261220 on the schematic (463 CPU seconds) gave:
+
+| Sampler | Rising aperture (ps) | Falling aperture (ps) |
+|---|---|---|
+| 0 | 61.50 | 29.91 |
+| 1 | 62.68 | 31.41 |
+| 2 | 66.24 | 27.17 |
+| 3 | 67.08 | 26.83 |
+| rms among the four | 2.70 | 2.21 |
+| largest minus smallest | 5.58 | 4.59 |
+
+The spread is about 2.7 ps rms against the 0.2 ps budget and 5.6 ps against the 0.6 ps limit on the spread of the four, so finding FL2 stands and is worse than its estimate of 1 ps rms. The rising and falling apertures move in opposite directions from sampler to sampler, which points at the threshold side of the amplifier (the rppd divider and MN2, whose gate sits at 0.71 V with little overdrive) rather than at the d side. One seed was run. The track-switch cell meant to replace the window was withdrawn before a mismatch run (see Sampler with a track switch on the clk edge).
+
+The input capacitance of the present cell is unchanged at 1.8 fF with clk low, 2.9 fF with clk high and 2.4 fF time-weighted at tt. The track-switch cell would have loaded each phase with 14.2 fF while clk is low and 9.6 fF time-weighted.
+
 ## Not run
 
-The aperture mismatch under the kit's mismatch models was not measured, so the specification's 0.2 ps rms for the sampler is neither shown met nor missed. The input pair is 0.26 µm² per device, about half the area of the first cut, so its offset is expected to be larger than before. Neither the slow and fast corners nor the crossings were run. No noise estimate of the window was made.
+The crossings were not run. No noise estimate of the window was made.
 
 ## Known weaknesses
 
