@@ -107,24 +107,26 @@ def test_double_kick_departure_from_the_single_kicks():
         noise.linearity(wrong, ["ip"] * 18)
 
 
-def test_double_kick_is_compared_with_the_single_kick_nearest_in_phase():
+def test_double_kick_follows_the_departures_of_its_neighbours():
     phases = 2 * math.pi * np.arange(16) / 16
-    steps = 1e13 * np.sin(phases) * 1e-15
-    # the single kick 0.4 rad away sits off the curve, the one 0.02 rad away on it
-    far, near, double = 1.2, 1.58, 1.6
-    extra = {far: 1e13 * (math.sin(far) + 0.2) * 1e-15, near: 1e13 * math.sin(near) * 1e-15}
-    for order in ((far, near), (near, far)):
-        kicks = noise.Kicks(
-            np.concatenate((phases, order, [double])),
-            np.concatenate((steps, [extra[order[0]], extra[order[1]], 2e-15 * 1e13 * math.sin(double)])),
-            np.concatenate((np.full(18, 1e-15), [2e-15])), 1 / 2.8e9)
-        assert noise.linearity(kicks, ["ip"] * 19) == pytest.approx(0.0, abs=0.02)
+    steps = np.sin(phases)
+    # two single kicks at 1.2 and 1.4 rad sit off the sine in a way the series cannot follow
+    for low, high in ((0.1, 0.3), (0.3, 0.1)):
+        for at in (1.28, 1.32):
+            true = math.sin(at) + low + (high - low) * (at - 1.2) / 0.2
+            for gain, expected in ((1.0, 0.0), (1.5, 0.5 * true * math.sqrt(2))):
+                kicks = noise.Kicks(
+                    np.concatenate((phases, [1.2, 1.4, at])),
+                    np.concatenate((steps, [math.sin(1.2) + low, math.sin(1.4) + high], [2 * gain * true])),
+                    np.concatenate((np.ones(18), [2.0])), 1 / 2.8e9)
+                assert noise.linearity(kicks, ["ip"] * 19) == pytest.approx(expected, abs=0.03)
+
     # the double kick is mapped through its own node's lag
     kicks = noise.Kicks(
-        np.concatenate((phases, [near + math.pi])),
-        np.concatenate((steps, [1.2 * 2e-15 * 1e13 * math.sin(near)])),
-        np.concatenate((np.full(16, 1e-15), [2e-15])), 1 / 2.8e9)
-    assert noise.linearity(kicks, ["ip"] * 16 + ["in"]) == pytest.approx(0.2 * math.sin(near) * math.sqrt(2), abs=0.02)
+        np.concatenate((phases, [1.3 + math.pi])),
+        np.concatenate((steps, [2 * 1.2 * math.sin(1.3)])),
+        np.concatenate((np.ones(16), [2.0])), 1 / 2.8e9)
+    assert noise.linearity(kicks, ["ip"] * 16 + ["in"]) == pytest.approx(0.2 * math.sin(1.3) * math.sqrt(2), abs=0.03)
 
 
 def test_kick_plan_repeats_the_last_single_kick_at_double_charge():

@@ -340,10 +340,11 @@ def phase_noise(offsets, weights, node_psd, white_psd):
 
 
 def linearity(kicks, nodes):
-    """Departure of the double kick's step per charge from that of the single kick nearest
-    to it in phase, as a share of the ISF's rms.
+    """Departure of the double kick's step per charge from the single kicks' ISF at its
+    phase, as a share of the ISF's rms.
 
-    The fitted ISF corrects for the small gap in phase between the two.
+    The ISF there is the fitted series plus the departures of the two single kicks on
+    either side of it in phase, interpolated.
     """
     single = kicks.charge == kicks.charge.min()
     if single.size < 2 or single[-1] or not single[-2] or np.sum(~single) != 1:
@@ -356,15 +357,14 @@ def linearity(kicks, nodes):
     if rms == 0:
         raise NoiseError("the single kicks leave no phase step")
 
-    # the ring's period differs from the rate's by about 1%, so the kick planned six
-    # cycles before the double one lands up to half a radian away from it and the series,
-    # which cannot follow the steep edge of the ISF, would bridge that gap
+    # the series misses the steep edge of the ISF by up to a tenth of its rms, which is as
+    # much as the check allows, so the departures of the two neighbours are added to it
     double = (kicks.phase[-1] - LAG[nodes[-1]]) % (2 * math.pi)
-    gap = np.angle(np.exp(1j * (phase - double)))
-    nearest = int(np.argmin(np.abs(gap)))
+    departure = value - curve(phase)
+    wrapped = np.concatenate((phase[-1:] - 2 * math.pi, phase, phase[:1] + 2 * math.pi))
+    local = float(np.interp(double, wrapped, np.concatenate((departure[-1:], departure, departure[:1]))))
     step = kicks.shift[-1] / kicks.charge[-1]
-    expected = value[nearest] + curve(double) - curve(phase[nearest])
-    return float((step - expected) / rms)
+    return float((step - curve(double) - local) / rms)
 
 
 def frozen_points(time, voltages, period, phases, after):
