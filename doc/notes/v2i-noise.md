@@ -46,6 +46,14 @@ The loop model was run with the parameter sets of each corner (block fits and th
 | slow | 22.9 | 6.5 | 3.9 |
 | fast | 19.3 | 5.4 | 3.3 |
 
+The whole noise-sources run (lock points, stand-in fit, kicks, frozen points, pump and converter) was also made at each corner on the schematic cells with the present converter. Every check passed, with double-kick departures of 0.001 to 0.078. Its noise section, used in the model with the block fits of the same corner, gives the jitter below. The CPU column holds the analysis time of the run including its lock points.
+
+| Corner | Jitter, worst rate (ps) | V-to-I share (ps) | Ring share (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt | 6.3 | 3.6 | 5.1 | 287 |
+| slow | 6.9 | 3.9 | 5.7 | 302 |
+| fast | 5.5 | 3.2 | 4.5 | 333 |
+
 ## Status
 
 Fixed. The noise is at least 12.5 dB lower at every corner and at all four frequencies, and the model's jitter is within the specification's 8 ps at every corner. The reduction reaches 15 dB only from 1 MHz up. At tt the itune diode M10 is now 62% of the noise at 1 kHz, 80% at 100 kHz and 75% at 1 MHz, and the rest of the converter cannot remove it. A ratio of 1 would lower it by only 1.2 dB for about 0.5 mW more than the present converter. A ratio of 2 was not simulated, because the diode's share alone, scaled by 1/8, leaves only 12.9 dB at 1 kHz. Longer tail devices in the ring, with the diode to match, would lower M10's flicker.
