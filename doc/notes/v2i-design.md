@@ -42,15 +42,10 @@ Figures from `make bench-v2i` at each corner (benches/v2i_tb.sp, schematic). The
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| itune per stage at vctrl 0 / 0.3 / 0.5 / 0.7 vcore (mA) | 1.345 / 1.410 / 1.509 / 1.613 | 1.280 / 1.337 / 1.414 / 1.497 | 1.434 / 1.515 / 1.640 / 1.770 |
-| itune slope, 0.3 to 0.5 and 0.5 to 0.7 vcore (mA/V) | 0.41 and 0.44 | 0.34 and 0.36 | 0.50 and 0.52 |
-| least itune slope from 0 to vcore (uA/V) | 1.6 | 9.2 | 0.17 |
-| ilatch per stage (mA) | 0.687 | 0.655 | 0.733 |
-| ipump (uA) | 51.4 | 49.0 | 54.5 |
-| vcore current at vmid (uA) | 1493 | 1420 | 1595 |
+| itune per stage at vctrl = 0 (mA) | 1.345 | 1.280 | 1.434 |
 | vctrl input capacitance at 3 MHz (fF) | 151 | 156 | 148 |
 
-The vcore current rises to 1745 uA at vctrl = vcore (tt), against 293 uA for the previous design, because the tuning part grows with vctrl. At vmid the converter takes 1.47 mW more than the previous design at tt.
+The figures at fractions of vcore are in the table of corners and crossings below. The vcore current rises to 1745 uA at vctrl = vcore (tt), against 293 uA for the previous design, because the tuning part grows with vctrl. At vmid the converter takes 1.47 mW more than the previous design at tt.
 
 The noise referred to vctrl is given in the note on the converter's noise. M10 now sets most of it.
 
