@@ -40,7 +40,16 @@ Figures from benches/pfd_tb.sp on the schematic at the three corners.
 | Frequency lane (fb at 90 MHz), mean up / dn (% of vcore) | 23.9 / 1.8 | 24.6 / 2.5 | 23.5 / 1.3 |
 | CPU time of the run (s) | 151 | 187 | 160 |
 
-The overlap of 150 to 250 ps is met at typical only. It is 267 to 278 ps at slow and 139 to 145 ps at fast, with the real pump as load. Three attempts to narrow its spread over the corners are recorded in pfd: reset overlap too long. The crossings were not run with this testbench.
+The overlap of 150 to 250 ps is met at typical only. It is 267 to 278 ps at slow and 139 to 145 ps at fast, with the real pump as load. Three attempts to narrow its spread over the corners are recorded in pfd: reset overlap too long.
+
+The same testbench was run once at the crossings. The detector holds no passive device, so the passive crossings repeat the MOS corners exactly.
+
+| Case | Reset overlap (ps) | Gain error from ±20 ps (%) | Worst skew (ps) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|
+| slow, -40 °C | 260 to 268 | -3.7 | 2.7 | 0.020 | 207 |
+| fast, 105 °C, low supplies | 173 to 182 | +4.4 | 2.5 | 0.022 | 199 |
+| slow MOS, bcs passives | 267 to 278 | -0.03 | 4.1 | 0.020 | 212 |
+| fast MOS, wcs passives | 139 to 145 | +0.95 | 1.6 | 0.026 | 208 |
 
 ## Known weaknesses
 
