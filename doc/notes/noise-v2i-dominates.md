@@ -24,6 +24,22 @@ The gain from vctrl to the itune line is only 0.031 V/V. The tuning current is 0
 
 With a loop bandwidth of 3 MHz taken as a brick wall, the converter's term alone gives 16 to 19 ps rms from 3 to 50 MHz over the nine cases above, against the specification's 8 ps. This is a hand estimate. The model's jitter figure, which takes these sources with the loop's real response, is the one to judge by.
 
+## Present converter
+
+The converter was redesigned as the note "V-to-I converter noise" describes. The same comparison on the netlists of the cells as committed at 110c872, from the runs listed in the note on the noise sources (schematic), gives:
+
+| Corner | n | Band | Kvco (GHz/V) | V-to-I L(1 MHz) (dBc/Hz) | Ring L(1 MHz) (dBc/Hz) | Difference (dB) |
+|---|---|---|---|---|---|---|
+| tt | 24 | 1 | 0.92 | -84.9 | -83.4 | -1.5 |
+| tt | 28 | 3 | 1.16 | -82.8 | -82.6 | -0.2 |
+| tt | 32 | 4 | 1.28 | -82.0 | -81.5 | -0.5 |
+| slow | 24 | 3 | 0.85 | -84.4 | -83.0 | -1.4 |
+| slow | 28 | 5 | 0.99 | -83.1 | -82.6 | -0.5 |
+| slow | 32 | 6 | 1.03 | -82.8 | -82.1 | -0.7 |
+| fast | 24 | 0 | 1.16 | -84.1 | -84.3 | 0.2 |
+| fast | 28 | 1 | 1.32 | -83.0 | -82.8 | -0.1 |
+| fast | 32 | 2 | 1.51 | -81.8 | -81.6 | -0.3 |
+
 ## Status
 
-Open. The converter is the place to act, for example with more tuning transconductance ahead of the mirror, a smaller mirror ratio, or a filter on the gate of the fixed source, which carries no tuning signal. A filter on the itune line itself would add a pole inside the loop.
+Closed. The converter no longer dominates, and its noise on vctrl at 1 MHz fell from 0.49 to 0.088 uV/sqrt(Hz) at tt.
