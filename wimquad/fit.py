@@ -23,7 +23,9 @@ TRIM_PORTS = " ".join(["0"] * 24)
 
 # usable vctrl as shares of vcore, and the points swept around it
 USABLE = (0.3, 0.7)
-KVCO_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
+# the ends reach where the pump's proportional kick takes vctrl, so the model does not
+# extrapolate the ring there
+KVCO_SHARES = (0.05, 0.3, 0.4, 0.5, 0.6, 0.7, 0.95)
 KVCO_STEP = 6e-12
 KVCO_START = 6e-9
 KVCO_SETTLE = 1e-9

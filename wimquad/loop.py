@@ -42,8 +42,8 @@ IN_LOCK_WINDOW = 1e-9
 IN_LOCK_CYCLES = 10
 PHASES = ("c0", "c90", "c180", "c270")
 TRIMS = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
-# the forced-vctrl run measures the ring over its last half, after the start-up
-FORCED_RUN = 8e-9
+# the forced-vctrl run measures the ring over its last half, after a start-up of about 5 ns
+FORCED_RUN = 16e-9
 # lock time limit of the logic's cold start, simulated time
 LOCK_LIMIT_US = 40.0
 
@@ -565,6 +565,7 @@ def loop_bench(setting, n, form, cycles):
     report(figures)
     _, vpreset = lock_points(fitted, setting.vcore, rates=(n,))[n]
     volts, freqs = band_curve(fitted, band)
+    (setting.folder / "parameters.json").write_text(json.dumps(fitted, indent=1))
     p_fit = model_params.from_dict(fitted)
     spice.printed("rate_ghz", n / REF_PERIOD / 1e9)
     spice.printed("band", band)
