@@ -137,3 +137,131 @@ shortest run that shows it, where the part exists.
        discard any decision whose sclk ratio lies in or next to a forbidden
        zone) is part of the logic's description on the pending list.
      - Later work: logic bench and model with a drifting sclk.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed by reading its netlists, benches and notes
+and by recomputing its figures from the raw waveforms. Each finding below names
+the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL1
+     - The phase buffer converted from one side of the CML pair, so the duty
+       cycle at slow and 3.2 GHz was 40.9 to 46.0% before any mismatch.
+     - high
+     - Both drains are AC-coupled into equal self-biased inverters tied by a
+       weak cross-coupled pair, and the trim loads four full-swing nodes.
+       Without mismatch the duty is 49.2 to 50.5% at every corner, crossing,
+       rate and code.
+     - ``make bench-phbuf CORNER=slow`` and ``CORNER=fast`` (every code at
+       3.2 GHz, five codes at 2.4 and 2.8 GHz) and
+       ``make bench-phbuf_mismatch CORNER=slow`` (three seeds). The duty under
+       mismatch is still outside 50 ± 3% and stays on the pending list.
+   * - FL2
+     - Each sampler makes its own input window, so the aperture mismatch is
+       about 1 ps rms against a 0.2 ps budget.
+     - high
+     - Open. A track switch opened by the shared clock edge was tried and
+       withdrawn, because the sampling instant then depended on earlier cycles.
+     - ``benches/sampler_mismatch_tb.sp`` at slow prints each aperture
+       (2.7 ps rms, 5.6 ps spread on the present cell). Listed as pending
+       with the phases bench.
+   * - FL3
+     - The band plan left 3% above 3.2 GHz at slow and 3.5% overlap, so an
+       extracted ring would not reach the range.
+     - high
+     - Seven graded units, each about 8.5% smaller than the one below,
+       thermometer-decoded from band[2:0]. The schematic covers 1.54 to
+       3.80 GHz at slow with 4.9% least overlap, and still covers 2.4 to
+       3.2 GHz with every frequency taken 15% lower.
+     - Oscillator bench ``osc`` at tt, slow and fast in CI. The extracted ring
+       belongs to the layout work.
+   * - FL4
+     - The in-lock transistor cycles took their preset vctrl from the
+       oscillator bench's curve, which differs from the loop deck's ring by
+       about 0.2%, so the loop drifted at slow. The in-lock check tested count
+       and sign only.
+     - high
+     - A forced-vctrl run of the whole deck measures the ring after its
+       start-up, and one Newton step sets the preset. The model predicts both
+       the settling run and the in-lock cycles from their own starting states,
+       and ``model_error_pct`` is the worse of the two.
+     - Loop bench ``loop`` at every corner (``lock_corners``,
+       ``model_agreement``). The unit test of the comparison shows that a
+       halved Icp or a doubled Kvco reads beyond 20%.
+   * - FL5
+     - The loop had never run at 3.2 GHz on transistors.
+     - medium
+     - The loop bench takes its rate from the row.
+     - Rows ``lock_top_rate`` at every corner and ``power_top_rate`` at tt.
+   * - FL6
+     - Hold settled more slowly than the band search assumed.
+     - medium
+     - A two-stage hold buffer drives vctrl to vmid in under 50 ns and the C1
+       plate within 10 mV in 0.73 to 1.1 us. The logic waits a programmable
+       time (1 us at reset) before the first trial.
+     - ``make bench-pump`` at every corner and crossing, the block fit's hold
+       run in the model bench, and the logic bench's cold starts from 0 V.
+   * - FL7
+     - divn had little margin at slow and cold behind the real second div2.
+     - medium
+     - divn's input inverters and latch run from vdd.
+     - ``make bench-divchain`` at every corner and crossing (ring-level source
+       through div2, div2 and divn), and ``make bench-divn`` driven by the real
+       second div2.
+   * - FL8
+     - The static phase offset of the whole loop was larger than the pump's
+       charge mismatch explains.
+     - low
+     - The model takes mismatch, leakage and reset width from the pump and
+       detector fits.
+     - Loop bench prints ``vctrl_ripple_mv`` and ``ripple_spur_dbc`` of the
+       in-lock cycles beside the model's ``spur_dbc``.
+   * - FL9
+     - Block benches drove their blocks from ideal stand-ins of the neighbour.
+     - low
+     - The pump is driven by the real detector into the real filter, the
+       detector is loaded by the real pump, the phase buffer is driven at the
+       ring's measured level through copies of the ring's load, and divn by
+       the real second div2. Supplies stay ideal sources at each block.
+     - The block benches at tt, slow and fast.
+
+Cases found while closing the corners
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - C1
+     - The V-to-I converter reached its itune diode through a mirror of 16,
+       so its noise referred to vctrl (0.49 uV/sqrt(Hz) at 1 MHz, tt) stood
+       14 to 16 dB above the ring's own and the model estimated 21 ps of
+       jitter.
+     - high
+     - Fixed: a mirror of 4/3 with the tuning and fixed currents scaled up and
+       the fixed source filtered lowers the noise by 12.5 to 15.5 dB at every
+       corner, for 1.47 mW more at tt.
+     - Model bench ``model`` (``jitter_ps``) at every corner, from the noise
+       runs of the same bench.
+   * - C2
+     - The tuning curves of the first block fits stopped at 0.3 and 0.7 vcore,
+       while the pump's proportional kick takes vctrl far beyond them, so the
+       model extrapolated the ring where the settling run's table held it.
+     - medium
+     - Fixed: the fits also measure 0.05 and 0.95 vcore.
+     - Loop bench ``settling_model_error_pct``.
