@@ -73,6 +73,8 @@ let slew_mv_per_ps = 0
 let power_mw = 0
 let dutymax = vector(3)*0
 let delay = vector(63)*0
+let rises = vector(63)*0
+let falls = vector(63)*0
 let duty32 = vector(63)*0
 let run = 0
 while run < 3
@@ -138,14 +140,25 @@ while run < 3
       if skew < -period/2
         let skew = skew + period
       end
-*     the delay can pass a whole period at the top codes, so unwrap it along the sweep
-      let d = (rise + fall)/2
-      if k > 0
-        if d < delay[k-1]*1e-12 - period/2
-          let d = d + period
+*     either edge can pass a whole period on its own, so each is unwrapped along the sweep
+      if k eq 0
+        if rise < fall - period/2
+          let rise = rise + period
+        end
+        if fall < rise - period/2
+          let fall = fall + period
+        end
+      else
+        while rise < rises[k-1] - period/2
+          let rise = rise + period
+        end
+        while fall < falls[k-1] - period/2
+          let fall = fall + period
         end
       end
-      let delay[k] = d*1e12
+      let rises[k] = rise
+      let falls[k] = fall
+      let delay[k] = (rise + fall)/2*1e12
       if k eq 31
         let rise_fall_pct = skew/period*100
         let duty_pct = duty

@@ -96,6 +96,17 @@ def test_delay_past_one_period_is_unwrapped(tmp_path):
     assert figures["step_max_ps"] < 1.1
 
 
+def test_rise_and_fall_passing_the_period_at_different_codes(tmp_path):
+    # a 45% duty cycle puts the rise 15.6 ps behind the fall, so the rise wraps first
+    figures = run_bench(tmp_path, stand_in(delay="300p", step="1p", duty=45.0))
+    assert figures["meas_fails"] == 0
+    assert figures["delay_ps"] == pytest.approx(300.0, abs=0.5)
+    assert figures["range_neg_ps"] == pytest.approx(31.0, abs=0.3)
+    assert figures["range_pos_ps"] == pytest.approx(31.0, abs=0.3)
+    assert figures["step_min_ps"] > 0.9
+    assert figures["step_max_ps"] < 1.1
+
+
 @pytest.mark.parametrize("lower, upper, smaller", [("0.6p", "0.4p", 12.4), ("0.4p", "0.6p", 12.4)])
 def test_trim_range_is_the_smaller_side(tmp_path, lower, upper, smaller):
     figures = run_bench(tmp_path, stand_in(step=lower, upper_step=upper, duty=50.0))
