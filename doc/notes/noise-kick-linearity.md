@@ -39,8 +39,16 @@ The ring was rerun with the fix at the failed point (tt, n = 32, band 4, vctrl 0
 | 3.5 | 3.209 | -81.41 | -101.43 | -0.027 | 0.020 | 0.0250 | 56 |
 | 3.0 | 3.209 | -81.41 | -101.43 | -0.026 | 0.023 | 0.0250 | 60 |
 
+The whole noise section was also run by hand at tt with the model bench's three lock points (`--operating`, same netlists). It passed with a stand-in of 28.5 fF and took 241 CPU seconds.
+
+| n | Band | vctrl (V) | Ring (GHz) | L(1 MHz) (dBc/Hz) | L(10 MHz) (dBc/Hz) | Double-kick departure | Fit residual |
+|---|---|---|---|---|---|---|---|
+| 24 | 1 | 0.741 | 2.414 | -83.3 | -103.4 | 0.003 | 0.024 |
+| 28 | 3 | 0.543 | 2.816 | -82.4 | -102.4 | 0.016 | 0.029 |
+| 32 | 4 | 0.584 | 3.212 | -81.4 | -101.4 | 0.024 | 0.026 |
+
 The full runs at tt, slow and fast pass both checks at every rate, with departures within 0.03 and fit residuals within 0.06. Their figures are in the note on the noise sources.
 
 ## Status
 
-Fixed. The model bench itself was not rerun.
+Fixed. The model bench itself (`python3 -m wimquad.loop model`) was not rerun.

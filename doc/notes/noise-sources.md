@@ -1,6 +1,6 @@
 # Noise sources of the loop model
 
-The loop model takes three noise sources from transistor runs at its own corner: the free-running phase noise of the ring at the lock point of each rate, the output current noise of the pump with both sources on, and the noise of the V-to-I converter referred to vctrl. The filter resistor is the model's own 4kTR and is not measured here. `wimquad.noise.sources(setting, operating)` returns the "noise" section of the parameter file, and `python3 -m wimquad.noise --corner CORNER --out FILE` runs it by hand.
+The loop model takes three noise sources from transistor runs at its own corner: the free-running phase noise of the ring at the lock point of each rate, the output current noise of the pump with both sources on, and the noise of the V-to-I converter referred to vctrl. The filter resistor is the model's own 4kTR and is not measured here. `wimquad.noise.sources(setting, operating)` returns the "noise" section of the parameter file, and `python3 -m wimquad.noise --corner CORNER --out FILE` runs it by hand in build/work/noise/CORNER, or in the folder given with `--folder`.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is an estimate. It is built from the ring's impulse sensitivity function (ISF), measured with charge kicks in one transient, and from the device noise at frozen points of its cycle, measured with .noise, after Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, IEEE Journal of Solid-State Circuits, 1998). Every figure in this note is such an estimate on the schematic netlists.
 
