@@ -36,9 +36,10 @@ The p path reaches the pin only through the weak cross-coupled pair, so it weigh
 | CML pair and four trim nodes | 44.7 to 54.0% | 5.3% |
 | Inverters AC-coupled to the ring, two trim nodes (this design) | 47.97 to 53.00% | 2.96% |
 | As this design with the cross-coupled pair doubled (1.2/0.6 µm) | 48.2 to 54.2% | 4.0% |
+| As this design with the second stages AC-coupled (about 24 fF) and self-biased by 20 kΩ from n3 and p3 | 49.5 to 53.3% | 3.3% |
 
-The third row was run on the same deck with a netlist written by a script, one seed per process. With the doubled pair the p path weighed about 40% of the n path (M13 -1.4% against M11 +3.3% for 20 mV), but the mean moved up and the spread did not shrink.
+The last two rows were run on the same deck with a netlist written by a script, one seed per process. With the doubled pair the p path weighed about 40% of the n path (M13 -1.4% against M11 +3.3% for 20 mV), but the mean moved up and the spread did not shrink. The AC-coupled second stage narrowed the spread from 5.0 to 3.8 points but its mean sat at 50.6%, so its largest reading rose to 53.3%. It also added 0.1 mW at tt and took the input capacitance at fast to 21.0 fF, so it was not kept.
 
 ## Open
 
-The duty cycle row is on its limit and the asymmetry misses ±1.5%. The first and second stages of the n path set most of the spread. An AC coupling and self-bias of the second stage as well would remove the offset between the two stages and leave the buffer's sharper input as the first threshold that counts, at the cost of the second stages' static current. Larger devices in the first two stages would cost the same current.
+The duty cycle row is on its limit and the asymmetry misses ±1.5%, with the best figures from this design (47.97 to 53.00%, 2.96%). The first and second stages of the n path set most of the spread. Larger devices in the first two stages would reduce it at the cost of their static current, which the power row cannot afford. An output stage whose edges are set by n3 and p3 together, rather than by n3 alone, would let the p path average the n path's offsets.

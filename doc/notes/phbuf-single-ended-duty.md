@@ -11,3 +11,5 @@ The buffer was redrawn:
 - The CML drains carry no trim load. Their swing is about 450 mV on about 900 ohm.
 
 The redrawn buffer's duty cycle at slow and 3.2 GHz is 49.4 to 49.8% over all 63 codes, and 49.2 to 50.5% over every corner, crossing, rate and code that was run (schematic, `make bench-phbuf`). It still misses 50 ± 3% under mismatch at slow, which has a note of its own.
+
+The CML stage was later removed to save power, and each side of the ring pair now reaches its self-biased inverter through its own coupling capacitor (see the note on power). The two paths, the pair and the full-swing trim nodes were kept.
