@@ -95,7 +95,7 @@ The crossings were run once with the same deck: `make bench-phbuf CORNER=slow TE
 | Duty cycle, all rates and codes (%) | 50.00 to 50.30 | 50.24 to 50.38 | 49.54 to 50.21 | 50.37 to 50.55 |
 | Slew (mV/ps) | 50.0 | 54.3 | 42.3 | 76.6 |
 | Power (mW) | 3.78 | 4.80 | 3.91 | 5.93 |
-| CPU time (s) | 230 | 217 | 243 | 230 |
+| CPU time (s) | 249 | 243 | 243 | 230 |
 
 At ss_bcs the rising delay passes a whole period at code 10 and the falling delay at code 11. The deck unwraps each edge on its own along the sweep, so the step there reads as every other step does.
 
