@@ -94,3 +94,19 @@ def test_reference_source_rejects_edges_out_of_order():
         reference_source([8e-9, 5e-9], 1.2)
     with pytest.raises(MeasureError):
         reference_source([5e-9, 5.05e-9], 1.2)
+
+
+def test_plate_comparison_reads_a_halved_pump_beyond_twenty_percent():
+    from model import compare, params
+    from wimquad.loop import model_prediction
+
+    nominal = params.nominal_dict()
+    halved = params.nominal_dict()
+    for key in ("up_a", "dn_a"):
+        halved["pump"][key] = [value / 2 for value in halved["pump"][key]]
+    time, plate = model_prediction(params.from_dict(nominal), 24, 2, 0.55, 1e-9, 80)
+    same_time, same_plate = model_prediction(params.from_dict(nominal), 24, 2, 0.55, 1e-9, 80)
+    half_time, half_plate = model_prediction(params.from_dict(halved), 24, 2, 0.55, 1e-9, 80)
+    assert compare.response_error_pct(same_time, same_plate, time, plate) == pytest.approx(0, abs=1e-9)
+    assert compare.response_error_pct(half_time, half_plate, time, plate) > 30
+    assert compare.response_error_pct(time, plate, half_time, half_plate) > 30

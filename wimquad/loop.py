@@ -393,18 +393,22 @@ def ripple_at_reference(time, value, start, stop, frequency=1 / REF_PERIOD):
 
 
 def model_prediction(p, n, band, vctrl, first_error, cycles):
-    """The model from the run's own start, read at each reference edge."""
-    time, model_vctrl, _, _ = model_loop.response(p, n, band, vctrl, vctrl, first_error, cycles)
-    return np.concatenate(([0.0], time)), np.concatenate(([vctrl], model_vctrl))
+    """The model's C1 plate from the run's own start, read at each reference edge."""
+    time, _, plate, _ = model_loop.response(p, n, band, vctrl, vctrl, first_error, cycles)
+    return np.concatenate(([0.0], time)), np.concatenate(([vctrl], plate))
 
 
-def agreement(p, n, band, vctrl, data, ref_edges, errors, vctrl_name="v(vctrl)"):
-    """model_error_pct of one run: its vctrl just before each reference edge against the model
-    started from the same vctrl, the same plate and the run's first phase error."""
+def agreement(p, n, band, vctrl, data, ref_edges, errors, plate_name):
+    """model_error_pct of one run: the C1 plate just before each reference edge against the
+    model started from the same vctrl and plate and the run's first phase error.
+
+    The plate, not vctrl, is compared, because vctrl just before a reference edge sits inside
+    the dn pulse of a leading fb edge in one and outside it in the other.
+    """
     edges = np.asarray(ref_edges)
-    measured = sampled_before(data["time"], data[vctrl_name], edges)
-    model_time, model_vctrl = model_prediction(p, n, band, vctrl, float(errors[0]), edges.size)
-    return compare.response_error_pct(model_time, model_vctrl, edges - edges[0], measured)
+    measured = sampled_before(data["time"], data[plate_name], edges)
+    model_time, model_plate = model_prediction(p, n, band, vctrl, float(errors[0]), edges.size)
+    return compare.response_error_pct(model_time, model_plate, edges - edges[0], measured)
 
 
 def scaled_band(fitted, band, factor):
@@ -433,7 +437,8 @@ def whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck
     data = read_raw(setting.folder / "main" / "loop.raw")
     figures, ref_edges, _, errors = lock_figures(data, setting, ref_start, "v(xpll.fb)")
     figures.update(phase_figures(data, setting, ref_edges[-HELD - 1], ref_edges[-1]))
-    figures["model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors)
+    figures["model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors,
+                                           "v(xpll.xfilter.zero)")
     ripple = ripple_at_reference(data["time"], data["v(vctrl)"], ref_edges[-HELD - 1], ref_edges[-1])
     figures.update(ripple_figures(p_deck, band, vlock, ripple))
     figures["run_us"] = stop * 1e6
@@ -462,7 +467,8 @@ def two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_
     data = read_raw(setting.folder / "settling" / "settling.raw")
     figures, ref_edges, _, errors = lock_figures(data, setting, ref_start, "v(fb)")
     result = {f"settling_{name}": value for name, value in figures.items()}
-    result["settling_model_error_pct"] = agreement(p_fit, n, band, vpreset, data, ref_edges, errors)
+    result["settling_model_error_pct"] = agreement(p_fit, n, band, vpreset, data, ref_edges, errors,
+                                                   "v(xfilter.zero)")
     result["settling_cpu_min"] = settling.cpu_seconds / 60
 
     # transistor cycles, preset at the whole deck's own vctrl for the rate, fb 50 ps behind ref
@@ -492,7 +498,8 @@ def two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_
     result["in_lock_last_error_ps"] = float(errors[-1]) * 1e12
     result["in_lock_counts_min"] = int(np.min(counts))
     result["in_lock_counts_max"] = int(np.max(counts))
-    result["in_lock_model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors)
+    result["in_lock_model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors,
+                                                  "v(xpll.xfilter.zero)")
     result.update({f"in_lock_{name}": value for name, value in
                    phase_figures(data, setting, ref_edges[0], ref_edges[-1]).items()})
     ripple = ripple_at_reference(time, data["v(vctrl)"], ref_edges[1], ref_edges[-1])
