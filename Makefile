@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).sch),build/cells/$(c).spice))
 
-.PHONY: all setup netlists test loop osc plots clean
+.PHONY: all setup netlists test loop osc model model-sweeps plots clean
 all: netlists
 
 # python packages the benches and tests import
@@ -18,14 +18,27 @@ setup:
 test: setup
 	python3 -m pytest -q tests logic
 
-# the typical oscillator and loop with their figures, then the plots
+# the oscillator and the transistor loop at one corner with their figures, then the plots
+# (make loop CORNER=slow RATE=3.2)
+CORNER ?= tt
+RATE ?= 2.4
 loop: setup netlists
-	python3 -m wimquad.osc --corner tt
-	python3 -m wimquad.loop --corner tt
-	python3 -m wimquad.plots --corner tt
+	python3 -m wimquad.osc --corner $(CORNER)
+	python3 -m wimquad.loop loop --corner $(CORNER) --rate $(RATE)
+	python3 -m wimquad.plots --corner $(CORNER)
 
 osc: setup netlists
-	python3 -m wimquad.osc --corner tt
+	python3 -m wimquad.osc --corner $(CORNER)
+
+# block fits and the loop model at one corner
+model: setup netlists
+	python3 -m wimquad.loop model --corner $(CORNER)
+
+# trim sweeps of the model over mismatch seeds (1 ps and the slow corner's 1.44 ps step) and sclk
+model-sweeps: setup
+	python3 -m model.sweep seeds
+	python3 -m model.sweep seeds --step-ps 1.44
+	python3 -m model.sweep sclk
 
 netlists: $(NETLISTS)
 
@@ -43,7 +56,6 @@ build/cells/%.spice: cells/$$*/$$*.sch
 # block benches: make bench-pfd, or make bench-pfd CORNER=fast_hot for a crossing
 # (slow_cold, fast_hot at the low supplies, ss_bcs, ff_wcs), TEMP=T for another temperature
 # a cell that fails to netlist leaves no netlist, so only benches that include it stop
-CORNER ?= tt
 TEMP ?=
 bench-%:
 	-@$(MAKE) -k --no-print-directory netlists
