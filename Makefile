@@ -25,7 +25,7 @@ RATE ?= 2.4
 loop: setup netlists
 	python3 -m wimquad.osc --corner $(CORNER)
 	python3 -m wimquad.loop loop --corner $(CORNER) --rate $(RATE)
-	python3 -m wimquad.plots --corner $(CORNER)
+	python3 -m wimquad.plots --corner $(CORNER) --only lock
 
 osc: setup netlists
 	python3 -m wimquad.osc --corner $(CORNER)
@@ -33,6 +33,8 @@ osc: setup netlists
 # block fits and the loop model at one corner
 model: setup netlists
 	python3 -m wimquad.loop model --corner $(CORNER)
+	python3 -m wimquad.plots --corner $(CORNER) --only tuning
+	python3 -m wimquad.plots --corner $(CORNER) --only noise
 
 # trim sweeps of the model over mismatch seeds (1 ps and the slow corner's 1.44 ps step) and sclk
 model-sweeps: setup
