@@ -4,30 +4,32 @@ phbuf turns one CML pair from the ring into a CMOS clock at vdd and carries the 
 
 ## Circuit
 
-The ring pair is AC-coupled straight into two self-biased inverters, with no CML stage between them. inn reaches n1 through C1 and inp reaches p1 through C2 (about 44 fF each, cap_cmim of 26 by 1.14 µm). M7 and M8 (5/2.5 µm) and their twins M9 and M10 are held at their trip point by 20 kΩ rppd feedback (R4, R5), so the ring's common mode does not matter. These two inverters are most of the load that the buffer puts on the ring. The second stages (M11 to M14) drive n3 and p3, which are tied by a weak cross-coupled pair (M21 to M24, about a seventh of the second stage).
+An NMOS pair (M3, M4, 8 µm each) on a mirrored tail of about 0.5 mA (R1 and M1 set 50 µA, M2 mirrors it ten times) drives two rppd loads of about 900 Ω (R2, R3). The drains xn and xp swing about 450 mV and carry no trim load.
 
-n3 drives the buffer M25, M26 and p3 drives an equal dummy (M38, M39). The P/N ratio of this buffer is the duty-cycle trim of the design at the slow corner, because the slopes around the pair are slowest there.
+Each drain is AC-coupled through about 34 fF (C1, C2) into its own self-biased inverter (M7 and M8 from xn, M9 and M10 from xp), held at its trip point by a 20 kΩ rppd (R4, R5). The second stages (M11 to M14) drive n3 and p3, which are tied by a weak cross-coupled pair (M21 to M24, about a seventh of the second stage). Every edge after the pair is made by a rising transition on one side and a falling transition on the other, so differences between pull-up and pull-down strength cancel, and no single side's threshold sets the duty cycle.
 
-Two equal inverters (M30 to M33, 15/6.6 µm) drive the trim nodes t1 and t2, each through a series rppd (R10 of about 190 Ω, R11 of about 150 Ω). The series resistors make the step follow the passive corners more than the MOS corner. R11 is shorter because t2 also carries the predriver gate, so that a unit on t2 weighs about the same as one on t1. A predriver (M19, M20) and the driver (M27, M28, 44/17 µm) take t2 to the pin.
+n3 drives the buffer M25, M26 and p3 drives an equal dummy (M38, M39). The P/N ratio of this buffer is the design's duty-cycle trim at the slow corner, because the slopes around the pair are slowest there.
+
+Four equal inverters (M30 to M37, 16/7 µm) drive the trim nodes t1 to t4, three through a series rppd of about 190 Ω (R10 to R12) and the last through a shorter one (R13). The series resistors make the step follow the passive corners more than the MOS corner, and the shorter R13 makes a unit on t4 weigh about the same as one on t1 to t3. A predriver (M19, M20) and the driver (M27, M28, 44/17 µm) take t4 to the pin.
 
 The pin is high while inp is above inn. A higher code gives a later edge.
 
-The block has 54 devices: 26 MOS in the signal path and sign inverter, 11 trim switches, 11 trim capacitors, 2 coupling capacitors and 4 rppd. The schematic cells/phbuf/phbuf.sch is the source.
+The block has 83 devices: 34 MOS in the signal path and sign inverter, 19 trim switches, 19 trim capacitors, 2 coupling capacitors and 9 rppd. The schematic cells/phbuf/phbuf.sch is the source.
 
 ## Trim
 
 Each trim unit is a minimum cap_cmim (1.14 µm square, about 2.1 fF) to vss through its own NMOS switch of w 0.3 µm. Bits 0 to 4 drive their switches directly, and bit 5 drives its switches through an inverter on vcore (M5, M6), so the switched load is code + 32 units, from 1 unit at code -31 to 63 units at code +31.
 
-| Bit | Units on t1 | Units on t2 |
-|---|---|---|
-| trim0 | | 1 |
-| trim1 | 1 | 1 |
-| trim2 | 2 | 2 |
-| trim3 | 4 | 4 |
-| trim4 | 8 | 8 |
-| trim5 (inverted) | 16 | 16 |
+| Bit | Units on t1 | t2 | t3 | t4 |
+|---|---|---|---|---|
+| trim0 | | 1 | | |
+| trim1 | 1 | | 1 | |
+| trim2 | 1 | 1 | 1 | 1 |
+| trim3 | 2 | 2 | 2 | 2 |
+| trim4 | 4 | 4 | 4 | 4 |
+| trim5 (inverted) | 8 | 8 | 8 | 8 |
 
-t1 rises while t2 falls, and their loads differ by at most one unit, so a code moves the rising and falling edges of the pin together. Each node carries at most 32 units, which keeps its time constant short enough to settle within a half period at slow and code +31.
+Spreading the units over four nodes keeps each node's time constant short enough that it settles within a half period at slow and code +31, so the swing does not collapse as the code rises. t1 and t3 rise while t2 and t4 fall, and the loads on the two sets differ by at most one unit, so a code moves the rising and falling edges of the pin together.
 
 A unit that has just been switched off leaves its bottom plate floating, and the plate takes several cycles to settle to its new level. Until then its load on the node differs from the steady state, which shows at the major carry (see the note on the largest trim step at slow).
 
@@ -35,7 +37,7 @@ A unit that has just been switched off leaves its bottom plate floating, and the
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| inp, inn | in | CML, about 300 mV peak to peak per side, AC-coupled | about 16 fF each at tt |
+| inp, inn | in | CML, about 300 mV peak to peak per side at vdd - 0.44 V | about 18 fF each at tt |
 | trim0 to trim5 | in | vcore CMOS, static | signed code, trim5 is the sign bit |
 | out | out | CMOS at vdd | sampler input plus 60 fF |
 | vdd | supply | 1.5 V | everything except the sign inverter |
@@ -66,48 +68,46 @@ All figures are from the schematic at 3.2 GHz unless a rate is named, from `make
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Largest step (ps) | 0.83 | 1.025 | 0.615 |
-| Smallest step (ps) | 0.55 | 0.55 | 0.45 |
-| Range, code 0 to -31 (ps) | 22.0 | 28.1 | 16.3 |
-| Range, code 0 to +31 (ps) | 19.2 | 22.0 | 15.05 |
-| Duty cycle over all 63 codes (%) | 50.30 to 50.50 | 49.63 to 50.01 | 50.37 to 50.51 |
-| Duty cycle over five codes, 2.8 GHz (%) | 50.30 to 50.48 | 49.95 to 50.20 | 50.37 to 50.49 |
-| Duty cycle over five codes, 2.4 GHz (%) | 50.31 to 50.46 | 50.08 to 50.27 | 50.36 to 50.46 |
-| Rise minus fall delay at code 0 (% of period) | -0.38 | 0.28 | -0.43 |
-| Slew at the pin, slower edge (mV/ps) | 58.0 | 41.3 | 79.5 |
-| Power, both supplies, code 0 (mW) | 4.79 | 3.93 | 5.83 |
-| Input capacitance, inp / inn (fF) | 16.6 / 15.7 | 13.4 / 13.2 | 19.5 / 18.1 |
+| Largest step (ps) | 0.79 | 1.19 | 0.58 |
+| Smallest step (ps) | 0.60 | 0.75 | 0.45 |
+| Range, code 0 to -31 (ps) | 21.5 | 28.4 | 15.8 |
+| Range, code 0 to +31 (ps) | 20.8 | 26.1 | 15.4 |
+| Duty cycle over all 63 codes (%) | 50.14 to 50.34 | 49.38 to 49.82 | 50.24 to 50.35 |
+| Duty cycle over five codes, 2.8 GHz (%) | 50.10 to 50.26 | 49.81 to 50.06 | 50.22 to 50.29 |
+| Duty cycle over five codes, 2.4 GHz (%) | 50.05 to 50.18 | 49.56 to 50.14 | 50.16 to 50.22 |
+| Rise minus fall delay at code 0 (% of period) | -0.21 | 0.47 | -0.29 |
+| Slew at the pin, slower edge (mV/ps) | 58.1 | 41.2 | 79.5 |
+| Power, both supplies, code 0 (mW) | 6.49 | 5.46 | 7.79 |
+| Input capacitance, inp / inn (fF) | 17.7 / 17.5 | 15.8 / 15.8 | 19.6 / 19.4 |
 
-Every step is positive, so the trim is monotonic at every corner. At slow every step is 0.55 to 0.99 ps except the major carry from code -1 to 0, which reads 1.025 ps (see the note on the largest trim step at slow). The step is largest at the bottom of the code range and smallest at the top, and steps that add a unit on t2 read a few percent more than those that add one on t1.
+Every step is positive, so the trim is monotonic at every corner. At slow every step is 0.75 to 0.98 ps except the major carry from code -1 to 0, which reads 1.19 ps (see the note on the largest trim step at slow). The step is largest at the bottom of the code range and smallest at the top.
 
-The single-ended buffer before the CML rebuild read 15.6 / 15.7 fF at tt, 14.0 / 14.1 fF at slow and 17.2 / 17.4 fF at fast. This buffer is within 6% of those figures at tt and slow and 13% above at fast. The input capacitance is now mostly the gates of M7 to M10 behind C1 and C2, so it follows the MOS corner more than before.
+The earlier single-ended buffer read 15.6 / 15.7 fF at tt, 14.0 / 14.1 fF at slow and 17.2 / 17.4 fF at fast, from the same AC analysis at 2.4 GHz. The new buffer is 13% higher at every corner. Each ring output drives one inp and one inn, so it sees about 35 fF from the two buffers at tt.
 
-A run at one corner takes 3.5 to 5 CPU minutes, depending on the load on the machine (tt 291 s, slow 287 s, fast 287 s in the runs above).
+A run at one corner takes 3.4 to 3.8 CPU minutes (tt 226 s, fast and hot at low supply 205 s), and up to 6.2 minutes of wall time on a loaded machine.
 
 ## Crossings
 
-The crossings were run once with the same deck: `make bench-phbuf CORNER=slow TEMP=-40`, and CORNER=fast_hot (ff MOS with bcs passives at 105 °C and the slow supplies), ss_bcs (ss MOS with bcs passives at 105 °C and the slow supplies) and ff_wcs (ff MOS with wcs passives at -40 °C and the fast supplies).
+The crossings were run once with the same deck. Slow and cold is `make bench-phbuf CORNER=slow TEMP=-40`. The other three used headers written by hand in a run folder of their own: ff MOS with bcs passives at 105 °C and the slow supplies (1.425 V, 1.14 V), ss MOS with bcs passives at 105 °C and the slow supplies, and ff MOS with wcs passives at -40 °C and the fast supplies.
 
-| Figure | slow, -40 °C | fast_hot | ss_bcs | ff_wcs |
+| Figure | slow, -40 °C | ff, bcs, 105 °C, low supplies | ss, bcs, 105 °C, low supplies | ff, wcs, -40 °C |
 |---|---|---|---|---|
-| Largest step (ps) | 0.997 | 0.725 | 0.885 | 0.76 |
-| Range, to -31 / to +31 (ps) | 28.3 / 23.2 | 18.4 / 16.6 | 23.0 / 19.4 | 21.0 / 18.7 |
-| Duty cycle, all rates and codes (%) | 50.00 to 50.30 | 50.24 to 50.38 | 49.54 to 50.21 | 50.37 to 50.55 |
-| Slew (mV/ps) | 50.0 | 54.3 | 42.3 | 76.6 |
-| Power (mW) | 3.78 | 4.80 | 3.91 | 5.93 |
-| CPU time (s) | 249 | 243 | 243 | 230 |
-
-At ss_bcs the rising delay passes a whole period at code 10 and the falling delay at code 11. The deck unwraps each edge on its own along the sweep, so the step there reads as every other step does.
+| Largest step (ps) | 1.06 | 0.67 | 0.95 | 0.72 |
+| Range, to -31 / to +31 (ps) | 28.2 / 26.5 | 17.9 / 17.4 | 22.8 / 21.6 | 20.5 / 19.8 |
+| Duty cycle, all rates and codes (%) | 50.02 to 50.53 | 49.98 to 50.15 | 49.18 to 49.95 | 50.27 to 50.49 |
+| Slew (mV/ps) | 50.0 | 54.3 | 41.7 | 78.4 |
+| Power (mW) | 5.38 | 6.40 | 5.49 | 7.72 |
 
 ## Mismatch
 
-`make bench-phbuf_mismatch CORNER=slow` runs six buffers, each drawing its own MOS mismatch from the kit's mismatch sections, on seeds 11, 23 and 37 (benches/phbuf_mismatch_tb.sp). The duty cycle spans 47.97 to 53.00% and the rise-fall asymmetry reaches 2.96% of the period, so the largest reading sits on the specification's 50 ± 3% (see the note on the duty cycle under mismatch).
+`make bench-phbuf_mismatch CORNER=slow` runs six buffers, each drawing its own MOS mismatch from the kit's mismatch sections, on seeds 11, 23 and 37 (benches/phbuf_mismatch_tb.sp). The duty cycle spans 44.7 to 54.0% and the rise-fall asymmetry reaches 5.3% of the period. This misses the specification's 50 ± 3%, see the note on the duty cycle under mismatch.
 
 ## Limits of these results
 
-- The power at tt is 4.79 mW against the block's 3 mW and the accepted 3.5 mW, so the four buffers take about 19 mW of the loop's 35 mW (see the note on power).
-- The mismatch run reaches 53.00% against 50 ± 3%, and its asymmetry of 2.96% misses ±1.5%. It covers MOS mismatch only, with no rppd or cap_cmim mismatch.
-- The largest step at slow is 1.025 ps at the major carry in the sweep, against at most 1 ps. Every other step at slow is below 1 ps.
-- The smaller range at fast is 15.05 ps, on the 15 ps limit. Layout adds wiring capacitance to t1 and t2, which lengthens the step at every corner.
-- The supplies are ideal at the block's pins. Supply noise on vdd turns into edge jitter through the seven inverters, and this has not been estimated.
+- The mismatch run misses 50 ± 3% (44.7 to 54.0%). It covers MOS mismatch only, with no rppd or cap_cmim mismatch.
+- The largest step at slow is 1.19 ps at the major carry in the sweep and 1.06 ps in static runs, against at most 1 ps. Every other step at slow is below 1 ps.
+- The power at tt is 6.49 mW against the block's 3 mW, so the four buffers take about 26 mW of the loop's 35 mW (see the note on power).
+- The smaller range at fast is 15.4 ps, little above 15 ps. Layout adds wiring capacitance to t1 to t4, which lengthens the step.
+- The bench's delay is the delay modulo one period at code -31, unwrapped from there along the sweep.
+- The supplies are ideal at the block's pins. Supply noise on vdd turns into edge jitter through the pair and nine inverters, and this has not been estimated.
 - Nothing here is extracted. The drawn buffer is later work.
