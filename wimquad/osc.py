@@ -240,12 +240,15 @@ def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1
         total.timepoints += result.timepoints
         total.wall_seconds += result.wall_seconds
         data = read_raw(folder / "osc.raw")
+        # the points at vctrl = 0 ask only whether the ring runs, and there the V-to-I
+        # converter's filtered fixed source is still settling at the end of the hold
+        settled = math.inf if name.endswith("_extra") else SETTLED
         values = []
         for band, vctrl, begin, end in windows:
             key = (band, vctrl) if temperature is None else (band, vctrl, temperature)
             try:
                 frequencies[key] = window_frequency(
-                    data["time"], data["v(xosc.ip)"], data["v(xosc.in)"], begin, end)
+                    data["time"], data["v(xosc.ip)"], data["v(xosc.in)"], begin, end, settled)
             except Unsettled as error:
                 raise measure.MeasureError(f"{name}, band {band}: not settled, {error}") from None
             except measure.MeasureError:
