@@ -24,8 +24,10 @@ BAND_RATIO = 1.115
 MARGIN = 1.15
 # vctrl = 0 and the other temperature run up to 20% slower than the band sweep
 SLOWER = 1.2
-# the ring starts from rest at the first band of a run, and a high band starts sooner
-START = 3.0e-9
+# the ring starts from rest at the first band of a run, and a high band starts sooner; the
+# V-to-I converter's filtered fixed source keeps the period moving by 0.3% a period for
+# about 3 ns after the start at slow, so the first window opens 5 ns in
+START = 5.0e-9
 START_PER_BAND = 0.1e-9
 SETTLE = 0.4e-9
 # five periods of the slowest case a band can reach: a band step takes effect about 0.15 ns
