@@ -13,60 +13,69 @@ wimquad is a quadrature clock PLL IP on IHP SG13G2. It multiplies a 100 MHz refe
                    ndiv[1:0]                                                                  | q[3:0]
 ```
 
-The loop is an integer-N charge-pump PLL. A tri-state detector drives a current-steering pump of 100 uA with a replica-held dump node. The second-order filter of rppd and cap_cmim feeds a degenerated NMOS V-to-I converter, whose current tunes a two-stage latched-CML npn13G2 ring with eight switched-capacitor bands. Two CML divide-by-2 stages with AC-coupled NMOS clock pairs and a static CMOS divide-by-6, 7 or 8 close the loop. The ring, the CML dividers and the phase buffers run from vdd (1.5 V), the rest from vcore (1.2 V).
+The loop is an integer-N charge-pump PLL. A tri-state detector drives a current-steering pump of 100 uA with a replica-held dump node and a two-stage hold buffer that ties vctrl to vmid. The second-order filter of rppd and cap_cmim feeds a degenerated NMOS V-to-I converter, whose current tunes a two-stage latched-CML npn13G2 ring with eight bands of graded, thermometer-decoded cap_cmim units. Two CML divide-by-2 stages with AC-coupled NMOS clock pairs and a static CMOS divide-by-6, 7 or 8 close the loop. The ring, the CML dividers, the phase buffers and divn's input stage run from vdd (1.5 V), the rest from vcore (1.2 V).
+
+The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference manual "ctrl") holds the start-up sequencer, the band search by frequency count, lock and loss-of-lock detection, the code-density trim and an APB register block. The loop model in `model/` is a sampled z-domain loop in Python whose parameters come from block runs at the same corner, made inside each sign-off run.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet). Each names the run that made it.
+Every figure below comes from the schematic netlists (no layout is drawn yet) and was printed by the sign-off run of `.ci/run` in a clean clone of commit aff7f2e, unless its row names another run. Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| Ring span, continuous band chain, tt | 1.73 to 4.22 GHz | 2.4 to 3.2 GHz covered | oscillator bench `osc`, tt, schematic |
-| Ring span, slow | 1.45 to 3.30 GHz | 2.4 to 3.2 GHz covered | `osc`, slow, schematic |
-| Ring span, fast | 2.17 to 5.66 GHz | 2.4 to 3.2 GHz covered | `osc`, fast, schematic |
-| Least overlap of adjacent bands | 5.4% (tt), 3.5% (slow), 8.2% (fast) | at least 3% | `osc`, schematic |
-| Kvco per band, tt | 0.75 to 1.38 GHz/V (0.36 to 0.40 of f per volt) | about 0.3 of f per volt planned | `osc`, tt, schematic |
-| Ring running at vctrl = 0 V, bands 0 and 7 | yes at tt, slow and fast | must run (own row) | `osc`, schematic |
-| vctrl shift for band 4 taken to the other temperature end | 1.6 mV (tt to 105 °C), 21.6 mV (slow, 105 to -40 °C), 25.1 mV (fast, -40 to 105 °C) | at most 60 mV (own row) | `osc`, schematic |
-| Lock at tt from a 1 ns phase error | locked, settled to 50 ps in 430 ns | locked | `loop`, tt, two-run form: settling run with behavioural ring and dividers fitted to the tt tuning curve, then 10 reference cycles of the whole transistor deck |
-| Transistor cycles started in lock, tt | 24 ring cycles in every fb period, error 52 ps falling to 21 ps | right count and sign | `loop`, tt, whole transistor deck, schematic |
-| Power at tt, both rails | 24.4 mW (23.6 mW vdd, 0.8 mW vcore) | at most 35 mW | `loop`, tt, whole transistor deck in lock, schematic |
-| Phase spacing and duty without mismatch, tt | 104.13 ps each (error 0.014 ps), duty 50.18% | 2 ps and 50 ± 3% apply with mismatch at slow | `loop`, tt, schematic, no mismatch |
-| Lock at slow and fast | fast: locked (settling 380 ns, transistor cycles 52 to 31 ps); slow: not locked (settling run locked in 480 ns, but the transistor cycles drift from 52 to 136 ps) | locked | `loop`, slow and fast, two-run form, schematic; on the pending list |
-| Phase margin, lock time, jitter, spur, spacing after trim | not measured yet | see the specification | the model and the phases bench are later work |
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Ring span, continuous band chain (GHz) | 1.845 to 4.842 | 1.555 to 3.809 | 2.273 to 6.449 | 2.4 to 3.2 covered | oscillator bench `osc`, schematic (slow from `signoff sim`, see below) |
+| Least overlap of adjacent bands | 7.3% | 4.88% | 10.4% | at least 3% | `osc`, schematic |
+| Kvco over f, bands 0 to 7 (1/V) | 0.36 to 0.41 | 0.30 to 0.37 | 0.43 to 0.47 | about 0.3 planned | `osc`, schematic |
+| Band 4 taken to the other temperature end | 0.25 mV | 35.7 mV | 31.0 mV | at most 60 mV (own row) | `osc`, schematic |
+| Phase margin, least over rates, bands and vctrl | 60.8° | 63.4° | 58.4° | at least 55° | model bench `model` |
+| Cold start to lock, worst rate | 9.5 us | 9.5 us | 9.5 us | at most 15 us | `model`, ctrl in Icarus against the model |
+| Integrated jitter 10 kHz to 50 MHz, worst rate | 6.21 ps | 6.85 ps | 5.69 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
+| Reference spur, worst rate | -110.4 dBc | -103.9 dBc | -116.3 dBc | at most -35 dBc | `model` |
+| Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
+| Transistor loop at 3.2 GHz | locked | locked | not finished when this table was written | locked | `loop` at 3.2 GHz, two-run form |
+| Model against transistors (C1 plate), worse of the two runs | 14.7% | 17.6% | 11.9% | at most 20% | `loop` |
+| Power in lock, 2.4 GHz | 34.51 mW | 28.79 mW | 41.14 mW | at most 35 mW at tt | `loop`, whole transistor deck |
+| Power in lock, 3.2 GHz | 39.52 mW | 33.06 mW | not finished |  at most 35 mW at tt | `loop` at 3.2 GHz; on the pending list |
+| vctrl ripple at 100 MHz in lock, 2.4 GHz | 0.206 mV (-59.8 dBc) | 0.210 mV (-60.6 dBc) | 0.250 mV (-57.1 dBc) | spur cross-check | `loop`, in-lock transistor cycles |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench `logic`, Icarus, model at the design's values |
 
-The transistor loop takes about 56 CPU minutes at tt for the settling time plus 20 held cycles (estimated from its timed 20 ns run), over the 30 minutes a corner that the specification allows, so the loop bench uses the two-run form. The whole transistor run at tt is kept as `python3 -m wimquad.loop --corner tt --form whole`; its result is in the section below.
+The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles (3.95 mV at tt). The transistor run would take about 56 CPU minutes at tt, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers fitted to the corner's tuning curve (settled to 50 ps in 420 ns at tt), then ten reference cycles of the whole transistor deck started 52 ps off (52.5 ps falling to -20.6 ps at tt, 24 ring cycles in every fb period). The model predicts both runs from their own starting states. The comparison is made on the C1 plate, because vctrl just before a reference edge lies inside the dn pulse of a leading fb edge in one trace and outside it in the other.
 
-### Whole transistor loop at tt
+The band plan of the ring was set with the phase buffer that has its CML stage. A lower-power buffer without it loaded the ring through its self-bias feedback and moved the whole chain up by 14%, so it was withdrawn (the note on the phase buffer's ring loading). The buffer's 6.49 mW at tt is why the IP exceeds 35 mW at 3.2 GHz.
 
-The whole transistor deck at tt (every block on transistors, the phases loaded by their samplers and 60 fF) was run once by hand from band 3, vctrl preset at 0.525 V and a 1 ns phase error, with `python3 -m wimquad.loop --corner tt --form whole` on the cells of commit 604f833. It locked: the error stayed within 50 ps from 480 ns on, with no slipped cycle, and over the last 20 held cycles it was -20.9 ps on average and 25.5 ps at worst. The rate was 2.3999 GHz, power 24.4 mW, every spacing 104.1 ps within 0.016 ps, and duty 50.18%. The run took 111,184 time steps and 57.5 CPU minutes. Its lock transient is `doc/plots/lock_tt.png`, and the tuning curves at tt are `doc/plots/tuning_tt.png` (oscillator bench, schematic).
-
-The samplers of that run, a first cut since replaced, read three adjacent phases high in 4 of 20 words, which 50% duty cannot give. The present sampler closes its input window about 63 ps after the clock edge; its block bench reads 1 wrong word in 36 at 3.2 GHz and none in 37 at 2.4 GHz, and its rising and falling apertures differ by 25 ps. The phases bench must settle this before any spacing is trimmed.
+The oscillator bench at slow stopped in that run on its own settling check, in the first window after the ring's start, where the V-to-I converter's filtered fixed source still moves the period. Its first window now opens 5 ns after the start (commit 533a4b0), and the slow figures above come from `signoff sim signoff/wimquad.toml osc --corner slow` on that commit (584 CPU s). The whole sign-off run was not repeated after that change.
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with numpy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run signoff/wimquad.toml` counts as signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11 with numpy, matplotlib, pytest and cocotb, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run signoff/wimquad.toml` counts as signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Use
 
-On a fresh machine these two commands do all set-up and run:
-
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages, netlists every cell from xschem, runs the oscillator bench and then the transistor loop at the typical corner (band choice, timing run, then the whole run or the two-run form), prints the tuning, lock, power and phase-spacing figures, and writes the tuning and lock plots to `doc/plots/`. It takes about 45 CPU minutes. |
-| `make test` | Installs the Python packages and runs the unit tests of the measurement code. |
+| `make test` | Installs the Python packages and runs the unit tests of the measurements, the model and the logic bench's helpers. |
+| `make lint` | Lints ctrl in Verilator, reads it with Yosys (read_slang) and compiles it in Icarus. |
+| `make logic` | Runs the logic bench: ctrl in Icarus around the model, with its reset test. |
+| `make model CORNER=tt` | Runs every block fit and the noise runs at a corner, then the model, and plots the tuning curves and the phase noise by source. |
+| `make loop CORNER=tt RATE=2.4` | Runs the oscillator bench and the transistor loop at a corner and rate, and plots the lock transient. |
+| `make model-sweeps` | Sweeps the model's trim over 200 mismatch seeds and over sclk near the commensurate points. |
+| `make bench-NAME CORNER=slow` | Runs the block bench `benches/NAME_tb.sp` at a corner, or at a crossing (`slow_cold`, `fast_hot`, `ss_bcs`, `ff_wcs`). |
 
-`bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. `make bench-NAME` runs the block bench `benches/NAME_tb.sp` at the typical corner.
+`bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and `make lint`, then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. The whole job took more than 55 minutes on 8 cores in its last run, over the aim of 30 minutes.
 
 | Folder | Contents |
 |---|---|
-| `cells/NAME/` | xschem schematic and symbol of each leaf block |
+| `cells/NAME/` | xschem schematic and symbol of each leaf block, the block's source |
 | `cells/wimquad.spice` | hand-written top level with the estimated route loads |
-| `benches/` | block testbenches and the behavioural development loop |
-| `wimquad/` | bench scripts (oscillator, loop, plots) and the waveform measurements |
-| `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and plots |
+| `benches/` | block testbenches |
+| `rtl/` | ctrl in SystemVerilog |
+| `logic/` | the logic bench (cocotb on Icarus) and the sclk zone generator |
+| `model/` | the sampled loop model, its noise, spur and trim path |
+| `wimquad/` | bench scripts (oscillator, block fits, noise runs, model and loop benches, plots) and the waveform measurements |
+| `signoff/` | sign-off configuration, the copies of the locked limits and the pending list |
+| `tests/` | unit tests, and in `tests/faults/` the planted faults that the sign-off run applies to a copy |
+| `doc/` | datasheet, the ctrl reference, design review, design notes and plots |
 
-Every schematic under `cells/` is its block's source and is edited in xschem.
+Every schematic under `cells/` is its block's source and is edited in xschem. `rtl/ctrl_zones.svh` is generated by `python3 -m logic.zones` from the model and says so in its first line.

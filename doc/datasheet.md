@@ -6,8 +6,8 @@ wimquad is a quadrature clock PLL on IHP SG13G2. It multiplies a 100 MHz referen
 
 | Item | Value |
 |---|---|
-| vdd (ring, CML dividers, phase buffers) | 1.5 V ±5% |
-| vcore (detector, pump, filter, V-to-I, divn, samplers, logic) | 1.2 V ±5% |
+| vdd (ring, CML dividers, divn's input stage, phase buffers) | 1.5 V ±5% |
+| vcore (detector, pump, filter, V-to-I, divn's counter, samplers, logic) | 1.2 V ±5% |
 | Temperature | -40 to 105 °C |
 | Reference | 100 MHz CMOS at vcore; the jitter budget assumes -150 dBc/Hz flat |
 | iref | 50 µA sunk by the IP |
@@ -32,26 +32,33 @@ wimquad is a quadrature clock PLL on IHP SG13G2. It multiplies a 100 MHz referen
 
 ## Specification rows
 
-Each figure names its source. No block is drawn yet, so every transistor figure comes from the schematic netlists. Rows that no built part measures yet are marked open; the pending list of the sign-off configuration carries the same items.
+Each figure names its source. No block is drawn yet, so every transistor figure comes from the schematic netlists. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit aff7f2e. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that no built part measures yet are marked open; the pending list of the sign-off configuration carries the same items.
 
-| Row | Limit | Figure | Source | Status |
-|---|---|---|---|---|
-| Frequency range, low end of the band chain | at most 2.4 GHz | 1.73 (tt), 1.45 (slow), 2.17 (fast) GHz | oscillator bench, schematic | met |
-| Frequency range, high end of the band chain | at least 3.2 GHz | 4.22 (tt), 3.30 (slow), 5.66 (fast) GHz | oscillator bench, schematic | met |
-| Overlap of adjacent bands | at least 3% | 5.4 (tt), 3.5 (slow), 8.2 (fast) % | oscillator bench, schematic | met |
-| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | not measured | phases bench, not built | open |
-| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | 50.18% at tt without mismatch | loop bench, schematic | open (phases bench not built) |
-| Phase margin | at least 55° | not measured | model, not built | open |
-| Lock from cold start | at most 15 µs | not measured | model and logic, not built | open |
-| Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | not estimated | model, not built | open |
-| Reference spur | at most -35 dBc | not estimated | model, not built | open |
-| Power at typical | at most 35 mW | 24.4 mW | loop bench, tt, whole transistor deck in lock, schematic | met |
-| Lock on transistors, typical | locked | locked | loop bench, tt, two-run form | met |
-| Lock on transistors, every corner | locked | tt and fast locked, slow not | loop bench, two-run form, schematic | open (slow) |
-| Model against transistors | within 20% | not measured | model, not built | open |
-| Logic bench, reset test, bring-up, flow | no failure, no negative slack | not measured | logic and C bring-up, not built | open |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| Frequency range, low end of the band chain | at most 2.4 GHz | 1.845 GHz | 1.555 GHz | 2.273 GHz | oscillator bench, schematic (slow from `signoff sim` on commit 533a4b0) | met |
+| Frequency range, high end of the band chain | at least 3.2 GHz | 4.842 GHz | 3.809 GHz | 6.449 GHz | oscillator bench, schematic | met |
+| Overlap of adjacent bands | at least 3% | 7.3% | 4.88% | 10.4% | oscillator bench, schematic | met |
+| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | not measured | | phases bench, not built | open |
+| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 44.7 to 54.0% (buffer alone, three seeds) | | phase buffer mismatch bench, schematic | open |
+| Phase margin | at least 55° | 60.8° | 63.4° | 58.4° | model | met |
+| Lock from cold start, band search included | at most 15 µs | 9.5 µs | 9.5 µs | 9.5 µs | model with ctrl in Icarus | met |
+| Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.21 ps | 6.85 ps | 5.69 ps | model, estimate | met (stretch missed at tt and slow) |
+| Reference spur | at most -35 dBc | -110.4 dBc | -103.9 dBc | -116.3 dBc | model | met |
+| Power at typical, 2.4 GHz | at most 35 mW | 34.51 mW | | | loop bench, whole transistor deck in lock | met |
+| Power at typical, 3.2 GHz | at most 35 mW | 39.52 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
+| Lock on transistors, 2.4 GHz | locked | locked | locked | locked | loop bench, two-run form | met |
+| Lock on transistors, 3.2 GHz | locked | locked | locked | not finished when this table was written | loop bench at 3.2 GHz, two-run form | met at tt and slow |
+| Model against transistors | within 20% | 14.7% | 17.6% | 11.9% | loop bench, C1 plate | met |
+| Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Icarus | met |
+| Bring-up and flow | no failure, no violation or negative slack | | not built | | | open |
 
+## Operating notes
+
+- The V-to-I converter's fixed current is filtered with a time constant of about 11 µs, so itune takes 64 to 84 µs after vcore and iref are applied to come within 1% of its final value. `start` must follow power-up by at least 100 µs.
+- The V-to-I converter presents about 151 fF on vctrl, which adds to C2 of the filter.
+- The sequencer waits HOLDWAIT reference cycles (1 µs at reset) with hold asserted before the first band trial. The pump's hold brings vctrl within 10 mV of vmid in 25 to 48 ns and the C1 plate in 0.73 to 1.1 µs (pump bench, every corner).
 
 ## Conditions and limits of use
 
-The sampling clock must not be commensurate with the output clock. The logic that refuses to trim inside the biased sclk zones, and the datasheet's list of those zones, come with the model and the logic.
+The sampling clock must be free-running and never derived from the reference. ctrl counts sclk against ref over 2^17 reference cycles before trimming and refuses to trim (trim_fail with cause sclk_ratio) when the ratio lies in or next to a zone where the sampling instants fall on a few points of the ring period. The widest zones lie around 96.00 MHz at 2.4 GHz, 96.55 MHz at 2.8 GHz and 96.97 MHz at 3.2 GHz, and the ctrl reference lists every zone with its width. The jitter figures assume a reference at -150 dBc/Hz flat.
