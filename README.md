@@ -32,10 +32,10 @@ Every figure below comes from the schematic netlists (no layout is drawn yet) an
 | Integrated jitter 10 kHz to 50 MHz, worst rate | 6.21 ps | 6.85 ps | 5.69 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
 | Reference spur, worst rate | -110.4 dBc | -103.9 dBc | -116.3 dBc | at most -35 dBc | `model` |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
-| Transistor loop at 3.2 GHz | locked | locked | not finished when this table was written | locked | `loop` at 3.2 GHz, two-run form |
+| Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz, two-run form |
 | Model against transistors (C1 plate), worse of the two runs | 14.7% | 17.6% | 11.9% | at most 20% | `loop` |
 | Power in lock, 2.4 GHz | 34.51 mW | 28.79 mW | 41.14 mW | at most 35 mW at tt | `loop`, whole transistor deck |
-| Power in lock, 3.2 GHz | 39.52 mW | 33.06 mW | not finished |  at most 35 mW at tt | `loop` at 3.2 GHz; on the pending list |
+| Power in lock, 3.2 GHz | 39.52 mW | 33.06 mW | 47.35 mW | at most 35 mW at tt | `loop` at 3.2 GHz; on the pending list |
 | vctrl ripple at 100 MHz in lock, 2.4 GHz | 0.206 mV (-59.8 dBc) | 0.210 mV (-60.6 dBc) | 0.250 mV (-57.1 dBc) | spur cross-check | `loop`, in-lock transistor cycles |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench `logic`, Icarus, model at the design's values |
 

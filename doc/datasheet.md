@@ -48,7 +48,7 @@ Each figure names its source. No block is drawn yet, so every transistor figure 
 | Power at typical, 2.4 GHz | at most 35 mW | 34.51 mW | | | loop bench, whole transistor deck in lock | met |
 | Power at typical, 3.2 GHz | at most 35 mW | 39.52 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
 | Lock on transistors, 2.4 GHz | locked | locked | locked | locked | loop bench, two-run form | met |
-| Lock on transistors, 3.2 GHz | locked | locked | locked | not finished when this table was written | loop bench at 3.2 GHz, two-run form | met at tt and slow |
+| Lock on transistors, 3.2 GHz | locked | locked | locked | locked | loop bench at 3.2 GHz, two-run form | met |
 | Model against transistors | within 20% | 14.7% | 17.6% | 11.9% | loop bench, C1 plate | met |
 | Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Icarus | met |
 | Bring-up and flow | no failure, no violation or negative slack | | not built | | | open |
