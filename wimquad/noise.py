@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wimquad import measure, spice
+from wimquad import measure, osc, spice
 from wimquad.raw import RawError, read_raw
 
 RATES = (24, 28, 32)
@@ -100,26 +100,10 @@ def bench_sources(setting, band, vctrl):
     return lines
 
 
-def real_loads():
-    """The oscillator bench's loads behind wimquad_osc: the idle pump, the second divider and
-    the four samplers on their held clock driver with 60 fF on every phase pin."""
-    lines = [f"vtrim{phase}_{bit} trim{phase}_{bit} 0 dc 0" for phase in range(4) for bit in range(6)]
-    lines += [
-        "xpump 0 vcore 0 vcore 0 ipump vctrl vcore 0 pump",
-        "xdiv4 half_p half_n quarter_p quarter_n vdd 0 div2",
-        "cquarter_p quarter_p 0 10f",
-        "cquarter_n quarter_n 0 10f",
-        "xsclk 0 sclk_buf vcore 0 sclkdrv",
-    ]
-    for phase, pin in enumerate(("c0", "c90", "c180", "c270")):
-        lines += [f"xsample{phase} {pin} sclk_buf q{phase} vcore 0 sampler", f"cload{phase} {pin} 0 60f"]
-    return lines
-
-
 def ring_deck_body(setting, band, vctrl):
     """wimquad_osc placed flat with the oscillator bench's real loads."""
     _, body = osc_body()
-    return bench_sources(setting, band, vctrl) + ["", *body, "", *real_loads()]
+    return bench_sources(setting, band, vctrl) + ["", *body, "", *osc.loads()]
 
 
 def kick_plan(period, kicks=KICKS, between=CYCLES_BETWEEN):

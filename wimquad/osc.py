@@ -43,6 +43,22 @@ DRIFT_BAND = 4
 DRIFT_SPAN = 0.08
 
 
+def loads():
+    """The ring's loads behind wimquad_osc: the idle pump, the second divider and the four
+    samplers on their held clock driver with 60 fF on every phase pin, trims at code 0."""
+    lines = [f"vtrim{phase}_{bit} trim{phase}_{bit} 0 dc 0" for phase in range(4) for bit in range(6)]
+    lines += [
+        "xpump 0 vcore 0 vcore 0 ipump vctrl vcore 0 pump",
+        "xdiv4 half_p half_n quarter_p quarter_n vdd 0 div2",
+        "cquarter_p quarter_p 0 10f",
+        "cquarter_n quarter_n 0 10f",
+        "xsclk 0 sclk_buf vcore 0 sclkdrv",
+    ]
+    for phase, pin in enumerate(("c0", "c90", "c180", "c270")):
+        lines += [f"xsample{phase} {pin} sclk_buf q{phase} vcore 0 sampler", f"cload{phase} {pin} 0 60f"]
+    return lines
+
+
 def trims(code=0):
     """Twos-complement bits of one trim code, bit 0 first."""
     value = code & 0x3F
@@ -112,19 +128,7 @@ def deck(setting, windows, temperature=None, step=FIRST_STEP, title="oscillator 
         f"xosc vctrl iref ipump band0 band1 band2 {trim_nodes}",
         "+ c0 c90 c180 c270 half_p half_n vdd vcore 0 wimquad_osc",
     ]
-    lines += [f"vtrim{phase}_{bit} trim{phase}_{bit} 0 dc 0" for phase in range(4) for bit in range(6)]
-    lines += [
-        "",
-        "* pump idle on its bias, second divider, samplers with their clock held",
-        "xpump 0 vcore 0 vcore 0 ipump vctrl vcore 0 pump",
-        "xdiv4 half_p half_n quarter_p quarter_n vdd 0 div2",
-        "cquarter_p quarter_p 0 10f",
-        "cquarter_n quarter_n 0 10f",
-        "xsclk 0 sclk_buf vcore 0 sclkdrv",
-    ]
-    for phase, pin in enumerate(("c0", "c90", "c180", "c270")):
-        lines.append(f"xsample{phase} {pin} sclk_buf q{phase} vcore 0 sampler")
-        lines.append(f"cload{phase} {pin} 0 60f")
+    lines += ["", *loads()]
     lines += ["", ".options method=trap"]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
