@@ -46,7 +46,10 @@ def main(argv=None):
     parser.add_argument("--lock", metavar="PARAMS_JSON", help="cold start against these parameters")
     parser.add_argument("--rate", type=int, choices=(24, 28, 32))
     parser.add_argument("--case", action="append", help="run only these cases")
-    parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
+    # a sign-off run gives each bench a folder of its own; benches running at once must
+    # not share the simulator's build and results
+    own = os.environ.get("SIGNOFF_DIR")
+    parser.add_argument("--build", default=str(Path(own) / "logic" if own else ROOT / "build" / "logic"))
     args = parser.parse_args(argv)
     build_dir = Path(args.build).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)

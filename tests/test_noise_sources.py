@@ -295,6 +295,20 @@ def test_osc_body_needs_the_subcircuit(tmp_path):
     assert any(line.startswith("xring") for line in body)
 
 
+def test_standin_fit_on_a_known_line():
+    def hz(farads):
+        return 1 / (1e-9 * (300e-15 + farads) / 300e-15)
+
+    farads = noise.fit_standin(hz(21e-15), [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])
+    assert farads == pytest.approx(21e-15, rel=1e-9)
+    with pytest.raises(NoiseError):
+        noise.fit_standin(hz(21e-15), [(15e-15, hz(27e-15)), (27e-15, hz(15e-15))])
+    with pytest.raises(NoiseError):
+        noise.fit_standin(math.nan, [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])
+    with pytest.raises(NoiseError):
+        noise.fit_standin(hz(500e-15), [(15e-15, hz(15e-15)), (27e-15, hz(27e-15))])
+
+
 def test_nearest_band_in_both_orders():
     assert noise.nearest_band({3: 2.35e9, 4: 2.6e9}, 2.4e9) == 3
     assert noise.nearest_band({3: 2.6e9, 4: 2.35e9}, 2.4e9) == 4

@@ -13,6 +13,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -457,8 +458,8 @@ def ripple_figures(p, band, vctrl, ripple):
     }
 
 
-def two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_fit, p_deck):
-    """The settling run, then ten transistor cycles started in lock; figures name their run."""
+def settling_run(setting, n, band, volts, freqs, vpreset, cycles, p_fit):
+    """The settling run of the two-run form, with its figures named after it."""
     # fb must start low: a falling fb before the first reference edge can set the detector's dn
     ref_start = 1e-9
     stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
@@ -470,11 +471,19 @@ def two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_
     result["settling_model_error_pct"] = agreement(p_fit, n, band, vpreset, data, ref_edges, errors,
                                                    "v(xfilter.zero)")
     result["settling_cpu_min"] = settling.cpu_seconds / 60
+    return result
+
+
+def two_runs(setting, n, band, vlock, nodeset, p_deck, timed, settled):
+    """Ten transistor cycles started in lock, joined with the settling run's figures.
+
+    timed is the timing run's (reference edge before the first fb edge, second fb edge): the
+    in-lock cycles use the same deck and preset, so its fb edges hold for them too.
+    """
+    result = dict(settled)
 
     # transistor cycles, preset at the whole deck's own vctrl for the rate, fb 50 ps behind ref
-    timing, second, start, second_fb = timing_run(setting, n, band, vlock, setting.folder / "timing_in_lock",
-                                                  nodeset)
-    result["in_lock_timing_cpu_min"] = (timing.cpu_seconds + second.cpu_seconds) / 60
+    start, second_fb = timed
     ref_start = second_fb - IN_LOCK_ERROR
     stop = ref_start + IN_LOCK_CYCLES * REF_PERIOD + REF_PERIOD / 4
     edges = [start] + periodic(ref_start, stop)
@@ -508,7 +517,7 @@ def two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_
     result["in_lock_time_steps"] = run.timepoints
 
     # the rows read these names
-    result["locked"] = int(figures["locked"] == 1 and check["passed"] == 1)
+    result["locked"] = int(result["settling_locked"] == 1 and check["passed"] == 1)
     result["power_mw"] = result["in_lock_power_mw"]
     result["model_error_pct"] = max(result["settling_model_error_pct"], result["in_lock_model_error_pct"])
     return result
@@ -519,9 +528,11 @@ def lock_points(fitted, vcore, rates=RATES):
     return {n: fit.rate_band(fitted["bands"], n / REF_PERIOD, vcore=vcore) for n in rates}
 
 
-def logic_lock_us(path, n):
-    """Cold start of the logic in Icarus against the model with these parameters."""
-    command = [sys.executable, "-m", "logic.run", "--lock", str(path), "--rate", str(n)]
+def logic_lock_us(path, n, folder):
+    """Cold start of the logic in Icarus against the model with these parameters, built and
+    run in this bench's own folder."""
+    command = [sys.executable, "-m", "logic.run", "--lock", str(path), "--rate", str(n),
+               "--build", str(folder)]
     done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, check=False)
     found = [line.split("=", 1)[1] for line in done.stdout.splitlines() if line.startswith("lock_us =")]
     if len(found) != 1:
@@ -548,7 +559,7 @@ def model_bench(setting):
         case = worst["per_rate"][n]
         jitters.append(model_noise.jitter_ps(p, n, band, vctrl))
         spurs.append(model_spur.spur_dbc(p, n, band, vctrl))
-        lock_us, status = logic_lock_us(path, n)
+        lock_us, status = logic_lock_us(path, n, setting.folder / f"logic{n}")
         locks.append(lock_us if status == 0 else max(lock_us, LOCK_LIMIT_US))
         spice.printed(f"band_{n}", band)
         spice.printed(f"vctrl_{n}_v", vctrl)
@@ -579,33 +590,39 @@ def loop_bench(setting, n, form, cycles):
     spice.printed("vctrl_preset_v", vpreset)
     spice.printed("kvco_ghz_per_v", p_fit.kvco_hz_per_v(band, vpreset) / 1e9)
 
-    # the whole deck's own ring at the preset, and one correction step to the rate (FL4)
-    nodeset = operating_point(setting, n, band, vpreset, setting.folder / "operating_point")
-    ring_hz, forced = forced_frequency(setting, n, band, vpreset, setting.folder / "forced", nodeset)
-    target = n / REF_PERIOD
-    vlock = vpreset + (target - ring_hz) / slope_at(volts, freqs, vpreset)
-    p_deck = scaled_band(fitted, band, ring_hz / float(p_fit.ring_hz(band, vpreset)))
-    spice.printed("forced_ring_ghz", ring_hz / 1e9)
-    spice.printed("forced_cpu_min", forced.cpu_seconds / 60)
-    spice.printed("vctrl_lock_v", vlock)
-    spice.printed("preset_step_mv", (vlock - vpreset) * 1e3)
+    # the settling run needs only the fits, so it runs beside the transistor runs
+    with ThreadPoolExecutor(1) as beside:
+        settling = None
+        if form != "whole":
+            settling = beside.submit(settling_run, setting, n, band, volts, freqs, vpreset, cycles, p_fit)
 
-    # timing run: reference held low, so the first fb edge marks where the phase error starts
-    timing, second, start, second_fb = timing_run(setting, n, band, vlock, setting.folder / "timing", nodeset)
-    ref_start = second_fb - PHASE_ERROR
-    stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
-    estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
-    spice.printed("timing_run_cpu_min", (timing.cpu_seconds + second.cpu_seconds) / 60)
-    spice.printed("timing_run_steps", timing.timepoints)
-    spice.printed("whole_run_estimate_cpu_min", estimate)
+        # the whole deck's own ring at the preset, and one correction step to the rate (FL4)
+        nodeset = operating_point(setting, n, band, vpreset, setting.folder / "operating_point")
+        ring_hz, forced = forced_frequency(setting, n, band, vpreset, setting.folder / "forced", nodeset)
+        target = n / REF_PERIOD
+        vlock = vpreset + (target - ring_hz) / slope_at(volts, freqs, vpreset)
+        p_deck = scaled_band(fitted, band, ring_hz / float(p_fit.ring_hz(band, vpreset)))
+        spice.printed("forced_ring_ghz", ring_hz / 1e9)
+        spice.printed("forced_cpu_min", forced.cpu_seconds / 60)
+        spice.printed("vctrl_lock_v", vlock)
+        spice.printed("preset_step_mv", (vlock - vpreset) * 1e3)
 
-    whole = form == "whole" or (form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
-    if whole:
-        spice.printed("form", 1)
-        report(whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck))
-    else:
-        spice.printed("form", 2)
-        report(two_runs(setting, n, band, volts, freqs, vpreset, vlock, cycles, nodeset, p_fit, p_deck))
+        # timing run: reference held low, so the first fb edge marks where the phase error starts
+        timing, second, start, second_fb = timing_run(setting, n, band, vlock, setting.folder / "timing", nodeset)
+        ref_start = second_fb - PHASE_ERROR
+        stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
+        estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
+        spice.printed("timing_run_cpu_min", (timing.cpu_seconds + second.cpu_seconds) / 60)
+        spice.printed("timing_run_steps", timing.timepoints)
+        spice.printed("whole_run_estimate_cpu_min", estimate)
+
+        whole = form == "whole" or (form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
+        if whole:
+            spice.printed("form", 1)
+            report(whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck))
+        else:
+            spice.printed("form", 2)
+            report(two_runs(setting, n, band, vlock, nodeset, p_deck, (start, second_fb), settling.result()))
     return 0
 
 

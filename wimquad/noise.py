@@ -47,6 +47,9 @@ STEP = 3.5e-12
 FROZEN = 12
 # stand-in for the two phase-buffer inputs on each ring output, fitted at every corner
 # between these two values, and the second divider's input
+STANDIN_TRIAL = (20e-15, 35e-15)
+STANDIN_ERROR = 0.005
+HALF_LOAD = "20f"
 FREQUENCY_STEP = 5e-12
 FREQUENCY_STOP = 4.5e-9
 FREQUENCY_SETTLE = 2e-9
@@ -100,10 +103,25 @@ def bench_sources(setting, band, vctrl):
     return lines
 
 
-def ring_deck_body(setting, band, vctrl):
-    """wimquad_osc placed flat with the oscillator bench's real loads."""
+def ring_deck_body(setting, band, vctrl, standin):
+    """wimquad_osc placed flat with the oscillator bench's loads, phase buffers replaced.
+
+    The four phase buffers and everything behind them cost three times the ring's own
+    simulation time, so each output carries a stand-in capacitance in their place. The
+    first divider, its dummy, the route loads and the V-to-I converter stay as transistors.
+    """
     _, body = osc_body()
-    return bench_sources(setting, band, vctrl) + ["", *body, "", *osc.loads()]
+    kept = [line for line in body if not line.lower().startswith("xbuf")]
+    lines = bench_sources(setting, band, vctrl)
+    lines += ["", *kept, ""]
+    lines += [f"cstandin_{node} {node} 0 {standin:.4g}" for node in NODES]
+    lines += [
+        "* the pump's reference diode, the second divider's input",
+        "xmref ipump ipump 0 0 sg13_lv_nmos w=20u l=2u ng=4 m=1",
+        f"chalf_p half_p 0 {HALF_LOAD}",
+        f"chalf_n half_n 0 {HALF_LOAD}",
+    ]
+    return lines
 
 
 def kick_plan(period, kicks=KICKS, between=CYCLES_BETWEEN):
@@ -147,12 +165,12 @@ def kick_sources(times, nodes, charges):
     return lines
 
 
-def kick_deck(setting, band, vctrl, times, nodes, charges, stop, step=STEP):
+def kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step=STEP):
     lines = [
         "ring impulse sensitivity by charge kicks",
         *spice.includes(setting, top=False),
         "",
-        *ring_deck_body(setting, band, vctrl),
+        *ring_deck_body(setting, band, vctrl, standin),
         "",
         "* start-up push, then the kicks",
         "istart 0 in pwl(0 0 50p 0 60p 2m 100p 2m 110p 0)",
@@ -496,11 +514,11 @@ class RingResult:
     cpu_seconds: float
 
 
-def ring(setting, rate, band, vctrl, folder, step=STEP):
+def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
     """Free-running L(f) of the ring at one band and vctrl, from its ISF and frozen noise."""
     folder = Path(folder)
     times, nodes, charges, stop = kick_plan(1.0 / (rate * REF_HZ))
-    deck = kick_deck(setting, band, vctrl, times, nodes, charges, stop, step)
+    deck = kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step)
     kick_run = spice.run(deck, folder, "kick")
     data = read_raw(folder / "kick.raw")
     voltages = {name: data[f"v({name})"] for name in (*NODES, "itune", "ilatch")}
@@ -579,6 +597,7 @@ def checked_operating(operating, vcore):
 class Sources:
     section: dict
     rings: dict
+    standin: "Standin"
     cpu_seconds: float
 
 
@@ -586,9 +605,10 @@ def measure_sources(setting, operating, folder=None):
     chosen = checked_operating(operating, setting.vcore)
     folder = Path(folder) if folder else Path(setting.folder) / "noise"
     # one simulation at a time, because two at once on a shared machine cost half as much
-    # CPU time again; the kick runs carry the real loads, because a stand-in fitted to the
-    # phase buffers' input failed to bracket the AC-coupled buffer
-    rings = {rate: ring(setting, rate, *chosen[rate], folder / f"n{rate}") for rate in RATES}
+    # CPU time again
+    loads = standin(setting, *chosen[28], folder / "loads")
+    rings = {rate: ring(setting, rate, *chosen[rate], loads.farads, folder / f"n{rate}")
+             for rate in RATES}
     pump_psd, pump_cpu = pump_noise(setting, folder / "pump")
     v2i_psd, v2i_cpu = v2i_noise(setting, folder / "v2i")
     section = {
@@ -599,8 +619,8 @@ def measure_sources(setting, operating, folder=None):
                             for rate in RATES},
         "ref_dbc_per_hz": REF_DBC_PER_HZ,
     }
-    cpu = pump_cpu + v2i_cpu + sum(result.cpu_seconds for result in rings.values())
-    return Sources(section, rings, cpu)
+    cpu = loads.cpu_seconds + pump_cpu + v2i_cpu + sum(result.cpu_seconds for result in rings.values())
+    return Sources(section, rings, loads, cpu)
 
 
 def sources(setting, operating):
@@ -608,13 +628,13 @@ def sources(setting, operating):
     return measure_sources(setting, operating).section
 
 
-def frequency_deck(setting, runs, stop=FREQUENCY_STOP):
+def frequency_deck(setting, runs, standin, stop=FREQUENCY_STOP):
     """Transients of the kick bench without kicks, one for each (name, band, vctrl)."""
     lines = [
         "ring frequency for the lock points",
         *spice.includes(setting, top=False),
         "",
-        *ring_deck_body(setting, 0, setting.vcore / 2),
+        *ring_deck_body(setting, 0, setting.vcore / 2, standin),
         "istart 0 in pwl(0 0 50p 0 60p 2m 100p 2m 110p 0)",
         ".options method=trap",
         ".control",
@@ -631,8 +651,8 @@ def frequency_deck(setting, runs, stop=FREQUENCY_STOP):
     return "\n".join(lines)
 
 
-def frequencies(setting, runs, folder, name="frequency"):
-    result = spice.run(frequency_deck(setting, runs), folder, name)
+def frequencies(setting, runs, folder, standin, name="frequency"):
+    result = spice.run(frequency_deck(setting, runs, standin), folder, name)
     found = {}
     for name, band, vctrl in runs:
         data = read_raw(Path(folder) / f"{name}.raw")
@@ -652,16 +672,16 @@ def nearest_band(frequencies_at_vmid, target):
     return min(usable, key=lambda band: abs(usable[band] - target))
 
 
-def lock_points(setting, folder):
+def lock_points(setting, folder, standin=sum(STANDIN_TRIAL) / 2):
     """Band whose vmid frequency is nearest each rate, and vctrl at the rate on its curve."""
     vmid = round(setting.vcore / 2, 5)
-    middle, cpu = frequencies(setting, [(f"b{band}", band, vmid) for band in range(8)], folder)
+    middle, cpu = frequencies(setting, [(f"b{band}", band, vmid) for band in range(8)], folder, standin)
     bands = {rate: nearest_band({band: middle[(band, vmid)] for band in range(8)}, rate * REF_HZ)
              for rate in RATES}
     shares = (0.35, 0.65)
     runs = [(f"b{band}_{index}", band, round(share * setting.vcore, 5))
             for band in sorted(set(bands.values())) for index, share in enumerate(shares)]
-    curve, more = frequencies(setting, runs, folder, "curve")
+    curve, more = frequencies(setting, runs, folder, standin, "curve")
     curve.update(middle)
     chosen = {}
     for rate, band in bands.items():
@@ -673,6 +693,77 @@ def lock_points(setting, folder):
         vctrl = float(np.clip(np.interp(rate * REF_HZ, freqs, volts), *usable))
         chosen[rate] = (band, vctrl)
     return chosen, cpu + more
+
+
+def real_load_frequency(setting, band, vctrl, folder, stop=FREQUENCY_STOP):
+    """Ring frequency with the oscillator bench's loads, to check the stand-ins against."""
+    _, body = osc_body()
+    lines = [
+        "ring frequency with its real loads",
+        *spice.includes(setting, top=False),
+        "",
+        *bench_sources(setting, band, vctrl),
+        *body,
+        *osc.loads(),
+    ]
+    lines += [
+        "istart 0 in pwl(0 0 50p 0 60p 2m 100p 2m 110p 0)",
+        ".options method=trap",
+        ".control",
+        "set filetype=binary",
+        f"tran {FREQUENCY_STEP:.3g} {stop:.3g}",
+        "write real.raw v(ip) v(in)",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
+    result = spice.run("\n".join(lines), folder, "real")
+    data = read_raw(Path(folder) / "real.raw")
+    found = measure.differential_frequency(data["time"], data["v(ip)"], data["v(in)"],
+                                           after=FREQUENCY_SETTLE)
+    return found, result.cpu_seconds
+
+
+@dataclass
+class Standin:
+    farads: float
+    real_hz: float
+    error: float
+    cpu_seconds: float
+
+
+def fit_standin(real_hz, trials):
+    """Stand-in capacitance at which the frequency matches real_hz, from (farads, hz) trials
+    on a line of period against capacitance."""
+    (low, low_hz), (high, high_hz) = trials
+    values = (real_hz, low_hz, high_hz, low, high)
+    if not all(math.isfinite(value) and value > 0 for value in values) or high <= low:
+        raise NoiseError("stand-in trials must be positive, finite and in order")
+    if not low_hz > high_hz:
+        raise NoiseError("the ring does not slow down with its load")
+    slope = (1 / high_hz - 1 / low_hz) / (high - low)
+    farads = low + (1 / real_hz - 1 / low_hz) / slope
+    if not 0 < farads < 4 * high:
+        raise NoiseError(f"stand-in of {farads * 1e15:.1f} fF is out of range")
+    return farads
+
+
+def standin(setting, band, vctrl, folder):
+    """Stand-in for the phase buffers, fitted to the real loads at one point and checked."""
+    real, cpu = real_load_frequency(setting, band, vctrl, folder)
+    key = (band, round(vctrl, 5))
+    trials = []
+    for index, farads in enumerate(STANDIN_TRIAL):
+        found, more = frequencies(setting, [(f"trial{index}", band, vctrl)], folder, farads, f"trial{index}")
+        trials.append((farads, found[key]))
+        cpu += more
+    farads = fit_standin(real, trials)
+    found, more = frequencies(setting, [("fitted", band, vctrl)], folder, farads, "fitted")
+    error = found[key] / real - 1
+    if abs(error) > STANDIN_ERROR:
+        raise NoiseError(f"stand-in of {farads * 1e15:.1f} fF leaves the ring {100 * error:+.2f}% off")
+    return Standin(farads, real, error, cpu + more)
 
 
 def parse_operating(texts):
@@ -718,6 +809,10 @@ def main(argv=None):
     for rate, (band, vctrl) in sorted(operating.items()):
         print(f"operating n{rate} = band {band} vctrl {vctrl:.5f}", flush=True)
     found = measure_sources(setting, operating, folder)
+    spice.printed("standin_ff", found.standin.farads * 1e15)
+    spice.printed("real_load_ghz", found.standin.real_hz / 1e9)
+    spice.printed("standin_error_pct", 100 * found.standin.error)
+    spice.printed("standin_cpu_s", found.standin.cpu_seconds)
 
     section = found.section
     at = {offset: int(np.argmin(np.abs(OFFSETS - offset))) for offset in (1e6, 1e7)}
