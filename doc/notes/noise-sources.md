@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Impulse sensitivity
 
-The kick deck places wimquad_osc flat, so that the kicks can reach the ring's output nodes, with the oscillator bench's real loads around it: the V-to-I converter, the ring, both dividers and the Q dummy, the four phase buffers with their samplers on a held clock driver and 60 fF on every pin, the idle pump and the route loads. The results below were taken with a stand-in capacitor in place of the phase buffers; the note on the stand-in's bracket says why the real loads replaced it.
+The kick deck places wimquad_osc flat, so that the kicks can reach the ring's output nodes. The V-to-I converter, the ring, the first divider and its Q dummy and the route loads are transistors and kit parts as in the top level. The four phase buffers and what lies behind them cost several times the ring's own simulation time, so each ring output carries a capacitor in place of its two buffer inputs, each half-rate output carries 20 fF for the second divider, and the pump is replaced by its reference diode on ipump. The stand-in capacitor is fitted at every corner. The ring is run once at the n = 28 lock point with the oscillator bench's loads (phase buffers, samplers on a held clock driver, 60 fF pins, second divider, pump) and twice with stand-ins of 20 fF and 35 fF, the value that matches the real loads is taken from a line of period against capacitance, and a fourth run must then be within 0.5% of the real loads, or the run fails. The note on the stand-in's bracket compares it with kick runs on the real loads.
 
 The transient (trap, 3.5 ps steps) lets the ring run freely for 6 ns, because its period is still settling at 3 ns, and then gives 20 kicks of 2 fC, each a 3 ps trapezoid of current into one output, 6 cycles apart. The kicks turn through ip, qp, in and qn. The ring is symmetric under the rotation ip, qp, in, qn, so a kick into qp at phase x acts as a kick into ip at x - 90°, and likewise for in (180°) and qn (270°). The kick times are chosen so that these phases, referred to ip, step through the cycle by the golden ratio and cover it evenly. Phase 0 is the rising zero crossing of ip - in.
 
