@@ -19,21 +19,22 @@ The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference ma
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) and was printed by the sign-off run of `.ci/run` in a clean clone of commit aff7f2e, unless its row names another run. Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
+Every figure below comes from the schematic netlists (no layout is drawn yet) and was printed by the sign-off run of `.ci/run` in a clean clone of commit 73dbfa1. Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Ring span, continuous band chain (GHz) | 1.845 to 4.842 | 1.555 to 3.809 | 2.273 to 6.449 | 2.4 to 3.2 covered | oscillator bench `osc`, schematic (slow from `signoff sim`, see below) |
-| Least overlap of adjacent bands | 7.3% | 4.88% | 10.4% | at least 3% | `osc`, schematic |
-| Kvco over f, bands 0 to 7 (1/V) | 0.36 to 0.41 | 0.30 to 0.37 | 0.43 to 0.47 | about 0.3 planned | `osc`, schematic |
-| Band 4 taken to the other temperature end | 0.25 mV | 35.7 mV | 31.0 mV | at most 60 mV (own row) | `osc`, schematic |
+| Ring span, continuous band chain (GHz) | 1.845 to 4.861 | 1.555 to 3.809 | 2.272 to 6.466 | 2.4 to 3.2 covered | oscillator bench `osc`, schematic |
+| Least overlap of adjacent bands | 7.32% | 4.88% | 10.43% | at least 3% | `osc`, schematic |
+| Kvco over f, bands 0 to 7 (1/V) | 0.36 to 0.41 | 0.30 to 0.37 | 0.42 to 0.47 | about 0.3 planned | `osc`, schematic |
+| Band 4 taken to the other temperature end | 10.7 mV | 35.7 mV | 20.0 mV | at most 60 mV (own row) | `osc`, schematic |
 | Phase margin, least over rates, bands and vctrl | 60.8° | 63.4° | 58.4° | at least 55° | model bench `model` |
 | Cold start to lock, worst rate | 9.5 us | 9.5 us | 9.5 us | at most 15 us | `model`, ctrl in Icarus against the model |
-| Integrated jitter 10 kHz to 50 MHz, worst rate | 6.21 ps | 6.85 ps | 5.69 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
+| Integrated jitter 10 kHz to 50 MHz, worst rate | 6.26 ps | 6.73 ps | 5.81 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
 | Reference spur, worst rate | -110.4 dBc | -103.9 dBc | -116.3 dBc | at most -35 dBc | `model` |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
 | Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz, two-run form |
 | Model against transistors (C1 plate), worse of the two runs | 14.7% | 17.6% | 11.9% | at most 20% | `loop` |
+| The same at 3.2 GHz | 14.2% | 17.3% | 26.0% | no row | `loop` at 3.2 GHz |
 | Power in lock, 2.4 GHz | 34.51 mW | 28.79 mW | 41.14 mW | at most 35 mW at tt | `loop`, whole transistor deck |
 | Power in lock, 3.2 GHz | 39.52 mW | 33.06 mW | 47.35 mW | at most 35 mW at tt | `loop` at 3.2 GHz; on the pending list |
 | vctrl ripple at 100 MHz in lock, 2.4 GHz | 0.206 mV (-59.8 dBc) | 0.210 mV (-60.6 dBc) | 0.250 mV (-57.1 dBc) | spur cross-check | `loop`, in-lock transistor cycles |
@@ -43,7 +44,9 @@ The loop bench fits the model to the blocks it uses, presets the band that the s
 
 The band plan of the ring was set with the phase buffer that has its CML stage. A lower-power buffer without it loaded the ring through its self-bias feedback and moved the whole chain up by 14%, so it was withdrawn (the note on the phase buffer's ring loading). The buffer's 6.49 mW at tt is why the IP exceeds 35 mW at 3.2 GHz.
 
-The oscillator bench at slow stopped in that run on its own settling check, in the first window after the ring's start, where the V-to-I converter's filtered fixed source still moves the period. Its first window now opens 5 ns after the start (commit 533a4b0), and the slow figures above come from `signoff sim signoff/wimquad.toml osc --corner slow` on that commit (584 CPU s). The whole sign-off run was not repeated after that change.
+The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads. Against kick runs with the real loads it moves L(f) by at most 0.35 dB at 1 and 10 MHz at every corner and rate (the note on the stand-in's bracket), at a tenth of the CPU time.
+
+Three planted faults are applied to copies of the project by the sign-off run, and each is caught in that run. With the histogram pairing each phase with the one before it, the logic bench reports 9 failures. With C2 drawn at C1's multiplier, the phase margin falls to 45.4 to 46.0°. With the fourth band unit of the ring at twice its capacitance, the least band overlap falls to 1.29% at tt and 0.29% at slow (4.22% at fast).
 
 Rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -63,7 +66,7 @@ The project needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog, Verila
 | `make model-sweeps` | Sweeps the model's trim over 200 mismatch seeds and over sclk near the commensurate points. |
 | `make bench-NAME CORNER=slow` | Runs the block bench `benches/NAME_tb.sp` at a corner, or at a crossing (`slow_cold`, `fast_hot`, `ss_bcs`, `ff_wcs`). |
 
-`bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and `make lint`, then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. The whole job took more than 55 minutes on 8 cores in its last run, over the aim of 30 minutes.
+`bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and `make lint`, then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. With 8 jobs the whole job took 66 minutes on 8 cores (42 minutes of specification rows and 23 of faults), over the aim of 30 minutes. The bench runs then took these CPU minutes: `osc` 7.8 to 9.7 a corner, `model` 10 to 15 for the block fits and about 4 to 5 for the noise runs, `loop` 20 to 29 at 2.4 GHz and 24 to 33 at 3.2 GHz, and `logic` 7. `.ci/run` now runs the sign-off with 13 jobs.
 
 | Folder | Contents |
 |---|---|

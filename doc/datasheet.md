@@ -32,18 +32,18 @@ wimquad is a quadrature clock PLL on IHP SG13G2. It multiplies a 100 MHz referen
 
 ## Specification rows
 
-Each figure names its source. No block is drawn yet, so every transistor figure comes from the schematic netlists. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit aff7f2e. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that no built part measures yet are marked open; the pending list of the sign-off configuration carries the same items.
+Each figure names its source. No block is drawn yet, so every transistor figure comes from the schematic netlists. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit 73dbfa1. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that no built part measures yet are marked open; the pending list of the sign-off configuration carries the same items.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Frequency range, low end of the band chain | at most 2.4 GHz | 1.845 GHz | 1.555 GHz | 2.273 GHz | oscillator bench, schematic (slow from `signoff sim` on commit 533a4b0) | met |
-| Frequency range, high end of the band chain | at least 3.2 GHz | 4.842 GHz | 3.809 GHz | 6.449 GHz | oscillator bench, schematic | met |
-| Overlap of adjacent bands | at least 3% | 7.3% | 4.88% | 10.4% | oscillator bench, schematic | met |
+| Frequency range, low end of the band chain | at most 2.4 GHz | 1.845 GHz | 1.555 GHz | 2.272 GHz | oscillator bench, schematic | met |
+| Frequency range, high end of the band chain | at least 3.2 GHz | 4.861 GHz | 3.809 GHz | 6.466 GHz | oscillator bench, schematic | met |
+| Overlap of adjacent bands | at least 3% | 7.32% | 4.88% | 10.43% | oscillator bench, schematic | met |
 | Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | not measured | | phases bench, not built | open |
 | Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 44.7 to 54.0% (buffer alone, three seeds) | | phase buffer mismatch bench, schematic | open |
 | Phase margin | at least 55° | 60.8° | 63.4° | 58.4° | model | met |
 | Lock from cold start, band search included | at most 15 µs | 9.5 µs | 9.5 µs | 9.5 µs | model with ctrl in Icarus | met |
-| Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.21 ps | 6.85 ps | 5.69 ps | model, estimate | met (stretch missed at tt and slow) |
+| Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.26 ps | 6.73 ps | 5.81 ps | model, estimate | met (stretch missed at tt and slow) |
 | Reference spur | at most -35 dBc | -110.4 dBc | -103.9 dBc | -116.3 dBc | model | met |
 | Power at typical, 2.4 GHz | at most 35 mW | 34.51 mW | | | loop bench, whole transistor deck in lock | met |
 | Power at typical, 3.2 GHz | at most 35 mW | 39.52 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
@@ -52,6 +52,16 @@ Each figure names its source. No block is drawn yet, so every transistor figure 
 | Model against transistors | within 20% | 14.7% | 17.6% | 11.9% | loop bench, C1 plate | met |
 | Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Icarus | met |
 | Bring-up and flow | no failure, no violation or negative slack | | not built | | | open |
+
+## Plots
+
+The plots come from `make model CORNER=tt` and `make loop CORNER=tt` on commit 73dbfa1 (schematic), drawn by the plot script of the bench scripts.
+
+![Tuning curves of the eight bands at tt, from the model bench's fits](plots/tuning_tt.png)
+
+![Phase noise by source at 3.2 GHz and tt, a model estimate](plots/phase_noise_tt.png)
+
+![Lock from a 1 ns phase error at 2.4 GHz and tt, settling run of the loop bench](plots/lock_tt.png)
 
 ## Operating notes
 

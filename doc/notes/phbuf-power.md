@@ -34,3 +34,7 @@ Removing the CML pair saved its 0.5 mA tail (0.91 mW with its bias). Merging the
 ## Open
 
 The row is still missed at 4.79 mW. Reaching 3.5 mW needs about 1.3 mW more from the 2.6 mW that lies between the ring and the predriver. A trim unit smaller than the minimum cap_cmim would let the trim stages shrink in proportion, and a first stage with more gain per unit of current would let the self-biased inverters shrink.
+
+## Status
+
+The 4.79 mW buffer of the attempts above loaded the ring through its self-bias and was withdrawn (the note on the phase buffer's ring loading). The design is again the four-node buffer behind the CML pair, at 6.49 mW. With it the whole IP takes 39.52 mW at tt and 3.2 GHz (loop bench at 3.2 GHz, schematic), and power_top_rate stays on the pending list with these attempts.
