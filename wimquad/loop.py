@@ -553,13 +553,17 @@ def model_bench(setting):
     report(figures)
 
     worst = model_loop.worst_phase_margin(p)
+    # the three cold starts build and run in folders of their own, so they go at once
+    with ThreadPoolExecutor(len(RATES)) as pool:
+        cold = {n: pool.submit(logic_lock_us, path, n, setting.folder / f"logic{n}") for n in RATES}
+        cold = {n: started.result() for n, started in cold.items()}
     jitters, spurs, locks = [], [], []
     for n in RATES:
         band, vctrl = model_loop.lock_point(p, n)
         case = worst["per_rate"][n]
         jitters.append(model_noise.jitter_ps(p, n, band, vctrl))
         spurs.append(model_spur.spur_dbc(p, n, band, vctrl))
-        lock_us, status = logic_lock_us(path, n, setting.folder / f"logic{n}")
+        lock_us, status = cold[n]
         locks.append(lock_us if status == 0 else max(lock_us, LOCK_LIMIT_US))
         spice.printed(f"band_{n}", band)
         spice.printed(f"vctrl_{n}_v", vctrl)

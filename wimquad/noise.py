@@ -12,6 +12,7 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -604,13 +605,16 @@ class Sources:
 def measure_sources(setting, operating, folder=None):
     chosen = checked_operating(operating, setting.vcore)
     folder = Path(folder) if folder else Path(setting.folder) / "noise"
-    # one simulation at a time, because two at once on a shared machine cost half as much
-    # CPU time again
     loads = standin(setting, *chosen[28], folder / "loads")
-    rings = {rate: ring(setting, rate, *chosen[rate], loads.farads, folder / f"n{rate}")
-             for rate in RATES}
-    pump_psd, pump_cpu = pump_noise(setting, folder / "pump")
-    v2i_psd, v2i_cpu = v2i_noise(setting, folder / "v2i")
+    # each run has a folder of its own, so the kick runs and the .noise runs go at once
+    with ThreadPoolExecutor(len(RATES) + 2) as pool:
+        kicks = {rate: pool.submit(ring, setting, rate, *chosen[rate], loads.farads, folder / f"n{rate}")
+                 for rate in RATES}
+        pump_run = pool.submit(pump_noise, setting, folder / "pump")
+        v2i_run = pool.submit(v2i_noise, setting, folder / "v2i")
+        rings = {rate: kick.result() for rate, kick in kicks.items()}
+        pump_psd, pump_cpu = pump_run.result()
+        v2i_psd, v2i_cpu = v2i_run.result()
     section = {
         "f_hz": [float(value) for value in OFFSETS],
         "pump_a2_per_hz": [float(value) for value in pump_psd],
