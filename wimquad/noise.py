@@ -107,13 +107,16 @@ def bench_sources(setting, band, vctrl):
 def ring_deck_body(setting, band, vctrl, standin):
     """wimquad_osc placed flat with the oscillator bench's loads, phase buffers replaced.
 
-    The four phase buffers and everything behind them cost three times the ring's own
+    The four phase buffers and everything behind them cost about eight times the ring's own
     simulation time, so each output carries a stand-in capacitance in their place. The
     first divider, its dummy, the route loads and the V-to-I converter stay as transistors.
+    With no stand-in the deck carries the oscillator bench's real loads, to fit it against.
     """
     _, body = osc_body()
-    kept = [line for line in body if not line.lower().startswith("xbuf")]
     lines = bench_sources(setting, band, vctrl)
+    if standin is None:
+        return lines + ["", *body, "", *osc.loads()]
+    kept = [line for line in body if not line.lower().startswith("xbuf")]
     lines += ["", *kept, ""]
     lines += [f"cstandin_{node} {node} 0 {standin:.4g}" for node in NODES]
     lines += [
@@ -633,7 +636,8 @@ def sources(setting, operating):
 
 
 def frequency_deck(setting, runs, standin, stop=FREQUENCY_STOP):
-    """Transients of the kick bench without kicks, one for each (name, band, vctrl)."""
+    """Transients of the kick bench without kicks, one for each (name, band, vctrl), with a
+    stand-in of this many farads or, for None, the real loads."""
     lines = [
         "ring frequency for the lock points",
         *spice.includes(setting, top=False),
@@ -699,36 +703,6 @@ def lock_points(setting, folder, standin=sum(STANDIN_TRIAL) / 2):
     return chosen, cpu + more
 
 
-def real_load_frequency(setting, band, vctrl, folder, stop=FREQUENCY_STOP):
-    """Ring frequency with the oscillator bench's loads, to check the stand-ins against."""
-    _, body = osc_body()
-    lines = [
-        "ring frequency with its real loads",
-        *spice.includes(setting, top=False),
-        "",
-        *bench_sources(setting, band, vctrl),
-        *body,
-        *osc.loads(),
-    ]
-    lines += [
-        "istart 0 in pwl(0 0 50p 0 60p 2m 100p 2m 110p 0)",
-        ".options method=trap",
-        ".control",
-        "set filetype=binary",
-        f"tran {FREQUENCY_STEP:.3g} {stop:.3g}",
-        "write real.raw v(ip) v(in)",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ]
-    result = spice.run("\n".join(lines), folder, "real")
-    data = read_raw(Path(folder) / "real.raw")
-    found = measure.differential_frequency(data["time"], data["v(ip)"], data["v(in)"],
-                                           after=FREQUENCY_SETTLE)
-    return found, result.cpu_seconds
-
-
 @dataclass
 class Standin:
     farads: float
@@ -755,8 +729,9 @@ def fit_standin(real_hz, trials):
 
 def standin(setting, band, vctrl, folder):
     """Stand-in for the phase buffers, fitted to the real loads at one point and checked."""
-    real, cpu = real_load_frequency(setting, band, vctrl, folder)
     key = (band, round(vctrl, 5))
+    found, cpu = frequencies(setting, [("real", band, vctrl)], folder, None, "real")
+    real = found[key]
     trials = []
     for index, farads in enumerate(STANDIN_TRIAL):
         found, more = frequencies(setting, [(f"trial{index}", band, vctrl)], folder, farads, f"trial{index}")

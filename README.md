@@ -44,7 +44,7 @@ The loop bench fits the model to the blocks it uses, presets the band that the s
 
 The band plan of the ring was set with the phase buffer that has its CML stage. A lower-power buffer without it loaded the ring through its self-bias feedback and moved the whole chain up by 14%, so it was withdrawn (the note on the phase buffer's ring loading). The buffer's 6.49 mW at tt is why the IP exceeds 35 mW at 3.2 GHz.
 
-The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads. Against kick runs with the real loads it moves L(f) by at most 0.35 dB at 1 and 10 MHz at every corner and rate (the note on the stand-in's bracket), at a tenth of the CPU time.
+The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads. Against kick runs with the real loads it moves L(f) by at most 0.35 dB at 1 and 10 MHz at every corner and rate (the note on the stand-in's bracket), and a kick run takes 77 s of simulation instead of 633 s.
 
 Three planted faults are applied to copies of the project by the sign-off run, and each is caught in that run. With the histogram pairing each phase with the one before it, the logic bench reports 9 failures. With C2 drawn at C1's multiplier, the phase margin falls to 45.4 to 46.0°. With the fourth band unit of the ring at twice its capacitance, the least band overlap falls to 1.29% at tt and 0.29% at slow (4.22% at fast).
 

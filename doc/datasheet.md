@@ -55,7 +55,7 @@ Each figure names its source. No block is drawn yet, so every transistor figure 
 
 ## Plots
 
-The plots come from `make model CORNER=tt` and `make loop CORNER=tt` on commit 73dbfa1 (schematic), drawn by the plot script of the bench scripts.
+The plots come from `make model CORNER=tt` and `make loop CORNER=tt` on the code of commit 096afc6, which 73dbfa1 leaves unchanged (schematic), drawn by the plot script of the bench scripts.
 
 ![Tuning curves of the eight bands at tt, from the model bench's fits](plots/tuning_tt.png)
 

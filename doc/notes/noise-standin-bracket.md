@@ -6,9 +6,9 @@ The kick and frequency runs now carry the oscillator bench's real loads, and the
 
 ## Stand-in restored with the CML phase buffer
 
-With the CML-input phase buffer back in the design, the real loads made the three kick runs the longest part of the model bench: 632 CPU seconds for the run at n = 24 alone at tt in the sign-off run of aff7f2e, and about 30 minutes of wall time for the noise section under the load of a whole sign-off run. That run also reran the model bench for the filter fault at every corner. The stand-in is therefore back, fitted at every corner against one frequency run with the real loads (the oscillator bench's own load lines) and held within 0.5% of it.
+With the CML-input phase buffer back in the design, the real loads made the three kick runs the longest part of the model bench: 633 s of ngspice analysis time for the run at n = 24 alone at tt, and about 30 minutes of wall time for the noise section under the load of a whole sign-off run (sign-off run of `.ci/run` on aff7f2e). With the stand-in the same kick run takes 77 s of analysis time (sign-off run on 73dbfa1). That run also reran the model bench for the filter fault at every corner. The stand-in is therefore back, fitted at every corner against one frequency run with the real loads (the oscillator bench's own load lines) and held within 0.5% of it.
 
-The noise section was run by hand (`python3 -m wimquad.noise`, schematic) at the lock points of that sign-off run and compared with its real-load sections.
+The noise section was run by hand (`python3 -m wimquad.noise`, schematic, on the code of commit 096afc6) at the lock points of that sign-off run and compared with its real-load sections. The CPU column is the whole noise section with the stand-in.
 
 | Corner | Stand-in (fF) | Frequency error (%) | L(1 MHz) shift, n = 24 / 28 / 32 (dB) | L(10 MHz) shift (dB) | CPU (s) |
 |---|---|---|---|---|---|
