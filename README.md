@@ -66,7 +66,7 @@ The project needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog, Verila
 | `make model-sweeps` | Sweeps the model's trim over 200 mismatch seeds and over sclk near the commensurate points. |
 | `make bench-NAME CORNER=slow` | Runs the block bench `benches/NAME_tb.sp` at a corner, or at a crossing (`slow_cold`, `fast_hot`, `ss_bcs`, `ff_wcs`). |
 
-`bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and `make lint`, then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. It runs the sign-off with 13 jobs, and the oscillator, model and logic benches at a lower priority, so that the loop runs start first. On commit f7d5f22 the whole job took 52 minutes on 8 cores (37 minutes of specification rows and 14 of faults), within 60 minutes but over the aim of 30. The bench runs took these CPU minutes a corner in the sign-off run of 73dbfa1: `osc` 7.8 to 9.7, `model` 10 to 15 for the block fits (and 5.1 to 5.6 for the noise runs, by hand at the same lock points), `loop` 20 to 29 at 2.4 GHz and 24 to 33 at 3.2 GHz, and `logic` 7.
+`bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and `make lint`, then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. It runs the sign-off with 13 jobs, and the oscillator, model and logic benches at a lower priority, so that the loop runs start first. On commit 197ebd7 the whole job took 48 minutes on 8 cores (34 minutes of specification rows and 13 of faults), within 60 minutes but over the aim of 30. The bench runs took these CPU minutes a corner in the sign-off run of 73dbfa1: `osc` 7.8 to 9.7, `model` 10 to 15 for the block fits (and 5.1 to 5.6 for the noise runs, by hand at the same lock points), `loop` 20 to 29 at 2.4 GHz and 24 to 33 at 3.2 GHz, and `logic` 7.
 
 | Folder | Contents |
 |---|---|
