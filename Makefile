@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).sch),build/cells/$(c).spice))
 
-.PHONY: all setup netlists test loop osc model model-sweeps plots clean
-all: netlists
+.PHONY: all setup netlists layouts test loop osc model model-sweeps plots clean
+all: netlists layouts
 
 # python packages the benches and tests import
 setup:
@@ -43,6 +43,18 @@ model-sweeps: setup
 	python3 -m model.sweep sclk
 
 netlists: $(NETLISTS)
+
+# layouts: each drawn block's Magic script writes build/layout/BLOCK.gds from kit devices
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst cells/%/layout.tcl,build/layout/%.gds,$(wildcard cells/*/layout.tcl))
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: cells/%/layout.tcl
+	@mkdir -p $(@D)/$*
+	rm -f $@
+	cd $(@D)/$* && LAYOUT_OUT=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) < /dev/null > $(abspath $(@D))/$*.log 2>&1; \
+	  [ -s $(abspath $@) ] || { tail -30 $(abspath $(@D))/$*.log; echo "no layout from $<"; exit 1; }
 
 # xschem needs a user folder, and undo in memory when several run at once
 .SECONDEXPANSION:
