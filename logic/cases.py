@@ -393,3 +393,27 @@ async def lock_time(dut):
         record["error"] = f"{type(error).__name__}: {error}"
     recorder().write(record)
     assert record["pass"], record
+
+
+# trim of one mismatch sample for the phases bench (python3 -m logic.run --trim)
+
+@cocotb.test()
+async def phases_trim(dut):
+    record = {"case": "phases_trim", "pass": False}
+    try:
+        p = params.load(os.environ["LOGIC_TRIM_PARAMS"])
+        rate = int(os.environ["LOGIC_TRIM_RATE"])
+        bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate)
+        lock_us = await cold_start(bench, trim_en=True)
+        record["lock_us"] = lock_us
+        if lock_us is None:
+            bench.fixed = True
+        else:
+            status, codes = await finish_trim(bench)
+            record.update(trim_figures(bench, status, codes))
+            record["pass"] = True
+    except Exception as error:
+        record["error"] = f"{type(error).__name__}: {error}"
+        traceback.print_exc()
+    recorder().write(record)
+    assert record["pass"], record

@@ -44,6 +44,7 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ctrl against the model in Icarus")
     parser.add_argument("--lock", metavar="PARAMS_JSON", help="cold start against these parameters")
+    parser.add_argument("--trim", metavar="PARAMS_JSON", help="cold start and trim against these parameters")
     parser.add_argument("--rate", type=int, choices=(24, 28, 32))
     parser.add_argument("--case", action="append", help="run only these cases")
     # a sign-off run gives each bench a folder of its own; benches running at once must
@@ -53,6 +54,27 @@ def main(argv=None):
     args = parser.parse_args(argv)
     build_dir = Path(args.build).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
+
+    if args.trim:
+        if args.rate is None:
+            parser.error("--trim needs --rate")
+        from model import params
+        try:
+            params.load(args.trim)
+        except ValueError as error:
+            print(f"parameters refused: {error}")
+            return 2
+        records = simulate(build_dir, ["phases_trim"],
+                           {"LOGIC_TRIM_PARAMS": str(Path(args.trim).resolve()), "LOGIC_TRIM_RATE": str(args.rate)})
+        record = records.get("phases_trim")
+        if record is None:
+            print("trim run did not finish")
+            return 2
+        print(f"trim_record = {json.dumps(record)}")
+        if not record.get("pass"):
+            print(f"no trim at rate {args.rate}: {record}")
+            return 1
+        return 0
 
     if args.lock:
         if args.rate is None:

@@ -1,0 +1,152 @@
+import math
+
+import numpy as np
+import pytest
+
+from wimquad import phases
+from wimquad.measure import MeasureError
+
+PS = 1e-12
+T = 312.5 * PS
+
+
+def test_trim_word_is_twos_complement():
+    assert phases.trim_word(0) == [0, 0, 0, 0, 0, 0]
+    assert phases.trim_word(1) == [1, 0, 0, 0, 0, 0]
+    assert phases.trim_word(-1) == [1, 1, 1, 1, 1, 1]
+    assert phases.trim_word(-31) == [1, 0, 0, 0, 0, 1]
+    with pytest.raises(MeasureError):
+        phases.trim_word(32)
+
+
+def test_superposed_linear_trim():
+    delays = {code: 10 * PS + code * PS for code in phases.BIT_CODES}
+    table = phases.superposed(delays)
+    assert table.shape == (63,)
+    assert np.allclose(table, np.arange(-31, 32) * PS, atol=1e-18)
+
+
+def test_superposed_weights_and_sign():
+    # a heavier sign bit shows at the major carry from -1 to 0 only
+    weights = [1.0, 2.0, 4.0, 8.0, 16.0, 33.0]
+    def delay(code):
+        unsigned = code + 32
+        return sum(w for bit, w in enumerate(weights) if (unsigned >> bit) & 1) * PS
+    table = phases.superposed({code: delay(code) for code in phases.BIT_CODES})
+    assert table[31] == 0.0
+    assert math.isclose(table[31] - table[30], 2 * PS, rel_tol=1e-9)
+    assert math.isclose(table[32] - table[31], 1 * PS, rel_tol=1e-9)
+    assert math.isclose(table[0], delay(-31) - delay(0), rel_tol=1e-9)
+
+
+def test_superposed_needs_every_bit():
+    with pytest.raises(MeasureError):
+        phases.superposed({0: 0.0, 1: 1e-12})
+
+
+def test_spacing_errors_known_answer():
+    rises = [0.0, T / 4 + 1 * PS, T / 2, 3 * T / 4]
+    errors = phases.spacing_errors(rises, T)
+    assert np.allclose(errors, [1 * PS, -1 * PS, 0.0, 0.0], atol=1e-18)
+    # c0 late by 2 ps shortens the last spacing and lengthens the first
+    errors = phases.spacing_errors([2 * PS, T / 4, T / 2, 3 * T / 4], T)
+    assert np.allclose(errors, [-2 * PS, 0, 0, 2 * PS], atol=1e-18)
+
+
+def test_spacing_errors_refuses_wrong_order_and_garble():
+    with pytest.raises(MeasureError):
+        phases.spacing_errors([0.0, T / 2, T / 4, 3 * T / 4], T)
+    with pytest.raises(MeasureError):
+        phases.spacing_errors([0.0, T / 4, T / 2], T)
+    with pytest.raises(MeasureError):
+        phases.spacing_errors([0.0, T / 4, math.nan, 3 * T / 4], T)
+
+
+def test_worst_in_both_orders():
+    assert phases.worst([1 * PS, -3 * PS]) == 3 * PS
+    assert phases.worst([-3 * PS, 1 * PS]) == 3 * PS
+    with pytest.raises(MeasureError):
+        phases.worst([])
+
+
+def fake_waves(skew):
+    """Two cycles of pins at a quarter period, c90 skewed, each pin 20 ps after its ring crossing."""
+    waves = phases.Waves.__new__(phases.Waves)
+    starts = np.array([0.0, T, 2 * T])
+    rises = [starts + k * T / 4 + (skew if k == 1 else 0.0) for k in range(4)]
+    waves.pin_rise = rises
+    waves.pin_fall = [edges + 0.45 * T for edges in rises]
+    waves.input_rise = [edges - 20 * PS for edges in rises]
+    return waves
+
+
+def test_cycle_and_duty():
+    waves = fake_waves(3 * PS)
+    rises, period, delays = waves.cycle(0.0, 2.5 * T)
+    assert math.isclose(period, T)
+    assert np.allclose(phases.spacing_errors(rises, period), [3 * PS, -3 * PS, 0, 0], atol=1e-18)
+    assert np.allclose(delays, 20 * PS)
+    assert math.isclose(waves.duty(1, 0.0, 2.5 * T), 0.45)
+
+
+def test_cycle_refuses_missing_pin():
+    waves = fake_waves(0.0)
+    waves.pin_rise[2] = np.array([])
+    with pytest.raises(MeasureError):
+        waves.cycle(0.0, 2.5 * T)
+
+
+def test_next_point_band_then_secant():
+    rate = 3.2e9
+    band, vctrl = phases.next_point([(4, 0.6, rate * 1.105)], rate, 1.2)
+    assert (band, vctrl) == (5, 0.6)
+    band, vctrl = phases.next_point([(4, 0.6, rate * 0.99)], rate, 1.2)
+    assert band == 4 and vctrl > 0.6
+    band, vctrl = phases.next_point([(4, 0.6, 3.1e9), (4, 0.7, 3.3e9)], rate, 1.2)
+    assert band == 4 and math.isclose(vctrl, 0.65)
+    with pytest.raises(MeasureError):
+        phases.next_point([(4, 0.6, 3.3e9), (4, 0.7, 3.1e9)], rate, 1.2)
+
+
+def test_code_schedule_windows():
+    schedule, windows, stop = phases.code_schedule([(0,) * 4, (5,) * 4], T)
+    assert schedule[0] == (0.0, (0, 0, 0, 0))
+    assert math.isclose(schedule[1][0], phases.START + phases.WINDOW_PERIODS * T)
+    assert math.isclose(windows[0][0], phases.START + T)
+    assert stop > windows[-1][1]
+
+
+def premise_deck(folder, name, first_extra, late_device):
+    """Two kit transistors under mismatch, an optional transistor before them and an
+    optional one after them."""
+    models = phases.spice.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f"mismatch draw order {name}",
+             f".lib {models}/cornerMOSlv.lib mos_ss_mismatch",
+             ".option seed=5",
+             "vg g 0 0.6", "vd d 0 0.6"]
+    if first_extra:
+        lines.append("xfirst d g 0 0 sg13_lv_nmos w=1u l=0.13u")
+    lines += ["xa da g 0 0 sg13_lv_nmos w=1u l=0.13u", "xb db g 0 0 sg13_lv_nmos w=1u l=0.13u",
+              "vda d da 0", "vdb d db 0",
+              *(["xlate d g 0 0 sg13_lv_nmos w=2u l=0.13u"] if late_device else []),
+              ".control", "op", "print i(vda) i(vdb)", ".endc", ".end", ""]
+    result = phases.spice.run("\n".join(lines), folder / name, "premise")
+    values = {}
+    for line in result.log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("i(vda)", "i(vdb)"):
+            values[parts[0].strip()] = float(parts[1])
+    assert len(values) == 2, result.log[-500:]
+    return values
+
+
+def test_mismatch_draws_follow_netlist_order(tmp_path):
+    """The phases bench measures the samplers in a deck of their own, which holds only the
+    devices placed first in the operating deck: a device's draw must not depend on what
+    follows it, and must depend on what precedes it."""
+    base = premise_deck(tmp_path, "base", False, True)
+    other = premise_deck(tmp_path, "other", False, False)
+    shifted = premise_deck(tmp_path, "shifted", True, True)
+    assert base == other
+    assert base["i(vda)"] != base["i(vdb)"]
+    assert not math.isclose(base["i(vda)"], shifted["i(vda)"], rel_tol=1e-6)

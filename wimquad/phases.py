@@ -1,0 +1,485 @@
+"""Phases bench: spacing and duty of the four phases of one mismatch sample, trimmed by ctrl."""
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from wimquad import measure, spice
+from wimquad.raw import read_raw
+
+PINS = ("c0", "c90", "c180", "c270")
+# ring pair whose rising difference makes each pin rise (c180 and c270 take theirs swapped)
+INPUTS = (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp"))
+RATES = {2.4: 24, 2.8: 28, 3.2: 32}
+CODES = range(-31, 32)
+
+# codes of the sweep: code 0, each bit of the offset-binary code alone, then two checks
+BIT_CODES = (0, 1, 2, 4, 8, 16, -31)
+CHECK_CODES = (31, -17)
+WINDOW_PERIODS = 3
+STEPS_PER_CYCLE = 200
+TUNE_STEPS_PER_CYCLE = 50
+# the V-to-I converter's filtered fixed source settles about 3 ns after the start at slow
+START = 3.5e-9
+TUNE_STOP = 5.0e-9
+TUNE_RUNS = 5
+TUNE_TOLERANCE = 0.003
+# frequency ratio of adjacent bands and the ring's gain over f, both from the band plan
+BAND_RATIO = 1.105
+KVCO_SHARE = 0.35
+EDGE = 50e-12
+# superposition of the bit weights must predict the check codes this well
+SUPERPOSITION_LIMIT = 0.25e-12
+# the code-0 spacings of the final run must repeat those of the sweep run, or the two
+# runs did not simulate the same mismatch sample
+REPEAT_LIMIT = 0.1e-12
+
+# sampler apertures: the four d edges are bisected at once over this bracket around the clk
+# pin's crossing, one transient a step
+APERTURE_BRACKET = (-40e-12, 60e-12)
+APERTURE_STEPS = 12
+APERTURE_CLK = 1.0e-9
+APERTURE_STOP = 2.2e-9
+# the outputs are retimed on the falling clk edge, so the pulse ends before the read
+APERTURE_HIGH = 0.5e-9
+DATA_RISE = 30e-12
+
+
+def trim_word(code):
+    """Levels of the six trim pins for a code (twos complement), bit 0 first."""
+    if not -31 <= code <= 31:
+        raise measure.MeasureError(f"code {code} is outside -31..31")
+    value = code & 0x3F
+    return [(value >> bit) & 1 for bit in range(6)]
+
+
+def superposed(delays):
+    """Delay of every code from the delays measured at BIT_CODES.
+
+    delays maps code to delay. Each bit of code + 32 adds its own weight: bits 0 to 4 from
+    codes 1 to 16 against code 0, and bit 5 from code 0 against code -31 (bit 0 alone).
+    Returns the 63 delays of codes -31..31 relative to code 0.
+    """
+    missing = [code for code in BIT_CODES if code not in delays]
+    if missing:
+        raise measure.MeasureError(f"no delay at codes {missing}")
+    base = delays[0]
+    weights = [delays[1 << bit] - base for bit in range(5)]
+    weights.append(base - (delays[-31] - weights[0]))
+    table = []
+    for code in CODES:
+        unsigned = code + 32
+        table.append(sum(weights[bit] for bit in range(6) if (unsigned >> bit) & 1)
+                     - weights[5])
+    return np.array(table)
+
+
+def spacing_errors(rises, period):
+    """Spacing of each phase to the next (c0 to c90, .., c270 to c0) less a quarter period.
+
+    rises holds one rising-edge time of each pin within one cycle, c0 first.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.shape != (4,) or not np.all(np.isfinite(rises)):
+        raise measure.MeasureError("one rising edge of each of the four pins is needed")
+    if not period > 0:
+        raise measure.MeasureError("the period must be positive")
+    spacing = np.diff(np.concatenate((rises, [rises[0] + period])))
+    if np.any(spacing <= 0) or np.any(spacing >= period):
+        raise measure.MeasureError("the pins do not rise in the order c0, c90, c180, c270")
+    return spacing - period / 4
+
+
+def worst(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("no spacing errors to judge")
+    return float(np.max(np.abs(errors)))
+
+
+class Waves:
+    """Pin and ring crossings of one operating run."""
+
+    def __init__(self, path, vdd):
+        data = read_raw(path)
+        time = data["time"]
+        self.pin_rise = [measure.crossings(time, data[f"v({pin})"], vdd / 2, +1) for pin in PINS]
+        self.pin_fall = [measure.crossings(time, data[f"v({pin})"], vdd / 2, -1) for pin in PINS]
+        self.input_rise = [measure.crossings(time, data[f"v(xosc.{p})"] - data[f"v(xosc.{n})"], 0.0, +1)
+                           for p, n in INPUTS]
+        self.supply = (time, data["i(vdd)"], data["i(vcore)"])
+
+    def cycle(self, begin, end):
+        """Rising edges of the four pins in the last full cycle inside [begin, end], c0 first,
+        the period from the c0 edges around it, and each buffer's delay from its ring crossing."""
+        c0 = self.pin_rise[0]
+        c0 = c0[(c0 >= begin) & (c0 <= end)]
+        if c0.size < 2:
+            raise measure.MeasureError(f"fewer than two c0 edges from {begin:g} to {end:g} s")
+        first, second = c0[-2], c0[-1]
+        period = second - first
+        rises, delays = [first], []
+        for index in range(1, 4):
+            edges = self.pin_rise[index]
+            inside = edges[(edges > first) & (edges < second)]
+            if inside.size != 1:
+                raise measure.MeasureError(f"{PINS[index]} rises {inside.size} times in one c0 cycle")
+            rises.append(inside[0])
+        for index, rise in enumerate(rises):
+            crossings = self.input_rise[index]
+            before = crossings[(crossings < rise) & (crossings > rise - period)]
+            if before.size == 0:
+                raise measure.MeasureError(f"no ring crossing before {PINS[index]} at {rise:g} s")
+            delays.append(rise - before[-1])
+        return np.array(rises), period, np.array(delays)
+
+    def duty(self, index, begin, end):
+        rise = self.pin_rise[index]
+        rise = rise[(rise >= begin) & (rise <= end)]
+        fall = self.pin_fall[index]
+        fall = fall[(fall >= begin) & (fall <= end)]
+        if rise.size < 2:
+            raise measure.MeasureError(f"{PINS[index]}: too few edges for its duty cycle")
+        return measure.duty_cycle(rise[-2:], fall)
+
+
+def trim_sources(schedule, vcore):
+    """PWL sources of the 24 trim bits behind 200 ohm; schedule is [(time, four codes)]."""
+    lines = []
+    for phase in range(4):
+        for bit in range(6):
+            pairs = []
+            for index, (time, codes) in enumerate(schedule):
+                level = vcore * trim_word(codes[phase])[bit]
+                if index == 0:
+                    pairs.append((0.0, level))
+                else:
+                    previous = vcore * trim_word(schedule[index - 1][1][phase])[bit]
+                    pairs += [(time, previous), (time + EDGE, level)]
+            text = " ".join(f"{t:.5g} {v:.4f}" for t, v in pairs)
+            lines.append(f"vtrim{phase}_{bit} tsrc{phase}_{bit} 0 pwl({text})")
+            lines.append(f"rtrim{phase}_{bit} tsrc{phase}_{bit} trim{phase}_{bit} 200")
+    return lines
+
+
+def samplers(setting, data):
+    """The clock driver and the four samplers, first in every deck of a sample.
+
+    ngspice draws each kit device's mismatch in netlist order, so devices placed first take
+    the same draws whatever follows them. The aperture deck, which holds only these, then
+    measures the very samplers that sit on the pins in the operating runs.
+    """
+    lines = ["xsclk sclk sclk_buf vcore 0 sclkdrv"]
+    for phase in range(4):
+        lines += [f"xsample{phase} {data[phase]} sclk_buf q{phase} vcore_s 0 sampler",
+                  f"cload{phase} {data[phase]} 0 60f"]
+    return lines
+
+
+def circuit(setting, band, vctrl, schedule):
+    """The sample's operating circuit, with the samplers on the pins and sclk held low, as in
+    the loop. Its kit devices and their order are the same in every run, so every run of one
+    seed draws the same mismatch; runs differ only in their sources.
+    """
+    trim_nodes = " ".join(f"trim{phase}_{bit}" for phase in range(4) for bit in range(6))
+    lines = [
+        *spice.includes(setting),
+        "",
+        *samplers(setting, PINS),
+        f"xosc vctrl iref ipump band0 band1 band2 {trim_nodes}",
+        "+ c0 c90 c180 c270 half_p half_n vdd vcore 0 wimquad_osc",
+        "xpump 0 vcore 0 vcore 0 ipump vctrl vcore 0 pump",
+        "xdiv4 half_p half_n quarter_p quarter_n vdd 0 div2",
+        "cquarter_p quarter_p 0 10f",
+        "cquarter_n quarter_n 0 10f",
+        "",
+        f"vdd vdd 0 {setting.vdd}",
+        f"vcore vcore 0 {setting.vcore}",
+        f"vsampler vcore_s 0 {setting.vcore}",
+        "iiref 0 iref dc 50u",
+        "riref iref 0 1meg",
+        f"vctrl vctrl 0 dc {vctrl:.5f}",
+        "vsclk sclk 0 dc 0",
+    ]
+    for bit in range(3):
+        lines.append(f"vband{bit} bandsrc{bit} 0 dc {setting.vcore * ((band >> bit) & 1)}")
+        lines.append(f"rband{bit} bandsrc{bit} band{bit} 200")
+    lines += trim_sources(schedule, setting.vcore)
+    return lines
+
+
+def operating_deck(setting, band, vctrl, schedule, stop, step, title):
+    lines = [title, *circuit(setting, band, vctrl, schedule), "", ".options method=trap",
+             ".control", "set filetype=binary", f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
+             "write phases.raw v(c0) v(c90) v(c180) v(c270) v(xosc.ip) v(xosc.in) v(xosc.qp) v(xosc.qn)"
+             " i(vdd) i(vcore)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def aperture_deck(setting, rate_hz):
+    """The four samplers alone, each d a clock at the rate whose rising edge near the clk
+    edge sits at its own offset; the four offsets are bisected at once."""
+    low, high = APERTURE_BRACKET
+    tread = APERTURE_STOP - 0.05e-9
+    period = 1.0 / rate_hz
+    lines = ["phases apertures", *spice.includes(setting), "",
+             *samplers(setting, [f"d{phase}" for phase in range(4)]), "",
+             f"vcore vcore 0 {setting.vcore}", f"vsampler vcore_s 0 {setting.vcore}",
+             f"vsclk sclksrc 0 pulse(0 {setting.vcore} {APERTURE_CLK:.4g} 50p 50p {APERTURE_HIGH:.4g} 10n)",
+             "rsclk sclksrc sclk 200"]
+    for phase in range(4):
+        lines += [f".param off{phase} = 0",
+                  f"vd{phase} dsrc{phase} 0 pulse(0 {setting.vdd} {{{APERTURE_CLK:.4g} + off{phase} - "
+                  f"{DATA_RISE / 2:.4g} - {2 * period:.5g}}} {DATA_RISE:.4g} {DATA_RISE:.4g} "
+                  f"{period / 2 - DATA_RISE:.5g} {period:.5g})",
+                  f"rd{phase} dsrc{phase} d{phase} 50"]
+    lines += ["", ".options method=trap", ".control", "set failed = 0"]
+    # base: the clk pin's crossing of vcore/2
+    lines += ["tran 0.5p 1.6n 0 1p", f"let vh = {setting.vcore / 2}", "let tclk = -1",
+              "meas tran tclk when v(sclk_buf)=$&vh rise=1", "set run = $curplot", "setplot const",
+              "let base = {$run}.tclk", "destroy all",
+              "if base lt 0", "  echo \"error: no clk edge\"", "  quit 1", "end"]
+    lines += ["foreach i 0 1 2 3", f"  let lo{{$i}} = base - {APERTURE_CLK:.4g} + ({low:.4g})",
+              f"  let hi{{$i}} = base - {APERTURE_CLK:.4g} + ({high:.4g})", "end",
+              "let step = 0", f"while step lt {APERTURE_STEPS + 2}",
+              "  foreach i 0 1 2 3",
+              "    let off{$i} = (lo{$i} + hi{$i})/2",
+              "    if step eq 0", "      let off{$i} = lo{$i}", "    end",
+              "    if step eq 1", "      let off{$i} = hi{$i}", "    end",
+              "    let o = off{$i}", "    alterparam off{$i} = $&o", "  end",
+              "  reset", f"  tran 0.5p {APERTURE_STOP:.4g} 0 1p",
+              "  foreach i 0 1 2 3", "    let level{$i} = -1",
+              f"    meas tran level{{$i}} find v(q{{$i}}) at={tread:.4g}", "  end",
+              "  set run = $curplot", "  setplot const",
+              "  foreach i 0 1 2 3",
+              "    let qv = {$run}.level{$i}",
+              "    if qv lt -0.1", "      echo \"error: q$i not read\"", "      quit 1", "    end",
+              f"    let bit = qv gt {setting.vcore / 2}",
+              "    if step eq 0", "      let first{$i} = bit", "    end",
+              "    let earlier = first{$i}",
+              "    if step eq 1", "      if bit eq earlier",
+              "        echo \"error: sampler $i does not change over the bracket\"", "        quit 1",
+              "      end", "    end",
+              "    if step gt 1", "      if bit eq earlier", "        let lo{$i} = off{$i}",
+              "      else", "        let hi{$i} = off{$i}", "      end", "    end",
+              "  end", "  destroy all", "  let step = step + 1", "end"]
+    # the d pin's crossing of vdd/2 at each final offset, against the clk pin
+    lines += ["foreach i 0 1 2 3", "  let o = (lo{$i} + hi{$i})/2", "  alterparam off{$i} = $&o", "end",
+              "reset", f"tran 0.5p {APERTURE_STOP:.4g} 0 1p",
+              f"let dh = {setting.vdd / 2}",
+              "foreach i 0 1 2 3", "  let td{$i} = -1", "  meas tran td{$i} when v(d{$i})=$&dh rise=3", "end",
+              "set run = $curplot", "setplot const",
+              "foreach i 0 1 2 3", "  let tdata = {$run}.td{$i}",
+              "  if tdata lt 0", "    echo \"error: d$i edge not found\"", "    quit 1", "  end",
+              "  let ap = (tdata - base)*1e15", "  echo \"aperture_fs_$i = $&ap\"", "end",
+              "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def frequency_run(setting, band, vctrl, rate_hz, folder):
+    step = 1.0 / (TUNE_STEPS_PER_CYCLE * rate_hz)
+    deck = operating_deck(setting, band, vctrl, [(0.0, (0, 0, 0, 0))], TUNE_STOP, step, "phases tuning")
+    result = spice.run(deck, folder, "tune")
+    data = read_raw(Path(folder) / "phases.raw")
+    edges = measure.crossings(data["time"], data["v(xosc.ip)"] - data["v(xosc.in)"], 0.0, +1)
+    edges = edges[edges >= START]
+    if edges.size < 3:
+        raise measure.MeasureError(f"band {band} at {vctrl:.3f} V: the ring gave {edges.size} edges")
+    return (edges.size - 1) / (edges[-1] - edges[0]), result.cpu_seconds
+
+
+def next_point(history, rate_hz, vcore):
+    """Band and vctrl of the next tuning run from the runs so far, each (band, vctrl, f)."""
+    band, vctrl, freq = history[-1]
+    shift = round(math.log(freq / rate_hz) / math.log(BAND_RATIO))
+    if len(history) == 1 and shift != 0:
+        return min(7, max(0, band + shift)), vcore / 2
+    same = [entry for entry in history if entry[0] == band]
+    slope = KVCO_SHARE * freq
+    if len(same) >= 2 and same[-1][1] != same[-2][1]:
+        slope = (same[-1][2] - same[-2][2]) / (same[-1][1] - same[-2][1])
+        if slope <= 0:
+            raise measure.MeasureError(f"band {band} does not tune upward with vctrl")
+    vctrl = vctrl + (rate_hz - freq) / slope
+    return band, min(0.85 * vcore, max(0.15 * vcore, vctrl))
+
+
+def tune(setting, rate_hz, folder):
+    """Band and vctrl at which this sample's ring runs at the rate."""
+    history, cpu = [], 0.0
+    band, vctrl = 4, setting.vcore / 2
+    for attempt in range(TUNE_RUNS):
+        freq, seconds = frequency_run(setting, band, vctrl, rate_hz, Path(folder) / f"tune{attempt}")
+        cpu += seconds
+        history.append((band, vctrl, freq))
+        if abs(freq / rate_hz - 1) <= TUNE_TOLERANCE:
+            return band, vctrl, freq, cpu
+        band, vctrl = next_point(history, rate_hz, setting.vcore)
+    raise measure.MeasureError(f"the ring did not reach {rate_hz / 1e9:g} GHz in {TUNE_RUNS} runs: {history}")
+
+
+def code_schedule(codes_list, period):
+    """Code windows of WINDOW_PERIODS periods each from START; returns the PWL schedule and
+    the (begin, end) of each window's measured part."""
+    span = WINDOW_PERIODS * period
+    schedule, windows = [], []
+    for index, codes in enumerate(codes_list):
+        begin = 0.0 if index == 0 else START + index * span
+        schedule.append((begin, tuple(codes)))
+        windows.append((START + index * span + period, START + (index + 1) * span))
+    return schedule, windows, START + len(codes_list) * span + 0.1 * period
+
+
+def operating_run(setting, band, vctrl, rate_hz, codes_list, folder, name):
+    period = 1.0 / rate_hz
+    schedule, windows, stop = code_schedule(codes_list, period)
+    deck = operating_deck(setting, band, vctrl, schedule, stop, period / STEPS_PER_CYCLE, f"phases {name}")
+    result = spice.run(deck, folder, name)
+    return Waves(Path(folder) / "phases.raw", setting.vdd), windows, result.cpu_seconds
+
+
+def sweep(setting, band, vctrl, rate_hz, folder):
+    """Each buffer's delay at the sweep's codes, the code-0 spacing errors and duty cycles."""
+    codes = BIT_CODES + CHECK_CODES
+    waves, windows, cpu = operating_run(setting, band, vctrl, rate_hz, [(code,) * 4 for code in codes],
+                                        folder, "sweep")
+    delays = {}
+    for code, (begin, end) in zip(codes, windows):
+        rises, period, delay = waves.cycle(begin, end)
+        delays[code] = delay
+        if code == 0:
+            offsets = rises - rises[0] - np.arange(4) * period / 4
+            errors = spacing_errors(rises, period)
+            duty = np.array([waves.duty(index, begin, end) for index in range(4)])
+    tables = np.array([superposed({code: delays[code][phase] for code in BIT_CODES}) for phase in range(4)])
+    misfit = max(abs(tables[phase][code + 31] - (delays[code][phase] - delays[0][phase]))
+                 for phase in range(4) for code in CHECK_CODES)
+    return dict(tables=tables, offsets=offsets, errors=errors, duty=duty, misfit=misfit, cpu=cpu)
+
+
+def apertures(setting, rate_hz, folder):
+    result = spice.run(aperture_deck(setting, rate_hz), folder, "apertures")
+    values = {}
+    for line in result.log.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0].startswith("aperture_fs_"):
+            values[int(parts[0][-1])] = float(parts[1]) * 1e-15
+    if sorted(values) != [0, 1, 2, 3]:
+        raise measure.MeasureError(f"apertures of samplers {sorted(values)} only were read")
+    return np.array([values[index] for index in range(4)]), result.cpu_seconds
+
+
+def model_parameters(sweep_result, aperture_s):
+    from model import params
+
+    d = params.nominal_dict()
+    d["trim"] = {
+        "aperture_s": list(aperture_s - aperture_s.mean()),
+        "phase_offset_s": list(sweep_result["offsets"]),
+        "duty": list(sweep_result["duty"]),
+        "code_delay_s": [list(row) for row in sweep_result["tables"]],
+        "sclk_jitter_s": params.nominal_trim()["sclk_jitter_s"],
+    }
+    return d
+
+
+def trim_codes(parameters, rate, folder):
+    """Codes that ctrl in Icarus settles on against the model with this sample's trim section."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "trim_params.json"
+    path.write_text(json.dumps(parameters))
+    command = [sys.executable, "-m", "logic.run", "--trim", str(path), "--rate", str(rate),
+               "--build", str(folder / "logic")]
+    process = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    (folder / "trim.log").write_text(process.stdout + process.stderr)
+    if process.returncode != 0:
+        raise measure.MeasureError(f"ctrl trim run failed ({process.returncode}): {process.stdout[-400:]}")
+    record = None
+    for line in process.stdout.splitlines():
+        if line.startswith("trim_record = "):
+            record = json.loads(line[len("trim_record = "):])
+    if record is None:
+        raise measure.MeasureError("the ctrl trim run printed no record")
+    return record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="corner when run by hand")
+    parser.add_argument("--rate", type=float, default=None, help="GHz; default $SIGNOFF_RATE_GHZ or 3.2")
+    args = parser.parse_args(argv)
+    rate_ghz = args.rate if args.rate is not None else float(os.environ.get("SIGNOFF_RATE_GHZ", "3.2"))
+    if rate_ghz not in RATES:
+        parser.error(f"rate {rate_ghz} GHz is not one of {sorted(RATES)}")
+    rate_hz = rate_ghz * 1e9
+    setting = spice.setting("phases", args.corner)
+    folder = Path(setting.folder)
+    cpu = {}
+
+    # apertures beside the tuning and the sweep, from the same netlist and seed
+    found = {}
+
+    def aperture_thread():
+        try:
+            found["apertures"], cpu["apertures"] = apertures(setting, rate_hz, folder / "apertures")
+        except Exception as error:
+            found["error"] = error
+
+    thread = threading.Thread(target=aperture_thread)
+    thread.start()
+    band, vctrl, freq, cpu["tune"] = tune(setting, rate_hz, folder)
+    print(f"band = {band}  vctrl_v = {vctrl:.4f}  ring_ghz = {freq / 1e9:.4f}", flush=True)
+    result = sweep(setting, band, vctrl, freq, folder / "sweep")
+    cpu["sweep"] = result["cpu"]
+    thread.join()
+    if "error" in found:
+        raise found["error"]
+    aperture_s = found["apertures"]
+
+    for index, pin in enumerate(PINS):
+        row = result["tables"][index]
+        print(f"{pin}: delay from code -31 to +31 {row[0] * 1e12:+.2f} to {row[-1] * 1e12:+.2f} ps, "
+              f"aperture {(aperture_s[index] - aperture_s.mean()) * 1e12:+.3f} ps, "
+              f"untrimmed spacing error {result['errors'][index] * 1e12:+.3f} ps, duty {result['duty'][index] * 100:.2f}%")
+    spice.printed("superposition_error_ps", result["misfit"] * 1e12)
+    spice.printed("untrimmed_spacing_error_ps", worst(result["errors"]) * 1e12)
+
+    record = trim_codes(model_parameters(result, aperture_s), RATES[rate_ghz], folder / "trim")
+    codes = record["codes"]
+    print(f"ctrl: codes {codes}, trim_done {record['trim_done']}, trim_fail {record['trim_fail']}, "
+          f"cause {record['fail_cause']}, model residual {record['spacing_error_ps']} ps", flush=True)
+    if record["trim_done"] != 1:
+        raise measure.MeasureError(f"ctrl did not finish its trim: {record}")
+
+    waves, windows, cpu["final"] = operating_run(setting, band, vctrl, freq, [(0, 0, 0, 0), tuple(codes)],
+                                                 folder / "final", "final")
+    rises, period, _ = waves.cycle(*windows[0])
+    repeat = worst(spacing_errors(rises, period) - result["errors"])
+    spice.printed("repeat_error_ps", repeat * 1e12)
+    if repeat > REPEAT_LIMIT:
+        raise measure.MeasureError(f"code 0 reads {repeat * 1e12:.3f} ps apart in two runs of one sample")
+    rises, period, _ = waves.cycle(*windows[1])
+    errors = spacing_errors(rises, period)
+    print("trimmed spacing errors (ps): " + " ".join(f"{value * 1e12:+.3f}" for value in errors))
+    spice.printed("spacing_error_ps", worst(errors) * 1e12)
+    spice.printed("duty_low_pct", float(np.min(result["duty"])) * 100)
+    spice.printed("duty_high_pct", float(np.max(result["duty"])) * 100)
+    spice.printed("cpu_s", sum(cpu.values()))
+    print("cpu by run (s): " + ", ".join(f"{key} {value:.0f}" for key, value in cpu.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(f"phases: {error}")
+        sys.exit(1)
