@@ -341,7 +341,8 @@ proc r_tails {y} {
 # strap down from the centre, base and collector Metal1 bars lengthened to x + 1.4 for their vias
 set INPUTS {{in qn taila} {ip qp taila} {ip qp taila} {in qn taila}}
 set LATCHES {{in ip latcha} {ip in latcha} {ip in latcha} {in ip latcha}}
-set NPNX 12.0
+# next to the axis, so that the bases' tracks cross from half to half on a short path
+set NPNX [expr {$AXIS - 28.0}]
 proc r_npns {y devices below above} {
     global NPNX
     set x $NPNX
@@ -353,7 +354,7 @@ proc r_npns {y devices below above} {
         r_hook $b [expr {$x + 1.4}] [expr {$y - 1.14}] $below m1
         r_rect metal1 [expr {$x + 0.9}] [expr {$y + 1.01}] [expr {$x + 1.55}] [expr {$y + 1.25}]
         r_hook $c [expr {$x + 1.4}] [expr {$y + 1.13}] $above m1
-        set x [expr {$x + 7.0}]
+        set x [expr {$x + 7.2}]
     }
     # substrate taps at both ends of the row
     foreach tx [list [expr {$NPNX - 5.0}] [expr {$x - 2.6}]] {
@@ -366,7 +367,7 @@ proc r_npns {y devices below above} {
 set LOADS {in ip}
 proc r_loads {y} {
     global LOADS NPNX
-    set x [expr {$NPNX + 58.0}]
+    set x [expr {$NPNX + 1.0}]
     foreach out $LOADS {
         r_dev rppd $x $y 4.0 w 4 l 6 guard 0 bar 0
         if {$::MIRROR} { set ex [expr {[r_mx $x] - 4.0}] } else { set ex [r_mx $x] }
@@ -417,8 +418,8 @@ foreach side {0 1} {
     set MIRROR $side
     r_bridge in [expr {$bx + 0.0}] {co0 nb1 na1 nb2 na2}
     r_bridge ip [expr {$bx + 1.6}] {co1 nb1 na1 nb2 na2}
-    r_bridge taila [expr {$TAILX + 0.6}] {tu nb1}
-    r_bridge latcha [expr {$TAILX + 64 * 0.88 + 4.1}] {tu nb2}
+    r_bridge taila [expr {$NPNX - 6.0}] {tu nb1}
+    r_bridge latcha [expr {$NPNX + 5.0}] {tu nb2}
 }
 set MIRROR 0
 # en lines, bands, vss and vcore at the left edge
