@@ -185,10 +185,12 @@ proc r_ntap {x1 y1 x2 y2} {
 # the cap bank sets the half width; x grows from the outer edge (0) to the axis
 set UNITS {9.45 5.67 5.43 5.20 4.96 4.72 4.49 4.28}
 set SWITCH {0 5.3 4.9 4.5 4.1 3.7 3.4 3.1}
+# copies of each capacitor in parallel (m in the schematic), drawn side by side
+set MULT {1 1 1 1 1 1 1 1}
 set GAP 2.0
 set capx {}
 set x 2.0
-foreach s $UNITS { lappend capx $x; set x [expr {$x + $s + 1.2 + $GAP}] }
+foreach s $UNITS m $MULT { lappend capx $x; set x [expr {$x + $m * ($s + 1.3) - 0.1 + $GAP}] }
 set BANKEND $x
 set AXIS [expr {$BANKEND + 20.0}]
 
@@ -253,15 +255,23 @@ set DECTOP $y
 # ---------------------------------------------------------------- one half: banks and stage a
 # cap rows: row 0 carries in (qn), row 1 ip (qp)
 proc r_caprow {r out y} {
-    global UNITS SWITCH capx
+    global UNITS SWITCH MULT capx
     set below cb$r
     set y [r_chan $below $y [list vss en1 en2 en3 en4 en5 en6 en7]]
     set sy [expr {$y + 0.4}]
     set ys [expr {$sy + 6.4}]
     set cy [expr {$ys + 1.4}]
     set busy [expr {$cy + 9.45 + 1.2 + 2.0}]
-    foreach s $UNITS w $SWITCH x $capx k {0 1 2 3 4 5 6 7} {
+    foreach s $UNITS w $SWITCH x $capx m $MULT k {0 1 2 3 4 5 6 7} {
         set m5 [expr {$s + 1.2}]
+        for {set j 1} {$j < $m} {incr j} {
+            # a further copy: bottom plates joined on Metal5, top plate to the bus like the first
+            set xj [expr {$x + $j * ($s + 1.3)}]
+            r_dev cap_cmim $xj $cy $m5 w $s l $s
+            r_rect metal5 [expr {$xj - 0.2}] $cy [expr {$xj + 0.1}] [expr {$cy + $m5}]
+            set cj [expr {$xj + $m5 / 2.0}]
+            r_rect metal6 [expr {$cj - 0.82}] [expr {$cy + $m5 - 1.0}] [expr {$cj + 0.82}] [expr {$cy + 9.45 + 1.2 + 2.5}]
+        }
         r_dev cap_cmim $x $cy $m5 w $s l $s
         # bottom plate: Metal5 down to a Via4-Via3-Via2 staircase at the switch's drain
         set dx [expr {$x + 0.65}]
@@ -290,7 +300,7 @@ proc r_caprow {r out y} {
         }
     }
     # bus and its stack down to Metal2 at the inner end
-    set last [expr {[lindex $capx end] + [lindex $UNITS end] + 1.2}]
+    set last [expr {[lindex $capx end] + [lindex $MULT end] * ([lindex $UNITS end] + 1.3) - 0.1}]
     set bx [expr {$last + 2.0}]
     r_rect metal6 [expr {[lindex $capx 0] + 1.0}] $busy [expr {$bx + 0.82}] [expr {$busy + 1.64}]
     set vy [expr {$busy + 0.82}]
