@@ -213,7 +213,8 @@ set taps {}
 # trim bank: one row of unit mims for each trim node, every unit over its own switch
 set pitch 2.94
 set rowpitch 3.6
-proc bank {x rows} {
+proc bank {x0 rows} {
+    set x [expr {$x0 + 5.0}]
     set lines [dict create]
     set r 0
     foreach row $rows {
@@ -268,8 +269,8 @@ proc bank {x rows} {
         tap ptap [expr {$x - 1.2}] [expr {$x + $j * $::pitch}] [expr {$yr - 3.05}]
 
         # top plates along the row, out to a TopVia1 at the end
-        set tx [expr {$x + 16 * $::pitch + 0.6 + $r * 1.0}]
-        rect m6 [expr {$x + 0.3}] [expr {$yc - 0.82}] [expr {$tx + 0.73}] [expr {$yc + 0.82}]
+        set tx [expr {$x0 + 0.5 + $r * 1.0}]
+        rect m6 [expr {$tx - 0.73}] [expr {$yc - 0.82}] [expr {$x + 15 * $::pitch + 2.345}] [expr {$yc + 0.82}]
         set yv [topvia $tx $yc]
         pin $tnet $tx $yv
         incr r
@@ -285,7 +286,7 @@ proc bank {x rows} {
         cut via3 $bx [expr {$::ntop - 0.1}]
         pin $bit $bx [expr {$::ntop - 0.1}]
     }
-    return [expr {$x + 16 * $::pitch + 0.6 + $r * 1.0 + 1.5}]
+    return [expr {$x + 16 * $::pitch + 1.0}]
 }
 
 # floorplan: one row of n devices under the channel, one of p devices over it, in signal order
@@ -293,14 +294,8 @@ set pbottom 10.0
 set ptop 0.0
 set x 0.0
 
-# sign inverter, its pmos in a well of its own on vcore
-set x [mos m5 nmos 0.3 0.13 1 n $x 1 trim5_n trim5 vss]
-set xw1 [expr {$x - 0.4}]
-set x [mos m6 pmos 0.6 0.13 1 p $x 1 trim5_n trim5 vcore]
-set xw2 [expr {$x - 0.4}]
-set xtap [expr {$x + 0.6}]
-set xwell [expr {$xtap + 2.0}]
-set x [expr {$xtap + 4.0}]
+set xwell 2.0
+set x 4.0
 
 # p path, mirrored
 set x [mos m38 pmos 5.5 0.13 1 p $x -1 b2 p3 vdd]
@@ -351,27 +346,34 @@ set x [res r13 2 0.6 $x 1 d4 t4]
 set x [mos m20 nmos 5.8 0.13 2 n $x 1 pd t4 vss]
 set x [mos m19 pmos 14 0.13 2 p $x 1 pd t4 vdd]
 
-set x [bank [expr {$x + 1.2}] {
+# output driver
+set x [mos m28 nmos 17 0.13 8 n $x 1 out pd vss]
+set x [mos m27 pmos 44 0.13 8 p $x 1 out pd vdd]
+set xmain $x
+
+set x [bank $x {
     {t1 {{11 trim1 1} {12 trim2 1} {13 trim3 2} {14 trim4 4} {15 trim5_n 8}}}
     {t2 {{20 trim0 1} {22 trim2 1} {23 trim3 2} {24 trim4 4} {25 trim5_n 8}}}
     {t3 {{31 trim1 1} {32 trim2 1} {33 trim3 2} {34 trim4 4} {35 trim5_n 8}}}
     {t4 {{dummy "" 1} {42 trim2 1} {43 trim3 2} {44 trim4 4} {45 trim5_n 8}}}
 }]
 
-# output driver
-set x [mos m28 nmos 17 0.13 8 n $x 1 out pd vss]
-set x [mos m27 pmos 44 0.13 8 p $x 1 out pd vdd]
-set xend $x
+# sign inverter, its pmos in a well of its own on vcore
+set x [mos m5 nmos 0.3 0.13 1 n $x 1 trim5_n trim5 vss]
+set xw1 [expr {$x - 0.4}]
+set x [mos m6 pmos 0.6 0.13 1 p $x 1 trim5_n trim5 vcore]
+set xw2 [expr {$x - 0.4}]
+set xend [expr {$x + 0.6}]
 
 # wells and ties: vss strip under the channel, vdd and vcore strips over it
 set ystrip -1.6
 set ynstrip [expr {$pbottom - 1.2}]
 tap ptap -0.6 $xend $ystrip
-tap ntap [expr {$xwell + 0.5}] $xend $ynstrip
+tap ntap [expr {$xwell + 0.5}] [expr {$xmain - 0.5}] $ynstrip
 tap ntap [expr {$xw1 - 0.2}] [expr {$xw2 + 0.2}] $ynstrip
-rect nwell [expr {$xwell - 0.5}] [expr {$ynstrip - 0.9}] [expr {$xend + 0.5}] [expr {$ptop + 0.5}]
+rect nwell [expr {$xwell - 0.5}] [expr {$ynstrip - 0.9}] $xmain [expr {$ptop + 0.5}]
 rect nwell [expr {$xw1 - 0.6}] [expr {$ynstrip - 0.9}] [expr {$xw2 + 0.6}] [expr {$pbottom + 2.5}]
-foreach {net xt yt} [list vss [expr {$xtap + 0.4}] $ystrip vdd [expr {$xwell + 0.9}] $ynstrip vcore [expr {$xw2 - 0.1}] $ynstrip] {
+foreach {net xt yt} [list vss 0.4 $ystrip vdd [expr {$xwell + 0.9}] $ynstrip vcore [expr {$xw2 - 0.1}] $ynstrip] {
     via 1 $xt $yt - v
     via 2 $xt $yt - v
     cut via3 $xt $yt
@@ -393,15 +395,39 @@ set order [lsort -real -index 1 [lmap {net span} $spans {
     if {$net in {vss vdd}} continue
     list $net [lindex $span 0] [lindex $span 1]
 }]]
-set ends {}
+set used {}
 set trackof [dict create vss 0.5]
-foreach item $order {
-    lassign $item net a b
-    set i 0
-    while {$i < [llength $ends] && [lindex $ends $i] > $a - 1.0} {incr i}
-    if {$i == [llength $ends]} {lappend ends $b} else {lset ends $i $b}
-    dict set trackof $net [expr {1.4 + 0.6 * $i}]
+proc fits {i spans} {
+    foreach busy [lindex $::used $i] {
+        foreach span $spans {
+            if {[lindex $span 0] < [lindex $busy 1] + 1.0 && [lindex $busy 0] < [lindex $span 1] + 1.0} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
+proc place {nets} {
+    set spans [lmap net $nets {dict get $::spans $net}]
+    set i 0
+    while {$i < [llength $::used] && ![fits $i $spans]} {incr i}
+    if {$i == [llength $::used]} {lappend ::used {}}
+    lset ::used $i [concat [lindex $::used $i] $spans]
+    foreach net $nets {
+        dict set ::trackof $net [expr {1.4 + 0.6 * $i}]
+    }
+}
+
+# the two paths share their tracks, so that each node sees what its twin sees
+foreach twins {{xn xp} {n1 p1} {n2 p2} {b1 b2} {n3} {p3}} {
+    place $twins
+}
+foreach item $order {
+    if {![dict exists $trackof [lindex $item 0]]} {
+        place [list [lindex $item 0]]
+    }
+}
+set ends $used
 set ytop [expr {1.4 + 0.6 * [llength $ends] + 0.2}]
 dict set trackof vdd $ytop
 if {$ytop + 1.2 > $pbottom - 1.7} {
