@@ -95,7 +95,8 @@ proc r_via {cut lo hi x y} {
 }
 
 # ---------------------------------------------------------------- channels and tracks
-# chan NAME Y0 {nets}: Metal3 tracks bottom up, 0.4 wide at a 0.8 pitch; returns the top
+# chan NAME Y0 {nets}: Metal3 tracks bottom up, 0.4 wide at a 0.8 pitch; returns the top.
+# A slot a|b holds two nets that never share x (one in each half); _ leaves a slot empty.
 array set CHAN {}
 array set SPAN {}
 proc r_chan {name y0 nets} {
@@ -400,12 +401,12 @@ proc r_plan {} {
     set ::TAILY [expr {$y + 0.4}]
     set y [expr {$::TAILY + 2.74 + 0.6}]
     set y [r_chan tu $y {vss taila|tailb latcha|latchb}]
-    set y [r_chan nb1 [expr {$y + 0.4}] {vss taila|tailb ip in qp qn}]
+    set y [r_chan nb1 [expr {$y + 0.4}] {taila|tailb _ vss _ ip _ in _ qp _ qn}]
     set ::NPNY1 [expr {$y + 3.6}]
-    set y [r_chan na1 [expr {$::NPNY1 + 4.2}] {in|qn ip|qp}]
-    set y [r_chan nb2 [expr {$y + 0.4}] {vss latcha|latchb ip|qp in|qn}]
+    set y [r_chan na1 [expr {$::NPNY1 + 4.2}] {in|qn _ ip|qp}]
+    set y [r_chan nb2 [expr {$y + 0.4}] {vss latcha|latchb ip|qp _ in|qn}]
     set ::NPNY2 [expr {$y + 3.6}]
-    set y [r_chan na2 [expr {$::NPNY2 + 4.2}] {in|qn ip|qp}]
+    set y [r_chan na2 [expr {$::NPNY2 + 4.2}] {in|qn _ ip|qp}]
     set ::LOADY [expr {$y + 0.6}]
     set y [expr {$::LOADY + 7.1 + 0.4}]
     r_chan ra $y {vdd}
@@ -427,7 +428,7 @@ set bx [expr {$BANKEND + 4.0}]
 foreach side {0 1} {
     set MIRROR $side
     r_bridge in [expr {$bx + 0.0}] {co0 nb1 na1 nb2 na2}
-    r_bridge ip [expr {$bx + 1.6}] {co1 nb1 na1 nb2 na2}
+    r_bridge ip [expr {$bx + 5.0}] {co1 nb1 na1 nb2 na2}
     r_bridge taila [expr {$NPNX - 6.0}] {tu nb1}
     r_bridge latcha [expr {$NPNX + 5.0}] {tu nb2}
 }
