@@ -150,3 +150,12 @@ def test_mismatch_draws_follow_netlist_order(tmp_path):
     assert base == other
     assert base["i(vda)"] != base["i(vdb)"]
     assert not math.isclose(base["i(vda)"], shifted["i(vda)"], rel_tol=1e-6)
+
+
+def test_wrapped_delays_across_a_period():
+    delays = {0: 300 * PS, 31: 8 * PS, -31: 280 * PS}
+    result = phases.wrapped(delays, T)
+    assert math.isclose(result[31] - result[0], 20.5 * PS, rel_tol=1e-9)
+    assert math.isclose(result[-31] - result[0], -20 * PS, rel_tol=1e-9)
+    with pytest.raises(MeasureError):
+        phases.wrapped({1: 0.0}, T)

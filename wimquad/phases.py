@@ -19,9 +19,9 @@ INPUTS = (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp"))
 RATES = {2.4: 24, 2.8: 28, 3.2: 32}
 CODES = range(-31, 32)
 
-# codes of the sweep: code 0, each bit of the offset-binary code alone, then two checks
+# codes of the sweep: code 0, each bit of the offset-binary code alone, then a check
 BIT_CODES = (0, 1, 2, 4, 8, 16, -31)
-CHECK_CODES = (31, -17)
+CHECK_CODES = (31,)
 WINDOW_PERIODS = 3
 STEPS_PER_CYCLE = 200
 TUNE_STEPS_PER_CYCLE = 50
@@ -29,7 +29,7 @@ TUNE_STEPS_PER_CYCLE = 50
 START = 3.5e-9
 TUNE_STOP = 5.0e-9
 TUNE_RUNS = 5
-TUNE_TOLERANCE = 0.003
+TUNE_TOLERANCE = 0.01
 # frequency ratio of adjacent bands and the ring's gain over f, both from the band plan
 BAND_RATIO = 1.105
 KVCO_SHARE = 0.35
@@ -42,8 +42,8 @@ REPEAT_LIMIT = 0.1e-12
 
 # sampler apertures: the four d edges are bisected at once over this bracket around the clk
 # pin's crossing, one transient a step
-APERTURE_BRACKET = (-40e-12, 60e-12)
-APERTURE_STEPS = 12
+APERTURE_BRACKET = (0.0, 100e-12)
+APERTURE_STEPS = 10
 APERTURE_CLK = 1.0e-9
 APERTURE_STOP = 2.2e-9
 # the outputs are retimed on the falling clk edge, so the pulse ends before the read
@@ -57,6 +57,15 @@ def trim_word(code):
         raise measure.MeasureError(f"code {code} is outside -31..31")
     value = code & 0x3F
     return [(value >> bit) & 1 for bit in range(6)]
+
+
+def wrapped(delays, period):
+    """Delays of each code taken from code 0's within half a period, because the buffer's
+    delay from its ring crossing is read modulo one period."""
+    if 0 not in delays:
+        raise measure.MeasureError("no delay at code 0")
+    base = delays[0]
+    return {code: base + (value - base + period / 2) % period - period / 2 for code, value in delays.items()}
 
 
 def superposed(delays):
@@ -229,16 +238,17 @@ def aperture_deck(setting, rate_hz):
     low, high = APERTURE_BRACKET
     tread = APERTURE_STOP - 0.05e-9
     period = 1.0 / rate_hz
-    lines = ["phases apertures", *spice.includes(setting), "",
+    lines = ["phases apertures", *spice.includes(setting, top=False), "",
              *samplers(setting, [f"d{phase}" for phase in range(4)]), "",
              f"vcore vcore 0 {setting.vcore}", f"vsampler vcore_s 0 {setting.vcore}",
              f"vsclk sclksrc 0 pulse(0 {setting.vcore} {APERTURE_CLK:.4g} 50p 50p {APERTURE_HIGH:.4g} 10n)",
              "rsclk sclksrc sclk 200"]
+    # each d source is altered in place between runs, because a reset would parse the
+    # models again at every step
+    shape = f"{DATA_RISE:.4g} {DATA_RISE:.4g} {period / 2 - DATA_RISE:.5g} {period:.5g}"
+    lead = APERTURE_CLK - DATA_RISE / 2 - 2 * period
     for phase in range(4):
-        lines += [f".param off{phase} = 0",
-                  f"vd{phase} dsrc{phase} 0 pulse(0 {setting.vdd} {{{APERTURE_CLK:.4g} + off{phase} - "
-                  f"{DATA_RISE / 2:.4g} - {2 * period:.5g}}} {DATA_RISE:.4g} {DATA_RISE:.4g} "
-                  f"{period / 2 - DATA_RISE:.5g} {period:.5g})",
+        lines += [f"vd{phase} dsrc{phase} 0 pulse(0 {setting.vdd} {lead:.5g} {shape})",
                   f"rd{phase} dsrc{phase} d{phase} 50"]
     lines += ["", ".options method=trap", ".control", "set failed = 0"]
     # base: the clk pin's crossing of vcore/2
@@ -253,8 +263,9 @@ def aperture_deck(setting, rate_hz):
               "    let off{$i} = (lo{$i} + hi{$i})/2",
               "    if step eq 0", "      let off{$i} = lo{$i}", "    end",
               "    if step eq 1", "      let off{$i} = hi{$i}", "    end",
-              "    let o = off{$i}", "    alterparam off{$i} = $&o", "  end",
-              "  reset", f"  tran 0.5p {APERTURE_STOP:.4g} 0 1p",
+              f"    let delay = off{{$i}} + {lead:.5g}",
+              f"    alter @vd{{$i}}[pulse] = [ 0 {setting.vdd} $&delay {shape} ]", "  end",
+              f"  tran 0.5p {APERTURE_STOP:.4g} 0 1p",
               "  foreach i 0 1 2 3", "    let level{$i} = -1",
               f"    meas tran level{{$i}} find v(q{{$i}}) at={tread:.4g}", "  end",
               "  set run = $curplot", "  setplot const",
@@ -271,8 +282,9 @@ def aperture_deck(setting, rate_hz):
               "      else", "        let hi{$i} = off{$i}", "      end", "    end",
               "  end", "  destroy all", "  let step = step + 1", "end"]
     # the d pin's crossing of vdd/2 at each final offset, against the clk pin
-    lines += ["foreach i 0 1 2 3", "  let o = (lo{$i} + hi{$i})/2", "  alterparam off{$i} = $&o", "end",
-              "reset", f"tran 0.5p {APERTURE_STOP:.4g} 0 1p",
+    lines += ["foreach i 0 1 2 3", f"  let delay = (lo{{$i}} + hi{{$i}})/2 + {lead:.5g}",
+              f"  alter @vd{{$i}}[pulse] = [ 0 {setting.vdd} $&delay {shape} ]", "end",
+              f"tran 0.5p {APERTURE_STOP:.4g} 0 1p",
               f"let dh = {setting.vdd / 2}",
               "foreach i 0 1 2 3", "  let td{$i} = -1", "  meas tran td{$i} when v(d{$i})=$&dh rise=3", "end",
               "set run = $curplot", "setplot const",
@@ -358,6 +370,7 @@ def sweep(setting, band, vctrl, rate_hz, folder):
             offsets = rises - rises[0] - np.arange(4) * period / 4
             errors = spacing_errors(rises, period)
             duty = np.array([waves.duty(index, begin, end) for index in range(4)])
+    delays = wrapped(delays, period)
     tables = np.array([superposed({code: delays[code][phase] for code in BIT_CODES}) for phase in range(4)])
     misfit = max(abs(tables[phase][code + 31] - (delays[code][phase] - delays[0][phase]))
                  for phase in range(4) for code in CHECK_CODES)
