@@ -99,13 +99,18 @@ def test_cycle_refuses_missing_pin():
 def test_next_point_band_then_secant():
     rate = 3.2e9
     band, vctrl = phases.next_point([(4, 0.6, rate * 1.105)], rate, 1.2)
-    assert (band, vctrl) == (5, 0.6)
+    assert (band, vctrl) == (3, 0.6)
+    band, vctrl = phases.next_point([(4, 0.6, rate / 1.105 ** 2)], rate, 1.2)
+    assert (band, vctrl) == (6, 0.6)
     band, vctrl = phases.next_point([(4, 0.6, rate * 0.99)], rate, 1.2)
     assert band == 4 and vctrl > 0.6
     band, vctrl = phases.next_point([(4, 0.6, 3.1e9), (4, 0.7, 3.3e9)], rate, 1.2)
     assert band == 4 and math.isclose(vctrl, 0.65)
     with pytest.raises(MeasureError):
         phases.next_point([(4, 0.6, 3.3e9), (4, 0.7, 3.1e9)], rate, 1.2)
+    # beyond the usable range the band moves instead, back to vmid
+    assert phases.next_point([(2, 0.6, 2.4e9), (2, 0.8, 2.6e9)], rate, 1.2) == (3, 0.6)
+    assert phases.next_point([(5, 0.6, 3.9e9), (5, 0.4, 3.7e9)], rate, 1.2) == (4, 0.6)
 
 
 def test_code_schedule_windows():

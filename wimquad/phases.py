@@ -33,6 +33,8 @@ TUNE_TOLERANCE = 0.01
 # frequency ratio of adjacent bands and the ring's gain over f, both from the band plan
 BAND_RATIO = 1.105
 KVCO_SHARE = 0.35
+# usable vctrl as shares of vcore
+USABLE = (0.3, 0.7)
 EDGE = 50e-12
 # superposition of the bit weights must predict the check codes this well
 SUPERPOSITION_LIMIT = 0.25e-12
@@ -308,9 +310,14 @@ def frequency_run(setting, band, vctrl, rate_hz, folder):
 
 
 def next_point(history, rate_hz, vcore):
-    """Band and vctrl of the next tuning run from the runs so far, each (band, vctrl, f)."""
+    """Band and vctrl of the next tuning run from the runs so far, each (band, vctrl, f).
+
+    A higher band runs faster. The first run moves the band by the ratio of adjacent bands;
+    later runs move vctrl by the secant of the band's last two points, and move one band,
+    back to vmid, where vctrl would leave the usable range.
+    """
     band, vctrl, freq = history[-1]
-    shift = round(math.log(freq / rate_hz) / math.log(BAND_RATIO))
+    shift = round(math.log(rate_hz / freq) / math.log(BAND_RATIO))
     if len(history) == 1 and shift != 0:
         return min(7, max(0, band + shift)), vcore / 2
     same = [entry for entry in history if entry[0] == band]
@@ -319,8 +326,12 @@ def next_point(history, rate_hz, vcore):
         slope = (same[-1][2] - same[-2][2]) / (same[-1][1] - same[-2][1])
         if slope <= 0:
             raise measure.MeasureError(f"band {band} does not tune upward with vctrl")
-    vctrl = vctrl + (rate_hz - freq) / slope
-    return band, min(0.85 * vcore, max(0.15 * vcore, vctrl))
+    target = vctrl + (rate_hz - freq) / slope
+    if target > USABLE[1] * vcore and band < 7:
+        return band + 1, vcore / 2
+    if target < USABLE[0] * vcore and band > 0:
+        return band - 1, vcore / 2
+    return band, min(0.85 * vcore, max(0.15 * vcore, target))
 
 
 def tune(setting, rate_hz, folder):
