@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).sch),build/cells/$(c).spice))
 
-.PHONY: all setup netlists layouts test loop osc model model-sweeps plots clean
+.PHONY: all setup netlists layouts extracted test loop osc model model-sweeps plots clean
 all: netlists layouts
 
 # python packages the benches and tests import
@@ -48,6 +48,12 @@ netlists: $(NETLISTS)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst cells/%/layout.tcl,build/layout/%.gds,$(wildcard cells/*/layout.tcl))
 layouts: $(LAYOUTS)
+
+# extracted netlists of the drawn blocks for runs by hand, which then use them in place of
+# the schematics; sign-off runs extract on their own
+extracted: layouts
+	@for config in $(patsubst cells/%/layout.tcl,signoff/%.toml,$(wildcard cells/*/layout.tcl)); do \
+	  block=$$(basename $$config .toml); signoff extract $$config $$block || exit 1; done
 
 build/layout/%.gds: cells/%/layout.tcl
 	@mkdir -p $(@D)/$*

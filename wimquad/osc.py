@@ -296,11 +296,8 @@ def crossing(name, corner, temperature, vdd, vcore, passive=None):
     limits.write_text("\n".join(lines) + "\n")
     header_path = folder / "header.spice"
     header_path.write_text(corners.header(corner, limits=limits))
-    cells = sorted((spice.ROOT / "build" / "cells").glob("*.spice"))
-    if not cells:
-        raise spice.SimulationError("no cell netlists in build/cells: run make netlists")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f'.include "{path}"\n' for path in cells))
+    netlist.write_text("".join(f'.include "{path}"\n' for path in spice.cell_netlists()))
     return spice.Setting(corner=name, header=header_path, netlist=netlist, folder=folder,
                          vdd=vdd, vcore=vcore, temp=temperature)
 

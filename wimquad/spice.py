@@ -75,11 +75,8 @@ def setting(bench, corner=None):
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
     header_path.write_text(corners.header(corner))
-    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
-    if not cells:
-        raise SimulationError("no cell netlists in build/cells: run make netlists")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f'.include "{path}"\n' for path in cells))
+    netlist.write_text("".join(f'.include "{path}"\n' for path in cell_netlists()))
     return Setting(
         corner=corner,
         header=header_path,
@@ -89,6 +86,16 @@ def setting(bench, corner=None):
         vcore=float(entry["params"]["vcore"]),
         temp=float(entry["temp"]),
     )
+
+
+def cell_netlists(root=ROOT):
+    """Schematic netlists from build/cells, each drawn block's replaced by its extraction in
+    build/extracted (make extracted) where there is one."""
+    cells = sorted((root / "build" / "cells").glob("*.spice"))
+    if not cells:
+        raise SimulationError("no cell netlists in build/cells: run make netlists")
+    extracted = root / "build" / "extracted"
+    return [extracted / path.name if (extracted / path.name).is_file() else path for path in cells]
 
 
 @dataclass

@@ -1,0 +1,20 @@
+import pytest
+
+from wimquad import spice
+
+
+def test_extracted_netlist_replaces_its_schematic(tmp_path):
+    cells = tmp_path / "build" / "cells"
+    cells.mkdir(parents=True)
+    for name in ("ring", "pump"):
+        (cells / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir()
+    (extracted / "ring.spice").write_text(".subckt ring\n.ends\n")
+    chosen = spice.cell_netlists(tmp_path)
+    assert chosen == [cells / "pump.spice", extracted / "ring.spice"]
+
+
+def test_no_schematics_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.cell_netlists(tmp_path)
