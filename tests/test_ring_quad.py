@@ -64,3 +64,24 @@ def test_the_window_starts_at_begin():
     volts["ip"] = np.where(early, 1.1 - 0.3 * np.sin(2 * math.pi * 40e9 * time), volts["ip"])
     _, _, error = ring_quad.quadrature(time, volts, 1e-9)
     assert error < 0.05e-12
+
+
+def test_fixtures_are_added_only_where_signoff_left_them_out(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    from wimquad import spice
+
+    cells = tmp_path / "build" / "cells"
+    cells.mkdir(parents=True)
+    for name in ring_quad.FIXTURES:
+        (cells / f"{name}.spice").write_text(f".subckt {name} a\n.ends\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    given = tmp_path / "signoff.spice"
+    given.write_text("* extracted\n.subckt ring a b\n.ends\n.SUBCKT v2i a b\n.ends\n")
+    setting = spice.Setting(corner="tt", header=tmp_path / "h.spice", netlist=given, folder=tmp_path,
+                            vdd=1.5, vcore=1.2, temp=27.0)
+    netlist = Path(ring_quad.with_fixtures(setting).netlist).read_text()
+    assert str(given) in netlist
+    assert "v2i.spice" not in netlist
+    for name in ("div2", "div2dummy", "phbuf", "pump", "sampler", "sclkdrv"):
+        assert f"/{name}.spice" in netlist

@@ -8,7 +8,10 @@ averaged over the last cycles and compared with a quarter of the period. Prints
 quadrature_error_ps, the largest deviation, with the period and the four spacings.
 """
 import argparse
+import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -26,6 +29,28 @@ LEAST_SWING = 0.1
 LEAST_CYCLES = 8
 
 PAIRS = (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp"))
+
+# the ring's neighbours in the oscillator deck; under sign-off the bench lists only the ring, and
+# these come from their schematic netlists (build/cells, from make netlists) unless signoff
+# already supplies them
+FIXTURES = ("v2i", "div2", "div2dummy", "phbuf", "pump", "sampler", "sclkdrv")
+
+
+def with_fixtures(setting):
+    """The setting with a netlist that adds the fixtures missing from the sign-off netlist."""
+    text = Path(setting.netlist).read_text(errors="replace")
+    present = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    lines = [f'.include "{setting.netlist}"']
+    for name in FIXTURES:
+        if name not in present:
+            path = spice.ROOT / "build" / "cells" / f"{name}.spice"
+            if not path.is_file():
+                raise spice.SimulationError(f"no {path}: run make netlists")
+            lines.append(f'.include "{path}"')
+    netlist = Path(setting.folder) / "quad_cells.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    setting.netlist = netlist
+    return setting
 
 
 def quadrature(time, volts, begin, end=np.inf, least_swing=LEAST_SWING, least_cycles=LEAST_CYCLES):
@@ -64,6 +89,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=None, help="corner when run by hand")
     args = parser.parse_args(argv)
     setting = spice.setting("ring_quad", args.corner)
+    if "SIGNOFF_NETLIST" in os.environ:
+        setting = with_fixtures(setting)
     vctrl = round(SHARE * setting.vcore, 4)
     windows = [(BAND, vctrl, SETTLE, STOP)]
     deck = osc.deck(setting, windows, step=STEP, title="ring quadrature, band 4 at vmid, real loads")
