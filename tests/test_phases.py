@@ -117,7 +117,8 @@ def test_code_schedule_windows():
     schedule, windows, stop = phases.code_schedule([(0,) * 4, (5,) * 4], T)
     assert schedule[0] == (0.0, (0, 0, 0, 0))
     assert math.isclose(schedule[1][0], phases.START + phases.WINDOW_PERIODS * T)
-    assert math.isclose(windows[0][0], phases.START + T)
+    assert math.isclose(windows[0][0], phases.START + phases.SETTLE_PERIODS * T)
+    assert windows[0][1] - windows[0][0] > 1.999 * T
     assert stop > windows[-1][1]
 
 

@@ -22,7 +22,9 @@ CODES = range(-31, 32)
 # codes of the sweep: code 0, each bit of the offset-binary code alone, then a check
 BIT_CODES = (0, 1, 2, 4, 8, 16, -31)
 CHECK_CODES = (31,)
-WINDOW_PERIODS = 3
+# a code change takes more than a period to reach the pin's delay in full
+WINDOW_PERIODS = 3.5
+SETTLE_PERIODS = 1.5
 STEPS_PER_CYCLE = 200
 TUNE_STEPS_PER_CYCLE = 50
 # the V-to-I converter's filtered fixed source settles about 3 ns after the start at slow
@@ -356,7 +358,7 @@ def code_schedule(codes_list, period):
     for index, codes in enumerate(codes_list):
         begin = 0.0 if index == 0 else START + index * span
         schedule.append((begin, tuple(codes)))
-        windows.append((START + index * span + period, START + (index + 1) * span))
+        windows.append((START + index * span + SETTLE_PERIODS * period, START + (index + 1) * span))
     return schedule, windows, START + len(codes_list) * span + 0.1 * period
 
 
@@ -492,7 +494,10 @@ def main(argv=None):
         raise measure.MeasureError(f"code 0 reads {repeat * 1e12:.3f} ps apart in two runs of one sample")
     rises, period, _ = waves.cycle(*windows[1])
     errors = spacing_errors(rises, period)
-    print("trimmed spacing errors (ps): " + " ".join(f"{value * 1e12:+.3f}" for value in errors))
+    expected = spacing_errors([index * period / 4 + result["offsets"][index] + result["tables"][index][code + 31]
+                               for index, code in enumerate(codes)], period)
+    print("trimmed spacing errors (ps): " + " ".join(f"{value * 1e12:+.3f}" for value in errors)
+          + "; from the measured curves: " + " ".join(f"{value * 1e12:+.3f}" for value in expected))
     spice.printed("spacing_error_ps", worst(errors) * 1e12)
     spice.printed("duty_low_pct", float(np.min(result["duty"])) * 100)
     spice.printed("duty_high_pct", float(np.max(result["duty"])) * 100)
