@@ -84,28 +84,36 @@ while k < 63
   meas tran tof when v(out)=$&vmid fall=1 td=$&tor > /dev/null
   meas tran tor2 when v(out)=$&vmid rise=1 td=$&tof > /dev/null
   meas tran tof2 when v(out)=$&vmid fall=1 td=$&tor2 > /dev/null
-  if tir < 0 | tif < 0 | tor < 0 | tof < 0 | tor2 < 0 | tof2 < 0
-    let fails = fails + 1
-  end
   let rise = tor - tir
   let fall = tof - tif
-  if fall < 0
-    let fall = fall + period
-  end
-* either edge can pass a whole period on its own, so each is unwrapped along the sweep
-  if k eq 0
-    if rise < fall - period/2
-      let rise = rise + period
-    end
-    if fall < rise - period/2
-      let fall = fall + period
+  if tir < 0 | tif < 0 | tor < 0 | tof < 0 | tor2 < 0 | tof2 < 0
+*   an edge is missing: keep the last delay and count the code as failed
+    let fails = fails + 1
+    let rise = 0
+    let fall = 0
+    if k > 0
+      let rise = rises[k-1]
+      let fall = falls[k-1]
     end
   else
-    while rise < rises[k-1] - period/2
-      let rise = rise + period
-    end
-    while fall < falls[k-1] - period/2
+    if fall < 0
       let fall = fall + period
+    end
+*   either edge can pass a whole period on its own, so each is unwrapped along the sweep
+    if k eq 0
+      if rise < fall - period/2
+        let rise = rise + period
+      end
+      if fall < rise - period/2
+        let fall = fall + period
+      end
+    else
+      while rise < rises[k-1] - period/2
+        let rise = rise + period
+      end
+      while fall < falls[k-1] - period/2
+        let fall = fall + period
+      end
     end
   end
   let rises[k] = rise

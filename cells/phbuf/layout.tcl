@@ -59,29 +59,38 @@ set ntop -2.8
 set pbottom 0.0
 set tracks 0
 
-# mos with its drains strapped above and its sources below on metal3
+# mos with its gates and drains strapped on the side facing the channel, its sources on the far side
 proc mos {name type w l nf row x side d g s} {
+    set f [expr {$row eq "n" ? 1 : -1}]
+    set wf [expr {$w / double($nf)}]
     box values [um $x] 0um [um $x] 0um
-    magic::gencell sg13g2::sg13_lv_$type $name w [expr {$w / double($nf)}] l $l nf $nf botc 0 viagate 0
+    if {$row eq "n"} {
+        magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf topc 1 botc 0 viagate 0
+    } else {
+        magic::gencell sg13g2::sg13_lv_$type $name w $wf l $l nf $nf topc 0 botc 1 viagate 0
+    }
+    lassign [bbox $name] x1 y1 x2 y2
+    set dx [expr {$side < 0 ? 0.9 : 0}]
+    if {$row eq "n"} {
+        shift $name $dx [expr {$::ntop - $y2}]
+    } else {
+        shift $name $dx [expr {$::pbottom - $y1}]
+    }
     lassign [bbox $name] x1 y1 x2 y2
     if {$row eq "n"} {
-        shift $name 0 [expr {$::ntop - $y2}]
+        set near [expr {$y2 - 0.37}]
+        set far [expr {$near - $wf}]
     } else {
-        shift $name 0 [expr {$::pbottom - $y1}]
+        set ::ptop [expr {max($::ptop, $y2)}]
+        set near [expr {$y1 + 0.37}]
+        set far [expr {$near + $wf}]
     }
-    if {$side < 0} {
-        shift $name 0.9 0
-    }
-    lassign [bbox $name] x1 y1 x2 y2
-    set ::ptop [expr {max($::ptop, $y2)}]
+    set mid [expr {($near + $far) / 2.0}]
     set cx [expr {($x1 + $x2) / 2.0}]
     set p [expr {$l + 0.38}]
-    set dtop [expr {$y2 - 0.37}]
-    set dbot [expr {$dtop - $w / double($nf)}]
-    set dmid [expr {($dtop + $dbot) / 2.0}]
-    set yd [expr {$dtop + 1.0}]
-    set ys [expr {$dbot - 0.75}]
-    set yg [expr {$dtop + 0.22}]
+    set yd [expr {$near + $f * 1.0}]
+    set ys [expr {$far - $f * 0.75}]
+    set yg [expr {$near + $f * 0.22}]
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend xs [expr {$cx + $side * (-$nf * $p / 2.0 + $k * $p)}]
@@ -93,26 +102,27 @@ proc mos {name type w l nf row x side d g s} {
     for {set k 0} {$k < $nf} {incr k} {
         lappend gx [expr {$cx + $side * (-$nf * $p / 2.0 + ($k + 0.5) * $p)}]
     }
-    rect m1 [expr {[tcl::mathfunc::min {*}$gx] - 0.13}] [expr {$dtop + 0.14}] \
-        [expr {[tcl::mathfunc::max {*}$gx] + 0.13}] [expr {$dtop + 0.30}]
+    rect m1 [expr {[tcl::mathfunc::min {*}$gx] - 0.13}] [expr {$near + $f * 0.14}] \
+        [expr {[tcl::mathfunc::max {*}$gx] + 0.13}] [expr {$near + $f * 0.30}]
     pad m1 $xg $yg v
     via 1 $xg $yg - v
     via 2 $xg $yg - v
     cut via3 $xg $yg
     pin $g $xg $yg
 
-    # drains up, sources down
+    # drains toward the channel, sources away from it
     set dx {}
     set sx {}
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [lindex $xs $k]
-        rect m1 [expr {$xk - 0.13}] [expr {min($dbot, $dtop - 0.43)}] [expr {$xk + 0.13}] [expr {$dtop - 0.07}]
+        rect m1 [expr {$xk - 0.13}] [expr {$near - $f * 0.07}] [expr {$xk + 0.13}] \
+            [expr {$f > 0 ? min($far, $near - 0.43) : max($far, $near + 0.43)}]
         if {$k % 2 == 0} {
-            rect m2 [expr {$xk - 0.1}] $dmid [expr {$xk + 0.1}] [expr {$yd + 0.28}]
+            rect m2 [expr {$xk - 0.1}] $mid [expr {$xk + 0.1}] [expr {$yd + $f * 0.28}]
             via 2 $xk $yd v -
             lappend dx $xk
         } else {
-            rect m2 [expr {$xk - 0.1}] [expr {$ys - 0.28}] [expr {$xk + 0.1}] $dmid
+            rect m2 [expr {$xk - 0.1}] [expr {$ys - $f * 0.28}] [expr {$xk + 0.1}] $mid
             via 2 $xk $ys v -
             lappend sx $xk
         }
@@ -162,6 +172,32 @@ proc res {name w l x side a b} {
     return [expr {max($x2, $xr) + 1.0}]
 }
 
+# long rppd folded in two, both ends at the channel and the bend joined on metal2 at the far end
+proc fold {name w l x a b} {
+    set ends {}
+    foreach part {a b} {
+        box values [um $x] 0um [um $x] 0um
+        magic::gencell sg13g2::rppd $name$part w $w l [expr {$l / 2.0}] bar 0 guard 0
+        lassign [bbox $name$part] x1 y1 x2 y2
+        shift $name$part 0.4 [expr {$::ntop - $y2}]
+        lassign [bbox $name$part] x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        lappend ends [list $cx [expr {$cy + $l / 4.0 + 0.24}] [expr {$cy - $l / 4.0 - 0.24}]]
+        set x [expr {$x2 + 0.6}]
+    }
+    lassign [lindex $ends 0] ca ta ba
+    lassign [lindex $ends 1] cb tb bb
+    rect m2 [expr {$ca - 0.18}] [expr {$ba - 0.15}] [expr {$cb + 0.18}] [expr {$ba + 0.15}]
+    foreach net [list $a $b] end $ends {
+        lassign $end cx yt
+        via 2 $cx $yt v v
+        cut via3 $cx $yt
+        pin $net $cx $yt
+    }
+    return [expr {$x + 0.6}]
+}
+
 # metal5 island under a TopVia1, with a via4 to metal4 below it
 proc topvia {x y} {
     rect m5 [expr {$x - 0.31}] [expr {$y - 1.0}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -172,33 +208,24 @@ proc topvia {x y} {
 }
 
 # mim of len by 1.14 um lying along x; top plate out at the far end, bottom plate at the near end
-proc mim {len x side top bottom} {
+proc mim {len px1 row reach top bottom} {
     set h 2.34
-    set y2 $::ntop
+    set y2 [expr {$::ntop - $row * 3.6}]
     set y1 [expr {$y2 - $h}]
     set yc [expr {($y1 + $y2) / 2.0}]
     set w [expr {$len + 1.2}]
-    if {$side > 0} {
-        set px1 $x
-        set tx [expr {$x + $w + 0.7}]
-        set bx [expr {$x + 0.3}]
-    } else {
-        set px1 [expr {$x + 1.4}]
-        set tx [expr {$x + 0.31}]
-        set bx [expr {$px1 + $w - 0.3}]
-    }
     set px2 [expr {$px1 + $w}]
+    set tx [expr {$px2 + $reach}]
+    set bx [expr {$px1 + 0.3}]
     rect m5 $px1 $y1 $px2 $y2
-    set t1 [expr {min($px1 + 0.35, $tx - 0.73)}]
-    set t2 [expr {max($px2 - 0.35, $tx + 0.73)}]
-    rect m6 $t1 [expr {$yc - 0.82}] $t2 [expr {$yc + 0.82}]
+    rect m6 [expr {$px1 + 0.35}] [expr {$yc - 0.82}] [expr {$tx + 0.73}] [expr {$yc + 0.82}]
     lappend ::mims [list [expr {$px1 + 0.6}] [expr {$yc - 0.57}] [expr {$px2 - 0.6}] [expr {$yc + 0.57}]]
     set yt [topvia $tx $yc]
     pin $top $tx $yt
     pad m4 $bx $yc v
     cut via4 $bx $yc
     pin $bottom $bx $yc
-    return [expr {max($px2, $tx + 0.31) + 1.2}]
+    return [expr {$tx + 0.31 + 1.2}]
 }
 set mims {}
 
@@ -212,14 +239,15 @@ set taps {}
 
 # trim bank: one row of unit mims for each trim node, every unit over its own switch
 set pitch 2.94
-set rowpitch 3.6
+# rows that switch together are neighbours: t1 and t3 rise while t2 and t4 fall
+set rowdrop {0 4.6 11.0 15.6}
 proc bank {x0 rows} {
     set x [expr {$x0 + 5.0}]
     set lines [dict create]
     set r 0
     foreach row $rows {
         lassign $row tnet groups
-        set yr [expr {$::ntop - $r * $::rowpitch}]
+        set yr [expr {$::ntop - [lindex $::rowdrop $r]}]
         set yc [expr {$yr - 1.47}]
         set j 0
         foreach group $groups {
@@ -277,7 +305,7 @@ proc bank {x0 rows} {
     }
 
     # rails up to the row's tap strip
-    rect m1 [expr {$x - 1.2}] [expr {$::ntop - ($r - 1) * $::rowpitch - 3.35}] [expr {$x - 0.6}] -1.3
+    rect m1 [expr {$x - 1.2}] [expr {$::ntop - [lindex $::rowdrop end] - 3.35}] [expr {$x - 0.6}] -1.3
 
     # bit lines up to the channel
     dict for {bit line} $lines {
@@ -290,43 +318,42 @@ proc bank {x0 rows} {
 }
 
 # floorplan: one row of n devices under the channel, one of p devices over it, in signal order
-set pbottom 10.0
+set pbottom 12.0
 set ptop 0.0
 set x 0.0
 
 set xwell 2.0
 set x 4.0
 
-# p path, mirrored
-set x [mos m38 pmos 5.5 0.13 1 p $x -1 b2 p3 vdd]
-set x [mos m39 nmos 2.7 0.13 1 n $x -1 b2 p3 vss]
-set x [mos m13 pmos 4.3 0.13 1 p $x -1 p3 p2 vdd]
-set x [mos m14 nmos 2 0.13 1 n $x -1 p3 p2 vss]
-set x [mos m9 pmos 3 0.13 1 p $x -1 p2 p1 vdd]
-set x [mos m10 nmos 1.5 0.13 1 n $x -1 p2 p1 vss]
-set x [res r5 0.5 38 $x -1 p2 p1]
-set x [mim 20 $x -1 xp p1]
-set x [res r3 1 3.2 $x -1 vdd xp]
-set x [mos m4 nmos 8 0.13 2 n $x -1 xp inn tail]
-
-# pair, tail and bias in the middle
-set x [mos m21 pmos 0.6 0.13 1 p $x -1 p3 n3 vdd]
-set x [mos m22 nmos 0.3 0.13 1 n $x -1 p3 n3 vss]
-set x [mos m2 nmos 10 0.26 2 n $x 1 tail bias vss]
+# tail and bias
 set x [mos m1 nmos 1 0.26 1 n $x 1 bias bias vss]
-set x [res r1 0.5 32.7 $x 1 vdd bias]
+set x [mos m2 nmos 10 0.26 2 n $x 1 tail bias vss]
+set x [fold r1 0.5 32.7 $x vdd bias]
+
+# the two paths side by side, each device beside its twin and drawn alike
+set x [mos m4 nmos 8 0.13 2 n $x 1 xp inn tail]
+set x [mos m3 nmos 8 0.13 2 n $x 1 xn inp tail]
+set x [res r3 1 3.2 $x 1 vdd xp]
+set x [res r2 1 3.2 $x 1 vdd xn]
+mim 26 $x 2 2.3 p1 xp
+set x [mim 26 [expr {$x + 0.6}] 0 0.7 n1 xn]
+set x [expr {$x + 1.0}]
+set x [fold r5 0.5 38 $x p1 p2]
+set x [fold r4 0.5 38 $x n1 n2]
+set x [mos m10 nmos 2.25 0.13 1 n $x 1 p2 p1 vss]
+set x [mos m9 pmos 4.5 0.13 1 p $x 1 p2 p1 vdd]
+set x [mos m8 nmos 2.25 0.13 1 n $x 1 n2 n1 vss]
+set x [mos m7 pmos 4.5 0.13 1 p $x 1 n2 n1 vdd]
+set x [mos m14 nmos 3 0.13 1 n $x 1 p3 p2 vss]
+set x [mos m13 pmos 6.45 0.13 1 p $x 1 p3 p2 vdd]
+set x [mos m12 nmos 3 0.13 1 n $x 1 n3 n2 vss]
+set x [mos m11 pmos 6.45 0.13 1 p $x 1 n3 n2 vdd]
+set x [mos m22 nmos 0.3 0.13 1 n $x 1 p3 n3 vss]
+set x [mos m21 pmos 0.6 0.13 1 p $x 1 p3 n3 vdd]
 set x [mos m24 nmos 0.3 0.13 1 n $x 1 n3 p3 vss]
 set x [mos m23 pmos 0.6 0.13 1 p $x 1 n3 p3 vdd]
-
-# n path
-set x [mos m3 nmos 8 0.13 2 n $x 1 xn inp tail]
-set x [res r2 1 3.2 $x 1 vdd xn]
-set x [mim 20 $x 1 xn n1]
-set x [res r4 0.5 38 $x 1 n2 n1]
-set x [mos m8 nmos 1.5 0.13 1 n $x 1 n2 n1 vss]
-set x [mos m7 pmos 3 0.13 1 p $x 1 n2 n1 vdd]
-set x [mos m12 nmos 2 0.13 1 n $x 1 n3 n2 vss]
-set x [mos m11 pmos 4.3 0.13 1 p $x 1 n3 n2 vdd]
+set x [mos m39 nmos 2.7 0.13 1 n $x 1 b2 p3 vss]
+set x [mos m38 pmos 5.5 0.13 1 p $x 1 b2 p3 vdd]
 set x [mos m26 nmos 2.7 0.13 1 n $x 1 b1 n3 vss]
 set x [mos m25 pmos 5.5 0.13 1 p $x 1 b1 n3 vdd]
 
@@ -353,8 +380,8 @@ set xmain $x
 
 set x [bank $x {
     {t1 {{11 trim1 1} {12 trim2 1} {13 trim3 2} {14 trim4 4} {15 trim5_n 8}}}
-    {t2 {{20 trim0 1} {22 trim2 1} {23 trim3 2} {24 trim4 4} {25 trim5_n 8}}}
     {t3 {{31 trim1 1} {32 trim2 1} {33 trim3 2} {34 trim4 4} {35 trim5_n 8}}}
+    {t2 {{20 trim0 1} {22 trim2 1} {23 trim3 2} {24 trim4 4} {25 trim5_n 8}}}
     {t4 {{dummy "" 1} {42 trim2 1} {43 trim3 2} {44 trim4 4} {45 trim5_n 8}}}
 }]
 
@@ -407,24 +434,40 @@ proc fits {i spans} {
     }
     return 1
 }
-proc place {nets} {
+proc place {nets {from 0}} {
     set spans [lmap net $nets {dict get $::spans $net}]
-    set i 0
+    set i $from
     while {$i < [llength $::used] && ![fits $i $spans]} {incr i}
-    if {$i == [llength $::used]} {lappend ::used {}}
+    while {$i >= [llength $::used]} {lappend ::used {}}
     lset ::used $i [concat [lindex $::used $i] $spans]
     foreach net $nets {
         dict set ::trackof $net [expr {1.4 + 0.6 * $i}]
     }
 }
 
-# the two paths share their tracks, so that each node sees what its twin sees
-foreach twins {{xn xp} {n1 p1} {n2 p2} {b1 b2} {n3} {p3}} {
-    place $twins
+# twins on neighbouring tracks. The inverters' inputs hang on their coupling mims alone, so
+# they lie on top, apart from each other by one empty track, each beside its own source.
+# trim nodes: the two that rise side by side, then one empty track, then the two that fall
+place t1 0
+place t3 1
+place t2 3
+place t4 4
+lset used 2 [list [list [lindex [dict get $spans t1] 0] [lindex [dict get $spans t4] 1]]]
+place n3
+place p3 2
+foreach net {n2 p2 b1 b2} {
+    place [list $net]
 }
 foreach item $order {
-    if {![dict exists $trackof [lindex $item 0]]} {
+    if {[lindex $item 0] ni {xn xp n1 p1} && ![dict exists $trackof [lindex $item 0]]} {
         place [list [lindex $item 0]]
+    }
+}
+foreach net {xp p1 {} n1 xn} {
+    if {$net eq ""} {
+        lappend used {}
+    } else {
+        place [list $net] [llength $used]
     }
 }
 set ends $used

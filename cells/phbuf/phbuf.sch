@@ -52,33 +52,33 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=1e-6 l=3.2e-6 model=rppd body=vss s
 C {lab_pin.sym} 1200 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1200 30 0 0 {name=l22 lab=xp}
 T {twin of R2} 1160 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C1 model=cap_cmim w=20e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l23 lab=xn}
-C {lab_pin.sym} 1400 30 0 0 {name=l24 lab=n1}
-T {about 34 fF, several times the gate it drives} 1360 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=20e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l25 lab=xp}
-C {lab_pin.sym} 1600 30 0 0 {name=l26 lab=p1}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C1 model=cap_cmim w=26e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l23 lab=n1}
+C {lab_pin.sym} 1400 30 0 0 {name=l24 lab=xn}
+T {about 45 fF, several times the gate it drives; top plate on the quiet side} 1360 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=26e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l25 lab=p1}
+C {lab_pin.sym} 1600 30 0 0 {name=l26 lab=xp}
 T {twin of C1} 1560 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M7 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l28 lab=n1}
 C {lab_pin.sym} 1820 30 0 0 {name=l29 lab=n2}
 C {lab_pin.sym} 1820 0 0 0 {name=l30 lab=vdd}
 T {gain at 3.2 GHz at slow with little static current} 1760 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M8 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l31 lab=n2}
 C {lab_pin.sym} -20 400 0 0 {name=l32 lab=n1}
 C {lab_pin.sym} 20 430 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l34 lab=vss}
 T {trip point near vdd/2} -40 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M9 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 180 400 0 0 {name=l36 lab=p1}
 C {lab_pin.sym} 220 430 0 0 {name=l37 lab=p2}
 C {lab_pin.sym} 220 400 0 0 {name=l38 lab=vdd}
 T {twin of M7} 160 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M10 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l39 lab=p2}
 C {lab_pin.sym} 380 400 0 0 {name=l40 lab=p1}
 C {lab_pin.sym} 420 430 0 0 {name=l41 lab=vss}
@@ -92,25 +92,25 @@ C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R5 w=0.5e-6 l=38e-6 model=rppd body=vss
 C {lab_pin.sym} 800 370 0 0 {name=l45 lab=p2}
 C {lab_pin.sym} 800 430 0 0 {name=l46 lab=p1}
 T {twin of R4} 760 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M11 l=0.13u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M11 l=0.13u w=6.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 980 400 0 0 {name=l48 lab=n2}
 C {lab_pin.sym} 1020 430 0 0 {name=l49 lab=n3}
 C {lab_pin.sym} 1020 400 0 0 {name=l50 lab=vdd}
 T {drives the pair and the buffer at slow} 960 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l51 lab=n3}
 C {lab_pin.sym} 1180 400 0 0 {name=l52 lab=n2}
 C {lab_pin.sym} 1220 430 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l54 lab=vss}
 T {trip point near vdd/2} 1160 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=M13 l=0.13u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=M13 l=0.13u w=6.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1380 400 0 0 {name=l56 lab=p2}
 C {lab_pin.sym} 1420 430 0 0 {name=l57 lab=p3}
 C {lab_pin.sym} 1420 400 0 0 {name=l58 lab=vdd}
 T {twin of M11} 1360 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l59 lab=p3}
 C {lab_pin.sym} 1580 400 0 0 {name=l60 lab=p2}
 C {lab_pin.sym} 1620 430 0 0 {name=l61 lab=vss}
