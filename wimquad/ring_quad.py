@@ -22,9 +22,9 @@ BAND = 4
 SHARE = 0.5
 # the ring starts from rest; the V-to-I converter's filtered source settles within about 5 ns
 SETTLE = 6e-9
-STOP = 12e-9
-# time step: about 150 a cycle at the fastest corner's band 4 (about 240 ps)
-STEP = 1.6e-12
+STOP = 10e-9
+# time step: about 100 a cycle at the fastest corner's band 4 (about 240 ps)
+STEP = 2.4e-12
 LEAST_SWING = 0.1
 LEAST_CYCLES = 8
 
