@@ -19,29 +19,41 @@ def test_trim_word_is_twos_complement():
         phases.trim_word(32)
 
 
-def test_superposed_linear_trim():
-    delays = {code: 10 * PS + code * PS for code in phases.BIT_CODES}
-    table = phases.superposed(delays)
+def test_interpolated_between_measured_codes():
+    delays = {-31: -20 * PS, 0: 100 * PS, 2: 102 * PS, 3: 104 * PS, 31: 130 * PS}
+    table = phases.interpolated(delays)
     assert table.shape == (63,)
-    assert np.allclose(table, np.arange(-31, 32) * PS, atol=1e-18)
-
-
-def test_superposed_weights_and_sign():
-    # a heavier sign bit shows at the major carry from -1 to 0 only
-    weights = [1.0, 2.0, 4.0, 8.0, 16.0, 33.0]
-    def delay(code):
-        unsigned = code + 32
-        return sum(w for bit, w in enumerate(weights) if (unsigned >> bit) & 1) * PS
-    table = phases.superposed({code: delay(code) for code in phases.BIT_CODES})
     assert table[31] == 0.0
-    assert math.isclose(table[31] - table[30], 2 * PS, rel_tol=1e-9)
-    assert math.isclose(table[32] - table[31], 1 * PS, rel_tol=1e-9)
-    assert math.isclose(table[0], delay(-31) - delay(0), rel_tol=1e-9)
+    assert math.isclose(table[31 + 3], 4 * PS, rel_tol=1e-9)
+    assert math.isclose(table[31 + 1], 1 * PS, rel_tol=1e-9)
+    assert math.isclose(table[0], -120 * PS, rel_tol=1e-9)
+    assert math.isclose(table[31 + 17], 4 * PS + 14 * 26 * PS / 28, rel_tol=1e-9)
 
 
-def test_superposed_needs_every_bit():
+def test_interpolated_needs_the_ends():
     with pytest.raises(MeasureError):
-        phases.superposed({0: 0.0, 1: 1e-12})
+        phases.interpolated({0: 0.0, 1: 1e-12, 31: 30e-12})
+
+
+def test_predicted_codes_sign_and_apertures():
+    # c90 late by 4.5 ps asks for an earlier c90, the others a little later
+    codes = phases.predicted_codes([0, 4.5 * PS, 0, 0], [0, 0, 0, 0], step=1 * PS)
+    assert codes[1] < 0 and abs(codes[1] - (-3)) <= 1 and codes[0] == codes[2] == codes[3] == 1
+    # a sampler that samples late makes its pin look early
+    late = phases.predicted_codes([0, 0, 0, 0], [0, 2 * PS, 0, 0], step=1 * PS)
+    assert late[1] > 0
+    assert phases.predicted_codes([0, 0, 0, 0], [0, 0, 0, 0]) == [0, 0, 0, 0]
+    far = phases.predicted_codes([0, 60 * PS, 0, 0], [0, 0, 0, 0], step=1 * PS)
+    assert min(far) >= -28 and max(far) <= 28
+    with pytest.raises(MeasureError):
+        phases.predicted_codes([0, 0, 0], [0, 0, 0, 0])
+
+
+def test_sweep_codes_cover_prediction_and_ends():
+    windows = phases.sweep_codes([5, -2, 0, 3])
+    assert windows[0] == (0, 0, 0, 0)
+    assert (2, -5, -3, 0) in windows and (8, 1, 3, 6) in windows
+    assert windows[-2:] == [(-31,) * 4, (31,) * 4]
 
 
 def test_spacing_errors_known_answer():

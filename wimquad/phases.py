@@ -19,9 +19,12 @@ INPUTS = (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp"))
 RATES = {2.4: 24, 2.8: 28, 3.2: 32}
 CODES = range(-31, 32)
 
-# codes of the sweep: code 0, each bit of the offset-binary code alone, then a check
-BIT_CODES = (0, 1, 2, 4, 8, 16, -31)
-CHECK_CODES = (31,)
+# the sweep measures every buffer at codes 0, -31 and +31, and at the seven codes around the
+# one that its untrimmed spacing and sampler aperture predict; other codes are interpolated
+NEAR = 3
+ENDS = (-31, 31)
+# trim step assumed for the prediction only
+PREDICTION_STEP = 0.9e-12
 # a code change takes more than a period to reach the pin's delay in full
 WINDOW_PERIODS = 3.5
 SETTLE_PERIODS = 1.5
@@ -38,18 +41,16 @@ KVCO_SHARE = 0.35
 # usable vctrl as shares of vcore
 USABLE = (0.3, 0.7)
 EDGE = 50e-12
-# superposition of the bit weights must predict the check codes this well
-SUPERPOSITION_LIMIT = 0.25e-12
 # the code-0 spacings of the final run must repeat those of the sweep run, or the two
 # runs did not simulate the same mismatch sample
 REPEAT_LIMIT = 0.1e-12
 
 # sampler apertures: the four d edges are bisected at once over this bracket around the clk
 # pin's crossing, one transient a step
-APERTURE_BRACKET = (0.0, 100e-12)
-APERTURE_STEPS = 10
-APERTURE_CLK = 1.0e-9
-APERTURE_STOP = 2.2e-9
+APERTURE_BRACKET = (-80e-12, 120e-12)
+APERTURE_STEPS = 11
+APERTURE_CLK = 0.9e-9
+APERTURE_STOP = 2.1e-9
 # the outputs are retimed on the falling clk edge, so the pulse ends before the read
 APERTURE_HIGH = 0.5e-9
 DATA_RISE = 30e-12
@@ -72,25 +73,31 @@ def wrapped(delays, period):
     return {code: base + (value - base + period / 2) % period - period / 2 for code, value in delays.items()}
 
 
-def superposed(delays):
-    """Delay of every code from the delays measured at BIT_CODES.
+def interpolated(delays):
+    """Delay of every code relative to code 0, linear between the measured codes.
 
-    delays maps code to delay. Each bit of code + 32 adds its own weight: bits 0 to 4 from
-    codes 1 to 16 against code 0, and bit 5 from code 0 against code -31 (bit 0 alone).
-    Returns the 63 delays of codes -31..31 relative to code 0.
+    delays maps code to delay and must hold codes -31, 0 and +31. Returns the 63 delays of
+    codes -31..31.
     """
-    missing = [code for code in BIT_CODES if code not in delays]
+    missing = [code for code in (0, *ENDS) if code not in delays]
     if missing:
         raise measure.MeasureError(f"no delay at codes {missing}")
-    base = delays[0]
-    weights = [delays[1 << bit] - base for bit in range(5)]
-    weights.append(base - (delays[-31] - weights[0]))
-    table = []
-    for code in CODES:
-        unsigned = code + 32
-        table.append(sum(weights[bit] for bit in range(6) if (unsigned >> bit) & 1)
-                     - weights[5])
-    return np.array(table)
+    codes = sorted(delays)
+    values = [delays[code] - delays[0] for code in codes]
+    return np.interp(np.arange(-31, 32), codes, values)
+
+
+def predicted_codes(offsets, apertures, step=PREDICTION_STEP):
+    """Codes that would bring the sampled edges to equal spacing, less their mean, from the
+    untrimmed pin offsets and the sampler apertures (both relative, in seconds)."""
+    offsets = np.asarray(offsets, dtype=float)
+    apertures = np.asarray(apertures, dtype=float)
+    if offsets.shape != (4,) or apertures.shape != (4,) or not step > 0:
+        raise measure.MeasureError("four offsets, four apertures and a positive step are needed")
+    sampled = offsets - apertures
+    shift = -(sampled - sampled.mean())
+    limit = 31 - NEAR
+    return [int(np.clip(round(value / step), -limit, limit)) for value in shift]
 
 
 def spacing_errors(rises, period):
@@ -345,7 +352,7 @@ def tune(setting, rate_hz, folder):
         cpu += seconds
         history.append((band, vctrl, freq))
         if abs(freq / rate_hz - 1) <= TUNE_TOLERANCE:
-            return band, vctrl, freq, cpu
+            return band, vctrl, freq, cpu, Path(folder) / f"tune{attempt}"
         band, vctrl = next_point(history, rate_hz, setting.vcore)
     raise measure.MeasureError(f"the ring did not reach {rate_hz / 1e9:g} GHz in {TUNE_RUNS} runs: {history}")
 
@@ -370,24 +377,34 @@ def operating_run(setting, band, vctrl, rate_hz, codes_list, folder, name):
     return Waves(Path(folder) / "phases.raw", setting.vdd), windows, result.cpu_seconds
 
 
-def sweep(setting, band, vctrl, rate_hz, folder):
-    """Each buffer's delay at the sweep's codes, the code-0 spacing errors and duty cycles."""
-    codes = BIT_CODES + CHECK_CODES
-    waves, windows, cpu = operating_run(setting, band, vctrl, rate_hz, [(code,) * 4 for code in codes],
-                                        folder, "sweep")
-    delays = {}
-    for code, (begin, end) in zip(codes, windows):
+def sweep_codes(predicted):
+    """Code windows of the sweep: code 0, the seven codes around each buffer's prediction,
+    then the two ends."""
+    windows = [(0, 0, 0, 0)]
+    windows += [tuple(code + step for code in predicted) for step in range(-NEAR, NEAR + 1)]
+    windows += [(end,) * 4 for end in ENDS]
+    return windows
+
+
+def sweep(setting, band, vctrl, rate_hz, predicted, folder):
+    """Each buffer's delay at its sweep codes, and the code-0 spacing errors and duty cycles."""
+    codes_list = sweep_codes(predicted)
+    waves, windows, cpu = operating_run(setting, band, vctrl, rate_hz, codes_list, folder, "sweep")
+    readings = [dict() for _ in range(4)]
+    for codes, (begin, end) in zip(codes_list, windows):
         rises, period, delay = waves.cycle(begin, end)
-        delays[code] = delay
-        if code == 0:
+        for index, code in enumerate(codes):
+            readings[index].setdefault(code, []).append(delay[index])
+        if codes == (0, 0, 0, 0) and begin == windows[0][0]:
             offsets = rises - rises[0] - np.arange(4) * period / 4
             errors = spacing_errors(rises, period)
             duty = np.array([waves.duty(index, begin, end) for index in range(4)])
-    delays = wrapped(delays, period)
-    tables = np.array([superposed({code: delays[code][phase] for code in BIT_CODES}) for phase in range(4)])
-    misfit = max(abs(tables[phase][code + 31] - (delays[code][phase] - delays[0][phase]))
-                 for phase in range(4) for code in CHECK_CODES)
-    return dict(tables=tables, offsets=offsets, errors=errors, duty=duty, misfit=misfit, cpu=cpu)
+    tables = []
+    for index in range(4):
+        delays = wrapped({code: float(np.mean(values)) for code, values in readings[index].items()}, period)
+        tables.append(interpolated(delays))
+    return dict(tables=np.array(tables), offsets=offsets, errors=errors, duty=duty,
+                measured=[sorted(reading) for reading in readings], cpu=cpu)
 
 
 def apertures(setting, rate_hz, folder):
@@ -461,21 +478,26 @@ def main(argv=None):
 
     thread = threading.Thread(target=aperture_thread)
     thread.start()
-    band, vctrl, freq, cpu["tune"] = tune(setting, rate_hz, folder)
+    band, vctrl, freq, cpu["tune"], last = tune(setting, rate_hz, folder)
     print(f"band = {band}  vctrl_v = {vctrl:.4f}  ring_ghz = {freq / 1e9:.4f}", flush=True)
-    result = sweep(setting, band, vctrl, freq, folder / "sweep")
-    cpu["sweep"] = result["cpu"]
+
+    # the last tuning run's coarse pin edges and the apertures predict each buffer's code
+    rough = Waves(last / "phases.raw", setting.vdd)
+    rises, period, _ = rough.cycle(START, TUNE_STOP)
     thread.join()
     if "error" in found:
         raise found["error"]
     aperture_s = found["apertures"]
+    predicted = predicted_codes(rises - rises[0] - np.arange(4) * period / 4, aperture_s - aperture_s.mean())
+    print(f"predicted codes {predicted}", flush=True)
+    result = sweep(setting, band, vctrl, freq, predicted, folder / "sweep")
+    cpu["sweep"] = result["cpu"]
 
     for index, pin in enumerate(PINS):
         row = result["tables"][index]
         print(f"{pin}: delay from code -31 to +31 {row[0] * 1e12:+.2f} to {row[-1] * 1e12:+.2f} ps, "
               f"aperture {(aperture_s[index] - aperture_s.mean()) * 1e12:+.3f} ps, "
               f"untrimmed spacing error {result['errors'][index] * 1e12:+.3f} ps, duty {result['duty'][index] * 100:.2f}%")
-    spice.printed("superposition_error_ps", result["misfit"] * 1e12)
     spice.printed("untrimmed_spacing_error_ps", worst(result["errors"]) * 1e12)
 
     record = trim_codes(model_parameters(result, aperture_s), RATES[rate_ghz], folder / "trim")
@@ -484,6 +506,8 @@ def main(argv=None):
           f"cause {record['fail_cause']}, model residual {record['spacing_error_ps']} ps", flush=True)
     if record["trim_done"] != 1:
         raise measure.MeasureError(f"ctrl did not finish its trim: {record}")
+    outside = sum(code not in measured for code, measured in zip(codes, result["measured"]))
+    spice.printed("codes_interpolated", outside)
 
     waves, windows, cpu["final"] = operating_run(setting, band, vctrl, freq, [(0, 0, 0, 0), tuple(codes)],
                                                  folder / "final", "final")
