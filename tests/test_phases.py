@@ -30,9 +30,17 @@ def test_interpolated_between_measured_codes():
     assert math.isclose(table[31 + 17], 4 * PS + 14 * 26 * PS / 28, rel_tol=1e-9)
 
 
-def test_interpolated_needs_the_ends():
+def test_interpolated_extends_beyond_the_measured_codes():
+    table = phases.interpolated({-16: -18 * PS, -15: -17 * PS, 0: 0.0, 1: 1 * PS, 16: 15 * PS})
+    assert math.isclose(table[0], -33 * PS, rel_tol=1e-9)
+    assert math.isclose(table[62], 15 * PS + 15 * 14 * PS / 15, rel_tol=1e-9)
+
+
+def test_interpolated_needs_both_sides():
     with pytest.raises(MeasureError):
         phases.interpolated({0: 0.0, 1: 1e-12, 31: 30e-12})
+    with pytest.raises(MeasureError):
+        phases.interpolated({-1: 0.0, 1: 1e-12})
 
 
 def test_predicted_codes_sign_and_apertures():
@@ -44,7 +52,7 @@ def test_predicted_codes_sign_and_apertures():
     assert late[1] > 0
     assert phases.predicted_codes([0, 0, 0, 0], [0, 0, 0, 0]) == [0, 0, 0, 0]
     far = phases.predicted_codes([0, 60 * PS, 0, 0], [0, 0, 0, 0], step=1 * PS)
-    assert min(far) >= -28 and max(far) <= 28
+    assert min(far) >= -(31 - phases.NEAR) and max(far) <= 31 - phases.NEAR
     with pytest.raises(MeasureError):
         phases.predicted_codes([0, 0, 0], [0, 0, 0, 0])
 
@@ -52,8 +60,9 @@ def test_predicted_codes_sign_and_apertures():
 def test_sweep_codes_cover_prediction_and_ends():
     windows = phases.sweep_codes([5, -2, 0, 3])
     assert windows[0] == (0, 0, 0, 0)
-    assert (2, -5, -3, 0) in windows and (8, 1, 3, 6) in windows
-    assert windows[-2:] == [(-31,) * 4, (31,) * 4]
+    assert (3, -4, -2, 1) in windows and (7, 0, 2, 5) in windows
+    assert len(windows) == 1 + 2 * phases.NEAR + 1 + 2
+    assert windows[-2:] == [(-16, -31, -31, -31), (16, 31, 31, 31)]
 
 
 def test_spacing_errors_known_answer():

@@ -19,10 +19,12 @@ INPUTS = (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp"))
 RATES = {2.4: 24, 2.8: 28, 3.2: 32}
 CODES = range(-31, 32)
 
-# the sweep measures every buffer at codes 0, -31 and +31, and at the seven codes around the
-# one that its untrimmed spacing and sampler aperture predict; other codes are interpolated
-NEAR = 3
+# the sweep measures every buffer at code 0, at the five codes around the one that its
+# untrimmed spacing and sampler aperture predict, and at both ends; c0 takes its ends at
+# 16 codes, which ctrl moves it by to learn the step. Other codes are interpolated.
+NEAR = 2
 ENDS = (-31, 31)
+LEARN_MOVE = 16
 # trim step assumed for the prediction only
 PREDICTION_STEP = 0.9e-12
 # a code change takes more than a period to reach the pin's delay in full
@@ -49,8 +51,9 @@ REPEAT_LIMIT = 0.1e-12
 # pin's crossing, one transient a step
 APERTURE_BRACKET = (-80e-12, 120e-12)
 APERTURE_STEPS = 11
-APERTURE_CLK = 0.9e-9
-APERTURE_STOP = 2.1e-9
+APERTURE_CLK = 0.6e-9
+# q is read this long after the falling clk edge at the pin
+APERTURE_READ = 0.4e-9
 # the outputs are retimed on the falling clk edge, so the pulse ends before the read
 APERTURE_HIGH = 0.5e-9
 DATA_RISE = 30e-12
@@ -74,17 +77,27 @@ def wrapped(delays, period):
 
 
 def interpolated(delays):
-    """Delay of every code relative to code 0, linear between the measured codes.
+    """Delay of every code relative to code 0, linear between the measured codes and beyond
+    the outermost ones along their last two.
 
-    delays maps code to delay and must hold codes -31, 0 and +31. Returns the 63 delays of
-    codes -31..31.
+    delays maps code to delay and must hold code 0 and a code on each side of it. Returns
+    the 63 delays of codes -31..31.
     """
-    missing = [code for code in (0, *ENDS) if code not in delays]
-    if missing:
-        raise measure.MeasureError(f"no delay at codes {missing}")
+    if 0 not in delays:
+        raise measure.MeasureError("no delay at code 0")
     codes = sorted(delays)
+    if codes[0] >= 0 or codes[-1] <= 0:
+        raise measure.MeasureError(f"codes {codes} do not reach both sides of code 0")
     values = [delays[code] - delays[0] for code in codes]
-    return np.interp(np.arange(-31, 32), codes, values)
+    table = np.interp(np.arange(-31, 32), codes, values)
+    for code in range(-31, 32):
+        if code < codes[0]:
+            slope = (values[1] - values[0]) / (codes[1] - codes[0])
+            table[code + 31] = values[0] + slope * (code - codes[0])
+        elif code > codes[-1]:
+            slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2])
+            table[code + 31] = values[-1] + slope * (code - codes[-1])
+    return table
 
 
 def predicted_codes(offsets, apertures, step=PREDICTION_STEP):
@@ -245,9 +258,9 @@ def operating_deck(setting, band, vctrl, schedule, stop, step, title):
 
 def aperture_deck(setting, rate_hz):
     """The four samplers alone, each d a clock at the rate whose rising edge near the clk
-    edge sits at its own offset; the four offsets are bisected at once."""
+    edge sits at its own offset; the four offsets are bisected at once, a d edge before
+    the sampling instant reading high."""
     low, high = APERTURE_BRACKET
-    tread = APERTURE_STOP - 0.05e-9
     period = 1.0 / rate_hz
     lines = ["phases apertures", *spice.includes(setting, top=False), "",
              *samplers(setting, [f"d{phase}" for phase in range(4)]), "",
@@ -257,47 +270,51 @@ def aperture_deck(setting, rate_hz):
     # each d source is altered in place between runs, because a reset would parse the
     # models again at every step
     shape = f"{DATA_RISE:.4g} {DATA_RISE:.4g} {period / 2 - DATA_RISE:.5g} {period:.5g}"
-    lead = APERTURE_CLK - DATA_RISE / 2 - 2 * period
+    lead = APERTURE_CLK - DATA_RISE / 2 - period
     for phase in range(4):
         lines += [f"vd{phase} dsrc{phase} 0 pulse(0 {setting.vdd} {lead:.5g} {shape})",
                   f"rd{phase} dsrc{phase} d{phase} 50"]
-    lines += ["", ".options method=trap", ".control", "set failed = 0"]
-    # base: the clk pin's crossing of vcore/2
+    lines += ["", ".options method=trap", ".control"]
+
+    # the clk pin's crossing of vcore/2; q is read after the falling clk edge has passed
     lines += ["tran 0.5p 1.6n 0 1p", f"let vh = {setting.vcore / 2}", "let tclk = -1",
               "meas tran tclk when v(sclk_buf)=$&vh rise=1", "set run = $curplot", "setplot const",
               "let base = {$run}.tclk", "destroy all",
-              "if base lt 0", "  echo \"error: no clk edge\"", "  quit 1", "end"]
+              "if base lt 0", "  echo \"error: no clk edge\"", "  quit 1", "end",
+              f"let tread = base + {APERTURE_HIGH + APERTURE_READ:.4g}", "let tstop = tread + 20e-12",
+              "set tread = \"$&tread\"", "set tstop = \"$&tstop\""]
+
     lines += ["foreach i 0 1 2 3", f"  let lo{{$i}} = base - {APERTURE_CLK:.4g} + ({low:.4g})",
               f"  let hi{{$i}} = base - {APERTURE_CLK:.4g} + ({high:.4g})", "end",
-              "let step = 0", f"while step lt {APERTURE_STEPS + 2}",
+              "let first = lo0", "let last = hi0",
+              "let step = 0", f"while step lt {APERTURE_STEPS}",
               "  foreach i 0 1 2 3",
               "    let off{$i} = (lo{$i} + hi{$i})/2",
-              "    if step eq 0", "      let off{$i} = lo{$i}", "    end",
-              "    if step eq 1", "      let off{$i} = hi{$i}", "    end",
               f"    let delay = off{{$i}} + {lead:.5g}",
               f"    alter @vd{{$i}}[pulse] = [ 0 {setting.vdd} $&delay {shape} ]", "  end",
-              f"  tran 0.5p {APERTURE_STOP:.4g} 0 1p",
+              "  tran 0.5p $tstop 0 1p",
               "  foreach i 0 1 2 3", "    let level{$i} = -1",
-              f"    meas tran level{{$i}} find v(q{{$i}}) at={tread:.4g}", "  end",
+              "    meas tran level{$i} find v(q{$i}) at=$tread", "  end",
               "  set run = $curplot", "  setplot const",
               "  foreach i 0 1 2 3",
               "    let qv = {$run}.level{$i}",
               "    if qv lt -0.1", "      echo \"error: q$i not read\"", "      quit 1", "    end",
-              f"    let bit = qv gt {setting.vcore / 2}",
-              "    if step eq 0", "      let first{$i} = bit", "    end",
-              "    let earlier = first{$i}",
-              "    if step eq 1", "      if bit eq earlier",
-              "        echo \"error: sampler $i does not change over the bracket\"", "        quit 1",
-              "      end", "    end",
-              "    if step gt 1", "      if bit eq earlier", "        let lo{$i} = off{$i}",
-              "      else", "        let hi{$i} = off{$i}", "      end", "    end",
+              f"    if qv gt {setting.vcore / 2}", "      let lo{$i} = off{$i}",
+              "    else", "      let hi{$i} = off{$i}", "    end",
               "  end", "  destroy all", "  let step = step + 1", "end"]
+
+    # a sampler that never flipped ends at a bracket end
+    lines += ["foreach i 0 1 2 3", "  let a = lo{$i}", "  let b = hi{$i}",
+              "  if a eq first", "    echo \"error: sampler $i reads low over the whole bracket\"", "    quit 1", "  end",
+              "  if b eq last", "    echo \"error: sampler $i reads high over the whole bracket\"", "    quit 1", "  end",
+              "end"]
+
     # the d pin's crossing of vdd/2 at each final offset, against the clk pin
     lines += ["foreach i 0 1 2 3", f"  let delay = (lo{{$i}} + hi{{$i}})/2 + {lead:.5g}",
               f"  alter @vd{{$i}}[pulse] = [ 0 {setting.vdd} $&delay {shape} ]", "end",
-              f"tran 0.5p {APERTURE_STOP:.4g} 0 1p",
+              "tran 0.5p $tstop 0 1p",
               f"let dh = {setting.vdd / 2}",
-              "foreach i 0 1 2 3", "  let td{$i} = -1", "  meas tran td{$i} when v(d{$i})=$&dh rise=3", "end",
+              "foreach i 0 1 2 3", "  let td{$i} = -1", "  meas tran td{$i} when v(d{$i})=$&dh rise=2", "end",
               "set run = $curplot", "setplot const",
               "foreach i 0 1 2 3", "  let tdata = {$run}.td{$i}",
               "  if tdata lt 0", "    echo \"error: d$i edge not found\"", "    quit 1", "  end",
@@ -378,11 +395,11 @@ def operating_run(setting, band, vctrl, rate_hz, codes_list, folder, name):
 
 
 def sweep_codes(predicted):
-    """Code windows of the sweep: code 0, the seven codes around each buffer's prediction,
-    then the two ends."""
+    """Code windows of the sweep: code 0, the codes around each buffer's prediction, then the
+    two ends."""
     windows = [(0, 0, 0, 0)]
     windows += [tuple(code + step for code in predicted) for step in range(-NEAR, NEAR + 1)]
-    windows += [(end,) * 4 for end in ENDS]
+    windows += [(end * LEARN_MOVE // abs(end),) + (end,) * 3 for end in ENDS]
     return windows
 
 
