@@ -238,7 +238,9 @@ proc tap {kind x1 x2 yc} {
 set taps {}
 
 # trim bank: one row of unit mims for each trim node, every unit over its own switch
-set pitch 2.94
+set unit 1.48
+set du [expr {$unit - 1.145}]
+set pitch [expr {2.94 + $du}]
 # rows that switch together are neighbours: t1 and t3 rise while t2 and t4 fall
 set rowdrop {0 4.6 11.0 15.6}
 proc bank {x0 rows} {
@@ -255,24 +257,24 @@ proc bank {x0 rows} {
             set first $j
             for {set u 0} {$u < $units} {incr u} {
                 set ux [expr {$x + $j * $::pitch}]
-                rect m5 [expr {$ux + 0.3}] [expr {$yr - 2.64}] [expr {$ux + 2.645}] [expr {$yr - 0.3}]
+                rect m5 [expr {$ux + 0.3}] [expr {$yr - 2.64}] [expr {$ux + 2.645 + $::du}] [expr {$yr - 0.3}]
                 if {$u > 0} {
                     rect m5 [expr {$ux - 0.295}] [expr {$yr - 2.64}] [expr {$ux + 0.3}] [expr {$yr - 0.3}]
                 }
                 if {$bit ne ""} {
-                    lappend ::mims [list [expr {$ux + 0.9}] [expr {$yr - 2.04}] [expr {$ux + 2.045}] [expr {$yr - 0.9}]]
+                    lappend ::mims [list [expr {$ux + 0.9}] [expr {$yr - 2.04}] [expr {$ux + 0.9 + $::unit}] [expr {$yr - 0.9}]]
                     set name sw$tag$u
                     box values [um $ux] 0um [um $ux] 0um
                     magic::gencell sg13g2::sg13_lv_nmos $name w 0.3 l 0.13 nf 1 botc 0 viagate 0 viasrc 0 viadrn 0
                     lassign [bbox $name] x1 y1 x2 y2
-                    shift $name [expr {$ux + 2.145 - ($x1 + $x2) / 2.0}] [expr {$yr - 0.93 - $y2}]
+                    shift $name [expr {$ux + 2.145 + $::du - ($x1 + $x2) / 2.0}] [expr {$yr - 0.93 - $y2}]
                     set dtop [expr {$yr - 1.30}]
                     set dmid [expr {$dtop - 0.15}]
 
                     # source to the rail, drain up to the bottom plate
-                    rect m1 [expr {$ux + 1.76}] [expr {$yr - 2.9}] [expr {$ux + 2.02}] $dmid
-                    rect m1 [expr {$ux + 2.27}] [expr {$yr - 2.2}] [expr {$ux + 2.53}] $dmid
-                    set xd [expr {$ux + 2.4}]
+                    rect m1 [expr {$ux + 1.76 + $::du}] [expr {$yr - 2.9}] [expr {$ux + 2.02 + $::du}] $dmid
+                    rect m1 [expr {$ux + 2.27 + $::du}] [expr {$yr - 2.2}] [expr {$ux + 2.53 + $::du}] $dmid
+                    set xd [expr {$ux + 2.4 + $::du}]
                     pad m1 $xd [expr {$yr - 2.2}] v
                     via 1 $xd [expr {$yr - 2.2}] - v
                     via 2 $xd [expr {$yr - 2.2}] - v
@@ -285,7 +287,7 @@ proc bank {x0 rows} {
                 # gates of the group to the bit line
                 set bx [expr {$x + $first * $::pitch + ($bit eq "trim0" ? 1.1 : 0.5)}]
                 set gy [expr {$yr - 1.30 + 0.22}]
-                rect m1 [expr {$bx - 0.13}] [expr {$yr - 1.16}] [expr {$x + ($j - 1) * $::pitch + 2.36}] [expr {$yr - 1.0}]
+                rect m1 [expr {$bx - 0.13}] [expr {$yr - 1.16}] [expr {$x + ($j - 1) * $::pitch + 2.36 + $::du}] [expr {$yr - 1.0}]
                 pad m1 $bx $gy v
                 via 1 $bx $gy - v
                 cut via2 $bx $gy
@@ -298,7 +300,7 @@ proc bank {x0 rows} {
 
         # top plates along the row, out to a TopVia1 at the end
         set tx [expr {$x0 + 0.5 + $r * 1.0}]
-        rect m6 [expr {$tx - 0.73}] [expr {$yc - 0.82}] [expr {$x + 15 * $::pitch + 2.345}] [expr {$yc + 0.82}]
+        rect m6 [expr {$tx - 0.73}] [expr {$yc - 0.82}] [expr {$x + 15 * $::pitch + 2.345 + $::du}] [expr {$yc + 0.82}]
         set yv [topvia $tx $yc]
         pin $tnet $tx $yv
         incr r
@@ -344,31 +346,31 @@ set x [mos m10 nmos 2.25 0.13 1 n $x 1 p2 p1 vss]
 set x [mos m9 pmos 4.5 0.13 1 p $x 1 p2 p1 vdd]
 set x [mos m8 nmos 2.25 0.13 1 n $x 1 n2 n1 vss]
 set x [mos m7 pmos 4.5 0.13 1 p $x 1 n2 n1 vdd]
-set x [mos m14 nmos 3 0.13 1 n $x 1 p3 p2 vss]
-set x [mos m13 pmos 6.45 0.13 1 p $x 1 p3 p2 vdd]
-set x [mos m12 nmos 3 0.13 1 n $x 1 n3 n2 vss]
-set x [mos m11 pmos 6.45 0.13 1 p $x 1 n3 n2 vdd]
+set x [mos m14 nmos 3.9 0.13 1 n $x 1 p3 p2 vss]
+set x [mos m13 pmos 8.4 0.13 1 p $x 1 p3 p2 vdd]
+set x [mos m12 nmos 3.9 0.13 1 n $x 1 n3 n2 vss]
+set x [mos m11 pmos 8.4 0.13 1 p $x 1 n3 n2 vdd]
 set x [mos m22 nmos 0.3 0.13 1 n $x 1 p3 n3 vss]
 set x [mos m21 pmos 0.6 0.13 1 p $x 1 p3 n3 vdd]
 set x [mos m24 nmos 0.3 0.13 1 n $x 1 n3 p3 vss]
 set x [mos m23 pmos 0.6 0.13 1 p $x 1 n3 p3 vdd]
-set x [mos m39 nmos 2.7 0.13 1 n $x 1 b2 p3 vss]
-set x [mos m38 pmos 5.5 0.13 1 p $x 1 b2 p3 vdd]
-set x [mos m26 nmos 2.7 0.13 1 n $x 1 b1 n3 vss]
-set x [mos m25 pmos 5.5 0.13 1 p $x 1 b1 n3 vdd]
+set x [mos m39 nmos 4.05 0.13 1 n $x 1 b2 p3 vss]
+set x [mos m38 pmos 8.25 0.13 1 p $x 1 b2 p3 vdd]
+set x [mos m26 nmos 4.05 0.13 1 n $x 1 b1 n3 vss]
+set x [mos m25 pmos 8.25 0.13 1 p $x 1 b1 n3 vdd]
 
 # trim stages
-set x [mos m31 nmos 7 0.13 1 n $x 1 d1 b1 vss]
-set x [mos m30 pmos 16 0.13 1 p $x 1 d1 b1 vdd]
+set x [mos m31 nmos 8.75 0.13 1 n $x 1 d1 b1 vss]
+set x [mos m30 pmos 20 0.13 1 p $x 1 d1 b1 vdd]
 set x [res r10 2 1.35 $x 1 d1 t1]
-set x [mos m33 nmos 7 0.13 1 n $x 1 d2 t1 vss]
-set x [mos m32 pmos 16 0.13 1 p $x 1 d2 t1 vdd]
+set x [mos m33 nmos 8.75 0.13 1 n $x 1 d2 t1 vss]
+set x [mos m32 pmos 20 0.13 1 p $x 1 d2 t1 vdd]
 set x [res r11 2 1.35 $x 1 d2 t2]
-set x [mos m35 nmos 7 0.13 1 n $x 1 d3 t2 vss]
-set x [mos m34 pmos 16 0.13 1 p $x 1 d3 t2 vdd]
+set x [mos m35 nmos 8.75 0.13 1 n $x 1 d3 t2 vss]
+set x [mos m34 pmos 20 0.13 1 p $x 1 d3 t2 vdd]
 set x [res r12 2 1.35 $x 1 d3 t3]
-set x [mos m37 nmos 7 0.13 1 n $x 1 d4 t3 vss]
-set x [mos m36 pmos 16 0.13 1 p $x 1 d4 t3 vdd]
+set x [mos m37 nmos 8.75 0.13 1 n $x 1 d4 t3 vss]
+set x [mos m36 pmos 20 0.13 1 p $x 1 d4 t3 vdd]
 set x [res r13 2 0.6 $x 1 d4 t4]
 set x [mos m20 nmos 5.8 0.13 2 n $x 1 pd t4 vss]
 set x [mos m19 pmos 14 0.13 2 p $x 1 pd t4 vdd]
