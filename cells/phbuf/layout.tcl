@@ -394,15 +394,18 @@ set x [mos m6 pmos 0.6 0.13 1 p $x 1 trim5_n trim5 vcore]
 set xw2 [expr {$x - 0.4}]
 set xend [expr {$x + 0.6}]
 
-# wells and ties: vss strip under the channel, vdd and vcore strips over it
+# wells and ties: vss strip under the channel, vdd and vcore strips over it, and a second vdd
+# strip over the tall pmos for the latch-up rule
 set ystrip -1.6
 set ynstrip [expr {$pbottom - 1.2}]
 tap ptap -0.6 $xend $ystrip
 tap ntap [expr {$xwell + 0.5}] [expr {$xmain - 0.5}] $ynstrip
 tap ntap [expr {$xw1 - 0.2}] [expr {$xw2 + 0.2}] $ynstrip
-rect nwell [expr {$xwell - 0.5}] [expr {$ynstrip - 0.9}] $xmain [expr {$ptop + 0.5}]
+set ytopstrip [expr {$ptop + 1.0}]
+tap ntap [expr {$xwell + 0.5}] [expr {$xmain - 0.5}] $ytopstrip
+rect nwell [expr {$xwell - 0.5}] [expr {$ynstrip - 0.9}] $xmain [expr {$ytopstrip + 0.9}]
 rect nwell [expr {$xw1 - 0.6}] [expr {$ynstrip - 0.9}] [expr {$xw2 + 0.6}] [expr {$pbottom + 2.5}]
-foreach {net xt yt} [list vss 0.4 $ystrip vdd [expr {$xwell + 0.9}] $ynstrip vcore [expr {$xw2 - 0.1}] $ynstrip] {
+foreach {net xt yt} [list vss 0.4 $ystrip vdd [expr {$xwell + 0.9}] $ynstrip vdd [expr {$xwell + 0.9}] $ytopstrip vcore [expr {$xw2 - 0.1}] $ynstrip] {
     via 1 $xt $yt - v
     via 2 $xt $yt - v
     cut via3 $xt $yt
