@@ -1,10 +1,12 @@
 sampler aperture spread of four samplers on one sclkdrv, rising phase edges, one mismatch sample
 
-* the header must carry the kit's mismatch sections and a seed; with nominal models the four
+* the models must carry the kit's mismatch sections and a seed; with nominal models the four
 * apertures are equal and the bench fails
-.include header.spice
-.include ../../../cells/sampler.spice
-.include ../../../cells/sclkdrv.spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
+.include build/cells/sampler.spice
+.include build/cells/sclkdrv.spice
 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
 
@@ -39,8 +41,8 @@ cp1 clk1 0 5f
 cp2 clk2 0 5f
 cp3 clk3 0 5f
 
-* phase pins at the rate of the row, 200 ohm and 25 ps edges, rising edge at the sclk source plus off
-.param rate_ghz = 3.2
+* phase pins at rate_ghz, 200 ohm and 25 ps edges, rising edge at the sclk source plus off; rate_ghz
+* has no default here because a later .param would override the row's value
 .param tphase = {1e-9/rate_ghz}
 vd0 d0_src 0 pulse(0 {vdd} {tfirst+off0-2*tphase} {tedge} {tedge} {tphase/2-tedge} {tphase})
 vd1 d1_src 0 pulse(0 {vdd} {tfirst+off1-2*tphase} {tedge} {tedge} {tphase/2-tedge} {tphase})
