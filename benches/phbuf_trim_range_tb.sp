@@ -1,4 +1,6 @@
 phbuf trim range and largest step at 3.2 GHz, driven at the ring's levels and loaded by its sampler
+.include ../build/cells/sampler.spice
+.include ../build/cells/sclkdrv.spice
 
 .param freq=3.2e9
 .param window={6/freq}
