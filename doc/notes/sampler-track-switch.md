@@ -16,3 +16,5 @@ The cell was run once in benches/sampler_tb.sp at tt on the schematic (2158 CPU 
 Every wrong word was a late reading by 5 to 8 ps. One of them (3.2 GHz, sample 22, d1 rising 2 ps after the clk edge at the source) was rebuilt with the phases shifted so that the same timing fell on the first and then on the third clk edge of a run. The first edge read the expected word and the third read the wrong one, with the word run's coarse step and with a step of 1 ps alike, so the error is physical and not numerical. The PMOS switch cannot pull hd below about its own threshold while d is low, so hd enters each sampling edge from a level that depends on the previous cycles and not from 0 V as on the first edge of a run. A rising d that outruns the rising clk also keeps the switch conducting after the nominal instant. The aperture runs use the first edge only and therefore do not describe the steady state. The threshold node moved by only 6 mV between the first and the third edge (about 0.1 ps), which rules it out.
 
 The cell was withdrawn and the windowed amplifier restored. A track switch needs an NMOS half (a transmission gate on clk and its complement) so that hd follows d to ground every cycle, and the larger input load has to be agreed with the phase buffer.
+
+The track switch was later restored with the NMOS half on the local inverted clock, a six-stage sclkdrv and the sense amplifier started about 100 ps after the clk pin, when both held levels have settled (see Sampler aperture mismatch). Its word runs are recorded in Phase sampler and sampling-clock driver.
