@@ -13,6 +13,8 @@ from model import params, plant
 LOCK_LIMIT_US = 15.0
 SPACING_LIMIT_S = 2e-12
 TRIM_LIMIT_US = 40000.0
+# 128 decisions of 65,536 samples at 97 MHz and their checks
+LONG_TRIM_LIMIT_US = 120000.0
 PS = 1e-12
 SETTLED_S = 50 * PS
 
@@ -409,7 +411,7 @@ async def phases_trim(dut):
         if lock_us is None:
             bench.fixed = True
         else:
-            status, codes = await finish_trim(bench)
+            status, codes = await finish_trim(bench, LONG_TRIM_LIMIT_US)
             record.update(trim_figures(bench, status, codes))
             record["pass"] = True
     except Exception as error:

@@ -6,10 +6,10 @@ DECISION_UPDATES = 4
 CHECK_UPDATES = 16
 END = 31
 STEP_MOVE = 16
-DECISION_LIMIT = 64
+DECISION_LIMIT = 128
 
-# least and largest step in counts of one decision: 15 ps over 31 codes, and 1 ps
-STEP_BOUNDS = {24: (76, 157), 28: (89, 183), 32: (102, 210)}
+# least and largest step in counts of one decision: 15 ps over 31 codes, and 2 ps
+STEP_BOUNDS = {24: (76, 315), 28: (89, 367), 32: (102, 419)}
 
 
 def _codes(codes):

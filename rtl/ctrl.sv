@@ -74,7 +74,7 @@ module ctrl (
     localparam logic [17:0] SCLK_WINDOW    = 18'h20000;
     localparam logic [17:0] SCLK_FLOOR     = 18'h10000;
     localparam logic [19:0] DECISION_LIMIT = 20'hFFFFF;
-    localparam logic [6:0]  TRIM_LIMIT     = 7'd64;
+    localparam logic [7:0]  TRIM_LIMIT     = 8'd128;
     localparam logic [1:0]  DISCARD_LIMIT  = 2'd3;
     localparam logic signed [5:0] CODE_MAX = 6'sd31;
     localparam logic signed [5:0] CODE_MIN = -6'sd31;
@@ -160,7 +160,7 @@ module ctrl (
     logic [19:0] ref_cycles;
     logic [19:0] wait_cycles;
     logic [1:0]  discards;
-    logic [6:0]  trim_decisions;
+    logic [7:0]  trim_decisions;
     logic        outward_last;
     logic signed [21:0] step_base;
     logic        evaluate;
@@ -189,16 +189,16 @@ module ctrl (
         endcase
     end
 
-    // step bounds in counts a decision (65,536 samples) at the rate:
-    // 1 ps at most, and at least 15 ps over 31 codes (0.484 ps)
+    // step bounds in counts a decision (65,536 samples) at the rate: 2 ps at most, above
+    // the largest step of the drawn buffer at slow, and at least 15 ps over 31 codes (0.484 ps)
     logic [9:0] step_low;
     logic [9:0] step_high;
 
     always_comb begin
         case (rate)
-            6'd28:   begin step_low = 10'd89;  step_high = 10'd183; end
-            6'd32:   begin step_low = 10'd102; step_high = 10'd210; end
-            default: begin step_low = 10'd76;  step_high = 10'd157; end
+            6'd28:   begin step_low = 10'd89;  step_high = 10'd367; end
+            6'd32:   begin step_low = 10'd102; step_high = 10'd419; end
+            default: begin step_low = 10'd76;  step_high = 10'd315; end
         endcase
     end
 

@@ -43,15 +43,15 @@ The trim starts once the loop is locked and trim_en is set. Its steps are listed
 3. Trim decisions follow. Each decision moves every phase whose edge is more than half a step from the mean edge by one code toward it, and then takes the common code out of all four, limited so that no code leaves -31 to +31.
 4. When a decision moves nothing, a check decision of 16 updates is taken. If it moves nothing either, trim_done is set. Otherwise its moves are applied and decisions go on.
 
-A decision is four updates of 16,384 samples (65,536 samples), and the check decision is 16 updates. The spacing from phase i to phase i+1 is read from the count of words with phase i high and phase i+1 low. The reference cycles are counted during every decision. A decision whose count lies in or next to a biased zone is discarded and taken again, and three discarded decisions in a row end the trim with sclk_ratio. The trim fails with cause range when a code at -31 or +31 points outward in two decisions in a row, and with cause timeout after 64 trim decisions or a decision that does not finish within 2^20 reference cycles.
+A decision is four updates of 16,384 samples (65,536 samples), and the check decision is 16 updates. The spacing from phase i to phase i+1 is read from the count of words with phase i high and phase i+1 low. The reference cycles are counted during every decision. A decision whose count lies in or next to a biased zone is discarded and taken again, and three discarded decisions in a row end the trim with sclk_ratio. The trim fails with cause range when a code at -31 or +31 points outward in two decisions in a row, and with cause timeout after 128 trim decisions or a decision that does not finish within 2^20 reference cycles.
 
 | Rate | Lower step bound (counts) | Upper step bound (counts) |
 |---|---|---|
-| 24 | 76 | 157 |
-| 28 | 89 | 183 |
-| 32 | 102 | 210 |
+| 24 | 76 | 315 |
+| 28 | 89 | 367 |
+| 32 | 102 | 419 |
 
-The bounds are the phase buffer limits in counts of one decision at the rate: the upper bound is a step of 1 ps (the most allowed at slow), and the lower bound is 15 ps over 31 codes, 0.484 ps (the least that gives the range at fast).
+The bounds are the phase buffer limits in counts of one decision at the rate. The upper bound is a step of 2 ps, above the largest step that the drawn buffer shows at slow (about 1.3 ps at 2.4 GHz), because a step held below the real one shrinks the dead band under the counting noise and the codes dither until the trim times out (the note on the model trim timeout). The lower bound is 15 ps over 31 codes, 0.484 ps, the least that gives the range at fast.
 
 ## Biased sclk zones
 
