@@ -115,10 +115,13 @@ KLayout deck, LVS matched, the fault caught), 483 CPU s in all, 4 min 36 s of wa
 
 The four spacings run long, short, long, short (tt: 79.29, 78.95, 79.27, 79.08 ps): ip to qp and in to qn
 are about 0.3 ps longer than qp to in and qn to ip. The schematic ring in the same bench gave 0.094 ps at tt
-(a by-hand run, 1.6 ps steps). The remaining 0.1 ps is the I/Q spread of the drawing (1.2 fF) and the
-dummy against the divider.
+(a by-hand run, 1.6 ps steps). What adds the other 0.1 ps on the drawn ring (the I/Q spread of 1.2 fF in the
+drawing, the layout's slower edges) was not separated.
 
 ## Not done
+
+- band_temperature_drift at fast misses on the drawn ring (+143 mV); the cause is the tail nodes' wiring
+  capacitance (ring-layout-drift.md), and the layout was not redrawn for it.
 
 - No resistance extraction (the configuration keeps "c"), no mismatch, no phase noise of the drawn ring.
 - The top-level routes from the ring's ports to v2i, the dividers and the phase buffers are not drawn; the
