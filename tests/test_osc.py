@@ -130,6 +130,9 @@ def test_timing_scales_a_fast_corner_and_keeps_the_slow_one():
     assert steps[7] == pytest.approx(1 / (osc.STEPS_PER_CYCLE * 2 * osc.SLOW_TOP))
     assert steps[3] == pytest.approx(steps[7] * osc.BAND_RATIO ** 4)
     assert list(steps) == sorted(steps, reverse=True)
+    # a ring slower than the slow corner's top gets longer holds, with the margin
+    slower, _ = osc.timing(osc.SLOW_TOP / 1.1, 7)
+    assert slower == pytest.approx(osc.MARGIN * 1.1)
     # the same speed seen in a lower band gives the same timing
     lower_band = osc.timing(2 * osc.SLOW_TOP / osc.BAND_RATIO ** 3, 4)
     assert lower_band[0] == pytest.approx(scale)

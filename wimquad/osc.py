@@ -217,7 +217,9 @@ def timing(top, band):
     if not (math.isfinite(top) and top > 0):
         raise measure.MeasureError("the first run gave no frequency to scale the others by")
     expected = SLOW_TOP * BAND_RATIO ** (band - 7)
-    scale = min(1.0, MARGIN * expected / top)
+    # a ring slower than the holds were sized for, such as the extracted ring at slow, has its
+    # holds stretched by its own speed; a faster one has them cut down to the margin
+    scale = MARGIN * expected / top if top < expected else min(1.0, MARGIN * expected / top)
     highest = top * BAND_RATIO ** (7 - band)
     steps = tuple(min(LONGEST_STEP, 1.0 / (STEPS_PER_CYCLE * highest * BAND_RATIO ** (high - 7)))
                   for high in BANDS)
