@@ -240,7 +240,8 @@ def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1
     total = spice.Run(log="", cpu_seconds=0.0, timepoints=0, wall_seconds=0.0)
     scale, steps = 1.0, None
     for name, temperature, points in runs:
-        windows = schedule(points, scale if name.endswith(("_upper", "_lower")) else min(1.0, SLOWER * scale))
+        slower = SLOWER * scale if scale > 1.0 else min(1.0, SLOWER * scale)
+        windows = schedule(points, scale if name.endswith(("_upper", "_lower")) else slower)
         step = FIRST_STEP if steps is None else steps[max(band for band, _ in points)]
         folder = Path(setting.folder) / name
         result = spice.run(deck(setting, windows, temperature, step * step_scale), folder, "osc")
