@@ -57,12 +57,29 @@ def test_predicted_codes_sign_and_apertures():
         phases.predicted_codes([0, 0, 0], [0, 0, 0, 0])
 
 
-def test_sweep_codes_cover_prediction_and_ends():
-    windows = phases.sweep_codes([5, -2, 0, 3])
-    assert windows[0] == (0, 0, 0, 0)
-    assert (3, -4, -2, 1) in windows and (7, 0, 2, 5) in windows
-    assert len(windows) == 1 + 2 * phases.NEAR + 1 + 2
-    assert windows[-2:] == [(-16, -31, -31, -31), (16, 31, 31, 31)]
+def test_sweep_codes_hold_a_reference_and_cover_the_ends():
+    plan = phases.sweep_codes([5, -2, 0, 3])
+    assert plan[0] == ((0, 0, 0, 0), None)
+    assert ((0, -3, -1, 2), 0) in plan and ((0, -1, 1, 4), 0) in plan
+    assert ((4, 0, 0, 3), 1) in plan and ((6, 0, 0, 3), 1) in plan
+    assert all(codes[reference] == 0 for codes, reference in plan if reference is not None)
+    assert plan[-2:] == [((-16, -31, -31, -31), None), ((16, 31, 31, 31), None)]
+
+
+def test_drift_corrected_removes_the_common_drift():
+    raw = [[100, 90, 95, 92],
+           [101, 93, 96, 93],
+           [102.5, 90, 95, 92]]
+    corrected = phases.drift_corrected(np.array(raw) * PS, [None, 0, 1])
+    assert np.allclose(corrected[1], np.array([100, 92, 95, 92]) * PS)
+    assert np.allclose(corrected[2], np.array([102.5, 90, 95, 92]) * PS)
+    # a window with no reference takes the last drift, here that of the second window
+    again = phases.drift_corrected(np.array(raw[:2] + [[103, 95, 99, 96]]) * PS, [None, 0, None])
+    assert np.allclose(again[2], np.array([102, 94, 98, 95]) * PS)
+    with pytest.raises(MeasureError):
+        phases.drift_corrected(np.array(raw) * PS, [0, 0, 1])
+    with pytest.raises(MeasureError):
+        phases.drift_corrected(np.array(raw) * PS, [None, 0])
 
 
 def test_spacing_errors_known_answer():

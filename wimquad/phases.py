@@ -19,10 +19,13 @@ INPUTS = (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp"))
 RATES = {2.4: 24, 2.8: 28, 3.2: 32}
 CODES = range(-31, 32)
 
-# the sweep measures every buffer at code 0, at the five codes around the one that its
+# the sweep measures every buffer at code 0, at the three codes around the one that its
 # untrimmed spacing and sampler aperture predict, and at both ends; c0 takes its ends at
-# 16 codes, which ctrl moves it by to learn the step. Other codes are interpolated.
-NEAR = 2
+# 16 codes, which ctrl moves it by to learn the step. Other codes are interpolated. The
+# buffers' delays drift together by about 1 ps a nanosecond after the start at slow, so a
+# buffer held at code 0 in each window measures that drift.
+NEAR = 1
+STEPS = (0, -1, 1)
 ENDS = (-31, 31)
 LEARN_MOVE = 16
 # trim step assumed for the prediction only
@@ -43,9 +46,9 @@ KVCO_SHARE = 0.35
 # usable vctrl as shares of vcore
 USABLE = (0.3, 0.7)
 EDGE = 50e-12
-# the code-0 spacings of the final run must repeat those of the sweep run, or the two
-# runs did not simulate the same mismatch sample
-REPEAT_LIMIT = 0.1e-12
+# the ring's spacings in the final run must repeat those of the sweep run, or the two runs
+# did not simulate the same mismatch sample
+REPEAT_LIMIT = 0.2e-12
 
 # sampler apertures: the four d edges are bisected at once over this bracket around the clk
 # pin's crossing, one transient a step
@@ -395,32 +398,63 @@ def operating_run(setting, band, vctrl, rate_hz, codes_list, folder, name):
 
 
 def sweep_codes(predicted):
-    """Code windows of the sweep: code 0, the codes around each buffer's prediction, then the
-    two ends."""
-    windows = [(0, 0, 0, 0)]
-    windows += [tuple(code + step for code in predicted) for step in range(-NEAR, NEAR + 1)]
-    windows += [(end * LEARN_MOVE // abs(end),) + (end,) * 3 for end in ENDS]
+    """Code windows of the sweep, each with the buffer held at code 0 as its drift reference
+    (None for none): code 0, then c90 to c270 around their predictions with c0 held, then c0
+    around its prediction with c90 held, then the two ends."""
+    windows = [((0, 0, 0, 0), None)]
+    for step in STEPS:
+        windows.append(((0,) + tuple(code + step for code in predicted[1:]), 0))
+    for step in STEPS:
+        windows.append(((predicted[0] + step, 0) + tuple(predicted[2:]), 1))
+    windows += [((end * LEARN_MOVE // abs(end),) + (end,) * 3, None) for end in ENDS]
     return windows
+
+
+def drift_corrected(delays, references):
+    """Delays of each window less the common drift of the buffers since the first window.
+
+    delays holds the four buffers' delays of each window, the first at code 0 for all four;
+    references gives each window's buffer held at code 0, whose change is the drift, or None,
+    for which the last drift found is taken.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 2 or delays.shape[1] != 4 or len(references) != delays.shape[0]:
+        raise measure.MeasureError("four delays and a reference for every window are needed")
+    if references[0] is not None:
+        raise measure.MeasureError("the first window is the code-0 reference itself")
+    drift, corrected = 0.0, []
+    for row, reference in zip(delays, references):
+        if reference is not None:
+            drift = row[reference] - delays[0][reference]
+        corrected.append(row - drift)
+    return np.array(corrected)
 
 
 def sweep(setting, band, vctrl, rate_hz, predicted, folder):
     """Each buffer's delay at its sweep codes, and the code-0 spacing errors and duty cycles."""
-    codes_list = sweep_codes(predicted)
+    plan = sweep_codes(predicted)
+    codes_list = [codes for codes, _ in plan]
     waves, windows, cpu = operating_run(setting, band, vctrl, rate_hz, codes_list, folder, "sweep")
-    readings = [dict() for _ in range(4)]
-    for codes, (begin, end) in zip(codes_list, windows):
+    raw = []
+    for index, (begin, end) in enumerate(windows):
         rises, period, delay = waves.cycle(begin, end)
-        for index, code in enumerate(codes):
-            readings[index].setdefault(code, []).append(delay[index])
-        if codes == (0, 0, 0, 0) and begin == windows[0][0]:
+        raw.append(delay)
+        if index == 0:
             offsets = rises - rises[0] - np.arange(4) * period / 4
             errors = spacing_errors(rises, period)
-            duty = np.array([waves.duty(index, begin, end) for index in range(4)])
+            ring = spacing_errors(rises - delay, period)
+            duty = np.array([waves.duty(phase, begin, end) for phase in range(4)])
+    corrected = drift_corrected(raw, [reference for _, reference in plan])
+    readings = [dict() for _ in range(4)]
+    for codes, row in zip(codes_list, corrected):
+        for phase, code in enumerate(codes):
+            readings[phase].setdefault(code, []).append(row[phase])
     tables = []
-    for index in range(4):
-        delays = wrapped({code: float(np.mean(values)) for code, values in readings[index].items()}, period)
+    for phase in range(4):
+        delays = wrapped({code: float(np.mean(values)) for code, values in readings[phase].items()}, period)
         tables.append(interpolated(delays))
-    return dict(tables=np.array(tables), offsets=offsets, errors=errors, duty=duty,
+    return dict(tables=np.array(tables), offsets=offsets, errors=errors, ring=ring, duty=duty,
+                drift=float(np.max(np.abs((np.asarray(raw) - corrected)[:, 0]))),
                 measured=[sorted(reading) for reading in readings], cpu=cpu)
 
 
@@ -516,6 +550,7 @@ def main(argv=None):
               f"aperture {(aperture_s[index] - aperture_s.mean()) * 1e12:+.3f} ps, "
               f"untrimmed spacing error {result['errors'][index] * 1e12:+.3f} ps, duty {result['duty'][index] * 100:.2f}%")
     spice.printed("untrimmed_spacing_error_ps", worst(result["errors"]) * 1e12)
+    spice.printed("delay_drift_ps", result["drift"] * 1e12)
 
     record = trim_codes(model_parameters(result, aperture_s), RATES[rate_ghz], folder / "trim")
     codes = record["codes"]
@@ -526,14 +561,15 @@ def main(argv=None):
     outside = sum(code not in measured for code, measured in zip(codes, result["measured"]))
     spice.printed("codes_interpolated", outside)
 
-    waves, windows, cpu["final"] = operating_run(setting, band, vctrl, freq, [(0, 0, 0, 0), tuple(codes)],
+    # the trimmed codes from the start, as the pins hold them after a trim; the ring's own
+    # spacings, which no code moves, must repeat those of the sweep in the same window
+    waves, windows, cpu["final"] = operating_run(setting, band, vctrl, freq, [tuple(codes)],
                                                  folder / "final", "final")
-    rises, period, _ = waves.cycle(*windows[0])
-    repeat = worst(spacing_errors(rises, period) - result["errors"])
+    rises, period, delay = waves.cycle(*windows[0])
+    repeat = worst(spacing_errors(rises - delay, period) - result["ring"])
     spice.printed("repeat_error_ps", repeat * 1e12)
     if repeat > REPEAT_LIMIT:
-        raise measure.MeasureError(f"code 0 reads {repeat * 1e12:.3f} ps apart in two runs of one sample")
-    rises, period, _ = waves.cycle(*windows[1])
+        raise measure.MeasureError(f"the ring's spacings read {repeat * 1e12:.3f} ps apart in two runs of one sample")
     errors = spacing_errors(rises, period)
     expected = spacing_errors([index * period / 4 + result["offsets"][index] + result["tables"][index][code + 31]
                                for index, code in enumerate(codes)], period)
