@@ -8,4 +8,4 @@ Three causes were found in the extraction:
 - The mirrored floorplan put n3 and p3 at opposite ends of the core, so each crossed the other path to reach the pair. The two paths are now placed side by side, stage by stage, with every device next to its twin and drawn the same way, and the pair sits between the second stages and the buffers.
 - The far end of each 38 µm feedback rppd was 40 µm of metal4 away from the channel. The rppd (R1, R4 and R5) are now folded in two, with the bend joined on metal2 at the far end and both terminals at the channel.
 
-The drawn inverter inputs still carry about 11 to 12 fF and the second stage outputs about 22 fF, so the first two stages were made 1.5 times wider (M7 to M10 4.5/2.25 µm, M11 to M14 6.45/3 µm) and the coupling mims 30% larger (26 µm by 1.14 µm), keeping every P/N ratio. In a static run with 9, 12 and 18 fF added to the schematic's n1, n2 and n3 (and their twins), the original sizes left n3 between 0.74 and 1.30 V, while the wider stages and larger mim swung it from 0.21 to 1.24 V.
+The drawn inverter inputs still carry about 11 to 12 fF and the second stage outputs about 22 fF. In a static run with 9, 12 and 18 fF added to the schematic's n1, n2 and n3 (and their twins), the original sizes left n3 between 0.74 and 1.30 V, while first and second stages 1.5 times wider and a mim 30% larger swung it from 0.21 to 1.24 V. On the extracted buffer at slow and code +31 that was still not enough for the trim nodes (t4 peaked at 0.97 V), and the second stages and the buffers had to be widened again. The final sizes keep every P/N ratio and are listed in the note on the phase buffer layout.

@@ -77,7 +77,7 @@ The same bench on the schematic of the same commit (`signoff sim signoff/phbuf.t
 | Power, both supplies (mW) | 7.89 | 6.60 | 9.52 |
 | Input capacitance, inp / inn (fF) | 17.6 / 17.4 | 15.7 / 15.6 | 19.6 / 19.2 |
 
-Extraction makes the buffer 82 ps (tt), 113 ps (slow) and 62 ps (fast) slower at code 0, taking the readings modulo one period. It shrinks the range by 10 to 28%, mostly because a switched-off unit now keeps its bottom-plate wiring in series, and for the same reason the slow step falls from 1.375 to 1.095 ps. The duty cycle stays within 0.4 points of 50% at code 0. Power rises by 1.5 mW at tt and 3.2 GHz, which is the wiring's CV². The input capacitance that the ring sees falls by about 1 fF, because the wiring on xn and xp lowers the Miller gain of the pair.
+Extraction makes the buffer 82 ps (tt), 113 ps (slow) and 62 ps (fast) slower at code 0, taking the readings modulo one period. It shrinks the range by 10 to 28%, partly because a switched-off unit now keeps its bottom-plate wiring in series with it, and for the same reason the slow step falls from 1.375 to 1.095 ps. The duty cycle stays within 0.4 points of 50% at code 0. Power rises by 1.5 mW at tt and 3.2 GHz, mostly the charging of the wiring. The input capacitance that the ring sees falls by about 1 fF, most likely because the wiring on xn and xp lowers the Miller gain of the pair.
 
 A run of the bench takes about 9.4 CPU minutes a corner on the extracted buffer (565 s at tt) and about 4 on the schematic (256 s at tt). The sign-off run took 9.5 minutes of wall time with the three corners at once.
 
