@@ -326,22 +326,39 @@ proc r_banks {} {
 
 # tails: M1 (taila, itune) 64 fingers and M2 (latcha, ilatch) 28 fingers of w 2 l 0.5;
 # even stripes vss, odd stripes the tail
+# The tail is the pairs' common emitter, and every fF of wiring on it raises the ring's band-4
+# drift over temperature (about 4 mV a fF at fast). The stripes are therefore contacted over the
+# middle 30% only. The tail's vias there meet one Metal3 bar, and the vss stripes reach down on
+# Metal1 to a Metal1 and Metal2 bar above the gate contacts, so no vss metal runs beside the tail's.
 set TAILX 3.0
 proc r_tails {y} {
     global TAILX AXIS
     foreach {tail gate nf x} [list taila itune 64 $TAILX latcha ilatch 28 [expr {$TAILX + 64 * 0.88 + 3.5}]] {
         set width [expr {$nf * 0.88 + 0.3}]
-        r_dev sg13_lv_nmos $x $y $width w 2 l 0.5 nf $nf topc 0
+        r_dev sg13_lv_nmos $x $y $width w 2 l 0.5 nf $nf topc 0 diffcov 30 viasrc 0 viadrn 0
         for {set j 0} {$j <= $nf} {incr j} {
-            set n [expr {$j % 2 ? $tail : "vss"}]
-            r_hook $n [expr {$x + 0.15 + 0.88 * $j}] [expr {$y + 2.2}] tu
+            set sx [expr {$x + 0.15 + 0.88 * $j}]
+            if {$j % 2} {
+                r_rect via1 [expr {$sx - 0.1}] [expr {$y + 1.27}] [expr {$sx + 0.1}] [expr {$y + 1.47}]
+                r_rect metal2 [expr {$sx - 0.16}] [expr {$y + 1.13}] [expr {$sx + 0.16}] [expr {$y + 1.61}]
+                r_rect via2 [expr {$sx - 0.1}] [expr {$y + 1.27}] [expr {$sx + 0.1}] [expr {$y + 1.47}]
+            } else {
+                r_rect metal1 [expr {$sx - 0.15}] [expr {$y + 0.525}] [expr {$sx + 0.15}] [expr {$y + 1.2}]
+                r_rect via1 [expr {$sx - 0.1}] [expr {$y + 0.5875}] [expr {$sx + 0.1}] [expr {$y + 0.7875}]
+            }
         }
+        r_rect metal3 [expr {$x + 0.88}] [expr {$y + 1.22}] [expr {$x + 0.88 * $nf - 0.58}] [expr {$y + 1.52}]
         for {set k 0} {$k < $nf} {incr k} {
             r_hook $gate [expr {$x + 0.59 + 0.88 * $k}] [expr {$y + 0.15}] td
         }
-        foreach tx [list [expr {$x - 1.6}] [expr {$x + $width + 0.4}]] {
+        set taps [list [expr {$x - 1.6}] [expr {$x + $width + 0.4}]]
+        foreach tx $taps {
             r_ptap $tx [expr {$y + 0.37}] [expr {$tx + 1.2}] [expr {$y + 2.37}]
             r_hook vss [expr {$tx + 0.6}] [expr {$y + 1.37}] tu m1
+        }
+        foreach layer {metal1 metal2} {
+            r_rect $layer [expr {[lindex $taps 0] + 0.45}] [expr {$y + 0.525}] \
+                [expr {[lindex $taps 1] + 0.75}] [expr {$y + 0.85}]
         }
     }
 }
@@ -400,11 +417,11 @@ proc r_plan {} {
     set y [r_chan td $y {itune ilatch}]
     set ::TAILY [expr {$y + 0.4}]
     set y [expr {$::TAILY + 2.74 + 0.6}]
-    set y [r_chan tu $y {vss taila|tailb latcha|latchb}]
-    set y [r_chan nb1 [expr {$y + 0.4}] {taila|tailb _ vss _ ip _ in _ qp _ qn}]
+    set y [r_chan tu $y {taila|tailb _ latcha|latchb _ vss}]
+    set y [r_chan nb1 [expr {$y + 0.4}] {vss _ ip _ in _ qp _ qn _ taila|tailb}]
     set ::NPNY1 [expr {$y + 3.6}]
     set y [r_chan na1 [expr {$::NPNY1 + 4.2}] {in|qn _ ip|qp}]
-    set y [r_chan nb2 [expr {$y + 0.4}] {vss latcha|latchb ip|qp _ in|qn}]
+    set y [r_chan nb2 [expr {$y + 0.4}] {vss _ ip|qp _ in|qn _ latcha|latchb}]
     set ::NPNY2 [expr {$y + 3.6}]
     set y [r_chan na2 [expr {$::NPNY2 + 4.2}] {in|qn _ ip|qp}]
     set ::LOADY [expr {$y + 0.6}]
@@ -429,8 +446,10 @@ foreach side {0 1} {
     set MIRROR $side
     r_bridge in [expr {$bx + 0.0}] {co0 nb1 na1 nb2 na2}
     r_bridge ip [expr {$bx + 5.0}] {co1 nb1 na1 nb2 na2}
-    r_bridge taila [expr {$NPNX - 6.0}] {tu nb1}
-    r_bridge latcha [expr {$NPNX + 5.0}] {tu nb2}
+    foreach {tail tx up} [list taila [expr {$NPNX - 6.0}] nb1 latcha [expr {$NPNX + 5.0}] nb2] {
+        r_rect metal3 [expr {$tx - 0.15}] [expr {$TAILY + 1.3}] [expr {$tx + 0.15}] [r_tracky tu [r_net $tail]]
+        r_bridge $tail $tx [list tu $up]
+    }
 }
 set MIRROR 0
 # en lines, bands, vss and vcore at the left edge
