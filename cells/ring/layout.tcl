@@ -132,8 +132,8 @@ proc r_hook {n x y chan {layer m2}} {
     r_via via2 metal2 metal3 $x $ty
     r_reach $chan $n [r_mx $x]
 }
-# bridge NET X CHANS: a Metal4 line joining the net's tracks in several channels
-proc r_bridge {n x chans} {
+# bridge NET X CHANS ?metal5?: a Metal4 (or Metal5) line joining the net's tracks in several channels
+proc r_bridge {n x chans {layer metal4}} {
     set n [r_net $n]
     set ys {}
     foreach c $chans {
@@ -141,9 +141,13 @@ proc r_bridge {n x chans} {
         lappend ys $ty
         r_rect via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
         r_rect metal3 [expr {$x - 0.15}] [expr {$ty - 0.2}] [expr {$x + 0.15}] [expr {$ty + 0.2}]
+        if {$layer eq "metal5"} {
+            r_via via4 metal4 metal5 $x $ty
+            r_rect metal4 [expr {$x - 0.15}] [expr {$ty - 0.25}] [expr {$x + 0.15}] [expr {$ty + 0.25}]
+        }
         r_reach $c $n [r_mx $x]
     }
-    r_rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+    r_rect $layer [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
         [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 proc r_tracks {} {
@@ -418,10 +422,10 @@ proc r_plan {} {
     set ::TAILY [expr {$y + 0.4}]
     set y [expr {$::TAILY + 2.74 + 0.6}]
     set y [r_chan tu $y {taila|tailb _ latcha|latchb _ vss}]
-    set y [r_chan nb1 [expr {$y + 0.4}] {vss _ ip _ in _ qp _ qn _ taila|tailb}]
+    set y [r_chan nb1 [expr {$y + 0.4}] {vss _ ip _ in _ qp _ qn _ _ taila|tailb}]
     set ::NPNY1 [expr {$y + 3.6}]
     set y [r_chan na1 [expr {$::NPNY1 + 4.2}] {in|qn _ ip|qp}]
-    set y [r_chan nb2 [expr {$y + 0.4}] {vss _ ip|qp _ in|qn _ latcha|latchb}]
+    set y [r_chan nb2 [expr {$y + 0.4}] {vss _ ip|qp _ in|qn _ _ latcha|latchb}]
     set ::NPNY2 [expr {$y + 3.6}]
     set y [r_chan na2 [expr {$::NPNY2 + 4.2}] {in|qn _ ip|qp}]
     set ::LOADY [expr {$y + 0.6}]
@@ -448,7 +452,7 @@ foreach side {0 1} {
     r_bridge ip [expr {$bx + 5.0}] {co1 nb1 na1 nb2 na2}
     foreach {tail tx up} [list taila [expr {$NPNX - 6.0}] nb1 latcha [expr {$NPNX + 5.0}] nb2] {
         r_rect metal3 [expr {$tx - 0.15}] [expr {$TAILY + 1.3}] [expr {$tx + 0.15}] [r_tracky tu [r_net $tail]]
-        r_bridge $tail $tx [list tu $up]
+        r_bridge $tail $tx [list tu $up] metal5
     }
 }
 set MIRROR 0
