@@ -352,6 +352,7 @@ proc r_tails {y} {
             }
         }
         r_rect metal3 [expr {$x + 0.88}] [expr {$y + 1.22}] [expr {$x + 0.88 * $nf - 0.58}] [expr {$y + 1.52}]
+        set ::TAILBAR($tail) [list [expr {$x + 1.03}] [expr {$x + 0.88 * $nf - 0.73}]]
         for {set k 0} {$k < $nf} {incr k} {
             r_hook $gate [expr {$x + 0.59 + 0.88 * $k}] [expr {$y + 0.15}] td
         }
@@ -451,7 +452,11 @@ foreach side {0 1} {
     r_bridge in [expr {$bx + 0.0}] {co0 nb1 na1 nb2 na2}
     r_bridge ip [expr {$bx + 5.0}] {co1 nb1 na1 nb2 na2}
     foreach {tail tx up} [list taila [expr {$NPNX - 6.0}] nb1 latcha [expr {$NPNX + 5.0}] nb2] {
-        r_rect metal3 [expr {$tx - 0.15}] [expr {$TAILY + 1.3}] [expr {$tx + 0.15}] [r_tracky tu [r_net $tail]]
+        # up from the bar at the point nearest the bridge, along the tail's track to it
+        lassign $TAILBAR($tail) left right
+        set vx [expr {min(max($tx, $left), $right)}]
+        r_rect metal3 [expr {$vx - 0.15}] [expr {$TAILY + 1.3}] [expr {$vx + 0.15}] [r_tracky tu [r_net $tail]]
+        r_reach tu [r_net $tail] [r_mx $vx]
         r_bridge $tail $tx [list tu $up] metal5
     }
 }
