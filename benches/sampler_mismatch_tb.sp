@@ -88,8 +88,8 @@ end
 foreach pol 0 1
   alterparam dpol = $pol
   foreach i 0 1 2 3
-    let lo{$i} = base - 30e-12
-    let hi{$i} = base + 110e-12
+    let lo{$i} = base - 70e-12
+    let hi{$i} = base + 60e-12
   end
   let step = 0
   let broken = 0
