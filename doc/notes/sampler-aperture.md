@@ -26,7 +26,7 @@ d is tracked onto the gate of one input device (hd) by a PMOS switch (MSP, 12 µ
 
 The sense amplifier decides on the held levels. Its precharge devices release on the clk pin, and its tail (MT) starts on the local clock ck about 100 ps later at slow, when both held levels have settled. The timing of the amplifier therefore drops out of the aperture. The input pair (8 µm by 0.3 µm) and the cross-coupled NMOS pair (4 µm by 0.3 µm) are long for matching, and the PMOS pair (2 µm by 0.3 µm) is weak against them.
 
-sclkdrv has six inverters with a taper of 2.3 so that the clk pins rise in 19 ps (20 to 80 %) at slow with the eight track switches of four samplers on them. The switch turns off as clk rises past d minus its threshold, so its threshold mismatch enters over the clk slew (0.035 ps/mV).
+sclkdrv has six inverters with a taper of 2.3 so that the clk pins rise in 25 ps (20 to 80 %, benches/sampler_tb.sp) at slow with the eight track switches of four samplers on them. The switch turns off as clk rises past d minus its threshold, so its threshold mismatch enters over the clk slew (0.035 ps/mV).
 
 ## Attempts
 
@@ -81,6 +81,10 @@ Over the 60 pairs (six in each seed) the rms difference between two samplers is 
 Seed 1 was repeated with a relative tolerance of 1e-4 and steps of at most 0.25 ps (575 CPU seconds). The four apertures moved by 0.033 to 0.034 ps together, and the spread changed by 0.001 ps, so the bench's coarser settings do not add to the spread.
 
 The single-device sensitivities above, with the kit's sigmas (threshold 3.9 mV·µm for NMOS and 2.2 mV·µm for PMOS over the root of the area, 2 nm of length), account for about 0.11 ps of the 0.20 ps. The largest terms are the threshold of MSP over the clk slew (0.06 ps), its length (0.04 ps), and the thresholds and lengths of the input and cross-coupled pairs (about 0.035 ps each). A run of seed 1 with mismatch only on the devices outside the switches and the amplifier (set-reset latch, local clocks, flip-flop and divider) still spread by 0.36 ps, although a 5 mV offset on any single gate of the latch or the local clocks moved the aperture by less than 0.01 ps. It was not checked whether the kit draws the same numbers for the remaining devices when others are left out (mm_ok=0), so that run may be another draw rather than a part of seed 1. The remainder has not been traced.
+
+## Cost
+
+The track switch loads each phase pin with 29 fF while clk is low and 8 fF while it is high (18.6 fF time-weighted) at tt, against 1.8 fF, 2.9 fF and 2.4 fF for the windowed cell. A sampler draws 0.036 mW and sclkdrv 0.140 mW at 97 MHz at tt, against 0.030 mW and 0.040 mW before. These figures are from the four-cycle run of benches/sampler_tb.sp (see Phase sampler and sampling-clock driver).
 
 ## Sign-off bench
 

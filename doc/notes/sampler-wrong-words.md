@@ -11,7 +11,7 @@ In the first run of that check at tt on the schematic, no word of 37 at 2.4 GHz 
 
 ## Status
 
-The aim of no wrong words is still missed after three recorded designs. The best figure is that of the windowed amplifier with switches in the drains: 1 wrong word of 36 at 3.2 GHz and none of 37 at 2.4 GHz at tt, and 1 of 33 at 3.2 GHz at slow (benches/sampler_tb.sp, schematic). In both corners the wrong bit is a phase whose falling edge crossed 3.5 to 4 ps after the measured falling aperture.
+The first three recorded designs missed the aim of no wrong words. The best of them was the windowed amplifier with switches in the drains: 1 wrong word of 36 at 3.2 GHz and none of 37 at 2.4 GHz at tt, and 1 of 33 at 3.2 GHz at slow (benches/sampler_tb.sp, schematic). In both corners the wrong bit is a phase whose falling edge crossed 3.5 to 4 ps after the measured falling aperture.
 
 | Design | Wrong words, tt | Where recorded |
 |---|---|---|
@@ -19,5 +19,8 @@ The aim of no wrong words is still missed after three recorded designs. The best
 | window cut by a device in the common tail | phases rising up to 100 ps after the instant still read 1 | this note, third paragraph |
 | window by switches in the input drains (present cell) | 1 of 36 at 3.2 GHz, 0 of 37 at 2.4 GHz | Phase sampler and sampling-clock driver |
 | PMOS track switch opened by clk | 5 of 35 at 3.2 GHz, 4 of 34 at 2.4 GHz | Sampler with a track switch on the clk edge |
+| track switch with an NMOS half, amplifier on the held levels (present cell) | 0 of 35 at 3.2 GHz, 0 of 36 at 2.4 GHz; at slow 0 of 35 and 0 of 37 | Phase sampler and sampling-clock driver |
 
 The remaining misses lie just outside the 3 ps that the word check leaves out, which suggests that the falling aperture moves by a few picoseconds with the activity of the other phases or with the history of the cycle, as the track switch showed more strongly. A single fixed aperture per polarity is therefore not a complete description of the cell.
+
+The present cell reads every word of the bench correctly at tt and at slow, with the same 3 ps left out around each crossing. Its rising and falling apertures differ by 8 ps at slow, and the amplifier decides on levels that are held from the clk edge on, so no later phase edge takes part in the decision.
