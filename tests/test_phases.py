@@ -203,3 +203,14 @@ def test_wrapped_delays_across_a_period():
     assert math.isclose(result[-31] - result[0], -20 * PS, rel_tol=1e-9)
     with pytest.raises(MeasureError):
         phases.wrapped({1: 0.0}, T)
+
+
+def test_ring_cycle_reads_the_four_pairs():
+    waves = fake_waves(0.0)
+    waves.input_rise[2] = waves.input_rise[2] + 1.5 * PS
+    crossings, period = waves.ring_cycle(0.0, 2.5 * T)
+    assert math.isclose(period, T)
+    assert np.allclose(phases.spacing_errors(crossings, period), [0, 1.5 * PS, -1.5 * PS, 0], atol=1e-18)
+    waves.input_rise[3] = np.array([])
+    with pytest.raises(MeasureError):
+        waves.ring_cycle(0.0, 2.5 * T)

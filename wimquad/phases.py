@@ -175,6 +175,23 @@ class Waves:
             delays.append(rise - before[-1])
         return np.array(rises), period, np.array(delays)
 
+    def ring_cycle(self, begin, end):
+        """Rising crossings of the four ring pairs that drive c0 to c270 in the last full cycle
+        of the ip-in pair inside [begin, end], and that cycle's period."""
+        first = self.input_rise[0]
+        first = first[(first >= begin) & (first <= end)]
+        if first.size < 2:
+            raise measure.MeasureError(f"fewer than two ring cycles from {begin:g} to {end:g} s")
+        start, stop = first[-2], first[-1]
+        crossings = [start]
+        for index in range(1, 4):
+            edges = self.input_rise[index]
+            inside = edges[(edges > start) & (edges < stop)]
+            if inside.size != 1:
+                raise measure.MeasureError(f"the ring pair of {PINS[index]} crosses {inside.size} times in one cycle")
+            crossings.append(inside[0])
+        return np.array(crossings), stop - start
+
     def duty(self, index, begin, end):
         rise = self.pin_rise[index]
         rise = rise[(rise >= begin) & (rise <= end)]
@@ -442,7 +459,7 @@ def sweep(setting, band, vctrl, rate_hz, predicted, folder):
         if index == 0:
             offsets = rises - rises[0] - np.arange(4) * period / 4
             errors = spacing_errors(rises, period)
-            ring = spacing_errors(rises - delay, period)
+            ring = spacing_errors(*waves.ring_cycle(begin, end))
             duty = np.array([waves.duty(phase, begin, end) for phase in range(4)])
     corrected = drift_corrected(raw, [reference for _, reference in plan])
     readings = [dict() for _ in range(4)]
@@ -565,11 +582,11 @@ def main(argv=None):
     # spacings, which no code moves, must repeat those of the sweep in the same window
     waves, windows, cpu["final"] = operating_run(setting, band, vctrl, freq, [tuple(codes)],
                                                  folder / "final", "final")
-    rises, period, delay = waves.cycle(*windows[0])
-    repeat = worst(spacing_errors(rises - delay, period) - result["ring"])
+    repeat = worst(spacing_errors(*waves.ring_cycle(*windows[0])) - result["ring"])
     spice.printed("repeat_error_ps", repeat * 1e12)
     if repeat > REPEAT_LIMIT:
         raise measure.MeasureError(f"the ring's spacings read {repeat * 1e12:.3f} ps apart in two runs of one sample")
+    rises, period, _ = waves.cycle(*windows[0])
     errors = spacing_errors(rises, period)
     expected = spacing_errors([index * period / 4 + result["offsets"][index] + result["tables"][index][code + 31]
                                for index, code in enumerate(codes)], period)

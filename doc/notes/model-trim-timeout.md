@@ -22,4 +22,4 @@ A variant of `run_trim` was run once by hand on 60 seeds and three rates (180 tr
 
 ## Status
 
-Open in the logic. Removing the 1 ps upper bound on the measured step (or raising it to the largest step the slow corner can give) and raising the limit to 128 decisions cleared every timeout in these runs without a spacing over 2 ps. The wider normal dead band must not be combined with an unbounded step, because it then leaves 2.26 ps.
+The phases bench met the same timeouts in the logic at slow: ctrl in Icarus, fed with each mismatch sample's measured curves, had not finished after 40 ms in three of six trims at 2.4 and 3.2 GHz, because the drawn buffer's step at slow is 1.1 to 1.3 ps against the held 1 ps. The logic now holds the learnt step at no more than 2 ps of counts and allows 128 decisions, as the runs above suggest, and the model trim follows it. The wider dead band was not taken.

@@ -1,0 +1,23 @@
+# Phases bench
+
+The phases bench (`python3 -m wimquad.phases`, bench `phases` of the sign-off configuration) signs off the phase spacing and duty cycle of one fixed-seed mismatch sample at the slow corner, at the rate that the row gives in SIGNOFF_RATE_GHZ. It simulates the ring with its V-to-I converter, its divider and dummy, the four phase buffers and the four samplers on their clock driver, loaded as in the loop, with the drawn blocks as signoff extracts them. Every ngspice run of a sample uses the same netlist of kit devices in the same order, because ngspice draws each device's mismatch in netlist order when it parses the deck (the test `test_mismatch_draws_follow_netlist_order` shows this on the kit's models). The clock driver and the samplers come first in every deck, so a deck that holds only them draws the same mismatch for them.
+
+## Runs of one sample
+
+| Run | Steps a cycle | What it gives |
+|---|---|---|
+| tuning, one to five short runs | 50 | band and vctrl at which this sample's ring runs within 1% of the rate; the last run's pin edges |
+| apertures, the samplers alone | time step 1 ps | each sampler's rising-edge aperture against the clk pin, bisected to 0.1 ps with all four d edges at once |
+| sweep | 200 | at code 0: the pin offsets and the ring's own spacings, and each pin's duty cycle; each buffer's delay from its ring crossing at its predicted code and one code either side, and at the ends of the range |
+| ctrl in Icarus | | the codes that the logic settles on against the model fed with this sample's offsets, curves and apertures (`python3 -m logic.run --trim`) |
+| final | 200 | the pins with those codes applied from the start, and the ring's spacings, which must repeat the sweep's within 0.2 ps |
+
+The predicted code of each buffer comes from the tuning run's pin offsets and the apertures, with a step of 0.9 ps. In each window of the sweep one buffer is held at code 0, and its change of delay since the first window is taken out of all four, because the buffers' delays still drift together by up to about 1 ps a nanosecond 4 ns after the start at slow while the ring and its neighbours settle. Codes that were not measured are linear between measured ones, and the bench prints how many of the trimmed codes fall there (`codes_interpolated`).
+
+The bench prints spacing_error_ps (the worst of the four spacings at the pins against a quarter period, from the final run), duty_low_pct and duty_high_pct (from the sweep's code-0 window), and, for reading only, the untrimmed spacing error, the drift that was taken out, and the trimmed spacings that the measured curves predict.
+
+## Limits of the method
+
+- The apertures are read with a bench clock on d at the rate, with 30 ps edges behind 50 ohm, and not with the buffers' own edges.
+- The sweep measures each buffer at codes that are switched during the run, while the final run holds its codes from the start. A switched capacitor whose switch opens during a run keeps the charge of that instant on its floating plate, and at slow the trimmed spacings of one sample moved by up to 0.18 ps between the two ways of applying the same codes.
+- The ctrl run takes the loop parameters of the model at their nominal values; only its trim section comes from the sample.
