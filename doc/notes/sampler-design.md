@@ -36,7 +36,7 @@ A four-cycle run with d0 alternating every sclk cycle checks that q0 reads 1, 0,
 
 ## Results
 
-The figures come from benches/sampler_tb.sp on the schematic with the cells of commit 71029cf, run as `make bench-sampler CORNER=slow` and `CORNER=tt`. The hold check of the four-cycle run then read each latch 0.3 ns after the rising edge, which the present amplifier does not always meet near its aperture, and it failed on the first edge at slow, where the latches of samplers 2 and 3 were still moving and settled to the value that q then copied. The check now reads the latch 1 ns after the edge. The figures of the four-cycle run (clk to q, power, input charge, skew) were taken again from that run alone with the check at 1 ns, from a copy of the deck without the aperture and word runs.
+The figures come from benches/sampler_tb.sp on the schematic with the cells of commit 71029cf, run as `make bench-sampler CORNER=slow` and `CORNER=tt`. The hold check of the four-cycle run then read each latch 0.3 ns after the rising edge, which the present amplifier does not always meet near its aperture, and it failed on the first edge at slow, where the latches of samplers 2 and 3 were still moving and settled to the value that q then copied, and once at tt. The check now reads the latch 1 ns after the edge. The figures of the four-cycle run (clk to q, power, input charge, skew) were taken again from that run alone with the check at 1 ns, from a copy of the deck without the aperture and word runs.
 
 | Figure | tt | slow | windowed cell, tt |
 |---|---|---|---|
