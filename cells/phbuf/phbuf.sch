@@ -92,25 +92,25 @@ C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R5 w=0.5e-6 l=38e-6 model=rppd body=vss
 C {lab_pin.sym} 800 370 0 0 {name=l45 lab=p2}
 C {lab_pin.sym} 800 430 0 0 {name=l46 lab=p1}
 T {twin of R4} 760 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M11 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M11 l=0.13u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 980 400 0 0 {name=l48 lab=n2}
 C {lab_pin.sym} 1020 430 0 0 {name=l49 lab=n3}
 C {lab_pin.sym} 1020 400 0 0 {name=l50 lab=vdd}
 T {drives the pair and the buffer at slow} 960 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M12 l=0.13u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M12 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l51 lab=n3}
 C {lab_pin.sym} 1180 400 0 0 {name=l52 lab=n2}
 C {lab_pin.sym} 1220 430 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l54 lab=vss}
 T {trip point near vdd/2} 1160 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=M13 l=0.13u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=M13 l=0.13u w=8.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1380 400 0 0 {name=l56 lab=p2}
 C {lab_pin.sym} 1420 430 0 0 {name=l57 lab=p3}
 C {lab_pin.sym} 1420 400 0 0 {name=l58 lab=vdd}
 T {twin of M11} 1360 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M14 l=0.13u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M14 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l59 lab=p3}
 C {lab_pin.sym} 1580 400 0 0 {name=l60 lab=p2}
 C {lab_pin.sym} 1620 430 0 0 {name=l61 lab=vss}
@@ -140,37 +140,37 @@ C {lab_pin.sym} 380 800 0 0 {name=l76 lab=p3}
 C {lab_pin.sym} 420 830 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=l78 lab=vss}
 T {twin of M22} 360 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M25 l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M25 l=0.13u w=8.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l80 lab=n3}
 C {lab_pin.sym} 620 830 0 0 {name=l81 lab=b1}
 C {lab_pin.sym} 620 800 0 0 {name=l82 lab=vdd}
 T {taper from n3 to the first trim stage} 560 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M26 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M26 l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l83 lab=b1}
 C {lab_pin.sym} 780 800 0 0 {name=l84 lab=n3}
 C {lab_pin.sym} 820 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 820 800 0 0 {name=l86 lab=vss}
 T {ratio to M25 sets the duty cycle at slow} 760 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M38 l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M38 l=0.13u w=8.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=l88 lab=p3}
 C {lab_pin.sym} 1020 830 0 0 {name=l89 lab=b2}
 C {lab_pin.sym} 1020 800 0 0 {name=l90 lab=vdd}
 T {dummy so p3 carries the load of n3} 960 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M39 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M39 l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l91 lab=b2}
 C {lab_pin.sym} 1180 800 0 0 {name=l92 lab=p3}
 C {lab_pin.sym} 1220 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l94 lab=vss}
 T {twin of M26} 1160 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=M30 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=M30 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1380 800 0 0 {name=l96 lab=b1}
 C {lab_pin.sym} 1420 830 0 0 {name=l97 lab=d1}
 C {lab_pin.sym} 1420 800 0 0 {name=l98 lab=vdd}
 T {with R10 sets the step of one unit} 1360 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M31 l=0.13u w=5.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M31 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l99 lab=d1}
 C {lab_pin.sym} 1580 800 0 0 {name=l100 lab=b1}
 C {lab_pin.sym} 1620 830 0 0 {name=l101 lab=vss}
@@ -180,13 +180,13 @@ C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R10 w=2e-6 l=1.35e-6 model=rppd body=v
 C {lab_pin.sym} 1800 770 0 0 {name=l103 lab=d1}
 C {lab_pin.sym} 1800 830 0 0 {name=l104 lab=t1}
 T {series rppd, so the step follows the passives more than the MOS corner} 1760 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M32 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M32 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l106 lab=t1}
 C {lab_pin.sym} 20 1230 0 0 {name=l107 lab=d2}
 C {lab_pin.sym} 20 1200 0 0 {name=l108 lab=vdd}
 T {equal trim stages} -40 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M33 l=0.13u w=5.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M33 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l109 lab=d2}
 C {lab_pin.sym} 180 1200 0 0 {name=l110 lab=t1}
 C {lab_pin.sym} 220 1230 0 0 {name=l111 lab=vss}
@@ -196,13 +196,13 @@ C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R11 w=2e-6 l=1.35e-6 model=rppd body=v
 C {lab_pin.sym} 400 1170 0 0 {name=l113 lab=d2}
 C {lab_pin.sym} 400 1230 0 0 {name=l114 lab=t2}
 T {series rppd, so the step follows the passives more than the MOS corner} 360 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M34 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M34 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 580 1200 0 0 {name=l116 lab=t2}
 C {lab_pin.sym} 620 1230 0 0 {name=l117 lab=d3}
 C {lab_pin.sym} 620 1200 0 0 {name=l118 lab=vdd}
 T {equal trim stages} 560 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M35 l=0.13u w=5.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M35 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l119 lab=d3}
 C {lab_pin.sym} 780 1200 0 0 {name=l120 lab=t2}
 C {lab_pin.sym} 820 1230 0 0 {name=l121 lab=vss}
@@ -212,13 +212,13 @@ C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=R12 w=2e-6 l=1.35e-6 model=rppd body=
 C {lab_pin.sym} 1000 1170 0 0 {name=l123 lab=d3}
 C {lab_pin.sym} 1000 1230 0 0 {name=l124 lab=t3}
 T {series rppd, so the step follows the passives more than the MOS corner} 960 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M36 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M36 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l126 lab=t3}
 C {lab_pin.sym} 1220 1230 0 0 {name=l127 lab=d4}
 C {lab_pin.sym} 1220 1200 0 0 {name=l128 lab=vdd}
 T {equal trim stages} 1160 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=M37 l=0.13u w=5.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=M37 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l129 lab=d4}
 C {lab_pin.sym} 1380 1200 0 0 {name=l130 lab=t3}
 C {lab_pin.sym} 1420 1230 0 0 {name=l131 lab=vss}
