@@ -20,3 +20,19 @@ The runs of the drawn ring in doc/notes/ring-layout.md therefore use, in zz_ring
 which holds every band 1.4 times as long, at about 1.4 times the CPU. wimquad/osc.py is not the ring's file:
 its holds (or a `timing` that may also lengthen them for a slower ring) need that change before
 signoff/wimquad.toml simulates the drawn ring.
+
+## The first run is still held at the schematic's times
+
+wimquad/osc.py now stretches the holds of a ring slower than the slow corner's top, but only for the runs
+after the first, because the first run is the one that measures the ring's speed. With the redrawn tails
+(ring-layout-drift.md), whose ring runs about 6% slower at the slow corner's top than the drawing before,
+the first run at slow stops in the same way:
+
+    v0p7980_upper, band 6: not settled, periods of 328.83 and 329.92 ps before 7.07e-09 s
+
+(`signoff sim signoff/zz_ringfix.toml osc --corner slow --out /tmp/ringfix_slow`, where zz_ringfix.toml is
+signoff/wimquad.toml with the drawn ring and no change to the bench; layout of commit 77d739b). Band 7 of that
+run had settled at 3.257 GHz. The slow-corner runs of the redrawn ring therefore again use the 1.4-times
+command above, in an uncommitted signoff/zz_ringfixh.toml; tt and fast run the bench unchanged. The first
+run's holds (or the slow top that sizes them, SLOW_TOP = 3.9 GHz) need the same allowance before
+signoff/wimquad.toml simulates the drawn ring at slow.
