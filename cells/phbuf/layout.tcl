@@ -238,7 +238,7 @@ proc tap {kind x1 x2 yc} {
 set taps {}
 
 # trim bank: one row of unit mims for each trim node, every unit over its own switch
-set unit 1.48
+set unit 1.145
 set du [expr {$unit - 1.145}]
 set pitch [expr {2.94 + $du}]
 # rows that switch together are neighbours: t1 and t3 rise while t2 and t4 fall
@@ -360,17 +360,17 @@ set x [mos m26 nmos 4.05 0.13 1 n $x 1 b1 n3 vss]
 set x [mos m25 pmos 8.25 0.13 1 p $x 1 b1 n3 vdd]
 
 # trim stages
-set x [mos m31 nmos 8.75 0.13 1 n $x 1 d1 b1 vss]
-set x [mos m30 pmos 20 0.13 1 p $x 1 d1 b1 vdd]
+set x [mos m31 nmos 6.65 0.13 1 n $x 1 d1 b1 vss]
+set x [mos m30 pmos 15.2 0.13 1 p $x 1 d1 b1 vdd]
 set x [res r10 2 1.35 $x 1 d1 t1]
-set x [mos m33 nmos 8.75 0.13 1 n $x 1 d2 t1 vss]
-set x [mos m32 pmos 20 0.13 1 p $x 1 d2 t1 vdd]
+set x [mos m33 nmos 6.65 0.13 1 n $x 1 d2 t1 vss]
+set x [mos m32 pmos 15.2 0.13 1 p $x 1 d2 t1 vdd]
 set x [res r11 2 1.35 $x 1 d2 t2]
-set x [mos m35 nmos 8.75 0.13 1 n $x 1 d3 t2 vss]
-set x [mos m34 pmos 20 0.13 1 p $x 1 d3 t2 vdd]
+set x [mos m35 nmos 6.65 0.13 1 n $x 1 d3 t2 vss]
+set x [mos m34 pmos 15.2 0.13 1 p $x 1 d3 t2 vdd]
 set x [res r12 2 1.35 $x 1 d3 t3]
-set x [mos m37 nmos 8.75 0.13 1 n $x 1 d4 t3 vss]
-set x [mos m36 pmos 20 0.13 1 p $x 1 d4 t3 vdd]
+set x [mos m37 nmos 6.65 0.13 1 n $x 1 d4 t3 vss]
+set x [mos m36 pmos 15.2 0.13 1 p $x 1 d4 t3 vdd]
 set x [res r13 2 0.6 $x 1 d4 t4]
 set x [mos m20 nmos 5.8 0.13 2 n $x 1 pd t4 vss]
 set x [mos m19 pmos 14 0.13 2 p $x 1 pd t4 vdd]
