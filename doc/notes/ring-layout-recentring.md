@@ -33,3 +33,20 @@ it; it is open, see ring-layout-drift.md.
 The fast bottom's margin of 2.6% is thin: the ring's bottom at fast moves up with the layout instead of
 down. If the lead wants more, the fixed capacitor is the knob (a larger fixed capacitor lowers every band,
 the bottom most), at the cost of the slow top's 8%.
+
+## The plan on the redrawn tails
+
+With the tails redrawn against the band-4 drift (ring-layout-drift.md, layout of commit 77d739b), the ring
+loses the speed-up that its tail capacitance gave and the chain moves down at every corner (`signoff sim
+signoff/zz_ringfix.toml osc --corner X`, slow with the 1.4-times holds; figures in ring-layout.md):
+
+| Corner | Chain (GHz) | Least overlap (%) | Band-4 drift (mV) |
+|---|---|---|---|
+| tt | 1.739 to 4.117 | 7.98 | -0.7 |
+| slow | 1.466 to 3.260 | 5.38 | +27.4 |
+| fast | 2.138 to 5.382 | 11.19 | +36.7 |
+
+Range and overlap still hold, and the plan was left as it is. The margins have swapped ends: the slow top
+is now 1.9% above 3.2 GHz and the fast bottom 10.9% below 2.4 GHz. Shrinking the fixed capacitor (9.45 um)
+would lift every band, the bottom most, and even them out; that is a schematic change and needs every corner
+rerun.

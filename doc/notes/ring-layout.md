@@ -20,7 +20,7 @@ of w 2 um, l 0.5 um, which is the same total width in fingers of the same width.
 | band decoder | 17 NMOS in a row and 17 PMOS in a row above it (one continuous NWell tied to vcore), each with the band inputs below and the drains and sources above. Drawn once, at the left. |
 | capacitor row 0 | the banks of in (left) and qn (right): per output the fixed cap_cmim and the seven units side by side, each unit's switch under its bottom plate with its own substrate tap. The enable lines en1..en7 and vss run below the switches across both halves. |
 | capacitor row 1 | the banks of ip (left) and qp (right), drawn as row 0 |
-| tails | M1 (64 fingers, itune) and M2 (28 fingers, ilatch) per stage, gates down to itune and ilatch, stripes up to the tail and vss |
+| tails | M1 (64 fingers, itune) and M2 (28 fingers, ilatch) per stage, gates down to itune and ilatch. Each stripe is contacted over its middle 30% only: the tail's stripes meet a Metal3 bar over the device, and the vss stripes reach down on Metal1 to a Metal1 and Metal2 bar above the gate contacts |
 | npn row 1 | the input pairs, Q1 Q2 Q2 Q1 per stage (common centroid) |
 | npn row 2 | the latches, Q3 Q4 Q4 Q3 per stage |
 | loads | the four rppd (w 4, l 6) |
@@ -33,6 +33,12 @@ Wiring follows one pattern: every pin has a vertical Metal2 strap to its net's h
 channel beside its row, and the tracks of one net in different channels are joined by vertical Metal4
 bridges. The output tracks have empty slots between them, and the two outputs' bridges from the banks to the
 npn channels run 5 um apart.
+
+The tail nodes (taila, tailb, latcha, latchb) are the exception, because every fF on the pairs' common
+emitters raises the ring's band-4 drift over temperature (ring-layout-drift.md). Their device bars rise to
+the tails' channel only at the end nearest the bridge, the bridges run on Metal5, and the emitter tracks lie
+at the top of the npn channels, next to the npn rows, with an empty slot below them. No vss strap or track
+runs beside a tail.
 
 ## Symmetry
 
@@ -49,22 +55,72 @@ channels, and the decoder and the enable lines sit at the left. The extraction s
 ## What the extraction adds
 
 `signoff extract signoff/ring.toml ring` (Magic, capacitance only) gives these wiring capacitances on the
-outputs, on top of the devices that the schematic already has:
+outputs, on top of the devices that the schematic already has (layout of commit 77d739b):
 
 | Node | Total (fF) | to vss (fF) | largest couplings (fF) |
 |---|---|---|---|
-| ip | 35.4 | 21.5 | latcha 3.6, in 3.3, tailb 1.1 |
-| in | 35.1 | 22.6 | ip 3.3, latcha 1.4, qp 1.1 |
-| qp | 34.2 | 19.7 | latchb 3.6, qn 3.4, in 1.1 |
-| qn | 34.9 | 23.6 | qp 3.4, latchb 1.4, taila 0.8 |
+| ip | 34.5 | 23.2 | in 3.4, latcha 1.3, itune 0.8 |
+| in | 35.9 | 23.6 | ip 3.4, latcha 1.4, qp 1.1 |
+| qp | 33.5 | 21.4 | qn 3.5, latchb 1.3, in 1.1 |
+| qn | 35.7 | 24.0 | qp 3.5, latchb 1.4, taila 1.1 |
 
-The largest spread between the outputs is 1.2 fF (ip against qp). The first drawing had the output tracks on
-adjacent slots and the two bridges 1.6 um apart: 66 to 71 fF a node, with 8.4 fF between ip and in, and a
-spread of 4.7 fF; the empty slots and the wider bridge spacing halved it. Other nodes: itune 62.5 fF
-(128 gate straps and its track), ilatch 28.0 fF, taila 45.3 fF, tailb 45.8 fF, latcha and latchb 25.5 fF.
-All of Magic's wiring capacitance in the cell: ring.wiring_fF = 886.
+The largest spread between the outputs is 2.4 fF (in against qp), and 1.0 fF between mirrored twins (ip
+against qp). It was 1.2 fF before the tails were redrawn, when the emitter tracks lay at the bottom of the
+npn channels. The first drawing had the output tracks on adjacent slots and the two bridges 1.6 um apart: 66
+to 71 fF a node, with 8.4 fF between ip and in, and a spread of 4.7 fF; the empty slots and the wider bridge
+spacing halved it.
 
-## Extracted against schematic
+Other nodes:
+
+| Node | Total (fF) | Before the tails were redrawn (fF) |
+|---|---|---|
+| taila, tailb | 18.4, 18.3 (13.2 to vss) | 45.3, 45.8 (38.4 to vss) |
+| latcha, latchb | 12.7 (8.7 to vss) | 25.5 (18.6 to vss) |
+| itune | 74.5 | 62.5 |
+| ilatch | 33.4 | 28.0 |
+
+itune and ilatch gained because the tails' vss bar runs just above their gate contacts; both are bias nodes
+with several hundred fF of gate capacitance of their own. All of Magic's wiring capacitance in the cell:
+ring.wiring_fF = WIRING.
+
+## Oscillator bench on the redrawn ring
+
+The oscillator bench (`osc`) on the ring as now drawn (layout of commit 77d739b), through an uncommitted copy
+of signoff/wimquad.toml whose ring [[cell]] has `layout = "build/layout/ring.gds"` and `schematic =
+"build/cells/ring.spice"` (signoff/zz_ringfix.toml):
+`signoff sim signoff/zz_ringfix.toml osc --corner X --out /tmp/ringfix_X`. tt and fast ran the bench as
+committed. At slow its first run does not settle (ring-layout-osc-holds.md), so slow ran with every hold 1.4
+times longer (signoff/zz_ringfixh.toml, `--out /tmp/ringfix_slow2`).
+
+| Corner | Chain (GHz) | Least overlap (%) | Band-4 drift (mV) | Stopped at vctrl = 0 | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 1.739 to 4.117 | 7.98 | -0.7 (to 105 °C) | 0 (1.632, 3.293 GHz) | 827 |
+| slow | 1.466 to 3.260 | 5.38 | +27.4 (to -40 °C) | 0 (1.382, 2.709 GHz) | 1257 |
+| fast | 2.138 to 5.382 | 11.19 | +36.7 (to 105 °C) | 0 (1.980, 4.079 GHz) | 1026 |
+
+Every row of the bench is met at every corner, except that signoff did not judge the drift at tt: it takes
+a figure under 1 mV against a limit of 60 mV for one printed in the wrong unit and asks for `as_printed =
+["drift_vctrl_abs_mv"]` on the bench. The bench's figure is drift_vctrl_mv = -0.691.
+
+Less capacitance on the tails also removes the speed-up that it gave the ring, so the chain moved down: the
+slow top from 3.456 to 3.260 GHz, 1.9% above the 3.2 GHz it must reach, and the fast bottom from 2.338 to
+2.138 GHz, 10.9% below 2.4 GHz. The band plan was not changed. A smaller fixed capacitor would lift every
+band and even out the two margins (ring-layout-recentring.md).
+
+Band by band at tt (GHz at vctrl 0.36, 0.6, 0.84 V):
+
+| Band | Low | Mid | High | Kvco / f (1/V) | Overlap (%) |
+|---|---|---|---|---|---|
+| 0 | 1.739 | 1.906 | 2.096 | 0.389 | |
+| 1 | 1.928 | 2.115 | 2.328 | 0.394 | 7.98 |
+| 2 | 2.139 | 2.348 | 2.581 | 0.392 | 8.10 |
+| 3 | 2.374 | 2.601 | 2.862 | 0.391 | 8.01 |
+| 4 | 2.626 | 2.877 | 3.160 | 0.387 | 8.27 |
+| 5 | 2.897 | 3.170 | 3.476 | 0.380 | 8.32 |
+| 6 | 3.184 | 3.477 | 3.799 | 0.368 | 8.38 |
+| 7 | 3.480 | 3.786 | 4.117 | 0.351 | 8.39 |
+
+## Extracted against schematic (before the tails were redrawn)
 
 The oscillator bench (`osc`) on the drawn ring, through an uncommitted copy of signoff/wimquad.toml
 (signoff/zz_ring.toml) whose ring [[cell]] has the layout, holding every band 1.4 times longer than
@@ -120,9 +176,9 @@ drawing, the layout's slower edges) was not separated.
 
 ## Not done
 
-- band_temperature_drift at fast misses on the drawn ring (+143 mV); the cause is the tail nodes' wiring
-  capacitance (ring-layout-drift.md), and the layout was not redrawn for it.
-
+- The tails' vss bar (Metal1 and Metal2, 0.33 um wide and up to 57 um long) carries the tail current to the
+  taps at the ends of each device; its resistance is not extracted and was not simulated.
+- The slow top has 1.9% of margin over 3.2 GHz on the redrawn ring; the band plan was not re-centred.
 - No resistance extraction (the configuration keeps "c"), no mismatch, no phase noise of the drawn ring.
 - The top-level routes from the ring's ports to v2i, the dividers and the phase buffers are not drawn; the
   estimated loads cw_* in cells/wimquad.spice stand for them.
