@@ -48,5 +48,5 @@ signoff/zz_ringfix.toml osc --corner X`, slow with the 1.4-times holds; figures 
 
 Range and overlap still hold, and the plan was left as it is. The margins have swapped ends: the slow top
 is now 1.9% above 3.2 GHz and the fast bottom 10.9% below 2.4 GHz. Shrinking the fixed capacitor (9.45 um)
-would lift every band, the bottom most, and even them out; that is a schematic change and needs every corner
+would lift every band and even them out; that is a schematic change and needs every corner
 rerun.
