@@ -238,7 +238,7 @@ proc tap {kind x1 x2 yc} {
 set taps {}
 
 # trim bank: one row of unit mims for each trim node, every unit over its own switch
-set unit 1.145
+set unit 1.3
 set du [expr {$unit - 1.145}]
 set pitch [expr {2.94 + $du}]
 # rows that switch together are neighbours: t1 and t3 rise while t2 and t4 fall

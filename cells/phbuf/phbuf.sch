@@ -264,7 +264,7 @@ C {lab_pin.sym} 780 1600 0 0 {name=l156 lab=trim5}
 C {lab_pin.sym} 820 1630 0 0 {name=l157 lab=trim5_n}
 C {lab_pin.sym} 820 1600 0 0 {name=l158 lab=vcore}
 T {static sign inverter on vcore} 760 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=C11 model=cap_cmim w=1.145e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=C11 model=cap_cmim w=1.3e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1570 0 0 {name=l159 lab=t1}
 C {lab_pin.sym} 1000 1630 0 0 {name=l160 lab=g11}
 T {1 minimum unit of bit 1} 960 1650 0 0 0.15 0.15 {}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 1180 1600 0 0 {name=l162 lab=trim1}
 C {lab_pin.sym} 1220 1630 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 1220 1600 0 0 {name=l164 lab=vss}
 T {small switch keeps the off load low} 1160 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=C12 model=cap_cmim w=1.145e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=C12 model=cap_cmim w=1.3e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 0 {name=l165 lab=t1}
 C {lab_pin.sym} 1400 1630 0 0 {name=l166 lab=g12}
 T {1 minimum unit of bit 2} 1360 1650 0 0 0.15 0.15 {}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 1580 1600 0 0 {name=l168 lab=trim2}
 C {lab_pin.sym} 1620 1630 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 1620 1600 0 0 {name=l170 lab=vss}
 T {small switch keeps the off load low} 1560 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1600 0 0 {name=C13 model=cap_cmim w=1.145e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1600 0 0 {name=C13 model=cap_cmim w=1.3e-6 l=1.14e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1800 1570 0 0 {name=l171 lab=t1}
 C {lab_pin.sym} 1800 1630 0 0 {name=l172 lab=g13}
 T {2 minimum units of bit 3} 1760 1650 0 0 0.15 0.15 {}
@@ -294,7 +294,7 @@ C {lab_pin.sym} -20 2000 0 0 {name=l174 lab=trim3}
 C {lab_pin.sym} 20 2030 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l176 lab=vss}
 T {small switch keeps the off load low} -40 2050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2000 0 0 {name=C14 model=cap_cmim w=1.145e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2000 0 0 {name=C14 model=cap_cmim w=1.3e-6 l=1.14e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 1970 0 0 {name=l177 lab=t1}
 C {lab_pin.sym} 200 2030 0 0 {name=l178 lab=g14}
 T {4 minimum units of bit 4} 160 2050 0 0 0.15 0.15 {}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 380 2000 0 0 {name=l180 lab=trim4}
 C {lab_pin.sym} 420 2030 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 420 2000 0 0 {name=l182 lab=vss}
 T {small switch keeps the off load low} 360 2050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=C15 model=cap_cmim w=1.145e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=C15 model=cap_cmim w=1.3e-6 l=1.14e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 600 1970 0 0 {name=l183 lab=t1}
 C {lab_pin.sym} 600 2030 0 0 {name=l184 lab=g15}
 T {8 minimum units of bit 5} 560 2050 0 0 0.15 0.15 {}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 780 2000 0 0 {name=l186 lab=trim5_n}
 C {lab_pin.sym} 820 2030 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 820 2000 0 0 {name=l188 lab=vss}
 T {small switch keeps the off load low} 760 2050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2000 0 0 {name=C20 model=cap_cmim w=1.145e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2000 0 0 {name=C20 model=cap_cmim w=1.3e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1970 0 0 {name=l189 lab=t2}
 C {lab_pin.sym} 1000 2030 0 0 {name=l190 lab=g20}
 T {1 minimum unit of bit 0} 960 2050 0 0 0.15 0.15 {}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1180 2000 0 0 {name=l192 lab=trim0}
 C {lab_pin.sym} 1220 2030 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 1220 2000 0 0 {name=l194 lab=vss}
 T {small switch keeps the off load low} 1160 2050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2000 0 0 {name=C22 model=cap_cmim w=1.145e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2000 0 0 {name=C22 model=cap_cmim w=1.3e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1970 0 0 {name=l195 lab=t2}
 C {lab_pin.sym} 1400 2030 0 0 {name=l196 lab=g22}
 T {1 minimum unit of bit 2} 1360 2050 0 0 0.15 0.15 {}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 1580 2000 0 0 {name=l198 lab=trim2}
 C {lab_pin.sym} 1620 2030 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 1620 2000 0 0 {name=l200 lab=vss}
 T {small switch keeps the off load low} 1560 2050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 2000 0 0 {name=C23 model=cap_cmim w=1.145e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 2000 0 0 {name=C23 model=cap_cmim w=1.3e-6 l=1.14e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1800 1970 0 0 {name=l201 lab=t2}
 C {lab_pin.sym} 1800 2030 0 0 {name=l202 lab=g23}
 T {2 minimum units of bit 3} 1760 2050 0 0 0.15 0.15 {}
@@ -344,7 +344,7 @@ C {lab_pin.sym} -20 2400 0 0 {name=l204 lab=trim3}
 C {lab_pin.sym} 20 2430 0 0 {name=l205 lab=vss}
 C {lab_pin.sym} 20 2400 0 0 {name=l206 lab=vss}
 T {small switch keeps the off load low} -40 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C24 model=cap_cmim w=1.145e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C24 model=cap_cmim w=1.3e-6 l=1.14e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l207 lab=t2}
 C {lab_pin.sym} 200 2430 0 0 {name=l208 lab=g24}
 T {4 minimum units of bit 4} 160 2450 0 0 0.15 0.15 {}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 380 2400 0 0 {name=l210 lab=trim4}
 C {lab_pin.sym} 420 2430 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=l212 lab=vss}
 T {small switch keeps the off load low} 360 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C25 model=cap_cmim w=1.145e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=C25 model=cap_cmim w=1.3e-6 l=1.14e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 600 2370 0 0 {name=l213 lab=t2}
 C {lab_pin.sym} 600 2430 0 0 {name=l214 lab=g25}
 T {8 minimum units of bit 5} 560 2450 0 0 0.15 0.15 {}
@@ -364,7 +364,7 @@ C {lab_pin.sym} 780 2400 0 0 {name=l216 lab=trim5_n}
 C {lab_pin.sym} 820 2430 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} 820 2400 0 0 {name=l218 lab=vss}
 T {small switch keeps the off load low} 760 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2400 0 0 {name=C31 model=cap_cmim w=1.145e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2400 0 0 {name=C31 model=cap_cmim w=1.3e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2370 0 0 {name=l219 lab=t3}
 C {lab_pin.sym} 1000 2430 0 0 {name=l220 lab=g31}
 T {1 minimum unit of bit 1} 960 2450 0 0 0.15 0.15 {}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l222 lab=trim1}
 C {lab_pin.sym} 1220 2430 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=l224 lab=vss}
 T {small switch keeps the off load low} 1160 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=C32 model=cap_cmim w=1.145e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=C32 model=cap_cmim w=1.3e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 0 {name=l225 lab=t3}
 C {lab_pin.sym} 1400 2430 0 0 {name=l226 lab=g32}
 T {1 minimum unit of bit 2} 1360 2450 0 0 0.15 0.15 {}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 1580 2400 0 0 {name=l228 lab=trim2}
 C {lab_pin.sym} 1620 2430 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 1620 2400 0 0 {name=l230 lab=vss}
 T {small switch keeps the off load low} 1560 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 2400 0 0 {name=C33 model=cap_cmim w=1.145e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 2400 0 0 {name=C33 model=cap_cmim w=1.3e-6 l=1.14e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1800 2370 0 0 {name=l231 lab=t3}
 C {lab_pin.sym} 1800 2430 0 0 {name=l232 lab=g33}
 T {2 minimum units of bit 3} 1760 2450 0 0 0.15 0.15 {}
@@ -394,7 +394,7 @@ C {lab_pin.sym} -20 2800 0 0 {name=l234 lab=trim3}
 C {lab_pin.sym} 20 2830 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 20 2800 0 0 {name=l236 lab=vss}
 T {small switch keeps the off load low} -40 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=C34 model=cap_cmim w=1.145e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=C34 model=cap_cmim w=1.3e-6 l=1.14e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 2770 0 0 {name=l237 lab=t3}
 C {lab_pin.sym} 200 2830 0 0 {name=l238 lab=g34}
 T {4 minimum units of bit 4} 160 2850 0 0 0.15 0.15 {}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 380 2800 0 0 {name=l240 lab=trim4}
 C {lab_pin.sym} 420 2830 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 420 2800 0 0 {name=l242 lab=vss}
 T {small switch keeps the off load low} 360 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2800 0 0 {name=C35 model=cap_cmim w=1.145e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2800 0 0 {name=C35 model=cap_cmim w=1.3e-6 l=1.14e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 600 2770 0 0 {name=l243 lab=t3}
 C {lab_pin.sym} 600 2830 0 0 {name=l244 lab=g35}
 T {8 minimum units of bit 5} 560 2850 0 0 0.15 0.15 {}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 780 2800 0 0 {name=l246 lab=trim5_n}
 C {lab_pin.sym} 820 2830 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 820 2800 0 0 {name=l248 lab=vss}
 T {small switch keeps the off load low} 760 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2800 0 0 {name=C42 model=cap_cmim w=1.145e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2800 0 0 {name=C42 model=cap_cmim w=1.3e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2770 0 0 {name=l249 lab=t4}
 C {lab_pin.sym} 1000 2830 0 0 {name=l250 lab=g42}
 T {1 minimum unit of bit 2} 960 2850 0 0 0.15 0.15 {}
@@ -424,7 +424,7 @@ C {lab_pin.sym} 1180 2800 0 0 {name=l252 lab=trim2}
 C {lab_pin.sym} 1220 2830 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 1220 2800 0 0 {name=l254 lab=vss}
 T {small switch keeps the off load low} 1160 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2800 0 0 {name=C43 model=cap_cmim w=1.145e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2800 0 0 {name=C43 model=cap_cmim w=1.3e-6 l=1.14e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 2770 0 0 {name=l255 lab=t4}
 C {lab_pin.sym} 1400 2830 0 0 {name=l256 lab=g43}
 T {2 minimum units of bit 3} 1360 2850 0 0 0.15 0.15 {}
@@ -434,7 +434,7 @@ C {lab_pin.sym} 1580 2800 0 0 {name=l258 lab=trim3}
 C {lab_pin.sym} 1620 2830 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 1620 2800 0 0 {name=l260 lab=vss}
 T {small switch keeps the off load low} 1560 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 2800 0 0 {name=C44 model=cap_cmim w=1.145e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 2800 0 0 {name=C44 model=cap_cmim w=1.3e-6 l=1.14e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1800 2770 0 0 {name=l261 lab=t4}
 C {lab_pin.sym} 1800 2830 0 0 {name=l262 lab=g44}
 T {4 minimum units of bit 4} 1760 2850 0 0 0.15 0.15 {}
@@ -444,7 +444,7 @@ C {lab_pin.sym} -20 3200 0 0 {name=l264 lab=trim4}
 C {lab_pin.sym} 20 3230 0 0 {name=l265 lab=vss}
 C {lab_pin.sym} 20 3200 0 0 {name=l266 lab=vss}
 T {small switch keeps the off load low} -40 3250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=C45 model=cap_cmim w=1.145e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=C45 model=cap_cmim w=1.3e-6 l=1.14e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 200 3170 0 0 {name=l267 lab=t4}
 C {lab_pin.sym} 200 3230 0 0 {name=l268 lab=g45}
 T {8 minimum units of bit 5} 160 3250 0 0 0.15 0.15 {}
