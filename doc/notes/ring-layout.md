@@ -13,7 +13,7 @@ of w 2 um, l 0.5 um, which is the same total width in fingers of the same width.
 
 ## Floorplan
 
-191 um x 158 um (ring.area_um2 = 30,288). From the bottom up:
+191 um x 163 um (ring.area_um2 = 31,207). From the bottom up:
 
 | Rows | Content |
 |---|---|
@@ -81,7 +81,7 @@ Other nodes:
 
 itune and ilatch gained because the tails' vss bar runs just above their gate contacts; both are bias nodes
 with several hundred fF of gate capacitance of their own. All of Magic's wiring capacitance in the cell:
-ring.wiring_fF = WIRING.
+ring.wiring_fF = 831 (886 before the tails were redrawn).
 
 ## Oscillator bench on the redrawn ring
 
@@ -160,19 +160,19 @@ ring.quadrature_error_ps (signoff/ring.toml, bench `ring`: `python3 -m wimquad.r
 vcore/2, one transient of the oscillator deck with v2i, div2 on I, div2dummy on Q and the four phase buffers
 each with its sampler and 60 fF; the drawn ring extracted, its neighbours from their schematics):
 
-`signoff run signoff/ring.toml --out /tmp/ring_so` at commit 1a8386a: SIGNOFF PASS (DRC zero in the kit's
-KLayout deck, LVS matched, the fault caught), 483 CPU s in all, 4 min 36 s of wall time.
+`signoff run signoff/ring.toml --out /tmp/ringfix_so` on the layout of commit 77d739b: SIGNOFF PASS (DRC zero
+in the kit's KLayout deck, LVS matched, the fault caught), 5 min 51 s of wall time.
 
-| Corner | Period (ps) | quadrature_error_ps | CPU of the bench (s) |
-|---|---|---|---|
-| tt | 316.6 | 0.195 | 142 |
-| slow | 395.3 | 0.202 | 136 |
-| fast | 242.3 | 0.187 | 157 |
+| Corner | Period (ps) | quadrature_error_ps | CPU of the bench (s) | Before the tails were redrawn (ps) |
+|---|---|---|---|---|
+| tt | 347.4 | 0.234 | 161 | 0.195 |
+| slow | 423.2 | 0.237 | 150 | 0.202 |
+| fast | 274.4 | 0.224 | 177 | 0.187 |
 
-The four spacings run long, short, long, short (tt: 79.29, 78.95, 79.27, 79.08 ps): ip to qp and in to qn
-are about 0.3 ps longer than qp to in and qn to ip. The schematic ring in the same bench gave 0.094 ps at tt
-(a by-hand run, 1.6 ps steps). What adds the other 0.1 ps on the drawn ring (the I/Q spread of 1.2 fF in the
-drawing, the layout's slower edges) was not separated.
+The four spacings run long, short, long, short (tt: ip 86.98, qp 86.63, in 87.04, qn 86.80 ps): ip to qp
+and in to qn are about 0.3 ps longer than qp to in and qn to ip, as before the redraw. The schematic ring in
+the same bench gave 0.094 ps at tt (a by-hand run, 1.6 ps steps). What adds the rest on the drawn ring (the
+spread of 1.0 to 2.4 fF between the outputs, the layout's slower edges) was not separated.
 
 ## Not done
 
