@@ -161,7 +161,7 @@ vcore/2, one transient of the oscillator deck with v2i, div2 on I, div2dummy on 
 each with its sampler and 60 fF; the drawn ring extracted, its neighbours from their schematics):
 
 `signoff run signoff/ring.toml --out /tmp/ringfix_so` on the layout of commit 77d739b: SIGNOFF PASS (DRC zero
-in the kit's KLayout deck, LVS matched, the fault caught), 5 min 51 s of wall time.
+in the kit's KLayout deck, LVS matched, the fault caught), about 6 min of wall time.
 
 | Corner | Period (ps) | quadrature_error_ps | CPU of the bench (s) | Before the tails were redrawn (ps) |
 |---|---|---|---|---|
