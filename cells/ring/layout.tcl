@@ -330,10 +330,9 @@ proc r_banks {} {
 
 # tails: M1 (taila, itune) 64 fingers and M2 (latcha, ilatch) 28 fingers of w 2 l 0.5;
 # even stripes vss, odd stripes the tail
-# The tail is the pairs' common emitter, and every fF of wiring on it raises the ring's band-4
-# drift over temperature (about 4 mV a fF at fast). The stripes are therefore contacted over the
-# middle 30% only. The tail's vias there meet one Metal3 bar, and the vss stripes reach down on
-# Metal1 to a Metal1 and Metal2 bar above the gate contacts, so no vss metal runs beside the tail's.
+# every fF on a tail raises the band-4 drift over temperature (about 4 mV a fF at fast), so the
+# stripes are contacted in their middle only and no vss metal runs beside the tail's: the tail's
+# vias meet a Metal3 bar over the device, and vss reaches down on Metal1 to a bar above the gates
 set TAILX 3.0
 proc r_tails {y} {
     global TAILX AXIS
