@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/$(c).sch),build/cells/$(c).spice))
 
-.PHONY: all setup netlists layouts extracted test loop osc model model-sweeps plots clean
-all: netlists layouts
+.PHONY: all setup netlists layouts annotated test loop osc model model-sweeps plots clean
+all: netlists layouts annotated
 
 # python packages the benches and tests import
 setup:
@@ -49,11 +49,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst cells/%/layout.tcl,build/layout/%.gds,$(wildcard cells/*/layout.tcl))
 layouts: $(LAYOUTS)
 
-# extracted netlists of the drawn blocks for runs by hand, which then use them in place of
-# the schematics; sign-off runs extract on their own
-extracted: layouts
-	@for config in $(patsubst cells/%/layout.tcl,signoff/%.toml,$(wildcard cells/*/layout.tcl)); do \
-	  block=$$(basename $$config .toml); signoff extract $$config $$block || exit 1; done
+# each drawn block's schematic devices with the wiring capacitance of its extraction, which
+# the loop's benches simulate (signoff/wimquad.toml), and runs by hand too
+ANNOTATED := $(patsubst cells/%/layout.tcl,build/annotated/%.spice,$(wildcard cells/*/layout.tcl))
+annotated: $(ANNOTATED)
+
+build/annotated/%.spice: build/cells/%.spice build/layout/%.gds scripts/annotate.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/annotate.py $* build/cells/$*.spice build/extracted/$*.spice $@
 
 build/layout/%.gds: cells/%/layout.tcl
 	@mkdir -p $(@D)/$*

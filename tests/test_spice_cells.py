@@ -8,7 +8,7 @@ def test_extracted_netlist_replaces_its_schematic(tmp_path):
     cells.mkdir(parents=True)
     for name in ("ring", "pump"):
         (cells / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
-    extracted = tmp_path / "build" / "extracted"
+    extracted = tmp_path / "build" / "annotated"
     extracted.mkdir()
     (extracted / "ring.spice").write_text(".subckt ring\n.ends\n")
     chosen = spice.cell_netlists(tmp_path)

@@ -89,13 +89,13 @@ def setting(bench, corner=None):
 
 
 def cell_netlists(root=ROOT):
-    """Schematic netlists from build/cells, each drawn block's replaced by its extraction in
-    build/extracted (make extracted) where there is one."""
+    """Schematic netlists from build/cells, each drawn block's replaced by its annotated
+    netlist in build/annotated (make annotated), as the sign-off simulates it, where there is one."""
     cells = sorted((root / "build" / "cells").glob("*.spice"))
     if not cells:
         raise SimulationError("no cell netlists in build/cells: run make netlists")
-    extracted = root / "build" / "extracted"
-    return [extracted / path.name if (extracted / path.name).is_file() else path for path in cells]
+    annotated = root / "build" / "annotated"
+    return [annotated / path.name if (annotated / path.name).is_file() else path for path in cells]
 
 
 @dataclass

@@ -52,7 +52,7 @@ Rows that are not met yet, and every part of the specification that is not built
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11 with numpy, matplotlib, pytest and cocotb, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run signoff/wimquad.toml` counts as signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (with its Python module for the layout pictures), GNU make, Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11 with numpy, matplotlib, pytest and cocotb, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` on each configuration in `signoff/` counts as signed off: `wimquad.toml` (kind models, every row of the specification) and `ring.toml` and `phbuf.toml` (kind analog, the drawn blocks alone). SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Use
 
@@ -65,19 +65,23 @@ The project needs ngspice 45 with OSDI, xschem, GNU make, Icarus Verilog, Verila
 | `make loop CORNER=tt RATE=2.4` | Runs the oscillator bench and the transistor loop at a corner and rate, and plots the lock transient. |
 | `make model-sweeps` | Sweeps the model's trim over 200 mismatch seeds and over sclk near the commensurate points. |
 | `make bench-NAME CORNER=slow` | Runs the block bench `benches/NAME_tb.sp` at a corner, or at a crossing (`slow_cold`, `fast_hot`, `ss_bcs`, `ff_wcs`). |
+| `make layouts` | Runs the Magic script of each drawn block (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`), which writes `build/layout/BLOCK.gds` from kit devices. |
+| `make annotated` | Extracts the drawn blocks with `signoff extract` and adds the wiring capacitance of the extraction to their schematic devices (`scripts/annotate.py`), the netlists that the loop's benches simulate. Runs by hand then take them too. |
+| `python3 -m wimquad.phases --corner slow --rate 3.2` | Runs the phases bench by hand on the nominal models (the sign-off run gives it its mismatch samples). |
+| `$PYTHON_EXE scripts/layout_png.py BLOCK` | Draws the picture of a layout in `doc/plots` with KLayout. |
 
 `bash .ci/run` is the continuous-integration job: it builds the netlists, runs `make test` and `make lint`, then `signoff run signoff/wimquad.toml` over the three corners, and prints `signoff/pending`. It runs the sign-off with 13 jobs, and the oscillator, model and logic benches at a lower priority, so that the loop runs start first. On commit 197ebd7 the whole job took 48 minutes on 8 cores (34 minutes of specification rows and 13 of faults), within 60 minutes but over the aim of 30. The bench runs took these CPU minutes a corner in the sign-off run of 73dbfa1: `osc` 7.8 to 9.7, `model` 10 to 15 for the block fits (and 5.1 to 5.6 for the noise runs, by hand at the same lock points), `loop` 20 to 29 at 2.4 GHz and 24 to 33 at 3.2 GHz, and `logic` 7.
 
 | Folder | Contents |
 |---|---|
-| `cells/NAME/` | xschem schematic and symbol of each leaf block, the block's source |
+| `cells/NAME/` | xschem schematic and symbol of each leaf block, the block's source, and for the ring and the phase buffer the Magic script of its layout |
 | `cells/wimquad.spice` | hand-written top level with the estimated route loads |
 | `benches/` | block testbenches |
 | `rtl/` | ctrl in SystemVerilog |
 | `logic/` | the logic bench (cocotb on Icarus) and the sclk zone generator |
 | `model/` | the sampled loop model, its noise, spur and trim path |
 | `wimquad/` | bench scripts (oscillator, block fits, noise runs, model and loop benches, plots) and the waveform measurements |
-| `signoff/` | sign-off configuration, the copies of the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
 | `tests/` | unit tests, and in `tests/faults/` the planted faults that the sign-off run applies to a copy |
 | `doc/` | datasheet, the ctrl reference, design review, design notes and plots |
 
