@@ -30,9 +30,9 @@ ENDS = (-31, 31)
 LEARN_MOVE = 16
 # trim step assumed for the prediction only
 PREDICTION_STEP = 0.9e-12
-# a code change takes more than a period to reach the pin's delay in full
-WINDOW_PERIODS = 3.5
-SETTLE_PERIODS = 1.5
+# a code change takes about three periods to reach the pin's delay in full at slow
+WINDOW_PERIODS = 6
+SETTLE_PERIODS = 4
 STEPS_PER_CYCLE = 200
 TUNE_STEPS_PER_CYCLE = 50
 # the V-to-I converter's filtered fixed source settles about 3 ns after the start at slow
