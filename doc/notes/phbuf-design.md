@@ -10,7 +10,7 @@ Each drain is AC-coupled through about 45 fF (C1, C2, top plate on the inverter 
 
 n3 drives the buffer M25, M26 and p3 drives an equal dummy (M38, M39). The P/N ratio of this buffer is the design's duty-cycle trim at the slow corner, because the slopes around the pair are slowest there.
 
-Four equal inverters (M30 to M37, 20/8.75 µm) drive the trim nodes t1 to t4, three through a series rppd of about 190 Ω (R10 to R12) and the last through a shorter one (R13). The series resistors make the step follow the passive corners more than the MOS corner, and the shorter R13 makes a unit on t4 weigh about the same as one on t1 to t3. A predriver (M19, M20) and the driver (M27, M28, 44/17 µm) take t4 to the pin.
+Four equal inverters (M30 to M37, 15.2/6.65 µm) drive the trim nodes t1 to t4, three through a series rppd of about 190 Ω (R10 to R12) and the last through a shorter one (R13). The series resistors make the step follow the passive corners more than the MOS corner, and the shorter R13 makes a unit on t4 weigh about the same as one on t1 to t3. A predriver (M19, M20) and the driver (M27, M28, 44/17 µm) take t4 to the pin.
 
 The pin is high while inp is above inn. A higher code gives a later edge.
 
@@ -18,7 +18,7 @@ The block has 83 devices: 34 MOS in the signal path and sign inverter, 19 trim s
 
 ## Trim
 
-Each trim unit is a cap_cmim of 1.48 µm by 1.14 µm (about 2.6 fF) to vss through its own NMOS switch of w 0.3 µm. Bits 0 to 4 drive their switches directly, and bit 5 drives its switches through an inverter on vcore (M5, M6), so the switched load is code + 32 units, from 1 unit at code -31 to 63 units at code +31.
+Each trim unit is a cap_cmim of 1.3 µm by 1.14 µm (about 2.3 fF) to vss through its own NMOS switch of w 0.3 µm. Bits 0 to 4 drive their switches directly, and bit 5 drives its switches through an inverter on vcore (M5, M6), so the switched load is code + 32 units, from 1 unit at code -31 to 63 units at code +31.
 
 | Bit | Units on t1 | t2 | t3 | t4 |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The measurements in the deck are checked by tests/test_phbuf_bench.py, which run
 
 ## Results
 
-All figures are from the schematic at 3.2 GHz unless a rate is named, from `make bench-phbuf CORNER=...` on the cells of this design before it was drawn. The layout widened the first two stages, the buffers, the trim stages, the coupling mims and the trim units, and the note on the phase buffer layout gives the sizes and the figures of the drawn and extracted buffer.
+All figures are from the schematic at 3.2 GHz unless a rate is named, from `make bench-phbuf CORNER=...` on the cells of this design before it was drawn. The layout widened the first two stages, the buffers, the coupling mims and the trim units and changed the trim stages, and the note on the phase buffer layout gives the sizes and the figures of the drawn and extracted buffer.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -64,7 +64,7 @@ The trim stages take 42% of the total, and their current scales exactly with the
 
 ### Attempts
 
-Attempts 1 and 5 were drawn and run through `signoff run signoff/phbuf.toml` (DRC and LVS passed). Attempts 2 to 4 change the extracted netlist of an earlier layout by hand (device widths with their junction areas scaled, units resized in place, wiring kept as drawn), so they are estimates for a layout that was not drawn. They were run with the short deck above, and at slow with a 15 ns run held at code +31, where the trim nodes carry the most load. A pin that does not toggle there fails the bench at those codes, so no full sweep was run for them.
+Attempts 1, 5 and 6 were drawn and run through `signoff run signoff/phbuf.toml` (DRC and LVS passed). Attempts 2 to 4 change the extracted netlist of an earlier layout by hand (device widths with their junction areas scaled, units resized in place, wiring kept as drawn), so they are estimates for a layout that was not drawn. They were run with the short deck above, and at slow with a 15 ns run held at code +31, where the trim nodes carry the most load. A pin that does not toggle there fails the bench at those codes, so no full sweep was run for them.
 
 | Attempt | Sizes | tt, 3.2 GHz (mW) | tt, 2.4 GHz (mW) | Range at fast (ps) | Step at slow (ps) | Duty cycle at code 0 (%) |
 |---|---|---|---|---|---|---|
@@ -74,11 +74,12 @@ Attempts 1 and 5 were drawn and run through `signoff run signoff/phbuf.toml` (DR
 | 3, netlist of attempt 1 | as 1, M30 to M37 20/8.75 µm, unit 1.14 µm square | 8.73 | 6.90 | not run | pin peaks at 0.78 V at code +31 | not run |
 | 4, netlist of the drawn buffer | drawn sizes, M11 to M14 6.3/2.9 µm only | 9.20 | 7.27 | not run | pin does not toggle at code +31 | 49.72 tt (short deck) |
 | 5, drawn (cf944e1) | drawn sizes, M30 to M37 15.2/6.65 µm, unit 1.145 µm by 1.14 µm | 8.68 | 6.92 | 13.8 | 1.035 | 50.86 tt, 50.21 slow, 50.68 fast |
+| 6, drawn (fd071d7), the design | drawn sizes, M30 to M37 15.2/6.65 µm, unit 1.3 µm by 1.14 µm | 8.75 | 6.90 | 15.7 | 1.11 | 50.86 tt, 50.23 slow, 50.68 fast |
 
-Further screening at tt, 3.2 GHz on the netlist of the drawn buffer gave 8.62 mW with the trim stages at 12/5.25 µm alone and 8.33 mW with the sizes of attempt 1. The power of attempt 5 at 2.4 GHz is from the short deck on the hand-edited netlist (1.14 µm square units), and the rest of its row is from the drawn layout.
+Further screening at tt, 3.2 GHz on the netlist of the drawn buffer gave 8.62 mW with the trim stages at 12/5.25 µm alone and 8.33 mW with the sizes of attempt 1. The power of attempt 5 at 2.4 GHz is from the short deck on the hand-edited netlist (1.14 µm square units), and the rest of its row is from the drawn layout. The power of attempt 6 at 2.4 GHz is from the short deck on its own extracted netlist.
 
-Attempt 1 widens the fast range to 20.3 ps and would leave room to shrink the units, but at slow the chain loses its swing before the trim nodes. The short deck at slow shows n3 swinging only 0.31 to 1.09 V even on the drawn buffer, and every narrower stage between n3 and t4 (the second stages alone in attempt 4, or the buffer ahead of wider trim stages in attempt 3) takes t4 below the predriver's threshold. Attempt 5 keeps the swing at slow because the smaller units lighten the trim nodes as much as the narrower stages weaken them, and it brings the slow step down to 1.035 ps. It loses range in the same proportion, 13.8 ps at fast against 15 ps, since the range at fast and the step at slow move together (see the note on the phase buffer layout). Every other reduction tried lost the pin at slow with the present wiring, so the design stays at the drawn sizes.
+Attempt 1 widens the fast range to 20.3 ps and would leave room to shrink the units, but at slow the chain loses its swing before the trim nodes. The short deck at slow shows n3 swinging only 0.31 to 1.09 V even on the drawn buffer, and every narrower stage between n3 and t4 (the second stages alone in attempt 4, or the buffer ahead of wider trim stages in attempt 3) takes t4 below the predriver's threshold. Attempt 5 keeps the swing at slow because the smaller units lighten the trim nodes as much as the narrower stages weaken them, and it brings the slow step down to 1.035 ps. It loses range in the same proportion, 13.8 ps at fast against 15 ps, since the range at fast and the step at slow move together (see the note on the phase buffer layout). Attempt 6 takes the units back up to 1.3 µm by 1.14 µm, which restores 15.7 ps at fast for a slow step of 1.11 ps (1.095 ps before) and saves 0.61 mW at 3.2 GHz and 0.47 mW at 2.4 GHz. It is the design. Every other reduction tried lost the pin at slow with the present wiring.
 
 ### Open
 
-The power is missed at 9.36 mW against 6.49 mW. The remaining lever is the floorplan. The strip of 216 µm by 57 µm puts 12 to 30 fF of wiring on each inner node, and the stages from the self-biased inverters to the trim stages were widened to drive it at slow. A compact floorplan with the trim bank beside the trim stages, and the inner nodes at a few fF each, is expected to let the stages return toward their schematic sizes, whose schematic took 6.49 mW. That is a new layout and was not attempted here.
+The power is missed at 8.75 mW at 3.2 GHz (6.90 mW at 2.4 GHz) against 6.49 mW. The remaining lever is the floorplan. The strip of 216 µm by 57 µm puts 12 to 30 fF of wiring on each inner node, and the stages from the self-biased inverters to the trim stages were widened to drive it at slow. A compact floorplan with the trim bank beside the trim stages, and the inner nodes at a few fF each, is expected to let the stages return toward their schematic sizes, whose schematic took 6.49 mW. That is a new layout and was not attempted here.
