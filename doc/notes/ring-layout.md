@@ -102,6 +102,9 @@ Every row of the bench is met at every corner, except that signoff did not judge
 a figure under 1 mV against a limit of 60 mV for one printed in the wrong unit and asks for `as_printed =
 ["drift_vctrl_abs_mv"]` on the bench. The bench's figure is drift_vctrl_mv = -0.691.
 
+The fault tests/faults/ring_unit_doubled.patch, applied to a copy of the tree with the drawn ring rebuilt,
+is still caught at tt: band_overlap reads 2.29% against at least 3%.
+
 Less capacitance on the tails also removes the speed-up that it gave the ring, so the chain moved down: the
 slow top from 3.456 to 3.260 GHz, 1.9% above the 3.2 GHz it must reach, and the fast bottom from 2.338 to
 2.138 GHz, 10.9% below 2.4 GHz. The band plan was not changed. A smaller fixed capacitor would lift every
