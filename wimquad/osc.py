@@ -22,6 +22,9 @@ SLOW_TOP = 3.9e9
 BAND_RATIO = 1.115
 # times kept 15% longer than the measured speed asks for
 MARGIN = 1.15
+# the first run, which sets the timing of the others, holds each band a quarter longer so that
+# a ring somewhat slower than the slow corner's top, such as the drawn ring, still settles in it
+FIRST_SCALE = 1.25
 # vctrl = 0 and the other temperature run up to 20% slower than the band sweep
 SLOWER = 1.2
 # the ring starts from rest at the first band of a run, and a high band starts sooner; the
@@ -238,7 +241,7 @@ def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1
     runs.sort(key=lambda run: (run[1] is None, max(band for band, _ in run[2]), run[2][0][1]), reverse=True)
     frequencies = {}
     total = spice.Run(log="", cpu_seconds=0.0, timepoints=0, wall_seconds=0.0)
-    scale, steps = 1.0, None
+    scale, steps = FIRST_SCALE, None
     for name, temperature, points in runs:
         slower = SLOWER * scale if scale > 1.0 else min(1.0, SLOWER * scale)
         windows = schedule(points, scale if name.endswith(("_upper", "_lower")) else slower)
