@@ -265,3 +265,77 @@ Cases found while closing the corners
      - medium
      - Fixed: the fits also measure 0.05 and 0.95 vcore.
      - Loop bench ``settling_model_error_pct``.
+
+Review of the drawn blocks and the phases bench
+-----------------------------------------------
+
+The layouts of the ring and the phase buffer and the phases bench were reviewed against
+the specification and the plan alone, by reading the layout scripts, the schematics, the
+phases bench, the logic's trim and the sign-off configurations, and by short runs of the
+extracted buffer, the model's trim and the extractions. No full phases bench and no
+sign-off run were part of the review. The last column names the run that covers each
+case, or says that it is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LP1
+     - The trim ends in timeout when the step is small and the counts carry
+       binomial noise: with ``model.trim.run_trim`` at 2.4 GHz, 50 of 200 runs
+       at a 0.66 ps step and 54 of 100 at 0.5 ps, and with the extracted
+       buffer's rising-edge curve 112 of 300 at slow and 103 of 200 at fast.
+       The dead band of half a step (0.26 to 0.33 ps) lies under the 0.70 ps
+       rms of one decision's counting noise.
+     - high
+     - Open. The ending of the trim must be made robust to noise (a wider
+       dead band, a longer check decision, or more updates near the end).
+       The step bound of 2 ps and the limit of 128 decisions, set in this
+       work, cure the timeouts of a step held below the real one, not these.
+     - Open, on the pending list (``trim_noise``). The model sweep
+       ``make model-sweeps`` shows the rate.
+   * - LP2
+     - The words that the logic bench and the phases bench feed to ctrl come
+       from the model's phase sampler at a fixed sclk with 2 ps rms jitter,
+       which gives about 0.12 ps rms on a spacing against 0.69 to 0.75 ps
+       for independent samples at 2.4 GHz, so neither bench sees LP1.
+     - high
+     - Open. A fixed sclk is what the plan describes, and its samples are not
+       independent, but the benches must also run a feed with the counting
+       noise that the plan budgets.
+     - Open, on the pending list (``trim_noise``).
+   * - LP3
+     - The sweep of the phases bench read each code window from 1.5 periods
+       after the change, while the extracted buffer needs about three periods
+       to settle at slow (198.1, 208.5 and 221.6 ps at 1.08, 2.08 and 3.08
+       periods after 0 to +16, 222.3 ps settled), so c0's step-learning ends
+       read up to 10 ps short.
+     - high
+     - Fixed: windows of six periods read from four periods after the change
+       (the note on code settling in the phases bench).
+     - Phases bench ``phases`` at slow, three samples, each rate.
+   * - LP4
+     - The phase buffer's bench judges the mean of rising and falling delays,
+       while the histogram and the spacing rows use rising edges only. On the
+       extracted buffer at slow the rising-edge step runs from 0.20 to
+       1.21 ps with a period-4 pattern, and its range is -24.7 / +17.8 ps;
+       at fast -17.2 / +16.5 ps.
+     - medium
+     - Open. The buffer's bench should judge the rising-edge step and range;
+       the range row still holds on rising edges at fast.
+     - Open, on the pending list (``phbuf_rising``).
+   * - LP5
+     - The ring's I and Q outputs carry unequal wiring: ip 34.50, in 35.90,
+       qp 33.53 and qn 35.71 fF, and in couples to qp by 1.13 fF against
+       0.24 to 0.33 fF for the other pairs, because the mirrored half renames
+       the nets in a cycle and the cross-stage base tracks differ in length
+       (37.6, 35.4, 30.4 and 42.6 um).
+     - low
+     - Open. The estimated effect is 0.3 ps or less against the 3 ps of
+       ring_quadrature, which reads 0.22 to 0.24 ps at the three corners.
+     - ``signoff run signoff/ring.toml`` (ring_quadrature).
