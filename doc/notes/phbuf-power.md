@@ -82,4 +82,4 @@ Attempt 1 widens the fast range to 20.3 ps and would leave room to shrink the un
 
 ### Open
 
-The power is missed at 8.75 mW at 3.2 GHz (6.90 mW at 2.4 GHz) against 6.49 mW. The remaining lever is the floorplan. The strip of 216 µm by 57 µm puts 12 to 30 fF of wiring on each inner node, and the stages from the self-biased inverters to the trim stages were widened to drive it at slow. A compact floorplan with the trim bank beside the trim stages, and the inner nodes at a few fF each, is expected to let the stages return toward their schematic sizes, whose schematic took 6.49 mW. That is a new layout and was not attempted here.
+The power is missed at 8.75 mW at 3.2 GHz (6.90 mW at 2.4 GHz) against 6.49 mW. The remaining lever is the floorplan. The strip of about 214 µm by 53 µm puts 12 to 29 fF of wiring on each inner node, and the stages from the self-biased inverters to the trim stages were widened to drive it at slow. A compact floorplan with the trim bank beside the trim stages, and the inner nodes at a few fF each, is expected to let the stages return toward their earlier sizes, which took 6.49 mW on the schematic. That is a new layout and was not attempted here.
