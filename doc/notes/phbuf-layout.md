@@ -68,16 +68,16 @@ The same bench on the schematic of the same commit (`signoff sim signoff/phbuf.t
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Smaller side of the range (ps) | not run | 29.9 | 18.0 |
-| Range to code -31 / to +31 (ps) | not run | 32.5 / 29.9 | 18.3 / 18.0 |
-| Largest step (ps) | not run | 1.31 | 0.67 |
-| Smallest step (ps) | not run | 0.85 | 0.55 |
-| Delay at code 0 (ps, within one period) | not run | 82.6 | 234.9 |
-| Duty cycle at code 0 (%) | not run | 51.30 | 50.67 |
-| Power, both supplies (mW) | not run | 6.07 | 8.75 |
-| Input capacitance, inp / inn (fF) | not run | 15.7 / 15.6 | 19.6 / 19.2 |
+| Smaller side of the range (ps) | 24.1 | 29.9 | 18.0 |
+| Range to code -31 / to +31 (ps) | 25.0 / 24.1 | 32.5 / 29.9 | 18.3 / 18.0 |
+| Largest step (ps) | 0.92 | 1.31 | 0.67 |
+| Smallest step (ps) | 0.70 | 0.85 | 0.55 |
+| Delay at code 0 (ps, within one period) | 303.5 | 82.6 | 234.9 |
+| Duty cycle at code 0 (%) | 50.91 | 51.30 | 50.67 |
+| Power, both supplies (mW) | 7.25 | 6.07 | 8.75 |
+| Input capacitance, inp / inn (fF) | 17.6 / 17.4 | 15.7 / 15.6 | 19.6 / 19.2 |
 
-Extraction shrinks the range by 13% at fast and 29% at slow, partly because a switched-off unit now keeps its bottom-plate wiring in series with it, and for the same reason the slow step falls from 1.31 to 1.11 ps. The duty cycle stays within 0.9 points of 50% at code 0. Power rises by about 1.1 mW at slow and 1.5 mW at fast, mostly the charging of the wiring. The input capacitance that the ring sees falls by about 1 fF, most likely because the wiring on xn and xp lowers the Miller gain of the pair.
+Extraction shrinks the range by 10% at tt, 13% at fast and 29% at slow, partly because a switched-off unit now keeps its bottom-plate wiring in series with it, and for the same reason the slow step falls from 1.31 to 1.11 ps. The duty cycle stays within 0.9 points of 50% at code 0. Power rises by 1.5 mW at tt and 3.2 GHz (1.1 mW at slow, 1.5 mW at fast), mostly the charging of the wiring. The input capacitance that the ring sees falls by about 1 fF, most likely because the wiring on xn and xp lowers the Miller gain of the pair.
 
 A run of the bench takes about 9.4 CPU minutes a corner on the extracted buffer (565 s at tt) and about 4 on the schematic (256 s at tt). The sign-off run took 9.5 minutes of wall time with the three corners at once.
 
