@@ -45,7 +45,7 @@ def tuning(corner):
     axes.axvspan(0.3 * p.vcore, 0.7 * p.vcore, color="0.95", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title(f"Tuning curves, schematic, {corner} corner (model bench fits)", fontsize=9)
+    axes.set_title(f"Tuning curves at {corner}, drawn ring with its extracted wiring", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
     return save(figure, f"tuning_{corner}.png")
