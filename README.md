@@ -19,36 +19,39 @@ The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference ma
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) and was printed by the sign-off run of `.ci/run` in a clean clone of commit 73dbfa1. Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
+The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit e1e8e85, which ended with SIGNOFF FAIL (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Ring span, continuous band chain (GHz) | 1.845 to 4.861 | 1.555 to 3.809 | 2.272 to 6.466 | 2.4 to 3.2 covered | oscillator bench `osc`, schematic |
-| Least overlap of adjacent bands | 7.32% | 4.88% | 10.43% | at least 3% | `osc`, schematic |
-| Kvco over f, bands 0 to 7 (1/V) | 0.36 to 0.41 | 0.30 to 0.37 | 0.42 to 0.47 | about 0.3 planned | `osc`, schematic |
-| Band 4 taken to the other temperature end | 10.7 mV | 35.7 mV | 20.0 mV | at most 60 mV (own row) | `osc`, schematic |
-| Phase margin, least over rates, bands and vctrl | 60.8° | 63.4° | 58.4° | at least 55° | model bench `model` |
+| Ring span, continuous band chain (GHz) | 1.750 to 4.189 | 1.471 to 3.280 | 2.160 to 5.557 | 2.4 to 3.2 covered | oscillator bench `osc`, drawn ring |
+| Least overlap of adjacent bands | 8.53% | 5.74% | 12.06% | at least 3% | `osc`, drawn ring |
+| Band 4 taken to the other temperature end | 14.9 mV | 8.4 mV | 73.9 mV (missed) | at most 60 mV (own row) | `osc`, drawn ring |
+| Ring quadrature error, band 4 at vmid | 0.24 ps, worst of the three corners | | | at most 3 ps | `signoff/ring.toml`, Magic's extraction |
+| Phase margin, least over rates, bands and vctrl | 60.9° | 62.5° | 59.4° | at least 55° | model bench `model` |
 | Cold start to lock, worst rate | 9.5 us | 9.5 us | 9.5 us | at most 15 us | `model`, ctrl in Icarus against the model |
-| Integrated jitter 10 kHz to 50 MHz, worst rate | 6.26 ps | 6.73 ps | 5.81 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
-| Reference spur, worst rate | -110.4 dBc | -103.9 dBc | -116.3 dBc | at most -35 dBc | `model` |
+| Integrated jitter 10 kHz to 50 MHz, worst rate | 6.14 ps | 6.49 ps | 5.92 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
+| Reference spur, worst rate | -110.8 dBc | -103.6 dBc | -115.1 dBc | at most -35 dBc | `model` |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
-| Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz, two-run form |
-| Model against transistors (C1 plate), worse of the two runs | 14.7% | 17.6% | 11.9% | at most 20% | `loop` |
-| The same at 3.2 GHz | 14.2% | 17.3% | 26.0% | no row | `loop` at 3.2 GHz |
-| Power in lock, 2.4 GHz | 34.51 mW | 28.79 mW | 41.14 mW | at most 35 mW at tt | `loop`, whole transistor deck |
-| Power in lock, 3.2 GHz | 39.52 mW | 33.06 mW | 47.35 mW | at most 35 mW at tt | `loop` at 3.2 GHz; on the pending list |
-| vctrl ripple at 100 MHz in lock, 2.4 GHz | 0.206 mV (-59.8 dBc) | 0.210 mV (-60.6 dBc) | 0.250 mV (-57.1 dBc) | spur cross-check | `loop`, in-lock transistor cycles |
+| Transistor loop at 3.2 GHz | locked | no figure: the phase buffers stop | see the pending list | locked | `loop` at 3.2 GHz |
+| Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 12.9% | 18.6% | 17.3% | at most 20% | `loop` |
+| Power in lock, 2.4 GHz | 44.22 mW (missed) | 36.61 mW | 52.74 mW | at most 35 mW at tt | `loop`, whole transistor deck |
+| Power in lock, 3.2 GHz | 51.59 mW (missed) | | | at most 35 mW at tt | `loop` at 3.2 GHz |
+| Sampler aperture spread, three samples at slow | | 0.29 to 0.47 ps | | at most 0.6 ps (own row) | sampler bench, schematic |
+| Spacing error after trim, slow, three samples | | 4.25 ps on the one 2.4 GHz sample that finished | | at most 2 ps | phases bench, drawn blocks |
+| Duty cycle untrimmed, slow | | 47.3 to 56.0% on that sample | | 47 to 53% | phases bench, drawn blocks |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench `logic`, Icarus, model at the design's values |
 
-The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles (3.95 mV at tt). The transistor run would take about 56 CPU minutes at tt, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers fitted to the corner's tuning curve (settled to 50 ps in 420 ns at tt), then ten reference cycles of the whole transistor deck started 52 ps off (52.5 ps falling to -20.6 ps at tt, 24 ring cycles in every fb period). The model predicts both runs from their own starting states. The comparison is made on the C1 plate, because vctrl just before a reference edge lies inside the dn pulse of a leading fb edge in one trace and outside it in the other.
+## Status
 
-The band plan of the ring was set with the phase buffer that has its CML stage. A lower-power buffer without it loaded the ring through its self-bias feedback and moved the whole chain up by 14%, so it was withdrawn (the note on the phase buffer's ring loading). The buffer's 6.49 mW at tt is why the IP exceeds 35 mW at 3.2 GHz.
+The drawn phase buffer is the open problem. With its extracted wiring it stops toggling at slow and 3.2 GHz about 6 ns after the start, while the ring runs on, and under the kit's mismatch it stops at slow at 2.8 GHz too and on one of three samples at 2.4 GHz; the same devices without the wiring toggle through the run (the note on the drawn phase buffer stopping at slow). The phases bench therefore gives figures on one of nine runs, the loop at 3.2 GHz has no figure at slow, and the IP takes 44.2 mW at tt and 2.4 GHz against 35 mW, because the drawn buffer takes 6.90 mW there (six attempts are recorded in the note on the phase buffer's power). The drawn ring misses its own drift row at fast by 14 mV. The configuration of the phase buffer alone ended in SIGNOFF FAIL on e1e8e85 because its bench did not finish within 15 minutes under the full CI load; it now has 45. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
-The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads. Against kick runs with the real loads it moves L(f) by at most 0.35 dB at 1 and 10 MHz at every corner and rate (the note on the stand-in's bracket), and a kick run takes 77 s of simulation instead of 633 s.
+The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles. The whole transistor run would take over 30 CPU minutes at every corner, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers fitted to the corner's tuning curve, then ten reference cycles of the whole transistor deck started in lock. The model predicts both runs from their own starting states, and the comparison is made on the C1 plate.
 
-Three planted faults are applied to copies of the project by the sign-off run, and each is caught in that run. With the histogram pairing each phase with the one before it, the logic bench reports 9 failures. With C2 drawn at C1's multiplier, the phase margin falls to 45.4 to 46.0°. With the fourth band unit of the ring at twice its capacitance, the least band overlap falls to 1.29% at tt and 0.29% at slow (4.22% at fast).
+The phases bench measures one fixed-seed mismatch sample at slow a run: each buffer's delay against its code and each sampler's aperture on transistors, the codes that ctrl in Icarus settles on against the model fed with them, and the spacings on transistors with those codes (the note on the phases bench).
 
-Rows that are not met yet, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
+The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads (the note on the stand-in's bracket).
+
+Four planted faults are applied to copies of the project by the sign-off runs. With the histogram pairing each phase with the one before it, the logic bench reports failures. With C2 drawn at C1's multiplier, the phase margin falls below 55°. With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap falls below 3% at tt. With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS fails (`signoff/ring.toml`).
 
 ## Tools
 

@@ -32,36 +32,42 @@ wimquad is a quadrature clock PLL on IHP SG13G2. It multiplies a 100 MHz referen
 
 ## Specification rows
 
-Each figure names its source. No block is drawn yet, so every transistor figure comes from the schematic netlists. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit 73dbfa1. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that no built part measures yet are marked open; the pending list of the sign-off configuration carries the same items.
+Each figure names its source. The ring and the phase buffer are drawn: the loop's benches simulate them as their schematic devices with the wiring capacitance of their extraction, and their own configurations simulate Magic's extraction. Every other block comes from its schematic. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit e1e8e85, which ended with SIGNOFF FAIL. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that are missed or not measured are marked open; the pending list of the sign-off configuration carries the same items.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Frequency range, low end of the band chain | at most 2.4 GHz | 1.845 GHz | 1.555 GHz | 2.272 GHz | oscillator bench, schematic | met |
-| Frequency range, high end of the band chain | at least 3.2 GHz | 4.861 GHz | 3.809 GHz | 6.466 GHz | oscillator bench, schematic | met |
-| Overlap of adjacent bands | at least 3% | 7.32% | 4.88% | 10.43% | oscillator bench, schematic | met |
-| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | not measured | | phases bench, not built | open |
-| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 44.7 to 54.0% (buffer alone, three seeds) | | phase buffer mismatch bench, schematic | open |
-| Phase margin | at least 55° | 60.8° | 63.4° | 58.4° | model | met |
+| Frequency range, low end of the band chain | at most 2.4 GHz | 1.750 GHz | 1.471 GHz | 2.160 GHz | oscillator bench, drawn ring | met |
+| Frequency range, high end of the band chain | at least 3.2 GHz | 4.189 GHz | 3.280 GHz | 5.557 GHz | oscillator bench, drawn ring | met |
+| Overlap of adjacent bands | at least 3% | 8.53% | 5.74% | 12.06% | oscillator bench, drawn ring | met |
+| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | 4.25 ps on one of nine runs; the others stopped (buffer not toggling, or trim timeout) | | phases bench, drawn ring and buffer | open |
+| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 47.3 to 56.0% on that run | | phases bench, drawn ring and buffer | open |
+| Phase margin | at least 55° | 60.9° | 62.5° | 59.4° | model | met |
 | Lock from cold start, band search included | at most 15 µs | 9.5 µs | 9.5 µs | 9.5 µs | model with ctrl in Icarus | met |
-| Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.26 ps | 6.73 ps | 5.81 ps | model, estimate | met (stretch missed at tt and slow) |
-| Reference spur | at most -35 dBc | -110.4 dBc | -103.9 dBc | -116.3 dBc | model | met |
-| Power at typical, 2.4 GHz | at most 35 mW | 34.51 mW | | | loop bench, whole transistor deck in lock | met |
-| Power at typical, 3.2 GHz | at most 35 mW | 39.52 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
+| Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.14 ps | 6.49 ps | 5.92 ps | model, estimate | met (stretch missed at tt and slow) |
+| Reference spur | at most -35 dBc | -110.8 dBc | -103.6 dBc | -115.1 dBc | model | met |
+| Power at typical, 2.4 GHz | at most 35 mW | 44.22 mW | | | loop bench, whole transistor deck in lock | open (phase buffers) |
+| Power at typical, 3.2 GHz | at most 35 mW | 51.59 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
 | Lock on transistors, 2.4 GHz | locked | locked | locked | locked | loop bench, two-run form | met |
-| Lock on transistors, 3.2 GHz | locked | locked | locked | locked | loop bench at 3.2 GHz, two-run form | met |
-| Model against transistors | within 20% | 14.7% | 17.6% | 11.9% | loop bench, C1 plate | met |
+| Lock on transistors, 3.2 GHz | locked | locked | no figure | | loop bench at 3.2 GHz | open (phase buffers stop at slow) |
+| Model against transistors, 2.4 GHz | within 20% | 12.9% | 18.6% | 17.3% | loop bench, C1 plate | met |
+| Ring quadrature, drawn ring alone | at most 3 ps | 0.24 ps, worst corner | | | ring configuration, Magic's extraction | met |
+| Phase buffer trim range, drawn buffer alone | at least 15 ps | 21.6 ps | 21.1 ps | 15.7 ps | phase buffer configuration, Magic's extraction, run by hand on fd071d7 | met by hand; not finished in the CI run |
 | Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Icarus | met |
 | Bring-up and flow | no failure, no violation or negative slack | | not built | | | open |
 
 ## Plots
 
-The plots come from `make model CORNER=tt` and `make loop CORNER=tt` on the code of commit 096afc6, which 73dbfa1 leaves unchanged (schematic), drawn by the plot script of the bench scripts.
+The tuning curves are drawn from the model bench's fits at tt in the sign-off run of e1e8e85 (drawn ring with its extracted wiring). The phase noise and the lock transient come from `make model CORNER=tt` and `make loop CORNER=tt` on the code of commit 096afc6 (schematic) and were not remade for the drawn blocks. The layout pictures are drawn by `scripts/layout_png.py` from the GDS that `make layouts` writes.
 
 ![Tuning curves of the eight bands at tt, from the model bench's fits](plots/tuning_tt.png)
 
 ![Phase noise by source at 3.2 GHz and tt, a model estimate](plots/phase_noise_tt.png)
 
 ![Lock from a 1 ns phase error at 2.4 GHz and tt, settling run of the loop bench](plots/lock_tt.png)
+
+![Layout of the ring with its band capacitor banks and decoder, 191 by 163 µm](plots/ring_layout.png)
+
+![Layout of the phase buffer with its trim bank](plots/phbuf_layout.png)
 
 ## Operating notes
 
