@@ -31,7 +31,7 @@ in the same reduced run, see below). That is not a range or overlap question and
 it; it is open, see ring-layout-drift.md.
 
 The fast bottom's margin of 2.6% is thin: the ring's bottom at fast moves up with the layout instead of
-down. If the lead wants more, the fixed capacitor is the knob (a larger fixed capacitor lowers every band,
+down. If more margin is wanted there, the fixed capacitor is the knob (a larger fixed capacitor lowers every band,
 the bottom most), at the cost of the slow top's 8%.
 
 ## The plan on the redrawn tails
