@@ -32,10 +32,10 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Integrated jitter 10 kHz to 50 MHz, worst rate | 6.14 ps | 6.49 ps | 5.92 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
 | Reference spur, worst rate | -110.8 dBc | -103.6 dBc | -115.1 dBc | at most -35 dBc | `model` |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
-| Transistor loop at 3.2 GHz | locked | no figure: the phase buffers stop | see the pending list | locked | `loop` at 3.2 GHz |
+| Transistor loop at 3.2 GHz | locked | no figure: the phase buffers stop | locked | locked | `loop` at 3.2 GHz |
 | Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 12.9% | 18.6% | 17.3% | at most 20% | `loop` |
 | Power in lock, 2.4 GHz | 44.22 mW (missed) | 36.61 mW | 52.74 mW | at most 35 mW at tt | `loop`, whole transistor deck |
-| Power in lock, 3.2 GHz | 51.59 mW (missed) | | | at most 35 mW at tt | `loop` at 3.2 GHz |
+| Power in lock, 3.2 GHz | 51.59 mW (missed) | | 62.73 mW | at most 35 mW at tt | `loop` at 3.2 GHz |
 | Sampler aperture spread, three samples at slow | | 0.29 to 0.47 ps | | at most 0.6 ps (own row) | sampler bench, schematic |
 | Spacing error after trim, slow, three samples | | 4.25 ps on the one 2.4 GHz sample that finished | | at most 2 ps | phases bench, drawn blocks |
 | Duty cycle untrimmed, slow | | 47.3 to 56.0% on that sample | | 47 to 53% | phases bench, drawn blocks |

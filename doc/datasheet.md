@@ -48,7 +48,7 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Power at typical, 2.4 GHz | at most 35 mW | 44.22 mW | | | loop bench, whole transistor deck in lock | open (phase buffers) |
 | Power at typical, 3.2 GHz | at most 35 mW | 51.59 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
 | Lock on transistors, 2.4 GHz | locked | locked | locked | locked | loop bench, two-run form | met |
-| Lock on transistors, 3.2 GHz | locked | locked | no figure | | loop bench at 3.2 GHz | open (phase buffers stop at slow) |
+| Lock on transistors, 3.2 GHz | locked | locked | no figure | locked | loop bench at 3.2 GHz | open (phase buffers stop at slow) |
 | Model against transistors, 2.4 GHz | within 20% | 12.9% | 18.6% | 17.3% | loop bench, C1 plate | met |
 | Ring quadrature, drawn ring alone | at most 3 ps | 0.24 ps, worst corner | | | ring configuration, Magic's extraction | met |
 | Phase buffer trim range, drawn buffer alone | at least 15 ps | 21.6 ps | 21.1 ps | 15.7 ps | phase buffer configuration, Magic's extraction, run by hand on fd071d7 | met by hand; not finished in the CI run |
