@@ -41,6 +41,25 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
+def model_case(parser, params_path, rate, case, key, build_dir):
+    """One case against the parameters in a JSON file: its record, or an exit code."""
+    if rate is None:
+        parser.error(f"--{key.lower()} needs --rate")
+    from model import params
+    try:
+        params.load(params_path)
+    except ValueError as error:
+        print(f"parameters refused: {error}")
+        return 2
+    records = simulate(build_dir, [case], {f"LOGIC_{key}_PARAMS": str(Path(params_path).resolve()),
+                                           f"LOGIC_{key}_RATE": str(rate)})
+    record = records.get(case)
+    if record is None:
+        print(f"{key.lower()} run did not finish")
+        return 2
+    return record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ctrl against the model in Icarus")
     parser.add_argument("--lock", metavar="PARAMS_JSON", help="cold start against these parameters")
@@ -56,20 +75,9 @@ def main(argv=None):
     build_dir.mkdir(parents=True, exist_ok=True)
 
     if args.trim:
-        if args.rate is None:
-            parser.error("--trim needs --rate")
-        from model import params
-        try:
-            params.load(args.trim)
-        except ValueError as error:
-            print(f"parameters refused: {error}")
-            return 2
-        records = simulate(build_dir, ["phases_trim"],
-                           {"LOGIC_TRIM_PARAMS": str(Path(args.trim).resolve()), "LOGIC_TRIM_RATE": str(args.rate)})
-        record = records.get("phases_trim")
-        if record is None:
-            print("trim run did not finish")
-            return 2
+        record = model_case(parser, args.trim, args.rate, "phases_trim", "TRIM", build_dir)
+        if not isinstance(record, dict):
+            return record
         print(f"trim_record = {json.dumps(record)}")
         if not record.get("pass"):
             print(f"no trim at rate {args.rate}: {record}")
@@ -77,20 +85,9 @@ def main(argv=None):
         return 0
 
     if args.lock:
-        if args.rate is None:
-            parser.error("--lock needs --rate")
-        from model import params
-        try:
-            params.load(args.lock)
-        except ValueError as error:
-            print(f"parameters refused: {error}")
-            return 2
-        records = simulate(build_dir, ["lock_time"],
-                           {"LOGIC_LOCK_PARAMS": str(Path(args.lock).resolve()), "LOGIC_LOCK_RATE": str(args.rate)})
-        record = records.get("lock_time")
-        if record is None:
-            print("lock run did not finish")
-            return 2
+        record = model_case(parser, args.lock, args.rate, "lock_time", "LOCK", build_dir)
+        if not isinstance(record, dict):
+            return record
         if record.get("lock_us") is None:
             print(f"no lock in 40 us at rate {args.rate}: {record}")
             return 1

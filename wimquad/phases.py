@@ -17,7 +17,6 @@ PINS = ("c0", "c90", "c180", "c270")
 # ring pair whose rising difference makes each pin rise (c180 and c270 take theirs swapped)
 INPUTS = (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp"))
 RATES = {2.4: 24, 2.8: 28, 3.2: 32}
-CODES = range(-31, 32)
 
 # the sweep measures every buffer at code 0, at the three codes around the one that its
 # untrimmed spacing and sampler aperture predict, and at both ends; c0 takes its ends at
@@ -139,6 +138,23 @@ def worst(errors):
     return float(np.max(np.abs(errors)))
 
 
+def last_cycle(series, begin, end, verb):
+    """The last two edges of the first series inside [begin, end] and the one edge of each
+    other series between them, the first series' edge first, with the period they span."""
+    first = series[0]
+    first = first[(first >= begin) & (first <= end)]
+    if first.size < 2:
+        raise measure.MeasureError(f"fewer than two {PINS[0]} edges from {begin:g} to {end:g} s")
+    start, stop = first[-2], first[-1]
+    edges = [start]
+    for index in range(1, 4):
+        inside = series[index][(series[index] > start) & (series[index] < stop)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{PINS[index]} {verb} {inside.size} times in one {PINS[0]} cycle")
+        edges.append(inside[0])
+    return np.array(edges), stop - start
+
+
 class Waves:
     """Pin and ring crossings of one operating run."""
 
@@ -149,48 +165,24 @@ class Waves:
         self.pin_fall = [measure.crossings(time, data[f"v({pin})"], vdd / 2, -1) for pin in PINS]
         self.input_rise = [measure.crossings(time, data[f"v(xosc.{p})"] - data[f"v(xosc.{n})"], 0.0, +1)
                            for p, n in INPUTS]
-        self.supply = (time, data["i(vdd)"], data["i(vcore)"])
 
     def cycle(self, begin, end):
         """Rising edges of the four pins in the last full cycle inside [begin, end], c0 first,
         the period from the c0 edges around it, and each buffer's delay from its ring crossing."""
-        c0 = self.pin_rise[0]
-        c0 = c0[(c0 >= begin) & (c0 <= end)]
-        if c0.size < 2:
-            raise measure.MeasureError(f"fewer than two c0 edges from {begin:g} to {end:g} s")
-        first, second = c0[-2], c0[-1]
-        period = second - first
-        rises, delays = [first], []
-        for index in range(1, 4):
-            edges = self.pin_rise[index]
-            inside = edges[(edges > first) & (edges < second)]
-            if inside.size != 1:
-                raise measure.MeasureError(f"{PINS[index]} rises {inside.size} times in one c0 cycle")
-            rises.append(inside[0])
+        rises, period = last_cycle(self.pin_rise, begin, end, "rises")
+        delays = []
         for index, rise in enumerate(rises):
             crossings = self.input_rise[index]
             before = crossings[(crossings < rise) & (crossings > rise - period)]
             if before.size == 0:
                 raise measure.MeasureError(f"no ring crossing before {PINS[index]} at {rise:g} s")
             delays.append(rise - before[-1])
-        return np.array(rises), period, np.array(delays)
+        return rises, period, np.array(delays)
 
     def ring_cycle(self, begin, end):
         """Rising crossings of the four ring pairs that drive c0 to c270 in the last full cycle
         of the ip-in pair inside [begin, end], and that cycle's period."""
-        first = self.input_rise[0]
-        first = first[(first >= begin) & (first <= end)]
-        if first.size < 2:
-            raise measure.MeasureError(f"fewer than two ring cycles from {begin:g} to {end:g} s")
-        start, stop = first[-2], first[-1]
-        crossings = [start]
-        for index in range(1, 4):
-            edges = self.input_rise[index]
-            inside = edges[(edges > start) & (edges < stop)]
-            if inside.size != 1:
-                raise measure.MeasureError(f"the ring pair of {PINS[index]} crosses {inside.size} times in one cycle")
-            crossings.append(inside[0])
-        return np.array(crossings), stop - start
+        return last_cycle(self.input_rise, begin, end, "crosses")
 
     def duty(self, index, begin, end):
         rise = self.pin_rise[index]
@@ -270,8 +262,7 @@ def circuit(setting, band, vctrl, schedule):
 def operating_deck(setting, band, vctrl, schedule, stop, step, title):
     lines = [title, *circuit(setting, band, vctrl, schedule), "", ".options method=trap",
              ".control", "set filetype=binary", f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
-             "write phases.raw v(c0) v(c90) v(c180) v(c270) v(xosc.ip) v(xosc.in) v(xosc.qp) v(xosc.qn)"
-             " i(vdd) i(vcore)",
+             "write phases.raw v(c0) v(c90) v(c180) v(c270) v(xosc.ip) v(xosc.in) v(xosc.qp) v(xosc.qn)",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
