@@ -458,11 +458,19 @@ place t3 1
 place t2 3
 place t4 4
 lset used 2 [list [list [lindex [dict get $spans t1] 0] [lindex [dict get $spans t4] 1]]]
-place n3
-place p3 2
-foreach net {n2 p2 b1 b2} {
-    place [list $net]
+# the inverters between the coupling mims and the trim stages swing least at slow, so no two
+# of their nodes of opposite sign run on neighbouring tracks: an empty track or 1.8 um apart
+proc block {i from to} {
+    while {$i >= [llength $::used]} {lappend ::used {}}
+    lset ::used $i [concat [lindex $::used $i] [list [list $from $to]]]
 }
+set front [list [lindex [dict get $spans p2] 0] [lindex [dict get $spans d1] 1]]
+place {n3 p2} 0
+block 1 {*}$front
+place {p3 d1} 2
+place n2 3
+block 4 {*}$front
+place {b1 b2} 5
 foreach item $order {
     if {[lindex $item 0] ni {xn xp n1 p1} && ![dict exists $trackof [lindex $item 0]]} {
         place [list [lindex $item 0]]
