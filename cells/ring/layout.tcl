@@ -1,20 +1,8 @@
-# ring: layout of the two-stage latched CML ring, its band capacitor banks and band decoder.
-# Run by `make layouts` in Magic (-dnull); writes GDS to $::env(LAYOUT_OUT).
-#
-# Floorplan, bottom to top: band decoder (NMOS row, PMOS row), two capacitor rows (in|qn below,
-# ip|qp above), tail current sources, npn13G2 row, rppd loads. The left half (stage a with the
-# banks of in and ip) is drawn once; the right half is its mirror image about x = AXIS with the
-# nets renamed in->qn, ip->qp, qn->ip, qp->in (stage b), so I and Q see the same wires.
-#
-# Wiring: every device pin gets a vertical Metal2 strap to its net's Metal3 track in a channel
-# beside its row; a net's tracks in different channels are joined by vertical Metal4 bridges.
-
 drc off
 snap internal
 set PR $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
-# ---------------------------------------------------------------- EXTBlock cell for rppd
-# Magic writes rppd without EXTBlock (111/0); a readonly GDS cell adds it over each resistor.
+# Magic writes rppd without its EXTBlock layer (111/0), so a readonly GDS cell adds it over each resistor
 proc gdsext {file name x1 y1 x2 y2} {
     set dates [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
     set hdr [binary format Scc 6 0 2][binary format S 600]
@@ -39,20 +27,20 @@ proc gdsext {file name x1 y1 x2 y2} {
     close $f
 }
 
-# ---------------------------------------------------------------- kit cells
+# kit cells
 gds readonly true
 gds read $PR
-# rppd w 4 l 6 from Magic's generator spans x -0.2..4.2, y -0.18..7.04 (nm below)
+# extent of the generated rppd w 4 l 6, in nm
 gdsext ring_extblock.gds extblock_rppd -200 -180 4200 7040
 gds read ring_extblock.gds
 load ring
-# the first generated device of a session is dropped: make a throwaway one of a size used nowhere
+# Magic drops the first generated device of a session, so a throwaway one of an unused size goes first
 box 0 0 0 0
 magic::gencell sg13g2::sg13_lv_nmos throwaway w 0.55 l 0.33 nf 1
 foreach i [cellname list childinst ring] { select cell $i; delete }
 select clear
 
-# ---------------------------------------------------------------- drawing with the mirror
+# drawing with the mirror
 set AXIS 0.0
 set MIRROR 0
 array set NETMAP {}
@@ -73,8 +61,7 @@ proc r_rect {layer x1 y1 x2 y2} {
     box [r_um $a] [r_um $y1] [r_um $b] [r_um $y2]
     paint $layer
 }
-# a device from the kit's generator with its lower left at (x, y); on the mirrored side it is
-# placed at the mirrored spot (every device used here is symmetric in x)
+# kit device by its lower left corner, mirrored on the second half
 set NDEV 0
 proc r_dev {gen x y width args} {
     global NDEV
@@ -94,9 +81,8 @@ proc r_via {cut lo hi x y} {
     r_rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# ---------------------------------------------------------------- channels and tracks
-# chan NAME Y0 {nets}: Metal3 tracks bottom up, 0.4 wide at a 0.8 pitch; returns the top.
-# A slot a|b holds two nets that never share x (one in each half); _ leaves a slot empty.
+# channels of Metal3 tracks, 0.4 wide at a 0.8 pitch
+# a slot a|b holds one net of each half, and _ is an empty slot
 array set CHAN {}
 array set SPAN {}
 proc r_chan {name y0 nets} {
@@ -121,8 +107,7 @@ proc r_reach {chan n x} {
     lassign $SPAN($key) a b
     set SPAN($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
-# hook NET X Y CHAN ?m1?: a Metal2 strap from the pin at (X, Y) to the net's track (a pin on
-# Metal1 gets a Via1 first)
+# Metal2 strap from a pin to its net's track
 proc r_hook {n x y chan {layer m2}} {
     set n [r_net $n]
     set ty [r_tracky $chan $n]
@@ -132,7 +117,7 @@ proc r_hook {n x y chan {layer m2}} {
     r_via via2 metal2 metal3 $x $ty
     r_reach $chan $n [r_mx $x]
 }
-# bridge NET X CHANS ?metal5?: a Metal4 (or Metal5) line joining the net's tracks in several channels
+# Metal4 or Metal5 line joining a net's tracks
 proc r_bridge {n x chans {layer metal4}} {
     set n [r_net $n]
     set ys {}
@@ -174,7 +159,7 @@ proc r_port {n chan} {
     set ::MIRROR $save
 }
 
-# substrate and well taps: a strip of diffusion with contacts and Metal1
+# substrate and well taps
 proc r_ptap {x1 y1 x2 y2} {
     r_rect psd $x1 $y1 $x2 $y2
     r_rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
@@ -186,11 +171,10 @@ proc r_ntap {x1 y1 x2 y2} {
     r_rect metal1 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
 
-# ---------------------------------------------------------------- floorplan (um)
-# the cap bank sets the half width; x grows from the outer edge (0) to the axis
+# floorplan in um, x from the outer edge to the axis
 set UNITS {9.45 5.67 5.43 5.20 4.96 4.72 4.49 4.28}
 set SWITCH {0 5.3 4.9 4.5 4.1 3.7 3.4 3.1}
-# copies of each capacitor in parallel (m in the schematic), drawn side by side
+# copies of each capacitor
 set MULT {1 1 1 1 1 1 1 1}
 set GAP 2.0
 set capx {}
@@ -199,7 +183,7 @@ foreach s $UNITS m $MULT { lappend capx $x; set x [expr {$x + $m * ($s + 1.3) - 
 set BANKEND $x
 set AXIS [expr {$BANKEND + 20.0}]
 
-# ---------------------------------------------------------------- band decoder (not mirrored)
+# band decoder, not mirrored
 # {nmos|pmos w drain gate source}
 set DECODER {
     {pmos 6 d1a band2 vcore} {pmos 6 d1b band1 d1a} {pmos 6 en1 band0 d1b}
@@ -257,7 +241,7 @@ foreach tx [list 0.2 [expr {$xp + 0.2}]] {
 }
 set DECTOP $y
 
-# ---------------------------------------------------------------- one half: banks and stage a
+# one half: banks and stage a
 # cap rows: row 0 carries in (qn), row 1 ip (qp)
 proc r_caprow {r out y} {
     global UNITS SWITCH MULT capx
@@ -270,7 +254,7 @@ proc r_caprow {r out y} {
     foreach s $UNITS w $SWITCH x $capx m $MULT k {0 1 2 3 4 5 6 7} {
         set m5 [expr {$s + 1.2}]
         for {set j 1} {$j < $m} {incr j} {
-            # a further copy: bottom plates joined on Metal5, top plate to the bus like the first
+            # further copies
             set xj [expr {$x + $j * ($s + 1.3)}]
             r_dev cap_cmim $xj $cy $m5 w $s l $s
             r_rect metal5 [expr {$xj - 0.2}] $cy [expr {$xj + 0.1}] [expr {$cy + $m5}]
@@ -278,7 +262,7 @@ proc r_caprow {r out y} {
             r_rect metal6 [expr {$cj - 0.82}] [expr {$cy + $m5 - 1.0}] [expr {$cj + 0.82}] [expr {$cy + 9.45 + 1.2 + 2.5}]
         }
         r_dev cap_cmim $x $cy $m5 w $s l $s
-        # bottom plate: Metal5 down to a Via4-Via3-Via2 staircase at the switch's drain
+        # bottom plate down to the switch's drain
         set dx [expr {$x + 0.65}]
         r_rect metal5 [expr {$dx - 0.25}] [expr {$ys + 0.7}] [expr {$dx + 0.25}] [expr {$cy + 0.1}]
         r_via via2 metal2 metal3 $dx $ys
@@ -293,7 +277,7 @@ proc r_caprow {r out y} {
             # the fixed capacitor's bottom plate goes to vss
             r_hook vss $dx $ys $below
         } else {
-            # switch: drain under the bottom plate, gate to en_k, source to a substrate tap
+            # switch
             set sx [expr {$x + 0.5}]
             r_dev sg13_lv_nmos $sx $sy 0.81 w $w l 0.13 nf 1 topc 0
             r_rect metal2 [expr {$dx - 0.1}] [expr {$sy + $w}] [expr {$dx + 0.1}] $ys
@@ -328,11 +312,9 @@ proc r_banks {} {
     set ::CAPTOP [r_caprow 1 ip|qp [expr {$y + 1.0}]]
 }
 
-# tails: M1 (taila, itune) 64 fingers and M2 (latcha, ilatch) 28 fingers of w 2 l 0.5;
-# even stripes vss, odd stripes the tail
-# every fF on a tail raises the band-4 drift over temperature (about 4 mV a fF at fast), so the
-# stripes are contacted in their middle only and no vss metal runs beside the tail's: the tail's
-# vias meet a Metal3 bar over the device, and vss reaches down on Metal1 to a bar above the gates
+# tails
+# Each fF on a tail adds about 4 mV of band-4 drift at fast, so the tail stripes are contacted in
+# their middle only and no vss metal runs beside them.
 set TAILX 3.0
 proc r_tails {y} {
     global TAILX AXIS
@@ -367,13 +349,10 @@ proc r_tails {y} {
     }
 }
 
-# npn rows: the input pairs Q1 (in, qn, taila) and Q2 (ip, qp, taila) below, the latch Q3 (in, ip,
-# latcha) and Q4 (ip, in, latcha) above, each device (Nx=2) as two npn13G2 (Nx=1) in the order
-# 1 2 2 1 (common centroid): emitter
-# strap down from the centre, base and collector Metal1 bars lengthened to x + 1.4 for their vias
+# npn rows, input pairs below and latch above, common centroid 1 2 2 1
 set INPUTS {{in qn taila} {ip qp taila} {ip qp taila} {in qn taila}}
 set LATCHES {{in ip latcha} {ip in latcha} {ip in latcha} {in ip latcha}}
-# next to the axis, so that the bases' tracks cross from half to half on a short path
+# bases cross between the halves near the axis
 set NPNX [expr {$AXIS - 28.0}]
 proc r_npns {y devices below above} {
     global NPNX
@@ -395,7 +374,7 @@ proc r_npns {y devices below above} {
     }
 }
 
-# loads: rppd w 4 l 6, bottom terminal (R2) to the output, top (R1) to vdd
+# loads, R2 to the output and R1 to vdd
 set LOADS {in ip}
 proc r_loads {y} {
     global LOADS NPNX
@@ -411,9 +390,8 @@ proc r_loads {y} {
     }
 }
 
-# ---------------------------------------------------------------- vertical plan of the halves
+# vertical plan of the halves
 set y [expr {$CAP0}]
-# the channel heights are fixed by their nets; compute the rows in order
 proc r_plan {} {
     global CAP0 CAPTOP
     r_banks
@@ -443,15 +421,15 @@ foreach side {0 1} {
 }
 set MIRROR 0
 
-# ---------------------------------------------------------------- bridges between channels
-# outputs: from the cap rows' bus channels up to the npn channels, beside the banks
+# bridges between channels
+# outputs, beside the banks
 set bx [expr {$BANKEND + 4.0}]
 foreach side {0 1} {
     set MIRROR $side
     r_bridge in [expr {$bx + 0.0}] {co0 nb1 na1 nb2 na2}
     r_bridge ip [expr {$bx + 5.0}] {co1 nb1 na1 nb2 na2}
     foreach {tail tx up} [list taila [expr {$NPNX - 6.0}] nb1 latcha [expr {$NPNX + 5.0}] nb2] {
-        # up from the bar at the point nearest the bridge, along the tail's track to it
+        # from the bar along the tail's track
         lassign $TAILBAR($tail) left right
         set vx [expr {min(max($tx, $left), $right)}]
         r_rect metal3 [expr {$vx - 0.15}] [expr {$TAILY + 1.3}] [expr {$vx + 0.15}] [r_tracky tu [r_net $tail]]
@@ -473,7 +451,7 @@ foreach b $BANDS {
 r_bridge vss $lx {up_n cb0 cb1 tu nb1 nb2}
 r_tracks
 
-# ---------------------------------------------------------------- ports on Metal3
+# ports on Metal3
 r_port itune td
 r_port ilatch td
 r_port band0 dn_n
