@@ -333,8 +333,8 @@ set x [mos m2 nmos 10 0.26 2 n $x 1 tail bias vss]
 set x [fold r1 0.5 32.7 $x vdd bias]
 
 # the two paths side by side, each device beside its twin and drawn alike
-set x [mos m4 nmos 8 0.13 2 n $x 1 xp inn tail]
-set x [mos m3 nmos 8 0.13 2 n $x 1 xn inp tail]
+set x [mos m4 nmos 8 0.13 2 n $x 1 xp inp tail]
+set x [mos m3 nmos 8 0.13 2 n $x 1 xn inn tail]
 set x [res r3 1 3.2 $x 1 vdd xp]
 set x [res r2 1 3.2 $x 1 vdd xn]
 mim 26 $x 2 2.3 p1 xp
@@ -354,14 +354,21 @@ set x [mos m22 nmos 0.3 0.13 1 n $x 1 p3 n3 vss]
 set x [mos m21 pmos 0.6 0.13 1 p $x 1 p3 n3 vdd]
 set x [mos m24 nmos 0.3 0.13 1 n $x 1 n3 p3 vss]
 set x [mos m23 pmos 0.6 0.13 1 p $x 1 n3 p3 vdd]
-set x [mos m39 nmos 4.05 0.13 1 n $x 1 b2 p3 vss]
-set x [mos m38 pmos 8.25 0.13 1 p $x 1 b2 p3 vdd]
-set x [mos m26 nmos 4.05 0.13 1 n $x 1 b1 n3 vss]
-set x [mos m25 pmos 8.25 0.13 1 p $x 1 b1 n3 vdd]
+mim 26 $x 2 2.3 p3c p3
+set x [mim 26 [expr {$x + 0.6}] 0 0.7 n3c n3]
+set x [expr {$x + 1.0}]
+set x [fold r9 0.5 38 $x p3c b2]
+set x [fold r8 0.5 38 $x n3c b1]
+set x [mos m39 nmos 4.05 0.13 1 n $x 1 b2 p3c vss]
+set x [mos m38 pmos 8.25 0.13 1 p $x 1 b2 p3c vdd]
+set x [mos m26 nmos 4.05 0.13 1 n $x 1 b1 n3c vss]
+set x [mos m25 pmos 8.25 0.13 1 p $x 1 b1 n3c vdd]
+set x [mos m41 nmos 4.9 0.13 1 n $x 1 b3 b1 vss]
+set x [mos m40 pmos 10 0.13 1 p $x 1 b3 b1 vdd]
 
 # trim stages
-set x [mos m31 nmos 6.65 0.13 1 n $x 1 d1 b1 vss]
-set x [mos m30 pmos 15.2 0.13 1 p $x 1 d1 b1 vdd]
+set x [mos m31 nmos 6.65 0.13 1 n $x 1 d1 b3 vss]
+set x [mos m30 pmos 15.2 0.13 1 p $x 1 d1 b3 vdd]
 set x [res r10 2 1.35 $x 1 d1 t1]
 set x [mos m33 nmos 6.65 0.13 1 n $x 1 d2 t1 vss]
 set x [mos m32 pmos 15.2 0.13 1 p $x 1 d2 t1 vdd]
@@ -465,12 +472,12 @@ proc block {i from to} {
     lset ::used $i [concat [lindex $::used $i] [list [list $from $to]]]
 }
 set front [list [lindex [dict get $spans p2] 0] [lindex [dict get $spans d1] 1]]
-place {n3 p2} 0
+place {n3 p2 n3c} 0
 block 1 {*}$front
-place {p3 d1} 2
-place n2 3
+place {p3 d1 p3c} 2
+place {n2 b2} 3
 block 4 {*}$front
-place {b1 b2} 5
+place b1 5
 foreach item $order {
     if {[lindex $item 0] ni {xn xp n1 p1} && ![dict exists $trackof [lindex $item 0]]} {
         place [list [lindex $item 0]]

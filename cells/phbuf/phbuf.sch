@@ -34,13 +34,13 @@ C {lab_pin.sym} 420 0 0 0 {name=l10 lab=vss}
 T {x10 of M1 for a 0.5 mA tail, long for output resistance} 360 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=xn}
-C {lab_pin.sym} 580 0 0 0 {name=l12 lab=inp}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l14 lab=vss}
 T {8u keeps the ring's load at its tuned value} 560 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l15 lab=xp}
-C {lab_pin.sym} 780 0 0 0 {name=l16 lab=inn}
+C {lab_pin.sym} 780 0 0 0 {name=l16 lab=inp}
 C {lab_pin.sym} 820 30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 820 0 0 0 {name=l18 lab=vss}
 T {twin of M3} 760 50 0 0 0.15 0.15 {}
@@ -142,37 +142,37 @@ C {lab_pin.sym} 420 800 0 0 {name=l78 lab=vss}
 T {twin of M22} 360 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M25 l=0.13u w=8.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 580 800 0 0 {name=l80 lab=n3}
+C {lab_pin.sym} 580 800 0 0 {name=l80 lab=n3c}
 C {lab_pin.sym} 620 830 0 0 {name=l81 lab=b1}
 C {lab_pin.sym} 620 800 0 0 {name=l82 lab=vdd}
 T {taper from n3 to the first trim stage} 560 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M26 l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l83 lab=b1}
-C {lab_pin.sym} 780 800 0 0 {name=l84 lab=n3}
+C {lab_pin.sym} 780 800 0 0 {name=l84 lab=n3c}
 C {lab_pin.sym} 820 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 820 800 0 0 {name=l86 lab=vss}
 T {ratio to M25 sets the duty cycle at slow} 760 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M38 l=0.13u w=8.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 980 800 0 0 {name=l88 lab=p3}
+C {lab_pin.sym} 980 800 0 0 {name=l88 lab=p3c}
 C {lab_pin.sym} 1020 830 0 0 {name=l89 lab=b2}
 C {lab_pin.sym} 1020 800 0 0 {name=l90 lab=vdd}
 T {dummy so p3 carries the load of n3} 960 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=M39 l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l91 lab=b2}
-C {lab_pin.sym} 1180 800 0 0 {name=l92 lab=p3}
+C {lab_pin.sym} 1180 800 0 0 {name=l92 lab=p3c}
 C {lab_pin.sym} 1220 830 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l94 lab=vss}
 T {twin of M26} 1160 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=M30 l=0.13u w=15.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1380 800 0 0 {name=l96 lab=b1}
+C {lab_pin.sym} 1380 800 0 0 {name=l96 lab=b3}
 C {lab_pin.sym} 1420 830 0 0 {name=l97 lab=d1}
 C {lab_pin.sym} 1420 800 0 0 {name=l98 lab=vdd}
 T {with R10 sets the step of one unit} 1360 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M31 l=0.13u w=6.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l99 lab=d1}
-C {lab_pin.sym} 1580 800 0 0 {name=l100 lab=b1}
+C {lab_pin.sym} 1580 800 0 0 {name=l100 lab=b3}
 C {lab_pin.sym} 1620 830 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1620 800 0 0 {name=l102 lab=vss}
 T {ratio for equal rise and fall} 1560 850 0 0 0.15 0.15 {}
@@ -454,3 +454,31 @@ C {lab_pin.sym} 380 3200 0 0 {name=l270 lab=trim5_n}
 C {lab_pin.sym} 420 3230 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 420 3200 0 0 {name=l272 lab=vss}
 T {small switch keeps the off load low} 360 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 3200 0 0 {name=C5 model=cap_cmim w=26e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 3170 0 0 {name=l273 lab=n3c}
+C {lab_pin.sym} 600 3230 0 0 {name=l274 lab=n3}
+T {as C1, so that no offset before M25 reaches b1} 560 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 3200 0 0 {name=C6 model=cap_cmim w=26e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 3170 0 0 {name=l275 lab=p3c}
+C {lab_pin.sym} 800 3230 0 0 {name=l276 lab=p3}
+T {twin of C5} 760 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 3200 0 0 {name=R8 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 3170 0 0 {name=l277 lab=b1}
+C {lab_pin.sym} 1000 3230 0 0 {name=l278 lab=n3c}
+T {20 kohm holds n3c at the trip point of M25 and M26} 960 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=R9 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3170 0 0 {name=l279 lab=b2}
+C {lab_pin.sym} 1200 3230 0 0 {name=l280 lab=p3c}
+T {twin of R8} 1160 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3200 0 0 {name=M40 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3170 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 1380 3200 0 0 {name=l282 lab=b1}
+C {lab_pin.sym} 1420 3230 0 0 {name=l283 lab=b3}
+C {lab_pin.sym} 1420 3200 0 0 {name=l284 lab=vdd}
+T {gain before the trim stages at slow; M3 takes inn for the added inversion} 1360 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3200 0 0 {name=M41 l=0.13u w=4.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 0 {name=l285 lab=b3}
+C {lab_pin.sym} 1580 3200 0 0 {name=l286 lab=b1}
+C {lab_pin.sym} 1620 3230 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 1620 3200 0 0 {name=l288 lab=vss}
+T {ratio of M25 and M26} 1560 3250 0 0 0.15 0.15 {}
