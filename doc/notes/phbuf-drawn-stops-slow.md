@@ -26,15 +26,20 @@ The channel router had put nodes of opposite sign side by side: n2 beside p2 and
 
 The phases bench at slow and 3.2 GHz on the re-tracked buffer (`signoff sim signoff/wimquad.toml phases --corner slow --at rate_ghz=3.2 --samples 3`, commit 800abfa) still stops on all three samples before 3.5 ns. Sample 1's tuning deck, run again by hand with the nodes of buffer 0 saved, shows why. At its operating point n1 and n2 sit at 0.71 V, but n3 sits at 1.07 V and p3 at 0.41 V: the second stage's trip point differs from the first stage's by the sample's threshold offsets, its gain at DC multiplies that, and the cross-coupled pair holds the split. n3 then swings 0.57 to 1.19 V, b1 only -0.01 to 0.62 V, and the first trim stage never switches.
 
-Two changes were tried on that deck (schematic devices with the drawn wiring, sample 1, 8 ns):
+Three changes were tried on that deck and its two sister samples (the tuning decks of samples 1 to 3, band 7, code 0, run by hand for 8 ns). The table gives the pins that still toggle in the last 3 ns, out of twelve, and the fraction of each period that they spend above vdd/2.
 
-| Change | Result |
-|---|---|
-| second stages AC-coupled too, with a coupling mim and a 20 kohm self-bias each (as C1 and R4) | n3 centred (0.48 to 0.96 V), but b1 swings 0.18 to 1.08 V around 0.63 V, below the first trim stage's trip, and the pin stops after 3 ns |
-| R4 and R5 taken from b1 and b2 instead of n2 and p2, so that three stages hold the mean | the pin toggles, but n1 swings 0.54 to 0.90 V against 0.60 to 0.81 V from the ring alone, a slow swing of the bias loop on top of the signal; at four times the resistance the pin stops for whole nanoseconds |
+| Change | Netlist of the change | Pins toggling | High fraction |
+|---|---|---|---|
+| none (re-tracked buffer) | drawn | 0 of 12 | |
+| R4 and R5 taken from b1 and b2 instead of n2 and p2, so that three stages hold the mean (sample 1 only) | drawn, change without wiring | 4 of 4 | n1 swings 0.54 to 0.90 V against 0.60 to 0.81 V from the ring alone, a slow swing of the bias loop on top of the signal; at four times the resistance the pin stops for whole nanoseconds |
+| buffer stage M25, M26 AC-coupled through a mim as C1 (C5, C6) and self-biased by a 20 kohm rppd from b1 (R8, R9) | change without wiring | 12 of 12 | 43.2 to 64.9% |
+| the same, drawn | drawn | 5 of 12 | |
+| the same, with a second stage M40, M41 between b1 and the first trim stage, and M3 and M4 swapped to keep the pin's sign | drawn | 12 of 12 | 31.6 to 62.0% |
 
-Neither was carried into the design. Each stage from n1 to b1 gains only 1.3 to 2 at slow and 3.2 GHz, and the P/N ratios rise along the chain (2.0, 2.15, 2.04, 2.29), so each trip point sits tens of millivolts from the mean of the node that drives it. A buffer that holds at slow under mismatch needs either more gain in front of the trim stages or a bias that follows the mean at the first trim stage's input, and both cost power that the buffer's budget no longer has (the note on the phase buffer's power).
+The self-bias was not carried further, because its loop spans three inverters and swings at its own rate. The AC-coupled stage centres b1 on the trip point of M25 and M26 whatever the offsets before it, and the second stage gives the gain that the drawn wiring takes away, so the buffer now carries both (commit 1c1a968). On the sample decks at 2.4 GHz (tuning decks of samples 1 to 3 of the phases bench, band 4) the drawn buffer with both changes spends 47.6 to 51.8% of the period high, against 41.0 to 57.1% for the re-tracked buffer alone. In the forced deck of the loop without mismatch at 3.2 GHz it gives 44.3 to 48.6%.
+
+At slow and 3.2 GHz the duty cycle still spreads under mismatch. On sample 1, with both changes added without their wiring, buffer 270 leaves its second stage at 51% high and reaches its pin at 61%, and buffer 180 goes from 46% to 41%: every stage from the first trim stage to the driver moves the fraction a little further from 50%, because none of them reaches the rails in half a period at this corner. Holding the duty cycle there needs a stage chain with more bandwidth after the trim nodes or a duty-cycle loop, and both cost power that the buffer's budget does not have (the note on the phase buffer's power).
 
 ## Status
 
-Open. Without mismatch the drawn buffer now runs at slow and 3.2 GHz. Under mismatch it still stops, so spacing, duty_low and duty_high stay on the pending list with this note.
+The drawn buffer toggles at slow at every rate, with and without mismatch, on the decks above. duty_low and duty_high stay on the pending list with this note.
