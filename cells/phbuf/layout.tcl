@@ -230,11 +230,11 @@ proc mim {len px1 row reach top bottom} {
 set mims {}
 
 # twin coupling mims, the p path's two rows below the n path's, then the two self-bias rppds
-proc coupling {x pres ptop pbottom pfeed nres ntop nbottom nfeed} {
+proc coupling {x length pres ptop pbottom pfeed nres ntop nbottom nfeed} {
     mim 26 $x 2 2.3 $ptop $pbottom
     set x [mim 26 [expr {$x + 0.6}] 0 0.7 $ntop $nbottom]
-    set x [fold $pres 0.5 38 [expr {$x + 1.0}] $ptop $pfeed]
-    return [fold $nres 0.5 38 $x $ntop $nfeed]
+    set x [fold $pres 0.5 $length [expr {$x + 1.0}] $ptop $pfeed]
+    return [fold $nres 0.5 $length $x $ntop $nfeed]
 }
 
 # tap strip along a row, contacts on metal1
@@ -345,7 +345,7 @@ set x [mos m4 nmos 8 0.13 2 n $x 1 xp inp tail]
 set x [mos m3 nmos 8 0.13 2 n $x 1 xn inn tail]
 set x [res r3 1 3.2 $x 1 vdd xp]
 set x [res r2 1 3.2 $x 1 vdd xn]
-set x [coupling $x r5 p1 xp p2 r4 n1 xn n2]
+set x [coupling $x 38 r5 p1 xp p2 r4 n1 xn n2]
 set x [mos m10 nmos 2.25 0.13 1 n $x 1 p2 p1 vss]
 set x [mos m9 pmos 4.5 0.13 1 p $x 1 p2 p1 vdd]
 set x [mos m8 nmos 2.25 0.13 1 n $x 1 n2 n1 vss]
@@ -360,7 +360,7 @@ set x [mos m24 nmos 0.3 0.13 1 n $x 1 n3 p3 vss]
 set x [mos m23 pmos 0.6 0.13 1 p $x 1 n3 p3 vdd]
 
 # buffer stage, AC-coupled like the first
-set x [coupling $x r9 p3c p3 b2 r8 n3c n3 b1]
+set x [coupling $x 19 r9 p3c p3 b2 r8 n3c n3 b1]
 set x [mos m39 nmos 4.05 0.13 1 n $x 1 b2 p3c vss]
 set x [mos m38 pmos 8.25 0.13 1 p $x 1 b2 p3c vdd]
 set x [mos m26 nmos 4.05 0.13 1 n $x 1 b1 n3c vss]

@@ -462,11 +462,11 @@ C {sg13g2_pr/cap_cmim.sym} 800 3200 0 0 {name=C6 model=cap_cmim w=26e-6 l=1.14e-
 C {lab_pin.sym} 800 3170 0 0 {name=l275 lab=p3c}
 C {lab_pin.sym} 800 3230 0 0 {name=l276 lab=p3}
 T {twin of C5} 760 3250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1000 3200 0 0 {name=R8 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 3200 0 0 {name=R8 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 3170 0 0 {name=l277 lab=b1}
 C {lab_pin.sym} 1000 3230 0 0 {name=l278 lab=n3c}
-T {20 kohm holds n3c at the trip point of M25 and M26} 960 3250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=R9 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kohm holds n3c at the trip point of M25 and M26 and follows n3 within a few cycles of the start} 960 3250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=R9 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3170 0 0 {name=l279 lab=b2}
 C {lab_pin.sym} 1200 3230 0 0 {name=l280 lab=p3c}
 T {twin of R8} 1160 3250 0 0 0.15 0.15 {}
