@@ -83,3 +83,5 @@ Attempt 1 widens the fast range to 20.3 ps and would leave room to shrink the un
 ### Open
 
 The power is missed at 8.75 mW at 3.2 GHz (6.90 mW at 2.4 GHz) against 6.49 mW. The remaining lever is the floorplan. The strip of about 214 µm by 53 µm puts 12 to 29 fF of wiring on each inner node, and the stages from the self-biased inverters to the trim stages were widened to drive it at slow. A compact floorplan with the trim bank beside the trim stages, and the inner nodes at a few fF each, is expected to let the stages return toward their earlier sizes, which took 6.49 mW on the schematic. That is a new layout and was not attempted here.
+
+The buffer stage was then AC-coupled and a second stage added before the trim stages (C5, C6, R8, R9, M40 and M41), because the drawn buffer stopped toggling at slow under mismatch (the note on the drawn phase buffer stopping at slow). The block now takes 9.28 mW at tt and 3.2 GHz (`signoff run signoff/phbuf.toml` at ad87cd9, extracted, code 0), 0.53 mW more than attempt 6, with a range of 15.7 ps at fast and a slow step of 1.135 ps.
