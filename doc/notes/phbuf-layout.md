@@ -4,17 +4,19 @@ The layout is drawn by cells/phbuf/layout.tcl, which places the kit's devices fr
 
 ## Floorplan
 
-The block is a strip of about 214 µm by 53 µm. A channel of horizontal metal3 tracks runs along its length. The nmos, rppd and mims hang below the channel and the pmos stand above it in one n-well, with a substrate tie strip under the channel and n-well tie strips on both sides of the pmos row. Every terminal is brought to a metal3 strap or pad on the side of its device that faces the channel and drops to its net's track on its own metal4 column, so no two columns share an x position. The vss track is the lowest, vdd the highest.
+The block is a strip of about 257 µm by 52 µm. A channel of horizontal metal3 tracks runs along its length. The nmos, rppd and mims hang below the channel and the pmos stand above it in one n-well, with a substrate tie strip under the channel and n-well tie strips on both sides of the pmos row. Every terminal is brought to a metal3 strap or pad on the side of its device that faces the channel and drops to its net's track on its own metal4 column, so no two columns share an x position. The vss track is the lowest, vdd the highest.
 
-From left to right the strip holds the bias (M1, M2, R1), the CML pair, the loads, the coupling mims, the feedback rppd, the first and second stages, the cross-coupled pair, the buffer and its dummy, the four trim stages with their series rppd, the predriver, the driver, the trim bank and the sign inverter. The sign inverter's pmos sits in a well of its own on vcore at the right end, so that trim5_n stays beside the bank.
+From left to right the strip holds the bias (M1, M2, R1), the CML pair, the loads, the coupling mims, the feedback rppd, the first and second stages, the cross-coupled pair, the buffer stage's coupling mims and feedback rppd, the buffer and its dummy, the second stage, the four trim stages with their series rppd, the predriver, the driver, the trim bank and the sign inverter. The sign inverter's pmos sits in a well of its own on vcore at the right end, so that trim5_n stays beside the bank.
 
-The 38 µm feedback rppd (R4, R5) and the 32.7 µm bias rppd (R1) are each drawn as two halves of half the length joined on metal2 at the far end, so both terminals are at the channel. Extraction lists them as two rppd in series, which the match merges.
+The feedback rppds (R4, R5 of 38 µm, R8, R9 of 19 µm) and the 32.7 µm bias rppd (R1) are each drawn as two halves of half the length joined on metal2 at the far end, so both terminals are at the channel. Extraction lists them as two rppd in series, which the match merges.
 
 The trim bank holds four rows of 16 unit mims, one row for each trim node, with every unit over its own switch. The units of one bit on one node share a metal5 bottom plate, the top plates of a row are one TopMetal1 strip, and each bit line runs across all four rows on metal3. The rows are ordered t1, t3, t2, t4 with a wider gap between t3 and t2, so that neighbouring rows switch in the same direction, and the four trim tracks in the channel follow the same order with one empty track between the pairs. The lowest row's first unit (t4 has 15 units) is a bottom plate without mim or switch.
 
 ## Symmetry
 
-The two conversion paths are placed side by side, stage by stage, every device beside its twin and drawn the same way (same finger order, same strap sides, same pin positions), in the order M4/M3, R3/R2, C2/C1 (stacked, C1 nearer the channel), R5/R4, M10/M9/M8/M7, M14/M13/M12/M11, M22/M21/M24/M23, M39/M38/M26/M25. The input pair of each buffer is the same device on both sides. The coupling mims have their top plate on the inverter inputs (n1, p1), which are the high-impedance nodes, and their bottom plate on xn and xp. The inverter inputs are on the top tracks, one empty track apart, each beside its own CML drain.
+The two conversion paths are placed side by side, stage by stage, every device beside its twin and drawn the same way (same finger order, same strap sides, same pin positions), in the order M4/M3, R3/R2, C2/C1 (stacked, C1 nearer the channel), R5/R4, M10/M9/M8/M7, M14/M13/M12/M11, M22/M21/M24/M23, C6/C5, R9/R8, M39/M38/M26/M25, then the second stage M41/M40 on the n path alone. The input pair of each buffer is the same device on both sides. The coupling mims have their top plate on the inverter inputs (n1, p1, n3c, p3c), which are the high-impedance nodes, and their bottom plate on xn, xp, n3 and p3. The inverter inputs are on the top tracks, one empty track apart, each beside its own CML drain.
+
+In the channel no two nodes of the front end with opposite sign run on neighbouring tracks (the note on the drawn phase buffer stopping at slow).
 
 The wiring loads of the twin nodes from extraction are below (Magic, C only, the extraction of `signoff run signoff/phbuf.toml` at commit fd071d7, total of every capacitance on the net, couplings included).
 
