@@ -19,31 +19,31 @@ The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference ma
 
 ## Results
 
-The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit e1e8e85, which ended with SIGNOFF FAIL (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
+The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit 163212e (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Ring span, continuous band chain (GHz) | 1.750 to 4.189 | 1.471 to 3.280 | 2.160 to 5.557 | 2.4 to 3.2 covered | oscillator bench `osc`, drawn ring |
 | Least overlap of adjacent bands | 8.53% | 5.74% | 12.06% | at least 3% | `osc`, drawn ring |
-| Band 4 taken to the other temperature end | 14.9 mV | 8.4 mV | 73.9 mV (missed) | at most 60 mV (own row) | `osc`, drawn ring |
-| Ring quadrature error, band 4 at vmid | 0.24 ps, worst of the three corners | | | at most 3 ps | `signoff/ring.toml`, Magic's extraction |
+| Band 4 taken to the other temperature end | 14.9 mV | 8.4 mV | 73.8 mV (missed) | at most 60 mV (own row) | `osc`, drawn ring |
+| Ring quadrature error, band 4 at vmid | 0.23 ps | 0.24 ps | 0.22 ps | at most 3 ps | `signoff/ring.toml`, Magic's extraction |
 | Phase margin, least over rates, bands and vctrl | 60.9° | 62.5° | 59.4° | at least 55° | model bench `model` |
 | Cold start to lock, worst rate | 9.5 us | 9.5 us | 9.5 us | at most 15 us | `model`, ctrl in Icarus against the model |
-| Integrated jitter 10 kHz to 50 MHz, worst rate | 6.14 ps | 6.49 ps | 5.92 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
+| Integrated jitter 10 kHz to 50 MHz, worst rate | 6.15 ps | 6.43 ps | 5.98 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
 | Reference spur, worst rate | -110.8 dBc | -103.6 dBc | -115.1 dBc | at most -35 dBc | `model` |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
-| Transistor loop at 3.2 GHz | locked | no figure: the phase buffers stop | locked | locked | `loop` at 3.2 GHz |
-| Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 12.9% | 18.6% | 17.3% | at most 20% | `loop` |
-| Power in lock, 2.4 GHz | 44.22 mW (missed) | 36.61 mW | 52.74 mW | at most 35 mW at tt | `loop`, whole transistor deck |
-| Power in lock, 3.2 GHz | 51.59 mW (missed) | | 62.73 mW | at most 35 mW at tt | `loop` at 3.2 GHz |
+| Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz |
+| Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 12.6% | 18.7% | 25.9% (missed) | at most 20% | `loop` |
+| Power in lock, 2.4 GHz | 46.22 mW (missed) | 38.34 mW | 55.51 mW | at most 35 mW at tt | `loop`, whole transistor deck |
+| Power in lock, 3.2 GHz | 54.21 mW (missed) | 43.05 mW | 65.82 mW | at most 35 mW at tt | `loop` at 3.2 GHz |
 | Sampler aperture spread, three samples at slow | | 0.29 to 0.47 ps | | at most 0.6 ps (own row) | sampler bench, schematic |
-| Spacing error after trim, slow, three samples | | 4.25 ps on the one 2.4 GHz sample that finished | | at most 2 ps | phases bench, drawn blocks |
-| Duty cycle untrimmed, slow | | 47.3 to 56.0% on that sample | | 47 to 53% | phases bench, drawn blocks |
+| Spacing error after trim, slow, three samples a rate | | 2.05, 1.01 and 2.14 ps at 2.4 GHz, 1.51 ps on one 2.8 GHz sample; five runs without a figure | | at most 2 ps | phases bench, drawn blocks |
+| Duty cycle untrimmed, slow | | 48.3 to 54.3% on those four runs | | 47 to 53% | phases bench, drawn blocks |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench `logic`, Icarus, model at the design's values |
 
 ## Status
 
-The drawn phase buffer is the open problem. With its extracted wiring it stops toggling at slow and 3.2 GHz about 6 ns after the start, while the ring runs on, and under the kit's mismatch it stops at slow at 2.8 GHz too and on one of three samples at 2.4 GHz; the same devices without the wiring toggle through the run (the note on the drawn phase buffer stopping at slow). The phases bench therefore gives figures on one of nine runs, the loop at 3.2 GHz has no figure at slow, and the IP takes 44.2 mW at tt and 2.4 GHz against 35 mW, because the drawn buffer takes 6.90 mW there (six attempts are recorded in the note on the phase buffer's power). The drawn ring misses its own drift row at fast by 14 mV. The configuration of the phase buffer alone ended in SIGNOFF FAIL on e1e8e85 because its bench did not finish within 15 minutes under the full CI load; it now has 45. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
+The drawn phase buffer decides most of what is still open. Its wiring first stopped it at slow and 3.2 GHz, and under the kit's mismatch the offset of its second stage stopped it at every rate. The channel now keeps front-end nodes of opposite sign off neighbouring tracks, the buffer stage is AC-coupled and self-biased like the first stage, and a second stage follows it before the trim stages (the note on the drawn phase buffer stopping at slow). The transistor loop now locks at 3.2 GHz at every corner, and four of the nine phases runs finish. Their residual spacing is 1.0 to 2.1 ps, and their duty cycle 48.3 to 54.3%. In the other five ctrl timed out (three runs, the open case of the trim's counting noise), found the spread beyond its range, or learnt a step out of bounds (both at 3.2 GHz). At slow and 3.2 GHz the stages after the trim nodes spread the duty cycle under mismatch, which only more bandwidth or a duty-cycle loop can hold. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. With the new buffer the model misses the in-lock run at fast by 5.9 points, which has not been analysed. The drawn ring misses its own drift row at fast by 14 mV. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
 The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles. The whole transistor run would take over 30 CPU minutes at every corner, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers fitted to the corner's tuning curve, then ten reference cycles of the whole transistor deck started in lock. The model predicts both runs from their own starting states, and the comparison is made on the C1 plate.
 
