@@ -43,7 +43,7 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 
 ## Status
 
-The drawn phase buffer decides most of what is still open. Its wiring first stopped it at slow and 3.2 GHz, and under the kit's mismatch the offset of its second stage stopped it at every rate. The channel now keeps front-end nodes of opposite sign off neighbouring tracks, the buffer stage is AC-coupled and self-biased like the first stage, and a second stage follows it before the trim stages (the note on the drawn phase buffer stopping at slow). The transistor loop now locks at 3.2 GHz at every corner, and four of the nine phases runs finish. Their residual spacing is 1.0 to 2.1 ps, and their duty cycle 48.3 to 54.3%. In the other five ctrl timed out (three runs, the open case of the trim's counting noise), found the spread beyond its range, or learnt a step out of bounds (both at 3.2 GHz). At slow and 3.2 GHz the stages after the trim nodes spread the duty cycle under mismatch, which only more bandwidth or a duty-cycle loop can hold. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. With the new buffer the model misses the in-lock run at fast by 5.9 points, which has not been analysed. The drawn ring misses its own drift row at fast by 14 mV. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
+The drawn phase buffer decides most of what is still open. Its wiring first stopped it at slow and 3.2 GHz, and under the kit's mismatch the offset of its second stage stopped it at every rate. The channel now keeps front-end nodes of opposite sign off neighbouring tracks, the buffer stage is AC-coupled and self-biased like the first stage, and a second stage follows it before the trim stages (the note on the drawn phase buffer stopping at slow). The transistor loop now locks at 3.2 GHz at every corner, and four of the nine phases runs finish. Their residual spacing is 1.0 to 2.1 ps, and their duty cycle 48.3 to 54.3%. In the other five ctrl timed out (three runs, the open case of the trim's counting noise), found the spread beyond its range, or learnt a step out of bounds (both at 3.2 GHz). At slow and 3.2 GHz the stages after the trim nodes spread the duty cycle under mismatch, which only more bandwidth or a duty-cycle loop can hold. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. With the new buffer the model misses the in-lock run at fast by 5.9 points. The C1 plate moves only 0.63 mV in those ten cycles and now ends 0.04 mV lower, and that small drift of the deck, whose cause is not known, is what the row reads. The drawn ring misses its own drift row at fast by 14 mV. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
 The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles. The whole transistor run would take over 30 CPU minutes at every corner, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers fitted to the corner's tuning curve, then ten reference cycles of the whole transistor deck started in lock. The model predicts both runs from their own starting states, and the comparison is made on the C1 plate.
 
