@@ -8,13 +8,13 @@ An NMOS pair (M3, M4, 8 µm each) on a mirrored tail of about 0.5 mA (R1 and M1 
 
 Each drain is AC-coupled through about 45 fF (C1, C2, top plate on the inverter side) into its own self-biased inverter (M7 and M8 from xn, M9 and M10 from xp), held at its trip point by a 20 kΩ rppd (R4, R5). The second stages (M11 to M14) drive n3 and p3, which are tied by a weak cross-coupled pair (M21 to M24, about a fourteenth of the second stage). Every edge after the pair is made by a rising transition on one side and a falling transition on the other, so differences between pull-up and pull-down strength cancel, and no single side's threshold sets the duty cycle.
 
-n3 drives the buffer M25, M26 and p3 drives an equal dummy (M38, M39). The P/N ratio of this buffer is the design's duty-cycle trim at the slow corner, because the slopes around the pair are slowest there.
+n3 drives the buffer M25, M26 and p3 drives an equal dummy (M38, M39), each through a second coupling mim like C1 (C5, C6) and held at its trip point by a 10 kΩ rppd from its output (R8, R9). Under mismatch the second stages' thresholds leave n3 and p3 hundreds of millivolts apart at rest, and the coupling keeps that offset out of b1. A second stage (M40, M41, at the buffer's P/N ratio) gives b3 the swing that the first trim stage needs at slow, and the pair's inputs are swapped (M3 takes inn) to keep the pin's sign.
 
 Four equal inverters (M30 to M37, 15.2/6.65 µm) drive the trim nodes t1 to t4, three through a series rppd of about 190 Ω (R10 to R12) and the last through a shorter one (R13). The series resistors make the step follow the passive corners more than the MOS corner, and the shorter R13 makes a unit on t4 weigh about the same as one on t1 to t3. A predriver (M19, M20) and the driver (M27, M28, 44/17 µm) take t4 to the pin.
 
 The pin is high while inp is above inn. A higher code gives a later edge.
 
-The block has 83 devices: 34 MOS in the signal path and sign inverter, 19 trim switches, 19 trim capacitors, 2 coupling capacitors and 9 rppd. The schematic cells/phbuf/phbuf.sch is the source.
+The block has 89 devices: 36 MOS in the signal path and sign inverter, 19 trim switches, 19 trim capacitors, 4 coupling capacitors and 11 rppd. The schematic cells/phbuf/phbuf.sch is the source.
 
 ## Trim
 
