@@ -40,6 +40,18 @@ The self-bias was not carried further, because its loop spans three inverters an
 
 At slow and 3.2 GHz the duty cycle still spreads under mismatch. On sample 1, with both changes added without their wiring, buffer 270 leaves its second stage at 51% high and reaches its pin at 61%, and buffer 180 goes from 46% to 41%: every stage from the first trim stage to the driver moves the fraction a little further from 50%, because none of them reaches the rails in half a period at this corner. Holding the duty cycle there needs a stage chain with more bandwidth after the trim nodes or a duty-cycle loop, and both cost power that the buffer's budget does not have (the note on the phase buffer's power).
 
+## The phases bench on each version
+
+Each version of the buffer was run through the phases bench at slow (three mismatch samples a rate). The first two rows are runs by hand (`signoff sim signoff/wimquad.toml phases --corner slow --at rate_ghz=R --samples 3`), the last is the sign-off run of `.ci/run` on 2d080db. A dash is a run that gave no figure.
+
+| Version | 2.4 GHz spacing (ps) | 2.8 GHz spacing (ps) | 3.2 GHz spacing (ps) | Duty cycle of the runs that finished |
+|---|---|---|---|---|
+| re-tracked layout (800abfa) | 2.31, 1.68, 4.37 | not run | -, -, - (pins stop) | 40.6 to 55.6% |
+| AC-coupled buffer stage and second stage, R8 and R9 at 20 kohm (1c1a968) | not run | 3.49, -, 2.40 (trim timeout) | -, -, 11.1 (tuning run without c180 edges; lost pulses in the sweep) | 41.6 to 55.2% |
+| the same with R8 and R9 at 10 kohm (ad87cd9, run on 2d080db) | 2.05, 1.01, 2.14 | 1.51, -, - (trim timeouts) | -, -, - (spread beyond the range; step out of bounds; trim timeout) | 48.3 to 54.3% |
+
+The spacing on transistors still exceeds the residual that the measured curves predict by up to 1.6 ps, and ctrl's timeouts are the open case of the trim's counting noise (design review LP1 and LP2), so spacing and the duty rows stay open with these three records.
+
 ## Status
 
 The drawn buffer toggles at slow at every rate, with and without mismatch, on the decks above. duty_low and duty_high stay on the pending list with this note.
