@@ -51,7 +51,7 @@ The phases bench measures one fixed-seed mismatch sample at slow a run: each buf
 
 The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads (the note on the stand-in's bracket).
 
-Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of e1e8e85. With the histogram pairing each phase with the one before it, the logic bench reports 9 failures. With C2 drawn at C1's multiplier, the phase margin falls to 45.0 to 46.6°. With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap falls to 1.24% at slow and below 3% at tt (6.52% at fast). With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails.
+Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of 163212e. With the histogram pairing each phase with the one before it, the logic bench reports 9 failures. With C2 drawn at C1's multiplier, the phase margin falls to 45.0 to 46.4°. With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap falls to 1.25% at slow and below 3% at tt (6.49% at fast). With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails.
 
 ## Tools
 
