@@ -73,7 +73,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `python3 -m wimquad.phases --corner slow --rate 3.2` | Runs the phases bench by hand on the nominal models (the sign-off run gives it its mismatch samples). |
 | `$PYTHON_EXE scripts/layout_png.py BLOCK` | Draws the picture of a layout in `doc/plots` with KLayout. |
 
-`bash .ci/run` is the continuous-integration job: it builds the netlists, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. It runs the main sign-off with 13 jobs, and the oscillator, model and logic benches at a lower priority, so that the loop runs start first. On commit 163212e the whole job took 84 minutes and 550 CPU minutes on 8 cores, 67 of them for the specification rows of the main configuration (3999 s) and 16 for its faults, so the job is over the 60 minutes that it is held to and far over the specification's aim of 30 (the pending item bench_cpu). The bench runs took these CPU minutes a corner in that run, with the machine fully loaded: `osc` 10.3 to 13.0, `model` 13.6 to 18.7 for the block fits (the noise runs print no figure), `loop` 30.2 to 37.0 at 2.4 GHz and 33.5 to 42.2 at 3.2 GHz, `phases` 10.6 to 11.0 for each of the four runs that finished (about 3.0 of it the sampler apertures, 5.4 the sweep), `logic` 8.8, the sampler bench about 1.8 a sample and the ring's own bench about 2.5.
+`bash .ci/run` is the continuous-integration job: it builds the netlists, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. It runs the main sign-off with 13 jobs, and the oscillator, model and logic benches at a lower priority, so that the loop runs start first. On commit 163212e the whole job took 84 minutes and 550 CPU minutes on 8 cores, 67 of them for the specification rows of the main configuration (3999 s) and 16 for its faults, so the job is over the 60 minutes that it is held to and far over the specification's aim of 30 (the pending item bench_cpu). The bench runs took these CPU minutes a corner in that run, with the machine fully loaded: `osc` 10.3 to 13.0, `model` 13.6 to 18.7 for the block fits (the noise runs print no figure), `loop` 30.2 to 37.0 at 2.4 GHz and 33.5 to 42.2 at 3.2 GHz, `phases` 10.6 to 11.0 for each of the four runs that finished (about 3.0 of it the sampler apertures, 5.4 the sweep), `logic` 8.8. Run by hand, the sampler bench takes about 1.8 a sample and the ring's own bench about 2.5, which that run does not print.
 
 | Folder | Contents |
 |---|---|
