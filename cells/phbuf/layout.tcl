@@ -448,6 +448,12 @@ proc fits {i spans} {
     }
     return 1
 }
+# keeps track i free from x = from to x = to
+proc block {i from to} {
+    while {$i >= [llength $::used]} {lappend ::used {}}
+    lset ::used $i [concat [lindex $::used $i] [list [list $from $to]]]
+}
+
 proc place {nets {from 0}} {
     set spans [lmap net $nets {dict get $::spans $net}]
     set i $from
@@ -466,13 +472,9 @@ place t1 0
 place t3 1
 place t2 3
 place t4 4
-lset used 2 [list [list [lindex [dict get $spans t1] 0] [lindex [dict get $spans t4] 1]]]
+block 2 [lindex [dict get $spans t1] 0] [lindex [dict get $spans t4] 1]
 # the inverters between the coupling mims and the trim stages swing least at slow, so no two
 # of their nodes of opposite sign run on neighbouring tracks: an empty track or 1.8 um apart
-proc block {i from to} {
-    while {$i >= [llength $::used]} {lappend ::used {}}
-    lset ::used $i [concat [lindex $::used $i] [list [list $from $to]]]
-}
 set front [list [lindex [dict get $spans p2] 0] [lindex [dict get $spans d1] 1]]
 place {n3 p2 n3c} 0
 block 1 {*}$front

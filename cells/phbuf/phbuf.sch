@@ -145,13 +145,13 @@ C {lab_pin.sym} 620 770 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l80 lab=n3c}
 C {lab_pin.sym} 620 830 0 0 {name=l81 lab=b1}
 C {lab_pin.sym} 620 800 0 0 {name=l82 lab=vdd}
-T {taper from n3 to the first trim stage} 560 850 0 0 0.15 0.15 {}
+T {taper from n3c to the second stage} 560 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M26 l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l83 lab=b1}
 C {lab_pin.sym} 780 800 0 0 {name=l84 lab=n3c}
 C {lab_pin.sym} 820 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 820 800 0 0 {name=l86 lab=vss}
-T {ratio to M25 sets the duty cycle at slow} 760 850 0 0 0.15 0.15 {}
+T {ratio of M7 and M8, self-biased like them through R8} 760 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M38 l=0.13u w=8.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=l88 lab=p3c}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 1420 3170 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 1380 3200 0 0 {name=l282 lab=b1}
 C {lab_pin.sym} 1420 3230 0 0 {name=l283 lab=b3}
 C {lab_pin.sym} 1420 3200 0 0 {name=l284 lab=vdd}
-T {gain before the trim stages at slow; M3 takes inn for the added inversion} 1360 3250 0 0 0.15 0.15 {}
+T {gain before the trim stages at slow (M3 takes inn for this inversion)} 1360 3250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3200 0 0 {name=M41 l=0.13u w=4.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3170 0 0 {name=l285 lab=b3}
 C {lab_pin.sym} 1580 3200 0 0 {name=l286 lab=b1}
