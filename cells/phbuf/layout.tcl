@@ -448,7 +448,8 @@ proc fits {i spans} {
     }
     return 1
 }
-# keeps track i free from x = from to x = to
+
+# takes track i from x = from to x = to
 proc block {i from to} {
     while {$i >= [llength $::used]} {lappend ::used {}}
     lset ::used $i [concat [lindex $::used $i] [list [list $from $to]]]
@@ -458,8 +459,9 @@ proc place {nets {from 0}} {
     set spans [lmap net $nets {dict get $::spans $net}]
     set i $from
     while {$i < [llength $::used] && ![fits $i $spans]} {incr i}
-    while {$i >= [llength $::used]} {lappend ::used {}}
-    lset ::used $i [concat [lindex $::used $i] $spans]
+    foreach span $spans {
+        block $i {*}$span
+    }
     foreach net $nets {
         dict set ::trackof $net [expr {1.4 + 0.6 * $i}]
     }
