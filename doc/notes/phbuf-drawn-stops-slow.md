@@ -40,6 +40,10 @@ The self-bias was not carried further, because its loop spans three inverters an
 
 At slow and 3.2 GHz the duty cycle still spreads under mismatch. On sample 1, with both changes added without their wiring, buffer 270 leaves its second stage at 51% high and reaches its pin at 61%, and buffer 180 goes from 46% to 41%: every stage from the first trim stage to the driver moves the fraction a little further from 50%, because none of them reaches the rails in half a period at this corner. Holding the duty cycle there needs a stage chain with more bandwidth after the trim nodes or a duty-cycle loop, and both cost power that the buffer's budget does not have (the note on the phase buffer's power).
 
+## Slow start of the buffer stage
+
+With R8 and R9 at 20 kohm, the phases bench at slow and 3.2 GHz (1c1a968, sample 1) found no c180 edge in its tuning window from 3.5 to 5 ns. The pins started 1 to 2 ns late. At rest n3 sits at its offset level (1.01 V on that sample), and once the ring swings its mean falls, so C5 must recharge through R8 before n3c is back at the trip point. Until then b3 sits low and the trim stages swallow its pulses. R8 and R9 are now 10 kohm (ad87cd9). On the tuning decks of samples 1 to 3, every pin then gives 4 or 5 rising edges in that window (5 are expected), and the duty cycle in the last 3 ns barely moves (38.0 to 59.9% against 31.6 to 62.0%).
+
 ## The phases bench on each version
 
 Each version of the buffer was run through the phases bench at slow (three mismatch samples a rate). The first two rows are runs by hand (`signoff sim signoff/wimquad.toml phases --corner slow --at rate_ghz=R --samples 3`), the last is the sign-off run of `.ci/run` on 2d080db. A dash is a run that gave no figure.
