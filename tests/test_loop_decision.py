@@ -3,6 +3,7 @@ import pytest
 
 from wimquad.loop import in_lock_check, rate_ratio, ripple_at_reference, slope_at
 from wimquad.measure import MeasureError
+from wimquad.raw import RawError
 
 
 def test_in_lock_check_passes_a_correcting_loop():
@@ -110,3 +111,42 @@ def test_plate_comparison_reads_a_halved_pump_beyond_twenty_percent():
     assert compare.response_error_pct(same_time, same_plate, time, plate) == pytest.approx(0, abs=1e-9)
     assert compare.response_error_pct(half_time, half_plate, time, plate) > 30
     assert compare.response_error_pct(time, plate, half_time, half_plate) > 30
+
+
+def fb_square(tmp_path, rises, stop=16e-9, step=5e-12, vcore=1.2):
+    from tests.test_raw import raw_bytes
+
+    time = np.arange(0.0, stop, step)
+    level = np.zeros_like(time)
+    for rise in rises:
+        level[(time >= rise) & (time < rise + 2e-9)] = vcore
+    folder = tmp_path / "forced"
+    folder.mkdir()
+    (folder / "loop.raw").write_bytes(raw_bytes(["time", "v(xpll.fb)"], np.column_stack([time, level])))
+    return folder
+
+
+def test_fb_timing_scales_the_second_edge_to_the_rate(tmp_path):
+    from types import SimpleNamespace
+    from wimquad.loop import IN_LOCK_ERROR, fb_timing
+
+    folder = fb_square(tmp_path, [4e-9, 14e-9])
+    setting = SimpleNamespace(vcore=1.2)
+    start, second = fb_timing(folder, setting, 2.38e9, 2.4e9)
+    assert start == pytest.approx(4e-9 - IN_LOCK_ERROR, abs=3e-12)
+    # a ring 0.83% slow in the forced run gives a second edge 83 ps early at the rate
+    assert second == pytest.approx(4e-9 + 10e-9 * 2.38 / 2.4, abs=3e-12)
+    _, faster = fb_timing(folder, setting, 2.42e9, 2.4e9)
+    assert faster - second == pytest.approx(10e-9 * 0.04 / 2.4, abs=3e-12)
+
+
+def test_fb_timing_needs_two_feedback_edges(tmp_path):
+    from types import SimpleNamespace
+    from wimquad.loop import fb_timing
+
+    folder = fb_square(tmp_path, [4e-9])
+    with pytest.raises(MeasureError):
+        fb_timing(folder, SimpleNamespace(vcore=1.2), 2.4e9, 2.4e9)
+    (folder / "loop.raw").write_bytes(b"")
+    with pytest.raises(RawError):
+        fb_timing(folder, SimpleNamespace(vcore=1.2), 2.4e9, 2.4e9)

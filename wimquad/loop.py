@@ -1,7 +1,7 @@
 """Model and loop benches: this corner's block fits and the loop model, then the
 transistor loop from a preset band, vctrl and a 1 ns phase error, against the model.
 
-A 20 ns run of the whole transistor deck is timed first. Where the whole run would take
+The whole transistor deck's forced run is timed first. Where the whole run would take
 longer than 30 CPU minutes, the specification's two-run form replaces it: the settling
 run with the oscillator and dividers behavioural, fitted to this corner's tuning curve,
 then ten reference cycles of the whole transistor deck started in lock.
@@ -33,12 +33,12 @@ PHASE_ERROR = 1e-9
 HELD = 20
 # the behavioural loop settles to 50 ps in 46 cycles at the measured gain; 60 leaves margin
 SETTLE_CYCLES = 60
-TIMING_RUN = 20e-9
 STEPS_PER_CYCLE = 50
 WHOLE_RUN_LIMIT_MIN = 30
-# the transistor cycles of the two-run form start about 50 ps off at the pin, inside the
-# lock window; the pin crosses vcore/2 some 28 ps after the source's edge starts
-IN_LOCK_ERROR = 80e-12
+# the transistor cycles of the two-run form start about 100 ps off at the pin, inside the
+# detector's linear range and the lock window; the pin crosses vcore/2 some 28 ps after the
+# source's edge starts, and the first reference pulse moves fb about 8 ps earlier
+IN_LOCK_ERROR = 135e-12
 IN_LOCK_WINDOW = 1e-9
 IN_LOCK_CYCLES = 10
 PHASES = ("c0", "c90", "c180", "c270")
@@ -344,30 +344,30 @@ def forced_frequency(setting, n, band, vctrl, folder, nodeset):
     return float((edges.size - 1) / (edges[-1] - edges[0])), run
 
 
-def first_fb_edge(folder, setting, after):
+def fb_edges_after(folder, setting, after, count=1):
     data = read_raw(folder / "loop.raw")
     fb_edges = measure.crossings(data["time"], data["v(xpll.fb)"], setting.vcore / 2, +1)
     fb_edges = fb_edges[fb_edges > after]
-    if fb_edges.size == 0:
-        raise measure.MeasureError(f"no feedback edge after {after:g} s in {folder}")
-    return float(fb_edges[0])
+    if fb_edges.size < count:
+        raise measure.MeasureError(f"{fb_edges.size} feedback edges after {after:g} s in {folder}, "
+                                   f"{count} needed")
+    return [float(edge) for edge in fb_edges[:count]]
 
 
-def timing_run(setting, n, band, vlock, folder, nodeset):
-    """Time 20 ns of the whole deck, and find the divider's first two fb edges.
+def fb_timing(folder, setting, ring_hz, target_hz):
+    """Reference edge just before the first fb edge, and the second fb edge, for the deck
+    preset at the rate, from the forced run's fb edges.
 
     The dividers start from an arbitrary count, so the second fb edge can follow the first
     by a few nanoseconds. A detector left waiting between them would pump for that long, so
     the reference gets one edge just before the first fb edge, and the preset phase error
-    starts at the second. The first run, with no reference, gives the first edge; a second
-    run, with that reference edge alone, gives the second.
+    starts at the second. The first edge moves by about 1 ps with the preset step, and the
+    time to the second scales with the ring's period. The detector's pulse at that first
+    reference edge moves the second edge by about -8 ps, which the in-lock cycles' measured
+    first error takes up.
     """
-    run = whole_deck_run(setting, n, band, vlock, [], TIMING_RUN, folder / "first", nodeset)
-    first = first_fb_edge(folder / "first", setting, 1e-9)
-    start = first - IN_LOCK_ERROR
-    second = whole_deck_run(setting, n, band, vlock, [start], first + 1.5 * REF_PERIOD, folder / "second", nodeset)
-    second_fb = first_fb_edge(folder / "second", setting, first + 0.5e-9)
-    return run, second, start, second_fb
+    first, second = fb_edges_after(folder, setting, 1e-9, count=2)
+    return first - IN_LOCK_ERROR, first + (second - first) * ring_hz / target_hz
 
 
 def report(figures, prefix=""):
@@ -477,12 +477,11 @@ def settling_run(setting, n, band, volts, freqs, vpreset, cycles, p_fit):
 def two_runs(setting, n, band, vlock, nodeset, p_deck, timed, settled):
     """Ten transistor cycles started in lock, joined with the settling run's figures.
 
-    timed is the timing run's (reference edge before the first fb edge, second fb edge): the
-    in-lock cycles use the same deck and preset, so its fb edges hold for them too.
+    timed is (reference edge before the first fb edge, second fb edge) from the forced run.
     """
     result = dict(settled)
 
-    # transistor cycles, preset at the whole deck's own vctrl for the rate, fb 50 ps behind ref
+    # transistor cycles, preset at the whole deck's own vctrl for the rate, fb about 100 ps behind ref
     start, second_fb = timed
     ref_start = second_fb - IN_LOCK_ERROR
     stop = ref_start + IN_LOCK_CYCLES * REF_PERIOD + REF_PERIOD / 4
@@ -611,13 +610,12 @@ def loop_bench(setting, n, form, cycles):
         spice.printed("vctrl_lock_v", vlock)
         spice.printed("preset_step_mv", (vlock - vpreset) * 1e3)
 
-        # timing run: reference held low, so the first fb edge marks where the phase error starts
-        timing, second, start, second_fb = timing_run(setting, n, band, vlock, setting.folder / "timing", nodeset)
+        # the forced run's fb edges time the preset phase error, and its CPU the whole run
+        start, second_fb = fb_timing(setting.folder / "forced", setting, ring_hz, target)
         ref_start = second_fb - PHASE_ERROR
         stop = ref_start + cycles * REF_PERIOD + REF_PERIOD / 4
-        estimate = timing.cpu_seconds * stop / TIMING_RUN / 60
-        spice.printed("timing_run_cpu_min", (timing.cpu_seconds + second.cpu_seconds) / 60)
-        spice.printed("timing_run_steps", timing.timepoints)
+        estimate = forced.cpu_seconds * stop / FORCED_RUN / 60
+        spice.printed("first_fb_ns", (start + IN_LOCK_ERROR) * 1e9)
         spice.printed("whole_run_estimate_cpu_min", estimate)
 
         whole = form == "whole" or (form == "auto" and estimate <= WHOLE_RUN_LIMIT_MIN)
@@ -638,7 +636,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES + HELD,
                         help="reference cycles after the first reference edge")
     parser.add_argument("--form", choices=("auto", "whole", "two"), default="auto",
-                        help="whole transistor run, two-run form, or chosen by the timing run")
+                        help="whole transistor run, two-run form, or chosen by the forced run's CPU time")
     args = parser.parse_args(argv)
     setting = spice.setting(args.bench, args.corner)
     if args.bench == "model":

@@ -2,6 +2,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,8 @@ SETTLED = 0.003
 # differential swing below which a ring counts as stopped
 LEAST_SWING = 0.1
 EDGE = 100e-12
+# runs after the first at once
+PARALLEL = 3
 # band held while the temperature moves
 DRIFT_BAND = 4
 DRIFT_SPAN = 0.08
@@ -241,17 +244,19 @@ def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1
     runs.sort(key=lambda run: (run[1] is None, max(band for band, _ in run[2]), run[2][0][1]), reverse=True)
     frequencies = {}
     total = spice.Run(log="", cpu_seconds=0.0, timepoints=0, wall_seconds=0.0)
-    scale, steps = FIRST_SCALE, None
-    for name, temperature, points in runs:
+
+    def launch(name, temperature, points, scale, steps):
         slower = SLOWER * scale if scale > 1.0 else min(1.0, SLOWER * scale)
         windows = schedule(points, scale if name.endswith(("_upper", "_lower")) else slower)
         step = FIRST_STEP if steps is None else steps[max(band for band, _ in points)]
         folder = Path(setting.folder) / name
-        result = spice.run(deck(setting, windows, temperature, step * step_scale), folder, "osc")
+        return spice.run(deck(setting, windows, temperature, step * step_scale), folder, "osc"), windows
+
+    def collect(name, temperature, result, windows):
         total.cpu_seconds += result.cpu_seconds
         total.timepoints += result.timepoints
         total.wall_seconds += result.wall_seconds
-        data = read_raw(folder / "osc.raw")
+        data = read_raw(Path(setting.folder) / name / "osc.raw")
         # the points at vctrl = 0 ask only whether the ring runs, and there the V-to-I
         # converter's filtered fixed source is still settling at the end of the hold
         settled = math.inf if name.endswith("_extra") else SETTLED
@@ -266,11 +271,19 @@ def sweep(setting, bands=BANDS, shares=SHARES, extra=(), heated=(), step_scale=1
             except measure.MeasureError:
                 frequencies[key] = math.nan
             values.append((frequencies[key], band))
-        if steps is None:
-            running = [(value, band) for value, band in values if math.isfinite(value)]
-            if not running:
-                raise measure.MeasureError(f"{name}: no band runs, so the other runs cannot be timed")
-            scale, steps = timing(*max(running))
+        return values
+
+    # the first run sets the timing of the rest, which then run side by side
+    name, temperature, points = runs[0]
+    values = collect(name, temperature, *launch(name, temperature, points, FIRST_SCALE, None))
+    running = [(value, band) for value, band in values if math.isfinite(value)]
+    if not running:
+        raise measure.MeasureError(f"{name}: no band runs, so the other runs cannot be timed")
+    scale, steps = timing(*max(running))
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        started = [(run, pool.submit(launch, *run, scale, steps)) for run in runs[1:]]
+        for (name, temperature, _), future in started:
+            collect(name, temperature, *future.result())
     return frequencies, total
 
 
