@@ -1,4 +1,4 @@
-"""Agreement of the model with a transistor run on the control voltage."""
+"""Agreement of the model with a transistor run, sampled at the reference edges."""
 import numpy as np
 
 
@@ -14,29 +14,31 @@ def _trace(time, value, name):
     return time, value
 
 
-def _final(time, value):
-    """Mean over the last tenth of the run, so that ripple does not set the final value."""
-    return float(value[time >= time[0] + 0.9 * (time[-1] - time[0])].mean())
-
-
 def response_error_pct(model_t, model_v, tran_t, tran_v):
-    """RMS difference of the two vctrl deviations from their own final values,
-    over the transistor run's span, divided by the RMS of the transistor
-    deviation, in percent. Both are read at the transistor time points.
+    """RMS difference of the model and transistor deviations from their common first
+    sample, divided by the RMS of the transistor deviation, in percent.
 
-    The model gives vctrl at the ref edges only, so the transistor trace must
-    be sampled at its own ref edges too (sample_at), because a pump pulse
-    lifts vctrl by tens of mV inside a period and would otherwise count as
-    model error."""
+    The model gives one sample for each sampled reference edge of the transistor run, and
+    its first sample is the run's own state at the first edge. A final value is not used,
+    because in a short run it is still moving, and a small drift of the run then reads as
+    a large error.
+    """
     model_t, model_v = _trace(model_t, model_v, "model")
     tran_t, tran_v = _trace(tran_t, tran_v, "transistor run")
-    if model_t[0] > tran_t[0] + 0.05 * (tran_t[-1] - tran_t[0]) or model_t[-1] < tran_t[-1]:
+    if model_t.size < tran_t.size or model_t[-1] < tran_t[-1] - 0.1 * np.min(np.diff(tran_t)):
         raise ValueError("the model does not cover the transistor run")
-    tran_dev = tran_v - _final(tran_t, tran_v)
-    model_dev = np.interp(tran_t, model_t, model_v) - _final(model_t, model_v)
+    if model_t.size != tran_t.size:
+        raise ValueError("the model needs one sample for each sample of the transistor run")
+    if np.max(np.abs(model_t - tran_t)) > 0.1 * np.min(np.diff(tran_t)):
+        raise ValueError("the model samples lie away from the transistor samples")
+
+    tran_dev = tran_v - tran_v[0]
+    model_dev = model_v - model_v[0]
     scale = np.sqrt(np.mean(tran_dev ** 2))
     if not scale > 0:
         raise ValueError("the transistor run shows no response")
+    if abs(model_v[0] - tran_v[0]) > 1e-3 * scale:
+        raise ValueError("the model does not start from the transistor run's first sample")
     return float(100 * np.sqrt(np.mean((model_dev - tran_dev) ** 2)) / scale)
 
 

@@ -96,17 +96,83 @@ def test_reference_source_rejects_edges_out_of_order():
         reference_source([5e-9, 5.05e-9], 1.2)
 
 
-def test_plate_comparison_reads_a_halved_pump_beyond_twenty_percent():
-    from model import compare, params
-    from wimquad.loop import model_prediction
+def in_lock_geometry(p, first_error=80e-12):
+    """The model's plate and phase error over the ten reference cycles of the in-lock run."""
+    from model import loop as model_loop
+    from model import params
+    from wimquad.loop import IN_LOCK_CYCLES, model_prediction
 
-    nominal = params.nominal_dict()
-    halved = params.nominal_dict()
+    band, vctrl = model_loop.lock_point(params.nominal(), 24)
+    return model_prediction(p, 24, band, vctrl, vctrl - 0.6e-3, first_error, IN_LOCK_CYCLES + 1)
+
+
+def scaled(pump=1.0, gain=1.0):
+    from model import loop as model_loop
+    from model import params
+
+    _, vctrl = model_loop.lock_point(params.nominal(), 24)
+    source = params.nominal_dict()
     for key in ("up_a", "dn_a"):
-        halved["pump"][key] = [value / 2 for value in halved["pump"][key]]
-    time, plate = model_prediction(params.from_dict(nominal), 24, 2, 0.55, 1e-9, 80)
-    same_time, same_plate = model_prediction(params.from_dict(nominal), 24, 2, 0.55, 1e-9, 80)
-    half_time, half_plate = model_prediction(params.from_dict(halved), 24, 2, 0.55, 1e-9, 80)
-    assert compare.response_error_pct(same_time, same_plate, time, plate) == pytest.approx(0, abs=1e-9)
-    assert compare.response_error_pct(half_time, half_plate, time, plate) > 30
-    assert compare.response_error_pct(time, plate, half_time, half_plate) > 30
+        source["pump"][key] = [value * pump for value in source["pump"][key]]
+    for curve in source["bands"].values():
+        f = np.array(curve["f_hz"])
+        centre = np.interp(vctrl, curve["vctrl_v"], f)
+        curve["f_hz"] = list(centre + gain * (f - centre))
+    return params.from_dict(source)
+
+
+def test_model_prediction_starts_from_the_given_state():
+    time, plate, errors = in_lock_geometry(scaled())
+    assert time.size == plate.size == errors.size == 11
+    assert time[1] == pytest.approx(10e-9)
+    assert errors[0] == pytest.approx(80e-12)
+    # a lagging fb pulls the plate up and the error shrinks
+    assert plate[-1] > plate[0] + 0.1e-3
+    assert 0 < errors[-1] < 0.5 * errors[0]
+    leading_time, leading_plate, leading = in_lock_geometry(scaled(), -80e-12)
+    assert leading[0] == pytest.approx(-80e-12)
+    assert leading_plate[-1] < leading_plate[0] - 0.1e-3
+    assert -0.5 * 80e-12 < leading[-1] < 0
+
+
+@pytest.mark.parametrize("first_error", [50e-12, 80e-12, 100e-12])
+def test_plate_comparison_of_the_in_lock_cycles(first_error):
+    from model import compare
+
+    time, plate, _ = in_lock_geometry(scaled(), first_error)
+    assert compare.response_error_pct(time, plate, time, plate) == pytest.approx(0, abs=1e-9)
+    for wrong in (scaled(pump=0.5), scaled(gain=2.0)):
+        wrong_time, wrong_plate, _ = in_lock_geometry(wrong, first_error)
+        assert compare.response_error_pct(wrong_time, wrong_plate, time, plate) > 20
+        assert compare.response_error_pct(time, plate, wrong_time, wrong_plate) > 20
+
+
+def test_plate_comparison_reads_a_small_drift_small():
+    from model import compare
+
+    time, plate, _ = in_lock_geometry(scaled())
+    drifting = plate + np.linspace(0, 0.04e-3, plate.size)
+    assert compare.response_error_pct(time, plate, time, drifting) < 5
+
+
+def test_agreement_reads_the_run_at_its_reference_edges():
+    from model import loop as model_loop
+    from model import params
+    from wimquad.loop import agreement
+
+    time, plate, errors = in_lock_geometry(scaled())
+    band, vctrl = model_loop.lock_point(params.nominal(), 24)
+    edges = 2e-9 + time
+    # the deck read 0.1 ns before each edge, with the plate 0.6 mV below vctrl at the first
+    data = {"time": edges - 0.1e-9, "v(vctrl)": np.full(edges.size, vctrl), "v(zero)": plate}
+    figures = agreement(scaled(), 24, band, data, edges, errors, "v(vctrl)", "v(zero)", "in_lock_")
+    assert figures["in_lock_model_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["in_lock_error_ps_3"] == pytest.approx(errors[3] * 1e12)
+    assert figures["in_lock_model_error_ps_3"] == pytest.approx(errors[3] * 1e12)
+    assert len([name for name in figures if name.startswith("in_lock_model_error_ps_")]) == 11
+
+    _, half_plate, _ = in_lock_geometry(scaled(pump=0.5))
+    data["v(zero)"] = half_plate
+    assert agreement(scaled(), 24, band, data, edges, errors, "v(vctrl)", "v(zero)")["model_error_pct"] > 20
+    with pytest.raises(MeasureError):
+        agreement(scaled(), 24, band, data, edges, np.full(edges.size, np.nan), "v(vctrl)", "v(zero)")

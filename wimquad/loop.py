@@ -22,6 +22,7 @@ from model import loop as model_loop
 from model import noise as model_noise
 from model import params as model_params
 from model import spur as model_spur
+from model.plant import Plant
 from wimquad import fit, measure, noise, spice
 from wimquad.raw import read_raw
 
@@ -393,23 +394,44 @@ def ripple_at_reference(time, value, start, stop, frequency=1 / REF_PERIOD):
     return float(2 * abs(phasor) / (t[-1] - t[0]))
 
 
-def model_prediction(p, n, band, vctrl, first_error, cycles):
-    """The model's C1 plate from the run's own start, read at each reference edge."""
-    time, _, plate, _ = model_loop.response(p, n, band, vctrl, vctrl, first_error, cycles)
-    return np.concatenate(([0.0], time)), np.concatenate(([vctrl], plate))
+def model_prediction(p, n, band, vctrl, plate, first_error, samples):
+    """The model from a run's own state at its first reference edge: the C1 plate and the
+    phase error at that edge and the samples - 1 edges that follow it."""
+    plant = Plant(p, vctrl=vctrl, c1=plate, phase_s=first_error, ring_noise=False)
+    plates, fb_edges = [plate], []
+    for _ in range(samples):
+        start = plant.time_s
+        fb_edges += [start + edge for edge in plant.ref_cycle(False, band, n)]
+        plates.append(plant.c1)
+    time = np.arange(samples) * p.period_s
+    errors, _, _ = measure.phase_errors(time, fb_edges)
+    # a leading fb has its first edge before the run starts
+    errors[0] = first_error
+    return time, np.array(plates[:samples]), errors
 
 
-def agreement(p, n, band, vctrl, data, ref_edges, errors, plate_name):
-    """model_error_pct of one run: the C1 plate just before each reference edge against the
-    model started from the same vctrl and plate and the run's first phase error.
+def agreement(p, n, band, data, ref_edges, errors, vctrl_name, plate_name, prefix=""):
+    """model_error_pct of one run, with the deck's and the model's phase error at every
+    reference edge.
 
-    The plate, not vctrl, is compared, because vctrl just before a reference edge sits inside
-    the dn pulse of a leading fb edge in one and outside it in the other.
+    The model starts from the deck's vctrl, C1 plate and phase error at the first reference
+    edge. The plate, not vctrl, is compared, because vctrl just before a reference edge sits
+    inside the dn pulse of a leading fb edge in one and outside it in the other.
     """
     edges = np.asarray(ref_edges)
+    if not math.isfinite(errors[0]):
+        raise measure.MeasureError("no phase error at the first reference edge")
+    vctrl = float(sampled_before(data["time"], data[vctrl_name], edges[:1])[0])
     measured = sampled_before(data["time"], data[plate_name], edges)
-    model_time, model_plate = model_prediction(p, n, band, vctrl, float(errors[0]), edges.size)
-    return compare.response_error_pct(model_time, model_plate, edges - edges[0], measured)
+    model_time, model_plate, model_errors = model_prediction(p, n, band, vctrl, float(measured[0]),
+                                                             float(errors[0]), edges.size)
+    figures = {}
+    for index, (deck_error, model_error) in enumerate(zip(errors, model_errors)):
+        figures[f"{prefix}error_ps_{index}"] = deck_error * 1e12
+        figures[f"{prefix}model_error_ps_{index}"] = model_error * 1e12
+    figures[f"{prefix}model_error_pct"] = compare.response_error_pct(model_time, model_plate,
+                                                                     edges - edges[0], measured)
+    return figures
 
 
 def scaled_band(fitted, band, factor):
@@ -438,8 +460,7 @@ def whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck
     data = read_raw(setting.folder / "main" / "loop.raw")
     figures, ref_edges, _, errors = lock_figures(data, setting, ref_start, "v(xpll.fb)")
     figures.update(phase_figures(data, setting, ref_edges[-HELD - 1], ref_edges[-1]))
-    figures["model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors,
-                                           "v(xpll.xfilter.zero)")
+    figures.update(agreement(p_deck, n, band, data, ref_edges, errors, "v(vctrl)", "v(xpll.xfilter.zero)"))
     ripple = ripple_at_reference(data["time"], data["v(vctrl)"], ref_edges[-HELD - 1], ref_edges[-1])
     figures.update(ripple_figures(p_deck, band, vlock, ripple))
     figures["run_us"] = stop * 1e6
@@ -468,8 +489,8 @@ def settling_run(setting, n, band, volts, freqs, vpreset, cycles, p_fit):
     data = read_raw(setting.folder / "settling" / "settling.raw")
     figures, ref_edges, _, errors = lock_figures(data, setting, ref_start, "v(fb)")
     result = {f"settling_{name}": value for name, value in figures.items()}
-    result["settling_model_error_pct"] = agreement(p_fit, n, band, vpreset, data, ref_edges, errors,
-                                                   "v(xfilter.zero)")
+    result.update(agreement(p_fit, n, band, data, ref_edges, errors, "v(vctrl)", "v(xfilter.zero)",
+                            "settling_"))
     result["settling_cpu_min"] = settling.cpu_seconds / 60
     return result
 
@@ -507,8 +528,8 @@ def two_runs(setting, n, band, vlock, nodeset, p_deck, timed, settled):
     result["in_lock_last_error_ps"] = float(errors[-1]) * 1e12
     result["in_lock_counts_min"] = int(np.min(counts))
     result["in_lock_counts_max"] = int(np.max(counts))
-    result["in_lock_model_error_pct"] = agreement(p_deck, n, band, vlock, data, ref_edges, errors,
-                                                  "v(xpll.xfilter.zero)")
+    result.update(agreement(p_deck, n, band, data, ref_edges, errors, "v(vctrl)", "v(xpll.xfilter.zero)",
+                            "in_lock_"))
     result.update({f"in_lock_{name}": value for name, value in
                    phase_figures(data, setting, ref_edges[0], ref_edges[-1]).items()})
     ripple = ripple_at_reference(time, data["v(vctrl)"], ref_edges[1], ref_edges[-1])
