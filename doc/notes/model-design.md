@@ -79,7 +79,7 @@ With duties of 53% and 47% and 5% of the words mixed, a trim of offsets 0, +3, -
 
 ## Comparison with transistors
 
-`model.compare.response_error_pct` compares the model with a transistor run sample by sample, one sample at each reference edge of the run. The model starts from the run's own state at its first reference edge, so both traces share their first sample. Each is taken as its deviation from that sample, and the RMS difference is divided by the RMS of the transistor deviation. No final value is used, because a short run has not settled, and a small residual drift of the transistor run would then read as a large error. In the ten cycles of the in-lock run (first phase error 80 ps, C1 plate compared, nominal parameters), a halved Icp reads 39% or 63% and a doubled Kvco 40% or 64%, depending on which of the two is taken as the transistor run, while a drift of 0.04 mV over the ten cycles reads 3.8%. The loop bench samples the C1 plate and vctrl 0.1 ns before each reference edge, where the detector is idle, and starts the model (`wimquad.loop.model_prediction`) from vctrl, the plate and the first phase error read there. `model.loop.settling_time_s` gives the time until the phase error stays within 10 ps, from which the length of the transistor run is set.
+`model.compare.response_error_pct` compares the model with a transistor run sample by sample, one sample at each reference edge of the run. The model starts from the run's own state at its first reference edge, so both traces share their first sample. Each is taken as its deviation from that sample, and the RMS difference is divided by the RMS of the transistor deviation. No final value is used, because a short run has not settled, and a small residual drift of the transistor run would then read as a large error. In the ten cycles of the in-lock run (first phase error 80 ps, C1 plate compared, nominal parameters), a halved Icp reads 39% or 63% and a doubled Kvco 40% or 64%, depending on which of the two is taken as the transistor run, while a drift of 0.04 mV over the ten cycles reads 3.8%. The loop bench samples the C1 plate and vctrl 0.1 ns before each reference edge, where the detector is idle, and starts the model (`wimquad.loop.model_prediction`) from vctrl, the plate and the first phase error read there. It prints the phase error of the deck and of the model at every reference edge of both runs (for example `in_lock_error_ps_3` and `in_lock_model_error_ps_3`). `model.loop.settling_time_s` gives the time until the phase error stays within 10 ps, from which the length of the transistor run is set.
 
 ## Nominal parameters
 
