@@ -129,9 +129,12 @@ def run(deck, folder, name):
             f"{deck_path}: ngspice exit {status}; " + "; ".join(bad[:5])
         )
     points = re.findall(r"Transient timepoints\s*=\s*([0-9]+)", log)
+    cpu = usage.ru_utime + usage.ru_stime
+    # progress of a long bench, one line a simulation
+    print(f"ran {'/'.join(deck_path.parts[-3:])}: {cpu:.0f} CPU s, {wall:.0f} s", file=sys.stderr, flush=True)
     return Run(
         log=log,
-        cpu_seconds=usage.ru_utime + usage.ru_stime,
+        cpu_seconds=cpu,
         timepoints=int(points[-1]) if points else -1,
         wall_seconds=wall,
     )
