@@ -22,16 +22,16 @@ test: setup
 # (make loop CORNER=slow RATE=3.2)
 CORNER ?= tt
 RATE ?= 2.4
-loop: setup netlists
+loop: setup netlists annotated
 	python3 -m wimquad.osc --corner $(CORNER)
 	python3 -m wimquad.loop loop --corner $(CORNER) --rate $(RATE)
 	python3 -m wimquad.plots --corner $(CORNER) --only lock
 
-osc: setup netlists
+osc: setup netlists annotated
 	python3 -m wimquad.osc --corner $(CORNER)
 
 # block fits and the loop model at one corner
-model: setup netlists
+model: setup netlists annotated
 	python3 -m wimquad.loop model --corner $(CORNER)
 	python3 -m wimquad.plots --corner $(CORNER) --only tuning
 	python3 -m wimquad.plots --corner $(CORNER) --only noise

@@ -89,13 +89,21 @@ def setting(bench, corner=None):
 
 
 def cell_netlists(root=ROOT):
-    """Schematic netlists from build/cells, each drawn block's replaced by its annotated
-    netlist in build/annotated (make annotated), as the sign-off simulates it, where there is one."""
+    """Schematic netlists from build/cells, each drawn block's (cells/NAME/layout.tcl) replaced
+    by its annotated netlist in build/annotated, as the sign-off simulates it."""
     cells = sorted((root / "build" / "cells").glob("*.spice"))
     if not cells:
         raise SimulationError("no cell netlists in build/cells: run make netlists")
     annotated = root / "build" / "annotated"
-    return [annotated / path.name if (annotated / path.name).is_file() else path for path in cells]
+    chosen = []
+    for path in cells:
+        if (root / "cells" / path.stem / "layout.tcl").is_file():
+            if not (annotated / path.name).is_file():
+                raise SimulationError(f"{path.stem} is drawn but build/annotated/{path.name} is missing: "
+                                      "run make annotated")
+            path = annotated / path.name
+        chosen.append(path)
+    return chosen
 
 
 @dataclass

@@ -69,7 +69,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `make model-sweeps` | Sweeps the model's trim over 200 mismatch seeds and over sclk near the commensurate points. |
 | `make bench-NAME CORNER=slow` | Runs the block bench `benches/NAME_tb.sp` at a corner, or at a crossing (`slow_cold`, `fast_hot`, `ss_bcs`, `ff_wcs`). |
 | `make layouts` | Runs the Magic script of each drawn block (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`), which writes `build/layout/BLOCK.gds` from kit devices. |
-| `make annotated` | Extracts the drawn blocks with `signoff extract` and adds the wiring capacitance of the extraction to their schematic devices (`scripts/annotate.py`), the netlists that the loop's benches simulate. Runs by hand then take them too. |
+| `make annotated` | Extracts the drawn blocks with `signoff extract` and adds the wiring capacitance of the extraction to their schematic devices (`scripts/annotate.py`), the netlists that the loop's benches simulate. `make loop`, `make osc` and `make model` build them first, and a bench run by hand without them stops with an error that names this target. |
 | `python3 -m wimquad.phases --corner slow --rate 3.2` | Runs the phases bench by hand on the nominal models (the sign-off run gives it its mismatch samples). |
 | `$PYTHON_EXE scripts/layout_png.py BLOCK` | Draws the picture of a layout in `doc/plots` with KLayout. |
 
