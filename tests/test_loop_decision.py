@@ -216,3 +216,20 @@ def test_fb_timing_needs_two_feedback_edges(tmp_path):
     (folder / "loop.raw").write_bytes(b"")
     with pytest.raises(RawError):
         fb_timing(folder, SimpleNamespace(vcore=1.2), 2.4e9, 2.4e9)
+
+
+def test_model_table_follows_the_model_curve_between_the_fitted_points():
+    from model import params
+    from wimquad.loop import model_table
+
+    p = params.nominal()
+    band = 2
+    volts = p.bands[band].x
+    grid, freqs = model_table(p, band, volts)
+    assert grid[0] == pytest.approx(volts[0]) and grid[-1] == pytest.approx(volts[-1])
+    assert np.all(np.diff(freqs) > 0)
+    middle = 0.5 * (volts[1] + volts[2])
+    assert np.interp(middle, grid, freqs) == pytest.approx(p.ring_hz(band, middle), rel=2e-5)
+    assert freqs[0] == pytest.approx(p.ring_hz(band, volts[0]), rel=1e-12)
+    with pytest.raises(KeyError):
+        model_table(p, 9, volts)

@@ -479,6 +479,14 @@ def ripple_figures(p, band, vctrl, ripple):
     }
 
 
+def model_table(p, band, volts, points=61):
+    """The model's tuning curve of one band on a fine grid over the fitted span, for the
+    settling run's oscillator. The fitted points alone would give it straight segments where
+    the model's curve bends, about 300 ppm apart near the preset at fast."""
+    grid = np.linspace(volts[0], volts[-1], points)
+    return grid, np.array([float(p.ring_hz(band, vctrl)) for vctrl in grid])
+
+
 def settling_run(setting, n, band, volts, freqs, vpreset, cycles, p_fit):
     """The settling run of the two-run form, with its figures named after it."""
     # fb must start low: a falling fb before the first reference edge can set the detector's dn
@@ -618,7 +626,8 @@ def loop_bench(setting, n, form, cycles):
     with ThreadPoolExecutor(1) as beside:
         settling = None
         if form != "whole":
-            settling = beside.submit(settling_run, setting, n, band, volts, freqs, vpreset, cycles, p_fit)
+            settling = beside.submit(settling_run, setting, n, band, *model_table(p_fit, band, volts),
+                                   vpreset, cycles, p_fit)
 
         # the whole deck's own ring at the preset, and one correction step to the rate (FL4)
         nodeset = operating_point(setting, n, band, vpreset, setting.folder / "operating_point")
