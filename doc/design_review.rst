@@ -339,3 +339,117 @@ case, or says that it is open.
      - Open. The estimated effect is 0.3 ps or less against the 3 ps of
        ring_quadrature, which reads 0.22 to 0.24 ps at the three corners.
      - ``signoff run signoff/ring.toml`` (ring_quadrature).
+
+Second review of the drawn blocks
+---------------------------------
+
+The drawn ring and phase buffer, the phases bench, the trim logic and its model, and the
+loop bench's comparison with the model were reviewed again once the layouts had landed,
+by reading the sources, a clean-clone sign-off run, short decks of the buffer's netlists
+and the model's trim over many seeds. The findings on the phase buffer's power, mismatch,
+bias settling, trim step and pin slew (DB1 to DB5) are left to the buffer's redesign and
+stand on the pending list as the buffer's rows; the others are below, closed or open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DB6
+     - The trim does not end under counting noise or an uneven step: the
+       model's own trim at 2.4 GHz with binomial counts timed out in 83 of
+       300 seeds at a 0.66 ps step, and a repeating step of 1.21, 0.20, 0.70
+       and 0.65 ps made the codes toggle forever in 8 of 100 seeds.
+     - high
+     - Open. Decisions that average 4, then 16, then 64 updates, each phase's
+       last move remembered, and an ending on a quiet decision or on the best
+       set read at 64 updates.
+     - Open, on the pending list (``trim_noise``).
+   * - DB7
+     - The sclk zones by count judge each ratio at equal spacings and stop at
+       denominator 7. At 2.8 GHz, sclk at 100 MHz x 32/33 reads 8.7 ps with
+       c90 3 ps late and ctrl ends with trim_done and a 3 ps error; 100 MHz x
+       34/35 reads 9.3 ps even at equal spacings. Each such zone is 0.1 to
+       1 ppm wide, below the SCLK count's resolution.
+     - high
+     - Open. ctrl must never end with trim_done on a biased histogram.
+     - Open, on the pending list (``sclk_commensurate``).
+   * - DB8
+     - The logic bench feeds ctrl from a fixed sclk with 2 ps rms jitter, and
+       its cases are shorter than ctrl's own timeout, so it cannot show DB6
+       or the timeout cause.
+     - medium
+     - Open. Cases with independent-sample counts, lengths from ctrl's own
+       bounds, and a timeout case.
+     - Open, on the pending list (``logic_bench_feed``).
+   * - DB9
+     - The comparison of model and transistors was ill-conditioned. The model
+       ran one cycle more than the deck's trace, started from the preset
+       instead of the deck's own state after its first reference pulse, and
+       both traces were taken from their own final values, so a perfect model
+       read 12.5% and a drift of 0.04 mV in the deck moved the figure to 21%.
+       At fast it read 25.9%.
+     - medium
+     - Fixed: the model runs over the trace's own reference edges from the
+       deck's vctrl, C1 plate and phase error at the first edge, both traces
+       are taken from their common first sample, and the difference is
+       divided by the deck's RMS deviation. The in-lock cycles start about
+       100 ps off. The settling run's oscillator follows the model's own
+       tuning curve on a fine grid, because straight segments between the
+       fitted points put the two 300 ppm apart (the note on the settling
+       run's oscillator).
+     - Unit tests in the ten-cycle geometry (half the pump current and twice
+       the oscillator gain read beyond 20% in both orders, 0.04 mV of drift
+       below 5%); model_agreement in the loop bench at every corner, and the
+       same figure at 3.2 GHz.
+   * - DB11
+     - CI took 84 minutes and 550 CPU minutes on 8 cores, the oscillator,
+       model and logic benches ran at nice 5, and on a machine with more load
+       the oscillator bench gave no figure within its 60 minutes.
+     - high
+     - In part: no bench at a lower priority, ten main jobs and three beside
+       them, the loop's two timing runs folded into its forced run, the
+       oscillator bench's later runs three at a time, the phases bench given
+       90 minutes, and a progress line for every simulation (the note on
+       bench cost). CI is not yet within 45 minutes.
+     - Clean-clone CI wall and CPU time; the pending item bench_cpu.
+   * - DB14
+     - ``make loop`` on a fresh clone ran the drawn blocks as schematics
+       without their wiring, because the benches took an annotated netlist
+       only where one existed.
+     - medium
+     - Fixed: ``make loop``, ``make osc`` and ``make model`` build the
+       annotated netlists first, and a bench run by hand stops with an error
+       that names ``make annotated`` when a drawn block's netlist is missing.
+     - Unit test of the cell netlist choice (``tests/test_spice_cells.py``).
+   * - DB10
+     - The annotated netlists differ from Magic's extraction where rows sit
+       at their margins: band-4 drift at fast 73.8 against 36.7 mV, buffer
+       power at tt and 3.2 GHz 10.23 against 9.28 mW, buffer duty at slow
+       48.4 against 50.05%.
+     - medium
+     - Open. Find the cause, or simulate Magic's extraction where the deck's
+       time allows.
+     - Open, on the pending list (``annotated_netlist``,
+       band_temperature_drift).
+   * - DB12
+     - The model's reference spur comes from the pump bench's static currents
+       (about -110 dBc), while the held cycles of the transistor loop read
+       about -60 dBc from their static phase error of about -11 ps.
+     - medium
+     - Open. The model takes the net charge of a locked period from a
+       transistor run of detector, pump and filter.
+     - Open, on the pending list (``model_spur``); reference_spur holds on
+       both figures.
+   * - DB13
+     - The sampler bench drives the samplers with edges about twice as steep
+       as the buffer gives at slow, so it reads an aperture spread of 0.29 to
+       0.47 ps where the phases bench finds 1.25 to 2.11 ps behind the
+       buffers.
+     - medium
+     - Open, with the buffer's redesign.
+     - Open, on the pending list (``sampler_bench_slew``).
