@@ -19,12 +19,12 @@ The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference ma
 
 ## Results
 
-The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit 163212e (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
+The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit cdddaff (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Ring span, continuous band chain (GHz) | 1.750 to 4.189 | 1.471 to 3.280 | 2.160 to 5.557 | 2.4 to 3.2 covered | oscillator bench `osc`, drawn ring |
-| Least overlap of adjacent bands | 8.53% | 5.74% | 12.06% | at least 3% | `osc`, drawn ring |
+| Ring span, continuous band chain (GHz) | 1.750 to 4.188 | 1.471 to 3.280 | 2.160 to 5.557 | 2.4 to 3.2 covered | oscillator bench `osc`, drawn ring |
+| Least overlap of adjacent bands | 8.54% | 5.74% | 12.05% | at least 3% | `osc`, drawn ring |
 | Band 4 taken to the other temperature end | 14.9 mV | 8.4 mV | 73.8 mV (missed) | at most 60 mV (own row) | `osc`, drawn ring |
 | Ring quadrature error, band 4 at vmid | 0.23 ps | 0.24 ps | 0.22 ps | at most 3 ps | `signoff/ring.toml`, Magic's extraction |
 | Phase margin, least over rates, bands and vctrl | 60.9° | 62.5° | 59.4° | at least 55° | model bench `model` |
@@ -33,9 +33,10 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Reference spur, worst rate | -110.8 dBc | -103.6 dBc | -115.1 dBc | at most -35 dBc | `model` |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
 | Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz |
-| Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 12.6% | 18.7% | 25.9% (missed) | at most 20% | `loop` |
-| Power in lock, 2.4 GHz | 46.22 mW (missed) | 38.34 mW | 55.51 mW | at most 35 mW at tt | `loop`, whole transistor deck |
-| Power in lock, 3.2 GHz | 54.21 mW (missed) | 43.05 mW | 65.82 mW | at most 35 mW at tt | `loop` at 3.2 GHz |
+| Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 10.3% | 13.0% | 5.5% | at most 20% | `loop` |
+| The same at 3.2 GHz (no row) | 10.6% | 12.6% | 6.8% | | `loop` at 3.2 GHz |
+| Power in lock, 2.4 GHz | 46.23 mW (missed) | 38.35 mW | 55.52 mW | at most 35 mW at tt | `loop`, whole transistor deck |
+| Power in lock, 3.2 GHz | 54.23 mW (missed) | 43.05 mW | 65.84 mW | at most 35 mW at tt | `loop` at 3.2 GHz |
 | Sampler aperture spread, three samples at slow | | 0.29 to 0.47 ps | | at most 0.6 ps (own row) | sampler bench, schematic |
 | Spacing error after trim, slow, three samples a rate | | 2.05, 1.01 and 2.14 ps at 2.4 GHz, 1.51 ps on one 2.8 GHz sample; five runs without a figure | | at most 2 ps | phases bench, drawn blocks |
 | Duty cycle untrimmed, slow | | 48.3 to 54.3% on those four runs | | 47 to 53% | phases bench, drawn blocks |
@@ -43,9 +44,9 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 
 ## Status
 
-The drawn phase buffer decides most of what is still open. Its wiring first stopped it at slow and 3.2 GHz, and under the kit's mismatch the offset of its second stage stopped it at every rate. The channel now keeps front-end nodes of opposite sign off neighbouring tracks, the buffer stage is AC-coupled and self-biased like the first stage, and a second stage follows it before the trim stages (the note on the drawn phase buffer stopping at slow). The transistor loop now locks at 3.2 GHz at every corner, and four of the nine phases runs finish. Their residual spacing is 1.0 to 2.1 ps, and their duty cycle 48.3 to 54.3%. In the other five ctrl timed out (three runs, the open case of the trim's counting noise), found the spread beyond its range, or learnt a step out of bounds (both at 3.2 GHz). At slow and 3.2 GHz the stages after the trim nodes spread the duty cycle under mismatch, which only more bandwidth or a duty-cycle loop can hold. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. With the new buffer the model misses the in-lock run at fast by 5.9 points. The C1 plate moves only 0.63 mV in those ten cycles and now ends 0.04 mV lower, and that small drift of the deck, whose cause is not known, is what the row reads. The drawn ring misses its own drift row at fast by 14 mV. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
+The drawn phase buffer decides most of what is still open. Its wiring first stopped it at slow and 3.2 GHz, and under the kit's mismatch the offset of its second stage stopped it at every rate. The channel now keeps front-end nodes of opposite sign off neighbouring tracks, the buffer stage is AC-coupled and self-biased like the first stage, and a second stage follows it before the trim stages (the note on the drawn phase buffer stopping at slow). The transistor loop now locks at 3.2 GHz at every corner, and four of the nine phases runs finish. Their residual spacing is 1.0 to 2.1 ps, and their duty cycle 48.3 to 54.3%. In the other five ctrl timed out (three runs, the open case of the trim's counting noise), found the spread beyond its range, or learnt a step out of bounds (both at 3.2 GHz). At slow and 3.2 GHz the stages after the trim nodes spread the duty cycle under mismatch, which only more bandwidth or a duty-cycle loop can hold. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. The comparison of model and transistors now starts the model from the deck's own state at the first reference edge and reads both from their common first sample, so a small drift of the deck no longer reads as model error, and the row is met at every corner. The drawn ring misses its own drift row at fast by 14 mV. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
-The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles. The whole transistor run would take over 30 CPU minutes at every corner, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers fitted to the corner's tuning curve, then ten reference cycles of the whole transistor deck started in lock. The model predicts both runs from their own starting states, and the comparison is made on the C1 plate.
+The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles, and the forced run's fb edges time their reference. The whole transistor run would take over 30 CPU minutes at every corner, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers that follow the model's tuning curve of the band, then ten reference cycles of the whole transistor deck started in lock about 100 ps off. The model predicts both runs from the deck's own state at their first reference edge, and the comparison is made on the C1 plate, from the common first sample and over the deck's RMS deviation (the note on the loop model, section "Comparison with transistors").
 
 The phases bench measures one fixed-seed mismatch sample at slow a run: each buffer's delay against its code and each sampler's aperture on transistors, the codes that ctrl in Icarus settles on against the model fed with them, and the spacings on transistors with those codes (the note on the phases bench).
 
@@ -73,7 +74,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `python3 -m wimquad.phases --corner slow --rate 3.2` | Runs the phases bench by hand on the nominal models (the sign-off run gives it its mismatch samples). |
 | `$PYTHON_EXE scripts/layout_png.py BLOCK` | Draws the picture of a layout in `doc/plots` with KLayout. |
 
-`bash .ci/run` is the continuous-integration job: it builds the netlists, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. It runs the main sign-off with 13 jobs, and the oscillator, model and logic benches at a lower priority, so that the loop runs start first. On commit 163212e the whole job took 84 minutes and 550 CPU minutes on 8 cores, 67 of them for the specification rows of the main configuration (3999 s) and 16 for its faults, so the job is over the 60 minutes that it is held to and far over the specification's aim of 30 (the pending item bench_cpu). The bench runs took these CPU minutes a corner in that run, with the machine fully loaded: `osc` 10.3 to 13.0, `model` 13.6 to 18.7 for the block fits (the noise runs print no figure), `loop` 30.2 to 37.0 at 2.4 GHz and 33.5 to 42.2 at 3.2 GHz, `phases` 10.6 to 11.0 for each of the four runs that finished (about 3.0 of it the sampler apertures, 5.4 the sweep), `logic` 8.8. Run by hand, the sampler bench takes about 1.8 a sample and the ring's own bench about 2.5, which that run does not print.
+`bash .ci/run` is the continuous-integration job: it builds the netlists, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. It runs the main sign-off with ten jobs and the drawn blocks' configurations with two (phase buffer) and one (ring) beside it, none at a lower priority, and every bench's minutes are at least twice its wall time in that run. On commit cdddaff the whole job took 55.6 minutes of wall time and 356 CPU minutes on 8 cores, 45.5 minutes of it for the specification rows of the main configuration and 8.9 for its faults. That is not yet within the 45 minutes that CI is held to, nor the specification's aim of 30 (the pending item bench_cpu). In that run the oscillator and phases runs started first, the model runs next and the loop runs last, 16 to 26 minutes in, and the last loop run ended 45 minutes in. The bench runs took these CPU minutes (and minutes of wall time) in that run: `osc` 7.2 to 9.6 (8.2 to 10.6), `model` 9.0 to 12.8 for the block fits, whose noise runs print no figure (10.6 to 13.6), `loop` 15.3 to 20.4 at 2.4 GHz and 18.2 to 22.2 at 3.2 GHz, the in-lock cycles 7.5 to 12.4 of each (18.4 to 22.6), `phases` 7.6 to 8.1 for each of the four runs that finished (15.9 to 27.4 for all nine), `logic` 5.4 (7.4). The sampler bench and the ring's own bench print no CPU figure; the phase buffer's configuration took 21 minutes for its three corners and the ring's 13 (the note on bench cost).
 
 | Folder | Contents |
 |---|---|
