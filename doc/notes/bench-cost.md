@@ -25,4 +25,4 @@ The sign-off run of `.ci/run` in a clean clone of commit cdddaff took 55.6 minut
 | phases, each of the four runs that printed its CPU | 7.6 to 8.1 | 15.9 to 27.4 for all nine |
 | logic | 5.4 | 7.4 |
 
-The oscillator and phases runs took the ten slots first, the model runs followed as the oscillator runs ended, and the loop runs started only 16 to 26 minutes in. The last of them ended the specification rows 45 minutes in, with the machine half idle for its last ten minutes. Starting the loop runs first, or splitting their fits from their transistor runs, is the next step toward 45 minutes.
+The oscillator and phases runs took the ten slots first, the model runs followed as the oscillator runs ended, and the loop runs started only 16 to 26 minutes in. The last of them ended the specification rows 45 minutes in, and in the last ten minutes only loop runs were left. Starting the loop runs first, or splitting their fits from their transistor runs, is the next step toward 45 minutes.
