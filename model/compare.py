@@ -25,12 +25,8 @@ def response_error_pct(model_t, model_v, tran_t, tran_v):
     """
     model_t, model_v = _trace(model_t, model_v, "model")
     tran_t, tran_v = _trace(tran_t, tran_v, "transistor run")
-    if model_t.size < tran_t.size or model_t[-1] < tran_t[-1] - 0.1 * np.min(np.diff(tran_t)):
-        raise ValueError("the model does not cover the transistor run")
-    if model_t.size != tran_t.size:
-        raise ValueError("the model needs one sample for each sample of the transistor run")
-    if np.max(np.abs(model_t - tran_t)) > 0.1 * np.min(np.diff(tran_t)):
-        raise ValueError("the model samples lie away from the transistor samples")
+    if model_t.size != tran_t.size or np.max(np.abs(model_t - tran_t)) > 0.1 * np.min(np.diff(tran_t)):
+        raise ValueError("the model needs one sample at each sample time of the transistor run")
 
     tran_dev = tran_v - tran_v[0]
     model_dev = model_v - model_v[0]
