@@ -669,6 +669,10 @@ def main(argv=None):
                         help="whole transistor run, two-run form, or chosen by the forced run's CPU time")
     args = parser.parse_args(argv)
     setting = spice.setting(args.bench, args.corner)
+    # the transistor loop's chain of runs is the longest of a sign-off, so its runs take
+    # free simulator slots first
+    if args.bench == "loop":
+        os.environ.setdefault("WIMQUAD_PRIORITY", "0")
     if args.bench == "model":
         return model_bench(setting)
     return loop_bench(setting, rate_ratio(args.rate), args.form, args.cycles)

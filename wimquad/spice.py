@@ -7,6 +7,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from wimquad import slots
+
 ROOT = Path(__file__).resolve().parent.parent
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -122,8 +124,8 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
-    start = time.monotonic()
-    with open(log_path, "w") as log_file:
+    with slots.held(), open(log_path, "w") as log_file:
+        start = time.monotonic()
         # CPU seconds from the child's own usage, because ngspice's analysis time is wall time
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
                                    stderr=subprocess.STDOUT)
