@@ -2,13 +2,12 @@
 import numpy as np
 
 UPDATE = 16384
-DECISION_UPDATES = 4
-CHECK_UPDATES = 16
 END = 31
 STEP_MOVE = 16
-DECISION_LIMIT = 128
+LEVELS = (4, 16, 64)
+UPDATE_BUDGET = 1024
 
-# least and largest step in counts of one decision: 15 ps over 31 codes, and 2 ps
+# least and largest step in counts per 65,536 samples: 15 ps over 31 codes, and 2 ps
 STEP_BOUNDS = {24: (76, 315), 28: (89, 367), 32: (102, 419)}
 
 
@@ -92,14 +91,6 @@ def spacings_from_counts(counts, total, period_s):
     return counts / total * period_s
 
 
-def edge_errors(counts, total):
-    """Each edge's distance from its quarter of the period, in counts, with the
-    mean of the four removed."""
-    position = np.concatenate(([0.0], np.cumsum(np.asarray(counts, dtype=float))[:3]))
-    error = position - np.arange(4) * total / 4
-    return error - error.mean()
-
-
 def remove_common(codes):
     """Takes out the mean code, rounded toward zero, limited so that no code
     leaves the range."""
@@ -107,15 +98,6 @@ def remove_common(codes):
     common = total // 4 if total >= 0 else -((-total) // 4)
     common = min(max(common, int(codes.max()) - END), int(codes.min()) + END)
     return codes - common
-
-
-def decide(error, codes, step):
-    """One decision: every phase outside half a step moves one code toward its
-    quarter. Returns the moves and whether a phase at an end points outward."""
-    move = np.where(np.abs(error) > step / 2, -np.sign(error), 0).astype(int)
-    outward = np.abs(codes + move) > END
-    move[outward] = 0
-    return move, bool(outward.any())
 
 
 def update_counts(sampler, codes, updates, mixed=0.0, draw=None):
@@ -139,59 +121,186 @@ def update_counts(sampler, codes, updates, mixed=0.0, draw=None):
     return total
 
 
+
+def reading(counts, updates):
+    """The four pair counts of one reading as integers, each at most the
+    reading's sample count."""
+    if isinstance(counts, (str, bytes)) or not hasattr(counts, "__len__") or len(counts) != 4:
+        raise ValueError("four pair counts are needed")
+    pairs = []
+    for count in counts:
+        if isinstance(count, (bool, np.bool_)) or not isinstance(count, (int, np.integer)):
+            raise ValueError(f"pair count {count!r} is not an integer")
+        if not 0 <= count <= updates * UPDATE:
+            raise ValueError(f"pair count {count} lies outside 0 to {updates * UPDATE}")
+        pairs.append(int(count))
+    return pairs
+
+
+def late_counts(pairs, updates):
+    """Four times each edge's offset from the mean edge, in counts, positive
+    for a phase that comes late."""
+    quarter = updates * UPDATE // 4
+    error = [pair - quarter for pair in pairs]
+    edge1 = error[0]
+    edge2 = edge1 + error[1]
+    edge3 = edge2 + error[2]
+    total = edge1 + edge2 + edge3
+    return [-total, 4 * edge1 - total, 4 * edge2 - total, 4 * edge3 - total]
+
+
+def decision_class(move, last):
+    """quiet, reversal or progress, from the applied moves and the sign of
+    each phase's last applied move."""
+    moving = [(m, l) for m, l in zip(move, last) if m != 0]
+    if not moving:
+        return "quiet"
+    if all(l != 0 and m == -l for m, l in moving):
+        return "reversal"
+    return "progress"
+
+
+class TrimLogic:
+    """The trim decisions of ctrl, reading by reading."""
+
+    def __init__(self, rate, codes=(0, 0, 0, 0)):
+        if rate not in STEP_BOUNDS:
+            raise ValueError(f"no step bounds for rate {rate!r}")
+        self.rate = rate
+        self.codes = _codes(codes).copy()
+        self.done = False
+        self.fail = False
+        self.cause = ""
+        self.ending = ""
+        self.step = 0
+        self.step_measured = None
+        self.averaging = LEVELS[0]
+        self.decisions = 0
+        self.updates_used = 0
+        self.last = np.zeros(4, dtype=int)
+        self.best = None
+        self.first = None
+        self.outward_last = False
+        self._step_base = None
+        self._step_down = False
+
+    @property
+    def learning(self):
+        return self.step_measured is None
+
+    @property
+    def updates(self):
+        return 0 if self.done or self.fail else self.averaging
+
+    def take(self, counts, discarded=False):
+        if self.done or self.fail:
+            raise RuntimeError("the trim has ended")
+        pairs = reading(counts, self.averaging)
+        if discarded:
+            if not self.learning:
+                self.updates_used += self.averaging
+        elif self.learning:
+            self._learn(pairs)
+        else:
+            self._decide(pairs)
+
+    def _end(self, ending):
+        self.done = True
+        self.ending = ending
+
+    def _refuse(self, cause):
+        self.fail = True
+        self.cause = cause
+
+    def _learn(self, pairs):
+        spread = pairs[3] - pairs[0]
+        if self._step_base is None:
+            self._step_base = spread
+            self._step_down = bool(self.codes[0] > 0)
+            self.codes[0] += -STEP_MOVE if self._step_down else STEP_MOVE
+            return
+
+        self.codes[0] += STEP_MOVE if self._step_down else -STEP_MOVE
+        change = self._step_base - spread if self._step_down else spread - self._step_base
+        self.step_measured = change >> 5
+        low, high = STEP_BOUNDS[self.rate]
+        if self.step_measured < low >> 1:
+            self.step = self.step_measured
+            self._refuse("step")
+        else:
+            self.step = min(max(self.step_measured, low), high)
+
+    def _decide(self, pairs):
+        self.decisions += 1
+        self.updates_used += self.averaging
+        level = LEVELS.index(self.averaging)
+        late = late_counts(pairs, self.averaging)
+        band = self.step << (1 + 2 * level)
+
+        # moves, clipped at the ends
+        wanted = np.array([-1 if x > band else 1 if x < -band else 0 for x in late])
+        outward = np.abs(self.codes + wanted) > END
+        move = np.where(outward, 0, wanted)
+        twice = bool(outward.any()) and self.outward_last
+        self.outward_last = bool(outward.any())
+
+        # score of the set just read
+        score = None
+        if self.averaging == LEVELS[-1]:
+            score = max(abs(x) for x in late)
+            if self.best is None or score < self.best[0]:
+                self.best = (score, self.codes.copy())
+
+        if twice:
+            self._refuse("range")
+            return
+
+        if self.first is not None:
+            first_score, first_codes = self.first
+            if not score < first_score:
+                self.codes = first_codes
+            self._end("pair")
+            return
+
+        kind = decision_class(move, self.last)
+        if kind == "quiet" and score is not None:
+            self._end("quiet")
+            return
+        if kind == "reversal" and score is not None:
+            self.first = (score, self.codes.copy())
+
+        if move.any():
+            self.codes = remove_common(self.codes + move)
+            self.last = np.where(move != 0, move, self.last)
+        if kind != "progress" and score is None:
+            self.averaging = LEVELS[level + 1]
+
+        if self.updates_used >= UPDATE_BUDGET:
+            if self.best is None:
+                self._refuse("timeout")
+            else:
+                self.codes = self.best[1].copy()
+                self._end("budget")
+
+
 def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), binomial=True):
     """Trims the four phases on the model with the decisions of the logic.
-    Returns the codes, done or fail with its cause, the number of decisions,
-    and the spacings at the pins against a quarter period."""
+    Returns the codes, done or fail with its cause, the ending, the decisions
+    and updates used, and the spacings at the pins against a quarter period."""
     rate = round(rate_hz / 1e8)
     if rate not in STEP_BOUNDS or abs(rate_hz - rate * 1e8) > 1e3:
         raise ValueError(f"no step bounds for {rate_hz:g} Hz")
     sampler = PhaseSampler(p, rate_hz, sclk_hz, seed)
     draw = np.random.default_rng((seed, 1)) if binomial else None
     period = 1.0 / rate_hz
-    codes = _codes(codes).copy()
-    result = {"done": False, "fail": False, "cause": "", "decisions": 0}
 
-    def errors(updates):
-        counts = update_counts(sampler, codes, updates, mixed, draw)
-        return counts * DECISION_UPDATES / updates - DECISION_UPDATES * UPDATE / 4
+    logic = TrimLogic(rate, codes)
+    while not (logic.done or logic.fail):
+        logic.take(update_counts(sampler, logic.codes, logic.updates, mixed, draw))
 
-    # step from a 16-code move of c0, which moves spacings 3 and 0 apart
-    low, high = STEP_BOUNDS[rate]
-    base = errors(DECISION_UPDATES)
-    sign = -1 if codes[0] > 0 else 1
-    codes[0] += sign * STEP_MOVE
-    moved = errors(DECISION_UPDATES)
-    codes[0] -= sign * STEP_MOVE
-    step = float(np.floor(sign * ((moved[3] - moved[0]) - (base[3] - base[0])) / (2 * STEP_MOVE)))
-    result["step_measured"] = step
-    if step < low / 2:
-        result.update(fail=True, cause="step")
-    step = min(max(step, low), high)
-
-    outward_last = False
-    check = False
-    while not result["fail"]:
-        if result["decisions"] == DECISION_LIMIT:
-            result.update(fail=True, cause="timeout")
-            break
-        result["decisions"] += 1
-        total = DECISION_UPDATES * UPDATE
-        error = errors(CHECK_UPDATES if check else DECISION_UPDATES)
-        move, outward = decide(edge_errors(error + total / 4, total), codes, step)
-        if outward and outward_last:
-            result.update(fail=True, cause="range")
-        elif np.any(move):
-            codes = remove_common(codes + move)
-            check = False
-        elif not check:
-            check = True
-        else:
-            result["done"] = True
-            break
-        outward_last = outward
-
-    edges = sampler.edges_s(codes)
+    edges = sampler.edges_s(logic.codes)
     spacing = np.diff(np.concatenate((edges, [edges[0] + period])))
-    result.update(codes=codes, step_counts=step, spacing_s=spacing, spacing_error_s=spacing - period / 4)
-    return result
+    return {"done": logic.done, "fail": logic.fail, "cause": logic.cause, "ending": logic.ending,
+            "decisions": logic.decisions, "updates_used": logic.updates_used,
+            "step_measured": logic.step_measured, "step_counts": logic.step, "codes": logic.codes,
+            "spacing_s": spacing, "spacing_error_s": spacing - period / 4}

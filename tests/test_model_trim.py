@@ -102,6 +102,37 @@ def test_sampler_rejects_bad_codes_and_counts():
 
 # decisions
 
+def pairs_for(late, averaging=4):
+    """Pair counts that read the given lates, which must sum to zero and
+    differ from late0 by multiples of four."""
+    assert sum(late) == 0 and all((x - late[0]) % 4 == 0 for x in late)
+    quarter = averaging * trim.UPDATE // 4
+    edge = [0] + [(x - late[0]) // 4 for x in late[1:]]
+    error = [edge[1] - edge[0], edge[2] - edge[1], edge[3] - edge[2], -edge[3]]
+    return [quarter + x for x in error]
+
+
+def learnt(step=100, rate=24, codes=(0, 0, 0, 0)):
+    logic = trim.TrimLogic(rate, codes)
+    quarter = trim.UPDATE
+    logic.take([quarter] * 4)
+    change = 16 * step if logic.codes[0] > codes[0] else -16 * step
+    logic.take([quarter - change, quarter, quarter, quarter + change])
+    assert not logic.fail and logic.step == step
+    return logic
+
+
+def quiet(averaging):
+    return pairs_for([0, 0, 0, 0], averaging)
+
+
+def raised_to(averaging, logic=None):
+    logic = logic or learnt()
+    while logic.averaging < averaging:
+        logic.take(quiet(logic.averaging))
+    return logic
+
+
 def test_common_code_is_the_mean_rounded_toward_zero():
     assert list(trim.remove_common(np.array([3, 5, 2, 4]))) == [0, 2, -1, 1]
     assert list(trim.remove_common(np.array([-3, -5, -2, -4]))) == [0, -2, 1, -1]
@@ -113,24 +144,243 @@ def test_common_code_keeps_every_code_in_range():
     assert list(trim.remove_common(np.array([-31, -31, -31, 28]))) == [-28, -28, -28, 31]
 
 
-def test_decide_moves_one_code_toward_the_quarter():
-    move, outward = trim.decide(np.array([300.0, -300.0, 50.0, -50.0]), np.zeros(4, dtype=int), 160.0)
-    assert list(move) == [-1, 1, 0, 0] and not outward
-    move, outward = trim.decide(np.array([-300.0, 0.0, 0.0, 0.0]), np.array([31, 0, 0, 0]), 160.0)
-    assert list(move) == [0, 0, 0, 0] and outward
+def test_late_counts_known_answer():
+    # c90 100 counts late at 4 updates
+    assert trim.late_counts([16484, 16284, 16384, 16384], 4) == [-100, 300, -100, -100]
+    assert trim.late_counts([65436, 65636, 65536, 65536], 16) == [100, -300, 100, 100]
+    assert trim.late_counts(pairs_for([-4000, 2000, 2000, 0], 64), 64) == [-4000, 2000, 2000, 0]
 
+
+def test_decision_classes():
+    assert trim.decision_class([0, 0, 0, 0], [1, -1, 0, 0]) == "quiet"
+    assert trim.decision_class([-1, 1, 0, 0], [1, -1, 0, 0]) == "reversal"
+    assert trim.decision_class([-1, 0, 0, 0], [1, -1, 0, 0]) == "reversal"
+    assert trim.decision_class([-1, 0, 1, 0], [1, -1, 0, 0]) == "progress"
+    assert trim.decision_class([1, 0, 0, 0], [1, -1, 0, 0]) == "progress"
+
+
+@pytest.mark.parametrize("averaging, band", [(4, 200), (16, 800), (64, 3200)])
+def test_dead_band_at_each_averaging(averaging, band):
+    logic = raised_to(averaging)
+    logic.take(pairs_for([band, -band, 0, 0], averaging))
+    assert list(logic.codes) == [0, 0, 0, 0]
+    if averaging < 64:
+        assert logic.averaging == 4 * averaging and not logic.done
+    else:
+        assert logic.done and logic.ending == "quiet"
+
+    for sign in (1, -1):
+        logic = raised_to(averaging)
+        third = sign * (band + 1) // 3
+        logic.take(pairs_for([sign * (band + 1), -third, -third, -third], averaging))
+        assert list(logic.codes) == [-sign, 0, 0, 0]
+        assert logic.averaging == averaging and not logic.done
+
+
+def test_quiet_raises_the_averaging_and_ends_at_64():
+    logic = learnt()
+    assert logic.updates == 4 and logic.updates_used == 0
+    logic.take(quiet(4))
+    assert logic.averaging == 16 and logic.updates == 16
+    logic.take(quiet(16))
+    assert logic.averaging == 64 and logic.updates == 64 and not logic.done
+    logic.take(quiet(64))
+    assert logic.done and not logic.fail and logic.ending == "quiet"
+    assert logic.decisions == 3 and logic.updates_used == 84 and logic.updates == 0
+    with pytest.raises(RuntimeError):
+        logic.take(quiet(64))
+
+
+def test_reversal_only_raises_the_averaging():
+    logic = learnt()
+    logic.take(pairs_for([-300, 100, 100, 100]))
+    assert list(logic.codes) == [1, 0, 0, 0] and logic.averaging == 4
+    logic.take(pairs_for([300, -100, -100, -100]))
+    assert list(logic.codes) == [0, 0, 0, 0] and logic.averaging == 16
+    assert list(logic.last) == [-1, 0, 0, 0]
+
+
+def test_reversal_with_a_new_move_keeps_the_averaging():
+    logic = learnt()
+    logic.take(pairs_for([-300, 100, 100, 100]))
+    logic.take(pairs_for([300, -300, 0, 0]))
+    assert list(logic.codes) == [0, 1, 0, 0] and logic.averaging == 4
+
+
+def at_64_after_a_move():
+    logic = learnt()
+    logic.take(pairs_for([300, -100, -100, -100]))
+    logic = raised_to(64, logic)
+    assert list(logic.codes) == [-1, 0, 0, 0] and list(logic.last) == [-1, 0, 0, 0]
+    return logic
+
+
+@pytest.mark.parametrize("second, codes", [
+    ([0, 3600, -3600, 0], [0, 0, 0, 0]),
+    ([0, 4400, -4400, 0], [-1, 0, 0, 0]),
+    ([0, 4000, -4000, 0], [-1, 0, 0, 0]),
+])
+def test_pair_ending_keeps_the_better_set(second, codes):
+    logic = at_64_after_a_move()
+    logic.take(pairs_for([-4000, 2000, 2000, 0], 64))
+    assert list(logic.codes) == [0, 0, 0, 0] and not logic.done
+    logic.take(pairs_for(second, 64))
+    assert logic.done and logic.ending == "pair"
+    assert list(logic.codes) == codes
+
+
+def progress_at_64(scores):
+    """Progress decisions at 64 that move c1 up and c2 down, each reading
+    scoring as given, until the trim ends. Returns the codes of each reading."""
+    logic = raised_to(64)
+    sets = []
+    for score in scores:
+        sets.append(list(logic.codes))
+        logic.take(pairs_for([0, -score, score, 0], 64))
+        if logic.done or logic.fail:
+            return logic, sets
+    raise AssertionError("the budget did not end the trim")
+
+
+@pytest.mark.parametrize("better, worse", [(3, 10), (10, 3)])
+def test_budget_ends_on_the_best_set_read_at_64(better, worse):
+    scores = [4000] * 16
+    scores[better] = 3300
+    scores[worse] = 3600
+    logic, sets = progress_at_64(scores)
+    assert logic.done and logic.ending == "budget"
+    assert logic.decisions == 18 and logic.updates_used == 20 + 16 * 64
+    assert list(logic.codes) == sets[better]
+
+
+def test_budget_ties_keep_the_earlier_set():
+    logic, sets = progress_at_64([4000, 3600, 4000, 3600] + [4000] * 12)
+    assert list(logic.codes) == sets[1]
+
+
+def test_budget_without_a_reading_at_64_times_out():
+    logic = learnt()
+    early = [[-300, 100, 100, 100], [100, -300, 100, 100], [100, 100, -300, 100], [100, 100, 100, -300]]
+    for decision in range(256):
+        assert not logic.done and not logic.fail
+        logic.take(pairs_for(early[decision % 4]))
+        assert logic.averaging == 4
+    assert logic.fail and logic.cause == "timeout" and not logic.done
+    assert logic.decisions == 256 and logic.updates_used == 1024
+
+
+def test_discarded_readings_count_toward_the_budget_only_after_learning():
+    logic = trim.TrimLogic(24)
+    logic.take([trim.UPDATE] * 4, discarded=True)
+    assert logic.updates_used == 0 and logic.learning
+    logic = learnt()
+    logic.take(pairs_for([-300, 100, 100, 100]), discarded=True)
+    assert logic.updates_used == 4 and logic.decisions == 0
+    assert list(logic.codes) == [0, 0, 0, 0]
+
+
+def test_two_outward_decisions_in_a_row_end_in_range():
+    logic = learnt(codes=(0, 31, -31, 0))
+    logic.take(pairs_for([100, -300, 100, 100]))
+    assert not logic.fail and logic.averaging == 16 and logic.outward_last
+    logic.take(pairs_for([400, -1200, 400, 400], 16))
+    assert logic.fail and logic.cause == "range"
+    assert list(logic.codes) == [0, 31, -31, 0]
+
+
+def test_an_inward_decision_between_outward_ones_clears_range():
+    logic = learnt(codes=(0, 31, -31, 0))
+    logic.take(pairs_for([100, -300, 100, 100]))
+    logic.take(pairs_for([-1200, 400, 400, 400], 16))
+    assert list(logic.codes) == [1, 31, -31, 0] and not logic.outward_last
+    logic.take(pairs_for([400, -1200, 400, 400], 16))
+    assert not logic.fail and logic.outward_last
+
+
+def test_step_is_floored_and_refused_below_half_the_least():
+    logic = trim.TrimLogic(24)
+    logic.take([trim.UPDATE] * 4)
+    assert list(logic.codes) == [16, 0, 0, 0] and logic.updates == 4
+    # 1215 counts over 32 codes is 37.97, floored to 37, below 76 >> 1
+    logic.take([trim.UPDATE - 607, trim.UPDATE, trim.UPDATE, trim.UPDATE + 608])
+    assert logic.fail and logic.cause == "step" and logic.step_measured == 37
+    assert list(logic.codes) == [0, 0, 0, 0] and logic.decisions == 0
+
+    logic = trim.TrimLogic(24)
+    logic.take([trim.UPDATE] * 4)
+    logic.take([trim.UPDATE - 608, trim.UPDATE, trim.UPDATE, trim.UPDATE + 608])
+    assert not logic.fail and logic.step_measured == 38 and logic.step == 76
+
+
+@pytest.mark.parametrize("rate, measured, held", [(24, 50, 76), (24, 100, 100), (24, 400, 315),
+                                                  (32, 100, 102), (28, 400, 367)])
+def test_step_is_held_between_the_bounds(rate, measured, held):
+    logic = trim.TrimLogic(rate)
+    logic.take([trim.UPDATE] * 4)
+    logic.take([trim.UPDATE - 16 * measured, trim.UPDATE, trim.UPDATE, trim.UPDATE + 16 * measured])
+    assert logic.step_measured == measured and logic.step == held and not logic.fail
+
+
+def test_step_from_a_positive_c0_moves_it_down():
+    logic = trim.TrimLogic(24, codes=(5, 0, 0, -5))
+    logic.take([trim.UPDATE] * 4)
+    assert list(logic.codes) == [-11, 0, 0, -5]
+    logic.take([trim.UPDATE + 1600, trim.UPDATE, trim.UPDATE, trim.UPDATE - 1600])
+    assert logic.step == 100 and not logic.fail
+    assert list(logic.codes) == [5, 0, 0, -5]
+
+
+@pytest.mark.parametrize("counts", [
+    [16384, 16384, 16384],
+    [16384] * 5,
+    [16384, 16384, -1, 16384],
+    [16384, 16384, 16384.5, 16384],
+    [16384.0, 16384, 16384, 16384],
+    [16384, None, 16384, 16384],
+    [16384, True, 16384, 16384],
+    [16384, 65537, 16384, 16384],
+    "abcd",
+    None,
+])
+def test_garbled_counts_raise(counts):
+    logic = learnt()
+    with pytest.raises(ValueError):
+        logic.take(counts)
+    with pytest.raises(ValueError):
+        trim.TrimLogic(24).take(counts)
+
+
+def test_bad_rate_or_codes_raise():
+    with pytest.raises(ValueError):
+        trim.TrimLogic(30)
+    with pytest.raises(ValueError):
+        trim.TrimLogic(24, codes=(0, 32, 0, 0))
+    with pytest.raises(ValueError):
+        trim.TrimLogic(24, codes=(0, 0, 0))
+
+
+def test_numpy_counts_are_taken():
+    logic = learnt()
+    logic.take(np.array(pairs_for([-300, 100, 100, 100]), dtype=np.int64))
+    assert list(logic.codes) == [1, 0, 0, 0]
+
+
+# trim on the model
 
 def test_trim_reaches_equal_spacing_without_counting_noise():
     result = trim.run_trim(with_offsets([0, 3, -4, 6]), RATE, SCLK, binomial=False)
-    assert result["done"] and not result["fail"]
+    assert result["done"] and not result["fail"] and result["ending"] == "quiet"
     assert np.max(np.abs(result["spacing_error_s"])) < 1e-15
     assert list(result["codes"] - result["codes"][0]) == [0, -3, 4, -6]
     assert result["step_measured"] == pytest.approx(157.3, abs=2)
+    assert result["updates_used"] >= 84
 
 
 def test_trim_with_counting_noise_ends_within_a_step():
     result = trim.run_trim(with_offsets([0, 3, -4, 6]), RATE, SCLK)
     assert result["done"] and not result["fail"]
+    assert result["ending"] in ("quiet", "pair", "budget")
+    assert result["updates_used"] <= trim.UPDATE_BUDGET + 64
     assert np.max(np.abs(result["spacing_error_s"])) <= 1e-12 + 1e-15
 
 
