@@ -59,21 +59,27 @@ The integration is exact for a power law between table points, and the unit test
 
 A spacing is the share of words with phase i high and phase i+1 low, times the period. Both ends of that window are rising edges, so only the rising aperture of each sampler enters. The sampler bench shows rising and falling apertures about 25 ps apart, which this measurement does not see.
 
-`model.trim.run_trim` makes the decisions of the control logic, listed below. Each 16K update is counted as a multinomial draw over the four pair windows, at the shares that its words show. The words alone carry far less counting noise than that, because the instants k / sclk_hz fall almost evenly over the period, and the draw stands for the wander of a free-running sclk. `binomial=False` turns the draw off.
+`model.trim.TrimLogic` makes the decisions of the control logic one reading at a time, in the integer arithmetic of ctrl, and `model.trim.run_trim` feeds it from the sampler. Each 16K update is counted as a multinomial draw over the four pair windows, at the shares that its words show. The words alone carry far less counting noise than that, because the instants k / sclk_hz fall almost evenly over the period, and the draw stands for the wander of a free-running sclk. `binomial=False` turns the draw off.
 
 | Rule | Value |
 |---|---|
-| Samples a decision | 4 updates of 16,384 |
-| Step | measured first by moving c0 by 16 codes, from the change of spacing 3 less spacing 0 over 32 codes, then held between 15/31 ps and 1 ps of counts at the rate (76 to 157, 89 to 183 and 102 to 210 counts) |
-| Edge error | edge position in counts (cumulative pair counts from c0) less i total / 4, with the mean of the four removed |
-| Move | one code toward the quarter for every phase whose error exceeds half the step, c0 included |
-| Common code | the mean of the four new codes, rounded toward zero and limited so that no code leaves ±31, is subtracted from all four |
-| Check decision | after a decision that moves nothing, 16 updates; trim_done when it moves nothing either |
-| trim_fail (step) | measured step below half the least step |
-| trim_fail (range) | a phase at ±31 points outward in two decisions in a row |
-| trim_fail (timeout) | 64 decisions without trim_done |
+| Reading | A updates of 16,384 samples, with A = 4, 16 or 64 |
+| Step | learnt from two readings at A = 4, the second with c0 moved 16 codes toward zero, as the change of pair 3 less pair 0 over 32 codes, floored, and held between 76 and 315, 89 and 367 or 102 and 419 counts per 65,536 samples at 2.4, 2.8 and 3.2 GHz |
+| Late | four times the edge's offset from the mean of the four edges, in counts, positive for a late phase |
+| Dead band | 2 step A / 4 in late units |
+| Move | one code earlier for a late phase beyond the dead band, one code later for an early one, clipped to nothing at ±31, which makes the decision outward |
+| Common code | the mean of the four new codes, rounded toward zero and limited so that no code leaves ±31, is subtracted from all four after any move |
+| Class | quiet (no move), reversal (every move undoes that phase's last move) or progress |
+| Averaging | raised from 4 to 16 and from 16 to 64 by a quiet or reversal decision, never lowered |
+| Score | the largest late of a reading at A = 64 |
+| Ending quiet | a quiet decision at A = 64 |
+| Ending pair | after a reversal at A = 64, the new set is read too and the trim keeps the one of the two with the lower score, the first on a tie |
+| Ending budget | 1,024 updates used by decisions, on the set with the lowest score read at A = 64 |
+| trim_fail (step) | learnt step below half the least step, in whole counts |
+| trim_fail (range) | two outward decisions in a row |
+| trim_fail (timeout) | the budget spent before any reading at A = 64 |
 
-The sclk ratio gate of the logic is not modelled here.
+The sclk ratio check of the logic and its timer on a single reading are not modelled here. A reading that the logic would discard can be passed with `discarded=True`, which counts its updates toward the budget and nothing else.
 
 With duties of 53% and 47% and 5% of the words mixed, a trim of offsets 0, +3, -4 and +6 ps without the counting draw ends done with spacing errors of ±1 ps at 2.4 GHz and none at 2.8 and 3.2 GHz. Without mixed words the same trim ends with no error at all three rates, so duty alone does not move the spacings.
 
