@@ -51,7 +51,7 @@ module ctrl (
     localparam logic [3:0] ST_SCLK    = 4'd5;
     localparam logic [3:0] ST_STEP    = 4'd6;
     localparam logic [3:0] ST_TRIM    = 4'd7;
-    localparam logic [3:0] ST_CHECK   = 4'd8;
+    localparam logic [3:0] ST_FINE    = 4'd8;
     localparam logic [3:0] ST_DONE    = 4'd9;
     localparam logic [3:0] ST_FAIL    = 4'd10;
 
@@ -70,12 +70,23 @@ module ctrl (
     localparam logic [11:0] TRIAL_TARGET  = 12'd128;
     localparam logic [11:0] COUNT_FLOOR   = 12'd16;
 
+    // trim endings
+    localparam logic [1:0] END_NONE   = 2'd0;
+    localparam logic [1:0] END_QUIET  = 2'd1;
+    localparam logic [1:0] END_PAIR   = 2'd2;
+    localparam logic [1:0] END_BUDGET = 2'd3;
+
+    // averaging of 4, 16 and 64 updates
+    localparam logic [1:0] AVG_4  = 2'd0;
+    localparam logic [1:0] AVG_16 = 2'd1;
+    localparam logic [1:0] AVG_64 = 2'd2;
+
     // trim
-    localparam logic [17:0] SCLK_WINDOW    = 18'h20000;
-    localparam logic [17:0] SCLK_FLOOR     = 18'h10000;
-    localparam logic [19:0] DECISION_LIMIT = 20'hFFFFF;
-    localparam logic [7:0]  TRIM_LIMIT     = 8'd128;
-    localparam logic [1:0]  DISCARD_LIMIT  = 2'd3;
+    localparam logic [17:0] SCLK_WINDOW   = 18'h20000;
+    localparam logic [17:0] SCLK_FLOOR    = 18'h10000;
+    localparam logic [22:0] WALL_LIMIT    = 23'h400000;
+    localparam logic [10:0] UPDATE_BUDGET = 11'd1024;
+    localparam logic [1:0]  DISCARD_LIMIT = 2'd3;
     localparam logic signed [5:0] CODE_MAX = 6'sd31;
     localparam logic signed [5:0] CODE_MIN = -6'sd31;
     localparam logic signed [5:0] STEP_MOVE_CODE = 6'sd16;
@@ -99,21 +110,21 @@ module ctrl (
 
     // histogram and sclk count in sclk
     logic        request;
-    logic        long_decision;
+    logic [1:0]  averaging;
     logic        gate;
     logic        hist_done;
     logic        hist_running;
-    logic [18:0] hist_pair0;
-    logic [18:0] hist_pair1;
-    logic [18:0] hist_pair2;
-    logic [18:0] hist_pair3;
+    logic [20:0] hist_pair0;
+    logic [20:0] hist_pair1;
+    logic [20:0] hist_pair2;
+    logic [20:0] hist_pair3;
     logic [17:0] hist_sclk_count;
     logic        done_ref;
     logic        running_ref;
 
     ctrl_hist hist (
         .sclk(sclk), .rst_n(sclk_rst_n), .q(q),
-        .request(request), .long_decision(long_decision), .gate(gate),
+        .request(request), .averaging(averaging), .gate(gate),
         .done(hist_done), .running(hist_running),
         .pair0(hist_pair0), .pair1(hist_pair1), .pair2(hist_pair2), .pair3(hist_pair3),
         .sclk_count(hist_sclk_count)
@@ -148,6 +159,7 @@ module ctrl (
     logic        trim_done;
     logic        trim_fail;
     logic [2:0]  fail_cause;
+    logic [1:0]  trim_ending;
 
     // sequencer
     logic [17:0] timer;
@@ -157,23 +169,42 @@ module ctrl (
     logic [2:0]  bracket_band;
     logic [1:0]  purpose;
     logic        pending;
-    logic [19:0] ref_cycles;
-    logic [19:0] wait_cycles;
+    logic [22:0] ref_cycles;
+    logic [22:0] wait_cycles;
     logic [1:0]  discards;
-    logic [7:0]  trim_decisions;
     logic        outward_last;
     logic signed [21:0] step_base;
     logic        evaluate;
-    logic [18:0] pair0;
-    logic [18:0] pair1;
-    logic [18:0] pair2;
-    logic [18:0] pair3;
-    logic [19:0] decision_cycles;
+    logic [20:0] pair0;
+    logic [20:0] pair1;
+    logic [20:0] pair2;
+    logic [20:0] pair3;
+    logic [22:0] reading_cycles;
+    logic [10:0] updates_used;
 
-    localparam logic [1:0] FOR_BASE  = 2'd0;
-    localparam logic [1:0] FOR_MOVE  = 2'd1;
-    localparam logic [1:0] FOR_TRIM  = 2'd2;
-    localparam logic [1:0] FOR_CHECK = 2'd3;
+    // sign of the last applied move of each phase
+    logic signed [1:0] last0;
+    logic signed [1:0] last1;
+    logic signed [1:0] last2;
+    logic signed [1:0] last3;
+
+    // best set read at 64 updates, and the first set of a pair
+    logic        best_valid;
+    logic [22:0] best_score;
+    logic [5:0]  best0;
+    logic [5:0]  best1;
+    logic [5:0]  best2;
+    logic [5:0]  best3;
+    logic        pair_open;
+    logic [22:0] first_score;
+    logic [5:0]  first0;
+    logic [5:0]  first1;
+    logic [5:0]  first2;
+    logic [5:0]  first3;
+
+    localparam logic [1:0] FOR_BASE = 2'd0;
+    localparam logic [1:0] FOR_MOVE = 2'd1;
+    localparam logic [1:0] FOR_TRIM = 2'd2;
 
     // lock detector
     logic [9:0]  window_timer;
@@ -189,7 +220,7 @@ module ctrl (
         endcase
     end
 
-    // step bounds in counts a decision (65,536 samples) at the rate: 2 ps at most, above
+    // step bounds in counts per 65,536 samples at the rate: 2 ps at most, above
     // the largest step of the drawn buffer at slow, and at least 15 ps over 31 codes (0.484 ps)
     logic [9:0] step_low;
     logic [9:0] step_high;
@@ -214,26 +245,31 @@ module ctrl (
     assign bracket_distance = (bracket_count < TRIAL_TARGET) ? TRIAL_TARGET - bracket_count
                                                               : bracket_count - TRIAL_TARGET;
 
-    // spacing errors of the finished decision, in counts
+    // spacing errors of the finished reading, in counts
     logic signed [21:0] quarter;
     logic signed [21:0] error0;
     logic signed [21:0] error1;
     logic signed [21:0] error2;
     logic signed [21:0] error3;
-    logic signed [23:0] edge1;
-    logic signed [23:0] edge2;
-    logic signed [23:0] edge3;
-    logic signed [23:0] edge_sum;
-    logic signed [23:0] late0;
-    logic signed [23:0] late1;
-    logic signed [23:0] late2;
-    logic signed [23:0] late3;
-    logic signed [23:0] dead_band;
+    logic signed [24:0] edge1;
+    logic signed [24:0] edge2;
+    logic signed [24:0] edge3;
+    logic signed [24:0] edge_sum;
+    logic signed [24:0] late0;
+    logic signed [24:0] late1;
+    logic signed [24:0] late2;
+    logic signed [24:0] late3;
+    logic signed [24:0] dead_band;
     logic signed [1:0]  move0;
     logic signed [1:0]  move1;
     logic signed [1:0]  move2;
     logic signed [1:0]  move3;
+    logic signed [1:0]  applied0;
+    logic signed [1:0]  applied1;
+    logic signed [1:0]  applied2;
+    logic signed [1:0]  applied3;
     logic        any_move;
+    logic        reversal;
     logic        outward;
     logic signed [7:0]  next0;
     logic signed [7:0]  next1;
@@ -243,12 +279,21 @@ module ctrl (
     logic signed [7:0]  code_low;
     logic signed [9:0]  code_sum;
     logic signed [7:0]  common;
-    logic [18:0] ratio_cycles;
+    logic [22:0] score;
+    logic        best_now;
+    logic        kept_valid;
+    logic [5:0]  kept0;
+    logic [5:0]  kept1;
+    logic [5:0]  kept2;
+    logic [5:0]  kept3;
+    logic [6:0]  reading_updates;
+    logic [10:0] updates_after;
+    logic [22:0] ratio_cycles;
     logic        ratio_bad;
 
     function automatic logic signed [1:0] direction(
-        input logic signed [23:0] late,
-        input logic signed [23:0] limit
+        input logic signed [24:0] late,
+        input logic signed [24:0] limit
     );
         if (late > limit)
             direction = -2'sd1;
@@ -258,16 +303,6 @@ module ctrl (
             direction = 2'sd0;
     endfunction
 
-    function automatic logic signed [1:0] clip(
-        input logic signed [1:0] move,
-        input logic signed [5:0] code
-    );
-        if ((move > 0 && code >= CODE_MAX) || (move < 0 && code <= CODE_MIN))
-            clip = 2'sd0;
-        else
-            clip = move;
-    endfunction
-
     function automatic logic blocked(
         input logic signed [1:0] move,
         input logic signed [5:0] code
@@ -275,39 +310,58 @@ module ctrl (
         blocked = (move > 0 && code >= CODE_MAX) || (move < 0 && code <= CODE_MIN);
     endfunction
 
+    function automatic logic [22:0] magnitude(input logic signed [24:0] late);
+        magnitude = late < 0 ? 23'(-late) : 23'(late);
+    endfunction
+
+    function automatic logic undoes(
+        input logic signed [1:0] move,
+        input logic signed [1:0] last
+    );
+        undoes = (move == 2'sd0) || (move == -last);
+    endfunction
+
     always_comb begin
-        quarter = long_decision ? 22'sd65536 : 22'sd16384;
-        error0 = $signed({3'b000, pair0}) - quarter;
-        error1 = $signed({3'b000, pair1}) - quarter;
-        error2 = $signed({3'b000, pair2}) - quarter;
-        error3 = $signed({3'b000, pair3}) - quarter;
+        quarter = 22'sd16384 <<< {averaging, 1'b0};
+        error0 = $signed({1'b0, pair0}) - quarter;
+        error1 = $signed({1'b0, pair1}) - quarter;
+        error2 = $signed({1'b0, pair2}) - quarter;
+        error3 = $signed({1'b0, pair3}) - quarter;
 
         // edge times against c0, and a positive late for a phase that comes late
-        edge1 = 24'(error0);
-        edge2 = edge1 + 24'(error1);
-        edge3 = edge2 + 24'(error2);
+        edge1 = 25'(error0);
+        edge2 = edge1 + 25'(error1);
+        edge3 = edge2 + 25'(error2);
         edge_sum = edge1 + edge2 + edge3;
         late0 = -edge_sum;
         late1 = (edge1 <<< 2) - edge_sum;
         late2 = (edge2 <<< 2) - edge_sum;
         late3 = (edge3 <<< 2) - edge_sum;
 
-        // late is four times the offset from the mean edge, and the dead band is half a step
-        dead_band = long_decision ? $signed({12'd0, step, 2'b00}) <<< 1
-                                  : $signed({14'd0, step}) <<< 1;
+        // late is four times the offset from the mean edge, and the dead band is half
+        // a step, scaled from 65,536 samples to the reading
+        dead_band = $signed({15'd0, step}) <<< {averaging, 1'b1};
 
         move0 = direction(late0, dead_band);
         move1 = direction(late1, dead_band);
         move2 = direction(late2, dead_band);
         move3 = direction(late3, dead_band);
-        any_move = (move0 != 0) || (move1 != 0) || (move2 != 0) || (move3 != 0);
         outward = blocked(move0, $signed(trim0)) || blocked(move1, $signed(trim1))
                || blocked(move2, $signed(trim2)) || blocked(move3, $signed(trim3));
+        applied0 = blocked(move0, $signed(trim0)) ? 2'sd0 : move0;
+        applied1 = blocked(move1, $signed(trim1)) ? 2'sd0 : move1;
+        applied2 = blocked(move2, $signed(trim2)) ? 2'sd0 : move2;
+        applied3 = blocked(move3, $signed(trim3)) ? 2'sd0 : move3;
 
-        next0 = 8'($signed(trim0)) + 8'(clip(move0, $signed(trim0)));
-        next1 = 8'($signed(trim1)) + 8'(clip(move1, $signed(trim1)));
-        next2 = 8'($signed(trim2)) + 8'(clip(move2, $signed(trim2)));
-        next3 = 8'($signed(trim3)) + 8'(clip(move3, $signed(trim3)));
+        // decision class
+        any_move = (applied0 != 0) || (applied1 != 0) || (applied2 != 0) || (applied3 != 0);
+        reversal = any_move && undoes(applied0, last0) && undoes(applied1, last1)
+                && undoes(applied2, last2) && undoes(applied3, last3);
+
+        next0 = 8'($signed(trim0)) + 8'(applied0);
+        next1 = 8'($signed(trim1)) + 8'(applied1);
+        next2 = 8'($signed(trim2)) + 8'(applied2);
+        next3 = 8'($signed(trim3)) + 8'(applied3);
 
         // common code, limited so that no code leaves the range
         code_high = next0;
@@ -328,9 +382,28 @@ module ctrl (
         if (common > code_low + 8'sd31)
             common = code_low + 8'sd31;
 
-        // reference cycles a 65,536-sample decision
-        ratio_cycles = long_decision ? 19'(decision_cycles >> 2) : decision_cycles[18:0];
-        ratio_bad = ratio_in_zone(rate, ratio_cycles);
+        // score of the set just read
+        score = magnitude(late0);
+        if (magnitude(late1) > score) score = magnitude(late1);
+        if (magnitude(late2) > score) score = magnitude(late2);
+        if (magnitude(late3) > score) score = magnitude(late3);
+
+        // best set read at 64 updates with this reading, ties keep the earlier one
+        best_now = (averaging == AVG_64) && (!best_valid || score < best_score);
+        kept_valid = best_valid || best_now;
+        kept0 = best_now ? trim0 : best0;
+        kept1 = best_now ? trim1 : best1;
+        kept2 = best_now ? trim2 : best2;
+        kept3 = best_now ? trim3 : best3;
+
+        reading_updates = 7'd4 << {averaging, 1'b0};
+        updates_after = updates_used + 11'(reading_updates);
+
+        // reference cycles per 65,536 samples
+        // A count wider than the zone table is far outside every zone, so its upper bits
+        // are checked to keep it from wrapping into one.
+        ratio_cycles = reading_cycles >> {averaging, 1'b0};
+        ratio_bad = (ratio_cycles[22:19] == '0) && ratio_in_zone(rate, ratio_cycles[18:0]);
     end
 
     // step from a 16-code move of c0 toward zero, which moves spacings 3 and 0
@@ -354,7 +427,7 @@ module ctrl (
     assign write = psel && penable && pwrite;
     assign write_rate = pwdata[9:4];
     assign write_code = pwdata[5:0];
-    assign trimming = (state == ST_SCLK) || (state == ST_STEP) || (state == ST_TRIM) || (state == ST_CHECK);
+    assign trimming = (state == ST_SCLK) || (state == ST_STEP) || (state == ST_TRIM) || (state == ST_FINE);
     assign running = (state != ST_IDLE) && (state != ST_FAIL);
     assign pready = 1'b1;
 
@@ -391,7 +464,8 @@ module ctrl (
         prdata = '0;
         case (paddr)
             ADDR_CTRL:     prdata = {22'd0, rate, 2'b00, trim_en, 1'b0};
-            ADDR_STATUS:   prdata = {19'd0, write_error, fail_cause, trim_fail, trim_done, lol, locked, band_done, state};
+            ADDR_STATUS:   prdata = {15'd0, averaging, trim_ending, write_error, fail_cause, trim_fail, trim_done,
+                                     lol, locked, band_done, state};
             ADDR_BAND:     prdata = {28'd0, band_force, band};
             ADDR_TRIM0:    prdata = {26'd0, trim0};
             ADDR_TRIM1:    prdata = {26'd0, trim1};
@@ -521,7 +595,7 @@ module ctrl (
             purpose <= FOR_BASE;
             pending <= 1'b0;
             request <= 1'b0;
-            long_decision <= 1'b0;
+            averaging <= AVG_4;
             gate <= 1'b0;
             ref_cycles <= '0;
             wait_cycles <= '0;
@@ -530,10 +604,27 @@ module ctrl (
             pair1 <= '0;
             pair2 <= '0;
             pair3 <= '0;
-            decision_cycles <= '0;
+            reading_cycles <= '0;
             discards <= '0;
-            trim_decisions <= '0;
             outward_last <= 1'b0;
+            trim_ending <= END_NONE;
+            updates_used <= '0;
+            last0 <= '0;
+            last1 <= '0;
+            last2 <= '0;
+            last3 <= '0;
+            best_valid <= 1'b0;
+            best_score <= '0;
+            best0 <= '0;
+            best1 <= '0;
+            best2 <= '0;
+            best3 <= '0;
+            pair_open <= 1'b0;
+            first_score <= '0;
+            first0 <= '0;
+            first1 <= '0;
+            first2 <= '0;
+            first3 <= '0;
             step_base <= '0;
             step_down <= 1'b0;
             step <= '0;
@@ -554,6 +645,8 @@ module ctrl (
             trim_done <= 1'b0;
             trim_fail <= 1'b0;
             fail_cause <= CAUSE_NONE;
+            trim_ending <= END_NONE;
+            averaging <= AVG_4;
             pending <= 1'b0;
             evaluate <= 1'b0;
             gate <= 1'b0;
@@ -571,6 +664,8 @@ module ctrl (
             trim_done <= 1'b0;
             trim_fail <= 1'b0;
             fail_cause <= CAUSE_NONE;
+            trim_ending <= END_NONE;
+            averaging <= AVG_4;
             timer <= '0;
             pending <= 1'b0;
             evaluate <= 1'b0;
@@ -671,10 +766,8 @@ module ctrl (
                             state <= ST_FAIL;
                         end else begin
                             discards <= '0;
-                            trim_decisions <= '0;
-                            outward_last <= 1'b0;
                             purpose <= FOR_BASE;
-                            long_decision <= 1'b0;
+                            averaging <= AVG_4;
                             pending <= 1'b0;
                             state <= ST_STEP;
                         end
@@ -683,7 +776,7 @@ module ctrl (
 
                 // the histogram is held until the next request, so it is copied
                 // once and evaluated from the copy on the following cycle
-                ST_STEP, ST_TRIM, ST_CHECK:
+                ST_STEP, ST_TRIM, ST_FINE:
                     if (!pending && !evaluate) begin
                         request <= !request;
                         pending <= 1'b1;
@@ -696,9 +789,11 @@ module ctrl (
                         pair1 <= hist_pair1;
                         pair2 <= hist_pair2;
                         pair3 <= hist_pair3;
-                        decision_cycles <= ref_cycles;
+                        reading_cycles <= ref_cycles;
                     end else if (evaluate) begin
                         evaluate <= 1'b0;
+                        if (purpose == FOR_TRIM)
+                            updates_used <= updates_after;
                         if (ratio_bad) begin
                             discards <= discards + 1'b1;
                             if (discards + 1'b1 == DISCARD_LIMIT) begin
@@ -708,10 +803,10 @@ module ctrl (
                             end
                         end else begin
                             discards <= '0;
-                            hist0 <= long_decision ? pair0 >> 2 : pair0;
-                            hist1 <= long_decision ? pair1 >> 2 : pair1;
-                            hist2 <= long_decision ? pair2 >> 2 : pair2;
-                            hist3 <= long_decision ? pair3 >> 2 : pair3;
+                            hist0 <= 19'(pair0 >> {averaging, 1'b0});
+                            hist1 <= 19'(pair1 >> {averaging, 1'b0});
+                            hist2 <= 19'(pair2 >> {averaging, 1'b0});
+                            hist3 <= 19'(pair3 >> {averaging, 1'b0});
                             case (purpose)
                                 FOR_BASE: begin
                                     step_base <= step_now;
@@ -739,36 +834,93 @@ module ctrl (
                                             step <= step_high;
                                         else
                                             step <= 10'(step_raw[9:0]);
+                                        outward_last <= 1'b0;
+                                        updates_used <= '0;
+                                        last0 <= '0;
+                                        last1 <= '0;
+                                        last2 <= '0;
+                                        last3 <= '0;
+                                        best_valid <= 1'b0;
+                                        pair_open <= 1'b0;
                                         purpose <= FOR_TRIM;
                                         state <= ST_TRIM;
                                     end
                                 end
                                 default: begin
-                                    trim_decisions <= trim_decisions + 1'b1;
                                     outward_last <= outward;
-                                    if (outward && outward_last) begin
+
+                                    if (best_now) begin
+                                        best_valid <= 1'b1;
+                                        best_score <= score;
+                                        best0 <= trim0;
+                                        best1 <= trim1;
+                                        best2 <= trim2;
+                                        best3 <= trim3;
+                                    end
+
+                                    // the second reading of a pair ends the trim without
+                                    // a decision of its own
+                                    if (pair_open) begin
+                                        if (score >= first_score) begin
+                                            trim0 <= first0;
+                                            trim1 <= first1;
+                                            trim2 <= first2;
+                                            trim3 <= first3;
+                                        end
+                                        pair_open <= 1'b0;
+                                        trim_done <= 1'b1;
+                                        trim_ending <= END_PAIR;
+                                        state <= ST_DONE;
+                                    end else if (outward && outward_last) begin
                                         trim_fail <= 1'b1;
                                         fail_cause <= CAUSE_RANGE;
                                         state <= ST_FAIL;
-                                    end else if (trim_decisions == TRIM_LIMIT) begin
-                                        trim_fail <= 1'b1;
-                                        fail_cause <= CAUSE_TIMEOUT;
-                                        state <= ST_FAIL;
-                                    end else if (any_move) begin
-                                        trim0 <= 6'(next0 - common);
-                                        trim1 <= 6'(next1 - common);
-                                        trim2 <= 6'(next2 - common);
-                                        trim3 <= 6'(next3 - common);
-                                        long_decision <= 1'b0;
-                                        purpose <= FOR_TRIM;
-                                        state <= ST_TRIM;
-                                    end else if (purpose == FOR_TRIM) begin
-                                        long_decision <= 1'b1;
-                                        purpose <= FOR_CHECK;
-                                        state <= ST_CHECK;
-                                    end else begin
+                                    end else if (averaging == AVG_64 && !any_move) begin
                                         trim_done <= 1'b1;
+                                        trim_ending <= END_QUIET;
                                         state <= ST_DONE;
+                                    end else begin
+                                        if (any_move) begin
+                                            trim0 <= 6'(next0 - common);
+                                            trim1 <= 6'(next1 - common);
+                                            trim2 <= 6'(next2 - common);
+                                            trim3 <= 6'(next3 - common);
+                                            if (applied0 != 0) last0 <= applied0;
+                                            if (applied1 != 0) last1 <= applied1;
+                                            if (applied2 != 0) last2 <= applied2;
+                                            if (applied3 != 0) last3 <= applied3;
+                                        end
+
+                                        if (averaging == AVG_64 && reversal) begin
+                                            pair_open <= 1'b1;
+                                            first_score <= score;
+                                            first0 <= trim0;
+                                            first1 <= trim1;
+                                            first2 <= trim2;
+                                            first3 <= trim3;
+                                        end else if (averaging != AVG_64 && (!any_move || reversal)) begin
+                                            averaging <= averaging + 1'b1;
+                                            if (averaging == AVG_16)
+                                                state <= ST_FINE;
+                                        end
+
+                                        // budget ending, on the best set read at 64 updates
+                                        if (updates_after >= UPDATE_BUDGET) begin
+                                            pair_open <= 1'b0;
+                                            if (kept_valid) begin
+                                                trim0 <= kept0;
+                                                trim1 <= kept1;
+                                                trim2 <= kept2;
+                                                trim3 <= kept3;
+                                                trim_done <= 1'b1;
+                                                trim_ending <= END_BUDGET;
+                                                state <= ST_DONE;
+                                            end else begin
+                                                trim_fail <= 1'b1;
+                                                fail_cause <= CAUSE_TIMEOUT;
+                                                state <= ST_FAIL;
+                                            end
+                                        end
                                     end
                                 end
                             endcase
@@ -777,7 +929,7 @@ module ctrl (
                         wait_cycles <= wait_cycles + 1'b1;
                         if (running_ref)
                             ref_cycles <= ref_cycles + 1'b1;
-                        if (wait_cycles == DECISION_LIMIT) begin
+                        if (wait_cycles == WALL_LIMIT - 1'b1) begin
                             trim_fail <= 1'b1;
                             fail_cause <= CAUSE_TIMEOUT;
                             pending <= 1'b0;
