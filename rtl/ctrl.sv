@@ -858,9 +858,12 @@ module ctrl (
                                         best3 <= trim3;
                                     end
 
-                                    // the second reading of a pair ends the trim without
-                                    // a decision of its own
-                                    if (pair_open) begin
+                                    if (outward && outward_last) begin
+                                        trim_fail <= 1'b1;
+                                        fail_cause <= CAUSE_RANGE;
+                                        state <= ST_FAIL;
+                                    end else if (pair_open) begin
+                                        // the reading after a reversal at 64 updates applies no moves
                                         if (score >= first_score) begin
                                             trim0 <= first0;
                                             trim1 <= first1;
@@ -871,10 +874,6 @@ module ctrl (
                                         trim_done <= 1'b1;
                                         trim_ending <= END_PAIR;
                                         state <= ST_DONE;
-                                    end else if (outward && outward_last) begin
-                                        trim_fail <= 1'b1;
-                                        fail_cause <= CAUSE_RANGE;
-                                        state <= ST_FAIL;
                                     end else if (averaging == AVG_64 && !any_move) begin
                                         trim_done <= 1'b1;
                                         trim_ending <= END_QUIET;

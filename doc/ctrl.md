@@ -36,14 +36,28 @@ Hold is released after the band is chosen. While hold is low, the lock detector 
 
 ## Trim
 
-The trim starts once the loop is locked and trim_en is set. Its steps are listed below.
+The trim starts once the loop is locked and trim_en is set. It measures the four spacings from the sampler words, learns the code step, and then moves the codes by one step at a time toward equal spacing, reading with more averaging as the codes settle.
 
-1. sclk is counted over 2^17 reference cycles and the count is kept in SCLK. A count below 2^16 ends the trim with no_sclk, and a count in or next to a biased zone of the present rate ends it with sclk_ratio.
-2. The step is learnt. One decision is taken at the present codes, c0 is moved by 16 codes toward zero, a second decision is taken and c0 is moved back. The change of spacing 3 less spacing 0, divided by 32, is the step in counts. The step is held between the bounds of the table below. A step under half the lower bound ends the trim with cause step.
-3. Trim decisions follow. Each decision moves every phase whose edge is more than half a step from the mean edge by one code toward it, and then takes the common code out of all four, limited so that no code leaves -31 to +31.
-4. When a decision moves nothing, a check decision of 16 updates is taken. If it moves nothing either, trim_done is set. Otherwise its moves are applied and decisions go on.
+Before the first reading, sclk is counted over 2^17 reference cycles and the count is kept in SCLK. A count below 2^16 ends the trim with no_sclk, and a count in or next to a biased zone of the present rate ends it with sclk_ratio.
 
-A decision is four updates of 16,384 samples (65,536 samples), and the check decision is 16 updates. The spacing from phase i to phase i+1 is read from the count of words with phase i high and phase i+1 low. The reference cycles are counted during every decision. A decision whose count lies in or next to a biased zone is discarded and taken again, and three discarded decisions in a row end the trim with sclk_ratio. The trim fails with cause range when a code at -31 or +31 points outward in two decisions in a row, and with cause timeout after 128 trim decisions or a decision that does not finish within 2^20 reference cycles.
+### Readings
+
+An update is 16,384 samples. A reading at averaging A (4, 16 or 64 updates) counts, over its N = A × 16,384 samples, the words with phase i high and phase i+1 low (pair_i). The spacing from phase i to phase i+1 is pair_i/N of the period. With quarter = N/4 and error_i = pair_i - quarter, the edges against c0 and their offsets are computed as follows.
+
+| Quantity | Definition |
+|---|---|
+| edge1, edge2, edge3 | error0, edge1 + error1, edge2 + error2 |
+| sum | edge1 + edge2 + edge3 |
+| late0 | -sum |
+| late_i (i = 1 to 3) | 4 × edge_i - sum |
+
+late_i is four times the offset of edge i from the mean of the four edges, in counts, and is positive for a late edge. The averaging is held in ref for the whole reading, and the histogram reads it once the request toggle has passed its synchroniser.
+
+The reference cycles of every reading are counted. The count is shifted right by 0, 2 or 4 bits at 4, 16 or 64 updates, which gives the cycles per 65,536 samples, and is checked against the zone table of the rate. A reading in or next to a zone is discarded and taken again at the same averaging, and three discarded readings in a row end the trim with sclk_ratio. A reading that has not finished within 2^22 reference cycles ends the trim with timeout, which happens only when sclk has stopped or runs far below its floor.
+
+### Step learning
+
+The step is learnt from two readings at 4 updates. The first is taken at the present codes, c0 is moved by 16 codes toward zero, the second is taken, and c0 is moved back. The change of error3 - error0 between the two readings, negated when c0 moved down, divided by 32 and rounded down, is the step in counts per 65,536 samples. A step below half the lower bound of the table below ends the trim with cause step, and STEP then holds the refused value. Otherwise the step is held between the bounds.
 
 | Rate | Lower step bound (counts) | Upper step bound (counts) |
 |---|---|---|
@@ -51,11 +65,54 @@ A decision is four updates of 16,384 samples (65,536 samples), and the check dec
 | 28 | 89 | 367 |
 | 32 | 102 | 419 |
 
-The bounds are the phase buffer limits in counts of one decision at the rate. The upper bound is a step of 2 ps, above the largest step that the drawn buffer shows at slow (about 1.3 ps at 2.4 GHz), because a step held below the real one shrinks the dead band under the counting noise and the codes dither until the trim times out (the note on the model trim timeout). The lower bound is 15 ps over 31 codes, 0.484 ps, the least that gives the range at fast.
+The bounds are the phase buffer limits in counts per 65,536 samples at the rate. The upper bound is a step of 2 ps, above the largest step that the drawn buffer shows at slow (about 1.3 ps at 2.4 GHz), because a step held below the real one shrinks the dead band under the counting noise. The lower bound is 15 ps over 31 codes, 0.484 ps, the least that gives the range at fast.
+
+### Decisions
+
+The trim begins at 4 updates, with every phase's last move cleared. Each reading that is not discarded makes one decision.
+
+1. The dead band is half a step in late units at the present averaging, that is step × 2, × 8 or × 32 at 4, 16 or 64 updates. Phase i moves one code earlier (-1) when late_i is above the dead band and one code later (+1) when late_i is below minus the dead band.
+2. A move that would take a code beyond -31 or +31 is clipped to 0, and the decision is then outward. Two outward decisions in a row end the trim with cause range, at any averaging.
+3. The decision is classed from the clipped moves and the last move of each phase before it. It is quiet when no phase moves, a reversal when some phase moves and every phase that moves goes against its last move, and progress otherwise. A phase whose last move is 0 cannot reverse.
+4. The moves are applied, and the common code is taken out of all four. The common code is the mean of the four codes rounded toward zero, limited so that no code leaves -31 to +31. Each phase that moved records the sign of its move as its last move.
+5. At 4 or 16 updates, a quiet or reversal decision raises the averaging to the next level, and a progress decision keeps it. The averaging never falls.
+
+At 64 updates every reading is scored by the largest |late_i| of its four phases, and the code set with the least score read at 64 updates is kept with its score (a tie keeps the earlier set). The decisions there end the trim as follows.
+
+| Decision at 64 updates | Action | trim_ending |
+|---|---|---|
+| quiet | trim_done, codes as they are | quiet |
+| reversal | the set just read and its score are kept as the first of a pair, and the reversal is applied | |
+| the reading after a reversal | trim_done at once, on the new set if its score is strictly less than the first set's, otherwise on the first set, and the reading's own moves are not applied | pair |
+| progress | moves applied, averaging stays at 64 | |
+
+The reading after a reversal is checked for range like a decision, and two outward readings in a row end the trim with cause range before the pair is compared.
+
+### Budget
+
+Every reading of the trim adds its updates to a sum, discarded readings included and the two step-learning readings excluded. When a decision has not ended the trim and the sum has reached 1024 updates, the trim ends. It ends with trim_done and trim_ending budget on the best set read at 64 updates, the set of the deciding reading included, and with trim_fail and cause timeout when no set has been read at 64 updates. A pair that has been opened by a reversal does not delay this ending.
+
+The trim therefore always ends within 1212 updates after the step is learnt, about 205 ms of sampling at 97 MHz.
+
+### Widths
+
+The counters are sized for a reading of 64 updates. The worst values below assume any pair count from 0 to N, which is more than the words can give.
+
+| Signal | Bits | Worst value |
+|---|---|---|
+| sample counter (sclk) | 21 | 2^20 - 1 |
+| pair_i (sclk and its copy in ref) | 21 | 2^20 |
+| reference cycles of a reading, wall timer | 23 | 2^22 - 1 |
+| error_i | 22, signed | -262,144 to 786,432 |
+| edge_i, sum, late_i | 25, signed | 4 × edge3 up to 9,437,184, late_i within ±4,718,592 |
+| score, best and pair scores | 23 | 4,718,592 |
+| dead band | 25, signed | 13,408 (419 × 32) |
+| updates used | 11 | 1212 (1020, two discarded readings and one more at 64 updates) |
+| HIST0 to HIST3 | 19 | 65,536 |
 
 ## Biased sclk zones
 
-The histogram is biased when the sampling instants fall on a few points of the ring period, which happens when the ring frequency is near a ratio of small integers to sclk. The zones are derived from the model by `python3 -m logic.zones`, which reads one decision at zero codes at each rational sclk/ref ratio with a denominator up to 7 between 95.5 and 98.5 MHz, and widens each zone until the spacing error falls below 0.5 ps. It writes `rtl/ctrl_zones.svh`, in which every zone is widened by one count of SCLK and two reference cycles of a decision to cover the count error of the gate edges. The widest zones at model nominal parameters are listed below, and the include file has all of them.
+The histogram is biased when the sampling instants fall on a few points of the ring period, which happens when the ring frequency is near a ratio of small integers to sclk. The zones are derived from the model by `python3 -m logic.zones`, which reads 65,536 samples at zero codes at each rational sclk/ref ratio with a denominator up to 7 between 95.5 and 98.5 MHz, and widens each zone until the spacing error falls below 0.5 ps. It writes `rtl/ctrl_zones.svh`, in which every zone is widened by one count of SCLK and two reference cycles per 65,536 samples to cover the count error of the gate edges. The widest zones at model nominal parameters are listed below, and the include file has all of them.
 
 | Rate | Centre (MHz) | Zone (ppm) |
 |---|---|---|
@@ -88,15 +145,17 @@ Registers are 32 bits wide at word addresses on the APB bus. A write that is ref
 | | | 8 | trim_fail | read | 0 |
 | | | 11:9 | fail_cause | read | 0 |
 | | | 12 | write_error (sticky) | read, write 1 to clear | 0 |
+| | | 14:13 | trim_ending | read | 0 |
+| | | 16:15 | averaging of the present or last reading | read | 0 |
 | 0x08 | BAND | 2:0 | band (reads the present band, writes the forced band) | read, write | 4 |
 | | | 3 | band_force | read, write | 0 |
 | 0x0C to 0x18 | TRIM0 to TRIM3 | 5:0 | signed trim code | read, write | 0 |
-| 0x1C to 0x28 | HIST0 to HIST3 | 18:0 | pair count of the last decision, per 65,536 samples | read | 0 |
+| 0x1C to 0x28 | HIST0 to HIST3 | 18:0 | pair count of the last reading that was not discarded, per 65,536 samples | read | 0 |
 | 0x2C | SCLK | 17:0 | sclk count over 2^17 reference cycles | read | 0 |
 | 0x30 | LOCKCFG | 9:0 | window (reference cycles) | read, write | 128 |
 | | | 19:16 | tolerance (counts) | read, write | 1 |
 | 0x34 | HOLDWAIT | 15:0 | hold wait before the first trial (reference cycles) | read, write | 100 |
-| 0x38 | STEP | 9:0 | learnt trim step (counts a decision) | read | 0 |
+| 0x38 | STEP | 9:0 | learnt trim step (counts per 65,536 samples) | read | 0 |
 
 The following writes are refused:
 
@@ -108,19 +167,23 @@ The following writes are refused:
 
 A write of CTRL with soft_reset set ignores its other fields. It returns the sequencer to idle with hold asserted, band 4 and codes 0, and clears the status bits, but keeps rate, trim_en and the other configuration.
 
-| state | Name | | fail_cause | Name |
-|---|---|---|---|---|
-| 0 | idle | | 0 | none |
-| 1 | hold | | 1 | no_fb |
-| 2 | band search | | 2 | sclk_ratio |
-| 3 | acquire | | 3 | range |
-| 4 | locked | | 4 | step |
-| 5 | sclk count | | 5 | timeout |
-| 6 | step learning | | 6 | no_sclk |
-| 7 | trim | | | |
-| 8 | check | | | |
-| 9 | trimmed | | | |
-| 10 | failed | | | |
+HIST0 to HIST3 hold the pair counts shifted right by 0, 2 or 4 bits at 4, 16 or 64 updates. The fields of STATUS take the values below.
+
+| state | Name | | fail_cause | Name | | trim_ending | Name | | averaging | Updates |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | idle | | 0 | none | | 0 | none | | 0 | 4 |
+| 1 | hold | | 1 | no_fb | | 1 | quiet | | 1 | 16 |
+| 2 | band search | | 2 | sclk_ratio | | 2 | pair | | 2 | 64 |
+| 3 | acquire | | 3 | range | | 3 | budget | | | |
+| 4 | locked | | 4 | step | | | | | | |
+| 5 | sclk count | | 5 | timeout | | | | | | |
+| 6 | step learning | | 6 | no_sclk | | | | | | |
+| 7 | trim (4 or 16 updates) | | | | | | | | | |
+| 8 | fine (64 updates) | | | | | | | | | |
+| 9 | trimmed | | | | | | | | | |
+| 10 | failed | | | | | | | | | |
+
+The cause timeout covers two cases: a reading that does not finish within 2^22 reference cycles, and a budget that runs out before any set has been read at 64 updates.
 
 ## Verification
 
@@ -130,7 +193,7 @@ A write of CTRL with soft_reset set ignores its other fields. It returns the seq
 
 ## Results
 
-The figures below come from one run of `python3 -m logic.run` on this RTL in Icarus 13.0, against the model at nominal parameters. Lock times run from the start write to locked, read every 100 ns. They come from the model and measure no circuit. The phase offsets of the trim cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual. The spacing row of the specification is judged on transistors in the phases bench.
+The figures below come from one run of `python3 -m logic.run` in Icarus 13.0, against the model at nominal parameters, on the earlier RTL. That RTL ended the trim on a 16-update check decision or after 128 decisions, and the figures have not been taken again on the trim described above. Lock times run from the start write to locked, read every 100 ns. They come from the model and measure no circuit. The phase offsets of the trim cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual. The spacing row of the specification is judged on transistors in the phases bench.
 
 | Case | Condition | Pass rule | Result |
 |---|---|---|---|
