@@ -57,7 +57,7 @@ def sources(p, n, band, vctrl, f_hz):
     tau = p.r_ohm * p.c1_f * p.c2_f / total
 
     # the pump conducts for the reset overlap plus the static error
-    share = (p.reset_s + abs(static_error_s(p, vctrl))) / p.period_s
+    share = (p.reset_s + abs(static_error_s(p, vctrl, n))) / p.period_s
     kelvin = p.temp_c + 273.15
     resistor = 4 * BOLTZMANN * kelvin * p.r_ohm * np.abs(p.c1_f / total / (1 + s * tau)) ** 2
     table = p.noise_f_hz

@@ -1,7 +1,7 @@
 """Loop parameters from the block benches at one corner, or the design's nominal values."""
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -10,6 +10,14 @@ from model.curve import Curve
 RATES = (24, 28, 32)
 CODES = 63
 REQUIRED = ("bands", "pump", "pfd", "divider", "filter", "hold")
+
+
+@dataclass
+class Charge:
+    vctrl_v: float
+    net_c: float          # into vctrl over one period at error_s
+    error_s: float        # fb against ref at the pins, positive when fb lags
+    harmonic_a: complex   # current at f_ref, phase against the ref edge
 
 
 @dataclass
@@ -42,6 +50,7 @@ class Parameters:
     code_delay_s: np.ndarray     # 4 x 63, codes -31..+31
     sclk_jitter_s: float
     trim_source: str = "measured"
+    charge: dict = field(default_factory=dict)   # n -> Charge of a locked period at its lock point
 
     @property
     def has_noise(self):
@@ -136,6 +145,23 @@ def _trim(section):
                 sclk_jitter_s=_number(section, "sclk_jitter_s"))
 
 
+def _charge(section):
+    records = {}
+    for name, entry in section.items():
+        if not name.isdigit() or int(name) not in RATES:
+            raise ValueError(f"charge rate {name!r} is not one of {RATES}")
+        if not isinstance(entry, dict):
+            raise ValueError(f"charge {name} must be a section")
+        harmonic = _array(entry, "harmonic_a", 2)
+        records[int(name)] = Charge(vctrl_v=_number(entry, "vctrl_v", positive=True),
+                                    net_c=_number(entry, "net_c", signed=True),
+                                    error_s=_number(entry, "error_s", signed=True),
+                                    harmonic_a=complex(harmonic[0], harmonic[1]))
+    if not records:
+        raise ValueError("charge section holds no rate")
+    return records
+
+
 def nominal_trim():
     steps = np.arange(-31, 32) * 1e-12
     return dict(aperture_s=np.zeros(4), phase_offset_s=np.zeros(4), duty=np.full(4, 0.5),
@@ -179,6 +205,9 @@ def from_dict(d):
     else:
         trim, trim_source = nominal_trim(), "nominal"
 
+    # the design's nominal values come from no transistor run, so they have no charge section
+    charge = _charge(_section(d, "charge")) if "charge" in d else {}
+
     filt = d["filter"]
     corner = d.get("corner")
     if not isinstance(corner, str):
@@ -195,7 +224,7 @@ def from_dict(d):
         hold_t_s=hold_t, hold_vctrl_v=_array(hold, "vctrl_v", len(hold_t)),
         hold_c1_v=_array(hold, "c1_v", len(hold_t)),
         **sources,
-        trim_source=trim_source, **trim)
+        trim_source=trim_source, charge=charge, **trim)
 
 
 def load(path):

@@ -5,11 +5,28 @@ import math
 from model.loop import impedance
 
 
-def static_error_s(p, vctrl):
-    """Phase of fb against ref in lock (positive when fb lags) at which the
-    charge of a period balances: up (te + reset) - dn reset + leak T = 0 for a
+def _record(p, n):
+    """The transistor run's charge of a locked period at rate n, or None for parameters
+    without any such run."""
+    if not p.charge:
+        return None
+    if n not in p.charge:
+        raise ValueError(f"the parameters hold no charge run for N = {n}")
+    return p.charge[n]
+
+
+def static_error_s(p, vctrl, n=None):
+    """Phase of fb against ref in lock (positive when fb lags) at which the charge of a
+    period balances.
+
+    With a transistor run at rate n, the run's net charge at its own pin error is cancelled
+    by moving fb's edge, at the dn current for a surplus and the up current for a shortfall.
+    Without one, from the static currents: up (te + reset) - dn reset + leak T = 0 for a
     lagging fb, up reset - dn (|te| + reset) + leak T = 0 for a leading one."""
     up, dn, leak = p.up(vctrl), p.dn(vctrl), p.leak(vctrl)
+    record = _record(p, n)
+    if record is not None:
+        return record.error_s - record.net_c / (dn if record.net_c > 0 else up)
     reset, period = p.reset_s, p.period_s
     lag = (dn * reset - up * reset - leak * period) / up
     if lag >= 0:
@@ -18,8 +35,8 @@ def static_error_s(p, vctrl):
 
 
 def pulses(p, vctrl):
-    """(current, start, stop) of the up and dn pulses in a locked period, the
-    ref edge at 0. The leakage is constant and has no part at f_ref."""
+    """(current, start, stop) of the up and dn pulses in a locked period from the static
+    currents, the ref edge at 0. The leakage is constant and has no part at f_ref."""
     error = static_error_s(p, vctrl)
     up, dn = p.up(vctrl), p.dn(vctrl)
     if error >= 0:
@@ -27,18 +44,39 @@ def pulses(p, vctrl):
     return [(up, 0.0, p.reset_s), (-dn, error, p.reset_s)]
 
 
-def first_harmonic_a(pulse_list, period_s):
-    """Amplitude of the f_ref component: (2/T) |sum a (e^-jwt1 - e^-jwt2) / jw|."""
+def harmonic_a(pulse_list, period_s):
+    """Complex amplitude of the f_ref component: (2/T) sum a (e^-jwt1 - e^-jwt2) / jw."""
     omega = 2 * math.pi / period_s
     total = sum(a * (cmath.exp(-1j * omega * t1) - cmath.exp(-1j * omega * t2)) / (1j * omega)
                 for a, t1, t2 in pulse_list)
-    return 2 / period_s * abs(total)
+    return 2 / period_s * total
+
+
+def first_harmonic_a(pulse_list, period_s):
+    return abs(harmonic_a(pulse_list, period_s))
+
+
+def locked_harmonic_a(p, n, vctrl):
+    """Amplitude of the pump current at f_ref in lock.
+
+    From a transistor run, its current at zero error plus the charge that cancels its net
+    charge, carried evenly over the move of fb's edge from the run's error to the static one.
+    """
+    record = _record(p, n)
+    if record is None:
+        return first_harmonic_a(pulses(p, vctrl), p.period_s)
+    current = record.harmonic_a
+    error = static_error_s(p, vctrl, n)
+    if error != record.error_s:
+        start, stop = sorted((record.error_s, error))
+        current += harmonic_a([(-record.net_c / (stop - start), start, stop)], p.period_s)
+    return abs(current)
 
 
 def spur_dbc(p, n, band, vctrl):
     """Reference spur at the ring: vctrl ripple V1 at f_ref through the filter,
     beta = Kvco V1 / f_ref, spur = 20 log10(beta / 2)."""
-    current = first_harmonic_a(pulses(p, vctrl), p.period_s)
+    current = locked_harmonic_a(p, n, vctrl)
     ripple = abs(impedance(2j * math.pi * p.ref_hz, p.r_ohm, p.c1_f, p.c2_f)) * current
     beta = p.kvco_hz_per_v(band, vctrl) * ripple / p.ref_hz
     if beta <= 0:

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from model import spur
 from wimquad import fit
 from wimquad.fit import FitError
 from wimquad.measure import MeasureError
@@ -125,6 +126,84 @@ def test_rest_levels_are_read_before_each_reference_edge():
     assert fit.rest_levels(time, (low, low), (high, high), ref_edges) == pytest.approx((0.01, 1.19))
     with pytest.raises(MeasureError):
         fit.rest_levels(time, (low,), (high,), ref_edges[:1])
+
+
+# charge of a locked period
+
+def pump_train(time, edges, up_a=100e-6, dn_a=100e-6, up_width=210e-12, dn_delay=10e-12):
+    """up from each edge for up_width, dn from dn_delay after it to the same end, 1 ps edges."""
+    current = np.zeros_like(time)
+    for edge in edges:
+        current += up_a * pulse(time, edge, edge + up_width, high=1.0, edge=1e-12)
+        current -= dn_a * pulse(time, edge + dn_delay, edge + up_width, high=1.0, edge=1e-12)
+    return current
+
+
+def test_period_charge_known_pulse_train():
+    time = np.arange(0.0, 30e-9, 0.5e-12)
+    edges = (5e-9, 15e-9, 25e-9)
+    charge, harmonic = fit.period_charge(time, pump_train(time, edges), 15e-9)
+    # 100 uA for the 10 ps before dn starts, both then end together
+    assert charge == pytest.approx(1e-15, rel=1e-3)
+    expected = spur.harmonic_a([(100e-6, 0.0, 210e-12), (-100e-6, 10e-12, 210e-12)], 10e-9)
+    assert harmonic == pytest.approx(expected, rel=2e-3)
+    assert abs(harmonic) == pytest.approx(2e-7, rel=0.01)
+
+
+def test_period_charge_tells_twice_the_current_and_a_swapped_sign():
+    time = np.arange(0.0, 30e-9, 0.5e-12)
+    edges = (5e-9, 15e-9, 25e-9)
+    charge, harmonic = fit.period_charge(time, pump_train(time, edges), 15e-9)
+    doubled = fit.period_charge(time, pump_train(time, edges, 200e-6, 200e-6), 15e-9)
+    swapped = fit.period_charge(time, pump_train(time, edges, -100e-6, -100e-6), 15e-9)
+    assert doubled == pytest.approx((2 * charge, 2 * harmonic), rel=1e-6)
+    assert swapped == pytest.approx((-charge, -harmonic), rel=1e-6)
+    assert fit.period_charge(time, -pump_train(time, edges), 15e-9)[0] < 0
+
+
+def test_period_charge_raises_on_garbled_or_short_input():
+    time = np.arange(0.0, 30e-9, 0.5e-12)
+    current = pump_train(time, (5e-9, 15e-9, 25e-9))
+    broken = current.copy()
+    broken[30000] = math.nan
+    with pytest.raises(MeasureError):
+        fit.period_charge(time, broken, 15e-9)
+    with pytest.raises(MeasureError):
+        fit.period_charge(time, current[:-1], 15e-9)
+    with pytest.raises(MeasureError):
+        fit.period_charge(time[::-1], current, 15e-9)
+    # the period from 2.5 ns before the edge to 7.5 ns after it leaves the run
+    with pytest.raises(MeasureError):
+        fit.period_charge(time, current, 25e-9)
+
+
+def test_lane_charge_reads_the_last_period_and_the_pin_error():
+    time = np.arange(0.0, 40e-9, 0.5e-12)
+    edges = (5e-9, 15e-9, 25e-9, 35e-9)
+    ref = sum(pulse(time, edge, edge + 5e-9) for edge in (5e-9, 15e-9, 25e-9))
+    fb = sum(pulse(time, edge + 12e-12, edge + 5e-9) for edge in (5e-9, 15e-9, 25e-9))
+    current = pump_train(time, edges[:2]) + pump_train(time, edges[2:], up_a=120e-6, dn_a=100e-6)
+    drift = 2e-3 * time / 10e-9
+    vctrl = 0.6 + drift + 1e-4 * np.cos(2 * np.pi * 1e8 * (time - 25e-9))
+    figures = fit.lane_charge(time, ref, fb, current, vctrl, 0.6)
+    # the last whole period is the one of the edge at 25 ns, where up carries 120 uA
+    assert figures["net_c"] == pytest.approx(1e-15 + 20e-6 * 210e-12, rel=2e-3)
+    assert figures["drift_c"] == pytest.approx(20e-6 * 210e-12, rel=2e-3)
+    assert figures["error_s"] == pytest.approx(12e-12, abs=0.1e-12)
+    assert abs(complex(*figures["ripple_v"])) == pytest.approx(1e-4, rel=1e-3)
+    late = fit.lane_charge(time, fb, ref, current, vctrl, 0.6)
+    assert late["error_s"] == pytest.approx(-12e-12, abs=0.1e-12)
+
+
+def test_lane_charge_raises_without_an_fb_edge_or_a_second_period():
+    time = np.arange(0.0, 40e-9, 0.5e-12)
+    ref = sum(pulse(time, edge, edge + 5e-9) for edge in (5e-9, 15e-9, 25e-9))
+    current = pump_train(time, (5e-9, 15e-9, 25e-9))
+    vctrl = np.full(time.size, 0.6)
+    with pytest.raises(MeasureError):
+        fit.lane_charge(time, ref, np.zeros(time.size), current, vctrl, 0.6)
+    with pytest.raises(MeasureError):
+        fit.lane_charge(time[:36000], ref[:36000], ref[:36000], current[:36000], vctrl[:36000], 0.6)
 
 
 # pump

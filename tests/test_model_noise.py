@@ -106,6 +106,78 @@ def test_spur_grows_with_mismatch():
     assert large - small == pytest.approx(20 * math.log10(2), abs=0.3)
 
 
+def charged(net_c, error_s=0.0, harmonic=(0.0, 0.0), rates=(24, 28, 32)):
+    source = params.nominal_dict()
+    source["charge"] = {str(n): {"vctrl_v": 0.55, "net_c": net_c, "error_s": error_s,
+                                 "harmonic_a": list(harmonic)} for n in rates}
+    return params.from_dict(source)
+
+
+def test_static_error_from_the_transistor_charge():
+    # a surplus of 1.1 fC is cancelled by fb leading by 11 ps at 100 uA of dn
+    assert spur.static_error_s(charged(1.1e-15), 0.55, 24) == pytest.approx(-11e-12)
+    assert spur.static_error_s(charged(2.2e-15), 0.55, 24) == pytest.approx(-22e-12)
+    assert spur.static_error_s(charged(-1.1e-15), 0.55, 24) == pytest.approx(11e-12)
+    # the run's own pin error is where the move starts
+    assert spur.static_error_s(charged(1.1e-15, error_s=3e-12), 0.55, 24) == pytest.approx(-8e-12)
+
+
+def test_static_error_uses_up_for_a_shortfall_and_dn_for_a_surplus():
+    source = params.nominal_dict()
+    source["pump"]["up_a"] = [50e-6] * 5
+    source["charge"] = {"24": {"vctrl_v": 0.55, "net_c": -1e-15, "error_s": 0.0, "harmonic_a": [0.0, 0.0]}}
+    assert spur.static_error_s(params.from_dict(source), 0.55, 24) == pytest.approx(20e-12)
+    source["charge"]["24"]["net_c"] = 1e-15
+    assert spur.static_error_s(params.from_dict(source), 0.55, 24) == pytest.approx(-10e-12)
+
+
+def test_spur_from_the_transistor_charge_hand_case():
+    # 1 fC moved in 10 ps gives I1 = 2 Q / T, the same as 100 nA of leakage
+    p = charged(1e-15)
+    s = 2j * math.pi * 1e8
+    r, c1, c2 = 4.69e3, 47e-12, 1.56e-12
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    beta = p.kvco_hz_per_v(2, 0.55) * abs(z) * 2e-7 / 1e8
+    assert spur.spur_dbc(p, 24, 2, 0.55) == pytest.approx(20 * math.log10(beta / 2), abs=0.01)
+    assert spur.spur_dbc(charged(2e-15), 24, 2, 0.55) - spur.spur_dbc(p, 24, 2, 0.55) == pytest.approx(
+        20 * math.log10(2), abs=0.01)
+
+
+def test_spur_adds_the_run_current_to_the_cancelling_charge():
+    # the run's own current at f_ref, in phase with the cancelling pulse or against it
+    alone = spur.locked_harmonic_a(charged(1e-15), 24, 0.55)
+    assert alone == pytest.approx(2e-7, rel=1e-3)
+    against = spur.locked_harmonic_a(charged(1e-15, harmonic=(2e-7, 0.0)), 24, 0.55)
+    along = spur.locked_harmonic_a(charged(1e-15, harmonic=(-2e-7, 0.0)), 24, 0.55)
+    assert against == pytest.approx(0.0, abs=2e-9)
+    assert along == pytest.approx(4e-7, rel=1e-3)
+    assert spur.locked_harmonic_a(charged(0.0, harmonic=(3e-8, 4e-8)), 24, 0.55) == pytest.approx(5e-8)
+
+
+def test_spur_refuses_a_rate_without_a_charge_run():
+    p = charged(1e-15, rates=(24,))
+    with pytest.raises(ValueError):
+        spur.spur_dbc(p, 28, 3, 0.55)
+    with pytest.raises(ValueError):
+        spur.static_error_s(p, 0.55)
+
+
+@pytest.mark.parametrize("change", [
+    lambda c: c["24"].pop("net_c"),
+    lambda c: c["24"].update(net_c="1e-15"),
+    lambda c: c["24"].update(harmonic_a=[1e-7]),
+    lambda c: c["24"].update(error_s=math.nan),
+    lambda c: c.update({"25": dict(c["24"])}),
+    lambda c: c.clear(),
+])
+def test_garbled_charge_section_raises(change):
+    source = params.nominal_dict()
+    source["charge"] = {"24": {"vctrl_v": 0.55, "net_c": 1e-15, "error_s": 0.0, "harmonic_a": [0.0, 0.0]}}
+    change(source["charge"])
+    with pytest.raises(ValueError):
+        params.from_dict(source)
+
+
 def test_spur_refuses_a_perfect_pump():
     with pytest.raises(ValueError):
         spur.spur_dbc(params.nominal(), 24, 2, 0.55)

@@ -35,6 +35,9 @@ HOLD_STOP = 3e-6
 HOLD_POINTS = 301
 PFD_CYCLES = 3
 PFD_FIRST = 2e-9
+CHARGE_CYCLES = 3
+# a 10 ps step read the net charge 3% larger than a 2 ps step, and 5 ps within 1%
+CHARGE_STEP = 5e-12
 DIVIDER_STEP = 6e-12
 # the preset count gave the first fb edge 3.2 to 4.6 ns into the run at every corner and rate
 DIVIDER_STOP = 6.5e-9
@@ -315,6 +318,136 @@ def pfd(setting, pool=None):
         raise FitError(f"detector outputs rest at {low:.3f} and {high:.3f} V")
     return {"reset_s": float(widths[-1]), "reset_spread_s": float(np.ptp(widths)),
             "low_v": low, "high_v": high}, cpu
+
+
+# charge of a locked period
+
+def charge_deck(setting, lanes, cycles=CHARGE_CYCLES, step=CHARGE_STEP):
+    """ref and fb with edges together into detector, pump and filter, one lane for each
+    preset vctrl, the pump's output current through a sense source."""
+    high = REF_PERIOD / 2 - EDGE
+    stop = PFD_FIRST + (cycles - 0.2) * REF_PERIOD
+    lines = ["net charge of a period at zero phase error", *spice.includes(setting, top=False), "",
+             "vdd vdd 0 {vdd}", "vcore vcore 0 {vcore}"]
+    for net in ("ref", "fb"):
+        lines.append(f"v{net}src {net}src 0 pulse(0 {{vcore}} {PFD_FIRST:.4g} {EDGE:.3g} {EDGE:.3g} "
+                     f"{high:.4g} {REF_PERIOD:.4g})")
+    vectors = []
+    for name, vctrl in lanes.items():
+        def lane(net):
+            return f"{net}_{name}"
+
+        lines += [
+            "",
+            f"iiref_{name} 0 {lane('iref')} dc 50u",
+            f"riref_{name} {lane('iref')} 0 1meg",
+            f"rref_{name} refsrc {lane('ref')} {SOURCE_OHM}",
+            f"rfb_{name} fbsrc {lane('fb')} {SOURCE_OHM}",
+            f"xpfd_{name} {lane('ref')} {lane('fb')} {lane('up')} {lane('upb')} {lane('dn')} {lane('dnb')} vcore 0 pfd",
+            f"xpump_{name} {lane('up')} {lane('upb')} {lane('dn')} {lane('dnb')} 0 {lane('ipump')} {lane('out')} vcore 0 pump",
+            f"vsense_{name} {lane('out')} {lane('vctrl')} dc 0",
+            f"xfilter_{name} {lane('vctrl')} 0 filter",
+            f"xv2i_{name} {lane('vctrl')} {lane('iref')} {lane('ipump')} {lane('itune')} {lane('ilatch')} vcore 0 v2i",
+            *(f"cw_{net}_{name} {lane(net)} 0 {ROUTES[net]:.3g}"
+              for net in ("ref", "fb", "up", "upb", "dn", "dnb", "ipump", "vctrl")),
+            f".ic v({lane('vctrl')})={vctrl:.5f} v(xfilter_{name}.zero)={vctrl:.5f}",
+        ]
+        vectors += [f"v({lane('ref')})", f"v({lane('fb')})", f"v({lane('vctrl')})", f"i(vsense_{name})"]
+    saved = " ".join(vectors)
+    lines += [
+        "",
+        ".options method=trap",
+        f".save {saved}",
+        ".control",
+        "set filetype=binary",
+        f"tran 1p {stop:.4g} 0 {step:.3g}",
+        f"write charge.raw {saved}",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def window(time, value, start, stop):
+    """Samples of a waveform over [start, stop], the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise measure.MeasureError("time and value must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("waveform holds a non-finite sample or time that does not rise")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise measure.MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid, np.interp(grid, time, value)
+
+
+def period_charge(time, current, edge, period=REF_PERIOD, before=0.25):
+    """Net charge of one period around a reference edge, and the complex amplitude of the
+    current at 1 / period, (2 / T) times the integral of i exp(-j w (t - edge)).
+
+    The period starts a share `before` of itself ahead of the edge, so that every pulse of
+    the edge lies well inside it.
+    """
+    start = edge - before * period
+    t, i = window(time, current, start, start + period)
+    omega = 2 * np.pi / period
+    charge = float(np.trapezoid(i, t))
+    phasor = complex(2 / period * np.trapezoid(i * np.exp(-1j * omega * (t - edge)), t))
+    return charge, phasor
+
+
+def ripple_phasor(time, value, edge, period=REF_PERIOD, before=0.25):
+    """Complex amplitude of a node at 1 / period over the same period.
+
+    The drift is taken as the line through the period's two ends, because a fitted line
+    over a single period would take up part of the ripple itself.
+    """
+    start = edge - before * period
+    t, v = window(time, value, start, start + period)
+    v = v - (v[0] + (v[-1] - v[0]) * (t - t[0]) / period)
+    omega = 2 * np.pi / period
+    return complex(2 / period * np.trapezoid(v * np.exp(-1j * omega * (t - edge)), t))
+
+
+def lane_charge(time, ref, fb, current, vctrl, level, period=REF_PERIOD):
+    """Figures of one lane from its last whole period: the net charge, the current's and
+    vctrl's amplitudes at f_ref, fb's pin edge against ref's (positive when fb lags), and
+    the change of the net charge from the period before."""
+    ref_edges = measure.crossings(time, ref, level, +1)
+    fb_edges = measure.crossings(time, fb, level, +1)
+    whole = ref_edges[(ref_edges - 0.25 * period >= time[0]) & (ref_edges + 0.75 * period <= time[-1])]
+    if whole.size < 2:
+        raise measure.MeasureError(f"{whole.size} whole periods in the charge run, at least 2 needed")
+    edge = float(whole[-1])
+    nearest = fb_edges[np.abs(fb_edges - edge) < 0.25 * period]
+    if nearest.size != 1:
+        raise measure.MeasureError(f"no single fb edge near the ref edge at {edge:g} s")
+    charge, harmonic = period_charge(time, current, edge, period)
+    earlier, _ = period_charge(time, current, float(whole[-2]), period)
+    ripple = ripple_phasor(time, vctrl, edge, period)
+    return {"net_c": charge, "error_s": float(nearest[0] - edge),
+            "harmonic_a": [harmonic.real, harmonic.imag], "ripple_v": [ripple.real, ripple.imag],
+            "drift_c": charge - earlier}
+
+
+def charge(setting, lanes, pool=None):
+    """Net charge and current amplitude at f_ref of a period at zero phase error, for each
+    lane's preset vctrl."""
+    if not lanes:
+        raise FitError("the charge run needs at least one preset vctrl")
+    folder = setting.folder / "charge"
+    (cpu,) = run_decks([(charge_deck(setting, lanes), folder, "charge")], pool)
+    data = read_raw(folder / "charge.raw")
+    result = {}
+    for name, vctrl in lanes.items():
+        figures = lane_charge(data["time"], data[f"v(ref_{name})"], data[f"v(fb_{name})"],
+                              data[f"i(vsense_{name})"], data[f"v(vctrl_{name})"], setting.vcore / 2)
+        result[name] = {"vctrl_v": vctrl, **figures}
+    return result, cpu
 
 
 # pump
@@ -682,10 +815,14 @@ def parameters(setting, bands=range(8), rates=(24, 28, 32), figures=None):
         filter_fit, filter_cpu = filter_values(setting, pool)
         settling, hold_cpu = hold(setting, detector["low_v"], detector["high_v"], pool)
         curves_by_band, kvco_cpu = tuning.result()
+        lanes = {str(n): rate_band(curves_by_band, n * REF_HZ, vcore=setting.vcore)[1] for n in rates}
+        locked = thread.submit(charge, setting, lanes, pool)
         delays, divider_cpu = divider(setting, curves_by_band, rates, pool)
+        charges, charge_cpu = locked.result()
     figures.update({
         "fit_kvco_cpu_s": kvco_cpu, "fit_pfd_cpu_s": detector_cpu, "fit_pump_cpu_s": pump_cpu,
         "fit_filter_cpu_s": filter_cpu, "fit_hold_cpu_s": hold_cpu, "fit_divider_cpu_s": divider_cpu,
+        "fit_charge_cpu_s": charge_cpu,
     })
     figures["fit_cpu_s"] = sum(figures[name] for name in list(figures) if name.endswith("_cpu_s"))
     return {
@@ -700,6 +837,7 @@ def parameters(setting, bands=range(8), rates=(24, 28, 32), figures=None):
         "divider": divider_section(delays),
         "filter": {key: filter_fit[key] for key in ("r_ohm", "c1_f", "c2_f")},
         "hold": settling,
+        "charge": charges,
     }
 
 
@@ -733,6 +871,12 @@ def summary(parameters):
     figures["fit_r_kohm"] = filter_fit["r_ohm"] / 1e3
     figures["fit_c1_pf"] = filter_fit["c1_f"] * 1e12
     figures["fit_c2_pf"] = filter_fit["c2_f"] * 1e12
+    for rate, entry in parameters["charge"].items():
+        figures[f"fit_charge_fc_n{rate}"] = entry["net_c"] * 1e15
+        figures[f"fit_charge_error_ps_n{rate}"] = entry["error_s"] * 1e12
+        figures[f"fit_charge_harmonic_na_n{rate}"] = abs(complex(*entry["harmonic_a"])) * 1e9
+        figures[f"fit_charge_ripple_uv_n{rate}"] = abs(complex(*entry["ripple_v"])) * 1e6
+        figures[f"fit_charge_drift_fc_n{rate}"] = entry["drift_c"] * 1e15
     settling = parameters["hold"]
     vmid = vcore / 2
     for name, key in (("vctrl", "vctrl_v"), ("c1", "c1_v")):

@@ -599,6 +599,7 @@ def model_bench(setting):
         spice.printed(f"crossover_mhz_{n}", case["crossover_hz"] / 1e6)
         spice.printed(f"jitter_ps_{n}", jitters[-1])
         spice.printed(f"spur_dbc_{n}", spurs[-1])
+        spice.printed(f"static_error_ps_{n}", model_spur.static_error_s(p, vctrl, n) * 1e12)
         spice.printed(f"lock_us_{n}", locks[-1])
     spice.printed("pm_deg", worst["pm_deg"])
     spice.printed("lock_us", max(locks))
@@ -639,6 +640,8 @@ def loop_bench(setting, n, form, cycles):
         spice.printed("forced_cpu_min", forced.cpu_seconds / 60)
         spice.printed("vctrl_lock_v", vlock)
         spice.printed("preset_step_mv", (vlock - vpreset) * 1e3)
+        spice.printed("model_static_error_ps", model_spur.static_error_s(p_deck, vlock, n) * 1e12)
+        spice.printed("model_spur_dbc", model_spur.spur_dbc(p_deck, n, band, vlock))
 
         # the forced run's fb edges time the preset phase error, and its CPU the whole run
         start, second_fb = fb_timing(setting.folder / "forced", setting, ring_hz, target)
