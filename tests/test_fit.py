@@ -206,6 +206,34 @@ def test_lane_charge_raises_without_an_fb_edge_or_a_second_period():
         fit.lane_charge(time[:36000], ref[:36000], ref[:36000], current[:36000], vctrl[:36000], 0.6)
 
 
+def test_edge_samples_follow_the_last_rising_edge():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    wave = pulse(time, 2e-9, 4e-9, edge=100e-12) + pulse(time, 6e-9, 8e-9, edge=100e-12)
+    samples = fit.edge_samples(time, wave, 0.6, offsets=(-100e-12, -20e-12, 0.0, 30e-12, 200e-12))
+    # the second edge crosses 0.6 V at 6.05 ns
+    assert samples == pytest.approx([0.0, 0.36, 0.6, 0.96, 1.2], abs=1e-3)
+    with pytest.raises(MeasureError):
+        fit.edge_samples(time, np.zeros(time.size), 0.6)
+    with pytest.raises(MeasureError):
+        fit.edge_samples(time[:6100], wave[:6100], 0.6, offsets=(0.0, 100e-12))
+
+
+def test_edge_source_replays_the_edge_each_period():
+    offsets = (-10e-12, 0.0, 10e-12)
+    text = fit.edge_source("fb_24", "fb_24", [0.0, 0.6, 1.2], 2, offsets=offsets)
+    values = [float(value) for value in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) > 0)
+    middle = fit.PFD_FIRST + fit.EDGE / 2
+    assert np.interp(middle, times, levels) == pytest.approx(0.6)
+    assert np.interp(middle + fit.REF_PERIOD, times, levels) == pytest.approx(0.6)
+    assert np.interp(middle + fit.REF_PERIOD / 2 + fit.EDGE, times, levels) == pytest.approx(0.0)
+    with pytest.raises(FitError):
+        fit.edge_source("fb", "fb", [0.0, 0.6], 2, offsets=offsets)
+    with pytest.raises(FitError):
+        fit.edge_source("fb", "fb", [0.0, math.nan, 1.2], 2, offsets=offsets)
+
+
 # pump
 
 def test_pump_currents_signs():

@@ -36,6 +36,8 @@ HOLD_POINTS = 301
 PFD_CYCLES = 3
 PFD_FIRST = 2e-9
 CHARGE_CYCLES = 3
+# samples of divn's fb edge at the detector's pin, from its mid-rail crossing
+FB_EDGE_OFFSETS = tuple(np.round(np.arange(-200, 401, 10) * 1e-12, 15))
 # a 10 ps step read the net charge 3% larger than a 2 ps step, and 5 ps within 1%
 CHARGE_STEP = 5e-12
 DIVIDER_STEP = 6e-12
@@ -322,18 +324,38 @@ def pfd(setting, pool=None):
 
 # charge of a locked period
 
+def edge_source(name, node, samples, cycles, offsets=FB_EDGE_OFFSETS):
+    """PWL source that replays a sampled rising edge once a period, its mid-rail crossing
+    where the reference source's edge is half done, and falls back over EDGE half a period later."""
+    if len(samples) != len(offsets):
+        raise FitError(f"fb edge holds {len(samples)} samples, {len(offsets)} expected")
+    if not all(math.isfinite(value) for value in samples):
+        raise FitError("fb edge holds a non-finite sample")
+    points = [(0.0, samples[0])]
+    for cycle in range(cycles):
+        middle = PFD_FIRST + EDGE / 2 + cycle * REF_PERIOD
+        points += [(middle + offset, value) for offset, value in zip(offsets, samples)]
+        fall = middle + REF_PERIOD / 2
+        points += [(fall, samples[-1]), (fall + EDGE, samples[0])]
+    text = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+    return f"v{name} {node} 0 pwl({text})"
+
+
 def charge_deck(setting, lanes, cycles=CHARGE_CYCLES, step=CHARGE_STEP):
     """ref and fb with edges together into detector, pump and filter, one lane for each
-    preset vctrl, the pump's output current through a sense source."""
+    (preset vctrl, fb edge), the pump's output current through a sense source.
+
+    ref comes through 200 ohm with 50 ps edges as in the loop bench. fb replays divn's own
+    edge at the pin, because the detector's offset moves with the slew of fb.
+    """
     high = REF_PERIOD / 2 - EDGE
     stop = PFD_FIRST + (cycles - 0.2) * REF_PERIOD
     lines = ["net charge of a period at zero phase error", *spice.includes(setting, top=False), "",
-             "vdd vdd 0 {vdd}", "vcore vcore 0 {vcore}"]
-    for net in ("ref", "fb"):
-        lines.append(f"v{net}src {net}src 0 pulse(0 {{vcore}} {PFD_FIRST:.4g} {EDGE:.3g} {EDGE:.3g} "
-                     f"{high:.4g} {REF_PERIOD:.4g})")
+             "vdd vdd 0 {vdd}", "vcore vcore 0 {vcore}",
+             f"vrefsrc refsrc 0 pulse(0 {{vcore}} {PFD_FIRST:.4g} {EDGE:.3g} {EDGE:.3g} "
+             f"{high:.4g} {REF_PERIOD:.4g})"]
     vectors = []
-    for name, vctrl in lanes.items():
+    for name, (vctrl, fb_edge) in lanes.items():
         def lane(net):
             return f"{net}_{name}"
 
@@ -342,7 +364,7 @@ def charge_deck(setting, lanes, cycles=CHARGE_CYCLES, step=CHARGE_STEP):
             f"iiref_{name} 0 {lane('iref')} dc 50u",
             f"riref_{name} {lane('iref')} 0 1meg",
             f"rref_{name} refsrc {lane('ref')} {SOURCE_OHM}",
-            f"rfb_{name} fbsrc {lane('fb')} {SOURCE_OHM}",
+            edge_source(f"fb_{name}", lane("fb"), fb_edge, cycles),
             f"xpfd_{name} {lane('ref')} {lane('fb')} {lane('up')} {lane('upb')} {lane('dn')} {lane('dnb')} vcore 0 pfd",
             f"xpump_{name} {lane('up')} {lane('upb')} {lane('dn')} {lane('dnb')} 0 {lane('ipump')} {lane('out')} vcore 0 pump",
             f"vsense_{name} {lane('out')} {lane('vctrl')} dc 0",
@@ -436,14 +458,14 @@ def lane_charge(time, ref, fb, current, vctrl, level, period=REF_PERIOD):
 
 def charge(setting, lanes, pool=None):
     """Net charge and current amplitude at f_ref of a period at zero phase error, for each
-    lane's preset vctrl."""
+    lane's (preset vctrl, fb edge)."""
     if not lanes:
         raise FitError("the charge run needs at least one preset vctrl")
     folder = setting.folder / "charge"
     (cpu,) = run_decks([(charge_deck(setting, lanes), folder, "charge")], pool)
     data = read_raw(folder / "charge.raw")
     result = {}
-    for name, vctrl in lanes.items():
+    for name, (vctrl, _) in lanes.items():
         figures = lane_charge(data["time"], data[f"v(ref_{name})"], data[f"v(fb_{name})"],
                               data[f"i(vsense_{name})"], data[f"v(vctrl_{name})"], setting.vcore / 2)
         result[name] = {"vctrl_v": vctrl, **figures}
@@ -735,6 +757,17 @@ def stage_delays(time, stages, output, level):
     return np.array(delays), np.array(parts)
 
 
+def edge_samples(time, wave, level, offsets=FB_EDGE_OFFSETS):
+    """A wave around its last rising crossing of level, at the given offsets from it."""
+    edges = measure.crossings(time, wave, level, +1)
+    if edges.size == 0:
+        raise measure.MeasureError("the wave never rises through its level")
+    instants = edges[-1] + np.asarray(offsets)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise measure.MeasureError(f"the edge at {edges[-1]:g} s lies too near an end of the run")
+    return np.interp(instants, time, wave).tolist()
+
+
 def rate_band(curves_by_band, rate_hz, usable=USABLE, vcore=1.2):
     """Band whose usable range holds the rate nearest its middle, and the vctrl that gives it."""
     best = None
@@ -775,7 +808,8 @@ def divider(setting, curves_by_band, rates, pool=None):
         delays, parts = stage_delays(time, stages, data["v(fb)"], setting.vcore / 2)
         delay = float(delays[-1])
         result[str(ndiv)] = {"band": band, "vctrl_v": vctrl, "delay_s": delay,
-                             "stage_s": parts[-1].tolist(), "edges": int(delays.size)}
+                             "stage_s": parts[-1].tolist(), "edges": int(delays.size),
+                             "fb_edge_v": edge_samples(time, data["v(fb)"], setting.vcore / 2)}
     return result, sum(cpu)
 
 
@@ -815,10 +849,9 @@ def parameters(setting, bands=range(8), rates=(24, 28, 32), figures=None):
         filter_fit, filter_cpu = filter_values(setting, pool)
         settling, hold_cpu = hold(setting, detector["low_v"], detector["high_v"], pool)
         curves_by_band, kvco_cpu = tuning.result()
-        lanes = {str(n): rate_band(curves_by_band, n * REF_HZ, vcore=setting.vcore)[1] for n in rates}
-        locked = thread.submit(charge, setting, lanes, pool)
         delays, divider_cpu = divider(setting, curves_by_band, rates, pool)
-        charges, charge_cpu = locked.result()
+        lanes = {rate: (entry["vctrl_v"], entry["fb_edge_v"]) for rate, entry in delays.items()}
+        charges, charge_cpu = charge(setting, lanes, pool)
     figures.update({
         "fit_kvco_cpu_s": kvco_cpu, "fit_pfd_cpu_s": detector_cpu, "fit_pump_cpu_s": pump_cpu,
         "fit_filter_cpu_s": filter_cpu, "fit_hold_cpu_s": hold_cpu, "fit_divider_cpu_s": divider_cpu,
