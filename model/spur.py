@@ -2,6 +2,9 @@
 import cmath
 import math
 
+import numpy as np
+
+from model.blocks import Filter
 from model.loop import impedance
 
 
@@ -82,3 +85,57 @@ def spur_dbc(p, n, band, vctrl):
     if beta <= 0:
         raise ValueError("no ripple: the spur is below any level the model can give")
     return 20 * math.log10(beta / 2)
+
+
+def period_pulses(p, n, vctrl, error):
+    """(current, start, stop) of one period at a given phase error, the ref edge at 0: the
+    up and dn pulses of the static currents and, from a transistor run, the rest of the
+    run's net charge spread over the reset. Without a run the leakage flows all period."""
+    up, dn, reset = p.up(vctrl), p.dn(vctrl), p.reset_s
+    end = reset + max(error, 0.0)
+    pulse_list = [(up, 0.0, end), (-dn, error, end)]
+    record = _record(p, n)
+    if record is None:
+        return pulse_list + [(p.leak(vctrl), -p.period_s / 2, p.period_s / 2)]
+    start = max(record.error_s, 0.0)
+    ideal = up * (reset + start) - dn * (reset + start - record.error_s)
+    return pulse_list + [((record.net_c - ideal) / reset, start, start + reset)]
+
+
+def sequence_vctrl(p, n, vctrl, plate, errors, step_s=2e-12):
+    """vctrl through the model's filter over a run of periods, one phase error each, the
+    ref edges at k T and the filter starting from vctrl and the C1 plate half a period
+    before the first: (time, vctrl). The pump currents are read at the starting vctrl.
+
+    A transistor run's pulse shapes enter as a sinusoid at f_ref that carries what its
+    current holds there beyond the pulses of period_pulses, so that a sequence held at
+    the static error gives the ripple of spur_dbc."""
+    errors = np.asarray(errors, dtype=float)
+    period = p.period_s
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("a sequence needs two or more finite phase errors")
+    if np.any(np.abs(errors) >= period / 2):
+        raise ValueError("a phase error of half a period or more is a slip")
+
+    pulse_list = [(a, k * period + t1, k * period + t2)
+                  for k, error in enumerate(errors) for a, t1, t2 in period_pulses(p, n, vctrl, error)]
+    grid = np.arange(-period / 2, (errors.size - 0.5) * period + step_s / 2, step_s)
+    bounds = np.unique(np.concatenate([grid] + [[t1, t2] for _, t1, t2 in pulse_list]))
+    bounds = bounds[(bounds >= grid[0]) & (bounds <= grid[-1])]
+    middles = 0.5 * (bounds[:-1] + bounds[1:])
+    current = np.zeros(middles.size)
+    for a, t1, t2 in pulse_list:
+        current[(middles >= t1) & (middles < t2)] += a
+    record = _record(p, n)
+    if record is not None:
+        shape = record.harmonic_a - harmonic_a(period_pulses(p, n, vctrl, record.error_s), period)
+        current += np.real(shape * np.exp(2j * np.pi * middles / period))
+
+    filt = Filter(p.r_ohm, p.c1_f, p.c2_f)
+    v2, v1 = float(vctrl), float(plate)
+    wave = np.empty(bounds.size)
+    wave[0] = v2
+    for index, (i, h) in enumerate(zip(current, np.diff(bounds))):
+        v2, v1, _ = filt.step(v2, v1, i, h)
+        wave[index + 1] = v2
+    return bounds, wave

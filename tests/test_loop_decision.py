@@ -1,6 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
+from wimquad import loop
 from wimquad.loop import in_lock_check, rate_ratio, ripple_at_reference, slope_at
 from wimquad.measure import MeasureError
 from wimquad.raw import RawError
@@ -233,3 +236,16 @@ def test_model_table_follows_the_model_curve_between_the_fitted_points():
     assert freqs[0] == pytest.approx(p.ring_hz(band, volts[0]), rel=1e-12)
     with pytest.raises(KeyError):
         model_table(p, 9, volts)
+
+
+def test_model_ripple_figures_from_the_deck_errors():
+    from model import params
+    p = params.nominal()
+    time = np.linspace(0.0, 120e-9, 12001)
+    data = {"time": time, "v(vctrl)": np.full(time.size, 0.55), "v(plate)": np.full(time.size, 0.55)}
+    edges = 10e-9 + np.arange(11) * 10e-9
+    figures = loop.model_ripple_figures(p, 24, 2, 0.55, data, edges, [10e-12] * 11, "v(plate)")
+    doubled = loop.model_ripple_figures(p, 24, 2, 0.55, data, edges, [20e-12] * 11, "v(plate)")
+    assert set(figures) == {"model_vctrl_ripple_mv", "model_ripple_spur_dbc"}
+    assert doubled["model_ripple_spur_dbc"] - figures["model_ripple_spur_dbc"] == pytest.approx(6.0, abs=0.5)
+    assert loop.model_ripple_figures(p, 24, 2, 0.55, data, edges, [10e-12, math.nan] * 5 + [0.0], "v(plate)") == {}

@@ -181,3 +181,52 @@ def test_garbled_charge_section_raises(change):
 def test_spur_refuses_a_perfect_pump():
     with pytest.raises(ValueError):
         spur.spur_dbc(params.nominal(), 24, 2, 0.55)
+
+
+def test_period_pulses_carry_the_run_charge_and_balance_at_the_static_error():
+    p = charged(0.99e-15, error_s=-2.6e-12)
+    at_run = sum(a * (t2 - t1) for a, t1, t2 in spur.period_pulses(p, 24, 0.55, -2.6e-12))
+    assert at_run == pytest.approx(0.99e-15, rel=1e-9)
+    static = spur.static_error_s(p, 0.55, 24)
+    held = sum(a * (t2 - t1) for a, t1, t2 in spur.period_pulses(p, 24, 0.55, static))
+    assert held == pytest.approx(0.0, abs=1e-21)
+    swapped = charged(-0.99e-15, error_s=-2.6e-12)
+    assert sum(a * (t2 - t1) for a, t1, t2 in spur.period_pulses(swapped, 24, 0.55, -2.6e-12)) == pytest.approx(
+        -0.99e-15, rel=1e-9)
+
+
+def ripple(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], wave[inside]
+    v = v - np.polyval(np.polyfit(t, v, 1), t)
+    return 2 * abs(np.trapezoid(v * np.exp(-2j * np.pi * 1e8 * t), t)) / (t[-1] - t[0])
+
+
+def test_sequence_at_the_static_error_gives_the_spur_ripple():
+    p = charged(0.99e-15, error_s=-2.6e-12, harmonic=(1.67e-7, -7.5e-8))
+    static = spur.static_error_s(p, 0.55, 24)
+    time, wave = spur.sequence_vctrl(p, 24, 0.55, 0.55, [static] * 21)
+    expected = abs(loop.impedance(2j * math.pi * 1e8, p.r_ohm, p.c1_f, p.c2_f)) * spur.locked_harmonic_a(p, 24, 0.55)
+    assert ripple(time, wave, 10e-9, 200e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_sequence_kicks_follow_the_error_in_size_and_sign():
+    p = params.nominal()
+    # one period 10 ps late leaves 1 fC on C1 + C2 once the filter has settled
+    _, late = spur.sequence_vctrl(p, 24, 0.55, 0.55, [10e-12] + [0.0] * 20)
+    _, later = spur.sequence_vctrl(p, 24, 0.55, 0.55, [20e-12] + [0.0] * 20)
+    _, early = spur.sequence_vctrl(p, 24, 0.55, 0.55, [-10e-12] + [0.0] * 20)
+    assert late[-1] - 0.55 == pytest.approx(1e-15 / 48.56e-12, rel=1e-3)
+    assert later[-1] - 0.55 == pytest.approx(2e-15 / 48.56e-12, rel=1e-3)
+    assert early[-1] - 0.55 == pytest.approx(-1e-15 / 48.56e-12, rel=1e-3)
+    _, held = spur.sequence_vctrl(p, 24, 0.55, 0.55, [0.0] * 11)
+    assert held == pytest.approx(np.full(held.size, 0.55), abs=1e-9)
+    once = ripple(*spur.sequence_vctrl(p, 24, 0.55, 0.55, [10e-12] * 11), 10e-9, 100e-9)
+    twice = ripple(*spur.sequence_vctrl(p, 24, 0.55, 0.55, [20e-12] * 11), 10e-9, 100e-9)
+    assert twice / once == pytest.approx(2.0, rel=0.05)
+
+
+@pytest.mark.parametrize("errors", [[1e-12], [1e-12, math.nan], [1e-12, 5e-9], []])
+def test_sequence_refuses_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        spur.sequence_vctrl(params.nominal(), 24, 0.55, 0.55, errors)

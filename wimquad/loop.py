@@ -463,6 +463,8 @@ def whole_run(setting, n, band, vlock, start, ref_start, cycles, nodeset, p_deck
     figures.update(agreement(p_deck, n, band, data, ref_edges, errors, "v(vctrl)", "v(xpll.xfilter.zero)"))
     ripple = ripple_at_reference(data["time"], data["v(vctrl)"], ref_edges[-HELD - 1], ref_edges[-1])
     figures.update(ripple_figures(p_deck, band, vlock, ripple))
+    figures.update(model_ripple_figures(p_deck, n, band, vlock, data, ref_edges[-HELD - 1:], errors[-HELD - 1:],
+                                        "v(xpll.xfilter.zero)"))
     figures["run_us"] = stop * 1e6
     figures["main_cpu_min"] = run.cpu_seconds / 60
     figures["main_time_steps"] = run.timepoints
@@ -477,6 +479,19 @@ def ripple_figures(p, band, vctrl, ripple):
         "vctrl_ripple_mv": ripple * 1e3,
         "ripple_spur_dbc": 20 * math.log10(beta / 2) if beta > 0 else -math.inf,
     }
+
+
+def model_ripple_figures(p, n, band, vlock, data, edges, errors, plate_name):
+    """ripple_figures of the model's vctrl over the same reference edges, driven by the deck's
+    own phase errors from the deck's own filter state half a period before the first edge."""
+    errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        return {}
+    vctrl, plate = (float(sampled_before(data["time"], data[name], edges[:1], REF_PERIOD / 2)[0])
+                    for name in ("v(vctrl)", plate_name))
+    time, wave = model_spur.sequence_vctrl(p, n, vctrl, plate, errors)
+    ripple = ripple_at_reference(time, wave, 0.0, (errors.size - 1) * REF_PERIOD)
+    return {f"model_{name}": value for name, value in ripple_figures(p, band, vlock, ripple).items()}
 
 
 def model_table(p, band, volts, points=61):
@@ -541,6 +556,8 @@ def two_runs(setting, n, band, vlock, nodeset, p_deck, timed, settled):
                    phase_figures(data, setting, ref_edges[0], ref_edges[-1]).items()})
     ripple = ripple_at_reference(time, data["v(vctrl)"], ref_edges[1], ref_edges[-1])
     result.update({f"in_lock_{name}": value for name, value in ripple_figures(p_deck, band, vlock, ripple).items()})
+    result.update({f"in_lock_{name}": value for name, value in model_ripple_figures(
+        p_deck, n, band, vlock, data, ref_edges[1:], errors[1:], "v(xpll.xfilter.zero)").items()})
     result["in_lock_cpu_min"] = run.cpu_seconds / 60
     result["in_lock_time_steps"] = run.timepoints
 
