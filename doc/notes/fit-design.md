@@ -14,12 +14,13 @@ Every deck uses the kit's models at the corner and the project's cells. Clocks c
 | divider | The ring in the rate's band at the vctrl that gives the rate, driving div2, div2 and divn at the rate's ndiv into the detector's fb input. | First fb rising edge, traced back stage by stage to the ring edge that caused it. |
 | filter | Filter cell biased at vmid, AC from 1 kHz to 1 GHz. | R, C1 and C2 fitted to the admittance below 300 MHz. |
 | hold | Pump with hold asserted, filter and V-to-I converter, both filter plates at 0 V at the start, 3 µs. | vctrl and the C1 plate, resampled every 10 ns. |
+| charge | One lane of detector, pump, filter and V-to-I converter for each rate, vctrl preset on both plates at the rate's lock point, three reference periods at a 5 ps step. ref comes through 200 ohm with 50 ps edges and fb replays divn's edge at the pin from that rate's divider run. The pump's output current is read through a 0 V source. | Net charge, pin error of fb against ref and the current's complex amplitude at f_ref over the last whole period, vctrl's amplitude at f_ref, and the change of the net charge from the period before. |
 
 The tuning deck and its settling times are explained in the note on the lean tuning deck. Every point inside the usable vctrl must oscillate and every curve must rise with vctrl, or the fit raises.
 
 The switch inputs of the pump runs sit at the levels where the detector's outputs rest in the pfd run (within 10 µV of the rails at every corner). up_a and dn_a are the whole current with the switch on, so they include the leakage, which is five orders of magnitude smaller.
 
-For the divider, each stage is taken to answer the last crossing of its input before its own edge. The CML stages and the counter's input stage answer crossings in either direction, which holds while each is faster than half of its input period. The counter's flip-flops change state on the rising edge of their clock (`xdivn.clk`), so that stage answers rising edges only and may take up to a whole input period. The fit reads that internal node and presets the counter's input stage and count with `.ic`, as the loop decks do. The first fb edge comes 3.2 to 4.6 ns into the run, while the ring is still settling, and the run stops at 6.5 ns. At tt and N = 24 on the cells of commit 73e86e3, the second edge (10 ns later) was 3.4 ps shorter than the first, which the run accepts for its cost. delay_s is the longest delay over the rates run, and `by_rate` holds each rate's band, vctrl, delay and stage delays.
+For the divider, each stage is taken to answer the last crossing of its input before its own edge. The CML stages and the counter's input stage answer crossings in either direction, which holds while each is faster than half of its input period. The counter's flip-flops change state on the rising edge of their clock (`xdivn.clk`), so that stage answers rising edges only and may take up to a whole input period. The fit reads that internal node and presets the counter's input stage and count with `.ic`, as the loop decks do. The first fb edge comes 3.2 to 4.6 ns into the run, while the ring is still settling, and the run stops at 6.5 ns. At tt and N = 24 on the cells of commit 73e86e3, the second edge (10 ns later) was 3.4 ps shorter than the first, which the run accepts for its cost. delay_s is the longest delay over the rates run, and `by_rate` holds each rate's band, vctrl, delay, stage delays and fb edge (`fb_edge_v`, every 10 ps from 200 ps before its mid-rail crossing to 400 ps after), from which the charge run takes its fb. The charge run therefore follows the divider runs.
 
 CPU seconds are the user and system time of each ngspice process, taken in the worker process that waited for it. The budget is 8 CPU minutes for all eight bands and three rates, and 3 CPU minutes for one band and one rate.
 

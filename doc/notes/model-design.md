@@ -51,7 +51,11 @@ The integration is exact for a power law between table points, and the unit test
 
 ## Reference spur
 
-`model.spur.spur_dbc` finds the static phase error at which the charge of a period balances, builds the up and dn pulses of a locked period from it, and takes their component at f_ref. The ripple is V1 = |Z(j 2π f_ref)| I1, the modulation index is beta = Kvco V1 / f_ref and the spur is 20 log10(beta / 2). A perfectly matched pump without leakage leaves no ripple, and the routine then raises rather than print a level it cannot give.
+The spur and the static phase error come from the charge of a locked period in a transistor run of detector, pump and filter (`wimquad.fit.charge`, the `charge` section of the parameter file, one record for each rate). One transient holds one lane of `pfd`, `pump`, `filter` and `v2i` for each rate, with vctrl preset on both filter plates at that rate's lock point. ref comes through 200 Ω with 50 ps edges, as in the loop bench. fb replays the edge that divn gives at the detector's pin in the divider run of the same corner and rate, because the detector's offset moves with the slew of fb (the note on the model's reference spur). The run lasts three reference periods, and the last whole one (from a quarter period before its ref edge) gives the net charge, the pin error of fb against ref at vcore/2 and the complex amplitude of the pump current at f_ref, read through a 0 V source at the pump's output.
+
+`model.spur.static_error_s` moves fb's edge from the run's pin error until the net charge is cancelled, at the dn current for a surplus and the up current for a shortfall. `locked_harmonic_a` adds to the run's current at f_ref the cancelling charge, carried evenly over that move. The ripple is V1 = |Z(j 2π f_ref)| I1, the modulation index is beta = Kvco V1 / f_ref and the spur is 20 log10(beta / 2). Parameters without a charge section, such as the nominal ones, keep the form from the static currents, in which the up and dn pulses balance the mismatch and leakage. A perfectly matched pump without leakage then leaves no ripple, and the routine raises rather than print a level it cannot give.
+
+`model.spur.sequence_vctrl` drives the model's filter with the pulses of a run of periods at given phase errors, with the transistor run's pulse shapes carried by a sinusoid at f_ref, so that a sequence held at the static error gives the ripple of `spur_dbc`. The loop bench passes it the deck's own phase errors over the cycles in which it reads the deck's ripple, and prints the result beside it (`in_lock_model_ripple_spur_dbc` beside `in_lock_ripple_spur_dbc`).
 
 ## Trim path
 
