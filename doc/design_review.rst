@@ -441,10 +441,20 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        (about -110 dBc), while the held cycles of the transistor loop read
        about -60 dBc from their static phase error of about -11 ps.
      - medium
-     - Open. The model takes the net charge of a locked period from a
-       transistor run of detector, pump and filter.
-     - Open, on the pending list (``model_spur``); reference_spur holds on
-       both figures.
+     - Fixed: the block fit runs detector, pump, filter and V-to-I converter
+       at zero phase error, one lane for each rate's lock point, with fb
+       replaying divn's own edge at the pin, because the detector's offset
+       moves with the slew of fb. The model takes the static error and the
+       spur from that run's net charge and current at f_ref: -11.2 ps and
+       -65.8 to -68.0 dBc at tt, -16.4 to -18.2 ps and -64.8 to -66.6 dBc at
+       slow (the note on the model's reference spur). The loop bench's
+       in-lock cycles are still settling from about 100 ps and read 11 to
+       13 dB more. The model driven by the deck's own phase errors over the
+       same cycles agrees with them within 2 dB.
+     - Unit tests of the charge measurement and the model's spur; the loop
+       bench at every corner prints ``model_spur_dbc``,
+       ``in_lock_ripple_spur_dbc`` and ``in_lock_model_ripple_spur_dbc``;
+       reference_spur in the model bench.
    * - DB13
      - The sampler bench drives the samplers with edges about twice as steep
        as the buffer gives at slow, so it reads an aperture spread of 0.29 to
