@@ -447,10 +447,11 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        moves with the slew of fb. The model takes the static error and the
        spur from that run's net charge and current at f_ref: -11.2 ps and
        -65.8 to -68.0 dBc at tt, -16.4 to -18.2 ps and -64.8 to -66.6 dBc at
-       slow (the note on the model's reference spur). The loop bench's
-       in-lock cycles are still settling from about 100 ps and read 11 to
-       13 dB more. The model driven by the deck's own phase errors over the
-       same cycles agrees with them within 2 dB.
+       slow, -5.6 to -6.3 ps and -67.6 to -70.5 dBc at fast (the note on the
+       model's reference spur). The loop bench's in-lock cycles are still
+       settling from about 100 ps and read 11 to 14 dB more. The model
+       driven by the deck's own phase errors over the same cycles reads 1.2
+       to 2.1 dB above them.
      - Unit tests of the charge measurement and the model's spur; the loop
        bench at every corner prints ``model_spur_dbc``,
        ``in_lock_ripple_spur_dbc`` and ``in_lock_model_ripple_spur_dbc``;

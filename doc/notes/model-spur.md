@@ -2,7 +2,7 @@
 
 The model's reference spur read -110.8 dBc at tt, -103.6 dBc at slow and -115.1 dBc at fast in the sign-off run of cdddaff. It built the up and dn pulses of a locked period from the pump bench's static currents, whose mismatch (0.35% at tt) and leakage balance at a static phase error under 1 ps. The detector and pump deliver more than that. With ref and fb crossing mid-rail together at the detector's pins, a transistor run of detector, pump and filter leaves +0.92 fC in the filter every period at tt. The loop cancels it by holding fb 11.2 ps ahead of ref, and the charge moved by that lead and the shape of the pulses set the ripple at f_ref, about 43 dB above the static-current figure at tt.
 
-The block fit now runs that transient at every corner (`wimquad.fit.charge`), one lane for each rate's lock point, and the model takes the static error and the spur from it (the model design note, Reference spur). The run adds one short transient a corner to the fit. Its one lane in the loop bench took 13.0 CPU seconds at tt and 13.7 s at slow, and three lanes, one for each rate as in the model bench, took 46 to 51 s in runs by hand at the three corners.
+The block fit now runs that transient at every corner (`wimquad.fit.charge`), one lane for each rate's lock point, and the model takes the static error and the spur from it (the model design note, Reference spur). The run adds one short transient a corner to the fit. Its one lane in the loop bench took 13.0 CPU seconds at tt, 13.7 s at slow and 12.2 s at fast, and three lanes, one for each rate as in the model bench, took 46 to 51 s in runs by hand at the three corners.
 
 ## Slew of fb
 
@@ -36,7 +36,8 @@ The loop bench at 2.4 GHz (`signoff sim ... loop`, one run a corner on this code
 |---|---|---|---|---|---|
 | tt | -11.2 | -68.0 | +96.9 to -23.9 | -54.8 | -53.2 |
 | slow | -18.0 | -66.7 | +101.8 to -32.2 | -55.1 | -54.0 |
+| fast | -5.6 | -70.5 | +91.0 to -25.4 | -56.5 | -54.4 |
 
-The deck's ripple lies 11 to 13 dB above the model's spur, and the model driven by the same cycles agrees with it within 2 dB. The tt figures of the model over the deck's errors were computed by hand from that run's own in-lock file with the bench's functions, because the run started before the bench printed them.
+The deck's ripple lies 11 to 14 dB above the model's spur, and the model driven by the same cycles reads 1.2 to 2.1 dB above the deck. Part of that is the capacitance that the pump, the V-to-I converter and the routes add to C2, which the filter fit leaves out: in the charge runs of the loop bench, vctrl's own ripple at f_ref reads 0.7 to 0.9 dB below |Z| I1 with the fitted filter. The tt figures of the model over the deck's errors were computed by hand from that run's own in-lock file with the bench's functions, because the run started before the bench printed them.
 
 The settling run's held cycles do not show the static spur either. At tt their errors still rise from -16.6 to -7.7 ps, by 0.2 to 0.8 ps a period, and the filter gains -1.45 to -0.43 fC a period (C1 and C2 from the fit, read just before each reference edge). Extrapolated, that charge reaches zero near -4 ps, which agrees with the settling run's behavioural fb edge of 56 ps in the table above.
