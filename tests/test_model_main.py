@@ -30,6 +30,19 @@ def test_summary_takes_the_worst_rate():
     assert figures["spur_dbc"] == max(rate["spur_dbc"] for rate in rates)
 
 
+def test_summary_takes_the_spur_from_the_charge_run_of_each_rate():
+    source = mismatched()
+    source["charge"] = {str(n): {"vctrl_v": 0.55, "net_c": charge, "error_s": -2.6e-12,
+                                 "harmonic_a": [1.7e-7, -7.5e-8]}
+                        for n, charge in ((24, 0.9e-15), (28, 0.9e-15), (32, 1.8e-15))}
+    figures = summary(params.from_dict(source))
+    spurs = {rate["n"]: rate["spur_dbc"] for rate in figures["rates"]}
+    assert -80 < spurs[24] < -50
+    assert figures["spur_dbc"] == spurs[32]
+    before = summary(params.from_dict(mismatched()))["spur_dbc"]
+    assert figures["spur_dbc"] > before + 20
+
+
 def test_command_prints_every_figure(tmp_path, capsys):
     path = tmp_path / "params.json"
     path.write_text(json.dumps(mismatched()))

@@ -64,4 +64,6 @@ The table gives the figures of `python3 -m wimquad.fit` run by hand at each corn
 
 CPU seconds vary with the load of the shared machine. Runs of the same decks took 258 to 309 CPU seconds for the tuning runs at tt and 325 to 400 at fast, and the fast corner needs about 40% more Newton iterations than tt at the same time step (24,595 against 17,534 in one tuning run). The whole fit therefore stays within 8 CPU minutes at tt and slow (329 seconds each), but the fast run above took 520 seconds while the machine carried a load of about 12 on 8 cores, and a second fast run took 524 seconds (412 for the tuning runs). The note on the fit's CPU budget at fast gives the cause and what remains open. The fit of band 3 and N = 24 alone at tt took 134 CPU seconds (88 for the tuning runs and 25 for the divider), against the 3 minutes allowed for one band.
 
+The charge run came later than the table above. With one lane it took 13.0, 13.7 and 12.2 CPU seconds at tt, slow and fast in the loop bench at 2.4 GHz, and with the three lanes of the whole fit it took 46 to 51 s in runs by hand, which brings the fast corner further over the 8 minutes. It starts after the divider runs, because it replays their fb edges, so it also adds its own wall time to the fit.
+
 The detector's reset overlap is 300.8 ps at the slow corner, above the 150 to 250 ps that the detector is designed for. The fit passes it to the model as measured.

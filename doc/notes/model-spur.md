@@ -38,6 +38,6 @@ The loop bench at 2.4 GHz (`signoff sim ... loop`, one run a corner on this code
 | slow | -18.0 | -66.7 | +101.8 to -32.2 | -55.1 | -54.0 |
 | fast | -5.6 | -70.5 | +91.0 to -25.4 | -56.5 | -54.4 |
 
-The deck's ripple lies 11 to 14 dB above the model's spur, and the model driven by the same cycles reads 1.2 to 2.1 dB above the deck. Part of that is the capacitance that the pump, the V-to-I converter and the routes add to C2, which the filter fit leaves out: in the charge runs of the loop bench, vctrl's own ripple at f_ref reads 0.7 to 0.9 dB below |Z| I1 with the fitted filter. The tt figures of the model over the deck's errors were computed by hand from that run's own in-lock file with the bench's functions, because the run started before the bench printed them.
+The deck's ripple lies 11 to 14 dB above the model's spur, and the model driven by the same cycles reads 1.2 to 2.1 dB above the deck. Part of that is the capacitance that the pump, the V-to-I converter and the routes add to C2, which the filter fit leaves out. In the charge runs of the loop bench, vctrl's own ripple at f_ref reads 0.7 to 0.9 dB below |Z| I1 with the fitted filter. The tt figures of the model over the deck's errors were computed by hand from that run's own in-lock file with the bench's functions, because the run started before the bench printed them.
 
 The settling run's held cycles do not show the static spur either. At tt their errors still rise from -16.6 to -7.7 ps, by 0.2 to 0.8 ps a period, and the filter gains -1.45 to -0.43 fC a period (C1 and C2 from the fit, read just before each reference edge). Extrapolated, that charge reaches zero near -4 ps, which agrees with the settling run's behavioural fb edge of 56 ps in the table above.
