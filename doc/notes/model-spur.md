@@ -6,7 +6,7 @@ The block fit now runs that transient at every corner (`wimquad.fit.charge`), on
 
 ## Slew of fb
 
-The detector's offset moves with the slew of fb. The first form of the run drove fb like ref, through 200 Ω with 50 ps edges, which gives a 30 ps edge (20 to 80%) at the pin. The feedback divider's own edge at the pin is 70 ps at tt, so the run now replays divn's edge from the divider run of the same corner and rate. Runs by hand at tt on the schematic cells, vctrl preset near 0.62 V, the static error taken with the fitted currents at 0.62 V:
+The detector's offset moves with the slew of fb. The first form of the run drove fb like ref, through 200 Ω with 50 ps edges, which gives a 30 ps edge (20 to 80%) at the pin. The feedback divider's own edge at the pin is 70 ps at tt, so the run now replays divn's edge from the divider run of the same corner and rate. Runs at tt on the schematic cells, with vctrl preset near 0.62 V, gave the figures below. The first two were run by hand, the third is the loop bench's own charge run, and the static error uses the fitted currents at 0.62 V.
 
 | fb edge at the pin (20 to 80%) | Pin error (ps) | Net charge (fC) | Static error (ps) |
 |---|---|---|---|
@@ -14,7 +14,7 @@ The detector's offset moves with the slew of fb. The first form of the run drove
 | 57 ps, 200 Ω and 95 ps | +24.5 | +2.74 | -1.2 |
 | 70 ps, divn's own edge | -2.6 | +0.92 | -11.2 |
 
-The run lasts three reference periods and reads the last whole one. Over 16 periods at slow the net charge moved from 1.537 fC in that period to 1.521 fC, which shifts the static error by 0.2 ps.
+The run lasts three reference periods and reads the last whole one. In a run by hand of 16 periods at slow, the net charge moved from 1.537 fC in that period to 1.521 fC, which shifts the static error by 0.2 ps.
 
 ## Figures
 
@@ -40,4 +40,4 @@ The loop bench at 2.4 GHz (`signoff sim ... loop`, one run a corner on this code
 
 The deck's ripple lies 11 to 14 dB above the model's spur, and the model driven by the same cycles reads 1.2 to 2.1 dB above the deck. Part of that is the capacitance that the pump, the V-to-I converter and the routes add to C2, which the filter fit leaves out. In the charge runs of the loop bench, vctrl's own ripple at f_ref reads 0.7 to 0.9 dB below |Z| I1 with the fitted filter. The tt figures of the model over the deck's errors were computed by hand from that run's own in-lock file with the bench's functions, because the run started before the bench printed them.
 
-The settling run's held cycles do not show the static spur either. At tt their errors still rise from -16.6 to -7.7 ps, by 0.2 to 0.8 ps a period, and the filter gains -1.45 to -0.43 fC a period (C1 and C2 from the fit, read just before each reference edge). Extrapolated, that charge reaches zero near -4 ps, which agrees with the settling run's behavioural fb edge of 56 ps in the table above.
+The settling run's held cycles do not show the static spur either. At tt their errors still rise from -16.6 to -7.7 ps, by 0.2 to 0.8 ps a period, and the net charge into the filter is -1.45 to -0.43 fC a period (C1 and C2 from the fit, read just before each reference edge). Extrapolated, that charge reaches zero near -4 ps, close to the 57 ps row of the table above, because the settling run's behavioural fb rises in 56 ps.
