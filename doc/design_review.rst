@@ -445,7 +445,7 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        at zero phase error, one lane for each rate's lock point, with fb
        replaying divn's own edge at the pin, because the detector's offset
        moves with the slew of fb. The model takes the static error and the
-       spur from that run's net charge and current at f_ref: -11.2 ps and
+       spur from that run's net charge and current at f_ref: -11.1 to -11.9 ps and
        -65.8 to -68.0 dBc at tt, -16.4 to -18.2 ps and -64.8 to -66.6 dBc at
        slow, -5.6 to -6.3 ps and -67.6 to -70.5 dBc at fast (the note on the
        model's reference spur). The loop bench's in-lock cycles are still
