@@ -14,12 +14,13 @@ Every deck uses the kit's models at the corner and the project's cells. Clocks c
 | divider | The ring in the rate's band at the vctrl that gives the rate, driving div2, div2 and divn at the rate's ndiv into the detector's fb input. | First fb rising edge, traced back stage by stage to the ring edge that caused it. |
 | filter | Filter cell biased at vmid, AC from 1 kHz to 1 GHz. | R, C1 and C2 fitted to the admittance below 300 MHz. |
 | hold | Pump with hold asserted, filter and V-to-I converter, both filter plates at 0 V at the start, 3 µs. | vctrl and the C1 plate, resampled every 10 ns. |
+| charge | One lane of detector, pump, filter and V-to-I converter for each rate, vctrl preset on both plates at the rate's lock point, three reference periods at a 5 ps step. ref comes through 200 ohm with 50 ps edges and fb replays divn's edge at the pin from that rate's divider run. The pump's output current is read through a 0 V source. | Net charge, pin error of fb against ref and the current's complex amplitude at f_ref over the last whole period, vctrl's amplitude at f_ref, and the change of the net charge from the period before. |
 
 The tuning deck and its settling times are explained in the note on the lean tuning deck. Every point inside the usable vctrl must oscillate and every curve must rise with vctrl, or the fit raises.
 
 The switch inputs of the pump runs sit at the levels where the detector's outputs rest in the pfd run (within 10 µV of the rails at every corner). up_a and dn_a are the whole current with the switch on, so they include the leakage, which is five orders of magnitude smaller.
 
-For the divider, each stage is taken to answer the last crossing of its input before its own edge. The CML stages and the counter's input stage answer crossings in either direction, which holds while each is faster than half of its input period. The counter's flip-flops change state on the rising edge of their clock (`xdivn.clk`), so that stage answers rising edges only and may take up to a whole input period. The fit reads that internal node and presets the counter's input stage and count with `.ic`, as the loop decks do. The first fb edge comes 3.2 to 4.6 ns into the run, while the ring is still settling, and the run stops at 6.5 ns. At tt and N = 24 on the cells of commit 73e86e3, the second edge (10 ns later) was 3.4 ps shorter than the first, which the run accepts for its cost. delay_s is the longest delay over the rates run, and `by_rate` holds each rate's band, vctrl, delay and stage delays.
+For the divider, each stage is taken to answer the last crossing of its input before its own edge. The CML stages and the counter's input stage answer crossings in either direction, which holds while each is faster than half of its input period. The counter's flip-flops change state on the rising edge of their clock (`xdivn.clk`), so that stage answers rising edges only and may take up to a whole input period. The fit reads that internal node and presets the counter's input stage and count with `.ic`, as the loop decks do. The first fb edge comes 3.2 to 4.6 ns into the run, while the ring is still settling, and the run stops at 6.5 ns. At tt and N = 24 on the cells of commit 73e86e3, the second edge (10 ns later) was 3.4 ps shorter than the first, which the run accepts for its cost. delay_s is the longest delay over the rates run, and `by_rate` holds each rate's band, vctrl, delay, stage delays and fb edge (`fb_edge_v`, every 10 ps from 200 ps before its mid-rail crossing to 400 ps after), from which the charge run takes its fb. The charge run therefore follows the divider runs.
 
 CPU seconds are the user and system time of each ngspice process, taken in the worker process that waited for it. The budget is 8 CPU minutes for all eight bands and three rates, and 3 CPU minutes for one band and one rate.
 
@@ -62,5 +63,7 @@ The table gives the figures of `python3 -m wimquad.fit` run by hand at each corn
 | Wall time (s) | 206 | 181 | 417 |
 
 CPU seconds vary with the load of the shared machine. Runs of the same decks took 258 to 309 CPU seconds for the tuning runs at tt and 325 to 400 at fast, and the fast corner needs about 40% more Newton iterations than tt at the same time step (24,595 against 17,534 in one tuning run). The whole fit therefore stays within 8 CPU minutes at tt and slow (329 seconds each), but the fast run above took 520 seconds while the machine carried a load of about 12 on 8 cores, and a second fast run took 524 seconds (412 for the tuning runs). The note on the fit's CPU budget at fast gives the cause and what remains open. The fit of band 3 and N = 24 alone at tt took 134 CPU seconds (88 for the tuning runs and 25 for the divider), against the 3 minutes allowed for one band.
+
+The charge run came later than the table above. With one lane it took 13.0, 13.7 and 12.2 CPU seconds at tt, slow and fast in the loop bench at 2.4 GHz, and with the three lanes of the whole fit it took 46 to 51 s in runs by hand, which brings the fast corner further over the 8 minutes. It starts after the divider runs, because it replays their fb edges, so it also adds its own wall time to the fit.
 
 The detector's reset overlap is 300.8 ps at the slow corner, above the 150 to 250 ps that the detector is designed for. The fit passes it to the model as measured.
