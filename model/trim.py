@@ -8,6 +8,10 @@ END = 31
 STEP_MOVE = 16
 DECISION_LIMIT = 128
 
+# words that count in pair i: phase i high, phase i+1 low
+PAIR_WORDS = [[word for word in range(16) if (word >> i) & 1 and not (word >> ((i + 1) % 4)) & 1]
+              for i in range(4)]
+
 # least and largest step in counts of one decision: 15 ps over 31 codes, and 2 ps
 STEP_BOUNDS = {24: (76, 315), 28: (89, 367), 32: (102, 419)}
 
@@ -19,28 +23,109 @@ def _codes(codes):
     return codes
 
 
+def _triangle(x):
+    """Unit triangle of period 1: 0 at 0, +1 at 1/4, -1 at 3/4."""
+    x = x % 1.0
+    if x < 0.25:
+        return 4 * x
+    if x < 0.75:
+        return 2 - 4 * x
+    return 4 * x - 4
+
+
+def _triangle_integral(x):
+    """Integral from 0 to x of the unit triangle (period 1, 0 at 0, +1 at 1/4, -1 at 3/4)."""
+    x = x % 1.0
+    if x < 0.25:
+        return 2 * x * x
+    if x < 0.75:
+        return 0.125 + 2 * (x - 0.25) - 2 * (x * x - 0.0625)
+    return 0.125 + 2 * (x * x - 0.5625) - 4 * (x - 0.75)
+
+
 class PhaseSampler:
     """Four samplers on c0, c90, c180 and c270, clocked together by sclk.
 
     Sample k is taken at k / sclk_hz plus the sclk jitter (rms, Gaussian, one
     draw a sample shared by all four), and sampler i adds its own aperture
     offset. Phase i rises at i T/4 plus its untrimmed offset plus the delay
-    of its code, and stays high for its duty share of T."""
+    of its code, and stays high for its duty share of T.
 
-    def __init__(self, p, rate_hz, sclk_hz, seed=1):
+    spread_ppm spreads the sclk frequency by a triangle of that peak deviation
+    about sclk_hz at modulation_hz, starting at a modulation phase drawn from
+    the seed. With independent set, every sample takes its ring phase at
+    random, as from an sclk with no relation to the ring."""
+
+    def __init__(self, p, rate_hz, sclk_hz, seed=1, independent=False, spread_ppm=0.0,
+                 modulation_hz=31.5e3):
         if not rate_hz > 0 or not sclk_hz > 0:
             raise ValueError("rate and sclk must be positive")
+        if not 0.0 <= spread_ppm < 1e5:
+            raise ValueError("spread must be from 0 to 100,000 ppm")
+        if not 0.0 < modulation_hz <= sclk_hz / 64:
+            raise ValueError("modulation must be positive and far below sclk")
+        if independent and spread_ppm > 0:
+            raise ValueError("independent samples take no spread")
         self.p = p
         self.period = 1.0 / rate_hz
         self.ratio = rate_hz / sclk_hz
+        self.independent = bool(independent)
+        self.deviation = spread_ppm * 1e-6
+        self.modulation_samples = sclk_hz / modulation_hz
         self.random = np.random.default_rng(seed)
         self._phase = self.random.uniform()
+        self._modulation = self.random.uniform() if self.deviation > 0 else 0.0
         self._last = None
 
     def edges_s(self, codes):
         codes = _codes(codes)
         return np.array([k * self.period / 4 + self.p.phase_offset_s[k] + self.p.code_delay(k, codes[k])
                          for k in range(4)])
+
+    def _spread_samples(self, count):
+        """Instants of the next count + 1 samples in nominal sclk cycles from the
+        first. The triangle is linear over each quarter of its period, so the
+        sclk phase is quadratic there and each edge is solved for exactly."""
+        length = self.modulation_samples
+        scale = self.deviation * length
+        start = self._modulation
+        base = _triangle_integral(start)
+
+        # sclk phase at each quarter of the modulation from the first sample on
+        first = int(np.floor(4 * start))
+        quarter = np.arange(first, first + int(4 * (count + 1) / (length * (1 - self.deviation))) + 3)
+        boundary = np.maximum((quarter / 4 - start) * length, 0.0)
+        level = np.array([0.0, 0.125, 0.25, 0.125])[quarter % 4]
+        level[0] = base
+        phase = boundary + scale * (level - base)
+
+        # triangle at and slope over each quarter
+        offset = np.array([0.0, 1.0, 0.0, -1.0])[quarter % 4]
+        slope = np.array([4.0, -4.0, -4.0, 4.0])[quarter % 4]
+        offset[0] = _triangle(start)
+
+        index = np.arange(count + 1, dtype=float)
+        segment = np.searchsorted(phase, index, side="right") - 1
+        linear = 1 + self.deviation * offset[segment]
+        square = self.deviation * slope[segment] / (2 * length)
+        rest = index - phase[segment]
+        return boundary[segment] + 2 * rest / (linear + np.sqrt(linear * linear + 4 * square * rest))
+
+    def instants(self, count):
+        """Ring phase in cycles at the next count samples, before the jitter.
+        Kept in cycles from the first of them, so long runs keep their resolution."""
+        count = int(count)
+        if count < 1:
+            raise ValueError("count must be positive")
+        if self.deviation > 0:
+            instant = self._spread_samples(count)
+            cycles = self._phase + instant[:count] * self.ratio
+            self._phase = float(np.mod(self._phase + instant[count] * self.ratio, 1.0))
+            self._modulation = float(np.mod(self._modulation + instant[count] / self.modulation_samples, 1.0))
+            return cycles
+        cycles = self._phase + np.arange(count) * self.ratio
+        self._phase = float(np.mod(self._phase + count * self.ratio, 1.0))
+        return cycles
 
     def words(self, codes, count, mixed=0.0):
         """count 4-bit words, bit i being phase i high at its sampler's instant.
@@ -53,10 +138,12 @@ class PhaseSampler:
             raise ValueError("mixed must be a share from 0 to 1")
         edges = self.edges_s(codes)
 
-        # the ring phase of each instant kept in cycles, so long runs keep their resolution
-        cycles = self._phase + np.arange(count) * self.ratio
-        self._phase = float(np.mod(self._phase + count * self.ratio, 1.0))
-        cycles += self.random.normal(0.0, self.p.sclk_jitter_s / self.period, count)
+        # jitter on a uniform phase changes nothing, so independent samples skip it
+        if self.independent:
+            cycles = self.random.uniform(size=count)
+        else:
+            cycles = self.instants(count)
+            cycles += self.random.normal(0.0, self.p.sclk_jitter_s / self.period, count)
 
         word = np.zeros(count, dtype=np.uint8)
         for k in range(4):
@@ -76,10 +163,10 @@ class PhaseSampler:
 def pair_counts(words):
     """Words with phase i high and phase i+1 low, for i = 0..3 around the ring."""
     words = np.asarray(words)
-    if words.ndim != 1 or words.size == 0:
+    if words.ndim != 1 or words.size == 0 or not np.issubdtype(words.dtype, np.integer):
         raise ValueError("no words to count")
-    high = [(words >> k) & 1 for k in range(4)]
-    return np.array([int(np.count_nonzero(high[k] & (1 - high[(k + 1) % 4]))) for k in range(4)])
+    tally = np.bincount(words.astype(np.intp) & 15, minlength=16)
+    return np.array([int(tally[pair].sum()) for pair in PAIR_WORDS])
 
 
 def spacings_from_counts(counts, total, period_s):

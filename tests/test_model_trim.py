@@ -46,6 +46,8 @@ def test_pair_counts_read_each_pair_in_order():
     assert list(trim.pair_counts(np.array([0b0011] * 3, dtype=np.uint8))) == [0, 3, 0, 0]
     with pytest.raises(ValueError):
         trim.pair_counts(np.array([], dtype=np.uint8))
+    with pytest.raises(ValueError):
+        trim.pair_counts(np.array([0.5, 3.0]))
 
 
 # sampling
@@ -98,6 +100,61 @@ def test_sampler_rejects_bad_codes_and_counts():
         sampler.words((0, 0, 0, 0), 0)
     with pytest.raises(ValueError):
         sampler.words((0, 0, 0, 0), 10, mixed=1.5)
+
+
+def test_spread_keeps_the_mean_rate_over_whole_modulation_periods():
+    # 3,000 samples a modulation period, so every 3,000th instant lies on the plain grid
+    p = params.nominal()
+    sclk = 97e6
+    plain = PhaseSampler(p, RATE, sclk, seed=2).instants(9001)
+    spread = PhaseSampler(p, RATE, sclk, seed=2, spread_ppm=1000, modulation_hz=sclk / 3000).instants(9001)
+    assert spread[[0, 3000, 6000, 9000]] - plain[[0, 3000, 6000, 9000]] == pytest.approx([0] * 4, abs=1e-6)
+    assert np.max(np.abs(spread - plain)) > 1
+
+
+def test_spread_instant_error_spans_deviation_times_period_over_four():
+    # 1,000 ppm at 32 kHz: 1e-3 x 31.25 us / 4 = 7.81 ns peak to peak
+    p = params.nominal()
+    plain = PhaseSampler(p, RATE, SCLK, seed=3).instants(20000)
+    sampler = PhaseSampler(p, RATE, SCLK, seed=3, spread_ppm=1000, modulation_hz=32e3)
+    error_s = (sampler.instants(20000) - plain) * PERIOD
+    assert np.ptp(error_s) == pytest.approx(7.81e-9, rel=0.03)
+    half = PhaseSampler(p, RATE, SCLK, seed=3, spread_ppm=500, modulation_hz=32e3)
+    assert np.ptp((half.instants(20000) - plain) * PERIOD) == pytest.approx(3.91e-9, rel=0.03)
+
+
+def test_spread_runs_on_across_calls():
+    p = params.nominal()
+    whole = PhaseSampler(p, RATE, SCLK, seed=4, spread_ppm=2000).instants(30000)
+    sampler = PhaseSampler(p, RATE, SCLK, seed=4, spread_ppm=2000)
+    parts = np.concatenate([np.mod(sampler.instants(10000), 1.0) for _ in range(3)])
+    assert np.max(np.abs(np.mod(whole - parts + 0.5, 1.0) - 0.5)) < 1e-6
+
+
+def test_independent_counts_are_binomial():
+    # 4,096 samples, share 1/4: sqrt(4096 x 0.25 x 0.75) = 27.7 counts rms
+    p = with_offsets([0, 0, 0, 0])
+    counts = np.array([trim.pair_counts(PhaseSampler(p, 3.2e9, 1e8 * 32 / 33, seed=seed, independent=True)
+                                        .words((0, 0, 0, 0), 4096)) for seed in range(200)])
+    assert np.all(np.abs(counts - 1024) < 5 * 27.7)
+    assert np.std(counts[:, 1]) == pytest.approx(27.7, rel=0.15)
+    assert np.mean(counts) == pytest.approx(1024, abs=5)
+
+
+def test_independent_samples_see_a_late_c90_at_a_commensurate_sclk():
+    p = with_offsets([0, 5, 0, 0])
+    words = PhaseSampler(p, 3.2e9, 1e8 * 32 / 33, seed=4, independent=True).words((0, 0, 0, 0), 1 << 20)
+    spacing = trim.spacings_from_counts(trim.pair_counts(words), 1 << 20, 1 / 3.2e9) * 1e12
+    assert spacing[0] == pytest.approx(83.13, abs=0.5)
+    assert spacing[1] == pytest.approx(73.13, abs=0.5)
+
+
+def test_sampler_rejects_bad_spread_and_modes():
+    p = params.nominal()
+    for arguments in ({"spread_ppm": -1}, {"spread_ppm": 1e5}, {"modulation_hz": 0}, {"modulation_hz": 2e6},
+                      {"spread_ppm": 1000, "independent": True}, {"spread_ppm": float("nan")}):
+        with pytest.raises(ValueError):
+            PhaseSampler(p, RATE, SCLK, **arguments)
 
 
 # decisions
