@@ -42,6 +42,8 @@ class Parameters:
     code_delay_s: np.ndarray     # 4 x 63, codes -31..+31
     sclk_jitter_s: float
     trim_source: str = "measured"
+    sclk_spread_ppm: float = 0.0
+    sclk_modulation_hz: float = 31.5e3
 
     @property
     def has_noise(self):

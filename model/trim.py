@@ -52,11 +52,14 @@ class PhaseSampler:
 
     spread_ppm spreads the sclk frequency by a triangle of that peak deviation
     about sclk_hz at modulation_hz, starting at a modulation phase drawn from
-    the seed. With independent set, every sample takes its ring phase at
-    random, as from an sclk with no relation to the ring."""
+    the seed. Both default to p's sclk_spread_ppm and sclk_modulation_hz.
+    With independent set, every sample takes its ring phase at random, as
+    from an sclk with no relation to the ring."""
 
-    def __init__(self, p, rate_hz, sclk_hz, seed=1, independent=False, spread_ppm=0.0,
-                 modulation_hz=31.5e3):
+    def __init__(self, p, rate_hz, sclk_hz, seed=1, independent=False, spread_ppm=None,
+                 modulation_hz=None):
+        spread_ppm = getattr(p, "sclk_spread_ppm", 0.0) if spread_ppm is None else spread_ppm
+        modulation_hz = getattr(p, "sclk_modulation_hz", 31.5e3) if modulation_hz is None else modulation_hz
         if not rate_hz > 0 or not sclk_hz > 0:
             raise ValueError("rate and sclk must be positive")
         if not 0.0 <= spread_ppm < 1e5:

@@ -123,6 +123,14 @@ def test_spread_instant_error_spans_deviation_times_period_over_four():
     assert np.ptp((half.instants(20000) - plain) * PERIOD) == pytest.approx(3.91e-9, rel=0.03)
 
 
+def test_spread_defaults_to_the_parameters():
+    p = params.nominal()
+    p.sclk_spread_ppm = 1500
+    p.sclk_modulation_hz = 30e3
+    given = PhaseSampler(params.nominal(), RATE, SCLK, seed=5, spread_ppm=1500, modulation_hz=30e3).instants(5000)
+    assert np.array_equal(PhaseSampler(p, RATE, SCLK, seed=5).instants(5000), given)
+
+
 def test_spread_runs_on_across_calls():
     p = params.nominal()
     whole = PhaseSampler(p, RATE, SCLK, seed=4, spread_ppm=2000).instants(30000)
