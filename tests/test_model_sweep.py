@@ -1,15 +1,12 @@
+import os
+from fractions import Fraction
+
 import numpy as np
 import pytest
 
 from model import params, sweep
 
-
-def test_sclk_points_hold_the_commensurate_centres():
-    points = sweep.sclk_points()
-    for centre in (96e6, 1e8 * 28 / 29, 1e8 * 32 / 33):
-        assert np.min(np.abs(points / centre - 1)) < 1e-12
-    assert points.min() == pytest.approx(97e6 * 0.985)
-    assert points.max() == pytest.approx(97e6 * 1.015)
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def test_mismatch_is_drawn_from_the_seed_and_added():
@@ -22,16 +19,78 @@ def test_mismatch_is_drawn_from_the_seed_and_added():
     assert np.all(p.phase_offset_s == 0)
 
 
-def test_sclk_outcomes_free_running_and_commensurate():
-    rows = sweep.sclk(params.nominal(), points=np.array([97.3e6, 1e8 * 32 / 33]))
-    outcome = {(round(row[0]), row[1]): row[2] for row in rows}
-    assert outcome[(97300000, 24)] == "pass"
-    assert outcome[(97300000, 32)] == "pass"
-    assert outcome[(round(1e8 * 32 / 33), 32)] != "pass"
-
-
 def test_seed_sweep_counts_each_seed():
     worst, failed = sweep.seeds(params.nominal(), count=2)
     assert worst.size <= 2 and worst.size + sum(failed.values()) >= 2
     assert set(failed) <= {"timeout", "range", "step"}
     assert np.all(worst < 2e-12)
+
+
+def test_ratios_of_small_denominators_at_2g4():
+    # ring over sclk lies from 24.37 to 25.13 at 2.4 GHz
+    assert sweep.ratios(24, 3) == [Fraction(49, 2), Fraction(74, 3), Fraction(25)]
+    assert len(sweep.ratios(24)) == 962
+    assert all(sweep.SCLK_LOW_HZ <= 2.4e9 / ratio <= sweep.SCLK_HIGH_HZ for ratio in sweep.ratios(24))
+    with pytest.raises(ValueError):
+        sweep.ratios(24, 0)
+
+
+def test_sampled_spacing_takes_the_aperture_off_each_edge():
+    p = sweep.with_offsets(params.nominal(), (0, 3, 0, 0))
+    p.aperture_s = np.array([0.0, 0.0, 1e-12, 0.0])
+    sampler = sweep.trim.PhaseSampler(p, 2.4e9, 97.3e6)
+    assert sweep.sampled_spacing_s(p, sampler) * 1e12 == pytest.approx([107.167, 100.167, 105.167, 104.167], abs=1e-3)
+
+
+def test_reading_bias_at_a_free_sclk_and_on_a_single_point():
+    p = sweep.with_offsets(params.nominal(), (0, 3, 0, 0))
+    assert max(sweep.reading_bias_s(p, 24, 97.3e6, readings=(4, 16))) < 0.3e-12
+    # 96 MHz at 2.4 GHz puts every word on one point, so one pair reads the whole period
+    p.sclk_jitter_s = 0.0
+    bias = sweep.reading_bias_s(p, 24, 96e6, readings=(1, 4))
+    assert 309e-12 < bias[0] < 316e-12 and bias[1] == pytest.approx(bias[0])
+    with pytest.raises(ValueError):
+        sweep.reading_bias_s(p, 24, 96e6, readings=(16, 4))
+
+
+def test_spread_clears_a_large_denominator():
+    # 100 MHz x 34/35 at 2.8 GHz reads several ps without spread
+    p = sweep.with_offsets(params.nominal(), (0, 3, 0, 0))
+    sclk = 2.8e9 * 17 / 490
+    assert sweep.reading_bias_s(p, 28, sclk, readings=(4,))[0] > 3e-12
+    assert sweep.reading_bias_s(sweep.spread(p, 1000), 28, sclk, readings=(4,))[0] < 1e-12
+
+
+def test_zone_counts_read_the_include_file():
+    zones = sweep.zone_counts(os.path.join(CASES, "zones_good.svh"))
+    assert zones == {24: [(125818, 125841), (126551, 126554)], 28: [], 32: [(127100, 127110)]}
+    for name in ("zones_garbled.svh", "zones_missing_rate.svh", "zones_reversed.svh"):
+        with pytest.raises(ValueError):
+            sweep.zone_counts(os.path.join(CASES, name))
+    with pytest.raises(OSError):
+        sweep.zone_counts(os.path.join(CASES, "no_such_file.svh"))
+
+
+def test_sclk_count_and_refusal():
+    # 97 MHz over 2^17 cycles of 100 MHz: 0.97 x 131072 = 127139.84
+    assert sweep.sclk_count(97e6) == 127139
+    zones = {24: [(125818, 125841)], 28: [], 32: []}
+    assert sweep.refused(zones, 24, 96e6)
+    assert not sweep.refused(zones, 28, 96e6)
+    assert not sweep.refused(zones, 24, 96e6 * 1.0005)
+
+
+def test_summary_counts_silent_wrong_trims_and_the_worst():
+    results = [{"ending": "quiet", "cause": "", "worst_s": 1.2e-12},
+               {"ending": "pair", "cause": "", "worst_s": 2.5e-12},
+               {"ending": "budget", "cause": "", "worst_s": 0.4e-12},
+               {"ending": "fail", "cause": "range", "worst_s": 9e-12},
+               {"ending": "refused", "cause": "sclk_ratio", "worst_s": None}]
+    for order in (results, results[::-1]):
+        figures = sweep.summary(order)
+        assert figures["silent_wrong"] == 1 and figures["fail_beyond"] == 1
+        assert figures["worst_s"] == 2.5e-12
+        assert figures["endings"] == {"quiet": 1, "pair": 1, "budget": 1, "fail": 1, "refused": 1}
+        assert figures["causes"] == {"range": 1, "sclk_ratio": 1}
+    with pytest.raises(ValueError):
+        sweep.summary([])
