@@ -36,7 +36,8 @@ model: setup netlists annotated
 	python3 -m wimquad.plots --corner $(CORNER) --only tuning
 	python3 -m wimquad.plots --corner $(CORNER) --only noise
 
-# trim sweeps of the model over mismatch seeds (1 ps and the slow corner's 1.44 ps step) and sclk
+# trim sweeps of the model over mismatch seeds (1 ps and the slow corner's 1.44 ps step), and over every
+# sclk ratio up to q = 64 with the datasheet's spread
 model-sweeps: setup
 	python3 -m model.sweep seeds
 	python3 -m model.sweep seeds --step-ps 1.44

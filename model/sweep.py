@@ -18,6 +18,9 @@ RATES = (24, 28, 32)
 LIMIT_S = 2e-12
 BIAS_LIMIT_S = 0.5e-12
 
+# residuals are judged at 1 fs, so a trim left exactly two 1 ps codes off is not counted over
+RESOLUTION_S = 1e-15
+
 SCLK_LOW_HZ = 95.5e6
 SCLK_HIGH_HZ = 98.5e6
 LARGEST_DENOMINATOR = 64
@@ -212,8 +215,8 @@ def summary(results):
     if not results:
         raise ValueError("no results")
     done = [r for r in results if r["ending"] not in ("fail", "refused")]
-    wrong = sum(r["worst_s"] > LIMIT_S for r in done)
-    beyond = sum(r["ending"] == "fail" and r["worst_s"] > LIMIT_S for r in results)
+    wrong = sum(r["worst_s"] > LIMIT_S + RESOLUTION_S for r in done)
+    beyond = sum(r["ending"] == "fail" and r["worst_s"] > LIMIT_S + RESOLUTION_S for r in results)
     endings = Counter(r["ending"] for r in results)
     causes = Counter(r["cause"] for r in results if r["cause"])
     worst = max((r["worst_s"] for r in done), default=None)

@@ -84,13 +84,14 @@ def test_summary_counts_silent_wrong_trims_and_the_worst():
     results = [{"ending": "quiet", "cause": "", "worst_s": 1.2e-12},
                {"ending": "pair", "cause": "", "worst_s": 2.5e-12},
                {"ending": "budget", "cause": "", "worst_s": 0.4e-12},
+               {"ending": "quiet", "cause": "", "worst_s": 2.000000000000006e-12},
                {"ending": "fail", "cause": "range", "worst_s": 9e-12},
                {"ending": "refused", "cause": "sclk_ratio", "worst_s": None}]
     for order in (results, results[::-1]):
         figures = sweep.summary(order)
         assert figures["silent_wrong"] == 1 and figures["fail_beyond"] == 1
         assert figures["worst_s"] == 2.5e-12
-        assert figures["endings"] == {"quiet": 1, "pair": 1, "budget": 1, "fail": 1, "refused": 1}
+        assert figures["endings"] == {"quiet": 2, "pair": 1, "budget": 1, "fail": 1, "refused": 1}
         assert figures["causes"] == {"range": 1, "sclk_ratio": 1}
     with pytest.raises(ValueError):
         sweep.summary([])
