@@ -31,7 +31,7 @@ SCLK_WINDOW = 2 ** 17
 ZONES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "ctrl_zones.svh")
 
 # the datasheet's sclk spread, and the unequal spacings the sclk runs trim
-SPREAD_PPM = 1000.0
+SPREAD_PPM = 300.0
 MODULATION_HZ = 31.5e3
 OFFSETS_PS = ((0.0, 3.0, 0.0, 0.0), (0.0, 2.0, -3.0, 1.0), (0.0, -3.0, 1.0, 4.0))
 ENDINGS = ("quiet", "pair", "budget")

@@ -67,7 +67,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `make logic` | Runs the logic bench: ctrl in Icarus around the model, with its reset test. |
 | `make model CORNER=tt` | Runs every block fit and the noise runs at a corner, then the model, and plots the tuning curves and the phase noise by source. |
 | `make loop CORNER=tt RATE=2.4` | Runs the oscillator bench and the transistor loop at a corner and rate, and plots the lock transient. |
-| `make model-sweeps` | Sweeps the model's trim over 300 mismatch seeds at every rate and four trim step tables, and over sclk near the commensurate points. |
+| `make model-sweeps` | Sweeps the model's trim over 300 mismatch seeds at every rate and four trim step tables, and over every sclk ratio up to q = 64 in the sclk range under the datasheet's spread. |
 | `make bench-NAME CORNER=slow` | Runs the block bench `benches/NAME_tb.sp` at a corner, or at a crossing (`slow_cold`, `fast_hot`, `ss_bcs`, `ff_wcs`). |
 | `make layouts` | Runs the Magic script of each drawn block (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`), which writes `build/layout/BLOCK.gds` from kit devices. |
 | `make annotated` | Extracts the drawn blocks with `signoff extract` and adds the wiring capacitance of the extraction to their schematic devices (`scripts/annotate.py`), the netlists that the loop's benches simulate. `make loop`, `make osc` and `make model` build them first, and a bench run by hand without them stops with an error that names this target. |
