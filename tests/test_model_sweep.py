@@ -132,3 +132,11 @@ def test_summary_counts_silent_wrong_trims_and_the_worst():
         assert figures["causes"] == {"range": 1, "sclk_ratio": 1}
     with pytest.raises(ValueError):
         sweep.summary([])
+
+
+def test_sclk_refuses_in_a_zone_and_trims_elsewhere():
+    zones = {24: [(sweep.sclk_count(96e6) - 1, sweep.sclk_count(96e6) + 1)], 28: [], 32: []}
+    cases = [(24, Fraction(25), 0.0, 0), (24, Fraction(2400, 973), 0.0, 1)]
+    first, second = sweep.sclk(params.nominal(), cases, zones, processes=1)
+    assert first == {"ending": "refused", "cause": "sclk_ratio", "worst_s": None}
+    assert second["ending"] in ("quiet", "pair") and second["worst_s"] <= 2e-12 + sweep.RESOLUTION_S

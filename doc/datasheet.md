@@ -76,6 +76,26 @@ The tuning curves are drawn from the model bench's fits at tt in the sign-off ru
 - The V-to-I converter presents about 151 fF on vctrl, which adds to C2 of the filter.
 - The sequencer waits HOLDWAIT reference cycles (1 µs at reset) with hold asserted before the first band trial. The pump's hold brings vctrl within 10 mV of vmid in 25 to 48 ns and the C1 plate in 0.73 to 1.1 µs (pump bench, every corner).
 
+## Sampling clock
+
+sclk clocks the four phase samplers, and the spacing of the phases is read from the words it samples. The reading is biased when the sampling instants fall on a fixed set of points of the ring period, as they do when the ring frequency is exactly p/q times the sclk frequency. sclk must therefore meet the conditions below at every rate that is trimmed.
+
+| Item | Value |
+|---|---|
+| Mean frequency | 95.5 to 98.5 MHz, CMOS at vcore |
+| Spread | 300 ppm peak about the mean, triangular, modulated at 31.5 kHz |
+| Source | free-running, not synthesised from the reference |
+
+Before each trim ctrl counts sclk over 2^17 reference cycles (register SCLK). If the count lies in or next to a zone where the model reads a bias above 0.5 ps near a ratio with q up to 7, the trim ends with trim_fail and fail cause sclk_ratio. Every reading of the trim is checked again against the same zones from its own reference-cycle count, and a reading in a zone is discarded and taken again. Three discarded readings in a row also end the trim with sclk_ratio. The zones are judged on a reading of 4 updates at equal spacings, because that reading is the shortest and the most biased. The zones lie around 96.00 MHz at 2.4 GHz, 96.55 MHz at 2.8 GHz and 96.97 MHz at 3.2 GHz among others, and the ctrl reference lists them with their widths.
+
+The count sees only the mean frequency, so ctrl cannot detect the following cases, and each can end the trim with trim_done and a spacing error above 2 ps:
+
+- an sclk without the spread on, or within a fraction of a ppm of, a ratio p/q with q above 7 (for example 100 MHz × 34/35 at 2.8 GHz, which reads 9.3 ps with equal spacings),
+- an sclk synthesised from the reference, whose ratio to the ring is then exact for good,
+- a spread other than the one above. A narrower spread leaves the samples dwelling on the grid of an exact ratio, and a wider one sweeps sclk across more ratios of small q, which the readings of 64 updates do not always average out.
+
+SWEEP_DATASHEET
+
 ## Conditions and limits of use
 
 The sampling clock must be free-running and never derived from the reference. ctrl counts sclk against ref over 2^17 reference cycles before trimming and refuses to trim (trim_fail with cause sclk_ratio) when the ratio lies in or next to a zone where the sampling instants fall on a few points of the ring period. The widest zones lie around 96.00 MHz at 2.4 GHz, 96.55 MHz at 2.8 GHz and 96.97 MHz at 3.2 GHz, and the ctrl reference lists every zone with its width. The jitter figures assume a reference at -150 dBc/Hz flat.

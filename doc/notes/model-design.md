@@ -55,7 +55,7 @@ The integration is exact for a power law between table points, and the unit test
 
 ## Trim path
 
-`model.trim.PhaseSampler` gives 4-bit words. Sample k is taken at k / sclk_hz plus the sclk jitter, which is Gaussian and common to the four samplers, and sampler i adds its own aperture offset. Phase i rises at i T/4 plus its untrimmed offset plus the delay of its code, and is high for its duty share of T. A share of the words can take part of their bits from the sample before, to represent synchronisers that capture a bit late. The instants are never randomised beyond the jitter, so a commensurate sclk gives the biased histogram of finding DR3.
+`model.trim.PhaseSampler` gives 4-bit words. Sample k is taken at k / sclk_hz plus the sclk jitter, which is Gaussian and common to the four samplers, and sampler i adds its own aperture offset. Phase i rises at i T/4 plus its untrimmed offset plus the delay of its code, and is high for its duty share of T. A share of the words can take part of their bits from the sample before, to represent synchronisers that capture a bit late. The sclk frequency can carry a triangular spread (`spread_ppm`, `modulation_hz`, or the parameters' `sclk_spread_ppm` and `sclk_modulation_hz`), whose instants are solved exactly. Without it the instants are never randomised beyond the jitter, so a commensurate sclk gives the biased histogram of finding DR3. With `independent=True` every sample takes its ring phase at random instead, as from an sclk with no relation to the ring.
 
 A spacing is the share of words with phase i high and phase i+1 low, times the period. Both ends of that window are rising edges, so only the rising aperture of each sampler enters. The sampler bench shows rising and falling apertures about 25 ps apart, which this measurement does not see.
 
@@ -113,13 +113,4 @@ The trim sweep over 200 seeds (`python3 -m model.sweep seeds`) draws untrimmed p
 
 No trim that ended done was over 2 ps. The 1.44 ps step stands for the slow corner's step, and a linear table is assumed because the phases bench has not given its measured code table yet. The sweeps took 56 s and 84 s of process time. The timeouts are described in the note on trim timeouts.
 
-The sclk sweep (`python3 -m model.sweep sclk`) trims a +5 ps error on c90 at every rate. It covers 97 MHz ±1.5% in 0.1% steps and 50 ppm steps within ±1000 ppm of the three commensurate points 100 MHz × 24/25, × 28/29 and × 32/33, which makes 154 frequencies and 462 trims, on the nominal parameters with 2 ps of sclk jitter. It took 127 s of process time.
-
-| Outcome | Trims |
-|---|---|
-| Done within 2 ps | 444 |
-| trim_fail (step) | 6 |
-| trim_fail (timeout) | 12 |
-| Done with a wrong trim | 0 |
-
-Every step failure lies exactly on a commensurate point, where the samples fall on one or a few points of the period and the 16-code move of c0 reads no change. The timeouts lie both on such points and away from them, like the timeouts of the seed sweep. One point needs care: 97.0667 MHz is both 1.001 × 100 MHz × 32/33 and 100 MHz × 364/375, which gives 13 sampling points at 2.8 GHz. There the trim times out with a 15 ps error still in place, with or without the counting draw, while ±1 ppm away it passes. The zone is far narrower than the sclk count of the logic can resolve (about 8 ppm over 2^17 reference cycles), so only a free-running sclk, never one derived from ref, keeps the trim away from it. The model does not apply the sclk ratio gate of the logic.
+The sclk sweep (`python3 -m model.sweep sclk`) trims at every exact ratio of ring to sclk with q up to 64 in the sclk range and beside each, under the spread that the datasheet requires. It and the spread are described in the note on commensurate sclk.

@@ -1,0 +1,49 @@
+# Commensurate sclk and the spread condition
+
+When the ring frequency is exactly p/q times the sclk frequency, the samples fall on a static grid of q points of the ring period. A pair count then reads how many grid points lie between two edges, not the time between them, so the reading is biased. The sclk jitter (2 ps rms in the model) smooths the grid only where its points are a few picoseconds apart. Without spread, 2,358 of the 3,312 exact ratios with q from 8 to 64 in the sclk range read a bias above 0.5 ps with unequal spacings, up to 33 ps (table below). Each of these zones is 0.1 to 1 ppm wide (review of the drawn blocks, DB7), below the 8 ppm resolution of the SCLK count, so ctrl cannot refuse them by count.
+
+## Choice
+
+The plan gives three ways out. A detector of repeating words in ctrl was ruled out, because a static grid cannot be told from a good sclk by the words of one reading and the detector would cost about 1,350 flip-flops (review of the revised plan, RP3). A dither of the sampling instant would need a new delay line in sclkdrv that spans a whole ring period at every rate in steps of at most 5 ps, because a coarser dither is itself a grid (RP4). This release takes the third way. The datasheet requires a triangular spread of the sclk frequency, and ctrl keeps its zones by count for small denominators as its own guard against an sclk without spread.
+
+## Spread in the model
+
+`model.trim.PhaseSampler` takes a peak deviation (`spread_ppm`) and a modulation frequency (`modulation_hz`), or reads them from the parameters as `sclk_spread_ppm` and `sclk_modulation_hz`. The sclk phase is quadratic over each quarter of the triangle, so each sample instant is solved in closed form, and the instants are kept in ring cycles from the first sample of each call. The modulation starts at a phase drawn from the seed. The sclk jitter is added as before. Without spread the sampler gives the same words as before, bit for bit.
+
+## Reading bias under spread
+
+Model, `python3 -m model.sweep bias --spread-ppm 0 100 300 1000` on the code of commit c11973c (its 3,000 ppm run was stopped), and the same `model.sweep.bias_table` at 200 and 600 ppm from a script that is not kept in the project. Each exact ratio p/q with q up to 64 between 95.5 and 98.5 MHz is read at zero codes from the start of one run of words without counting noise, after 4, 16 and 64 updates. The ratios take three sets of untrimmed offsets in turn (c90 3 ps late, and (0, 2, -3, 1) and (0, -3, 1, 4) ps), with 2 ps of sclk jitter and a 31.5 kHz modulation. The bias is the worst of the four spacing errors against the spacings that an unrelated sclk reads. Figures are the worst over the three rates.
+
+| Peak spread | q up to 7 | q 8 to 64, 4 updates | 16 updates | 64 updates | q 8 to 64 over 0.5 ps |
+|---|---|---|---|---|---|
+| none | 316 ps | 33.4 ps | 33.1 ps | 33.1 ps | 2,358 of 3,312 |
+| 100 ppm | 43.8 ps | 3.65 ps | 3.65 ps | 3.69 ps | 268 |
+| 300 ppm | 28.5 ps | 8.15 ps | 3.72 ps | 1.52 ps | 228 |
+| 600 ppm | 26.3 ps | 26.2 ps | 24.7 ps | 10.2 ps | 298 |
+| 1,000 ppm | 26.1 ps | 26.1 ps | 11.7 ps | 10.2 ps | 418 |
+
+No spread meets 0.5 ps at every exact ratio, so the least spread that rule asks for does not exist for a triangular modulation. Two effects remain.
+
+The first is the turning point of the modulation. The instantaneous frequency passes through the mean twice a period with a finite slope, so the ring phase dwells against the grid for a few microseconds. At an exact ratio the dwell lands on the same grid offset in every modulation period, and no averaging removes it. It falls slowly with the spread and with q. At 300 ppm it reaches 28 ps at q = 1 and 6 ps at q = 3, up to 1.5 ps for q of 8 to 12 and about 1.1 ps for q of 13 to 24.
+
+The second is a swing that reaches a ratio of small q. The dwell then moves from one modulation period to the next and a reading averages it over its periods (21 at 4 updates, 340 at 64), which is why the 4-update figures grow with the spread. Where the drift of the dwell over one modulation period is close to a whole number of grid steps, it does not average out at 64 updates either. At 600 ppm the ratio 1847/56 at 3.2 GHz (sclk 97.02 MHz, 540 ppm from 100 MHz × 32/33) reads 10.2 ps after 64 updates, and 1494/61 and 1249/51 at 2.4 GHz (330 and 400 ppm from 49/2) read 2.1 and 2.3 ps.
+
+## Least spread for the trim
+
+The trim ends on readings of 64 updates, so its own residual was taken as the measure. Full trims were run on the exact ratios with q up to 24 (`model.sweep.sclk` from a script that is not kept, on the code of commit c11973c, 481 cases of which 42 lie in ctrl's zones and are refused). A residual of exactly two 1 ps codes counts as within 2 ps.
+
+| Peak spread | Trims over 2 ps | Worst residual of a done trim |
+|---|---|---|
+| 100 ppm | 16 | 3.00 ps |
+| 300 ppm | 0 | 2.00 ps (three trims at 2.4 GHz, q of 9 and 10) |
+| 1,000 ppm | 0 | 2.00 ps (one trim at 2.8 GHz, 542/19) |
+
+The least spread is between 100 and 300 ppm (200 ppm was not trimmed). A margin of 2 above it could not be kept, because the 64-update bias of a swing across a small-q ratio grows with the spread (1.5 ps at 300 ppm, 10.2 ps at 600 and 1,000 ppm). The datasheet therefore asks for 300 ppm peak, triangular, at 31.5 kHz, which is the spread of the sweep below and no more than about 1.5 times the least.
+
+## Sweep
+
+SWEEP_PLACEHOLDER
+
+## What ctrl cannot detect
+
+ctrl sees only the mean sclk frequency through its count. It cannot tell whether sclk carries the spread, and an sclk without spread on or within a fraction of a ppm of a ratio with q above 7 can end the trim with trim_done and a wrong spacing. A die that synthesises sclk from the reference sits on an exact ratio for good. The datasheet states both as conditions on sclk.
