@@ -36,7 +36,8 @@ model: setup netlists annotated
 	python3 -m wimquad.plots --corner $(CORNER) --only tuning
 	python3 -m wimquad.plots --corner $(CORNER) --only noise
 
-# trim sweeps of the model over mismatch seeds and step tables, and over sclk
+# trim sweeps of the model over mismatch seeds and step tables, and over every sclk ratio up to q = 64
+# with the datasheet's spread
 model-sweeps: setup
 	python3 -m model.sweep seeds
 	python3 -m model.sweep sclk
