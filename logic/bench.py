@@ -6,6 +6,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Event, First, ReadOnly, RisingEdge, Timer
 
+from logic import bounds
 from model import params, plant, trim
 
 REF_HZ = 1.0e8
@@ -89,16 +90,24 @@ class Bench:
         self.fixed = False
         self.feeding = False
         self.retune = Event()
+        self.sclk_lowest = sclk_hz
         self.set_sclk(sclk_hz)
 
     # clocks and reset
     def set_sclk(self, sclk_hz):
         half_fs = int(round(1e15 / (2 * sclk_hz)))
         self.sclk_hz = 1e15 / (2 * half_fs)
+        self.sclk_lowest = min(self.sclk_lowest, self.sclk_hz)
         self.dut.sclk_half_fs.value = half_fs
         self.sampler = trim.PhaseSampler(self.p, self.rate * REF_HZ, self.sclk_hz, seed=self.seed)
         self.seed += 1
         self.retune.set()
+
+    def stop_sclk(self):
+        self.dut.sclk_stop.value = 1
+
+    def trim_limit_us(self):
+        return bounds.trim_limit_s(self.sclk_lowest) * 1e6
 
     async def reset(self):
         dut = self.dut

@@ -1,4 +1,5 @@
 import os
+import time
 import traceback
 
 import cocotb
@@ -12,13 +13,12 @@ from model import params, plant
 
 LOCK_LIMIT_US = 15.0
 SPACING_LIMIT_S = 2e-12
-TRIM_LIMIT_US = 40000.0
-# 128 decisions of 65,536 samples at 97 MHz and their checks
-LONG_TRIM_LIMIT_US = 120000.0
 PS = 1e-12
 SETTLED_S = 50 * PS
 
 CASES = []
+# CPU seconds a case took in Verilator, to split the cases into two processes of equal cost
+WEIGHTS = {}
 
 
 def case(function):
@@ -27,11 +27,13 @@ def case(function):
 
     async def run(dut):
         record = {"case": name, "pass": False}
+        started = time.process_time()
         try:
             record.update(await function(dut))
         except Exception as error:
             record["error"] = f"{type(error).__name__}: {error}"
             traceback.print_exc()
+        record["cpu_s"] = round(time.process_time() - started, 1)
         recorder().write(record)
         assert record["pass"], record
 
@@ -64,10 +66,10 @@ async def fix_fb(bench):
     bench.fixed = True
 
 
-async def finish_trim(bench, limit_us=TRIM_LIMIT_US):
+async def finish_trim(bench):
     await fix_fb(bench)
     bench.start_feed()
-    await bench.wait_for(lambda b: b.state() in (DONE, FAIL), limit_us, poll_ns=20000)
+    await bench.wait_for(lambda b: b.state() in (DONE, FAIL), bench.trim_limit_us(), poll_ns=20000)
     bench.feeding = False
     status = await bench.status()
     codes = await bench.trims()
@@ -334,6 +336,49 @@ async def step_learning(dut):
             "pass": abs(learnt - expected) <= 0.1 * expected}
 
 
+@case
+async def trim_timeout(dut):
+    """sclk stops during the first trim reading, so the reading never ends."""
+    p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
+    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=76)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        return {"locked": False}
+    await fix_fb(bench)
+    bench.start_feed()
+    limit_us = bench.trim_limit_us()
+    begun = await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), limit_us, poll_ns=10000)
+    if begun is None or bench.state() != TRIMMING:
+        bench.feeding = False
+        return {"trimming": False, "state": bench.state()}
+    await Timer(100, unit="us")
+    bench.stop_sclk()
+    bench.feeding = False
+    waited = await bench.wait_for(lambda b: b.state() in (DONE, FAIL), limit_us, poll_ns=20000)
+    status = await bench.status()
+    return {"trim_done": status["trim_done"], "trim_fail": status["trim_fail"],
+            "fail_cause": status["fail_cause"], "after_stop_us": waited,
+            "pass": status["trim_fail"] == 1 and status["fail_cause"] == "timeout"}
+
+
+@case
+async def commensurate_231_8(dut):
+    """Ring to sclk 231/8 at 2.8 GHz, beside no zone of the table; eight sampling points a
+    ring period, which 2 ps of sclk jitter does not fill."""
+    p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
+    bench = Bench(dut, p, rate=28, sclk_hz=100e6 * 32 / 33, seed=77)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        bench.fixed = True
+        return {"locked": False}
+    status, codes = await finish_trim(bench)
+    figures = trim_figures(bench, status, codes)
+    figures["sclk_count"] = await bench.read(SCLK)
+    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
+                       or trimmed_within(figures))
+    return figures
+
+
 # registers
 
 @case
@@ -411,7 +456,7 @@ async def phases_trim(dut):
         if lock_us is None:
             bench.fixed = True
         else:
-            status, codes = await finish_trim(bench, LONG_TRIM_LIMIT_US)
+            status, codes = await finish_trim(bench)
             record.update(trim_figures(bench, status, codes))
             record["pass"] = True
     except Exception as error:

@@ -11,6 +11,7 @@ module ctrl_tb;
     logic        fb;
     logic [3:0]  q = 4'd0;
     logic [31:0] sclk_half_fs = 32'd5156250;
+    logic        sclk_stop = 1'b0;
     logic [15:0] load = 16'd0;
     logic [15:0] wraps = 16'd0;
     logic [15:0] index = 16'd0;
@@ -38,6 +39,8 @@ module ctrl_tb;
 
     always begin
         #(sclk_half_fs * 0.001);
+        if (sclk_stop)
+            wait (!sclk_stop);
         sclk = ~sclk;
     end
 

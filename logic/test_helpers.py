@@ -1,9 +1,10 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from logic import run, zones
+from logic import bounds, run, zones
 from logic.bench import signed6, spacing_error_s, status_fields, with_trim
 from model import params
 
@@ -86,3 +87,65 @@ def test_lock_refuses_a_garbled_parameter_file(tmp_path):
     path = tmp_path / "params.json"
     path.write_text(json.dumps({"corner": "tt"}))
     assert run.main(["--lock", str(path), "--rate", "24", "--build", str(tmp_path)]) != 0
+
+
+CASES_DIR = Path(__file__).resolve().parents[1] / "tests" / "cases"
+BUDGET = {"UPDATE_BUDGET": 1024, "WALL_LIMIT": 2 ** 22, "SCLK_WINDOW": 2 ** 17, "DISCARD_LIMIT": 3}
+
+
+def test_constants_known_values():
+    found = bounds.constants((CASES_DIR / "logic_constants.sv").read_text())
+    assert found["SCLK_WINDOW"] == 131072
+    assert found["WALL_LIMIT"] == 4194304
+    assert found["DOUBLE_BUDGET"] == 2048
+    assert found["SHIFTED"] == 16
+    assert found["CODE_MIN"] == -31
+    assert "UNKNOWN" not in found
+
+
+def test_ctrl_constants_of_the_rtl():
+    values = bounds.ctrl_constants()
+    assert set(values) == set(BUDGET)
+    assert all(value > 0 for value in values.values())
+
+
+def test_ctrl_constants_refuses_a_garbled_or_missing_constant(tmp_path):
+    with pytest.raises(ValueError):
+        bounds.ctrl_constants(CASES_DIR / "logic_constants_garbled.sv")
+    with pytest.raises(ValueError):
+        bounds.ctrl_constants(tmp_path / "missing.sv")
+    empty = tmp_path / "empty.sv"
+    empty.write_text("module ctrl; endmodule\n")
+    with pytest.raises(ValueError):
+        bounds.ctrl_constants(empty)
+
+
+def test_trim_limit_known_answer():
+    # 24 updates of learning and 1,152 of trim at 100 MHz, 2^17 + 2^22 + 294 x 16 reference cycles
+    expected = 1176 * 16384 / 1e8 + (2 ** 17 + 2 ** 22 + 294 * 16) / 1e8
+    assert bounds.trim_limit_s(100e6, BUDGET) == pytest.approx(expected, rel=1e-12)
+    assert bounds.trim_limit_s(50e6, BUDGET) > bounds.trim_limit_s(100e6, BUDGET)
+
+
+def test_trim_limit_follows_the_budget():
+    doubled = dict(BUDGET, UPDATE_BUDGET=2048)
+    assert bounds.trim_limit_s(97e6, doubled) - bounds.trim_limit_s(97e6, BUDGET) == pytest.approx(
+        1024 * 16384 / 97e6 + 256 * 16 / 1e8, rel=1e-9)
+
+
+def test_trim_limit_refuses_a_stopped_sclk():
+    with pytest.raises(ValueError):
+        bounds.trim_limit_s(0.0, BUDGET)
+
+
+def test_split_balances_in_either_order():
+    weights = {"long": 10.0, "middle": 6.0, "short": 4.0}
+    for names in (["long", "middle", "short"], ["short", "middle", "long"]):
+        parts = run.split(names, weights)
+        assert sorted(map(sorted, parts)) == [["long"], ["middle", "short"]]
+
+
+def test_run_fails_when_the_ctrl_bounds_cannot_be_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(bounds, "CTRL", CASES_DIR / "logic_constants_garbled.sv")
+    monkeypatch.setattr(run, "simulate", lambda build_dir, testcases, env, simulator="verilator": {})
+    assert run.main(["--case", "trim_14ps", "--build", str(tmp_path)]) == 2
