@@ -26,8 +26,10 @@ HOLDWAIT = 0x34
 STEP = 0x38
 
 # sequencer states and failure causes, as STATUS reads them
-IDLE, HOLD, SEARCH, ACQUIRE, LOCKED, SCLK_MEASURE, STEP_LEARN, TRIMMING, CHECK, DONE, FAIL = range(11)
+IDLE, HOLD, SEARCH, ACQUIRE, LOCKED, SCLK_MEASURE, STEP_LEARN, TRIMMING, FINE, DONE, FAIL = range(11)
 CAUSES = {0: "none", 1: "no_fb", 2: "sclk_ratio", 3: "range", 4: "step", 5: "timeout", 6: "no_sclk"}
+ENDINGS = {0: "", 1: "quiet", 2: "pair", 3: "budget"}
+AVERAGING = {0: 4, 1: 16, 2: 64}
 
 HEX = np.frombuffer(b"0123456789abcdef", dtype=np.uint8)
 
@@ -42,6 +44,8 @@ def status_fields(word):
         "trim_fail": (word >> 8) & 1,
         "fail_cause": CAUSES.get((word >> 9) & 7, "unknown"),
         "write_error": (word >> 12) & 1,
+        "ending": ENDINGS[(word >> 13) & 3],
+        "averaging": AVERAGING.get((word >> 15) & 3, 0),
     }
 
 
@@ -79,12 +83,14 @@ def spacing_error_s(p, rate, codes):
 
 
 class Bench:
-    def __init__(self, dut, p, rate=24, sclk_hz=97.0e6, seed=1, mixed=0.0, words_path="words.hex"):
+    def __init__(self, dut, p, rate=24, sclk_hz=97.0e6, seed=1, mixed=0.0, independent=False,
+                 words_path="words.hex"):
         self.dut = dut
         self.p = p
         self.rate = rate
         self.seed = seed
         self.mixed = mixed
+        self.independent = independent
         self.words_path = words_path
         self.plant = None
         self.fixed = False
@@ -99,7 +105,8 @@ class Bench:
         self.sclk_hz = 1e15 / (2 * half_fs)
         self.sclk_lowest = min(self.sclk_lowest, self.sclk_hz)
         self.dut.sclk_half_fs.value = half_fs
-        self.sampler = trim.PhaseSampler(self.p, self.rate * REF_HZ, self.sclk_hz, seed=self.seed)
+        self.sampler = trim.PhaseSampler(self.p, self.rate * REF_HZ, self.sclk_hz, seed=self.seed,
+                                         independent=self.independent)
         self.seed += 1
         self.retune.set()
 

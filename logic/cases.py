@@ -2,6 +2,8 @@ import os
 import time
 import traceback
 
+from dataclasses import replace
+
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -9,7 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, STATUS, STEP, TRIM,
                          TRIMMING, SCLK_MEASURE, SEARCH, Bench, recorder, scaled_bands, spacing_error_s,
                          status_fields, with_step, with_trim)
-from model import params, plant
+from model import params, plant, trim
 
 LOCK_LIMIT_US = 15.0
 SPACING_LIMIT_S = 2e-12
@@ -78,7 +80,7 @@ async def finish_trim(bench):
 
 def trim_figures(bench, status, codes):
     return {"trim_done": status["trim_done"], "trim_fail": status["trim_fail"],
-            "fail_cause": status["fail_cause"], "codes": codes,
+            "fail_cause": status["fail_cause"], "ending": status["ending"], "codes": codes,
             "spacing_error_ps": round(spacing_error_s(bench.p, bench.rate, codes) / PS, 3),
             "lol": status["lol"]}
 
@@ -112,7 +114,7 @@ async def reset_unknown(dut):
 
 async def cold_start_trim(dut, rate):
     p = params.nominal()
-    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate)
+    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate, independent=True)
     lock_us = await cold_start(bench, trim_en=True)
     figures = {"lock_us": lock_us, "band": int(dut.band.value)}
     if lock_us is None:
@@ -262,12 +264,12 @@ async def sclk_drift(dut):
 
 # trim range
 
-async def offset_trim(dut, offsets_ps, rate=24, mixed=0.0, duty=None, seed=70):
+async def offset_trim(dut, offsets_ps, rate=24, mixed=0.0, duty=None, seed=70, independent=True, p=None):
     changes = {"phase_offset_s": np.asarray(offsets_ps) * PS}
     if duty is not None:
         changes["duty"] = duty
-    p = with_trim(params.nominal(), **changes)
-    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=seed, mixed=mixed)
+    p = with_trim(params.nominal() if p is None else p, **changes)
+    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=seed, mixed=mixed, independent=independent)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return bench, {"locked": False}
@@ -302,7 +304,7 @@ async def trim_beyond_range(dut):
 
 @case
 async def c0_outlier(dut):
-    _, figures = await offset_trim(dut, [6.0, 0.0, 0.0, 0.0], seed=73)
+    _, figures = await offset_trim(dut, [6.0, 0.0, 0.0, 0.0], seed=73, independent=False)
     figures["pass"] = trimmed_within(figures)
     return figures
 
@@ -334,6 +336,94 @@ async def step_learning(dut):
     await bench.write(CTRL, 4)
     return {"step_counts": learnt, "expected": round(expected, 1),
             "pass": abs(learnt - expected) <= 0.1 * expected}
+
+
+def uneven_table(steps_ps):
+    """Code delays whose step from one code to the next repeats steps_ps, 0 at code 0."""
+    steps = np.resize(np.asarray(steps_ps) * PS, 62)
+    delays = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.tile(delays - delays[31], (4, 1))
+
+
+@case
+async def uneven_step(dut):
+    p = replace(params.nominal(), code_delay_s=uneven_table([1.21, 0.20, 0.70, 0.65]))
+    _, figures = await offset_trim(dut, [1.0, -2.3, 0.0, 1.6], seed=78, p=p)
+    figures["pass"] = trimmed_within(figures)
+    return figures
+
+
+async def follow_trim(bench, logic, limit_us):
+    """Feeds the model each reading's pair counts from ctrl's histogram and compares the two
+    after every reading; returns the decisions compared and the first difference."""
+    dut = bench.dut
+    hist = dut.dut.hist
+    compared = 0
+    deadline = cocotb.utils.get_sim_time("us") + limit_us
+    while True:
+        if not int(hist.running.value):
+            await RisingEdge(hist.running)
+        discards = int(dut.dut.discards.value)
+        request = int(dut.dut.request.value)
+        await FallingEdge(hist.running)
+        await Timer(1, unit="ps")
+        counts = [int(getattr(hist, f"pair{k}").value) for k in range(4)]
+
+        # ctrl has decided once it asks for the next reading or stops
+        for _ in range(64):
+            await RisingEdge(dut.ref_clk)
+            if int(dut.dut.request.value) != request or bench.state() in (DONE, FAIL):
+                break
+        else:
+            return compared, "ctrl took no decision"
+        discarded = int(dut.dut.discards.value) > discards
+        deciding = not logic.learning and not discarded
+        logic.take(counts, discarded=discarded)
+        compared += deciding
+
+        status = await bench.status()
+        ctrl = {"codes": bench.codes(), "averaging": status["averaging"], "ending": status["ending"],
+                "done": status["trim_done"] == 1, "fail": status["trim_fail"] == 1,
+                "cause": status["fail_cause"] if status["trim_fail"] else ""}
+        model = {"codes": [int(code) for code in logic.codes], "averaging": logic.averaging,
+                 "ending": logic.ending, "done": logic.done, "fail": logic.fail, "cause": logic.cause}
+        if status["fail_cause"] == "sclk_ratio":
+            return compared, "ctrl refused the sclk, which the model does not follow"
+        if ctrl != model:
+            return compared, {"reading": compared, "ctrl": ctrl, "model": model}
+        if ctrl["done"] or ctrl["fail"]:
+            return compared, None
+        if cocotb.utils.get_sim_time("us") > deadline:
+            return compared, "no end within the trim limit"
+
+
+@case
+async def model_match(dut):
+    """ctrl and the model's trim logic on the same pair counts, decision by decision."""
+    p = with_trim(params.nominal(), phase_offset_s=np.array([3.0, 0.0, -2.0, 0.5]) * PS)
+    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=79, independent=True)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        bench.fixed = True
+        return {"locked": False}
+    logic = trim.TrimLogic(24, codes=bench.codes())
+    limit_us = bench.trim_limit_us()
+    follower = cocotb.start_soon(follow_trim(bench, logic, limit_us))
+    await fix_fb(bench)
+    bench.start_feed()
+    await bench.wait_for(lambda b: follower.done(), limit_us, poll_ns=20000)
+    bench.feeding = False
+    if not follower.done():
+        follower.cancel()
+        return {"difference": "the comparison did not end"}
+    compared, difference = follower.result()
+    print(f"model_match: {compared} decisions compared")
+    status, codes = await bench.status(), await bench.trims()
+    figures = trim_figures(bench, status, codes)
+    figures.update({"decisions_compared": compared, "model_decisions": logic.decisions,
+                    "updates_used": logic.updates_used, "difference": difference})
+    figures["pass"] = difference is None and compared > 2
+    return figures
 
 
 @case
@@ -450,7 +540,7 @@ async def phases_trim(dut):
     try:
         p = params.load(os.environ["LOGIC_TRIM_PARAMS"])
         rate = int(os.environ["LOGIC_TRIM_RATE"])
-        bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate)
+        bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate, independent=True)
         lock_us = await cold_start(bench, trim_en=True)
         record["lock_us"] = lock_us
         if lock_us is None:

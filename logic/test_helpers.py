@@ -34,6 +34,15 @@ def test_status_fields():
     assert fields["trim_done"] == 0 and fields["trim_fail"] == 1
     assert fields["fail_cause"] == "range"
     assert fields["write_error"] == 1
+    assert fields["ending"] == "" and fields["averaging"] == 4
+
+
+def test_status_fields_ending_and_averaging():
+    assert status_fields((2 << 13) | (2 << 15))["ending"] == "pair"
+    assert status_fields((2 << 13) | (2 << 15))["averaging"] == 64
+    assert status_fields((3 << 13) | (1 << 15))["ending"] == "budget"
+    assert status_fields((1 << 13) | (1 << 15))["averaging"] == 16
+    assert status_fields(3 << 15)["averaging"] == 0
 
 
 def test_signed6():
@@ -79,7 +88,7 @@ def test_run_counts_a_missing_case_as_a_failure(tmp_path, monkeypatch, capsys):
 
 
 def test_run_fails_without_the_reset_test(tmp_path, monkeypatch):
-    monkeypatch.setattr(run, "simulate", lambda build_dir, testcases, env: {})
+    monkeypatch.setattr(run, "simulate", lambda build_dir, testcases, env, simulator="verilator": {})
     assert run.main(["--case", "reset_unknown", "--build", str(tmp_path)]) != 0
 
 
@@ -149,3 +158,15 @@ def test_run_fails_when_the_ctrl_bounds_cannot_be_read(tmp_path, monkeypatch):
     monkeypatch.setattr(bounds, "CTRL", CASES_DIR / "logic_constants_garbled.sv")
     monkeypatch.setattr(run, "simulate", lambda build_dir, testcases, env, simulator="verilator": {})
     assert run.main(["--case", "trim_14ps", "--build", str(tmp_path)]) == 2
+
+
+def test_uneven_table_repeats_its_steps():
+    from logic.cases import uneven_table
+
+    table = uneven_table([1.21, 0.20, 0.70, 0.65])
+    assert table.shape == (4, 63)
+    assert table[0, 31] == 0.0
+    steps = np.diff(table[2]) / PS
+    assert steps[:5] == pytest.approx([1.21, 0.20, 0.70, 0.65, 1.21])
+    # a 16-code move spans four whole repeats, 11.04 ps
+    assert (table[1, 47] - table[1, 31]) / PS == pytest.approx(11.04)
