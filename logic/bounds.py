@@ -60,10 +60,6 @@ def ctrl_constants(path=None, names=("UPDATE_BUDGET", "WALL_LIMIT", "SCLK_WINDOW
         found = constants(Path(path).read_text())
     except OSError as error:
         raise ValueError(f"no ctrl source: {error}") from error
-    # decision limit of the earlier trim, every decision taken as a check of 16 updates
-    if "TRIM_LIMIT" in found and "DECISION_LIMIT" in found:
-        found.setdefault("UPDATE_BUDGET", (found["TRIM_LIMIT"] + 1) * 16)
-        found.setdefault("WALL_LIMIT", found["DECISION_LIMIT"])
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"{Path(path).name} gives no {', '.join(missing)}")

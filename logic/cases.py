@@ -20,7 +20,12 @@ SETTLED_S = 50 * PS
 
 CASES = []
 # CPU seconds a case took in Verilator, to split the cases into two processes of equal cost
-WEIGHTS = {}
+WEIGHTS = {
+    "cold_start_24": 16.0, "cold_start_28": 16.1, "cold_start_32": 18.9,
+    "sclk_sweep": 27.2, "sclk_drift": 3.8, "trim_14ps": 28.6, "trim_beyond_range": 8.5,
+    "c0_outlier": 20.7, "mixed_duty": 20.4, "step_learning": 3.1, "uneven_step": 34.2,
+    "model_match": 31.9, "trim_timeout": 31.9, "commensurate_231_8": 17.1,
+}
 
 
 def case(function):
@@ -329,7 +334,7 @@ async def step_learning(dut):
         return {"locked": False}
     await fix_fb(bench)
     bench.start_feed()
-    await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), 5000.0, poll_ns=10000)
+    await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), bench.trim_limit_us(), poll_ns=10000)
     bench.feeding = False
     learnt = await bench.read(STEP)
     expected = step_s * rate * REF_HZ * 65536
