@@ -102,6 +102,7 @@ class Bench:
     # clocks and reset
     def set_sclk(self, sclk_hz):
         half_fs = int(round(1e15 / (2 * sclk_hz)))
+        self.dut.sclk_stop.value = 0
         self.sclk_hz = 1e15 / (2 * half_fs)
         self.sclk_lowest = min(self.sclk_lowest, self.sclk_hz)
         self.dut.sclk_half_fs.value = half_fs

@@ -17,15 +17,35 @@ PARTS = 2
 VERILATOR_ARGS = ["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
 
 
+def lean_verilator():
+    """cocotb's Verilator runner without --public-flat-rw, which keeps Verilator from
+    optimising any signal and costs about a quarter of the bench's CPU time. The
+    signals that the bench touches are made public in ctrl_tb.vlt instead."""
+    from cocotb_tools.runner import Verilator
+
+    class LeanVerilator(Verilator):
+        def _build_command(self):
+            commands = super()._build_command()
+            commands[0] = [argument for argument in commands[0] if argument != "--public-flat-rw"]
+            return commands
+
+    return LeanVerilator()
+
+
 def build(build_dir, simulator):
     import cocotb_tools.runner
     from cocotb_tools.runner import get_runner
 
     cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = PARTS
-    runner = get_runner(simulator)
     sources = [ROOT / "rtl" / name for name in RTL] + [ROOT / "logic" / "ctrl_tb.sv"]
+    if simulator == "verilator":
+        runner = lean_verilator()
+        sources.insert(0, ROOT / "logic" / "ctrl_tb.vlt")
+        options = {"build_args": VERILATOR_ARGS}
+    else:
+        runner = get_runner(simulator)
+        options = {"always": True}
     build_dir.mkdir(parents=True, exist_ok=True)
-    options = {"build_args": VERILATOR_ARGS} if simulator == "verilator" else {"always": True}
     runner.build(sources=sources, includes=[ROOT / "rtl"], hdl_toplevel="ctrl_tb",
                  build_dir=build_dir, timescale=("1ps", "1fs"), log_file=build_dir / "build.log", **options)
     return runner
