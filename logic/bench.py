@@ -49,6 +49,18 @@ def status_fields(word):
     }
 
 
+def ctrl_trim_state(status, codes):
+    """What the model's trim logic must agree on, as ctrl shows it."""
+    return {"codes": [int(code) for code in codes], "averaging": status["averaging"], "ending": status["ending"],
+            "done": status["trim_done"] == 1, "fail": status["trim_fail"] == 1,
+            "cause": status["fail_cause"] if status["trim_fail"] else ""}
+
+
+def model_trim_state(logic):
+    return {"codes": [int(code) for code in logic.codes], "averaging": logic.averaging, "ending": logic.ending,
+            "done": bool(logic.done), "fail": bool(logic.fail), "cause": logic.cause}
+
+
 def signed6(value):
     value = int(value) & 0x3F
     return value - 64 if value & 0x20 else value

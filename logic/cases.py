@@ -9,8 +9,8 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, STATUS, STEP, TRIM,
-                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, recorder, scaled_bands, spacing_error_s,
-                         status_fields, with_step, with_trim)
+                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, ctrl_trim_state, model_trim_state, recorder,
+                         scaled_bands, spacing_error_s, status_fields, with_step, with_trim)
 from model import params, plant, trim
 
 LOCK_LIMIT_US = 15.0
@@ -387,11 +387,8 @@ async def follow_trim(bench, logic, limit_us):
         compared += deciding
 
         status = await bench.status()
-        ctrl = {"codes": bench.codes(), "averaging": status["averaging"], "ending": status["ending"],
-                "done": status["trim_done"] == 1, "fail": status["trim_fail"] == 1,
-                "cause": status["fail_cause"] if status["trim_fail"] else ""}
-        model = {"codes": [int(code) for code in logic.codes], "averaging": logic.averaging,
-                 "ending": logic.ending, "done": logic.done, "fail": logic.fail, "cause": logic.cause}
+        ctrl = ctrl_trim_state(status, bench.codes())
+        model = model_trim_state(logic)
         if status["fail_cause"] == "sclk_ratio":
             return compared, "ctrl refused the sclk, which the model does not follow"
         if ctrl != model:

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from logic import bounds, run, zones
-from logic.bench import signed6, spacing_error_s, status_fields, with_trim
+from logic.bench import (ctrl_trim_state, model_trim_state, signed6, spacing_error_s, status_fields,
+                         with_trim)
 from model import params
 
 PS = 1e-12
@@ -170,3 +171,25 @@ def test_uneven_table_repeats_its_steps():
     assert steps[:5] == pytest.approx([1.21, 0.20, 0.70, 0.65, 1.21])
     # a 16-code move spans four whole repeats, 11.04 ps
     assert (table[1, 47] - table[1, 31]) / PS == pytest.approx(11.04)
+
+
+def test_trim_states_agree_at_the_start_and_part_on_a_difference():
+    from model import trim
+
+    logic = trim.TrimLogic(24)
+    idle = status_fields(7)
+    assert ctrl_trim_state(idle, [0, 0, 0, 0]) == model_trim_state(logic)
+    assert ctrl_trim_state(idle, [0, 1, 0, 0]) != model_trim_state(logic)
+    assert ctrl_trim_state(idle, [1, 0, 0, 0]) != ctrl_trim_state(idle, [0, 1, 0, 0])
+    paired = status_fields(9 | (1 << 7) | (2 << 13) | (2 << 15))
+    assert ctrl_trim_state(paired, [0, 0, 0, 0]) != model_trim_state(logic)
+    assert ctrl_trim_state(paired, [0, 0, 0, 0])["ending"] == "pair"
+
+
+def test_trim_state_refuses_a_garbled_status():
+    from model import trim
+
+    with pytest.raises(KeyError):
+        ctrl_trim_state({"trim_done": 0}, [0, 0, 0, 0])
+    # an averaging field of 3 stands for no level, so it never matches the model
+    assert ctrl_trim_state(status_fields(3 << 15), [0, 0, 0, 0]) != model_trim_state(trim.TrimLogic(24))

@@ -124,29 +124,35 @@ A write of CTRL with soft_reset set ignores its other fields. It returns the seq
 
 ## Verification
 
-`make lint` runs Verilator with -Wall, Yosys synthesis and an Icarus compile. `make logic` runs the cocotb bench (`python3 -m logic.run`) in Icarus, which closes the loops of ctrl around the model at its nominal parameters (`model.params.nominal()`). While the loop settles, fb comes from the model's plant one reference period at a time. Once ctrl declares lock, fb becomes a fixed clock and the plant is no longer stepped. The sampler words come from the model's phase sampler at the trim codes of the moment, 65,536 words at a time, and are clocked out of a memory in the testbench. The bench prints `failures` and `reset_unknown`, one line for each case, and its CPU time.
+`make lint` runs Verilator with -Wall, Yosys synthesis and an Icarus compile. `make logic` runs the cocotb bench (`python3 -m logic.run`), which closes the loops of ctrl around the model at its nominal parameters (`model.params.nominal()`). The RTL and the testbench are built once in Verilator, and the cases run in two Verilator processes whose shares are balanced by the CPU time each case took in an earlier run. reset_unknown runs alone in Icarus, because only a four-state simulator shows x and z on the outputs.
 
-`python3 -m logic.run --lock PARAMS_JSON --rate N` runs the cold start from vctrl and C1 at 0 V against a parameter file and prints `lock_us`. It exits with status 1 if lock is not declared within 40 µs.
+While the loop settles, fb comes from the model's plant one reference period at a time. Once ctrl declares lock, fb becomes a fixed clock and the plant is no longer stepped. The sampler words come from the model's phase sampler at the trim codes of the moment, 65,536 words at a time, and are clocked out of a memory in the testbench on the falling edge of sclk. The sampler gives two feeds.
+
+| Feed | Sampling instant of word k | Cases |
+|---|---|---|
+| fixed sclk | k / sclk plus the model's sclk jitter (2 ps rms) | sclk_sweep, sclk_drift, commensurate_231_8, c0_outlier, trim_beyond_range, trim_timeout, step_learning (4 ps rms) |
+| independent | a ring phase drawn uniformly at random for each word | cold_start_24, 28, 32, trim_14ps, mixed_duty, uneven_step, model_match, phases_trim |
+
+On the fixed feed the instants fall almost evenly over the ring period, so its pair counts carry far less noise than a real free-running sclk gives, and a trim that dithers under counting noise passes there. The cases that judge a spacing therefore run on the independent feed, whose counts are multinomial. The fixed feed is kept where the sampling grid itself is under test (the zones and the commensurate sclk) and for one spacing case.
+
+Every trim case waits at most the longest time that ctrl can take from lock to the end of the trim, computed from the constants UPDATE_BUDGET, WALL_LIMIT, SCLK_WINDOW and DISCARD_LIMIT parsed out of `rtl/ctrl.sv` at the case's lowest sclk. The bound adds the sclk count, two step-learning readings each discarded twice, the update budget plus two readings of 64 updates, 16 reference cycles of handshake per reading, and one reading that runs into the wall limit. It is 242 ms at 97 MHz. If any of the four constants cannot be read, the bench stops with status 2 before the first case.
+
+model_match compares ctrl with the model's trim logic (`model.trim.TrimLogic`) reading by reading. When the histogram's running flag falls, the testbench takes the four pair counts from the hist instance and gives them to the model, flagged as discarded when ctrl's discard count rose. After ctrl has decided, the codes, the averaging, trim_ending, trim_done, trim_fail and fail_cause must equal the model's. The case stops at the first difference and prints it with the number of decisions compared.
+
+The bench prints `failures` and `reset_unknown`, one line for each case with its own CPU seconds, and the CPU and wall time of the whole run. A case with no record, a build that fails or a case that raises counts as a failure.
+
+`python3 -m logic.run --lock PARAMS_JSON --rate N` runs the cold start from vctrl and C1 at 0 V against a parameter file in Icarus and prints `lock_us`. It exits with status 1 if lock is not declared within 40 µs. `python3 -m logic.run --trim PARAMS_JSON --rate N` runs the cold start and trim of the phases bench (case phases_trim) in Verilator on the independent feed and prints `trim_record` and its CPU time.
 
 ## Results
 
-The figures below come from one run of `python3 -m logic.run` on this RTL in Icarus 13.0, against the model at nominal parameters. Lock times run from the start write to locked, read every 100 ns. They come from the model and measure no circuit. The phase offsets of the trim cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual. The spacing row of the specification is judged on transistors in the phases bench.
+The figures below come from one run of `python3 -m logic.run` on commit 5238e2e, in Verilator 5.046 with reset_unknown in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. Lock times run from the start write to locked, read every 100 ns. The phase offsets of the offset cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual there. The spacing row of the specification is judged on transistors in the phases bench.
 
-| Case | Condition | Pass rule | Result |
-|---|---|---|---|
-| reset_unknown | reset asserted and released with all clocks running | no x or z output bit | 0 unknown bits |
-| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim with full 16K-sample updates, sclk 97.0 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done at codes 0 |
-| below_vmid_24, 28, 32 | bands scaled so that the rate is 0.2% below one band's frequency at vmid | that band kept, vctrl in range, lock within 15 µs | bands 2, 4, 5 kept at 0.593 V, lock in 9.5 µs |
-| hold_release_collapsed | vctrl at 0 V and fb 4 ns early when hold is released, rate 28 | lock | locked 2.6 µs after the release |
-| sclk_sweep | c90 3 ps late; sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio, or trim_done within 2 ps | sclk_ratio at the four points in zones, trim_done with 0 ps at +100 ppm |
-| sclk_drift | rate 32, sclk 400 ppm above 96.97 MHz at the count, then 50 ppm closer every 100 µs | trim_fail with sclk_ratio, or trim_done within 2 ps | trim_fail with sclk_ratio |
-| trim_14ps | c0 14 ps late, c180 14 ps early | trim_done within 2 ps | codes -14, 0, 14, 0, 0 ps |
-| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 |
-| c0_outlier | c0 6 ps late | trim_done within 2 ps | codes -4, 2, 2, 2, 0 ps |
-| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places | trim_done within 2 ps | codes 0, -3, 0, 3, 0 ps |
-| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 124 counts |
-| bad_writes | the refused writes listed above, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 13 checks met |
+RESULTS_TABLE
 
-The run took 511 CPU seconds, and an earlier run of the same cases 493. The three cold starts with trim take about 37 CPU seconds each, and trim_14ps, the longest case, about 90. With the pair bits of the histogram rotated by one phase (the planted fault in `tests/faults/ctrl_pair_rotation.patch`), the same bench reports 9 failures, because the learnt step comes out negative and every trim ends with cause step.
+commensurate_231_8 is a miss. At 2.8 GHz with sclk at 100 MHz × 32/33 the ring-to-sclk ratio is 231/8, which the zone table does not hold, and the eight sampling points a ring period hide the 3 ps offset of c90. ctrl ends with trim_done on codes 0 and a 3.0 ps spacing error, as the review of the drawn blocks found (DB7).
+
+The run took CPU_TOTAL CPU seconds and WALL_TOTAL seconds of wall time on two processes, the Verilator build included. The same bench in Icarus on the earlier trim (16 cases, single process) took 350 CPU seconds and 6.0 minutes, with trim_14ps at 78 CPU seconds against 28.6 now. Under the averaged trim every trim that ends reads at least 84 updates (4, 16 and 64), which in Icarus costs about 0.8 CPU seconds an update and in Verilator about 0.17.
+
+`--trim` at rate 24 with offsets of 2.4, -1.3, 0.6 and -0.2 ps and small aperture and duty errors took 53 CPU seconds, of which about 25 are the Verilator build. It ended with trim_done on a pair.
 
 The cases use the nominal parameters only. Lock times at the corners come from `--lock` with the parameter files that the model bench writes at each corner, and are reported by that bench.
