@@ -21,10 +21,10 @@ SETTLED_S = 50 * PS
 CASES = []
 # CPU seconds a case took in Verilator, to split the cases into two processes of equal cost
 WEIGHTS = {
-    "cold_start_24": 16.0, "cold_start_28": 16.1, "cold_start_32": 18.9,
-    "sclk_sweep": 27.2, "sclk_drift": 3.8, "trim_14ps": 28.6, "trim_beyond_range": 8.5,
-    "c0_outlier": 20.7, "mixed_duty": 20.4, "step_learning": 3.1, "uneven_step": 34.2,
-    "model_match": 31.9, "trim_timeout": 31.9, "commensurate_231_8": 17.1,
+    "cold_start_24": 14.8, "cold_start_28": 14.9, "cold_start_32": 15.6,
+    "sclk_sweep": 14.9, "sclk_drift": 2.0, "trim_14ps": 17.7, "trim_beyond_range": 7.6,
+    "c0_outlier": 17.7, "mixed_duty": 15.1, "step_learning": 2.7, "uneven_step": 29.1,
+    "model_match": 24.3, "trim_timeout": 29.4, "commensurate_231_8": 13.5,
 }
 
 
