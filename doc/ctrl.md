@@ -145,31 +145,31 @@ The bench prints `failures` and `reset_unknown`, one line for each case with its
 
 ## Results
 
-The figures below come from one run of `python3 -m logic.run` on commit 5238e2e, in Verilator 5.046 with reset_unknown in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. Lock times run from the start write to locked, read every 100 ns. The phase offsets of the offset cases are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual there. The spacing row of the specification is judged on transistors in the phases bench.
+The figures below come from one run of `python3 -m logic.run` on commit 426a44d, in Verilator 5.046 with reset_unknown in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. Lock times run from the start write to locked, read every 100 ns. The offsets of trim_14ps, c0_outlier and mixed_duty are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual there. The spacing row of the specification is judged on transistors in the phases bench.
 
 | Case | Condition | Pass rule | Result | CPU s |
 |---|---|---|---|---|
 | reset_unknown | reset asserted and released with all clocks running, in Icarus | no x or z output bit | 0 unknown bits | 0.3 |
-| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim on the independent feed, sclk 97.0 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done (quiet) at codes 0 | 14.8, 14.9, 15.6 |
+| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim on the independent feed, sclk 97.0 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done (quiet) at codes 0 | 15.1, 15.7, 15.4 |
 | below_vmid_24, 28, 32 | bands scaled so that the rate is 0.2% below one band's frequency at vmid | that band kept, vctrl in range, lock within 15 µs | bands 2, 4, 5 kept at 0.593 V, lock in 9.5 µs | 0.2 each |
-| hold_release_collapsed | vctrl at 0 V and fb 4 ns early when hold is released, rate 28 | lock | locked 2.6 µs after the release | 0.1 |
-| sclk_sweep | c90 3 ps late, fixed feed, sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio, or trim_done within 2 ps | sclk_ratio at the four points in zones, trim_done (quiet) with 0 ps at +100 ppm | 14.9 |
-| sclk_drift | rate 32, sclk 400 ppm above 96.97 MHz at the count, then 50 ppm closer every 100 µs | trim_fail with sclk_ratio, or trim_done within 2 ps | trim_fail with sclk_ratio | 2.0 |
-| trim_14ps | c0 14 ps late, c180 14 ps early, independent feed | trim_done within 2 ps, one code at least 12 | trim_done (quiet) at codes -14, 0, 14, 0, 0 ps | 17.7 |
-| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 | 7.6 |
-| c0_outlier | c0 6 ps late, fixed feed | trim_done within 2 ps | trim_done (quiet) at codes -5, 1, 1, 1, 0 ps | 17.7 |
-| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places, independent feed | trim_done within 2 ps | trim_done (quiet) at codes 0, -3, 0, 3, 0 ps | 15.1 |
-| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 124 counts | 2.7 |
-| uneven_step | code steps repeating 1.21, 0.20, 0.70 and 0.65 ps, offsets 1.0, -2.3, 0 and 1.6 ps, rate 24, independent feed | trim_done within 2 ps | trim_done (pair) at codes -2, 4, 0, -2, 0.7 ps | 29.1 |
-| model_match | offsets 3.0, 0, -2.0 and 0.5 ps, rate 24, independent feed | ctrl equal to the model's trim logic after every reading, more than two decisions | 8 decisions equal, trim_done (pair) after 176 updates, 0.5 ps | 24.3 |
-| trim_timeout | c90 3 ps late, rate 24, sclk stopped 100 µs into the first trim reading | trim_fail with timeout | trim_fail with timeout 41.84 ms after the stop | 29.4 |
-| commensurate_231_8 | rate 28, sclk 100 MHz × 32/33 (ring to sclk 231/8), c90 3 ps late, fixed feed | trim_fail with sclk_ratio, or trim_done within 2 ps | miss: trim_done (quiet) at codes 0, 3.0 ps | 13.5 |
+| hold_release_collapsed | vctrl at 0 V and fb 4 ns early when hold is released, rate 28 | lock | locked 2.6 µs after the release | 0.2 |
+| sclk_sweep | c90 3 ps late, fixed feed, sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio, or trim_done within 2 ps | sclk_ratio at the four points in zones, trim_done (quiet) with 0 ps at +100 ppm | 24.0 |
+| sclk_drift | rate 32, sclk 400 ppm above 96.97 MHz at the count, then 50 ppm closer every 100 µs | trim_fail with sclk_ratio, or trim_done within 2 ps | trim_fail with sclk_ratio | 3.4 |
+| trim_14ps | c0 14 ps late, c180 14 ps early, independent feed | trim_done within 2 ps, one code at least 12 | trim_done (quiet) at codes -14, 0, 14, 0, 0 ps | 25.1 |
+| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 | 7.2 |
+| c0_outlier | c0 6 ps late, fixed feed | trim_done within 2 ps | trim_done (quiet) at codes -5, 1, 1, 1, 0 ps | 18.2 |
+| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places, independent feed | trim_done within 2 ps | trim_done (quiet) at codes 0, -3, 0, 3, 0 ps | 17.5 |
+| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 124 counts | 2.5 |
+| uneven_step | code steps repeating 1.21, 0.20, 0.70 and 0.65 ps, offsets 1.0, -2.3, 0 and 1.6 ps, rate 24, independent feed | trim_done within 2 ps | trim_done (pair) at codes -2, 4, 0, -2, 0.7 ps | 29.7 |
+| model_match | offsets 3.0, 0, -2.0 and 0.5 ps, rate 24, independent feed | ctrl equal to the model's trim logic after every reading, more than two decisions | 8 decisions equal, trim_done (pair) after 176 updates, 0.5 ps | 30.2 |
+| trim_timeout | c90 3 ps late, rate 24, sclk stopped 100 µs into the first trim reading | trim_fail with timeout | trim_fail with timeout 41.84 ms after the stop | 30.6 |
+| commensurate_231_8 | rate 28, sclk 100 MHz × 32/33 (ring to sclk 231/8), c90 3 ps late, fixed feed | trim_fail with sclk_ratio, or trim_done within 2 ps | miss: trim_done (quiet) at codes 0, 3.0 ps | 15.7 |
 | bad_writes | the refused writes listed above, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 13 checks met | 0.2 |
 
 commensurate_231_8 is a miss. At 2.8 GHz with sclk at 100 MHz × 32/33 the ring-to-sclk ratio is 231/8, which the zone table does not hold, and the eight sampling points a ring period hide the 3 ps offset of c90. ctrl ends with trim_done on codes 0 and a 3.0 ps spacing error, as the review of the drawn blocks found (DB7).
 
-The run took CPU_TOTAL CPU seconds and WALL_TOTAL seconds of wall time on two processes, the Verilator build included. The same bench in Icarus on the earlier trim (16 cases, single process) took 350 CPU seconds and 6.0 minutes, with trim_14ps at 78 CPU seconds against 28.6 now. Under the averaged trim every trim that ends reads at least 84 updates (4, 16 and 64), which in Icarus costs about 0.8 CPU seconds an update and in Verilator about 0.17.
+The run took 284 CPU seconds and 154 seconds of wall time on two processes, with about 27 CPU seconds of Verilator build, on a machine shared with other jobs (load average about 7 on 8 cores). The same bench in Icarus on the earlier trim (16 cases, one process) took 350 CPU seconds and 6.0 minutes, with trim_14ps at 78 CPU seconds. Under the averaged trim every trim that ends reads at least 84 updates (4, 16 and 64), which in Icarus costs about 0.8 CPU seconds an update and in Verilator about 0.15.
 
-`--trim` at rate 24 with offsets of 2.4, -1.3, 0.6 and -0.2 ps and small aperture and duty errors took 53 CPU seconds, of which about 25 are the Verilator build. It ended with trim_done on a pair.
+`--trim` with offsets of 2.4, -1.3, 0.6 and -0.2 ps and small aperture and duty errors took 53.5 CPU seconds at rate 24 and 45.3 at rate 32, about 25 of each for the Verilator build. Both ended with trim_done, on a pair at rate 24 and quiet at rate 32, with a spacing error of 0.9 ps from the offsets and codes, apertures and duty left out.
 
 The cases use the nominal parameters only. Lock times at the corners come from `--lock` with the parameter files that the model bench writes at each corner, and are reported by that bench.
