@@ -1,24 +1,31 @@
 import os
+import time
 import traceback
+
+from dataclasses import replace
 
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, STATUS, STEP, TRIM,
-                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, recorder, scaled_bands, spacing_error_s,
-                         status_fields, with_step, with_trim)
-from model import params, plant
+                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, ctrl_trim_state, model_trim_state, recorder,
+                         scaled_bands, spacing_error_s, status_fields, with_step, with_trim)
+from model import params, plant, trim
 
 LOCK_LIMIT_US = 15.0
 SPACING_LIMIT_S = 2e-12
-TRIM_LIMIT_US = 40000.0
-# 128 decisions of 65,536 samples at 97 MHz and their checks
-LONG_TRIM_LIMIT_US = 120000.0
 PS = 1e-12
 SETTLED_S = 50 * PS
 
 CASES = []
+# CPU seconds a case took in Verilator, to split the cases into two processes of equal cost
+WEIGHTS = {
+    "cold_start_24": 14.8, "cold_start_28": 14.9, "cold_start_32": 15.6,
+    "sclk_sweep": 14.9, "sclk_drift": 2.0, "trim_14ps": 17.7, "trim_beyond_range": 7.6,
+    "c0_outlier": 17.7, "mixed_duty": 15.1, "step_learning": 2.7, "uneven_step": 29.1,
+    "model_match": 24.3, "trim_timeout": 29.4, "commensurate_231_8": 13.5,
+}
 
 
 def case(function):
@@ -27,11 +34,13 @@ def case(function):
 
     async def run(dut):
         record = {"case": name, "pass": False}
+        started = time.process_time()
         try:
             record.update(await function(dut))
         except Exception as error:
             record["error"] = f"{type(error).__name__}: {error}"
             traceback.print_exc()
+        record["cpu_s"] = round(time.process_time() - started, 1)
         recorder().write(record)
         assert record["pass"], record
 
@@ -64,10 +73,10 @@ async def fix_fb(bench):
     bench.fixed = True
 
 
-async def finish_trim(bench, limit_us=TRIM_LIMIT_US):
+async def finish_trim(bench):
     await fix_fb(bench)
     bench.start_feed()
-    await bench.wait_for(lambda b: b.state() in (DONE, FAIL), limit_us, poll_ns=20000)
+    await bench.wait_for(lambda b: b.state() in (DONE, FAIL), bench.trim_limit_us(), poll_ns=20000)
     bench.feeding = False
     status = await bench.status()
     codes = await bench.trims()
@@ -76,7 +85,7 @@ async def finish_trim(bench, limit_us=TRIM_LIMIT_US):
 
 def trim_figures(bench, status, codes):
     return {"trim_done": status["trim_done"], "trim_fail": status["trim_fail"],
-            "fail_cause": status["fail_cause"], "codes": codes,
+            "fail_cause": status["fail_cause"], "ending": status["ending"], "codes": codes,
             "spacing_error_ps": round(spacing_error_s(bench.p, bench.rate, codes) / PS, 3),
             "lol": status["lol"]}
 
@@ -110,7 +119,7 @@ async def reset_unknown(dut):
 
 async def cold_start_trim(dut, rate):
     p = params.nominal()
-    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate)
+    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate, independent=True)
     lock_us = await cold_start(bench, trim_en=True)
     figures = {"lock_us": lock_us, "band": int(dut.band.value)}
     if lock_us is None:
@@ -260,12 +269,12 @@ async def sclk_drift(dut):
 
 # trim range
 
-async def offset_trim(dut, offsets_ps, rate=24, mixed=0.0, duty=None, seed=70):
+async def offset_trim(dut, offsets_ps, rate=24, mixed=0.0, duty=None, seed=70, independent=True, p=None):
     changes = {"phase_offset_s": np.asarray(offsets_ps) * PS}
     if duty is not None:
         changes["duty"] = duty
-    p = with_trim(params.nominal(), **changes)
-    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=seed, mixed=mixed)
+    p = with_trim(params.nominal() if p is None else p, **changes)
+    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=seed, mixed=mixed, independent=independent)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return bench, {"locked": False}
@@ -300,7 +309,7 @@ async def trim_beyond_range(dut):
 
 @case
 async def c0_outlier(dut):
-    _, figures = await offset_trim(dut, [6.0, 0.0, 0.0, 0.0], seed=73)
+    _, figures = await offset_trim(dut, [6.0, 0.0, 0.0, 0.0], seed=73, independent=False)
     figures["pass"] = trimmed_within(figures)
     return figures
 
@@ -325,13 +334,141 @@ async def step_learning(dut):
         return {"locked": False}
     await fix_fb(bench)
     bench.start_feed()
-    await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), 5000.0, poll_ns=10000)
+    await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), bench.trim_limit_us(), poll_ns=10000)
     bench.feeding = False
     learnt = await bench.read(STEP)
     expected = step_s * rate * REF_HZ * 65536
     await bench.write(CTRL, 4)
     return {"step_counts": learnt, "expected": round(expected, 1),
             "pass": abs(learnt - expected) <= 0.1 * expected}
+
+
+def uneven_table(steps_ps):
+    """Code delays whose step from one code to the next repeats steps_ps, 0 at code 0."""
+    steps = np.resize(np.asarray(steps_ps) * PS, 62)
+    delays = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.tile(delays - delays[31], (4, 1))
+
+
+@case
+async def uneven_step(dut):
+    p = replace(params.nominal(), code_delay_s=uneven_table([1.21, 0.20, 0.70, 0.65]))
+    _, figures = await offset_trim(dut, [1.0, -2.3, 0.0, 1.6], seed=78, p=p)
+    figures["pass"] = trimmed_within(figures)
+    return figures
+
+
+async def follow_trim(bench, logic, limit_us):
+    """Feeds the model each reading's pair counts from ctrl's histogram and compares the two
+    after every reading; returns the decisions compared and the first difference."""
+    dut = bench.dut
+    hist = dut.dut.hist
+    compared = 0
+    deadline = cocotb.utils.get_sim_time("us") + limit_us
+    while True:
+        if not int(hist.running.value):
+            await RisingEdge(hist.running)
+        discards = int(dut.dut.discards.value)
+        request = int(dut.dut.request.value)
+        await FallingEdge(hist.running)
+        await Timer(1, unit="ps")
+        counts = [int(getattr(hist, f"pair{k}").value) for k in range(4)]
+
+        # ctrl has decided once it asks for the next reading or stops
+        for _ in range(64):
+            await RisingEdge(dut.ref_clk)
+            if int(dut.dut.request.value) != request or bench.state() in (DONE, FAIL):
+                break
+        else:
+            return compared, "ctrl took no decision"
+        discarded = int(dut.dut.discards.value) > discards
+        deciding = not logic.learning and not discarded
+        logic.take(counts, discarded=discarded)
+        compared += deciding
+
+        status = await bench.status()
+        ctrl = ctrl_trim_state(status, bench.codes())
+        model = model_trim_state(logic)
+        if status["fail_cause"] == "sclk_ratio":
+            return compared, "ctrl refused the sclk, which the model does not follow"
+        if ctrl != model:
+            return compared, {"reading": compared, "ctrl": ctrl, "model": model}
+        if ctrl["done"] or ctrl["fail"]:
+            return compared, None
+        if cocotb.utils.get_sim_time("us") > deadline:
+            return compared, "no end within the trim limit"
+
+
+@case
+async def model_match(dut):
+    """ctrl and the model's trim logic on the same pair counts, decision by decision."""
+    p = with_trim(params.nominal(), phase_offset_s=np.array([3.0, 0.0, -2.0, 0.5]) * PS)
+    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=79, independent=True)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        bench.fixed = True
+        return {"locked": False}
+    logic = trim.TrimLogic(24, codes=bench.codes())
+    limit_us = bench.trim_limit_us()
+    follower = cocotb.start_soon(follow_trim(bench, logic, limit_us))
+    await fix_fb(bench)
+    bench.start_feed()
+    await bench.wait_for(lambda b: follower.done(), limit_us, poll_ns=20000)
+    bench.feeding = False
+    if not follower.done():
+        follower.cancel()
+        return {"difference": "the comparison did not end"}
+    compared, difference = follower.result()
+    print(f"model_match: {compared} decisions compared")
+    status, codes = await bench.status(), await bench.trims()
+    figures = trim_figures(bench, status, codes)
+    figures.update({"decisions_compared": compared, "model_decisions": logic.decisions,
+                    "updates_used": logic.updates_used, "difference": difference})
+    figures["pass"] = difference is None and compared > 2
+    return figures
+
+
+@case
+async def trim_timeout(dut):
+    """sclk stops during the first trim reading, so the reading never ends."""
+    p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
+    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=76)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        return {"locked": False}
+    await fix_fb(bench)
+    bench.start_feed()
+    limit_us = bench.trim_limit_us()
+    begun = await bench.wait_for(lambda b: b.state() in (TRIMMING, DONE, FAIL), limit_us, poll_ns=10000)
+    if begun is None or bench.state() != TRIMMING:
+        bench.feeding = False
+        return {"trimming": False, "state": bench.state()}
+    await Timer(100, unit="us")
+    bench.stop_sclk()
+    bench.feeding = False
+    waited = await bench.wait_for(lambda b: b.state() in (DONE, FAIL), limit_us, poll_ns=20000)
+    status = await bench.status()
+    return {"trim_done": status["trim_done"], "trim_fail": status["trim_fail"],
+            "fail_cause": status["fail_cause"], "after_stop_us": waited,
+            "pass": status["trim_fail"] == 1 and status["fail_cause"] == "timeout"}
+
+
+@case
+async def commensurate_231_8(dut):
+    """Ring to sclk 231/8 at 2.8 GHz, beside no zone of the table; eight sampling points a
+    ring period, which 2 ps of sclk jitter does not fill."""
+    p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
+    bench = Bench(dut, p, rate=28, sclk_hz=100e6 * 32 / 33, seed=77)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        bench.fixed = True
+        return {"locked": False}
+    status, codes = await finish_trim(bench)
+    figures = trim_figures(bench, status, codes)
+    figures["sclk_count"] = await bench.read(SCLK)
+    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
+                       or trimmed_within(figures))
+    return figures
 
 
 # registers
@@ -405,13 +542,13 @@ async def phases_trim(dut):
     try:
         p = params.load(os.environ["LOGIC_TRIM_PARAMS"])
         rate = int(os.environ["LOGIC_TRIM_RATE"])
-        bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate)
+        bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate, independent=True)
         lock_us = await cold_start(bench, trim_en=True)
         record["lock_us"] = lock_us
         if lock_us is None:
             bench.fixed = True
         else:
-            status, codes = await finish_trim(bench, LONG_TRIM_LIMIT_US)
+            status, codes = await finish_trim(bench)
             record.update(trim_figures(bench, status, codes))
             record["pass"] = True
     except Exception as error:
