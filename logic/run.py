@@ -8,6 +8,8 @@ import threading
 import time
 from pathlib import Path
 
+from wimquad import slots
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["ctrl_sync.sv", "ctrl_reset_sync.sv", "ctrl_fbcount.sv", "ctrl_hist.sv", "ctrl.sv"]
 
@@ -46,8 +48,9 @@ def build(build_dir, simulator):
         runner = get_runner(simulator)
         options = {"always": True}
     build_dir.mkdir(parents=True, exist_ok=True)
-    runner.build(sources=sources, includes=[ROOT / "rtl"], hdl_toplevel="ctrl_tb",
-                 build_dir=build_dir, timescale=("1ps", "1fs"), log_file=build_dir / "build.log", **options)
+    with slots.held():
+        runner.build(sources=sources, includes=[ROOT / "rtl"], hdl_toplevel="ctrl_tb",
+                     build_dir=build_dir, timescale=("1ps", "1fs"), log_file=build_dir / "build.log", **options)
     return runner
 
 
@@ -58,14 +61,15 @@ def test(runner, test_dir, testcases, env):
     if results.exists():
         results.unlink()
     try:
-        copy.copy(runner).test(
-            test_module="logic.cases", hdl_toplevel="ctrl_tb", testcase=testcases,
-            build_dir=runner.build_dir, test_dir=test_dir,
-            plusargs=[f"+words={test_dir / 'words.hex'}"],
-            extra_env={"LOGIC_RESULTS": str(results),
-                       "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
-                       **env},
-            log_file=test_dir / "sim.log")
+        with slots.held():
+            copy.copy(runner).test(
+                test_module="logic.cases", hdl_toplevel="ctrl_tb", testcase=testcases,
+                build_dir=runner.build_dir, test_dir=test_dir,
+                plusargs=[f"+words={test_dir / 'words.hex'}"],
+                extra_env={"LOGIC_RESULTS": str(results),
+                           "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
+                           **env},
+                log_file=test_dir / "sim.log")
     except SystemExit:
         # a failed case ends the simulator with an error status; its record is kept
         pass
