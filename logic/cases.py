@@ -25,6 +25,13 @@ WEIGHTS = {
     "sclk_sweep": 14.9, "sclk_drift": 2.0, "trim_14ps": 17.7, "trim_beyond_range": 7.6,
     "c0_outlier": 17.7, "mixed_duty": 15.1, "step_learning": 2.7, "uneven_step": 29.1,
     "model_match": 24.3, "trim_timeout": 29.4, "commensurate_231_8": 13.5,
+    "commensurate_231_8_spread": 16.0,
+}
+
+# cases that fail and are kept, printed apart from the failures, each with its reason
+LISTED_MISSES = {
+    "commensurate_231_8": "sclk without the spread that the datasheet requires; ctrl sees only the "
+                          "mean sclk frequency and cannot refuse a ratio of denominator 8 (design review DB7)",
 }
 
 
@@ -459,6 +466,24 @@ async def commensurate_231_8(dut):
     ring period, which 2 ps of sclk jitter does not fill."""
     p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
     bench = Bench(dut, p, rate=28, sclk_hz=100e6 * 32 / 33, seed=77)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        bench.fixed = True
+        return {"locked": False}
+    status, codes = await finish_trim(bench)
+    figures = trim_figures(bench, status, codes)
+    figures["sclk_count"] = await bench.read(SCLK)
+    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
+                       or trimmed_within(figures))
+    return figures
+
+
+@case
+async def commensurate_231_8_spread(dut):
+    """The same mean sclk with the datasheet's spread, 300 ppm peak, triangular at 31.5 kHz."""
+    p = replace(with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0]),
+                sclk_spread_ppm=300.0, sclk_modulation_hz=31.5e3)
+    bench = Bench(dut, p, rate=28, sclk_hz=100e6 * 32 / 33, seed=78)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         bench.fixed = True

@@ -137,6 +137,28 @@ def simulate(build_dir, testcases, env, simulator="verilator"):
     return records
 
 
+def tally(selected, records, listed_misses):
+    """Failures, listed misses and one line a case. A case with no record fails; a listed
+    case that fails is printed with its reason and not counted as a failure."""
+    failures = listed = 0
+    lines = []
+    for name in selected:
+        record = records.get(name)
+        if record is None:
+            failures += 1
+            lines.append(f"{name:24s} miss  (no result: the case did not finish)")
+            continue
+        passed = bool(record.get("pass"))
+        figures = {key: value for key, value in record.items() if key not in ("case", "pass")}
+        if not passed and name in listed_misses:
+            listed += 1
+            lines.append(f"{name:24s} listed miss ({listed_misses[name]})  {json.dumps(figures)}")
+            continue
+        failures += not passed
+        lines.append(f"{name:24s} {'pass' if passed else 'miss'}  {json.dumps(figures)}")
+    return failures, listed, lines
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -208,31 +230,21 @@ def main(argv=None):
         print(f"band = {record['band']}  vctrl_v = {record.get('vctrl_v')}")
         return 0
 
-    from logic.cases import CASES
+    from logic.cases import CASES, LISTED_MISSES
     selected = args.case or CASES
     unknown = [name for name in selected if name not in CASES]
     if unknown:
         parser.error(f"no case {', '.join(unknown)}")
     records = simulate(build_dir, selected, {})
 
-    failures = 0
-    lines = []
-    for name in selected:
-        record = records.get(name)
-        if record is None:
-            failures += 1
-            lines.append(f"{name:24s} miss  (no result: the case did not finish)")
-            continue
-        passed = bool(record.get("pass"))
-        failures += not passed
-        figures = {key: value for key, value in record.items() if key not in ("case", "pass")}
-        lines.append(f"{name:24s} {'pass' if passed else 'miss'}  {json.dumps(figures)}")
+    failures, listed, lines = tally(selected, records, LISTED_MISSES)
 
     reset = records.get("reset_unknown")
     if "reset_unknown" in selected and reset is None:
         print("the reset test did not run")
         return 2
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     if reset is not None:
         print(f"reset_unknown = {reset.get('unknown', 0)}")
     for line in lines:

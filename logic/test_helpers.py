@@ -193,3 +193,23 @@ def test_trim_state_refuses_a_garbled_status():
         ctrl_trim_state({"trim_done": 0}, [0, 0, 0, 0])
     # an averaging field of 3 stands for no level, so it never matches the model
     assert ctrl_trim_state(status_fields(3 << 15), [0, 0, 0, 0]) != model_trim_state(trim.TrimLogic(24))
+
+
+def test_tally_listed_miss_printed_not_counted():
+    from logic.run import tally
+
+    records = {"a": {"case": "a", "pass": True}, "b": {"case": "b", "pass": False, "codes": [0, 0, 0, 0]},
+               "c": {"case": "c", "pass": False}}
+    failures, listed, lines = tally(["a", "b", "c"], records, {"b": "outside the sclk condition"})
+    assert (failures, listed) == (1, 1)
+    assert lines[1].split()[1:3] == ["listed", "miss"] and "outside the sclk condition" in lines[1]
+    assert lines[2].split()[1] == "miss"
+
+
+def test_tally_listed_case_that_passes_or_never_ends():
+    from logic.run import tally
+
+    listed = {"b": "reason"}
+    assert tally(["b"], {"b": {"case": "b", "pass": True}}, listed)[:2] == (0, 0)
+    # a listed case with no record could not run, and fails
+    assert tally(["b"], {}, listed)[:2] == (1, 0)
