@@ -94,7 +94,7 @@ The count sees only the mean frequency, so ctrl cannot detect the following case
 - an sclk synthesised from the reference, whose ratio to the ring is then exact for good,
 - a spread other than the one above. A narrower spread leaves the samples dwelling on the grid of an exact ratio, and a wider one sweeps sclk across more ratios of small q, which the readings of 64 updates do not always average out.
 
-SWEEP_DATASHEET
+The model sweep of the sampling clock (`python3 -m model.sweep sclk` at commit 60a0dd4) trimmed every exact ratio with q up to 64 in the range at the three rates, and the points 0.1 and 1 ppm beside each, under this spread and with unequal spacings. Of 16,795 cases, 210 were refused by the zones, 16,576 ended with trim_done within 2.000 ps and 9 ended with trim_fail (step or timeout). No trim ended with trim_done beyond 2 ps.
 
 ## Conditions and limits of use
 

@@ -12,7 +12,7 @@ The plan gives three ways out. A detector of repeating words in ctrl was ruled o
 
 ## Reading bias under spread
 
-Model, `python3 -m model.sweep bias --spread-ppm 0 100 300 1000` on the code of commit c11973c (its 3,000 ppm run was stopped), and the same `model.sweep.bias_table` at 200 and 600 ppm from a script that is not kept in the project. Each exact ratio p/q with q up to 64 between 95.5 and 98.5 MHz is read at zero codes from the start of one run of words without counting noise, after 4, 16 and 64 updates. The ratios take three sets of untrimmed offsets in turn (c90 3 ps late, and (0, 2, -3, 1) and (0, -3, 1, 4) ps), with 2 ps of sclk jitter and a 31.5 kHz modulation. The bias is the worst of the four spacing errors against the spacings that an unrelated sclk reads. Figures are the worst over the three rates.
+Model, `python3 -m model.sweep bias --spread-ppm 0 100 300 1000` on the code of commit c11973c (its 3,000 ppm run was stopped), and the same `model.sweep.bias_table` on the same code at 200 and 600 ppm from a script that is not kept in the project. Each exact ratio p/q with q up to 64 between 95.5 and 98.5 MHz is read at zero codes from the start of one run of words without counting noise, after 4, 16 and 64 updates. The ratios take three sets of untrimmed offsets in turn (c90 3 ps late, and (0, 2, -3, 1) and (0, -3, 1, 4) ps), with 2 ps of sclk jitter and a 31.5 kHz modulation. The bias is the worst of the four spacing errors against the spacings that an unrelated sclk reads. Figures are the worst over the three rates.
 
 | Peak spread | q up to 7 | q 8 to 64, 4 updates | 16 updates | 64 updates | q 8 to 64 over 0.5 ps |
 |---|---|---|---|---|---|
@@ -38,11 +38,30 @@ The trim ends on readings of 64 updates, so its own residual was taken as the me
 | 300 ppm | 0 | 2.00 ps (three trims at 2.4 GHz, q of 9 and 10) |
 | 1,000 ppm | 0 | 2.00 ps (one trim at 2.8 GHz, 542/19) |
 
-The least spread is between 100 and 300 ppm (200 ppm was not trimmed). A margin of 2 above it could not be kept, because the 64-update bias of a swing across a small-q ratio grows with the spread (1.5 ps at 300 ppm, 10.2 ps at 600 and 1,000 ppm). The datasheet therefore asks for 300 ppm peak, triangular, at 31.5 kHz, which is the spread of the sweep below and no more than about 1.5 times the least.
+The least spread is between 100 and 300 ppm (200 ppm was not trimmed). A margin of 2 above it could not be kept, because above 300 ppm the swing crosses more ratios of small q and the worst 64-update bias rises from 1.5 ps to 10.2 ps at 600 and 1,000 ppm. The datasheet therefore asks for 300 ppm peak, triangular, at 31.5 kHz. That is the spread of the sweep below, and no margin above the least spread is shown.
 
 ## Sweep
 
-SWEEP_PLACEHOLDER
+Model, `python3 -m model.sweep sclk` (run by `make model-sweeps`) at commit 60a0dd4, on the nominal parameters (1 ps linear step, 2 ps of sclk jitter). Every exact ratio with q up to 64 in the sclk range at the three rates, and the points 0.1 and 1 ppm beside it on both sides, is trimmed in full by `model.trim.run_trim` under a 300 ppm triangular spread at 31.5 kHz. The ratios take the three sets of untrimmed offsets in turn. A case whose mean SCLK count lies in a zone of `rtl/ctrl_zones.svh` is refused as ctrl refuses it, and the per-reading check of the same zones is not modelled. The second column trims the ratios with q up to 7 and the points beside them without spread. A silent wrong trim is one that ends with trim_done and a worst spacing error above 2 ps.
+
+| Outcome | 300 ppm spread | q up to 7, no spread |
+|---|---|---|
+| Cases | 16,795 | 235 |
+| Refused by the zones (sclk_ratio) | 210 | 210 |
+| trim_done, quiet | 10,664 | 15 |
+| trim_done, pair | 5,911 | 5 |
+| trim_done, budget | 1 | 0 |
+| trim_fail, step | 2 | 5 |
+| trim_fail, timeout | 7 | 0 |
+| Silent wrong trims | 0 | 0 |
+| trim_fail with a spacing error above 2 ps | 6 | 5 |
+| Worst residual of a trim_done | 2.000 ps | 1.000 ps |
+
+The worst residuals are exactly two codes. Without spread every ratio with q up to 7 that the zones do not refuse either trimmed within 1 ps or failed on the learnt step. The sweep took 5,674 s of CPU time in two processes (49 minutes).
+
+The zone include file was generated again with `python3 -m logic.zones` and came out unchanged. The zones are judged on a reading of 4 updates at equal spacings, and that reading and the sampler without spread are as before.
+
+At 30 and 33 kHz only the exact ratios with q up to 24 were trimmed (481 cases each, the same script as in the section above, at commit 60a0dd4). Neither gave a trim over 2 ps, and the worst residual was two codes in both. Not run: the full sweep at modulation frequencies other than 31.5 kHz, deviations away from 300 ppm, other corners or step tables, and the logic bench with a spread sclk.
 
 ## What ctrl cannot detect
 
