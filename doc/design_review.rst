@@ -293,22 +293,22 @@ case, or says that it is open.
        The dead band of half a step (0.26 to 0.33 ps) lies under the 0.70 ps
        rms of one decision's counting noise.
      - high
-     - Open. The ending of the trim must be made robust to noise (a wider
-       dead band, a longer check decision, or more updates near the end).
-       The step bound of 2 ps and the limit of 128 decisions, set in this
-       work, cure the timeouts of a step held below the real one, not these.
-     - Open, on the pending list (``trim_noise``). The model sweep
-       ``make model-sweeps`` shows the rate.
+     - Fixed with DB6 below: readings of 4, then 16, then 64 updates, each
+       phase's last move kept, and an ending on a quiet reading, on the
+       better of a reversed pair, or on the best set within a budget of
+       1,024 updates (the note on the trim ending).
+     - Model sweep ``make model-sweeps`` (seeds run): no timeout in 3,600
+       trims.
    * - LP2
      - The words that the logic bench and the phases bench feed to ctrl come
        from the model's phase sampler at a fixed sclk with 2 ps rms jitter,
        which gives about 0.12 ps rms on a spacing against 0.69 to 0.75 ps
        for independent samples at 2.4 GHz, so neither bench sees LP1.
      - high
-     - Open. A fixed sclk is what the plan describes, and its samples are not
-       independent, but the benches must also run a feed with the counting
-       noise that the plan budgets.
-     - Open, on the pending list (``trim_noise``).
+     - Fixed with DB8 below: the logic bench's trim cases that judge a
+       spacing run on a feed of independent samples, and the phases bench's
+       trim runs on it too.
+     - Logic bench ``logic`` (logic_bench).
    * - LP3
      - The sweep of the phases bench read each code window from 1.5 periods
        after the change, while the extracted buffer needs about three periods
@@ -365,10 +365,20 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        300 seeds at a 0.66 ps step, and a repeating step of 1.21, 0.20, 0.70
        and 0.65 ps made the codes toggle forever in 8 of 100 seeds.
      - high
-     - Open. Decisions that average 4, then 16, then 64 updates, each phase's
-       last move remembered, and an ending on a quiet decision or on the best
-       set read at 64 updates.
-     - Open, on the pending list (``trim_noise``).
+     - Fixed: readings of 4, then 16, then 64 updates; each phase keeps the
+       sign of its last move, and a reading that moves nothing or only
+       reverses raises the averaging; at 64 updates a quiet reading ends the
+       trim, a reading of reversals only is applied and read again and the
+       better of the two sets is kept (RP2), and a budget of 1,024 updates
+       ends on the best set read at 64. STATUS shows the ending. ctrl and
+       ``model.trim.TrimLogic`` follow the same rule (the note on the trim
+       ending, the ctrl reference).
+     - Model sweep ``make model-sweeps`` (seeds run, 300 seeds at each rate
+       and at steps of 0.5, 0.66 and 1 ps and the uneven step): no timeout,
+       95th percentile 0.86 to 1.32 ps, worst 1.84 ps. Logic bench cases
+       uneven_step, model_match (ctrl equal to the model after every
+       reading) and trim_timeout. Directed tests of the endings in
+       ``tests/test_ctrl_trim.py``.
    * - DB7
      - The sclk zones by count judge each ratio at equal spacings and stop at
        denominator 7. At 2.8 GHz, sclk at 100 MHz x 32/33 reads 8.7 ps with
@@ -376,16 +386,31 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        34/35 reads 9.3 ps even at equal spacings. Each such zone is 0.1 to
        1 ppm wide, below the SCLK count's resolution.
      - high
-     - Open. ctrl must never end with trim_done on a biased histogram.
-     - Open, on the pending list (``sclk_commensurate``).
+     - In part. The datasheet requires sclk to carry a triangular spread of
+       300 ppm peak at 31.5 kHz and states plainly what ctrl cannot detect
+       (an sclk without the spread, or synthesised from the reference), and
+       ctrl keeps its zones by count for q up to 7 (the note on commensurate
+       sclk, the datasheet's section on the sampling clock). No triangular
+       spread keeps the reading bias under 0.5 ps at every exact ratio up to
+       q = 64, so the spread carries no margin of 2 over the least one.
+     - Model sweep ``make model-sweeps`` (sclk run): 16,795 trims under the
+       spread at every exact ratio up to q = 64 and 0.1 and 1 ppm beside
+       each, no silent wrong trim, worst residual of a done trim 2.00 ps, 9
+       trims ending in trim_fail with cause timeout or step. Logic bench
+       commensurate_231_8_spread (met) and commensurate_231_8 without spread
+       (a listed miss). Open, on the pending list (``sclk_commensurate``).
    * - DB8
      - The logic bench feeds ctrl from a fixed sclk with 2 ps rms jitter, and
        its cases are shorter than ctrl's own timeout, so it cannot show DB6
        or the timeout cause.
      - medium
-     - Open. Cases with independent-sample counts, lengths from ctrl's own
-       bounds, and a timeout case.
-     - Open, on the pending list (``logic_bench_feed``).
+     - Fixed: the cases that judge a spacing run on a feed of independent
+       samples, every trim case waits ctrl's own longest trim (read from
+       the RTL's constants), and new cases drive the timeout (sclk stopped
+       mid-trim), a commensurate sclk of denominator 8 with and without the
+       spread, and the uneven step. The bench runs in Verilator on two
+       processes, with the reset test in Icarus.
+     - Logic bench ``logic`` (logic_bench, logic_reset).
    * - DB9
      - The comparison of model and transistors was ill-conditioned. The model
        ran one cycle more than the deck's trace, started from the preset
@@ -441,21 +466,17 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        (about -110 dBc), while the held cycles of the transistor loop read
        about -60 dBc from their static phase error of about -11 ps.
      - medium
-     - Fixed: the block fit runs detector, pump, filter and V-to-I converter
-       at zero phase error, one lane for each rate's lock point, with fb
-       replaying divn's own edge at the pin, because the detector's offset
-       moves with the slew of fb. The model takes the static error and the
-       spur from that run's net charge and current at f_ref: -11.1 to -11.9 ps and
-       -65.8 to -68.0 dBc at tt, -16.4 to -18.2 ps and -64.8 to -66.6 dBc at
-       slow, -5.6 to -6.3 ps and -67.6 to -70.5 dBc at fast (the note on the
-       model's reference spur). The loop bench's in-lock cycles are still
-       settling from about 100 ps and read 11 to 14 dB more. The model
-       driven by the deck's own phase errors over the same cycles reads 1.2
-       to 2.1 dB above them.
-     - Unit tests of the charge measurement and the model's spur; the loop
-       bench at every corner prints ``model_spur_dbc``,
-       ``in_lock_ripple_spur_dbc`` and ``in_lock_model_ripple_spur_dbc``;
-       reference_spur in the model bench.
+     - Fixed: the model takes the net charge and the pump current of a
+       locked period from a transistor run of detector, pump, filter and
+       V-to-I converter at each rate's lock point, with fb replaying the
+       divider's own edge, and computes the static error and the spur from
+       it (the note on the model's reference spur). The held cycles of the
+       loop bench read 11 to 14 dB above the model, because they are still
+       settling from the 100 ps start when the ripple is read; the model
+       driven by the deck's own phase errors reads within 2.1 dB of the deck.
+     - reference_spur at every corner (model bench); the loop bench prints
+       ripple_spur_dbc, the model's spur and the model over the deck's own
+       errors side by side.
    * - DB13
      - The sampler bench drives the samplers with edges about twice as steep
        as the buffer gives at slow, so it reads an aperture spread of 0.29 to
@@ -464,3 +485,49 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
      - medium
      - Open, with the buffer's redesign.
      - Open, on the pending list (``sampler_bench_slew``).
+
+Cases from the review of the revised plan
+-----------------------------------------
+
+The plan's changes after the review of the drawn blocks were reviewed against the
+specification and the plan alone, by hand calculation and small numeric models. The
+cases on the trim ending and the sampling clock are below; RP1, one CML stage that cannot
+give the buffer's positive range at fast, comes with the buffer's redesign and stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP2
+     - A reading of reversals only at 64 updates ended on the only set read
+       there, which can be a step off: in a model of one edge 23% of trims
+       ended this way, 22% of those beyond 0.75 ps.
+     - medium
+     - Fixed: the reversal is applied, that set is read at 64 updates too,
+       and the trim ends on the better of the two (ending pair); the budget
+       ending compares only sets read at 64 updates.
+     - Directed tests of the pair ending in both orders and on a tie
+       (``tests/test_model_trim.py``, ``tests/test_ctrl_trim.py``); model
+       sweep (seeds run): 73 to 208 of 300 trims a condition end on a pair,
+       none beyond 1.84 ps.
+   * - RP3
+     - A static sampling grid cannot be told from a good asynchronous sclk by
+       the words of one reading, and a detector of repeating words would
+       cost about 1,350 flip-flops.
+     - high
+     - No word detector. The datasheet sets a condition on sclk (its spread)
+       that the model sweeps, and states what ctrl cannot detect (DB7).
+     - Model sweep (sclk run) under the datasheet's spread: no silent wrong
+       trim in 16,795 trims.
+   * - RP4
+     - A stepped dither of the sampling instant over one ring period is
+       itself a grid, and with a q-point grid gives only lcm(q, M) points.
+     - medium
+     - Not taken: a dither over a whole ring period in steps of at most 5 ps
+       needs a new delay line in sclkdrv, so the spread of DB7 was chosen.
+     - None; the choice is recorded in the note on commensurate sclk.
