@@ -531,3 +531,81 @@ give the buffer's positive range at fast, comes with the buffer's redesign and s
      - Not taken: a dither over a whole ring period in steps of at most 5 ps
        needs a new delay line in sclkdrv, so the spread of DB7 was chosen.
      - None; the choice is recorded in the note on commensurate sclk.
+
+Review of the sampling clock's spread
+-------------------------------------
+
+The choice for the commensurate sclk (DB7, RP3, RP4), a triangular spread of 300 ppm
+peak at 31.5 kHz required by the datasheet with ctrl's zones by count kept for q up to 7,
+was given to one fresh reviewer with the specification, the plan and a statement of the
+choice and its model figures. The reviewer worked with a small model of the sampling of
+its own (four ideal windows, 2 ps rms of white sclk jitter) and no circuit simulation;
+several of its sweeps stopped part way, and the figures below come from the runs that
+finished. Its findings are open; none was fixed in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Status
+   * - SC1
+     - The spread moves the commensurate points rather than removing them.
+       The bias returns where the drift over one modulation period is a
+       whole or half multiple of 1/q of a ring period ("teeth", spaced
+       f_m / (q f_vco) apart), including teeth some 300 ppm from a ratio of
+       q = 1 (11.9 ps at 305 ppm in the reviewer's model). Zones sized to the
+       swing would refuse a quarter to over a third of the sclk range at each
+       rate.
+     - high
+     - Allowed sclk windows for each rate and an sclk accuracy over process,
+       supply and temperature in the datasheet; zones sized to the largest
+       spread; the q = 4 zones dropped under spread.
+     - Open (pending item ``sclk_spread_teeth``). The model sweep covers the
+       exact ratios and 0.1 and 1 ppm beside them, not the teeth.
+   * - SC2
+     - With the spread off, the trim can end silently wrong: an sclk
+       synthesised as the reference times 32/33 is q = 4 at 2.4 GHz and q = 8
+       at 2.8 GHz, and those grids read true at equal spacings, so the zones
+       judged at equal spacings miss them.
+     - high
+     - A spread check in ctrl (about 40 flip-flops: one quadrant code
+       compared with the code 512 samples later, histogrammed) with a fail
+       cause of its own; zones judged at unequal spacings.
+     - Open (pending item ``sclk_spread_check``). The datasheet states that
+       ctrl cannot detect an sclk without the spread.
+   * - SC3
+     - The evidence covers exact ratios only; off-centre teeth read 2.08 ps
+       for q = 9 at 2.4 GHz 112 ppm off the ratio, and 3.0 ps for q = 5. The
+       cut at q = 7 does not follow the bias, and the full trims ended within
+       2.00 ps with no margin.
+     - medium
+     - Sweep teeth and half-teeth over the spread plus 100 ppm for every p/q
+       up to 24, refuse by measured bias, and budget the sclk bias.
+     - Open (``sclk_spread_teeth``).
+   * - SC4
+     - The condition has no tolerances: 330 ppm in place of 300 read 16.5 ps
+       near q = 1, a staircase modulator of 75 ppm steps 1.59 ps, and
+       modulation at 30, 31.5 and 33 kHz 1.23, 2.08 and 2.05 ps.
+     - medium
+     - State the spread and the modulation frequency with minimum and
+       maximum, linearity and largest step, and prove both ends.
+     - Open (``sclk_spread_teeth``).
+   * - SC5
+     - The phase of the triangle against a reading matters little (1.83 to
+       2.11 ps over four start phases at the worst tooth).
+     - low
+     - Randomise the start phase in the sweeps; the model sampler draws it
+       from the seed.
+     - The model sweep draws the start phase from each seed.
+   * - SC6
+     - Of the rejected alternatives, the question under the spread is only
+       whether the spread is on, which SC2 answers with far fewer
+       flip-flops than a word detector; the dither's cost holds. An
+       integrator cannot check 300 ppm at 31.5 kHz on an internal clock.
+     - low
+     - Adopt SC2 and give its histogram a register for bring-up.
+     - Open (``sclk_spread_check``).

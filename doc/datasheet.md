@@ -94,6 +94,8 @@ The count sees only the mean frequency, so ctrl cannot detect the following case
 - an sclk synthesised from the reference, whose ratio to the ring is then exact for good,
 - a spread other than the one above. A narrower spread leaves the samples dwelling on the grid of an exact ratio, and a wider one sweeps sclk across more ratios of small q, which the readings of 64 updates do not always average out.
 
+The model sweep below covers every exact ratio up to q = 64 and the points 0.1 and 1 ppm beside each. It does not cover mean frequencies a few hundred ppm from a ratio of small q, where the swing of the spread lines up with the grid once a modulation period. A model of the sampling made for the design review found biases of 2 to 12 ps at such points (up to 11.9 ps about 305 ppm from a ratio of q = 1), which the zones by count do not refuse. Until those points are swept and refused, an sclk whose mean lies within 400 ppm of a ratio of q up to 2 at the rate in use should be avoided.
+
 The model sweep of the sampling clock (`python3 -m model.sweep sclk` at commit 60a0dd4) trimmed every exact ratio with q up to 64 in the range at the three rates, and the points 0.1 and 1 ppm beside each, under this spread and with unequal spacings. Of 16,795 cases, 210 were refused by the zones, 16,576 ended with trim_done within 2.000 ps and 9 ended with trim_fail (step or timeout). No trim ended with trim_done beyond 2 ps.
 
 ## Conditions and limits of use
