@@ -19,7 +19,7 @@ The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference ma
 
 ## Results
 
-The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit cdddaff (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
+The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit 25943a5 (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Phase margin, least over rates, bands and vctrl | 60.9° | 62.5° | 59.4° | at least 55° | model bench `model` |
 | Cold start to lock, worst rate | 9.5 us | 9.5 us | 9.5 us | at most 15 us | `model`, ctrl in Icarus against the model |
 | Integrated jitter 10 kHz to 50 MHz, worst rate | 6.15 ps | 6.43 ps | 5.98 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
-| Reference spur, worst rate | -110.8 dBc | -103.6 dBc | -115.1 dBc | at most -35 dBc | `model` |
+| Reference spur, worst rate | -65.8 dBc | -64.8 dBc | -67.6 dBc | at most -35 dBc | `model`, from a transistor run of detector, pump and filter at each lock point |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
 | Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz |
 | Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 10.3% | 13.0% | 5.5% | at most 20% | `loop` |
@@ -38,21 +38,21 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Power in lock, 2.4 GHz | 46.23 mW (missed) | 38.35 mW | 55.52 mW | at most 35 mW at tt | `loop`, whole transistor deck |
 | Power in lock, 3.2 GHz | 54.23 mW (missed) | 43.05 mW | 65.84 mW | at most 35 mW at tt | `loop` at 3.2 GHz |
 | Sampler aperture spread, three samples at slow | | 0.29 to 0.47 ps | | at most 0.6 ps (own row) | sampler bench, schematic |
-| Spacing error after trim, slow, three samples a rate | | 2.05, 1.01 and 2.14 ps at 2.4 GHz, 1.51 ps on one 2.8 GHz sample; five runs without a figure | | at most 2 ps | phases bench, drawn blocks |
-| Duty cycle untrimmed, slow | | 48.3 to 54.3% on those four runs | | 47 to 53% | phases bench, drawn blocks |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench `logic`, Icarus, model at the design's values |
+| Spacing error after trim, slow, three samples a rate | | 0.99, 0.65 and 2.14 ps at 2.4 GHz, 2.00, 2.70 and 1.75 ps at 2.8 GHz, 5.15 ps on one 3.2 GHz sample; two 3.2 GHz runs without a figure (missed) | | at most 2 ps | phases bench, drawn blocks |
+| Duty cycle untrimmed, slow | | 46.0 to 54.3% on those seven runs (missed) | | 47 to 53% | phases bench, drawn blocks |
+| Logic bench failures, unknown outputs after reset | 0 (one listed miss), 0 | | | 0 | logic bench `logic`, Verilator and Icarus, model at the design's values |
 
 ## Status
 
-The drawn phase buffer decides most of what is still open. Its wiring first stopped it at slow and 3.2 GHz, and under the kit's mismatch the offset of its second stage stopped it at every rate. The channel now keeps front-end nodes of opposite sign off neighbouring tracks, the buffer stage is AC-coupled and self-biased like the first stage, and a second stage follows it before the trim stages (the note on the drawn phase buffer stopping at slow). The transistor loop now locks at 3.2 GHz at every corner, and four of the nine phases runs finish. Their residual spacing is 1.0 to 2.1 ps, and their duty cycle 48.3 to 54.3%. In the other five ctrl timed out (three runs, the open case of the trim's counting noise), found the spread beyond its range, or learnt a step out of bounds (both at 3.2 GHz). At slow and 3.2 GHz the stages after the trim nodes spread the duty cycle under mismatch, which only more bandwidth or a duty-cycle loop can hold. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. The comparison of model and transistors now starts the model from the deck's own state at the first reference edge and reads both from their common first sample, so a small drift of the deck no longer reads as model error, and the row is met at every corner. The drawn ring misses its own drift row at fast by 14 mV. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
+The drawn phase buffer decides most of what is still open. The transistor loop locks at 2.4 and 3.2 GHz at every corner, and the comparison of model and transistors is met at every corner (5.5 to 13.0%). The trim now averages 4, then 16, then 64 updates and always ends, on a quiet reading, on the better of a reversed pair, or on the best set within a budget of 1,024 updates (the note on the trim ending), so seven of the nine phases runs now end their trim where four did before. Their residual spacing is 0.65 to 2.70 ps at 2.4 and 2.8 GHz, and 5.15 ps on the one 3.2 GHz run that ended, where the transistor residual exceeds the one that the buffer's measured curves predict. The other two 3.2 GHz runs stop on the buffer itself: its spread exceeds the trim range on one sample, and c0's curve spans only -26.9 to +6.9 ps on the other. The duty cycle spreads from 46.0 to 54.3% under mismatch. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. The drawn ring misses its own drift row at fast by 14 mV. sclk must carry a triangular spread of 300 ppm peak at 31.5 kHz (the datasheet's section on the sampling clock); under it the model's trim sweep over every sclk ratio up to q = 64 ends no trim silently wrong, but a review found biased points a few hundred ppm from ratios of small q that the sweep does not cover, and ctrl cannot tell whether the spread is on. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
 The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles, and the forced run's fb edges time their reference. The whole transistor run would take over 30 CPU minutes at every corner, so the bench uses the specification's two-run form: a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers that follow the model's tuning curve of the band, then ten reference cycles of the whole transistor deck started in lock about 100 ps off. The model predicts both runs from the deck's own state at their first reference edge, and the comparison is made on the C1 plate, from the common first sample and over the deck's RMS deviation (the note on the loop model, section "Comparison with transistors").
 
-The phases bench measures one fixed-seed mismatch sample at slow a run: each buffer's delay against its code and each sampler's aperture on transistors, the codes that ctrl in Icarus settles on against the model fed with them, and the spacings on transistors with those codes (the note on the phases bench).
+The phases bench measures one fixed-seed mismatch sample at slow a run: each buffer's delay against its code and each sampler's aperture on transistors, the codes that ctrl in Verilator settles on against the model fed with them on a feed of independent samples, and the spacings on transistors with those codes (the note on the phases bench).
 
 The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads (the note on the stand-in's bracket).
 
-Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of 163212e. With the histogram pairing each phase with the one before it, the logic bench reports 9 failures. With C2 drawn at C1's multiplier, the phase margin falls to 45.0 to 46.4°. With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap falls to 1.25% at slow and below 3% at tt (6.49% at fast). With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails.
+Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of 25943a5. With the histogram pairing each phase with the one before it, the logic bench reports 13 failures. With C2 drawn at C1's multiplier, C1 over C2 falls to 7.53 in the filter's own bench. With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap of the ring alone falls to 2.34% at tt. With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails. The faults run on the short benches, so they take under two minutes.
 
 ## Tools
 
@@ -64,7 +64,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 |---|---|
 | `make test` | Installs the Python packages and runs the unit tests of the measurements, the model and the logic bench's helpers. |
 | `make lint` | Lints ctrl in Verilator, reads it with Yosys (read_slang) and compiles it in Icarus. |
-| `make logic` | Runs the logic bench: ctrl in Icarus around the model, with its reset test. |
+| `make logic` | Runs the logic bench: ctrl in Verilator around the model, with its reset test in Icarus. |
 | `make model CORNER=tt` | Runs every block fit and the noise runs at a corner, then the model, and plots the tuning curves and the phase noise by source. |
 | `make loop CORNER=tt RATE=2.4` | Runs the oscillator bench and the transistor loop at a corner and rate, and plots the lock transient. |
 | `make model-sweeps` | Sweeps the model's trim over 300 mismatch seeds at every rate and four trim step tables, and over every sclk ratio up to q = 64 in the sclk range under the datasheet's spread. |
@@ -82,7 +82,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `cells/wimquad.spice` | hand-written top level with the estimated route loads |
 | `benches/` | block testbenches |
 | `rtl/` | ctrl in SystemVerilog |
-| `logic/` | the logic bench (cocotb on Icarus) and the sclk zone generator |
+| `logic/` | the logic bench (cocotb on Verilator, the reset test on Icarus) and the sclk zone generator |
 | `model/` | the sampled loop model, its noise, spur and trim path |
 | `wimquad/` | bench scripts (oscillator, block fits, noise runs, model and loop benches, plots) and the waveform measurements |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |

@@ -32,19 +32,19 @@ wimquad is a quadrature clock PLL on IHP SG13G2. It multiplies a 100 MHz referen
 
 ## Specification rows
 
-Each figure names its source. The ring and the phase buffer are drawn: the loop's benches simulate them as their schematic devices with the wiring capacitance of their extraction, and their own configurations simulate Magic's extraction. Every other block comes from its schematic. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit cdddaff. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that are missed or not measured are marked open; the pending list of the sign-off configuration carries the same items.
+Each figure names its source. The ring and the phase buffer are drawn: the loop's benches simulate them as their schematic devices with the wiring capacitance of their extraction, and their own configurations simulate Magic's extraction. Every other block comes from its schematic. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit 25943a5. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that are missed or not measured are marked open; the pending list of the sign-off configuration carries the same items.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | Frequency range, low end of the band chain | at most 2.4 GHz | 1.750 GHz | 1.471 GHz | 2.160 GHz | oscillator bench, drawn ring | met |
 | Frequency range, high end of the band chain | at least 3.2 GHz | 4.188 GHz | 3.280 GHz | 5.557 GHz | oscillator bench, drawn ring | met |
 | Overlap of adjacent bands | at least 3% | 8.54% | 5.74% | 12.05% | oscillator bench, drawn ring | met |
-| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | 2.05, 1.01 and 2.14 ps at 2.4 GHz, 1.51 ps at 2.8 GHz (one sample); five of nine runs without a figure (trim timeout in three, trim range and learnt step in one each) | | phases bench, drawn ring and buffer | open |
-| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 48.3 to 54.3% on the four runs that finished | | phases bench, drawn ring and buffer | open |
+| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | 0.99, 0.65 and 2.14 ps at 2.4 GHz, 2.00, 2.70 and 1.75 ps at 2.8 GHz, 5.15 ps at 3.2 GHz (one sample); two 3.2 GHz runs without a figure (trim range and learnt step, both set by the buffer) | | phases bench, drawn ring and buffer | open |
+| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 46.0 to 54.3% on the seven runs that finished | | phases bench, drawn ring and buffer | open |
 | Phase margin | at least 55° | 60.9° | 62.5° | 59.4° | model | met |
 | Lock from cold start, band search included | at most 15 µs | 9.5 µs | 9.5 µs | 9.5 µs | model with ctrl in Icarus | met |
 | Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.15 ps | 6.43 ps | 5.98 ps | model, estimate | met (stretch missed at tt and slow) |
-| Reference spur | at most -35 dBc | -110.8 dBc | -103.6 dBc | -115.1 dBc | model | met |
+| Reference spur | at most -35 dBc | -65.8 dBc | -64.8 dBc | -67.6 dBc | model, with the net charge and pump current of a transistor run of detector, pump and filter at each lock point | met |
 | Power at typical, 2.4 GHz | at most 35 mW | 46.23 mW | | | loop bench, whole transistor deck in lock | open (phase buffers) |
 | Power at typical, 3.2 GHz | at most 35 mW | 54.23 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
 | Lock on transistors, 2.4 GHz | locked | locked | locked | locked | loop bench, two-run form | met |
@@ -53,7 +53,7 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Ring quadrature, drawn ring alone | at most 3 ps | 0.23 ps | 0.24 ps | 0.22 ps | ring configuration, Magic's extraction | met |
 | Phase buffer trim range, drawn buffer alone | at least 15 ps | 21.6 ps | 21.6 ps | 15.7 ps | phase buffer configuration, Magic's extraction | met |
 | Phase buffer trim step, drawn buffer alone (own row) | at most 1 ps | 0.92 ps | 1.135 ps | 0.695 ps | phase buffer configuration, Magic's extraction | open at slow |
-| Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Icarus | met |
+| Logic bench and reset test | no failure, no unknown output | 0 and 0, one listed miss (an sclk without the spread) | | | logic bench, Verilator and Icarus | met |
 | Bring-up and flow | no failure, no violation or negative slack | | not built | | | open |
 
 ## Plots
@@ -100,4 +100,4 @@ The model sweep of the sampling clock (`python3 -m model.sweep sclk` at commit 6
 
 ## Conditions and limits of use
 
-The sampling clock must be free-running and never derived from the reference. ctrl counts sclk against ref over 2^17 reference cycles before trimming and refuses to trim (trim_fail with cause sclk_ratio) when the ratio lies in or next to a zone where the sampling instants fall on a few points of the ring period. The widest zones lie around 96.00 MHz at 2.4 GHz, 96.55 MHz at 2.8 GHz and 96.97 MHz at 3.2 GHz, and the ctrl reference lists every zone with its width. The jitter figures assume a reference at -150 dBc/Hz flat.
+The sampling clock must be free-running, never derived from the reference, and must carry the spread that the section on the sampling clock sets. The jitter figures assume a reference at -150 dBc/Hz flat.
