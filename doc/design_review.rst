@@ -436,12 +436,17 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        model and logic benches ran at nice 5, and on a machine with more load
        the oscillator bench gave no figure within its 60 minutes.
      - high
-     - In part: no bench at a lower priority, ten main jobs and three beside
-       them, the loop's two timing runs folded into its forced run, the
-       oscillator bench's later runs three at a time, the phases bench given
-       90 minutes, and a progress line for every simulation (the note on
-       bench cost). CI is not yet within 45 minutes.
-     - Clean-clone CI wall and CPU time; the pending item bench_cpu.
+     - Fixed: no bench at a lower priority; every simulation of the main
+       configuration takes one of as many slots as the machine has cores,
+       the loop's first, and every bench run starts at once; the loop's two
+       timing runs folded into its forced run; the oscillator bench's later
+       runs three at a time; the logic bench in Verilator; the faults on
+       short benches; the unit tests beside the sign-off; every bench given
+       90 minutes, more than twice its wall time in the full run (the note
+       on bench cost).
+     - Clean-clone CI of commit 25943a5: 38.3 minutes of wall time and 249
+       CPU minutes on 8 cores, each bench's CPU and wall minutes in the note
+       on bench cost.
    * - DB14
      - ``make loop`` on a fresh clone ran the drawn blocks as schematics
        without their wiring, because the benches took an annotated netlist

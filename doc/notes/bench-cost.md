@@ -25,4 +25,30 @@ The sign-off run of `.ci/run` in a clean clone of commit cdddaff took 55.6 minut
 | phases, each of the four runs that printed its CPU | 7.6 to 8.1 | 15.9 to 27.4 for all nine |
 | logic | 5.4 | 7.4 |
 
-The oscillator and phases runs took the ten slots first, the model runs followed as the oscillator runs ended, and the loop runs started only 16 to 26 minutes in. The last of them ended the specification rows 45 minutes in, and in the last ten minutes only loop runs were left. Starting the loop runs first, or splitting their fits from their transistor runs, is the next step toward 45 minutes.
+The oscillator and phases runs took the ten slots first, the model runs followed as the oscillator runs ended, and the loop runs started only 16 to 26 minutes in. The last of them ended the specification rows 45 minutes in, and in the last ten minutes only loop runs were left.
+
+## Simulator slots
+
+The sign-off starts bench runs in the order of the specification's rows, so the loop runs, the longest chains, came last. Every bench run of the main configuration now starts at once (`signoff run -j 32`), and every simulation in them (ngspice, and the logic's Verilator and Icarus runs) first takes one of as many slots as the machine has cores (`wimquad/slots.py`, a lock on one of N files in a folder that `.ci/run` makes). A waiting simulation queues by priority and then by age, and the loop bench's simulations come first. The simulators therefore never outnumber the cores, no bench runs at a lower priority, and the loop runs end early. The drawn blocks' configurations run beside it outside the slots, with two and one decks at a time. Every bench of the main configuration may take 90 minutes, against a wall time of at most 36 minutes from its start in the full run, waiting included.
+
+The three faults now run on short benches. The histogram fault still runs the logic bench, which now takes 4 CPU minutes in Verilator. The filter fault reads C1 over C2 from the filter's own impedance bench (a project row, filter_capacitance_ratio, at every corner), and the band-unit fault reads the least band overlap of the ring alone with stand-in loads (sweep_band_overlap, at tt), in place of the model and oscillator benches at three corners. The unit tests and the lint run beside the sign-off.
+
+The slots change no figure: every figure of the run below that the other changes of the same commits do not touch (the reference spur, the phases runs under the new trim) printed as in the run of cdddaff.
+
+## Sign-off run within 45 minutes
+
+The sign-off run of `.ci/run` in a clean clone of commit 25943a5 took 38.3 minutes of wall time and 249 CPU minutes on 8 cores: 36.3 minutes for the specification rows and 1.8 for the faults, with the build before them. For about the first ten minutes another job on the machine ran several processes of its own, so the figure is an upper bound. The CPU minutes of each bench run, and its wall minutes from the start of the sign-off, were these:
+
+| Bench | CPU minutes | Wall minutes from the start |
+|---|---|---|
+| loop at 2.4 GHz, tt / slow / fast | 13.3 / 13.4 / 16.4 | 20.4 / 21.7 / 24.3 |
+| loop at 3.2 GHz, tt / slow / fast | 14.9 / 15.4 / 18.5 | 21.7 / 22.5 / 25.6 |
+| model, ngspice only, tt / slow / fast | 10.7 / 10.4 / 13.1 | 35.6 / 36.2 / 35.7 |
+| osc, tt / slow / fast | 6.7 / 8.0 / 8.1 | 31.9 / 31.5 / 31.5 |
+| phases, ngspice only, each of the nine runs | 5.8 to 6.9 | 33.7 to 35.9 |
+| phases, ctrl's trim in Verilator, each run | about 0.7 | |
+| logic (Verilator and Icarus) | 3.9 | 26.6 (its own run 26.6 minutes after it started, most of it waiting for slots) |
+| ring_sweep at tt | 2.4 | 5.7 |
+| filter, each corner | under 0.1 | 0.0 |
+| phbuf configuration, its deck at three corners | about 27 (ngspice's own times of 5.0, 10.9 and 10.9 minutes) | 16.2 for its rows |
+| ring configuration, its bench at three corners | 5.2 | 12.2 for its rows |
