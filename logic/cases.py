@@ -460,12 +460,10 @@ async def trim_timeout(dut):
             "pass": status["trim_fail"] == 1 and status["fail_cause"] == "timeout"}
 
 
-@case
-async def commensurate_231_8(dut):
-    """Ring to sclk 231/8 at 2.8 GHz, beside no zone of the table; eight sampling points a
-    ring period, which 2 ps of sclk jitter does not fill."""
-    p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
-    bench = Bench(dut, p, rate=28, sclk_hz=100e6 * 32 / 33, seed=77)
+async def commensurate_point(dut, p, seed):
+    """Rate 28 with sclk at 100 MHz x 32/33 (ring to sclk 231/8) and c90 3 ps late."""
+    bench = Bench(dut, with_trim(p, phase_offset_s=[0.0, 3 * PS, 0.0, 0.0]), rate=28,
+                  sclk_hz=100e6 * 32 / 33, seed=seed)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         bench.fixed = True
@@ -476,24 +474,20 @@ async def commensurate_231_8(dut):
     figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
                        or trimmed_within(figures))
     return figures
+
+
+@case
+async def commensurate_231_8(dut):
+    """Beside no zone of the table; eight sampling points a ring period, which 2 ps of sclk
+    jitter does not fill."""
+    return await commensurate_point(dut, params.nominal(), seed=77)
 
 
 @case
 async def commensurate_231_8_spread(dut):
     """The same mean sclk with the datasheet's spread, 300 ppm peak, triangular at 31.5 kHz."""
-    p = replace(with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0]),
-                sclk_spread_ppm=300.0, sclk_modulation_hz=31.5e3)
-    bench = Bench(dut, p, rate=28, sclk_hz=100e6 * 32 / 33, seed=78)
-    lock_us = await cold_start(bench, trim_en=True)
-    if lock_us is None:
-        bench.fixed = True
-        return {"locked": False}
-    status, codes = await finish_trim(bench)
-    figures = trim_figures(bench, status, codes)
-    figures["sclk_count"] = await bench.read(SCLK)
-    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
-                       or trimmed_within(figures))
-    return figures
+    p = replace(params.nominal(), sclk_spread_ppm=300.0, sclk_modulation_hz=31.5e3)
+    return await commensurate_point(dut, p, seed=78)
 
 
 # registers

@@ -685,8 +685,9 @@ def main(argv=None):
     parser.add_argument("--rate", default=None, help="rate in GHz when run by hand (SIGNOFF_RATE_GHZ in a row)")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES + HELD,
                         help="reference cycles after the first reference edge")
-    parser.add_argument("--form", choices=("auto", "whole", "two"), default="auto",
-                        help="whole transistor run, two-run form, or chosen by the forced run's CPU time")
+    # the form is fixed, because a choice by measured CPU time would follow the machine's load
+    parser.add_argument("--form", choices=("auto", "whole", "two"), default="two",
+                        help="two-run form (default), whole transistor run, or chosen by the forced run's CPU time")
     args = parser.parse_args(argv)
     setting = spice.setting(args.bench, args.corner)
     # the transistor loop's chain of runs is the longest of a sign-off, so its runs take
