@@ -442,11 +442,14 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        timing runs folded into its forced run; the oscillator bench's later
        runs three at a time; the logic bench in Verilator; the faults on
        short benches; the unit tests beside the sign-off; every bench given
-       90 minutes, more than twice its wall time in the full run (the note
-       on bench cost).
-     - Clean-clone CI of commit 25943a5: 38.3 minutes of wall time and 249
-       CPU minutes on 8 cores, each bench's CPU and wall minutes in the note
-       on bench cost.
+       90 minutes, more than twice its wall time in the full run; the loop
+       bench's two-run form fixed instead of chosen by its CPU time (the
+       note on bench cost).
+     - Clean-clone CI of commit b9b1243: 22.9 minutes of wall time and 167
+       CPU minutes on 8 cores (25943a5, under another job's load: 38.3 and
+       249), each bench's CPU and wall minutes in the note on bench cost.
+       The loop bench's form no longer follows the measured CPU time (the
+       note on the run's form chosen by the load).
    * - DB14
      - ``make loop`` on a fresh clone ran the drawn blocks as schematics
        without their wiring, because the benches took an annotated netlist

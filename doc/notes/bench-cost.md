@@ -35,7 +35,7 @@ The three faults now run on short benches. The histogram fault still runs the lo
 
 The slots change no figure: every figure of the run below that the other changes of the same commits do not touch (the reference spur, the phases runs under the new trim) printed as in the run of cdddaff.
 
-## Sign-off run within 45 minutes
+## Sign-off runs within 45 minutes
 
 The sign-off run of `.ci/run` in a clean clone of commit 25943a5 took 38.3 minutes of wall time and 249 CPU minutes on 8 cores: 36.3 minutes for the specification rows and 1.8 for the faults, with the build before them. For about the first ten minutes another job on the machine ran several processes of its own, so the figure is an upper bound. The CPU minutes of each bench run, and its wall minutes from the start of the sign-off, were these:
 
@@ -52,3 +52,16 @@ The sign-off run of `.ci/run` in a clean clone of commit 25943a5 took 38.3 minut
 | filter, each corner | under 0.1 | 0.0 |
 | phbuf configuration, its deck at three corners | about 27 (ngspice's own times of 5.0, 10.9 and 10.9 minutes) | 16.2 for its rows |
 | ring configuration, its bench at three corners | 5.2 | 12.2 for its rows |
+
+A later run on commit 04babcf, on an otherwise idle machine, found the loop bench choosing its form by the forced run's CPU time: at tt the whole run was predicted at 25.3 CPU minutes, under the 30 of the limit, and the bench ran the whole deck (the note on the run's form chosen by the load). That run was stopped. With the two-run form fixed, the run on commit b9b1243, with nothing else on the machine, took 22.9 minutes of wall time and 167 CPU minutes: 21.0 minutes for the specification rows and 1.6 for the faults. Every figure printed as in the run of 25943a5. The same benches took about a third less CPU time than under the other job's load:
+
+| Bench | CPU minutes | Wall minutes from the start |
+|---|---|---|
+| loop at 2.4 GHz, tt / slow / fast | 8.7 / 9.2 / 11.2 | 11.4 / 12.0 / 12.9 |
+| loop at 3.2 GHz, tt / slow / fast | 10.4 / 10.3 / 12.0 | 12.2 / 13.1 / 14.1 |
+| model, ngspice only, tt / slow / fast | 7.8 / 7.0 / 9.0 | 20.8 / 20.9 / 20.8 |
+| osc, tt / slow / fast | 4.0 / 5.1 / 5.3 | 17.4 / 18.0 / 18.0 |
+| phases, ngspice only, each of the nine runs | 3.9 to 4.5 | 19.1 to 21.0 |
+| logic (Verilator and Icarus) | 2.7 | 15.4 |
+| ring_sweep at tt | 1.6 | 2.6 |
+| phbuf configuration | | 7.9 for its rows |
