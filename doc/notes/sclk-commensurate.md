@@ -66,3 +66,21 @@ At 30 and 33 kHz only the exact ratios with q up to 24 were trimmed (481 cases e
 ## What ctrl cannot detect
 
 ctrl sees only the mean sclk frequency through its count. It cannot tell whether sclk carries the spread, and an sclk without spread on or within a fraction of a ppm of a ratio with q above 7 can end the trim with trim_done and a wrong spacing. A die that synthesises sclk from the reference sits on an exact ratio for good. The datasheet states both as conditions on sclk.
+
+## The nine failed trims of the sweep
+
+The nine trims of the sweep that ended in trim_fail were found again by the same cases with the q of 25 and above (model, `model.sweep.sclk` on commit 35751de from a script that is not kept, 460 s on eight processes; the cases with q up to 24 give none). All lie at or within 1 ppm of an exact ratio with q from 37 to 62:
+
+| Rate | Ratio | Beside (ppm) | Cause |
+|---|---|---|---|
+| 24 | 1269/52 | +0.1 | timeout |
+| 24 | 1525/62 | +0.1 | timeout |
+| 24 | 1209/49 | +0.1 | timeout |
+| 28 | 1433/50 | -0.1 | timeout |
+| 28 | 1411/49 | 0 | timeout |
+| 32 | 1917/59 | +0.1 | step |
+| 32 | 1437/44 | +1 | timeout |
+| 32 | 1209/37 | +0.1 | timeout |
+| 32 | 1909/57 | -1 | step |
+
+A trace of 1269/52 at 2.4 GHz shows why the budget runs out before any reading of 64 updates. Under the spread the bias of such a ratio moves from one modulation period to the next, so the target of the 16-update readings moves too. The codes follow it one code a decision in the same direction for 62 decisions, through sets such as (0, 0, 4, -1), (-1, -3, 4, 0) and (2, -1, 2, -1). No decision is quiet or made of reversals only, and the averaging stays at 16. At 1917/59 and 3.2 GHz the two step-learning readings of 4 updates are biased by different amounts, and the learnt step comes out at -16 counts, so the trim ends with cause step. Both end in trim_fail, which ctrl reports, and neither is a silent wrong trim. A bound on the decisions taken at one averaging, after which the averaging rises anyway, would end the first kind on readings of 64 updates. It is not built.
