@@ -216,9 +216,11 @@ async def hold_release_collapsed(dut):
 
 # sclk across the biased zones
 
-async def sclk_point(dut, rate, sclk_hz, seed):
-    p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
-    bench = Bench(dut, p, rate=rate, sclk_hz=sclk_hz, seed=seed)
+async def sclk_point(dut, rate, sclk_hz, seed, p=None):
+    """c90 3 ps late, trimmed at one sclk; ok when ctrl refuses the ratio or trims within 2 ps."""
+    p = params.nominal() if p is None else p
+    bench = Bench(dut, with_trim(p, phase_offset_s=[0.0, 3 * PS, 0.0, 0.0]), rate=rate,
+                  sclk_hz=sclk_hz, seed=seed)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         bench.fixed = True
@@ -461,18 +463,9 @@ async def trim_timeout(dut):
 
 
 async def commensurate_point(dut, p, seed):
-    """Rate 28 with sclk at 100 MHz x 32/33 (ring to sclk 231/8) and c90 3 ps late."""
-    bench = Bench(dut, with_trim(p, phase_offset_s=[0.0, 3 * PS, 0.0, 0.0]), rate=28,
-                  sclk_hz=100e6 * 32 / 33, seed=seed)
-    lock_us = await cold_start(bench, trim_en=True)
-    if lock_us is None:
-        bench.fixed = True
-        return {"locked": False}
-    status, codes = await finish_trim(bench)
-    figures = trim_figures(bench, status, codes)
-    figures["sclk_count"] = await bench.read(SCLK)
-    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
-                       or trimmed_within(figures))
+    """Rate 28 with sclk at 100 MHz x 32/33 (ring to sclk 231/8)."""
+    figures = await sclk_point(dut, 28, 100e6 * 32 / 33, seed, p)
+    figures["pass"] = figures.pop("ok", False)
     return figures
 
 

@@ -346,7 +346,8 @@ def charge_deck(setting, lanes, cycles=CHARGE_CYCLES, step=CHARGE_STEP):
     (preset vctrl, fb edge), the pump's output current through a sense source.
 
     ref comes through 200 ohm with 50 ps edges as in the loop bench. fb replays divn's own
-    edge at the pin, because the detector's offset moves with the slew of fb.
+    edge at the pin, because the detector's offset moves with the slew of fb, through 200 ohm
+    too, so that the detector's kickback reaches its input as it does from divn's driver.
     """
     high = REF_PERIOD / 2 - EDGE
     stop = PFD_FIRST + (cycles - 0.2) * REF_PERIOD
@@ -364,7 +365,8 @@ def charge_deck(setting, lanes, cycles=CHARGE_CYCLES, step=CHARGE_STEP):
             f"iiref_{name} 0 {lane('iref')} dc 50u",
             f"riref_{name} {lane('iref')} 0 1meg",
             f"rref_{name} refsrc {lane('ref')} {SOURCE_OHM}",
-            edge_source(f"fb_{name}", lane("fb"), fb_edge, cycles),
+            edge_source(f"fb_{name}", lane("fbsrc"), fb_edge, cycles),
+            f"rfb_{name} {lane('fbsrc')} {lane('fb')} {SOURCE_OHM}",
             f"xpfd_{name} {lane('ref')} {lane('fb')} {lane('up')} {lane('upb')} {lane('dn')} {lane('dnb')} vcore 0 pfd",
             f"xpump_{name} {lane('up')} {lane('upb')} {lane('dn')} {lane('dnb')} 0 {lane('ipump')} {lane('out')} vcore 0 pump",
             f"vsense_{name} {lane('out')} {lane('vctrl')} dc 0",
