@@ -479,7 +479,7 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        V-to-I converter at each rate's lock point, with fb replaying the
        divider's own edge, and computes the static error and the spur from
        it (the note on the model's reference spur). The held cycles of the
-       loop bench read 11 to 14 dB above the model, because they are still
+       loop bench read 10 to 12 dB above the model (run of c8f43a2), because they are still
        settling from the 100 ps start when the ripple is read; the model
        driven by the deck's own phase errors reads within 2.1 dB of the deck.
      - reference_spur at every corner (model bench); the loop bench prints

@@ -19,7 +19,7 @@ The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference ma
 
 ## Results
 
-The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit 25943a5, and equal again by that of commit b9b1243 (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
+The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit 25943a5, and equal again by those of commits b9b1243 and c8f43a2, except the reference spur, which c8f43a2 took from the charge run with fb through 200 ohm (see Status below). Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Phase margin, least over rates, bands and vctrl | 60.9° | 62.5° | 59.4° | at least 55° | model bench `model` |
 | Cold start to lock, worst rate | 9.5 us | 9.5 us | 9.5 us | at most 15 us | `model`, ctrl in Icarus against the model |
 | Integrated jitter 10 kHz to 50 MHz, worst rate | 6.15 ps | 6.43 ps | 5.98 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
-| Reference spur, worst rate | -65.8 dBc | -64.8 dBc | -67.6 dBc | at most -35 dBc | `model`, from a transistor run of detector, pump and filter at each lock point |
+| Reference spur, worst rate | -64.0 dBc | -63.5 dBc | -64.8 dBc | at most -35 dBc | `model`, from a transistor run of detector, pump and filter at each lock point (run of c8f43a2) |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
 | Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz |
 | Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 10.3% | 13.0% | 5.5% | at most 20% | `loop` |

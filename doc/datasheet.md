@@ -44,7 +44,7 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Phase margin | at least 55° | 60.9° | 62.5° | 59.4° | model | met |
 | Lock from cold start, band search included | at most 15 µs | 9.5 µs | 9.5 µs | 9.5 µs | model with ctrl in Icarus | met |
 | Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.15 ps | 6.43 ps | 5.98 ps | model, estimate | met (stretch missed at tt and slow) |
-| Reference spur | at most -35 dBc | -65.8 dBc | -64.8 dBc | -67.6 dBc | model, with the net charge and pump current of a transistor run of detector, pump and filter at each lock point | met |
+| Reference spur | at most -35 dBc | -64.0 dBc | -63.5 dBc | -64.8 dBc | model (run of c8f43a2), with the net charge and pump current of a transistor run of detector, pump and filter at each lock point | met |
 | Power at typical, 2.4 GHz | at most 35 mW | 46.23 mW | | | loop bench, whole transistor deck in lock | open (phase buffers) |
 | Power at typical, 3.2 GHz | at most 35 mW | 54.23 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
 | Lock on transistors, 2.4 GHz | locked | locked | locked | locked | loop bench, two-run form | met |

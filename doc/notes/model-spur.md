@@ -41,3 +41,7 @@ The loop bench at 2.4 GHz (`signoff sim ... loop`, one run a corner on this code
 The deck's ripple lies 11 to 14 dB above the model's spur, and the model driven by the same cycles reads 1.2 to 2.1 dB above the deck. Part of that is the capacitance that the pump, the V-to-I converter and the routes add to C2, which the filter fit leaves out. In the charge runs of the loop bench, vctrl's own ripple at f_ref reads 0.7 to 0.9 dB below |Z| I1 with the fitted filter. The tt figures of the model over the deck's errors were computed by hand from that run's own in-lock file with the bench's functions, because the run started before the bench printed them.
 
 The settling run's held cycles do not show the static spur either. At tt their errors still rise from -16.6 to -7.7 ps, by 0.2 to 0.8 ps a period, and the net charge into the filter is -1.45 to -0.43 fC a period (C1 and C2 from the fit, read just before each reference edge). Extrapolated, that charge reaches zero near -4 ps, close to the 57 ps row of the table above, because the settling run's behavioural fb rises in 56 ps.
+
+## fb through 200 ohm
+
+The charge run first replayed divn's edge from an ideal source at the detector's pin, so the detector's kickback did not reach its input. fb now comes through 200 ohm like ref (commit c8f43a2). In the sign-off run of that commit (model, from the transistor charge run at each lock point, schematic cells) the static error at 2.4, 2.8 and 3.2 GHz is -11.7 / -11.6 / -12.4 ps at tt, -18.5 / -18.6 / -16.8 ps at slow and -6.2 / -6.8 / -7.0 ps at fast, and the spur -66.2 / -65.7 / -64.0, -65.3 / -65.0 / -63.5 and -67.6 / -65.6 / -64.8 dBc. reference_spur stays met, worst at -63.5 dBc. The loop bench's held cycles at 2.4 GHz read -54.8, -55.1 and -56.5 dBc, 10 to 12 dB above the model for the same reason as above, and the model driven by the deck's own errors reads -53.2, -54.0 and -54.4 dBc. The tables above come from the first form of the run.
