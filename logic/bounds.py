@@ -7,7 +7,8 @@ CTRL = Path(__file__).resolve().parents[1] / "rtl" / "ctrl.sv"
 REF_HZ = 1.0e8
 UPDATE = 16384
 LEARNING_READINGS = 2
-LEARNING_UPDATES = 4
+LEARNING_UPDATES = 16
+SHORTEST_READING = 4
 LONGEST_READING = 64
 # the request and done toggles cross two synchronisers, and ref copies and then evaluates
 READING_OVERHEAD_CYCLES = 16
@@ -80,6 +81,6 @@ def trim_limit_s(sclk_hz, values=None):
         values = ctrl_constants()
     learning = LEARNING_READINGS * values["DISCARD_LIMIT"] * LEARNING_UPDATES
     trimming = values["UPDATE_BUDGET"] + 2 * LONGEST_READING
-    readings = LEARNING_READINGS * values["DISCARD_LIMIT"] + trimming // LEARNING_UPDATES
+    readings = LEARNING_READINGS * values["DISCARD_LIMIT"] + trimming // SHORTEST_READING
     cycles = values["SCLK_WINDOW"] + values["WALL_LIMIT"] + readings * READING_OVERHEAD_CYCLES
     return (learning + trimming) * UPDATE / sclk_hz + cycles / REF_HZ

@@ -131,8 +131,9 @@ def test_ctrl_constants_refuses_a_garbled_or_missing_constant(tmp_path):
 
 
 def test_trim_limit_known_answer():
-    # 24 updates of learning and 1,152 of trim at 100 MHz, 2^17 + 2^22 + 294 x 16 reference cycles
-    expected = 1176 * 16384 / 1e8 + (2 ** 17 + 2 ** 22 + 294 * 16) / 1e8
+    # 96 updates of learning (two readings of 16, each discarded twice) and 1,152 of trim at
+    # 100 MHz, 2^17 + 2^22 + (6 + 1152 / 4) x 16 reference cycles
+    expected = 1248 * 16384 / 1e8 + (2 ** 17 + 2 ** 22 + 294 * 16) / 1e8
     assert bounds.trim_limit_s(100e6, BUDGET) == pytest.approx(expected, rel=1e-12)
     assert bounds.trim_limit_s(50e6, BUDGET) > bounds.trim_limit_s(100e6, BUDGET)
 
@@ -177,8 +178,10 @@ def test_trim_states_agree_at_the_start_and_part_on_a_difference():
     from model import trim
 
     logic = trim.TrimLogic(24)
-    idle = status_fields(7)
+    # learning the step, at 16 updates
+    idle = status_fields(6 | (1 << 15))
     assert ctrl_trim_state(idle, [0, 0, 0, 0]) == model_trim_state(logic)
+    assert ctrl_trim_state(status_fields(6), [0, 0, 0, 0]) != model_trim_state(logic)
     assert ctrl_trim_state(idle, [0, 1, 0, 0]) != model_trim_state(logic)
     assert ctrl_trim_state(idle, [1, 0, 0, 0]) != ctrl_trim_state(idle, [0, 1, 0, 0])
     paired = status_fields(9 | (1 << 7) | (2 << 13) | (2 << 15))

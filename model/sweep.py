@@ -311,10 +311,12 @@ def main(argv=None):
     parser.add_argument("--spread-ppm", type=float, nargs="+", default=[SPREAD_PPM],
                         help="peak sclk spread; bias takes several")
     parser.add_argument("--modulation-hz", type=float, default=MODULATION_HZ)
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--jobs", type=int, default=2, help="worker processes")
     args = parser.parse_args(argv)
     if args.count < 1:
         parser.error("--count must be positive")
+    if args.jobs < 1:
+        parser.error("--jobs must be positive")
     p = params.load(args.params) if args.params else params.nominal()
     steps = [tuple(float(value) for value in text.split(",")) for text in args.step_ps or []]
     print(f"corner = {p.corner}")

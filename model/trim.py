@@ -7,6 +7,12 @@ STEP_MOVE = 16
 LEVELS = (4, 16, 64)
 UPDATE_BUDGET = 1024
 
+# decisions at most at averaging 4 and 16 before the averaging rises anyway
+LEVEL_DECISIONS = (32, 16)
+
+# updates of each of the two step-learning readings
+STEP_AVERAGING = 16
+
 # words that count in pair i: phase i high, phase i+1 low
 PAIR_WORDS = [[word for word in range(16) if (word >> i) & 1 and not (word >> ((i + 1) % 4)) & 1]
               for i in range(4)]
@@ -264,8 +270,9 @@ class TrimLogic:
         self.ending = ""
         self.step = 0
         self.step_measured = None
-        self.averaging = LEVELS[0]
+        self.averaging = STEP_AVERAGING
         self.decisions = 0
+        self.level_decisions = 0
         self.updates_used = 0
         self.last = np.zeros(4, dtype=int)
         self.best = None
@@ -312,7 +319,8 @@ class TrimLogic:
 
         self.codes[0] += STEP_MOVE if self._step_down else -STEP_MOVE
         change = self._step_base - spread if self._step_down else spread - self._step_base
-        self.step_measured = change >> 5
+        self.step_measured = change >> (3 + STEP_AVERAGING.bit_length() - 1)
+        self.averaging = LEVELS[0]
         low, high = STEP_BOUNDS[self.rate]
         if self.step_measured < low >> 1:
             self.step = self.step_measured
@@ -362,8 +370,10 @@ class TrimLogic:
         if move.any():
             self.codes = remove_common(self.codes + move)
             self.last = np.where(move != 0, move, self.last)
-        if kind != "progress" and score is None:
+        self.level_decisions += 1
+        if score is None and (kind != "progress" or self.level_decisions >= LEVEL_DECISIONS[level]):
             self.averaging = LEVELS[level + 1]
+            self.level_decisions = 0
 
         if self.updates_used >= UPDATE_BUDGET:
             if self.best is None:

@@ -87,6 +87,12 @@ module ctrl (
     localparam logic [22:0] WALL_LIMIT    = 23'h400000;
     localparam logic [10:0] UPDATE_BUDGET = 11'd1024;
     localparam logic [1:0]  DISCARD_LIMIT = 2'd3;
+
+    // decisions at most at averaging 4 and 16 before the averaging rises anyway, so that a
+    // target that moves under the sclk spread cannot hold the trim at one averaging until the
+    // budget ends; 32 x 4 + 16 x 16 updates leave 640 of the budget for readings of 64
+    localparam logic [4:0]  LEVEL_LAST_4  = 5'd31;
+    localparam logic [4:0]  LEVEL_LAST_16 = 5'd15;
     localparam logic signed [5:0] CODE_MAX = 6'sd31;
     localparam logic signed [5:0] CODE_MIN = -6'sd31;
     localparam logic signed [5:0] STEP_MOVE_CODE = 6'sd16;
@@ -181,6 +187,8 @@ module ctrl (
     logic [20:0] pair3;
     logic [22:0] reading_cycles;
     logic [10:0] updates_used;
+    logic [4:0]  level_count;
+    logic        level_last;
 
     // sign of the last applied move of each phase
     logic signed [1:0] last0;
@@ -407,14 +415,17 @@ module ctrl (
     end
 
     // step from a 16-code move of c0 toward zero, which moves spacings 3 and 0
-    // by opposite amounts
+    // by opposite amounts; both step readings take 16 updates, so that a bias of the
+    // reading under the sclk spread averages down, and the change over 32 codes at four
+    // times the counts of 65,536 samples is shifted by 7
     logic signed [21:0] step_now;
     logic signed [21:0] step_raw;
 
     logic               step_down;
 
     assign step_now = error3 - error0;
-    assign step_raw = step_down ? (step_base - step_now) >>> 5 : (step_now - step_base) >>> 5;
+    assign step_raw = step_down ? (step_base - step_now) >>> 7 : (step_now - step_base) >>> 7;
+    assign level_last = (averaging == AVG_4) ? (level_count == LEVEL_LAST_4) : (level_count == LEVEL_LAST_16);
 
     // bus
     logic        write;
@@ -609,6 +620,7 @@ module ctrl (
             outward_last <= 1'b0;
             trim_ending <= END_NONE;
             updates_used <= '0;
+            level_count <= '0;
             last0 <= '0;
             last1 <= '0;
             last2 <= '0;
@@ -767,7 +779,7 @@ module ctrl (
                         end else begin
                             discards <= '0;
                             purpose <= FOR_BASE;
-                            averaging <= AVG_4;
+                            averaging <= AVG_16;
                             pending <= 1'b0;
                             state <= ST_STEP;
                         end
@@ -836,6 +848,8 @@ module ctrl (
                                             step <= 10'(step_raw[9:0]);
                                         outward_last <= 1'b0;
                                         updates_used <= '0;
+                                        level_count <= '0;
+                                        averaging <= AVG_4;
                                         last0 <= '0;
                                         last1 <= '0;
                                         last2 <= '0;
@@ -897,10 +911,13 @@ module ctrl (
                                             first1 <= trim1;
                                             first2 <= trim2;
                                             first3 <= trim3;
-                                        end else if (averaging != AVG_64 && (!any_move || reversal)) begin
+                                        end else if (averaging != AVG_64 && (!any_move || reversal || level_last)) begin
                                             averaging <= averaging + 1'b1;
+                                            level_count <= '0;
                                             if (averaging == AVG_16)
                                                 state <= ST_FINE;
+                                        end else begin
+                                            level_count <= level_count + 1'b1;
                                         end
 
                                         // budget ending, on the best set read at 64 updates

@@ -39,6 +39,7 @@ module ctrl_trim_tb;
     int step_counts = 64;
     int jump = 0;
     int fine_push = 0;
+    int chase = 0;
     int stop_sclk = 0;
     int limit_ms = 400;
     int sclk_half_ps = 1250;
@@ -46,6 +47,7 @@ module ctrl_trim_tb;
     int index = 0;
     bit sclk_on = 1'b1;
     bit pushed = 1'b0;
+    int chased = 0;
 
     function automatic int code_of(logic [5:0] code);
         return int'($signed(code));
@@ -99,7 +101,20 @@ module ctrl_trim_tb;
     // Phase 1 is pushed by fine_push on entering the fine state and then runs away by
     // one code after every move, so every reading there scores the same. The push must
     // point the way of phase 1's last move, so that its moves count as progress.
+    // With chase, every event in the trim state sets the edges at their quarters, whatever
+    // the codes, with one phase early by chase counts, that phase taking its turn round
+    // the four; so every reading at 4 and 16 updates asks for a move of the phase whose
+    // last move was the same way, and the codes stay in range. In the fine state the
+    // edges are left as the last event set them.
     always @(trim0 or trim1 or trim2 or trim3 or dut.state) begin
+        if (dut.state == 4'd7 && chase != 0) begin
+            offset[0] = -delay(code_of(trim0));
+            offset[1] = -delay(code_of(trim1));
+            offset[2] = -delay(code_of(trim2));
+            offset[3] = -delay(code_of(trim3));
+            offset[chased % 4] = offset[chased % 4] - chase;
+            chased = chased + 1;
+        end
         if (dut.state == 4'd8 && fine_push != 0) begin
             if (!pushed)
                 offset[1] = offset[1] + fine_push;
@@ -140,6 +155,7 @@ module ctrl_trim_tb;
         void'($value$plusargs("step=%d", step_counts));
         void'($value$plusargs("jump=%d", jump));
         void'($value$plusargs("fine_push=%d", fine_push));
+        void'($value$plusargs("chase=%d", chase));
         void'($value$plusargs("stop_sclk=%d", stop_sclk));
         void'($value$plusargs("limit_ms=%d", limit_ms));
         void'($value$plusargs("sclk_half_ps=%d", sclk_half_ps));
@@ -161,9 +177,9 @@ module ctrl_trim_tb;
                 break;
         end
 
-        $display("result state=%0d done=%0d fail=%0d cause=%0d ending=%0d averaging=%0d codes=%0d,%0d,%0d,%0d step=%0d hist=%0d,%0d,%0d,%0d",
+        $display("result state=%0d done=%0d fail=%0d cause=%0d ending=%0d averaging=%0d codes=%0d,%0d,%0d,%0d step=%0d updates=%0d hist=%0d,%0d,%0d,%0d",
                  dut.state, dut.trim_done, dut.trim_fail, dut.fail_cause, dut.trim_ending, dut.averaging,
-                 code_of(trim0), code_of(trim1), code_of(trim2), code_of(trim3), dut.step,
+                 code_of(trim0), code_of(trim1), code_of(trim2), code_of(trim3), dut.step, dut.updates_used,
                  dut.hist0, dut.hist1, dut.hist2, dut.hist3);
         $finish;
     end

@@ -177,11 +177,16 @@ def pairs_for(late, averaging=4):
     return [quarter + x for x in error]
 
 
+# the step readings take 16 updates, four times the counts of the 4-update scale of the step
+STEP_QUARTER = 4 * trim.UPDATE
+STEP_SCALE = 4
+
+
 def learnt(step=100, rate=24, codes=(0, 0, 0, 0)):
     logic = trim.TrimLogic(rate, codes)
-    quarter = trim.UPDATE
+    quarter = STEP_QUARTER
     logic.take([quarter] * 4)
-    change = 16 * step if logic.codes[0] > codes[0] else -16 * step
+    change = STEP_SCALE * 16 * step if logic.codes[0] > codes[0] else -STEP_SCALE * 16 * step
     logic.take([quarter - change, quarter, quarter, quarter + change])
     assert not logic.fail and logic.step == step
     return logic
@@ -323,20 +328,53 @@ def test_budget_ties_keep_the_earlier_set():
     assert list(logic.codes) == sets[1]
 
 
-def test_budget_without_a_reading_at_64_times_out():
+def test_progress_raises_the_averaging_after_its_level_bound():
     logic = learnt()
     early = [[-300, 100, 100, 100], [100, -300, 100, 100], [100, 100, -300, 100], [100, 100, 100, -300]]
-    for decision in range(256):
-        assert not logic.done and not logic.fail
+    for decision in range(32):
+        assert logic.averaging == 4 and not logic.done and not logic.fail
         logic.take(pairs_for(early[decision % 4]))
-        assert logic.averaging == 4
+    assert logic.averaging == 16
+    for decision in range(16):
+        assert logic.averaging == 16 and not logic.done and not logic.fail
+        logic.take(pairs_for([4 * x for x in early[decision % 4]], 16))
+    assert logic.averaging == 64 and not logic.done and not logic.fail
+    assert logic.decisions == 48 and logic.updates_used == 32 * 4 + 16 * 16
+
+
+def test_a_quiet_reading_restarts_the_level_count():
+    logic = learnt()
+    logic.take(pairs_for([-300, 100, 100, 100]))
+    logic.take(quiet(4))
+    assert logic.averaging == 16
+    early = [[-1200, 400, 400, 400], [400, -1200, 400, 400]]
+    for decision in range(15):
+        logic.take(pairs_for(early[decision % 2], 16))
+    assert logic.averaging == 16
+    logic.take(pairs_for(early[1], 16))
+    assert logic.averaging == 64
+
+
+def test_discards_between_progress_use_the_budget_and_time_out():
+    logic = learnt()
+    early = [[-300, 100, 100, 100], [100, -300, 100, 100], [100, 100, -300, 100], [100, 100, 100, -300]]
+    decision = 0
+    while not (logic.done or logic.fail):
+        scale = logic.averaging // 4
+        logic.take(pairs_for([scale * x for x in early[decision % 4]], logic.averaging))
+        decision += 1
+        if logic.done or logic.fail:
+            break
+        for _ in range(2):
+            logic.take(quiet(logic.averaging), discarded=True)
+        assert logic.averaging < 64
     assert logic.fail and logic.cause == "timeout" and not logic.done
-    assert logic.decisions == 256 and logic.updates_used == 1024
+    assert logic.updates_used >= trim.UPDATE_BUDGET
 
 
 def test_discarded_readings_count_toward_the_budget_only_after_learning():
     logic = trim.TrimLogic(24)
-    logic.take([trim.UPDATE] * 4, discarded=True)
+    logic.take([STEP_QUARTER] * 4, discarded=True)
     assert logic.updates_used == 0 and logic.learning
     logic = learnt()
     logic.take(pairs_for([-300, 100, 100, 100]), discarded=True)
@@ -363,34 +401,39 @@ def test_an_inward_decision_between_outward_ones_clears_range():
 
 
 def test_step_is_floored_and_refused_below_half_the_least():
+    quarter = STEP_QUARTER
     logic = trim.TrimLogic(24)
-    logic.take([trim.UPDATE] * 4)
-    assert list(logic.codes) == [16, 0, 0, 0] and logic.updates == 4
-    # 1215 counts over 32 codes is 37.97, floored to 37, below 76 >> 1
-    logic.take([trim.UPDATE - 607, trim.UPDATE, trim.UPDATE, trim.UPDATE + 608])
+    assert logic.updates == trim.STEP_AVERAGING == 16
+    logic.take([quarter] * 4)
+    assert list(logic.codes) == [16, 0, 0, 0] and logic.updates == 16
+    # 4863 counts over 128 (32 codes at four times the counts) is 37.99, floored to 37, below 76 >> 1
+    logic.take([quarter - 2431, quarter, quarter, quarter + 2432])
     assert logic.fail and logic.cause == "step" and logic.step_measured == 37
     assert list(logic.codes) == [0, 0, 0, 0] and logic.decisions == 0
 
     logic = trim.TrimLogic(24)
-    logic.take([trim.UPDATE] * 4)
-    logic.take([trim.UPDATE - 608, trim.UPDATE, trim.UPDATE, trim.UPDATE + 608])
+    logic.take([quarter] * 4)
+    logic.take([quarter - 2432, quarter, quarter, quarter + 2432])
     assert not logic.fail and logic.step_measured == 38 and logic.step == 76
+    assert logic.updates == 4
 
 
 @pytest.mark.parametrize("rate, measured, held", [(24, 50, 76), (24, 100, 100), (24, 400, 315),
                                                   (32, 100, 102), (28, 400, 367)])
 def test_step_is_held_between_the_bounds(rate, measured, held):
+    quarter = STEP_QUARTER
     logic = trim.TrimLogic(rate)
-    logic.take([trim.UPDATE] * 4)
-    logic.take([trim.UPDATE - 16 * measured, trim.UPDATE, trim.UPDATE, trim.UPDATE + 16 * measured])
+    logic.take([quarter] * 4)
+    logic.take([quarter - 64 * measured, quarter, quarter, quarter + 64 * measured])
     assert logic.step_measured == measured and logic.step == held and not logic.fail
 
 
 def test_step_from_a_positive_c0_moves_it_down():
+    quarter = STEP_QUARTER
     logic = trim.TrimLogic(24, codes=(5, 0, 0, -5))
-    logic.take([trim.UPDATE] * 4)
+    logic.take([quarter] * 4)
     assert list(logic.codes) == [-11, 0, 0, -5]
-    logic.take([trim.UPDATE + 1600, trim.UPDATE, trim.UPDATE, trim.UPDATE - 1600])
+    logic.take([quarter + 6400, quarter, quarter, quarter - 6400])
     assert logic.step == 100 and not logic.fail
     assert list(logic.codes) == [5, 0, 0, -5]
 
@@ -403,7 +446,7 @@ def test_step_from_a_positive_c0_moves_it_down():
     [16384.0, 16384, 16384, 16384],
     [16384, None, 16384, 16384],
     [16384, True, 16384, 16384],
-    [16384, 65537, 16384, 16384],
+    [16384, 262145, 16384, 16384],
     "abcd",
     None,
 ])
