@@ -24,10 +24,12 @@ SCLK = 0x2C
 LOCKCFG = 0x30
 HOLDWAIT = 0x34
 STEP = 0x38
+SPREAD = (0x3C, 0x40)
 
 # sequencer states and failure causes, as STATUS reads them
 IDLE, HOLD, SEARCH, ACQUIRE, LOCKED, SCLK_MEASURE, STEP_LEARN, TRIMMING, FINE, DONE, FAIL = range(11)
-CAUSES = {0: "none", 1: "no_fb", 2: "sclk_ratio", 3: "range", 4: "step", 5: "timeout", 6: "no_sclk"}
+CAUSES = {0: "none", 1: "no_fb", 2: "sclk_ratio", 3: "range", 4: "step", 5: "timeout", 6: "no_sclk",
+          7: "sclk_spread"}
 ENDINGS = {0: "", 1: "quiet", 2: "pair", 3: "budget"}
 AVERAGING = {0: 4, 1: 16, 2: 64}
 

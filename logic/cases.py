@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, STATUS, STEP, TRIM,
+from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, SPREAD, STATUS, STEP, TRIM,
                          TRIMMING, SCLK_MEASURE, SEARCH, Bench, ctrl_trim_state, model_trim_state, recorder,
                          scaled_bands, spacing_error_s, status_fields, with_step, with_trim)
 from model import params, plant, trim
@@ -25,14 +25,14 @@ WEIGHTS = {
     "sclk_sweep": 14.9, "sclk_drift": 2.0, "trim_14ps": 17.7, "trim_beyond_range": 7.6,
     "c0_outlier": 17.7, "mixed_duty": 15.1, "step_learning": 2.7, "uneven_step": 29.1,
     "model_match": 24.3, "trim_timeout": 29.4, "commensurate_231_8": 13.5,
-    "commensurate_231_8_spread": 16.0,
+    "commensurate_231_8_spread": 16.0, "no_spread": 3.0,
 }
 
 # cases that fail and are kept, printed apart from the failures, each with its reason
-LISTED_MISSES = {
-    "commensurate_231_8": "sclk without the spread that the datasheet requires; ctrl sees only the "
-                          "mean sclk frequency and cannot refuse a ratio of denominator 8 (design review DB7)",
-}
+LISTED_MISSES = {}
+
+# causes by which ctrl refuses an sclk that would bias the histogram
+SCLK_REFUSALS = ("sclk_ratio", "sclk_spread")
 
 
 def case(function):
@@ -95,6 +95,15 @@ def trim_figures(bench, status, codes):
             "fail_cause": status["fail_cause"], "ending": status["ending"], "codes": codes,
             "spacing_error_ps": round(spacing_error_s(bench.p, bench.rate, codes) / PS, 3),
             "lol": status["lol"]}
+
+
+async def spread_registers(bench):
+    """The spread check's four bins, from SPREAD01 and SPREAD23."""
+    bins = []
+    for address in SPREAD:
+        word = await bench.read(address)
+        bins += [word & 0x1FF, (word >> 16) & 0x1FF]
+    return bins
 
 
 def trimmed_within(figures):
@@ -228,7 +237,7 @@ async def sclk_point(dut, rate, sclk_hz, seed, p=None):
     status, codes = await finish_trim(bench)
     figures = trim_figures(bench, status, codes)
     figures["sclk_count"] = await bench.read(SCLK)
-    figures["ok"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
+    figures["ok"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] in SCLK_REFUSALS)
                      or trimmed_within(figures))
     return figures
 
@@ -271,7 +280,7 @@ async def sclk_drift(dut):
             break
     status, codes = await finish_trim(bench)
     figures = trim_figures(bench, status, codes)
-    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_ratio")
+    figures["pass"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] in SCLK_REFUSALS)
                        or trimmed_within(figures))
     return figures
 
@@ -398,7 +407,7 @@ async def follow_trim(bench, logic, limit_us):
         status = await bench.status()
         ctrl = ctrl_trim_state(status, bench.codes())
         model = model_trim_state(logic)
-        if status["fail_cause"] == "sclk_ratio":
+        if status["fail_cause"] in SCLK_REFUSALS:
             return compared, "ctrl refused the sclk, which the model does not follow"
         if ctrl != model:
             return compared, {"reading": compared, "ctrl": ctrl, "model": model}
@@ -472,8 +481,28 @@ async def commensurate_point(dut, p, seed):
 @case
 async def commensurate_231_8(dut):
     """Beside no zone of the table; eight sampling points a ring period, which 2 ps of sclk
-    jitter does not fill."""
-    return await commensurate_point(dut, params.nominal(), seed=77)
+    jitter does not fill. Without the spread, which the spread check must find missing."""
+    figures = await commensurate_point(dut, replace(params.nominal(), sclk_spread_ppm=0.0), seed=77)
+    figures["pass"] = figures["pass"] and figures.get("fail_cause") == "sclk_spread"
+    return figures
+
+
+@case
+async def no_spread(dut):
+    """An sclk clear of every ratio but without spread is refused before the trim."""
+    p = with_trim(replace(params.nominal(), sclk_spread_ppm=0.0), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
+    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=81)
+    lock_us = await cold_start(bench, trim_en=True)
+    if lock_us is None:
+        bench.fixed = True
+        return {"locked": False}
+    status, codes = await finish_trim(bench)
+    figures = trim_figures(bench, status, codes)
+    figures["spread_bins"] = await spread_registers(bench)
+    figures["pass"] = (figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_spread"
+                       and 8 * max(figures["spread_bins"][k] + figures["spread_bins"][(k + 1) % 4]
+                                   for k in range(4)) > 7 * sum(figures["spread_bins"]))
+    return figures
 
 
 @case
@@ -506,6 +535,7 @@ async def bad_writes(dut):
     await refused("tolerance_0", LOCKCFG, 128)
     await refused("sclk_read_only", SCLK, 5)
     await refused("step_read_only", STEP, 5)
+    await refused("spread_read_only", SPREAD[0], 5)
     await refused("unmapped", 0x80, 1, register=CTRL)
 
     error = await bench.write(HOLDWAIT, 120)

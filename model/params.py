@@ -144,7 +144,9 @@ def _trim(section):
     return dict(aperture_s=_array(section, "aperture_s", 4),
                 phase_offset_s=_array(section, "phase_offset_s", 4),
                 duty=duty, code_delay_s=table,
-                sclk_jitter_s=_number(section, "sclk_jitter_s"))
+                sclk_jitter_s=_number(section, "sclk_jitter_s"),
+                sclk_spread_ppm=_number(section, "sclk_spread_ppm"),
+                sclk_modulation_hz=_number(section, "sclk_modulation_hz", positive=True))
 
 
 def _charge(section):
@@ -167,7 +169,8 @@ def _charge(section):
 def nominal_trim():
     steps = np.arange(-31, 32) * 1e-12
     return dict(aperture_s=np.zeros(4), phase_offset_s=np.zeros(4), duty=np.full(4, 0.5),
-                code_delay_s=np.tile(steps, (4, 1)), sclk_jitter_s=2e-12)
+                code_delay_s=np.tile(steps, (4, 1)), sclk_jitter_s=2e-12,
+                sclk_spread_ppm=300.0, sclk_modulation_hz=31.5e3)
 
 
 def from_dict(d):

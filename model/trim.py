@@ -17,6 +17,13 @@ STEP_AVERAGING = 16
 PAIR_WORDS = [[word for word in range(16) if (word >> i) & 1 and not (word >> ((i + 1) % 4)) & 1]
               for i in range(4)]
 
+# spread check over ctrl's SCLK window: quadrant differences over a lag, gaps from an LFSR
+SCLK_WINDOW = 2 ** 17
+SPREAD_LAG = 384
+SPREAD_SEED = 0xE1
+SPREAD_BIN_TOP = 511
+SPREAD_LEAST = 128
+
 # least and largest step in counts per 65,536 samples: 15 ps over 31 codes, and 2 ps
 STEP_BOUNDS = {24: (76, 315), 28: (89, 367), 32: (102, 419)}
 
@@ -60,11 +67,14 @@ class PhaseSampler:
     about sclk_hz at modulation_hz, starting at a modulation phase drawn from
     the seed. Both default to p's sclk_spread_ppm and sclk_modulation_hz.
     With independent set, every sample takes its ring phase at random, as
-    from an sclk with no relation to the ring."""
+    from an sclk with no relation to the ring, and p's spread is left out."""
 
     def __init__(self, p, rate_hz, sclk_hz, seed=1, independent=False, spread_ppm=None,
                  modulation_hz=None):
-        spread_ppm = getattr(p, "sclk_spread_ppm", 0.0) if spread_ppm is None else spread_ppm
+        if independent and spread_ppm:
+            raise ValueError("independent samples take no spread")
+        if spread_ppm is None:
+            spread_ppm = 0.0 if independent else getattr(p, "sclk_spread_ppm", 0.0)
         modulation_hz = getattr(p, "sclk_modulation_hz", 31.5e3) if modulation_hz is None else modulation_hz
         if not rate_hz > 0 or not sclk_hz > 0:
             raise ValueError("rate and sclk must be positive")
@@ -72,8 +82,6 @@ class PhaseSampler:
             raise ValueError("spread must be from 0 to 100,000 ppm")
         if not 0.0 < modulation_hz <= sclk_hz / 64:
             raise ValueError("modulation must be positive and far below sclk")
-        if independent and spread_ppm > 0:
-            raise ValueError("independent samples take no spread")
         self.p = p
         self.period = 1.0 / rate_hz
         self.ratio = rate_hz / sclk_hz
@@ -166,6 +174,53 @@ class PhaseSampler:
             word = np.where(late, (word & ~bits) | (previous & bits), word).astype(np.uint8)
         self._last = word[-1]
         return word
+
+
+def quadrants(words):
+    """Quadrant of the ring period from each word's single pair bit, or -1 for a word
+    with none or several."""
+    words = np.asarray(words)
+    if words.ndim != 1 or words.size == 0 or not np.issubdtype(words.dtype, np.integer):
+        raise ValueError("no words to read")
+    words = words.astype(np.intp) & 15
+    pair = words & ~(((words >> 1) | ((words & 1) << 3)) & 15)
+    table = np.full(16, -1)
+    table[[1, 2, 4, 8]] = [0, 1, 2, 3]
+    return table[pair]
+
+
+def spread_bins(words):
+    """ctrl's spread check over the words of one SCLK window: the quadrant of one word
+    against the one SPREAD_LAG words later, binned by their difference, with a gap of 1
+    to 64 words from an 8-bit LFSR after each comparison. Bins stop at SPREAD_BIN_TOP."""
+    quadrant = quadrants(words)
+    bins = [0, 0, 0, 0]
+    lfsr = SPREAD_SEED
+    start = 0
+    while start + SPREAD_LAG < quadrant.size:
+        held, now = quadrant[start], quadrant[start + SPREAD_LAG]
+        if held >= 0 and now >= 0:
+            step = (now - held) % 4
+            bins[step] = min(bins[step] + 1, SPREAD_BIN_TOP)
+        lfsr = ((lfsr << 1) | (((lfsr >> 7) ^ (lfsr >> 5) ^ (lfsr >> 4) ^ (lfsr >> 3)) & 1)) & 0xFF
+        start += SPREAD_LAG + (lfsr & 63) + 1
+    return bins
+
+
+def spread_missing(bins):
+    """True where the check finds no spread: too few comparisons, or more than seven
+    eighths of them in two neighbouring bins."""
+    if len(bins) != 4 or any(isinstance(b, bool) or not isinstance(b, (int, np.integer)) or b < 0
+                             for b in bins):
+        raise ValueError("four bin counts are needed")
+    total = sum(int(b) for b in bins)
+    pair = max(int(bins[k]) + int(bins[(k + 1) % 4]) for k in range(4))
+    return total < SPREAD_LEAST or 8 * pair > 7 * total
+
+
+def window_samples(sclk_hz, ref_hz=1e8):
+    """Samples that ctrl's SCLK window holds."""
+    return int(np.floor(sclk_hz / ref_hz * SCLK_WINDOW))
 
 
 def pair_counts(words):
@@ -305,7 +360,7 @@ class TrimLogic:
         self.done = True
         self.ending = ending
 
-    def _refuse(self, cause):
+    def refuse(self, cause):
         self.fail = True
         self.cause = cause
 
@@ -324,7 +379,7 @@ class TrimLogic:
         low, high = STEP_BOUNDS[self.rate]
         if self.step_measured < low >> 1:
             self.step = self.step_measured
-            self._refuse("step")
+            self.refuse("step")
         else:
             self.step = min(max(self.step_measured, low), high)
 
@@ -350,7 +405,7 @@ class TrimLogic:
                 self.best = (score, self.codes.copy())
 
         if twice:
-            self._refuse("range")
+            self.refuse("range")
             return
 
         if self.first is not None:
@@ -377,7 +432,7 @@ class TrimLogic:
 
         if self.updates_used >= UPDATE_BUDGET:
             if self.best is None:
-                self._refuse("timeout")
+                self.refuse("timeout")
             else:
                 self.codes = self.best[1].copy()
                 self._end("budget")
@@ -395,6 +450,8 @@ def run_trim(p, rate_hz, sclk_hz, seed=1, mixed=0.0, codes=(0, 0, 0, 0), binomia
     period = 1.0 / rate_hz
 
     logic = TrimLogic(rate, codes)
+    if spread_missing(spread_bins(sampler.words(logic.codes, window_samples(sclk_hz, p.ref_hz), mixed))):
+        logic.refuse("sclk_spread")
     while not (logic.done or logic.fail):
         logic.take(update_counts(sampler, logic.codes, logic.updates, mixed, draw))
 

@@ -41,6 +41,8 @@ module ctrl (
     localparam logic [7:0] ADDR_LOCKCFG  = 8'h30;
     localparam logic [7:0] ADDR_HOLDWAIT = 8'h34;
     localparam logic [7:0] ADDR_STEP     = 8'h38;
+    localparam logic [7:0] ADDR_SPREAD01 = 8'h3C;
+    localparam logic [7:0] ADDR_SPREAD23 = 8'h40;
 
     // sequencer states, as read in STATUS
     localparam logic [3:0] ST_IDLE    = 4'd0;
@@ -63,6 +65,7 @@ module ctrl (
     localparam logic [2:0] CAUSE_STEP       = 3'd4;
     localparam logic [2:0] CAUSE_TIMEOUT    = 3'd5;
     localparam logic [2:0] CAUSE_NO_SCLK    = 3'd6;
+    localparam logic [2:0] CAUSE_SCLK_SPREAD = 3'd7;
 
     // band search
     localparam logic [17:0] SETTLE_CYCLES = 18'd20;
@@ -84,6 +87,10 @@ module ctrl (
     // trim
     localparam logic [17:0] SCLK_WINDOW   = 18'h20000;
     localparam logic [17:0] SCLK_FLOOR    = 18'h10000;
+
+    // the spread check's comparisons in one SCLK window (about 300 at 97 MHz), and the
+    // share of them above which two neighbouring bins mean an sclk without spread
+    localparam logic [10:0] SPREAD_LEAST  = 11'd128;
     localparam logic [22:0] WALL_LIMIT    = 23'h400000;
     localparam logic [10:0] UPDATE_BUDGET = 11'd1024;
     localparam logic [1:0]  DISCARD_LIMIT = 2'd3;
@@ -125,6 +132,10 @@ module ctrl (
     logic [20:0] hist_pair2;
     logic [20:0] hist_pair3;
     logic [17:0] hist_sclk_count;
+    logic [8:0]  hist_spread0;
+    logic [8:0]  hist_spread1;
+    logic [8:0]  hist_spread2;
+    logic [8:0]  hist_spread3;
     logic        done_ref;
     logic        running_ref;
 
@@ -133,7 +144,8 @@ module ctrl (
         .request(request), .averaging(averaging), .gate(gate),
         .done(hist_done), .running(hist_running),
         .pair0(hist_pair0), .pair1(hist_pair1), .pair2(hist_pair2), .pair3(hist_pair3),
-        .sclk_count(hist_sclk_count)
+        .sclk_count(hist_sclk_count),
+        .spread0(hist_spread0), .spread1(hist_spread1), .spread2(hist_spread2), .spread3(hist_spread3)
     );
 
     ctrl_sync #(.WIDTH(2)) sync_hist (
@@ -150,6 +162,10 @@ module ctrl (
     logic [3:0]  lock_tolerance;
     logic [15:0] hold_wait;
     logic [17:0] sclk_measured;
+    logic [8:0]  spread0;
+    logic [8:0]  spread1;
+    logic [8:0]  spread2;
+    logic [8:0]  spread3;
     logic [18:0] hist0;
     logic [18:0] hist1;
     logic [18:0] hist2;
@@ -427,6 +443,25 @@ module ctrl (
     assign step_raw = step_down ? (step_base - step_now) >>> 7 : (step_now - step_base) >>> 7;
     assign level_last = (averaging == AVG_4) ? (level_count == LEVEL_LAST_4) : (level_count == LEVEL_LAST_16);
 
+    // spread check, read once the gate has closed
+    logic [10:0] spread_total;
+    logic [9:0]  spread_pair;
+    logic [9:0]  spread_pair_max;
+    logic        spread_missing;
+
+    always_comb begin
+        spread_total = 11'(hist_spread0) + 11'(hist_spread1) + 11'(hist_spread2) + 11'(hist_spread3);
+        spread_pair_max = 10'(hist_spread0) + 10'(hist_spread1);
+        spread_pair = 10'(hist_spread1) + 10'(hist_spread2);
+        if (spread_pair > spread_pair_max) spread_pair_max = spread_pair;
+        spread_pair = 10'(hist_spread2) + 10'(hist_spread3);
+        if (spread_pair > spread_pair_max) spread_pair_max = spread_pair;
+        spread_pair = 10'(hist_spread3) + 10'(hist_spread0);
+        if (spread_pair > spread_pair_max) spread_pair_max = spread_pair;
+        spread_missing = (spread_total < SPREAD_LEAST)
+                      || ({1'b0, spread_pair_max, 3'd0} > 14'(spread_total) * 14'd7);
+    end
+
     // bus
     logic        write;
     logic [5:0]  write_rate;
@@ -490,6 +525,8 @@ module ctrl (
             ADDR_LOCKCFG:  prdata = {12'd0, lock_tolerance, 6'd0, lock_window};
             ADDR_HOLDWAIT: prdata = {16'd0, hold_wait};
             ADDR_STEP:     prdata = {22'd0, step};
+            ADDR_SPREAD01: prdata = {7'd0, spread1, 7'd0, spread0};
+            ADDR_SPREAD23: prdata = {7'd0, spread3, 7'd0, spread2};
             default:       prdata = '0;
         endcase
     end
@@ -641,6 +678,10 @@ module ctrl (
             step_down <= 1'b0;
             step <= '0;
             sclk_measured <= '0;
+            spread0 <= '0;
+            spread1 <= '0;
+            spread2 <= '0;
+            spread3 <= '0;
             hist0 <= '0;
             hist1 <= '0;
             hist2 <= '0;
@@ -768,6 +809,10 @@ module ctrl (
                     if (timer == SCLK_WINDOW + 18'd8) begin
                         timer <= '0;
                         sclk_measured <= hist_sclk_count;
+                        spread0 <= hist_spread0;
+                        spread1 <= hist_spread1;
+                        spread2 <= hist_spread2;
+                        spread3 <= hist_spread3;
                         if (hist_sclk_count < SCLK_FLOOR) begin
                             trim_fail <= 1'b1;
                             fail_cause <= CAUSE_NO_SCLK;
@@ -775,6 +820,10 @@ module ctrl (
                         end else if (sclk_in_zone(rate, hist_sclk_count)) begin
                             trim_fail <= 1'b1;
                             fail_cause <= CAUSE_SCLK_RATIO;
+                            state <= ST_FAIL;
+                        end else if (spread_missing) begin
+                            trim_fail <= 1'b1;
+                            fail_cause <= CAUSE_SCLK_SPREAD;
                             state <= ST_FAIL;
                         end else begin
                             discards <= '0;

@@ -85,13 +85,37 @@ module ctrl_trim_tb;
             sclk = ~sclk;
     end
 
-    // each update is one pattern of 16,384 words, so every reading holds whole patterns
+    // Each update is one pattern of 16,384 words, so every reading holds whole patterns.
+    // The pattern is read in blocks of 128 words in a shuffled order, so that the ring
+    // phase does not advance evenly from sample to sample and the spread check finds the
+    // spread that the datasheet asks of sclk. With linear set it is read in order, as an
+    // sclk without spread would read it.
+    int order [128];
+    int position;
+    int linear = 0;
+
+    initial begin
+        int seed = 12345;
+        for (int block = 0; block < 128; block++)
+            order[block] = block;
+        for (int block = 127; block > 0; block--) begin
+            int other;
+            int held;
+            seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
+            other = (seed >> 8) % (block + 1);
+            held = order[block];
+            order[block] = order[other];
+            order[other] = held;
+        end
+    end
+
     always @(negedge sclk) begin
-        if (index < count[0])
+        position = linear != 0 ? index : order[index >> 7] * 128 + (index & 127);
+        if (position < count[0])
             q <= 4'b0001;
-        else if (index < count[0] + count[1])
+        else if (position < count[0] + count[1])
             q <= 4'b0010;
-        else if (index < count[0] + count[1] + count[2])
+        else if (position < count[0] + count[1] + count[2])
             q <= 4'b0100;
         else
             q <= 4'b1000;
@@ -156,6 +180,7 @@ module ctrl_trim_tb;
         void'($value$plusargs("jump=%d", jump));
         void'($value$plusargs("fine_push=%d", fine_push));
         void'($value$plusargs("chase=%d", chase));
+        void'($value$plusargs("linear=%d", linear));
         void'($value$plusargs("stop_sclk=%d", stop_sclk));
         void'($value$plusargs("limit_ms=%d", limit_ms));
         void'($value$plusargs("sclk_half_ps=%d", sclk_half_ps));
@@ -177,10 +202,11 @@ module ctrl_trim_tb;
                 break;
         end
 
-        $display("result state=%0d done=%0d fail=%0d cause=%0d ending=%0d averaging=%0d codes=%0d,%0d,%0d,%0d step=%0d updates=%0d hist=%0d,%0d,%0d,%0d",
+        $display("result state=%0d done=%0d fail=%0d cause=%0d ending=%0d averaging=%0d codes=%0d,%0d,%0d,%0d step=%0d updates=%0d hist=%0d,%0d,%0d,%0d spread=%0d,%0d,%0d,%0d",
                  dut.state, dut.trim_done, dut.trim_fail, dut.fail_cause, dut.trim_ending, dut.averaging,
                  code_of(trim0), code_of(trim1), code_of(trim2), code_of(trim3), dut.step, dut.updates_used,
-                 dut.hist0, dut.hist1, dut.hist2, dut.hist3);
+                 dut.hist0, dut.hist1, dut.hist2, dut.hist3,
+                 dut.spread0, dut.spread1, dut.spread2, dut.spread3);
         $finish;
     end
 

@@ -24,13 +24,18 @@ def test_nominal_values():
     assert p.code_delay(2, -31) == pytest.approx(-31e-12)
 
 
+# the sclk of the datasheet, as a trim section gives it
+SCLK = {"sclk_jitter_s": 2e-12, "sclk_spread_ppm": 300.0, "sclk_modulation_hz": 31.5e3}
+
+
 def test_load_round_trip(tmp_path):
     source = params.nominal_dict()
     source["trim"] = {"aperture_s": [0, 1e-13, 0, 0], "phase_offset_s": [0, 2e-12, 0, 0],
                       "duty": [0.5] * 4, "code_delay_s": [list(np.arange(-31, 32) * 1.2e-12)] * 4,
-                      "sclk_jitter_s": 1e-12}
+                      "sclk_jitter_s": 1e-12, "sclk_spread_ppm": 250.0, "sclk_modulation_hz": 30e3}
     p = params.load(write(tmp_path, source))
     assert p.trim_source == "measured"
+    assert (p.sclk_spread_ppm, p.sclk_modulation_hz) == (250.0, 30e3)
     assert p.code_delay(1, 3) == pytest.approx(3.6e-12)
     assert p.ring_hz(3, 0.6) == pytest.approx(params.nominal().ring_hz(3, 0.6))
 
@@ -87,9 +92,13 @@ def garble(change):
     lambda s: s["noise"]["ring_dbc_per_hz"].pop("28"),
     lambda s: s["noise"].update(pump_a2_per_hz=[float("nan")] * 51),
     lambda s: s.update(trim={"aperture_s": [0, 0, 0], "phase_offset_s": [0] * 4, "duty": [0.5] * 4,
-                             "code_delay_s": [[0.0] * 63] * 4, "sclk_jitter_s": 2e-12}),
+                             "code_delay_s": [[0.0] * 63] * 4, **SCLK}),
     lambda s: s.update(trim={"aperture_s": [0] * 4, "phase_offset_s": [0] * 4, "duty": [0.5, 0.5, 1.2, 0.5],
-                             "code_delay_s": [[0.0] * 63] * 4, "sclk_jitter_s": 2e-12}),
+                             "code_delay_s": [[0.0] * 63] * 4, **SCLK}),
+    lambda s: s.update(trim={"aperture_s": [0] * 4, "phase_offset_s": [0] * 4, "duty": [0.5] * 4,
+                             "code_delay_s": [[0.0] * 63] * 4, "sclk_jitter_s": 2e-12, "sclk_modulation_hz": 31.5e3}),
+    lambda s: s.update(trim={"aperture_s": [0] * 4, "phase_offset_s": [0] * 4, "duty": [0.5] * 4,
+                             "code_delay_s": [[0.0] * 63] * 4, **dict(SCLK, sclk_modulation_hz=0.0)}),
 ])
 def test_garbled_value_raises(change):
     with pytest.raises(ValueError):

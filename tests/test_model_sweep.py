@@ -80,7 +80,7 @@ def test_sampled_spacing_takes_the_aperture_off_each_edge():
 
 
 def test_reading_bias_at_a_free_sclk_and_on_a_single_point():
-    p = sweep.with_offsets(params.nominal(), (0, 3, 0, 0))
+    p = sweep.spread(sweep.with_offsets(params.nominal(), (0, 3, 0, 0)), 0.0)
     assert max(sweep.reading_bias_s(p, 24, 97.3e6, readings=(4, 16))) < 0.3e-12
     # 96 MHz at 2.4 GHz puts every word on one point, so one pair reads the whole period
     p.sclk_jitter_s = 0.0
@@ -92,7 +92,7 @@ def test_reading_bias_at_a_free_sclk_and_on_a_single_point():
 
 def test_spread_clears_a_large_denominator():
     # 100 MHz x 34/35 at 2.8 GHz reads several ps without spread
-    p = sweep.with_offsets(params.nominal(), (0, 3, 0, 0))
+    p = sweep.spread(sweep.with_offsets(params.nominal(), (0, 3, 0, 0)), 0.0)
     sclk = 2.8e9 * 17 / 490
     assert sweep.reading_bias_s(p, 28, sclk, readings=(4,))[0] > 3e-12
     assert sweep.reading_bias_s(sweep.spread(p, 1000), 28, sclk, readings=(4,))[0] < 1e-12

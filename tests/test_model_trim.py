@@ -86,7 +86,7 @@ def test_commensurate_sclk_is_blind():
     # 100 MHz x 32/33 at 3.2 GHz puts every sample on the same point of the period
     p = with_offsets([0, 5, 0, 0])
     p.sclk_jitter_s = 0.0
-    words = PhaseSampler(p, 3.2e9, 1e8 * 32 / 33, seed=4).words((0, 0, 0, 0), 65536)
+    words = PhaseSampler(p, 3.2e9, 1e8 * 32 / 33, seed=4, spread_ppm=0).words((0, 0, 0, 0), 65536)
     assert len(np.unique(words)) == 1
 
 
@@ -106,7 +106,7 @@ def test_spread_keeps_the_mean_rate_over_whole_modulation_periods():
     # 3,000 samples a modulation period, so every 3,000th instant lies on the plain grid
     p = params.nominal()
     sclk = 97e6
-    plain = PhaseSampler(p, RATE, sclk, seed=2).instants(9001)
+    plain = PhaseSampler(p, RATE, sclk, seed=2, spread_ppm=0).instants(9001)
     spread = PhaseSampler(p, RATE, sclk, seed=2, spread_ppm=1000, modulation_hz=sclk / 3000).instants(9001)
     assert spread[[0, 3000, 6000, 9000]] - plain[[0, 3000, 6000, 9000]] == pytest.approx([0] * 4, abs=1e-6)
     assert np.max(np.abs(spread - plain)) > 1
@@ -115,7 +115,7 @@ def test_spread_keeps_the_mean_rate_over_whole_modulation_periods():
 def test_spread_instant_error_spans_deviation_times_period_over_four():
     # 1,000 ppm at 32 kHz: 1e-3 x 31.25 us / 4 = 7.81 ns peak to peak
     p = params.nominal()
-    plain = PhaseSampler(p, RATE, SCLK, seed=3).instants(20000)
+    plain = PhaseSampler(p, RATE, SCLK, seed=3, spread_ppm=0).instants(20000)
     sampler = PhaseSampler(p, RATE, SCLK, seed=3, spread_ppm=1000, modulation_hz=32e3)
     error_s = (sampler.instants(20000) - plain) * PERIOD
     assert np.ptp(error_s) == pytest.approx(7.81e-9, rel=0.03)
@@ -508,7 +508,7 @@ def test_trim_fails_beyond_range():
 def test_binomial_counting_noise_matches_the_budget():
     # 65,536 samples at 2.4 GHz: sqrt(0.25 x 0.75 / 65536) x 416.7 ps = 0.70 ps rms
     p = params.nominal()
-    sampler = PhaseSampler(p, RATE, SCLK, seed=5)
+    sampler = PhaseSampler(p, RATE, SCLK, seed=5, spread_ppm=0)
     draw = np.random.default_rng(5)
     spread = [trim.spacings_from_counts(trim.update_counts(sampler, (0, 0, 0, 0), 4, draw=draw),
                                         65536, PERIOD)[0] for _ in range(100)]
@@ -516,3 +516,73 @@ def test_binomial_counting_noise_matches_the_budget():
     plain = [trim.spacings_from_counts(trim.update_counts(sampler, (0, 0, 0, 0), 4), 65536, PERIOD)[0]
              for _ in range(20)]
     assert np.std(plain) * 1e12 < 0.2
+
+
+# spread check
+
+def test_quadrant_of_each_word():
+    words = np.array([0b1001, 0b0011, 0b0110, 0b1100, 0b0000, 0b0101, 0b1111], dtype=np.uint8)
+    assert list(trim.quadrants(words)) == [0, 1, 2, 3, -1, -1, -1]
+    with pytest.raises(ValueError):
+        trim.quadrants(np.array([], dtype=np.uint8))
+    with pytest.raises(ValueError):
+        trim.quadrants(np.array([0.5, 1.0]))
+
+
+def test_spread_bins_compare_across_the_lag_and_the_gaps():
+    # c0 high alone is quadrant 0; the word 384 later is in quadrant 1
+    words = np.full(385, 0b1001, dtype=np.uint8)
+    words[384] = 0b0011
+    assert trim.spread_bins(words) == [0, 1, 0, 0]
+    words[0], words[384] = 0b0011, 0b1001
+    assert trim.spread_bins(words) == [0, 0, 0, 1]
+    assert trim.spread_bins(words[:384]) == [0, 0, 0, 0]
+
+    # the first gap is 3 words (0xE1 steps to 0xC2), so the second comparison ends on word 771
+    steady = np.full(772, 0b1001, dtype=np.uint8)
+    assert trim.spread_bins(steady) == [2, 0, 0, 0]
+    assert trim.spread_bins(steady[:771]) == [1, 0, 0, 0]
+
+    # a word with no single pair bit is left out
+    steady[387] = 0b0101
+    assert trim.spread_bins(steady) == [1, 0, 0, 0]
+
+
+@pytest.mark.parametrize("bins, missing", [
+    ([100, 100, 0, 0], True),
+    ([0, 0, 100, 100], True),
+    ([100, 0, 0, 100], True),
+    ([60, 60, 40, 40], False),
+    ([40, 40, 60, 60], False),
+    ([56, 56, 8, 8], False),
+    ([57, 56, 8, 7], True),
+    ([40, 30, 30, 27], True),
+])
+def test_spread_missing_at_seven_eighths_in_two_bins(bins, missing):
+    assert trim.spread_missing(bins) is missing
+
+
+@pytest.mark.parametrize("bins", [[1, 2, 3], [1, 2, 3, -4], [1.0, 2, 3, 4], [True, 2, 3, 4], None])
+def test_spread_missing_refuses_garbled_bins(bins):
+    with pytest.raises((ValueError, TypeError)):
+        trim.spread_missing(bins)
+
+
+@pytest.mark.parametrize("rate", [2.4e9, 2.8e9, 3.2e9])
+def test_spread_check_over_one_window(rate):
+    p = params.nominal()
+    count = trim.window_samples(97.3e6)
+    assert count == 127533
+    spread = PhaseSampler(p, rate, 97.3e6, seed=6).words((0, 0, 0, 0), count)
+    plain = PhaseSampler(p, rate, 97.3e6, seed=6, spread_ppm=0).words((0, 0, 0, 0), count)
+    assert sum(trim.spread_bins(spread)) > 250
+    assert not trim.spread_missing(trim.spread_bins(spread))
+    assert trim.spread_missing(trim.spread_bins(plain))
+
+
+def test_trim_without_spread_is_refused():
+    p = with_offsets([0, 3, 0, 0])
+    p.sclk_spread_ppm = 0.0
+    result = trim.run_trim(p, RATE, SCLK)
+    assert result["fail"] and result["cause"] == "sclk_spread" and result["decisions"] == 0
+    assert list(result["codes"]) == [0, 0, 0, 0]

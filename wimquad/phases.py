@@ -487,7 +487,7 @@ def model_parameters(sweep_result, aperture_s):
         "phase_offset_s": list(sweep_result["offsets"]),
         "duty": list(sweep_result["duty"]),
         "code_delay_s": [list(row) for row in sweep_result["tables"]],
-        "sclk_jitter_s": params.nominal_trim()["sclk_jitter_s"],
+        **{key: params.nominal_trim()[key] for key in ("sclk_jitter_s", "sclk_spread_ppm", "sclk_modulation_hz")},
     }
     return d
 
