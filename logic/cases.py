@@ -21,11 +21,11 @@ SETTLED_S = 50 * PS
 CASES = []
 # CPU seconds a case took in Verilator, to split the cases into two processes of equal cost
 WEIGHTS = {
-    "cold_start_24": 14.8, "cold_start_28": 14.9, "cold_start_32": 15.6,
-    "sclk_sweep": 14.9, "sclk_drift": 2.0, "trim_14ps": 17.7, "trim_beyond_range": 7.6,
-    "c0_outlier": 17.7, "mixed_duty": 15.1, "step_learning": 2.7, "uneven_step": 29.1,
-    "model_match": 24.3, "trim_timeout": 29.4, "commensurate_231_8": 13.5,
-    "commensurate_231_8_spread": 16.0, "no_spread": 3.0,
+    "cold_start_24": 9.7, "cold_start_28": 10.4, "cold_start_32": 9.8,
+    "sclk_sweep": 19.2, "sclk_drift": 4.7, "trim_14ps": 14.4, "trim_beyond_range": 5.9,
+    "c0_outlier": 11.3, "mixed_duty": 12.3, "step_learning": 3.3, "uneven_step": 15.7,
+    "model_match": 13.0, "trim_timeout": 18.6, "commensurate_231_8": 0.9,
+    "commensurate_231_8_spread": 10.8, "no_spread": 0.7,
 }
 
 # cases that fail and are kept, printed apart from the failures, each with its reason

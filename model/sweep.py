@@ -84,7 +84,13 @@ def residual_figures(worst_s):
     return float(np.median(worst)), float(np.percentile(worst, 95)), float(worst.max())
 
 
-def seeds(p, tables, count=300, rates=RATES, sclk_hz=97.3e6, offset_rms_s=3e-12, aperture_rms_s=0.2e-12,
+# an sclk whose spread reaches no ratio of small q at any rate: at least 2,600 / q ppm from
+# every ratio p/q with q up to 8 (374 ppm from 229/7 at 3.2 GHz is the nearest), so the seeds
+# judge the counting noise and the step alone
+SEEDS_SCLK_HZ = 97.78e6
+
+
+def seeds(p, tables, count=300, rates=RATES, sclk_hz=SEEDS_SCLK_HZ, offset_rms_s=3e-12, aperture_rms_s=0.2e-12,
           jobs=2):
     """Trims of count mismatch seeds at every rate and trim step table. One
     row a condition, with the outcomes of its trims by ending or cause, the
@@ -366,7 +372,7 @@ def main(argv=None):
     figures = summary(sclk(spread(p, args.spread_ppm[0], args.modulation_hz), cases, zones, args.jobs))
     print_summary("sclk", figures)
     small = [case for case in cases if case[1].denominator <= SMALL_DENOMINATOR]
-    print_summary("unspread_small_q", summary(sclk(p, small, zones, args.jobs)))
+    print_summary("unspread_small_q", summary(sclk(spread(p, 0.0), small, zones, args.jobs)))
     print(f"cpu_s = {cpu_s() - start:.0f}")
     return 1 if figures["silent_wrong"] else 0
 

@@ -38,7 +38,15 @@ Hold is released after the band is chosen. While hold is low, the lock detector 
 
 The trim starts once the loop is locked and trim_en is set. It measures the four spacings from the sampler words, learns the code step, and then moves the codes by one step at a time toward equal spacing, reading with more averaging as the codes settle.
 
-Before the first reading, sclk is counted over 2^17 reference cycles and the count is kept in SCLK. A count below 2^16 ends the trim with no_sclk, and a count in or next to a biased zone of the present rate ends it with sclk_ratio.
+Before the first reading, sclk is counted over 2^17 reference cycles and the count is kept in SCLK. A count below 2^16 ends the trim with no_sclk, a count in or next to a biased zone of the present rate ends it with sclk_ratio, and an sclk that the spread check finds without its spread ends it with sclk_spread.
+
+### Spread check
+
+The datasheet requires a triangular spread of the sclk frequency, because near a ratio p/q of the ring and sclk frequencies the samples fall on a static grid of q points of the period and the histogram is biased (the note on commensurate sclk). The check runs in the sclk domain while the SCLK window is open. The quadrant of the ring period is read from the single pair bit of a word (words with no pair bit or with two are left out), held, and compared with the quadrant 384 words later. Their difference modulo 4 is counted in one of four bins, which stop at 511. The next comparison starts after a gap of 1 to 64 words, taken from the low six bits of an 8-bit LFSR (x^8 + x^6 + x^5 + x^4 + 1, seed 0xE1, stepped once a comparison), so that the comparisons do not sample the modulation at a fixed rate.
+
+Without a spread the ring advances by the same fraction of a period over the 384 words every time, so the differences fall in two neighbouring bins. The datasheet's spread (300 ppm peak) moves that advance by about ±2.8 ring periods, and the differences spread over all four bins. The window holds about 300 comparisons at 97 MHz. The check fails when the bins hold fewer than 128 comparisons, or when two neighbouring bins (0 and 1, 1 and 2, 2 and 3, 3 and 0) hold more than seven eighths of them. The bins are copied into SPREAD01 and SPREAD23 when the SCLK count is taken.
+
+An sclk whose phase against the ring wanders by more than about a quarter period over 384 samples, from its own jitter, also passes the check. Such an sclk fills the grid points of every ratio above q = 4, and the zones by count cover the smaller ones.
 
 ### Readings
 
@@ -57,7 +65,7 @@ The reference cycles of every reading are counted. The count is shifted right by
 
 ### Step learning
 
-The step is learnt from two readings at 4 updates. The first is taken at the present codes, c0 is moved by 16 codes toward zero, the second is taken, and c0 is moved back. The change of error3 - error0 between the two readings, negated when c0 moved down, divided by 32 and rounded down, is the step in counts per 65,536 samples. A step below half the lower bound of the table below ends the trim with cause step, and STEP then holds the refused value. Otherwise the step is held between the bounds.
+The step is learnt from two readings at 16 updates, long enough that a reading bias which moves under the sclk spread averages down between them. The first is taken at the present codes, c0 is moved by 16 codes toward zero, the second is taken, and c0 is moved back. The change of error3 - error0 between the two readings, negated when c0 moved down, divided by 128 (32 codes at four times the counts of 65,536 samples) and rounded down, is the step in counts per 65,536 samples. A step below half the lower bound of the table below ends the trim with cause step, and STEP then holds the refused value. Otherwise the step is held between the bounds.
 
 | Rate | Lower step bound (counts) | Upper step bound (counts) |
 |---|---|---|
@@ -75,7 +83,7 @@ The trim begins at 4 updates, with every phase's last move cleared. Each reading
 2. A move that would take a code beyond -31 or +31 is clipped to 0, and the decision is then outward. Two outward decisions in a row end the trim with cause range, at any averaging.
 3. The decision is classed from the clipped moves and the last move of each phase before it. It is quiet when no phase moves, a reversal when some phase moves and every phase that moves goes against its last move, and progress otherwise. A phase whose last move is 0 cannot reverse.
 4. The moves are applied, and the common code is taken out of all four. The common code is the mean of the four codes rounded toward zero, limited so that no code leaves -31 to +31. Each phase that moved records the sign of its move as its last move.
-5. At 4 or 16 updates, a quiet or reversal decision raises the averaging to the next level, and a progress decision keeps it. The averaging never falls.
+5. At 4 or 16 updates, a quiet or reversal decision raises the averaging to the next level, and a progress decision keeps it. The averaging also rises after the 32nd decision at 4 updates and the 16th at 16 updates, whatever their class, so that a target which moves from reading to reading under the sclk spread cannot hold the trim at one averaging until the budget runs out. The averaging never falls.
 
 At 64 updates every reading is scored by the largest |late_i| of its four phases, and the code set with the least score read at 64 updates is kept with its score (a tie keeps the earlier set). The decisions there end the trim as follows.
 
@@ -90,7 +98,7 @@ The reading after a reversal is checked for range like a decision, and two outwa
 
 ### Budget
 
-Every reading of the trim adds its updates to a sum, discarded readings included and the two step-learning readings excluded. When a decision has not ended the trim and the sum has reached 1024 updates, the trim ends. It ends with trim_done and trim_ending budget on the best set read at 64 updates, the set of the deciding reading included, and with trim_fail and cause timeout when no set has been read at 64 updates. A pair that has been opened by a reversal does not delay this ending.
+Every reading of the trim adds its updates to a sum, discarded readings included and the two step-learning readings excluded. When a decision has not ended the trim and the sum has reached 1024 updates, the trim ends. It ends with trim_done and trim_ending budget on the best set read at 64 updates, the set of the deciding reading included, and with trim_fail and cause timeout when no set has been read at 64 updates. The decisions at 4 and 16 updates take at most 384 updates, so the budget meets a reading at 64 updates first unless many readings were discarded. A pair that has been opened by a reversal does not delay this ending.
 
 The trim therefore always ends within 1212 updates after the step is learnt, about 205 ms of sampling at 97 MHz.
 
@@ -108,6 +116,9 @@ The counters are sized for a reading of 64 updates. The worst values below assum
 | score, best and pair scores | 23 | 4,718,592 |
 | dead band | 25, signed | 13,408 (419 × 32) |
 | updates used | 11 | 1212 (1020, two discarded readings and one more at 64 updates) |
+| decisions at one averaging | 5 | 31 |
+| spread bins | 9 each | 511 |
+| spread sum, times 7 | 14 | 14,308 |
 | HIST0 to HIST3 | 19 | 65,536 |
 
 ## Biased sclk zones
@@ -156,6 +167,10 @@ Registers are 32 bits wide at word addresses on the APB bus. A write that is ref
 | | | 19:16 | tolerance (counts) | read, write | 1 |
 | 0x34 | HOLDWAIT | 15:0 | hold wait before the first trial (reference cycles) | read, write | 100 |
 | 0x38 | STEP | 9:0 | learnt trim step (counts per 65,536 samples) | read | 0 |
+| 0x3C | SPREAD01 | 8:0 | spread check, bin 0 (quadrant difference 0) | read | 0 |
+| | | 24:16 | spread check, bin 1 | read | 0 |
+| 0x40 | SPREAD23 | 8:0 | spread check, bin 2 | read | 0 |
+| | | 24:16 | spread check, bin 3 | read | 0 |
 
 The following writes are refused:
 
@@ -178,7 +193,7 @@ HIST0 to HIST3 hold the pair counts shifted right by 0, 2 or 4 bits at 4, 16 or 
 | 4 | locked | | 4 | step | | | | | | |
 | 5 | sclk count | | 5 | timeout | | | | | | |
 | 6 | step learning | | 6 | no_sclk | | | | | | |
-| 7 | trim (4 or 16 updates) | | | | | | | | | |
+| 7 | trim (4 or 16 updates) | | 7 | sclk_spread | | | | | | |
 | 8 | fine (64 updates) | | | | | | | | | |
 | 9 | trimmed | | | | | | | | | |
 | 10 | failed | | | | | | | | | |
@@ -193,12 +208,12 @@ While the loop settles, fb comes from the model's plant one reference period at 
 
 | Feed | Sampling instant of word k | Cases |
 |---|---|---|
-| fixed sclk | k / sclk plus the model's sclk jitter (2 ps rms), with the datasheet's spread where named | sclk_sweep, sclk_drift, commensurate_231_8, commensurate_231_8_spread, c0_outlier, trim_beyond_range, trim_timeout, step_learning (4 ps rms) |
+| fixed sclk | k / sclk with the datasheet's spread (300 ppm peak, triangular at 31.5 kHz) plus the model's sclk jitter (2 ps rms), or without the spread where named | sclk_sweep, sclk_drift, commensurate_231_8 (no spread), commensurate_231_8_spread, no_spread (no spread), c0_outlier, trim_beyond_range, trim_timeout, step_learning (4 ps rms) |
 | independent | a ring phase drawn uniformly at random for each word | cold_start_24, 28, 32, trim_14ps, mixed_duty, uneven_step, model_match, phases_trim |
 
 On the fixed feed the instants fall almost evenly over the ring period, so its pair counts carry far less noise than a real free-running sclk gives, and a trim that dithers under counting noise passes there. The cases that judge a spacing therefore run on the independent feed, whose counts are multinomial. The fixed feed is kept where the sampling grid itself is under test (the zones and the commensurate sclk) and for one spacing case.
 
-Every trim case waits at most the longest time that ctrl can take from lock to the end of the trim, computed from the constants UPDATE_BUDGET, WALL_LIMIT, SCLK_WINDOW and DISCARD_LIMIT parsed out of `rtl/ctrl.sv` at the case's lowest sclk. The bound adds the sclk count, two step-learning readings each discarded twice, the update budget plus two readings of 64 updates, 16 reference cycles of handshake per reading, and one reading that runs into the wall limit. It is 242 ms at 97 MHz. If any of the four constants cannot be read, the bench stops with status 2 before the first case.
+Every trim case waits at most the longest time that ctrl can take from lock to the end of the trim, computed from the constants UPDATE_BUDGET, WALL_LIMIT, SCLK_WINDOW and DISCARD_LIMIT parsed out of `rtl/ctrl.sv` at the case's lowest sclk. The bound adds the sclk count, two step-learning readings of 16 updates each discarded twice, the update budget plus two readings of 64 updates, 16 reference cycles of handshake per reading, and one reading that runs into the wall limit. It is 254 ms at 97 MHz. If any of the four constants cannot be read, the bench stops with status 2 before the first case.
 
 model_match compares ctrl with the model's trim logic (`model.trim.TrimLogic`) reading by reading. When the histogram's running flag falls, the testbench takes the four pair counts from the hist instance and gives them to the model, flagged as discarded when ctrl's discard count rose. After ctrl has decided, the codes, the averaging, trim_ending, trim_done, trim_fail and fail_cause must equal the model's. The case stops at the first difference and prints it with the number of decisions compared.
 
@@ -208,31 +223,32 @@ The bench prints `failures`, `listed_misses` and `reset_unknown`, one line for e
 
 ## Results
 
-The figures below come from one run of `python3 -m logic.run` on commit 426a44d, in Verilator 5.046 with reset_unknown in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. Lock times run from the start write to locked, read every 100 ns. The offsets of trim_14ps, c0_outlier and mixed_duty are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual there. The spacing row of the specification is judged on transistors in the phases bench.
+The figures below come from one run of the logic bench (`signoff sim signoff/wimquad.toml logic --corner tt`, which calls `python3 -m logic.run`) on the code of commit 17c9ffb, in Verilator 5.046 with reset_unknown in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. Lock times run from the start write to locked, read every 100 ns. The offsets of trim_14ps, c0_outlier and mixed_duty are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual there. The spacing row of the specification is judged on transistors in the phases bench.
 
 | Case | Condition | Pass rule | Result | CPU s |
 |---|---|---|---|---|
-| reset_unknown | reset asserted and released with all clocks running, in Icarus | no x or z output bit | 0 unknown bits | 0.3 |
-| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim on the independent feed, sclk 97.0 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done (quiet) at codes 0 | 15.1, 15.7, 15.4 |
-| below_vmid_24, 28, 32 | bands scaled so that the rate is 0.2% below one band's frequency at vmid | that band kept, vctrl in range, lock within 15 µs | bands 2, 4, 5 kept at 0.593 V, lock in 9.5 µs | 0.2 each |
-| hold_release_collapsed | vctrl at 0 V and fb 4 ns early when hold is released, rate 28 | lock | locked 2.6 µs after the release | 0.2 |
-| sclk_sweep | c90 3 ps late, fixed feed, sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio, or trim_done within 2 ps | sclk_ratio at the four points in zones, trim_done (quiet) with 0 ps at +100 ppm | 24.0 |
-| sclk_drift | rate 32, sclk 400 ppm above 96.97 MHz at the count, then 50 ppm closer every 100 µs | trim_fail with sclk_ratio, or trim_done within 2 ps | trim_fail with sclk_ratio | 3.4 |
-| trim_14ps | c0 14 ps late, c180 14 ps early, independent feed | trim_done within 2 ps, one code at least 12 | trim_done (quiet) at codes -14, 0, 14, 0, 0 ps | 25.1 |
-| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 | 7.2 |
-| c0_outlier | c0 6 ps late, fixed feed | trim_done within 2 ps | trim_done (quiet) at codes -5, 1, 1, 1, 0 ps | 18.2 |
-| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places, independent feed | trim_done within 2 ps | trim_done (quiet) at codes 0, -3, 0, 3, 0 ps | 17.5 |
-| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 124 counts | 2.5 |
-| uneven_step | code steps repeating 1.21, 0.20, 0.70 and 0.65 ps, offsets 1.0, -2.3, 0 and 1.6 ps, rate 24, independent feed | trim_done within 2 ps | trim_done (pair) at codes -2, 4, 0, -2, 0.7 ps | 29.7 |
-| model_match | offsets 3.0, 0, -2.0 and 0.5 ps, rate 24, independent feed | ctrl equal to the model's trim logic after every reading, more than two decisions | 8 decisions equal, trim_done (pair) after 176 updates, 0.5 ps | 30.2 |
-| trim_timeout | c90 3 ps late, rate 24, sclk stopped 100 µs into the first trim reading | trim_fail with timeout | trim_fail with timeout 41.84 ms after the stop | 30.6 |
-| commensurate_231_8 | rate 28, sclk 100 MHz × 32/33 (ring to sclk 231/8), c90 3 ps late, fixed feed | trim_fail with sclk_ratio, or trim_done within 2 ps | listed miss: trim_done (quiet) at codes 0, 3.0 ps | 15.7 |
-| commensurate_231_8_spread | the same with the datasheet's spread, 300 ppm peak, triangular at 31.5 kHz | trim_fail with sclk_ratio, or trim_done within 2 ps | trim_done (quiet) at codes 1, -2, 1, 1, 0 ps (run by hand on commit 0c5f6c4) | 15.4 |
-| bad_writes | the refused writes listed above, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 13 checks met | 0.2 |
+| reset_unknown | reset asserted and released with all clocks running, in Icarus | no x or z output bit | 0 unknown bits | 0.1 |
+| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim on the independent feed, sclk 97.0 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done (quiet) at codes 0 | 9.7, 10.4, 9.8 |
+| below_vmid_24, 28, 32 | bands scaled so that the rate is 0.2% below one band's frequency at vmid | that band kept, vctrl in range, lock within 15 µs | bands 2, 4, 5 kept at 0.593 V, lock in 9.5 µs | 0.1 each |
+| hold_release_collapsed | vctrl at 0 V and fb 4 ns early when hold is released, rate 28 | lock | locked 2.6 µs after the release | 0.1 |
+| sclk_sweep | c90 3 ps late, fixed feed, sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | sclk_ratio at the four points in zones, trim_done (quiet) with 0 ps at +100 ppm | 19.2 |
+| sclk_drift | rate 32, sclk 400 ppm above 96.97 MHz at the count, then 50 ppm closer every 100 µs | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | trim_fail with sclk_ratio | 4.7 |
+| trim_14ps | c0 14 ps late, c180 14 ps early, independent feed | trim_done within 2 ps, one code at least 12 | trim_done (quiet) at codes -14, 0, 14, 0, 0 ps | 14.4 |
+| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 | 5.9 |
+| c0_outlier | c0 6 ps late, fixed feed | trim_done within 2 ps | trim_done (quiet) at codes -5, 1, 1, 1, 0 ps | 11.3 |
+| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places, independent feed | trim_done within 2 ps | trim_done (quiet) at codes 0, -3, 0, 3, 0 ps | 12.3 |
+| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 125 counts | 3.3 |
+| uneven_step | code steps repeating 1.21, 0.20, 0.70 and 0.65 ps, offsets 1.0, -2.3, 0 and 1.6 ps, rate 24, independent feed | trim_done within 2 ps | trim_done (pair) at codes -2, 4, 0, -2, 0.7 ps | 15.7 |
+| model_match | offsets 3.0, 0, -2.0 and 0.5 ps, rate 24, independent feed | ctrl equal to the model's trim logic after every reading, more than two decisions | 6 decisions equal, trim_done (quiet) after 108 updates, 0.5 ps | 13.0 |
+| trim_timeout | c90 3 ps late, rate 24, sclk stopped 100 µs into the first trim reading | trim_fail with timeout | trim_fail with timeout 41.84 ms after the stop | 18.6 |
+| commensurate_231_8 | rate 28, sclk 100 MHz × 32/33 (ring to sclk 231/8) without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread | trim_fail with sclk_spread | 0.9 |
+| commensurate_231_8_spread | the same with the datasheet's spread | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | trim_done (quiet) at codes 1, -2, 1, 1, 0 ps | 10.8 |
+| no_spread | rate 24, sclk 97.0 MHz without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread, and SPREAD01 and SPREAD23 holding more than seven eighths in two neighbouring bins | trim_fail with sclk_spread, bins 273, 33, 0, 0 | 0.7 |
+| bad_writes | the refused writes listed above, writes of SCLK, STEP and SPREAD01, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 14 checks met | 0.2 |
 
-commensurate_231_8 is a listed miss. At 2.8 GHz with sclk at 100 MHz × 32/33 and no spread, the ring-to-sclk ratio is 231/8, which the zone table does not hold, and the eight sampling points a ring period hide the 3 ps offset of c90. ctrl ends with trim_done on codes 0 and a 3.0 ps spacing error, as the review of the drawn blocks found (DB7). Such an sclk is outside the datasheet's conditions, which require the spread, and ctrl cannot detect it. With the spread (commensurate_231_8_spread) the trim ends within 2 ps.
+Without the spread, commensurate_231_8 ended with trim_done on codes 0 and a 3.0 ps spacing error before the spread check was built, because the ratio 231/8 lies in no zone of the table and its eight sampling points a ring period hide the offset of c90 (review of the drawn blocks, DB7). The spread check now refuses it before the first reading.
 
-The run took 284 CPU seconds and 154 seconds of wall time on two processes, with about 27 CPU seconds of Verilator build, on a machine shared with other jobs (load average about 7 on 8 cores). The same bench in Icarus on the earlier trim (16 cases, one process) took 350 CPU seconds and 6.0 minutes, with trim_14ps at 78 CPU seconds. Under the averaged trim every trim that ends reads at least 84 updates (4, 16 and 64), which in Icarus costs about 0.8 CPU seconds an update and in Verilator about 0.15.
+The run took 176 CPU seconds and 95 seconds of wall time on two processes, Verilator build included, beside a model sweep that held five cores. The same bench in Icarus on the earlier trim (16 cases, one process) took 350 CPU seconds and 6.0 minutes, with trim_14ps at 78 CPU seconds. Under the averaged trim every trim that ends reads at least 84 updates (4, 16 and 64), which in Icarus costs about 0.8 CPU seconds an update and in Verilator about 0.15.
 
 `--trim` with offsets of 2.4, -1.3, 0.6 and -0.2 ps and small aperture and duty errors took 53.5 CPU seconds at rate 24 and 45.3 at rate 32, about 25 of each for the Verilator build. Both ended with trim_done, on a pair at rate 24 and quiet at rate 32, with a spacing error of 0.9 ps from the offsets and codes, apertures and duty left out.
 

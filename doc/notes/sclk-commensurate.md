@@ -63,9 +63,17 @@ The zone include file was generated again with `python3 -m logic.zones` and came
 
 At 30 and 33 kHz only the exact ratios with q up to 24 were trimmed (481 cases each, the same script as in the section above, at commit 60a0dd4). Neither gave a trim over 2 ps, and the worst residual was two codes in both. Not run: the full sweep at modulation frequencies other than 31.5 kHz, deviations away from 300 ppm, other corners or step tables, and the logic bench with a spread sclk.
 
+## Spread check
+
+ctrl checks that sclk carries a spread before each trim (the ctrl reference, section on the spread check). While the SCLK window is open, the quadrant of one word is compared with the quadrant 384 words later and the difference is binned. Without a spread the ring advances by the same fraction of a period over the lag every time, so the differences fall in two neighbouring bins. Under the datasheet's spread the advance moves by 384 × 25 × 300 ppm, about ±2.8 ring periods, and the differences fill all four bins. The check fails when two neighbouring bins hold more than seven eighths of the comparisons, or when fewer than 128 were made. It costs 57 flip-flops in the sclk domain and 36 for the copy that SPREAD01 and SPREAD23 read.
+
+The first form compared back-to-back blocks of 896 words. The comparisons then sample the triangle at a fixed rate, about 3.5 times a modulation period at 31.5 kHz, and where that rate is close to a ratio of small integers the advance takes only a few values. In the model, at 120 random points (sclk 95.5 to 98.5 MHz, modulation 30 to 33 kHz, the three rates) the largest share of two neighbouring bins reached 0.72 at 300 ppm, close to a threshold of three quarters. A gap of 1 to 64 words from an LFSR after each comparison breaks the fixed rate, and a lag of 384 words gives about 300 comparisons in the window. At 600 random points for each of 270, 300 and 330 ppm the share then stayed between 0.50 and 0.69, and at 180 points without spread between 0.99 and 1.00. These screening runs were made on the model with a script that is not kept. The threshold of seven eighths lies between the two with a margin of about 0.19 on the side of the spread and 0.11 on the side without it.
+
+An sclk whose own jitter moves its phase against the ring by more than about a quarter period over the 384 samples passes the check without a spread. Such an sclk fills the grid of every ratio with q above 4, and the zones by count refuse the smaller ones.
+
 ## What ctrl cannot detect
 
-ctrl sees only the mean sclk frequency through its count. It cannot tell whether sclk carries the spread, and an sclk without spread on or within a fraction of a ppm of a ratio with q above 7 can end the trim with trim_done and a wrong spacing. A die that synthesises sclk from the reference sits on an exact ratio for good. The datasheet states both as conditions on sclk.
+ctrl sees the mean sclk frequency through its count and, through the spread check, whether the ring phase moves unevenly against sclk. It cannot measure the depth, shape or modulation frequency of the spread. A spread far narrower or wider than the datasheet's, which the check still passes, can leave a biased reading at the teeth described below.
 
 ## The nine failed trims of the sweep
 
