@@ -370,14 +370,17 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        reverses raises the averaging; at 64 updates a quiet reading ends the
        trim, a reading of reversals only is applied and read again and the
        better of the two sets is kept (RP2), and a budget of 1,024 updates
-       ends on the best set read at 64. STATUS shows the ending. ctrl and
-       ``model.trim.TrimLogic`` follow the same rule (the note on the trim
-       ending, the ctrl reference).
-     - Model sweep ``make model-sweeps`` (seeds run, 300 seeds at each rate
-       and at steps of 0.5, 0.66 and 1 ps and the uneven step): no timeout,
-       95th percentile 0.86 to 1.32 ps, worst 1.84 ps. Logic bench cases
-       uneven_step, model_match (ctrl equal to the model after every
-       reading) and trim_timeout. Directed tests of the endings in
+       ends on the best set read at 64. STATUS shows the ending. For an sclk
+       under the spread the step is learnt from readings of 16 updates, and
+       the averaging rises after 32 decisions at 4 updates and 16 at 16
+       updates. ctrl and ``model.trim.TrimLogic`` follow the same rule (the
+       note on the trim ending, the ctrl reference).
+     - Model sweep ``make model-sweeps`` (seeds run at 8427b45, 300 seeds at
+       each rate and at steps of 0.5, 0.66 and 1 ps and the uneven step,
+       sclk under the spread): no timeout, 95th percentile 0.85 to 1.32 ps,
+       worst 1.74 ps. Logic bench cases uneven_step, model_match (ctrl equal
+       to the model after every reading) and trim_timeout. Directed tests of
+       the endings and of the decision bounds (level_bounds) in
        ``tests/test_ctrl_trim.py``.
    * - DB7
      - The sclk zones by count judge each ratio at equal spacings and stop at
@@ -387,18 +390,24 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        1 ppm wide, below the SCLK count's resolution.
      - high
      - In part. The datasheet requires sclk to carry a triangular spread of
-       300 ppm peak at 31.5 kHz and states plainly what ctrl cannot detect
-       (an sclk without the spread, or synthesised from the reference), and
-       ctrl keeps its zones by count for q up to 7 (the note on commensurate
-       sclk, the datasheet's section on the sampling clock). No triangular
-       spread keeps the reading bias under 0.5 ps at every exact ratio up to
-       q = 64, so the spread carries no margin of 2 over the least one.
-     - Model sweep ``make model-sweeps`` (sclk run): 16,795 trims under the
-       spread at every exact ratio up to q = 64 and 0.1 and 1 ppm beside
-       each, no silent wrong trim, worst residual of a done trim 2.00 ps, 9
-       trims ending in trim_fail with cause timeout or step. Logic bench
-       commensurate_231_8_spread (met) and commensurate_231_8 without spread
-       (a listed miss). Open, on the pending list (``sclk_commensurate``).
+       300 ppm peak at 31.5 kHz and states plainly what ctrl cannot detect.
+       ctrl keeps its zones by count for q up to 7, and a spread check
+       refuses an sclk without the spread with cause sclk_spread (SC2). The
+       trim learns its step from readings of 16 updates and raises its
+       averaging after 32 decisions at 4 and 16 at 16, so a bias that moves
+       under the spread cannot hold it until the budget ends (the note on
+       commensurate sclk, the datasheet's section on the sampling clock).
+       No triangular spread keeps the reading bias under 0.5 ps at every
+       exact ratio up to q = 64, so the spread carries no margin of 2 over
+       the least one, and the teeth of SC1 remain.
+     - Model sweep ``make model-sweeps`` (sclk run at 8427b45): 16,795
+       trims under the spread at every exact ratio up to q = 64 and 0.1 and
+       1 ppm beside each, no silent wrong trim, no trim_fail, 210 refused by
+       the zones, worst residual of a done trim 2.000 ps; without spread
+       every case with q up to 7 refused. Logic bench cases
+       commensurate_231_8 (no spread, refused with sclk_spread), no_spread
+       and commensurate_231_8_spread, all met. Open for the teeth, on the
+       pending list (``sclk_spread_teeth``).
    * - DB8
      - The logic bench feeds ctrl from a fixed sclk with 2 ps rms jitter, and
        its cases are shorter than ctrl's own timeout, so it cannot show DB6
@@ -549,7 +558,7 @@ was given to one fresh reviewer with the specification, the plan and a statement
 choice and its model figures. The reviewer worked with a small model of the sampling of
 its own (four ideal windows, 2 ps rms of white sclk jitter) and no circuit simulation;
 several of its sweeps stopped part way, and the figures below come from the runs that
-finished. Its findings are open; none was fixed in this release.
+finished. SC2 and SC6 have since been built; the others are open.
 
 .. list-table::
    :header-rows: 1
@@ -583,8 +592,17 @@ finished. Its findings are open; none was fixed in this release.
      - A spread check in ctrl (about 40 flip-flops: one quadrant code
        compared with the code 512 samples later, histogrammed) with a fail
        cause of its own; zones judged at unequal spacings.
-     - Open (pending item ``sclk_spread_check``). The datasheet states that
-       ctrl cannot detect an sclk without the spread.
+     - Fixed: during the SCLK window the quadrant of a word is compared with
+       the one 384 words later, at gaps of 1 to 64 words from an LFSR so
+       that the comparisons do not sample the modulation at a fixed rate;
+       more than seven eighths of the comparisons in two neighbouring bins
+       ends the trim with cause sclk_spread, and SPREAD01 and SPREAD23 hold
+       the bins. 57 flip-flops in the sclk domain and 36 for the copy.
+       Model unit tests, directed tests no_spread and the shuffled feed of
+       ``tests/test_ctrl_trim.py``, logic bench cases no_spread and
+       commensurate_231_8, and the sclk sweep at 8427b45 (no refusal under
+       the spread, all 25 unrefused cases without it refused). The zones
+       are still judged at equal spacings.
    * - SC3
      - The evidence covers exact ratios only; off-centre teeth read 2.08 ps
        for q = 9 at 2.4 GHz 112 ppm off the ratio, and 3.0 ps for q = 5. The
@@ -616,4 +634,4 @@ finished. Its findings are open; none was fixed in this release.
        integrator cannot check 300 ppm at 31.5 kHz on an internal clock.
      - low
      - Adopt SC2 and give its histogram a register for bring-up.
-     - Open (``sclk_spread_check``).
+     - Fixed with SC2 (SPREAD01 and SPREAD23).

@@ -53,7 +53,7 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Ring quadrature, drawn ring alone | at most 3 ps | 0.23 ps | 0.24 ps | 0.22 ps | ring configuration, Magic's extraction | met |
 | Phase buffer trim range, drawn buffer alone | at least 15 ps | 21.6 ps | 21.6 ps | 15.7 ps | phase buffer configuration, Magic's extraction | met |
 | Phase buffer trim step, drawn buffer alone (own row) | at most 1 ps | 0.92 ps | 1.135 ps | 0.695 ps | phase buffer configuration, Magic's extraction | open at slow |
-| Logic bench and reset test | no failure, no unknown output | 0 and 0, one listed miss (an sclk without the spread) | | | logic bench, Verilator and Icarus | met |
+| Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Verilator and Icarus | met |
 | Bring-up and flow | no failure, no violation or negative slack | | not built | | | open |
 
 ## Plots
@@ -88,15 +88,16 @@ sclk clocks the four phase samplers, and the spacing of the phases is read from 
 
 Before each trim ctrl counts sclk over 2^17 reference cycles (register SCLK). If the count lies in or next to a zone where the model reads a bias above 0.5 ps near a ratio with q up to 7, the trim ends with trim_fail and fail cause sclk_ratio. Every reading of the trim is checked again against the same zones from its own reference-cycle count, and a reading in a zone is discarded and taken again. Three discarded readings in a row also end the trim with sclk_ratio. The zones are judged on a reading of 4 updates at equal spacings, because that reading is the shortest and the most biased. The zones lie around 96.00 MHz at 2.4 GHz, 96.55 MHz at 2.8 GHz and 96.97 MHz at 3.2 GHz among others, and the ctrl reference lists them with their widths.
 
-The count sees only the mean frequency, so ctrl cannot detect the following cases, and each can end the trim with trim_done and a spacing error above 2 ps:
+During the same window ctrl checks that sclk carries a spread. The quadrant of the ring period that one sample reads is compared with the quadrant 384 samples later, and the differences are counted in four bins (registers SPREAD01 and SPREAD23). Without a spread the ring advances by the same fraction of a period every time and the differences fall in two neighbouring bins. When those two bins hold more than seven eighths of the comparisons, the trim ends with trim_fail and fail cause sclk_spread. An sclk synthesised from the reference, or a free-running sclk whose spread is switched off, is refused in this way.
 
-- an sclk without the spread on, or within a fraction of a ppm of, a ratio p/q with q above 7 (for example 100 MHz × 34/35 at 2.8 GHz, which reads 9.3 ps with equal spacings),
-- an sclk synthesised from the reference, whose ratio to the ring is then exact for good,
-- a spread other than the one above. A narrower spread leaves the samples dwelling on the grid of an exact ratio, and a wider one sweeps sclk across more ratios of small q, which the readings of 64 updates do not always average out.
+ctrl cannot measure the depth, shape or modulation frequency of the spread, so the following cases pass its checks and can end the trim with trim_done and a spacing error above 2 ps:
+
+- a spread far from the one above. A narrower spread leaves the samples dwelling on the grid of an exact ratio, and a wider one sweeps sclk across more ratios of small q, which the readings of 64 updates do not always average out,
+- an sclk without spread whose own phase wander against the ring is large enough to pass the spread check but too small to fill the grid of a ratio with q up to 4 that lies outside the zones by count.
 
 The model sweep below covers every exact ratio up to q = 64 and the points 0.1 and 1 ppm beside each. It does not cover mean frequencies a few hundred ppm from a ratio of small q, where the swing of the spread lines up with the grid once a modulation period. A model of the sampling made for the design review found biases of 2 to 12 ps at such points (up to 11.9 ps about 305 ppm from a ratio of q = 1), which the zones by count do not refuse. Until those points are swept and refused, an sclk whose mean lies within 400 ppm of a ratio of q up to 2 at the rate in use should be avoided.
 
-The model sweep of the sampling clock (`python3 -m model.sweep sclk` at commit 60a0dd4) trimmed every exact ratio with q up to 64 in the range at the three rates, and the points 0.1 and 1 ppm beside each, under this spread and with unequal spacings. Of 16,795 cases, 210 were refused by the zones, 16,576 ended with trim_done within 2.000 ps and 9 ended with trim_fail (step or timeout). No trim ended with trim_done beyond 2 ps.
+The model sweep of the sampling clock (`python3 -m model.sweep sclk` at commit 8427b45) trimmed every exact ratio with q up to 64 in the range at the three rates, and the points 0.1 and 1 ppm beside each, under this spread and with unequal spacings. Of 16,795 cases, 210 were refused by the zones and 16,585 ended with trim_done within 2.000 ps. None was refused by the spread check, none ended with trim_fail, and no trim ended with trim_done beyond 2 ps. Without the spread, every ratio with q up to 7 and the points beside it was refused, 210 by the zones and 25 by the spread check.
 
 ## Conditions and limits of use
 

@@ -4,7 +4,7 @@ When the ring frequency is exactly p/q times the sclk frequency, the samples fal
 
 ## Choice
 
-The plan gives three ways out. A detector of repeating words in ctrl was ruled out, because a static grid cannot be told from a good sclk by the words of one reading and the detector would cost about 1,350 flip-flops (review of the revised plan, RP3). A dither of the sampling instant would need a new delay line in sclkdrv that spans a whole ring period at every rate in steps of at most 5 ps, because a coarser dither is itself a grid (RP4). This release takes the third way. The datasheet requires a triangular spread of the sclk frequency, and ctrl keeps its zones by count for small denominators as its own guard against an sclk without spread.
+The plan gives three ways out. A detector of repeating words in ctrl was ruled out, because a static grid cannot be told from a good sclk by the words of one reading and the detector would cost about 1,350 flip-flops (review of the revised plan, RP3). A dither of the sampling instant would need a new delay line in sclkdrv that spans a whole ring period at every rate in steps of at most 5 ps, because a coarser dither is itself a grid (RP4). This release takes the third way. The datasheet requires a triangular spread of the sclk frequency, ctrl keeps its zones by count for small denominators, and a spread check in ctrl refuses an sclk without the spread (section below). The check asks only whether the ring phase moves unevenly against sclk, which the words of one SCLK window can show, and so is not the detector of repeating words that RP3 rules out.
 
 ## Spread in the model
 
@@ -42,22 +42,23 @@ The least spread is between 100 and 300 ppm (200 ppm was not trimmed). A margin 
 
 ## Sweep
 
-Model, `python3 -m model.sweep sclk` (run by `make model-sweeps`) at commit 60a0dd4, on the nominal parameters (1 ps linear step, 2 ps of sclk jitter). Every exact ratio with q up to 64 in the sclk range at the three rates, and the points 0.1 and 1 ppm beside it on both sides, is trimmed in full by `model.trim.run_trim` under a 300 ppm triangular spread at 31.5 kHz. The ratios take the three sets of untrimmed offsets in turn. A case whose mean SCLK count lies in a zone of `rtl/ctrl_zones.svh` is refused as ctrl refuses it, and the per-reading check of the same zones is not modelled. The second column trims the ratios with q up to 7 and the points beside them without spread. A silent wrong trim is one that ends with trim_done and a worst spacing error above 2 ps.
+Model, `python3 -m model.sweep sclk --jobs 6` (run by `make model-sweeps`) at commit 8427b45, on the nominal parameters (1 ps linear step, 2 ps of sclk jitter). Every exact ratio with q up to 64 in the sclk range at the three rates, and the points 0.1 and 1 ppm beside it on both sides, is trimmed in full by `model.trim.run_trim` under a 300 ppm triangular spread at 31.5 kHz. The ratios take the three sets of untrimmed offsets in turn. A case whose mean SCLK count lies in a zone of `rtl/ctrl_zones.svh` is refused as ctrl refuses it, and the per-reading check of the same zones is not modelled. The spread check runs on the words of the SCLK window before each trim, as in ctrl. The second column trims the ratios with q up to 7 and the points beside them without spread. A silent wrong trim is one that ends with trim_done and a worst spacing error above 2 ps.
 
 | Outcome | 300 ppm spread | q up to 7, no spread |
 |---|---|---|
 | Cases | 16,795 | 235 |
 | Refused by the zones (sclk_ratio) | 210 | 210 |
-| trim_done, quiet | 10,664 | 15 |
-| trim_done, pair | 5,911 | 5 |
-| trim_done, budget | 1 | 0 |
-| trim_fail, step | 2 | 5 |
-| trim_fail, timeout | 7 | 0 |
+| Refused by the spread check (sclk_spread) | 0 | 25 |
+| trim_done, quiet | 10,937 | 0 |
+| trim_done, pair | 5,646 | 0 |
+| trim_done, budget | 2 | 0 |
+| trim_fail, any other cause | 0 | 0 |
 | Silent wrong trims | 0 | 0 |
-| trim_fail with a spacing error above 2 ps | 6 | 5 |
-| Worst residual of a trim_done | 2.000 ps | 1.000 ps |
+| Worst residual of a trim_done | 2.000 ps | none |
 
-The worst residuals are exactly two codes. Without spread every ratio with q up to 7 that the zones do not refuse either trimmed within 1 ps or failed on the learnt step. The sweep took 5,674 s of CPU time in two processes (49 minutes).
+Every trim under the spread ended with trim_done within 2 ps or was refused by the zones, and the spread check refused none of them. The worst residuals are exactly two codes. Without spread every case was refused, by the zones or by the spread check. The sweep took 2,251 s of CPU time in six processes.
+
+The earlier run of the same sweep, at commit 60a0dd4 with the trim before its decision bounds and step readings of 16 updates and without the spread check, ended 9 trims in trim_fail (7 timeouts and 2 on the learnt step), and its column without spread ended 20 trims with trim_done within 1 ps and 5 on the learnt step. Its worst residual of a trim_done was also 2.000 ps.
 
 The zone include file was generated again with `python3 -m logic.zones` and came out unchanged. The zones are judged on a reading of 4 updates at equal spacings, and that reading and the sampler without spread are as before.
 
@@ -91,4 +92,6 @@ The nine trims of the sweep that ended in trim_fail were found again by the same
 | 32 | 1209/37 | +0.1 | timeout |
 | 32 | 1909/57 | -1 | step |
 
-A trace of 1269/52 at 2.4 GHz shows why the budget runs out before any reading of 64 updates. Under the spread the bias of such a ratio moves from one modulation period to the next, so the target of the 16-update readings moves too. The codes follow it one code a decision in the same direction for 62 decisions, through sets such as (0, 0, 4, -1), (-1, -3, 4, 0) and (2, -1, 2, -1). No decision is quiet or made of reversals only, and the averaging stays at 16. At 1917/59 and 3.2 GHz the two step-learning readings of 4 updates are biased by different amounts, and the learnt step comes out at -16 counts, so the trim ends with cause step. Both end in trim_fail, which ctrl reports, and neither is a silent wrong trim. A bound on the decisions taken at one averaging, after which the averaging rises anyway, would end the first kind on readings of 64 updates. It is not built.
+A trace of 1269/52 at 2.4 GHz shows why the budget runs out before any reading of 64 updates. Under the spread the bias of such a ratio moves from one modulation period to the next, so the target of the 16-update readings moves too. The codes follow it one code a decision in the same direction for 62 decisions, through sets such as (0, 0, 4, -1), (-1, -3, 4, 0) and (2, -1, 2, -1). No decision is quiet or made of reversals only, and the averaging stays at 16. At 1917/59 and 3.2 GHz the two step-learning readings of 4 updates are biased by different amounts, and the learnt step comes out at -16 counts, so the trim ends with cause step. Both end in trim_fail, which ctrl reports, and neither is a silent wrong trim. The same cause held other trims at 4 updates for all 256 decisions of the budget (1209/49 at 2.4 GHz, 1433/50 at 2.8 GHz and 1209/37 at 3.2 GHz).
+
+The averaging now rises after the 32nd decision at 4 updates and the 16th at 16 updates whatever their class, so a moving target ends the trim on readings of 64 updates, which average the dwell over about 340 modulation periods. The step is learnt from two readings of 16 updates. The nine cases, run again with that rule (model, from a script that is not kept, on the code of commit 87f9555), ended with trim_done within 1 ps (seven pairs and two quiet, with 136 to 536 updates), and the learnt step at 1917/59 and 1909/57 came out at 201 and 212 counts against about 210 for the 1 ps step.

@@ -23,24 +23,26 @@ The trim now averages more as it closes in. Readings take 4 updates at first, th
 
 ## Sweep with the new rule
 
-Model, `make model-sweeps` (its seeds run, `python3 -m model.sweep seeds`) at commit 756840f. Each condition is 300 seeds at 97.3 MHz sclk with untrimmed offsets of 3 ps rms and sampler apertures of 0.2 ps rms, and each update counted as an independent-sample multinomial draw. The residual is the worst of the four spacing errors at the pins after trim. Updates are the median of those used by the trim decisions, without the 8 of step learning.
+Model, `make model-sweeps` (its seeds run, `python3 -m model.sweep seeds --jobs 6`) at commit 8427b45. Each condition is 300 seeds at 97.78 MHz sclk under the datasheet's spread (300 ppm peak, triangular at 31.5 kHz), with untrimmed offsets of 3 ps rms and sampler apertures of 0.2 ps rms, and each update counted as an independent-sample multinomial draw. The residual is the worst of the four spacing errors at the pins after trim. Updates are the median of those used by the trim decisions, without the 32 of step learning.
 
 | Rate (GHz) | Step (ps) | Timeouts | Quiet | Pair | Budget | Updates | Median (ps) | 95th percentile (ps) | Worst (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| 2.4 | 0.50 | 0 | 109 | 191 | 0 | 182 | 0.50 | 0.87 | 1.27 |
-| 2.8 | 0.50 | 0 | 147 | 153 | 0 | 176 | 0.50 | 0.86 | 1.13 |
-| 3.2 | 0.50 | 0 | 148 | 152 | 0 | 172 | 0.48 | 0.91 | 1.16 |
-| 2.4 | 0.66 | 0 | 153 | 147 | 0 | 162 | 0.54 | 1.01 | 1.26 |
-| 2.8 | 0.66 | 0 | 148 | 152 | 0 | 164 | 0.53 | 0.97 | 1.21 |
-| 3.2 | 0.66 | 0 | 184 | 116 | 0 | 128 | 0.55 | 0.99 | 1.26 |
-| 2.4 | 1.00 | 0 | 182 | 118 | 0 | 116 | 0.68 | 1.13 | 1.74 |
-| 2.8 | 1.00 | 0 | 225 | 75 | 0 | 108 | 0.65 | 1.09 | 1.41 |
-| 3.2 | 1.00 | 0 | 227 | 73 | 0 | 104 | 0.63 | 1.13 | 1.63 |
-| 2.4 | 1.21, 0.20, 0.70, 0.65 | 0 | 96 | 204 | 0 | 172 | 0.66 | 1.28 | 1.84 |
-| 2.8 | 1.21, 0.20, 0.70, 0.65 | 0 | 92 | 208 | 0 | 172 | 0.70 | 1.32 | 1.67 |
-| 3.2 | 1.21, 0.20, 0.70, 0.65 | 0 | 114 | 186 | 0 | 168 | 0.64 | 1.25 | 1.67 |
+| 2.4 | 0.50 | 0 | 120 | 180 | 0 | 184 | 0.52 | 0.98 | 1.34 |
+| 2.8 | 0.50 | 0 | 129 | 171 | 0 | 180 | 0.50 | 0.92 | 1.18 |
+| 3.2 | 0.50 | 0 | 150 | 150 | 0 | 172 | 0.47 | 0.85 | 1.09 |
+| 2.4 | 0.66 | 0 | 143 | 157 | 0 | 168 | 0.53 | 0.97 | 1.37 |
+| 2.8 | 0.66 | 0 | 151 | 149 | 0 | 164 | 0.52 | 0.97 | 1.32 |
+| 3.2 | 0.66 | 0 | 179 | 121 | 0 | 130 | 0.51 | 0.97 | 1.26 |
+| 2.4 | 1.00 | 0 | 195 | 105 | 0 | 112 | 0.64 | 1.13 | 1.70 |
+| 2.8 | 1.00 | 0 | 213 | 87 | 0 | 108 | 0.65 | 1.14 | 1.53 |
+| 3.2 | 1.00 | 0 | 239 | 61 | 0 | 104 | 0.64 | 1.12 | 1.42 |
+| 2.4 | 1.21, 0.20, 0.70, 0.65 | 0 | 90 | 210 | 0 | 172 | 0.68 | 1.32 | 1.66 |
+| 2.8 | 1.21, 0.20, 0.70, 0.65 | 0 | 82 | 218 | 0 | 172 | 0.65 | 1.23 | 1.49 |
+| 3.2 | 1.21, 0.20, 0.70, 0.65 | 0 | 116 | 184 | 0 | 168 | 0.65 | 1.26 | 1.74 |
 
-No trim failed and none reached the budget. The whole run took 385 CPU seconds in two processes. The uneven step starts its pattern at code 0 and is the same for the four phases.
+No trim failed and none reached the budget. The whole run took 619 CPU seconds in six processes. The uneven step starts its pattern at code 0 and is the same for the four phases.
+
+The rule has since gained two parts for an sclk under the spread (the note on commensurate sclk): the step is learnt from readings of 16 updates, and the averaging rises after 32 decisions at 4 updates and 16 at 16 updates. The sclk of the seeds moved from 97.3 MHz to 97.78 MHz with them. Under the spread 97.3 MHz sweeps across the ratio 74/3 at 2.4 GHz, 28 ppm away, which ctrl's zones refuse. The same seeds there gave one residual of 2.22 ps with the uneven step at 2.4 GHz (same command at commit 17c9ffb, 97.3 MHz). The earlier run of this section, at commit 756840f without spread and with the earlier rule, gave 95th percentiles of 0.86 to 1.32 ps and a worst residual of 1.84 ps.
 
 A linear 1.44 ps step, the slow step of the earlier switched-load buffer, was run the same way (`python3 -m model.sweep seeds --step-ps 1.44`, same commit). It ended every trim, with a 95th percentile of 1.36 to 1.49 ps and one residual of 2.01 ps at 2.4 GHz. The buffer's step is now at most about 1 ps at slow, so this case has left `make model-sweeps`.
 
