@@ -237,6 +237,7 @@ async def sclk_point(dut, rate, sclk_hz, seed, p=None):
     status, codes = await finish_trim(bench)
     figures = trim_figures(bench, status, codes)
     figures["sclk_count"] = await bench.read(SCLK)
+    figures["spread_bins"] = await spread_registers(bench)
     figures["ok"] = ((figures["trim_fail"] == 1 and figures["fail_cause"] in SCLK_REFUSALS)
                      or trimmed_within(figures))
     return figures
@@ -489,19 +490,11 @@ async def commensurate_231_8(dut):
 
 @case
 async def no_spread(dut):
-    """An sclk clear of every ratio but without spread is refused before the trim."""
-    p = with_trim(replace(params.nominal(), sclk_spread_ppm=0.0), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
-    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=81)
-    lock_us = await cold_start(bench, trim_en=True)
-    if lock_us is None:
-        bench.fixed = True
-        return {"locked": False}
-    status, codes = await finish_trim(bench)
-    figures = trim_figures(bench, status, codes)
-    figures["spread_bins"] = await spread_registers(bench)
-    figures["pass"] = (figures["trim_fail"] == 1 and figures["fail_cause"] == "sclk_spread"
-                       and 8 * max(figures["spread_bins"][k] + figures["spread_bins"][(k + 1) % 4]
-                                   for k in range(4)) > 7 * sum(figures["spread_bins"]))
+    """An sclk clear of every ratio but without spread is refused before the trim, and the
+    spread registers show why."""
+    figures = await sclk_point(dut, 24, 97.0e6, 81, replace(params.nominal(), sclk_spread_ppm=0.0))
+    figures["pass"] = (figures.pop("ok", False) and figures.get("fail_cause") == "sclk_spread"
+                       and trim.spread_missing(figures["spread_bins"]))
     return figures
 
 

@@ -243,7 +243,7 @@ The figures below come from one run of the logic bench (`signoff sim signoff/wim
 | trim_timeout | c90 3 ps late, rate 24, sclk stopped 100 µs into the first trim reading | trim_fail with timeout | trim_fail with timeout 41.84 ms after the stop | 18.6 |
 | commensurate_231_8 | rate 28, sclk 100 MHz × 32/33 (ring to sclk 231/8) without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread | trim_fail with sclk_spread | 0.9 |
 | commensurate_231_8_spread | the same with the datasheet's spread | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | trim_done (quiet) at codes 1, -2, 1, 1, 0 ps | 10.8 |
-| no_spread | rate 24, sclk 97.0 MHz without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread, and SPREAD01 and SPREAD23 holding more than seven eighths in two neighbouring bins | trim_fail with sclk_spread, bins 273, 33, 0, 0 | 0.7 |
+| no_spread | rate 24, sclk 97.0 MHz without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread, and SPREAD01 and SPREAD23 holding more than seven eighths in two neighbouring bins | trim_fail with sclk_spread, bins 271, 35, 0, 0 (a later run with the spread bins read in every sclk case, whose other results equal this run's) | 0.8 |
 | bad_writes | the refused writes listed above, writes of SCLK, STEP and SPREAD01, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 14 checks met | 0.2 |
 
 Without the spread, commensurate_231_8 ended with trim_done on codes 0 and a 3.0 ps spacing error before the spread check was built, because the ratio 231/8 lies in no zone of the table and its eight sampling points a ring period hide the offset of c90 (review of the drawn blocks, DB7). The spread check now refuses it before the first reading.
