@@ -1,4 +1,4 @@
-"""Trim sweeps on the model: mismatch seeds, and sclk at and beside commensurate points."""
+"""Trim sweeps on the model: mismatch seeds, sclk at and beside commensurate points, and the teeth of the sclk spread."""
 import argparse
 import copy
 import math
@@ -36,6 +36,13 @@ MODULATION_HZ = 31.5e3
 OFFSETS_PS = ((0.0, 3.0, 0.0, 0.0), (0.0, 2.0, -3.0, 1.0), (0.0, -3.0, 1.0, 4.0))
 ENDINGS = ("quiet", "pair", "budget")
 OUTCOMES = ENDINGS + ("timeout", "range", "step")
+
+# teeth of the spread: denominators, reach beyond the spread, and teeth screened for each q above EVERY
+TEETH_LARGEST = 24
+TEETH_EVERY = 2
+TEETH_MARGIN_PPM = 100.0
+TEETH_SAMPLE = 250
+TEETH_OTHERS = 200
 
 # linear steps across the corners, and a repeating uneven step within the drawn buffer's rising-edge range
 STEP_TABLES_PS = ((0.5,), (0.66,), (1.0,), (1.21, 0.20, 0.70, 0.65))
@@ -127,6 +134,29 @@ def ratios(n, largest=LARGEST_DENOMINATOR, low_hz=SCLK_LOW_HZ, high_hz=SCLK_HIGH
         for p in range(math.ceil(q * ring / high_hz), math.floor(q * ring / low_hz) + 1):
             found.add(Fraction(p, q))
     return sorted(found)
+
+
+def teeth(n, largest=TEETH_LARGEST, spread_ppm=SPREAD_PPM, modulation_hz=MODULATION_HZ,
+          margin_ppm=TEETH_MARGIN_PPM, low_hz=SCLK_LOW_HZ, high_hz=SCLK_HIGH_HZ, ref_hz=1e8):
+    """Teeth and half-teeth of every ratio p/q with q up to largest: the mean
+    sclk frequencies offset from the ratio's by k/2 times f_m / (q f_ring),
+    out to the spread plus the margin, that lie in the range. Rows of ratio,
+    offset in ppm and sclk frequency, in rising sclk."""
+    if not 0 <= spread_ppm < 1e5 or not margin_ppm >= 0 or not 0 < modulation_hz < low_hz:
+        raise ValueError("a spread, a margin and a modulation frequency are needed")
+    ring = n * ref_hz
+    reach = (spread_ppm + margin_ppm) * 1e-6
+
+    # a ratio just outside the range can still put teeth inside it
+    found = []
+    for ratio in ratios(n, largest, low_hz * (1 - reach), high_hz * (1 + reach), ref_hz):
+        half = modulation_hz / (2 * ratio.denominator * ring)
+        last = math.floor(reach / half * (1 + 1e-12))
+        for k in range(-last, last + 1):
+            sclk_hz = ring / float(ratio) * (1 + k * half)
+            if low_hz <= sclk_hz <= high_hz:
+                found.append((ratio, k * half * 1e6, sclk_hz))
+    return sorted(found, key=lambda row: row[2])
 
 
 def sampled_spacing_s(p, sampler, codes=(0, 0, 0, 0)):
@@ -262,6 +292,55 @@ def sclk(p, cases, zones, processes=2):
     return results
 
 
+def _screen_job(job):
+    n, ratio, offset_ppm, index = job
+    p = with_offsets(_shared["p"], OFFSETS_PS[index % len(OFFSETS_PS)])
+    sclk_hz = n * p.ref_hz / float(ratio) * (1 + offset_ppm * 1e-6)
+    return reading_bias_s(p, n, sclk_hz, seed=index + 1, readings=READINGS[-1:])[0]
+
+
+def teeth_sweep(p, zones, largest=TEETH_LARGEST, every=TEETH_EVERY, sample=TEETH_SAMPLE, others=TEETH_OTHERS,
+                seed=1, processes=2):
+    """Teeth of p's sclk spread at every rate: all those of ratios with q up
+    to every, and a sample of each larger q. Each tooth that ctrl does not
+    refuse is read for 64 updates at zero codes, and trimmed in full if the
+    reading is biased by more than 0.5 ps. A sample of the others is trimmed
+    as well. Returns the counts, the screened cases with their bias, and the
+    trimmed cases with their results."""
+    if not 1 <= every <= largest or sample < 0 or others < 0:
+        raise ValueError("every must lie from 1 to largest, and the samples must not be negative")
+    cases = [(n, ratio, offset_ppm, index) for n in RATES for index, (ratio, offset_ppm, _) in
+             enumerate(teeth(n, largest, p.sclk_spread_ppm, p.sclk_modulation_hz, ref_hz=p.ref_hz))]
+    draw = np.random.default_rng(seed)
+
+    # all teeth of small q, a sample of each larger q
+    by_denominator = {}
+    for case in cases:
+        by_denominator.setdefault(case[1].denominator, []).append(case)
+    chosen = []
+    for q, mine in sorted(by_denominator.items()):
+        picked = range(len(mine)) if q <= every else sorted(draw.choice(len(mine), min(sample, len(mine)),
+                                                                        replace=False))
+        chosen += [mine[i] for i in picked]
+    open_cases = [case for case in chosen
+                  if not refused(zones, case[0], case[0] * p.ref_hz / float(case[1]) * (1 + case[2] * 1e-6),
+                                 p.ref_hz)]
+
+    pool = Pool(processes, initializer=_share_sclk, initargs=(p, zones))
+    bias = pool.map(_screen_job, open_cases, chunksize=8)
+
+    # every biased tooth, and a sample of the others
+    over = [case for case, worst in zip(open_cases, bias) if worst > BIAS_LIMIT_S]
+    rest = [case for case, worst in zip(open_cases, bias) if worst <= BIAS_LIMIT_S]
+    picked = draw.choice(len(rest), min(others, len(rest)), replace=False) if rest else []
+    trimmed = over + [rest[i] for i in sorted(picked)]
+    results = pool.map(_trim_job, trimmed, chunksize=2)
+    pool.close()
+    pool.join()
+    return {"listed": len(cases), "chosen": len(chosen), "refused": len(chosen) - len(open_cases),
+            "screened": list(zip(open_cases, bias)), "over": len(over), "trimmed": list(zip(trimmed, results))}
+
+
 def summary(results):
     """Counts of silent wrong trims, other trims beyond the limit, endings and
     causes, and the worst residual of the trims that ended done."""
@@ -289,6 +368,39 @@ def print_summary(label, figures):
     print(f"{label}_worst_done_ps = {worst}")
 
 
+def print_teeth(label, figures, worst_count=8):
+    screened = figures["screened"]
+    print(f"{label}_teeth_listed = {figures['listed']}")
+    print(f"{label}_teeth_chosen = {figures['chosen']}")
+    print(f"{label}_teeth_refused = {figures['refused']}")
+    print(f"{label}_teeth_screened = {len(screened)}")
+    print(f"{label}_teeth_over_0.5ps = {figures['over']}")
+    if screened:
+        (n, ratio, offset_ppm, _), bias = max(screened, key=lambda row: row[1])
+        print(f"{label}_worst_bias_ps = {bias * 1e12:.2f} at {n / 10:.1f} GHz, {ratio} {offset_ppm:+.3f} ppm")
+    trims = [result for _, result in figures["trimmed"]]
+    if not trims:
+        print(f"{label}_trims = 0")
+        return
+    print(f"{label}_trims = {len(trims)}")
+    print_summary(label, summary(trims))
+    read_bias = dict(screened)
+    print(f"{'q':>3} {'screened':>8} {'over_0.5ps':>10} {'trims':>5} {'silent_wrong':>12} {'worst_bias_ps':>13} "
+          f"{'worst_done_ps':>13}")
+    for q in sorted({case[1].denominator for case, _ in screened}):
+        read = [worst for case, worst in screened if case[1].denominator == q]
+        mine = [result for case, result in figures["trimmed"] if case[1].denominator == q]
+        done = [result["worst_s"] for result in mine if result["ending"] in ENDINGS]
+        wrong = sum(residual > LIMIT_S + RESOLUTION_S for residual in done)
+        largest = f"{max(done) * 1e12:.3f}" if done else "none"
+        print(f"{q:>3} {len(read):>8} {sum(bias > BIAS_LIMIT_S for bias in read):>10} {len(mine):>5} {wrong:>12} "
+              f"{max(read) * 1e12:>13.2f} {largest:>13}")
+    for case, result in sorted(figures["trimmed"], key=lambda row: -row[1]["worst_s"])[:worst_count]:
+        n, ratio, offset_ppm, _ = case
+        print(f"{label}_worst {n / 10:.1f} GHz {ratio} {offset_ppm:+.3f} ppm: bias {read_bias[case] * 1e12:.2f} ps, "
+              f"{result['ending']} {result['cause'] or '-'}, residual {result['worst_s'] * 1e12:.3f} ps")
+
+
 def print_seeds(rows):
     print(f"{'rate_ghz':>8} {'step_ps':>20} {'trims':>5} {'timeout':>7} {'range':>5} {'step':>4} {'quiet':>5} "
           f"{'pair':>4} {'budget':>6} {'updates':>7} {'median_ps':>9} {'p95_ps':>6} {'worst_ps':>8} {'over_2ps':>8}")
@@ -302,7 +414,7 @@ def print_seeds(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.sweep")
-    parser.add_argument("kind", choices=("seeds", "sclk", "bias"))
+    parser.add_argument("kind", choices=("seeds", "sclk", "bias", "teeth"))
     parser.add_argument("--params", help="parameter file; the nominal values without it")
     parser.add_argument("--count", type=int, default=300)
     parser.add_argument("--step-ps", action="append",
@@ -311,6 +423,12 @@ def main(argv=None):
     parser.add_argument("--spread-ppm", type=float, nargs="+", default=[SPREAD_PPM],
                         help="peak sclk spread; bias takes several")
     parser.add_argument("--modulation-hz", type=float, default=MODULATION_HZ)
+    parser.add_argument("--largest", type=int, default=TEETH_LARGEST, help="largest denominator of the teeth")
+    parser.add_argument("--every", type=int, default=TEETH_EVERY,
+                        help="denominator up to which every tooth is screened; teeth above it are sampled")
+    parser.add_argument("--sample", type=int, default=TEETH_SAMPLE, help="teeth screened for each q above --every")
+    parser.add_argument("--others", type=int, default=TEETH_OTHERS, help="trims at teeth read within 0.5 ps")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the teeth samples")
     parser.add_argument("--jobs", type=int, default=2, help="worker processes")
     args = parser.parse_args(argv)
     if args.count < 1:
@@ -360,6 +478,19 @@ def main(argv=None):
         return 0
 
     zones = zone_counts()
+    if args.kind == "teeth":
+        wrong = 0
+        for spread_ppm in args.spread_ppm:
+            print(f"teeth spread {spread_ppm:g} ppm at {args.modulation_hz / 1e3:g} kHz, q up to {args.largest}, "
+                  f"every tooth to q = {min(args.every, args.largest)}, {args.sample} for each q above, seed {args.seed}")
+            figures = teeth_sweep(spread(p, spread_ppm, args.modulation_hz), zones, args.largest,
+                                  min(args.every, args.largest), args.sample, args.others, args.seed, args.jobs)
+            print_teeth(f"teeth_{spread_ppm:g}ppm", figures)
+            wrong += sum(result["ending"] in ENDINGS and result["worst_s"] > LIMIT_S + RESOLUTION_S
+                         for _, result in figures["trimmed"])
+        print(f"cpu_s = {cpu_s() - start:.0f}")
+        return 1 if wrong else 0
+
     cases = sclk_cases()
     print(f"sclk_spread_ppm = {args.spread_ppm[0]:g}")
     print(f"sclk_modulation_khz = {args.modulation_hz / 1e3:g}")

@@ -140,3 +140,31 @@ def test_sclk_refuses_in_a_zone_and_trims_elsewhere():
     first, second = sweep.sclk(params.nominal(), cases, zones, processes=1)
     assert first == {"ending": "refused", "cause": "sclk_ratio", "worst_s": None}
     assert second["ending"] in ("quiet", "pair") and second["worst_s"] <= 2e-12 + sweep.RESOLUTION_S
+
+
+def test_teeth_of_q_9_at_2g4_lie_1_458_ppm_apart():
+    rows = [row for row in sweep.teeth(24, 9) if row[0] == Fraction(221, 9)]
+    offsets = np.array([offset for _, offset, _ in rows])
+    assert np.diff(offsets[::2]) == pytest.approx(1.458, abs=1e-3)
+    assert np.diff(offsets) == pytest.approx(0.729, abs=1e-3)
+    assert 399 < offsets.max() <= 400 and offsets.min() == pytest.approx(-offsets.max())
+    for ratio, offset, sclk_hz in rows:
+        assert sclk_hz == pytest.approx(2.4e9 / 221 * 9 * (1 + offset * 1e-6), rel=1e-12)
+
+
+def test_teeth_lie_in_the_sclk_range_in_rising_order():
+    rows = sweep.teeth(32, 3, spread_ppm=270, modulation_hz=33e3)
+    sclk = [sclk_hz for *_, sclk_hz in rows]
+    assert sclk == sorted(sclk) and sweep.SCLK_LOW_HZ <= sclk[0] and sclk[-1] <= sweep.SCLK_HIGH_HZ
+    assert {ratio.denominator for ratio, *_ in rows} == {1, 2, 3}
+    assert {ratio for ratio, *_ in rows} == set(sweep.ratios(32, 3))
+    assert all(abs(offset) <= 370 for _, offset, _ in rows)
+
+
+def test_teeth_reject_a_wrong_q_or_garbled_input():
+    for keywords in ({"largest": 0}, {"spread_ppm": -1.0}, {"spread_ppm": float("nan")}, {"modulation_hz": 0.0},
+                     {"modulation_hz": float("nan")}, {"margin_ppm": -5.0}):
+        with pytest.raises(ValueError):
+            sweep.teeth(24, **keywords)
+    with pytest.raises(ValueError):
+        sweep.teeth_sweep(params.nominal(), {24: [], 28: [], 32: []}, largest=4, every=5)
