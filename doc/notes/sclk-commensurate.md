@@ -84,3 +84,64 @@ The nine trims of the sweep that ended in trim_fail were found again by the same
 | 32 | 1909/57 | -1 | step |
 
 A trace of 1269/52 at 2.4 GHz shows why the budget runs out before any reading of 64 updates. Under the spread the bias of such a ratio moves from one modulation period to the next, so the target of the 16-update readings moves too. The codes follow it one code a decision in the same direction for 62 decisions, through sets such as (0, 0, 4, -1), (-1, -3, 4, 0) and (2, -1, 2, -1). No decision is quiet or made of reversals only, and the averaging stays at 16. At 1917/59 and 3.2 GHz the two step-learning readings of 4 updates are biased by different amounts, and the learnt step comes out at -16 counts, so the trim ends with cause step. Both end in trim_fail, which ctrl reports, and neither is a silent wrong trim. A bound on the decisions taken at one averaging, after which the averaging rises anyway, would end the first kind on readings of 64 updates. It is not built.
+
+## Teeth of the spread
+
+Under the spread the bias of a ratio p/q returns wherever the ring phase drifts by a whole or half multiple of 1/q of a ring period over one modulation period. These teeth lie f_m / (q f_ring) apart in relative sclk frequency (1.458 ppm for q = 9 at 2.4 GHz and 31.5 kHz), with a half-tooth midway between each pair. `model.sweep.teeth` lists the teeth and half-teeth of every ratio with q up to 24 out to the spread plus 100 ppm, and keeps those with a mean sclk from 95.5 to 98.5 MHz. A ratio just outside the range contributes the teeth that fall inside it.
+
+`python3 -m model.sweep teeth` refuses a tooth whose mean SCLK count lies in a zone of ctrl, as ctrl would. Every other chosen tooth is read once for 64 updates at zero codes by `model.sweep.reading_bias_s`, with the three unequal offset sets in turn and the seed taken from the tooth's place in the list. Each tooth read with a bias above 0.5 ps is trimmed in full by `model.trim.run_trim`, and 200 teeth drawn from the rest are trimmed as well. A silent wrong trim is one that ends with trim_done and a worst spacing error above 2 ps, judged at 1 fs as in the sweep above.
+
+There are too many teeth to read them all (1,120,294 with q up to 24 at 300 ppm and 31.5 kHz, of which 144,514 have q up to 12). Every tooth of q = 1 and 2 was read, and 250 teeth drawn at random over the three rates for each q from 3 to 24 (seed 1). One further run at 300 ppm and 31.5 kHz read every tooth of q up to 4 and 1,000 teeth for each q from 5 to 12 (seed 2). Above those denominators the figures are counts in a sample, not totals.
+
+The runs below were made on the code of commit a7d621b with the nominal parameters (1 ps linear step, 2 ps of sclk jitter), in two processes.
+
+| Command | Spread | CPU time | Wall time |
+|---|---|---|---|
+| `python3 -m model.sweep teeth --jobs 2` | 300 ppm, 31.5 kHz | 570 s | 4.8 min |
+| `python3 -m model.sweep teeth --spread-ppm 270 330 --jobs 2` | 270 and 330 ppm, 31.5 kHz | 1,130 s | 9.5 min |
+| `python3 -m model.sweep teeth --modulation-hz 30e3 --jobs 2` | 300 ppm, 30 kHz | 586 s | 4.9 min |
+| `python3 -m model.sweep teeth --modulation-hz 33e3 --jobs 2` | 300 ppm, 33 kHz | 542 s | 4.5 min |
+| `python3 -m model.sweep teeth --largest 12 --every 4 --sample 1000 --seed 2 --jobs 2` | 300 ppm, 31.5 kHz | 2,283 s | 18.9 min |
+
+| Outcome | 300 ppm, 31.5 kHz | 270 ppm | 330 ppm | 30 kHz | 33 kHz | 300 ppm, q up to 12, larger sample |
+|---|---|---|---|---|---|---|
+| Teeth listed | 1,120,294 | 1,036,102 | 1,204,393 | 1,176,498 | 1,069,373 | 144,514 |
+| Teeth chosen | 7,034 | 6,930 | 7,130 | 7,113 | 6,964 | 14,227 |
+| Refused by the zones | 303 | 312 | 305 | 323 | 298 | 470 |
+| Teeth read | 6,731 | 6,618 | 6,825 | 6,790 | 6,666 | 13,757 |
+| Bias above 0.5 ps | 1,671 | 1,637 | 1,777 | 1,709 | 1,699 | 4,647 |
+| Worst bias | 58.3 ps | 60.3 ps | 51.9 ps | 52.8 ps | 67.3 ps | 56.4 ps |
+| Trims | 1,871 | 1,837 | 1,977 | 1,909 | 1,899 | 4,847 |
+| trim_done, quiet | 1,177 | 1,134 | 1,253 | 1,205 | 1,219 | 3,091 |
+| trim_done, pair | 693 | 701 | 723 | 703 | 679 | 1,754 |
+| trim_fail, range | 1 | 2 | 1 | 1 | 1 | 2 |
+| Silent wrong trims | 662 | 635 | 707 | 673 | 648 | 1,296 |
+| Worst residual of a trim_done | 53 ps | 52 ps | 47 ps | 46 ps | 50 ps | 54 ps |
+
+No trim ended on the budget, a timeout or the learnt step. Every trim_fail ended on cause range with a spacing error above 2 ps. The silent wrong trims fall on ratios of small q only:
+
+| q | 300 ppm, 31.5 kHz | 270 ppm | 330 ppm | 30 kHz | 33 kHz | Larger sample |
+|---|---|---|---|---|---|---|
+| 1 | 253 of 347 | 225 of 315 | 277 of 379 | 257 of 366 | 243 of 331 | 252 of 347 |
+| 2 | 292 of 975 | 277 of 903 | 314 of 1,039 | 313 of 1,026 | 286 of 932 | 316 of 975 |
+| 3 | 81 of 234 | 88 of 233 | 78 of 235 | 70 of 233 | 75 of 234 | 559 of 1,657 |
+| 4 | 0 of 250 | 0 of 250 | 0 of 250 | 0 of 250 | 0 of 250 | 0 of 2,927 |
+| 5 | 27 of 233 | 30 of 230 | 24 of 234 | 21 of 233 | 32 of 231 | 118 of 946 |
+| 6 | 8 of 243 | 10 of 242 | 13 of 243 | 9 of 243 | 9 of 242 | 43 of 953 |
+| 7 | 1 of 237 | 5 of 233 | 1 of 236 | 3 of 234 | 3 of 234 | 8 of 963 |
+| 8 and above | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The worst cases are teeth of q = 1, nearly all at 2.4 GHz around 96 MHz:
+
+| Spread | Rate | Ratio | Offset from the ratio | Bias read | Ending | Residual |
+|---|---|---|---|---|---|---|
+| 300 ppm, 31.5 kHz | 2.4 GHz | 25 | +170.625 ppm | 51.8 ps | quiet | 53 ps |
+| 270 ppm, 31.5 kHz | 2.4 GHz | 25 | +236.250 ppm | 47.8 ps | pair | 52 ps |
+| 330 ppm, 31.5 kHz | 2.4 GHz | 25 | +288.750 ppm | 46.1 ps | quiet | 47 ps |
+| 300 ppm, 30 kHz | 2.4 GHz | 25 | -125.000 ppm | 45.9 ps | quiet | 46 ps |
+| 300 ppm, 33 kHz | 2.4 GHz | 25 | -206.250 ppm | 32.3 ps | quiet | 50 ps |
+| 300 ppm, 31.5 kHz, larger sample | 2.4 GHz | 25 | +118.125 ppm | 56.4 ps | pair | 54 ps |
+
+In the model the spread does not keep the trim from ending silently wrong. At each of the five conditions about three quarters of the teeth of q = 1 that were read end trim_done with the wrong spacing, as do about a third of those of q = 2 and 3 and fewer of q = 5 to 7. The eight worst cases of each run lie 105 to 302 ppm from the ratio, inside the swing of the spread and beyond ctrl's zones, which reach about 100 ppm from a ratio at most. The ends of the tolerance window change the count of silent wrong trims by under 10 %, and the worst residual stays between 46 and 53 ps. The teeth of q = 4 read up to 2.7 ps but trimmed within 1 ps. For q of 8 and above no sampled trim ended over 2 ps, the worst residual of a trim_done was two codes (at q of 9 to 11, 14 and 16) and the worst bias read was 2.4 ps. The zones by count and the datasheet's spread condition together therefore do not guard the trim against an sclk that sits on a tooth of a small denominator.
+
+Not run: every tooth with q above 2 (above 4 in the larger run), points between the teeth (so the width of a tooth is not known), the larger sample at the ends of the tolerance window, other corners and step tables, a staircase modulator and the logic bench with a spread sclk.
