@@ -97,7 +97,7 @@ def spacing_error_s(p, rate, codes):
 
 
 class Bench:
-    def __init__(self, dut, p, rate=24, sclk_hz=97.0e6, seed=1, mixed=0.0, independent=False,
+    def __init__(self, dut, p, rate=24, sclk_hz=96.28e6, seed=1, mixed=0.0, independent=False,
                  words_path="words.hex"):
         self.dut = dut
         self.p = p

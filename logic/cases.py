@@ -135,7 +135,7 @@ async def reset_unknown(dut):
 
 async def cold_start_trim(dut, rate):
     p = params.nominal()
-    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate, independent=True)
+    bench = Bench(dut, p, rate=rate, sclk_hz=96.28e6, seed=rate, independent=True)
     lock_us = await cold_start(bench, trim_en=True)
     figures = {"lock_us": lock_us, "band": int(dut.band.value)}
     if lock_us is None:
@@ -267,7 +267,7 @@ async def sclk_drift(dut):
     rate = 32
     centre = 100e6 * 32 / 33
     p = with_trim(params.nominal(), phase_offset_s=[0.0, 5 * PS, 0.0, 0.0])
-    bench = Bench(dut, p, rate=rate, sclk_hz=centre * (1 + 400e-6), seed=60)
+    bench = Bench(dut, p, rate=rate, sclk_hz=centre * (1 + 600e-6), seed=60)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return {"locked": False}
@@ -275,7 +275,7 @@ async def sclk_drift(dut):
     bench.start_feed()
     await bench.wait_for(lambda b: b.state() not in (SCLK_MEASURE,), 2000.0, poll_ns=10000)
     for step in range(8, -1, -1):
-        bench.set_sclk(centre * (1 + step * 50e-6))
+        bench.set_sclk(centre * (1 + step * 75e-6))
         await Timer(100, unit="us")
         if bench.state() in (DONE, FAIL):
             break
@@ -293,7 +293,7 @@ async def offset_trim(dut, offsets_ps, rate=24, mixed=0.0, duty=None, seed=70, i
     if duty is not None:
         changes["duty"] = duty
     p = with_trim(params.nominal() if p is None else p, **changes)
-    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=seed, mixed=mixed, independent=independent)
+    bench = Bench(dut, p, rate=rate, sclk_hz=96.28e6, seed=seed, mixed=mixed, independent=independent)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return bench, {"locked": False}
@@ -312,7 +312,7 @@ async def trim_14ps(dut):
 async def trim_beyond_range(dut):
     """Spacing errors no code can reach; the codes are preset near the ends to save time."""
     p = with_trim(params.nominal(), phase_offset_s=np.array([40.0, -40.0, 40.0, -40.0]) * PS)
-    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=72)
+    bench = Bench(dut, p, rate=24, sclk_hz=96.28e6, seed=72)
     lock_us = await cold_start(bench)
     if lock_us is None:
         return {"locked": False}
@@ -347,7 +347,7 @@ async def step_learning(dut):
     rate = 24
     step_s = 0.8 * PS
     p = with_trim(with_step(params.nominal(), step_s), sclk_jitter_s=4 * PS)
-    bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=75)
+    bench = Bench(dut, p, rate=rate, sclk_hz=96.28e6, seed=75)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return {"locked": False}
@@ -422,7 +422,7 @@ async def follow_trim(bench, logic, limit_us):
 async def model_match(dut):
     """ctrl and the model's trim logic on the same pair counts, decision by decision."""
     p = with_trim(params.nominal(), phase_offset_s=np.array([3.0, 0.0, -2.0, 0.5]) * PS)
-    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=79, independent=True)
+    bench = Bench(dut, p, rate=24, sclk_hz=96.28e6, seed=79, independent=True)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         bench.fixed = True
@@ -451,7 +451,7 @@ async def model_match(dut):
 async def trim_timeout(dut):
     """sclk stops during the first trim reading, so the reading never ends."""
     p = with_trim(params.nominal(), phase_offset_s=[0.0, 3 * PS, 0.0, 0.0])
-    bench = Bench(dut, p, rate=24, sclk_hz=97.0e6, seed=76)
+    bench = Bench(dut, p, rate=24, sclk_hz=96.28e6, seed=76)
     lock_us = await cold_start(bench, trim_en=True)
     if lock_us is None:
         return {"locked": False}
@@ -577,7 +577,7 @@ async def phases_trim(dut):
     try:
         p = params.load(os.environ["LOGIC_TRIM_PARAMS"])
         rate = int(os.environ["LOGIC_TRIM_RATE"])
-        bench = Bench(dut, p, rate=rate, sclk_hz=97.0e6, seed=rate, independent=True)
+        bench = Bench(dut, p, rate=rate, sclk_hz=96.28e6, seed=rate, independent=True)
         lock_us = await cold_start(bench, trim_en=True)
         record["lock_us"] = lock_us
         if lock_us is None:

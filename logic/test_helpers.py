@@ -1,4 +1,5 @@
 import json
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -216,3 +217,24 @@ def test_tally_listed_case_that_passes_or_never_ends():
     assert tally(["b"], {"b": {"case": "b", "pass": True}}, listed)[:2] == (0, 0)
     # a listed case with no record could not run, and fails
     assert tally(["b"], {}, listed)[:2] == (1, 0)
+
+
+def test_swing_zones_cover_small_denominators_but_four():
+    found = {(n, round(ratio * 100, 4)): (low, high) for n, ratio, low, high in zones.swing_zones()}
+    # 2.4 GHz over 96.00 MHz is 25/1, over 97.9592 MHz is 49/2
+    assert found[(24, 96.0)] == (430, 430)
+    assert found[(24, 97.9592)] == (380, 380)
+    # 99/4 at 2.4 GHz (96.9697 MHz) trims within 1 ps under the spread and is left out
+    assert (24, 96.9697) not in found
+    assert all(zones.ring_denominator(n, Fraction(ratio).limit_denominator(1000)) in zones.SWING_PPM
+               for n, ratio, _, _ in zones.swing_zones())
+
+
+def test_ring_denominator_known_answer_and_garbled_input():
+    assert zones.ring_denominator(24, Fraction(24, 25)) == 1
+    assert zones.ring_denominator(28, Fraction(56, 57)) == 2
+    assert zones.ring_denominator(32, Fraction(32 * 7, 229)) == 7
+    with pytest.raises(ValueError):
+        zones.ring_denominator(24, 0.96)
+    with pytest.raises(ValueError):
+        zones.ring_denominator(24, Fraction(-1, 2))

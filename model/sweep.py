@@ -91,10 +91,10 @@ def residual_figures(worst_s):
     return float(np.median(worst)), float(np.percentile(worst, 95)), float(worst.max())
 
 
-# an sclk whose spread reaches no ratio of small q at any rate: at least 2,600 / q ppm from
-# every ratio p/q with q up to 8 (374 ppm from 229/7 at 3.2 GHz is the nearest), so the seeds
+# an sclk that ctrl's zones allow at every rate, 409 ppm from 133/4 and 426 ppm from a ratio
+# of q = 9 at 3.2 GHz and farther from every other ratio p/q with q up to 10, so the seeds
 # judge the counting noise and the step alone
-SEEDS_SCLK_HZ = 97.78e6
+SEEDS_SCLK_HZ = 96.28e6
 
 
 def seeds(p, tables, count=300, rates=RATES, sclk_hz=SEEDS_SCLK_HZ, offset_rms_s=3e-12, aperture_rms_s=0.2e-12,
