@@ -238,3 +238,15 @@ def test_ring_denominator_known_answer_and_garbled_input():
         zones.ring_denominator(24, 0.96)
     with pytest.raises(ValueError):
         zones.ring_denominator(24, Fraction(-1, 2))
+
+
+def test_refused_windows_merge_and_clip():
+    # two overlapping zones at rate 24, the second inside the first, and one at rate 28
+    found = [(24, 0.96, 430, 430), (24, 0.9602, 100, 100), (28, 0.9553, 380, 380)]
+    windows = zones.refused_windows(found, 24)
+    assert len(windows) == 1
+    low, high = windows[0]
+    assert low == pytest.approx(96e6 * (1 - 430e-6), abs=2e3) and high == pytest.approx(96e6 * (1 + 430e-6), abs=2e3)
+    # 95.53 MHz less 380 ppm lies below the range and is clipped to 95.5 MHz
+    assert zones.refused_windows(found, 28)[0][0] == pytest.approx(95.5e6)
+    assert zones.refused_windows(found, 32) == []

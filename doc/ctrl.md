@@ -123,7 +123,7 @@ The counters are sized for a reading of 64 updates. The worst values below assum
 
 ## Biased sclk zones
 
-The histogram is biased when the sampling instants fall on a few points of the ring period, which happens when the ring frequency is near a ratio of small integers to sclk. The zones are derived from the model by `python3 -m logic.zones`, which reads 65,536 samples at zero codes at each rational sclk/ref ratio with a denominator up to 7 between 95.5 and 98.5 MHz, and widens each zone until the spacing error falls below 0.5 ps. It writes `rtl/ctrl_zones.svh`, in which every zone is widened by one count of SCLK and two reference cycles per 65,536 samples to cover the count error of the gate edges. The widest zones at model nominal parameters are listed below, and the include file has all of them.
+The histogram is biased when the sampling instants fall on a few points of the ring period, which happens when the ring frequency is near a ratio of small integers to sclk. The zones by bias are derived from the model by `python3 -m logic.zones`, which reads 65,536 samples at zero codes at each rational sclk/ref ratio with a denominator up to 7 between 95.5 and 98.5 MHz, and widens each zone until the spacing error falls below 0.5 ps. It writes `rtl/ctrl_zones.svh`, in which every zone is widened by one count of SCLK and two reference cycles per 65,536 samples to cover the count error of the gate edges. The widest zones at model nominal parameters are listed below, and the include file has all of them.
 
 | Rate | Centre (MHz) | Zone (ppm) |
 |---|---|---|
@@ -137,6 +137,8 @@ The histogram is biased when the sampling instants fall on a few points of the r
 | 32 | 98.4615 | -12 to +50 |
 
 The other zones, at denominators of 5 to 7, are a few ppm wide, which is below one count of SCLK, so they are refused by their margin.
+
+These zones are judged on an sclk without spread. Under the datasheet's spread the bias returns on teeth anywhere inside the swing of a ratio with q of 1, 2, 3, 5, 6 or 7, and ends trims silently wrong there (the note on commensurate sclk, section on the teeth of the spread). `python3 -m logic.zones` therefore adds a zone over the whole swing about every such ratio whose swing reaches the sclk range: 430 ppm each way for q = 1 and 380 ppm for the others, that is the largest peak of the spread (330 ppm) and the distance beyond it at which the model still found a wrong trim. The teeth of q = 4 trim within 1 ps and get no swing zone. With them the count refuses 28.2% of the sclk range at 2.4 GHz, 34.9% at 2.8 GHz and 42.4% at 3.2 GHz (`python3 -m logic.zones --windows`, which prints the refused windows of each rate). The datasheet lists the windows.
 
 ## Registers
 
