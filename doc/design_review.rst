@@ -581,8 +581,16 @@ finished. SC2 and SC6 have since been built; the others are open.
      - Allowed sclk windows for each rate and an sclk accuracy over process,
        supply and temperature in the datasheet; zones sized to the largest
        spread; the q = 4 zones dropped under spread.
-     - Open (pending item ``sclk_spread_teeth``). The model sweep covers the
-       exact ratios and 0.1 and 1 ppm beside them, not the teeth.
+     - Fixed as proposed: zones by count over the whole swing about every
+       ratio of q 1, 2, 3, 5, 6 and 7 (430 ppm each way for q = 1, 380 ppm
+       for the others, from the largest peak of 330 ppm), none for q = 4,
+       whose teeth trim within 1 ps; the datasheet lists the refused windows
+       of each rate (28.2, 34.9 and 42.4% of the range) and asks for an sclk
+       held inside an allowed window. Model sweep of every tooth of q up to 7
+       before the zones (at e846d4c: 2,222 silent wrong trims up to 51 ps)
+       and after them (``python3 -m model.sweep teeth --largest 7 --every 7``
+       at 8bf2bc3, 270, 300 and 330 ppm: none). The usable share of the
+       range stays on the pending list (``sclk_spread_teeth``).
    * - SC2
      - With the spread off, the trim can end silently wrong: an sclk
        synthesised as the reference times 32/33 is q = 4 at 2.4 GHz and q = 8
@@ -611,7 +619,12 @@ finished. SC2 and SC6 have since been built; the others are open.
      - medium
      - Sweep teeth and half-teeth over the spread plus 100 ppm for every p/q
        up to 24, refuse by measured bias, and budget the sclk bias.
-     - Open (``sclk_spread_teeth``).
+     - In part. ``python3 -m model.sweep teeth`` lists every tooth and
+       half-tooth; all those of q up to 7 and 250 for each q from 3 to 24
+       were trimmed (at e87f171: no silent wrong trim, worst residual of a
+       done trim 2.000 ps at q of 9 and 10). Refusal is by the swing zones,
+       not by measured bias, and the trims of q above 7 still end at exactly
+       two codes, with no margin (``sclk_spread_teeth``).
    * - SC4
      - The condition has no tolerances: 330 ppm in place of 300 read 16.5 ps
        near q = 1, a staircase modulator of 75 ppm steps 1.59 ps, and
@@ -619,7 +632,11 @@ finished. SC2 and SC6 have since been built; the others are open.
      - medium
      - State the spread and the modulation frequency with minimum and
        maximum, linearity and largest step, and prove both ends.
-     - Open (``sclk_spread_teeth``).
+     - In part. The datasheet gives 270 to 330 ppm and 30 to 33 kHz, and
+       every tooth of q up to 7 was trimmed at 270 and 330 ppm with no silent
+       wrong trim (8bf2bc3). The ends of the modulation frequency were swept
+       before the swing zones only, and no staircase or other profile was
+       swept (``sclk_spread_teeth``).
    * - SC5
      - The phase of the triangle against a reading matters little (1.83 to
        2.11 ps over four start phases at the worst tooth).

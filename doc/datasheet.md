@@ -82,22 +82,31 @@ sclk clocks the four phase samplers, and the spacing of the phases is read from 
 
 | Item | Value |
 |---|---|
-| Mean frequency | 95.5 to 98.5 MHz, CMOS at vcore |
-| Spread | 300 ppm peak about the mean, triangular, modulated at 31.5 kHz |
+| Mean frequency | 95.5 to 98.5 MHz, CMOS at vcore, outside the windows below at the rate in use |
+| Spread | 300 ppm peak about the mean (270 to 330 ppm), triangular, modulated at 31.5 kHz (30 to 33 kHz) |
 | Source | free-running, not synthesised from the reference |
 
-Before each trim ctrl counts sclk over 2^17 reference cycles (register SCLK). If the count lies in or next to a zone where the model reads a bias above 0.5 ps near a ratio with q up to 7, the trim ends with trim_fail and fail cause sclk_ratio. Every reading of the trim is checked again against the same zones from its own reference-cycle count, and a reading in a zone is discarded and taken again. Three discarded readings in a row also end the trim with sclk_ratio. The zones are judged on a reading of 4 updates at equal spacings, because that reading is the shortest and the most biased. The zones lie around 96.00 MHz at 2.4 GHz, 96.55 MHz at 2.8 GHz and 96.97 MHz at 3.2 GHz among others, and the ctrl reference lists them with their widths.
+Before each trim ctrl counts sclk over 2^17 reference cycles (register SCLK). If the count lies in one of the windows below, the trim ends with trim_fail and fail cause sclk_ratio. Every reading of the trim is checked again against the same windows from its own reference-cycle count, and a reading in a window is discarded and taken again. Three discarded readings in a row also end the trim with sclk_ratio.
 
-During the same window ctrl checks that sclk carries a spread. The quadrant of the ring period that one sample reads is compared with the quadrant 384 samples later, and the differences are counted in four bins (registers SPREAD01 and SPREAD23). Without a spread the ring advances by the same fraction of a period every time and the differences fall in two neighbouring bins. When those two bins hold more than seven eighths of the comparisons, the trim ends with trim_fail and fail cause sclk_spread. An sclk synthesised from the reference, or a free-running sclk whose spread is switched off, is refused in this way.
+The windows come from two sources. Under the spread the samples dwell on the grid of a ratio p/q twice a modulation period, where the instantaneous frequency passes the ratio, and where the ring phase drifts by a multiple of 1/q of a period over one modulation period these dwells land on the same grid points every time. In the model such points inside the swing of a ratio with q of 1, 2, 3, 5, 6 or 7 ended trims with trim_done and errors of up to 51 ps (the note on commensurate sclk). The windows therefore cover the whole swing about each such ratio, 430 ppm each way for q = 1 and 380 ppm for the others. Narrow windows around ratios with q up to 7, where the model reads a bias above 0.5 ps without spread, are kept as well. The windows are printed by `python3 -m logic.zones --windows` and are the same in `rtl/ctrl_zones.svh`.
+
+| Rate | Share of 95.5 to 98.5 MHz refused | Refused sclk windows (MHz) |
+|---|---|---|
+| 2.4 GHz | 28.2% | 95.958 to 96.043, 96.514 to 96.590, 96.606 to 96.682, 96.736 to 96.812, 97.072 to 97.148, 97.260 to 97.335, 97.523 to 97.599, 97.636 to 97.713, 97.921 to 97.997, 98.207 to 98.284, 98.322 to 98.399 |
+| 2.8 GHz | 34.9% | 95.572 to 95.647, 95.853 to 95.928, 95.963 to 96.037, 96.041 to 96.116, 96.509 to 96.594, 96.992 to 97.068, 97.072 to 97.148, 97.184 to 97.260, 97.474 to 97.551, 97.636 to 97.713, 97.864 to 97.941, 97.961 to 98.038, 98.207 to 98.284, 98.454 to 98.500 |
+| 3.2 GHz | 42.4% | 95.500 to 95.560, 95.689 to 95.764, 95.771 to 95.846, 95.963 to 96.037, 96.100 to 96.175, 96.348 to 96.423, 96.445 to 96.590, 96.927 to 97.012, 97.353 to 97.500, 97.523 to 97.599, 97.778 to 97.855, 97.921 to 97.997, 98.121 to 98.198, 98.207 to 98.284, 98.423 to 98.500 |
+
+About 26% of the range is allowed at all three rates, for example 96.18 to 96.34 MHz. An sclk whose frequency over process, supply and temperature cannot be held inside an allowed window at the rate in use will sometimes be refused, and the phases are then left untrimmed.
+
+During the same SCLK count ctrl checks that sclk carries a spread. The quadrant of the ring period that one sample reads is compared with the quadrant 384 samples later, and the differences are counted in four bins (registers SPREAD01 and SPREAD23). Without a spread the ring advances by the same fraction of a period every time and the differences fall in two neighbouring bins. When those two bins hold more than seven eighths of the comparisons, the trim ends with trim_fail and fail cause sclk_spread. An sclk synthesised from the reference, or a free-running sclk whose spread is switched off, is refused in this way.
 
 ctrl cannot measure the depth, shape or modulation frequency of the spread, so the following cases pass its checks and can end the trim with trim_done and a spacing error above 2 ps:
 
-- a spread far from the one above. A narrower spread leaves the samples dwelling on the grid of an exact ratio, and a wider one sweeps sclk across more ratios of small q, which the readings of 64 updates do not always average out,
-- an sclk without spread whose own phase wander against the ring is large enough to pass the spread check but too small to fill the grid of a ratio with q up to 4 that lies outside the zones by count.
+- a spread outside the tolerances above. A narrower spread leaves the samples dwelling on the grid of an exact ratio, and a wider one reaches ratios of small q beyond the windows,
+- a modulation other than a triangle, which the model has not swept,
+- an sclk without spread whose own phase wander against the ring is large enough to pass the spread check but too small to fill the grid of a ratio of small q outside the windows.
 
-The model sweep below covers every exact ratio up to q = 64 and the points 0.1 and 1 ppm beside each. It does not cover mean frequencies a few hundred ppm from a ratio of small q, where the swing of the spread lines up with the grid once a modulation period. A model of the sampling made for the design review found biases of 2 to 12 ps at such points (up to 11.9 ps about 305 ppm from a ratio of q = 1), which the zones by count do not refuse. Until those points are swept and refused, an sclk whose mean lies within 400 ppm of a ratio of q up to 2 at the rate in use should be avoided.
-
-The model sweep of the sampling clock (`python3 -m model.sweep sclk` at commit 8427b45) trimmed every exact ratio with q up to 64 in the range at the three rates, and the points 0.1 and 1 ppm beside each, under this spread and with unequal spacings. Of 16,795 cases, 210 were refused by the zones and 16,585 ended with trim_done within 2.000 ps. None was refused by the spread check, none ended with trim_fail, and no trim ended with trim_done beyond 2 ps. Without the spread, every ratio with q up to 7 and the points beside it was refused, 210 by the zones and 25 by the spread check.
+The model sweeps of the sampling clock at commit 8bf2bc3 give the following, all with unequal spacings and the nominal trim table. Every exact ratio with q up to 64 in the range at the three rates and the points 0.1 and 1 ppm beside each (`python3 -m model.sweep sclk`) ended with trim_done within 2.000 ps or was refused. Every tooth and half-tooth of every ratio with q up to 7, out to the spread plus 100 ppm, at 270, 300 and 330 ppm (`python3 -m model.sweep teeth --largest 7 --every 7`), ended within 2.000 ps or was refused. A sample of 250 teeth for each q from 3 to 24 (`python3 -m model.sweep teeth`) gave the figures in the note on commensurate sclk. No trim ended with trim_done beyond 2 ps in any of them, and the worst residuals are exactly two codes, so the spread carries no margin on the 2 ps row in the model.
 
 ## Conditions and limits of use
 

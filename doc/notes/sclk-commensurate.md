@@ -156,3 +156,31 @@ The worst cases are teeth of q = 1, nearly all at 2.4 GHz around 96 MHz:
 In the model the spread does not keep the trim from ending silently wrong. At each of the five conditions about three quarters of the teeth of q = 1 that were read end trim_done with the wrong spacing, as do about a third of those of q = 2 and 3 and fewer of q = 5 to 7. The eight worst cases of each run lie 105 to 302 ppm from the ratio, inside the swing of the spread and beyond ctrl's zones, which reach about 100 ppm from a ratio at most. The ends of the tolerance window change the count of silent wrong trims by under 10 %, and the worst residual stays between 46 and 53 ps. The teeth of q = 4 read up to 2.7 ps but trimmed within 1 ps. For q of 8 and above no sampled trim ended over 2 ps, the worst residual of a trim_done was two codes (at q of 9 to 11, 14 and 16) and the worst bias read was 2.4 ps. The zones by count and the datasheet's spread condition together therefore do not guard the trim against an sclk that sits on a tooth of a small denominator.
 
 Not run: every tooth with q above 2 (above 4 in the larger run), points between the teeth (so the width of a tooth is not known), the larger sample at the ends of the tolerance window, other corners and step tables, a staircase modulator and the logic bench with a spread sclk.
+
+## Zones over the swing
+
+Every tooth of every ratio with q up to 7 was then read and trimmed at 300 ppm, with the zones of that time (model, `model.sweep.teeth_sweep` with largest and every at 7, called from a script that is not kept, on the code of commit e846d4c, 686 s of wall time in seven processes). Of 33,628 teeth, 1,555 were refused and 14,509 read a bias above 0.5 ps and were trimmed.
+
+| q | Trims | Silent wrong | Worst residual | Offsets of the wrong trims from the ratio |
+|---|---|---|---|---|
+| 1 | 324 | 252 | 51 ps | 45 to 381 ppm |
+| 2 | 543 | 294 | 22 ps | 30 to 328 ppm |
+| 3 | 1,196 | 556 | 12 ps | 15 to 304 ppm |
+| 4 | 488 | 0 | 1 ps | |
+| 5 | 4,079 | 800 | 6 ps | 12 to 297 ppm |
+| 6 | 1,369 | 173 | 4 ps | 13 to 291 ppm |
+| 7 | 6,510 | 147 | 4 ps | 15 to 289 ppm |
+
+The wrong trims spread evenly over the swing, so no narrower zone would do. A ratio of q = 1 also biases the trim up to about 80 ppm beyond the peak, where the apex of the triangle dwells close to the ratio. The teeth of q = 4 read up to 2.8 ps but trim within one code, most likely because each of the four quarter windows of the quadrature holds one point of a four-point grid. That reason was not checked further.
+
+`python3 -m logic.zones` now adds a zone over the whole swing about every ratio of q 1, 2, 3, 5, 6 and 7 whose swing reaches the sclk range, 430 ppm each way for q = 1 and 380 ppm for the others. That covers the largest peak of 330 ppm and the farthest wrong trim found beyond the peak. The count then refuses 28.2%, 34.9% and 42.4% of the sclk range at 2.4, 2.8 and 3.2 GHz, and 26% of the range is allowed at all three rates. The benches' sclk moved from 97.0 MHz, which the new zones refuse at 2.8 and 3.2 GHz, to 96.28 MHz, which is allowed at every rate.
+
+The same teeth were trimmed again with the new zones (`python3 -m model.sweep teeth --largest 7 --every 7 --spread-ppm 300 330 270 --jobs 7` at commit 8bf2bc3, 1,414 CPU seconds).
+
+| Spread | Teeth | Refused | Read | Trimmed | Silent wrong | Worst residual of a trim_done |
+|---|---|---|---|---|---|---|
+| 300 ppm | 33,628 | 30,383 | 3,245 | 689 | 0 | 2.000 ps (199/7 at 2.8 GHz, 399 ppm off) |
+| 330 ppm | 36,140 | 30,636 | 5,504 | 701 | 0 | 1.000 ps |
+| 270 ppm | 31,133 | 28,426 | 2,707 | 646 | 0 | 1.000 ps |
+
+Every trim of a tooth with q up to 7 ended within 2 ps or was refused, and every trim that the new zones let through at 270 ppm lay on a ratio of q = 4.
