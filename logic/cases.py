@@ -21,11 +21,11 @@ SETTLED_S = 50 * PS
 CASES = []
 # CPU seconds a case took in Verilator, to split the cases into two processes of equal cost
 WEIGHTS = {
-    "cold_start_24": 9.7, "cold_start_28": 10.4, "cold_start_32": 9.8,
-    "sclk_sweep": 19.2, "sclk_drift": 4.7, "trim_14ps": 14.4, "trim_beyond_range": 5.9,
-    "c0_outlier": 11.3, "mixed_duty": 12.3, "step_learning": 3.3, "uneven_step": 15.7,
-    "model_match": 13.0, "trim_timeout": 18.6, "commensurate_231_8": 0.9,
-    "commensurate_231_8_spread": 10.8, "no_spread": 0.7,
+    "cold_start_24": 9.1, "cold_start_28": 9.8, "cold_start_32": 9.3,
+    "sclk_sweep": 3.4, "sclk_drift": 0.8, "trim_14ps": 13.4, "trim_beyond_range": 5.5,
+    "c0_outlier": 10.6, "mixed_duty": 11.0, "step_learning": 3.1, "uneven_step": 15.6,
+    "model_match": 11.7, "trim_timeout": 16.0, "commensurate_231_8": 0.7,
+    "commensurate_231_8_spread": 10.3, "no_spread": 0.7,
 }
 
 # cases that fail and are kept, printed apart from the failures, each with its reason

@@ -225,32 +225,32 @@ The bench prints `failures`, `listed_misses` and `reset_unknown`, one line for e
 
 ## Results
 
-The figures below come from one run of the logic bench (`signoff sim signoff/wimquad.toml logic --corner tt`, which calls `python3 -m logic.run`) on the code of commit 17c9ffb, in Verilator 5.046 with reset_unknown in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. Lock times run from the start write to locked, read every 100 ns. The offsets of trim_14ps, c0_outlier and mixed_duty are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual there. The spacing row of the specification is judged on transistors in the phases bench.
+The figures below come from one run of the logic bench (`signoff sim signoff/wimquad.toml logic --corner tt`, which calls `python3 -m logic.run`) on the code of commit 8bf2bc3, in Verilator 5.046 with reset_unknown in Icarus 13.0, against the model at nominal parameters. They come from the model and measure no circuit. Lock times run from the start write to locked, read every 100 ns. The offsets of trim_14ps, c0_outlier and mixed_duty are whole steps of the nominal trim table (1 ps a code), so a correct trim leaves no residual there. The spacing row of the specification is judged on transistors in the phases bench.
 
 | Case | Condition | Pass rule | Result | CPU s |
 |---|---|---|---|---|
 | reset_unknown | reset asserted and released with all clocks running, in Icarus | no x or z output bit | 0 unknown bits | 0.1 |
-| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim on the independent feed, sclk 97.0 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done (quiet) at codes 0 | 9.7, 10.4, 9.8 |
+| cold_start_24, 28, 32 | vctrl and C1 at 0 V, trim on the independent feed, sclk 96.28 MHz | lock within 15 µs, vctrl 0.36 to 0.84 V at lock, trim_done, spacing error at most 2 ps, no lol | lock in 9.5 µs at each rate (bands 2, 3, 5 at 0.551, 0.743, 0.512 V), trim_done (quiet) at codes 0 | 9.1, 9.8, 9.3 |
 | below_vmid_24, 28, 32 | bands scaled so that the rate is 0.2% below one band's frequency at vmid | that band kept, vctrl in range, lock within 15 µs | bands 2, 4, 5 kept at 0.593 V, lock in 9.5 µs | 0.1 each |
 | hold_release_collapsed | vctrl at 0 V and fb 4 ns early when hold is released, rate 28 | lock | locked 2.6 µs after the release | 0.1 |
-| sclk_sweep | c90 3 ps late, fixed feed, sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | sclk_ratio at the four points in zones, trim_done (quiet) with 0 ps at +100 ppm | 19.2 |
-| sclk_drift | rate 32, sclk 400 ppm above 96.97 MHz at the count, then 50 ppm closer every 100 µs | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | trim_fail with sclk_ratio | 4.7 |
-| trim_14ps | c0 14 ps late, c180 14 ps early, independent feed | trim_done within 2 ps, one code at least 12 | trim_done (quiet) at codes -14, 0, 14, 0, 0 ps | 14.4 |
-| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 | 5.9 |
-| c0_outlier | c0 6 ps late, fixed feed | trim_done within 2 ps | trim_done (quiet) at codes -5, 1, 1, 1, 0 ps | 11.3 |
-| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places, independent feed | trim_done within 2 ps | trim_done (quiet) at codes 0, -3, 0, 3, 0 ps | 12.3 |
-| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 125 counts | 3.3 |
-| uneven_step | code steps repeating 1.21, 0.20, 0.70 and 0.65 ps, offsets 1.0, -2.3, 0 and 1.6 ps, rate 24, independent feed | trim_done within 2 ps | trim_done (pair) at codes -2, 4, 0, -2, 0.7 ps | 15.7 |
-| model_match | offsets 3.0, 0, -2.0 and 0.5 ps, rate 24, independent feed | ctrl equal to the model's trim logic after every reading, more than two decisions | 6 decisions equal, trim_done (quiet) after 108 updates, 0.5 ps | 13.0 |
-| trim_timeout | c90 3 ps late, rate 24, sclk stopped 100 µs into the first trim reading | trim_fail with timeout | trim_fail with timeout 41.84 ms after the stop | 18.6 |
-| commensurate_231_8 | rate 28, sclk 100 MHz × 32/33 (ring to sclk 231/8) without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread | trim_fail with sclk_spread | 0.9 |
-| commensurate_231_8_spread | the same with the datasheet's spread | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | trim_done (quiet) at codes 1, -2, 1, 1, 0 ps | 10.8 |
-| no_spread | rate 24, sclk 97.0 MHz without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread, and SPREAD01 and SPREAD23 holding more than seven eighths in two neighbouring bins | trim_fail with sclk_spread, bins 271, 35, 0, 0 (a later run with the spread bins read in every sclk case, whose other results equal this run's) | 0.8 |
-| bad_writes | the refused writes listed above, writes of SCLK, STEP and SPREAD01, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 14 checks met | 0.2 |
+| sclk_sweep | c90 3 ps late, fixed feed, sclk at 96.00 MHz (rate 24, centre and +40 ppm), 96.55 MHz (rate 28), 96.97 MHz (rate 32, centre and +100 ppm) | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | sclk_ratio at all five points | 3.4 |
+| sclk_drift | rate 32, sclk 600 ppm above 96.97 MHz at the count, then 75 ppm closer every 100 µs | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | trim_fail with sclk_ratio | 0.8 |
+| trim_14ps | c0 14 ps late, c180 14 ps early, independent feed | trim_done within 2 ps, one code at least 12 | trim_done (quiet) at codes -14, 0, 14, 0, 0 ps | 13.4 |
+| trim_beyond_range | phases ±40 ps in turn, codes preset to ±28 to shorten the run | trim_fail with range | trim_fail with range at codes ±31 | 5.5 |
+| c0_outlier | c0 6 ps late, fixed feed | trim_done within 2 ps | trim_done (quiet) at codes -4, 2, 2, 2, 0 ps | 10.6 |
+| mixed_duty | duty 53% and 47% in turn, 3% of words mixed from two samples, c90 and c270 3 ps apart from their places, independent feed | trim_done within 2 ps | trim_done (quiet) at codes 0, -3, 0, 3, 0 ps | 11.0 |
+| step_learning | 0.8 ps step, 4 ps rms sclk jitter, rate 24 | STEP within 10% of 125.8 counts | 125 counts | 3.1 |
+| uneven_step | code steps repeating 1.21, 0.20, 0.70 and 0.65 ps, offsets 1.0, -2.3, 0 and 1.6 ps, rate 24, independent feed | trim_done within 2 ps | trim_done (pair) at codes -2, 4, 0, -2, 0.7 ps | 15.6 |
+| model_match | offsets 3.0, 0, -2.0 and 0.5 ps, rate 24, independent feed | ctrl equal to the model's trim logic after every reading, more than two decisions | 6 decisions equal, trim_done (quiet) after 108 updates, 0.5 ps | 11.7 |
+| trim_timeout | c90 3 ps late, rate 24, sclk stopped 100 µs into the first trim reading | trim_fail with timeout | trim_fail with timeout 41.84 ms after the stop | 16.0 |
+| commensurate_231_8 | rate 28, sclk 100 MHz × 32/33 (ring to sclk 231/8) without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread | trim_fail with sclk_spread, bins 306, 0, 0, 0 | 0.7 |
+| commensurate_231_8_spread | the same with the datasheet's spread | trim_fail with sclk_ratio or sclk_spread, or trim_done within 2 ps | trim_done (quiet) at codes 1, -2, 1, 1, 0 ps, bins 82, 82, 61, 81 | 10.3 |
+| no_spread | rate 24, sclk 97.0 MHz without spread, c90 3 ps late, fixed feed | trim_fail with sclk_spread, and SPREAD01 and SPREAD23 holding more than seven eighths in two neighbouring bins | trim_fail with sclk_spread, bins 273, 33, 0, 0 | 0.7 |
+| bad_writes | the refused writes listed above, writes of SCLK, STEP and SPREAD01, a write during the band search and one during the trim, a valid write and soft_reset | each refused write flagged and without effect, the rest taken | all 14 checks met | 0.1 |
 
-Without the spread, commensurate_231_8 ended with trim_done on codes 0 and a 3.0 ps spacing error before the spread check was built, because the ratio 231/8 lies in no zone of the table and its eight sampling points a ring period hide the offset of c90 (review of the drawn blocks, DB7). The spread check now refuses it before the first reading.
+Without the spread, commensurate_231_8 ended with trim_done on codes 0 and a 3.0 ps spacing error before the spread check was built, because the ratio 231/8 lies in no zone and its eight sampling points a ring period hide the offset of c90 (review of the drawn blocks, DB7). The spread check now refuses it before the first reading.
 
-The run took 176 CPU seconds and 95 seconds of wall time on two processes, Verilator build included, beside a model sweep that held five cores. The same bench in Icarus on the earlier trim (16 cases, one process) took 350 CPU seconds and 6.0 minutes, with trim_14ps at 78 CPU seconds. Under the averaged trim every trim that ends reads at least 84 updates (4, 16 and 64), which in Icarus costs about 0.8 CPU seconds an update and in Verilator about 0.15.
+The run took 148 CPU seconds and 85 seconds of wall time on two processes, Verilator build included, on an otherwise idle machine. The same bench in Icarus on the earlier trim (16 cases, one process) took 350 CPU seconds and 6.0 minutes, with trim_14ps at 78 CPU seconds. Under the averaged trim every trim that ends reads at least 84 updates (4, 16 and 64), which in Icarus costs about 0.8 CPU seconds an update and in Verilator about 0.15.
 
 `--trim` with offsets of 2.4, -1.3, 0.6 and -0.2 ps and small aperture and duty errors took 53.5 CPU seconds at rate 24 and 45.3 at rate 32, about 25 of each for the Verilator build. Both ended with trim_done, on a pair at rate 24 and quiet at rate 32, with a spacing error of 0.9 ps from the offsets and codes, apertures and duty left out.
 

@@ -106,7 +106,7 @@ ctrl cannot measure the depth, shape or modulation frequency of the spread, so t
 - a modulation other than a triangle, which the model has not swept,
 - an sclk without spread whose own phase wander against the ring is large enough to pass the spread check but too small to fill the grid of a ratio of small q outside the windows.
 
-The model sweeps of the sampling clock at commit 8bf2bc3 give the following, all with unequal spacings and the nominal trim table. Every exact ratio with q up to 64 in the range at the three rates and the points 0.1 and 1 ppm beside each (`python3 -m model.sweep sclk`) ended with trim_done within 2.000 ps or was refused. Every tooth and half-tooth of every ratio with q up to 7, out to the spread plus 100 ppm, at 270, 300 and 330 ppm (`python3 -m model.sweep teeth --largest 7 --every 7`), ended within 2.000 ps or was refused. A sample of 250 teeth for each q from 3 to 24 (`python3 -m model.sweep teeth`) gave the figures in the note on commensurate sclk. No trim ended with trim_done beyond 2 ps in any of them, and the worst residuals are exactly two codes, so the spread carries no margin on the 2 ps row in the model.
+The model sweeps of the sampling clock at commits 8bf2bc3 and e87f171, whose model and zones are the same, give the following, all with unequal spacings and the nominal trim table. Every exact ratio with q up to 64 in the range at the three rates and the points 0.1 and 1 ppm beside each (`python3 -m model.sweep sclk`) ended with trim_done within 2.000 ps or was refused (5,418 of 16,795 refused). Every tooth and half-tooth of every ratio with q up to 7, out to the spread plus 100 ppm, at 270, 300 and 330 ppm (`python3 -m model.sweep teeth --largest 7 --every 7`), ended within 2.000 ps or was refused. A sample of 250 teeth for each q from 3 to 24 (`python3 -m model.sweep teeth`) gave the figures in the note on commensurate sclk. No trim ended with trim_done beyond 2 ps in any of them, and the worst residuals are exactly two codes, so the spread carries no margin on the 2 ps row in the model.
 
 ## Conditions and limits of use
 

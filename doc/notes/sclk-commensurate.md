@@ -42,21 +42,21 @@ The least spread is between 100 and 300 ppm (200 ppm was not trimmed). A margin 
 
 ## Sweep
 
-Model, `python3 -m model.sweep sclk --jobs 6` (run by `make model-sweeps`) at commit 8427b45, on the nominal parameters (1 ps linear step, 2 ps of sclk jitter). Every exact ratio with q up to 64 in the sclk range at the three rates, and the points 0.1 and 1 ppm beside it on both sides, is trimmed in full by `model.trim.run_trim` under a 300 ppm triangular spread at 31.5 kHz. The ratios take the three sets of untrimmed offsets in turn. A case whose mean SCLK count lies in a zone of `rtl/ctrl_zones.svh` is refused as ctrl refuses it, and the per-reading check of the same zones is not modelled. The spread check runs on the words of the SCLK window before each trim, as in ctrl. The second column trims the ratios with q up to 7 and the points beside them without spread. A silent wrong trim is one that ends with trim_done and a worst spacing error above 2 ps.
+Model, `python3 -m model.sweep sclk --jobs 4` (run by `make model-sweeps`) at commit e87f171, on the nominal parameters (1 ps linear step, 2 ps of sclk jitter). Every exact ratio with q up to 64 in the sclk range at the three rates, and the points 0.1 and 1 ppm beside it on both sides, is trimmed in full by `model.trim.run_trim` under a 300 ppm triangular spread at 31.5 kHz. The ratios take the three sets of untrimmed offsets in turn. A case whose mean SCLK count lies in a zone of `rtl/ctrl_zones.svh` is refused as ctrl refuses it, and the per-reading check of the same zones is not modelled. The spread check runs on the words of the SCLK window before each trim, as in ctrl. The second column trims the ratios with q up to 7 and the points beside them without spread. A silent wrong trim is one that ends with trim_done and a worst spacing error above 2 ps. The first column of figures is with the zones over the spread's swing (section below), the second without them (commit 8427b45).
 
-| Outcome | 300 ppm spread | q up to 7, no spread |
-|---|---|---|
-| Cases | 16,795 | 235 |
-| Refused by the zones (sclk_ratio) | 210 | 210 |
-| Refused by the spread check (sclk_spread) | 0 | 25 |
-| trim_done, quiet | 10,937 | 0 |
-| trim_done, pair | 5,646 | 0 |
-| trim_done, budget | 2 | 0 |
-| trim_fail, any other cause | 0 | 0 |
-| Silent wrong trims | 0 | 0 |
-| Worst residual of a trim_done | 2.000 ps | none |
+| Outcome | 300 ppm spread | Same, before the swing zones | q up to 7, no spread |
+|---|---|---|---|
+| Cases | 16,795 | 16,795 | 235 |
+| Refused by the zones (sclk_ratio) | 5,418 | 210 | 210 |
+| Refused by the spread check (sclk_spread) | 0 | 0 | 25 |
+| trim_done, quiet | 7,505 | 10,937 | 0 |
+| trim_done, pair | 3,872 | 5,646 | 0 |
+| trim_done, budget | 0 | 2 | 0 |
+| trim_fail, any other cause | 0 | 0 | 0 |
+| Silent wrong trims | 0 | 0 | 0 |
+| Worst residual of a trim_done | 2.000 ps | 2.000 ps | none |
 
-Every trim under the spread ended with trim_done within 2 ps or was refused by the zones, and the spread check refused none of them. The worst residuals are exactly two codes. Without spread every case was refused, by the zones or by the spread check. The sweep took 2,251 s of CPU time in six processes.
+Every trim under the spread ended with trim_done within 2 ps or was refused by the zones, and the spread check refused none of them. The worst residuals are exactly two codes. Without spread every case was refused, by the zones or by the spread check. The sweep took 1,639 s of CPU time in four processes with the swing zones and 2,251 s in six before them.
 
 The earlier run of the same sweep, at commit 60a0dd4 with the trim before its decision bounds and step readings of 16 updates and without the spread check, ended 9 trims in trim_fail (7 timeouts and 2 on the learnt step), and its column without spread ended 20 trims with trim_done within 1 ps and 5 on the learnt step. Its worst residual of a trim_done was also 2.000 ps.
 
