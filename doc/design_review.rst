@@ -375,10 +375,10 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
        the averaging rises after 32 decisions at 4 updates and 16 at 16
        updates. ctrl and ``model.trim.TrimLogic`` follow the same rule (the
        note on the trim ending, the ctrl reference).
-     - Model sweep ``make model-sweeps`` (seeds run at 8427b45, 300 seeds at
+     - Model sweep ``make model-sweeps`` (seeds run at 7202f1c, 300 seeds at
        each rate and at steps of 0.5, 0.66 and 1 ps and the uneven step,
-       sclk under the spread): no timeout, 95th percentile 0.85 to 1.32 ps,
-       worst 1.74 ps. Logic bench cases uneven_step, model_match (ctrl equal
+       sclk at 96.28 MHz under the spread): no timeout, 95th percentile 0.87
+       to 1.31 ps, worst 1.74 ps. Logic bench cases uneven_step, model_match (ctrl equal
        to the model after every reading) and trim_timeout. Directed tests of
        the endings and of the decision bounds (level_bounds) in
        ``tests/test_ctrl_trim.py``.
@@ -633,10 +633,10 @@ finished. SC2 and SC6 have since been built; the others are open.
      - State the spread and the modulation frequency with minimum and
        maximum, linearity and largest step, and prove both ends.
      - In part. The datasheet gives 270 to 330 ppm and 30 to 33 kHz, and
-       every tooth of q up to 7 was trimmed at 270 and 330 ppm with no silent
-       wrong trim (8bf2bc3). The ends of the modulation frequency were swept
-       before the swing zones only, and no staircase or other profile was
-       swept (``sclk_spread_teeth``).
+       every tooth of q up to 7 was trimmed at 270 and 330 ppm (8bf2bc3) and
+       at 30 and 33 kHz (7202f1c) with no silent wrong trim. Teeth above
+       q = 7 were sampled at 300 ppm and 31.5 kHz only, and no staircase or
+       other profile was swept (``sclk_spread_teeth``).
    * - SC5
      - The phase of the triangle against a reading matters little (1.83 to
        2.11 ps over four start phases at the worst tooth).

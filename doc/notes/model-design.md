@@ -68,13 +68,14 @@ A spacing is the share of words with phase i high and phase i+1 low, times the p
 | Rule | Value |
 |---|---|
 | Reading | A updates of 16,384 samples, with A = 4, 16 or 64 |
-| Step | learnt from two readings at A = 4, the second with c0 moved 16 codes toward zero, as the change of pair 3 less pair 0 over 32 codes, floored, and held between 76 and 315, 89 and 367 or 102 and 419 counts per 65,536 samples at 2.4, 2.8 and 3.2 GHz |
+| Spread check | before the step, the words of one SCLK window (2^17 reference cycles): quadrant against quadrant 384 words later at gaps of 1 to 64 words from an LFSR; trim_fail (sclk_spread) with fewer than 128 comparisons or more than seven eighths in two neighbouring bins |
+| Step | learnt from two readings at A = 16, the second with c0 moved 16 codes toward zero, as the change of pair 3 less pair 0 over 128 (32 codes at four times the counts of 65,536 samples), floored, and held between 76 and 315, 89 and 367 or 102 and 419 counts per 65,536 samples at 2.4, 2.8 and 3.2 GHz |
 | Late | four times the edge's offset from the mean of the four edges, in counts, positive for a late phase |
 | Dead band | 2 step A / 4 in late units |
 | Move | one code earlier for a late phase beyond the dead band, one code later for an early one, clipped to nothing at ±31, which makes the decision outward |
 | Common code | the mean of the four new codes, rounded toward zero and limited so that no code leaves ±31, is subtracted from all four after any move |
 | Class | quiet (no move), reversal (every move undoes that phase's last move) or progress |
-| Averaging | raised from 4 to 16 and from 16 to 64 by a quiet or reversal decision, never lowered |
+| Averaging | raised from 4 to 16 and from 16 to 64 by a quiet or reversal decision, and after the 32nd decision at 4 and the 16th at 16 whatever their class, never lowered |
 | Score | the largest late of a reading at A = 64 |
 | Ending quiet | a quiet decision at A = 64 |
 | Ending pair | after a reversal at A = 64, the new set is read too and the trim keeps the one of the two with the lower score, the first on a tie |
@@ -108,7 +109,7 @@ These figures come from the model with its nominal parameters, not from a bench.
 
 A 1 ns phase step settles to within 10 ps in 70 periods at 2.4 GHz, with 22 mV of vctrl overshoot.
 
-The trim sweep over 200 seeds (`python3 -m model.sweep seeds`) draws untrimmed phase offsets of 3 ps rms and sampler apertures of 0.2 ps rms, at sclk 97.3 MHz, on a linear code table, and trims each seed at the three rates. The worst spacing error at the pins over four spacings and three rates is taken over the seeds whose three trims all ended done.
+The trim sweep over 200 seeds (`python3 -m model.sweep seeds`) drew untrimmed phase offsets of 3 ps rms and sampler apertures of 0.2 ps rms, at sclk 97.3 MHz, on a linear code table, and trimmed each seed at the three rates, with the earlier trim rule of the note on trim timeouts. The worst spacing error at the pins over four spacings and three rates is taken over the seeds whose three trims all ended done. The sweep now runs 300 seeds at 96.28 MHz under the spread with the present rule, and its figures are in the note on the trim ending.
 
 | Code step | Seeds done | Trims failed (timeout) | Median | 90% | Worst |
 |---|---|---|---|---|---|

@@ -175,12 +175,14 @@ The wrong trims spread evenly over the swing, so no narrower zone would do. A ra
 
 `python3 -m logic.zones` now adds a zone over the whole swing about every ratio of q 1, 2, 3, 5, 6 and 7 whose swing reaches the sclk range, 430 ppm each way for q = 1 and 380 ppm for the others. That covers the largest peak of 330 ppm and the farthest wrong trim found beyond the peak. The count then refuses 28.2%, 34.9% and 42.4% of the sclk range at 2.4, 2.8 and 3.2 GHz, and 26% of the range is allowed at all three rates. The benches' sclk moved from 97.0 MHz, which the new zones refuse at 2.8 and 3.2 GHz, to 96.28 MHz, which is allowed at every rate.
 
-The same teeth were trimmed again with the new zones (`python3 -m model.sweep teeth --largest 7 --every 7 --spread-ppm 300 330 270 --jobs 7` at commit 8bf2bc3, 1,414 CPU seconds).
+The same teeth were trimmed again with the new zones (`python3 -m model.sweep teeth --largest 7 --every 7 --spread-ppm 300 330 270 --jobs 7` at commit 8bf2bc3, 1,414 CPU seconds, and the same with `--modulation-hz 30e3` and `33e3` at commit 7202f1c, whose model and zones are the same, 459 and 484 CPU seconds).
 
 | Spread | Teeth | Refused | Read | Trimmed | Silent wrong | Worst residual of a trim_done |
 |---|---|---|---|---|---|---|
 | 300 ppm | 33,628 | 30,383 | 3,245 | 689 | 0 | 2.000 ps (199/7 at 2.8 GHz, 399 ppm off) |
 | 330 ppm | 36,140 | 30,636 | 5,504 | 701 | 0 | 1.000 ps |
 | 270 ppm | 31,133 | 28,426 | 2,707 | 646 | 0 | 1.000 ps |
+| 300 ppm at 30 kHz | 35,340 | 31,912 | 3,428 | 672 | 0 | 1.000 ps |
+| 300 ppm at 33 kHz | 32,117 | 29,013 | 3,104 | 717 | 0 | 1.000 ps |
 
 Every trim of a tooth with q up to 7 ended within 2 ps or was refused, and every trim that the new zones let through at 270 ppm lay on a ratio of q = 4.

@@ -23,26 +23,26 @@ The trim now averages more as it closes in. Readings take 4 updates at first, th
 
 ## Sweep with the new rule
 
-Model, `make model-sweeps` (its seeds run, `python3 -m model.sweep seeds --jobs 6`) at commit 8427b45. Each condition is 300 seeds at 97.78 MHz sclk under the datasheet's spread (300 ppm peak, triangular at 31.5 kHz), with untrimmed offsets of 3 ps rms and sampler apertures of 0.2 ps rms, and each update counted as an independent-sample multinomial draw. The residual is the worst of the four spacing errors at the pins after trim. Updates are the median of those used by the trim decisions, without the 32 of step learning.
+Model, `make model-sweeps` (its seeds run, `python3 -m model.sweep seeds --jobs 2`) at commit 7202f1c. Each condition is 300 seeds at 96.28 MHz sclk under the datasheet's spread (300 ppm peak, triangular at 31.5 kHz), with untrimmed offsets of 3 ps rms and sampler apertures of 0.2 ps rms, and each update counted as an independent-sample multinomial draw. 96.28 MHz is allowed by ctrl's zones at every rate. The residual is the worst of the four spacing errors at the pins after trim. Updates are the median of those used by the trim decisions, without the 32 of step learning.
 
 | Rate (GHz) | Step (ps) | Timeouts | Quiet | Pair | Budget | Updates | Median (ps) | 95th percentile (ps) | Worst (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| 2.4 | 0.50 | 0 | 120 | 180 | 0 | 184 | 0.52 | 0.98 | 1.34 |
-| 2.8 | 0.50 | 0 | 129 | 171 | 0 | 180 | 0.50 | 0.92 | 1.18 |
-| 3.2 | 0.50 | 0 | 150 | 150 | 0 | 172 | 0.47 | 0.85 | 1.09 |
-| 2.4 | 0.66 | 0 | 143 | 157 | 0 | 168 | 0.53 | 0.97 | 1.37 |
-| 2.8 | 0.66 | 0 | 151 | 149 | 0 | 164 | 0.52 | 0.97 | 1.32 |
-| 3.2 | 0.66 | 0 | 179 | 121 | 0 | 130 | 0.51 | 0.97 | 1.26 |
-| 2.4 | 1.00 | 0 | 195 | 105 | 0 | 112 | 0.64 | 1.13 | 1.70 |
-| 2.8 | 1.00 | 0 | 213 | 87 | 0 | 108 | 0.65 | 1.14 | 1.53 |
-| 3.2 | 1.00 | 0 | 239 | 61 | 0 | 104 | 0.64 | 1.12 | 1.42 |
-| 2.4 | 1.21, 0.20, 0.70, 0.65 | 0 | 90 | 210 | 0 | 172 | 0.68 | 1.32 | 1.66 |
-| 2.8 | 1.21, 0.20, 0.70, 0.65 | 0 | 82 | 218 | 0 | 172 | 0.65 | 1.23 | 1.49 |
-| 3.2 | 1.21, 0.20, 0.70, 0.65 | 0 | 116 | 184 | 0 | 168 | 0.65 | 1.26 | 1.74 |
+| 2.4 | 0.50 | 0 | 116 | 184 | 0 | 180 | 0.52 | 0.91 | 1.24 |
+| 2.8 | 0.50 | 0 | 137 | 163 | 0 | 176 | 0.48 | 0.91 | 1.13 |
+| 3.2 | 0.50 | 0 | 136 | 164 | 0 | 176 | 0.49 | 0.87 | 1.18 |
+| 2.4 | 0.66 | 0 | 142 | 158 | 0 | 164 | 0.52 | 0.99 | 1.27 |
+| 2.8 | 0.66 | 0 | 164 | 136 | 0 | 154 | 0.55 | 0.99 | 1.36 |
+| 3.2 | 0.66 | 0 | 173 | 127 | 0 | 132 | 0.51 | 0.89 | 1.23 |
+| 2.4 | 1.00 | 0 | 200 | 100 | 0 | 112 | 0.67 | 1.19 | 1.54 |
+| 2.8 | 1.00 | 0 | 222 | 78 | 0 | 108 | 0.63 | 1.12 | 1.58 |
+| 3.2 | 1.00 | 0 | 230 | 70 | 0 | 104 | 0.64 | 1.11 | 1.34 |
+| 2.4 | 1.21, 0.20, 0.70, 0.65 | 0 | 88 | 212 | 0 | 172 | 0.68 | 1.31 | 1.74 |
+| 2.8 | 1.21, 0.20, 0.70, 0.65 | 0 | 101 | 199 | 0 | 168 | 0.66 | 1.22 | 1.62 |
+| 3.2 | 1.21, 0.20, 0.70, 0.65 | 0 | 100 | 200 | 0 | 170 | 0.66 | 1.25 | 1.62 |
 
-No trim failed and none reached the budget. The whole run took 619 CPU seconds in six processes. The uneven step starts its pattern at code 0 and is the same for the four phases.
+No trim failed and none reached the budget. The whole run took 632 CPU seconds in two processes. The uneven step starts its pattern at code 0 and is the same for the four phases.
 
-The rule has since gained two parts for an sclk under the spread (the note on commensurate sclk): the step is learnt from readings of 16 updates, and the averaging rises after 32 decisions at 4 updates and 16 at 16 updates. The sclk of the seeds moved from 97.3 MHz to 97.78 MHz with them. Under the spread 97.3 MHz sweeps across the ratio 74/3 at 2.4 GHz, 28 ppm away, which ctrl's zones refuse. The same seeds there gave one residual of 2.22 ps with the uneven step at 2.4 GHz (same command at commit 17c9ffb, 97.3 MHz). The earlier run of this section, at commit 756840f without spread and with the earlier rule, gave 95th percentiles of 0.86 to 1.32 ps and a worst residual of 1.84 ps.
+The rule has since gained two parts for an sclk under the spread (the note on commensurate sclk): the step is learnt from readings of 16 updates, and the averaging rises after 32 decisions at 4 updates and 16 at 16 updates. The sclk of the seeds moved from 97.3 MHz to 96.28 MHz with them. Under the spread 97.3 MHz sweeps across the ratio 74/3 at 2.4 GHz, 28 ppm away, which ctrl's zones refuse. The same seeds there gave one residual of 2.22 ps with the uneven step at 2.4 GHz (same command at commit 17c9ffb, 97.3 MHz). At 97.78 MHz, which the later swing zones refuse at 3.2 GHz, they gave no timeout and a worst residual of 1.74 ps (commit 8427b45). The earlier run of this section, at commit 756840f without spread and with the earlier rule, gave 95th percentiles of 0.86 to 1.32 ps and a worst residual of 1.84 ps.
 
 A linear 1.44 ps step, the slow step of the earlier switched-load buffer, was run the same way (`python3 -m model.sweep seeds --step-ps 1.44`, same commit). It ended every trim, with a 95th percentile of 1.36 to 1.49 ps and one residual of 2.01 ps at 2.4 GHz. The buffer's step is now at most about 1 ps at slow, so this case has left `make model-sweeps`.
 
