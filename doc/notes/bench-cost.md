@@ -65,3 +65,19 @@ A later run on commit 04babcf, on an otherwise idle machine, found the loop benc
 | logic (Verilator and Icarus) | 2.7 | 15.4 |
 | ring_sweep at tt | 1.6 | 2.6 |
 | phbuf configuration | | 7.9 for its rows |
+
+The run on commit eced6b4 took 31.5 minutes of wall time from the start of `.ci/run` to its end, 29.6 minutes of it for the specification rows and 1.7 for the faults. Two other simulator processes ran on the machine through the whole run, so its wall times are upper bounds. Every figure printed as in the run of c8f43a2 except the spacing after trim, which the benches' new sclk of 96.28 MHz moved.
+
+| Bench | CPU minutes | Wall minutes from the start |
+|---|---|---|
+| loop at 2.4 GHz, tt / slow / fast | 10.3 / 10.6 / 13.3 | 15.5 / 15.7 / 18.4 |
+| loop at 3.2 GHz, tt / slow / fast | 12.0 / 12.0 / 14.4 | 16.9 / 18.2 / 19.9 |
+| model, ngspice only, tt / slow / fast | 8.7 / 8.2 / 10.9 | 29.2 / 29.6 / 29.3 |
+| osc, tt / slow / fast | 5.0 / 6.6 / 6.4 | 25.9 / 25.5 / 25.5 |
+| phases, ngspice only, each of the nine runs | 4.6 to 5.3 | 27.4 to 29.2 |
+| logic (Verilator and Icarus) | 3.2 | 23.9 |
+| ring_sweep at tt | 1.9 | 3.2 |
+| filter, each corner | under 0.1 | 0.0 |
+| phbuf configuration | | 11.0 for its whole run |
+| ring configuration | | 7.8 for its whole run |
+
