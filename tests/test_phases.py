@@ -60,6 +60,7 @@ def test_predicted_codes_sign_and_apertures():
 def test_sweep_codes_hold_a_reference_and_cover_the_ends():
     plan = phases.sweep_codes([5, -2, 0, 3])
     assert plan[0] == ((0, 0, 0, 0), None)
+    assert plan[1:phases.ZERO_WINDOWS] == [((0, 0, 0, 0), 0)] * (phases.ZERO_WINDOWS - 1)
     assert ((0, -3, -1, 2), 0) in plan and ((0, -1, 1, 4), 0) in plan
     assert ((4, 0, 0, 3), 1) in plan and ((6, 0, 0, 3), 1) in plan
     assert all(codes[reference] == 0 for codes, reference in plan if reference is not None)
@@ -214,3 +215,24 @@ def test_ring_cycle_reads_the_four_pairs():
     waves.input_rise[3] = np.array([])
     with pytest.raises(MeasureError):
         waves.ring_cycle(0.0, 2.5 * T)
+
+
+def test_settled_window_takes_the_first_pair_that_agrees():
+    ps = 1e-12
+    moving = [[0, 2.0 * ps, -1.0 * ps, 0], [0, 1.0 * ps, -0.5 * ps, 0], [0, 0.9 * ps, -0.4 * ps, 0]]
+    assert phases.settled_window(moving) == (2, pytest.approx(0.1 * ps))
+    still = [[0, 1.0 * ps, 0, 0], [0, 1.2 * ps, 0, 0], [0, 3.0 * ps, 0, 0]]
+    assert phases.settled_window(still) == (1, pytest.approx(0.2 * ps))
+    # the change is taken on the phase that moves most, in either direction
+    with pytest.raises(MeasureError):
+        phases.settled_window([[0, 0, 0, 0.4 * ps], [0, 0, 0, 0]])
+    with pytest.raises(MeasureError):
+        phases.settled_window([[0, 0, 0, -0.4 * ps], [0, 0, 0, 0]])
+    assert phases.settled_window([[0, 0, 0, -0.4 * ps], [0, 0, 0, 0], [0, 0, 0, 0.25 * ps]]) == \
+        (2, pytest.approx(0.25 * ps))
+
+
+def test_settled_window_refuses_garbled_offsets():
+    for garbled in ([[0, 0, 0, 0]], [[0, 0, 0], [0, 0, 0]], [[0, 0, 0, float("nan")], [0, 0, 0, 0]], []):
+        with pytest.raises(MeasureError):
+            phases.settled_window(garbled)

@@ -48,6 +48,11 @@ EDGE = 50e-12
 # the ring's spacings in the final run must repeat those of the sweep run, or the two runs
 # did not simulate the same mismatch sample
 REPEAT_LIMIT = 0.2e-12
+# The buffers' bias can still be settling in the first window after the start, so the sweep
+# opens with five code-0 windows, and the untrimmed offsets are read in the first window
+# whose offsets agree with the window before it.
+ZERO_WINDOWS = 5
+SETTLED_LIMIT = 0.3e-12
 
 # sampler apertures: the four d edges are bisected at once over this bracket around the clk
 # pin's crossing, one transient a step
@@ -407,9 +412,9 @@ def operating_run(setting, band, vctrl, rate_hz, codes_list, folder, name):
 
 def sweep_codes(predicted):
     """Code windows of the sweep, each with the buffer held at code 0 as its drift reference
-    (None for none): code 0, then c90 to c270 around their predictions with c0 held, then c0
-    around its prediction with c90 held, then the two ends."""
-    windows = [((0, 0, 0, 0), None)]
+    (None for none): code 0 for ZERO_WINDOWS windows, then c90 to c270 around their
+    predictions with c0 held, then c0 around its prediction with c90 held, then the two ends."""
+    windows = [((0, 0, 0, 0), None)] + [((0, 0, 0, 0), 0)] * (ZERO_WINDOWS - 1)
     for step in STEPS:
         windows.append(((0,) + tuple(code + step for code in predicted[1:]), 0))
     for step in STEPS:
@@ -438,20 +443,39 @@ def drift_corrected(delays, references):
     return np.array(corrected)
 
 
+def settled_window(offsets, limit=SETTLED_LIMIT):
+    """Index of the first code-0 window whose four pin offsets agree with the window before
+    it within limit, and the largest difference of that pair."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 2 or offsets.shape[1] != 4 or offsets.shape[0] < 2 or not np.all(np.isfinite(offsets)):
+        raise measure.MeasureError("two or more windows of four offsets are needed")
+    changes = np.max(np.abs(np.diff(offsets, axis=0)), axis=1)
+    for index, change in enumerate(changes):
+        if change <= limit:
+            return index + 1, float(change)
+    moves = ", ".join(f"{change * 1e12:.3f}" for change in changes)
+    raise measure.MeasureError(f"the untrimmed offsets still move from one code-0 window to the next after "
+                               f"{offsets.shape[0]} windows ({moves} ps)")
+
+
 def sweep(setting, band, vctrl, rate_hz, predicted, folder):
     """Each buffer's delay at its sweep codes, and the code-0 spacing errors and duty cycles."""
     plan = sweep_codes(predicted)
     codes_list = [codes for codes, _ in plan]
     waves, windows, cpu = operating_run(setting, band, vctrl, rate_hz, codes_list, folder, "sweep")
-    raw = []
+    raw, zero = [], []
     for index, (begin, end) in enumerate(windows):
         rises, period, delay = waves.cycle(begin, end)
         raw.append(delay)
-        if index == 0:
-            offsets = rises - rises[0] - np.arange(4) * period / 4
-            errors = spacing_errors(rises, period)
-            ring = spacing_errors(*waves.ring_cycle(begin, end))
-            duty = np.array([waves.duty(phase, begin, end) for phase in range(4)])
+        if index < ZERO_WINDOWS:
+            zero.append(rises - rises[0] - np.arange(4) * period / 4)
+    settled, change = settled_window(zero)
+    begin, end = windows[settled]
+    rises, period, _ = waves.cycle(begin, end)
+    offsets = zero[settled]
+    errors = spacing_errors(rises, period)
+    ring = spacing_errors(*waves.ring_cycle(begin, end))
+    duty = np.array([waves.duty(phase, begin, end) for phase in range(4)])
     corrected = drift_corrected(raw, [reference for _, reference in plan])
     readings = [dict() for _ in range(4)]
     for codes, row in zip(codes_list, corrected):
@@ -462,6 +486,7 @@ def sweep(setting, band, vctrl, rate_hz, predicted, folder):
         delays = wrapped({code: float(np.mean(values)) for code, values in readings[phase].items()}, period)
         tables.append(interpolated(delays))
     return dict(tables=np.array(tables), offsets=offsets, errors=errors, ring=ring, duty=duty,
+                settled=settled, settling=change,
                 drift=float(np.max(np.abs((np.asarray(raw) - corrected)[:, 0]))),
                 measured=[sorted(reading) for reading in readings], cpu=cpu)
 
@@ -558,6 +583,10 @@ def main(argv=None):
               f"aperture {(aperture_s[index] - aperture_s.mean()) * 1e12:+.3f} ps, "
               f"untrimmed spacing error {result['errors'][index] * 1e12:+.3f} ps, duty {result['duty'][index] * 100:.2f}%")
     spice.printed("untrimmed_spacing_error_ps", worst(result["errors"]) * 1e12)
+    spice.printed("untrimmed_spread_ps", float(np.ptp(result["offsets"])) * 1e12)
+    spice.printed("aperture_spread_ps", float(np.ptp(aperture_s)) * 1e12)
+    spice.printed("settled_window", result["settled"])
+    spice.printed("settling_change_ps", result["settling"] * 1e12)
     spice.printed("delay_drift_ps", result["drift"] * 1e12)
 
     record = trim_codes(model_parameters(result, aperture_s), RATES[rate_ghz], folder / "trim")
@@ -569,15 +598,17 @@ def main(argv=None):
     outside = sum(code not in measured for code, measured in zip(codes, result["measured"]))
     spice.printed("codes_interpolated", outside)
 
-    # the trimmed codes from the start, as the pins hold them after a trim; the ring's own
-    # spacings, which no code moves, must repeat those of the sweep in the same window
-    waves, windows, cpu["final"] = operating_run(setting, band, vctrl, freq, [tuple(codes)],
+    # the trimmed codes from the start, as the pins hold them after a trim, read in the window
+    # in which the sweep found the offsets settled; the ring's own spacings, which no code
+    # moves, must repeat those of the sweep in that window
+    settled = result["settled"]
+    waves, windows, cpu["final"] = operating_run(setting, band, vctrl, freq, [tuple(codes)] * (settled + 1),
                                                  folder / "final", "final")
-    repeat = worst(spacing_errors(*waves.ring_cycle(*windows[0])) - result["ring"])
+    repeat = worst(spacing_errors(*waves.ring_cycle(*windows[settled])) - result["ring"])
     spice.printed("repeat_error_ps", repeat * 1e12)
     if repeat > REPEAT_LIMIT:
         raise measure.MeasureError(f"the ring's spacings read {repeat * 1e12:.3f} ps apart in two runs of one sample")
-    rises, period, _ = waves.cycle(*windows[0])
+    rises, period, _ = waves.cycle(*windows[settled])
     errors = spacing_errors(rises, period)
     expected = spacing_errors([index * period / 4 + result["offsets"][index] + result["tables"][index][code + 31]
                                for index, code in enumerate(codes)], period)

@@ -8,13 +8,15 @@ The phases bench (`python3 -m wimquad.phases`, bench `phases` of the sign-off co
 |---|---|---|
 | tuning, one to five short runs | 50 | band and vctrl at which this sample's ring runs within 1% of the rate; the last run's pin edges |
 | apertures, the samplers alone | time step 1 ps | each sampler's rising-edge aperture against the clk pin, bisected to 0.1 ps with all four d edges at once |
-| sweep | 200 | at code 0: the pin offsets and the ring's own spacings, and each pin's duty cycle; each buffer's delay from its ring crossing at its predicted code and one code either side, and at the ends of the range |
+| sweep | 200 | at code 0, in up to five windows: the pin offsets and the ring's own spacings, and each pin's duty cycle, read in the first window whose offsets agree with the window before; each buffer's delay from its ring crossing at its predicted code and one code either side, and at the ends of the range |
 | ctrl in Icarus | | the codes that the logic settles on against the model fed with this sample's offsets, curves and apertures (`python3 -m logic.run --trim`) |
-| final | 200 | the pins with those codes applied from the start, and the ring's spacings, which must repeat the sweep's within 0.2 ps |
+| final | 200 | the pins with those codes applied from the start, read in the window in which the sweep found the offsets settled, and the ring's spacings there, which must repeat the sweep's within 0.2 ps |
 
 The predicted code of each buffer comes from the tuning run's pin offsets and the apertures, with a step of 0.9 ps. In each window of the sweep one buffer is held at code 0, and its change of delay since the first window is taken out of all four, because the buffers' delays still drift together by up to about 1 ps a nanosecond 4 ns after the start at slow while the ring and its neighbours settle. Codes that were not measured are linear between measured ones, and the bench prints how many of the trimmed codes fall there (`codes_interpolated`).
 
-The bench prints spacing_error_ps (the worst of the four spacings at the pins against a quarter period, from the final run), duty_low_pct and duty_high_pct (from the sweep's code-0 window), and, for reading only, the untrimmed spacing error, the drift that was taken out, and the trimmed spacings that the measured curves predict.
+The buffers' bias can still be settling in the first window after the start (review of the drawn blocks, DB3), so the sweep opens with five windows at code 0. The untrimmed offsets, the ring's spacings and the duty cycles are read in the first of them whose four pin offsets agree with the window before within 0.3 ps, and the final run reads the trimmed pins in the same window. If no two successive code-0 windows agree, the run stops with an error and gives no figure.
+
+The bench prints spacing_error_ps (the worst of the four spacings at the pins against a quarter period, from the final run), duty_low_pct and duty_high_pct (from the settled code-0 window), and, for reading only, the untrimmed spacing error, the spread of the untrimmed pin offsets (`untrimmed_spread_ps`), the spread of the four sampler apertures (`aperture_spread_ps`), the settled window and the change of the offsets into it (`settled_window`, `settling_change_ps`), the drift that was taken out, and the trimmed spacings that the measured curves predict.
 
 ## Limits of the method
 
