@@ -16,6 +16,8 @@ The predicted code of each buffer comes from the tuning run's pin offsets and th
 
 The buffers' bias can still be settling in the first window after the start (review of the drawn blocks, DB3), so the sweep opens with five windows at code 0. The untrimmed offsets, the ring's spacings and the duty cycles are read in the first of them whose four pin offsets agree with the window before within 0.3 ps, and the final run reads the trimmed pins in the same window. If no two successive code-0 windows agree, the run stops with an error and gives no figure.
 
+At slow and 3.2 GHz the drawn buffer settles slowly (`signoff sim signoff/wimquad.toml phases --corner slow --samples 2 --at rate_ghz=3.2` on the code of commit 448e491). The offsets of sample 2 moved 3.69, 1.39, 0.60 and 0.33 ps between its five code-0 windows, so that run stopped without a figure. Sample 1 settled in the fifth window, with 0.28 ps of change, and read an untrimmed spread of 24.4 ps, against 35.8 ps in the first window of earlier runs. Its c270 buffer then moved only from -14.6 to -11.4 ps over the whole code range, and ctrl ended with cause range. The same command at 2.4 GHz, run on the same code before the number of code-0 windows was raised from three to five, settled in the second window on both samples, with 0.09 and 0.16 ps of change, and read spacings of 1.34 and 0.61 ps after trim.
+
 The bench prints spacing_error_ps (the worst of the four spacings at the pins against a quarter period, from the final run), duty_low_pct and duty_high_pct (from the settled code-0 window), and, for reading only, the untrimmed spacing error, the spread of the untrimmed pin offsets (`untrimmed_spread_ps`), the spread of the four sampler apertures (`aperture_spread_ps`), the settled window and the change of the offsets into it (`settled_window`, `settling_change_ps`), the drift that was taken out, and the trimmed spacings that the measured curves predict.
 
 ## Limits of the method
