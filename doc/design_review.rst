@@ -348,7 +348,8 @@ loop bench's comparison with the model were reviewed again once the layouts had 
 by reading the sources, a clean-clone sign-off run, short decks of the buffer's netlists
 and the model's trim over many seeds. The findings on the phase buffer's power, mismatch,
 bias settling, trim step and pin slew (DB1 to DB5) are left to the buffer's redesign and
-stand on the pending list as the buffer's rows; the others are below, closed or open.
+stand on the pending list as the buffer's rows, except the phases bench's part of DB3; the
+others are below, closed or open.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +360,22 @@ stand on the pending list as the buffer's rows; the others are below, closed or 
      - Severity
      - Fix
      - Covered by
+   * - DB3
+     - The buffer's bias settles with a time constant of about 2 ns after
+       start, and the phases bench read the untrimmed offsets 4 to 6 ns after
+       it, inside that transient.
+     - high
+     - In part. The phases bench opens its sweep with five code-0 windows and
+       reads the offsets, duty and ring spacings in the first that agrees
+       with the one before within 0.3 ps, reads the trimmed pins in the same
+       window of the final run, stops without a figure when no pair agrees,
+       and prints the untrimmed and aperture spreads (the note on the phases
+       bench). The buffer's own settling is left to its redesign.
+     - ``signoff sim signoff/wimquad.toml phases --corner slow --samples 2
+       --at rate_ghz=3.2`` at 448e491: sample 2 still moved 0.33 ps between
+       its last two windows and gave no figure, sample 1 settled in the
+       fifth window and read an untrimmed spread of 24.4 ps against 35.8 ps
+       in the first.
    * - DB6
      - The trim does not end under counting noise or an uneven step: the
        model's own trim at 2.4 GHz with binomial counts timed out in 83 of
