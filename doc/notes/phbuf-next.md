@@ -1,0 +1,92 @@
+# Phase buffer, next design
+
+phbuf_next is the schematic of the buffer that is to replace phbuf. It takes one CML pair from the ring, delays it through two trimmed CML stages, converts it to a CMOS clock at vdd with both sides of the pair, and drives the pin through three stages. It is a hand-written SPICE subcircuit (cells/phbuf_next/phbuf_next.spice) with the ports of phbuf in the same order. There is no layout and no xschem schematic yet, and every figure below is from the schematic without wiring.
+
+## Circuit
+
+A 0.5 by 32.7 µm rppd sets about 50 µA into a diode-connected NMOS, and two mirrors of five times that give each CML stage a 0.25 mA tail. The reference is rppd like the loads, so the swing of a stage holds over the passive corners.
+
+The first CML stage is an NMOS pair of 8 µm (the size of the present buffer's pair) with rppd loads of 1 by 5 µm, 1.35 kohm at tt, 1.50 kohm at slow and 1.22 kohm at fast. The second stage has the same loads and a pair of 4 µm, whose gates are fixed load on the first stage's drains. The trim units load both drains of both stages.
+
+Each side of the second stage is then AC-coupled into three self-biased inverters in a row. Each inverter holds its own input at its own trip point through a 49 kohm rhigh from its output, and each is coupled to the next through a cap_cmim of about 12 fF, so no offset of one stage reaches the next. The last inverter of each side drives za or zb, which are tied by cross-coupled inverters of a quarter of the driving inverter's strength. za drives the output stages, and zb carries a dummy gate load equal to theirs. Every inverter from the conversion to the pin has a P/N width ratio of 2.5.
+
+The three output stages (8.5/3.4 µm, 21.6/8.64 µm and 54/21.6 µm) run at a fanout of 2.5 from za. The driver slews 42 mV/ps at slow into the sampler and 60 fF.
+
+The pin is high while inp is above inn. A higher code gives a later edge.
+
+The top level holds 37 MOS devices, 11 resistors, 6 coupling capacitors and 22 groups of trim units (126 units, each of two cap_cmim, a switch and a keeper).
+
+## Trim
+
+A unit is two cap_cmim of 1.26 by 1.14 µm in series (about 1.2 fF), from the drain to vss through an NMOS switch of 0.6 µm (1.23 kohm at tt, 1.66 kohm at slow). Two capacitors in series give half the smallest legal cap_cmim, so the loads can be twice as large for the same step and the stages swing twice as far on the same current. The node between the capacitors is held at vss by a minimum NMOS with its gate at vss, and the bottom plate by the switch itself when it is off. Both are off-biased devices of 3.4 to 77 Gohm at 10 mV across them (op of single devices at slow, tt and fast). Every unit has its own keeper, so every unit presents the same parasitics.
+
+The number of units switched onto each drain pair is code + 32, from 1 at code -31 to 63 at code +31. Bit 5 drives its switches through an inverter on vcore (3/1.5 µm). The first stage takes the odd unit of every code, so codes alternate between the stages.
+
+| Bit | Units on each drain, first stage | Units on each drain, second stage |
+|---|---|---|
+| trim0 | 1 | |
+| trim1 | 1 | 1 |
+| trim2 | 2 | 2 |
+| trim3 | 4 | 4 |
+| trim4 | 8 | 8 |
+| trim5 (inverted) | 16 | 16 |
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| inp, inn | in | CML, about 300 mV peak to peak per side at vdd - 0.44 V | 14.7 fF each at tt, 13.0 at slow, 16.7 at fast |
+| trim0 to trim5 | in | vcore CMOS, static | signed code, trim5 is the sign bit |
+| out | out | CMOS at vdd | sampler input plus 60 fF |
+| vdd | supply | 1.5 V | everything except the sign inverter |
+| vcore | supply | 1.2 V | sign inverter only |
+| vss | ground | | |
+
+## Testbenches
+
+`make bench-phbuf_next CORNER=tt` (or slow, fast) runs benches/phbuf_next_tb.sp with the corner header of the limits file, as the phbuf benches do. The drive and load are those of the phbuf bench: sine inputs at vdd - 0.44 V with 146 mV amplitude behind rppd of 4 by 6 µm, trim bits on vcore behind 200 ohm with 50 ps edges, and the sampler with its clock driver held plus 60 fF on the pin.
+
+The deck first holds code 0 from the start for 12 ns and compares the rising-edge delay and duty cycle of every period with the mean of the last two. The settling time is the end of the last period that differs by more than 0.2 ps or 0.1%. The start is the DC operating point with the inputs at rest.
+
+It then steps through all 63 codes at 3.2 GHz, six periods each. Each code is read from its fourth period on, about a nanosecond after the change. The delay is the mean rising-edge delay of two periods, from the input's differential crossing to the pin at vdd/2, unwrapped along the sweep. The duty cycle is the mean of two cycles at vdd/2. Slew (20 to 80% of vdd, slower edge), power of both supplies over two periods, and the time constant of every node after the conversion (za, zb, qd, pd, out as 10 to 90% of the rail over 2.2, the larger of rise and fall) are taken at code 0. Every measurement starts from -1 and is counted as failed if it stays there, and a failed count voids the step and range.
+
+`make bench-phbuf_next_mismatch CORNER=slow` runs benches/phbuf_next_mismatch_tb.sp, twelve buffers in one netlist at code 0, each behind its own source resistors and loaded by its own sampler and 60 fF. Every buffer draws its own mismatch from the kit's mismatch sections for MOS, rppd, rhigh and cap_cmim at the slow corner, on seed 11. Duty cycle and rising-edge delay are the mean of four periods read from 6.4 ns on.
+
+## Results
+
+All figures are from the commit that adds this note, at 3.2 GHz, from the commands above. A bench run takes 142 to 152 CPU seconds (147 to 161 s of wall time with four runs at once).
+
+| Figure | Target | tt | slow | fast |
+|---|---|---|---|---|
+| Largest step (ps) | at most 1 at slow | 0.79 | 4.20 | 0.63 |
+| Largest step away from the carries into codes -24, -16 and 0 (ps) | | 0.73 | 1.35 | 0.54 |
+| Range, code 0 to -31 (ps) | at least 15 at fast | 19.57 | 24.57 | 15.27 |
+| Range, code 0 to +31 (ps) | at least 15 at fast | 16.43 | 28.86 | 12.94 |
+| Duty cycle over all codes (%) | 48.5 to 51.5 | 50.96 to 51.20 | 49.54 to 53.12 | 50.61 to 50.75 |
+| Duty cycle away from codes -24, -16 and 0 (%) | | 50.96 to 51.20 | 49.54 to 51.05 | 50.61 to 50.75 |
+| Slew at the pin, slower edge (mV/ps) | at least 40 at slow | 58.7 | 42.0 | 80.6 |
+| Power, both supplies, code 0 (mW) | at most 5 at tt | 4.71 | 3.81 | 5.74 |
+| Largest node time constant after the conversion (ps) | at most 30 at slow | 24.6 (za) | 46.4 (za) | 19.3 (za) |
+| Bias settling from the start (ns) | | 2.08 | 3.33 | 1.14 |
+| Input capacitance, inp / inn (fF) | | 14.7 / 14.7 | 13.0 / 13.0 | 16.7 / 16.7 |
+| Failed measurements | | 0 | 0 | 0 |
+
+At tt every target is met. At slow the largest steps come from the carries into codes 0, -16 and -24, where the duty cycle is still 53.1, 51.6 and 51.2% when the code is read, about 1 ns after the change, while the bias takes 3.3 ns to settle from the start. Away from those carries a unit on the second stage weighs about twice a unit on the first at slow (1.08 to 1.35 ps against 0.25 to 0.63 ps above code +8), because the second stage's load also lowers the swing that reaches the conversion. At slow the node time constants of qd and pd are 31.0 and 30.4 ps, and za and zb 46.4 and 38.7 ps. At fast the range to code +31 is 12.9 ps.
+
+## Mismatch
+
+| Figure | Aim | Twelve draws at slow |
+|---|---|---|
+| Duty sigma (%) | 1 | 0.76 |
+| Duty range (%) | 47 to 53 | 48.80 to 51.21 |
+| Rising-edge delay sigma (ps) | 2 | 3.99 |
+| Rising-edge delay range (ps) | | 15.06 |
+
+The duty cycle of every draw lies within 47 to 53%. The delay sigma misses 2 ps. In a run with mismatch on the CML stages and trim units alone (the other devices at mm_ok=0), the delay sigma was 2.54 ps, so the CML stages hold most of it.
+
+## Open
+
+- The step at slow (largest 4.20 ps, 1.35 ps away from the carries), the range to code +31 at fast (12.9 ps), the node time constant at slow (46.4 ps on za), the duty cycle at slow at the carries (53.1%) and the rising-edge delay sigma under mismatch (3.99 ps) miss their targets. The note on the slow duty cycle and step records the attempts.
+- The keepers are off devices of 3.4 to 77 Gohm, so a node left off settles in microseconds and not within a nanosecond.
+- The input capacitance is 14.7 fF at tt against 17.7 fF for the present buffer, so the ring's bands would move. The oscillator bench was not run with this buffer.
+- Not run: the crossings, the rates of 2.8 and 2.4 GHz, the phases and loop benches, and signoff. The block is not listed in any signoff configuration.
