@@ -1,4 +1,4 @@
-# phbuf_next: duty cycle and step at slow
+# phbuf_next: duty cycle, step and node time constant at slow
 
 At slow the duty cycle of the pin follows the code, and the step of a unit on the second stage is about twice that of a unit on the first. The second stage's load lowers the swing that reaches the conversion, and the conversion's delay and duty cycle depend on that swing at slow more than at tt or fast. The carries also leave the conversion's bias unsettled when the bench reads the code.
 
@@ -19,3 +19,7 @@ Two further changes were run at slow and fast with the same deck, on copies of t
 Units 11% wider (1.4 µm, with the latch at half) gave 17.43 / 14.47 ps at fast, still short of 15 ps on the + side, and the slow step grows in the same proportion.
 
 The fast range to code +31 and the slow step cannot both be met while the second stage's units weigh twice the first's at slow. A conversion whose delay does not depend on the incoming swing, or a trimmed stage that does not feed the conversion directly, is the next thing to try.
+
+## Node time constant at slow
+
+za is the slowest node after the conversion at slow (46.4 ps against 30 ps), because the third self-biased inverter does not drive ka fully to the rails there. With that inverter and the one that drives za 1.5 and 1.6 times wider (latch scaled with them), za read 40.6 ps and zb 36.6 ps at slow, the power at tt rose to 4.98 mW, and the slow duty cycle over all codes read 49.22 to 52.82% (same deck, a copy of the cell). The change was not kept, since it left the time constant above 30 ps and no margin in power.

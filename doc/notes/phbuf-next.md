@@ -54,7 +54,7 @@ It then steps through all 63 codes at 3.2 GHz, six periods each. Each code is re
 
 ## Results
 
-All figures are from the commit that adds this note, at 3.2 GHz, from the commands above. A bench run takes 142 to 152 CPU seconds (147 to 161 s of wall time with four runs at once).
+All figures are from commit 1150ace (cell and benches as they stand here), at 3.2 GHz, from the commands above. A bench run takes 142 to 152 CPU seconds (147 to 161 s of wall time with four runs at once).
 
 | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|
