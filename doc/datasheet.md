@@ -39,8 +39,8 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Frequency range, low end of the band chain | at most 2.4 GHz | 1.750 GHz | 1.471 GHz | 2.160 GHz | oscillator bench, drawn ring | met |
 | Frequency range, high end of the band chain | at least 3.2 GHz | 4.188 GHz | 3.280 GHz | 5.557 GHz | oscillator bench, drawn ring | met |
 | Overlap of adjacent bands | at least 3% | 8.54% | 5.74% | 12.05% | oscillator bench, drawn ring | met |
-| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | 0.99, 0.65 and 2.08 ps at 2.4 GHz, 2.00, 2.70 and 1.27 ps at 2.8 GHz, 5.24 ps at 3.2 GHz (one sample; sign-off run of eced6b4); two 3.2 GHz runs without a figure (trim range and learnt step, both set by the buffer) | | phases bench, drawn ring and buffer | open |
-| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 46.0 to 54.3% on the seven runs that finished | | phases bench, drawn ring and buffer | open |
+| Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | 1.34, 0.61 and 2.08 ps at 2.4 GHz, 0.82, 1.69 and 1.86 ps at 2.8 GHz, 3.04 ps at 3.2 GHz (one sample; sign-off run of 2cc69d3); two 3.2 GHz runs without a figure (trim range, and offsets still settling after five windows, both set by the buffer) | | phases bench, drawn ring and buffer | open |
+| Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 45.6 to 54.0% on the seven runs that finished (sign-off run of 2cc69d3) | | phases bench, drawn ring and buffer | open |
 | Phase margin | at least 55° | 60.9° | 62.5° | 59.4° | model | met |
 | Lock from cold start, band search included | at most 15 µs | 9.5 µs | 9.5 µs | 9.5 µs | model with ctrl in Icarus | met |
 | Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.15 ps | 6.43 ps | 5.98 ps | model, estimate | met (stretch missed at tt and slow) |

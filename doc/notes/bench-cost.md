@@ -81,3 +81,5 @@ The run on commit eced6b4 took 31.5 minutes of wall time from the start of `.ci/
 | phbuf configuration | | 11.0 for its whole run |
 | ring configuration | | 7.8 for its whole run |
 
+The run on commit 2cc69d3, whose phases bench reads up to five code-0 windows, took 38.5 minutes of wall time, 36.5 for the specification rows and 1.8 for the faults, with four simulator processes of other work on the machine through most of it. Its CPU minutes were within a minute of the run of eced6b4 for every bench except the phases runs, which took 5.6 to 7.4 CPU minutes each against 4.6 to 5.3 (wall 31.3 to 36.5 minutes from the start), and the logic bench, 2.9 CPU minutes (wall 26.9).
+
