@@ -81,5 +81,16 @@ The run on commit eced6b4 took 31.5 minutes of wall time from the start of `.ci/
 | phbuf configuration | | 11.0 for its whole run |
 | ring configuration | | 7.8 for its whole run |
 
-The run on commit 2cc69d3, whose phases bench reads up to five code-0 windows, took 38.5 minutes of wall time, 36.5 for the specification rows and 1.8 for the faults, with four simulator processes of other work on the machine through most of it. Its CPU minutes were within a minute of the run of eced6b4 for every bench except the phases runs, which took 5.6 to 7.4 CPU minutes each against 4.6 to 5.3 (wall 31.3 to 36.5 minutes from the start), and the logic bench, 2.9 CPU minutes (wall 26.9).
+The run on commit 2cc69d3, whose phases bench reads up to five code-0 windows, took 38.5 minutes of wall time, 36.5 for the specification rows and 1.8 for the faults, with four simulator processes of other work on the machine through most of it. The phases runs took 5.6 to 7.4 CPU minutes each against 4.6 to 5.3 in the run of eced6b4:
+
+| Bench | CPU minutes | Wall minutes from the start |
+|---|---|---|
+| loop at 2.4 GHz, tt / slow / fast | 9.2 / 9.5 / 12.2 | 16.4 / 16.8 / 19.9 |
+| loop at 3.2 GHz, tt / slow / fast | 10.8 / 11.3 / 13.3 | 17.1 / 18.1 / 22.6 |
+| model, ngspice only, tt / slow / fast | 8.9 / 8.4 / 10.5 | 34.8 / 35.3 / 35.5 |
+| osc, tt / slow / fast | 5.0 / 6.3 / 6.2 | 29.0 / 29.7 / 30.2 |
+| phases, ngspice only, each of the nine runs | 5.6 to 7.4 | 31.3 to 36.5 |
+| logic (Verilator and Icarus) | 2.9 | 26.9 |
+| ring_sweep at tt | 1.8 | 3.2 |
+| phbuf configuration | | 11.3 for its rows |
 
