@@ -94,3 +94,17 @@ The run on commit 2cc69d3, whose phases bench reads up to five code-0 windows, t
 | ring_sweep at tt | 1.8 | 3.2 |
 | phbuf configuration | | 11.3 for its rows |
 
+The run on commit 2b90426, with the same benches and nothing else on the machine until its last two minutes, took 28.2 minutes of wall time, 26.3 for the specification rows and 1.7 for the faults, and printed the figures of the run of 2cc69d3.
+
+| Bench | CPU minutes | Wall minutes from the start |
+|---|---|---|
+| loop at 2.4 GHz, tt / slow / fast | 9.3 / 9.2 / 12.1 | 12.4 / 11.8 / 14.2 |
+| loop at 3.2 GHz, tt / slow / fast | 10.6 / 10.6 / 13.7 | 12.9 / 13.7 / 16.1 |
+| model, ngspice only, tt / slow / fast | 8.3 / 8.3 / 10.8 | 25.0 / 24.7 / 24.5 |
+| osc, tt / slow / fast | 4.5 / 6.2 / 6.2 | 20.2 / 20.3 / 20.7 |
+| phases, ngspice only, each of the nine runs | 5.5 to 7.2 | 22.8 to 26.3 |
+| logic (Verilator and Icarus) | 3.2 | 17.0 |
+| ring_sweep at tt | 1.9 | 3.1 |
+| phbuf configuration | | 8.7 for its rows |
+| ring configuration | | 6.5 for its rows |
+
