@@ -106,5 +106,5 @@ The run on commit 2b90426, with the same benches and nothing else on the machine
 | logic (Verilator and Icarus) | 3.2 | 17.0 |
 | ring_sweep at tt | 1.9 | 3.1 |
 | phbuf configuration | | 8.7 for its rows |
-| ring configuration | | 6.5 for its rows |
+| ring configuration | | 6.5 for its whole run |
 
