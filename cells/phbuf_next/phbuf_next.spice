@@ -1,4 +1,4 @@
-* phase buffer: two trimmed CML stages, a conversion that uses both sides, three output stages
+* phase buffer: two trimmed CML stages, a limiting stage, a conversion that uses both sides, three output stages
 .subckt phbuf_next inp inn trim0 trim1 trim2 trim3 trim4 trim5 out vdd vcore vss
 
 * bias
@@ -6,6 +6,7 @@ XRB vdd bias vss rppd w=0.5e-6 l=32.7e-6 b=0 m=1 $ about 50 uA; rppd like the lo
 XMB bias bias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=1 $ mirror reference, twice the minimum length for output resistance
 XMTA taila bias vss vss sg13_lv_nmos w=5u l=0.26u ng=2 m=1 $ five times the reference, 0.25 mA a stage
 XMTB tailb bias vss vss sg13_lv_nmos w=5u l=0.26u ng=2 m=1 $ as XMTA
+XMTC tailc bias vss vss sg13_lv_nmos w=3u l=0.26u ng=2 m=1 $ three times the reference, 0.15 mA for the limiter, which is what the power budget leaves
 
 * first CML stage
 XMA1 an inp taila vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ same size as the present buffer's pair, for a similar load on the ring
@@ -18,6 +19,12 @@ XMB1 bn ap tailb vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ half the first pair, i
 XMB2 bp an tailb vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ as XMB1
 XRB1 vdd bn vss rppd w=1e-6 l=5e-6 b=0 m=1 $ equal to XRA1, so a unit weighs the same on either stage
 XRB2 vdd bp vss rppd w=1e-6 l=5e-6 b=0 m=1 $ as XRB1
+
+* limiting stage, untrimmed
+XMC1 cn bp tailc vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ equal to the second pair, so the second stage's drains carry the same fixed load as the first's
+XMC2 cp bn tailc vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ as XMC1
+XRC1 vdd cn vss rppd w=1e-6 l=9.3e-6 b=0 m=1 $ longer than XRB1 in step with the smaller tail, so the limiter swings as far as the trimmed stages at every code
+XRC2 vdd cp vss rppd w=1e-6 l=9.3e-6 b=0 m=1 $ as XRC1
 
 * trim, code + 32 units a drain, the first stage takes the odd one
 XMS5 t5n trim5 vcore vcore sg13_lv_pmos w=3u l=0.13u ng=1 m=1 $ sign inverter, sized for the 64 switch gates of bit 5
@@ -46,9 +53,9 @@ XUB5N bn t5n vss phbuf_next_units n=16 $ bit 5, 16 units on the second stage
 XUB5P bp t5n vss phbuf_next_units n=16 $ as XUB5N
 
 * conversion, three self-biased inverters on each side
-XCA bn ga cap_cmim w=8e-6 l=1.14e-6 m=1 $ about 14 fF, several times the inverter's gate, so most of the swing reaches ga
-XCB bp gb cap_cmim w=8e-6 l=1.14e-6 m=1 $ as XCA
-XMSA1 ya ga vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ held at its own trip point; gain of about 3 at slow into XMJA, P/N 2.5 like every inverter here
+XCA cn ga cap_cmim w=6e-6 l=1.14e-6 m=1 $ about 10 fF, twice the inverter's gate, so two thirds of the limiter's swing reaches ga
+XCB cp gb cap_cmim w=6e-6 l=1.14e-6 m=1 $ as XCA
+XMSA1 ya ga vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ held at its own trip point, gain of about 3 at slow into XMJA, P/N 2.5 like every inverter here
 XMSA2 ya ga vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 $ as XMSA1
 XMSB1 yb gb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ as XMSA1
 XMSB2 yb gb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 $ as XMSA1
@@ -92,8 +99,8 @@ XMD2 out pd vss vss sg13_lv_nmos w=21.6u l=0.13u ng=8 m=1 $ as XMD1
 
 * n trim units on one drain, each of two cap_cmim in series through its own switch
 .subckt phbuf_next_units top ctl vss n=1
-XC1 top mid cap_cmim w=1.26e-6 l=1.14e-6 m={n} $ two in series give about 1.2 fF, half the smallest legal cap_cmim, so the loads can be twice as large for the same step
-XC2 mid plate cap_cmim w=1.26e-6 l=1.14e-6 m={n} $ as XC1
+XC1 top mid cap_cmim w=1.34e-6 l=1.14e-6 m={n} $ two in series, so the loads can be twice as large for the same step; 6% wider than the smallest cap_cmim for the range at fast
+XC2 mid plate cap_cmim w=1.34e-6 l=1.14e-6 m={n} $ as XC1
 XS plate ctl vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m={n} $ 1.7 kohm at slow, 2 ps with the unit; small junction, so an off unit keeps little load
 XK mid vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m={n} $ off-biased keeper of the mid node, 3 to 80 Gohm over the corners; the off switch keeps the plate the same way
 .ends phbuf_next_units
