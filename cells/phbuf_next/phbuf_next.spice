@@ -4,9 +4,9 @@
 * bias
 XRB vdd bias vss rppd w=0.5e-6 l=32.7e-6 b=0 m=1 $ about 50 uA; rppd like the loads, so the stage swing I*R holds over the corners
 XMB bias bias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=1 $ mirror reference, twice the minimum length for output resistance
-XMTA taila bias vss vss sg13_lv_nmos w=5u l=0.26u ng=2 m=1 $ five times the reference, 0.25 mA a stage
+XMTA taila bias vss vss sg13_lv_nmos w=5u l=0.26u ng=2 m=1 $ five times the reference, 0.25 mA a trimmed stage
 XMTB tailb bias vss vss sg13_lv_nmos w=5u l=0.26u ng=2 m=1 $ as XMTA
-XMTC tailc bias vss vss sg13_lv_nmos w=3u l=0.26u ng=2 m=1 $ three times the reference, 0.15 mA for the limiter, which is what the power budget leaves
+XMTC tailc bias vss vss sg13_lv_nmos w=3u l=0.26u ng=2 m=1 $ three times the reference, 0.15 mA; at 0.2 mA the block took 5.01 mW at tt
 
 * first CML stage
 XMA1 an inp taila vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ same size as the present buffer's pair, for a similar load on the ring
@@ -53,7 +53,7 @@ XUB5N bn t5n vss phbuf_next_units n=16 $ bit 5, 16 units on the second stage
 XUB5P bp t5n vss phbuf_next_units n=16 $ as XUB5N
 
 * conversion, three self-biased inverters on each side
-XCA cn ga cap_cmim w=6e-6 l=1.14e-6 m=1 $ about 10 fF, twice the inverter's gate, so two thirds of the limiter's swing reaches ga
+XCA cn ga cap_cmim w=6e-6 l=1.14e-6 m=1 $ about 10 fF against 4 fF of gate, smaller than before because the limiter swings further
 XCB cp gb cap_cmim w=6e-6 l=1.14e-6 m=1 $ as XCA
 XMSA1 ya ga vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ held at its own trip point, gain of about 3 at slow into XMJA, P/N 2.5 like every inverter here
 XMSA2 ya ga vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 $ as XMSA1

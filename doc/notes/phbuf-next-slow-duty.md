@@ -18,7 +18,7 @@ Two further changes were run at slow and fast with the same deck, on copies of t
 
 Units 11% wider (1.4 µm, with the latch at half) gave 17.43 / 14.47 ps at fast, still short of 15 ps on the + side, and the slow step grows in the same proportion.
 
-The fast range to code +31 and the slow step cannot both be met while the second stage's units weigh twice the first's at slow. A conversion whose delay does not depend on the incoming swing, or a trimmed stage that does not feed the conversion directly, is the next thing to try.
+The fast range to code +31 and the slow step cannot both be met while the second stage's units weigh twice the first's at slow. A conversion whose delay does not depend on the incoming swing, or a trimmed stage that does not feed the conversion directly, is the next thing to try. A limiting stage between the second trimmed stage and the conversion was tried next and is now in the design (note on the limiting stage ahead of the conversion).
 
 ## Node time constant at slow
 

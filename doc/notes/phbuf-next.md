@@ -1,24 +1,26 @@
 # Phase buffer, next design
 
-phbuf_next is the schematic of the buffer that is to replace phbuf. It takes one CML pair from the ring, delays it through two trimmed CML stages, converts it to a CMOS clock at vdd with both sides of the pair, and drives the pin through three stages. It is a hand-written SPICE subcircuit (cells/phbuf_next/phbuf_next.spice) with the ports of phbuf in the same order. There is no layout and no xschem schematic yet, and every figure below is from the schematic without wiring.
+phbuf_next is the schematic of the buffer that is to replace phbuf. It takes one CML pair from the ring, delays it through two trimmed CML stages, limits it in a third CML stage without trim, converts it to a CMOS clock at vdd with both sides of the pair, and drives the pin through three stages. It is a hand-written SPICE subcircuit (cells/phbuf_next/phbuf_next.spice) with the ports of phbuf in the same order. There is no layout and no xschem schematic yet, and every figure below is from the schematic without wiring.
 
 ## Circuit
 
-A 0.5 by 32.7 µm rppd sets about 50 µA into a diode-connected NMOS, and two mirrors of five times that give each CML stage a 0.25 mA tail. The reference is rppd like the loads, so the swing of a stage holds over the passive corners.
+A 0.5 by 32.7 µm rppd sets about 50 µA into a diode-connected NMOS. Two mirrors of five times that give each trimmed CML stage a 0.25 mA tail, and a mirror of three times gives the limiting stage 0.15 mA. The reference is rppd like the loads, so the swing of a stage holds over the passive corners.
 
 The first CML stage is an NMOS pair of 8 µm (the size of the present buffer's pair) with rppd loads of 1 by 5 µm, 1.35 kohm at tt, 1.50 kohm at slow and 1.22 kohm at fast. The second stage has the same loads and a pair of 4 µm, whose gates are fixed load on the first stage's drains. The trim units load both drains of both stages.
 
-Each side of the second stage is then AC-coupled into three self-biased inverters in a row. Each inverter holds its own input at its own trip point through a 49 kohm rhigh from its output, and each is coupled to the next through a cap_cmim of about 12 fF, so no offset of one stage reaches the next. The last inverter of each side drives za or zb, which are tied by cross-coupled inverters of a quarter of the driving inverter's strength. za drives the output stages, and zb carries a dummy gate load equal to theirs. Every inverter from the conversion to the pin has a P/N width ratio of 2.5.
+The limiting stage is a pair of 4 µm on the second stage's drains, with rppd loads of 1 by 9.3 µm. Its swing does not follow the code, so the conversion's delay does not depend on the code either, and a unit weighs about the same on either trimmed stage. It also stands between the conversion and the kick that the trim switches put on the drains at a code change, and the largest step at slow, set by the carries, fell from 4.20 to 1.84 ps with it.
+
+Each side of the limiting stage is then AC-coupled through about 10 fF into three self-biased inverters in a row. Each inverter holds its own input at its own trip point through a 49 kohm rhigh from its output, and each is coupled to the next through a cap_cmim of about 12 fF, so no offset of one stage reaches the next. The last inverter of each side drives za or zb, which are tied by cross-coupled inverters of a quarter of the driving inverter's strength. za drives the output stages, and zb carries a dummy gate load equal to theirs. Every inverter from the conversion to the pin has a P/N width ratio of 2.5.
 
 The three output stages (8.5/3.4 µm, 21.6/8.64 µm and 54/21.6 µm) run at a fanout of 2.5 from za. The driver slews 42 mV/ps at slow into the sampler and 60 fF.
 
 The pin is high while inp is above inn. A higher code gives a later edge.
 
-The top level holds 37 MOS devices, 11 resistors, 6 coupling capacitors and 22 groups of trim units (126 units, each of two cap_cmim, a switch and a keeper).
+The top level holds 40 MOS devices, 13 resistors, 6 coupling capacitors and 22 groups of trim units (126 units, each of two cap_cmim, a switch and a keeper).
 
 ## Trim
 
-A unit is two cap_cmim of 1.26 by 1.14 µm in series (about 1.2 fF), from the drain to vss through an NMOS switch of 0.6 µm (1.23 kohm at tt, 1.66 kohm at slow). Two capacitors in series give half the smallest legal cap_cmim, so the loads can be twice as large for the same step and the stages swing twice as far on the same current. The node between the capacitors is held at vss by a minimum NMOS with its gate at vss, and the bottom plate by the switch itself when it is off. Both are off-biased devices of 3.4 to 77 Gohm at 10 mV across them (op of single devices at slow, tt and fast). Every unit has its own keeper, so every unit presents the same parasitics.
+A unit is two cap_cmim of 1.34 by 1.14 µm in series (about 1.2 fF), from the drain to vss through an NMOS switch of 0.6 µm (1.23 kohm at tt, 1.66 kohm at slow). Two capacitors in series give about half the smallest legal cap_cmim, so the loads can be twice as large for the same step and the stages swing twice as far on the same current. The capacitors are 6% wider than the smallest, for the range at fast. The node between the capacitors is held at vss by a minimum NMOS with its gate at vss, and the bottom plate by the switch itself when it is off. Both are off-biased devices of 3.4 to 77 Gohm at 10 mV across them (op of single devices at slow, tt and fast). Every unit has its own keeper, so every unit presents the same parasitics.
 
 The number of units switched onto each drain pair is code + 32, from 1 at code -31 to 63 at code +31. Bit 5 drives its switches through an inverter on vcore (3/1.5 µm). The first stage takes the odd unit of every code, so codes alternate between the stages.
 
@@ -35,7 +37,7 @@ The number of units switched onto each drain pair is code + 32, from 1 at code -
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| inp, inn | in | CML, about 300 mV peak to peak per side at vdd - 0.44 V | 14.7 fF each at tt, 13.0 at slow, 16.7 at fast |
+| inp, inn | in | CML, about 300 mV peak to peak per side at vdd - 0.44 V | 14.6 fF each at tt, 12.9 at slow, 16.6 at fast |
 | trim0 to trim5 | in | vcore CMOS, static | signed code, trim5 is the sign bit |
 | out | out | CMOS at vdd | sampler input plus 60 fF |
 | vdd | supply | 1.5 V | everything except the sign inverter |
@@ -54,39 +56,39 @@ It then steps through all 63 codes at 3.2 GHz, six periods each. Each code is re
 
 ## Results
 
-All figures are from commit 1150ace (cell and benches as they stand here), at 3.2 GHz, from the commands above. A bench run takes 142 to 152 CPU seconds (147 to 161 s of wall time with four runs at once).
+All figures are from commit 38c20af, at 3.2 GHz, from the commands above. The same deck on copies of the cell took 131 to 148 s of wall time with up to four runs at once.
 
 | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|
-| Largest step (ps) | at most 1 at slow | 0.79 | 4.20 | 0.63 |
-| Largest step away from the carries into codes -24, -16 and 0 (ps) | | 0.73 | 1.35 | 0.54 |
-| Range, code 0 to -31 (ps) | at least 15 at fast | 19.57 | 24.57 | 15.27 |
-| Range, code 0 to +31 (ps) | at least 15 at fast | 16.43 | 28.86 | 12.94 |
-| Duty cycle over all codes (%) | 48.5 to 51.5 | 50.96 to 51.20 | 49.54 to 53.12 | 50.61 to 50.75 |
-| Duty cycle away from codes -24, -16 and 0 (%) | | 50.96 to 51.20 | 49.54 to 51.05 | 50.61 to 50.75 |
-| Slew at the pin, slower edge (mV/ps) | at least 40 at slow | 58.7 | 42.0 | 80.6 |
-| Power, both supplies, code 0 (mW) | at most 5 at tt | 4.71 | 3.81 | 5.74 |
-| Largest node time constant after the conversion (ps) | at most 30 at slow | 24.6 (za) | 46.4 (za) | 19.3 (za) |
-| Bias settling from the start (ns) | | 2.08 | 3.33 | 1.14 |
-| Input capacitance, inp / inn (fF) | | 14.7 / 14.7 | 13.0 / 13.0 | 16.7 / 16.7 |
+| Largest step (ps) | at most 1 at slow | 0.83 | 1.84 | 0.67 |
+| Largest step away from the carries into codes -16, 0 and +16 (ps) | | 0.79 | 1.15 | 0.59 |
+| Range, code 0 to -31 (ps) | at least 15 at fast | 20.04 | 28.75 | 15.82 |
+| Range, code 0 to +31 (ps) | at least 15 at fast | 16.20 | 24.78 | 12.91 |
+| Duty cycle over all codes (%) | 48.5 to 51.5 | 50.98 to 51.14 | 49.79 to 51.03 | 50.62 to 50.69 |
+| Slew at the pin, slower edge (mV/ps) | at least 40 at slow | 58.7 | 42.0 | 80.4 |
+| Power, both supplies, code 0 (mW) | at most 5 at tt | 4.92 | 4.00 | 6.04 |
+| Largest node time constant after the conversion (ps) | at most 30 at slow | 24.1 (za) | 43.6 (za) | 19.0 (za) |
+| Bias settling from the start (ns) | | 2.08 | 3.33 | 0.83 |
+| Input capacitance, inp / inn (fF) | | 14.6 / 14.6 | 12.9 / 12.9 | 16.6 / 16.6 |
 | Failed measurements | | 0 | 0 | 0 |
 
-At tt every target is met. At slow the largest steps come from the carries into codes 0, -16 and -24, where the duty cycle is still 53.1, 51.6 and 51.2% when the code is read, about 1 ns after the change, while the bias takes 3.3 ns to settle from the start. Away from those carries a unit on the second stage weighs about twice a unit on the first at slow (1.08 to 1.35 ps against 0.25 to 0.63 ps above code +8), because the second stage's load also lowers the swing that reaches the conversion. At slow the node time constants of qd and pd are 31.0 and 30.4 ps, and za and zb 46.4 and 38.7 ps. At fast the range to code +31 is 12.9 ps.
+At tt every target is met. The duty cycle now holds its limits at every corner and every code. At slow the largest steps are the transients at the carries into codes 0, +16 and -16 (1.84, 1.58 and 1.43 ps), each followed by a small step into the next code, as the note on steps at the carries explains. Away from them a unit on either stage moves the edge by 0.50 to 1.15 ps at slow. At slow the node time constants are 43.6 ps on za, 37.7 on zb, 30.3 on qd and 30.3 on pd. At fast the range to code +31 is 12.9 ps.
 
 ## Mismatch
 
 | Figure | Aim | Twelve draws at slow |
 |---|---|---|
-| Duty sigma (%) | 1 | 0.76 |
-| Duty range (%) | 47 to 53 | 48.80 to 51.21 |
-| Rising-edge delay sigma (ps) | 2 | 3.99 |
-| Rising-edge delay range (ps) | | 15.06 |
+| Duty sigma (%) | 1 | 0.70 |
+| Duty range (%) | 47 to 53 | 49.32 to 51.51 |
+| Rising-edge delay sigma (ps) | 2 | 4.20 |
+| Rising-edge delay range (ps) | | 15.89 |
 
-The duty cycle of every draw lies within 47 to 53%. The delay sigma misses 2 ps. In a run with mismatch on the CML stages and trim units alone (the other devices at mm_ok=0), the delay sigma was 2.54 ps, so the CML stages hold most of it.
+The duty cycle of every draw lies within 47 to 53%. The delay sigma misses 2 ps. In a run of the earlier design with mismatch on the CML stages and trim units alone (the other devices at mm_ok=0), the delay sigma was 2.54 ps, so the CML stages hold much of it, and the limiter is one more such stage.
 
 ## Open
 
-- The step at slow (largest 4.20 ps, 1.35 ps away from the carries), the range to code +31 at fast (12.9 ps), the node time constant at slow (46.4 ps on za), the duty cycle at slow at the carries (53.1%) and the rising-edge delay sigma under mismatch (3.99 ps) miss their targets. The note on the slow duty cycle and step records the attempts.
+- The step at slow (largest 1.84 ps, 1.15 ps away from the carries), the range to code +31 at fast (12.9 ps), the node time constant at slow (43.6 ps on za, and 30.3 ps on qd and pd) and the rising-edge delay sigma under mismatch (4.20 ps) miss their targets. The notes on the limiting stage, on steps at the carries and on the slow duty cycle and step record the attempts.
+- At slow the steps are about twice those at fast, so a range of 15 ps at fast and a step of 1 ps at slow cannot both be met by sizing the units.
 - The keepers are off devices of 3.4 to 77 Gohm, so a node left off settles in microseconds and not within a nanosecond.
-- The input capacitance is 14.7 fF at tt against 17.7 fF for the present buffer, so the ring's bands would move. The oscillator bench was not run with this buffer.
+- The input capacitance is 14.6 fF at tt against 17.7 fF for the present buffer, so the ring's bands would move. The oscillator bench was not run with this buffer.
 - Not run: the crossings, the rates of 2.8 and 2.4 GHz, the phases and loop benches, and signoff. The block is not listed in any signoff configuration.
