@@ -8,7 +8,7 @@ A 0.5 by 32.7 µm rppd sets about 50 µA into a diode-connected NMOS. Two mirror
 
 The first CML stage is an NMOS pair of 8 µm (the size of the present buffer's pair) with rppd loads of 1 by 5 µm, 1.35 kohm at tt, 1.50 kohm at slow and 1.22 kohm at fast. The second stage has the same loads and a pair of 4 µm, whose gates are fixed load on the first stage's drains. The trim units load both drains of both stages.
 
-The limiting stage is a pair of 4 µm on the second stage's drains, with rppd loads of 1 by 9.3 µm. Its swing does not follow the code, so the conversion's delay does not depend on the code either, and a unit weighs about the same on either trimmed stage. It also stands between the conversion and the kick that the trim switches put on the drains at a code change, and the largest step at slow, set by the carries, fell from 4.20 to 1.84 ps with it.
+The limiting stage is a pair of 4 µm on the second stage's drains, with rppd loads of 1 by 9.3 µm. Its swing does not follow the code, so the conversion's delay depends far less on the code, and a unit weighs about the same on either trimmed stage. It also stands between the conversion and the kick that the trim switches put on the drains at a code change, and the largest step at slow, which the carries set, is less than half of what it was without it.
 
 Each side of the limiting stage is then AC-coupled through about 10 fF into three self-biased inverters in a row. Each inverter holds its own input at its own trip point through a 49 kohm rhigh from its output, and each is coupled to the next through a cap_cmim of about 12 fF, so no offset of one stage reaches the next. The last inverter of each side drives za or zb, which are tied by cross-coupled inverters of a quarter of the driving inverter's strength. za drives the output stages, and zb carries a dummy gate load equal to theirs. Every inverter from the conversion to the pin has a P/N width ratio of 2.5.
 
@@ -56,7 +56,7 @@ It then steps through all 63 codes at 3.2 GHz, six periods each. Each code is re
 
 ## Results
 
-All figures are from commit 38c20af, at 3.2 GHz, from the commands above. The same deck on copies of the cell took 131 to 148 s of wall time with up to four runs at once.
+All figures are from commit de8f91e, at 3.2 GHz, from the commands above. The same deck on copies of the cell took 131 to 148 s of wall time with up to four runs at once.
 
 | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ All figures are from commit 38c20af, at 3.2 GHz, from the commands above. The sa
 | Input capacitance, inp / inn (fF) | | 14.6 / 14.6 | 12.9 / 12.9 | 16.6 / 16.6 |
 | Failed measurements | | 0 | 0 | 0 |
 
-At tt every target is met. The duty cycle now holds its limits at every corner and every code. At slow the largest steps are the transients at the carries into codes 0, +16 and -16 (1.84, 1.58 and 1.43 ps), each followed by a small step into the next code, as the note on steps at the carries explains. Away from them a unit on either stage moves the edge by 0.50 to 1.15 ps at slow. At slow the node time constants are 43.6 ps on za, 37.7 on zb, 30.3 on qd and 30.3 on pd. At fast the range to code +31 is 12.9 ps.
+At tt every target is met. The duty cycle now holds its limits at every corner and every code. At slow the largest steps are the transients at the carries into codes 0, +16 and -16 (1.84, 1.58 and 1.43 ps), each followed by a smaller step into the next code, as the note on steps at the carries explains. Away from them a unit on either stage moves the edge by 0.50 to 1.15 ps at slow. At slow the node time constants are 43.6 ps on za, 37.7 on zb, 30.3 on qd and 30.3 on pd. At fast the range to code +31 is 12.9 ps.
 
 ## Mismatch
 
