@@ -24,3 +24,17 @@ With two self-biased inverters the conversion has too little gain at slow, so za
 With the limiter a unit weighs about the same on either stage at slow. Away from the carries into codes -16, 0 and +16 (and the code read after each), a unit on the first stage moved the edge by 0.65 to 1.05 ps and one on the second by 0.45 to 1.00 ps with the units of 1.26 µm and the 0.15 mA limiter. The duty cycle at slow stays within 49.8 to 51.1% over all codes. The range to +31 at fast, though, fell from 12.94 to 12.26 ps with the same units, most likely because the conversion no longer adds delay as the swing falls at high codes, which at fast had added to the range. Units 6% wider (1.34 µm) bring it back to 12.91 ps and raise the largest slow step away from the carries to 1.15 ps. Units of 1.42 µm reach 13.58 ps at fast with a slow step of 1.10 ps away from the carries at 0.2 mA. The range of 15 ps at fast and the step of 1 ps at slow cannot both be met with this trim, since the slow steps are about twice the fast ones.
 
 The mismatch bench (`make bench-phbuf_next_mismatch CORNER=slow`) on the 0.15 mA limiter with units of 1.26 µm read a duty sigma of 0.66% (49.49 to 51.52%) and a rising-edge delay sigma of 4.07 ps (15.38 ps range).
+
+## Node time constant of za at slow
+
+za stays the slowest node at slow with the limiter in place (43.6 ps in the design). Four changes to the last inverter and the latch were run with `make bench-phbuf_next CORNER=slow` on copies of the design, and none was kept:
+
+| Change | za (ps) | Largest step (ps) | Duty cycle over all codes (%) | Power at slow (mW) |
+|---|---|---|---|---|
+| the design | 43.6 | 1.84 | 49.79 to 51.03 | 4.00 |
+| latch at an eighth of the inverter that drives it | 41.9 | 1.77 | 51.09 to 51.84 | 3.95 |
+| inverter that drives za and zb 1.5 times wider (5.1/2.0 µm) | 37.6 | 2.10 | 49.95 to 51.15 | 4.05 |
+| as above, latch at an eighth of the old inverter | 36.6 | 2.06 | 50.67 to 51.53 | 4.00 |
+| as above, latch at a sixth of the old inverter | 37.1 | 2.09 | 50.10 to 51.25 | 4.02 |
+
+The wider inverter brings za down by about 6 ps but no closer than 36.6 ps to the 30 ps target, because ka, which drives it, does not reach the rails faster, and every one of these changes made the carries at slow worse. The weaker latch also pushed the duty cycle above 51.5%.
