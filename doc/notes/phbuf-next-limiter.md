@@ -35,6 +35,6 @@ za stays the slowest node at slow with the limiter in place (43.6 ps in the desi
 | latch at an eighth of the inverter that drives it | 41.9 | 1.77 | 51.09 to 51.84 | 3.95 |
 | inverter that drives za and zb 1.5 times wider (5.1/2.0 µm) | 37.6 | 2.10 | 49.95 to 51.15 | 4.05 |
 | as above, latch at an eighth of the old inverter | 36.6 | 2.06 | 50.67 to 51.53 | 4.00 |
-| as above, latch at a sixth of the old inverter | 37.1 | 2.09 | 50.10 to 51.25 | 4.02 |
+| as above, latch at about a fifth of the old inverter | 37.1 | 2.09 | 50.10 to 51.25 | 4.02 |
 
-The wider inverter brings za down by about 6 ps but no closer than 36.6 ps to the 30 ps target, because ka, which drives it, does not reach the rails faster, and every one of these changes made the carries at slow worse. The weaker latch also pushed the duty cycle above 51.5%.
+The wider inverter brings za down by about 6 ps but no lower than 36.6 ps against the 30 ps target, most likely because ka, which drives it, is itself slow at slow, and every one of these changes made the carries at slow worse. The weaker latch also pushed the duty cycle above 51.5%.
