@@ -10,8 +10,8 @@ LEARNING_READINGS = 2
 LEARNING_UPDATES = 16
 SHORTEST_READING = 4
 LONGEST_READING = 64
-# the request and done toggles cross two synchronisers, and ref copies and then evaluates
-READING_OVERHEAD_CYCLES = 16
+# the request and done toggles cross two synchronisers, and ref copies and then decides over seven cycles
+READING_OVERHEAD_CYCLES = 24
 
 LOCALPARAM = re.compile(r"localparam\b[^=;]*?\b(\w+)\s*=\s*([^;]+);")
 LITERAL = re.compile(r"(\d+)?\s*'\s*[sS]?([bBoOdDhH])\s*([0-9a-fA-F_xXzZ]+)")

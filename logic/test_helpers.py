@@ -133,8 +133,8 @@ def test_ctrl_constants_refuses_a_garbled_or_missing_constant(tmp_path):
 
 def test_trim_limit_known_answer():
     # 96 updates of learning (two readings of 16, each discarded twice) and 1,152 of trim at
-    # 100 MHz, 2^17 + 2^22 + (6 + 1152 / 4) x 16 reference cycles
-    expected = 1248 * 16384 / 1e8 + (2 ** 17 + 2 ** 22 + 294 * 16) / 1e8
+    # 100 MHz, 2^17 + 2^22 + (6 + 1152 / 4) x 24 reference cycles
+    expected = 1248 * 16384 / 1e8 + (2 ** 17 + 2 ** 22 + 294 * 24) / 1e8
     assert bounds.trim_limit_s(100e6, BUDGET) == pytest.approx(expected, rel=1e-12)
     assert bounds.trim_limit_s(50e6, BUDGET) > bounds.trim_limit_s(100e6, BUDGET)
 
@@ -142,7 +142,7 @@ def test_trim_limit_known_answer():
 def test_trim_limit_follows_the_budget():
     doubled = dict(BUDGET, UPDATE_BUDGET=2048)
     assert bounds.trim_limit_s(97e6, doubled) - bounds.trim_limit_s(97e6, BUDGET) == pytest.approx(
-        1024 * 16384 / 97e6 + 256 * 16 / 1e8, rel=1e-9)
+        1024 * 16384 / 97e6 + 256 * 24 / 1e8, rel=1e-9)
 
 
 def test_trim_limit_refuses_a_stopped_sclk():

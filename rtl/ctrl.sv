@@ -196,11 +196,6 @@ module ctrl (
     logic [1:0]  discards;
     logic        outward_last;
     logic signed [21:0] step_base;
-    logic        evaluate;
-    logic [20:0] pair0;
-    logic [20:0] pair1;
-    logic [20:0] pair2;
-    logic [20:0] pair3;
     logic [22:0] reading_cycles;
     logic [10:0] updates_used;
     logic [4:0]  level_count;
@@ -269,25 +264,45 @@ module ctrl (
     assign bracket_distance = (bracket_count < TRIAL_TARGET) ? TRIAL_TARGET - bracket_count
                                                               : bracket_count - TRIAL_TARGET;
 
-    // spacing errors of the finished reading, in counts
-    logic signed [21:0] quarter;
-    logic signed [21:0] error0;
-    logic signed [21:0] error1;
-    logic signed [21:0] error2;
-    logic signed [21:0] error3;
-    logic signed [24:0] edge1;
-    logic signed [24:0] edge2;
-    logic signed [24:0] edge3;
+    // trim decision
+    // A reading is decided over seven reference cycles, because the whole decision from the
+    // pair counts to the next codes needs about 20 ns at slow. The working registers hold
+    // the pair counts, then the edges, the late values and their magnitudes in turn. Codes,
+    // averaging, step and the last moves do not change while a decision runs.
+    localparam logic [2:0] DECIDE_IDLE   = 3'd0;
+    localparam logic [2:0] DECIDE_ZONE   = 3'd1;
+    localparam logic [2:0] DECIDE_EDGES  = 3'd2;
+    localparam logic [2:0] DECIDE_LATE   = 3'd3;
+    localparam logic [2:0] DECIDE_MOVES  = 3'd4;
+    localparam logic [2:0] DECIDE_NEXT   = 3'd5;
+    localparam logic [2:0] DECIDE_COMMON = 3'd6;
+    localparam logic [2:0] DECIDE_APPLY  = 3'd7;
+
+    logic [2:0]  decide;
+    logic        capture;
+    logic        decision_state;
+
+    logic signed [24:0] work0;
+    logic signed [24:0] work1;
+    logic signed [24:0] work2;
+    logic signed [24:0] work3;
+
+    logic signed [24:0] quarter;
+    logic signed [24:0] error0;
+    logic signed [24:0] error1;
+    logic signed [24:0] error2;
     logic signed [24:0] edge_sum;
-    logic signed [24:0] late0;
-    logic signed [24:0] late1;
-    logic signed [24:0] late2;
-    logic signed [24:0] late3;
     logic signed [24:0] dead_band;
     logic signed [1:0]  move0;
     logic signed [1:0]  move1;
     logic signed [1:0]  move2;
     logic signed [1:0]  move3;
+    logic signed [1:0]  inside0;
+    logic signed [1:0]  inside1;
+    logic signed [1:0]  inside2;
+    logic signed [1:0]  inside3;
+    logic        inside_any;
+    logic        outward_now;
     logic signed [1:0]  applied0;
     logic signed [1:0]  applied1;
     logic signed [1:0]  applied2;
@@ -302,9 +317,16 @@ module ctrl (
     logic signed [7:0]  code_high;
     logic signed [7:0]  code_low;
     logic signed [9:0]  code_sum;
+    logic signed [7:0]  common_now;
     logic signed [7:0]  common;
     logic [22:0] score;
+    logic [22:0] score_01;
+    logic [22:0] score_23;
     logic        best_now;
+    logic        first_kept;
+    logic        ratio_bad;
+    logic signed [21:0] step_value;
+    logic        step_down;
     logic        kept_valid;
     logic [5:0]  kept0;
     logic [5:0]  kept1;
@@ -313,7 +335,7 @@ module ctrl (
     logic [6:0]  reading_updates;
     logic [10:0] updates_after;
     logic [22:0] ratio_cycles;
-    logic        ratio_bad;
+    logic        ratio_now;
 
     function automatic logic signed [1:0] direction(
         input logic signed [24:0] late,
@@ -334,8 +356,8 @@ module ctrl (
         blocked = (move > 0 && code >= CODE_MAX) || (move < 0 && code <= CODE_MIN);
     endfunction
 
-    function automatic logic [22:0] magnitude(input logic signed [24:0] late);
-        magnitude = late < 0 ? 23'(-late) : 23'(late);
+    function automatic logic signed [24:0] magnitude(input logic signed [24:0] late);
+        magnitude = late < 0 ? -late : late;
     endfunction
 
     function automatic logic undoes(
@@ -345,49 +367,46 @@ module ctrl (
         undoes = (move == 2'sd0) || (move == -last);
     endfunction
 
+    assign decision_state = (state == ST_STEP) || (state == ST_TRIM) || (state == ST_FINE);
+    assign capture = decision_state && pending && done_ref == request && !running_ref;
+
+    // spacing errors and edge times against c0
+    assign quarter = 25'sd16384 <<< {averaging, 1'b0};
+    assign error0 = work0 - quarter;
+    assign error1 = work1 - quarter;
+    assign error2 = work2 - quarter;
+
+    // reference cycles per 65,536 samples
+    // A count wider than the zone table is far outside every zone, so its upper bits
+    // are checked to keep it from wrapping into one.
+    assign ratio_cycles = reading_cycles >> {averaging, 1'b0};
+    assign ratio_now = (ratio_cycles[22:19] == '0) && ratio_in_zone(rate, ratio_cycles[18:0]);
+
+    // late is four times the offset from the mean edge, positive for a late phase
+    assign edge_sum = work1 + work2 + work3;
+
+    // the dead band is half a step, scaled from 65,536 samples to the reading
+    assign dead_band = $signed({15'd0, step}) <<< {averaging, 1'b1};
+
+    // moves kept inside the range, their class, and the largest late as the score
     always_comb begin
-        quarter = 22'sd16384 <<< {averaging, 1'b0};
-        error0 = $signed({1'b0, pair0}) - quarter;
-        error1 = $signed({1'b0, pair1}) - quarter;
-        error2 = $signed({1'b0, pair2}) - quarter;
-        error3 = $signed({1'b0, pair3}) - quarter;
+        outward_now = blocked(move0, $signed(trim0)) || blocked(move1, $signed(trim1))
+                   || blocked(move2, $signed(trim2)) || blocked(move3, $signed(trim3));
+        inside0 = blocked(move0, $signed(trim0)) ? 2'sd0 : move0;
+        inside1 = blocked(move1, $signed(trim1)) ? 2'sd0 : move1;
+        inside2 = blocked(move2, $signed(trim2)) ? 2'sd0 : move2;
+        inside3 = blocked(move3, $signed(trim3)) ? 2'sd0 : move3;
+        inside_any = (inside0 != 0) || (inside1 != 0) || (inside2 != 0) || (inside3 != 0);
+        score_01 = (work1[22:0] > work0[22:0]) ? work1[22:0] : work0[22:0];
+        score_23 = (work3[22:0] > work2[22:0]) ? work3[22:0] : work2[22:0];
+    end
 
-        // edge times against c0, and a positive late for a phase that comes late
-        edge1 = 25'(error0);
-        edge2 = edge1 + 25'(error1);
-        edge3 = edge2 + 25'(error2);
-        edge_sum = edge1 + edge2 + edge3;
-        late0 = -edge_sum;
-        late1 = (edge1 <<< 2) - edge_sum;
-        late2 = (edge2 <<< 2) - edge_sum;
-        late3 = (edge3 <<< 2) - edge_sum;
-
-        // late is four times the offset from the mean edge, and the dead band is half
-        // a step, scaled from 65,536 samples to the reading
-        dead_band = $signed({15'd0, step}) <<< {averaging, 1'b1};
-
-        move0 = direction(late0, dead_band);
-        move1 = direction(late1, dead_band);
-        move2 = direction(late2, dead_band);
-        move3 = direction(late3, dead_band);
-        outward = blocked(move0, $signed(trim0)) || blocked(move1, $signed(trim1))
-               || blocked(move2, $signed(trim2)) || blocked(move3, $signed(trim3));
-        applied0 = blocked(move0, $signed(trim0)) ? 2'sd0 : move0;
-        applied1 = blocked(move1, $signed(trim1)) ? 2'sd0 : move1;
-        applied2 = blocked(move2, $signed(trim2)) ? 2'sd0 : move2;
-        applied3 = blocked(move3, $signed(trim3)) ? 2'sd0 : move3;
-
-        // decision class
-        any_move = (applied0 != 0) || (applied1 != 0) || (applied2 != 0) || (applied3 != 0);
-        reversal = any_move && undoes(applied0, last0) && undoes(applied1, last1)
-                && undoes(applied2, last2) && undoes(applied3, last3);
-
+    // common code, limited so that no code leaves the range
+    always_comb begin
         next0 = 8'($signed(trim0)) + 8'(applied0);
         next1 = 8'($signed(trim1)) + 8'(applied1);
         next2 = 8'($signed(trim2)) + 8'(applied2);
         next3 = 8'($signed(trim3)) + 8'(applied3);
-
-        // common code, limited so that no code leaves the range
         code_high = next0;
         if (next1 > code_high) code_high = next1;
         if (next2 > code_high) code_high = next2;
@@ -398,49 +417,110 @@ module ctrl (
         if (next3 < code_low) code_low = next3;
         code_sum = 10'(next0) + 10'(next1) + 10'(next2) + 10'(next3);
         if (code_sum < 0)
-            common = -8'((-code_sum) >>> 2);
+            common_now = -8'((-code_sum) >>> 2);
         else
-            common = 8'(code_sum >>> 2);
-        if (common < code_high - 8'sd31)
-            common = code_high - 8'sd31;
-        if (common > code_low + 8'sd31)
-            common = code_low + 8'sd31;
+            common_now = 8'(code_sum >>> 2);
+        if (common_now < code_high - 8'sd31)
+            common_now = code_high - 8'sd31;
+        if (common_now > code_low + 8'sd31)
+            common_now = code_low + 8'sd31;
+    end
 
-        // score of the set just read
-        score = magnitude(late0);
-        if (magnitude(late1) > score) score = magnitude(late1);
-        if (magnitude(late2) > score) score = magnitude(late2);
-        if (magnitude(late3) > score) score = magnitude(late3);
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            work0 <= '0;
+            work1 <= '0;
+            work2 <= '0;
+            work3 <= '0;
+            ratio_bad <= 1'b0;
+            step_value <= '0;
+            move0 <= '0;
+            move1 <= '0;
+            move2 <= '0;
+            move3 <= '0;
+            applied0 <= '0;
+            applied1 <= '0;
+            applied2 <= '0;
+            applied3 <= '0;
+            any_move <= 1'b0;
+            reversal <= 1'b0;
+            outward <= 1'b0;
+            common <= '0;
+            score <= '0;
+            best_now <= 1'b0;
+            first_kept <= 1'b0;
+        end else if (capture) begin
+            work0 <= 25'(hist_pair0);
+            work1 <= 25'(hist_pair1);
+            work2 <= 25'(hist_pair2);
+            work3 <= 25'(hist_pair3);
+        end else
+            case (decide)
+                DECIDE_ZONE:
+                    ratio_bad <= ratio_now;
+                DECIDE_EDGES: begin
+                    // error3 - error0, from which the step is learnt
+                    step_value <= 22'(work3 - work0);
+                    work1 <= error0;
+                    work2 <= error0 + error1;
+                    work3 <= error0 + error1 + error2;
+                end
+                DECIDE_LATE: begin
+                    // step from a 16-code move of c0 toward zero, which moves spacings 3 and 0
+                    // by opposite amounts; the change over 32 codes at four times the counts
+                    // of 65,536 samples is shifted by 7
+                    if (purpose == FOR_MOVE)
+                        step_value <= step_down ? (step_base - step_value) >>> 7
+                                                : (step_value - step_base) >>> 7;
+                    work0 <= -edge_sum;
+                    work1 <= (work1 <<< 2) - edge_sum;
+                    work2 <= (work2 <<< 2) - edge_sum;
+                    work3 <= (work3 <<< 2) - edge_sum;
+                end
+                DECIDE_MOVES: begin
+                    move0 <= direction(work0, dead_band);
+                    move1 <= direction(work1, dead_band);
+                    move2 <= direction(work2, dead_band);
+                    move3 <= direction(work3, dead_band);
+                    work0 <= magnitude(work0);
+                    work1 <= magnitude(work1);
+                    work2 <= magnitude(work2);
+                    work3 <= magnitude(work3);
+                end
+                DECIDE_NEXT: begin
+                    outward <= outward_now;
+                    applied0 <= inside0;
+                    applied1 <= inside1;
+                    applied2 <= inside2;
+                    applied3 <= inside3;
+                    any_move <= inside_any;
+                    reversal <= inside_any && undoes(inside0, last0) && undoes(inside1, last1)
+                             && undoes(inside2, last2) && undoes(inside3, last3);
+                    score <= (score_23 > score_01) ? score_23 : score_01;
+                end
+                DECIDE_COMMON: begin
+                    common <= common_now;
+                    // best set read at 64 updates, ties keep the earlier one
+                    best_now <= (averaging == AVG_64) && (!best_valid || score < best_score);
+                    first_kept <= score >= first_score;
+                end
+                default: ;
+            endcase
+    end
 
-        // best set read at 64 updates with this reading, ties keep the earlier one
-        best_now = (averaging == AVG_64) && (!best_valid || score < best_score);
+    always_comb begin
         kept_valid = best_valid || best_now;
         kept0 = best_now ? trim0 : best0;
         kept1 = best_now ? trim1 : best1;
         kept2 = best_now ? trim2 : best2;
         kept3 = best_now ? trim3 : best3;
-
         reading_updates = 7'd4 << {averaging, 1'b0};
         updates_after = updates_used + 11'(reading_updates);
-
-        // reference cycles per 65,536 samples
-        // A count wider than the zone table is far outside every zone, so its upper bits
-        // are checked to keep it from wrapping into one.
-        ratio_cycles = reading_cycles >> {averaging, 1'b0};
-        ratio_bad = (ratio_cycles[22:19] == '0) && ratio_in_zone(rate, ratio_cycles[18:0]);
     end
 
-    // step from a 16-code move of c0 toward zero, which moves spacings 3 and 0
-    // by opposite amounts; both step readings take 16 updates, so that a bias of the
-    // reading under the sclk spread averages down, and the change over 32 codes at four
-    // times the counts of 65,536 samples is shifted by 7
-    logic signed [21:0] step_now;
     logic signed [21:0] step_raw;
 
-    logic               step_down;
-
-    assign step_now = error3 - error0;
-    assign step_raw = step_down ? (step_base - step_now) >>> 7 : (step_now - step_base) >>> 7;
+    assign step_raw = step_value;
     assign level_last = (averaging == AVG_4) ? (level_count == LEVEL_LAST_4) : (level_count == LEVEL_LAST_16);
 
     // spread check, read once the gate has closed
@@ -647,11 +727,7 @@ module ctrl (
             gate <= 1'b0;
             ref_cycles <= '0;
             wait_cycles <= '0;
-            evaluate <= 1'b0;
-            pair0 <= '0;
-            pair1 <= '0;
-            pair2 <= '0;
-            pair3 <= '0;
+            decide <= DECIDE_IDLE;
             reading_cycles <= '0;
             discards <= '0;
             outward_last <= 1'b0;
@@ -701,7 +777,7 @@ module ctrl (
             trim_ending <= END_NONE;
             averaging <= AVG_4;
             pending <= 1'b0;
-            evaluate <= 1'b0;
+            decide <= DECIDE_IDLE;
             gate <= 1'b0;
         end else if (start) begin
             state <= ST_HOLD;
@@ -721,7 +797,7 @@ module ctrl (
             averaging <= AVG_4;
             timer <= '0;
             pending <= 1'b0;
-            evaluate <= 1'b0;
+            decide <= DECIDE_IDLE;
             gate <= 1'b0;
         end else begin
             if (write && !refuse)
@@ -836,23 +912,27 @@ module ctrl (
                 end
 
                 // the histogram is held until the next request, so it is copied
-                // once and evaluated from the copy on the following cycle
+                // once and decided from the copy over the following cycles
                 ST_STEP, ST_TRIM, ST_FINE:
-                    if (!pending && !evaluate) begin
+                    if (!pending && decide == DECIDE_IDLE) begin
                         request <= !request;
                         pending <= 1'b1;
                         ref_cycles <= '0;
                         wait_cycles <= '0;
-                    end else if (pending && done_ref == request && !running_ref) begin
+                    end else if (capture) begin
                         pending <= 1'b0;
-                        evaluate <= 1'b1;
-                        pair0 <= hist_pair0;
-                        pair1 <= hist_pair1;
-                        pair2 <= hist_pair2;
-                        pair3 <= hist_pair3;
+                        decide <= DECIDE_ZONE;
                         reading_cycles <= ref_cycles;
-                    end else if (evaluate) begin
-                        evaluate <= 1'b0;
+                    end else if (decide != DECIDE_APPLY && decide != DECIDE_IDLE) begin
+                        decide <= decide + 1'b1;
+                        if (decide == DECIDE_EDGES && !ratio_bad) begin
+                            hist0 <= 19'(work0[20:0] >> {averaging, 1'b0});
+                            hist1 <= 19'(work1[20:0] >> {averaging, 1'b0});
+                            hist2 <= 19'(work2[20:0] >> {averaging, 1'b0});
+                            hist3 <= 19'(work3[20:0] >> {averaging, 1'b0});
+                        end
+                    end else if (decide == DECIDE_APPLY) begin
+                        decide <= DECIDE_IDLE;
                         if (purpose == FOR_TRIM)
                             updates_used <= updates_after;
                         if (ratio_bad) begin
@@ -864,13 +944,9 @@ module ctrl (
                             end
                         end else begin
                             discards <= '0;
-                            hist0 <= 19'(pair0 >> {averaging, 1'b0});
-                            hist1 <= 19'(pair1 >> {averaging, 1'b0});
-                            hist2 <= 19'(pair2 >> {averaging, 1'b0});
-                            hist3 <= 19'(pair3 >> {averaging, 1'b0});
                             case (purpose)
                                 FOR_BASE: begin
-                                    step_base <= step_now;
+                                    step_base <= step_value;
                                     step_down <= $signed(trim0) > 6'sd0;
                                     if ($signed(trim0) > 6'sd0)
                                         trim0 <= trim0 - STEP_MOVE_CODE;
@@ -927,7 +1003,7 @@ module ctrl (
                                         state <= ST_FAIL;
                                     end else if (pair_open) begin
                                         // the reading after a reversal at 64 updates applies no moves
-                                        if (score >= first_score) begin
+                                        if (first_kept) begin
                                             trim0 <= first0;
                                             trim1 <= first1;
                                             trim2 <= first2;

@@ -79,6 +79,8 @@ The bounds are the phase buffer limits in counts per 65,536 samples at the rate.
 
 The trim begins at 4 updates, with every phase's last move cleared. Each reading that is not discarded makes one decision.
 
+A decision takes seven reference cycles after the reading is copied into ref. The zone check of the reading's length, the edges, the late values, the moves, the next codes with their score, the common code and the applied decision each take a cycle of their own, because the whole decision in one cycle needs about 20 ns at the slow corner against the 10 ns reference period. Codes, averaging and step stay still while a decision runs, and the next reading is requested only after it.
+
 1. The dead band is half a step in late units at the present averaging, that is step × 2, × 8 or × 32 at 4, 16 or 64 updates. Phase i moves one code earlier (-1) when late_i is above the dead band and one code later (+1) when late_i is below minus the dead band.
 2. A move that would take a code beyond -31 or +31 is clipped to 0, and the decision is then outward. Two outward decisions in a row end the trim with cause range, at any averaging.
 3. The decision is classed from the clipped moves and the last move of each phase before it. It is quiet when no phase moves, a reversal when some phase moves and every phase that moves goes against its last move, and progress otherwise. A phase whose last move is 0 cannot reverse.
@@ -109,7 +111,8 @@ The counters are sized for a reading of 64 updates. The worst values below assum
 | Signal | Bits | Worst value |
 |---|---|---|
 | sample counter (sclk) | 21 | 2^20 - 1 |
-| pair_i (sclk and its copy in ref) | 21 | 2^20 |
+| pair_i (sclk) | 21 | 2^20 |
+| working registers of the decision (ref), holding pair_i, edge_i, late_i and their magnitudes in turn | 25, signed | as edge_i and late_i |
 | reference cycles of a reading, wall timer | 23 | 2^22 - 1 |
 | error_i | 22, signed | -262,144 to 786,432 |
 | edge_i, sum, late_i | 25, signed | 4 × edge3 up to 9,437,184, late_i within ±4,718,592 |
@@ -215,7 +218,7 @@ While the loop settles, fb comes from the model's plant one reference period at 
 
 On the fixed feed the instants fall almost evenly over the ring period, so its pair counts carry far less noise than a real free-running sclk gives, and a trim that dithers under counting noise passes there. The cases that judge a spacing therefore run on the independent feed, whose counts are multinomial. The fixed feed is kept where the sampling grid itself is under test (the zones and the commensurate sclk) and for one spacing case.
 
-Every trim case waits at most the longest time that ctrl can take from lock to the end of the trim, computed from the constants UPDATE_BUDGET, WALL_LIMIT, SCLK_WINDOW and DISCARD_LIMIT parsed out of `rtl/ctrl.sv` at the case's lowest sclk. The bound adds the sclk count, two step-learning readings of 16 updates each discarded twice, the update budget plus two readings of 64 updates, 16 reference cycles of handshake per reading, and one reading that runs into the wall limit. It is 254 ms at 97 MHz. If any of the four constants cannot be read, the bench stops with status 2 before the first case.
+Every trim case waits at most the longest time that ctrl can take from lock to the end of the trim, computed from the constants UPDATE_BUDGET, WALL_LIMIT, SCLK_WINDOW and DISCARD_LIMIT parsed out of `rtl/ctrl.sv` at the case's lowest sclk. The bound adds the sclk count, two step-learning readings of 16 updates each discarded twice, the update budget plus two readings of 64 updates, 24 reference cycles of handshake and decision per reading, and one reading that runs into the wall limit. It is 254 ms at 97 MHz. If any of the four constants cannot be read, the bench stops with status 2 before the first case.
 
 model_match compares ctrl with the model's trim logic (`model.trim.TrimLogic`) reading by reading. When the histogram's running flag falls, the testbench takes the four pair counts from the hist instance and gives them to the model, flagged as discarded when ctrl's discard count rose. After ctrl has decided, the codes, the averaging, trim_ending, trim_done, trim_fail and fail_cause must equal the model's. The case stops at the first difference and prints it with the number of decisions compared.
 
