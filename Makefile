@@ -93,7 +93,7 @@ clean:
 
 # ctrl: lint in verilator, yosys and icarus, then its cocotb bench around the model
 CTRL_RTL := rtl/ctrl_sync.sv rtl/ctrl_reset_sync.sv rtl/ctrl_fbcount.sv rtl/ctrl_hist.sv rtl/ctrl.sv
-.PHONY: lint logic
+.PHONY: lint logic sw
 lint:
 	verilator --lint-only -Wall -Irtl --top-module ctrl $(CTRL_RTL)
 	yosys -q -p "read_slang -Irtl $(CTRL_RTL); synth -top ctrl"
@@ -103,3 +103,11 @@ lint:
 logic: setup lint
 	python3 -m pytest -q logic
 	python3 -m logic.run
+
+# bring-up code, called through ctypes by its unit tests and the bringup bench
+SW := sw/bringup.c sw/bringup.h sw/wimquad_regs.h
+sw: build/sw/libwimquad.so
+
+build/sw/libwimquad.so: $(SW)
+	@mkdir -p $(@D)
+	gcc -O2 -fPIC -shared -Wall -Wextra -Werror -o $@.$$$$ sw/bringup.c && mv $@.$$$$ $@
