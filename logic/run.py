@@ -54,8 +54,8 @@ def build(build_dir, simulator):
     return runner
 
 
-def test(runner, test_dir, testcases, env):
-    """Runs the cases in a copy of a built runner, in a folder of its own; returns their records."""
+def test(runner, test_dir, testcases, env, module="logic.cases"):
+    """Runs the cases of a module in a copy of a built runner, in a folder of its own; returns their records."""
     test_dir.mkdir(parents=True, exist_ok=True)
     results = test_dir / "cases.jsonl"
     if results.exists():
@@ -63,7 +63,7 @@ def test(runner, test_dir, testcases, env):
     try:
         with slots.held():
             copy.copy(runner).test(
-                test_module="logic.cases", hdl_toplevel="ctrl_tb", testcase=testcases,
+                test_module=module, hdl_toplevel="ctrl_tb", testcase=testcases,
                 build_dir=runner.build_dir, test_dir=test_dir,
                 plusargs=[f"+words={test_dir / 'words.hex'}"],
                 extra_env={"LOGIC_RESULTS": str(results),
