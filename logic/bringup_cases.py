@@ -16,13 +16,16 @@ PS = 1e-12
 REF_NS = 10
 SCLK_HZ = 96.28e6
 
+# c90 late and c270 early, so that the trim must move codes of both signs to end within 2 ps
+OFFSETS_PS = [0.0, 3.0, 0.0, -2.0]
+
 # c90 70 ps late: with the other three codes free to move, 62 codes of 1 ps between two
 # phases cannot reach it, so the trim must end with range
 RANGE_OFFSETS_PS = [0.0, 70.0, 0.0, 0.0]
 
 CASES = []
 # CPU seconds a case took in Icarus, to split the cases into two processes of equal cost
-WEIGHTS = {"bringup_24": 1.0, "bringup_28": 1.0, "bringup_32": 1.0, "range_exhausted": 1.0}
+WEIGHTS = {"bringup_24": 176.0, "bringup_28": 102.1, "bringup_32": 119.1, "range_exhausted": 100.3}
 
 
 def case(function):
@@ -100,7 +103,8 @@ async def bring_up(dut, rate, p, seed):
 
 
 async def bringup_rate(dut, rate):
-    figures = await bring_up(dut, rate, params.nominal(), seed=rate)
+    p = with_trim(params.nominal(), phase_offset_s=np.array(OFFSETS_PS) * PS)
+    figures = await bring_up(dut, rate, p, seed=rate)
     figures["pass"] = (figures["result"] == "ok" and figures["lock_us"] is not None
                        and figures["lock_us"] <= LOCK_LIMIT_US
                        and figures["codes"] == figures["codes_at_pins"]

@@ -1,5 +1,6 @@
 import pytest
 
+from logic import bounds
 from logic.sw import Library
 
 CTRL, STATUS, BAND = 0x00, 0x04, 0x08
@@ -145,13 +146,13 @@ def test_band_and_trim_waits_are_bounded(library, step, fake):
 
 def test_bounds_cover_ctrl(library):
     # the longest hold wait and four trials, 40 us to lock, and the trim's longest end at the
-    # sclk floor of 50 MHz (0.45 s)
+    # sclk floor of 2^16 counts in 2^17 reference cycles (0.45 s)
     band = library.limits["band"]
     lock = library.limits["lock"]
     trim = library.limits["trim"]
     assert band[0] * band[1] >= 65535 + 4 * 148
     assert lock[0] * lock[1] >= 4000
-    assert trim[0] * trim[1] >= 45_000_000
+    assert trim[0] * trim[1] / bounds.REF_HZ >= bounds.trim_limit_s(bounds.REF_HZ / 2)
 
 
 @pytest.mark.parametrize("cause", range(2, 8))

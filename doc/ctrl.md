@@ -202,6 +202,53 @@ HIST0 to HIST3 hold the pair counts shifted right by 0, 2 or 4 bits at 4, 16 or 
 
 The cause timeout covers two cases: a reading that does not finish within 2^22 reference cycles, and a budget that runs out before any set has been read at 64 updates.
 
+## Bring-up code
+
+The bring-up code is C in `sw/`: `bringup.c` and `bringup.h` hold the functions, and `wimquad_regs.h` holds the register map of the section Registers. `make sw` builds it with gcc into `build/sw/libwimquad.so` (-O2 -fPIC -shared -Wall -Wextra -Werror, no machine-specific flags). The code reaches ctrl only through its registers, over a bus structure that the platform fills in with three callbacks.
+
+| Callback | Arguments | Returns nonzero when |
+|---|---|---|
+| read32 | context, address, pointer to the data | the read fails on the bus |
+| write32 | context, address, data | the write is refused (pslverr) or fails |
+| wait_ref | context, reference cycles | the wait fails |
+
+`wq_bringup(bus, rate, report)` runs the four steps below in order and stops at the first that does not return WQ_OK. Each step is also a function of its own. A wait is always a count of STATUS reads, each after a fixed number of reference cycles, so a part that never answers ends with an error and never hangs the caller.
+
+| Function | Writes | Ends with WQ_OK when | Polls | Cycles a poll | Error when the polls run out |
+|---|---|---|---|---|---|
+| wq_reset | CTRL soft_reset, then 1 to lol and write_error in STATUS | state is idle | 8 | 1 | WQ_ERR_RESET_TIMEOUT |
+| wq_band_search | CTRL start at the rate, trim_en clear | band_done is set, and BAND is read | 1000 | 100 | WQ_ERR_BAND_TIMEOUT |
+| wq_lock_wait | none | locked is set | 400 | 100 | WQ_ERR_LOCK_TIMEOUT |
+| wq_trim | CTRL trim_en at the rate, start clear | trim_done is set with lol clear, and TRIM0 to TRIM3 are read | 5000 | 10,000 | WQ_ERR_TRIM_TIMEOUT |
+
+The band search allows 1 ms, which covers the largest HOLDWAIT (65,535 cycles) and the four trials. The lock wait allows 40 µs from the band decision. The trim allows 0.5 s, which covers the longest trim that ctrl can run (section Budget, with the sclk count, the step learning and a reading that meets the wall limit) at the sclk floor of 2^16 counts, 0.45 s. Because trim_en is clear at start, the sequence stops in the state locked and the trim begins from the codes present in TRIM0 to TRIM3, which are 0 after the reset step.
+
+| Code | Value | Meaning |
+|---|---|---|
+| WQ_OK | 0 | the step or the bring-up is complete |
+| WQ_ERR_RATE | 1 | a rate other than 24, 28 or 32, refused before any bus access |
+| WQ_ERR_BUS_READ | 2 | read32 failed |
+| WQ_ERR_BUS_WRITE | 3 | write32 failed or the write was refused |
+| WQ_ERR_WAIT | 4 | wait_ref failed |
+| WQ_ERR_RESET_TIMEOUT to WQ_ERR_TRIM_TIMEOUT | 5 to 8 | the polls of the reset, band search, lock wait or trim ran out |
+| WQ_ERR_FAILED | 9 | ctrl ended in the state failed, with no_fb in the band search or a trim cause |
+| WQ_ERR_LOCK_LOST | 10 | the trim ended with lol set |
+
+The report (`struct wq_report`) holds the step that returned, its number of polls, the last STATUS word with its state, fail_cause and trim_ending, the band, the four codes as signed values and the address of a failed bus access. `wq_result_name` and `wq_cause_name` give the names of a return code and a fail cause, and the cause names are those of the STATUS table. The polls and cycles of each step are also exported as constants (`wq_lock_polls`, `wq_lock_interval` and so on).
+
+### Bench
+
+`python3 -m logic.bringup` runs the library through ctypes against ctrl in Icarus, closed around the model with the testbench of the section Verification. The library runs in a cocotb bridge thread, and its callbacks resume into the simulation for an APB transfer or a wait of simulated time. Each case starts from reset with vctrl and C1 at 0 V, sclk at 96.28 MHz on the independent feed, and calls `wq_bringup`. The testbench makes fb a fixed clock and starts the sampler words once ctrl has locked, as the logic bench does. The bench prints `failures`, one line for each case with its figures and CPU seconds, and the CPU and wall time of the run. A case with no record counts as a failure, and the bench stops with status 2 if the library cannot be built.
+
+| Case | Condition | Pass rule |
+|---|---|---|
+| bringup_24, 28, 32 | c90 3 ps late and c270 2 ps early, nominal parameters | WQ_OK, lock within 15 µs, spacing error at most 2 ps, codes and band in the report equal to ctrl's outputs |
+| range_exhausted | c90 70 ps late at rate 24, beyond the 62 ps that two codes of ±31 span | WQ_ERR_FAILED in the trim step with cause range, trim_fail in STATUS, codes in the report equal to ctrl's outputs |
+
+The cases take about 85 to 115 CPU seconds each in Icarus, so the bench runs all four there, in two processes, and needs no Verilator build.
+
+`tests/test_bringup_sw.py` runs the library against a Python model of the registers, without a simulator: the exact poll counts of every wait, every trim cause, no_fb, a refused write in each step, a failed read and the refused rates. `tests/test_register_map.py` reads the ADDR_, ST_ and CAUSE_ localparams and the read and write fields of CTRL and STATUS from `rtl/ctrl.sv`, the defines of `sw/wimquad_regs.h` and the tables of the section Registers, and fails on any difference or any line it cannot read.
+
 ## Verification
 
 `make lint` runs Verilator with -Wall, Yosys synthesis and an Icarus compile. `make logic` runs the cocotb bench (`python3 -m logic.run`), which closes the loops of ctrl around the model at its nominal parameters (`model.params.nominal()`). The RTL and the testbench are built once in Verilator, and the cases run in two Verilator processes whose shares are balanced by the CPU time each case took in an earlier run. reset_unknown runs alone in Icarus, because only a four-state simulator shows x and z on the outputs.
