@@ -221,7 +221,7 @@ The bring-up code is C in `sw/`: `bringup.c` and `bringup.h` hold the functions,
 | wq_lock_wait | none | locked is set | 400 | 100 | WQ_ERR_LOCK_TIMEOUT |
 | wq_trim | CTRL trim_en at the rate, start clear | trim_done is set with lol clear, and TRIM0 to TRIM3 are read | 5000 | 10,000 | WQ_ERR_TRIM_TIMEOUT |
 
-The band search allows 1 ms, which covers the largest HOLDWAIT (65,535 cycles) and the four trials. The lock wait allows 40 µs from the band decision. The trim allows 0.5 s, which covers the longest trim that ctrl can run (section Budget, with the sclk count, the step learning and a reading that meets the wall limit) at the sclk floor of 2^16 counts, 0.45 s. Because trim_en is clear at start, the sequence stops in the state locked and the trim begins from the codes present in TRIM0 to TRIM3, which are 0 after the reset step.
+The band search allows 1 ms, which covers the largest HOLDWAIT (65,535 cycles) and the four trials. The lock wait allows 40 µs from the band decision. The trim allows 0.5 s, which covers the longest trim that ctrl can run (section Budget, with the sclk count, the step learning and a reading that meets the wall limit) at the sclk floor of 2^16 counts in 2^17 reference cycles (50 MHz), which is 0.45 s. Because trim_en is clear at start, the sequence stops in the state locked and the trim begins from the codes present in TRIM0 to TRIM3, which are 0 after the reset step.
 
 | Code | Value | Meaning |
 |---|---|---|
@@ -243,9 +243,18 @@ The report (`struct wq_report`) holds the step that returned, its number of poll
 | Case | Condition | Pass rule |
 |---|---|---|
 | bringup_24, 28, 32 | c90 3 ps late and c270 2 ps early, nominal parameters | WQ_OK, lock within 15 µs, spacing error at most 2 ps, codes and band in the report equal to ctrl's outputs |
-| range_exhausted | c90 70 ps late at rate 24, beyond the 62 ps that two codes of ±31 span | WQ_ERR_FAILED in the trim step with cause range, trim_fail in STATUS, codes in the report equal to ctrl's outputs |
+| range_exhausted | c90 70 ps late at rate 24, more than the 62 ps between two codes at opposite ends of the range, because the common code is taken out | WQ_ERR_FAILED in the trim step with cause range, trim_fail in STATUS, codes in the report equal to ctrl's outputs |
 
-The cases take about 85 to 115 CPU seconds each in Icarus, so the bench runs all four there, in two processes, and needs no Verilator build.
+The figures below come from one run of the bench (`signoff sim signoff/wimquad.toml bringup`) on the code of commit 9c5c493, in Icarus 13.0 against the model at nominal parameters. They come from the model and the RTL and measure no circuit. Lock times run from the call of `wq_bringup` to locked inside ctrl, and the bring-up time to its return.
+
+| Case | Result | Lock (µs) | Band | Codes | Spacing error (ps) | Bring-up (ms) | Polls of the trim | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| bringup_24 | WQ_OK | 9.7 | 2 | 1, -2, 0, 2 | 1.0 | 37.4 | 374 | 172.4 |
+| bringup_28 | WQ_OK | 9.7 | 3 | 0, -3, 0, 2 | 0.0 | 25.2 | 252 | 114.8 |
+| bringup_32 | WQ_OK | 9.7 | 5 | 0, -3, 0, 2 | 0.0 | 23.8 | 238 | 113.4 |
+| range_exhausted | WQ_ERR_FAILED, trim, range | 9.7 | 2 | 12, -31, 12, 12 | 27.0 | 22.5 | 225 | 94.0 |
+
+The run took 498 CPU seconds and 269 seconds of wall time on two processes, build included. At about 100 to 170 CPU seconds a case, Icarus stays well within the bench's budget, so the bench needs no Verilator build.
 
 `tests/test_bringup_sw.py` runs the library against a Python model of the registers, without a simulator: the exact poll counts of every wait, every trim cause, no_fb, a refused write in each step, a failed read and the refused rates. `tests/test_register_map.py` reads the ADDR_, ST_ and CAUSE_ localparams and the read and write fields of CTRL and STATUS from `rtl/ctrl.sv`, the defines of `sw/wimquad_regs.h` and the tables of the section Registers, and fails on any difference or any line it cannot read.
 
