@@ -10,7 +10,7 @@ LEARNING_READINGS = 2
 LEARNING_UPDATES = 16
 SHORTEST_READING = 4
 LONGEST_READING = 64
-# the request and done toggles cross two synchronisers, and ref copies and then decides over seven cycles
+# the request and done toggles cross two synchronisers, and ref copies and then decides over nine cycles
 READING_OVERHEAD_CYCLES = 24
 
 LOCALPARAM = re.compile(r"localparam\b[^=;]*?\b(\w+)\s*=\s*([^;]+);")

@@ -265,20 +265,23 @@ module ctrl (
                                                               : bracket_count - TRIAL_TARGET;
 
     // trim decision
-    // A reading is decided over seven reference cycles, because the whole decision from the
+    // A reading is decided over nine reference cycles, because the whole decision from the
     // pair counts to the next codes needs about 20 ns at slow. The working registers hold
-    // the pair counts, then the edges, the late values and their magnitudes in turn. Codes,
-    // averaging, step and the last moves do not change while a decision runs.
-    localparam logic [2:0] DECIDE_IDLE   = 3'd0;
-    localparam logic [2:0] DECIDE_ZONE   = 3'd1;
-    localparam logic [2:0] DECIDE_EDGES  = 3'd2;
-    localparam logic [2:0] DECIDE_LATE   = 3'd3;
-    localparam logic [2:0] DECIDE_MOVES  = 3'd4;
-    localparam logic [2:0] DECIDE_NEXT   = 3'd5;
-    localparam logic [2:0] DECIDE_COMMON = 3'd6;
-    localparam logic [2:0] DECIDE_APPLY  = 3'd7;
+    // the pair counts, then the edges, the late values and their magnitudes, and at last
+    // the span and sum of the next codes. Codes, averaging, step and the last moves do not
+    // change while a decision runs.
+    localparam logic [3:0] DECIDE_IDLE   = 4'd0;
+    localparam logic [3:0] DECIDE_ZONE   = 4'd1;
+    localparam logic [3:0] DECIDE_EDGES  = 4'd2;
+    localparam logic [3:0] DECIDE_SUM    = 4'd3;
+    localparam logic [3:0] DECIDE_LATE   = 4'd4;
+    localparam logic [3:0] DECIDE_MOVES  = 4'd5;
+    localparam logic [3:0] DECIDE_NEXT   = 4'd6;
+    localparam logic [3:0] DECIDE_SPAN   = 4'd7;
+    localparam logic [3:0] DECIDE_COMMON = 4'd8;
+    localparam logic [3:0] DECIDE_APPLY  = 4'd9;
 
-    logic [2:0]  decide;
+    logic [3:0]  decide;
     logic        capture;
     logic        decision_state;
 
@@ -416,14 +419,16 @@ module ctrl (
         if (next2 < code_low) code_low = next2;
         if (next3 < code_low) code_low = next3;
         code_sum = 10'(next0) + 10'(next1) + 10'(next2) + 10'(next3);
-        if (code_sum < 0)
-            common_now = -8'((-code_sum) >>> 2);
+
+        // from the span and sum held in the working registers
+        if (work2 < 0)
+            common_now = -8'((-work2) >>> 2);
         else
-            common_now = 8'(code_sum >>> 2);
-        if (common_now < code_high - 8'sd31)
-            common_now = code_high - 8'sd31;
-        if (common_now > code_low + 8'sd31)
-            common_now = code_low + 8'sd31;
+            common_now = 8'(work2 >>> 2);
+        if (common_now < 8'(work0) - 8'sd31)
+            common_now = 8'(work0) - 8'sd31;
+        if (common_now > 8'(work1) + 8'sd31)
+            common_now = 8'(work1) + 8'sd31;
     end
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -465,6 +470,8 @@ module ctrl (
                     work2 <= error0 + error1;
                     work3 <= error0 + error1 + error2;
                 end
+                DECIDE_SUM:
+                    work0 <= edge_sum;
                 DECIDE_LATE: begin
                     // step from a 16-code move of c0 toward zero, which moves spacings 3 and 0
                     // by opposite amounts; the change over 32 codes at four times the counts
@@ -472,10 +479,10 @@ module ctrl (
                     if (purpose == FOR_MOVE)
                         step_value <= step_down ? (step_base - step_value) >>> 7
                                                 : (step_value - step_base) >>> 7;
-                    work0 <= -edge_sum;
-                    work1 <= (work1 <<< 2) - edge_sum;
-                    work2 <= (work2 <<< 2) - edge_sum;
-                    work3 <= (work3 <<< 2) - edge_sum;
+                    work0 <= -work0;
+                    work1 <= (work1 <<< 2) - work0;
+                    work2 <= (work2 <<< 2) - work0;
+                    work3 <= (work3 <<< 2) - work0;
                 end
                 DECIDE_MOVES: begin
                     move0 <= direction(work0, dead_band);
@@ -497,6 +504,11 @@ module ctrl (
                     reversal <= inside_any && undoes(inside0, last0) && undoes(inside1, last1)
                              && undoes(inside2, last2) && undoes(inside3, last3);
                     score <= (score_23 > score_01) ? score_23 : score_01;
+                end
+                DECIDE_SPAN: begin
+                    work0 <= 25'(code_high);
+                    work1 <= 25'(code_low);
+                    work2 <= 25'(code_sum);
                 end
                 DECIDE_COMMON: begin
                     common <= common_now;

@@ -79,7 +79,7 @@ The bounds are the phase buffer limits in counts per 65,536 samples at the rate.
 
 The trim begins at 4 updates, with every phase's last move cleared. Each reading that is not discarded makes one decision.
 
-A decision takes seven reference cycles after the reading is copied into ref. The zone check of the reading's length, the edges, the late values, the moves, the next codes with their score, the common code and the applied decision each take a cycle of their own, because the whole decision in one cycle needs about 20 ns at the slow corner against the 10 ns reference period. Codes, averaging and step stay still while a decision runs, and the next reading is requested only after it.
+A decision takes nine reference cycles after the reading is copied into ref. The zone check of the reading's length, the edges, their sum, the late values, the moves, the clipped moves with the score, the span and sum of the next codes, the common code and the applied decision each take a cycle of their own, because the whole decision in one cycle needs about 20 ns at the slow corner against the 10 ns reference period. Codes, averaging and step stay still while a decision runs, and the next reading is requested only after it.
 
 1. The dead band is half a step in late units at the present averaging, that is step × 2, × 8 or × 32 at 4, 16 or 64 updates. Phase i moves one code earlier (-1) when late_i is above the dead band and one code later (+1) when late_i is below minus the dead band.
 2. A move that would take a code beyond -31 or +31 is clipped to 0, and the decision is then outward. Two outward decisions in a row end the trim with cause range, at any averaging.
@@ -112,7 +112,7 @@ The counters are sized for a reading of 64 updates. The worst values below assum
 |---|---|---|
 | sample counter (sclk) | 21 | 2^20 - 1 |
 | pair_i (sclk) | 21 | 2^20 |
-| working registers of the decision (ref), holding pair_i, edge_i, late_i and their magnitudes in turn | 25, signed | as edge_i and late_i |
+| working registers of the decision (ref), holding pair_i, edge_i, sum, late_i, their magnitudes and the next codes' span and sum in turn | 25, signed | as edge_i and late_i |
 | reference cycles of a reading, wall timer | 23 | 2^22 - 1 |
 | error_i | 22, signed | -262,144 to 786,432 |
 | edge_i, sum, late_i | 25, signed | 4 × edge3 up to 9,437,184, late_i within ±4,718,592 |
