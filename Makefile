@@ -103,3 +103,12 @@ lint:
 logic: setup lint
 	python3 -m pytest -q logic
 	python3 -m logic.run
+
+# ctrl through the stock OpenROAD flow (/opt/orfs) into build/flow with its figures,
+# FLOW_THREADS=4 by default; then the picture of the routed layout
+.PHONY: flow flow-png
+flow:
+	python3 -m flow.run
+
+flow-png:
+	$(PYTHON_EXE) scripts/layout_png.py ctrl build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds

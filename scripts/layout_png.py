@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of a drawn block from build/layout/BLOCK.gds, for doc/plots."""
+"""Picture of a drawn block from build/layout/BLOCK.gds, or of a given GDS, for doc/plots."""
 import os
 import sys
 from pathlib import Path
@@ -12,10 +12,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayo
 WIDTH = 1000
 
 
-def picture(block, out):
-    gds = ROOT / "build" / "layout" / f"{block}.gds"
+def picture(block, out, gds=None):
+    gds = Path(gds) if gds else ROOT / "build" / "layout" / f"{block}.gds"
     if not gds.is_file():
-        raise SystemExit(f"layout_png: no {gds}; run make layouts")
+        raise SystemExit(f"layout_png: no {gds}")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(KIT / "sg13g2.lyp"))
@@ -30,7 +30,7 @@ def picture(block, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: layout_png.py BLOCK")
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: layout_png.py BLOCK [GDS]")
     block = sys.argv[1]
-    picture(block, ROOT / "doc" / "plots" / f"{block}_layout.png")
+    picture(block, ROOT / "doc" / "plots" / f"{block}_layout.png", *sys.argv[2:])
