@@ -49,8 +49,15 @@ def antenna_violations(log):
     return int(found[-1])
 
 
+# rules that the deck judges on the density of the whole layout, which the chip's own fill
+# sets around the block
+GLOBAL_DENSITY = {"AFil.g/g1", "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k", "M2Fil.h/k",
+                  "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k", "TM1.c/d", "TM2.c/d"}
+
+
 def drc_markers(text):
-    """Markers of a KLayout report database (.lyrdb)."""
+    """Markers of a KLayout report database (.lyrdb): those of local rules, and those of the
+    global density rules."""
     try:
         root = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
@@ -58,7 +65,17 @@ def drc_markers(text):
     items = root.find("items")
     if root.tag != "report-database" or items is None:
         raise ReportError("DRC report has no items")
-    return len(items.findall("item"))
+    local = 0
+    density = 0
+    for item in items.findall("item"):
+        category = item.findtext("category")
+        if category is None:
+            raise ReportError("DRC marker without a category")
+        if category.strip().strip("'") in GLOBAL_DENSITY:
+            density += 1
+        else:
+            local += 1
+    return local, density
 
 
 PHYSICAL = ("Fill cell", "Tap cell", "Endcap cell")

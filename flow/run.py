@@ -20,7 +20,7 @@ CORNERS = {
     "fast": LIBERTY / "sg13g2_stdcell_fast_1p32V_m40C.lib",
     "tt": LIBERTY / "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
-STAGES = ["synth", "floorplan", "place", "cts", "route", "finish", "drc"]
+STAGES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish", "drc"]
 
 
 def build_folder():
@@ -129,14 +129,17 @@ def main():
                     if slack < 0:
                         print(f"failing setup path at {corner}: {start} to {end}, slack {slack:.3f} ns, {levels} levels")
 
-    # violations: detailed routing DRC, antenna nets after routing, KLayout DRC of the GDS
+    # violations: the detailed router's DRC, antenna nets after routing, and the markers of
+    # KLayout's DRC of the GDS but for the global density rules, which are printed apart
+    reports_dir = work / "reports" / "ihp-sg13g2" / "ctrl" / "base"
     try:
-        route = reports.route_drc_violations(read(work / "reports" / "ihp-sg13g2" / "ctrl" / "base" / "5_route_drc.rpt"))
+        route = reports.route_drc_violations(read(reports_dir / "5_route_drc.rpt"))
         antenna = reports.antenna_violations(read(work / "logs" / "ihp-sg13g2" / "ctrl" / "base" / "5_2_route.log"))
-        drc = reports.drc_markers(read(work / "reports" / "ihp-sg13g2" / "ctrl" / "base" / "6_drc.lyrdb"))
+        drc, density = reports.drc_markers(read(reports_dir / "6_drc.lyrdb"))
         figure("route_drc_violations", route, 0)
         figure("antenna_violations", antenna, 0)
         figure("klayout_drc_violations", drc, 0)
+        figure("density_markers", density, 0)
         figure("violations", route + antenna + drc, 0)
     except ReportError as error:
         failures.append(f"violations: {error}")

@@ -59,12 +59,13 @@ def test_antenna_fails_without_a_check():
 
 
 def test_drc_markers_counts_items():
-    assert reports.drc_markers(case("flow_drc.lyrdb")) == 2
-    assert reports.drc_markers("<report-database><items/></report-database>") == 0
+    assert reports.drc_markers(case("flow_drc.lyrdb")) == (2, 1)
+    assert reports.drc_markers("<report-database><items/></report-database>") == (0, 0)
 
 
 def test_drc_markers_fail_on_missing_or_garbled_report():
-    for garbled in ("", "<report-database><items>", "<report-database/>", "<other><items/></other>"):
+    for garbled in ("", "<report-database><items>", "<report-database/>", "<other><items/></other>",
+                    "<report-database><items><item/></items></report-database>"):
         with pytest.raises(ReportError):
             reports.drc_markers(garbled)
 
