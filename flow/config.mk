@@ -29,7 +29,7 @@ export DIE_AREA = 0 0 580.8 582.12
 export CORE_AREA = 18.24 18.9 562.56 563.22
 export PLACE_DENSITY = 0.65
 
-# tracks on the cells' grid, and less capacity taken from every routing layer
+# tracks on the cells' grid, and routing capacity by layer
 export MAKE_TRACKS = $(CTRL_FLOW_DIR)tracks.tcl
 export FASTROUTE_TCL = $(CTRL_FLOW_DIR)fastroute.tcl
 
