@@ -111,3 +111,12 @@ sw: build/sw/libwimquad.so
 build/sw/libwimquad.so: $(SW)
 	@mkdir -p $(@D)
 	gcc -O2 -fPIC -shared -Wall -Wextra -Werror -o $@.$$$$ sw/bringup.c && mv $@.$$$$ $@
+
+# ctrl through the stock OpenROAD flow (/opt/orfs) into build/flow with its figures,
+# FLOW_THREADS=4 by default; then the picture of the routed layout
+.PHONY: flow flow-png
+flow:
+	python3 -m flow.run
+
+flow-png:
+	$(PYTHON_EXE) scripts/layout_png.py ctrl build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds
