@@ -1,5 +1,7 @@
 import json
 import os
+import time
+import traceback
 from dataclasses import replace
 
 import cocotb
@@ -284,3 +286,30 @@ def recorder():
     if not path:
         raise RuntimeError("LOGIC_RESULTS is not set")
     return Recorder(path)
+
+
+def registrar(names):
+    """A decorator that registers a cocotb case under its function's name and writes its
+    record even when it raises."""
+
+    def case(function):
+        name = function.__name__
+
+        async def run(dut):
+            record = {"case": name, "pass": False}
+            started = time.process_time()
+            try:
+                record.update(await function(dut))
+            except Exception as error:
+                record["error"] = f"{type(error).__name__}: {error}"
+                traceback.print_exc()
+            record["cpu_s"] = round(time.process_time() - started, 1)
+            recorder().write(record)
+            assert record["pass"], record
+
+        run.__name__ = name
+        run.__qualname__ = name
+        names.append(name)
+        return cocotb.test()(run)
+
+    return case

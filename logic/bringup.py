@@ -50,10 +50,7 @@ def main(argv=None):
     started = time.monotonic()
 
     from logic.bringup_cases import CASES
-    selected = args.case or CASES
-    unknown = [name for name in selected if name not in CASES]
-    if unknown:
-        parser.error(f"no case {', '.join(unknown)}")
+    selected = run.chosen(parser, args.case, CASES)
 
     try:
         sw.build()

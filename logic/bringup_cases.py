@@ -1,6 +1,4 @@
 import os
-import time
-import traceback
 
 import cocotb
 import numpy as np
@@ -8,7 +6,7 @@ from cocotb.task import bridge, resume
 from cocotb.triggers import Timer
 
 from logic import sw
-from logic.bench import STATUS, Bench, recorder, spacing_error_s, status_fields, with_trim
+from logic.bench import STATUS, Bench, registrar, spacing_error_s, status_fields, with_trim
 from logic.cases import LOCK_LIMIT_US, SPACING_LIMIT_S, fix_fb
 from model import params
 
@@ -28,26 +26,7 @@ CASES = []
 WEIGHTS = {"bringup_24": 176.0, "bringup_28": 102.1, "bringup_32": 119.1, "range_exhausted": 100.3}
 
 
-def case(function):
-    """Registers a case; its record is written even when it raises."""
-    name = function.__name__
-
-    async def run(dut):
-        record = {"case": name, "pass": False}
-        started = time.process_time()
-        try:
-            record.update(await function(dut))
-        except Exception as error:
-            record["error"] = f"{type(error).__name__}: {error}"
-            traceback.print_exc()
-        record["cpu_s"] = round(time.process_time() - started, 1)
-        recorder().write(record)
-        assert record["pass"], record
-
-    run.__name__ = name
-    run.__qualname__ = name
-    CASES.append(name)
-    return cocotb.test()(run)
+case = registrar(CASES)
 
 
 class Port:

@@ -1,5 +1,4 @@
 import os
-import time
 import traceback
 
 from dataclasses import replace
@@ -9,7 +8,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from logic.bench import (BAND, CTRL, DONE, FAIL, HOLDWAIT, LOCKCFG, REF_HZ, SCLK, SPREAD, STATUS, STEP, TRIM,
-                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, ctrl_trim_state, model_trim_state, recorder,
+                         TRIMMING, SCLK_MEASURE, SEARCH, Bench, ctrl_trim_state, model_trim_state, recorder, registrar,
                          scaled_bands, spacing_error_s, status_fields, with_step, with_trim)
 from model import params, plant, trim
 
@@ -35,26 +34,7 @@ LISTED_MISSES = {}
 SCLK_REFUSALS = ("sclk_ratio", "sclk_spread")
 
 
-def case(function):
-    """Registers a case; its record is written even when it raises."""
-    name = function.__name__
-
-    async def run(dut):
-        record = {"case": name, "pass": False}
-        started = time.process_time()
-        try:
-            record.update(await function(dut))
-        except Exception as error:
-            record["error"] = f"{type(error).__name__}: {error}"
-            traceback.print_exc()
-        record["cpu_s"] = round(time.process_time() - started, 1)
-        recorder().write(record)
-        assert record["pass"], record
-
-    run.__name__ = name
-    run.__qualname__ = name
-    CASES.append(name)
-    return cocotb.test()(run)
+case = registrar(CASES)
 
 
 def usable(p, vctrl):

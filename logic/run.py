@@ -184,6 +184,14 @@ def model_case(parser, params_path, rate, case, key, build_dir, simulator):
     return record
 
 
+def chosen(parser, asked, cases):
+    """The cases asked for, all of them by default; an unknown name stops the run."""
+    unknown = [name for name in asked or () if name not in cases]
+    if unknown:
+        parser.error(f"no case {', '.join(unknown)}")
+    return asked or cases
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ctrl against the model in Verilator, the reset test in Icarus")
     parser.add_argument("--lock", metavar="PARAMS_JSON", help="cold start against these parameters")
@@ -231,10 +239,7 @@ def main(argv=None):
         return 0
 
     from logic.cases import CASES, LISTED_MISSES
-    selected = args.case or CASES
-    unknown = [name for name in selected if name not in CASES]
-    if unknown:
-        parser.error(f"no case {', '.join(unknown)}")
+    selected = chosen(parser, args.case, CASES)
     records = simulate(build_dir, selected, {})
 
     failures, listed, lines = tally(selected, records, LISTED_MISSES)
