@@ -49,10 +49,11 @@ def antenna_violations(log):
     return int(found[-1])
 
 
-# rules that the deck judges on the density of the whole layout, which the chip's own fill
-# sets around the block
-GLOBAL_DENSITY = {"AFil.g/g1", "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k", "M2Fil.h/k",
-                  "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k", "TM1.c/d", "TM2.c/d"}
+# every rule of the deck on global density or on coverage in an 800 um window, both wider
+# than the block, so the chip's own fill around it decides them
+GLOBAL_DENSITY = {"AFil.g/g1", "AFil.g2/g3", "GFil.g", "LBE.i", "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k",
+                  "M5.j/k", "M1Fil.h/k", "M2Fil.h/k", "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k", "TM1.c/d",
+                  "TM2.c/d"}
 
 
 def drc_markers(text):

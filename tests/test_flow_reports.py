@@ -59,7 +59,7 @@ def test_antenna_fails_without_a_check():
 
 
 def test_drc_markers_counts_items():
-    assert reports.drc_markers(case("flow_drc.lyrdb")) == (2, 1)
+    assert reports.drc_markers(case("flow_drc.lyrdb")) == (2, 2)
     assert reports.drc_markers("<report-database><items/></report-database>") == (0, 0)
 
 

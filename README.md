@@ -41,6 +41,8 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Spacing error after trim, slow, three samples a rate | | 1.34, 0.61 and 2.08 ps at 2.4 GHz, 0.82, 1.69 and 1.86 ps at 2.8 GHz, 3.04 ps on one 3.2 GHz sample (run of 2cc69d3); two 3.2 GHz runs without a figure (missed) | | at most 2 ps | phases bench, drawn blocks |
 | Duty cycle untrimmed, slow | | 45.6 to 54.0% on those seven runs (missed) | | 47 to 53% | phases bench, drawn blocks |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench `logic`, Verilator and Icarus, model at the design's values |
+| Bring-up failures at 2.4, 2.8 and 3.2 GHz and with the trim range exhausted | 0 | | | 0 | bring-up bench `bringup`, the C library against ctrl in Icarus around the model (run of 665010e) |
+| ctrl routed: violations, setup and hold slack | 0 violations | setup 0.853 ns, hold 0.215 ns | setup 2.578 ns, hold 0.114 ns | none, at least 0 | flow bench `flow`, stock OpenROAD flow with extracted parasitics (run of 665010e) |
 
 ## Status
 
@@ -56,7 +58,7 @@ Four planted faults are applied to copies of the project by the sign-off runs, a
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (with its Python module for the layout pictures), GNU make, Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11 with numpy, matplotlib, pytest and cocotb, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` on each configuration in `signoff/` counts as signed off: `wimquad.toml` (kind models, every row of the specification) and `ring.toml` and `phbuf.toml` (kind analog, the drawn blocks alone). SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (with its Python module for the layout pictures), GNU make, gcc, Icarus Verilog, Verilator, Yosys with read_slang, the OpenROAD flow scripts for ihp-sg13g2 under `/opt/orfs` with their `openroad`, Python 3.11 with numpy, matplotlib, pytest and cocotb, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS from `signoff run` on each configuration in `signoff/` counts as signed off: `wimquad.toml` (kind models, every row of the specification) and `ring.toml` and `phbuf.toml` (kind analog, the drawn blocks alone). SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Use
 
@@ -65,6 +67,9 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `make test` | Installs the Python packages and runs the unit tests of the measurements, the model and the logic bench's helpers. |
 | `make lint` | Lints ctrl in Verilator, reads it with Yosys (read_slang) and compiles it in Icarus. |
 | `make logic` | Runs the logic bench: ctrl in Verilator around the model, with its reset test in Icarus. |
+| `make sw` | Builds the C bring-up library `build/sw/libwimquad.so` with gcc. |
+| `python3 -m logic.bringup` | Runs the bring-up bench: the C library through ctypes against ctrl in Icarus around the model. |
+| `make flow` | Places and routes ctrl with the stock OpenROAD flow into `build/flow` and prints its violations, slack at slow and fast, cells and power (`python3 -m flow.run`); `make flow-png` draws the routed layout. |
 | `make model CORNER=tt` | Runs every block fit and the noise runs at a corner, then the model, and plots the tuning curves and the phase noise by source. |
 | `make loop CORNER=tt RATE=2.4` | Runs the oscillator bench and the transistor loop at a corner and rate, and plots the lock transient. |
 | `make model-sweeps` | Sweeps the model's trim over 300 mismatch seeds at every rate and four trim step tables, and over every sclk ratio up to q = 64 in the sclk range under the datasheet's spread. |
@@ -82,7 +87,9 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `cells/wimquad.spice` | hand-written top level with the estimated route loads |
 | `benches/` | block testbenches |
 | `rtl/` | ctrl in SystemVerilog |
-| `logic/` | the logic bench (cocotb on Verilator, the reset test on Icarus) and the sclk zone generator |
+| `sw/` | bring-up code in C and the register header |
+| `flow/` | ctrl's configuration and constraints for the stock OpenROAD flow, and the script that runs it and reads its reports |
+| `logic/` | the logic and bring-up benches (cocotb on Verilator and Icarus) and the sclk zone generator |
 | `model/` | the sampled loop model, its noise, spur and trim path |
 | `wimquad/` | bench scripts (oscillator, block fits, noise runs, model and loop benches, plots) and the waveform measurements |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |

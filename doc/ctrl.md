@@ -261,6 +261,43 @@ The run took 498 CPU seconds and 269 seconds of wall time on two processes, buil
 
 `tests/test_bringup_sw.py` runs the library against a Python model of the registers, without a simulator: the exact poll counts of every wait, every trim cause, no_fb, a refused write in each step, a failed read and the refused rates. `tests/test_register_map.py` reads the ADDR_, ST_ and CAUSE_ localparams and the read and write fields of CTRL and STATUS from `rtl/ctrl.sv`, the defines of `sw/wimquad_regs.h` and the tables of the section Registers, and fails on any difference or any line it cannot read.
 
+## Physical design
+
+ctrl is placed and routed by the stock OpenROAD flow scripts for ihp-sg13g2 (`/opt/orfs`), driven by `flow/config.mk` and `flow/constraint.sdc`. `python3 -m flow.run` (or `make flow`) runs the flow's stages into `build/flow`, times the routed block at slow and fast from its own parasitics with `flow/report.tcl`, and prints the figures below. `make flow-png` draws `doc/plots/ctrl_layout.png` from the final GDS. The flow runs on four threads unless FLOW_THREADS says otherwise.
+
+Synthesis reads the SystemVerilog through slang and maps at the typical Liberty. The timing repair after the clock tree and after global routing works on the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty together, with setup and hold margins of 0.05 and 0.1 ns. The die is 580.8 by 582.12 µm with a core of 544.32 µm square, placed at a density of 0.65. Tracks of Metal1 to Metal5 lie on the cells' grid of 0.48 by 0.42 µm, and the global router keeps 60% of Metal2 and 50% of Metal3 free for pin access, so the longer wires go up to Metal4 and Metal5. The clock tree is built in clusters of eight sinks with buffers at most 100 µm apart, and the gaps are filled with fill cells only, because the kit's decap cells break spacing rules beside routed wires.
+
+| Clock | Period (ns) | Source |
+|---|---|---|
+| ref | 10.0 | reference input, 100 MHz |
+| fb | 3.9 | divider output; a band search can run the ring at 5.56 GHz at fast and the chain counts up to 10% above that, 255 MHz |
+| sclk | 10.15 | sampling clock, used from 95.5 to 98.5 MHz |
+
+Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty, and every path a derate of ±5%. The APB inputs and outputs have 3 ns of budget in ref and the static controls of the analog blocks 2 ns. The sampler words q[3:0] are timed from the falling sclk edge that retimes them, with 0.3 ns of maximum and 0.1 ns of minimum clock-to-q. The budgets start at the mean arrival of the built clock tree.
+
+| Crossing | Bound | Why it holds |
+|---|---|---|
+| fb to ref | 3.9 ns, no hold check | the feedback count crosses in Gray code, so a sample sees at most one bit in flight |
+| ref to sclk | 10.15 ns, no hold check | request and gate pass synchronisers, and the averaging code is held from before the request until the reading ends |
+| sclk to ref | 10.0 ns, no hold check | done and running pass synchronisers, and the pair counts stand still from the sclk edge that toggles done until ref copies them two edges after catching the toggle |
+| sclk and spread counts to ref | 20 ns | they stop within three sclk cycles (31.4 ns) of the gate closing, and ref reads them eight cycles (80 ns) after closing it |
+| rst_n | 5 ns, no hold check | asynchronous, it reaches only the three reset synchronisers |
+
+The flow's violations are the detailed router's DRC, the antenna checker's nets and the markers of KLayout's DRC (the flow's minimal deck) on local rules. The deck's rules on global density and on coverage in an 800 µm window are wider than the block, so the chip's fill decides them. Their markers are printed apart as density_markers and are not counted.
+
+The figures below come from one run of `python3 -m flow.run` on the RTL of commit 665010e with the flow inputs of commit 518d0fe, on four threads with nothing else heavy on the machine, from the routed layout with its extracted parasitics. Power is the flow's report at tt with its default activities and no vectors, so it is an estimate.
+
+| Figure | Result |
+|---|---|
+| setup slack, slow / fast | 0.853 / 2.578 ns |
+| hold slack, slow / fast | 0.215 / 0.114 ns |
+| routing DRC, antenna, local KLayout DRC | 0, 0, 0 |
+| density markers (not counted) | 13 |
+| cells, of them flip-flops | 12,191, 943 |
+| cell area | 164,027 µm² of 296,284 µm² of core |
+| power at tt, flip-flops and clock tree / whole block | 11.8 / 25.7 mW |
+| wall and CPU minutes, of them routing | 14.0 and 36.8, 8.5 and 28.0 |
+
 ## Verification
 
 `make lint` runs Verilator with -Wall, Yosys synthesis and an Icarus compile. `make logic` runs the cocotb bench (`python3 -m logic.run`), which closes the loops of ctrl around the model at its nominal parameters (`model.params.nominal()`). The RTL and the testbench are built once in Verilator, and the cases run in two Verilator processes whose shares are balanced by the CPU time each case took in an earlier run. reset_unknown runs alone in Icarus, because only a four-state simulator shows x and z on the outputs.

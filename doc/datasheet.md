@@ -54,11 +54,14 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Phase buffer trim range, drawn buffer alone | at least 15 ps | 21.6 ps | 21.6 ps | 15.7 ps | phase buffer configuration, Magic's extraction | met |
 | Phase buffer trim step, drawn buffer alone (own row) | at most 1 ps | 0.92 ps | 1.135 ps | 0.695 ps | phase buffer configuration, Magic's extraction | open at slow |
 | Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Verilator and Icarus | met |
-| Bring-up and flow | no failure, no violation or negative slack | | not built | | | open |
+| Bring-up through the registers, 2.4, 2.8 and 3.2 GHz and an exhausted trim range | no failure | 0 failures | | | bring-up bench, C library against ctrl in Icarus around the model (run of 665010e) | met |
+| ctrl routed, violations | none | 0 (13 density markers left to the chip's fill) | | | stock OpenROAD flow, routed layout (run of 665010e) | met |
+| ctrl routed, setup slack | at least 0 | | 0.853 ns | 2.578 ns | stock OpenROAD flow, extracted parasitics, 5% derate (run of 665010e) | met |
+| ctrl routed, hold slack | at least 0 | | 0.215 ns | 0.114 ns | stock OpenROAD flow, extracted parasitics, 5% derate (run of 665010e) | met |
 
 ## Plots
 
-The tuning curves are drawn from the model bench's fits at tt in the sign-off run of e1e8e85 (drawn ring with its extracted wiring). The phase noise and the lock transient come from `make model CORNER=tt` and `make loop CORNER=tt` on the code of commit 096afc6 (schematic) and were not remade for the drawn blocks. The layout pictures are drawn by `scripts/layout_png.py` from the GDS that `make layouts` writes.
+The tuning curves are drawn from the model bench's fits at tt in the sign-off run of e1e8e85 (drawn ring with its extracted wiring). The phase noise and the lock transient come from `make model CORNER=tt` and `make loop CORNER=tt` on the code of commit 096afc6 (schematic) and were not remade for the drawn blocks. The layout pictures are drawn by `scripts/layout_png.py` from the GDS that `make layouts` and `make flow` write.
 
 ![Tuning curves of the eight bands at tt, from the model bench's fits](plots/tuning_tt.png)
 
@@ -69,6 +72,8 @@ The tuning curves are drawn from the model bench's fits at tt in the sign-off ru
 ![Layout of the ring with its band capacitor banks and decoder, 191 by 163 µm](plots/ring_layout.png)
 
 ![Layout of the phase buffer with its trim bank](plots/phbuf_layout.png)
+
+![Routed layout of ctrl, 580.8 by 582.12 µm, 12,191 cells (stock OpenROAD flow, run of 665010e)](plots/ctrl_layout.png)
 
 ## Operating notes
 
