@@ -669,3 +669,55 @@ finished. SC2 and SC6 have since been built; the others are open.
      - low
      - Adopt SC2 and give its histogram a register for bring-up.
      - Fixed with SC2 (SPREAD01 and SPREAD23).
+
+Fourth review, after the trim's repair
+--------------------------------------
+
+The work after the review of the drawn blocks (the trim's ending, the spread check and
+swing zones, the model comparison, the short faults and the next phase buffer's
+schematic) was reviewed at commit fdffb14. The review ran a clean-clone CI, recomputed
+the in-lock waveforms, ran the loop bench on a copy with the pump's current halved, and
+gave three fresh reviewers one part each: the next phase buffer as a circuit, the trim and
+sclk on cases that no sweep of the project names, and a trial of ctrl through the stock
+OpenROAD flow. The last column names the run that covers each case, or says that it is
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Status
+   * - FR6
+     - ctrl missed setup by 7.67 ns at slow in the stock flow. The trim
+       decision, from the averaged pair counts to the next trim codes, was
+       about 60 gate levels in one 10 ns reference cycle and needed 17.67 ns
+       at the finish; the flow's repair moved it only from -7.89 to -6.93 ns.
+       Synthesis at the typical Liberty hid the miss until placement.
+     - high
+     - Spread the decision over registered steps with the logic bench's
+       figures unchanged, and no multicycle exception.
+     - Fixed: the decision takes nine reference cycles, each step into a
+       register (note on ctrl's decision timing). The logic bench printed
+       every case figure as before (665010e), and the flow bench on the same
+       RTL gives 0.853 ns of setup slack at slow and 2.578 ns at fast, hold
+       0.215 and 0.114 ns, with the 5% derate and no multicycle path
+       (``python3 -m flow.run``, section Physical design of the ctrl
+       reference).
+   * - FR7
+     - ctrl is large (11,022 logic cells and 851 flip-flops after
+       synthesis), and the route stage took 22.9 minutes of wall time and
+       80 CPU minutes on four cores from 5,296 violations.
+     - medium
+     - Fewer cells and a core sized for them; the flow's minutes in the
+       bench-cost note.
+     - In part. The routed block has no violation (0 routing DRC, 0 antenna,
+       0 local KLayout markers; flow bench on 665010e). Routing capacity set
+       by layer sends the long wires to Metal4 and Metal5, and the route stage
+       took 8.5 minutes of wall time and 28.0 CPU minutes on four threads (the
+       whole flow 14.0 and 36.8). The cell count did not fall: 12,191 cells and
+       943 flip-flops on a core of 544 µm square, 55% used, because the
+       registered decision adds registers and no datapath was made serial.
