@@ -622,18 +622,26 @@ def read_columns(path, columns):
     return table
 
 
-def filter_values(setting, pool=None, worst_error=0.02):
-    folder = setting.folder / "filter"
-    (cpu,) = run_decks([(filter_deck(setting), folder, "filter")], pool)
-    table = read_columns(folder / "filter.txt", 4)
+def filter_table(path, worst_error=0.02):
+    """R, C1 and C2 fitted to the admittance that the filter deck wrote (frequency, real part,
+    frequency, imaginary part)."""
+    table = read_columns(path, 4)
     frequency = table[:, 0]
+    if not np.array_equal(frequency, table[:, 2]):
+        raise FitError(f"{path}: the two frequency columns differ")
     y = table[:, 1] + 1j * table[:, 3]
     # the kit's parasitics leave the three-element model above the loop's band
     inside = frequency <= 300e6
     values = fit_filter(frequency[inside], y[inside])
     if values["error"] > worst_error:
         raise FitError(f"filter fit misses by {100 * values['error']:.2f}% below 300 MHz")
-    return values, cpu
+    return values
+
+
+def filter_values(setting, pool=None, worst_error=0.02):
+    folder = setting.folder / "filter"
+    (cpu,) = run_decks([(filter_deck(setting), folder, "filter")], pool)
+    return filter_table(folder / "filter.txt", worst_error), cpu
 
 
 # hold
