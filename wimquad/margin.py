@@ -1,5 +1,4 @@
-"""Margin bench: the loop model's phase margin with this corner's loop filter and pump, fitted
-from their own benches, and the design's nominal tuning curves in place of the ring."""
+"""The loop model's phase margin from the filter and pump fitted at the corner, on the nominal tuning curves."""
 import argparse
 import math
 import sys

@@ -31,7 +31,7 @@ The oscillator and phases runs took the ten slots first, the model runs followed
 
 The sign-off starts bench runs in the order of the specification's rows, so the loop runs, the longest chains, came last. Every bench run of the main configuration now starts at once (`signoff run -j 32`), and every simulation in them (ngspice, and the logic's Verilator and Icarus runs) first takes one of as many slots as the machine has cores (`wimquad/slots.py`, a lock on one of N files in a folder that `.ci/run` makes). A waiting simulation queues by priority and then by age, and the loop bench's simulations come first. The simulators therefore never outnumber the cores, no bench runs at a lower priority, and the loop runs end early. The drawn blocks' configurations run beside it outside the slots, with two and one decks at a time. Every bench of the main configuration may take 90 minutes, against a wall time of at most 36 minutes from its start in the full run, waiting included.
 
-The three faults now run on short benches. The histogram fault still runs the logic bench, which now takes 4 CPU minutes in Verilator. The filter fault reads C1 over C2 from the filter's own impedance bench (a project row, filter_capacitance_ratio, at every corner), and the band-unit fault reads the least band overlap of the ring alone with stand-in loads (sweep_band_overlap, at tt), in place of the model and oscillator benches at three corners. The unit tests and the lint run beside the sign-off.
+The three faults now run on short benches. The histogram fault still runs the logic bench, which now takes 4 CPU minutes in Verilator. The filter fault reads C1 over C2 from the filter's own impedance bench (a project row, filter_capacitance_ratio, at every corner), and the band-unit fault reads the least band overlap of the ring alone with stand-in loads (sweep_band_overlap, at tt), in place of the model and oscillator benches at three corners. The filter fault has since moved to the margin bench, whose row reads the model's phase margin from the fitted filter at every corner (the note on the margin bench). The unit tests and the lint run beside the sign-off.
 
 The slots change no figure: every figure of the run below that the other changes of the same commits do not touch (the reference spur, the phases runs under the new trim) printed as in the run of cdddaff.
 
