@@ -28,6 +28,7 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Band 4 taken to the other temperature end | 14.9 mV | 8.4 mV | 73.8 mV (missed) | at most 60 mV (own row) | `osc`, drawn ring |
 | Ring quadrature error, band 4 at vmid | 0.23 ps | 0.24 ps | 0.22 ps | at most 3 ps | `signoff/ring.toml`, Magic's extraction |
 | Phase margin, least over rates, bands and vctrl | 60.9° | 62.5° | 59.4° | at least 55° | model bench `model` |
+| The same with the fitted filter and pump and the nominal tuning curves (own row) | 61.9° | 64.2° | 58.2° | at least 55° | margin bench `margin`, model (run of 8a997d6) |
 | Cold start to lock, worst rate | 9.5 us | 9.5 us | 9.5 us | at most 15 us | `model`, ctrl in Icarus against the model |
 | Integrated jitter 10 kHz to 50 MHz, worst rate | 6.15 ps | 6.43 ps | 5.98 ps | at most 8 ps (stretch 6 ps) | `model`, estimate |
 | Reference spur, worst rate | -64.0 dBc | -63.5 dBc | -64.8 dBc | at most -35 dBc | `model`, from a transistor run of detector, pump and filter at each lock point (run of c8f43a2) |
@@ -54,7 +55,7 @@ The phases bench measures one fixed-seed mismatch sample at slow a run: each buf
 
 The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads (the note on the stand-in's bracket).
 
-Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of 25943a5. With the histogram pairing each phase with the one before it, the logic bench reports 13 failures. With C2 drawn at C1's multiplier, C1 over C2 falls to 7.53 in the filter's own bench. With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap of the ring alone falls to 2.34% at tt. With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails. The faults run on the short benches, so they take under two minutes.
+Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of 25943a5. With the histogram pairing each phase with the one before it, the logic bench reports 13 failures. With C2 drawn at C1's multiplier, C1 over C2 falls to 7.53 and the loop model's phase margin with the fitted filter and pump to 48.2° at tt, 47.2° at slow and 47.1° at fast, against at least 55° (margin bench, run of 8a997d6). With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap of the ring alone falls to 2.34% at tt. With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails. The faults run on the short benches, so they take under two minutes.
 
 ## Tools
 

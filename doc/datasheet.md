@@ -42,6 +42,7 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Spacing error after trim, slow, mismatch, extracted | at most 2 ps (stretch 1 ps) | | 1.34, 0.61 and 2.08 ps at 2.4 GHz, 0.82, 1.69 and 1.86 ps at 2.8 GHz, 3.04 ps at 3.2 GHz (one sample; sign-off run of 2cc69d3); two 3.2 GHz runs without a figure (trim range, and offsets still settling after five windows, both set by the buffer) | | phases bench, drawn ring and buffer | open |
 | Duty cycle without trim, slow, mismatch, extracted | 50 ± 3% | | 45.6 to 54.0% on the seven runs that finished (sign-off run of 2cc69d3) | | phases bench, drawn ring and buffer | open |
 | Phase margin | at least 55° | 60.9° | 62.5° | 59.4° | model | met |
+| Phase margin with the fitted filter and pump, nominal tuning (own row) | at least 55° | 61.9° | 64.2° | 58.2° | model with the filter and pump fitted from their schematics (margin bench, run of 8a997d6) | met |
 | Lock from cold start, band search included | at most 15 µs | 9.5 µs | 9.5 µs | 9.5 µs | model with ctrl in Icarus | met |
 | Integrated jitter, 10 kHz to 50 MHz | at most 8 ps rms (stretch 6 ps) | 6.15 ps | 6.43 ps | 5.98 ps | model, estimate | met (stretch missed at tt and slow) |
 | Reference spur | at most -35 dBc | -64.0 dBc | -63.5 dBc | -64.8 dBc | model (run of c8f43a2), with the net charge and pump current of a transistor run of detector, pump and filter at each lock point | met |
