@@ -1,13 +1,11 @@
-phbuf_next testbench: trim sweep on rising edges, duty cycle, slew, power and bias settling at 3.2 GHz
+phbuf_next testbench: every code settled from its own operating point, rising edges, duty cycle, slew, power and bias settling at 3.2 GHz
 .include header.spice
 .include ../../../../cells/phbuf_next/phbuf_next.spice
 .include ../../../cells/sampler.spice
 .include ../../../cells/sclkdrv.spice
 
 .param freq=3.2e9
-.param window={6/freq}
-.param start=3n
-.param first=33
+.param code=0
 .param vcm={vdd-0.44}
 .param swing=0.146
 
@@ -24,16 +22,14 @@ xrin sn na vss rppd w=4e-6 l=6e-6 m=1 b=0
 vap pa inp 0
 van na inn 0
 
-* trim code from the logic: slot k holds code k - 31 (first = 33) or k (first = 64), 50 ps edges behind 200 ohm
-.func slot(t) {min(max(floor((t-start)/window), 0), 62)}
-.func bit(k, b) {floor((max(k, 0)+first)/pow(2, b)) - 2*floor((max(k, 0)+first)/pow(2, b+1))}
-.func level(t, b) {bit(slot(t)-1, b) + (bit(slot(t), b) - bit(slot(t)-1, b))*min(max((t-start-slot(t)*window)/50p, 0), 1)}
-bt0 u0 0 v={vcore*level(time, 0)}
-bt1 u1 0 v={vcore*level(time, 1)}
-bt2 u2 0 v={vcore*level(time, 2)}
-bt3 u3 0 v={vcore*level(time, 3)}
-bt4 u4 0 v={vcore*level(time, 4)}
-bt5 u5 0 v={vcore*level(time, 5)}
+* trim code from the logic, static from the operating point on, behind 200 ohm
+.func bit(c, b) {floor((c+64)/pow(2, b)) - 2*floor((c+64)/pow(2, b+1))}
+vt0 u0 0 {vcore*bit(code, 0)}
+vt1 u1 0 {vcore*bit(code, 1)}
+vt2 u2 0 {vcore*bit(code, 2)}
+vt3 u3 0 {vcore*bit(code, 3)}
+vt4 u4 0 {vcore*bit(code, 4)}
+vt5 u5 0 {vcore*bit(code, 5)}
 rt0 u0 trim0 200
 rt1 u1 trim1 200
 rt2 u2 trim2 200
@@ -56,7 +52,7 @@ set num_threads=1
 let fails = 0
 let period = 1/3.2e9
 
-* input capacitance at the operating point, driven in antiphase as from the ring
+* input capacitance at the operating point of code 0, driven in antiphase as from the ring
 op
 ac lin 1 3.2e9 3.2e9
 let cinp = imag(i(vap)/v(inp))/(2*pi*3.2e9)*1e15
@@ -65,96 +61,100 @@ set cin_inp_ff = "$&cinp"
 set cin_inn_ff = "$&cinn"
 destroy all
 
-* bias settling: code 0 held from the start, every period compared with the last two
-alterparam first = 64
-alterparam start = 1
-reset
-tran 1p 12n 0 2p
-let supply = v(vdd)[0]
-let vmid = supply/2
-let dif = v(inp) - v(inn)
-let nper = 36
-let early = vector(36)*0
-let dutyp = vector(36)*0
-let n = 0
-while n < nper
-  let ts = 0.2e-9 + n*period
-  let tir = -1
-  let tor = -1
-  let tof = -1
-  let tor2 = -1
-  meas tran tir when dif=0 rise=1 td=$&ts > /dev/null
-  meas tran tor when v(out)=$&vmid rise=1 td=$&tir > /dev/null
-  meas tran tof when v(out)=$&vmid fall=1 td=$&tor > /dev/null
-  meas tran tor2 when v(out)=$&vmid rise=1 td=$&tof > /dev/null
-  if tir < 0 | tor < 0 | tof < 0 | tor2 < 0
-    let fails = fails + 1
-  end
-  let early[n] = (tor - tir)*1e12
-  let dutyp[n] = (tof - tor)/(tor2 - tor)*100
-  let n = n + 1
-end
-let final_delay = (early[34] + early[35])/2
-let final_duty = (dutyp[34] + dutyp[35])/2
-let settle_ns = 0
-let n = 0
-while n < nper
-  if abs(early[n] - final_delay) > 0.2 | abs(dutyp[n] - final_duty) > 0.1
-    let settle_ns = (0.2e-9 + (n + 1)*period)*1e9
-  end
-  let n = n + 1
-end
-set settle_ns = "$&settle_ns"
-set settled_delay_ps = "$&final_delay"
-set settled_duty_pct = "$&final_duty"
-destroy $curplot
-
-* every code at 3.2 GHz, six periods each, read from the fourth period on
-alterparam first = 33
-alterparam start = 3n
-reset
-let tstop = 3e-9 + 6*period*63 + 2*period
-tran 1p $&tstop 0 2p
-let supply = v(vdd)[0]
-let vmid = supply/2
-let v20 = 0.2*supply
-let v80 = 0.8*supply
-let dif = v(inp) - v(inn)
+* Every code starts from its own operating point, where the plates of its off units sit at
+* their DC level, as after the hundreds of microseconds a code is held in use. A code read
+* after a change in one transient sees the switches' kick, which takes microseconds to leak away.
+* Periods nread and nread + 1 are read, and periods nread - 4 and nread - 3 must agree with them.
+let nread = 20
+let drift_limit = 0.05
+let tstop = 0.2e-9 + (nread + 4)*period
 let delay = vector(63)*0
 let duty = vector(63)*0
+let drift = vector(63)*0
+let rise = vector(nread + 2)*0
+let high = vector(nread + 2)*0
 let k = 0
 while k < 63
-  let ts = 3e-9 + 6*period*k + 3*period
-  let tir = -1
-  let tir2 = -1
-  let tor = -1
-  let tof = -1
-  let tor2 = -1
-  let tof2 = -1
-  meas tran tir when dif=0 rise=1 td=$&ts > /dev/null
-  meas tran tir2 when dif=0 rise=1 td=$&tir > /dev/null
-  meas tran tor when v(out)=$&vmid rise=1 td=$&tir > /dev/null
-  meas tran tof when v(out)=$&vmid fall=1 td=$&tor > /dev/null
-  meas tran tor2 when v(out)=$&vmid rise=1 td=$&tof > /dev/null
-  meas tran tof2 when v(out)=$&vmid fall=1 td=$&tor2 > /dev/null
-  if tir < 0 | tir2 < 0 | tor < 0 | tof < 0 | tor2 < 0 | tof2 < 0
-    let fails = fails + 1
-  end
-* rising edges of two periods, unwrapped along the sweep where an edge passes a whole period
-  let rise = ((tor - tir) + (tor2 - tir2))/2
-  if k > 0
-    while rise < delay[k-1]*1e-12 - period/2
-      let rise = rise + period
-    end
-  end
-  let delay[k] = rise*1e12
-  let duty[k] = ((tof - tor) + (tof2 - tor2))/2/period*100
+  let c = k - 31
+  alterparam code = $&c
+  reset
+  tran 1p $&tstop 0 2p
+  let supply = v(vdd)[0]
+  let vmid = supply/2
+  let dif = v(inp) - v(inn)
+
+* rising-edge delay and duty cycle period by period, every period at code 0 for the settling
+  let n = nread - 4
   if k eq 31
+    let n = 0
+  end
+  while n < nread + 2
+    let ts = 0.2e-9 + n*period
+    let tir = -1
+    let tor = -1
+    let tof = -1
+    let tor2 = -1
+    meas tran tir when dif=0 rise=1 td=$&ts > /dev/null
+    meas tran tor when v(out)=$&vmid rise=1 td=$&tir > /dev/null
+    meas tran tof when v(out)=$&vmid fall=1 td=$&tor > /dev/null
+    meas tran tor2 when v(out)=$&vmid rise=1 td=$&tof > /dev/null
+    if tir < 0 | tor < 0 | tof < 0 | tor2 < 0
+      let fails = fails + 1
+    end
+    let rise[n] = (tor - tir)*1e12
+    let high[n] = (tof - tor)/(tor2 - tor)*100
+    if n eq nread
+      let tread = tir
+    end
+    let n = n + 1
+  end
+
+* each period unwrapped against the code before, where an edge passes a whole period
+  let ref = rise[nread]
+  if k > 0
+    let ref = delay[k-1]
+  end
+  let n = nread - 4
+  if k eq 31
+    let n = 0
+  end
+  while n < nread + 2
+    while rise[n] < ref - period*1e12/2
+      let rise[n] = rise[n] + period*1e12
+    end
+    while rise[n] > ref + period*1e12/2
+      let rise[n] = rise[n] - period*1e12
+    end
+    let n = n + 1
+  end
+  let read = (rise[nread] + rise[nread + 1])/2
+  let early = (rise[nread - 4] + rise[nread - 3])/2
+  let drift[k] = abs(read - early)
+  let delay[k] = read
+  let duty[k] = (high[nread] + high[nread + 1])/2
+
+  if k eq 31
+*   bias settling, every period against the two read
+    let settle_ns = 0
+    let n = 0
+    while n < nread + 2
+      if abs(rise[n] - read) > 0.2 | abs(high[n] - duty[k]) > 0.1
+        let settle_ns = (0.2e-9 + (n + 1)*period)*1e9
+      end
+      let n = n + 1
+    end
+    set settle_ns = "$&settle_ns"
+    set settled_delay_ps = "$&read"
+    let duty_read = duty[k]
+    set settled_duty_pct = "$&duty_read"
+
+    let v20 = 0.2*supply
+    let v80 = 0.8*supply
     let r20 = -1
     let r80 = -1
     let f80 = -1
     let f20 = -1
-    meas tran r20 when v(out)=$&v20 rise=1 td=$&tir > /dev/null
+    meas tran r20 when v(out)=$&v20 rise=1 td=$&tread > /dev/null
     meas tran r80 when v(out)=$&v80 rise=1 td=$&r20 > /dev/null
     meas tran f80 when v(out)=$&v80 fall=1 td=$&r80 > /dev/null
     meas tran f20 when v(out)=$&v20 fall=1 td=$&f80 > /dev/null
@@ -162,11 +162,13 @@ while k < 63
       let fails = fails + 1
     end
     let slew_mv_per_ps = 0.6*supply/max(r80 - r20, f20 - f80)*1e-9
-    let t0 = tir
-    let t1 = tir + 2*period
+    let t0 = tread
+    let t1 = tread + 2*period
     meas tran ivdd avg i(vdd) from=$&t0 to=$&t1 > /dev/null
     meas tran ivcore avg i(vcore) from=$&t0 to=$&t1 > /dev/null
     let power_mw = -(ivdd*supply + ivcore*v(vcore)[0])*1e3
+    set slew_mv_per_ps = "$&slew_mv_per_ps"
+    set power_mw = "$&power_mw"
 
 *   time constant of every node after the conversion, 10 to 90% of the rail over 2.2
     let v10 = 0.1*supply
@@ -177,7 +179,7 @@ while k < 63
       let a90 = -1
       let b90 = -1
       let b10 = -1
-      meas tran a10 when v($node)=$&v10 rise=1 td=$&tir > /dev/null
+      meas tran a10 when v($node)=$&v10 rise=1 td=$&tread > /dev/null
       meas tran a90 when v($node)=$&v90 rise=1 td=$&a10 > /dev/null
       meas tran b90 when v($node)=$&v90 fall=1 td=$&a90 > /dev/null
       meas tran b10 when v($node)=$&v10 fall=1 td=$&b90 > /dev/null
@@ -189,7 +191,9 @@ while k < 63
       echo node $node tau_rise_ps $&tau_rise tau_fall_ps $&tau_fall
       let tau_max_ps = max(tau_max_ps, max(tau_rise, tau_fall))
     end
+    set tau_max_ps = "$&tau_max_ps"
   end
+  destroy $curplot
   let k = k + 1
 end
 
@@ -204,18 +208,28 @@ let trim_range_ps = min(range_neg_ps, range_pos_ps)
 let duty_pct = duty[31]
 let duty_min_pct = vecmin(duty)
 let duty_max_pct = vecmax(duty)
+let drift_max_ps = vecmax(drift)
 let meas_fails = fails
-
+let unsettled_codes = 0
 let code = 0
 while code < 63
   let c = code - 31
   let dl = delay[code]
   let dt = duty[code]
-  echo code $&c delay $&dl duty $&dt
+  let dr = drift[code]
+  echo code $&c delay $&dl duty $&dt drift $&dr
+  if drift[code] > drift_limit
+    let unsettled_codes = unsettled_codes + 1
+  end
   let code = code + 1
 end
 if meas_fails > 0
   echo error: $&meas_fails measurements lack an edge
+end
+if unsettled_codes > 0
+  echo error: $&unsettled_codes codes moved by more than $&drift_limit ps over their last four periods
+end
+if meas_fails > 0 | unsettled_codes > 0
   let trim_range_ps = 0
   let step_max_ps = 1000
 end
@@ -228,14 +242,16 @@ echo trim_range_ps = $&trim_range_ps
 echo duty_pct = $&duty_pct
 echo duty_min_pct = $&duty_min_pct
 echo duty_max_pct = $&duty_max_pct
-echo slew_mv_per_ps = $&slew_mv_per_ps
-echo power_mw = $&power_mw
-echo tau_max_ps = $&tau_max_ps
+echo slew_mv_per_ps = $slew_mv_per_ps
+echo power_mw = $power_mw
+echo tau_max_ps = $tau_max_ps
 echo settle_ns = $settle_ns
 echo settled_delay_ps = $settled_delay_ps
 echo settled_duty_pct = $settled_duty_pct
 echo cin_inp_ff = $cin_inp_ff
 echo cin_inn_ff = $cin_inn_ff
+echo drift_max_ps = $&drift_max_ps
+echo unsettled_codes = $&unsettled_codes
 echo meas_fails = $&meas_fails
 rusage totcputime
 .endc
