@@ -61,10 +61,8 @@ set cin_inp_ff = "$&cinp"
 set cin_inn_ff = "$&cinn"
 destroy all
 
-* Every code starts from its own operating point, where the plates of its off units sit at
-* their DC level, as after the hundreds of microseconds a code is held in use. A code read
-* after a change in one transient sees the switches' kick, which takes microseconds to leak away.
-* Periods nread and nread + 1 are read, and periods nread - 4 and nread - 3 must agree with them.
+* Each code starts from its own operating point, where its off plates sit at their DC level as
+* after a long hold. A code read soon after a change still carries the switches' kick on those plates.
 let nread = 20
 let drift_limit = 0.05
 let tstop = 0.2e-9 + (nread + 4)*period
@@ -78,6 +76,7 @@ while k < 63
   let c = k - 31
   alterparam code = $&c
   reset
+* periods nread and nread + 1 are read, periods nread - 4 and nread - 3 must agree with them
   tran 1p $&tstop 0 2p
   let supply = v(vdd)[0]
   let vmid = supply/2

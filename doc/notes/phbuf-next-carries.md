@@ -1,19 +1,34 @@
 # phbuf_next: steps at the carries at slow
 
-At slow the bench reads the codes -16, 0 and +16 away from the line of their neighbours, and the code after each of them is read back on the line. The error is a transient, not a static fault of the trim.
+Up to commit de8f91e the bench stepped through the codes in one transient and read each code about 1 ns after the change. At slow it read the codes -16, 0 and +16 away from the line of their neighbours (1.84 ps into code 0, 1.58 ps into +16 and 1.43 ps into -16), and the code after each of them back on the line. These steps were an error of the reading, not of the trim.
 
-The sign bit drives its 64 switches through an inverter on vcore (3/1.5 µm), which lags the other bits at the carry into code 0, so for a short time nearly every unit could be off. With the inverter four times wider (12/6 µm) on the cell of commit 1150ace, `make bench-phbuf_next CORNER=slow` still read a step of -2.16 ps into code 0 and 4.31 ps into code +1 (4.20 ps largest before), with 52.7% duty at code 0. The inverter's delay is therefore not the cause, and the inverter was kept at its size.
+Two transients follow a code change. The charge of the switches that change reaches the drains and disturbs the conversion, whose AC couplings and feedback resistors ring for about 3 ns at slow. The switches that turn off also kick their plates negative, and an off plate can only leak back through its own switch and junction. At a carry nearly every unit changes, so both transients are largest there.
 
-The carry was then followed period by period in a working deck (not kept) that holds code -1 at slow and changes to code 0 at 6 ns with the bench's 50 ps edges, on the cell with the 0.2 mA limiter of the note on the limiting stage. Before the change the rising-edge delay was 74.31 ps. The mean of bn dropped by 9 mV for one period at the change, when the switches of 63 units on each side of the pair toggle. The delay then read 75.56, 68.90, 73.13, 79.95 and 76.75 ps in the next five periods and settled at 75.67 ps about 3 ns after the change, with the duty cycle at 55.0% for one period. The same ringing appears after the start, where the bias settled after 3.3 ns.
+A working deck (not kept) held code -1 from its operating point at slow, changed to code 0 at 10 ns with the bench's 50 ps edges, and read every period. The kicked plate of a bit-0 unit fell by about 0.18 V. The rising-edge delay rang for about 3 ns, and the step into code 0 then read 1.42 ps 4 ns after the change and 1.37 ps 19 ns after it, against 0.90 ps between the two codes each held from its own operating point. The same change with the inputs still, run to 1 ms, showed the plate recovering from -0.139 V to -0.006 V in 10 µs. So a code read within a transient's reach keeps most of the kick, and its step depends on how long it is held.
 
-The kick from the switches' charge reaches the conversion and disturbs the three self-biased inverters, whose AC couplings and feedback resistors in cascade ring for about 3 ns at slow. The bench reads each code about 1 ns after the change, inside that ringing. The limiting stage ahead of the conversion brought the largest slow step from 4.20 to 1.84 ps (note on the limiting stage). Two changes aimed at the ringing were run with `make bench-phbuf_next CORNER=slow` on copies of the cell, and neither was kept:
+| Reading at slow | Step into code 0 (ps) |
+|---|---|
+| one transient, about 1 ns after the change (commit de8f91e) | 1.84 |
+| held from code -1, 4 ns after the change | 1.42 |
+| held from code -1, 19 ns after the change | 1.37 |
+| each code from its own operating point, read 6.25 ns in (commit 9c347e0) | 0.896 |
 
-| Change | Largest step at slow (ps) | Node time constant of za at slow (ps) |
+A code is held for hundreds of microseconds in use, which at slow and above is long enough for the plates to recover. The bench therefore starts every code from its own operating point, where the off plates sit at their DC level, and reads two periods from 6.25 ns on. This costs the same CPU as a hold of 6.25 ns after each change in one transient, and a hold of 10 ns would still read 0.5 ps too much into code 0. The bias settles within 3.3 ns at slow from the operating point, and the bench fails any code whose reading moved by more than 0.05 ps over its last four periods.
+
+## Settled steps
+
+All figures are from commit 9c347e0 (`make bench-phbuf_next CORNER=slow` and `CORNER=fast`, schematic), at 3.2 GHz on rising edges.
+
+| Figure | slow | fast |
 |---|---|---|
-| 0.15 mA limiter, units of 1.26 µm, for reference | 1.55 | 42.5 |
-| as above, latch between za and zb at half of the inverter that drives it | 1.84 | 45.7 |
-| the design, feedback rhigh of the second and third inverters at 5 µm for a faster bias | za short of 90% of the rail | |
+| Largest step (ps) | 0.974 (into code -30) | 0.554 (into code -30) |
+| Smallest step (ps) | 0.778 | 0.381 |
+| Step into codes -16, 0 and +16 (ps) | 0.929, 0.896, 0.872 | 0.507, 0.470, 0.432 |
+| Range, code 0 to -31 / +31 (ps) | 27.75 / 25.85 | 15.63 / 13.13 |
+| Largest drift over the last four periods of a code (ps) | 0.003 | below 0.001 |
 
-The stronger latch made the carries worse. The faster bias lowers the gain of the later inverters, so za no longer reached the rails at slow, and the run was stopped.
+The carries sit on the line of their neighbours. At slow a unit on the second stage (steps into even codes, 0.85 to 0.97 ps) still weighs more than one on the first (odd codes, 0.78 to 0.89 ps), and the steps fall slowly towards code +31. The slow step is 1.7 to 2.0 times the fast one over the codes.
 
-A smaller kick (switches with compensating dummies) or a conversion with fewer coupled stages would shorten the ringing. Neither was tried.
+The earlier trials recorded in this note, a sign inverter four times wider, a latch between za and zb at half of the inverter that drives it, and feedback rhigh of 5 µm for a faster bias, were judged on the early reading, and none of them was kept. The same holds for the largest steps in the notes on the limiting stage and on the slow duty cycle and step, which were read 1 ns after each change.
+
+The kicked plates do not recover at slow and cold, which the note on the plate kick of the trim switches covers.

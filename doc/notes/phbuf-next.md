@@ -48,31 +48,34 @@ The number of units switched onto each drain pair is code + 32, from 1 at code -
 
 `make bench-phbuf_next CORNER=tt` (or slow, fast) runs benches/phbuf_next_tb.sp with the corner header of the limits file, as the phbuf benches do. The drive and load are those of the phbuf bench: sine inputs at vdd - 0.44 V with 146 mV amplitude behind rppd of 4 by 6 µm, trim bits on vcore behind 200 ohm with 50 ps edges, and the sampler with its clock driver held plus 60 fF on the pin.
 
-The deck first holds code 0 from the start for 12 ns and compares the rising-edge delay and duty cycle of every period with the mean of the last two. The settling time is the end of the last period that differs by more than 0.2 ps or 0.1%. The start is the DC operating point with the inputs at rest.
+The deck starts each of the 63 codes from its own DC operating point, with the inputs at rest and the trim bits static, and runs it for 24 periods at 3.2 GHz. A code is read on periods 20 and 21, from 6.25 ns on, and is counted as unsettled if periods 16 and 17 differ from that reading by more than 0.05 ps. A code is held for hundreds of microseconds in use, and the off plates then sit at their DC level, which a reading soon after a change in one transient does not see (note on the steps at the carries). The delay is the mean rising-edge delay of two periods, from the differential crossing at the buffer's inputs to the pin at vdd/2, each period unwrapped against the code before. The duty cycle is the mean of two cycles at vdd/2.
 
-It then steps through all 63 codes at 3.2 GHz, six periods each. Each code is read from its fourth period on, about a nanosecond after the change. The delay is the mean rising-edge delay of two periods, from the input's differential crossing to the pin at vdd/2, unwrapped along the sweep. The duty cycle is the mean of two cycles at vdd/2. Slew (20 to 80% of vdd, slower edge), power of both supplies over two periods, and the time constant of every node after the conversion (za, zb, qd, pd, out as 10 to 90% of the rail over 2.2, the larger of rise and fall) are taken at code 0. Every measurement starts from -1 and is counted as failed if it stays there, and a failed count voids the step and range.
+At code 0 every period is read, and the settling time is the end of the last period that differs from the reading by more than 0.2 ps or 0.1%. Slew (20 to 80% of vdd, slower edge), power of both supplies over two periods, the time constant of every node after the conversion (za, zb, qd, pd, out as 10 to 90% of the rail over 2.2, the larger of rise and fall) and the input capacitance (AC analysis at the operating point) are taken at code 0. Every measurement starts from -1 and is counted as failed if it stays there, and a failed measurement or an unsettled code voids the step and range. The deck reads its figures itself, and tests/test_phbuf_next_bench.py runs it on a stand-in buffer of known delay, step, duty cycle and settling.
 
-`make bench-phbuf_next_mismatch CORNER=slow` runs benches/phbuf_next_mismatch_tb.sp, twelve buffers in one netlist at code 0, each behind its own source resistors and loaded by its own sampler and 60 fF. Every buffer draws its own mismatch from the kit's mismatch sections for MOS, rppd, rhigh and cap_cmim at the slow corner, on seed 11. Duty cycle and rising-edge delay are the mean of four periods read from 6.4 ns on.
+`make bench-phbuf_next_mismatch CORNER=slow` runs benches/phbuf_next_mismatch_tb.sp, twelve buffers in one netlist at code 0, each behind its own source resistors and loaded by its own sampler and 60 fF. Every buffer draws its own mismatch from the kit's mismatch sections for MOS, rppd, rhigh and cap_cmim at the slow corner, on seed 11. Duty cycle and rising-edge delay are the mean of four periods read from 6.4 ns on. This deck also starts from the operating point, so its code is read settled.
 
 ## Results
 
-All figures are from commit de8f91e, at 3.2 GHz, from the commands above. The same deck on copies of the cell took 131 to 148 s of wall time with up to four runs at once.
+All figures are from commit 9c347e0, at 3.2 GHz, from the command above at each corner (the last column is `CORNER=slow_cold`, the slow corner at -40 °C). Each run took 8 to 9 minutes of CPU and of wall time, with up to two runs at once on a loaded machine.
 
-| Figure | Target | tt | slow | fast |
-|---|---|---|---|---|
-| Largest step (ps) | at most 1 at slow | 0.83 | 1.84 | 0.67 |
-| Largest step away from the carries into codes -16, 0 and +16 (ps) | | 0.79 | 1.15 | 0.59 |
-| Range, code 0 to -31 (ps) | at least 15 at fast | 20.04 | 28.75 | 15.82 |
-| Range, code 0 to +31 (ps) | at least 15 at fast | 16.20 | 24.78 | 12.91 |
-| Duty cycle over all codes (%) | 48.5 to 51.5 | 50.98 to 51.14 | 49.79 to 51.03 | 50.62 to 50.69 |
-| Slew at the pin, slower edge (mV/ps) | at least 40 at slow | 58.7 | 42.0 | 80.4 |
-| Power, both supplies, code 0 (mW) | at most 5 at tt | 4.92 | 4.00 | 6.04 |
-| Largest node time constant after the conversion (ps) | at most 30 at slow | 24.1 (za) | 43.6 (za) | 19.0 (za) |
-| Bias settling from the start (ns) | | 2.08 | 3.33 | 0.83 |
-| Input capacitance, inp / inn (fF) | | 14.6 / 14.6 | 12.9 / 12.9 | 16.6 / 16.6 |
-| Failed measurements | | 0 | 0 | 0 |
+| Figure | Target | tt | slow | fast | slow at -40 °C |
+|---|---|---|---|---|---|
+| Largest step (ps) | at most 1 at slow | 0.727 | 0.974 | 0.554 | 0.963 |
+| Smallest step (ps) | | 0.464 | 0.778 | 0.381 | 0.743 |
+| Range, code 0 to -31 (ps) | at least 15 at fast | 19.86 | 27.75 | 15.63 | 26.82 |
+| Range, code 0 to +31 (ps) | at least 15 at fast | 16.37 | 25.85 | 13.13 | 24.79 |
+| Duty cycle over all codes (%) | 48.5 to 51.5 | 50.98 to 51.13 | 49.78 to 51.00 | 50.62 to 50.68 | 51.00 to 51.30 |
+| Slew at the pin, slower edge (mV/ps) | at least 40 at slow | 58.8 | 42.0 | 80.4 | 52.3 |
+| Power, both supplies, code 0 (mW) | at most 5 at tt | 4.92 | 3.99 | 6.03 | 3.89 |
+| Largest node time constant after the conversion (ps) | at most 30 at slow | 24.1 (za) | 44.0 (za) | 19.0 (za) | 30.2 (za) |
+| Bias settling from the start (ns) | | 2.08 | 3.33 | 0.83 | 3.64 |
+| Input capacitance at code 0, inp / inn (fF) | | 13.7 / 13.7 | 12.1 / 12.1 | 15.7 / 15.7 | 13.3 / 13.3 |
+| Largest drift of a code over its last four periods (ps) | | 0.001 | 0.003 | below 0.001 | 0.014 |
+| Failed measurements, unsettled codes | | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-At tt every target is met. The duty cycle now holds its limits at every corner and every code. At slow the largest steps are the transients at the carries into codes 0, +16 and -16 (1.84, 1.58 and 1.43 ps), each followed by a smaller step into the next code, as the note on steps at the carries explains. Away from them a unit on either stage moves the edge by 0.50 to 1.15 ps at slow. At slow the node time constants are 43.6 ps on za, 37.7 on zb, 30.3 on qd and 30.3 on pd. At fast the range to code +31 is 12.9 ps.
+At tt every target is met, and the duty cycle holds its limits at every corner and code. Settled, every step at slow lies between 0.778 and 0.974 ps, and the carries into codes -16, 0 and +16 sit on the line of their neighbours (0.929, 0.896 and 0.872 ps). A unit on the second stage (steps into even codes) still weighs up to 0.1 ps more than one on the first at slow. The slow step is 1.65 to 2.15 times the fast one over the codes, so the range to code +31 at fast is 13.13 ps. At slow the node time constants are 44.0 ps on za, 37.2 on zb, 30.4 on qd and 30.2 on pd.
+
+The deck of commit de8f91e read each code about 1 ns after the change, which gave 1.84 ps into code 0 at slow, and took the input capacitance at code -31 (14.6 fF at tt). At slow and -40 °C the figures above hold only once the off plates have recovered, which takes far longer than a code is held (note on the plate kick of the trim switches).
 
 ## Mismatch
 
@@ -87,8 +90,8 @@ The duty cycle of every draw lies within 47 to 53%. The delay sigma misses 2 ps.
 
 ## Open
 
-- The step at slow (largest 1.84 ps, 1.15 ps away from the carries), the range to code +31 at fast (12.9 ps), the node time constant at slow (43.6 ps on za, and 30.3 ps on qd and pd) and the rising-edge delay sigma under mismatch (4.20 ps) miss their targets. The notes on the limiting stage, on steps at the carries and on the slow duty cycle and step record the attempts.
-- At slow the steps are about twice those at fast, so a range of 15 ps at fast and a step of 1 ps at slow cannot both be met by sizing the units.
-- The keepers are off devices of 3.4 to 77 Gohm, so a node left off settles in microseconds and not within a nanosecond.
-- The input capacitance is 14.6 fF at tt against 17.7 fF for the present buffer, so the ring's bands would move. The oscillator bench was not run with this buffer.
-- Not run: the crossings, the rates of 2.8 and 2.4 GHz, the phases and loop benches, and signoff. The block is not listed in any signoff configuration.
+- The range to code +31 at fast (13.13 ps), the node time constant at slow (44.0 ps on za, 30.4 ps on qd and 30.2 ps on pd) and the rising-edge delay sigma under mismatch (4.20 ps) miss their targets. The settled step at slow (0.974 ps at most) meets its target with little margin. The notes on the limiting stage and on the slow duty cycle and step record the attempts.
+- At slow the steps are 1.65 to 2.15 times those at fast, so a range of 15 ps at fast and a step of 1 ps at slow cannot both be met by sizing the units.
+- The keepers are off devices of 3.4 to 77 Gohm. A plate kicked by its switch recovers in about 10 µs at slow, but at slow and -40 °C it keeps most of the kick for milliseconds, and a code held there reads up to 1.21 ps into code 0 (note on the plate kick of the trim switches).
+- The input capacitance at code 0 is 13.7 fF at tt against 17.7 fF for the present buffer, so the ring's bands would move. The oscillator bench was not run with this buffer.
+- Not run: the crossings other than slow at -40 °C, the rates of 2.8 and 2.4 GHz, the phases and loop benches, and signoff. The block is not listed in any signoff configuration.
