@@ -13,7 +13,7 @@ A working deck (not kept) held code -1 from its operating point at slow, changed
 | held from code -1, 19 ns after the change | 1.37 |
 | each code from its own operating point, read 6.25 ns in (commit 9c347e0) | 0.896 |
 
-A code is held for hundreds of microseconds in use, which at slow and above is long enough for the plates to recover. The bench therefore starts every code from its own operating point, where the off plates sit at their DC level, and reads two periods from 6.25 ns on. This costs the same CPU as a hold of 6.25 ns after each change in one transient, and a hold of 10 ns would still read 0.5 ps too much into code 0. The bias settles within 3.3 ns at slow from the operating point, and the bench fails any code whose reading moved by more than 0.05 ps over its last four periods.
+A code is held for hundreds of microseconds in use, which at slow and above is long enough for the plates to recover. The bench therefore starts every code from its own operating point, where the off plates sit at their DC level, and reads two periods from 6.25 ns on. This simulates about as much time as a hold of 6.25 ns after each change in one transient would, and a hold of 10 ns would still read 0.5 ps too much into code 0. A corner now takes 7.8 to 8.8 minutes of CPU. The bias settles within 3.3 ns at slow from the operating point, and the bench fails any code whose reading moved by more than 0.05 ps over its last four periods.
 
 ## Settled steps
 
@@ -27,8 +27,8 @@ All figures are from commit 9c347e0 (`make bench-phbuf_next CORNER=slow` and `CO
 | Range, code 0 to -31 / +31 (ps) | 27.75 / 25.85 | 15.63 / 13.13 |
 | Largest drift over the last four periods of a code (ps) | 0.003 | below 0.001 |
 
-The carries sit on the line of their neighbours. At slow a unit on the second stage (steps into even codes, 0.85 to 0.97 ps) still weighs more than one on the first (odd codes, 0.78 to 0.89 ps), and the steps fall slowly towards code +31. The slow step is 1.7 to 2.0 times the fast one over the codes.
+The carries sit on the line of their neighbours. At slow a unit on the second stage (steps into even codes, 0.85 to 0.97 ps) still weighs more than one on the first (odd codes, 0.78 to 0.89 ps), and the steps fall slowly towards code +31. The slow step is 1.65 to 2.15 times the fast one over the codes. At slow and -40 °C the kicked plates do not recover while a code is held, which the note on the plate kick of the trim switches covers.
 
-The earlier trials recorded in this note, a sign inverter four times wider, a latch between za and zb at half of the inverter that drives it, and feedback rhigh of 5 µm for a faster bias, were judged on the early reading, and none of them was kept. The same holds for the largest steps in the notes on the limiting stage and on the slow duty cycle and step, which were read 1 ns after each change.
+## Trials on the early reading
 
-The kicked plates do not recover at slow and cold, which the note on the plate kick of the trim switches covers.
+Before the cause was found, three changes aimed at the carries were run with the deck of that time, on copies of the cell at slow, and none was kept. The sign bit drives its 64 switches through an inverter on vcore (3/1.5 µm). Four times wider (12/6 µm, on the cell of commit 1150ace) it still read -2.16 ps into code 0 and 4.31 ps into code +1, so its delay was not the cause. On the cell with a 0.15 mA limiter and units of 1.26 µm (1.55 ps largest step on that reading), a latch between za and zb at half of the inverter that drives it read 1.84 ps. Feedback rhigh of 5 µm in the second and third self-biased inverters, for a faster bias, left za short of 90% of the rail. The largest steps in the notes on the limiting stage and on the slow duty cycle and step were read the same way.

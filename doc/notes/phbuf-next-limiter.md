@@ -1,6 +1,6 @@
 # phbuf_next: limiting stage ahead of the conversion
 
-The untrimmed CML stage between the second trimmed stage and the conversion was added so that the conversion sees the same swing at every code. Its sizes and the unit width were reached in the steps below. Every row is `make bench-phbuf_next` (the deck as committed) on a copy of the cell, changed from the design of commit 1150ace as the first column says. The rows at 0.2 mA also carried a sign inverter four times wider, which the note on steps at the carries shows to change nothing.
+The untrimmed CML stage between the second trimmed stage and the conversion was added so that the conversion sees the same swing at every code. Its sizes and the unit width were reached in the steps below. Every row is `make bench-phbuf_next` (the deck as committed) on a copy of the cell, changed from the design of commit 1150ace as the first column says. The rows at 0.2 mA also carried a sign inverter four times wider, which the note on steps at the carries shows to change nothing. That deck read each code about 1 ns after the change, so the steps in this note include the transients at the carries, and the note on the steps at the carries gives the settled figures of the design.
 
 | Change | Corner | Largest step (ps) | Range to -31 / +31 (ps) | Duty cycle over all codes (%) | Power (mW) | Largest node time constant (ps) |
 |---|---|---|---|---|---|---|

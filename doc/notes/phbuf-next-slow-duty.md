@@ -1,6 +1,6 @@
 # phbuf_next: duty cycle, step and node time constant at slow
 
-At slow the duty cycle of the pin follows the code, and the step of a unit on the second stage is about twice that of a unit on the first. The second stage's load lowers the swing that reaches the conversion, and the conversion's delay and duty cycle depend on that swing at slow more than at tt or fast. The carries also leave the conversion's bias unsettled when the bench reads the code.
+At slow the duty cycle of the pin follows the code, and the step of a unit on the second stage is about twice that of a unit on the first. The second stage's load lowers the swing that reaches the conversion, and the conversion's delay and duty cycle depend on that swing at slow more than at tt or fast. The carries also leave the conversion's bias unsettled when the bench reads the code. The deck of this note read each code about 1 ns after the change, and the note on the steps at the carries gives the settled steps of the design.
 
 The strength of the latch between za and zb sets much of the drift. All rows are `make bench-phbuf_next` at slow on the design of the note on the next phase buffer, changed only as the first column says.
 

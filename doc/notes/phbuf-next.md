@@ -8,7 +8,7 @@ A 0.5 by 32.7 µm rppd sets about 50 µA into a diode-connected NMOS. Two mirror
 
 The first CML stage is an NMOS pair of 8 µm (the size of the present buffer's pair) with rppd loads of 1 by 5 µm, 1.35 kohm at tt, 1.50 kohm at slow and 1.22 kohm at fast. The second stage has the same loads and a pair of 4 µm, whose gates are fixed load on the first stage's drains. The trim units load both drains of both stages.
 
-The limiting stage is a pair of 4 µm on the second stage's drains, with rppd loads of 1 by 9.3 µm. Its swing does not follow the code, so the conversion's delay depends far less on the code, and a unit weighs about the same on either trimmed stage. It also stands between the conversion and the kick that the trim switches put on the drains at a code change, and the largest step at slow, which the carries set, is less than half of what it was without it.
+The limiting stage is a pair of 4 µm on the second stage's drains, with rppd loads of 1 by 9.3 µm. Its swing does not follow the code, so the conversion's delay depends far less on the code, and a unit weighs about the same on either trimmed stage. It also stands between the conversion and the kick that the trim switches put on the drains at a code change.
 
 Each side of the limiting stage is then AC-coupled through about 10 fF into three self-biased inverters in a row. Each inverter holds its own input at its own trip point through a 49 kohm rhigh from its output, and each is coupled to the next through a cap_cmim of about 12 fF, so no offset of one stage reaches the next. The last inverter of each side drives za or zb, which are tied by cross-coupled inverters of a quarter of the driving inverter's strength. za drives the output stages, and zb carries a dummy gate load equal to theirs. Every inverter from the conversion to the pin has a P/N width ratio of 2.5.
 
