@@ -29,20 +29,22 @@ r1 out vss 1k
 """
 
 
-def stand_in(delay="150p", step="0.6p", upper_step=None, duty=50.0, kick="0", kick_code=0,
-             kick_tau="1n", toggles=True):
+def stand_in(delay="150p", step="0.6p", upper_step=None, duty=50.0, duty_slope=0.0, kick="0",
+             kick_code=0, kick_tau="1n", toggles=True):
     """A buffer whose pin and inner nodes follow the input sine with a code-set delay.
 
-    upper_step gives codes above 0 their own step. kick adds a delay at kick_code that
-    decays from the start of the run with kick_tau, as a code read too early would show.
+    upper_step gives codes above 0 their own step, and duty_slope moves the pin's duty cycle
+    by that many percent per code. kick adds a delay at kick_code that decays from the start
+    of the run with kick_tau, as a code read too early would show.
     """
     upper = upper_step or step
     level = "0.75*(1+tanh((sin(2*pi*3.2e9*(time-v(lag)))-sin(pi*(0.5-{share}/100)))/0.3))"
-    pin = level.format(share=duty) if toggles else "0"
+    pin = level.format(share="v(share)") if toggles else "0"
     inner = level.format(share=50.0)
     return f""".subckt phbuf_next inp inn trim0 trim1 trim2 trim3 trim4 trim5 out vdd vcore vss
 bcode code vss v=(v(trim0)>0.6?1:0)+2*(v(trim1)>0.6?1:0)+4*(v(trim2)>0.6?1:0)+8*(v(trim3)>0.6?1:0)+16*(v(trim4)>0.6?1:0)-32*(v(trim5)>0.6?1:0)
 blag lag vss v={delay}+(v(code)<0?{step}:{upper})*v(code)+(abs(v(code)-({kick_code}))<0.5?{kick}:0)*exp(-time/{kick_tau})
+bshare share vss v={duty}+{duty_slope}*v(code)
 bout out vss v={pin}
 bza za vss v={inner}
 bzb zb vss v={inner}
@@ -50,6 +52,7 @@ bqd qd vss v={inner}
 bpd pd vss v={inner}
 rcode code vss 1meg
 rlag lag vss 1meg
+rshare share vss 1meg
 .ends
 """
 
@@ -102,6 +105,14 @@ def test_trim_range_is_the_smaller_side(tmp_path, lower, upper):
     assert figures["step_min_ps"] == pytest.approx(0.4, abs=0.05)
 
 
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_duty_extremes_in_both_orders(tmp_path, slope):
+    figures = run_bench(tmp_path, stand_in(duty_slope=slope))
+    assert figures["duty_min_pct"] == pytest.approx(50.0 - 3.1, abs=0.2)
+    assert figures["duty_max_pct"] == pytest.approx(50.0 + 3.1, abs=0.2)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
+
+
 def test_delay_past_one_period_is_unwrapped(tmp_path):
     figures = run_bench(tmp_path, stand_in(delay="300p", step="1p"))
     assert figures["meas_fails"] == 0
@@ -133,6 +144,12 @@ def test_pin_that_never_toggles_is_counted_as_failed(tmp_path):
     figures = run_bench(tmp_path, stand_in(toggles=False))
     assert figures["meas_fails"] > 0
     assert figures["trim_range_ps"] == 0
+
+
+def test_buffer_without_a_conversion_node_is_counted_as_failed(tmp_path):
+    figures = run_bench(tmp_path, stand_in().replace("bza za vss", "bzx zx vss"))
+    assert figures["meas_fails"] == 1
+    assert figures["step_max_ps"] == 1000
 
 
 def test_missing_buffer_netlist_fails(tmp_path):
