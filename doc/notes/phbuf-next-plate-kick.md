@@ -44,8 +44,9 @@ A copy of the cell gave every unit an NMOS dummy with source and drain on the pl
 | 0.30 | +0.078 | +0.126 |
 | 0.45 | +0.148 | |
 | 0.60 | +0.202 | |
+| 0.15, with the switch halved to 0.3 µm | +0.046 | +0.128 |
 
-The smallest dummy, 0.15 µm at 0.13 µm length, cuts the kick by a factor of 4 to 10. With the dummy on, its gate leakage moves the plate slowly positive at -40 °C (bit 0 from -0.014 V to +0.002 V over 300 µs). The dummy is on while its unit is off, though, and its channel loads the off plate, so an off unit keeps more of its capacitance and every step shrinks. The bench of commit 9c347e0 was run on two copies with the 0.15 µm dummy:
+The smallest dummy, 0.15 µm at 0.13 µm length, cuts the kick by a factor of 4 to 10. With the dummy on, its gate leakage moves the plate slowly positive at -40 °C (bit 0 from -0.014 V to +0.002 V over 300 µs). The dummy is on while its unit is off, though, and its channel loads the off plate, so an off unit keeps more of its capacitance and every step shrinks. The bench of commit 9c347e0 was run on three copies with the 0.15 µm dummy:
 
 | Copy | Corner | Range to -31 / +31 (ps) | Largest step (ps) | Duty cycle over all codes (%) | Largest node time constant (ps) |
 |---|---|---|---|---|---|
@@ -53,7 +54,8 @@ The smallest dummy, 0.15 µm at 0.13 µm length, cuts the kick by a factor of 4 
 | dummy | fast | 11.83 / 10.26 | 0.417 | 50.63 to 50.68 | 19.0 (za) |
 | dummy, capacitors of 1.72 µm (28% wider) | fast | 15.85 / 12.92 | 0.577 | 50.63 to 50.72 | 19.2 (za) |
 | dummy, capacitors of 1.72 µm (28% wider) | slow | 30.33 / 29.76 | 1.172 (from the code list, since one unsettled code voided the figure) | 46.61 to 50.86 | 59.3 (za) |
+| dummy, switch halved to 0.3 µm | fast | 13.76 / 11.66 | 0.488 | 50.62 to 50.68 | 19.0 (za) |
 
-The dummy alone costs 22% of the fast range, which already misses 15 ps. Wider capacitors restore the range at fast, but the larger fixed load at slow slows the conversion, so the duty cycle falls to 46.6% at code +31, steps grow to 1.17 ps at the top codes, and code +31 still drifted by 0.053 ps over its last four periods. Neither copy was kept.
+The dummy alone costs 22% of the fast range, which already misses 15 ps. Wider capacitors restore the range at fast, but the larger fixed load at slow slows the conversion, so the duty cycle falls to 46.6% at code +31, steps grow to 1.17 ps at the top codes, and code +31 still drifted by 0.053 ps over its last four periods. Halving the switch takes back part of the load but not all of it (11% of the fast range is lost), and the smallest dummy then overcompensates, most of all on bit 5, most likely because its switches turn off through the slower edge of the sign inverter. None of the copies was kept.
 
 The design keeps the switch without a dummy. The held step at slow and -40 °C (up to 1.21 ps into code 0) is listed as open. A fix must return the switch's charge without loading the off plate, or give the plate a leak that still works at -40 °C while staying above about 0.5 Mohm. Neither was tried.
