@@ -46,7 +46,7 @@ The number of units switched onto each drain pair is code + 32, from 1 at code -
 
 ## Testbenches
 
-`make bench-phbuf_next CORNER=tt` (or slow, fast) runs benches/phbuf_next_tb.sp with the corner header of the limits file, as the phbuf benches do. The drive and load are those of the phbuf bench: sine inputs at vdd - 0.44 V with 146 mV amplitude behind rppd of 4 by 6 µm, trim bits on vcore behind 200 ohm with 50 ps edges, and the sampler with its clock driver held plus 60 fF on the pin.
+`make bench-phbuf_next CORNER=tt` (or slow, fast, slow_cold) runs benches/phbuf_next_tb.sp with the corner header of the limits file, as the phbuf benches do. The drive and load are those of the phbuf bench: sine inputs at vdd - 0.44 V with 146 mV amplitude behind rppd of 4 by 6 µm, trim bits on vcore behind 200 ohm, and the sampler with its clock driver held plus 60 fF on the pin.
 
 The deck starts each of the 63 codes from its own DC operating point, with the inputs at rest and the trim bits static, and runs it for 24 periods at 3.2 GHz. A code is read on periods 20 and 21, from 6.25 ns on, and is counted as unsettled if periods 16 and 17 differ from that reading by more than 0.05 ps. A code is held for hundreds of microseconds in use, and the off plates then sit at their DC level, which a reading soon after a change in one transient does not see (note on the steps at the carries). The delay is the mean rising-edge delay of two periods, from the differential crossing at the buffer's inputs to the pin at vdd/2, each period unwrapped against the code before. The duty cycle is the mean of two cycles at vdd/2.
 
