@@ -122,11 +122,13 @@ def test_delay_past_one_period_is_unwrapped(tmp_path):
 
 
 def test_transient_after_the_start_is_not_read(tmp_path):
-    # 5 ps at code 0 decaying over 0.5 ns: 1.8 ps of it would remain 1 ns in
-    figures = run_bench(tmp_path, stand_in(kick="5p", kick_tau="0.5n"))
+    # 20 ps at code 0 decaying over 0.5 ns, of which 2 ps would remain at a reading 1 ns in
+    figures = run_bench(tmp_path, stand_in(kick="20p", kick_tau="0.5n"))
     assert figures["unsettled_codes"] == 0
     assert figures["step_max_ps"] == pytest.approx(0.6, abs=0.05)
-    assert figures["settle_ns"] == pytest.approx(1.45, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(0.6, abs=0.05)
+    # the last period above 0.2 ps has its pin edge near 2.0 ns and ends at 2.075 ns
+    assert figures["settle_ns"] == pytest.approx(2.075, abs=0.1)
 
 
 def test_code_still_moving_at_the_reading_fails(tmp_path):
