@@ -58,4 +58,6 @@ The smallest dummy, 0.15 µm at 0.13 µm length, cuts the kick by a factor of 4 
 
 The dummy alone costs 22% of the fast range, which already misses 15 ps. Wider capacitors restore the range at fast, but the larger fixed load at slow slows the conversion, so the duty cycle falls to 46.6% at code +31, steps grow to 1.17 ps at the top codes, and code +31 still drifted by 0.053 ps over its last four periods. Halving the switch takes back part of the load but not all of it (11% of the fast range is lost), and the smallest dummy then overcompensates, most of all on bit 5, most likely because its switches turn off through the slower edge of the sign inverter. None of the copies was kept.
 
+Slower edges on the switch gates help less. With the inputs at rest at slow and -40 °C, the bit-0 plate read -0.149 V 60 ns after a change with 50 ps edges, -0.100 V with 0.5 ns edges, -0.089 V with 2 ns and -0.094 V with 5 ns, so a slow driver for each bit would leave about 60% of the kick.
+
 The design keeps the switch without a dummy. The held step at slow and -40 °C (up to 1.21 ps into code 0) is listed as open. A fix must return the switch's charge without loading the off plate, or give the plate a leak that still works at -40 °C while staying above about 0.5 Mohm. Neither was tried.
