@@ -15,7 +15,7 @@ Working decks (not kept) changed the code from -1 to 0 with the bench's edges (5
 | 300 µs | 0.000 | -0.116 |
 | 1 ms | 0.000 | -0.092 |
 
-The change from code 0 to -1, which turns off the 32 units of bit 5 through the sign inverter, kicked their plates to -0.126 V at slow and -40 °C. With the inputs running at 3.2 GHz the kick is larger on the second stage. At slow and -40 °C, 4 to 13 ns after the change from -1 to 0, the mean plate of an off unit on the n side sat at -0.10 to -0.12 V on the first stage and -0.16 to -0.17 V on the second.
+The change from code 0 to -1, which turns off the 32 units of bit 5 through the sign inverter, kicked their plates to -0.126 V at slow and -40 °C. With the inputs running at 3.2 GHz the kick is smaller on the first stage and larger on the second. At slow and -40 °C, 4 to 13 ns after the change from -1 to 0, the mean plate of an off unit on the n side sat at -0.10 to -0.12 V on the first stage and -0.16 to -0.17 V on the second.
 
 At 105 °C the off switch and its junction restore a plate in about 10 µs, well within the hundreds of microseconds that a code is held, so the bench's reading from the operating point is what the trim sees at slow. At -40 °C their currents are far smaller, and a plate still holds 78% of its kick after 300 µs and 62% after 1 ms.
 
