@@ -13,7 +13,7 @@ A working deck (not kept) held code -1 from its operating point at slow, changed
 | held from code -1, 19 ns after the change | 1.37 |
 | each code from its own operating point, read 6.25 ns in (commit 9c347e0) | 0.896 |
 
-A code is held for hundreds of microseconds in use, which at slow and above is long enough for the plates to recover. The bench therefore starts every code from its own operating point, where the off plates sit at their DC level, and reads two periods from 6.25 ns on. This simulates about as much time as a hold of 6.25 ns after each change in one transient would, and a hold of 10 ns would still read 0.5 ps too much into code 0. A corner now takes 7.8 to 8.8 minutes of CPU. The bias settles within 3.3 ns at slow from the operating point, and the bench fails any code whose reading moved by more than 0.05 ps over its last four periods.
+A code is held for hundreds of microseconds in use, which at slow and above is long enough for the plates to recover. The bench therefore starts every code from its own operating point, where the off plates sit at their DC level, and reads two periods from 6.25 ns on. This simulates about as much time as a hold of 6.25 ns after each change in one transient would, and a hold of 10 ns would still read 0.5 ps too much into code 0. A corner now takes 7.8 to 8.8 minutes of CPU. The bias settles within 3.3 ns at slow from the operating point, and codes -1 and 0 held from their operating points to 25 ns read within 0.01 ps of their readings at 6.25 ns. The bench fails any code whose reading moved by more than 0.05 ps over its last four periods.
 
 ## Settled steps
 
