@@ -721,3 +721,38 @@ open.
        whole flow 14.0 and 36.8). The cell count did not fall: 12,191 cells and
        943 flip-flops on a core of 544 µm square, 55% used, because the
        registered decision adds registers and no datapath was made serial.
+   * - FR1
+     - No circuit fault moved a row of the model. The copied C2 failed
+       filter_capacitance_ratio and the doubled band unit failed
+       sweep_band_overlap, both deck figures, and the copied-C2 patch said
+       that the model bench catches it.
+     - medium
+     - A short bench whose figure comes from the model with a block fit, and
+       one circuit fault aimed at it; each patch's first lines say truly what
+       catches it.
+     - Fixed: the margin bench (``python3 -m wimquad.margin``, under two CPU
+       seconds a corner) gives the loop model's least phase margin with the
+       filter and pump fitted at the corner and the nominal tuning curves,
+       row filter_phase_margin at every corner (61.9°, 64.2° and 58.2° at
+       tt, slow and fast on 8a997d6). The copied-C2 fault is aimed at it and
+       reads 48.2°, 47.2° and 47.1°. The first lines of the copied-C2 and
+       band-unit patches were corrected; the band unit opens no gap and is
+       caught by the ring sweep bench, not the oscillator bench.
+   * - FR10
+     - The next buffer's bench read each code about 1 ns after the change, so
+       it gave 1.835 ps into code 0 at slow where the settled step is
+       0.890 ps. A switched-off unit kicks its plate, which recovers slowly at
+       slow and cold.
+     - medium
+     - Read each code settled; consider a charge-compensating dummy on each
+       switch for the cold corner.
+     - Fixed in the bench, open in the circuit. Every code now runs from its
+       own operating point and is read from 6.25 ns with a drift check of
+       0.05 ps (``make bench-phbuf_next`` at 9c347e0): steps at slow 0.778 to
+       0.974 ps, range at fast 15.63 ps to -31 and 13.13 ps to +31, no
+       unsettled code at tt, slow, fast or slow and cold. A held code at slow
+       and cold still reads up to 1.21 ps into code 0 against 0.876 ps
+       settled, because the plate keeps its kick for milliseconds. Three
+       dummy trials each cost range at fast or duty and steps at slow, so
+       none was kept (note on the plate kick of the trim switches;
+       ``phbuf_next`` on the pending list).
