@@ -17,12 +17,22 @@ def detector(state, edge, time_s, reset_s):
         state[2] = time_s + reset_s
 
 
-def pump(up, dn, up_a, dn_a, leak_a, enabled=True):
-    """Current into vctrl: up_a while up, minus dn_a while dn, plus the leakage.
-    With hold asserted the sources are steered to the dump node."""
+def pump(up, dn, up_a, dn_a, leak_a, enabled=True, overlap_a=0.0):
+    """Current into vctrl: up_a while up, minus dn_a while dn, plus overlap_a while both,
+    plus the leakage. With hold asserted the sources are steered to the dump node."""
     if not enabled:
         return 0.0
-    return (up_a if up else 0.0) - (dn_a if dn else 0.0) + leak_a
+    both = overlap_a if up and dn else 0.0
+    return (up_a if up else 0.0) - (dn_a if dn else 0.0) + both + leak_a
+
+
+def overlap_charge(record, up_a, dn_a, reset_s):
+    """What a transistor run's locked period delivers beyond the up and dn pulses of the
+    static currents at the run's own phase error. It holds the leakage of the period, and
+    it is taken to flow during the detector's reset."""
+    start = max(record.error_s, 0.0)
+    ideal = up_a * (reset_s + start) - dn_a * (reset_s + start - record.error_s)
+    return record.net_c - ideal
 
 
 class Filter:

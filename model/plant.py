@@ -4,7 +4,7 @@ import bisect
 import math
 import random
 
-from model.blocks import Filter, Hold, detector, divider_edge, pump, ring_phase
+from model.blocks import Filter, Hold, detector, divider_edge, overlap_charge, pump, ring_phase
 
 
 class _Ramp:
@@ -25,7 +25,11 @@ class Plant:
     Each ref_cycle call starts at a ref rising edge and covers one reference
     period. With ring_noise the ring takes a random phase step each period
     from its L(f). A locked plant can be stepped in bulk with run_locked,
-    which keeps fb a fixed clock during trimming at a fraction of the cost."""
+    which keeps fb a fixed clock during trimming at a fraction of the cost.
+
+    With a transistor charge run for the rate in the parameters, each reset
+    adds what that run delivered beyond the ideal pulses, in place of the
+    leakage, so that the loop settles at the run's static phase error."""
 
     def __init__(self, p, seed=1, vctrl=0.0, c1=0.0, phase_s=0.0, ring_noise=True):
         self.p = p
@@ -144,6 +148,11 @@ class Plant:
 
         # pump currents are taken once a period at the starting vctrl
         up_a, dn_a, leak_a = p.up(self._v2), p.dn(self._v2), p.leak(self._v2)
+        overlap_a = 0.0
+        record = self._charge(n)
+        if record is not None:
+            overlap_a = overlap_charge(record, up_a, dn_a, p.reset_s) / p.reset_s
+            leak_a = 0.0
 
         # late events of the last period, then the ref edge
         self._events(start, edges, start)
@@ -154,7 +163,7 @@ class Plant:
             upcoming = min(self._pending[0] if self._pending else math.inf,
                            pfd[2] if pfd[2] is not None else math.inf, stop)
             if upcoming > now:
-                current = pump(pfd[0], pfd[1], up_a, dn_a, leak_a, not hold)
+                current = pump(pfd[0], pfd[1], up_a, dn_a, leak_a, not hold, overlap_a)
                 now = self._segment(now, upcoming, current, band, n, path)
             else:
                 now = upcoming
@@ -165,6 +174,15 @@ class Plant:
             self._theta += self.random.gauss(0.0, 1.0) * self._diffusion[n] * self.ring_hz
         self._t0 = stop
         return edges
+
+    def _charge(self, n):
+        """The transistor run's locked period at rate n, whose charge sets the static phase
+        error, or None for parameters without any such run."""
+        if not self.p.charge:
+            return None
+        if n not in self.p.charge:
+            raise ValueError(f"the parameters hold no charge run for N = {n}")
+        return self.p.charge[n]
 
     def _place_ring(self, band, n):
         """Ring phase such that fb rises phase_s after the first ref edge. A

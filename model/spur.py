@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model.blocks import Filter
+from model.blocks import Filter, overlap_charge
 from model.loop import impedance
 
 
@@ -98,8 +98,7 @@ def period_pulses(p, n, vctrl, error):
     if record is None:
         return pulse_list + [(p.leak(vctrl), -p.period_s / 2, p.period_s / 2)]
     start = max(record.error_s, 0.0)
-    ideal = up * (reset + start) - dn * (reset + start - record.error_s)
-    return pulse_list + [((record.net_c - ideal) / reset, start, start + reset)]
+    return pulse_list + [(overlap_charge(record, up, dn, reset) / reset, start, start + reset)]
 
 
 def sequence_vctrl(p, n, vctrl, plate, errors, step_s=2e-12):

@@ -174,12 +174,80 @@ def test_agreement_reads_the_run_at_its_reference_edges():
     assert figures["in_lock_error_ps_3"] == pytest.approx(errors[3] * 1e12)
     assert figures["in_lock_model_error_ps_3"] == pytest.approx(errors[3] * 1e12)
     assert len([name for name in figures if name.startswith("in_lock_model_error_ps_")]) == 11
+    assert figures["in_lock_model_phase_error_pct"] == pytest.approx(0, abs=1e-6)
 
-    _, half_plate, _ = in_lock_geometry(scaled(pump=0.5))
+    _, half_plate, half_errors = in_lock_geometry(scaled(pump=0.5))
     data["v(zero)"] = half_plate
     assert agreement(scaled(), 24, band, data, edges, errors, "v(vctrl)", "v(zero)")["model_error_pct"] > 20
+    assert agreement(scaled(), 24, band, data, edges, half_errors, "v(vctrl)", "v(zero)")["model_phase_error_pct"] > 20
     with pytest.raises(MeasureError):
         agreement(scaled(), 24, band, data, edges, np.full(edges.size, np.nan), "v(vctrl)", "v(zero)")
+
+
+def test_agreement_gives_no_phase_figure_for_a_slipped_run():
+    from model import loop as model_loop
+    from model import params
+    from wimquad.loop import agreement
+
+    time, plate, errors = in_lock_geometry(scaled())
+    band, vctrl = model_loop.lock_point(params.nominal(), 24)
+    edges = 2e-9 + time
+    data = {"time": edges - 0.1e-9, "v(vctrl)": np.full(edges.size, vctrl), "v(zero)": plate}
+    slipped = errors.copy()
+    slipped[6] = np.nan
+    figures = agreement(scaled(), 24, band, data, edges, slipped, "v(vctrl)", "v(zero)")
+    assert math.isnan(figures["model_phase_error_pct"])
+    assert figures["model_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_phase_comparison_reads_the_static_offset_of_the_charge_run():
+    from model import compare
+
+    time, _, errors = in_lock_geometry(scaled())
+    # the deck's charge run leaves fb 11 ps early in lock (1.1 fC at 100 uA)
+    _, _, offset = in_lock_geometry(charged(1.1e-15))
+    assert offset[-1] < errors[-1] - 3e-12
+    assert compare.response_error_pct(time, errors, time, offset) > 5
+    assert compare.response_error_pct(time, offset, time, offset) == pytest.approx(0, abs=1e-9)
+
+
+def charged(net_c, error_s=0.0):
+    from model import params
+    source = params.nominal_dict()
+    source["charge"] = {"24": {"vctrl_v": 0.55, "net_c": net_c, "error_s": error_s, "harmonic_a": [0.0, 0.0]}}
+    return params.from_dict(source)
+
+
+def settling_point():
+    from model import loop as model_loop
+    from model import params
+    return model_loop.lock_point(params.nominal(), 24)
+
+
+def test_run_cycles_follow_the_model_settling():
+    from wimquad.loop import HELD, run_cycles
+
+    band, vctrl = settling_point()
+    # 61 cycles to stay within 25 ps of ref at the design's values, then the held ones
+    nominal = run_cycles(scaled(), 24, band, vctrl)
+    assert nominal == 61 + HELD
+    slower = run_cycles(scaled(pump=0.5), 24, band, vctrl)
+    faster = run_cycles(scaled(pump=2.0), 24, band, vctrl)
+    assert slower - HELD > 1.25 * (nominal - HELD)
+    assert faster - HELD < 0.8 * (nominal - HELD)
+    assert run_cycles(scaled(gain=0.5), 24, band, vctrl) > nominal
+
+
+def test_run_cycles_fail_beyond_the_limit():
+    from wimquad.loop import run_cycles
+
+    band, vctrl = settling_point()
+    assert run_cycles(scaled(), 24, band, vctrl, limit=81) == 81
+    with pytest.raises(MeasureError, match="at most 80 cycles"):
+        run_cycles(scaled(), 24, band, vctrl, limit=80)
+    # a static error beyond the settling error never settles
+    with pytest.raises(MeasureError, match="static error is -30.0 ps"):
+        run_cycles(charged(3.0e-15), 24, band, vctrl)
 
 
 def fb_square(tmp_path, rises, stop=16e-9, step=5e-12, vcore=1.2):

@@ -3,7 +3,7 @@ import time
 import numpy as np
 import pytest
 
-from model import params
+from model import params, spur
 from model.plant import Plant
 
 N = 24
@@ -70,6 +70,45 @@ def test_static_error_from_leakage(nominal):
     vctrl = lock_point(p)
     plant = settle(Plant(p, vctrl=vctrl, c1=vctrl, ring_noise=False), 800)
     assert plant.phase_error_s == pytest.approx(-100e-9 * 10e-9 / 100e-6, abs=0.2e-12)
+
+
+def charged(net_c, error_s, rates=(24, 28, 32)):
+    source = params.nominal_dict()
+    source["charge"] = {str(n): {"vctrl_v": 0.55, "net_c": net_c, "error_s": error_s,
+                                 "harmonic_a": [0.0, 0.0]} for n in rates}
+    return params.from_dict(source)
+
+
+@pytest.mark.parametrize("net_c, error_s, static", [
+    (1.1e-15, 0.0, -11e-12),
+    (-1.1e-15, 0.0, 11e-12),
+    (1.8e-15, -3e-12, -21e-12),
+    (-0.5e-15, 8e-12, 13e-12),
+])
+def test_static_error_from_the_transistor_charge(net_c, error_s, static):
+    # a surplus at the run's own error is cancelled by an earlier fb, a shortfall by a later one
+    p = charged(net_c, error_s)
+    vctrl = lock_point(p)
+    plant = settle(Plant(p, vctrl=vctrl, c1=vctrl, ring_noise=False), 800)
+    assert plant.phase_error_s == pytest.approx(static, abs=0.1e-12)
+    assert plant.phase_error_s == pytest.approx(spur.static_error_s(p, vctrl, N), abs=0.1e-12)
+
+
+def test_charge_run_replaces_the_leakage():
+    source = params.nominal_dict()
+    source["pump"]["leak_a"] = [100e-9] * 5
+    source["charge"] = {"24": {"vctrl_v": 0.55, "net_c": 0.0, "error_s": 0.0, "harmonic_a": [0.0, 0.0]}}
+    p = params.from_dict(source)
+    vctrl = lock_point(p)
+    plant = settle(Plant(p, vctrl=vctrl, c1=vctrl, ring_noise=False), 800)
+    assert plant.phase_error_s == pytest.approx(0.0, abs=0.1e-12)
+
+
+def test_charge_run_of_another_rate_is_refused():
+    p = charged(1.1e-15, 0.0, rates=(28,))
+    plant = Plant(p, vctrl=0.55, c1=0.55, ring_noise=False)
+    with pytest.raises(ValueError, match="N = 24"):
+        plant.ref_cycle(False, BAND, N)
 
 
 # frequency and hold

@@ -32,8 +32,12 @@ REF_PERIOD = 10e-9
 SCLK_PERIOD = 1 / 97.0123e6
 PHASE_ERROR = 1e-9
 HELD = 20
-# the behavioural loop settles to 50 ps in 46 cycles at the measured gain; 60 leaves margin
-SETTLE_CYCLES = 60
+LOCK_WINDOW = 50e-12
+# the run settles for as long as the model takes to stay within half the lock window, so
+# that the deck may trail the model by 25 ps when the held cycles start
+SETTLE_ERROR = LOCK_WINDOW / 2
+# settling and held cycles together; a loop slower than this fails the bench
+MAX_RUN_CYCLES = 200
 STEPS_PER_CYCLE = 50
 WHOLE_RUN_LIMIT_MIN = 30
 # the transistor cycles of the two-run form start about 100 ps off at the pin, inside the
@@ -236,7 +240,7 @@ def lock_figures(data, setting, ref_start, fb_name, held=HELD):
     ref_edges = measure.crossings(time, data["v(ref)"], half_core, +1)
     ref_edges = ref_edges[ref_edges >= ref_start - 1e-12]
     fb_edges = measure.crossings(time, data[fb_name], half_core, +1)
-    decision = measure.lock_decision(ref_edges, fb_edges, held_cycles=held)
+    decision = measure.lock_decision(ref_edges, fb_edges, held_cycles=held, window=LOCK_WINDOW)
     figures = {
         "locked": decision["locked"],
         "slips": decision["slips"],
@@ -411,12 +415,13 @@ def model_prediction(p, n, band, vctrl, plate, first_error, samples):
 
 
 def agreement(p, n, band, data, ref_edges, errors, vctrl_name, plate_name, prefix=""):
-    """model_error_pct of one run, with the deck's and the model's phase error at every
-    reference edge.
+    """model_error_pct of one run on the C1 plate and model_phase_error_pct on the phase
+    error, with the deck's and the model's phase error at every reference edge.
 
     The model starts from the deck's vctrl, C1 plate and phase error at the first reference
-    edge. The plate, not vctrl, is compared, because vctrl just before a reference edge sits
-    inside the dn pulse of a leading fb edge in one and outside it in the other.
+    edge. The plate, not vctrl, is the row's figure, because vctrl just before a reference
+    edge sits inside the dn pulse of a leading fb edge in one and outside it in the other.
+    A run with a slipped cycle gets no phase figure; its slips and locked show it.
     """
     edges = np.asarray(ref_edges)
     if not math.isfinite(errors[0]):
@@ -431,6 +436,11 @@ def agreement(p, n, band, data, ref_edges, errors, vctrl_name, plate_name, prefi
         figures[f"{prefix}model_error_ps_{index}"] = model_error * 1e12
     figures[f"{prefix}model_error_pct"] = compare.response_error_pct(model_time, model_plate,
                                                                      edges - edges[0], measured)
+    deck_errors = np.asarray(errors, dtype=float)
+    phase = math.nan
+    if np.all(np.isfinite(deck_errors)) and np.all(np.isfinite(model_errors)):
+        phase = compare.response_error_pct(model_time, model_errors, edges - edges[0], deck_errors)
+    figures[f"{prefix}model_phase_error_pct"] = phase
     return figures
 
 
@@ -502,6 +512,25 @@ def model_table(p, band, volts, points=61):
     return grid, np.array([float(p.ring_hz(band, vctrl)) for vctrl in grid])
 
 
+def run_cycles(p, n, band, vpreset, limit=MAX_RUN_CYCLES):
+    """Reference cycles of the settling run: the model's own settling to SETTLE_ERROR from
+    the run's preset and phase error, then the held cycles."""
+    if band not in p.bands:
+        raise measure.MeasureError(f"the model holds no tuning curve for band {band}")
+    try:
+        settle = model_loop.settling_time_s(p, n, band, vpreset, vpreset, PHASE_ERROR,
+                                            tolerance_s=SETTLE_ERROR, cycles=limit + HELD)
+        cycles = round(settle / p.period_s) + HELD
+    except ValueError:
+        cycles = None
+    if cycles is None or cycles > limit:
+        static = model_spur.static_error_s(p, vpreset, n)
+        raise measure.MeasureError(
+            f"the model at N = {n} does not stay within {SETTLE_ERROR * 1e12:g} ps of ref early enough "
+            f"for a settling run of at most {limit} cycles (its static error is {static * 1e12:.1f} ps)")
+    return cycles
+
+
 def settling_run(setting, n, band, volts, freqs, vpreset, cycles, p_fit):
     """The settling run of the two-run form, with its figures named after it."""
     # fb must start low: a falling fb before the first reference edge can set the detector's dn
@@ -565,6 +594,8 @@ def two_runs(setting, n, band, vlock, nodeset, p_deck, timed, settled):
     result["locked"] = int(result["settling_locked"] == 1 and check["passed"] == 1)
     result["power_mw"] = result["in_lock_power_mw"]
     result["model_error_pct"] = max(result["settling_model_error_pct"], result["in_lock_model_error_pct"])
+    phases = (result["settling_model_phase_error_pct"], result["in_lock_model_phase_error_pct"])
+    result["model_phase_error_pct"] = max(phases) if all(map(math.isfinite, phases)) else math.nan
     return result
 
 
@@ -625,7 +656,7 @@ def model_bench(setting):
     return 0
 
 
-def loop_bench(setting, n, form, cycles):
+def loop_bench(setting, n, form):
     """The transistor loop at one rate, with the model fitted to the blocks it uses."""
     band, search_cpu = search_band(setting, n)
     figures = {"search_cpu_s": search_cpu}
@@ -639,6 +670,8 @@ def loop_bench(setting, n, form, cycles):
     spice.printed("band", band)
     spice.printed("vctrl_preset_v", vpreset)
     spice.printed("kvco_ghz_per_v", p_fit.kvco_hz_per_v(band, vpreset) / 1e9)
+    cycles = run_cycles(p_fit, n, band, vpreset)
+    spice.printed("settling_cycles", cycles)
 
     # the settling run needs only the fits, so it runs beside the transistor runs
     with ThreadPoolExecutor(1) as beside:
@@ -683,8 +716,6 @@ def main(argv=None):
     parser.add_argument("bench", choices=("model", "loop"), help="the model alone, or the model and the transistor loop")
     parser.add_argument("--corner", default=None, help="corner when run by hand")
     parser.add_argument("--rate", default=None, help="rate in GHz when run by hand (SIGNOFF_RATE_GHZ in a row)")
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES + HELD,
-                        help="reference cycles after the first reference edge")
     # the form is fixed, because a choice by measured CPU time would follow the machine's load
     parser.add_argument("--form", choices=("auto", "whole", "two"), default="two",
                         help="two-run form (default), whole transistor run, or chosen by the forced run's CPU time")
@@ -696,8 +727,12 @@ def main(argv=None):
         os.environ.setdefault("WIMQUAD_PRIORITY", "0")
     if args.bench == "model":
         return model_bench(setting)
-    return loop_bench(setting, rate_ratio(args.rate), args.form, args.cycles)
+    return loop_bench(setting, rate_ratio(args.rate), args.form)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)
