@@ -248,6 +248,8 @@ def test_run_cycles_fail_beyond_the_limit():
     # a static error beyond the settling error never settles
     with pytest.raises(MeasureError, match="static error is -30.0 ps"):
         run_cycles(charged(3.0e-15), 24, band, vctrl)
+    with pytest.raises(MeasureError, match="band 9"):
+        run_cycles(scaled(), 24, 9, vctrl)
 
 
 def fb_square(tmp_path, rises, stop=16e-9, step=5e-12, vcore=1.2):
