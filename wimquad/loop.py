@@ -36,7 +36,7 @@ LOCK_WINDOW = 50e-12
 # the run settles for as long as the model takes to stay within half the lock window, so
 # that the deck may trail the model by 25 ps when the held cycles start
 SETTLE_ERROR = LOCK_WINDOW / 2
-# settling and held cycles together; a loop slower than this fails the bench
+# settling and held cycles together, beyond which the bench stops
 MAX_RUN_CYCLES = 200
 STEPS_PER_CYCLE = 50
 WHOLE_RUN_LIMIT_MIN = 30

@@ -9,7 +9,7 @@ Each block is one short function or class in `model/blocks.py`.
 | Block | Model | Parameters |
 |---|---|---|
 | pfd | Tri-state on rising edges. When both outputs are high they stay high for reset_s, and an edge that arrives during the reset is lost. | `pfd.reset_s` |
-| pump | Current into vctrl is up_a(vctrl) while up, minus dn_a(vctrl) while dn, plus the signed leakage. The currents are read once a period at the starting vctrl. With hold asserted no current flows. | `pump` |
+| pump | Current into vctrl is up_a(vctrl) while up, minus dn_a(vctrl) while dn, plus the signed leakage. With a charge run for the rate, the leakage is replaced by the run's overlap charge, which flows while both are high (section "Reference spur"). The currents are read once a period at the starting vctrl. With hold asserted no current flows. | `pump`, `charge` |
 | filter | Series R and C1 with C2 shunt. The charge C1 v1 + C2 v2 grows as i t, and v2 - v1 relaxes with tau = R C1 C2 / (C1 + C2) toward i R C1 / (C1 + C2). | `filter` |
 | hold | vctrl and the C1 plate each follow the measured settling from 0 V, entered where its distance from the final value equals the present one. Release leaves both where they are. | `hold` |
 | v2i and ring | Ring frequency is the band's tuning curve at vctrl, interpolated by a monotone cubic (Fritsch and Carlson) so that curvature is kept. Within a segment f follows vctrl through the local slope. The mean control is held between the rails. | `bands` |
@@ -53,7 +53,7 @@ The integration is exact for a power law between table points, and the unit test
 
 The spur and the static phase error come from the charge of a locked period in a transistor run of detector, pump and filter (`wimquad.fit.charge`, the `charge` section of the parameter file, one record for each rate). One transient holds one lane of `pfd`, `pump`, `filter` and `v2i` for each rate, with vctrl preset on both filter plates at that rate's lock point. ref comes through 200 Ω with 50 ps edges, as in the loop bench. fb replays the edge that divn gives at the detector's pin in the divider run of the same corner and rate, because the detector's offset moves with the slew of fb (the note on the model's reference spur). The run lasts three reference periods, and the last whole one (from a quarter period before its ref edge) gives the net charge, the pin error of fb against ref at vcore/2 and the complex amplitude of the pump current at f_ref, read through a 0 V source at the pump's output.
 
-`model.spur.static_error_s` moves fb's edge from the run's pin error until the net charge is cancelled, at the dn current for a surplus and the up current for a shortfall. `locked_harmonic_a` adds to the run's current at f_ref the cancelling charge, carried evenly over that move. The ripple is V1 = |Z(j 2π f_ref)| I1, the modulation index is beta = Kvco V1 / f_ref and the spur is 20 log10(beta / 2). Parameters without a charge section, such as the nominal ones, keep the form from the static currents, in which the up and dn pulses balance the mismatch and leakage. A perfectly matched pump without leakage then leaves no ripple, and the routine raises rather than print a level it cannot give.
+`model.spur.static_error_s` moves fb's edge from the run's pin error until the net charge is cancelled, at the dn current for a surplus and the up current for a shortfall. The plant carries the same offset. What the run delivered beyond the up and dn pulses of the static currents at its own pin error (`model.blocks.overlap_charge`, which holds the period's leakage too) flows in the plant during each detector reset, in place of the leakage, so the plant settles at the static error. The two agree to within the difference of the up and dn currents times the run's pin error (a few femtoseconds at the fitted values). `locked_harmonic_a` adds to the run's current at f_ref the cancelling charge, carried evenly over that move. The ripple is V1 = |Z(j 2π f_ref)| I1, the modulation index is beta = Kvco V1 / f_ref and the spur is 20 log10(beta / 2). Parameters without a charge section, such as the nominal ones, keep the form from the static currents, in which the up and dn pulses balance the mismatch and leakage. A perfectly matched pump without leakage then leaves no ripple, and the routine raises rather than print a level it cannot give.
 
 `model.spur.sequence_vctrl` drives the model's filter with the pulses of a run of periods at given phase errors, with the transistor run's pulse shapes carried by a sinusoid at f_ref, so that a sequence held at the static error gives the ripple of `spur_dbc`. The loop bench passes it the deck's own phase errors over the cycles in which it reads the deck's ripple, and prints the result beside it (`in_lock_model_ripple_spur_dbc` beside `in_lock_ripple_spur_dbc`).
 
@@ -90,7 +90,9 @@ With duties of 53% and 47% and 5% of the words mixed, a trim of offsets 0, +3, -
 
 ## Comparison with transistors
 
-`model.compare.response_error_pct` compares the model with a transistor run sample by sample, one sample at each reference edge of the run. The model starts from the run's own state at its first reference edge, so both traces share their first sample. Each is taken as its deviation from that sample, and the RMS difference is divided by the RMS of the transistor deviation. No final value is used, because a short run has not settled, and a small residual drift of the transistor run would then read as a large error. In the ten cycles of the in-lock run (first phase error 80 ps, C1 plate compared, nominal parameters), a halved Icp reads 39% or 63% and a doubled Kvco 40% or 64%, depending on which of the two is taken as the transistor run, while a drift of 0.04 mV over the ten cycles reads 3.8%. The loop bench samples the C1 plate and vctrl 0.1 ns before each reference edge, where the detector is idle, and starts the model (`wimquad.loop.model_prediction`) from vctrl, the plate and the first phase error read there. It prints the phase error of the deck and of the model at every reference edge of both runs (for example `in_lock_error_ps_3` and `in_lock_model_error_ps_3`). `model.loop.settling_time_s` gives the time until the phase error stays within 10 ps, from which the length of the transistor run is set.
+`model.compare.response_error_pct` compares the model with a transistor run sample by sample, one sample at each reference edge of the run. The model starts from the run's own state at its first reference edge, so both traces share their first sample. Each is taken as its deviation from that sample, and the RMS difference is divided by the RMS of the transistor deviation. No final value is used, because a short run has not settled, and a small residual drift of the transistor run would then read as a large error. In the ten cycles of the in-lock run (first phase error 80 ps, C1 plate compared, nominal parameters), a halved Icp reads 39% or 63% and a doubled Kvco 40% or 64%, depending on which of the two is taken as the transistor run, while a drift of 0.04 mV over the ten cycles reads 3.8%. The loop bench samples the C1 plate and vctrl 0.1 ns before each reference edge, where the detector is idle, and starts the model (`wimquad.loop.model_prediction`) from vctrl, the plate and the first phase error read there. It prints the phase error of the deck and of the model at every reference edge of both runs (for example `in_lock_error_ps_3` and `in_lock_model_error_ps_3`), and the same comparison made on those phase errors (`model_phase_error_pct`, beside the plate's `model_error_pct`). A run with a slipped cycle has no phase figure.
+
+`model.loop.settling_time_s` gives the time until the phase error stays within a tolerance to the end of a run. The loop bench takes it from the settling run's own start, to half the lock window, and adds the held cycles to set the run's length (the note on the settling run's length).
 
 ## Nominal parameters
 
