@@ -200,6 +200,16 @@ def test_agreement_gives_no_phase_figure_for_a_slipped_run():
     assert figures["model_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
+def test_worst_pct_takes_the_larger_run_in_either_order():
+    from wimquad.loop import worst_pct
+
+    assert worst_pct(1.9, 4.0) == 4.0
+    assert worst_pct(4.0, 1.9) == 4.0
+    assert math.isnan(worst_pct(math.nan, 4.0))
+    assert math.isnan(worst_pct(4.0, math.nan))
+    assert math.isnan(worst_pct())
+
+
 def test_phase_comparison_reads_the_static_offset_of_the_charge_run():
     from model import compare
 

@@ -593,10 +593,17 @@ def two_runs(setting, n, band, vlock, nodeset, p_deck, timed, settled):
     # the rows read these names
     result["locked"] = int(result["settling_locked"] == 1 and check["passed"] == 1)
     result["power_mw"] = result["in_lock_power_mw"]
-    result["model_error_pct"] = max(result["settling_model_error_pct"], result["in_lock_model_error_pct"])
-    phases = (result["settling_model_phase_error_pct"], result["in_lock_model_phase_error_pct"])
-    result["model_phase_error_pct"] = max(phases) if all(map(math.isfinite, phases)) else math.nan
+    result["model_error_pct"] = worst_pct(result["settling_model_error_pct"], result["in_lock_model_error_pct"])
+    result["model_phase_error_pct"] = worst_pct(result["settling_model_phase_error_pct"],
+                                                result["in_lock_model_phase_error_pct"])
     return result
+
+
+def worst_pct(*values):
+    """The larger of the runs' figures, or nan when any run has none."""
+    if not values or not all(math.isfinite(value) for value in values):
+        return math.nan
+    return max(values)
 
 
 def lock_points(fitted, vcore, rates=RATES):
