@@ -1,6 +1,6 @@
 # Static offset in the loop model's trajectory
 
-The loop model takes the static phase error of a locked loop from the charge run of detector, pump and filter. At 2.4 GHz that run gives -11.8 ps at tt and -18.4 ps at slow (fb leading). The plant that predicts the loop bench's runs did not carry it. Its pump delivered the ideal up and dn pulses of the static currents and the fitted leakage, which balance within 0.3 ps of zero, so its trajectory settled about zero while the deck's settled about the offset. Over the in-lock cycles at slow and 2.4 GHz the deck's error and the model's parted from the third cycle on:
+The loop model takes the static phase error of a locked loop from the charge run of detector, pump and filter. At 2.4 GHz that run gives -11.8 ps at tt and -18.4 ps at slow (fb leading). The plant that predicts the loop bench's runs did not carry it. Its pump delivered the ideal up and dn pulses of the static currents and the fitted leakage, which balance within 0.7 ps of zero at every corner, so its trajectory settled about zero while the deck's settled about the offset. Over the in-lock cycles at slow and 2.4 GHz the deck's error and the model's parted from the third cycle on:
 
 | Cycle | 0 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|
