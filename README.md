@@ -34,8 +34,9 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Reference spur, worst rate | -64.0 dBc | -63.5 dBc | -64.8 dBc | at most -35 dBc | `model`, from a transistor run of detector, pump and filter at each lock point (run of c8f43a2) |
 | Transistor loop at 2.4 GHz | locked | locked | locked | locked | loop bench `loop`, two-run form |
 | Transistor loop at 3.2 GHz | locked | locked | locked | locked | `loop` at 3.2 GHz |
-| Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 10.3% | 13.0% | 5.5% | at most 20% | `loop` |
-| The same at 3.2 GHz (no row) | 10.6% | 12.6% | 6.8% | | `loop` at 3.2 GHz |
+| Model against transistors (C1 plate), worse of the two runs, 2.4 GHz | 1.9% | 4.0% | 2.9% | at most 20% | `loop` (run of 7ea6cd8) |
+| The same at 3.2 GHz (no row) | 2.1% | 2.5% | 2.3% | | `loop` at 3.2 GHz (run of 7ea6cd8) |
+| The same on the phase error, in-lock cycles, 2.4 and 3.2 GHz (no row) | 2.9%, 3.5% | 7.6%, 6.8% | 3.7%, 1.6% | | `loop` (run of 7ea6cd8) |
 | Power in lock, 2.4 GHz | 46.23 mW (missed) | 38.35 mW | 55.52 mW | at most 35 mW at tt | `loop`, whole transistor deck |
 | Power in lock, 3.2 GHz | 54.23 mW (missed) | 43.05 mW | 65.84 mW | at most 35 mW at tt | `loop` at 3.2 GHz |
 | Sampler aperture spread, three samples at slow | | 0.29 to 0.47 ps | | at most 0.6 ps (own row) | sampler bench, schematic |
@@ -51,7 +52,7 @@ What is open, and why, is in the datasheet's section Status. Every row that is n
 
 ## Benches
 
-The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles, and the forced run's fb edges time their reference. The whole transistor run takes 25 to 30 CPU minutes or more a corner, so the bench uses the specification's two-run form, whatever the machine's load (the note on the run's form chosen by the load): a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers that follow the model's tuning curve of the band, then ten reference cycles of the whole transistor deck started in lock about 100 ps off. The model predicts both runs from the deck's own state at their first reference edge, and the comparison is made on the C1 plate, from the common first sample and over the deck's RMS deviation (the note on the loop model, section "Comparison with transistors").
+The loop bench fits the model to the blocks it uses, presets the band that the search keeps, and measures the whole deck's own ring with vctrl forced by a source. One Newton step then sets the preset of the in-lock cycles, and the forced run's fb edges time their reference. The whole transistor run takes 25 to 30 CPU minutes or more a corner, so the bench uses the specification's two-run form, whatever the machine's load (the note on the run's form chosen by the load): a settling run with transistor detector, pump, filter and V-to-I converter and a behavioural oscillator and dividers that follow the model's tuning curve of the band, then ten reference cycles of the whole transistor deck started in lock about 100 ps off. The settling run lasts as long as the model needs to come within 25 ps of the reference, plus the 20 held cycles that the lock decision reads, and at most 200 cycles (`settling_cycles`, 67 to 108 over the corners and rates). The model predicts both runs from the deck's own state at their first reference edge, and the comparison is made on the C1 plate, from the common first sample and over the deck's RMS deviation (the note on the loop model, section "Comparison with transistors"). The model's trajectory carries the static phase offset of the charge run, and the same comparison on the phase error is printed beside it (`model_phase_error_pct`).
 
 The phases bench measures one fixed-seed mismatch sample at slow a run: each buffer's delay against its code and each sampler's aperture on transistors, the codes that ctrl in Verilator settles on against the model fed with them on a feed of independent samples, and the spacings on transistors with those codes (the note on the phases bench).
 

@@ -50,7 +50,7 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Power at typical, 3.2 GHz | at most 35 mW | 54.23 mW | | | loop bench at 3.2 GHz | open (phase buffers) |
 | Lock on transistors, 2.4 GHz | locked | locked | locked | locked | loop bench, two-run form | met |
 | Lock on transistors, 3.2 GHz | locked | locked | locked | locked | loop bench at 3.2 GHz | met |
-| Model against transistors, 2.4 GHz | within 20% | 10.3% | 13.0% | 5.5% | loop bench, C1 plate | met |
+| Model against transistors, 2.4 GHz | within 20% | 1.9% | 4.0% | 2.9% | loop bench, C1 plate, worse of the two runs (run of 7ea6cd8) | met |
 | Ring quadrature, drawn ring alone | at most 3 ps | 0.23 ps | 0.24 ps | 0.22 ps | ring configuration, Magic's extraction | met |
 | Phase buffer trim range, drawn buffer alone | at least 15 ps | 21.6 ps | 21.6 ps | 15.7 ps | phase buffer configuration, Magic's extraction | met |
 | Phase buffer trim step, drawn buffer alone (own row) | at most 1 ps | 0.92 ps | 1.135 ps | 0.695 ps | phase buffer configuration, Magic's extraction | open at slow |
@@ -62,7 +62,7 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 
 ## Status
 
-The drawn phase buffer decides most of what is still open. The transistor loop locks at 2.4 and 3.2 GHz at every corner, and the comparison of model and transistors is met at every corner (5.5 to 13.0%). The trim now averages 4, then 16, then 64 updates and always ends, on a quiet reading, on the better of a reversed pair, or on the best set within a budget of 1,024 updates (the note on the trim ending), so seven of the nine phases runs now end their trim where four did before. The phases bench now reads the untrimmed offsets only once two successive code-0 windows agree within 0.3 ps. Their residual spacing is 0.61 to 2.08 ps at 2.4 and 2.8 GHz, and 3.04 ps on the one 3.2 GHz run that ended. The other two 3.2 GHz runs stop on the buffer itself: on one sample c270's buffer moves only 3.2 ps over its whole code range, and on the other the offsets were still settling after five windows. The duty cycle spreads from 45.6 to 54.0% under mismatch. A next buffer with two trimmed CML stages is designed as a schematic (the note on the next phase buffer) and meets its power, its slew and, read settled, its step at slow, but not yet its range at fast or its delay spread under mismatch. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. The drawn ring misses its own drift row at fast by 14 mV. sclk must carry a triangular spread of 300 ppm peak at 31.5 kHz and lie outside the refused windows of the rate in use (the datasheet's section on the sampling clock), and ctrl refuses an sclk without the spread or inside a window. The windows cover the spread's swing about every ratio of small q, where the model found trims ending silently wrong, and they take 28 to 42% of the sclk range at each rate. With them the model's trims at every exact ratio up to q = 64 and at every tooth of the spread up to q = 7 end within 2 ps or are refused, with no margin on the 2 ps row. Every row that is not met, and every part of the specification that is not built yet, is on the pending list of the sign-off configuration.
+The drawn phase buffer decides most of what is still open. The transistor loop locks at 2.4 and 3.2 GHz at every corner, and the comparison of model and transistors is met at every corner (1.9 to 4.0% on the C1 plate, 1.6 to 7.6% on the phase error, since the model carries the static offset of the charge run). The trim now averages 4, then 16, then 64 updates and always ends, on a quiet reading, on the better of a reversed pair, or on the best set within a budget of 1,024 updates (the note on the trim ending), so seven of the nine phases runs now end their trim where four did before. The phases bench now reads the untrimmed offsets only once two successive code-0 windows agree within 0.3 ps. Their residual spacing is 0.61 to 2.08 ps at 2.4 and 2.8 GHz, and 3.04 ps on the one 3.2 GHz run that ended. The other two 3.2 GHz runs stop on the buffer itself: on one sample c270's buffer moves only 3.2 ps over its whole code range, and on the other the offsets were still settling after five windows. The duty cycle spreads from 45.6 to 54.0% under mismatch. A next buffer with two trimmed CML stages is designed as a schematic (the note on the next phase buffer) and meets its power, its slew and, read settled, its step at slow, but not yet its range at fast or its delay spread under mismatch. The buffer takes 9.28 mW at tt and 3.2 GHz, so the IP takes 46.2 mW at tt and 2.4 GHz against 35 mW. The drawn ring misses its own drift row at fast by 14 mV. sclk must carry a triangular spread of 300 ppm peak at 31.5 kHz and lie outside the refused windows of the rate in use (the datasheet's section on the sampling clock), and ctrl refuses an sclk without the spread or inside a window. The windows cover the spread's swing about every ratio of small q, where the model found trims ending silently wrong, and they take 28 to 42% of the sclk range at each rate. With them the model's trims at every exact ratio up to q = 64 and at every tooth of the spread up to q = 7 end within 2 ps or are refused, with no margin on the 2 ps row. Every row that is not met, and every part of the specification that is not built yet, is on the pending list of the sign-off configuration.
 
 ## Plots
 
