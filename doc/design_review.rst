@@ -756,3 +756,39 @@ open.
        dummy trials each cost range at fast or duty and steps at slow, so
        none was kept (note on the plate kick of the trim switches;
        ``phbuf_next`` on the pending list).
+   * - FR8
+     - The model's trajectory left out the static offset that its charge run
+       gives (-18.4 ps at slow and 2.4 GHz), so over the in-lock cycles the
+       deck and the model parted from the third cycle on and differed by
+       about 21% on the phase error at slow, where the plate figure read
+       13.0%.
+     - medium
+     - Carry the charge run's static offset in the trajectory; print the
+       phase-error figure beside the plate figure at every corner, and
+       explain what remains.
+     - Fixed: during each detector reset the plant adds what the charge run
+       delivered beyond the ideal pulses, in place of the leakage, so it
+       settles at the model's static error. The loop bench prints
+       model_phase_error_pct beside model_error_pct. On 7ea6cd8 the plate
+       figure of the in-lock cycles reads 1.92, 3.96 and 2.89% at tt, slow
+       and fast and 2.4 GHz, and the phase figure 2.90, 7.61 and 3.74%
+       (loop bench at each corner, both rates in the note on the model's
+       static offset). The rest at slow fits a ring 100 to 150 ppm faster
+       than the model's in lock, not measured in ten cycles.
+   * - FR14
+     - The settling run had a fixed 60 reference cycles, so with the pump's
+       current halved the model agreed with the deck but the bench read
+       locked = 0 at tt (held error 53.4 ps after 60 cycles).
+     - medium
+     - The model's own settling time at the corner and rate plus 20 held
+       cycles, within a stated maximum that fails plainly; a unit test with
+       a slower model gets a longer run.
+     - Fixed: the run lasts the model's time to come within 25 ps, half the
+       lock window, plus 20 held cycles, at most 200, and the bench stops
+       with a message beyond that or with a static error beyond 25 ps
+       (``wimquad.loop.run_cycles``; unit tests give 81 cycles at nominal
+       values, 102 with the pump halved and 65 with it doubled). The loop
+       bench printed settling_cycles of 82, 108 and 67 at tt, slow and fast
+       and 2.4 GHz, and 84, 107 and 68 at 3.2 GHz (7ea6cd8). A scratch copy
+       with the pump halved locked at tt at both rates, with 94 and 96
+       cycles (note on the settling run's length).
