@@ -1,33 +1,13 @@
 """The next phase buffer's bench, run on a stand-in buffer with known delay, step and duty."""
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from stand_in_deck import SAMPLER, run_deck
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "phbuf_next_tb.sp"
-
-HEADER = """* stand-in header
-.temp 27
-.param vdd=1.5
-.param vcore=1.2
-.subckt rppd 1 2 bn w=1e-6 l=1e-6 m=1 b=0
-r1 1 2 400
-.ends
-"""
-
-SAMPLER = """.subckt sampler d clk q vcore vss
-c1 d vss 5f
-r1 q vss 1meg
-.ends
-.subckt sclkdrv in out vcore vss
-r1 out vss 1k
-.ends
-"""
-
 
 def stand_in(delay="150p", step="0.6p", upper_step=None, duty=50.0, duty_slope=0.0, kick="0",
              kick_code=0, kick_tau="1n", toggles=True):
@@ -58,8 +38,6 @@ rshare share vss 1meg
 
 
 def run_bench(tmp_path, buffer):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not installed")
     (tmp_path / "cells" / "phbuf_next").mkdir(parents=True)
     (tmp_path / "cells" / "phbuf_next" / "phbuf_next.spice").write_text(buffer)
     built = tmp_path / "a" / "cells"
@@ -67,18 +45,7 @@ def run_bench(tmp_path, buffer):
     (built / "sampler.spice").write_text(SAMPLER)
     (built / "sclkdrv.spice").write_text("* in sampler.spice\n")
     folder = tmp_path / "a" / "b" / "c" / "d"
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(HEADER)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    log = subprocess.run(
-        ["ngspice", "-b", str(BENCH)], cwd=folder, capture_output=True, text=True, timeout=900
-    ).stdout
-    figures = {}
-    for name, value in re.findall(r"^([a-z_0-9]+) = (\S+)$", log, re.MULTILINE):
-        figures[name] = float(value)
-    if "meas_fails" not in figures:
-        raise RuntimeError("the bench printed no figures:\n" + log[-2000:])
-    return figures
+    return run_deck(BENCH, folder)
 
 
 def test_known_delay_step_range_and_duty(tmp_path):
