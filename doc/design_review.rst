@@ -792,3 +792,17 @@ open.
        and 2.4 GHz, and 84, 107 and 68 at 3.2 GHz (7ea6cd8). A scratch copy
        with the pump halved locked at tt at both rates, with 94 and 96
        cycles (note on the settling run's length).
+   * - FR9
+     - A clean-clone CI of fdffb14 took 53 minutes on an idle machine of 8
+       cores, with bench CPU about twice what the bench-cost note gave, and
+       the flow was still to come.
+     - medium
+     - Cut bench CPU where no figure changes, measured on the machine that
+       runs CI; CI within 45 minutes with the flow included.
+     - Measured, with no cut. The clean-clone ``.ci/run`` of ef9f86a, flow
+       included, took 29.5 minutes of wall time and 215 CPU minutes on a
+       machine of 8 cores with nothing else running (loop 8.2 to 11.8 CPU
+       minutes a run, phases 5.2 to 6.0, model fits 5.6 to 7.2, osc 4.0 to
+       5.1, flow 42.6 on four threads; note on bench cost). The CI of 518d0fe
+       on another machine of 8 cores took 43.2 minutes, so the margin to 45
+       minutes depends on the machine and no bench CPU was cut.

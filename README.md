@@ -19,7 +19,7 @@ The control logic `ctrl` (SystemVerilog in `rtl/`, described in the reference ma
 
 ## Results
 
-The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit 25943a5, and equal again by those of commits b9b1243, c8f43a2, eced6b4 and 2cc69d3, except the reference spur, which c8f43a2 took from the charge run with fb through 200 ohm (see Status below), and the spacing and duty cycle, which 2cc69d3 read with the benches' sclk at 96.28 MHz and once the untrimmed offsets had settled. Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
+The ring (with its band switches) and the phase buffer are drawn in Magic (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`). Each is signed off alone in a configuration of kind analog (`signoff/ring.toml`, `signoff/phbuf.toml`) on Magic's extraction, and the loop's benches simulate them as their schematic devices with the wiring capacitance of that extraction (`make annotated`, the note on the loop deck's speed on the extracted blocks). Every other block is simulated from its schematic. The figures below were printed by the sign-off run of `.ci/run` in a clean clone of commit 25943a5, and equal again by those of commits b9b1243, c8f43a2, eced6b4 and 2cc69d3, except the reference spur, which c8f43a2 took from the charge run with fb through 200 ohm (see Status below), and the spacing and duty cycle, which 2cc69d3 read with the benches' sclk at 96.28 MHz and once the untrimmed offsets had settled. The clean-clone run of commit ef9f86a printed every one of them equal except the model's agreement with the transistor loop, which it read with the model's static offset carried, and it added the rows of the flow, the bring-up and the margin bench. Model figures come from the loop model fitted to block runs made inside that run at the same corner. Jitter is an estimate from simulated impulse sensitivity and device noise (.noise), not a periodic noise analysis.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The phases bench measures one fixed-seed mismatch sample at slow a run: each buf
 
 The noise runs give the ring's impulse sensitivity from charge kicks with a stand-in capacitor in place of the four phase buffers, fitted at each corner to a run with the real loads (the note on the stand-in's bracket).
 
-Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of 25943a5. With the histogram pairing each phase with the one before it, the logic bench reports 13 failures. With C2 drawn at C1's multiplier, C1 over C2 falls to 7.53 and the loop model's phase margin with the fitted filter and pump to 48.2° at tt, 47.2° at slow and 47.1° at fast, against at least 55° (margin bench, run of 8a997d6). With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap of the ring alone falls to 2.34% at tt. With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails. The faults run on the short benches, so they take under two minutes.
+Four planted faults are applied to copies of the project by the sign-off runs, and each was caught in the run of ef9f86a. With the histogram pairing each phase with the one before it, the logic bench reports 12 failures. With C2 drawn at C1's multiplier, C1 over C2 falls to 7.53 and the loop model's phase margin with the fitted filter and pump to 48.2° at tt, 47.2° at slow and 47.1° at fast, against at least 55° (margin bench). With the fourth band unit of the ring at twice its capacitance in the schematic and the drawing, the least band overlap of the ring alone falls to 2.34% at tt. With the ring's band switches hooked to the enable lines in reverse order in the drawing only, LVS of `signoff/ring.toml` fails. The faults run on the short benches, so they take under two minutes.
 
 ## Tools
 
@@ -83,7 +83,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `python3 -m wimquad.phases --corner slow --rate 3.2` | Runs the phases bench by hand on the nominal models (the sign-off run gives it its mismatch samples). |
 | `$PYTHON_EXE scripts/layout_png.py BLOCK` | Draws the picture of a layout in `doc/plots` with KLayout. |
 
-`bash .ci/run` is the continuous-integration job: it builds the netlists, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. It runs the main sign-off with ten jobs and the drawn blocks' configurations with two (phase buffer) and one (ring) beside it, none at a lower priority, and every bench's minutes are at least twice its wall time in that run. On commit cdddaff the whole job took 55.6 minutes of wall time and 356 CPU minutes on 8 cores, 45.5 minutes of it for the specification rows of the main configuration and 8.9 for its faults. That is not yet within the 45 minutes that CI is held to, nor the specification's aim of 30 (the pending item bench_cpu). In that run the oscillator and phases runs started first, the model runs next and the loop runs last, 16 to 26 minutes in, and the last loop run ended 45 minutes in. The bench runs took these CPU minutes (and minutes of wall time) in that run: `osc` 7.2 to 9.6 (8.2 to 10.6), `model` 9.0 to 12.8 for the block fits, whose noise runs print no figure (10.6 to 13.6), `loop` 15.3 to 20.4 at 2.4 GHz and 18.2 to 22.2 at 3.2 GHz, the in-lock cycles 7.5 to 12.4 of each (18.4 to 22.6), `phases` 7.6 to 8.1 for each of the four runs that finished (15.9 to 27.4 for all nine), `logic` 5.4 (7.4). The sampler bench and the ring's own bench print no CPU figure; the phase buffer's configuration took 21 minutes for its three corners and the ring's 13 (the note on bench cost).
+`bash .ci/run` is the continuous-integration job: it installs what is missing, builds the netlists, the bring-up library, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. Every simulation of the main configuration takes one of as many slots as the machine has cores, the loop bench's first, and the flow runs on four threads beside them. The last clean-clone run, of commit ef9f86a on a machine of 8 cores with nothing else running, took 29.5 minutes of wall time and 215 CPU minutes: 27.8 minutes for the specification rows of the main configuration and 1.6 for its faults. Its longest benches were the flow (42.6 CPU minutes on four threads, 24.4 minutes of wall time beside the simulations), the loop bench (8.2 to 11.8 CPU minutes a corner and rate), the model bench's block fits (5.6 to 7.2) and the phases bench (5.2 to 6.0 a run). The CI of commit 518d0fe on another machine of 8 cores took 43.2 minutes, so the 45 minutes that CI is held to leave little room there (the note on bench cost).
 
 | Folder | Contents |
 |---|---|

@@ -32,7 +32,7 @@ wimquad is a quadrature clock PLL on IHP SG13G2. It multiplies a 100 MHz referen
 
 ## Specification rows
 
-Each figure names its source. The ring and the phase buffer are drawn: the loop's benches simulate them as their schematic devices with the wiring capacitance of their extraction, and their own configurations simulate Magic's extraction. Every other block comes from its schematic. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit 25943a5, and the run on commit b9b1243 printed them equal. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that are missed or not measured are marked open; the pending list of the sign-off configuration carries the same items.
+Each figure names its source. The ring and the phase buffer are drawn: the loop's benches simulate them as their schematic devices with the wiring capacitance of their extraction, and their own configurations simulate Magic's extraction. Every other block comes from its schematic. Unless a row says otherwise, the figures come from the sign-off run of `.ci/run` on commit 25943a5, and the runs on commits b9b1243 and ef9f86a printed them equal. Model figures come from the loop model fitted to block runs at the same corner, and jitter is an estimate from simulated impulse sensitivity and device noise. Rows that are missed or not measured are marked open; the pending list of the sign-off configuration carries the same items.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|

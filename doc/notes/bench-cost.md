@@ -108,3 +108,25 @@ The run on commit 2b90426, with the same benches and nothing else on the machine
 | phbuf configuration | | 8.7 for its rows |
 | ring configuration | | 6.5 for its whole run |
 
+
+## Sign-off run with the flow
+
+The run of `.ci/run` in a clean clone of commit ef9f86a, with the flow and bring-up benches, the margin bench, the settling run of the model's own length and the next buffer's settled bench test, took 29.5 minutes of wall time and 215 CPU minutes (user and system, from `/usr/bin/time` around the whole job) on the machine of 8 cores (AMD EPYC, one thread a core) with nothing else running but one unit-test process at the lowest priority. The specification rows took 27.8 minutes and the faults 1.6. Every figure printed as in the run of 518d0fe except those the changes meant to move: the model's agreement and the settling run's length (the notes on the model's static offset and on the settling run's length), and the new rows of the flow, the bring-up and the margin bench. The benches' CPU minutes, and their wall minutes from the start of the sign-off, were these:
+
+| Bench | CPU minutes | Wall minutes from the start |
+|---|---|---|
+| loop at 2.4 GHz, tt / slow / fast | 8.2 / 8.2 / 10.5 | 13.1 / 12.4 / 15.2 |
+| loop at 3.2 GHz, tt / slow / fast | 9.3 / 9.7 / 11.8 | 13.9 / 15.0 / 17.9 |
+| model, block fits only, tt / slow / fast | 5.8 / 5.6 / 7.2 | 26.3 / 26.7 / 26.5 |
+| osc, tt / slow / fast | 4.0 / 5.1 / 5.0 | 23.0 / 22.6 / 22.8 |
+| phases, ngspice only, each of the seven runs that printed its CPU | 5.2 to 6.0 | 24.5 to 27.7 for all nine |
+| flow, four threads outside the slots | 42.6, of it 31.1 in detailed routing | 24.4 |
+| bringup (Icarus) | 4.8 | 4.8 |
+| logic (Verilator and Icarus) | 2.6 | 18.5 (most of it waiting for slots) |
+| ring_sweep at tt | | 2.9 |
+| filter and margin, each corner | under 0.1 | 0.0 |
+| phbuf configuration | | 8.7 for its rows |
+| ring configuration | | 5.5 for its rows |
+| unit tests | | 4.1 |
+
+The flow ran on four threads beside the eight simulator slots for its first 24 minutes, so its detailed routing took 14.1 minutes of wall time where it takes 8.5 on an otherwise idle machine. The review of commit fdffb14 measured 53 minutes for a clean clone on a machine of 8 cores, with loop runs of 18.7 to 26.3 CPU minutes against 8.2 to 11.8 here, and the CI of commit 518d0fe took 43.2 minutes, so the same job runs up to twice as long on other machines of the same size. No bench was cut for this run.
