@@ -119,4 +119,4 @@ flow:
 	python3 -m flow.run
 
 flow-png:
-	$(PYTHON_EXE) scripts/layout_png.py ctrl build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds 560
+	$(PYTHON_EXE) scripts/layout_png.py ctrl build/flow/results/ihp-sg13g2/ctrl/base/6_final.gds 400

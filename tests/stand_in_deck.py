@@ -21,6 +21,9 @@ r1 out vss 1k
 .ends
 """
 
+# the signed trim word as a voltage, for stand-in buffers
+CODE = "bcode code vss v=(v(trim0)>0.6?1:0)+2*(v(trim1)>0.6?1:0)+4*(v(trim2)>0.6?1:0)+8*(v(trim3)>0.6?1:0)+16*(v(trim4)>0.6?1:0)-32*(v(trim5)>0.6?1:0)"
+
 
 def run_deck(bench, folder):
     """ngspice on a bench from a run folder with the stand-in header; its printed figures."""

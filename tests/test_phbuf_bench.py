@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from stand_in_deck import SAMPLER, run_deck
+from stand_in_deck import CODE, SAMPLER, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "phbuf_tb.sp"
@@ -18,7 +18,7 @@ def stand_in(delay="150p", step="0.6p", upper_step=None, duty=45.0, duty_slope=0
     level = "0.75*(1+tanh((sin(2*pi*freq*(time-v(lag)))-sin(pi*(0.5-v(share)/100)))/0.3))"
     out = level if toggles else "0"
     return f""".subckt phbuf inp inn trim0 trim1 trim2 trim3 trim4 trim5 out vdd vcore vss
-bcode code vss v=(v(trim0)>0.6?1:0)+2*(v(trim1)>0.6?1:0)+4*(v(trim2)>0.6?1:0)+8*(v(trim3)>0.6?1:0)+16*(v(trim4)>0.6?1:0)-32*(v(trim5)>0.6?1:0)
+{CODE}
 blag lag vss v={delay}+(v(code)<0?{step}:{upper})*v(code)
 bshare share vss v={duty}+{duty_slope}*v(code)
 bout out vss v={out}

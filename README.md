@@ -43,8 +43,8 @@ The ring (with its band switches) and the phase buffer are drawn in Magic (`cell
 | Spacing error after trim, slow, three samples a rate | | 1.34, 0.61 and 2.08 ps at 2.4 GHz, 0.82, 1.69 and 1.86 ps at 2.8 GHz, 3.04 ps on one 3.2 GHz sample (run of 2cc69d3); two 3.2 GHz runs without a figure (missed) | | at most 2 ps | phases bench, drawn blocks |
 | Duty cycle untrimmed, slow | | 45.6 to 54.0% on those seven runs (missed) | | 47 to 53% | phases bench, drawn blocks |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench `logic`, Verilator and Icarus, model at the design's values |
-| Bring-up failures at 2.4, 2.8 and 3.2 GHz and with the trim range exhausted | 0 | | | 0 | bring-up bench `bringup`, the C library against ctrl in Icarus around the model (run of 665010e) |
-| ctrl routed: violations, setup and hold slack | 0 violations | setup 0.853 ns, hold 0.215 ns | setup 2.578 ns, hold 0.114 ns | none, at least 0 | flow bench `flow`, stock OpenROAD flow with extracted parasitics (run of 665010e) |
+| Bring-up failures at 2.4, 2.8 and 3.2 GHz and with the trim range exhausted | 0 | | | 0 | bring-up bench `bringup`, the C library against ctrl in Icarus around the model (sign-off run of ef9f86a) |
+| ctrl routed: violations, setup and hold slack | 0 violations | setup 0.853 ns, hold 0.215 ns | setup 2.578 ns, hold 0.114 ns | none, at least 0 | flow bench `flow`, stock OpenROAD flow with extracted parasitics (sign-off run of ef9f86a) |
 
 ## Status
 

@@ -285,7 +285,7 @@ Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty, and every path 
 
 The flow's violations are the detailed router's DRC, the antenna checker's nets and the markers of KLayout's DRC (the flow's minimal deck) on local rules. The deck's rules on global density and on coverage in an 800 µm window are wider than the block, so the chip's fill decides them. Their markers are printed apart as density_markers and are not counted.
 
-The figures below come from one run of `python3 -m flow.run` on the RTL of commit 665010e with the flow inputs of commit 518d0fe, on four threads with nothing else heavy on the machine, from the routed layout with its extracted parasitics. Power is the flow's report at tt with its default activities and no vectors, so it is an estimate.
+The figures below come from the flow bench of the clean-clone sign-off run of commit ef9f86a (RTL of commit 665010e), from the routed layout with its extracted parasitics. A run of `python3 -m flow.run` on its own, on four threads with nothing else heavy on the machine, printed the same slack, markers, cells and power, and the minutes in the last row are its own; before the density rules were all left to the chip's fill, that run counted the Metal1 window coverage marker as a violation (the note on a Metal1 coverage marker counted as a violation). Power is the flow's report at tt with its default activities and no vectors, so it is an estimate.
 
 | Figure | Result |
 |---|---|

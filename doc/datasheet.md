@@ -55,10 +55,10 @@ Each figure names its source. The ring and the phase buffer are drawn: the loop'
 | Phase buffer trim range, drawn buffer alone | at least 15 ps | 21.6 ps | 21.6 ps | 15.7 ps | phase buffer configuration, Magic's extraction | met |
 | Phase buffer trim step, drawn buffer alone (own row) | at most 1 ps | 0.92 ps | 1.135 ps | 0.695 ps | phase buffer configuration, Magic's extraction | open at slow |
 | Logic bench and reset test | no failure, no unknown output | 0 and 0 | | | logic bench, Verilator and Icarus | met |
-| Bring-up through the registers, 2.4, 2.8 and 3.2 GHz and an exhausted trim range | no failure | 0 failures | | | bring-up bench, C library against ctrl in Icarus around the model (run of 665010e) | met |
-| ctrl routed, violations | none | 0 (13 density markers left to the chip's fill) | | | stock OpenROAD flow, routed layout (run of 665010e) | met |
-| ctrl routed, setup slack | at least 0 | | 0.853 ns | 2.578 ns | stock OpenROAD flow, extracted parasitics, 5% derate (run of 665010e) | met |
-| ctrl routed, hold slack | at least 0 | | 0.215 ns | 0.114 ns | stock OpenROAD flow, extracted parasitics, 5% derate (run of 665010e) | met |
+| Bring-up through the registers, 2.4, 2.8 and 3.2 GHz and an exhausted trim range | no failure | 0 failures | | | bring-up bench, C library against ctrl in Icarus around the model (sign-off run of ef9f86a) | met |
+| ctrl routed, violations | none | 0 (13 density markers left to the chip's fill) | | | stock OpenROAD flow, routed layout (sign-off run of ef9f86a) | met |
+| ctrl routed, setup slack | at least 0 | | 0.853 ns | 2.578 ns | stock OpenROAD flow, extracted parasitics, 5% derate (sign-off run of ef9f86a) | met |
+| ctrl routed, hold slack | at least 0 | | 0.215 ns | 0.114 ns | stock OpenROAD flow, extracted parasitics, 5% derate (sign-off run of ef9f86a) | met |
 
 ## Status
 
