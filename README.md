@@ -83,7 +83,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `python3 -m wimquad.phases --corner slow --rate 3.2` | Runs the phases bench by hand on the nominal models (the sign-off run gives it its mismatch samples). |
 | `$PYTHON_EXE scripts/layout_png.py BLOCK` | Draws the picture of a layout in `doc/plots` with KLayout. |
 
-`bash .ci/run` is the continuous-integration job: it installs what is missing, builds the netlists, the bring-up library, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. Every simulation of the main configuration takes one of as many slots as the machine has cores, the loop bench's first, and the flow runs on four threads beside them. The last clean-clone run, of commit ef9f86a on a machine of 8 cores with nothing else running, took 29.5 minutes of wall time and 215 CPU minutes: 27.8 minutes for the specification rows of the main configuration and 1.6 for its faults. Its longest benches were the flow (42.6 CPU minutes on four threads, 24.4 minutes of wall time beside the simulations), the loop bench (8.2 to 11.8 CPU minutes a corner and rate), the model bench's block fits (5.6 to 7.2) and the phases bench (5.2 to 6.0 a run). The CI of commit 518d0fe on another machine of 8 cores took 43.2 minutes, so the 45 minutes that CI is held to leave little room there (the note on bench cost).
+`bash .ci/run` is the continuous-integration job: it installs what is missing, builds the netlists, the bring-up library, the layouts and the annotated netlists, runs `make test` and `make lint`, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the main one, and prints `signoff/pending`. Every simulation of the main configuration takes one of as many slots as the machine has cores, the loop bench's first, and the flow runs on four threads beside them. The clean-clone run of commit ef9f86a on a machine of 8 cores with nothing else running took 29.5 minutes of wall time and 215 CPU minutes: 27.8 minutes for the specification rows of the main configuration and 1.6 for its faults. Its longest benches were the flow (42.6 CPU minutes on four threads, 24.4 minutes of wall time beside the simulations), the loop bench (8.2 to 11.8 CPU minutes a corner and rate), the model bench's block fits (5.6 to 7.2) and the phases bench (5.2 to 6.0 a run). The run of commit d5182dd on the same machine printed the same figures in 35.4 minutes and 266 CPU minutes, the flow alone taking 53.8 CPU minutes, and the CI of commit 518d0fe on another machine of 8 cores took 43.2 minutes, so the 45 minutes that CI is held to leave little room there (the note on bench cost).
 
 | Folder | Contents |
 |---|---|

@@ -129,4 +129,4 @@ The run of `.ci/run` in a clean clone of commit ef9f86a, with the flow and bring
 | ring configuration | | 5.5 for its rows |
 | unit tests | | 4.1 |
 
-The flow ran on four threads beside the eight simulator slots for its first 24 minutes, so its detailed routing took 14.1 minutes of wall time where it takes 8.5 on an otherwise idle machine. The review of commit fdffb14 measured 53 minutes for a clean clone on a machine of 8 cores, with loop runs of 18.7 to 26.3 CPU minutes against 8.2 to 11.8 here, and the CI of commit 518d0fe took 43.2 minutes, so the same job runs up to twice as long on other machines of the same size. No bench was cut for this run.
+The flow ran on four threads beside the eight simulator slots for its first 24 minutes, so its detailed routing took 14.1 minutes of wall time where it takes 8.5 on an otherwise idle machine. The review of commit fdffb14 measured 53 minutes for a clean clone on a machine of 8 cores, with loop runs of 18.7 to 26.3 CPU minutes against 8.2 to 11.8 here, and the CI of commit 518d0fe took 43.2 minutes, so the same job runs up to twice as long on other machines of the same size. No bench was cut for this run. The clean-clone run of commit d5182dd on the same machine, whose changes touch only tests and documents, printed the same figures in 35.4 minutes of wall time and 266 CPU minutes, with the flow at 53.8 CPU minutes and 29.9 minutes of wall time, so the same code varies by a fifth between runs here too.
