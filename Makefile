@@ -47,7 +47,15 @@ netlists: $(NETLISTS)
 # layouts: each drawn block's Magic script writes build/layout/BLOCK.gds from kit devices
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst cells/%/layout.tcl,build/layout/%.gds,$(wildcard cells/*/layout.tcl))
-layouts: $(LAYOUTS)
+# and each is held to the kit's latch-up rule LU.b on every part of its N+ active: a substrate
+# tie within 20 um (scripts/substrate_ties.py; the kit's deck flags only an N+ active with no tie
+# within 20 um at all)
+TIES := $(LAYOUTS:.gds=.ties)
+layouts: $(LAYOUTS) $(TIES)
+
+build/layout/%.ties: build/layout/%.gds scripts/substrate_ties.py
+	rm -f $@; python3 scripts/substrate_ties.py $< > $@.log; status=$$?; cat $@.log; \
+	  [ $$status -eq 0 ] && mv $@.log $@
 
 # each drawn block's schematic devices with the wiring capacitance of its extraction, which
 # the loop's benches simulate (signoff/wimquad.toml), and runs by hand too

@@ -346,6 +346,16 @@ proc r_tails {y} {
             r_rect $layer [expr {[lindex $taps 0] + 0.45}] [expr {$y + 0.525}] \
                 [expr {[lindex $taps 1] + 0.75}] [expr {$y + 0.85}]
         }
+        # The kit's latch-up rule LU.b wants a substrate tie within 20 um of every part of the
+        # N+ active: the end taps cover the 28-finger latch tail (12.5 um at its middle) but
+        # leave the middle of the 64-finger input tail 28 um away, so that tail gets a third tap
+        # above its middle, 0.6 um over the poly ends and strapped up to the channel's vss track,
+        # clear of the tail's Metal3 bar below it.
+        if {$width > 40.0} {
+            set tx [expr {$x + $width / 2.0 - 0.6}]
+            r_ptap $tx [expr {$y + 3.03}] [expr {$tx + 1.2}] [expr {$y + 4.03}]
+            r_hook vss [expr {$tx + 0.6}] [expr {$y + 3.53}] tu m1
+        }
     }
 }
 

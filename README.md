@@ -78,7 +78,7 @@ The project needs ngspice 45 with OSDI, xschem, Magic 8.3, Netgen and KLayout (w
 | `make loop CORNER=tt RATE=2.4` | Runs the oscillator bench and the transistor loop at a corner and rate, and plots the lock transient. |
 | `make model-sweeps` | Sweeps the model's trim over 300 mismatch seeds at every rate and four trim step tables, and over every sclk ratio up to q = 64 in the sclk range under the datasheet's spread. |
 | `make bench-NAME CORNER=slow` | Runs the block bench `benches/NAME_tb.sp` at a corner, or at a crossing (`slow_cold`, `fast_hot`, `ss_bcs`, `ff_wcs`). |
-| `make layouts` | Runs the Magic script of each drawn block (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`), which writes `build/layout/BLOCK.gds` from kit devices. |
+| `make layouts` | Runs the Magic script of each drawn block (`cells/ring/layout.tcl`, `cells/phbuf/layout.tcl`), which writes `build/layout/BLOCK.gds` from kit devices, then holds each to the kit's latch-up rule LU.b on every part of its N+ active (`scripts/substrate_ties.py`: a substrate tie within 20 µm, which the kit's deck checks only for an N+ active with no tie that near at all) and fails a layout that breaks it. |
 | `make annotated` | Extracts the drawn blocks with `signoff extract` and adds the wiring capacitance of the extraction to their schematic devices (`scripts/annotate.py`), the netlists that the loop's benches simulate. `make loop`, `make osc` and `make model` build them first, and a bench run by hand without them stops with an error that names this target. |
 | `python3 -m wimquad.phases --corner slow --rate 3.2` | Runs the phases bench by hand on the nominal models (the sign-off run gives it its mismatch samples). |
 | `$PYTHON_EXE scripts/layout_png.py BLOCK` | Draws the picture of a layout in `doc/plots` with KLayout. |

@@ -20,7 +20,7 @@ of w 2 um, l 0.5 um, which is the same total width in fingers of the same width.
 | band decoder | 17 NMOS in a row and 17 PMOS in a row above it (one continuous NWell tied to vcore), each with the band inputs below and the drains and sources above. Drawn once, at the left. |
 | capacitor row 0 | the banks of in (left) and qn (right): per output the fixed cap_cmim and the seven units side by side, each unit's switch under its bottom plate with its own substrate tap. The enable lines en1..en7 and vss run below the switches across both halves. |
 | capacitor row 1 | the banks of ip (left) and qp (right), drawn as row 0 |
-| tails | M1 (64 fingers, itune) and M2 (28 fingers, ilatch) per stage, gates down to itune and ilatch. Each stripe is contacted over its middle 30% only: the tail's stripes meet a Metal3 bar over the device, and the vss stripes reach down on Metal1 to a Metal1 and Metal2 bar above the gate contacts |
+| tails | M1 (64 fingers, itune) and M2 (28 fingers, ilatch) per stage, gates down to itune and ilatch. Each stripe is contacted over its middle 30% only: the tail's stripes meet a Metal3 bar over the device, and the vss stripes reach down on Metal1 to a Metal1 and Metal2 bar above the gate contacts. A substrate tap at each end of each device, and a third above the middle of M1, strapped up to the vss track of the tails' channel, keep every part of the tails within 20 um of a tie (the kit's latch-up rule LU.b) |
 | npn row 1 | the input pairs, Q1 Q2 Q2 Q1 per stage (common centroid) |
 | npn row 2 | the latches, Q3 Q4 Q4 Q3 per stage |
 | loads | the four rppd (w 4, l 6) |
@@ -39,6 +39,15 @@ emitters raises the ring's band-4 drift over temperature (ring-layout-drift.md).
 the tails' channel only at the end nearest the bridge, the bridges run on Metal5, and the emitter tracks lie
 at the top of the npn channels, next to the npn rows, with an empty slot below them. No vss strap or track
 runs beside a tail.
+
+## Substrate ties
+
+The kit's latch-up rule LU.b allows at most 20 um from any part of N+ active outside the N-well to a
+substrate tie. The kit's KLayout deck, as the sign-off runs it, flags only an N+ active with no tie within
+20 um at all, so `make layouts` measures every part with scripts/substrate_ties.py and fails a layout that
+breaks the rule. On the layout as now drawn the farthest part is 17.4 um from a tie, in the decoder's NMOS
+row (make layouts at the commit that drew the middle tap; the phase buffer's farthest is 7.7 um). The middle
+tap of M1 is what keeps its 56.6 um of fingers within the rule (the note on the ring's substrate ties).
 
 ## Symmetry
 
