@@ -348,8 +348,8 @@ proc r_tails {y} {
         }
         # The kit's latch-up rule LU.b wants a substrate tie within 20 um of every part of the
         # N+ active: the end taps cover the 28-finger latch tail (12.5 um at its middle) but
-        # leave the middle of the 64-finger input tail 28 um away, so that tail gets a third tap
-        # above its middle, 0.6 um over the poly ends and strapped up to the channel's vss track,
+        # leave the middle of the 64-finger input tail 25 um from a tie, so that tail gets a third tap
+        # above its middle, 0.5 um over the poly ends and strapped up to the channel's vss track,
         # clear of the tail's Metal3 bar below it.
         if {$width > 40.0} {
             set tx [expr {$x + $width / 2.0 - 0.6}]

@@ -38,7 +38,8 @@ The tail nodes (taila, tailb, latcha, latchb) are the exception, because every f
 emitters raises the ring's band-4 drift over temperature (ring-layout-drift.md). Their device bars rise to
 the tails' channel only at the end nearest the bridge, the bridges run on Metal5, and the emitter tracks lie
 at the top of the npn channels, next to the npn rows, with an empty slot below them. No vss strap or track
-runs beside a tail.
+runs beside a tail: the input tail's middle tap and its strap sit 0.5 um above the tail's poly ends, 1.5 um
+or more above its Metal3 bar.
 
 ## Substrate ties
 
@@ -46,7 +47,7 @@ The kit's latch-up rule LU.b allows at most 20 um from any part of N+ active out
 substrate tie. The kit's KLayout deck, as the sign-off runs it, flags only an N+ active with no tie within
 20 um at all, so `make layouts` measures every part with scripts/substrate_ties.py and fails a layout that
 breaks the rule. On the layout as now drawn the farthest part is 17.4 um from a tie, in the decoder's NMOS
-row (make layouts at the commit that drew the middle tap; the phase buffer's farthest is 7.7 um). The middle
+row (make layouts on commit a664e1c; the phase buffer's farthest is 7.7 um). The middle
 tap of M1 is what keeps its 56.6 um of fingers within the rule (the note on the ring's substrate ties).
 
 ## Symmetry
