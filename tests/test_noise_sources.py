@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from wimquad import noise
+from wimquad import measure, noise
 from wimquad.noise import NoiseError
 
 
@@ -129,16 +129,42 @@ def test_double_kick_follows_the_departures_of_its_neighbours():
     assert noise.linearity(kicks, ["ip"] * 16 + ["in"]) == pytest.approx(0.2 * math.sin(1.3) * math.sqrt(2), abs=0.03)
 
 
-def test_kick_plan_repeats_the_last_single_kick_at_double_charge():
+def test_kick_plan_repeats_the_last_single_kick_at_double_charge_then_single():
     period = 1 / 2.8e9
     times, nodes, charges, stop = noise.kick_plan(period)
-    assert charges[-1] == 2 * charges[0] and np.all(charges[:-1] == charges[0])
-    assert nodes[-1] == nodes[-2]
-    assert (times[-1] - times[-2]) / period == pytest.approx(noise.CYCLES_BETWEEN)
+    assert times.size == noise.KICKS + 2
+    assert charges[-2] == 2 * charges[0]
+    assert np.all(np.delete(charges, -2) == charges[0])
+    assert nodes[-3] == nodes[-2] == nodes[-1]
+    assert np.diff(times[-3:]) / period == pytest.approx([noise.CYCLES_BETWEEN] * 2)
     mapped = np.sort([((t - noise.START_UP) / period * 2 * math.pi - noise.LAG[node]) % (2 * math.pi)
-                      for t, node in zip(times[:-1], nodes[:-1])])
+                      for t, node in zip(times[:-2], nodes[:-2])])
     assert np.max(np.diff(np.append(mapped, mapped[0] + 2 * math.pi))) < 0.6
     assert stop > times[-1] + noise.CYCLES_BETWEEN * period
+
+
+def test_double_kick_between_single_kicks():
+    # the double kick need not be the last: here a single kick of its node follows it
+    phases = 2 * math.pi * np.arange(16) / 16 + 0.1
+    before, at, after = math.pi / 2 - 0.03, math.pi / 2 + 0.02, math.pi / 2 + 0.06
+
+    def kicks(gain):
+        shifts = np.concatenate((np.sin(phases), [math.sin(before), 2 * gain * math.sin(at), math.sin(after)]))
+        charges = np.concatenate((np.ones(17), [2.0, 1.0]))
+        return noise.Kicks(np.concatenate((phases, [before, at, after])), shifts, charges, 1 / 2.8e9)
+
+    assert noise.linearity(kicks(1.0), ["ip"] * 19) == pytest.approx(0.0, abs=1e-6)
+    expected = 0.5 * math.sin(at) * math.sqrt(2)
+    assert noise.linearity(kicks(1.5), ["ip"] * 19) == pytest.approx(expected, rel=1e-3)
+    assert noise.linearity(kicks(0.5), ["ip"] * 19) == pytest.approx(-expected, rel=1e-3)
+    first = kicks(1.0)
+    first.charge[0], first.charge[17] = 2.0, 1.0
+    with pytest.raises(NoiseError):
+        noise.linearity(first, ["ip"] * 19)
+    none = kicks(1.0)
+    none.charge[17] = 1.0
+    with pytest.raises(NoiseError):
+        noise.linearity(none, ["ip"] * 19)
 
 
 def test_isf_fit_recovers_a_sampled_curve():
@@ -315,3 +341,28 @@ def test_nearest_band_in_both_orders():
     assert noise.nearest_band({3: math.nan, 4: 2.6e9}, 2.4e9) == 4
     with pytest.raises(NoiseError):
         noise.nearest_band({3: math.nan}, 2.4e9)
+
+
+def test_free_period_reads_the_window_before_the_kicks():
+    # 12% long at the start and settling with a 1 ns time constant to 350 ps
+    period = 350e-12
+    time = np.arange(0.0, noise.START_UP + 8 * period, 1e-12)
+    phase = 2 * math.pi * (time - 0.12 * period * 1e-9 / period * (1 - np.exp(-time / 1e-9))) / period
+    found = noise.free_period(time, 1.2 + 0.15 * np.sin(phase), 1.2 - 0.15 * np.sin(phase))
+    assert found == pytest.approx(period, rel=1e-4)
+    # the same wave read from its start comes out about 1% long
+    whole = 1 / measure.differential_frequency(time, np.sin(phase), -np.sin(phase))
+    assert whole > 1.005 * found
+
+
+def test_free_period_rejects_garbled_input():
+    time = np.arange(0.0, noise.START_UP + 3e-9, 1e-12)
+    wave = np.sin(2 * math.pi * time / 350e-12)
+    with pytest.raises(NoiseError):
+        noise.free_period(time, np.full(time.size, 1.2), np.full(time.size, 1.2))
+    with pytest.raises(NoiseError):
+        noise.free_period(time, wave, -wave[:-1])
+    with pytest.raises(NoiseError):
+        noise.free_period(time, np.where(time < noise.START_UP - 2.5e-9, wave, 0.0), np.zeros(time.size))
+    with pytest.raises(NoiseError):
+        noise.free_period(time[::-1], wave, -wave)

@@ -42,8 +42,16 @@ CYCLES_BETWEEN = 6
 CYCLES_SKIPPED = 3
 FINAL_CYCLES = 3
 # the ring's period and ilatch still drift at 3 ns (about 0.1% a nanosecond), and a first
-# kick fitted across that drift came out 40% of the ISF's rms off
-START_UP = 6e-9
+# kick fitted across that drift came out 40% of the ISF's rms off; at slow the period still
+# shortens by 0.2 ps a cycle at 5 ns and is within 0.02% of its final value from about 7 ns,
+# and a first kick at 6 ns, fitted from 4 ns on, came out 11% of the rms off
+START_UP = 10e-9
+# the kicks are planned on the period of a run of the same deck without them, read from
+# FREE_WINDOW before START_UP to FREE_CYCLES planned cycles after it: the lock point leaves
+# the ring up to about 0.4% off the rate, which alone turns a kick six cycles later 0.15 rad
+# from the phase planned for it
+FREE_WINDOW = 2e-9
+FREE_CYCLES = 8
 STEP = 3.5e-12
 FROZEN = 12
 # stand-in for the two phase-buffer inputs on each ring output, fitted at every corner
@@ -133,16 +141,19 @@ def kick_plan(period, kicks=KICKS, between=CYCLES_BETWEEN):
 
     Single kicks turn through the four outputs, and their phases, referred to ip through
     the ring's symmetry, step through the cycle by the golden ratio so that any number of
-    them covers it evenly. The last kick repeats the one before it with twice the charge.
+    them covers it evenly. The kick after the last of them repeats it with twice the charge,
+    and one more single kick repeats it again. Each kick moves the ring's phase, by up to
+    0.09 rad for a single kick, so the double kick lands that far from the single kick it
+    repeats, and the one after it puts a single kick of the same node on its other side.
     """
     golden = (math.sqrt(5) - 1) / 2
     times, nodes, charges = [], [], []
-    for index in range(kicks + 1):
+    for index in range(kicks + 2):
         node = NODES[min(index, kicks - 1) % 4]
         offset = (min(index, kicks - 1) * golden + LAG[node] / (2 * math.pi)) % 1.0
         times.append(START_UP + (index * between + offset) * period)
         nodes.append(node)
-        charges.append(KICK_CHARGE if index < kicks else 2 * KICK_CHARGE)
+        charges.append(2 * KICK_CHARGE if index == kicks else KICK_CHARGE)
     stop = times[-1] + (between + FINAL_CYCLES) * period
     return np.array(times), nodes, np.array(charges), stop
 
@@ -169,7 +180,7 @@ def kick_sources(times, nodes, charges):
     return lines
 
 
-def kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step=STEP):
+def kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step=STEP, raw="kick.raw"):
     lines = [
         "ring impulse sensitivity by charge kicks",
         *spice.includes(setting, top=False),
@@ -184,7 +195,7 @@ def kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step=S
         ".control",
         "set filetype=binary",
         f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
-        "write kick.raw " + " ".join(f"v({node})" for node in (*NODES, "itune", "ilatch")),
+        f"write {raw} " + " ".join(f"v({node})" for node in (*NODES, "itune", "ilatch")),
         "rusage all",
         ".endc",
         ".end",
@@ -351,8 +362,9 @@ def linearity(kicks, nodes):
     either side of it in phase, interpolated.
     """
     single = kicks.charge == kicks.charge.min()
-    if single.size < 2 or single[-1] or not single[-2] or np.sum(~single) != 1:
-        raise NoiseError("the last kick, and only it, must carry double charge")
+    if single.size < 3 or np.sum(~single) != 1 or not single[0]:
+        raise NoiseError("one kick after the first, and only it, must carry double charge")
+    double_at = int(np.flatnonzero(~single)[0])
     kept = Kicks(kicks.phase[single], kicks.shift[single], kicks.charge[single], kicks.period)
     phase, value = isf(kept, [node for node, flag in zip(nodes, single) if flag])
     curve = fourier(phase, value)
@@ -363,11 +375,11 @@ def linearity(kicks, nodes):
 
     # the series misses the steep edge of the ISF by up to a tenth of its rms, which is as
     # much as the check allows, so the departures of the two neighbours are added to it
-    double = (kicks.phase[-1] - LAG[nodes[-1]]) % (2 * math.pi)
+    double = (kicks.phase[double_at] - LAG[nodes[double_at]]) % (2 * math.pi)
     departure = value - curve(phase)
     wrapped = np.concatenate((phase[-1:] - 2 * math.pi, phase, phase[:1] + 2 * math.pi))
     local = float(np.interp(double, wrapped, np.concatenate((departure[-1:], departure, departure[:1]))))
-    step = kicks.shift[-1] / kicks.charge[-1]
+    step = kicks.shift[double_at] / kicks.charge[double_at]
     return float((step - curve(double) - local) / rms)
 
 
@@ -518,10 +530,29 @@ class RingResult:
     cpu_seconds: float
 
 
+def free_period(time, positive, negative):
+    """Period of the ring from its rising crossings in the window before the kicks start."""
+    positive, negative = np.asarray(positive, dtype=float), np.asarray(negative, dtype=float)
+    if positive.shape != negative.shape:
+        raise NoiseError("free run: the two outputs differ in length")
+    try:
+        edges = measure.crossings(time, positive - negative, 0.0, +1)
+    except measure.MeasureError as error:
+        raise NoiseError(f"free run: {error}") from None
+    edges = edges[edges >= START_UP - FREE_WINDOW]
+    if edges.size < 5:
+        raise NoiseError(f"free run: only {edges.size} rising crossings after {START_UP - FREE_WINDOW:g} s")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
 def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
     """Free-running L(f) of the ring at one band and vctrl, from its ISF and frozen noise."""
     folder = Path(folder)
-    times, nodes, charges, stop = kick_plan(1.0 / (rate * REF_HZ))
+    planned = 1.0 / (rate * REF_HZ)
+    free_run = spice.run(kick_deck(setting, band, vctrl, standin, [], [], [],
+                                   START_UP + FREE_CYCLES * planned, step, "free.raw"), folder, "free")
+    free = read_raw(folder / "free.raw")
+    times, nodes, charges, stop = kick_plan(free_period(free["time"], free["v(ip)"], free["v(in)"]))
     deck = kick_deck(setting, band, vctrl, standin, times, nodes, charges, stop, step)
     kick_run = spice.run(deck, folder, "kick")
     data = read_raw(folder / "kick.raw")
@@ -559,7 +590,7 @@ def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
         band=band, vctrl=vctrl, ring_hz=1.0 / kicks.period, dbc_per_hz=dbc, linearity=ratio,
         residual=residual,
         isf_rms=float(np.sqrt(np.mean(sampled ** 2))), isf_dc=float(np.mean(sampled)),
-        cpu_seconds=kick_run.cpu_seconds + noise_run.cpu_seconds,
+        cpu_seconds=free_run.cpu_seconds + kick_run.cpu_seconds + noise_run.cpu_seconds,
     )
 
 

@@ -8,11 +8,11 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The kick deck places wimquad_osc flat, so that the kicks can reach the ring's output nodes. The V-to-I converter, the ring, the first divider and its Q dummy and the route loads are transistors and kit parts as in the top level. The four phase buffers and what lies behind them cost several times the ring's own simulation time, so each ring output carries a capacitor in place of its two buffer inputs, each half-rate output carries 20 fF for the second divider, and the pump is replaced by its reference diode on ipump. The stand-in capacitor is fitted at every corner. The ring is run once at the n = 28 lock point with the oscillator bench's loads (phase buffers, samplers on a held clock driver, 60 fF pins, second divider, pump) and twice with stand-ins of 20 fF and 35 fF, the value that matches the real loads is taken from a line of period against capacitance, and a fourth run must then be within 0.5% of the real loads, or the run fails. The note on the stand-in's bracket compares it with kick runs on the real loads.
 
-The transient (trap, 3.5 ps steps) lets the ring run freely for 6 ns, because its period is still settling at 3 ns, and then gives 20 kicks of 2 fC, each a 3 ps trapezoid of current into one output, 6 cycles apart. The kicks turn through ip, qp, in and qn. The ring is symmetric under the rotation ip, qp, in, qn, so a kick into qp at phase x acts as a kick into ip at x - 90°, and likewise for in (180°) and qn (270°). The kick times are chosen so that these phases, referred to ip, step through the cycle by the golden ratio and cover it evenly. Phase 0 is the rising zero crossing of ip - in.
+The transient (trap, 3.5 ps steps) lets the ring run freely for 10 ns, because its period is still settling at 3 ns at tt and at 5 ns at slow, and then gives 20 kicks of 2 fC, each a 3 ps trapezoid of current into one output, 6 cycles apart. The kicks turn through ip, qp, in and qn. The ring is symmetric under the rotation ip, qp, in, qn, so a kick into qp at phase x acts as a kick into ip at x - 90°, and likewise for in (180°) and qn (270°). The kick times are chosen so that these phases, referred to ip, step through the cycle by the golden ratio and cover it evenly, on the ring's period as a run of the same deck without kicks gives it from 8 ns to 8 cycles after 10 ns, since the lock point leaves the ring up to about 0.4% off the rate. Phase 0 is the rising zero crossing of ip - in.
 
-The phase step of each kick is read from the zero crossings of ip - in. One period, a slow frequency drift, an offset of the falling crossings and one offset before and one after the kick are fitted to the quiet crossings around it. The crossings of the first 3 cycles after the kick are left out, because the amplitude error has then decayed to about 2% of the step. A step that advances the crossings is positive. The ISF of ip (rad/C) is a Fourier series of order 5 fitted to the 20 steps per charge.
+The phase step of each kick is read from the zero crossings of ip - in. One period, a slow frequency drift, an offset of the falling crossings and one offset before and one after the kick are fitted to the quiet crossings around it. The crossings of the first 3 cycles after the kick are left out, because the amplitude error has then decayed to about 2% of the step. A step that advances the crossings is positive. The ISF of ip (rad/C) is a Fourier series of order 5 fitted to the steps per charge of the 21 single kicks.
 
-A last kick repeats the twentieth, 6 cycles later, with 4 fC. Its step per charge must lie within 10% of the ISF's rms from the single kicks' ISF at its phase, or the run fails. That value is the fitted series plus the departures from it of the two single kicks on either side, interpolated in phase, because the series cannot follow the steep edge of the ISF to that accuracy. The single kicks must also lie within 10% of the ISF's rms (as the rms of their departures) from the fitted series, or the run fails. The note "Double-kick check of the ring's ISF" gives the failures behind these rules.
+A double kick repeats the twentieth, 6 cycles later, with 4 fC, and a last single kick repeats it again 6 cycles after that, so that a single kick of the same node lies close to the double kick on each side in phase. Its step per charge must lie within 10% of the ISF's rms from the single kicks' ISF at its phase, or the run fails. That value is the fitted series plus the departures from it of the two single kicks on either side, interpolated in phase, because the series cannot follow the steep edge of the ISF to that accuracy. The single kicks must also lie within 10% of the ISF's rms (as the rms of their departures) from the fitted series, or the run fails. The note "Double-kick check of the ring's ISF" gives the failures behind these rules.
 
 ## Device noise at frozen points
 
