@@ -156,9 +156,26 @@ def test_code_schedule_windows():
     schedule, windows, stop = phases.code_schedule([(0,) * 4, (5,) * 4], T)
     assert schedule[0] == (0.0, (0, 0, 0, 0))
     assert math.isclose(schedule[1][0], phases.START + phases.WINDOW_PERIODS * T)
-    assert math.isclose(windows[0][0], phases.START + phases.SETTLE_PERIODS * T)
-    assert windows[0][1] - windows[0][0] > 1.999 * T
+    assert math.isclose(windows[0][0], phases.START + (phases.SETTLE_PERIODS - 0.5) * T)
+    assert math.isclose(windows[1][1] - windows[1][0], 2.5 * T)
     assert stop > windows[-1][1]
+
+
+def test_window_holds_a_cycle_of_a_ring_slower_than_planned():
+    # the ring runs 0.8% slower than the rate the windows are timed on, and c0 rises just before
+    # the end of the settling part and just after the window's end: two periods of the plan
+    # would hold one c0 edge
+    slow = 1.008 * T
+    schedule, windows, stop = phases.code_schedule([(0,) * 4, (5,) * 4], T)
+    begin, end = windows[1]
+    first = begin + 0.5 * T - 1e-13
+    c0 = first + slow * np.arange(-2, 4)
+    assert np.sum((c0 >= begin + 0.5 * T) & (c0 <= end)) == 1
+    series = [c0] + [c0 + slow * k / 4 for k in (1, 2, 3)]
+    edges, period = phases.last_cycle(series, begin, end, "rises")
+    assert period == pytest.approx(slow, rel=1e-9)
+    assert edges[0] == pytest.approx(first, abs=1e-15)
+    assert edges[1:] - edges[0] == pytest.approx(slow * np.array([0.25, 0.5, 0.75]), rel=1e-9)
 
 
 def premise_deck(folder, name, first_extra, late_device):

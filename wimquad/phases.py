@@ -32,6 +32,12 @@ PREDICTION_STEP = 0.9e-12
 # a code change takes about three periods to reach the pin's delay in full at slow
 WINDOW_PERIODS = 6
 SETTLE_PERIODS = 4
+# The measured part of a window opens half a period before SETTLE_PERIODS end. Its length then
+# holds two c0 edges although the tuned ring may run up to 1% slower than the rate that the
+# windows are timed on (TUNE_TOLERANCE), and a code change has still had three and a half
+# periods. Only the last full cycle inside it is read, so a window that held two edges
+# without the half period reads the same edges with it.
+OPEN_EARLY = 0.5
 STEPS_PER_CYCLE = 200
 TUNE_STEPS_PER_CYCLE = 50
 # the V-to-I converter's filtered fixed source settles about 3 ns after the start at slow
@@ -398,7 +404,8 @@ def code_schedule(codes_list, period):
     for index, codes in enumerate(codes_list):
         begin = 0.0 if index == 0 else START + index * span
         schedule.append((begin, tuple(codes)))
-        windows.append((START + index * span + SETTLE_PERIODS * period, START + (index + 1) * span))
+        windows.append((START + index * span + (SETTLE_PERIODS - OPEN_EARLY) * period,
+                        START + (index + 1) * span))
     return schedule, windows, START + len(codes_list) * span + 0.1 * period
 
 

@@ -12,6 +12,8 @@ The phases bench (`python3 -m wimquad.phases`, bench `phases` of the sign-off co
 | ctrl in Icarus | | the codes that the logic settles on against the model fed with this sample's offsets, curves and apertures (`python3 -m logic.run --trim`) |
 | final | 200 | the pins with those codes applied from the start, read in the window in which the sweep found the offsets settled, and the ring's spacings there, which must repeat the sweep's within 0.2 ps |
 
+Each window of the sweep and the final run lasts six periods of the rate. A code change takes about three periods to reach a pin's delay in full at slow, and each reading takes the last full cycle of c0 in the window's measured part, which starts 3.5 periods into the window. That part is 2.5 periods long, so that it holds two c0 edges although the tuned ring runs up to 1% slower than the rate. A measured part of exactly two periods lost one edge at slow and 3.2 GHz on sample 3, whose ring ran at 3.177 GHz, when c0 rose 1 ps before the part began and 0.5 ps after it ended (clean-clone `.ci/run` of commit c8a6658). A window that held two edges reads the same edges with the longer part.
+
 The predicted code of each buffer comes from the tuning run's pin offsets and the apertures, with a step of 0.9 ps. In each window of the sweep one buffer is held at code 0, and its change of delay since the first window is taken out of all four, because the buffers' delays still drift together by up to about 1 ps a nanosecond 4 ns after the start at slow while the ring and its neighbours settle. Codes that were not measured are linear between measured ones, and the bench prints how many of the trimmed codes fall there (`codes_interpolated`).
 
 The buffers' bias can still be settling in the first window after the start (review of the drawn blocks, DB3), so the sweep opens with five windows at code 0. The untrimmed offsets, the ring's spacings and the duty cycles are read in the first of them whose four pin offsets agree with the window before within 0.3 ps, and the final run reads the trimmed pins in the same window. If no two successive code-0 windows agree, the run stops with an error and gives no figure.
