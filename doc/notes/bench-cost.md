@@ -130,3 +130,24 @@ The run of `.ci/run` in a clean clone of commit ef9f86a, with the flow and bring
 | unit tests | | 4.1 |
 
 The flow ran on four threads beside the eight simulator slots for its first 24 minutes, so its detailed routing took 14.1 minutes of wall time where it takes 8.5 on an otherwise idle machine. The review of commit fdffb14 measured 53 minutes for a clean clone on a machine of 8 cores, with loop runs of 18.7 to 26.3 CPU minutes against 8.2 to 11.8 here, and the CI of commit 518d0fe took 43.2 minutes, so the same job runs up to twice as long on other machines of the same size. No bench was cut for this run. The clean-clone run of commit d5182dd on the same machine, whose changes touch only tests and documents, printed the same figures in 35.4 minutes of wall time and 266 CPU minutes, with the flow at 53.8 CPU minutes and 29.9 minutes of wall time, so the same code varies by a fifth between runs here too.
+
+## Sign-off runs of the ring's tie and the noise kicks
+
+Three clean-clone `.ci/run`s on the same machine of 8 cores (AMD EPYC, nothing else running): a664e1c failed in 39.5 minutes and 298 CPU minutes (the model bench at slow stopped on the double-kick check, the note on the ISF's double-kick check), c8a6658 passed in 42.5 minutes and 314 CPU minutes, and 44f6bbb passed in 35.9 minutes and 269 CPU minutes. The block fits of the model bench, which no change touched, took 8.4 to 11.1 CPU minutes in the run of c8a6658 against 5.6 to 7.2 in that of ef9f86a, so the machine ran about 45% slower that day than for the table above. The run of 44f6bbb took 33.9 minutes for the main configuration's rows and 1.7 for its faults, from the same start:
+
+| Bench | CPU minutes | Wall minutes from the start |
+|---|---|---|
+| loop at 2.4 GHz, tt / slow / fast, ngspice | 10.3 / 10.4 / 12.7 | 18.5 / 16.8 / 20.2 |
+| loop at 3.2 GHz, tt / slow / fast, ngspice | 12.1 / 12.0 / 13.9 | 20.1 / 21.1 / 22.4 |
+| model, ngspice (block fits and noise), tt / slow / fast | 9.5 / 8.8 / 11.6 | 33.0 / 33.0 / 33.6 |
+| osc, tt / slow / fast | 4.8 / 6.4 / 6.2 | 28.7 / 29.9 / 29.1 |
+| phases, each of the seven runs that printed its CPU | 5.8 to 7.2 | 30.8 to 34.0 for all nine |
+| flow, four threads outside the slots | 50.7 | 29.7 |
+| bringup | 6.8 | 6.8 |
+| logic | 3.2 | 24.8 |
+| ring_sweep at tt, ngspice | 2.1 | 4.3 |
+| phbuf configuration | | 12.1 for its rows |
+| ring configuration | | 7.9 for its rows |
+| unit tests | | 5.5 |
+
+The noise kicks now add a kick-free run of the deck and one kick to each rate: 7 to 10 CPU seconds and about 5 CPU seconds more, about 0.7 CPU minutes a corner.
