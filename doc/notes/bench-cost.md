@@ -133,7 +133,7 @@ The flow ran on four threads beside the eight simulator slots for its first 24 m
 
 ## Sign-off runs of the ring's tie and the noise kicks
 
-Three clean-clone `.ci/run`s on the same machine of 8 cores (AMD EPYC, nothing else running): a664e1c failed in 39.5 minutes and 298 CPU minutes (the model bench at slow stopped on the double-kick check, the note on the ISF's double-kick check), c8a6658 passed in 42.5 minutes and 314 CPU minutes, and 44f6bbb passed in 35.9 minutes and 269 CPU minutes. The block fits of the model bench, which no change touched, took 8.4 to 11.1 CPU minutes in the run of c8a6658 against 5.6 to 7.2 in that of ef9f86a, so the machine ran about 45% slower that day than for the table above. The run of 44f6bbb took 33.9 minutes for the main configuration's rows and 1.7 for its faults, from the same start:
+Three clean-clone `.ci/run`s on the same machine of 8 cores (AMD EPYC, nothing else running): a664e1c failed in 39.5 minutes and 298 CPU minutes (the model bench at slow stopped on the double-kick check, the note on the ISF's double-kick check), c8a6658 passed in 42.5 minutes and 314 CPU minutes, and 44f6bbb passed in 35.9 minutes and 269 CPU minutes. The block fits of the model bench, which no change touched, took 8.4 to 11.1 CPU minutes in the run of c8a6658 against 5.6 to 7.2 in that of ef9f86a, so the same work took about 1.5 times the CPU time that day as in the table above. The run of 44f6bbb took 33.9 minutes for the main configuration's rows and 1.7 for its faults, from the same start:
 
 | Bench | CPU minutes | Wall minutes from the start |
 |---|---|---|
