@@ -347,7 +347,7 @@ def test_free_period_reads_the_window_before_the_kicks():
     # 12% long at the start and settling with a 1 ns time constant to 350 ps
     period = 350e-12
     time = np.arange(0.0, noise.START_UP + 8 * period, 1e-12)
-    phase = 2 * math.pi * (time - 0.12 * period * 1e-9 / period * (1 - np.exp(-time / 1e-9))) / period
+    phase = 2 * math.pi * (time - 0.12e-9 * (1 - np.exp(-time / 1e-9))) / period
     found = noise.free_period(time, 1.2 + 0.15 * np.sin(phase), 1.2 - 0.15 * np.sin(phase))
     assert found == pytest.approx(period, rel=1e-4)
     # the same wave read from its start comes out about 1% long

@@ -532,17 +532,11 @@ class RingResult:
 
 def free_period(time, positive, negative):
     """Period of the ring from its rising crossings in the window before the kicks start."""
-    positive, negative = np.asarray(positive, dtype=float), np.asarray(negative, dtype=float)
-    if positive.shape != negative.shape:
-        raise NoiseError("free run: the two outputs differ in length")
     try:
-        edges = measure.crossings(time, positive - negative, 0.0, +1)
+        return 1.0 / measure.differential_frequency(time, positive, negative,
+                                                    after=START_UP - FREE_WINDOW, least_cycles=4)
     except measure.MeasureError as error:
         raise NoiseError(f"free run: {error}") from None
-    edges = edges[edges >= START_UP - FREE_WINDOW]
-    if edges.size < 5:
-        raise NoiseError(f"free run: only {edges.size} rising crossings after {START_UP - FREE_WINDOW:g} s")
-    return float((edges[-1] - edges[0]) / (edges.size - 1))
 
 
 def ring(setting, rate, band, vctrl, standin, folder, step=STEP):
